@@ -1,0 +1,47 @@
+# ==============================================================================
+# Makefile    Build and run the orpwaft lane
+# ==============================================================================
+
+PYTHON   ?= python3
+BUILD    := build
+CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
+BLOCKS   := $(basename $(notdir $(wildcard spice/*.sp)))
+XSCHEM   := xschem --rcfile cells/xschemrc -n -s -q -x --tcl 'set undo_type memory'
+XS_HOME  := $(abspath $(BUILD))/xschem_home
+
+CELL_NETLISTS  := $(CELLS:%=$(BUILD)/cells/%.spice)
+BLOCK_NETLISTS := $(BLOCKS:%=$(BUILD)/spice/%.sp)
+
+.PHONY: all netlists test lane channel benches clean
+all: netlists
+
+netlists: $(CELL_NETLISTS) $(BLOCK_NETLISTS)
+
+# ------------------------------------------------------------------------------
+# Leaf cells and hand SPICE, with wire loads
+# ------------------------------------------------------------------------------
+# xschem needs a HOME with a .xschem folder, or some parallel runs exit 1 with no netlist.
+$(BUILD)/cells/%.spice: cells/%.sch cells/*.sym cells/xschemrc flow/wireload.py
+	@mkdir -p $(BUILD)/cells/raw $(XS_HOME)/.xschem
+	HOME=$(XS_HOME) $(XSCHEM) -o $(BUILD)/cells/raw $< >$(BUILD)/cells/raw/$*.log 2>&1
+	@test -s $(BUILD)/cells/raw/$*.spice || { cat $(BUILD)/cells/raw/$*.log; exit 1; }
+	$(PYTHON) flow/wireload.py $(BUILD)/cells/raw/$*.spice $@
+
+$(BUILD)/spice/%.sp: spice/%.sp flow/wireload.py
+	@mkdir -p $(BUILD)/spice
+	$(PYTHON) flow/wireload.py $< $@
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+lane: netlists
+	signoff sim signoff/orpwaft.toml lane --corner tt
+
+channel: netlists
+	signoff sim signoff/orpwaft.toml channel --corner tt
+
+test: netlists
+	bash flow/test.sh
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,462 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# link.py    Command benches of the orpwaft lane
+# ==============================================================================
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time as clock
+from dataclasses import dataclass, field
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import measure  # noqa: E402
+import netlists  # noqa: E402
+
+ROOT = netlists.ROOT
+CHANNEL = ROOT / "channel/interposer.sp"
+CODE_BITS = 6
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+             "osdi {pdk}/asap7/models/osdi/bsimcmg.osdi"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Corner
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    params: dict
+    header: Path
+    netlist: Path
+    folder: Path
+    cpu_s: float = 0.0
+    runs: list = field(default_factory=list)
+
+    def param(self, name):
+        if name not in self.params:
+            raise BenchError(f"the corner gives no parameter {name}")
+        return self.params[name]
+
+    @property
+    def ui_s(self):
+        return self.param("ui_ps") * 1e-12
+
+    @property
+    def frame_s(self):
+        return 10 * self.ui_s
+
+
+def corner_from_folder(folder):
+    """A signoff run's folder, reused by hand: its header and cells, a fresh subfolder for the runs."""
+    folder = folder.resolve()
+    environment = {"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
+                   "SIGNOFF_DIR": str(folder / "again"), "SIGNOFF_CORNER": folder.name}
+    header = (folder / "header.spice").read_text()
+    environment["SIGNOFF_VDD"] = re.search(r"(?m)^\.param vdd=(\S+)", header)[1]
+    environment["SIGNOFF_TEMP"] = re.search(r"(?m)^\.temp (\S+)", header)[1]
+    (folder / "again").mkdir(exist_ok=True)
+    return corner_from_environment(environment)
+
+
+def corner_from_environment(environment=None):
+    environment = environment or os.environ
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    if missing := [name for name in needed if not environment.get(name)]:
+        raise BenchError(f"run through signoff: {', '.join(missing)} not set")
+    header = Path(environment["SIGNOFF_HEADER"])
+    params = {}
+    for line in header.read_text().split("\n"):
+        if match := re.fullmatch(r"\.param\s+(\w+)\s*=\s*(\S+)", line.strip()):
+            params[match[1].lower()] = float(match[2])
+    for name in ("process_rx", "vdd_rx", "dtemp_rx", "res_tx", "cap_tx", "res_rx", "cap_rx", "wire_scale",
+                 "mismatch_seed", "ui_ps"):
+        if name not in params:
+            raise BenchError(f"the header sets no .param {name}")
+    return Corner(environment.get("SIGNOFF_CORNER", "?"), float(environment["SIGNOFF_VDD"]),
+                  float(environment["SIGNOFF_TEMP"]), params, header, Path(environment["SIGNOFF_NETLIST"]),
+                  Path(environment["SIGNOFF_DIR"]))
+
+
+# ------------------------------------------------------------------------------
+# ngspice
+# ------------------------------------------------------------------------------
+
+def spice_environment(folder):
+    environment = dict(os.environ)
+    if not environment.get("SPICE_USERINIT_DIR"):
+        pdk = environment.get("PDK_ROOT", "/opt/pdk")
+        (folder / ".spiceinit").write_text("\n".join(SPICEINIT).format(pdk=pdk) + "\n")
+        environment["SPICE_USERINIT_DIR"] = str(folder)
+    environment["OMP_NUM_THREADS"] = "1"
+    return environment
+
+
+def run_spice(corner, name, deck):
+    """One ngspice run on one thread; any error or abort fails the bench."""
+    path = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    path.write_text(deck)
+    started = os.times()
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, env=spice_environment(corner.folder),
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    ended = os.times()
+    corner.cpu_s += (ended.children_user + ended.children_system) - (started.children_user + started.children_system)
+    log.write_text(done.stdout)
+    corner.runs.append(name)
+    bad = [line for line in done.stdout.split("\n")
+           if re.search(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix|"
+                        r"no such vector|undefined parameter|unable to open|could not find", line)]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
+    if "run_done" not in done.stdout:
+        raise BenchError(f"ngspice stopped before the end of {name}; see {log}")
+    return done.stdout
+
+
+def meas_values(text, names):
+    found = {}
+    for name in names:
+        match = re.search(rf"(?im)^\s*{name}\s*=\s*([-+0-9.eE]+)", text)
+        if not match:
+            raise BenchError(f"measure {name} failed")
+        found[name] = float(match[1])
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Netlists of both dies
+# ------------------------------------------------------------------------------
+
+def prepare(corner):
+    """Model cards and subcircuits of both dies, written once into the run folder."""
+    netlists.check_mismatch(corner.param("mismatch_seed"))
+    cells = corner.netlist.read_text()
+    blocks = "\n".join(path.read_text() for path in netlists.block_files())
+    if not CHANNEL.is_file():
+        raise BenchError(f"no channel model at {CHANNEL}")
+    transmit = cells + "\n" + blocks
+    names = netlists.subcircuit_names(transmit)
+    (corner.folder / "die_tx.spice").write_text(transmit + "\n")
+    (corner.folder / "die_rx.spice").write_text(netlists.receive_copy(transmit, names) + "\n")
+    (corner.folder / "models_rx.pm").write_text(netlists.renamed_cards(corner.param("process_rx")))
+
+
+def deck_head(corner, title):
+    return "\n".join([
+        f"* {title}",
+        f".include {corner.header}",
+        ".include models_rx.pm",
+        ".include die_tx.spice",
+        ".include die_rx.spice",
+        f".include {CHANNEL}",
+        ".param vdd_tx={vdd}",
+        ".option method=gear reltol=1e-4",
+        "Vsup_tx vdd_tx 0 {vdd_tx}",
+        "Vsup_rx vdd_rx 0 {vdd_rx}",
+        "",
+    ])
+
+
+def code_nets(code, supply):
+    return " ".join(supply if (code >> bit) & 1 else "0" for bit in range(CODE_BITS))
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{time * 1e12:.3f}p {value:.4g}" for time, value in points) + ")"
+
+
+def nrz(bits, start, period, edge, high):
+    """A PWL of bits from start, one period each, with linear edges."""
+    points, level = [(0.0, 0.0)], 0
+    for index, bit in enumerate(bits):
+        value = high if bit else 0.0
+        if value != level:
+            at = start + index * period
+            points += [(at, level), (at + edge, value)]
+            level = value
+    return pwl(points)
+
+
+# ------------------------------------------------------------------------------
+# Characterisation: unit delay against code on each die
+# ------------------------------------------------------------------------------
+
+CHAIN_UNITS = 6
+DIES = (("tx", "vdd_tx", ""), ("rx", "vdd_rx", "_rx"))
+
+
+def bias_lines(codes):
+    """One bias block a die, on its own supply so that a lane can be charged a share of it."""
+    lines = []
+    for (die, supply, suffix), code in zip(DIES, codes):
+        lines.append(f"Xbias_{die} {code_nets(code, f'bsup_{die}')} bsup_{die} vrefn_{die} vrefp_{die} "
+                     f"bsup_{die} 0 bias{suffix}")
+        lines.append(f"Vbias_{die} bsup_{die} 0 {{{supply}}}")
+    return lines
+
+
+def chain_deck(corner, codes):
+    """A short chain of real units on each die, fed through a source impedance, at one code a die."""
+    lines = [deck_head(corner, f"unit chains at codes {codes[0]} and {codes[1]}"), *bias_lines(codes)]
+    for die, supply, suffix in DIES:
+        lines += [f"Vin_{die} src_{die} 0 PWL(0 0 100p 0 120p {{{supply}}} 1100p {{{supply}}} 1120p 0)",
+                  f"Rin_{die} src_{die} in_{die} 200"]
+        previous = f"in_{die}"
+        for unit in range(CHAIN_UNITS + 1):
+            node = f"u{unit}_{die}"
+            lines.append(f"Xu{unit}_{die} {previous} 0 0 {supply} {node} fb{unit}_{die} vrefn_{die} vrefp_{die} "
+                         f"0 {supply} {supply} 0 waft_unit{suffix}")
+            previous = node
+    lines += [".tran 0.5p 2300p", ".control", "run"]
+    for die, supply, _ in DIES:
+        for edge in (1, 2):
+            lines.append(f"meas tran t{edge}a_{die} when v(u1_{die})={{{supply}/2}} cross={edge}")
+            lines.append(f"meas tran t{edge}b_{die} when v(u{CHAIN_UNITS - 1}_{die})={{{supply}/2}} cross={edge}")
+    lines += ["echo run_done", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def unit_delays(corner, codes):
+    text = run_spice(corner, f"chain_{codes[0]}_{codes[1]}", chain_deck(corner, codes))
+    found = meas_values(text, [f"t{edge}{end}_{die}" for die, _, _ in DIES for edge in (1, 2) for end in "ab"])
+    spans = CHAIN_UNITS - 2
+    return [0.5 * sum(found[f"t{edge}b_{die}"] - found[f"t{edge}a_{die}"] for edge in (1, 2)) / spans
+            for die, _, _ in DIES]
+
+
+def choose_codes(corner, target_s):
+    """Bisect each die's code for the unit delay nearest the target; a higher code is more current, so faster."""
+    low, high, seen = [0, 0], [2 ** CODE_BITS - 1] * 2, [{}, {}]
+
+    def look(codes):
+        for die, delay in enumerate(unit_delays(corner, codes)):
+            seen[die].setdefault(codes[die], delay)
+
+    while any(high[die] - low[die] > 1 for die in (0, 1)):
+        middle = [(low[die] + high[die]) // 2 for die in (0, 1)]
+        look(middle)
+        for die in (0, 1):
+            if high[die] - low[die] > 1:
+                if seen[die][middle[die]] > target_s:
+                    low[die] = middle[die]
+                else:
+                    high[die] = middle[die]
+    for ends in (low, high):
+        if any(ends[die] not in seen[die] for die in (0, 1)):
+            look(list(ends))
+    chosen = [min((low[die], high[die]), key=lambda code: abs(seen[die][code] - target_s)) for die in (0, 1)]
+    return chosen, [seen[die][chosen[die]] for die in (0, 1)]
+
+
+# ------------------------------------------------------------------------------
+# The lane
+# ------------------------------------------------------------------------------
+
+VICTIM_SEED, NEIGHBOUR_SEEDS = 0x7F, (0x2B, 0x55)
+LEAD_S, RESET_S, EDGE_S, SOURCE_OHM, NEIGHBOUR_OHM = 1.5e-9, 1.0e-9, 20e-12, 200, 50
+FRAMES = 16
+
+
+@dataclass
+class Stimulus:
+    frames: int
+    victim: list
+    neighbours: list
+
+    @classmethod
+    def prbs(cls, frames):
+        victim = measure.words(measure.prbs7(VICTIM_SEED, 8 * frames))
+        neighbours = [measure.words(measure.prbs7(seed, 8 * frames)) for seed in NEIGHBOUR_SEEDS]
+        return cls(frames, victim, neighbours)
+
+
+def clock_lines(corner, frames):
+    period = corner.frame_s
+    points = [(0.0, 0.0)]
+    for index in range(frames):
+        rise = LEAD_S + index * period
+        points += [(rise, 0.0), (rise + EDGE_S, corner.vdd), (rise + period / 2, corner.vdd),
+                   (rise + period / 2 + EDGE_S, 0.0)]
+    return [f"Vwclk wclk_src 0 {pwl(points)}", f"Rwclk wclk_src wclk {SOURCE_OHM}"]
+
+
+def data_lines(corner, words):
+    """Each word is launched at the falling word-clock edge half a frame ahead of the frame that sends it."""
+    period, lines = corner.frame_s, []
+    for bit in range(8):
+        bits = [word[bit] for word in words]
+        start = LEAD_S - period / 2
+        lines += [f"Vd{bit} dsrc{bit} 0 {nrz(bits, start, period, EDGE_S, corner.vdd)}",
+                  f"Rd{bit} dsrc{bit} d{bit} {SOURCE_OHM}"]
+    return lines
+
+
+def neighbour_lines(corner, stimulus, latency_s):
+    """50 ohm sources whose pilots leave with the victim's pilot at the transmit pad."""
+    lines = []
+    for side, words in zip("ab", stimulus.neighbours):
+        slots = [slot for word in words for slot in measure.frame_slots(word)]
+        start = LEAD_S + latency_s - EDGE_S / 2
+        lines += [f"V{side}n {side}src 0 {nrz(slots, start, corner.ui_s, EDGE_S, corner.vdd)}",
+                  f"R{side}n {side}src {side}_tx {NEIGHBOUR_OHM}",
+                  f"C{side}_tx {side}_tx 0 {{150f*cap_tx}}",
+                  f"C{side}_rx {side}_rx 0 {{150f*cap_rx}}"]
+    return lines
+
+
+def reset_lines():
+    return [f"Vrst rst_src 0 PWL(0 {{vdd_rx}} {RESET_S * 1e12:.0f}p {{vdd_rx}} {(RESET_S + EDGE_S) * 1e12:.0f}p 0)",
+            f"Rrst rst_src rst {SOURCE_OHM}"]
+
+
+def transmit_probe(corner, codes):
+    """Time from the word clock's edge to the pilot at the transmit pad, for aligning the neighbours."""
+    frames = 2
+    stimulus = Stimulus.prbs(frames)
+    lines = [deck_head(corner, "transmit latency"), *bias_lines(codes), *clock_lines(corner, frames),
+             *data_lines(corner, stimulus.victim),
+             "Xtx d0 d1 d2 d3 d4 d5 d6 d7 wclk vrefn_tx vrefp_tx v_tx vdd_tx 0 tx_die",
+             "Xch a_tx v_tx b_tx a_rx v_rx b_rx interposer",
+             "Cv_rx v_rx 0 {150f*cap_rx}", "Ra_tx a_tx 0 50", "Rb_tx b_tx 0 50",
+             "Ca_rx a_rx 0 {150f*cap_rx}", "Cb_rx b_rx 0 {150f*cap_rx}",
+             f".tran 1p {LEAD_S + 1.5 * corner.frame_s:.4e} 0 1p", ".control", "run",
+             f"meas tran pilot when v(v_tx)={{vdd}}/2 rise=1 from={LEAD_S:.4e}",
+             "echo run_done", ".endc", ".end", ""]
+    text = run_spice(corner, "transmit_probe", "\n".join(lines))
+    return meas_values(text, ["pilot"])["pilot"] - LEAD_S
+
+
+LANE_VECTORS = ["pad", "strobe", *[f"q{bit}" for bit in range(8)], "i_tx", "i_rx", "i_btx", "i_brx"]
+
+
+def transmit_lines(stimulus, behavioural):
+    if "transmit" not in behavioural:
+        return ["Xtx d0 d1 d2 d3 d4 d5 d6 d7 wclk vrefn_tx vrefp_tx v_tx vdd_tx 0 tx_die"]
+    return behavioural_transmit(stimulus)
+
+
+def receive_lines(behavioural):
+    if "receive" not in behavioural:
+        return ["Xrx v_rx rst vrefn_rx vrefp_rx q0 q1 q2 q3 q4 q5 q6 q7 strobe vdd_rx 0 rx_die_rx"]
+    return behavioural_receive()
+
+
+def lane_deck(corner, codes, stimulus, latency_s, behavioural=()):
+    stop = LEAD_S + (stimulus.frames + 1.5) * corner.frame_s
+    lines = [deck_head(corner, f"lane at {corner.name}"), *bias_lines(codes),
+             *clock_lines(corner, stimulus.frames), *data_lines(corner, stimulus.victim),
+             *neighbour_lines(corner, stimulus, latency_s), *reset_lines(),
+             *transmit_lines(stimulus, behavioural),
+             "Xch a_tx v_tx b_tx a_rx v_rx b_rx interposer",
+             *receive_lines(behavioural),
+             f".tran 1p {stop:.4e} 0 1p", ".control", "run",
+             "set wr_singlescale", "set wr_vecnames",
+             "let pad = v(v_rx)", "let i_tx = -i(Vsup_tx)", "let i_rx = -i(Vsup_rx)",
+             "let i_btx = -i(Vbias_tx)", "let i_brx = -i(Vbias_rx)",
+             "wrdata lane.txt pad v(strobe) " + " ".join(f"v(q{bit})" for bit in range(8)) + " i_tx i_rx i_btx i_brx",
+             "echo run_done", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def lane_figures(corner, stimulus, time, vectors):
+    """Bit errors, eye, and energy a payload bit with a sixteenth of each shared bias block."""
+    vdd_rx = corner.param("vdd_rx")
+    received = measure.captured_words(time, vectors["strobe"], [vectors[f"q{bit}"] for bit in range(8)],
+                                      vdd_rx / 2, 0.2 * corner.ui_s)
+    errors, checked = measure.bit_errors(received, stimulus.victim)
+    eye = measure.eye_height(time, vectors["pad"], stimulus.victim, corner.frame_s, corner.vdd / 2)
+    first, last = 2, stimulus.frames - 1
+    start, stop = LEAD_S + first * corner.frame_s, LEAD_S + last * corner.frame_s
+    lane = measure.energy(time, [(corner.vdd, vectors["i_tx"]), (vdd_rx, vectors["i_rx"])], start, stop)
+    shared = measure.energy(time, [(corner.vdd, vectors["i_btx"]), (vdd_rx, vectors["i_brx"])], start, stop)
+    payload = 8 * (last - first)
+    return {"bit_errors": errors, "bits_checked": checked, "frames_captured": len(received),
+            "eye_height_mv": 1e3 * eye, "energy_pj_per_bit": 1e12 * (lane + shared / 16) / payload}
+
+
+def lane(corner, behavioural=()):
+    prepare(corner)
+    codes, delays = choose_codes(corner, corner.ui_s)
+    latency = BEHAVIOURAL_LATENCY_S if "transmit" in behavioural else transmit_probe(corner, codes)
+    stimulus = Stimulus.prbs(FRAMES)
+    run_spice(corner, "lane", lane_deck(corner, codes, stimulus, latency, behavioural))
+    time, vectors = measure.read_wrdata(corner.folder / "lane.txt", LANE_VECTORS)
+    figures = {"code_tx": codes[0], "code_rx": codes[1], "unit_tx_ps": 1e12 * delays[0],
+               "unit_rx_ps": 1e12 * delays[1], "latency_ps": 1e12 * latency}
+    if "receive" in behavioural:
+        figures["eye_height_mv"] = 1e3 * measure.eye_height(time, vectors["pad"], stimulus.victim, corner.frame_s,
+                                                            corner.vdd / 2)
+        return figures
+    figures |= lane_figures(corner, stimulus, time, vectors)
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Behavioural views, for bring-up by hand only
+# ------------------------------------------------------------------------------
+# A signoff bench never takes these: main() refuses them under signoff.
+
+BEHAVIOURAL_LATENCY_S = 40e-12
+
+
+def behavioural_transmit(stimulus):
+    """Ideal frames behind 50 ohm in place of the transmit die."""
+    slots = [slot for word in stimulus.victim for slot in measure.frame_slots(word)]
+    return [f"Vtx vsrc 0 {nrz(slots, LEAD_S + BEHAVIOURAL_LATENCY_S - EDGE_S / 2, 125e-12, EDGE_S, 0.7)}",
+            "Rtx vsrc v_tx 50", "Ctx v_tx 0 {150f*cap_tx}"]
+
+
+def behavioural_receive():
+    """The receive pad alone; the outputs sit at 0."""
+    return ["Crx v_rx 0 {150f*cap_rx}", "Rrst rst 0 1k", "Rstrobe strobe 0 1k",
+            *[f"Rq{bit} q{bit} 0 1k" for bit in range(8)]]
+
+
+# ------------------------------------------------------------------------------
+# Entry
+# ------------------------------------------------------------------------------
+
+BENCHES = {"lane": lane}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="command benches of the orpwaft lane")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--again", type=Path, help="rerun by hand in the folder of an earlier signoff run")
+    parser.add_argument("--behavioural", default="", help="by hand only: transmit, receive or both, comma separated")
+    arguments = parser.parse_args()
+    behavioural = {part for part in arguments.behavioural.split(",") if part}
+    started = clock.process_time()
+    try:
+        if behavioural - {"transmit", "receive"}:
+            raise BenchError(f"no behavioural view of {behavioural - {'transmit', 'receive'}}")
+        if arguments.again:
+            corner = corner_from_folder(arguments.again)
+        elif behavioural:
+            raise BenchError("behavioural views are for runs by hand (--again), never for a signoff bench")
+        else:
+            corner = corner_from_environment()
+        figures = BENCHES[arguments.bench](corner, behavioural) if behavioural else BENCHES[arguments.bench](corner)
+    except (BenchError, netlists.NetlistError, measure.MeasureError, OSError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    figures["cpu_s"] = corner.cpu_s + clock.process_time() - started
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

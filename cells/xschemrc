@@ -1,0 +1,6 @@
+# xschem set-up for the project's leaf cells
+set XSCHEM_LIBRARY_PATH {}
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
+append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library/devices
+set netlist_type spice
+set spiceprefix 1

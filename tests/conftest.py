@@ -1,0 +1,10 @@
+# ==============================================================================
+# conftest.py    Import paths for the project's tests
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+for folder in ("benches", "flow", "channel", "model"):
+    sys.path.insert(0, str(ROOT / folder))

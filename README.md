@@ -1,0 +1,65 @@
+# orpwaft
+
+orpwaft is a die-to-die data slice for a compute chiplet that talks to a memory or logic chiplet over a
+silicon interposer. A slice carries 16 data lanes, one spare lane and a forwarded 800 MHz word clock over
+2 mm of coupled interposer line. Each lane runs at 8 GBd (6.4 Gb/s of payload) on ASAP7 FinFET models at
+0.7 V. It is a pre-layout design on predictive models, and no compliance with any standard is claimed.
+
+The lane uses the wave-front train (WAFT) serialiser ("Adaptive Network-on-Chip with Wave-Front Train
+Serialization Scheme", section A). Each bit leaves the transmit chain as a wave front, spaced by a
+current-starved delay element and a transmission-gate mux. A pilot wave front leads the frame, and the
+receiver's matched chain latches all eight bits when the pilot reaches its STOP node. No bit-rate clock
+exists on either die.
+
+## 1. Block diagram
+
+```
+ transmit die                                          receive die
+ +----------------------------------+                  +------------------------------------------+
+ | d[7:0] --> serialiser --> driver |--pad--+  2 mm  +-|--pad--> receiver --> deserialiser --> q[7:0] |
+ | wclk  -->  (EN, pilot,   (taper) |       | coupled | |         (self-     (matched chain,   strobe |
+ |             8 units,             |       | line    | |          biased)    STOP, capture)         |
+ | bias + 6-bit DAC --> vrefn/vrefp |       |  x3     | | bias + 6-bit DAC --> vrefn/vrefp          |
+ +----------------------------------+       +---------+ +------------------------------------------+
+                                        neighbour a, neighbour b (PRBS7, own seeds)
+```
+
+A frame is ten unit intervals of 125 ps, exactly one word clock: pilot (1), D0 to D7, precharge (0).
+
+## 2. Results
+
+The table below gives the first results. Each figure names the run that made it. Every figure comes from
+the schematic (no block is drawn), and bit counts are given for transistor runs. See doc/datasheet.rst.
+
+RESULTS_TABLE
+
+## 3. Tools
+
+The project needs these tools on the machine: ngspice 45, xschem, Python 3 with numpy and pytest, and
+`signoff`, the project's sign-off command. `signoff run signoff/orpwaft.toml` judges every row of the
+specification; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed stands in signoff/pending, the one list of unmet rows and unbuilt parts.
+
+## 4. Use
+
+Two commands do all the set-up and runs on a fresh machine of the project's kind:
+
+| Command | Does |
+|---|---|
+| `make lane` | netlists every cell and block, then runs the typical transistor lane and prints its results |
+| `make test` | runs the unit tests, then `signoff run` whole on every configuration in signoff/, then prints signoff/pending |
+
+`bash .ci/run` installs what the project needs and then runs `make test`, as CI does.
+
+## 5. Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | xschem leaf cells and the project's ASAP7 device symbols |
+| spice/ | hand SPICE blocks above the leaf cells |
+| channel/ | interposer line model and its S21 and pulse tools |
+| benches/ | ngspice decks and link.py, the command benches |
+| flow/ | netlisting with wire loads, and the test script |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| tests/ | pytest tests; cases/ holds inputs the project writes |
+| doc/ | datasheet, design review, design notes and plots |
