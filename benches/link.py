@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -193,7 +194,9 @@ def nrz(bits, start, period, edge, high):
 # Characterisation: unit delay against code on each die
 # ------------------------------------------------------------------------------
 
-CHAIN_UNITS = 6
+CHAIN_UNITS = 5
+FIRST_CODES = (32, 40)
+SEARCH_STEPS = 8
 DIES = (("tx", "vdd_tx", ""), ("rx", "vdd_rx", "_rx"))
 
 
@@ -207,56 +210,80 @@ def bias_lines(codes):
     return lines
 
 
-def chain_deck(corner, codes):
+def chain_deck(corner, codes, slowest_s):
     """A short chain of real units on each die, fed through a source impedance, at one code a die."""
+    hold = 1.3 * (CHAIN_UNITS - 1) * slowest_s
+    rise, fall = 50e-12, 50e-12 + hold
     lines = [deck_head(corner, f"unit chains at codes {codes[0]} and {codes[1]}"), *bias_lines(codes)]
     for die, supply, suffix in DIES:
-        lines += [f"Vin_{die} src_{die} 0 PWL(0 0 100p 0 120p {{{supply}}} 1100p {{{supply}}} 1120p 0)",
-                  f"Rin_{die} src_{die} in_{die} 200"]
+        level = corner.vdd if die == "tx" else corner.param("vdd_rx")
+        points = [(0, 0), (rise, 0), (rise + EDGE_S, level), (fall, level), (fall + EDGE_S, 0)]
+        lines += [f"Vin_{die} src_{die} 0 {pwl(points)}", f"Rin_{die} src_{die} in_{die} {SOURCE_OHM}"]
         previous = f"in_{die}"
-        for unit in range(CHAIN_UNITS + 1):
+        for unit in range(CHAIN_UNITS):
             node = f"u{unit}_{die}"
             lines.append(f"Xu{unit}_{die} {previous} 0 0 {supply} {node} fb{unit}_{die} vrefn_{die} vrefp_{die} "
                          f"0 {supply} {supply} 0 waft_unit{suffix}")
             previous = node
-    lines += [".tran 0.5p 2300p", ".control", "run"]
+    lines += [f".tran 1p {fall + hold:.4e} 0 1p", ".control", "run"]
     for die, supply, _ in DIES:
         for edge in (1, 2):
             lines.append(f"meas tran t{edge}a_{die} when v(u1_{die})={{{supply}/2}} cross={edge}")
-            lines.append(f"meas tran t{edge}b_{die} when v(u{CHAIN_UNITS - 1}_{die})={{{supply}/2}} cross={edge}")
+            lines.append(f"meas tran t{edge}b_{die} when v(u{CHAIN_UNITS - 2}_{die})={{{supply}/2}} cross={edge}")
     lines += ["echo run_done", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def unit_delays(corner, codes):
-    text = run_spice(corner, f"chain_{codes[0]}_{codes[1]}", chain_deck(corner, codes))
+def unit_delays(corner, codes, slowest_s=250e-12):
+    """Each die's unit delay, the mean of a rising and a falling wave front over the middle units."""
+    deck = chain_deck(corner, codes, slowest_s)
+    text = run_spice(corner, f"chain_{codes[0]}_{codes[1]}", deck)
     found = meas_values(text, [f"t{edge}{end}_{die}" for die, _, _ in DIES for edge in (1, 2) for end in "ab"])
-    spans = CHAIN_UNITS - 2
+    spans = CHAIN_UNITS - 3
     return [0.5 * sum(found[f"t{edge}b_{die}"] - found[f"t{edge}a_{die}"] for edge in (1, 2)) / spans
             for die, _, _ in DIES]
 
 
 def choose_codes(corner, target_s):
-    """Bisect each die's code for the unit delay nearest the target; a higher code is more current, so faster."""
-    low, high, seen = [0, 0], [2 ** CODE_BITS - 1] * 2, [{}, {}]
+    """Each die's code whose unit delay is nearest the target, found as a bracket of two adjacent codes.
+
+    Two first codes give each die's local slope of log delay against code, which places the guess;
+    then single steps towards the target until adjacent codes lie on both sides. A higher code is faster."""
+    seen = [{}, {}]
 
     def look(codes):
-        for die, delay in enumerate(unit_delays(corner, codes)):
+        slowest = max([max(values.values()) for values in seen if values] + [target_s])
+        for die, delay in enumerate(unit_delays(corner, codes, 1.2 * slowest)):
             seen[die].setdefault(codes[die], delay)
 
-    while any(high[die] - low[die] > 1 for die in (0, 1)):
-        middle = [(low[die] + high[die]) // 2 for die in (0, 1)]
-        look(middle)
+    for code in FIRST_CODES:
+        look([code, code])
+    guess = []
+    for die in (0, 1):
+        slow, fast = (seen[die][code] for code in FIRST_CODES)
+        slope = (math.log(fast) - math.log(slow)) / (FIRST_CODES[1] - FIRST_CODES[0])
+        code = FIRST_CODES[0] + (math.log(target_s) - math.log(slow)) / slope if slope < 0 else FIRST_CODES[0]
+        guess.append(min(2 ** CODE_BITS - 1, max(0, round(code))))
+
+    def bracketed(die):
+        codes = sorted(seen[die])
+        return any(seen[die][a] >= target_s >= seen[die][b] for a, b in zip(codes, codes[1:]) if b == a + 1)
+
+    for _ in range(SEARCH_STEPS):
+        wanted = list(guess)
         for die in (0, 1):
-            if high[die] - low[die] > 1:
-                if seen[die][middle[die]] > target_s:
-                    low[die] = middle[die]
-                else:
-                    high[die] = middle[die]
-    for ends in (low, high):
-        if any(ends[die] not in seen[die] for die in (0, 1)):
-            look(list(ends))
-    chosen = [min((low[die], high[die]), key=lambda code: abs(seen[die][code] - target_s)) for die in (0, 1)]
+            if bracketed(die):
+                wanted[die] = guess[die] if guess[die] in seen[die] else min(seen[die], key=lambda c: abs(c - guess[die]))
+                continue
+            code = guess[die]
+            while code in seen[die]:
+                code += 1 if seen[die][code] > target_s else -1
+            wanted[die] = min(2 ** CODE_BITS - 1, max(0, code))
+            guess[die] = wanted[die]
+        if all(bracketed(die) for die in (0, 1)) or all(wanted[die] in seen[die] for die in (0, 1)):
+            break
+        look(wanted)
+    chosen = [min(seen[die], key=lambda code: abs(seen[die][code] - target_s)) for die in (0, 1)]
     return chosen, [seen[die][chosen[die]] for die in (0, 1)]
 
 
@@ -404,6 +431,96 @@ def lane(corner, behavioural=()):
 
 
 # ------------------------------------------------------------------------------
+# Block benches of the design review
+# ------------------------------------------------------------------------------
+
+PULSE_UNITS = 9
+
+
+def pulse_deck(corner, codes, slowest_s):
+    """A one-UI 1 from rest, then a one-UI 0 between ones, through nine units of each die."""
+    ui = corner.ui_s
+    lines = [deck_head(corner, f"one-UI pulses through {PULSE_UNITS} units"), *bias_lines(codes)]
+    for die, supply, suffix in DIES:
+        level = corner.vdd if die == "tx" else corner.param("vdd_rx")
+        points = [(0, 0), (200e-12, 0), (200e-12 + EDGE_S, level), (200e-12 + ui, level), (200e-12 + ui + EDGE_S, 0),
+                  (1500e-12, 0), (1500e-12 + EDGE_S, level), (2500e-12, level), (2500e-12 + EDGE_S, 0),
+                  (2500e-12 + ui, 0), (2500e-12 + ui + EDGE_S, level)]
+        lines += [f"Vin_{die} src_{die} 0 {pwl(points)}", f"Rin_{die} src_{die} u_in_{die} {SOURCE_OHM}"]
+        previous = f"u_in_{die}"
+        for unit in range(PULSE_UNITS + 1):
+            node = f"u{unit}_{die}"
+            lines.append(f"Xu{unit}_{die} {previous} 0 0 {supply} {node} fb{unit}_{die} vrefn_{die} vrefp_{die} "
+                         f"0 {supply} {supply} 0 waft_unit{suffix}")
+            previous = node
+    stop = 2700e-12 + 1.3 * (PULSE_UNITS + 1) * slowest_s
+    lines += [f".tran 1p {stop:.4e} 0 1p", ".control", "run"]
+    last = PULSE_UNITS - 1
+    for die, _, _ in DIES:
+        half = f"{0.5 * (corner.vdd if die == 'tx' else corner.param('vdd_rx')):.4f}"
+        lines += [f"meas tran one_in_{die} trig v(u_in_{die}) val={half} rise=1 targ v(u_in_{die}) val={half} fall=1",
+                  f"meas tran one_out_{die} trig v(u{last}_{die}) val={half} fall=1 targ v(u{last}_{die}) val={half} rise=1",
+                  f"meas tran zero_in_{die} trig v(u_in_{die}) val={half} fall=2 targ v(u_in_{die}) val={half} rise=3",
+                  f"meas tran zero_out_{die} trig v(u{last}_{die}) val={half} rise=2 targ v(u{last}_{die}) val={half} fall=3"]
+    lines += ["echo run_done", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def pulse(corner):
+    """Width loss of a one-UI bit after nine units, at each die's chosen code (the worse of 1 and 0, each die)."""
+    prepare(corner)
+    codes, delays = choose_codes(corner, corner.ui_s)
+    text = run_spice(corner, "pulse", pulse_deck(corner, codes, max(delays)))
+    found = meas_values(text, [f"{kind}_{end}_{die}" for die, _, _ in DIES for kind in ("one", "zero")
+                               for end in ("in", "out")])
+    figures = {"code_tx": codes[0], "code_rx": codes[1]}
+    for die, _, _ in DIES:
+        losses = [100 * abs(found[f"{kind}_out_{die}"] - found[f"{kind}_in_{die}"]) / found[f"{kind}_in_{die}"]
+                  for kind in ("one", "zero")]
+        figures[f"width_loss_{die}_pct"] = max(losses)
+        figures[f"width_one_{die}_ps"] = 1e12 * found[f"one_out_{die}"]
+        figures[f"width_zero_{die}_ps"] = 1e12 * found[f"zero_out_{die}"]
+    figures["width_loss_pct"] = max(figures["width_loss_tx_pct"], figures["width_loss_rx_pct"])
+    return figures
+
+
+def sweep_figures(delays, low_s=112e-12, high_s=138e-12):
+    """Step, reach and reversals of one die's unit delay against code (a higher code is faster)."""
+    if len(delays) != 2 ** CODE_BITS:
+        raise BenchError(f"a sweep needs {2 ** CODE_BITS} codes, not {len(delays)}")
+    steps, reversals = [], 0
+    for code in range(1, len(delays)):
+        slow, fast = delays[code - 1], delays[code]
+        if max(slow, fast) < low_s or min(slow, fast) > high_s:
+            continue
+        steps.append(abs(slow - fast))
+        reversals += int(fast > slow)
+    return {"step_ps": 1e12 * max(steps) if steps else float("nan"), "reversals": reversals,
+            "fastest_ps": 1e12 * min(delays), "slowest_ps": 1e12 * max(delays)}
+
+
+def dac(corner):
+    """Unit delay against every code on each die."""
+    prepare(corner)
+    sweeps = [[], []]
+    slowest = 400e-12
+    for code in range(2 ** CODE_BITS):
+        for die, delay in enumerate(unit_delays(corner, [code, code], slowest)):
+            sweeps[die].append(delay)
+        slowest = 1.2 * max(sweeps[0][-1], sweeps[1][-1])
+    figures = {}
+    for (die, _, _), delays in zip(DIES, sweeps):
+        figures |= {f"{die}_{name}": value for name, value in sweep_figures(delays).items()}
+        nearest = min(range(len(delays)), key=lambda code: abs(delays[code] - corner.ui_s))
+        figures[f"{die}_code_nearest"] = nearest
+        figures[f"{die}_error_ps"] = 1e12 * (delays[nearest] - corner.ui_s)
+    (corner.folder / "dac_sweep.csv").write_text(
+        "code,tx_ps,rx_ps\n" + "".join(f"{code},{1e12 * a:.3f},{1e12 * b:.3f}\n"
+                                         for code, (a, b) in enumerate(zip(*sweeps))))
+    return figures
+
+
+# ------------------------------------------------------------------------------
 # Behavioural views, for bring-up by hand only
 # ------------------------------------------------------------------------------
 # A signoff bench never takes these: main() refuses them under signoff.
@@ -420,7 +537,7 @@ def behavioural_transmit(stimulus):
 
 def behavioural_receive():
     """The receive pad alone; the outputs sit at 0."""
-    return ["Crx v_rx 0 {150f*cap_rx}", "Rrst rst 0 1k", "Rstrobe strobe 0 1k",
+    return ["Crx v_rx 0 {150f*cap_rx}", "Rrst_load rst 0 1k", "Rstrobe strobe 0 1k",
             *[f"Rq{bit} q{bit} 0 1k" for bit in range(8)]]
 
 
@@ -428,7 +545,7 @@ def behavioural_receive():
 # Entry
 # ------------------------------------------------------------------------------
 
-BENCHES = {"lane": lane}
+BENCHES = {"lane": lane, "pulse": pulse, "dac": dac}
 
 
 def main():

@@ -1,0 +1,53 @@
+# ==============================================================================
+# test_link.py    Known answers for the lane bench's own arithmetic
+# ==============================================================================
+
+import pytest
+
+import link
+
+
+def geometric(start_ps=150.0, ratio=0.99):
+    return [start_ps * 1e-12 * ratio ** code for code in range(64)]
+
+
+def test_sweep_of_a_geometric_dac():
+    figures = link.sweep_figures(geometric())
+    assert figures["reversals"] == 0
+    assert figures["slowest_ps"] == pytest.approx(150.0)
+    assert figures["fastest_ps"] == pytest.approx(150.0 * 0.99 ** 63)
+    # the largest step inside 112 to 138 ps is 1 % of the slowest delay there
+    assert figures["step_ps"] == pytest.approx(0.01 * 150.0 * 0.99 ** 8, rel=0.02)
+
+
+@pytest.mark.parametrize("code", [12, 20])
+def test_sweep_counts_a_reversal_and_its_step(code):
+    delays = geometric()
+    delays[code] = delays[code - 1] + 2e-12
+    figures = link.sweep_figures(delays)
+    assert figures["reversals"] == 1
+    assert figures["step_ps"] == pytest.approx(1e12 * (delays[code] - delays[code + 1]))
+
+
+def test_sweep_ignores_steps_outside_the_range():
+    delays = geometric(start_ps=300.0, ratio=0.98)
+    delays[1] = delays[0] + 50e-12
+    assert link.sweep_figures(delays)["reversals"] == 0
+
+
+def test_sweep_needs_every_code():
+    with pytest.raises(link.BenchError):
+        link.sweep_figures(geometric()[:10])
+
+
+def test_code_nets_least_bit_first():
+    assert link.code_nets(1, "vdd") == "vdd 0 0 0 0 0"
+    assert link.code_nets(32, "vdd") == "0 0 0 0 0 vdd"
+
+
+def test_nrz_edges_follow_the_bits():
+    text = link.nrz([1, 1, 0, 1], 100e-12, 125e-12, 20e-12, 0.7)
+    assert text.startswith("PWL(0.000p 0")
+    assert "100.000p 0 120.000p 0.7" in text
+    assert "350.000p 0.7 370.000p 0" in text
+    assert "475.000p 0 495.000p 0.7" in text
