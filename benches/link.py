@@ -163,7 +163,7 @@ def deck_head(corner, title):
         ".include die_rx.spice",
         f".include {CHANNEL}",
         ".param vdd_tx={vdd}",
-        ".option method=gear reltol=1e-4",
+        ".option method=gear reltol=1e-4 rshunt=1e10",
         "Vsup_tx vdd_tx 0 {vdd_tx}",
         "Vsup_rx vdd_rx 0 {vdd_rx}",
         "",
@@ -195,6 +195,8 @@ def nrz(bits, start, period, edge, high):
 # ------------------------------------------------------------------------------
 
 CHAIN_UNITS = 5
+CHAIN_TAP = "des_tap"
+WIRE_FF = "0.15f"
 FIRST_CODES = (32, 40)
 SEARCH_STEPS = 8
 DIES = (("tx", "vdd_tx", ""), ("rx", "vdd_rx", "_rx"))
@@ -207,6 +209,21 @@ def bias_lines(codes):
         lines.append(f"Xbias_{die} {code_nets(code, f'bsup_{die}')} bsup_{die} vrefn_{die} vrefp_{die} "
                      f"bsup_{die} 0 bias{suffix}")
         lines.append(f"Vbias_{die} bsup_{die} 0 {{{supply}}}")
+        lines.append(f".nodeset v(xbias_{die}.xcore.pbias)=0.38 v(xbias_{die}.xcore.vth)=0.33 "
+                     f"v(xbias_{die}.xcore.gate_loop)=0.57 v(xbias_{die}.xcore.detect)=0.6")
+    return lines
+
+
+def chain_lines(die, supply, suffix, first, units):
+    """Live units loaded as in the serialiser and deserialiser: the next mux, a tap on fb, wire on each net."""
+    lines, previous = [], first
+    for unit in range(units):
+        node, feedback, tap = f"u{unit}_{die}", f"fb{unit}_{die}", f"tap{unit}_{die}"
+        lines += [f"Xu{unit}_{die} {previous} 0 0 {supply} {node} {feedback} vrefn_{die} vrefp_{die} "
+                  f"0 {supply} {supply} 0 waft_unit{suffix}",
+                  f"Xtap{unit}_{die} {feedback} {tap} {supply} 0 {CHAIN_TAP}{suffix}",
+                  *(f"Cw_{net} {net} 0 {{{WIRE_FF}*wire_scale}}" for net in (node, feedback, tap))]
+        previous = node
     return lines
 
 
@@ -219,12 +236,7 @@ def chain_deck(corner, codes, slowest_s):
         level = corner.vdd if die == "tx" else corner.param("vdd_rx")
         points = [(0, 0), (rise, 0), (rise + EDGE_S, level), (fall, level), (fall + EDGE_S, 0)]
         lines += [f"Vin_{die} src_{die} 0 {pwl(points)}", f"Rin_{die} src_{die} in_{die} {SOURCE_OHM}"]
-        previous = f"in_{die}"
-        for unit in range(CHAIN_UNITS):
-            node = f"u{unit}_{die}"
-            lines.append(f"Xu{unit}_{die} {previous} 0 0 {supply} {node} fb{unit}_{die} vrefn_{die} vrefp_{die} "
-                         f"0 {supply} {supply} 0 waft_unit{suffix}")
-            previous = node
+        lines += chain_lines(die, supply, suffix, f"in_{die}", CHAIN_UNITS)
     lines += [f".tran 1p {fall + hold:.4e} 0 1p", ".control", "run"]
     for die, supply, _ in DIES:
         for edge in (1, 2):
@@ -447,12 +459,7 @@ def pulse_deck(corner, codes, slowest_s):
                   (1500e-12, 0), (1500e-12 + EDGE_S, level), (2500e-12, level), (2500e-12 + EDGE_S, 0),
                   (2500e-12 + ui, 0), (2500e-12 + ui + EDGE_S, level)]
         lines += [f"Vin_{die} src_{die} 0 {pwl(points)}", f"Rin_{die} src_{die} u_in_{die} {SOURCE_OHM}"]
-        previous = f"u_in_{die}"
-        for unit in range(PULSE_UNITS + 1):
-            node = f"u{unit}_{die}"
-            lines.append(f"Xu{unit}_{die} {previous} 0 0 {supply} {node} fb{unit}_{die} vrefn_{die} vrefp_{die} "
-                         f"0 {supply} {supply} 0 waft_unit{suffix}")
-            previous = node
+        lines += chain_lines(die, supply, suffix, f"u_in_{die}", PULSE_UNITS + 1)
     stop = 2700e-12 + 1.3 * (PULSE_UNITS + 1) * slowest_s
     lines += [f".tran 1p {stop:.4e} 0 1p", ".control", "run"]
     last = PULSE_UNITS - 1
