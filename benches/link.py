@@ -163,7 +163,7 @@ def deck_head(corner, title):
         ".include die_rx.spice",
         f".include {CHANNEL}",
         ".param vdd_tx={vdd}",
-        ".option method=gear reltol=1e-4 rshunt=1e10",
+        ".option method=gear reltol=1e-4 rshunt=1e10 klu",
         "Vsup_tx vdd_tx 0 {vdd_tx}",
         "Vsup_rx vdd_rx 0 {vdd_rx}",
         "",
@@ -214,6 +214,11 @@ def bias_lines(codes):
     return lines
 
 
+def half_supply(corner, die):
+    """Half of a die's supply as a number; a .control measure can't read a parameter."""
+    return f"{0.5 * (corner.vdd if die == 'tx' else corner.param('vdd_rx')):.4f}"
+
+
 def chain_lines(die, supply, suffix, first, units):
     """Live units loaded as in the serialiser and deserialiser: the next mux, a tap on fb, wire on each net."""
     lines, previous = [], first
@@ -238,10 +243,11 @@ def chain_deck(corner, codes, slowest_s):
         lines += [f"Vin_{die} src_{die} 0 {pwl(points)}", f"Rin_{die} src_{die} in_{die} {SOURCE_OHM}"]
         lines += chain_lines(die, supply, suffix, f"in_{die}", CHAIN_UNITS)
     lines += [f".tran 1p {fall + hold:.4e} 0 1p", ".control", "run"]
-    for die, supply, _ in DIES:
+    for die, _, _ in DIES:
+        half = half_supply(corner, die)
         for edge in (1, 2):
-            lines.append(f"meas tran t{edge}a_{die} when v(u1_{die})={{{supply}/2}} cross={edge}")
-            lines.append(f"meas tran t{edge}b_{die} when v(u{CHAIN_UNITS - 2}_{die})={{{supply}/2}} cross={edge}")
+            lines.append(f"meas tran t{edge}a_{die} when v(u1_{die})={half} cross={edge}")
+            lines.append(f"meas tran t{edge}b_{die} when v(u{CHAIN_UNITS - 2}_{die})={half} cross={edge}")
     lines += ["echo run_done", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -371,7 +377,7 @@ def transmit_probe(corner, codes):
              "Cv_rx v_rx 0 {150f*cap_rx}", "Ra_tx a_tx 0 50", "Rb_tx b_tx 0 50",
              "Ca_rx a_rx 0 {150f*cap_rx}", "Cb_rx b_rx 0 {150f*cap_rx}",
              f".tran 1p {LEAD_S + 1.5 * corner.frame_s:.4e} 0 1p", ".control", "run",
-             f"meas tran pilot when v(v_tx)={{vdd}}/2 rise=1 from={LEAD_S:.4e}",
+             f"meas tran pilot when v(v_tx)={half_supply(corner, 'tx')} rise=1 from={LEAD_S:.4e}",
              "echo run_done", ".endc", ".end", ""]
     text = run_spice(corner, "transmit_probe", "\n".join(lines))
     return meas_values(text, ["pilot"])["pilot"] - LEAD_S
@@ -464,7 +470,7 @@ def pulse_deck(corner, codes, slowest_s):
     lines += [f".tran 1p {stop:.4e} 0 1p", ".control", "run"]
     last = PULSE_UNITS - 1
     for die, _, _ in DIES:
-        half = f"{0.5 * (corner.vdd if die == 'tx' else corner.param('vdd_rx')):.4f}"
+        half = half_supply(corner, die)
         lines += [f"meas tran one_in_{die} trig v(u_in_{die}) val={half} rise=1 targ v(u_in_{die}) val={half} fall=1",
                   f"meas tran one_out_{die} trig v(u{last}_{die}) val={half} fall=1 targ v(u{last}_{die}) val={half} rise=1",
                   f"meas tran zero_in_{die} trig v(u_in_{die}) val={half} fall=2 targ v(u_in_{die}) val={half} rise=3",
