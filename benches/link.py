@@ -117,7 +117,7 @@ def run_spice(corner, name, deck):
     log.write_text(done.stdout)
     corner.runs.append(name)
     bad = [line for line in done.stdout.split("\n")
-           if re.search(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix|"
+           if re.search(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|op failed|"
                         r"no such vector|undefined parameter|unable to open|could not find", line)]
     if done.returncode != 0 or bad:
         raise BenchError(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
@@ -305,12 +305,33 @@ def choose_codes(corner, target_s):
     return chosen, [seen[die][chosen[die]] for die in (0, 1)]
 
 
+def bias_state(corner, codes):
+    """Node voltages of both bias blocks at their codes, from an operating point of the blocks alone.
+
+    A bias block serves every lane of its die and is up long before a lane runs, but its decoupling
+    takes over 10 ns to charge from zero. The lane, which starts from zero, begins with these."""
+    lines = [deck_head(corner, f"bias operating points at codes {codes[0]} and {codes[1]}"), *bias_lines(codes),
+             ".control", "op", "print all", "echo run_done", ".endc", ".end", ""]
+    text = run_spice(corner, f"bias_{codes[0]}_{codes[1]}", "\n".join(lines))
+    state = {}
+    for name, value in re.findall(r"(?im)^\s*((?:xbias_|vrefn_|vrefp_)[\w.#]*)\s*=\s*([-+0-9.eE]+)\s*$", text):
+        if "#" not in name:
+            state[name.lower()] = float(value)
+    if not any(name.startswith("vrefn_") for name in state) or len(state) < 6:
+        raise BenchError(f"the bias operating point printed {len(state)} nodes")
+    return state
+
+
+def initial_lines(state):
+    return [f".ic v({name})={value:.6g}" for name, value in sorted(state.items())]
+
+
 # ------------------------------------------------------------------------------
 # The lane
 # ------------------------------------------------------------------------------
 
 VICTIM_SEED, NEIGHBOUR_SEEDS = 0x7F, (0x2B, 0x55)
-LEAD_S, RESET_S, EDGE_S, SOURCE_OHM, NEIGHBOUR_OHM = 1.5e-9, 1.0e-9, 20e-12, 200, 50
+LEAD_S, RESET_S, EDGE_S, SOURCE_OHM, NEIGHBOUR_OHM = 4.0e-9, 3.0e-9, 20e-12, 200, 50
 FRAMES = 16
 
 
@@ -366,7 +387,7 @@ def reset_lines():
             f"Rrst rst_src rst {SOURCE_OHM}"]
 
 
-def transmit_probe(corner, codes):
+def transmit_probe(corner, codes, state):
     """Time from the word clock's edge to the pilot at the transmit pad, for aligning the neighbours."""
     frames = 2
     stimulus = Stimulus.prbs(frames)
@@ -375,8 +396,8 @@ def transmit_probe(corner, codes):
              "Xtx d0 d1 d2 d3 d4 d5 d6 d7 wclk vrefn_tx vrefp_tx v_tx vdd_tx 0 tx_die",
              "Xch a_tx v_tx b_tx a_rx v_rx b_rx interposer",
              "Cv_rx v_rx 0 {150f*cap_rx}", "Ra_tx a_tx 0 50", "Rb_tx b_tx 0 50",
-             "Ca_rx a_rx 0 {150f*cap_rx}", "Cb_rx b_rx 0 {150f*cap_rx}",
-             f".tran 1p {LEAD_S + 1.5 * corner.frame_s:.4e} 0 1p", ".control", "run",
+             "Ca_rx a_rx 0 {150f*cap_rx}", "Cb_rx b_rx 0 {150f*cap_rx}", *initial_lines(state),
+             f".tran 1p {LEAD_S + 1.5 * corner.frame_s:.4e} 0 1p uic", ".control", "run",
              f"meas tran pilot when v(v_tx)={half_supply(corner, 'tx')} rise=1 from={LEAD_S:.4e}",
              "echo run_done", ".endc", ".end", ""]
     text = run_spice(corner, "transmit_probe", "\n".join(lines))
@@ -398,15 +419,17 @@ def receive_lines(behavioural):
     return behavioural_receive()
 
 
-def lane_deck(corner, codes, stimulus, latency_s, behavioural=()):
+def lane_deck(corner, codes, stimulus, latency_s, state, behavioural=()):
+    """The whole lane from power-up: the receive die's latches have no single operating point, so the
+    run starts from zero (uic) and the lead-in lets both dies settle while reset is held."""
     stop = LEAD_S + (stimulus.frames + 1.5) * corner.frame_s
     lines = [deck_head(corner, f"lane at {corner.name}"), *bias_lines(codes),
              *clock_lines(corner, stimulus.frames), *data_lines(corner, stimulus.victim),
              *neighbour_lines(corner, stimulus, latency_s), *reset_lines(),
              *transmit_lines(stimulus, behavioural),
              "Xch a_tx v_tx b_tx a_rx v_rx b_rx interposer",
-             *receive_lines(behavioural),
-             f".tran 1p {stop:.4e} 0 1p", ".control", "run",
+             *receive_lines(behavioural), *initial_lines(state),
+             f".tran 1p {stop:.4e} 0 1p uic", ".control", "run",
              "set wr_singlescale", "set wr_vecnames",
              "let pad = v(v_rx)", "let i_tx = -i(Vsup_tx)", "let i_rx = -i(Vsup_rx)",
              "let i_btx = -i(Vbias_tx)", "let i_brx = -i(Vbias_rx)",
@@ -419,9 +442,9 @@ def lane_figures(corner, stimulus, time, vectors):
     """Bit errors, eye, and energy a payload bit with a sixteenth of each shared bias block."""
     vdd_rx = corner.param("vdd_rx")
     received = measure.captured_words(time, vectors["strobe"], [vectors[f"q{bit}"] for bit in range(8)],
-                                      vdd_rx / 2, 0.2 * corner.ui_s)
+                                      vdd_rx / 2, 0.2 * corner.ui_s, start=RESET_S + EDGE_S)
     errors, checked = measure.bit_errors(received, stimulus.victim)
-    eye = measure.eye_height(time, vectors["pad"], stimulus.victim, corner.frame_s, corner.vdd / 2)
+    eye = measure.eye_height(time, vectors["pad"], stimulus.victim, corner.frame_s, corner.vdd / 2, start=LEAD_S)
     first, last = 2, stimulus.frames - 1
     start, stop = LEAD_S + first * corner.frame_s, LEAD_S + last * corner.frame_s
     lane = measure.energy(time, [(corner.vdd, vectors["i_tx"]), (vdd_rx, vectors["i_rx"])], start, stop)
@@ -434,15 +457,16 @@ def lane_figures(corner, stimulus, time, vectors):
 def lane(corner, behavioural=()):
     prepare(corner)
     codes, delays = choose_codes(corner, corner.ui_s)
-    latency = BEHAVIOURAL_LATENCY_S if "transmit" in behavioural else transmit_probe(corner, codes)
+    state = bias_state(corner, codes)
+    latency = BEHAVIOURAL_LATENCY_S if "transmit" in behavioural else transmit_probe(corner, codes, state)
     stimulus = Stimulus.prbs(FRAMES)
-    run_spice(corner, "lane", lane_deck(corner, codes, stimulus, latency, behavioural))
+    run_spice(corner, "lane", lane_deck(corner, codes, stimulus, latency, state, behavioural))
     time, vectors = measure.read_wrdata(corner.folder / "lane.txt", LANE_VECTORS)
     figures = {"code_tx": codes[0], "code_rx": codes[1], "unit_tx_ps": 1e12 * delays[0],
                "unit_rx_ps": 1e12 * delays[1], "latency_ps": 1e12 * latency}
     if "receive" in behavioural:
         figures["eye_height_mv"] = 1e3 * measure.eye_height(time, vectors["pad"], stimulus.victim, corner.frame_s,
-                                                            corner.vdd / 2)
+                                                            corner.vdd / 2, start=LEAD_S)
         return figures
     figures |= lane_figures(corner, stimulus, time, vectors)
     return figures

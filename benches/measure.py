@@ -84,12 +84,14 @@ def sample(time, signal, at):
 # Bit comparison
 # ------------------------------------------------------------------------------
 
-def captured_words(time, strobe, outputs, level, settle):
-    """The word on q[7:0] just after each rising strobe; outputs is [q0, ..., q7]."""
+def captured_words(time, strobe, outputs, level, settle, start=0.0):
+    """The word on q[7:0] just after each rising strobe from start on; outputs is [q0, ..., q7]."""
     if len(outputs) != 8:
         raise MeasureError("a captured word needs eight outputs")
     found = []
     for edge in crossings(time, strobe, level, rising=True):
+        if edge < start:
+            continue
         if edge + settle > time[-1]:
             break
         found.append([int(sample(time, q, edge + settle) > level) for q in outputs])
@@ -114,9 +116,11 @@ def bit_errors(received, sent):
 # Eye at the pad
 # ------------------------------------------------------------------------------
 
-def pilot_edges(time, pad, level, frame_s, frames):
-    """The pilot of each frame: the rising crossing nearest to its place in the frame train."""
+def pilot_edges(time, pad, level, frame_s, frames, start=0.0):
+    """The pilot of each frame: the rising crossing nearest to its place in the train that starts
+    with the first rising crossing after start."""
     rising = crossings(time, pad, level, rising=True)
+    rising = rising[rising >= start]
     if len(rising) == 0:
         raise MeasureError("the pad never rises")
     first = rising[0]
@@ -130,12 +134,12 @@ def pilot_edges(time, pad, level, frame_s, frames):
     return np.array(edges)
 
 
-def eye_height(time, pad, frames_sent, frame_s, level, skip=0):
+def eye_height(time, pad, frames_sent, frame_s, level, start=0.0):
     """Lowest 1 less highest 0 at the slot centres, each slot placed from its own frame's pilot."""
-    edges = pilot_edges(time, pad, level, frame_s, len(frames_sent))
+    edges = pilot_edges(time, pad, level, frame_s, len(frames_sent), start)
     slot = frame_s / 10
     ones, zeros = [], []
-    for edge, word in list(zip(edges, frames_sent))[skip:]:
+    for edge, word in zip(edges, frames_sent):
         for index, value in enumerate(frame_slots(word)):
             (ones if value else zeros).append(float(sample(time, pad, edge + (index + 0.5) * slot)))
     if not ones or not zeros:

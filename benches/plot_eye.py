@@ -31,7 +31,7 @@ def main():
     time, vectors = measure.read_wrdata(arguments.folder / "lane.txt", link.LANE_VECTORS)
     ui = arguments.ui_ps * 1e-12
     stimulus = link.Stimulus.prbs(link.FRAMES)
-    edges = measure.pilot_edges(time, vectors["pad"], arguments.vdd / 2, 10 * ui, stimulus.frames)
+    edges = measure.pilot_edges(time, vectors["pad"], arguments.vdd / 2, 10 * ui, stimulus.frames, link.LEAD_S)
 
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     for edge in edges:

@@ -88,6 +88,13 @@ def test_captured_words_sample_after_rising_strobe():
     assert measure.captured_words(time, 0.7 - strobe, outputs, 0.35, 25e-12) == [second, third]
 
 
+def test_captured_words_from_the_start_time_on():
+    time = np.arange(0, 3e-9, 1e-12)
+    strobe = np.where(((time > 0.5e-9) & (time < 0.7e-9)) | ((time > 1.75e-9) & (time < 1.95e-9)), 0.7, 0.0)
+    outputs = [np.where(time < 1.0e-9, 0.0, 0.7) for _ in range(8)]
+    assert measure.captured_words(time, strobe, outputs, 0.35, 25e-12, start=1.0e-9) == [[1] * 8]
+
+
 # ------------------------------------------------------------------------------
 # Eye
 # ------------------------------------------------------------------------------
@@ -117,6 +124,15 @@ def test_eye_height_takes_the_worst_zero():
 def test_eye_height_is_referenced_to_each_pilot():
     time, pad = line_waveform(WORDS, high=0.6, start=160e-12)
     assert measure.eye_height(time, pad, WORDS, FRAME, 0.3) == pytest.approx(0.6, abs=0.01)
+
+
+def test_eye_height_ignores_edges_before_the_start():
+    time, pad = line_waveform(WORDS, high=0.6, start=600e-12)
+    early = (time > 100e-12) & (time < 200e-12)
+    pad = pad + np.where(early, 0.6, 0.0)
+    assert measure.eye_height(time, pad, WORDS, FRAME, 0.3, start=400e-12) == pytest.approx(0.6, abs=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.eye_height(time, pad, WORDS, FRAME, 0.3)
 
 
 def test_eye_height_fails_without_pilots():
