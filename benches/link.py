@@ -232,11 +232,12 @@ def chain_lines(die, supply, suffix, first, units):
     return lines
 
 
-def chain_deck(corner, codes, slowest_s):
+def chain_deck(corner, codes, slowest_s, state):
     """A short chain of real units on each die, fed through a source impedance, at one code a die."""
     hold = 1.3 * (CHAIN_UNITS - 1) * slowest_s
     rise, fall = 50e-12, 50e-12 + hold
-    lines = [deck_head(corner, f"unit chains at codes {codes[0]} and {codes[1]}"), *bias_lines(codes)]
+    lines = [deck_head(corner, f"unit chains at codes {codes[0]} and {codes[1]}"), *bias_lines(codes),
+             *guess_lines(state)]
     for die, supply, suffix in DIES:
         level = corner.vdd if die == "tx" else corner.param("vdd_rx")
         points = [(0, 0), (rise, 0), (rise + EDGE_S, level), (fall, level), (fall + EDGE_S, 0)]
@@ -254,7 +255,7 @@ def chain_deck(corner, codes, slowest_s):
 
 def unit_delays(corner, codes, slowest_s=250e-12):
     """Each die's unit delay, the mean of a rising and a falling wave front over the middle units."""
-    deck = chain_deck(corner, codes, slowest_s)
+    deck = chain_deck(corner, codes, slowest_s, bias_state(corner, codes))
     text = run_spice(corner, f"chain_{codes[0]}_{codes[1]}", deck)
     found = meas_values(text, [f"t{edge}{end}_{die}" for die, _, _ in DIES for edge in (1, 2) for end in "ab"])
     spans = CHAIN_UNITS - 3
@@ -322,8 +323,17 @@ def bias_state(corner, codes):
     return state
 
 
-def initial_lines(state):
-    return [f".ic v({name})={value:.6g}" for name, value in sorted(state.items())]
+def guess_lines(state):
+    """The bias blocks' own operating point as a start for a larger circuit's."""
+    return [f".nodeset v({name})={value:.6g}" for name, value in sorted(state.items())]
+
+
+def initial_lines(corner, state):
+    """Supplies and bias nodes at their running values. Under uic a capacitor not named here starts
+    empty, so the supply nodes are given too, or the decoupling from vrefp to vdd drags vrefp up."""
+    supplies = {"vdd_tx": corner.vdd, "bsup_tx": corner.vdd, "vdd_rx": corner.param("vdd_rx"),
+                "bsup_rx": corner.param("vdd_rx")}
+    return [f".ic v({name})={value:.6g}" for name, value in sorted((supplies | state).items())]
 
 
 # ------------------------------------------------------------------------------
@@ -396,7 +406,7 @@ def transmit_probe(corner, codes, state):
              "Xtx d0 d1 d2 d3 d4 d5 d6 d7 wclk vrefn_tx vrefp_tx v_tx vdd_tx 0 tx_die",
              "Xch a_tx v_tx b_tx a_rx v_rx b_rx interposer",
              "Cv_rx v_rx 0 {150f*cap_rx}", "Ra_tx a_tx 0 50", "Rb_tx b_tx 0 50",
-             "Ca_rx a_rx 0 {150f*cap_rx}", "Cb_rx b_rx 0 {150f*cap_rx}", *initial_lines(state),
+             "Ca_rx a_rx 0 {150f*cap_rx}", "Cb_rx b_rx 0 {150f*cap_rx}", *initial_lines(corner, state),
              f".tran 1p {LEAD_S + 1.5 * corner.frame_s:.4e} 0 1p uic", ".control", "run",
              f"meas tran pilot when v(v_tx)={half_supply(corner, 'tx')} rise=1 from={LEAD_S:.4e}",
              "echo run_done", ".endc", ".end", ""]
@@ -428,7 +438,7 @@ def lane_deck(corner, codes, stimulus, latency_s, state, behavioural=()):
              *neighbour_lines(corner, stimulus, latency_s), *reset_lines(),
              *transmit_lines(stimulus, behavioural),
              "Xch a_tx v_tx b_tx a_rx v_rx b_rx interposer",
-             *receive_lines(behavioural), *initial_lines(state),
+             *receive_lines(behavioural), *initial_lines(corner, state),
              f".tran 1p {stop:.4e} 0 1p uic", ".control", "run",
              "set wr_singlescale", "set wr_vecnames",
              "let pad = v(v_rx)", "let i_tx = -i(Vsup_tx)", "let i_rx = -i(Vsup_rx)",
@@ -482,7 +492,8 @@ PULSE_UNITS = 9
 def pulse_deck(corner, codes, slowest_s):
     """A one-UI 1 from rest, then a one-UI 0 between ones, through nine units of each die."""
     ui = corner.ui_s
-    lines = [deck_head(corner, f"one-UI pulses through {PULSE_UNITS} units"), *bias_lines(codes)]
+    lines = [deck_head(corner, f"one-UI pulses through {PULSE_UNITS} units"), *bias_lines(codes),
+             *guess_lines(bias_state(corner, codes))]
     for die, supply, suffix in DIES:
         level = corner.vdd if die == "tx" else corner.param("vdd_rx")
         points = [(0, 0), (200e-12, 0), (200e-12 + EDGE_S, level), (200e-12 + ui, level), (200e-12 + ui + EDGE_S, 0),

@@ -15,7 +15,7 @@
 .include ../../build/spice/serialiser.sp
 
 .param wire_scale=1 res_tx=1 cap_tx=1
-.param supply=0.70 bias_n=0.3425 bias_p=0.3515
+.param supply=0.70 bias_n=0.3437 bias_p=0.3503
 .options temp=25 tnom=25
 
 * ------------------------------------------------------------------------------
