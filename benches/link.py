@@ -449,7 +449,10 @@ def lane_deck(corner, codes, stimulus, latency_s, state, behavioural=()):
 
 
 def lane_figures(corner, stimulus, time, vectors):
-    """Bit errors, eye, and energy a payload bit with a sixteenth of each shared bias block."""
+    """Bit errors, eye, and energy a payload bit with a sixteenth of each shared bias block.
+
+    The specification's energy also holds a sixteenth of the clock lane, which is not built yet, so the
+    figure here is named for what it holds and energy_pj_per_bit is not printed."""
     vdd_rx = corner.param("vdd_rx")
     received = measure.captured_words(time, vectors["strobe"], [vectors[f"q{bit}"] for bit in range(8)],
                                       vdd_rx / 2, 0.2 * corner.ui_s, start=RESET_S + EDGE_S)
@@ -461,7 +464,7 @@ def lane_figures(corner, stimulus, time, vectors):
     shared = measure.energy(time, [(corner.vdd, vectors["i_btx"]), (vdd_rx, vectors["i_brx"])], start, stop)
     payload = 8 * (last - first)
     return {"bit_errors": errors, "bits_checked": checked, "frames_captured": len(received),
-            "eye_height_mv": 1e3 * eye, "energy_pj_per_bit": 1e12 * (lane + shared / 16) / payload}
+            "eye_height_mv": 1e3 * eye, "energy_lane_pj_per_bit": 1e12 * (lane + shared / 16) / payload}
 
 
 def lane(corner, behavioural=()):

@@ -34,4 +34,102 @@ first and each data bit follows one unit later. The receive chain latches all ei
 pilot reaches its STOP tap, then captures them, clears itself to its rest pattern and re-arms.
 No bit-rate clock exists on either die.
 
-DATASHEET_BODY
+2. Blocks
+=========
+
+Table 2 lists the blocks of a lane. Leaf cells are xschem schematics in cells/, and the blocks
+above them are hand SPICE in spice/. Every local net carries an estimated wire load of 0.15 fF
+times wire_scale, added when the netlists are built, and every resistor and capacitor follows its
+die's spread (res_tx, cap_tx on the transmit die and res_rx, cap_rx on the receive die).
+
+.. list-table:: Table 2. Blocks of a lane
+   :header-rows: 1
+
+   * - Block
+     - Die
+     - Ports
+     - Leaf cells
+   * - serialiser
+     - TX
+     - d[7:0], wclk, vrefn, vrefp, sout, vdd, vss
+     - waft_mux, waft_de, ser_en_gate, ser_en_driver, ser_load_true, ser_load_invert, des_tap
+   * - driver
+     - TX
+     - in, pad, vdd, vss
+     - tx_drv
+   * - receiver
+     - RX
+     - pad, out, vdd, vss
+     - rx_amp
+   * - deserialiser
+     - RX
+     - in, rst, vrefn, vrefp, q[7:0], strobe, vdd, vss
+     - waft_mux, waft_de, des_tap, des_hold_lo, des_hold_hi, des_stop, des_freeze, des_flop,
+       des_timer, des_delay, des_strobe
+   * - bias
+     - both
+     - c[5:0], en, vrefn, vrefp, vdd, vss
+     - bias_core, bias_dac
+
+The bias block of a die serves every lane of that die, so the lane bench places it outside the
+die wrappers (tx_die, rx_die) on its own supply and charges a lane one sixteenth of its energy.
+
+3. Results
+==========
+
+Table 3 gives the results of this build. Every figure comes from the schematic (nothing is drawn),
+on ngspice 45 with the ASAP7 models. Transistor runs state their bit count, and no error rate is
+claimed from them.
+
+RESULTS_TABLE
+
+Figure doc/channel_loss.png shows the channel's insertion loss and crosstalk, and
+doc/eye_tt.png the victim's eye at the receive pad in the typical lane run.
+
+4. Changes from the published circuit
+=====================================
+
+The published WAFT serialiser linked blocks on one die in 0.18 um CMOS at 1.8 V ("Adaptive
+Network-on-Chip with Wave-Front Train Serialization Scheme", section A). Table 4 lists each change
+made here and the simulation or case that forced it.
+
+.. list-table:: Table 4. Changes from the published circuit
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Change
+     - Forced by
+   * - The two chains sit on different dies, each with its own bias block and a 6-bit trim DAC.
+     - The dies take corners independently. At fixed references the unit delay needs vrefn of
+       0.337 V at tt 25 C, 0.367 V at ss 0 C and 0.287 V at ff 105 C for 125 ps (unit block
+       deck), so each die must trim itself.
+   * - Polarity is kept by position: the clear forces the alternating rest pattern, the tail of
+       the transmit chain is tied to vdd, odd bits are loaded inverted, and the capture register
+       restores true data.
+     - Design review case R1 (three inversions a unit); deserialiser walking-one and walking-zero
+       bench at tt.
+   * - The receive latch takes its hold input from the delay element's second inversion (fb).
+     - Feeding a three-inversion unit's output back to its own mux makes a ring oscillator, not a
+       latch.
+   * - STOP sits 8.5 units beyond latch node 0, less the typical STOP-to-freeze delay, and detects
+       the pilot's polarity.
+     - Design review cases R2 and R5.
+   * - The receive chain is cleared and re-armed every frame, and its release is timed by starved
+       delay elements on the die's own references.
+     - Design review cases R1 and S5: an early release lets the tail of D7 start a false frame.
+   * - Starving is spread over all three inversions of the delay element.
+     - Design review case R8; pulse bench: a one-UI bit through nine units.
+   * - Geometric trim DAC of about 1 % a code, and a current-subtraction reference at 0.7 V.
+     - Design review case R9; DAC sweep bench.
+   * - EN low time from a starved delay element, tracking TU.
+     - A trim error of a few picoseconds must never cut D7 short.
+   * - Unterminated 42 ohm tapered driver and self-biased inverter receiver for the interposer.
+     - Driver and receiver block decks on the interposer model: a 50 ohm driver closes the slow
+       eye to 540 mV with both neighbours switching and worsens the skewed pairings' duty cycle.
+
+5. Open items
+=============
+
+Every row and part not yet met or built stands on signoff/pending with its reason, and CI prints
+that list. The clock lane, the replica rings, the logic, its flow, the link model, the mismatch
+draws and the four planted faults are not built yet.

@@ -71,4 +71,80 @@ otherwise.
      - Two resistors named Rrst.
      - The behavioural view's load is named apart.
 
+1.4 Lane integration
+--------------------
+
+.. list-table:: Table 4. Lane integration
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The lane's operating point failed (gmin and source stepping) once the neighbour sources
+       were connected, though the transmit die alone converged.
+     - Numerical, with the default sparse solver. The same deck converged with KLU.
+     - The lane decks run with KLU. No deck of the project uses .noise, which KLU breaks.
+   * - With the receive die in place the operating point failed again.
+     - The receive die's latches and capture flops have more than one DC solution.
+     - The lane starts from zero (uic), and reset is held for 3 ns while both dies settle; the
+       words are compared from the first strobe after reset.
+   * - Started from zero, the bias block needed over 10 ns to charge its 1 pF decoupling
+       (vrefn 0.26 V at 10 ns against 0.34 V running).
+     - The reference currents are tens of microamperes.
+     - Each run first finds both bias blocks' operating point at the chosen codes, and the lane
+       starts with those node voltages. The block serves every lane and is up long before a lane
+       runs, so this is its normal state.
+   * - With those initial voltages the transmit die sent nothing: vrefp sat at 0.95 V.
+     - Under uic a capacitor whose nodes are not all given starts empty, so the decoupling from
+       vrefp to vdd pulled vrefp to the supply and beyond.
+     - The supply nodes are given their voltages as initial conditions too.
+   * - Two strobes and two corrupted words before the first frame (transistor lane at tt with an
+       ideal stand-in for the bias).
+     - Starting from zero, the transmit chain sends its settling edges onto the line, and reset
+       was released at 1 ns while they still arrived.
+     - Lead-in of 4 ns with reset held to 3 ns; strobes before the end of reset are not counted,
+       and the eye is taken from the first pilot after the first word-clock edge. After the fix
+       the same run captured 16 words with no error.
+   * - The unit-chain characterisation cost 25 s a run.
+     - A fixed long stimulus and 0.5 ps steps.
+     - Five units, 1 ps steps, the stimulus sized from the slowest unit seen, and a code search
+       that starts from the local slope of log delay against code (three to five runs a die pair).
+
+1.5 Serialiser
+--------------
+
+.. list-table:: Table 5. Serialiser
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The pilot edge had no clean crossing at sout.
+     - With a plain precharge transmission gate at sout, release shared charge between sout and
+       the weak pilot output, which jumped to about 0.35 V and then crept up.
+     - The precharge mux is a tenth unit with its own delay element, loaded with vdd.
+   * - D7 cut to about 70 ps.
+     - Boosting the precharge unit while the front that ends D7 was still inside it.
+     - That unit is never boosted. Its loaded value equals its resting value, so it needs no
+       settling.
+   * - D7 came out 6 ps short.
+     - Its closing edge launched from a tail tied to the rail is faster than an edge launched from
+       a unit output.
+     - The tail is a held unit (in and load at vdd).
+   * - Data fronts launched up to 7 ps late, and the pilot led the grid by 11 ps at tt.
+     - Boost was still on at release.
+     - The boost window closes about two gate delays before the muxes switch back.
+   * - The load at ss 105 C grew from 76 to 92 ps.
+     - Boost opened 20 to 40 ps ahead of select and drained the stages' tail nodes.
+     - Boost and select open on the same word-clock edge.
+   * - EN low reached 112 ps at ff 105 C and shrank at ss, where the load is slowest.
+     - The window closed on the delay element's output less gate delays.
+     - The window closes on the delay element's fb output plus gate delays (96 to 106 ps).
+   * - The pilot led the data grid by 1.6 to 5.6 ps.
+     - Boosted units launch slower than the never-boosted precharge unit.
+     - The precharge unit's mux is released slightly later. A residual of -2.6 to +3.1 ps
+       remains, counted in the common sampling offset.
+
 NOTES_MORE

@@ -98,4 +98,56 @@ and moderate where a budget or a run is short.
 3. Second round
 ===============
 
-SECOND_ROUND
+The second round worked five cases through the plan by reading alone. Table 2 lists them with
+their state in this build. A case whose part is not built stands on signoff/pending under its own
+key, and its rule is written here so that the part is built to it.
+
+.. list-table:: Table 2. Second-round findings
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix or rule
+     - State and coverage
+   * - S1
+     - Codes frozen after training. A receive die trained at 0.665 V whose supply then rises to
+       0.735 V moves D7's sampling point by about 42 ps against about 24 ps of margin a side, and
+       drift over temperature has no budget.
+     - serious
+     - Both rings are counted periodically in mission mode and each code is stepped by one at a
+       time, keeping the receive offset found in training. The drift left after that is a line of
+       the margin budget, and the training bench gets a drift case.
+     - Not built yet (rings and logic). Pending as case-drift-retrim.
+   * - S2
+     - The receive sweep can lose strobes at its slow codes, so the retimer write pointers of two
+       lanes end a word apart while each lane's own PRBS check still passes.
+     - serious
+     - After the final receive code is set, the lines are held idle, every deserialiser and
+       retimer pointer is reset, all lanes restart on one common frame, and a cross-lane marker is
+       checked before mission mode.
+     - Not built yet (logic). Pending as case-retimer-realign.
+   * - S3
+     - The serialiser has no input register, so data that changes inside the load window (EN low
+       for about 0.8 TU after the word-clock edge) loads partly old and partly new bits.
+     - serious
+     - The logic launches d[7:0] from falling-edge registers, and the flow constrains their setup
+       and hold against the EN window. The lane bench changes d[7:0] at the word clock's falling
+       edge, half a frame before the load.
+     - Lane bench follows the rule (PRBS at tt). The registers and the flow constraint are not
+       built yet. Pending as case-load-window.
+   * - S4
+     - One weak lane that passes only at the edge of the common window pulls the shared receive
+       code to the last passing code of every healthy lane.
+     - serious
+     - A minimum common window width. A lane that narrows the window below it is treated as
+       failed, the centre is taken on the others, and more than one dropped lane is unrepairable.
+     - Not built yet (logic). Pending as case-weak-lane-window.
+   * - S5
+     - A fast receive die releases its chain before D7 has left the chain's input, so the rest of
+       D7 enters the cleared chain with pilot polarity and STOP fires early.
+     - serious
+     - The release is timed from starved delay elements on the die's own references, so it tracks
+       the unit delay, and it must come after the latest end of D7 at every pairing.
+     - S5_STATE
