@@ -313,13 +313,47 @@ def bias_state(corner, codes):
     takes over 10 ns to charge from zero. The lane, which starts from zero, begins with these."""
     lines = [deck_head(corner, f"bias operating points at codes {codes[0]} and {codes[1]}"), *bias_lines(codes),
              ".control", "op", "print all", "echo run_done", ".endc", ".end", ""]
-    text = run_spice(corner, f"bias_{codes[0]}_{codes[1]}", "\n".join(lines))
+    try:
+        text = run_spice(corner, f"bias_{codes[0]}_{codes[1]}", "\n".join(lines))
+    except BenchError:
+        return bias_settled(corner, codes)
     state = {}
     for name, value in re.findall(r"(?im)^\s*((?:xbias_|vrefn_|vrefp_)[\w.#]*)\s*=\s*([-+0-9.eE]+)\s*$", text):
         if "#" not in name:
             state[name.lower()] = float(value)
     if not any(name.startswith("vrefn_") for name in state) or len(state) < 6:
         raise BenchError(f"the bias operating point printed {len(state)} nodes")
+    return state
+
+
+BIAS_SETTLE_S, BIAS_SETTLED_V = 60e-9, 0.5e-3
+
+
+def bias_settled(corner, codes):
+    """Where the operating point fails, the bias blocks are powered up from zero until they settle."""
+    name = f"bias_{codes[0]}_{codes[1]}_up"
+    supplies = {"vdd_tx": corner.vdd, "bsup_tx": corner.vdd, "vdd_rx": corner.param("vdd_rx"),
+                "bsup_rx": corner.param("vdd_rx")}
+    lines = [deck_head(corner, f"bias power-up at codes {codes[0]} and {codes[1]}"), *bias_lines(codes),
+             *(f".ic v({node})={value:.6g}" for node, value in supplies.items()),
+             ".control", f"tran 10p {BIAS_SETTLE_S:.3e} 0 20p uic", "set wr_singlescale", "set wr_vecnames",
+             f"wrdata {name}.txt all", "echo run_done", ".endc", ".end", ""]
+    run_spice(corner, name, "\n".join(lines))
+    rows = (corner.folder / f"{name}.txt").read_text().split("\n")
+    header = rows[0].split()
+    values = [[float(word) for word in row.split()] for row in rows[1:] if row.strip()]
+    if len(values) < 10 or any(len(row) != len(header) for row in values):
+        raise BenchError(f"{name}.txt is cut off or garbled")
+    times = [row[0] for row in values]
+    earlier = max(index for index, time in enumerate(times) if time <= 0.8 * BIAS_SETTLE_S)
+    state = {}
+    for index, node in enumerate(header[1:], start=1):
+        node = node.lower()
+        if "#" in node or not node.startswith(("xbias_", "vrefn_", "vrefp_")):
+            continue
+        state[node] = values[-1][index]
+        if node.startswith(("vrefn_", "vrefp_")) and abs(values[-1][index] - values[earlier][index]) > BIAS_SETTLED_V:
+            raise BenchError(f"{node} still moves after {1e9 * BIAS_SETTLE_S:.0f} ns of power-up")
     return state
 
 
@@ -550,6 +584,14 @@ def sweep_figures(delays, low_s=112e-12, high_s=138e-12):
             "fastest_ps": 1e12 * min(delays), "slowest_ps": 1e12 * max(delays)}
 
 
+def step_at(delays, target_s):
+    """The step between the two adjacent codes whose delays bracket the target (a higher code is faster)."""
+    for code in range(1, len(delays)):
+        if delays[code - 1] >= target_s >= delays[code]:
+            return delays[code - 1] - delays[code]
+    raise BenchError(f"no two adjacent codes bracket {1e12 * target_s:.1f} ps")
+
+
 def dac(corner):
     """Unit delay against every code on each die."""
     prepare(corner)
@@ -565,6 +607,8 @@ def dac(corner):
         nearest = min(range(len(delays)), key=lambda code: abs(delays[code] - corner.ui_s))
         figures[f"{die}_code_nearest"] = nearest
         figures[f"{die}_error_ps"] = 1e12 * (delays[nearest] - corner.ui_s)
+        for target_ps in (125, 138):
+            figures[f"{die}_step_at_{target_ps}_ps"] = 1e12 * step_at(delays, target_ps * 1e-12)
     (corner.folder / "dac_sweep.csv").write_text(
         "code,tx_ps,rx_ps\n" + "".join(f"{code},{1e12 * a:.3f},{1e12 * b:.3f}\n"
                                          for code, (a, b) in enumerate(zip(*sweeps))))

@@ -33,7 +33,7 @@ def main():
     stimulus = link.Stimulus.prbs(link.FRAMES)
     edges = measure.pilot_edges(time, vectors["pad"], arguments.vdd / 2, 10 * ui, stimulus.frames, link.LEAD_S)
 
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    figure, axes = plt.subplots(figsize=(6.0, 3.6), dpi=80)
     for edge in edges:
         for slot in range(10):
             start = edge + (slot - 0.5) * ui

@@ -81,7 +81,56 @@ Table 3 gives the results of this build. Every figure comes from the schematic (
 on ngspice 45 with the ASAP7 models. Transistor runs state their bit count, and no error rate is
 claimed from them.
 
-RESULTS_TABLE
+.. list-table:: Table 3. Results of this build
+   :header-rows: 1
+   :widths: 30 14 14 42
+
+   * - Figure
+     - Value
+     - Limit
+     - Run and source
+   * - PRBS7 bit errors, typical lane, both neighbours switching
+     - 0 of 128
+     - 0 of at least 127
+     - lane bench at tt (signoff sim), transistor lane, schematic
+   * - Victim eye height at the receive pad
+     - 610 mV
+     - at least 300 mV at ss
+     - lane bench at tt, schematic (the ss figure is in Table 3a)
+   * - Energy a payload bit, both ends and a sixteenth of each bias block
+     - 0.154 pJ
+     - 0.6 pJ with the clock lane's sixteenth
+     - lane bench at tt, schematic; the clock lane is not built
+   * - PRBS7 bit errors at 10 GBd (stretch)
+     - 0 of 128
+     - 0
+     - lane bench at tt with ui_ps = 100, schematic
+   * - Trim codes found at tt (transmit, receive)
+     - 35, 35
+     - 0 to 63
+     - lane bench at tt, unit chains at 125.3 ps
+   * - Channel insertion loss at 4 GHz, line alone
+     - 2.098 dB
+     - 2.0 to 2.2 dB
+     - channel deck at tt, model
+   * - Coupling of each neighbour
+     - 15.56 %
+     - at least 15 %
+     - channel deck at tt, model
+   * - Driver output resistance at mid-swing (up, down)
+     - 41.5, 41.6 ohm
+     - 40 to 60 ohm
+     - driver block deck at tt, schematic
+   * - One-UI width loss through nine units at the chosen code
+     - 3.5 %
+     - at most 10 %
+     - pulse bench at tt (link.py pulse), schematic
+   * - Serialiser load with boost at ss 105 C
+     - 75.3 ps
+     - 62.5 ps (design target, 0.5 TU)
+     - serialiser block deck at five conditions, schematic; missed, see section 5
+
+CORNER_TABLE
 
 Figure doc/channel_loss.png shows the channel's insertion loss and crosstalk, and
 doc/eye_tt.png the victim's eye at the receive pad in the typical lane run.

@@ -51,3 +51,12 @@ def test_nrz_edges_follow_the_bits():
     assert "100.000p 0 120.000p 0.7" in text
     assert "350.000p 0.7 370.000p 0" in text
     assert "475.000p 0 495.000p 0.7" in text
+
+
+def test_step_at_brackets_the_target():
+    delays = geometric()
+    code = next(code for code in range(1, 64) if delays[code - 1] >= 125e-12 >= delays[code])
+    assert link.step_at(delays, 125e-12) == pytest.approx(delays[code - 1] - delays[code])
+    assert link.step_at(delays, 138e-12) == pytest.approx(0.01 * 138e-12, rel=0.02)
+    with pytest.raises(link.BenchError):
+        link.step_at(delays, 400e-12)

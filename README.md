@@ -31,7 +31,17 @@ A frame is ten unit intervals of 125 ps, exactly one word clock: pilot (1), D0 t
 The table below gives the first results. Each figure names the run that made it. Every figure comes from
 the schematic (no block is drawn), and bit counts are given for transistor runs. See doc/datasheet.rst.
 
-RESULTS_TABLE
+| Figure | Value | Limit | Run and source |
+|---|---|---|---|
+| PRBS7 bit errors, typical lane, both neighbours switching | 0 of 128 | 0 of at least 127 | lane bench at tt, transistor lane (schematic) |
+| Victim eye height at the receive pad | 610 mV | at least 300 mV at ss | lane bench at tt (schematic) |
+| Energy a payload bit, both ends and a sixteenth of each bias block | 0.154 pJ | 0.6 pJ with the clock lane | lane bench at tt (schematic); clock lane not built |
+| PRBS7 bit errors at 10 GBd (stretch) | 0 of 128 | 0 | lane bench at tt, ui_ps = 100 (schematic) |
+| Channel insertion loss at 4 GHz | 2.098 dB | 2.0 to 2.2 dB | channel deck at tt (model) |
+| Coupling of each neighbour | 15.56 % | at least 15 % | channel deck at tt (model) |
+
+The other pairings are listed in doc/datasheet.rst. A transistor run of 128 bits proves no low error
+rate; the error-rate estimate belongs to the link model, which is not built yet.
 
 ## 3. Tools
 
