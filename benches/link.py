@@ -232,31 +232,38 @@ def chain_lines(die, supply, suffix, first, units):
     return lines
 
 
-def chain_deck(corner, codes, slowest_s, state):
-    """A short chain of real units on each die, fed through a source impedance, at one code a die."""
+def chain_deck(corner, codes, slowest_s, state, from_zero=False):
+    """A short chain of real units on each die, fed through a source impedance, at one code a die.
+
+    from_zero starts the run from the bias state with every other node at 0, and lets the chains
+    settle before the first edge; it serves where the operating point fails."""
     hold = 1.3 * (CHAIN_UNITS - 1) * slowest_s
-    rise, fall = 50e-12, 50e-12 + hold
-    lines = [deck_head(corner, f"unit chains at codes {codes[0]} and {codes[1]}"), *bias_lines(codes),
-             *guess_lines(state)]
+    settle = 1.3 * (CHAIN_UNITS + 1) * slowest_s if from_zero else 0.0
+    rise, fall = settle + 50e-12, settle + 50e-12 + hold
+    start = initial_lines(corner, state) if from_zero else guess_lines(state)
+    lines = [deck_head(corner, f"unit chains at codes {codes[0]} and {codes[1]}"), *bias_lines(codes), *start]
     for die, supply, suffix in DIES:
         level = corner.vdd if die == "tx" else corner.param("vdd_rx")
         points = [(0, 0), (rise, 0), (rise + EDGE_S, level), (fall, level), (fall + EDGE_S, 0)]
         lines += [f"Vin_{die} src_{die} 0 {pwl(points)}", f"Rin_{die} src_{die} in_{die} {SOURCE_OHM}"]
         lines += chain_lines(die, supply, suffix, f"in_{die}", CHAIN_UNITS)
-    lines += [f".tran 1p {fall + hold:.4e} 0 1p", ".control", "run"]
+    lines += [f".tran 1p {fall + hold:.4e} 0 1p" + " uic" * from_zero, ".control", "run"]
     for die, _, _ in DIES:
         half = half_supply(corner, die)
         for edge in (1, 2):
-            lines.append(f"meas tran t{edge}a_{die} when v(u1_{die})={half} cross={edge}")
-            lines.append(f"meas tran t{edge}b_{die} when v(u{CHAIN_UNITS - 2}_{die})={half} cross={edge}")
+            lines.append(f"meas tran t{edge}a_{die} when v(u1_{die})={half} cross={edge} td={settle:.4e}")
+            lines.append(f"meas tran t{edge}b_{die} when v(u{CHAIN_UNITS - 2}_{die})={half} cross={edge} td={settle:.4e}")
     lines += ["echo run_done", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def unit_delays(corner, codes, slowest_s=250e-12):
     """Each die's unit delay, the mean of a rising and a falling wave front over the middle units."""
-    deck = chain_deck(corner, codes, slowest_s, bias_state(corner, codes))
-    text = run_spice(corner, f"chain_{codes[0]}_{codes[1]}", deck)
+    state = bias_state(corner, codes)
+    try:
+        text = run_spice(corner, f"chain_{codes[0]}_{codes[1]}", chain_deck(corner, codes, slowest_s, state))
+    except BenchError:
+        text = run_spice(corner, f"chain_{codes[0]}_{codes[1]}_up", chain_deck(corner, codes, slowest_s, state, True))
     found = meas_values(text, [f"t{edge}{end}_{die}" for die, _, _ in DIES for edge in (1, 2) for end in "ab"])
     spans = CHAIN_UNITS - 3
     return [0.5 * sum(found[f"t{edge}b_{die}"] - found[f"t{edge}a_{die}"] for edge in (1, 2)) / spans
