@@ -96,7 +96,7 @@ claimed from them.
    * - Victim eye height at the receive pad
      - 610 mV
      - at least 300 mV at ss
-     - lane bench at tt, schematic (the ss figure is in Table 3a)
+     - lane bench at tt, schematic (348 mV at ss, Table 3a)
    * - Energy a payload bit, both ends and a sixteenth of each bias block
      - 0.154 pJ
      - 0.6 pJ with the clock lane's sixteenth
@@ -130,7 +130,53 @@ claimed from them.
      - 62.5 ps (design target, 0.5 TU)
      - serialiser block deck at five conditions, schematic; missed, see section 5
 
-CORNER_TABLE
+Table 3a gives the lane at every pairing. The tt row is the signoff sim run of the lane bench.
+The other rows were run by hand with the same script (link.py lane --again) on the same netlist,
+with each corner's parameters from the locked limits; CI's signoff run repeats all five.
+
+.. list-table:: Table 3a. Transistor lane at every pairing (schematic, 16 PRBS7 frames each)
+   :header-rows: 1
+
+   * - Pairing
+     - Codes TX, RX
+     - Bit errors
+     - Eye (mV)
+     - Energy (pJ a bit)
+     - CPU (s)
+   * - tt
+     - 35, 35
+     - 0 of 128
+     - 610
+     - 0.154
+     - 759
+   * - ss
+     - 52, 52
+     - 0 of 128
+     - 348
+     - 0.144
+     - 681
+   * - ff
+     - 19, 19
+     - 0 of 128
+     - 700
+     - 0.162
+     - 841
+   * - tx_ss_rx_ff
+     - 52, 19
+     - 0 of 128
+     - 357
+     - 0.141
+     - 745
+   * - tx_ff_rx_ss
+     - 19, 52
+     - 0 of 128
+     - 687
+     - 0.169
+     - 811
+
+The slow eye of 348 mV meets the specification's 300 mV but misses the plan's design target of
+380 mV. The energy column holds both ends and a sixteenth of each bias block, without the clock
+lane.
 
 Figure doc/channel_loss.png shows the channel's insertion loss and crosstalk, and
 doc/eye_tt.png the victim's eye at the receive pad in the typical lane run.

@@ -147,4 +147,3 @@ otherwise.
      - The precharge unit's mux is released slightly later. A residual of -2.6 to +3.1 ps
        remains, counted in the common sampling offset.
 
-NOTES_MORE

@@ -150,4 +150,7 @@ key, and its rule is written here so that the part is built to it.
      - serious
      - The release is timed from starved delay elements on the die's own references, so it tracks
        the unit delay, and it must come after the latest end of D7 at every pairing.
-     - S5_STATE
+     - Built: the deserialiser's release is timed by starved delay elements (des_timer,
+       des_delay). The lane passes PRBS7 at all five pairings (128 bits each, schematic). The
+       project's own row that measures release against the end of D7 at every pairing is not
+       written yet. Pending as case-release-after-d7.
