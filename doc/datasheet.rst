@@ -125,6 +125,21 @@ claimed from them.
      - 3.5 %
      - at most 10 %
      - pulse bench at tt (link.py pulse), schematic
+   * - Trim DAC at tt 25 C, each die: step at 125 ps and at 138 ps
+     - 1.19, 1.44 ps
+     - 2.5 ps (design target 1.25 ps at 125 ps)
+     - DAC bench at tt (signoff sim dac), 64 codes, schematic
+   * - Trim DAC at tt 25 C: fastest and slowest unit delay
+     - 96.8, 180.4 ps
+     - 112 ps or less, 138 ps or more
+     - DAC bench at tt, schematic
+   * - Trim DAC at tt 25 C: reversals and largest step between 112 and 138 ps
+     - 2, 6.2 ps (bench defect)
+     - 0, 2.5 ps
+     - DAC bench at tt. Every reversal lies at a code (43, 45, 52, 55) where the chain's operating
+       point failed and the bench fell back to a run from power-up, which reads about 4 ps slow.
+       The codes around them step by 1.1 to 1.2 ps. The fallback is a bench defect, listed on
+       signoff/pending; the trim rows are not judged yet.
    * - Serialiser load with boost at ss 105 C
      - 75.3 ps
      - 62.5 ps (design target, 0.5 TU)

@@ -70,6 +70,12 @@ otherwise.
    * - A lane deck with the behavioural receive view would not start ("device already exists").
      - Two resistors named Rrst.
      - The behavioural view's load is named apart.
+   * - The DAC sweep at tt showed two reversals and a 6.2 ps step between 112 and 138 ps.
+     - At codes 43, 45, 52 and 55 the unit chain's operating point failed, and the bench's
+       fallback (a run from power-up with the bias started at its own operating point) reads
+       about 4 ps slow, likely because the chains' start-up disturbs the references.
+     - Open. The fallback is listed on signoff/pending as a bench defect; its cure is an
+       operating point that converges at every code, or a longer settling time in the fallback.
 
 1.4 Lane integration
 --------------------
