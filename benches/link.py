@@ -472,7 +472,7 @@ def receive_lines(behavioural):
 
 def lane_deck(corner, codes, stimulus, latency_s, state, behavioural=()):
     """The whole lane from power-up: the receive die's latches have no single operating point, so the
-    run starts from zero (uic) and the lead-in lets both dies settle while reset is held."""
+    run starts from zero (uic), and both dies settle during a 4 ns lead-in while reset is held."""
     stop = LEAD_S + (stimulus.frames + 1.5) * corner.frame_s
     lines = [deck_head(corner, f"lane at {corner.name}"), *bias_lines(codes),
              *clock_lines(corner, stimulus.frames), *data_lines(corner, stimulus.victim),
