@@ -140,14 +140,23 @@ claimed from them.
        point failed and the bench fell back to a run from power-up, which reads about 4 ps slow.
        The codes around them step by 1.1 to 1.2 ps. The fallback is a bench defect, listed on
        signoff/pending; the trim rows are not judged yet.
+   * - Deserialiser STOP to freeze, to capture and to release
+     - 8.0, 11.7, 111 ps
+     - 20, 45 and 140 ps at ss (design targets)
+     - deserialiser block deck at tt 25 C by hand, ideal references, walking one and zero, 16
+       frames, 0 word errors; schematic
+   * - End of D7 at the chain's input after STOP, and common sampling offset
+     - 68 ps, -0.8 ps
+     - release after D7 ends; offset within 3 ps
+     - deserialiser block deck at tt 25 C, schematic (release 43 ps after D7 ends)
    * - Serialiser load with boost at ss 105 C
      - 75.3 ps
      - 62.5 ps (design target, 0.5 TU)
      - serialiser block deck at five conditions, schematic; missed, see section 5
 
-Table 3a gives the lane at every pairing. The tt row is the signoff sim run of the lane bench.
-The other rows were run by hand with the same script (link.py lane --again) on the same netlist,
-with each corner's parameters from the locked limits; CI's signoff run repeats all five.
+Table 3a gives the lane at every pairing, from a whole signoff run of a clean clone (.ci/run).
+Each lane run took 630 to 790 CPU seconds on one thread, and the whole CI run about 20 minutes
+on 8 cores.
 
 .. list-table:: Table 3a. Transistor lane at every pairing (schematic, 16 PRBS7 frames each)
    :header-rows: 1

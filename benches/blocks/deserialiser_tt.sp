@@ -18,7 +18,7 @@ orpwaft deserialiser: word capture, STOP timing, sampling offset and energy (tt)
 .include ../../build/spice/deserialiser.sp
 
 .param wire_scale=1 res_tx=1 cap_tx=1
-.param vsup=0.700 vrefn_dc=0.3432 vsgp_dc=0.3492
+.param vsup=0.700 vrefn_dc=0.3433 vsgp_dc=0.3493
 .param walk=1 sweep=0
 .param l0=62 l1=62 l2=62 l3=62 l4=62 l5=62 l6=62 l7=62
 .param e0=62 e1=62 e2=62 e3=62 e4=62 e5=62 e6=62 e7=62
