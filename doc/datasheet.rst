@@ -145,6 +145,10 @@ claimed from them.
      - 20, 45 and 140 ps at ss (design targets)
      - deserialiser block deck at tt 25 C by hand, ideal references, walking one and zero, 16
        frames, 0 word errors; schematic
+   * - Deserialiser common sampling offset at ss 105 C (block deck by hand, ideal references)
+     - +5.4 ps
+     - 8 ps budget line (design target)
+     - deserialiser block deck copy at ss 0.665 V 105 C, schematic; uses most of its budget line
    * - End of D7 at the chain's input after STOP, and common sampling offset
      - 68 ps, -0.8 ps
      - release after D7 ends; offset within 3 ps
@@ -227,9 +231,13 @@ made here and the simulation or case that forced it.
        restores true data.
      - Design review case R1 (three inversions a unit); deserialiser walking-one and walking-zero
        bench at tt.
-   * - The receive latch takes its hold input from the delay element's second inversion (fb).
-     - Feeding a three-inversion unit's output back to its own mux makes a ring oscillator, not a
-       latch.
+   * - The receive bits are sampled at STOP by flops on the unit inputs (latch nodes 0 to 7);
+       the hold loop (mux and the delay element's first two inversions, fed back from fb) only
+       freezes the chain before its clear.
+     - Feeding a three-inversion unit's output back to its own mux makes a ring oscillator, so
+       the hold takes fb. Sampling on the hold loop itself resolved about 0.4 TU inside the unit
+       and left 105 to 117 ps to the next pilot instead of 168 ps (deserialiser block deck at tt).
+       This departs from the plan and has not yet had the plan's second review.
    * - STOP sits 8.5 units beyond latch node 0, less the typical STOP-to-freeze delay, and detects
        the pilot's polarity.
      - Design review cases R2 and R5.

@@ -153,3 +153,38 @@ otherwise.
      - The precharge unit's mux is released slightly later. A residual of -2.6 to +3.1 ps
        remains, counted in the common sampling offset.
 
+1.6 Deserialiser
+----------------
+
+.. list-table:: Table 6. Deserialiser
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Sampling on the hold loops (mux and the first two inversions) left about 105 to 117 ps to
+       the next pilot instead of 168 ps, with metastable windows where an edge landed mid-loop.
+     - The loop resolves by majority about 0.4 TU inside the unit.
+     - Flops clocked at STOP sample the unit inputs (latch nodes 0 to 7) through taps. Hold and
+       clear only re-arm the chain. This changes the plan and stands for review (section 4 of the
+       datasheet).
+   * - Boost was on while the chain was live, and a unit ran in about 55 ps.
+     - One inversion too many in the boost and clear drivers.
+     - Inversion count mended in des_timer.
+   * - A spurious freeze at reset release.
+     - The freeze latch was set from selb, which raced rst falling.
+     - The latch is set from stop through its own NOR, and the capture clock comes from stop.
+   * - The release timer never fired.
+     - It started from stop, which falls as soon as the clear reaches node 8.
+     - It starts from sel, which holds until release.
+   * - The strobe came ahead of q on even nodes.
+     - The qb outputs settle one inversion (about 13 ps) after q.
+     - Nine stages of strobe delay instead of five.
+   * - A 2 + 2 fin tap on fb added 4.2 ps to the unit delay.
+     - Tap gate load.
+     - 1 + 1 fin taps (2.1 ps), mirrored on every transmit unit.
+   * - A tilt of about 2 ps a node and an offset of +6 to +13 ps at corners.
+     - The references were trimmed on the first frame after reset, while they still recovered.
+     - Trimming on the fourth frame; 500 fF of local decoupling on each reference in the block.
+
