@@ -4,7 +4,8 @@
 
 import pytest
 
-import link
+import chains
+import simulation
 
 
 def geometric(start_ps=150.0, ratio=0.99):
@@ -12,7 +13,7 @@ def geometric(start_ps=150.0, ratio=0.99):
 
 
 def test_sweep_of_a_geometric_dac():
-    figures = link.sweep_figures(geometric())
+    figures = chains.sweep_figures(geometric())
     assert figures["reversals"] == 0
     assert figures["slowest_ps"] == pytest.approx(150.0)
     assert figures["fastest_ps"] == pytest.approx(150.0 * 0.99 ** 63)
@@ -24,7 +25,7 @@ def test_sweep_of_a_geometric_dac():
 def test_sweep_counts_a_reversal_and_its_step(code):
     delays = geometric()
     delays[code] = delays[code - 1] + 2e-12
-    figures = link.sweep_figures(delays)
+    figures = chains.sweep_figures(delays)
     assert figures["reversals"] == 1
     assert figures["step_ps"] == pytest.approx(1e12 * (delays[code] - delays[code + 1]))
 
@@ -32,21 +33,21 @@ def test_sweep_counts_a_reversal_and_its_step(code):
 def test_sweep_ignores_steps_outside_the_range():
     delays = geometric(start_ps=300.0, ratio=0.98)
     delays[1] = delays[0] + 50e-12
-    assert link.sweep_figures(delays)["reversals"] == 0
+    assert chains.sweep_figures(delays)["reversals"] == 0
 
 
 def test_sweep_needs_every_code():
-    with pytest.raises(link.BenchError):
-        link.sweep_figures(geometric()[:10])
+    with pytest.raises(simulation.BenchError):
+        chains.sweep_figures(geometric()[:10])
 
 
 def test_code_nets_least_bit_first():
-    assert link.code_nets(1, "vdd") == "vdd 0 0 0 0 0"
-    assert link.code_nets(32, "vdd") == "0 0 0 0 0 vdd"
+    assert simulation.code_nets(1, "vdd") == "vdd 0 0 0 0 0"
+    assert simulation.code_nets(32, "vdd") == "0 0 0 0 0 vdd"
 
 
 def test_nrz_edges_follow_the_bits():
-    text = link.nrz([1, 1, 0, 1], 100e-12, 125e-12, 20e-12, 0.7)
+    text = simulation.nrz([1, 1, 0, 1], 100e-12, 125e-12, 20e-12, 0.7)
     assert text.startswith("PWL(0.000p 0")
     assert "100.000p 0 120.000p 0.7" in text
     assert "350.000p 0.7 370.000p 0" in text
@@ -56,7 +57,7 @@ def test_nrz_edges_follow_the_bits():
 def test_step_at_brackets_the_target():
     delays = geometric()
     code = next(code for code in range(1, 64) if delays[code - 1] >= 125e-12 >= delays[code])
-    assert link.step_at(delays, 125e-12) == pytest.approx(delays[code - 1] - delays[code])
-    assert link.step_at(delays, 138e-12) == pytest.approx(0.01 * 138e-12, rel=0.02)
-    with pytest.raises(link.BenchError):
-        link.step_at(delays, 400e-12)
+    assert chains.step_at(delays, 125e-12) == pytest.approx(delays[code - 1] - delays[code])
+    assert chains.step_at(delays, 138e-12) == pytest.approx(0.01 * 138e-12, rel=0.02)
+    with pytest.raises(simulation.BenchError):
+        chains.step_at(delays, 400e-12)

@@ -1,0 +1,132 @@
+# ==============================================================================
+# chains.py    Unit delay against code on each die
+# ==============================================================================
+
+import math
+
+from simulation import (CODE_BITS, DIES, EDGE_S, SOURCE_OHM, BenchError, bias_lines, bias_state, deck_head,
+                        guess_lines, half_supply, initial_lines, meas_values, pwl, run_spice)
+
+CHAIN_UNITS = 5
+CHAIN_TAP = "des_tap"
+WIRE_FF = "0.15f"
+FIRST_CODES = (32, 40)
+SEARCH_STEPS = 8
+
+
+def chain_lines(die, supply, suffix, first, units):
+    """Live units loaded as in the serialiser and deserialiser: the next mux, a tap on fb, wire on each net."""
+    lines, previous = [], first
+    for unit in range(units):
+        node, feedback, tap = f"u{unit}_{die}", f"fb{unit}_{die}", f"tap{unit}_{die}"
+        lines += [f"Xu{unit}_{die} {previous} 0 0 {supply} {node} {feedback} vrefn_{die} vrefp_{die} "
+                  f"0 {supply} {supply} 0 waft_unit{suffix}",
+                  f"Xtap{unit}_{die} {feedback} {tap} {supply} 0 {CHAIN_TAP}{suffix}",
+                  *(f"Cw_{net} {net} 0 {{{WIRE_FF}*wire_scale}}" for net in (node, feedback, tap))]
+        previous = node
+    return lines
+
+
+def chain_deck(corner, codes, slowest_s, state, from_zero=False):
+    """A short chain of real units on each die, fed through a source impedance, at one code a die.
+
+    from_zero starts the run from the bias state with every other node at 0, and lets the chains
+    settle before the first edge; it serves where the operating point fails."""
+    hold = 1.3 * (CHAIN_UNITS - 1) * slowest_s
+    settle = 1.3 * (CHAIN_UNITS + 1) * slowest_s if from_zero else 0.0
+    rise, fall = settle + 50e-12, settle + 50e-12 + hold
+    start = initial_lines(corner, state) if from_zero else guess_lines(state)
+    lines = [deck_head(corner, f"unit chains at codes {codes[0]} and {codes[1]}"), *bias_lines(codes), *start]
+    for die, supply, suffix in DIES:
+        level = corner.vdd if die == "tx" else corner.param("vdd_rx")
+        points = [(0, 0), (rise, 0), (rise + EDGE_S, level), (fall, level), (fall + EDGE_S, 0)]
+        lines += [f"Vin_{die} src_{die} 0 {pwl(points)}", f"Rin_{die} src_{die} in_{die} {SOURCE_OHM}"]
+        lines += chain_lines(die, supply, suffix, f"in_{die}", CHAIN_UNITS)
+    lines += [f".tran 1p {fall + hold:.4e} 0 1p" + " uic" * from_zero, ".control", "run"]
+    for die, _, _ in DIES:
+        half = half_supply(corner, die)
+        for edge in (1, 2):
+            lines.append(f"meas tran t{edge}a_{die} when v(u1_{die})={half} cross={edge} td={settle:.4e}")
+            lines.append(f"meas tran t{edge}b_{die} when v(u{CHAIN_UNITS - 2}_{die})={half} cross={edge} td={settle:.4e}")
+    lines += ["echo run_done", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def unit_delays(corner, codes, slowest_s=250e-12):
+    """Each die's unit delay, the mean of a rising and a falling wave front over the middle units."""
+    state = bias_state(corner, codes)
+    try:
+        text = run_spice(corner, f"chain_{codes[0]}_{codes[1]}", chain_deck(corner, codes, slowest_s, state))
+    except BenchError:
+        text = run_spice(corner, f"chain_{codes[0]}_{codes[1]}_up", chain_deck(corner, codes, slowest_s, state, True))
+    found = meas_values(text, [f"t{edge}{end}_{die}" for die, _, _ in DIES for edge in (1, 2) for end in "ab"])
+    spans = CHAIN_UNITS - 3
+    return [0.5 * sum(found[f"t{edge}b_{die}"] - found[f"t{edge}a_{die}"] for edge in (1, 2)) / spans
+            for die, _, _ in DIES]
+
+
+def choose_codes(corner, target_s):
+    """Each die's code whose unit delay is nearest the target, found as a bracket of two adjacent codes.
+
+    Two first codes give each die's local slope of log delay against code, which places the guess;
+    then single steps towards the target until adjacent codes lie on both sides. A higher code is faster."""
+    seen = [{}, {}]
+
+    def look(codes):
+        slowest = max([max(values.values()) for values in seen if values] + [target_s])
+        for die, delay in enumerate(unit_delays(corner, codes, 1.2 * slowest)):
+            seen[die].setdefault(codes[die], delay)
+
+    for code in FIRST_CODES:
+        look([code, code])
+    guess = []
+    for die in (0, 1):
+        slow, fast = (seen[die][code] for code in FIRST_CODES)
+        slope = (math.log(fast) - math.log(slow)) / (FIRST_CODES[1] - FIRST_CODES[0])
+        code = FIRST_CODES[0] + (math.log(target_s) - math.log(slow)) / slope if slope < 0 else FIRST_CODES[0]
+        guess.append(min(2 ** CODE_BITS - 1, max(0, round(code))))
+
+    def bracketed(die):
+        codes = sorted(seen[die])
+        return any(seen[die][a] >= target_s >= seen[die][b] for a, b in zip(codes, codes[1:]) if b == a + 1)
+
+    for _ in range(SEARCH_STEPS):
+        wanted = list(guess)
+        for die in (0, 1):
+            if bracketed(die):
+                wanted[die] = guess[die] if guess[die] in seen[die] else min(seen[die], key=lambda c: abs(c - guess[die]))
+                continue
+            code = guess[die]
+            while code in seen[die]:
+                code += 1 if seen[die][code] > target_s else -1
+            wanted[die] = min(2 ** CODE_BITS - 1, max(0, code))
+            guess[die] = wanted[die]
+        if all(bracketed(die) for die in (0, 1)) or all(wanted[die] in seen[die] for die in (0, 1)):
+            break
+        look(wanted)
+    chosen = [min(seen[die], key=lambda code: abs(seen[die][code] - target_s)) for die in (0, 1)]
+    return chosen, [seen[die][chosen[die]] for die in (0, 1)]
+
+
+
+def sweep_figures(delays, low_s=112e-12, high_s=138e-12):
+    """Step, reach and reversals of one die's unit delay against code (a higher code is faster)."""
+    if len(delays) != 2 ** CODE_BITS:
+        raise BenchError(f"a sweep needs {2 ** CODE_BITS} codes, not {len(delays)}")
+    steps, reversals = [], 0
+    for code in range(1, len(delays)):
+        slow, fast = delays[code - 1], delays[code]
+        if max(slow, fast) < low_s or min(slow, fast) > high_s:
+            continue
+        steps.append(abs(slow - fast))
+        reversals += int(fast > slow)
+    return {"step_ps": 1e12 * max(steps) if steps else float("nan"), "reversals": reversals,
+            "fastest_ps": 1e12 * min(delays), "slowest_ps": 1e12 * max(delays)}
+
+
+def step_at(delays, target_s):
+    """The step between the two adjacent codes whose delays bracket the target (a higher code is faster)."""
+    for code in range(1, len(delays)):
+        if delays[code - 1] >= target_s >= delays[code]:
+            return delays[code - 1] - delays[code]
+    raise BenchError(f"no two adjacent codes bracket {1e12 * target_s:.1f} ps")
