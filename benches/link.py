@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import blocks  # noqa: E402
 import lane  # noqa: E402
+import logic  # noqa: E402
 import measure  # noqa: E402
 import netlists  # noqa: E402
 from simulation import BenchError, corner_from_environment, corner_from_folder  # noqa: E402
@@ -22,7 +23,9 @@ from simulation import BenchError, corner_from_environment, corner_from_folder  
 # ------------------------------------------------------------------------------
 
 
-BENCHES = {"lane": lane.lane, "pulse": blocks.pulse, "dac": blocks.dac}
+BENCHES = {"lane": lane.lane, "pulse": blocks.pulse, "dac": blocks.dac, "logic": logic.main}
+# The logic runs on the model alone and takes no corner from signoff
+NO_CORNER = {"logic"}
 
 
 
@@ -33,6 +36,8 @@ def main():
     parser.add_argument("--behavioural", default="", help="by hand only: transmit, receive or both, comma separated")
     arguments = parser.parse_args()
     behavioural = {part for part in arguments.behavioural.split(",") if part}
+    if arguments.bench in NO_CORNER:
+        return BENCHES[arguments.bench]()
     started = clock.process_time()
     try:
         if behavioural - {"transmit", "receive"}:

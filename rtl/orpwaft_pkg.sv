@@ -61,6 +61,8 @@ package orpwaft_pkg;
   // Lines go idle one sideband trip after the command, and the last frame lands
   // within two word clocks more
   parameter int unsigned IdleClocks       = 2 * SidebandDelay + 4;
+  // Frames reach the receive die within two sideband trips of a mode command
+  parameter int unsigned StartClocks      = 2 * SidebandDelay;
   parameter int unsigned RetimerDepth     = 4;
   parameter int unsigned PointerWidth     = $clog2(RetimerDepth);
   parameter int unsigned ErrorWidth       = 16;

@@ -152,7 +152,10 @@ module orpwaft_rx_top
   ////////////////
 
   command_t command;
+  report_t  report;
   logic     align_hold, first_word, marker_ok;
+
+  assign report = report_t'(report_i);
 
   train_seq u_train_seq (
     .clk_i,
@@ -178,7 +181,7 @@ module orpwaft_rx_top
     .sweep_failed_i  (sweep_failed),
     .sweep_code_i    (sweep_code),
     .command_o       (command),
-    .report_i        (report_t'(report_i)),
+    .report_i        (report),
     .hold_o          (align_hold),
     .first_word_i    (first_word),
     .marker_ok_i     (marker_ok),

@@ -91,15 +91,18 @@ module orpwaft_tx_top
   // Ring trim  //
   ////////////////
 
-  logic                  ring_done;
+  logic                  ring_search, ring_check, ring_done;
   logic [CountWidth-1:0] ring_count;
+
+  assign ring_search = command.valid && (command.command == CmdTrim);
+  assign ring_check  = command.valid && (command.command == CmdCheck);
 
   trim_ring u_trim_ring (
     .clk_i,
     .rst_ni,
     .ring_i,
-    .search_i    (command.valid && command.command == CmdTrim),
-    .check_i     (command.valid && command.command == CmdCheck),
+    .search_i    (ring_search),
+    .check_i     (ring_check),
     .measure_i   (1'b0),
     .load_i      (1'b0),
     .load_code_i ('0),
@@ -131,6 +134,9 @@ module orpwaft_tx_top
 
   logic [Lanes-1:0][WordWidth-1:0] prbs_words, mapped_words;
   logic [Lanes-1:0][WordWidth-1:0] words;
+  logic                            prbs_en;
+
+  assign prbs_en = (mode_q == ModePrbs);
 
   for (genvar lane = 0; lane < Lanes; lane++) begin : gen_prbs
     prbs7_gen #(
@@ -139,7 +145,7 @@ module orpwaft_tx_top
       .clk_i,
       .rst_ni,
       .restart_i (1'b0),
-      .enable_i  (mode_q == ModePrbs),
+      .enable_i  (prbs_en),
       .word_o    (prbs_words[lane])
     );
   end

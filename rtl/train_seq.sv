@@ -180,12 +180,11 @@ module train_seq
       ////////////////////
 
       PhaseBias: begin
-        step_d = (step_q == 4'd4) ? step_q : step_q + 1'b1;
+        step_d = (step_q == 4'd3) ? step_q : step_q + 1'b1;
         case (step_q)
           4'd0:    command_o = command(CmdBias, CountWidth'(1));
           4'd1:    command_o = command(CmdTarget, tx_target_i);
           4'd2:    command_o = command(CmdTolerance, tolerance_i);
-          4'd3:    command_o = command(CmdMode, CountWidth'(ModePrbs));
           default: ;
         endcase
         if (timer_q == TimerWidth'(BiasSettleClocks - 1)) begin
@@ -225,10 +224,18 @@ module train_seq
       // Receive sweep  //
       ////////////////////
 
+      // The lines stay idle until here, and PRBS frames reach the receive die
+      // one sideband trip after the command.
       PhaseSweep: begin
         if (step_q == 4'd0) begin
-          sweep_start_o = 1'b1;
-          step_d        = 4'd1;
+          command_o = command(CmdMode, CountWidth'(ModePrbs));
+          wait_d    = '0;
+          step_d    = 4'd1;
+        end else if (step_q == 4'd1) begin
+          if (wait_q == TimerWidth'(StartClocks - 1)) begin
+            sweep_start_o = 1'b1;
+            step_d        = 4'd2;
+          end
         end else if (sweep_done_i) begin
           timer_d = '0;
           step_d  = '0;

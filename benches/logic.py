@@ -1,0 +1,102 @@
+# ==============================================================================
+# logic.py    Logic bench: cocotb cases around the model, reset test
+# ==============================================================================
+
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from signals import SignalError, case_outcomes
+from simulation import BenchError
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNNER = ROOT / "tests/cocotb/runner.py"
+CASES = ["clean", "dead_lane", "two_dead_lanes", "ring_out_of_reach", "no_lane_passes", "weak_lane",
+         "drift_retrim", "realign"]
+TRAINED = ["clean", "dead_lane", "weak_lane", "drift_retrim", "realign"]
+MINUTES = 20
+
+
+def folder():
+    place = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/logic")
+    place.mkdir(parents=True, exist_ok=True)
+    return place
+
+
+def run_module(place, module, environment):
+    """One cocotb module in Icarus, its output kept in its own log; returns its results file's text."""
+    results = place / f"{module}.xml"
+    log = place / f"{module}.log"
+    results.unlink(missing_ok=True)
+    command = [sys.executable, str(RUNNER), module, "--build", str(place / f"{module}_build"), "--results", str(results)]
+    with open(log, "w") as handle:
+        try:
+            done = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT, timeout=MINUTES * 60,
+                                  env={**os.environ, **environment})
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{module} ran past {MINUTES} minutes; see {log}") from None
+    if not results.is_file():
+        raise BenchError(f"{module} left no results (exit {done.returncode}); see {log}")
+    return results.read_text()
+
+
+def read_lines(path):
+    if not path.is_file():
+        raise BenchError(f"no figures at {path}")
+    try:
+        return [json.loads(line) for line in path.read_text().split("\n") if line.strip()]
+    except json.JSONDecodeError as error:
+        raise BenchError(f"figures at {path} do not parse: {error}") from None
+
+
+def logic():
+    """Failed cases of the logic around the model and unknown output bits after reset."""
+    place = folder()
+    started = os.times()
+
+    reset_figures = place / "reset.json"
+    reset_figures.unlink(missing_ok=True)
+    run_module(place, "reset_check", {"ORPWAFT_RESET_FIGURES": str(reset_figures)})
+    reset = read_lines(reset_figures)
+    if len(reset) != 1 or not isinstance(reset[0].get("unknown_outputs"), int) or not reset[0].get("output_bits"):
+        raise BenchError(f"the reset test wrote {reset}")
+
+    case_figures = place / "cases.jsonl"
+    case_figures.unlink(missing_ok=True)
+    outcomes = case_outcomes(run_module(place, "logic_cases", {"ORPWAFT_CASE_FIGURES": str(case_figures)}))
+    names = {name.split(".")[-1]: passed for name, passed in outcomes.items()}
+    if missing := [case for case in CASES if case not in names]:
+        raise BenchError(f"cases {missing} did not run; see {place / 'logic_cases.log'}")
+    recorded = {entry["case"]: entry for entry in read_lines(case_figures)}
+
+    figures = {}
+    for case in CASES:
+        entry = recorded.get(case, {})
+        passed = names[case] and entry.get("passed") is True
+        print(f"case {case}: {'pass' if passed else 'FAIL'}, word clocks {entry.get('word_clocks')}", file=sys.stderr)
+        if isinstance(entry.get("word_clocks"), int):
+            figures[f"word_clocks_{case}"] = entry["word_clocks"]
+    failures = sum(1 for case in CASES if not (names[case] and recorded.get(case, {}).get("passed") is True))
+    trained = [figures[f"word_clocks_{case}"] for case in TRAINED if f"word_clocks_{case}" in figures]
+    clean = recorded.get("clean", {}).get("phases", {})
+    for phase in ("bias", "trim", "sweep", "classify", "align"):
+        if phase in clean:
+            figures[f"clean_{phase}_clocks"] = clean[phase]
+
+    ended = os.times()
+    cpu = (ended.children_user + ended.children_system) - (started.children_user + started.children_system)
+    return {"failures": failures, "unknown_outputs": reset[0]["unknown_outputs"],
+            "word_clocks": max(trained) if trained else -1, **figures, "cpu_s": cpu}
+
+
+def main():
+    try:
+        figures = logic()
+    except (BenchError, SignalError, OSError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -1,0 +1,312 @@
+# ==============================================================================
+# harness.py    Link model around both die tops in cocotb
+# ==============================================================================
+
+import json
+import os
+import random
+import sys
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from model import Link, Parameters  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Logic constants, as in rtl/orpwaft_pkg.sv
+# ------------------------------------------------------------------------------
+
+DATA_LANES, LANES, SPARE = 16, 17, 16
+CODE_MAX = 63
+FINE_CLOCKS = 512
+WORD_S = 1250e-12
+UNIT_S = 125e-12
+
+ADDRESS = {"control": 0x00, "status": 0x01, "tx_code": 0x02, "rx_ring_code": 0x03, "rx_code": 0x04,
+           "window_first": 0x05, "window_width": 0x06, "lane_map": 0x07, "failed_low": 0x08,
+           "failed_high": 0x09, "tx_ring_count": 0x0A, "rx_ring_count": 0x0B, "align_attempts": 0x0C,
+           "error_count": 0x10, "limit": 0x28, "tx_target": 0x30, "rx_target": 0x31, "tolerance": 0x32,
+           "min_window": 0x33, "retrim_gap": 0x34}
+PHASES = ["idle", "bias", "trim", "sweep", "classify", "align", "mission", "failed"]
+
+# ------------------------------------------------------------------------------
+# Bench timing
+# ------------------------------------------------------------------------------
+# The forwarded clock reaches the receive die 300 ps after the transmit clock,
+# and a frame's strobe comes 1300 ps after the rising edge that loads it.
+
+FORWARD_PS = 300
+LATENCY_PS = 1300
+STROBE_SETUP_PS = 40
+STROBE_HIGH_PS = 500
+TRAINING_LIMIT = 6000
+
+
+def parameters():
+    """The model's parameters: from ORPWAFT_MODEL_PARAMETERS, else the typical figures."""
+    path = os.environ.get("ORPWAFT_MODEL_PARAMETERS")
+    return Parameters.load(path) if path else Parameters.typical()
+
+
+def word_bits(word):
+    return [(word >> bit) & 1 for bit in range(8)]
+
+
+def bits_word(bits):
+    bits = list(bits)
+    if len(bits) != 8:
+        raise ValueError(f"the model returned {len(bits)} bits, not 8")
+    return sum((int(bit) & 1) << index for index, bit in enumerate(bits))
+
+
+def lane_words(value, lanes):
+    number = int(value)
+    return [(number >> (8 * lane)) & 0xFF for lane in range(lanes)]
+
+
+def pack_words(words):
+    return sum(word << (8 * lane) for lane, word in enumerate(words))
+
+
+def ring_counts(link, die, clocks=FINE_CLOCKS):
+    """Edges of the die's ring over a count window, at every code."""
+    return [clocks * WORD_S / link.ring_half_period_s(die, code) for code in range(CODE_MAX + 1)]
+
+
+def ring_target(link, die, code=32):
+    """Count target that takes the ring's residual out, as ten units of 125 ps plus the residual."""
+    residual = link.ring_half_period_s(die, code) - 10 * link.unit_delay_s(die, code)
+    return round(FINE_CLOCKS * WORD_S / (10 * UNIT_S + residual))
+
+
+# ------------------------------------------------------------------------------
+# Harness
+# ------------------------------------------------------------------------------
+
+class Harness:
+    def __init__(self, dut, name, seed=1):
+        self.dut = dut
+        self.name = name
+        self.link = Link(parameters(), seed=seed)
+        self.dead = {}
+        self.drop = None
+        self.frames = 0
+        self.restart = False
+        self.clocks = 0
+        self.phase_clocks = {}
+        self.phase_log = []
+        self.sent = []
+        self.received = []
+        self.rng = random.Random(seed)
+        self.log = dut._log
+
+    # --------------------------------------------------------------------------
+    # Start-up
+    # --------------------------------------------------------------------------
+
+    async def start(self):
+        dut = self.dut
+        for signal in (dut.rst_n, dut.write, dut.address, dut.write_data, dut.rx_strobe, dut.rx_q,
+                       dut.tx_ring, dut.rx_ring, dut.tx_data):
+            signal.value = 0
+        Clock(dut.tx_clk, 1250, unit="ps").start()
+        await Timer(FORWARD_PS, unit="ps")
+        Clock(dut.rx_clk, 1250, unit="ps").start()
+        await Timer(3000, unit="ps")
+        dut.rst_n.value = 1
+        await RisingEdge(dut.rx_clk)
+        cocotb.start_soon(self.ring("tx", dut.tx_ring_en, dut.tx_ring, dut.tx_code))
+        cocotb.start_soon(self.ring("rx", dut.rx_ring_en, dut.rx_ring, dut.rx_code))
+        cocotb.start_soon(self.frames_out())
+        cocotb.start_soon(self.monitor())
+        cocotb.start_soon(self.payload())
+
+    async def ring(self, die, enable, ring, code):
+        ring.value = 0
+        level = 0
+        while True:
+            if not int(enable.value):
+                await RisingEdge(enable)
+            half = self.link.ring_half_period_s(die, int(code.value))
+            await Timer(round(half * 1e15), unit="fs")
+            if int(enable.value):
+                level ^= 1
+                ring.value = level
+
+    # --------------------------------------------------------------------------
+    # Frames through the model
+    # --------------------------------------------------------------------------
+
+    async def frames_out(self):
+        dut = self.dut
+        enabled = False
+        while True:
+            await RisingEdge(dut.tx_clk)
+            if not int(dut.tx_frame_en.value):
+                enabled = False
+                continue
+            self.restart, enabled = not enabled, True
+            tx_code, rx_code = int(dut.tx_code.value), int(dut.rx_code.value)
+            sent = lane_words(dut.tx_d.value, LANES)
+            words, strobes = [], 0
+            for lane, word in enumerate(sent):
+                if lane in self.dead:
+                    words.append(self.dead[lane])
+                else:
+                    words.append(bits_word(self.link.received(lane, word_bits(word), tx_code, rx_code)))
+                if self.drop is None or not self.drop(self, lane, rx_code):
+                    strobes |= 1 << lane
+            self.frames += 1
+            cocotb.start_soon(self.deliver(pack_words(words), strobes))
+
+    async def deliver(self, q, strobes):
+        dut = self.dut
+        await Timer(LATENCY_PS - STROBE_SETUP_PS, unit="ps")
+        if int(dut.rx_des_rst.value):
+            return
+        dut.rx_q.value = q
+        await Timer(STROBE_SETUP_PS, unit="ps")
+        dut.rx_strobe.value = strobes
+        await Timer(STROBE_HIGH_PS, unit="ps")
+        dut.rx_strobe.value = 0
+
+    # --------------------------------------------------------------------------
+    # Payload in mission mode
+    # --------------------------------------------------------------------------
+
+    async def payload(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.tx_clk)
+            words = [self.rng.randrange(256) for _ in range(DATA_LANES)]
+            dut.tx_data.value = pack_words(words)
+            self.sent.append(words)
+
+    async def monitor(self):
+        dut = self.dut
+        phase = None
+        while True:
+            await FallingEdge(dut.rx_clk)
+            self.clocks += 1
+            now = self.phase()
+            if now != phase:
+                self.phase_log.append((self.clocks, now))
+                phase = now
+            self.phase_clocks[now] = self.phase_clocks.get(now, 0) + 1
+            if int(dut.rx_data_valid.value):
+                self.received.append(lane_words(dut.rx_data.value, DATA_LANES))
+
+    def phase(self):
+        return PHASES[int(self.dut.u_rx.u_train_seq.phase_q.value)]
+
+    def ring_code(self):
+        return int(self.dut.u_rx.u_train_seq.ring_code_q.value)
+
+    def reference(self):
+        return int(self.dut.u_rx.u_train_seq.reference_q.value)
+
+    # --------------------------------------------------------------------------
+    # Registers
+    # --------------------------------------------------------------------------
+
+    async def write(self, name, value, offset=0):
+        dut = self.dut
+        await FallingEdge(dut.rx_clk)
+        dut.address.value = ADDRESS[name] + offset
+        dut.write_data.value = value
+        dut.write.value = 1
+        await FallingEdge(dut.rx_clk)
+        dut.write.value = 0
+
+    async def read(self, name, offset=0):
+        dut = self.dut
+        await FallingEdge(dut.rx_clk)
+        dut.address.value = ADDRESS[name] + offset
+        await FallingEdge(dut.rx_clk)
+        return int(dut.read_data.value)
+
+    async def status(self):
+        word = await self.read("status")
+        lane_map = await self.read("lane_map")
+        failed = (await self.read("failed_low")) | (await self.read("failed_high")) << 16
+        return {"phase": PHASES[word & 0xF], "done": bool(word >> 4 & 1), "trained": bool(word >> 5 & 1),
+                "repaired": bool(word >> 6 & 1), "unrepairable": bool(word >> 7 & 1),
+                "cal_fail": bool(word >> 8 & 1), "timeout": bool(word >> 9 & 1),
+                "timeout_phase": PHASES[word >> 10 & 0xF], "failed_lane": lane_map & 0x1F,
+                "failed_mask": failed, "tx_code": await self.read("tx_code"),
+                "rx_ring_code": await self.read("rx_ring_code"), "rx_code": await self.read("rx_code"),
+                "window_first": await self.read("window_first"),
+                "window_width": (await self.read("window_width")) & 0x3F,
+                "tx_ring_count": await self.read("tx_ring_count"),
+                "rx_ring_count": await self.read("rx_ring_count"),
+                "align_attempts": await self.read("align_attempts")}
+
+    # --------------------------------------------------------------------------
+    # Training
+    # --------------------------------------------------------------------------
+
+    async def configure(self, **values):
+        await self.write("tx_target", ring_target(self.link, "tx"))
+        await self.write("rx_target", ring_target(self.link, "rx"))
+        for name, value in values.items():
+            await self.write(name, value)
+
+    async def train(self, retrim=False):
+        """Start training and wait for done; the word clocks run from the start write to done."""
+        await self.write("control", 1 | (2 if retrim else 0))
+        started = self.clocks
+        while not int(self.dut.rx_done.value):
+            await FallingEdge(self.dut.rx_clk)
+            if self.clocks - started > TRAINING_LIMIT:
+                break
+        self.word_clocks = self.clocks - started
+        self.outcome = await self.status()
+        self.log.info("%s: word_clocks = %d, %s", self.name, self.word_clocks, self.outcome)
+        self.log.info("%s: phases %s", self.name, self.phase_counts())
+        return self.outcome
+
+    def phase_counts(self):
+        counts, marks = {}, self.phase_log + [(self.clocks, "end")]
+        for (start, phase), (end, _) in zip(marks, marks[1:]):
+            counts[phase] = counts.get(phase, 0) + end - start
+        return counts
+
+    async def clocks_pass(self, count):
+        for _ in range(count):
+            await FallingEdge(self.dut.rx_clk)
+
+    # --------------------------------------------------------------------------
+    # Checks
+    # --------------------------------------------------------------------------
+
+    def payload_errors(self, first=0):
+        """Lanes whose received words differ from the sent ones, at the latency of lane 0."""
+        received = self.received[first:]
+        if len(received) < 32:
+            return {"words": len(received), "lanes": list(range(DATA_LANES)), "latency": None}
+        column = [words[0] for words in self.sent]
+        pattern = [words[0] for words in received[:16]]
+        starts = [start for start in range(len(column) - 16) if column[start:start + 16] == pattern]
+        if len(starts) != 1:
+            return {"words": len(received), "lanes": list(range(DATA_LANES)), "latency": None}
+        start, bad = starts[0], set()
+        for index, words in enumerate(received):
+            if start + index >= len(self.sent):
+                break
+            bad |= {lane for lane in range(DATA_LANES) if words[lane] != self.sent[start + index][lane]}
+        return {"words": len(received), "lanes": sorted(bad), "latency": len(self.sent) - start - len(received)}
+
+    def record(self, passed, **figures):
+        """Writes the case's figures where the bench asks for them."""
+        path = os.environ.get("ORPWAFT_CASE_FIGURES")
+        entry = {"case": self.name, "passed": bool(passed), "word_clocks": getattr(self, "word_clocks", None),
+                 "phases": self.phase_counts(), **figures}
+        print(f"{self.name}: word_clocks = {entry['word_clocks']}")
+        if path:
+            with open(path, "a") as handle:
+                handle.write(json.dumps(entry) + "\n")

@@ -1,0 +1,248 @@
+# ==============================================================================
+# logic_cases.py    Training cases of the logic around the link model
+# ==============================================================================
+
+import cocotb
+
+from harness import CODE_MAX, DATA_LANES, LANES, SPARE, Harness, ring_counts
+
+DEAD_LANE = 5
+DEAD_PAIR = (3, 11)
+WEAK_LANE = 9
+WEAK_SKEW_S = 30e-12
+SLOW_RING = 2.0
+DRIFT = {"tx": 0.97, "rx": 1.04}
+RETRIM_GAP = 64
+DROPPED = (4, 12)
+SLOW_CODES = 4
+MARKER_MISSED = 7
+SETTLED_CLOCKS = 200
+TRAINING_BAR = 4096
+
+
+# ------------------------------------------------------------------------------
+# Expectations from the model
+# ------------------------------------------------------------------------------
+
+def nearest_code(counts, target):
+    return min(range(CODE_MAX + 1), key=lambda code: abs(counts[code] - target))
+
+
+def lanes_passing(link, lanes, tx_code, rx_code):
+    return [lane for lane in lanes if min(link.window_s(lane, tx_code, rx_code)) > 0]
+
+
+def common_centre(link, lanes, tx_code, ring_code):
+    """Centre of the longest run of sweep codes where every lane given passes in the model."""
+    codes = [max(0, min(CODE_MAX, ring_code + step)) for step in range(-8, 9)]
+    best, run = [], []
+    for code in codes:
+        run = run + [code] if len(lanes_passing(link, lanes, tx_code, code)) == len(lanes) else []
+        if len(run) > len(best):
+            best = run
+    return best[(len(best) - 1) // 2] if best else None
+
+
+def used_lanes(outcome):
+    if outcome["repaired"]:
+        return [lane for lane in range(LANES) if lane != outcome["failed_lane"]]
+    return list(range(DATA_LANES))
+
+
+def trim_problems(bench, outcome):
+    """The trims against the codes the model says are nearest the targets."""
+    problems = []
+    for die, code in (("tx", outcome["tx_code"]), ("rx", outcome["rx_ring_code"])):
+        counts = ring_counts(bench.link, die)
+        target = bench.targets[die]
+        best = nearest_code(counts, target)
+        if abs(code - best) > 1:
+            problems.append(f"{die} ring code {code}, the model's nearest is {best}")
+        if abs(counts[code] - target) > bench.tolerance:
+            problems.append(f"{die} ring count {counts[code]:.1f} at code {code} against {target}")
+    return problems
+
+
+def trained_problems(bench, outcome, repaired=None):
+    problems = []
+    if not outcome["trained"]:
+        problems.append(f"not trained: {outcome}")
+        return problems
+    if bench.word_clocks > TRAINING_BAR:
+        problems.append(f"training took {bench.word_clocks} word clocks")
+    if repaired is None and outcome["repaired"]:
+        problems.append(f"lane {outcome['failed_lane']} repaired in a clean link")
+    if repaired is not None and (not outcome["repaired"] or outcome["failed_lane"] != repaired):
+        problems.append(f"lane {repaired} should be repaired, got {outcome}")
+    problems += trim_problems(bench, outcome)
+    lanes = [lane for lane in used_lanes(outcome) if lane not in bench.dead]
+    passing = lanes_passing(bench.link, lanes, outcome["tx_code"], outcome["rx_code"])
+    if len(passing) != len(lanes):
+        problems.append(f"lanes {sorted(set(lanes) - set(passing))} fail at rx code {outcome['rx_code']} in the model")
+    return problems
+
+
+async def payload_problems(bench, first=0):
+    await bench.clocks_pass(SETTLED_CLOCKS)
+    payload = bench.payload_errors(first)
+    if payload["lanes"]:
+        return [f"payload wrong on logical lanes {payload['lanes']} over {payload['words']} words"]
+    return []
+
+
+def verdict(bench, problems, **figures):
+    for problem in problems:
+        bench.log.error("%s: %s", bench.name, problem)
+    bench.record(not problems, **figures)
+    assert not problems, f"{bench.name}: {problems[0]}"
+
+
+async def begin(bench, **registers):
+    await bench.configure(**registers)
+    bench.targets = {"tx": await bench.read("tx_target"), "rx": await bench.read("rx_target")}
+    bench.tolerance = await bench.read("tolerance")
+
+
+# ------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+async def clean(dut):
+    bench = Harness(dut, "clean")
+    await bench.start()
+    await begin(bench)
+    outcome = await bench.train()
+    problems = trained_problems(bench, outcome)
+    problems += await payload_problems(bench)
+    verdict(bench, problems, rx_code=outcome["rx_code"], tx_code=outcome["tx_code"])
+
+
+@cocotb.test()
+async def dead_lane(dut):
+    bench = Harness(dut, "dead_lane")
+    bench.dead = {DEAD_LANE: 0}
+    await bench.start()
+    await begin(bench)
+    outcome = await bench.train()
+    problems = trained_problems(bench, outcome, repaired=DEAD_LANE)
+    problems += await payload_problems(bench)
+    verdict(bench, problems)
+
+
+@cocotb.test()
+async def two_dead_lanes(dut):
+    bench = Harness(dut, "two_dead_lanes")
+    bench.dead = {lane: 0 for lane in DEAD_PAIR}
+    await bench.start()
+    await begin(bench)
+    outcome = await bench.train()
+    problems = []
+    if not outcome["unrepairable"] or outcome["trained"] or outcome["cal_fail"] or outcome["timeout"]:
+        problems.append(f"two dead lanes should be reported unrepairable alone: {outcome}")
+    if outcome["failed_mask"] != sum(1 << lane for lane in DEAD_PAIR):
+        problems.append(f"failed lanes {outcome['failed_mask']:#x}, expected lanes {DEAD_PAIR}")
+    if bench.word_clocks > TRAINING_BAR:
+        problems.append(f"reported after {bench.word_clocks} word clocks")
+    verdict(bench, problems)
+
+
+@cocotb.test()
+async def ring_out_of_reach(dut):
+    """A transmit die so slow that no code brings its ring to the target."""
+    bench = Harness(dut, "ring_out_of_reach")
+    bench.link.drift("tx", SLOW_RING)
+    await bench.start()
+    await begin(bench)
+    outcome = await bench.train()
+    problems = []
+    if not outcome["cal_fail"] or outcome["trained"] or outcome["timeout"] or outcome["unrepairable"]:
+        problems.append(f"an unreachable ring should be a calibration failure: {outcome}")
+    if outcome["tx_code"] != CODE_MAX:
+        problems.append(f"the search should end at the fastest code, not {outcome['tx_code']}")
+    verdict(bench, problems)
+
+
+@cocotb.test()
+async def no_lane_passes(dut):
+    bench = Harness(dut, "no_lane_passes")
+    bench.dead = {lane: 0 for lane in range(LANES)}
+    await bench.start()
+    await begin(bench)
+    outcome = await bench.train()
+    problems = []
+    if not outcome["cal_fail"] or outcome["trained"] or outcome["timeout"] or outcome["unrepairable"]:
+        problems.append(f"a sweep that no lane passes should be a calibration failure: {outcome}")
+    verdict(bench, problems)
+
+
+@cocotb.test()
+async def weak_lane(dut):
+    """A skewed lane that narrows the common window below its minimum width (S4)."""
+    bench = Harness(dut, "weak_lane")
+    bench.link.lane_skew_s[WEAK_LANE] = WEAK_SKEW_S
+    await bench.start()
+    await begin(bench)
+    outcome = await bench.train()
+    problems = trained_problems(bench, outcome, repaired=WEAK_LANE)
+    healthy = [lane for lane in range(LANES) if lane != WEAK_LANE]
+    centre = common_centre(bench.link, healthy, outcome["tx_code"], outcome["rx_ring_code"])
+    if centre is None or abs(outcome["rx_code"] - centre) > 1:
+        problems.append(f"rx code {outcome['rx_code']}, the other lanes' window centre is {centre}")
+    problems += await payload_problems(bench)
+    verdict(bench, problems, window_width=outcome["window_width"])
+
+
+@cocotb.test()
+async def drift_retrim(dut):
+    """Supply or temperature drift in mission mode, followed by the periodic ring counts (S1)."""
+    bench = Harness(dut, "drift_retrim")
+    await bench.start()
+    await begin(bench, retrim_gap=RETRIM_GAP)
+    before = await bench.train(retrim=True)
+    problems = trained_problems(bench, before)
+    await bench.clocks_pass(600)
+    reference = bench.reference()
+    for die, factor in DRIFT.items():
+        bench.link.drift(die, factor)
+    expected = {"tx": nearest_code(ring_counts(bench.link, "tx"), bench.targets["tx"]),
+                "rx": nearest_code(ring_counts(bench.link, "rx"), reference)}
+    await bench.clocks_pass(12 * (RETRIM_GAP + 540))
+    after = await bench.status()
+    bench.log.info("drift_retrim: after drift %s, expected %s", after, expected)
+    if abs(after["tx_code"] - expected["tx"]) > 1:
+        problems.append(f"tx code {after['tx_code']} after drift, the model's nearest is {expected['tx']}")
+    if abs(after["rx_code"] - expected["rx"]) > 1:
+        problems.append(f"rx code {after['rx_code']} after drift, the model's nearest is {expected['rx']}")
+    if after["tx_code"] == before["tx_code"] or after["rx_code"] == before["rx_code"]:
+        problems.append("a code did not move with its die")
+    first = len(bench.received)
+    problems += await payload_problems(bench, first)
+    verdict(bench, problems, tx_step=after["tx_code"] - before["tx_code"],
+            rx_step=after["rx_code"] - before["rx_code"])
+
+
+@cocotb.test()
+async def realign(dut):
+    """Strobes lost at slow sweep codes and at the first marker; every lane ends on one frame (S2)."""
+    bench = Harness(dut, "realign")
+    missed = []
+
+    def drop(harness, lane, rx_code):
+        phase = harness.phase()
+        if phase == "sweep" and lane in DROPPED and rx_code < harness.ring_code() - SLOW_CODES:
+            return harness.rng.random() < 0.5
+        if phase == "align" and lane == MARKER_MISSED and harness.restart and not missed:
+            missed.append(lane)
+            return True
+        return False
+
+    bench.drop = drop
+    await bench.start()
+    await begin(bench)
+    outcome = await bench.train()
+    problems = trained_problems(bench, outcome)
+    if outcome["align_attempts"] != 2:
+        problems.append(f"{outcome['align_attempts']} alignment attempts, expected 2 after the lost marker")
+    problems += await payload_problems(bench)
+    verdict(bench, problems, align_attempts=outcome["align_attempts"])
