@@ -14,7 +14,7 @@ from simulation import BenchError
 ROOT = Path(__file__).resolve().parent.parent
 RUNNER = ROOT / "tests/cocotb/runner.py"
 CASES = ["clean", "dead_lane", "two_dead_lanes", "ring_out_of_reach", "no_lane_passes", "weak_lane",
-         "drift_retrim", "realign"]
+         "drift_retrim", "realign", "transmit_die_silent"]
 TRAINED = ["clean", "dead_lane", "weak_lane", "drift_retrim", "realign"]
 MINUTES = 20
 

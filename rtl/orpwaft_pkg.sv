@@ -161,7 +161,9 @@ package orpwaft_pkg;
   // Reset values
   parameter logic [CountWidth-1:0] DefaultTarget    = FineClocks;
   parameter logic [CountWidth-1:0] DefaultTolerance = 5;
-  parameter logic [SweepWidth:0]   DefaultMinWindow = 3;
+  // A receive code step moves D7's sampling point by about 10 ps, so four codes
+  // of common window hold about 0.3 UI of margin
+  parameter logic [SweepWidth:0]   DefaultMinWindow = 4;
   parameter logic [TimerWidth-1:0] DefaultRetrimGap = 16'd4096;
 
   ///////////////

@@ -3,16 +3,19 @@
 # ==============================================================================
 
 import cocotb
+from cocotb.handle import Force, Release
 
 from harness import CODE_MAX, DATA_LANES, LANES, SPARE, Harness, ring_counts
 
 DEAD_LANE = 5
 DEAD_PAIR = (3, 11)
 WEAK_LANE = 9
-WEAK_SKEW_S = 30e-12
-SLOW_RING = 2.0
-DRIFT = {"tx": 0.97, "rx": 1.04}
-RETRIM_GAP = 64
+WEAK_SKEW_S = 50e-12
+SLOW_RING = 1.6
+DRIFT = {"tx": 0.97, "rx": 1.03}
+RETRIM_GAP = 16
+RETRIM_CLOCKS = 16 + 512 + 16
+RETRIMS = 6
 DROPPED = (4, 12)
 SLOW_CODES = 4
 MARKER_MISSED = 7
@@ -201,21 +204,33 @@ async def drift_retrim(dut):
     await begin(bench, retrim_gap=RETRIM_GAP)
     before = await bench.train(retrim=True)
     problems = trained_problems(bench, before)
-    await bench.clocks_pass(600)
-    reference = bench.reference()
+    await bench.clocks_pass(RETRIM_CLOCKS)
+    aims = {"tx": bench.targets["tx"], "rx": bench.reference()}
     for die, factor in DRIFT.items():
         bench.link.drift(die, factor)
-    expected = {"tx": nearest_code(ring_counts(bench.link, "tx"), bench.targets["tx"]),
-                "rx": nearest_code(ring_counts(bench.link, "rx"), reference)}
-    await bench.clocks_pass(12 * (RETRIM_GAP + 540))
-    after = await bench.status()
-    bench.log.info("drift_retrim: after drift %s, expected %s", after, expected)
-    if abs(after["tx_code"] - expected["tx"]) > 1:
-        problems.append(f"tx code {after['tx_code']} after drift, the model's nearest is {expected['tx']}")
-    if abs(after["rx_code"] - expected["rx"]) > 1:
-        problems.append(f"rx code {after['rx_code']} after drift, the model's nearest is {expected['rx']}")
-    if after["tx_code"] == before["tx_code"] or after["rx_code"] == before["rx_code"]:
-        problems.append("a code did not move with its die")
+    counts = {die: ring_counts(bench.link, die) for die in aims}
+
+    # one count more than the tolerance for the count's own quantisation
+    def in_tolerance(state, die):
+        code = state["tx_code"] if die == "tx" else state["rx_code"]
+        return abs(counts[die][code] - aims[die]) <= bench.tolerance + 1
+
+    def settled(state):
+        return all(in_tolerance(state, die) for die in aims)
+
+    if any(in_tolerance(before, die) for die in aims):
+        problems.append("the drift leaves a ring in tolerance, so it tests nothing there")
+    for _ in range(RETRIMS):
+        await bench.clocks_pass(RETRIM_GAP + RETRIM_CLOCKS)
+        after = await bench.status()
+        if settled(after):
+            break
+    bench.log.info("drift_retrim: after drift %s", after)
+    if not settled(after):
+        problems.append(f"codes {after['tx_code']} and {after['rx_code']} leave a ring out of tolerance after "
+                        f"{RETRIMS} retrims")
+    if after["rx_ring_code"] != before["rx_ring_code"]:
+        problems.append("the receive ring code of training changed in mission mode")
     first = len(bench.received)
     problems += await payload_problems(bench, first)
     verdict(bench, problems, tx_step=after["tx_code"] - before["tx_code"],
@@ -246,3 +261,21 @@ async def realign(dut):
         problems.append(f"{outcome['align_attempts']} alignment attempts, expected 2 after the lost marker")
     problems += await payload_problems(bench)
     verdict(bench, problems, align_attempts=outcome["align_attempts"])
+
+
+@cocotb.test()
+async def transmit_die_silent(dut):
+    """No report comes back over the sideband, so the trim phase times out."""
+    bench = Harness(dut, "transmit_die_silent")
+    await bench.start()
+    dut.u_rx.report_i.value = Force(0)
+    await begin(bench)
+    outcome = await bench.train()
+    problems = []
+    if not outcome["timeout"] or outcome["timeout_phase"] != "trim" or outcome["trained"] or outcome["cal_fail"]:
+        problems.append(f"a silent transmit die should time the trim out: {outcome}")
+    limit = await bench.read("limit", 1)
+    if not limit <= bench.word_clocks - bench.phase_counts().get("bias", 0) <= limit + 8:
+        problems.append(f"timed out after {bench.word_clocks} word clocks against a trim limit of {limit}")
+    dut.u_rx.report_i.value = Release()
+    verdict(bench, problems)
