@@ -1,0 +1,295 @@
+# ==============================================================================
+# test_model.py    Known answers for the link model
+# ==============================================================================
+
+import dataclasses
+import json
+import math
+
+import numpy as np
+import pytest
+
+from model import Link, ParameterError, Parameters
+from model import stages
+from model.parameters import smooth_step
+
+PS = 1e-12
+
+
+def ideal(**changes):
+    """125 ps units at every code, a sharp step, no crosstalk, aperture, mismatch or residual."""
+    parameters = dataclasses.replace(
+        Parameters.typical(),
+        unit_codes={"tx": [0, 63], "rx": [0, 63]},
+        unit_delays_s={"tx": [125 * PS, 125 * PS], "rx": [125 * PS, 125 * PS]},
+        ring_residual_s={"tx": 0.0, "rx": 0.0},
+        launch_offset_s=[0.0] * 10,
+        driver_delay_s={"rise": 10 * PS, "fall": 10 * PS},
+        channel_step=smooth_step(edge_s=2 * PS, delay_s=20 * PS, tail=0.0, tail_s=100 * PS),
+        crosstalk_same_s=0.0,
+        crosstalk_opposite_s=0.0,
+        receiver_delay_s={"rise": 15 * PS, "fall": 15 * PS},
+        stop_units=8.5,
+        stop_to_sample_s=0.0,
+        freeze_aperture_s=0.0,
+        random_sigma_s=0.0,
+    )
+    return dataclasses.replace(parameters, **changes)
+
+
+def geometric(codes, start_ps=150.0, ratio=0.99):
+    return [start_ps * PS * ratio ** code for code in codes]
+
+
+# ------------------------------------------------------------------------------
+# Unit delay, ring and drift
+# ------------------------------------------------------------------------------
+
+def test_unit_delay_follows_a_geometric_dac_between_and_beyond_the_runs():
+    codes = [20, 30, 40]
+    parameters = ideal(unit_codes={"tx": codes, "rx": codes},
+                       unit_delays_s={"tx": geometric(codes), "rx": geometric(codes, 140.0)})
+    link = Link(parameters, mismatch=False)
+    for code in (20, 25, 30, 33, 40, 50, 63, 0):
+        assert link.unit_delay_s("tx", code) == pytest.approx(150 * PS * 0.99 ** code, rel=1e-9)
+        assert link.unit_delay_s("rx", code) == pytest.approx(140 * PS * 0.99 ** code, rel=1e-9)
+    assert link.unit_delay_s("tx", 41) < link.unit_delay_s("tx", 40)
+
+
+def test_a_fit_from_two_codes_is_a_line_in_log_delay():
+    fit = stages.fit_log_delay([10, 50], geometric([10, 50]))
+    assert math.exp(stages.log_delay(fit, 30)) == pytest.approx(150 * PS * 0.99 ** 30, rel=1e-9)
+
+
+def test_the_fit_goes_on_straight_beyond_the_last_code_run():
+    codes = [30, 35, 40]
+    delays = [130 * PS, 125 * PS, 122 * PS]
+    fit = stages.fit_log_delay(codes, delays)
+    slope = np.polyval(np.polyder(fit["poly"]), 40 - fit["centre"])
+    assert stages.log_delay(fit, 50) == pytest.approx(math.log(122 * PS) + 10 * slope, rel=1e-9)
+
+
+def test_ring_half_period_is_ten_units_plus_the_residual():
+    link = Link(ideal(ring_residual_s={"tx": 7 * PS, "rx": -3 * PS}), mismatch=False)
+    assert link.ring_half_period_s("tx", 30) == pytest.approx(1257 * PS)
+    assert link.ring_half_period_s("rx", 30) == pytest.approx(1247 * PS)
+
+
+def test_drift_scales_its_own_die_alone_and_is_not_cumulative():
+    link = Link(ideal(), mismatch=False)
+    link.drift("tx", 1.02)
+    link.drift("tx", 1.02)
+    assert link.unit_delay_s("tx", 10) == pytest.approx(127.5 * PS)
+    assert link.unit_delay_s("rx", 10) == pytest.approx(125 * PS)
+    with pytest.raises(ValueError):
+        link.drift("nodie", 1.0)
+
+
+def test_codes_outside_the_dac_are_refused():
+    link = Link(ideal(), mismatch=False)
+    for code in (-1, 64):
+        with pytest.raises(ValueError):
+            link.unit_delay_s("tx", code)
+
+
+# ------------------------------------------------------------------------------
+# Stages
+# ------------------------------------------------------------------------------
+
+def test_transmit_fronts_and_the_data_delay():
+    fronts = stages.transmit_fronts([100 * PS] * 9, [0.0] * 10, data_delay_s=10 * PS)
+    assert fronts[0] == 0.0
+    assert fronts[1:] == pytest.approx([(100 * slot + 10) * PS for slot in range(1, 10)])
+
+
+def test_transitions_of_a_frame():
+    assert stages.transitions(stages.frame_slots([0, 1, 1, 0, 0, 0, 0, 1])) == [
+        (0, 1), (1, -1), (2, 1), (4, -1), (8, 1), (9, -1)]
+    with pytest.raises(ValueError):
+        stages.frame_slots([1, 0, 2, 0, 0, 0, 0, 0])
+
+
+def test_driver_takes_the_delay_of_each_edge():
+    at = stages.driver_edges([0.0, 100 * PS], [(0, 1), (1, -1)], {"rise": 10 * PS, "fall": 30 * PS})
+    assert at == pytest.approx([10 * PS, 130 * PS])
+
+
+def test_crosstalk_sign_follows_the_neighbour_edge():
+    edges = [(0, 1), (3, -1)]
+    same = [[(0, 1)], [(3, -1)]]
+    opposite = [[(3, 1)], []]
+    shifts = stages.crosstalk_shift(edges, same, -4 * PS, 5 * PS)
+    assert shifts == pytest.approx([-4 * PS, -4 * PS])
+    shifts = stages.crosstalk_shift(edges, opposite, -4 * PS, 5 * PS)
+    assert shifts == pytest.approx([0.0, 5 * PS])
+
+
+def test_crossings_of_a_ramp_up_and_down():
+    times = np.arange(0, 400, 1.0) * PS
+    level = np.interp(times, [100 * PS, 200 * PS, 250 * PS, 300 * PS], [0, 1, 1, 0])
+    at, directions = stages.crossings(times, level)
+    assert at == pytest.approx([150 * PS, 275 * PS])
+    assert list(directions) == [1, -1]
+
+
+def test_receiver_adds_rise_and_fall_delays():
+    at = stages.receiver_edges(np.array([0.0, 100 * PS]), np.array([1, -1]), {"rise": 20 * PS, "fall": 35 * PS})
+    assert at == pytest.approx([20 * PS, 135 * PS])
+
+
+def test_sampling_at_latch_nodes_seven_to_zero():
+    samples = stages.sample_times(0.0, np.full(12, 100 * PS), 8.5, 5 * PS)
+    assert samples[0] == pytest.approx(155 * PS)
+    assert samples[7] == pytest.approx(855 * PS)
+    assert np.all(np.diff(samples) == pytest.approx(100 * PS))
+
+
+def test_level_at_node_zero():
+    assert list(stages.level_at(np.array([10.0, 20.0, 40.0]), np.array([5.0, 15.0, 30.0, 50.0]))) == [0, 1, 0, 1]
+
+
+def test_dual_dirac_known_answers():
+    sigma = 1 * PS
+    one_gaussian = 0.5 * stages.q_function(7.0)
+    assert stages.dual_dirac_ber(7 * PS, 0.0, 0.0, sigma, 0.5) == pytest.approx(one_gaussian, rel=1e-9)
+    assert stages.q_function(7.0) == pytest.approx(1.28e-12, rel=0.01)
+    # periodic jitter of 2 ps peak-to-peak brings half the edges 1 ps nearer
+    nearer = stages.dual_dirac_ber(7 * PS, 0.0, 2 * PS, sigma, 0.5)
+    assert nearer == pytest.approx(0.5 * 0.5 * (stages.q_function(6.0) + stages.q_function(8.0)), rel=1e-9)
+
+
+def test_prbs7_matches_the_lane_bench():
+    import measure
+    assert stages.prbs7(0x7F, 200) == measure.prbs7(0x7F, 200)
+
+
+# ------------------------------------------------------------------------------
+# Frames, window and margin
+# ------------------------------------------------------------------------------
+
+def test_an_ideal_lane_samples_every_bit_in_the_middle():
+    link = Link(ideal(), mismatch=False)
+    early, late = link.window_s(0, 30, 30)
+    assert early == pytest.approx(62.5 * PS, abs=0.3 * PS)
+    assert late == pytest.approx(62.5 * PS, abs=0.3 * PS)
+    assert link.margin_ui(0, 30, 30) == pytest.approx(1.0, abs=0.01)
+
+
+def test_a_late_sample_moves_room_from_early_to_late():
+    link = Link(ideal(stop_to_sample_s=10 * PS), mismatch=False)
+    early, late = link.window_s(0, 30, 30)
+    assert early == pytest.approx(52.5 * PS, abs=0.3 * PS)
+    assert late == pytest.approx(72.5 * PS, abs=0.3 * PS)
+
+
+def test_lane_skew_delays_data_against_the_pilot():
+    link = Link(ideal(), mismatch=False)
+    link.lane_skew_s[4] = 30 * PS
+    early, late = link.window_s(4, 30, 30)
+    assert early == pytest.approx(92.5 * PS, abs=0.3 * PS)
+    assert late == pytest.approx(32.5 * PS, abs=0.3 * PS)
+    assert link.window_s(3, 30, 30)[1] == pytest.approx(62.5 * PS, abs=0.3 * PS)
+
+
+def test_aperture_takes_half_from_each_side():
+    link = Link(ideal(freeze_aperture_s=10 * PS), mismatch=False)
+    early, late = link.window_s(0, 30, 30)
+    assert early == pytest.approx(57.5 * PS, abs=0.3 * PS)
+    assert late == pytest.approx(57.5 * PS, abs=0.3 * PS)
+
+
+def test_received_gives_every_word_back_in_order():
+    link = Link(Parameters.typical(), seed=1)
+    for value in range(256):
+        word = [(value >> bit) & 1 for bit in range(8)]
+        assert link.received(2, word, 35, 35) == word
+
+
+def test_received_words_slip_when_stop_fires_a_unit_early():
+    typical = Parameters.typical()
+    link = Link(dataclasses.replace(typical, stop_units=typical.stop_units - 1), seed=1)
+    early, late = link.window_s(0, 35, 35)
+    assert late < 0
+    assert link.received(0, [1, 0, 0, 0, 0, 0, 0, 0], 35, 35) != [1, 0, 0, 0, 0, 0, 0, 0]
+
+
+def test_rx_code_away_from_the_transmit_unit_closes_one_side():
+    link = Link(Parameters.typical(), seed=1)
+    slow_rx = link.window_s(0, 35, 25)
+    fast_rx = link.window_s(0, 35, 45)
+    assert slow_rx[0] < 0 < slow_rx[1]
+    assert fast_rx[1] < 0 < fast_rx[0]
+
+
+def test_window_agrees_with_the_injected_delay_sweep():
+    link = Link(Parameters.typical(), seed=1)
+    early, late = link.window_s(5, 35, 35)
+    assert link.margin_ui(5, 35, 35) == pytest.approx((early + late) / (125 * PS), abs=0.03)
+
+
+def test_mismatch_comes_from_the_seed_alone():
+    typical = Parameters.typical()
+    first, again, other = Link(typical, seed=1), Link(typical, seed=1), Link(typical, seed=2)
+    assert first.window_s(7, 35, 35) == again.window_s(7, 35, 35)
+    assert first.window_s(7, 35, 35) != other.window_s(7, 35, 35)
+    flat = Link(typical, seed=1, mismatch=False)
+    assert flat.window_s(0, 35, 35) == pytest.approx(flat.window_s(9, 35, 35))
+
+
+def test_the_worst_lane_sets_the_error_rate_in_either_order():
+    link = Link(Parameters.typical(), seed=1, mismatch=False)
+    link.lane_skew_s[3] = 35 * PS
+    weak, _ = link.ber(3, 35, 35)
+    strong, _ = link.ber(0, 35, 35)
+    assert weak > strong
+    assert link.ber_log10(35, 35, lanes=[0, 3])[0] == weak
+    assert link.ber_log10(35, 35, lanes=[3, 0])[0] == weak
+
+
+def test_error_rate_states_its_assumptions():
+    _, assumptions = Link(Parameters.typical(), seed=1).ber_log10(35, 35, lanes=[0])
+    for name in ("ber_rj_sigma_ps", "ber_noise_mv", "ber_pj_pp_ps", "ber_ddj_early_pp_ps", "ber_ddj_late_pp_ps",
+                 "ber_sigma_total_ps", "ber_frames"):
+        assert math.isfinite(assumptions[name])
+    assert assumptions["ber_rj_sigma_ps"] == pytest.approx(1.0)
+
+
+# ------------------------------------------------------------------------------
+# Parameter files
+# ------------------------------------------------------------------------------
+
+def test_parameters_round_trip(tmp_path):
+    path = tmp_path / "parameters.json"
+    Parameters.typical().save(path)
+    assert Parameters.load(path) == Parameters.typical()
+
+
+def test_a_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(ParameterError):
+        Parameters.load(tmp_path / "none.json")
+
+
+def test_a_garbled_parameter_file_fails(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text('{"corner": "tt", "ui_s": 1.25e-10,')
+    with pytest.raises(ParameterError):
+        Parameters.load(path)
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data.pop("stop_units"),
+    lambda data: data.update(stop_units="8.4"),
+    lambda data: data.update(stop_units=float("nan")),
+    lambda data: data.update(extra=1),
+    lambda data: data["unit_delays_s"].update(tx=[125e-12]),
+    lambda data: data["receiver_delay_s"].pop("fall"),
+    lambda data: data["channel_step"].update(value=[0.0] * 30, time_s=[1e-12 * t for t in range(30)]),
+])
+def test_a_bad_entry_fails(tmp_path, change):
+    path = tmp_path / "parameters.json"
+    Parameters.typical().save(path)
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+    with pytest.raises(ParameterError):
+        Parameters.load(path)
