@@ -86,7 +86,7 @@ def logic():
             figures[f"clean_{phase}_clocks"] = clean[phase]
 
     ended = os.times()
-    cpu = (ended.children_user + ended.children_system) - (started.children_user + started.children_system)
+    cpu = sum(ended[:4]) - sum(started[:4])
     return {"failures": failures, "unknown_outputs": reset[0]["unknown_outputs"],
             "word_clocks": max(trained) if trained else -1, **figures, "cpu_s": cpu}
 
