@@ -21,7 +21,7 @@ from model import Link, Parameters  # noqa: E402
 # Logic constants, as in rtl/orpwaft_pkg.sv
 # ------------------------------------------------------------------------------
 
-DATA_LANES, LANES, SPARE = 16, 17, 16
+DATA_LANES, LANES = 16, 17
 CODE_MAX = 63
 FINE_CLOCKS = 512
 WORD_S = 1250e-12
@@ -95,7 +95,6 @@ class Harness:
         self.link = Link(parameters(), seed=seed)
         self.dead = {}
         self.drop = None
-        self.frames = 0
         self.restart = False
         self.clocks = 0
         self.phase_clocks = {}
@@ -161,7 +160,6 @@ class Harness:
                     words.append(bits_word(self.link.received(lane, word_bits(word), tx_code, rx_code)))
                 if self.drop is None or not self.drop(self, lane, rx_code):
                     strobes |= 1 << lane
-            self.frames += 1
             cocotb.start_soon(self.deliver(pack_words(words), strobes))
 
     async def deliver(self, q, strobes):

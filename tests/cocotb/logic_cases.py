@@ -5,7 +5,7 @@
 import cocotb
 from cocotb.handle import Force, Release
 
-from harness import CODE_MAX, DATA_LANES, LANES, SPARE, Harness, ring_counts
+from harness import CODE_MAX, DATA_LANES, LANES, Harness, ring_counts
 
 DEAD_LANE = 5
 DEAD_PAIR = (3, 11)
