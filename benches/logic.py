@@ -51,6 +51,28 @@ def read_lines(path):
         raise BenchError(f"figures at {path} do not parse: {error}") from None
 
 
+def cases(place, environment=None):
+    """Every case of tests/cocotb/logic_cases.py, {case: its figures and whether it passed}.
+
+    environment may name the model's parameter file (ORPWAFT_MODEL_PARAMETERS); the typical
+    figures serve when it does not."""
+    figures = place / "cases.jsonl"
+    figures.unlink(missing_ok=True)
+    outcomes = case_outcomes(run_module(place, "logic_cases", {**(environment or {}),
+                                                               "ORPWAFT_CASE_FIGURES": str(figures)}))
+    names = {name.split(".")[-1]: passed for name, passed in outcomes.items()}
+    if missing := [case for case in CASES if case not in names]:
+        raise BenchError(f"cases {missing} did not run; see {place / 'logic_cases.log'}")
+    recorded = {entry["case"]: entry for entry in read_lines(figures)}
+    found = {}
+    for case in CASES:
+        entry = recorded.get(case, {})
+        found[case] = {**entry, "passed": names[case] and entry.get("passed") is True}
+        print(f"case {case}: {'pass' if found[case]['passed'] else 'FAIL'}, word clocks {entry.get('word_clocks')}",
+              file=sys.stderr)
+    return found
+
+
 def logic():
     """Failed cases of the logic around the model and unknown output bits after reset."""
     place = folder()
@@ -63,32 +85,20 @@ def logic():
     if len(reset) != 1 or not isinstance(reset[0].get("unknown_outputs"), int) or not reset[0].get("output_bits"):
         raise BenchError(f"the reset test wrote {reset}")
 
-    case_figures = place / "cases.jsonl"
-    case_figures.unlink(missing_ok=True)
-    outcomes = case_outcomes(run_module(place, "logic_cases", {"ORPWAFT_CASE_FIGURES": str(case_figures)}))
-    names = {name.split(".")[-1]: passed for name, passed in outcomes.items()}
-    if missing := [case for case in CASES if case not in names]:
-        raise BenchError(f"cases {missing} did not run; see {place / 'logic_cases.log'}")
-    recorded = {entry["case"]: entry for entry in read_lines(case_figures)}
-
-    figures = {}
-    for case in CASES:
-        entry = recorded.get(case, {})
-        passed = names[case] and entry.get("passed") is True
-        print(f"case {case}: {'pass' if passed else 'FAIL'}, word clocks {entry.get('word_clocks')}", file=sys.stderr)
-        if isinstance(entry.get("word_clocks"), int):
-            figures[f"word_clocks_{case}"] = entry["word_clocks"]
-    failures = sum(1 for case in CASES if not (names[case] and recorded.get(case, {}).get("passed") is True))
+    found = cases(place)
+    figures = {f"word_clocks_{case}": entry["word_clocks"] for case, entry in found.items()
+               if isinstance(entry.get("word_clocks"), int)}
+    failures = sum(1 for entry in found.values() if not entry["passed"])
     trained = [figures[f"word_clocks_{case}"] for case in TRAINED if f"word_clocks_{case}" in figures]
-    clean = recorded.get("clean", {}).get("phases", {})
+    clean = found["clean"].get("phases", {})
     for phase in ("bias", "trim", "sweep", "classify", "align"):
         if phase in clean:
             figures[f"clean_{phase}_clocks"] = clean[phase]
 
     ended = os.times()
     cpu = sum(ended[:4]) - sum(started[:4])
-    return {"failures": failures, "unknown_outputs": reset[0]["unknown_outputs"],
-            "word_clocks": max(trained) if trained else -1, **figures, "cpu_s": cpu}
+    most = {"word_clocks": max(trained)} if trained else {}
+    return {"failures": failures, "unknown_outputs": reset[0]["unknown_outputs"], **most, **figures, "cpu_s": cpu}
 
 
 def main():
