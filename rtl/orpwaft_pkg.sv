@@ -58,8 +58,8 @@ package orpwaft_pkg;
 
   parameter int unsigned BiasSettleClocks = 64;
   parameter int unsigned SidebandDelay    = 8;
-  // Lines go idle one sideband trip after the command, and the last frame lands
-  // within two word clocks more
+  // Lines go idle one sideband trip after the command; the wait holds a second
+  // trip and four clocks for the last frame in flight
   parameter int unsigned IdleClocks       = 2 * SidebandDelay + 4;
   // Frames reach the receive die within two sideband trips of a mode command
   parameter int unsigned StartClocks      = 2 * SidebandDelay;

@@ -225,7 +225,7 @@ module train_seq
       ////////////////////
 
       // The lines stay idle until here, and PRBS frames reach the receive die
-      // one sideband trip after the command.
+      // within two sideband trips of the command.
       PhaseSweep: begin
         if (step_q == 4'd0) begin
           command_o = command(CmdMode, CountWidth'(ModePrbs));
