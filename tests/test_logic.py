@@ -2,6 +2,10 @@
 # test_logic.py    Known answers for the logic bench's own readings
 # ==============================================================================
 
+import random
+import sys
+from pathlib import Path
+
 import pytest
 
 import signals
@@ -60,3 +64,83 @@ def test_case_outcomes():
 def test_case_outcomes_refuses_a_missing_or_garbled_file(text):
     with pytest.raises(signals.SignalError):
         signals.case_outcomes(text)
+
+
+# ------------------------------------------------------------------------------
+# Harness arithmetic
+# ------------------------------------------------------------------------------
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cocotb"))
+
+import harness  # noqa: E402
+import logic_cases  # noqa: E402
+
+
+def words(count, seed=3):
+    draws = random.Random(seed)
+    return [[draws.randrange(256) for _ in range(16)] for _ in range(count)]
+
+
+def test_payload_errors_finds_the_latency_and_no_wrong_lane():
+    sent = words(100)
+    found = harness.payload_errors(sent, [list(row) for row in sent[20:80]])
+    assert found == {"words": 60, "lanes": [], "latency": 20}
+
+
+def test_payload_errors_names_a_corrupted_and_a_slipped_lane():
+    sent = words(100)
+    received = [list(row) for row in sent[20:80]]
+    received[40][3] ^= 0x10
+    for index, row in enumerate(received):
+        row[7] = sent[19 + index][7]
+    assert harness.payload_errors(sent, received)["lanes"] == [3, 7]
+
+
+@pytest.mark.parametrize("received", [words(100)[20:40], words(60, seed=9), []])
+def test_payload_errors_fails_every_lane_on_too_little_or_foreign_data(received):
+    found = harness.payload_errors(words(100), received)
+    assert found["lanes"] == list(range(16)) and found["latency"] is None
+
+
+class Ring:
+    """A die whose ring is ten units of 125 ps plus a residual at every code, 1 % faster a code."""
+
+    def __init__(self, residual_s):
+        self.residual_s = residual_s
+
+    def unit_delay_s(self, die, code):
+        return 160e-12 * 0.99 ** code
+
+    def ring_half_period_s(self, die, code):
+        return 10 * self.unit_delay_s(die, code) + self.residual_s
+
+
+@pytest.mark.parametrize("residual_s, target", [(0.0, 512), (12e-12, 507), (24e-12, 502)])
+def test_ring_target_takes_the_residual_out(residual_s, target):
+    assert harness.ring_target(Ring(residual_s), "tx") == target
+
+
+@pytest.mark.parametrize("target, code", [(508, 1), (510, 2), (400, 0), (517, 3)])
+def test_nearest_code_in_both_directions(target, code):
+    assert logic_cases.nearest_code([500.0, 506.0, 512.0, 518.0] + [530.0] * 60, target) == code
+
+
+class Windows:
+    """Lanes that pass exactly on the codes given."""
+
+    def __init__(self, passing):
+        self.passing = passing
+
+    def window_s(self, lane, tx_code, rx_code):
+        return (1e-12, 1e-12) if rx_code in self.passing[lane] else (-1e-12, 1e-12)
+
+
+@pytest.mark.parametrize("first, second, centre", [(range(28, 31), range(33, 41), 36), (range(28, 36), range(38, 41), 31)])
+def test_common_centre_takes_the_longest_run(first, second, centre):
+    codes = set(first) | set(second)
+    link = Windows({0: codes, 1: codes | {20}})
+    assert logic_cases.common_centre(link, [0, 1], 35, 35) == centre
+
+
+def test_common_centre_of_lanes_that_never_agree():
+    assert logic_cases.common_centre(Windows({0: {30}, 1: {31}}), [0, 1], 35, 35) is None

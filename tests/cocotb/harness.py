@@ -84,6 +84,25 @@ def ring_target(link, die, code=32):
     return round(FINE_CLOCKS * WORD_S / (10 * UNIT_S + residual))
 
 
+def payload_errors(sent, received, match=16, least=32):
+    """Logical lanes whose received words differ from the sent ones, at the latency that lane 0 shows.
+
+    Every lane counts as wrong when too few words came or lane 0's words are found nowhere,
+    or more than once, among those sent."""
+    every = {"words": len(received), "lanes": list(range(DATA_LANES)), "latency": None}
+    if len(received) < least:
+        return every
+    column = [words[0] for words in sent]
+    pattern = [words[0] for words in received[:match]]
+    starts = [start for start in range(len(column) - match + 1) if column[start:start + match] == pattern]
+    if len(starts) != 1 or starts[0] + len(received) > len(sent):
+        return every
+    start, bad = starts[0], set()
+    for index, words in enumerate(received):
+        bad |= {lane for lane in range(DATA_LANES) if words[lane] != sent[start + index][lane]}
+    return {"words": len(received), "lanes": sorted(bad), "latency": len(sent) - start - len(received)}
+
+
 # ------------------------------------------------------------------------------
 # Harness
 # ------------------------------------------------------------------------------
@@ -283,21 +302,7 @@ class Harness:
     # --------------------------------------------------------------------------
 
     def payload_errors(self, first=0):
-        """Lanes whose received words differ from the sent ones, at the latency of lane 0."""
-        received = self.received[first:]
-        if len(received) < 32:
-            return {"words": len(received), "lanes": list(range(DATA_LANES)), "latency": None}
-        column = [words[0] for words in self.sent]
-        pattern = [words[0] for words in received[:16]]
-        starts = [start for start in range(len(column) - 16) if column[start:start + 16] == pattern]
-        if len(starts) != 1:
-            return {"words": len(received), "lanes": list(range(DATA_LANES)), "latency": None}
-        start, bad = starts[0], set()
-        for index, words in enumerate(received):
-            if start + index >= len(self.sent):
-                break
-            bad |= {lane for lane in range(DATA_LANES) if words[lane] != self.sent[start + index][lane]}
-        return {"words": len(received), "lanes": sorted(bad), "latency": len(self.sent) - start - len(received)}
+        return payload_errors(self.sent, self.received[first:])
 
     def record(self, passed, **figures):
         """Writes the case's figures where the bench asks for them."""
