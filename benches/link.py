@@ -6,12 +6,13 @@
 
 import argparse
 import sys
-import time as clock
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import blocks  # noqa: E402
+import clock  # noqa: E402
 import lane  # noqa: E402
 import measure  # noqa: E402
 import netlists  # noqa: E402
@@ -22,7 +23,7 @@ from simulation import BenchError, corner_from_environment, corner_from_folder  
 # ------------------------------------------------------------------------------
 
 
-BENCHES = {"lane": lane.lane, "pulse": blocks.pulse, "dac": blocks.dac}
+BENCHES = {"lane": lane.lane, "pulse": blocks.pulse, "dac": blocks.dac, "clock": clock.clock}
 
 
 
@@ -33,7 +34,7 @@ def main():
     parser.add_argument("--behavioural", default="", help="by hand only: transmit, receive or both, comma separated")
     arguments = parser.parse_args()
     behavioural = {part for part in arguments.behavioural.split(",") if part}
-    started = clock.process_time()
+    started = time.process_time()
     try:
         if behavioural - {"transmit", "receive"}:
             raise BenchError(f"no behavioural view of {behavioural - {'transmit', 'receive'}}")
@@ -47,7 +48,7 @@ def main():
     except (BenchError, netlists.NetlistError, measure.MeasureError, OSError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
-    figures["cpu_s"] = corner.cpu_s + clock.process_time() - started
+    figures["cpu_s"] = corner.cpu_s + time.process_time() - started
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
