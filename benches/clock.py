@@ -16,11 +16,11 @@ RING_UNITS = 10
 COUNTER_FF = 5
 ENABLE_S = 0.4e-9
 QUIET_S = 0.1e-9
-RING_STEP = "1p"
+RING_STEP = "2p"
 
 CLOCK_START_S = 0.2e-9
 CLOCK_PERIODS = 8
-DRIVER_S = 20e-12
+DRIVER_S = 45e-12
 ROOT_FF = 20
 LANES_A_CLOCK = 16
 
@@ -159,7 +159,8 @@ def ring_vectors(dies):
 
 def ring_deck(corner, codes, state, dies, stop_s, enable_s=0.0, start=None):
     """Both decks hold the bias nodes at their own operating point through the circuit's operating point
-    (.ic without uic), which then converges at every code. The start deck enables the ring at enable_s.
+    (.ic without uic), which converges where the bias block alone may not. The start deck enables the
+    ring at enable_s.
     The running deck begins enabled from start, a state of the disabled ring with its references at
     their running values, so that it needs no settling after the references are switched in."""
     given = {f"rsup_{die}": die_supply(corner, die) for die, _, _ in dies} | (start or {})
@@ -200,13 +201,29 @@ def snapshot(path, at_s, prefixes):
 
 
 def running_start(corner, state, nodes, dies):
-    """The disabled ring's nodes with its enable, select lines and references at their running values."""
-    start = dict(nodes)
+    """The disabled ring's nodes with its enable, select lines and references at their running values.
+
+    The starved stages' tail nodes are left to the operating point, because their values with boost on
+    differ from the running ones and would kick the references at the start."""
+    start = {node: value for node, value in nodes.items() if ".tail_" not in node}
     for die, _, _ in dies:
         ring, high = f"xring_{die}", die_supply(corner, die)
         start |= {f"en_{die}": high, f"{ring}.sel": 0.0, f"{ring}.selb": high,
                   f"{ring}.vrefn_ring": state[f"vrefn_{die}"], f"{ring}.vrefp_ring": state[f"vrefp_{die}"]}
     return start
+
+
+def run_solved(corner, name, deck):
+    """KLU fails some operating points of these decks that the default sparse solver finds, so a run
+    whose operating point fails is made again without KLU."""
+    try:
+        return run_spice(corner, name, deck)
+    except BenchError as error:
+        if "op failed" not in str(error) and "operating point" not in str(error):
+            raise
+    if " klu\n" not in deck:
+        raise BenchError(f"the deck {name} names no KLU option to drop")
+    return run_spice(corner, f"{name}_sparse", deck.replace(" klu\n", "\n", 1))
 
 
 def ring_off(corner, die, time, vectors):
@@ -228,13 +245,13 @@ def rings(corner, codes=None, delays=None):
     dies = DIES[:1] if dies_alike(corner) else DIES
     state = bias_state(corner, codes)
     round_trip = 1.15 * RING_UNITS * max(delays)
-    run_spice(corner, "ring_start", ring_deck(corner, codes, state, dies, ENABLE_S + 1.5 * round_trip, ENABLE_S))
+    run_solved(corner, "ring_start", ring_deck(corner, codes, state, dies, ENABLE_S + 1.5 * round_trip, ENABLE_S))
     time, vectors = measure.read_wrdata(corner.folder / "ring_start.txt", ring_vectors(dies))
     off = {die: ring_off(corner, die, time, vectors) for die, _, _ in dies}
     nodes = snapshot(corner.folder / "ring_nodes.txt", ENABLE_S - 2 * EDGE_S, tuple(f"xring_{die}." for die, _, _ in dies))
 
     start = running_start(corner, state, nodes, dies)
-    run_spice(corner, "ring_running", ring_deck(corner, codes, state, dies, 3.3 * round_trip, start=start))
+    run_solved(corner, "ring_running", ring_deck(corner, codes, state, dies, 3.3 * round_trip, start=start))
     time, vectors = measure.read_wrdata(corner.folder / "ring_running.txt", ring_vectors(dies))
     figures = {}
     for (die, _, _), code, chain in zip(DIES, codes, delays):
@@ -265,9 +282,11 @@ def word_clock_lines(corner, periods):
 
 
 def clock_deck(corner, periods):
-    """The clock lane between two data lanes whose frames leave with the clock's rising edge at the pad.
+    """The clock lane between two data lanes whose slot edges reach the pads with the clock's edges.
 
-    neighbour_lines times its frames from the lane bench's lead-in, so the offset is given against it."""
+    Coincident edges shift the clock most, so the neighbours' frames start DRIVER_S after the word
+    clock's edge, the clock driver's typical delay. neighbour_lines times its frames from the lane
+    bench's lead-in, so the offset is given against it."""
     stimulus = Stimulus.prbs(periods)
     offset = CLOCK_START_S + EDGE_S / 2 + DRIVER_S - LEAD_S
     stop = CLOCK_START_S + (periods + 0.25) * corner.frame_s
@@ -290,7 +309,7 @@ CLOCK_VECTORS = ["sent", "pad", "received", "i_tx", "i_rx"]
 
 def word_clock_energy(corner, periods=CLOCK_PERIODS):
     """The clock lane's energy a word clock, both ends, and its timing; prepare(corner) must have run."""
-    run_spice(corner, "clock", clock_deck(corner, periods))
+    run_solved(corner, "clock", clock_deck(corner, periods))
     time, vectors = measure.read_wrdata(corner.folder / "clock.txt", CLOCK_VECTORS)
     vdd_rx = corner.param("vdd_rx")
     start = CLOCK_START_S + corner.frame_s
@@ -306,16 +325,29 @@ def word_clock_energy(corner, periods=CLOCK_PERIODS):
                                 "clock_delay_spread_ps": 1e12 * timing["delay_spread_s"],
                                 "clock_duty_pct": 100 * timing["duty"], "clock_duty_low_pct": 100 * timing["duty_low"],
                                 "clock_duty_high_pct": 100 * timing["duty_high"],
-                                "clock_pad_delay_ps": 1e12 * pad["delay_rise_s"]}
+                                "clock_pad_delay_ps": 1e12 * pad["delay_rise_s"],
+                                "clock_neighbour_lag_ps": 1e12 * (DRIVER_S - pad["delay_rise_s"])}
 
 
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
 
+def count_target(word_clocks, unit_s, loop_residual_s):
+    """Both ring edges counted over a number of word clocks (each 10 UI) when the unit delay is the UI.
+
+    The ring makes one edge each half period, 10 TU plus its loop residual."""
+    if word_clocks <= 0 or unit_s <= 0 or not -unit_s < loop_residual_s < RING_UNITS * unit_s:
+        raise measure.MeasureError("a count target needs positive word clocks and unit delay, and a residual under 10 TU")
+    return word_clocks * RING_UNITS * unit_s / (RING_UNITS * unit_s + loop_residual_s)
+
+
 def clock(corner):
     prepare(corner)
     figures = rings(corner)
+    for die, _, _ in DIES:
+        loop = RING_UNITS * 1e-12 * figures[f"{die}_residual_ps"]
+        figures[f"{die}_count_512"] = count_target(512, corner.ui_s, loop)
     energy, timing = word_clock_energy(corner)
     figures |= timing
     figures["clock_energy_pj"] = 1e12 * energy

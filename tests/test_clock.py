@@ -124,3 +124,19 @@ def test_energy_adds_a_sixteenth_of_the_clock_lane():
 def test_energy_refuses_bad_input(lane, lane_clock):
     with pytest.raises(measure.MeasureError):
         clock.energy_pj_per_bit(lane, lane_clock)
+
+
+# ------------------------------------------------------------------------------
+# Count target
+# ------------------------------------------------------------------------------
+
+def test_count_target_takes_out_the_residual():
+    assert clock.count_target(512, 125e-12, 0.0) == pytest.approx(512)
+    assert clock.count_target(512, 125e-12, 12.5e-12) == pytest.approx(512 / 1.01)
+    assert clock.count_target(128, 125e-12, -12.5e-12) == pytest.approx(128 / 0.99)
+
+
+@pytest.mark.parametrize("clocks, unit, residual", [(0, 125e-12, 1e-12), (512, -125e-12, 1e-12), (512, 125e-12, 2e-9)])
+def test_count_target_refuses_bad_input(clocks, unit, residual):
+    with pytest.raises(measure.MeasureError):
+        clock.count_target(clocks, unit, residual)
