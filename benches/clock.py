@@ -14,8 +14,8 @@ from simulation import (DIES, EDGE_S, SOURCE_OHM, BenchError, bias_lines, bias_s
 
 RING_UNITS = 10
 COUNTER_FF = 5
-ENABLE_S = 0.4e-9
-QUIET_S = 0.1e-9
+ENABLE_S = 1.2e-9
+QUIET_S = 0.9e-9
 RING_STEP = "2p"
 
 CLOCK_START_S = 0.2e-9
@@ -213,21 +213,27 @@ def running_start(corner, state, nodes, dies):
     return start
 
 
-def run_solved(corner, name, deck):
+def run_solved(corner, name, deck, from_zero=False):
     """KLU fails some operating points of these decks that the default sparse solver finds, so a run
-    whose operating point fails is made again without KLU."""
-    try:
-        return run_spice(corner, name, deck)
-    except BenchError as error:
-        if "op failed" not in str(error) and "operating point" not in str(error):
-            raise
-    if " klu\n" not in deck:
-        raise BenchError(f"the deck {name} names no KLU option to drop")
-    return run_spice(corner, f"{name}_sparse", deck.replace(" klu\n", "\n", 1))
+    whose operating point fails is made again without KLU. Where from_zero allows, a last run skips the
+    operating point and starts from the given nodes with every other node at 0 (uic)."""
+    tries = [(name, deck), (f"{name}_sparse", deck.replace(" klu\n", "\n", 1))]
+    if from_zero:
+        tries.append((f"{name}_uic", re.sub(r"(?m)^(\.tran .*)$", r"\1 uic", deck, count=1)))
+    for attempt, (label, text) in enumerate(tries):
+        try:
+            run_spice(corner, label, text)
+            return label
+        except BenchError as error:
+            if attempt == len(tries) - 1 or ("op failed" not in str(error) and "operating point" not in str(error)):
+                raise
 
 
 def ring_off(corner, die, time, vectors):
-    """Supply current of a disabled ring; it must not toggle once settled, and must start when enabled."""
+    """Supply current of a disabled ring; it must not toggle once settled, and must start when enabled.
+
+    From zero (uic) the stages' tail nodes still charge through their boost devices in the quiet
+    window, so the current read there lies above the leakage."""
     level = 0.5 * die_supply(corner, die)
     quiet = (time > QUIET_S) & (time < ENABLE_S)
     out = vectors[f"{die}_out"]
@@ -245,7 +251,8 @@ def rings(corner, codes=None, delays=None):
     dies = DIES[:1] if dies_alike(corner) else DIES
     state = bias_state(corner, codes)
     round_trip = 1.15 * RING_UNITS * max(delays)
-    run_solved(corner, "ring_start", ring_deck(corner, codes, state, dies, ENABLE_S + 1.5 * round_trip, ENABLE_S))
+    started = run_solved(corner, "ring_start",
+                         ring_deck(corner, codes, state, dies, ENABLE_S + 1.5 * round_trip, ENABLE_S), from_zero=True)
     time, vectors = measure.read_wrdata(corner.folder / "ring_start.txt", ring_vectors(dies))
     off = {die: ring_off(corner, die, time, vectors) for die, _, _ in dies}
     nodes = snapshot(corner.folder / "ring_nodes.txt", ENABLE_S - 2 * EDGE_S, tuple(f"xring_{die}." for die, _, _ in dies))
@@ -265,6 +272,7 @@ def rings(corner, codes=None, delays=None):
                     f"{die}_ring_off_na": 1e9 * off[measured],
                     f"{die}_ring_on_ua": 1e6 * float(np.mean(vectors[f"{measured}_supply"][time > 0.5 * half]))}
     figures["rings_simulated"] = len(dies)
+    figures["ring_off_from_zero"] = int(started.endswith("_uic"))
     return figures
 
 
