@@ -10,8 +10,8 @@
 * with ring_en low the ring's references are cut and clamped, boost turns each
 * stage into a plain inverter, and the first mux selects vss. Every node then
 * rests at its chain level and the ring draws leakage alone.
-Xenable  ring_en sel selb vdd vss                                         ring_enable
-Xrefs    selb sel vrefn vrefp vrefn_ring vrefp_ring vdd vss               ring_refs
+Xenable  ring_en sel selb vdd vss                                              ring_enable
+Xrefs    selb sel vrefn vrefp vrefn_ring vrefp_ring vdd vss                    ring_refs
 
 * ------------------------------------------------------------------------------
 * Units
@@ -19,46 +19,45 @@ Xrefs    selb sel vrefn vrefp vrefn_ring vrefp_ring vdd vss               ring_r
 * Node k is the input of unit k. Unit 0 is the mux and delay element of a unit
 * with the odd inversion between them, so every unit output, node 10 included,
 * drives a next mux exactly as in the chains.
-Xmux0    node10 vss sel selb head vdd vss                                     waft_mux
-Xclose   head loop vdd vss                                                    ring_close
-Xde0     loop node1 fb0 vrefn_ring vrefp_ring sel selb vdd vss                waft_de
-Xunit1   node1 vss vss vdd node2 fb1 vrefn_ring vrefp_ring sel selb vdd vss   waft_unit
-Xunit2   node2 vss vss vdd node3 fb2 vrefn_ring vrefp_ring sel selb vdd vss   waft_unit
-Xunit3   node3 vss vss vdd node4 fb3 vrefn_ring vrefp_ring sel selb vdd vss   waft_unit
-Xunit4   node4 vss vss vdd node5 fb4 vrefn_ring vrefp_ring sel selb vdd vss   waft_unit
-Xunit5   node5 vss vss vdd node6 fb5 vrefn_ring vrefp_ring sel selb vdd vss   waft_unit
-Xunit6   node6 vss vss vdd node7 fb6 vrefn_ring vrefp_ring sel selb vdd vss   waft_unit
-Xunit7   node7 vss vss vdd node8 fb7 vrefn_ring vrefp_ring sel selb vdd vss   waft_unit
-Xunit8   node8 vss vss vdd node9 fb8 vrefn_ring vrefp_ring sel selb vdd vss   waft_unit
-Xunit9   node9 vss vss vdd node10 fb9 vrefn_ring vrefp_ring sel selb vdd vss  waft_unit
+Xmux0    node10 vss sel selb head vdd vss                                      waft_mux
+Xclose   head loop vdd vss                                                     ring_close
+Xde0     loop node1 fb0 vrefn_ring vrefp_ring sel selb vdd vss                 waft_de
+Xunit1   node1 vss vss vdd node2 fb1 vrefn_ring vrefp_ring sel selb vdd vss    waft_unit
+Xunit2   node2 vss vss vdd node3 fb2 vrefn_ring vrefp_ring sel selb vdd vss    waft_unit
+Xunit3   node3 vss vss vdd node4 fb3 vrefn_ring vrefp_ring sel selb vdd vss    waft_unit
+Xunit4   node4 vss vss vdd node5 fb4 vrefn_ring vrefp_ring sel selb vdd vss    waft_unit
+Xunit5   node5 vss vss vdd node6 fb5 vrefn_ring vrefp_ring sel selb vdd vss    waft_unit
+Xunit6   node6 vss vss vdd node7 fb6 vrefn_ring vrefp_ring sel selb vdd vss    waft_unit
+Xunit7   node7 vss vss vdd node8 fb7 vrefn_ring vrefp_ring sel selb vdd vss    waft_unit
+Xunit8   node8 vss vss vdd node9 fb8 vrefn_ring vrefp_ring sel selb vdd vss    waft_unit
+Xunit9   node9 vss vss vdd node10 fb9 vrefn_ring vrefp_ring sel selb vdd vss   waft_unit
 
 * ------------------------------------------------------------------------------
 * Taps
 * ------------------------------------------------------------------------------
-* A tap on every unit output and every fb, as each chain unit carries
-Xnode1   node1  tap1  vdd vss                                             des_tap
-Xnode2   node2  tap2  vdd vss                                             des_tap
-Xnode3   node3  tap3  vdd vss                                             des_tap
-Xnode4   node4  tap4  vdd vss                                             des_tap
-Xnode5   node5  tap5  vdd vss                                             des_tap
-Xnode6   node6  tap6  vdd vss                                             des_tap
-Xnode7   node7  tap7  vdd vss                                             des_tap
-Xnode8   node8  tap8  vdd vss                                             des_tap
-Xnode9   node9  tap9  vdd vss                                             des_tap
-Xnode10  node10 tap10 vdd vss                                             des_tap
-Xfb0     fb0    hold0 vdd vss                                             des_tap
-Xfb1     fb1    hold1 vdd vss                                             des_tap
-Xfb2     fb2    hold2 vdd vss                                             des_tap
-Xfb3     fb3    hold3 vdd vss                                             des_tap
-Xfb4     fb4    hold4 vdd vss                                             des_tap
-Xfb5     fb5    hold5 vdd vss                                             des_tap
-Xfb6     fb6    hold6 vdd vss                                             des_tap
-Xfb7     fb7    hold7 vdd vss                                             des_tap
-Xfb8     fb8    hold8 vdd vss                                             des_tap
-Xfb9     fb9    hold9 vdd vss                                             des_tap
+Xnode1   node1 tap1 vdd vss                                                    des_tap
+Xnode2   node2 tap2 vdd vss                                                    des_tap
+Xnode3   node3 tap3 vdd vss                                                    des_tap
+Xnode4   node4 tap4 vdd vss                                                    des_tap
+Xnode5   node5 tap5 vdd vss                                                    des_tap
+Xnode6   node6 tap6 vdd vss                                                    des_tap
+Xnode7   node7 tap7 vdd vss                                                    des_tap
+Xnode8   node8 tap8 vdd vss                                                    des_tap
+Xnode9   node9 tap9 vdd vss                                                    des_tap
+Xnode10  node10 tap10 vdd vss                                                  des_tap
+Xfb0     fb0 hold0 vdd vss                                                     des_tap
+Xfb1     fb1 hold1 vdd vss                                                     des_tap
+Xfb2     fb2 hold2 vdd vss                                                     des_tap
+Xfb3     fb3 hold3 vdd vss                                                     des_tap
+Xfb4     fb4 hold4 vdd vss                                                     des_tap
+Xfb5     fb5 hold5 vdd vss                                                     des_tap
+Xfb6     fb6 hold6 vdd vss                                                     des_tap
+Xfb7     fb7 hold7 vdd vss                                                     des_tap
+Xfb8     fb8 hold8 vdd vss                                                     des_tap
+Xfb9     fb9 hold9 vdd vss                                                     des_tap
 
 * ------------------------------------------------------------------------------
 * Output to the counter
 * ------------------------------------------------------------------------------
-Xout     tap10  ring_out vdd vss                                          ring_buffer
+Xout     tap10 ring_out vdd vss                                                ring_buffer
 .ends ring

@@ -7,6 +7,7 @@ import pytest
 
 import clock
 import measure
+import simulation
 
 EDGE = 5e-12
 STEP = 0.5e-12
@@ -140,3 +141,55 @@ def test_count_target_takes_out_the_residual():
 def test_count_target_refuses_bad_input(clocks, unit, residual):
     with pytest.raises(measure.MeasureError):
         clock.count_target(clocks, unit, residual)
+
+
+# ------------------------------------------------------------------------------
+# Ring start state
+# ------------------------------------------------------------------------------
+
+NODES = """time xring_tx.node1 vrefn_tx xring_tx.xunit1.xde.mid xring_tx.n#t
+1.0e-10 0.10 0.34 0.60 0.5
+2.0e-10 0.20 0.35 0.50 0.5
+3.0e-10 0.30 0.36 0.40 0.5
+"""
+
+
+def test_snapshot_takes_the_last_sample_before_the_time(tmp_path):
+    path = tmp_path / "nodes.txt"
+    path.write_text(NODES)
+    found = clock.snapshot(path, 2.5e-10, ("xring_tx.",))
+    assert found == {"xring_tx.node1": 0.20, "xring_tx.xunit1.xde.mid": 0.50}
+    assert clock.snapshot(path, 1.0e-10, ("xring_tx.",))["xring_tx.node1"] == 0.10
+
+
+def test_snapshot_refuses_missing_garbled_or_late_files(tmp_path):
+    path = tmp_path / "nodes.txt"
+    with pytest.raises(clock.BenchError):
+        clock.snapshot(path, 2.5e-10, ("xring_tx.",))
+    path.write_text(NODES.replace("0.20 0.35", "0.20"))
+    with pytest.raises(clock.BenchError):
+        clock.snapshot(path, 2.5e-10, ("xring_tx.",))
+    path.write_text(NODES)
+    with pytest.raises(clock.BenchError):
+        clock.snapshot(path, 0.5e-10, ("xring_tx.",))
+
+
+def corner_with(tmp_path, model, **changes):
+    header = tmp_path / "header.spice"
+    header.write_text(f".include /kit/models/ngspice/7nm_{model}.pm\n")
+    params = {"process_rx": 0, "vdd_rx": 0.7, "dtemp_rx": 0, "res_tx": 1.0, "cap_tx": 1.0, "res_rx": 1.0,
+              "cap_rx": 1.0} | changes
+    return simulation.Corner("x", 0.7, 25, params, header, tmp_path / "cells.spice", tmp_path)
+
+
+def test_dies_alike_only_where_every_receive_parameter_matches(tmp_path):
+    assert clock.dies_alike(corner_with(tmp_path, "TT"))
+    assert not clock.dies_alike(corner_with(tmp_path, "SS"))
+    assert not clock.dies_alike(corner_with(tmp_path, "TT", vdd_rx=0.735))
+    assert not clock.dies_alike(corner_with(tmp_path, "TT", dtemp_rx=-105))
+    assert not clock.dies_alike(corner_with(tmp_path, "TT", cap_rx=0.8))
+    assert clock.dies_alike(corner_with(tmp_path, "SS", process_rx=-1))
+    corner = corner_with(tmp_path, "TT")
+    corner.header.write_text(".include nokit.pm\n")
+    with pytest.raises(clock.BenchError):
+        clock.dies_alike(corner)
