@@ -258,14 +258,14 @@ def rings(corner, codes=None, delays=None):
     nodes = snapshot(corner.folder / "ring_nodes.txt", ENABLE_S - 2 * EDGE_S, tuple(f"xring_{die}." for die, _, _ in dies))
 
     start = running_start(corner, state, nodes, dies)
-    run_solved(corner, "ring_running", ring_deck(corner, codes, state, dies, 3.3 * round_trip, start=start))
+    run_solved(corner, "ring_running", ring_deck(corner, codes, state, dies, 2.2 * round_trip, start=start))
     time, vectors = measure.read_wrdata(corner.folder / "ring_running.txt", ring_vectors(dies))
     figures = {}
     for (die, _, _), code, chain in zip(DIES, codes, delays):
         measured = die if die in off else "tx"
         level = 0.5 * die_supply(corner, measured)
         outputs = [vectors[f"{measured}_node{index}"] for index in range(1, RING_UNITS + 1)]
-        half, unit = ring_timing(time, outputs, level, 0.5 * RING_UNITS * chain)
+        half, unit = ring_timing(time, outputs, level, 0.5 * chain)
         figures |= {f"{die}_code": code, f"{die}_unit_chain_ps": 1e12 * chain, f"{die}_unit_ring_ps": 1e12 * unit,
                     f"{die}_half_period_ps": 1e12 * half,
                     f"{die}_residual_ps": 1e12 * (half - RING_UNITS * unit) / RING_UNITS,
@@ -352,12 +352,17 @@ def count_target(word_clocks, unit_s, loop_residual_s):
 
 def clock(corner):
     prepare(corner)
-    figures = rings(corner)
+    codes, delays = choose_codes(corner, corner.ui_s)
+    spent = {"codes_cpu_s": corner.cpu_s}
+    figures = rings(corner, codes, delays)
+    spent["ring_cpu_s"] = corner.cpu_s - spent["codes_cpu_s"]
     for die, _, _ in DIES:
         loop = RING_UNITS * 1e-12 * figures[f"{die}_residual_ps"]
         figures[f"{die}_count_512"] = count_target(512, corner.ui_s, loop)
+
     energy, timing = word_clock_energy(corner)
+    spent["clock_cpu_s"] = corner.cpu_s - spent["codes_cpu_s"] - spent["ring_cpu_s"]
     figures |= timing
     figures["clock_energy_pj"] = 1e12 * energy
     figures["clock_share_pj_per_bit"] = 1e12 * energy / LANES_A_CLOCK / 8
-    return figures
+    return figures | spent
