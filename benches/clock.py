@@ -12,16 +12,18 @@ from lane import LEAD_S, Stimulus, neighbour_lines
 from simulation import (DIES, EDGE_S, SOURCE_OHM, BenchError, bias_lines, bias_state, deck_head, initial_lines,
                         prepare, pwl, run_spice)
 
-RING_UNITS = 10
-COUNTER_FF = 5
-ENABLE_S = 1.2e-9
-QUIET_S = 0.9e-9
-RING_STEP = "2p"
+# replica ring
+RING_UNITS   = 10
+COUNTER_FF   = 5          # the counter's first flop and its wire
+ENABLE_S     = 1.2e-9
+QUIET_S      = 0.9e-9
+RING_STEP    = "2p"
 
+# clock lane
 CLOCK_START_S = 0.2e-9
 CLOCK_PERIODS = 8
-DRIVER_S = 45e-12
-ROOT_FF = 20
+DRIVER_S      = 45e-12    # typical word clock to pad delay, which aligns the neighbours' edges
+ROOT_FF       = 20        # root of the receive die's logic clock tree and the ring counter
 LANES_A_CLOCK = 16
 
 
@@ -316,7 +318,10 @@ CLOCK_VECTORS = ["sent", "pad", "received", "i_tx", "i_rx"]
 
 
 def word_clock_energy(corner, periods=CLOCK_PERIODS):
-    """The clock lane's energy a word clock, both ends, and its timing; prepare(corner) must have run."""
+    """The clock lane's energy a word clock in joules, both ends, and its timing figures.
+
+    prepare(corner) must have run. The lane bench adds the clock lane's share with
+    energy_pj_per_bit(lane_frame_j, word_clock_energy(corner)[0])."""
     run_solved(corner, "clock", clock_deck(corner, periods))
     time, vectors = measure.read_wrdata(corner.folder / "clock.txt", CLOCK_VECTORS)
     vdd_rx = corner.param("vdd_rx")
