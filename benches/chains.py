@@ -5,7 +5,7 @@
 import math
 
 from simulation import (CODE_BITS, DIES, EDGE_S, SOURCE_OHM, BenchError, bias_lines, bias_state, deck_head,
-                        guess_lines, half_supply, initial_lines, meas_values, pwl, run_spice)
+                        guess_lines, half_supply, meas_values, pwl, run_spice)
 
 CHAIN_UNITS = 5
 CHAIN_TAP = "des_tap"
@@ -15,39 +15,38 @@ SEARCH_STEPS = 8
 
 
 def chain_lines(die, supply, suffix, first, units):
-    """Live units loaded as in the serialiser and deserialiser: the next mux, a tap on fb, wire on each net."""
+    """Live units loaded as in the serialiser and deserialiser: the next mux, a tap on the output and
+    one on fb, wire on each net."""
     lines, previous = [], first
     for unit in range(units):
-        node, feedback, tap = f"u{unit}_{die}", f"fb{unit}_{die}", f"tap{unit}_{die}"
+        node, feedback = f"u{unit}_{die}", f"fb{unit}_{die}"
+        tap, node_tap = f"tap{unit}_{die}", f"nodetap{unit}_{die}"
         lines += [f"Xu{unit}_{die} {previous} 0 0 {supply} {node} {feedback} vrefn_{die} vrefp_{die} "
                   f"0 {supply} {supply} 0 waft_unit{suffix}",
                   f"Xtap{unit}_{die} {feedback} {tap} {supply} 0 {CHAIN_TAP}{suffix}",
-                  *(f"Cw_{net} {net} 0 {{{WIRE_FF}*wire_scale}}" for net in (node, feedback, tap))]
+                  f"Xnodetap{unit}_{die} {node} {node_tap} {supply} 0 {CHAIN_TAP}{suffix}",
+                  *(f"Cw_{net} {net} 0 {{{WIRE_FF}*wire_scale}}" for net in (node, feedback, tap, node_tap))]
         previous = node
     return lines
 
 
-def chain_deck(corner, codes, slowest_s, state, from_zero=False):
-    """A short chain of real units on each die, fed through a source impedance, at one code a die.
-
-    from_zero starts the run from the bias state with every other node at 0, and lets the chains
-    settle before the first edge; it serves where the operating point fails."""
+def chain_deck(corner, codes, slowest_s, state):
+    """A short chain of real units on each die, fed through a source impedance, at one code a die."""
     hold = 1.3 * (CHAIN_UNITS - 1) * slowest_s
-    settle = 1.3 * (CHAIN_UNITS + 1) * slowest_s if from_zero else 0.0
-    rise, fall = settle + 50e-12, settle + 50e-12 + hold
-    start = initial_lines(corner, state) if from_zero else guess_lines(state)
-    lines = [deck_head(corner, f"unit chains at codes {codes[0]} and {codes[1]}"), *bias_lines(codes), *start]
+    rise, fall = 50e-12, 50e-12 + hold
+    lines = [deck_head(corner, f"unit chains at codes {codes[0]} and {codes[1]}"), *bias_lines(codes),
+             *guess_lines(state)]
     for die, supply, suffix in DIES:
         level = corner.vdd if die == "tx" else corner.param("vdd_rx")
         points = [(0, 0), (rise, 0), (rise + EDGE_S, level), (fall, level), (fall + EDGE_S, 0)]
         lines += [f"Vin_{die} src_{die} 0 {pwl(points)}", f"Rin_{die} src_{die} in_{die} {SOURCE_OHM}"]
         lines += chain_lines(die, supply, suffix, f"in_{die}", CHAIN_UNITS)
-    lines += [f".tran 1p {fall + hold:.4e} 0 1p" + " uic" * from_zero, ".control", "run"]
+    lines += [f".tran 1p {fall + hold:.4e} 0 1p", ".control", "run"]
     for die, _, _ in DIES:
         half = half_supply(corner, die)
         for edge in (1, 2):
-            lines.append(f"meas tran t{edge}a_{die} when v(u1_{die})={half} cross={edge} td={settle:.4e}")
-            lines.append(f"meas tran t{edge}b_{die} when v(u{CHAIN_UNITS - 2}_{die})={half} cross={edge} td={settle:.4e}")
+            lines.append(f"meas tran t{edge}a_{die} when v(u1_{die})={half} cross={edge}")
+            lines.append(f"meas tran t{edge}b_{die} when v(u{CHAIN_UNITS - 2}_{die})={half} cross={edge}")
     lines += ["echo run_done", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -55,10 +54,7 @@ def chain_deck(corner, codes, slowest_s, state, from_zero=False):
 def unit_delays(corner, codes, slowest_s=250e-12):
     """Each die's unit delay, the mean of a rising and a falling wave front over the middle units."""
     state = bias_state(corner, codes)
-    try:
-        text = run_spice(corner, f"chain_{codes[0]}_{codes[1]}", chain_deck(corner, codes, slowest_s, state))
-    except BenchError:
-        text = run_spice(corner, f"chain_{codes[0]}_{codes[1]}_up", chain_deck(corner, codes, slowest_s, state, True))
+    text = run_spice(corner, f"chain_{codes[0]}_{codes[1]}", chain_deck(corner, codes, slowest_s, state))
     found = meas_values(text, [f"t{edge}{end}_{die}" for die, _, _ in DIES for edge in (1, 2) for end in "ab"])
     spans = CHAIN_UNITS - 3
     return [0.5 * sum(found[f"t{edge}b_{die}"] - found[f"t{edge}a_{die}"] for edge in (1, 2)) / spans

@@ -156,7 +156,7 @@ def deck_head(corner, title):
         ".include die_rx.spice",
         f".include {CHANNEL}",
         ".param vdd_tx={vdd}",
-        ".option method=gear reltol=1e-4 rshunt=1e10 klu",
+        ".option method=gear reltol=1e-4 rshunt=1e9 klu",
         "Vsup_tx vdd_tx 0 {vdd_tx}",
         "Vsup_rx vdd_rx 0 {vdd_rx}",
         "",
@@ -188,12 +188,29 @@ def nrz(bits, start, period, edge, high):
 # Bias blocks
 # ------------------------------------------------------------------------------
 
-def bias_lines(codes):
-    """One bias block a die, on its own supply so that a lane can be charged a share of it."""
+SLICE_LANES = 16
+SLICE_UNITS = {"tx": 12, "rx": 9}
+SLICE_DECAP = {"tx": "0", "rx": "500f"}
+
+
+def bias_lines(codes, sources=None):
+    """One bias block a die, on its own supply so that a lane can be charged a share of it, loaded with
+    the starving gates and decoupling of the other lanes of the slice.
+
+    sources, where given, makes each code bit a source of its own (Vc0_tx, ...) whose value is
+    sources(die, bit, level), so that a run can alter or step the code."""
     lines = []
     for (die, supply, suffix), code in zip(DIES, codes):
-        lines.append(f"Xbias_{die} {code_nets(code, f'bsup_{die}')} bsup_{die} vrefn_{die} vrefp_{die} "
-                     f"bsup_{die} 0 bias{suffix}")
+        nets = code_nets(code, f"bsup_{die}")
+        if sources:
+            nets = " ".join(f"c{bit}_{die}" for bit in range(CODE_BITS))
+            for bit in range(CODE_BITS):
+                level = f"{{{supply}}}" if (code >> bit) & 1 else "0"
+                lines += [f"Vc{bit}_{die} csrc{bit}_{die} 0 {sources(die, bit, level)}",
+                          f"Rc{bit}_{die} csrc{bit}_{die} c{bit}_{die} {SOURCE_OHM}"]
+        lines.append(f"Xbias_{die} {nets} bsup_{die} vrefn_{die} vrefp_{die} bsup_{die} 0 bias{suffix}")
+        lines.append(f"Xslice_{die} vrefn_{die} vrefp_{die} {supply} 0 slice_load{suffix} lanes={SLICE_LANES} "
+                     f"units={SLICE_UNITS[die]} decap={SLICE_DECAP[die]}")
         lines.append(f"Vbias_{die} bsup_{die} 0 {{{supply}}}")
         lines.append(f".nodeset v(xbias_{die}.xcore.pbias)=0.38 v(xbias_{die}.xcore.vth)=0.33 "
                      f"v(xbias_{die}.xcore.gate_loop)=0.57 v(xbias_{die}.xcore.detect)=0.6")
@@ -213,47 +230,13 @@ def bias_state(corner, codes):
     takes over 10 ns to charge from zero. The lane, which starts from zero, begins with these."""
     lines = [deck_head(corner, f"bias operating points at codes {codes[0]} and {codes[1]}"), *bias_lines(codes),
              ".control", "op", "print all", "echo run_done", ".endc", ".end", ""]
-    try:
-        text = run_spice(corner, f"bias_{codes[0]}_{codes[1]}", "\n".join(lines))
-    except BenchError:
-        return bias_settled(corner, codes)
+    text = run_spice(corner, f"bias_{codes[0]}_{codes[1]}", "\n".join(lines))
     state = {}
     for name, value in re.findall(r"(?im)^\s*((?:xbias_|vrefn_|vrefp_)[\w.#]*)\s*=\s*([-+0-9.eE]+)\s*$", text):
         if "#" not in name:
             state[name.lower()] = float(value)
     if not any(name.startswith("vrefn_") for name in state) or len(state) < 6:
         raise BenchError(f"the bias operating point printed {len(state)} nodes")
-    return state
-
-
-BIAS_SETTLE_S, BIAS_SETTLED_V = 60e-9, 0.5e-3
-
-
-def bias_settled(corner, codes):
-    """Where the operating point fails, the bias blocks are powered up from zero until they settle."""
-    name = f"bias_{codes[0]}_{codes[1]}_up"
-    supplies = {"vdd_tx": corner.vdd, "bsup_tx": corner.vdd, "vdd_rx": corner.param("vdd_rx"),
-                "bsup_rx": corner.param("vdd_rx")}
-    lines = [deck_head(corner, f"bias power-up at codes {codes[0]} and {codes[1]}"), *bias_lines(codes),
-             *(f".ic v({node})={value:.6g}" for node, value in supplies.items()),
-             ".control", f"tran 10p {BIAS_SETTLE_S:.3e} 0 20p uic", "set wr_singlescale", "set wr_vecnames",
-             f"wrdata {name}.txt all", "echo run_done", ".endc", ".end", ""]
-    run_spice(corner, name, "\n".join(lines))
-    rows = (corner.folder / f"{name}.txt").read_text().split("\n")
-    header = rows[0].split()
-    values = [[float(word) for word in row.split()] for row in rows[1:] if row.strip()]
-    if len(values) < 10 or any(len(row) != len(header) for row in values):
-        raise BenchError(f"{name}.txt is cut off or garbled")
-    times = [row[0] for row in values]
-    earlier = max(index for index, time in enumerate(times) if time <= 0.8 * BIAS_SETTLE_S)
-    state = {}
-    for index, node in enumerate(header[1:], start=1):
-        node = node.lower()
-        if "#" in node or not node.startswith(("xbias_", "vrefn_", "vrefp_")):
-            continue
-        state[node] = values[-1][index]
-        if node.startswith(("vrefn_", "vrefp_")) and abs(values[-1][index] - values[earlier][index]) > BIAS_SETTLED_V:
-            raise BenchError(f"{node} still moves after {1e9 * BIAS_SETTLE_S:.0f} ns of power-up")
     return state
 
 

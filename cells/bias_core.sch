@@ -128,10 +128,10 @@ C {lab_pin.sym} 2180 390 0 0 {name=l74 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 2220 420 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2220 390 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {1 fin: discharges the reference node when disabled} 2270 380 0 0 0.2 0.2 {}
-C {res.sym} 3600 -500 0 0 {name=R1 value="\{26.4k*res_tx\}" footprint=1206 device=resistor m=1}
+C {res.sym} 3600 -500 0 0 {name=R1 value="\{23.2k*res_tx\}" footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 3600 -530 0 0 {name=l77 sig_type=std_logic lab=vth}
 C {lab_pin.sym} 3600 -470 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {sets I = VGS(MN1)/R1; centres the trim range over the corners} 3640 -510 0 0 0.2 0.2 {}
+T {sets I = VGS(MN1)/R1; centres 112 to 138 ps between ss 0 C code 63 and ff 105 C code 0} 3640 -510 0 0 0.2 0.2 {}
 C {res.sym} 3600 -300 0 0 {name=Rdetect value="\{200k*res_tx\}" footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 3600 -330 0 0 {name=l79 sig_type=std_logic lab=detect}
 C {lab_pin.sym} 3600 -270 0 0 {name=l80 sig_type=std_logic lab=vss}

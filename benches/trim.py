@@ -1,0 +1,315 @@
+# ==============================================================================
+# trim.py    Trim DAC sweep and trimmed unit delay of each die
+# ==============================================================================
+"""Each die's unit delay at every code comes from an operating point of the bias blocks at that
+code, mapped to delay through unit-chain transients at a few anchor codes. The delay of a starved
+unit is a smooth function of its gate drive, so the map is a polynomial of log delay in the sum of
+the two starving gate drives, which holds any slip of the DAC's own steps."""
+
+import math
+
+import numpy as np
+
+import measure
+from chains import step_at, sweep_figures, unit_delays
+from simulation import (CODE_BITS, DIES, EDGE_S, SOURCE_OHM, BenchError, bias_lines, bias_state, deck_head,
+                        half_supply, initial_lines, meas_values, prepare, pwl, run_spice)
+
+CODES = range(2 ** CODE_BITS)
+ANCHORS = (0, 32, 63)
+TARGET_S = 125e-12
+SETTLE_CODES = ((31, 32), (40, 41))
+SETTLE_CLOCKS = 16
+SETTLE_SHARE = 0.1
+LINE_OHM = 50
+START_S = 0.5e-9
+ALTERNATE = [0, 1, 0, 1, 0, 1, 0, 1]
+
+
+def supply_of(corner, die):
+    return corner.vdd if die == "tx" else corner.param("vdd_rx")
+
+
+# ------------------------------------------------------------------------------
+# Bias operating point at every code
+# ------------------------------------------------------------------------------
+
+def sweep_deck(corner, table):
+    lines = [deck_head(corner, "bias operating points at every code"),
+             *bias_lines([0, 0], sources=lambda die, bit, level: level), ".control"]
+    for code in CODES:
+        for die, _, _ in DIES:
+            level = supply_of(corner, die)
+            lines += [f"alter vc{bit}_{die} dc={level if (code >> bit) & 1 else 0}" for bit in range(CODE_BITS)]
+        lines += ["op", *(f"let {name}_{die} = v({name}_{die})" for die, _, _ in DIES for name in ("vrefn", "vrefp")),
+                  f"echo {code} $&vrefn_tx $&vrefp_tx $&vrefn_rx $&vrefp_rx >> {table}", "destroy all"]
+    lines += ["echo run_done", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_sweep(path):
+    """vrefn and vrefp of each die at every code, from the table the sweep deck appends to."""
+    if not path.is_file():
+        raise BenchError(f"the bias sweep wrote no {path.name}")
+    rows = {}
+    for line in path.read_text().split("\n"):
+        if not line.strip():
+            continue
+        words = line.split()
+        try:
+            code, values = int(words[0]), [float(word) for word in words[1:]]
+        except ValueError:
+            raise BenchError(f"{path.name}: unreadable line {line!r}") from None
+        if len(values) != 4 or code in rows:
+            raise BenchError(f"{path.name}: garbled line {line!r}")
+        rows[code] = values
+    if sorted(rows) != list(CODES):
+        raise BenchError(f"{path.name} holds {len(rows)} of {len(CODES)} codes")
+    return {die: [(rows[code][2 * index], rows[code][2 * index + 1]) for code in CODES]
+            for index, (die, _, _) in enumerate(DIES)}
+
+
+def gate_drive(supply, vrefn, vrefp):
+    """The two starving gate drives summed: vrefn above vss and vrefp below the supply."""
+    return vrefn + supply - vrefp
+
+
+# ------------------------------------------------------------------------------
+# Delay map
+# ------------------------------------------------------------------------------
+
+def mapped_delays(drives, anchors):
+    """Delay at every drive from anchors {drive: delay}: log delay as the polynomial through the anchors."""
+    if len(anchors) < 2:
+        raise BenchError("a delay map needs two anchors or more")
+    points = sorted(anchors.items())
+    if any(delay <= 0 or not math.isfinite(delay) for _, delay in points):
+        raise BenchError(f"an anchor delay is not a positive number: {points}")
+    if any(b[0] - a[0] <= 0 for a, b in zip(points, points[1:])):
+        raise BenchError("two anchors share a gate drive")
+    x = np.array([drive for drive, _ in points])
+    centre, scale = x.mean(), np.ptp(x)
+    coefficients = np.polyfit((x - centre) / scale, np.log([delay for _, delay in points]), len(points) - 1)
+    return [float(np.exp(np.polyval(coefficients, (drive - centre) / scale))) for drive in drives]
+
+
+def nearest_code(delays, target_s):
+    return min(range(len(delays)), key=lambda code: abs(delays[code] - target_s))
+
+
+def front_spacing(times):
+    """Unit delay as the least-squares slope of wave-front times against their unit count."""
+    if len(times) < 3:
+        raise BenchError("a slope needs three wave fronts or more")
+    times = np.asarray(times, dtype=float)
+    steps = np.diff(times)
+    if not np.all(np.isfinite(times)) or np.any(steps <= 0):
+        raise BenchError(f"wave fronts out of order: {times}")
+    if steps.max() > 2 * steps.min():
+        raise BenchError(f"wave fronts unevenly spaced ({1e12 * steps.min():.1f} to {1e12 * steps.max():.1f} ps)")
+    return float(np.polyfit(np.arange(len(times)), times, 1)[0])
+
+
+# ------------------------------------------------------------------------------
+# Real chains at the chosen code
+# ------------------------------------------------------------------------------
+
+def serialiser_deck(corner, code, state):
+    """One frame of alternating bits from the transmit die into the line, from the bias state."""
+    level = corner.vdd
+    clock = [(0, 0), (START_S, 0), (START_S + EDGE_S, level), (START_S + corner.frame_s / 2, level),
+             (START_S + corner.frame_s / 2 + EDGE_S, 0)]
+    stop = START_S + 12 * corner.ui_s
+    lines = [deck_head(corner, f"serialiser wave fronts at code {code}"), *bias_lines([code, code]),
+             f"Vwclk wclk_src 0 {pwl(clock)}", f"Rwclk wclk_src wclk {SOURCE_OHM}",
+             *(f"Vd{bit} dsrc{bit} 0 {level * value}\nRd{bit} dsrc{bit} d{bit} {SOURCE_OHM}"
+               for bit, value in enumerate(ALTERNATE)),
+             "Xtx d0 d1 d2 d3 d4 d5 d6 d7 wclk vrefn_tx vrefp_tx v_tx vdd_tx 0 tx_die",
+             "Xch a_tx v_tx b_tx a_rx v_rx b_rx interposer", "Cv_rx v_rx 0 {150f*cap_rx}",
+             f"Ra_tx a_tx 0 {LINE_OHM}", f"Rb_tx b_tx 0 {LINE_OHM}", "Ca_rx a_rx 0 {150f*cap_rx}",
+             "Cb_rx b_rx 0 {150f*cap_rx}", *initial_lines(corner, state),
+             f".tran 1p {stop:.4e} 0 1p uic", ".control", "run",
+             f"meas tran front0 when v(xtx.xser.sout)={half_supply(corner, 'tx')} rise=1 td={START_S:.4e}"]
+    lines += [f"meas tran front{index} when v(xtx.xser.sout)={half_supply(corner, 'tx')} cross={index} "
+              f"td={{front0+1p}}" for index in range(1, 9)]
+    lines += ["echo run_done", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def deserialiser_deck(corner, code, state):
+    """A pilot and alternating bits into the receive pad, timed on latch nodes 1 to 7."""
+    level = corner.param("vdd_rx")
+    release, start = START_S, START_S + 0.3e-9
+    slots = [1, *ALTERNATE, 0]
+    stop = start + 12 * corner.ui_s
+    reset = [(0, level), (release, level), (release + EDGE_S, 0)]
+    lines = [deck_head(corner, f"deserialiser chain at code {code}"), *bias_lines([code, code]),
+             f"Vrst rst_src 0 {pwl(reset)}", f"Rrst rst_src rst {SOURCE_OHM}",
+             f"Vline line_src 0 {measure_nrz(slots, start, corner.ui_s, level)}", f"Rline line_src v_rx {LINE_OHM}",
+             "Xrx v_rx rst vrefn_rx vrefp_rx q0 q1 q2 q3 q4 q5 q6 q7 strobe vdd_rx 0 rx_die_rx",
+             *initial_lines(corner, state), f".ic v(rst)={level} v(rst_src)={level}",
+             f".tran 1p {stop:.4e} 0 1p uic", ".control", "run"]
+    lines += [f"meas tran node{node} when v(xrx.xdes.node{node})={half_supply(corner, 'rx')} cross=1 td={start:.4e}"
+              for node in range(1, 8)]
+    lines += ["echo run_done", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure_nrz(slots, start, period, level):
+    points, previous = [(0.0, 0.0)], 0
+    for index, value in enumerate(slots):
+        if value != previous:
+            at = start + index * period
+            points += [(at, level * previous), (at + EDGE_S, level * value)]
+            previous = value
+    return pwl(points)
+
+
+def real_chain_delays(corner, code):
+    """The unit delay of the serialiser (pilot to D7 at its output) and of the deserialiser chain."""
+    state = bias_state(corner, [code, code])
+    text = run_spice(corner, f"serialiser_{code}", serialiser_deck(corner, code, state))
+    found = meas_values(text, [f"front{index}" for index in range(9)])
+    transmit = front_spacing([found[f"front{index}"] for index in range(9)])
+    text = run_spice(corner, f"deserialiser_{code}", deserialiser_deck(corner, code, state))
+    found = meas_values(text, [f"node{node}" for node in range(1, 8)])
+    receive = front_spacing([found[f"node{node}"] for node in range(1, 8)])
+    return transmit, receive
+
+
+# ------------------------------------------------------------------------------
+# Settling after a code change
+# ------------------------------------------------------------------------------
+
+def settle_deck(corner, before, after, table):
+    change = START_S
+    stop = change + (SETTLE_CLOCKS + 4) * corner.frame_s
+
+    def step(die, bit, level):
+        old, new = (before >> bit) & 1, (after >> bit) & 1
+        high = f"{{{supply_names[die]}}}"
+        if old == new:
+            return high if old else "0"
+        first, last = (high, "0") if old else ("0", high)
+        return f"PWL(0 {first} {change * 1e12:.0f}p {first} {(change + EDGE_S) * 1e12:.0f}p {last})"
+
+    supply_names = {die: supply for die, supply, _ in DIES}
+    lines = [deck_head(corner, f"bias settling from code {before} to {after}"),
+             *bias_lines([before, before], sources=step),
+             f".tran 10p {stop:.4e} 0 10p", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+             f"wrdata {table} v(vrefn_tx) v(vrefp_tx) v(vrefn_rx) v(vrefp_rx)", "echo run_done", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def settle_time(time, wave, start, final, tolerance):
+    """The last time after start at which the wave lies outside final +- tolerance (start if never)."""
+    time, wave = np.asarray(time), np.asarray(wave)
+    if len(time) < 10 or time[-1] <= start:
+        raise BenchError("the settling run is cut short")
+    outside = np.nonzero((time >= start) & (np.abs(wave - final) > tolerance))[0]
+    if len(outside) and outside[-1] == len(time) - 1:
+        raise BenchError("the reference has not settled by the end of the run")
+    return float(time[outside[-1] + 1]) if len(outside) else start
+
+
+def settling(corner, sweep):
+    """Word clocks until both references of each die lie within a tenth of a mean code step of the new
+    code's operating point, and the residual after the logic's 16 clocks, as a share of that step."""
+    clocks, residual = 0.0, 0.0
+    for before, after in SETTLE_CODES:
+        name = f"settle_{before}_{after}"
+        run_spice(corner, name, settle_deck(corner, before, after, f"{name}.txt"))
+        vectors = [f"{ref}_{die}" for die, _, _ in DIES for ref in ("vrefn", "vrefp")]
+        time, waves = measure.read_wrdata(corner.folder / f"{name}.txt", vectors)
+        for die, _, _ in DIES:
+            for index, ref in enumerate(("vrefn", "vrefp")):
+                values = [point[index] for point in sweep[die]]
+                mean_step = abs(values[-1] - values[0]) / (len(values) - 1)
+                wave, final = waves[f"{ref}_{die}"], values[after]
+                settled = settle_time(time, wave, START_S, final, SETTLE_SHARE * mean_step)
+                clocks = max(clocks, (settled - START_S) / corner.frame_s)
+                at = START_S + SETTLE_CLOCKS * corner.frame_s
+                left = abs(float(np.interp(at, time, wave)) - final) / mean_step
+                residual = max(residual, 100 * left)
+    return clocks, residual
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def die_sweeps(corner):
+    """Every code's bias operating point and each die's unit-chain transients at the anchor codes."""
+    table = corner.folder / "bias_sweep.txt"
+    table.unlink(missing_ok=True)
+    run_spice(corner, "bias_sweep", sweep_deck(corner, table.name))
+    sweep = read_sweep(table)
+    drives = {die: [gate_drive(supply_of(corner, die), *point) for point in sweep[die]] for die, _, _ in DIES}
+    anchors = {die: {} for die, _, _ in DIES}
+    slowest = 300e-12
+    for code in ANCHORS:
+        add_anchor(corner, anchors, code, slowest)
+        slowest = 1.3 * max(anchors[die][ANCHORS[0]] for die, _, _ in DIES)
+    return sweep, drives, anchors
+
+
+def add_anchor(corner, anchors, code, slowest_s):
+    for (die, _, _), delay in zip(DIES, unit_delays(corner, [code, code], slowest_s)):
+        anchors[die][code] = delay
+
+
+def delay_maps(drives, anchors):
+    return {die: mapped_delays(drives[die], {drives[die][code]: delay for code, delay in anchors[die].items()})
+            for die, _, _ in DIES}
+
+
+def write_sweep(corner, sweep, anchors, delays):
+    header = "code," + ",".join(f"vrefn_{die},vrefp_{die},unit_{die}_ps,anchor_{die}_ps" for die, _, _ in DIES)
+    rows = [header]
+    for code in CODES:
+        cells = [str(code)]
+        for die, _, _ in DIES:
+            anchor = anchors[die].get(code)
+            cells += [f"{sweep[die][code][0]:.6f}", f"{sweep[die][code][1]:.6f}", f"{1e12 * delays[die][code]:.3f}",
+                      f"{1e12 * anchor:.3f}" if anchor else ""]
+        rows.append(",".join(cells))
+    (corner.folder / "trim_sweep.csv").write_text("\n".join(rows) + "\n")
+
+
+def trim(corner):
+    """Sweep figures of each die, then the real chains at the code nearest 125 ps.
+
+    The logic and its ring counts are not built, so the code is the sweep's nearest to 125 ps on each die."""
+    prepare(corner)
+    sweep, drives, anchors = die_sweeps(corner)
+    first = delay_maps(drives, anchors)
+    codes = [nearest_code(first[die], TARGET_S) for die, _, _ in DIES]
+    if codes[0] != codes[1]:
+        raise BenchError(f"the dies' nearest codes differ ({codes}) at one corner")
+    code = codes[0]
+    if code not in ANCHORS:
+        add_anchor(corner, anchors, code, 1.3 * TARGET_S)
+    delays = delay_maps(drives, anchors)
+    write_sweep(corner, sweep, anchors, delays)
+
+    figures, worst = {"code": code}, {"step_ps": 0.0, "reversals": 0, "fastest_ps": 0.0, "slowest_ps": float("inf")}
+    for die, _, _ in DIES:
+        found = sweep_figures(delays[die])
+        figures |= {f"{die}_{name}": value for name, value in found.items()}
+        for target_ps in (125, 138):
+            figures[f"{die}_step_at_{target_ps}_ps"] = 1e12 * step_at(delays[die], target_ps * 1e-12)
+        figures[f"{die}_nearest_code"] = nearest_code(delays[die], TARGET_S)
+        worst["step_ps"] = max(worst["step_ps"], found["step_ps"])
+        worst["reversals"] = max(worst["reversals"], found["reversals"])
+        worst["fastest_ps"] = max(worst["fastest_ps"], found["fastest_ps"])
+        worst["slowest_ps"] = min(worst["slowest_ps"], found["slowest_ps"])
+
+    real = real_chain_delays(corner, code)
+    for (die, _, _), actual in zip(DIES, real):
+        figures[f"{die}_unit_ps"] = 1e12 * actual
+        figures[f"{die}_chain_ps"] = 1e12 * anchors[die][code]
+    figures["error_ps"] = max(abs(actual - TARGET_S) * 1e12 for actual in real)
+    figures["chain_match_ps"] = max(abs(actual - anchors[die][code]) * 1e12 for (die, _, _), actual in zip(DIES, real))
+    figures["settle_clocks"], figures["settle_residual_pct"] = settling(corner, sweep)
+    figures |= worst
+    return figures
