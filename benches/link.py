@@ -15,6 +15,7 @@ import blocks  # noqa: E402
 import lane  # noqa: E402
 import measure  # noqa: E402
 import netlists  # noqa: E402
+import supply  # noqa: E402
 import trim  # noqa: E402
 from simulation import BenchError, corner_from_environment, corner_from_folder  # noqa: E402
 
@@ -23,7 +24,8 @@ from simulation import BenchError, corner_from_environment, corner_from_folder  
 # ------------------------------------------------------------------------------
 
 
-BENCHES = {"lane": lane.lane, "pulse": blocks.pulse, "dac": blocks.dac, "trim": trim.trim}
+BENCHES = {"lane": lane.lane, "pulse": blocks.pulse, "dac": blocks.dac, "trim": trim.trim,
+            "supply": supply.supply}
 
 
 

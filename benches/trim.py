@@ -7,6 +7,7 @@ unit is a smooth function of its gate drive, so the map is a polynomial of log d
 the two starving gate drives, which holds any slip of the DAC's own steps."""
 
 import math
+import re
 
 import numpy as np
 
@@ -22,7 +23,8 @@ SETTLE_CODES = ((31, 32), (40, 41))
 SETTLE_CLOCKS = 16
 SETTLE_SHARE = 0.1
 LINE_OHM = 50
-START_S = 0.5e-9
+START_S = 0.1e-9
+GUESS_S = 0.3e-9
 ALTERNATE = [0, 1, 0, 1, 0, 1, 0, 1]
 
 
@@ -93,6 +95,14 @@ def mapped_delays(drives, anchors):
     return [float(np.exp(np.polyval(coefficients, (drive - centre) / scale))) for drive in drives]
 
 
+def worse_die(found):
+    """The worse of the dies' sweep figures: the larger step, reversals and fastest delay, the smaller slowest."""
+    if not found:
+        raise BenchError("no die's sweep to judge")
+    return {"step_ps": max(die["step_ps"] for die in found), "reversals": max(die["reversals"] for die in found),
+            "fastest_ps": max(die["fastest_ps"] for die in found), "slowest_ps": min(die["slowest_ps"] for die in found)}
+
+
 def nearest_code(delays, target_s):
     return min(range(len(delays)), key=lambda code: abs(delays[code] - target_s))
 
@@ -119,7 +129,7 @@ def serialiser_deck(corner, code, state):
     level = corner.vdd
     clock = [(0, 0), (START_S, 0), (START_S + EDGE_S, level), (START_S + corner.frame_s / 2, level),
              (START_S + corner.frame_s / 2 + EDGE_S, 0)]
-    stop = START_S + 12 * corner.ui_s
+    stop = START_S + 11 * corner.ui_s
     lines = [deck_head(corner, f"serialiser wave fronts at code {code}"), *bias_lines([code, code]),
              f"Vwclk wclk_src 0 {pwl(clock)}", f"Rwclk wclk_src wclk {SOURCE_OHM}",
              *(f"Vd{bit} dsrc{bit} 0 {level * value}\nRd{bit} dsrc{bit} d{bit} {SOURCE_OHM}"
@@ -128,27 +138,61 @@ def serialiser_deck(corner, code, state):
              "Xch a_tx v_tx b_tx a_rx v_rx b_rx interposer", "Cv_rx v_rx 0 {150f*cap_rx}",
              f"Ra_tx a_tx 0 {LINE_OHM}", f"Rb_tx b_tx 0 {LINE_OHM}", "Ca_rx a_rx 0 {150f*cap_rx}",
              "Cb_rx b_rx 0 {150f*cap_rx}", *initial_lines(corner, state),
-             f".tran 1p {stop:.4e} 0 1p uic", ".control", "run",
-             f"meas tran front0 when v(xtx.xser.sout)={half_supply(corner, 'tx')} rise=1 td={START_S:.4e}"]
-    lines += [f"meas tran front{index} when v(xtx.xser.sout)={half_supply(corner, 'tx')} cross={index} "
-              f"td={{front0+1p}}" for index in range(1, 9)]
+             f".tran 1p {stop:.4e} 0 1p", ".control", "run",
+             f"meas tran front0 when v(xtx.sout)={half_supply(corner, 'tx')} rise=1 td={START_S:.4e}",
+             "let after = front0 + 1e-12"]
+    lines += [f"meas tran front{index} when v(xtx.sout)={half_supply(corner, 'tx')} cross={index} td=$&after"
+              for index in range(1, 9)]
     lines += ["echo run_done", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def deserialiser_deck(corner, code, state):
-    """A pilot and alternating bits into the receive pad, timed on latch nodes 1 to 7."""
+def receive_guess(corner, code, state):
+    """Node voltages of the receive die held in reset, from a short start from the bias state (uic).
+
+    The references move in such a start, but the die's logic settles to its reset state, which
+    serves as the guess for the real run's operating point; without it that point can fail."""
     level = corner.param("vdd_rx")
-    release, start = START_S, START_S + 0.3e-9
+    name = f"receive_reset_{code}"
+    lines = [deck_head(corner, f"receive die in reset at code {code}"), *bias_lines([code, code]),
+             f"Vrst rst_src 0 {level}", f"Rrst rst_src rst {SOURCE_OHM}", f"Vline line_src 0 0",
+             f"Rline line_src v_rx {LINE_OHM}",
+             "Xrx v_rx rst vrefn_rx vrefp_rx q0 q1 q2 q3 q4 q5 q6 q7 strobe vdd_rx 0 rx_die_rx",
+             *initial_lines(corner, state), f".ic v(rst)={level} v(rst_src)={level}",
+             f".tran 1p {GUESS_S:.4e} 0 2p uic", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+             f"wrdata {name}.txt all", "echo run_done", ".endc", ".end", ""]
+    run_spice(corner, name, "\n".join(lines))
+    rows = (corner.folder / f"{name}.txt").read_text().strip().split("\n")
+    header, last = rows[0].split(), rows[-1].split()
+    if len(rows) < 10 or len(header) != len(last):
+        raise BenchError(f"{name}.txt is cut off or garbled")
+    guess = {}
+    for node, value in zip(header[1:], last[1:]):
+        match = re.fullmatch(r"v\((xrx\.[\w.]+)\)|(xrx\.[\w.]+)", node.lower())
+        if match:
+            guess[match[1] or match[2]] = float(value)
+    if len(guess) < 50:
+        raise BenchError(f"{name}.txt holds {len(guess)} nodes of the receive die")
+    return [f".nodeset v({node})={value:.5g}" for node, value in sorted(guess.items())]
+
+
+def deserialiser_deck(corner, code, state):
+    """A pilot and alternating bits into the receive pad, timed on latch nodes 1 to 7.
+
+    The run starts from an operating point with reset held and the bias nodes clamped to their own
+    operating point. A start from given node voltages (uic) would not do: every device's internal
+    nodes start at 0, and the charge they draw knocks the receive references several codes slow."""
+    level = corner.param("vdd_rx")
+    release, start = START_S, START_S + 0.15e-9
     slots = [1, *ALTERNATE, 0]
-    stop = start + 12 * corner.ui_s
+    stop = start + 10 * corner.ui_s
     reset = [(0, level), (release, level), (release + EDGE_S, 0)]
     lines = [deck_head(corner, f"deserialiser chain at code {code}"), *bias_lines([code, code]),
              f"Vrst rst_src 0 {pwl(reset)}", f"Rrst rst_src rst {SOURCE_OHM}",
              f"Vline line_src 0 {measure_nrz(slots, start, corner.ui_s, level)}", f"Rline line_src v_rx {LINE_OHM}",
              "Xrx v_rx rst vrefn_rx vrefp_rx q0 q1 q2 q3 q4 q5 q6 q7 strobe vdd_rx 0 rx_die_rx",
              *initial_lines(corner, state), f".ic v(rst)={level} v(rst_src)={level}",
-             f".tran 1p {stop:.4e} 0 1p uic", ".control", "run"]
+             *receive_guess(corner, code, state), f".tran 1p {stop:.4e} 0 1p", ".control", "run"]
     lines += [f"meas tran node{node} when v(xrx.xdes.node{node})={half_supply(corner, 'rx')} cross=1 td={start:.4e}"
               for node in range(1, 8)]
     lines += ["echo run_done", ".endc", ".end", ""]
@@ -292,17 +336,13 @@ def trim(corner):
     delays = delay_maps(drives, anchors)
     write_sweep(corner, sweep, anchors, delays)
 
-    figures, worst = {"code": code}, {"step_ps": 0.0, "reversals": 0, "fastest_ps": 0.0, "slowest_ps": float("inf")}
+    figures, found = {"code": code}, []
     for die, _, _ in DIES:
-        found = sweep_figures(delays[die])
-        figures |= {f"{die}_{name}": value for name, value in found.items()}
+        found.append(sweep_figures(delays[die]))
+        figures |= {f"{die}_{name}": value for name, value in found[-1].items()}
         for target_ps in (125, 138):
             figures[f"{die}_step_at_{target_ps}_ps"] = 1e12 * step_at(delays[die], target_ps * 1e-12)
         figures[f"{die}_nearest_code"] = nearest_code(delays[die], TARGET_S)
-        worst["step_ps"] = max(worst["step_ps"], found["step_ps"])
-        worst["reversals"] = max(worst["reversals"], found["reversals"])
-        worst["fastest_ps"] = max(worst["fastest_ps"], found["fastest_ps"])
-        worst["slowest_ps"] = min(worst["slowest_ps"], found["slowest_ps"])
 
     real = real_chain_delays(corner, code)
     for (die, _, _), actual in zip(DIES, real):
@@ -311,5 +351,5 @@ def trim(corner):
     figures["error_ps"] = max(abs(actual - TARGET_S) * 1e12 for actual in real)
     figures["chain_match_ps"] = max(abs(actual - anchors[die][code]) * 1e12 for (die, _, _), actual in zip(DIES, real))
     figures["settle_clocks"], figures["settle_residual_pct"] = settling(corner, sweep)
-    figures |= worst
+    figures |= worse_die(found)
     return figures

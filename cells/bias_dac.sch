@@ -282,97 +282,97 @@ C {lab_pin.sym} 5480 -490 0 0 {name=l170 sig_type=std_logic lab=stage_d}
 C {lab_pin.sym} 5520 -520 0 1 {name=l171 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5520 -490 0 1 {name=l172 sig_type=std_logic lab=vdd}
 T {lower half of the stack} 5570 -500 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 5500 -380 0 0 {name=MD1A model=pmos_rvt l=20n nfin=52}
+C {asap7_pfet.sym} 5500 -380 0 0 {name=MD1A model=pmos_rvt l=20n nfin=208}
 C {lab_pin.sym} 5520 -350 0 1 {name=l173 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 5480 -380 0 0 {name=l174 sig_type=std_logic lab=stage_d}
 C {lab_pin.sym} 5520 -410 0 1 {name=l175 sig_type=std_logic lab=md1_mid}
 C {lab_pin.sym} 5520 -380 0 1 {name=l176 sig_type=std_logic lab=vdd}
-T {stacked 52 fins: base copy to vrefn} 5570 -390 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 5500 -270 0 0 {name=MD1B model=pmos_rvt l=20n nfin=52}
+T {stacked 208 fins: base copy to vrefn, four times the diode} 5570 -390 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 5500 -270 0 0 {name=MD1B model=pmos_rvt l=20n nfin=208}
 C {lab_pin.sym} 5520 -240 0 1 {name=l177 sig_type=std_logic lab=md1_mid}
 C {lab_pin.sym} 5480 -270 0 0 {name=l178 sig_type=std_logic lab=stage_d}
 C {lab_pin.sym} 5520 -300 0 1 {name=l179 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5520 -270 0 1 {name=l180 sig_type=std_logic lab=vdd}
 T {lower half of the stack} 5570 -280 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 5500 -160 0 0 {name=MD2A model=pmos_rvt l=20n nfin=1}
+C {asap7_pfet.sym} 5500 -160 0 0 {name=MD2A model=pmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 5520 -130 0 1 {name=l181 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 5480 -160 0 0 {name=l182 sig_type=std_logic lab=gate_0}
 C {lab_pin.sym} 5520 -190 0 1 {name=l183 sig_type=std_logic lab=md2_mid}
 C {lab_pin.sym} 5520 -160 0 1 {name=l184 sig_type=std_logic lab=vdd}
-T {stacked 1 fin: c0 leg} 5570 -170 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 5500 -50 0 0 {name=MD2B model=pmos_rvt l=20n nfin=1}
+T {stacked 4 fins: c0 leg} 5570 -170 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 5500 -50 0 0 {name=MD2B model=pmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 5520 -20 0 1 {name=l185 sig_type=std_logic lab=md2_mid}
 C {lab_pin.sym} 5480 -50 0 0 {name=l186 sig_type=std_logic lab=gate_0}
 C {lab_pin.sym} 5520 -80 0 1 {name=l187 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5520 -50 0 1 {name=l188 sig_type=std_logic lab=vdd}
 T {lower half of the stack} 5570 -60 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 5500 60 0 0 {name=MD3A model=pmos_rvt l=20n nfin=2}
+C {asap7_pfet.sym} 5500 60 0 0 {name=MD3A model=pmos_rvt l=20n nfin=8}
 C {lab_pin.sym} 5520 90 0 1 {name=l189 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 5480 60 0 0 {name=l190 sig_type=std_logic lab=gate_1}
 C {lab_pin.sym} 5520 30 0 1 {name=l191 sig_type=std_logic lab=md3_mid}
 C {lab_pin.sym} 5520 60 0 1 {name=l192 sig_type=std_logic lab=vdd}
-T {stacked 2 fins: c1 leg} 5570 50 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 5500 170 0 0 {name=MD3B model=pmos_rvt l=20n nfin=2}
+T {stacked 8 fins: c1 leg} 5570 50 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 5500 170 0 0 {name=MD3B model=pmos_rvt l=20n nfin=8}
 C {lab_pin.sym} 5520 200 0 1 {name=l193 sig_type=std_logic lab=md3_mid}
 C {lab_pin.sym} 5480 170 0 0 {name=l194 sig_type=std_logic lab=gate_1}
 C {lab_pin.sym} 5520 140 0 1 {name=l195 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5520 170 0 1 {name=l196 sig_type=std_logic lab=vdd}
 T {lower half of the stack} 5570 160 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 5500 280 0 0 {name=MD4A model=pmos_rvt l=20n nfin=4}
+C {asap7_pfet.sym} 5500 280 0 0 {name=MD4A model=pmos_rvt l=20n nfin=16}
 C {lab_pin.sym} 5520 310 0 1 {name=l197 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 5480 280 0 0 {name=l198 sig_type=std_logic lab=gate_2}
 C {lab_pin.sym} 5520 250 0 1 {name=l199 sig_type=std_logic lab=md4_mid}
 C {lab_pin.sym} 5520 280 0 1 {name=l200 sig_type=std_logic lab=vdd}
-T {stacked 4 fins: c2 leg} 5570 270 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 5500 390 0 0 {name=MD4B model=pmos_rvt l=20n nfin=4}
+T {stacked 16 fins: c2 leg} 5570 270 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 5500 390 0 0 {name=MD4B model=pmos_rvt l=20n nfin=16}
 C {lab_pin.sym} 5520 420 0 1 {name=l201 sig_type=std_logic lab=md4_mid}
 C {lab_pin.sym} 5480 390 0 0 {name=l202 sig_type=std_logic lab=gate_2}
 C {lab_pin.sym} 5520 360 0 1 {name=l203 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5520 390 0 1 {name=l204 sig_type=std_logic lab=vdd}
 T {lower half of the stack} 5570 380 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 5500 500 0 0 {name=MD5A model=pmos_rvt l=20n nfin=52}
+C {asap7_pfet.sym} 5500 500 0 0 {name=MD5A model=pmos_rvt l=20n nfin=208}
 C {lab_pin.sym} 5520 530 0 1 {name=l205 sig_type=std_logic lab=mirror_p}
 C {lab_pin.sym} 5480 500 0 0 {name=l206 sig_type=std_logic lab=stage_d}
 C {lab_pin.sym} 5520 470 0 1 {name=l207 sig_type=std_logic lab=md5_mid}
 C {lab_pin.sym} 5520 500 0 1 {name=l208 sig_type=std_logic lab=vdd}
-T {stacked 52 fins: base copy to the vrefp path} 5570 490 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 5500 610 0 0 {name=MD5B model=pmos_rvt l=20n nfin=52}
+T {stacked 208 fins: base copy to the vrefp path, four times the diode} 5570 490 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 5500 610 0 0 {name=MD5B model=pmos_rvt l=20n nfin=208}
 C {lab_pin.sym} 5520 640 0 1 {name=l209 sig_type=std_logic lab=md5_mid}
 C {lab_pin.sym} 5480 610 0 0 {name=l210 sig_type=std_logic lab=stage_d}
 C {lab_pin.sym} 5520 580 0 1 {name=l211 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5520 610 0 1 {name=l212 sig_type=std_logic lab=vdd}
 T {lower half of the stack} 5570 600 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 6600 -600 0 0 {name=MD6A model=pmos_rvt l=20n nfin=1}
+C {asap7_pfet.sym} 6600 -600 0 0 {name=MD6A model=pmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 6620 -570 0 1 {name=l213 sig_type=std_logic lab=mirror_p}
 C {lab_pin.sym} 6580 -600 0 0 {name=l214 sig_type=std_logic lab=gate_0}
 C {lab_pin.sym} 6620 -630 0 1 {name=l215 sig_type=std_logic lab=md6_mid}
 C {lab_pin.sym} 6620 -600 0 1 {name=l216 sig_type=std_logic lab=vdd}
-T {stacked 1 fin: c0 leg} 6670 -610 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 6600 -490 0 0 {name=MD6B model=pmos_rvt l=20n nfin=1}
+T {stacked 4 fins: c0 leg} 6670 -610 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 6600 -490 0 0 {name=MD6B model=pmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 6620 -460 0 1 {name=l217 sig_type=std_logic lab=md6_mid}
 C {lab_pin.sym} 6580 -490 0 0 {name=l218 sig_type=std_logic lab=gate_0}
 C {lab_pin.sym} 6620 -520 0 1 {name=l219 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6620 -490 0 1 {name=l220 sig_type=std_logic lab=vdd}
 T {lower half of the stack} 6670 -500 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 6600 -380 0 0 {name=MD7A model=pmos_rvt l=20n nfin=2}
+C {asap7_pfet.sym} 6600 -380 0 0 {name=MD7A model=pmos_rvt l=20n nfin=8}
 C {lab_pin.sym} 6620 -350 0 1 {name=l221 sig_type=std_logic lab=mirror_p}
 C {lab_pin.sym} 6580 -380 0 0 {name=l222 sig_type=std_logic lab=gate_1}
 C {lab_pin.sym} 6620 -410 0 1 {name=l223 sig_type=std_logic lab=md7_mid}
 C {lab_pin.sym} 6620 -380 0 1 {name=l224 sig_type=std_logic lab=vdd}
-T {stacked 2 fins: c1 leg} 6670 -390 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 6600 -270 0 0 {name=MD7B model=pmos_rvt l=20n nfin=2}
+T {stacked 8 fins: c1 leg} 6670 -390 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 6600 -270 0 0 {name=MD7B model=pmos_rvt l=20n nfin=8}
 C {lab_pin.sym} 6620 -240 0 1 {name=l225 sig_type=std_logic lab=md7_mid}
 C {lab_pin.sym} 6580 -270 0 0 {name=l226 sig_type=std_logic lab=gate_1}
 C {lab_pin.sym} 6620 -300 0 1 {name=l227 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6620 -270 0 1 {name=l228 sig_type=std_logic lab=vdd}
 T {lower half of the stack} 6670 -280 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 6600 -160 0 0 {name=MD8A model=pmos_rvt l=20n nfin=4}
+C {asap7_pfet.sym} 6600 -160 0 0 {name=MD8A model=pmos_rvt l=20n nfin=16}
 C {lab_pin.sym} 6620 -130 0 1 {name=l229 sig_type=std_logic lab=mirror_p}
 C {lab_pin.sym} 6580 -160 0 0 {name=l230 sig_type=std_logic lab=gate_2}
 C {lab_pin.sym} 6620 -190 0 1 {name=l231 sig_type=std_logic lab=md8_mid}
 C {lab_pin.sym} 6620 -160 0 1 {name=l232 sig_type=std_logic lab=vdd}
-T {stacked 4 fins: c2 leg} 6670 -170 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 6600 -50 0 0 {name=MD8B model=pmos_rvt l=20n nfin=4}
+T {stacked 16 fins: c2 leg} 6670 -170 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 6600 -50 0 0 {name=MD8B model=pmos_rvt l=20n nfin=16}
 C {lab_pin.sym} 6620 -20 0 1 {name=l233 sig_type=std_logic lab=md8_mid}
 C {lab_pin.sym} 6580 -50 0 0 {name=l234 sig_type=std_logic lab=gate_2}
 C {lab_pin.sym} 6620 -80 0 1 {name=l235 sig_type=std_logic lab=vdd}
@@ -433,42 +433,42 @@ C {lab_pin.sym} 7720 -410 0 1 {name=l271 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 7720 -380 0 1 {name=l272 sig_type=std_logic lab=vdd}
 T {1 fin: turns the leg off} 7770 -390 0 0 0.2 0.2 {}
 T {outputs} 8800 -690 0 0 0.3 0.3 {}
-C {asap7_nfet.sym} 8800 -600 0 0 {name=MNE model=nmos_rvt l=20n nfin=16}
+C {asap7_nfet.sym} 8800 -600 0 0 {name=MNE model=nmos_rvt l=20n nfin=64}
 C {lab_pin.sym} 8820 -630 0 1 {name=l273 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 8780 -600 0 0 {name=l274 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 8820 -570 0 1 {name=l275 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 8820 -600 0 1 {name=l276 sig_type=std_logic lab=vss}
-T {16 fins single: same device as the starving nmos, which carries 2x this current} 8870 -610 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 8800 -490 0 0 {name=MG0A model=nmos_rvt l=20n nfin=16}
+T {64 fins single: starving nmos carries 32/64 of this current; wide for a low output resistance} 8870 -610 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 8800 -490 0 0 {name=MG0A model=nmos_rvt l=20n nfin=64}
 C {lab_pin.sym} 8820 -520 0 1 {name=l277 sig_type=std_logic lab=mirror_p}
 C {lab_pin.sym} 8780 -490 0 0 {name=l278 sig_type=std_logic lab=mirror_p}
 C {lab_pin.sym} 8820 -460 0 1 {name=l279 sig_type=std_logic lab=mg0_mid}
 C {lab_pin.sym} 8820 -490 0 1 {name=l280 sig_type=std_logic lab=vss}
-T {stacked 16 fins: diode of the vrefp path} 8870 -500 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 8800 -380 0 0 {name=MG0B model=nmos_rvt l=20n nfin=16}
+T {stacked 64 fins: diode of the vrefp path} 8870 -500 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 8800 -380 0 0 {name=MG0B model=nmos_rvt l=20n nfin=64}
 C {lab_pin.sym} 8820 -410 0 1 {name=l281 sig_type=std_logic lab=mg0_mid}
 C {lab_pin.sym} 8780 -380 0 0 {name=l282 sig_type=std_logic lab=mirror_p}
 C {lab_pin.sym} 8820 -350 0 1 {name=l283 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 8820 -380 0 1 {name=l284 sig_type=std_logic lab=vss}
 T {lower half of the stack} 8870 -390 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 8800 -270 0 0 {name=MG1A model=nmos_rvt l=20n nfin=16}
+C {asap7_nfet.sym} 8800 -270 0 0 {name=MG1A model=nmos_rvt l=20n nfin=64}
 C {lab_pin.sym} 8820 -300 0 1 {name=l285 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 8780 -270 0 0 {name=l286 sig_type=std_logic lab=mirror_p}
 C {lab_pin.sym} 8820 -240 0 1 {name=l287 sig_type=std_logic lab=mg1_mid}
 C {lab_pin.sym} 8820 -270 0 1 {name=l288 sig_type=std_logic lab=vss}
-T {stacked 16 fins: sinks the vrefp diode current} 8870 -280 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 8800 -160 0 0 {name=MG1B model=nmos_rvt l=20n nfin=16}
+T {stacked 64 fins: sinks the vrefp diode current} 8870 -280 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 8800 -160 0 0 {name=MG1B model=nmos_rvt l=20n nfin=64}
 C {lab_pin.sym} 8820 -190 0 1 {name=l289 sig_type=std_logic lab=mg1_mid}
 C {lab_pin.sym} 8780 -160 0 0 {name=l290 sig_type=std_logic lab=mirror_p}
 C {lab_pin.sym} 8820 -130 0 1 {name=l291 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 8820 -160 0 1 {name=l292 sig_type=std_logic lab=vss}
 T {lower half of the stack} 8870 -170 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 8800 -50 0 0 {name=MPF model=pmos_rvt l=20n nfin=15}
+C {asap7_pfet.sym} 8800 -50 0 0 {name=MPF model=pmos_rvt l=20n nfin=60}
 C {lab_pin.sym} 8820 -20 0 1 {name=l293 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 8780 -50 0 0 {name=l294 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 8820 -80 0 1 {name=l295 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 8820 -50 0 1 {name=l296 sig_type=std_logic lab=vdd}
-T {15 fins single: starving pmos carries 32/15 of this current} 8870 -60 0 0 0.2 0.2 {}
+T {60 fins single: starving pmos carries 32/60 of this current; wide for a low output resistance} 8870 -60 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 8800 60 0 0 {name=MQN model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 8820 30 0 1 {name=l297 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 8780 60 0 0 {name=l298 sig_type=std_logic lab=enb}
@@ -484,4 +484,6 @@ T {1 fin: clamps vrefp high when disabled} 8870 160 0 0 0.2 0.2 {}
 T {Coarse bits multiply the current (c5 x1.76, c4 x1.33, c3 x1.15) and the fine bits add
 steps of 1/52 of the segment current, so every code moves the current by about 1.8 %
 and the unit delay by about 1 %. Every mirror is stacked: without stacks DIBL pulled the
-coarse ratios 10 to 25 % low and the gain moved with corner.} 0 900 0 0 0.25 0.25 {}
+coarse ratios 10 to 25 % low and the gain moved with corner. The output copies are four times
+the segment diode, so the references of all 17 lanes (about 9 pF on the receive die) settle
+within the 16 word clocks that the logic waits after a code change.} 0 900 0 0 0.25 0.25 {}

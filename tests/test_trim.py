@@ -1,0 +1,164 @@
+# ==============================================================================
+# test_trim.py    Known answers for the trim and supply benches' arithmetic
+# ==============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+import simulation
+import supply
+import trim
+
+
+# ------------------------------------------------------------------------------
+# Delay map
+# ------------------------------------------------------------------------------
+
+def quadratic_delay(drive):
+    return math.exp(-12.0 + 1.5 * (0.7 - drive) + 4.0 * (0.7 - drive) ** 2) * 1e-12
+
+
+def test_map_recovers_a_quadratic_log_delay():
+    drives = list(np.linspace(0.62, 0.78, 64))
+    anchors = {drive: quadratic_delay(drive) for drive in (drives[0], drives[32], drives[63])}
+    mapped = trim.mapped_delays(drives, anchors)
+    assert mapped == pytest.approx([quadratic_delay(drive) for drive in drives], rel=1e-9)
+
+
+def test_map_is_exact_at_its_anchors_in_any_order():
+    anchors = {0.70: 120e-12, 0.62: 160e-12, 0.78: 95e-12}
+    mapped = trim.mapped_delays([0.78, 0.62, 0.70], anchors)
+    assert mapped == pytest.approx([95e-12, 160e-12, 120e-12], rel=1e-9)
+
+
+@pytest.mark.parametrize("anchors", [{0.7: 125e-12}, {0.7: 125e-12, 0.8: -1e-12}, {0.7: 125e-12, 0.8: float("nan")}])
+def test_map_refuses_too_few_or_bad_anchors(anchors):
+    with pytest.raises(simulation.BenchError):
+        trim.mapped_delays([0.7, 0.75], anchors)
+
+
+def test_gate_drive_adds_both_sides():
+    assert trim.gate_drive(0.7, 0.34, 0.35) == pytest.approx(0.69)
+
+
+# ------------------------------------------------------------------------------
+# Wave fronts
+# ------------------------------------------------------------------------------
+
+def test_front_spacing_of_an_even_train():
+    times = [300e-12 + 125e-12 * index for index in range(9)]
+    assert trim.front_spacing(times) == pytest.approx(125e-12, rel=1e-9)
+
+
+def test_front_spacing_averages_rise_and_fall():
+    times = [300e-12 + 125e-12 * index + (1e-12 if index % 2 else -1e-12) for index in range(9)]
+    assert trim.front_spacing(times) == pytest.approx(125e-12, abs=0.3e-12)
+
+
+@pytest.mark.parametrize("times", [[1e-10, 2e-10], [3e-10, 2e-10, 1e-10], [1e-10, 1.1e-10, 5e-10, 6e-10]])
+def test_front_spacing_refuses_short_swapped_or_uneven_trains(times):
+    with pytest.raises(simulation.BenchError):
+        trim.front_spacing(times)
+
+
+# ------------------------------------------------------------------------------
+# Sweep
+# ------------------------------------------------------------------------------
+
+def test_nearest_code_in_both_orders():
+    assert trim.nearest_code([130e-12, 125.4e-12, 124.7e-12, 120e-12], 125e-12) == 2
+    assert trim.nearest_code([130e-12, 124.7e-12, 125.4e-12, 120e-12], 125e-12) == 1
+
+
+def test_worse_die_in_both_orders():
+    first = {"step_ps": 1.2, "reversals": 0, "fastest_ps": 100.0, "slowest_ps": 150.0}
+    second = {"step_ps": 1.4, "reversals": 2, "fastest_ps": 105.0, "slowest_ps": 140.0}
+    expected = {"step_ps": 1.4, "reversals": 2, "fastest_ps": 105.0, "slowest_ps": 140.0}
+    assert trim.worse_die([first, second]) == expected
+    assert trim.worse_die([second, first]) == expected
+    with pytest.raises(simulation.BenchError):
+        trim.worse_die([])
+
+
+def sweep_table(tmp_path, lines):
+    path = tmp_path / "bias_sweep.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_read_sweep_splits_the_dies(tmp_path):
+    lines = [f"{code} {0.3 + code * 1e-3} {0.4 - code * 1e-3} {0.31 + code * 1e-3} {0.41 - code * 1e-3}"
+             for code in range(64)]
+    sweep = trim.read_sweep(sweep_table(tmp_path, lines))
+    assert sweep["tx"][5] == pytest.approx((0.305, 0.395))
+    assert sweep["rx"][63] == pytest.approx((0.373, 0.347))
+
+
+@pytest.mark.parametrize("damage", ["drop", "garble", "short", "twice"])
+def test_read_sweep_refuses_a_damaged_table(tmp_path, damage):
+    lines = [f"{code} 0.3 0.4 0.3 0.4" for code in range(64)]
+    if damage == "drop":
+        del lines[17]
+    elif damage == "garble":
+        lines[17] = "17 0.3 0.4 Note: 0.4"
+    elif damage == "short":
+        lines[17] = "17 0.3 0.4 0.3"
+    else:
+        lines[18] = "17 0.3 0.4 0.3 0.4"
+    with pytest.raises(simulation.BenchError):
+        trim.read_sweep(sweep_table(tmp_path, lines))
+
+
+def test_read_sweep_needs_its_file(tmp_path):
+    with pytest.raises(simulation.BenchError):
+        trim.read_sweep(tmp_path / "bias_sweep.txt")
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 60e-9, 6001)
+    start, tau, step = 1e-9, 5e-9, 1e-3
+    wave = np.where(time < start, 0.0, step * (1 - np.exp(-(time - start) / tau)))
+    settled = trim.settle_time(time, wave, start, step, 0.1 * step)
+    assert settled - start == pytest.approx(tau * math.log(10), rel=0.01)
+
+
+def test_settle_time_of_a_wave_that_never_leaves():
+    time = np.linspace(0, 10e-9, 101)
+    assert trim.settle_time(time, np.full(101, 0.3), 1e-9, 0.3, 1e-4) == 1e-9
+
+
+def test_settle_time_refuses_a_wave_still_moving():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(simulation.BenchError):
+        trim.settle_time(time, time * 1e6, 1e-9, 0.0, 1e-4)
+
+
+# ------------------------------------------------------------------------------
+# Supply
+# ------------------------------------------------------------------------------
+
+def test_shift_is_the_larger_move_in_both_orders():
+    assert supply.shift_pct(125e-12, [127.5e-12, 121.25e-12]) == pytest.approx(3.0)
+    assert supply.shift_pct(125e-12, [121.25e-12, 127.5e-12]) == pytest.approx(3.0)
+    with pytest.raises(simulation.BenchError):
+        supply.shift_pct(125e-12, [])
+
+
+def test_stepped_header_scales_both_supplies(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.temp 0\n.param vdd=0.665\n.param vdd_rx=0.665\n.param ui_ps=125\n")
+    corner = simulation.Corner("ss", 0.665, 0.0, {"vdd_rx": 0.665}, header, tmp_path / "cells.spice", tmp_path)
+    shifted = supply.stepped(corner, (1.05, 0.95))
+    text = shifted.header.read_text()
+    assert ".param vdd=0.6983" in text and ".param vdd_rx=0.6318" in text
+    assert shifted.vdd == pytest.approx(0.6983) and shifted.param("vdd_rx") == pytest.approx(0.6318)
+    assert corner.vdd == 0.665 and header.read_text().count("0.665") == 2
+    header.write_text("* ss\n.param vdd_rx=0.665\n")
+    with pytest.raises(simulation.BenchError):
+        supply.stepped(corner, (1.05, 0.95))
