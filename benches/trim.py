@@ -14,7 +14,7 @@ import numpy as np
 import measure
 from chains import step_at, sweep_figures, unit_delays
 from simulation import (CODE_BITS, DIES, EDGE_S, SOURCE_OHM, BenchError, bias_lines, bias_state, deck_head,
-                        half_supply, initial_lines, meas_values, prepare, pwl, run_spice)
+                        half_supply, initial_lines, meas_values, nrz, prepare, pwl, run_spice)
 
 CODES = range(2 ** CODE_BITS)
 ANCHORS = (0, 32, 63)
@@ -155,7 +155,7 @@ def receive_guess(corner, code, state):
     level = corner.param("vdd_rx")
     name = f"receive_reset_{code}"
     lines = [deck_head(corner, f"receive die in reset at code {code}"), *bias_lines([code, code]),
-             f"Vrst rst_src 0 {level}", f"Rrst rst_src rst {SOURCE_OHM}", f"Vline line_src 0 0",
+             f"Vrst rst_src 0 {level}", f"Rrst rst_src rst {SOURCE_OHM}", "Vline line_src 0 0",
              f"Rline line_src v_rx {LINE_OHM}",
              "Xrx v_rx rst vrefn_rx vrefp_rx q0 q1 q2 q3 q4 q5 q6 q7 strobe vdd_rx 0 rx_die_rx",
              *initial_lines(corner, state), f".ic v(rst)={level} v(rst_src)={level}",
@@ -189,7 +189,7 @@ def deserialiser_deck(corner, code, state):
     reset = [(0, level), (release, level), (release + EDGE_S, 0)]
     lines = [deck_head(corner, f"deserialiser chain at code {code}"), *bias_lines([code, code]),
              f"Vrst rst_src 0 {pwl(reset)}", f"Rrst rst_src rst {SOURCE_OHM}",
-             f"Vline line_src 0 {measure_nrz(slots, start, corner.ui_s, level)}", f"Rline line_src v_rx {LINE_OHM}",
+             f"Vline line_src 0 {nrz(slots, start, corner.ui_s, EDGE_S, level)}", f"Rline line_src v_rx {LINE_OHM}",
              "Xrx v_rx rst vrefn_rx vrefp_rx q0 q1 q2 q3 q4 q5 q6 q7 strobe vdd_rx 0 rx_die_rx",
              *initial_lines(corner, state), f".ic v(rst)={level} v(rst_src)={level}",
              *receive_guess(corner, code, state), f".tran 1p {stop:.4e} 0 1p", ".control", "run"]
@@ -197,16 +197,6 @@ def deserialiser_deck(corner, code, state):
               for node in range(1, 8)]
     lines += ["echo run_done", ".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def measure_nrz(slots, start, period, level):
-    points, previous = [(0.0, 0.0)], 0
-    for index, value in enumerate(slots):
-        if value != previous:
-            at = start + index * period
-            points += [(at, level * previous), (at + EDGE_S, level * value)]
-            previous = value
-    return pwl(points)
 
 
 def real_chain_delays(corner, code):
