@@ -24,7 +24,7 @@ SETTLE_CLOCKS = 16
 SETTLE_SHARE = 0.1
 LINE_OHM = 50
 START_S = 0.1e-9
-GUESS_S = 0.3e-9
+GUESS_S = {"tx": 1.6e-9, "rx": 0.3e-9}
 ALTERNATE = [0, 1, 0, 1, 0, 1, 0, 1]
 
 
@@ -124,21 +124,27 @@ def front_spacing(times):
 # Real chains at the chosen code
 # ------------------------------------------------------------------------------
 
+def serialiser_lines(corner, code, clock):
+    level = corner.vdd
+    return [*bias_lines([code, code]), f"Vwclk wclk_src 0 {clock}", f"Rwclk wclk_src wclk {SOURCE_OHM}",
+            *(f"Vd{bit} dsrc{bit} 0 {level * value}\nRd{bit} dsrc{bit} d{bit} {SOURCE_OHM}"
+              for bit, value in enumerate(ALTERNATE)),
+            "Xtx d0 d1 d2 d3 d4 d5 d6 d7 wclk vrefn_tx vrefp_tx v_tx vdd_tx 0 tx_die",
+            "Xch a_tx v_tx b_tx a_rx v_rx b_rx interposer", "Cv_rx v_rx 0 {150f*cap_rx}",
+            f"Ra_tx a_tx 0 {LINE_OHM}", f"Rb_tx b_tx 0 {LINE_OHM}", "Ca_rx a_rx 0 {150f*cap_rx}",
+            "Cb_rx b_rx 0 {150f*cap_rx}"]
+
+
 def serialiser_deck(corner, code, state):
-    """One frame of alternating bits from the transmit die into the line, from the bias state."""
+    """One frame of alternating bits from the transmit die into the line, from its operating point."""
     level = corner.vdd
     clock = [(0, 0), (START_S, 0), (START_S + EDGE_S, level), (START_S + corner.frame_s / 2, level),
              (START_S + corner.frame_s / 2 + EDGE_S, 0)]
     stop = START_S + 11 * corner.ui_s
-    lines = [deck_head(corner, f"serialiser wave fronts at code {code}"), *bias_lines([code, code]),
-             f"Vwclk wclk_src 0 {pwl(clock)}", f"Rwclk wclk_src wclk {SOURCE_OHM}",
-             *(f"Vd{bit} dsrc{bit} 0 {level * value}\nRd{bit} dsrc{bit} d{bit} {SOURCE_OHM}"
-               for bit, value in enumerate(ALTERNATE)),
-             "Xtx d0 d1 d2 d3 d4 d5 d6 d7 wclk vrefn_tx vrefp_tx v_tx vdd_tx 0 tx_die",
-             "Xch a_tx v_tx b_tx a_rx v_rx b_rx interposer", "Cv_rx v_rx 0 {150f*cap_rx}",
-             f"Ra_tx a_tx 0 {LINE_OHM}", f"Rb_tx b_tx 0 {LINE_OHM}", "Ca_rx a_rx 0 {150f*cap_rx}",
-             "Cb_rx b_rx 0 {150f*cap_rx}", *initial_lines(corner, state),
-             f".tran 1p {stop:.4e} 0 1p", ".control", "run",
+    guess = die_guess(corner, f"transmit_rest_{code}", serialiser_lines(corner, code, "0"), state, "xtx.",
+                      GUESS_S["tx"])
+    lines = [deck_head(corner, f"serialiser wave fronts at code {code}"), *serialiser_lines(corner, code, pwl(clock)),
+             *initial_lines(corner, state), *guess, f".tran 1p {stop:.4e} 0 1p", ".control", "run",
              f"meas tran front0 when v(xtx.sout)={half_supply(corner, 'tx')} rise=1 td={START_S:.4e}",
              "let after = front0 + 1e-12"]
     lines += [f"meas tran front{index} when v(xtx.sout)={half_supply(corner, 'tx')} cross={index} td=$&after"
@@ -147,19 +153,14 @@ def serialiser_deck(corner, code, state):
     return "\n".join(lines)
 
 
-def receive_guess(corner, code, state):
-    """Node voltages of the receive die held in reset, from a short start from the bias state (uic).
+def die_guess(corner, name, circuit, state, prefix, length_s):
+    """Node voltages of one die at rest, from a short start from the bias state (uic), as .nodeset lines.
 
-    The references move in such a start, but the die's logic settles to its reset state, which
-    serves as the guess for the real run's operating point; without it that point can fail."""
-    level = corner.param("vdd_rx")
-    name = f"receive_reset_{code}"
-    lines = [deck_head(corner, f"receive die in reset at code {code}"), *bias_lines([code, code]),
-             f"Vrst rst_src 0 {level}", f"Rrst rst_src rst {SOURCE_OHM}", "Vline line_src 0 0",
-             f"Rline line_src v_rx {LINE_OHM}",
-             "Xrx v_rx rst vrefn_rx vrefp_rx q0 q1 q2 q3 q4 q5 q6 q7 strobe vdd_rx 0 rx_die_rx",
-             *initial_lines(corner, state), f".ic v(rst)={level} v(rst_src)={level}",
-             f".tran 1p {GUESS_S:.4e} 0 2p uic", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+    The references move in such a start, but the die's logic and chain settle to their resting
+    levels, which serve as the guess for the real run's operating point. Without it that point
+    can fail (the receive die's latches, the transmit die at ss 0 C)."""
+    lines = [deck_head(corner, name.replace("_", " ")), *circuit, *initial_lines(corner, state),
+             f".tran 2p {length_s:.4e} 0 2p uic", ".control", "run", "set wr_singlescale", "set wr_vecnames",
              f"wrdata {name}.txt all", "echo run_done", ".endc", ".end", ""]
     run_spice(corner, name, "\n".join(lines))
     rows = (corner.folder / f"{name}.txt").read_text().strip().split("\n")
@@ -168,12 +169,19 @@ def receive_guess(corner, code, state):
         raise BenchError(f"{name}.txt is cut off or garbled")
     guess = {}
     for node, value in zip(header[1:], last[1:]):
-        match = re.fullmatch(r"v\((xrx\.[\w.]+)\)|(xrx\.[\w.]+)", node.lower())
-        if match:
-            guess[match[1] or match[2]] = float(value)
+        match = re.fullmatch(r"v\(([\w.]+)\)|([\w.]+)", node.lower())
+        node = match and (match[1] or match[2])
+        if node and node.startswith(prefix):
+            guess[node] = float(value)
     if len(guess) < 50:
-        raise BenchError(f"{name}.txt holds {len(guess)} nodes of the receive die")
+        raise BenchError(f"{name}.txt holds {len(guess)} nodes under {prefix}")
     return [f".nodeset v({node})={value:.5g}" for node, value in sorted(guess.items())]
+
+
+def deserialiser_lines(corner, code, reset, line):
+    return [*bias_lines([code, code]), f"Vrst rst_src 0 {reset}", f"Rrst rst_src rst {SOURCE_OHM}",
+            f"Vline line_src 0 {line}", f"Rline line_src v_rx {LINE_OHM}",
+            "Xrx v_rx rst vrefn_rx vrefp_rx q0 q1 q2 q3 q4 q5 q6 q7 strobe vdd_rx 0 rx_die_rx"]
 
 
 def deserialiser_deck(corner, code, state):
@@ -187,12 +195,12 @@ def deserialiser_deck(corner, code, state):
     slots = [1, *ALTERNATE, 0]
     stop = start + 10 * corner.ui_s
     reset = [(0, level), (release, level), (release + EDGE_S, 0)]
-    lines = [deck_head(corner, f"deserialiser chain at code {code}"), *bias_lines([code, code]),
-             f"Vrst rst_src 0 {pwl(reset)}", f"Rrst rst_src rst {SOURCE_OHM}",
-             f"Vline line_src 0 {nrz(slots, start, corner.ui_s, EDGE_S, level)}", f"Rline line_src v_rx {LINE_OHM}",
-             "Xrx v_rx rst vrefn_rx vrefp_rx q0 q1 q2 q3 q4 q5 q6 q7 strobe vdd_rx 0 rx_die_rx",
-             *initial_lines(corner, state), f".ic v(rst)={level} v(rst_src)={level}",
-             *receive_guess(corner, code, state), f".tran 1p {stop:.4e} 0 1p", ".control", "run"]
+    held = [*deserialiser_lines(corner, code, str(level), "0"), f".ic v(rst)={level} v(rst_src)={level}"]
+    guess = die_guess(corner, f"receive_reset_{code}", held, state, "xrx.", GUESS_S["rx"])
+    lines = [deck_head(corner, f"deserialiser chain at code {code}"),
+             *deserialiser_lines(corner, code, pwl(reset), nrz(slots, start, corner.ui_s, EDGE_S, level)),
+             *initial_lines(corner, state), f".ic v(rst)={level} v(rst_src)={level}", *guess,
+             f".tran 1p {stop:.4e} 0 1p", ".control", "run"]
     lines += [f"meas tran node{node} when v(xrx.xdes.node{node})={half_supply(corner, 'rx')} cross=1 td={start:.4e}"
               for node in range(1, 8)]
     lines += ["echo run_done", ".endc", ".end", ""]
