@@ -328,9 +328,12 @@ def trim(corner):
     codes = [nearest_code(first[die], TARGET_S) for die, _, _ in DIES]
     if codes[0] != codes[1]:
         raise BenchError(f"the dies' nearest codes differ ({codes}) at one corner")
-    code = codes[0]
-    if code not in ANCHORS:
+    code, added = codes[0], 0
+    while code not in anchors["tx"]:
+        if added == 3:
+            raise BenchError("the code nearest 125 ps moved at every new anchor")
         add_anchor(corner, anchors, code, 1.3 * TARGET_S)
+        code, added = nearest_code(delay_maps(drives, anchors)["tx"], TARGET_S), added + 1
     delays = delay_maps(drives, anchors)
     write_sweep(corner, sweep, anchors, delays)
 
