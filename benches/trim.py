@@ -208,7 +208,11 @@ def deserialiser_deck(corner, code, state):
 
 
 def real_chain_delays(corner, code):
-    """The unit delay of the serialiser (pilot to D7 at its output) and of the deserialiser chain."""
+    """The unit delay of the serialiser (pilot to D7 at its output) and of the deserialiser chain.
+
+    Both carry alternating bits, so every unit passes a front each UI. A unit that switched one UI
+    earlier runs about 0.3 % faster than one at rest (a one-UI train through the unit chain at
+    ss 105 C: 124.4 ps against 124.8 ps for a lone front), so this is the fastest data pattern."""
     state = bias_state(corner, [code, code])
     text = run_spice(corner, f"serialiser_{code}", serialiser_deck(corner, code, state))
     found = meas_values(text, [f"front{index}" for index in range(9)])
