@@ -17,6 +17,8 @@ import lane  # noqa: E402
 import logic  # noqa: E402
 import measure  # noqa: E402
 import netlists  # noqa: E402
+import supply  # noqa: E402
+import trim  # noqa: E402
 from simulation import BenchError, corner_from_environment, corner_from_folder  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -25,7 +27,7 @@ from simulation import BenchError, corner_from_environment, corner_from_folder  
 
 
 BENCHES = {"lane": lane.lane, "pulse": blocks.pulse, "dac": blocks.dac, "logic": logic.main,
-           "clock": clock.clock}
+           "clock": clock.clock, "trim": trim.trim, "supply": supply.supply}
 # The logic runs on the model alone and takes no corner from signoff
 NO_CORNER = {"logic"}
 
