@@ -10,11 +10,14 @@ import time as clock
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.append(str(Path(__file__).resolve().parent.parent))
 
 import blocks  # noqa: E402
 import lane  # noqa: E402
 import measure  # noqa: E402
 import netlists  # noqa: E402
+import training  # noqa: E402
+from model import ParameterError  # noqa: E402
 from simulation import BenchError, corner_from_environment, corner_from_folder  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -22,7 +25,7 @@ from simulation import BenchError, corner_from_environment, corner_from_folder  
 # ------------------------------------------------------------------------------
 
 
-BENCHES = {"lane": lane.lane, "pulse": blocks.pulse, "dac": blocks.dac}
+BENCHES = {"lane": lane.lane, "pulse": blocks.pulse, "dac": blocks.dac, "training": training.training}
 
 
 
@@ -34,6 +37,7 @@ def main():
     arguments = parser.parse_args()
     behavioural = {part for part in arguments.behavioural.split(",") if part}
     started = clock.process_time()
+    corner = None
     try:
         if behavioural - {"transmit", "receive"}:
             raise BenchError(f"no behavioural view of {behavioural - {'transmit', 'receive'}}")
@@ -44,8 +48,10 @@ def main():
         else:
             corner = corner_from_environment()
         figures = BENCHES[arguments.bench](corner, behavioural) if behavioural else BENCHES[arguments.bench](corner)
-    except (BenchError, netlists.NetlistError, measure.MeasureError, OSError) as error:
+    except (BenchError, netlists.NetlistError, measure.MeasureError, ParameterError, OSError) as error:
         print(f"Error: {error}", file=sys.stderr)
+        spent = corner.cpu_s if corner else 0.0
+        print(f"cpu_s = {spent + clock.process_time() - started:.6g}")
         return 1
     figures["cpu_s"] = corner.cpu_s + clock.process_time() - started
     for name, value in figures.items():

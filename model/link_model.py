@@ -27,7 +27,8 @@ class Link:
         parameters.check()
         self.parameters = parameters
         self.seed = seed
-        self.fits = {die: fit_log_delay(parameters.unit_codes[die], parameters.unit_delays_s[die]) for die in DIES}
+        self.fits = {die: fit_log_delay(parameters.unit_codes[die], parameters.unit_delays_s[die],
+                                        parameters.unit_log_slope[die]) for die in DIES}
         self.drift_factor = {die: 1.0 for die in DIES}
         self.lane_skew_s = [0.0] * LANES
         self.previous = [[0] * 8 for _ in range(LANES)]

@@ -7,6 +7,10 @@ import math
 from dataclasses import asdict, dataclass, fields
 from pathlib import Path
 
+import numpy as np
+
+from .stages import fit_log_delay
+
 DIES = ("tx", "rx")
 EDGES = ("rise", "fall")
 SLOTS = 10
@@ -35,6 +39,12 @@ def smooth_step(edge_s, delay_s, tail, tail_s, span_s=600e-12, grid_s=1e-12):
     return {"time_s": times, "value": values}
 
 
+def typical_slope(codes, delays_s, code):
+    """Slope of log TU a code at one code, from a fit of the runs."""
+    fit = fit_log_delay(codes, delays_s)
+    return float(np.polyval(np.polyder(fit["poly"]), code - fit["centre"]))
+
+
 # ------------------------------------------------------------------------------
 # Parameters
 # ------------------------------------------------------------------------------
@@ -50,6 +60,7 @@ class Parameters:
     # unit delay runs, each die
     unit_codes: dict
     unit_delays_s: dict
+    unit_log_slope: dict
     ring_residual_s: dict
 
     # transmit
@@ -89,6 +100,7 @@ class Parameters:
         }
         codes = sorted(unit_runs)
         delays = [1e-12 * unit_runs[code] for code in codes]
+        slope = typical_slope(codes, delays, 35)
         return cls(
             corner="tt",
             source="typed-in typical figures",
@@ -97,26 +109,26 @@ class Parameters:
             vdd_rx=0.70,
             unit_codes={"tx": list(codes), "rx": list(codes)},
             unit_delays_s={"tx": list(delays), "rx": list(delays)},
+            unit_log_slope={"tx": slope, "rx": slope},
             # not built yet: half of the 10 to 24 ps that design review case R4 reads for the
             # extra inversion and the enable gate; the logic removes it through its count target
             ring_residual_s={"tx": 12e-12, "rx": 12e-12},
             # pilot to data residual of -2.6 to +3.1 ps, serialiser block deck (design notes,
             # serialiser); no slot-by-slot run is recorded, so the grid is taken as exact
             launch_offset_s=[0.0] * SLOTS,
-            # estimates for a 42 ohm driver into the pad and line (driver block deck gives the
-            # resistance only)
-            driver_delay_s={"rise": 15e-12, "fall": 15e-12},
-            driver_edge_s=25e-12,
-            # estimate: 2 mm line at about 7 ps/mm, 150 fF each end, 610 mV eye at tt (lane bench)
-            channel_step=smooth_step(edge_s=45e-12, delay_s=40e-12, tail=0.06, tail_s=120e-12),
-            # estimate: 15 % coupling each side (channel deck), budget of 14 ps for both neighbours
-            crosstalk_same_s=-3.5e-12,
-            crosstalk_opposite_s=3.5e-12,
-            # duty-cycle distortion at tt after the receiver fix is under 1 ps (design notes,
-            # driver and receiver); the delay itself is an estimate
-            receiver_delay_s={"rise": 20e-12, "fall": 20e-12},
-            # deserialiser block deck at tt: STOP to capture 11.7 ps, common offset -0.8 ps
-            stop_units=(8.5 * 125.3e-12 - 11.7e-12 - 0.8e-12) / 125.3e-12,
+            # characterisation run at tt 25 C: driver input to transmit pad, and its 10 to 90 % edge
+            driver_delay_s={"rise": 43.8e-12, "fall": 44.9e-12},
+            driver_edge_s=63.3e-12,
+            # same run: receive pad 10 to 90 % in 33.2 ps, crossing 19 ps after the transmit pad,
+            # 1.008 at its peak and settled within 150 ps
+            channel_step=smooth_step(edge_s=33.2e-12, delay_s=19e-12, tail=0.02, tail_s=60e-12),
+            # same run: shift a neighbour edge at the same boundary, same and opposite way
+            crosstalk_same_s=-2.26e-12,
+            crosstalk_opposite_s=3.04e-12,
+            # same run: receive pad to node 0 of the deserialiser
+            receiver_delay_s={"rise": 10.3e-12, "fall": 11.4e-12},
+            # same run, deserialiser at code 35: pilot at node 0 to STOP, and STOP to capture
+            stop_units=8.47,
             stop_to_sample_s=11.7e-12,
             # budget line of the architecture (freeze aperture and skew over the latch nodes)
             freeze_aperture_s=8e-12,
@@ -175,14 +187,15 @@ class Parameters:
         number("ui_s", self.ui_s, 50e-12, 500e-12)
         number("vdd_tx", self.vdd_tx, 0.5, 1.0)
         number("vdd_rx", self.vdd_rx, 0.5, 1.0)
-        for name in ("unit_codes", "unit_delays_s", "ring_residual_s"):
+        for name in ("unit_codes", "unit_delays_s", "unit_log_slope", "ring_residual_s"):
             table(name, getattr(self, name), DIES)
         for die in DIES:
             codes, delays = self.unit_codes[die], self.unit_delays_s[die]
             if not isinstance(codes, list) or not isinstance(delays, list) or len(codes) != len(delays):
                 raise ParameterError(f"unit runs of {die}: codes and delays must be lists of one length")
-            if len(set(codes)) < 2:
-                raise ParameterError(f"unit runs of {die}: at least two codes are needed for a fit")
+            if not codes:
+                raise ParameterError(f"unit runs of {die}: no code was run")
+            number(f"unit_log_slope of {die}", self.unit_log_slope[die], -0.1, 0.0)
             for code, delay in zip(codes, delays):
                 if isinstance(code, bool) or not isinstance(code, int):
                     raise ParameterError(f"unit code of {die} is not an integer: {code!r}")

@@ -53,17 +53,23 @@ def transitions(slots, before=0):
 # Unit delay against code
 # ------------------------------------------------------------------------------
 
-def fit_log_delay(codes, delays_s):
-    """log TU against code: a least-squares quadratic from three or more codes, a line from two.
+def fit_log_delay(codes, delays_s, slope=None):
+    """log TU against code: a least-squares quadratic from three or more codes, a line from two,
+    and from a single code a line of the given slope (log TU a code).
 
     Outside the codes run the fit goes on as a straight line in log TU with the slope at the
     last code run, so that a quadratic never turns round beyond the runs."""
     x = np.asarray(codes, dtype=float)
     y = np.log(np.asarray(delays_s, dtype=float))
     centre = float(x.mean())
-    degree = 2 if len(set(codes)) >= 3 else 1
-    return {"centre": centre, "poly": np.polyfit(x - centre, y, degree), "low": float(x.min()),
-            "high": float(x.max())}
+    distinct = len(set(codes))
+    if distinct == 1:
+        if slope is None:
+            raise ValueError("a fit from one code needs a slope")
+        poly = np.array([slope, float(y.mean())])
+    else:
+        poly = np.polyfit(x - centre, y, 2 if distinct >= 3 else 1)
+    return {"centre": centre, "poly": poly, "low": float(x.min()), "high": float(x.max())}
 
 
 def log_delay(fit, code):

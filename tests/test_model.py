@@ -61,6 +61,14 @@ def test_a_fit_from_two_codes_is_a_line_in_log_delay():
     assert math.exp(stages.log_delay(fit, 30)) == pytest.approx(150 * PS * 0.99 ** 30, rel=1e-9)
 
 
+def test_a_fit_from_one_code_takes_the_given_slope():
+    fit = stages.fit_log_delay([40], [120 * PS], slope=math.log(0.99))
+    assert math.exp(stages.log_delay(fit, 45)) == pytest.approx(120 * PS * 0.99 ** 5, rel=1e-9)
+    assert math.exp(stages.log_delay(fit, 30)) == pytest.approx(120 * PS / 0.99 ** 10, rel=1e-9)
+    with pytest.raises(ValueError):
+        stages.fit_log_delay([40], [120 * PS])
+
+
 def test_the_fit_goes_on_straight_beyond_the_last_code_run():
     codes = [30, 35, 40]
     delays = [130 * PS, 125 * PS, 122 * PS]

@@ -1,0 +1,267 @@
+# ==============================================================================
+# characterise.py    Light block runs that fit the link model
+# ==============================================================================
+
+import dataclasses
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import measure
+from chains import unit_delays
+from simulation import (EDGE_S, SOURCE_OHM, BenchError, bias_lines, bias_state, deck_head, guess_lines,
+                        initial_lines, meas_values, nrz, prepare, pwl, run_spice)
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import Link, Parameters  # noqa: E402
+from model.parameters import typical_slope  # noqa: E402
+from model.stages import crossings  # noqa: E402
+
+NEIGHBOUR_OHM = 50
+FRONT_SPACING_S, FRONT_START_S = 350e-12, 200e-12
+STEP_SPAN_S, STEP_GRID_S = 250e-12, 1e-12
+RESET_S, FRAMES = 0.4e-9, 1
+DES_WORDS = ([0, 1, 1, 0, 1, 0, 0, 1],)
+
+
+# ------------------------------------------------------------------------------
+# Unit delay against code
+# ------------------------------------------------------------------------------
+
+# Codes found for one UI by the lane bench at ss, tt and ff, the start of each die's search
+START_CODES = {-1: 52, 0: 35, 1: 19}
+CLOSE_CODES = 2
+
+
+def nearest_code(parameters, die, target_s):
+    """The code whose fitted unit delay is nearest the target."""
+    link = Link(parameters, mismatch=False)
+    return min(range(64), key=lambda code: abs(link.unit_delay_s(die, code) - target_s))
+
+
+def transmit_process(corner):
+    match = re.search(r"7nm_(SS|TT|FF)\.pm", corner.header.read_text())
+    if not match:
+        raise BenchError(f"{corner.header} includes no ASAP7 model cards of ss, tt or ff")
+    return {"SS": -1, "TT": 0, "FF": 1}[match[1]]
+
+
+def unit_runs(corner, typical):
+    """One unit-chain run a die pair at each die's start code; a second run only where the typical
+    slope puts the code for one UI more than CLOSE_CODES away. Returns the codes and delays of each
+    die and the slope of log TU to use where a die has one code."""
+    target = corner.ui_s
+    first = [START_CODES[transmit_process(corner)], START_CODES[round(corner.param("process_rx"))]]
+    found = unit_delays(corner, first)
+    slopes = [typical_slope(typical.unit_codes[die], typical.unit_delays_s[die], code)
+              for die, code in zip(("tx", "rx"), first)]
+    guesses = [min(63, max(0, code + round(math.log(target / delay) / slope)))
+               for code, delay, slope in zip(first, found, slopes)]
+    runs = {"tx": ([first[0]], [found[0]]), "rx": ([first[1]], [found[1]])}
+    if all(abs(guess - code) <= CLOSE_CODES for guess, code in zip(guesses, first)):
+        return runs, slopes
+    second = [guess if guess != code else code + CLOSE_CODES for guess, code in zip(guesses, first)]
+    again = unit_delays(corner, second, 1.2 * max(found))
+    for index, die in enumerate(("tx", "rx")):
+        runs[die][0].append(second[index])
+        runs[die][1].append(again[index])
+    return runs, slopes
+
+
+# ------------------------------------------------------------------------------
+# Driver, channel and receiver
+# ------------------------------------------------------------------------------
+# Six isolated victim edges, rise and fall alternating: two with both neighbours
+# quiet, two with both neighbours switching the same way and two the opposite
+# way. The neighbours also rise between the fourth and fifth edges, while the
+# victim is still.
+
+VICTIM = [1, 0, 1, 0, 1, 0]
+NEIGHBOUR = [(2, 1), (3, 0), (3.5, 1), (4, 0), (5, 1)]
+FRONT_VECTORS = ["din", "pad_tx", "pad_rx", "rout"]
+
+
+def front_deck(corner, codes, state, lead_s):
+    vdd_tx, vdd_rx = corner.vdd, corner.param("vdd_rx")
+    edges = [FRONT_START_S + index * FRONT_SPACING_S for index in range(len(VICTIM))]
+    stop = edges[-1] + FRONT_SPACING_S
+    victim = [(0.0, 0.0)]
+    for at, level in zip(edges, VICTIM):
+        victim += [(at, (1 - level) * vdd_tx), (at + EDGE_S, level * vdd_tx)]
+    neighbour = [(0.0, 0.0)]
+    for index, level in NEIGHBOUR:
+        at = FRONT_START_S + index * FRONT_SPACING_S + lead_s
+        neighbour += [(at, (1 - level) * vdd_tx), (at + EDGE_S, level * vdd_tx)]
+    lines = [deck_head(corner, "driver, channel and receiver fronts"), *bias_lines(codes), *guess_lines(state),
+             f"Vin src 0 {pwl(victim)}", f"Rin src din {SOURCE_OHM}",
+             "Xdrv din pad_tx vdd_tx 0 driver", "Cpad_tx pad_tx 0 {150f*cap_tx}",
+             "Xch a_tx pad_tx b_tx a_rx pad_rx b_rx interposer",
+             "Cpad_rx pad_rx 0 {150f*cap_rx}", "Xrcv pad_rx rout vdd_rx 0 receiver_rx",
+             # the first deserialiser unit and its node tap load the receiver
+             "Xload rout 0 0 vdd_rx load_out load_fb vrefn_rx vrefp_rx 0 vdd_rx vdd_rx 0 waft_unit_rx",
+             "Xload_tap rout load_tap vdd_rx 0 des_tap_rx",
+             *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("din", "rout", "load_out", "load_fb", "load_tap"))]
+    for side in "ab":
+        lines += [f"V{side}n {side}src 0 {pwl(neighbour)}", f"R{side}n {side}src {side}_tx {NEIGHBOUR_OHM}",
+                  f"C{side}_tx {side}_tx 0 {{150f*cap_tx}}", f"C{side}_rx {side}_rx 0 {{150f*cap_rx}}"]
+    lines += [f".tran 1p {stop:.4e} 0 1p", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+              "wrdata fronts.txt v(din) v(pad_tx) v(pad_rx) v(rout)", "echo run_done", ".endc", ".end", ""]
+    return "\n".join(lines), edges
+
+
+def one_crossing(time, signal, level, direction, low, high, name):
+    at, directions = crossings(time, signal, level)
+    inside = [(t, d) for t, d in zip(at, directions) if low <= t <= high]
+    if len(inside) != 1 or inside[0][1] != direction:
+        raise BenchError(f"{name}: {len(inside)} crossings between {1e12 * low:.0f} and {1e12 * high:.0f} ps, "
+                         f"expected one {'rising' if direction > 0 else 'falling'}")
+    return inside[0][0]
+
+
+def front_figures(corner, time, vectors, edges):
+    """Driver and receiver delays, crosstalk shifts and the channel step, from the front run."""
+    vdd_tx, vdd_rx = corner.vdd, corner.param("vdd_rx")
+    levels = {"din": vdd_tx / 2, "pad_tx": vdd_tx / 2, "pad_rx": vdd_tx / 2, "rout": vdd_rx / 2}
+    at = {name: [] for name in FRONT_VECTORS}
+    for index, (edge, level) in enumerate(zip(edges, VICTIM)):
+        direction = 1 if level else -1
+        for name in FRONT_VECTORS:
+            at[name].append(one_crossing(time, vectors[name], levels[name], direction, edge - 0.1 * FRONT_SPACING_S,
+                                         edge + 0.6 * FRONT_SPACING_S, f"{name} edge {index}"))
+    through = [at["rout"][index] - at["din"][index] for index in range(len(edges))]
+    figures = {
+        "driver_delay_s": {"rise": at["pad_tx"][0] - at["din"][0], "fall": at["pad_tx"][1] - at["din"][1]},
+        "receiver_delay_s": {"rise": at["rout"][0] - at["pad_rx"][0], "fall": at["rout"][1] - at["pad_rx"][1]},
+        # two neighbours switch at once, so each carries half of the shift
+        "crosstalk_same_s": ((through[2] - through[0]) + (through[3] - through[1])) / 4,
+        "crosstalk_opposite_s": ((through[4] - through[0]) + (through[5] - through[1])) / 4,
+    }
+    ten = one_crossing(time, vectors["pad_tx"], 0.1 * vdd_tx, 1, edges[0] - 0.1 * FRONT_SPACING_S,
+                       edges[0] + 0.6 * FRONT_SPACING_S, "pad_tx 10 %")
+    ninety = one_crossing(time, vectors["pad_tx"], 0.9 * vdd_tx, 1, edges[0] - 0.1 * FRONT_SPACING_S,
+                          edges[0] + 0.6 * FRONT_SPACING_S, "pad_tx 90 %")
+    figures["driver_edge_s"] = ninety - ten
+
+    # receive pad step of the first, isolated rising edge, from the transmit pad's crossing
+    start = at["pad_tx"][0]
+    offsets = np.arange(0.0, STEP_SPAN_S + STEP_GRID_S / 2, STEP_GRID_S)
+    base = float(np.interp(edges[0] - 0.1 * FRONT_SPACING_S, time, vectors["pad_rx"]))
+    values = (np.interp(start + offsets, time, vectors["pad_rx"]) - base) / vdd_tx
+    if abs(values[-1] - 1) > 0.05:
+        raise BenchError(f"the receive pad settles at {values[-1]:.3f} of the swing, not within 5 % of it")
+    figures["channel_step"] = {"time_s": [float(value) for value in offsets], "value": [float(v) for v in values]}
+    figures["pad_edge_s"] = (one_crossing(time, vectors["pad_rx"], 0.9 * vdd_tx, 1, start, start + STEP_SPAN_S,
+                                          "pad_rx 90 %")
+                             - one_crossing(time, vectors["pad_rx"], 0.1 * vdd_tx, 1, start - 50e-12,
+                                            start + STEP_SPAN_S, "pad_rx 10 %"))
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Deserialiser: STOP position and STOP to sample
+# ------------------------------------------------------------------------------
+
+def deserialiser_deck(corner, codes, state):
+    vdd_rx = corner.param("vdd_rx")
+    slots = [slot for word in DES_WORDS for slot in measure.frame_slots(word)]
+    first = RESET_S + 200e-12
+    stop = first + FRAMES * corner.frame_s + 200e-12
+    lines = [deck_head(corner, "deserialiser STOP position and sampling"), *bias_lines(codes),
+             *initial_lines(corner, state),
+             f"Vrst rst_src 0 PWL(0 {vdd_rx:.4f} {RESET_S * 1e12:.0f}p {vdd_rx:.4f} {(RESET_S + EDGE_S) * 1e12:.0f}p 0)",
+             f"Rrst rst_src rst {SOURCE_OHM}",
+             f"Vin src 0 {nrz(slots, first, corner.ui_s, EDGE_S, vdd_rx)}", f"Rin src din {SOURCE_OHM}",
+             "Xdes din rst vrefn_rx vrefp_rx q0 q1 q2 q3 q4 q5 q6 q7 strobe vdd_rx 0 deserialiser_rx",
+             # each output drives a retimer flop input, stood for by a tap
+             *(f"Xq{bit} q{bit} ql{bit} vdd_rx 0 des_tap_rx" for bit in range(8)),
+             "Xstrobe_load strobe strobe_load vdd_rx 0 des_tap_rx", "Cw_din din 0 {0.15f*wire_scale}",
+             f".tran 1p {stop:.4e} 0 1p uic", ".control", "run"]
+    half = f"{vdd_rx / 2:.4f}"
+    frame = first + (FRAMES - 1) * corner.frame_s - 0.5 * corner.ui_s
+    lines.append(f"meas tran pilot when v(din)={half} rise=1 td={frame:.4e}")
+    for node in range(1, 9):
+        lines.append(f"meas tran node{node} when v(xdes.node{node})={half} cross=1 td={frame + 0.5 * corner.ui_s:.4e}")
+    lines += [f"meas tran stop when v(xdes.stop)={half} rise=1 td={frame + 0.5 * corner.ui_s:.4e}",
+              f"meas tran capture when v(xdes.cap)={half} rise=1 td={frame + 0.5 * corner.ui_s:.4e}",
+              f"meas tran strobe_at when v(strobe)={half} rise=1 td={frame + 0.5 * corner.ui_s:.4e}",
+              "echo run_done", ".endc", ".end", ""]
+    return "\n".join(lines), first
+
+
+def stop_figures(found):
+    """STOP position in units of the receive chain, and STOP to capture, from the pilot's crossings."""
+    nodes = [found["pilot"]] + [found[f"node{node}"] for node in range(1, 9)]
+    if any(later <= earlier for earlier, later in zip(nodes, nodes[1:])):
+        raise BenchError("the pilot's crossings along the receive chain are out of order")
+    if not found["pilot"] < found["stop"] < found["capture"]:
+        raise BenchError("STOP or capture came before the pilot reached node 0")
+    unit = (found["node8"] - found["pilot"]) / 8
+    return {"stop_units": (found["stop"] - found["pilot"]) / unit, "stop_to_sample_s": found["capture"] - found["stop"],
+            "des_unit_s": unit}
+
+
+def deserialiser_figures(corner, codes, state):
+    deck, _ = deserialiser_deck(corner, codes, state)
+    text = run_spice(corner, "deserialiser_stop", deck)
+    return stop_figures(meas_values(text, ["pilot", "stop", "capture", "strobe_at",
+                                           *[f"node{node}" for node in range(1, 9)]]))
+
+
+# ------------------------------------------------------------------------------
+# Whole characterisation
+# ------------------------------------------------------------------------------
+
+def characterise(corner):
+    """Block runs of this corner, written as the model's parameter file; returns the parameters and
+    the figures the bench prints."""
+    prepare(corner)
+    typical = Parameters.typical()
+    spent = [corner.cpu_s]
+    runs, slopes = unit_runs(corner, typical)
+    spent.append(corner.cpu_s)
+    fitted = dataclasses.replace(typical, unit_codes={die: runs[die][0] for die in runs},
+                                 unit_delays_s={die: runs[die][1] for die in runs},
+                                 unit_log_slope={"tx": slopes[0], "rx": slopes[1]})
+    link = Link(fitted, mismatch=False)
+    codes = [nearest_code(fitted, die, corner.ui_s) for die in ("tx", "rx")]
+    state = bias_state(corner, codes)
+
+    lead = sum(typical.driver_delay_s.values()) / 2
+    deck, edges = front_deck(corner, codes, state, lead)
+    run_spice(corner, "fronts", deck)
+    time, vectors = measure.read_wrdata(corner.folder / "fronts.txt", FRONT_VECTORS)
+    fronts = front_figures(corner, time, vectors, edges)
+    spent.append(corner.cpu_s)
+    stop = deserialiser_figures(corner, codes, state)
+    spent.append(corner.cpu_s)
+
+    parameters = dataclasses.replace(
+        fitted,
+        corner=corner.name,
+        source=f"characterise.py at {corner.name}: unit chains at codes {runs['tx'][0]} (tx) and {runs['rx'][0]} (rx), "
+               f"driver, channel and receiver fronts, deserialiser STOP run at rx code {codes[1]}",
+        ui_s=corner.ui_s, vdd_tx=corner.vdd, vdd_rx=corner.param("vdd_rx"),
+        driver_delay_s=fronts["driver_delay_s"], driver_edge_s=fronts["driver_edge_s"],
+        channel_step=fronts["channel_step"], crosstalk_same_s=fronts["crosstalk_same_s"],
+        crosstalk_opposite_s=fronts["crosstalk_opposite_s"], receiver_delay_s=fronts["receiver_delay_s"],
+        stop_units=stop["stop_units"], stop_to_sample_s=stop["stop_to_sample_s"])
+    parameters.save(corner.folder / "parameters.json")
+    figures = {
+        "fit_code_tx": codes[0], "fit_code_rx": codes[1],
+        "driver_rise_ps": 1e12 * fronts["driver_delay_s"]["rise"], "driver_fall_ps": 1e12 * fronts["driver_delay_s"]["fall"],
+        "driver_edge_ps": 1e12 * fronts["driver_edge_s"], "pad_edge_ps": 1e12 * fronts["pad_edge_s"],
+        "receiver_rise_ps": 1e12 * fronts["receiver_delay_s"]["rise"],
+        "receiver_fall_ps": 1e12 * fronts["receiver_delay_s"]["fall"],
+        "crosstalk_same_ps": 1e12 * fronts["crosstalk_same_s"],
+        "crosstalk_opposite_ps": 1e12 * fronts["crosstalk_opposite_s"],
+        "stop_units": stop["stop_units"], "stop_to_sample_ps": 1e12 * stop["stop_to_sample_s"],
+        "des_unit_ps": 1e12 * stop["des_unit_s"], "chain_unit_rx_ps": 1e12 * link.unit_delay_s("rx", codes[1]),
+        "cpu_units_s": spent[1] - spent[0], "cpu_fronts_s": spent[2] - spent[1], "cpu_stop_s": spent[3] - spent[2],
+    }
+    for die in ("tx", "rx"):
+        for code, delay in zip(*runs[die]):
+            figures[f"unit_{die}_code{code}_ps"] = 1e12 * delay
+    return parameters, figures

@@ -1,0 +1,143 @@
+# ==============================================================================
+# test_characterise.py    Known answers for the model's block-run figures
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+import characterise
+from simulation import BenchError, Corner
+
+PS = 1e-12
+PARAMS = {"process_rx": 0, "vdd_rx": 0.7, "ui_ps": 125}
+
+
+def corner(tmp_path, cards="7nm_TT.pm", **params):
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt\n.include /kit/asap7/models/ngspice/{cards}\n")
+    return Corner("tt", 0.7, 25, PARAMS | params, header, tmp_path / "cells.spice", tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Driver, channel and receiver
+# ------------------------------------------------------------------------------
+
+def ramp(time, edges, levels, delays, width=20 * PS, high=0.7):
+    """A signal that moves to each level through a linear ramp centred on edge + delay."""
+    signal = np.zeros_like(time)
+    for edge, level, delay in zip(edges, levels, delays):
+        centre = edge + delay
+        fraction = np.clip((time - centre) / width + 0.5, 0, 1)
+        signal = np.where(time >= centre - width / 2, signal * (1 - fraction) + level * high * fraction, signal)
+    return signal
+
+
+def synthetic_fronts(driver, receiver, same, opposite):
+    edges = [characterise.FRONT_START_S + index * characterise.FRONT_SPACING_S
+             for index in range(len(characterise.VICTIM))]
+    time = np.arange(0, edges[-1] + characterise.FRONT_SPACING_S, 0.5 * PS)
+    levels = characterise.VICTIM
+    shift = [0, 0, 2 * same, 2 * same, 2 * opposite, 2 * opposite]
+    din = [10 * PS] * 6
+    pad_tx = [d + driver[level] for d, level in zip(din, levels)]
+    pad_rx = [d + 20 * PS + s for d, s in zip(pad_tx, shift)]
+    rout = [d + receiver[level] for d, level in zip(pad_rx, levels)]
+    vectors = {name: ramp(time, edges, levels, delays)
+               for name, delays in (("din", din), ("pad_tx", pad_tx), ("pad_rx", pad_rx), ("rout", rout))}
+    return time, vectors, edges
+
+
+def test_fronts_give_each_delay_its_own_edge(tmp_path):
+    time, vectors, edges = synthetic_fronts({1: 40 * PS, 0: 46 * PS}, {1: 9 * PS, 0: 13 * PS}, -2 * PS, 3 * PS)
+    figures = characterise.front_figures(corner(tmp_path), time, vectors, edges)
+    assert figures["driver_delay_s"]["rise"] == pytest.approx(40 * PS, abs=0.05 * PS)
+    assert figures["driver_delay_s"]["fall"] == pytest.approx(46 * PS, abs=0.05 * PS)
+    assert figures["receiver_delay_s"]["rise"] == pytest.approx(9 * PS, abs=0.05 * PS)
+    assert figures["receiver_delay_s"]["fall"] == pytest.approx(13 * PS, abs=0.05 * PS)
+    assert figures["crosstalk_same_s"] == pytest.approx(-2 * PS, abs=0.05 * PS)
+    assert figures["crosstalk_opposite_s"] == pytest.approx(3 * PS, abs=0.05 * PS)
+    assert figures["driver_edge_s"] == pytest.approx(16 * PS, abs=0.1 * PS)
+    step = figures["channel_step"]
+    assert np.interp(20 * PS, step["time_s"], step["value"]) == pytest.approx(0.5, abs=0.01)
+
+
+def test_fronts_with_the_crosstalk_signs_swapped(tmp_path):
+    time, vectors, edges = synthetic_fronts({1: 40 * PS, 0: 40 * PS}, {1: 10 * PS, 0: 10 * PS}, 3 * PS, -2 * PS)
+    figures = characterise.front_figures(corner(tmp_path), time, vectors, edges)
+    assert figures["crosstalk_same_s"] == pytest.approx(3 * PS, abs=0.05 * PS)
+    assert figures["crosstalk_opposite_s"] == pytest.approx(-2 * PS, abs=0.05 * PS)
+
+
+def test_a_missing_edge_fails(tmp_path):
+    time, vectors, edges = synthetic_fronts({1: 40 * PS, 0: 40 * PS}, {1: 10 * PS, 0: 10 * PS}, 0.0, 0.0)
+    vectors["rout"] = np.zeros_like(time)
+    with pytest.raises(BenchError):
+        characterise.front_figures(corner(tmp_path), time, vectors, edges)
+
+
+# ------------------------------------------------------------------------------
+# STOP position
+# ------------------------------------------------------------------------------
+
+def pilot_crossings(unit, stop_units, to_sample):
+    found = {"pilot": 1000 * PS, "strobe_at": 2000 * PS}
+    found |= {f"node{node}": 1000 * PS + node * unit for node in range(1, 9)}
+    found["stop"] = 1000 * PS + stop_units * unit
+    found["capture"] = found["stop"] + to_sample
+    return found
+
+
+def test_stop_position_in_units():
+    figures = characterise.stop_figures(pilot_crossings(130 * PS, 8.4, 12 * PS))
+    assert figures["stop_units"] == pytest.approx(8.4)
+    assert figures["stop_to_sample_s"] == pytest.approx(12 * PS)
+    assert figures["des_unit_s"] == pytest.approx(130 * PS)
+    early = characterise.stop_figures(pilot_crossings(130 * PS, 7.4, 12 * PS))
+    assert early["stop_units"] == pytest.approx(7.4)
+
+
+def test_stop_before_the_pilot_or_nodes_out_of_order_fail():
+    found = pilot_crossings(130 * PS, 8.4, 12 * PS)
+    with pytest.raises(BenchError):
+        characterise.stop_figures(found | {"stop": 900 * PS})
+    with pytest.raises(BenchError):
+        characterise.stop_figures(found | {"node3": found["node5"]})
+
+
+# ------------------------------------------------------------------------------
+# Unit runs
+# ------------------------------------------------------------------------------
+
+def test_transmit_process_from_the_header(tmp_path):
+    assert characterise.transmit_process(corner(tmp_path, "7nm_SS.pm")) == -1
+    assert characterise.transmit_process(corner(tmp_path, "7nm_FF.pm")) == 1
+    with pytest.raises(BenchError):
+        characterise.transmit_process(corner(tmp_path, "nokit.pm"))
+
+
+def test_one_run_where_both_dies_start_close(tmp_path, monkeypatch):
+    calls = []
+
+    def delays(corner, codes, slowest_s=250e-12):
+        calls.append(list(codes))
+        return [125.5 * PS, 124.6 * PS]
+
+    monkeypatch.setattr(characterise, "unit_delays", delays)
+    runs, slopes = characterise.unit_runs(corner(tmp_path), characterise.Parameters.typical())
+    assert calls == [[35, 35]]
+    assert runs == {"tx": ([35], [125.5 * PS]), "rx": ([35], [124.6 * PS])}
+    assert all(slope < 0 for slope in slopes)
+
+
+def test_a_second_run_moves_each_die_towards_one_ui(tmp_path, monkeypatch):
+    calls = []
+
+    def delays(corner, codes, slowest_s=250e-12):
+        calls.append(list(codes))
+        return [140 * PS, 112 * PS] if len(calls) == 1 else [126 * PS, 124 * PS]
+
+    monkeypatch.setattr(characterise, "unit_delays", delays)
+    runs, _ = characterise.unit_runs(corner(tmp_path, "7nm_SS.pm", process_rx=1), characterise.Parameters.typical())
+    assert calls[0] == [52, 19]
+    assert calls[1][0] > 52 and calls[1][1] < 19
+    assert runs["tx"][0] == [52, calls[1][0]]
