@@ -182,7 +182,7 @@ def deserialiser_deck(corner, codes, state):
     half = f"{vdd_rx / 2:.4f}"
     frame = first + (FRAMES - 1) * corner.frame_s - 0.5 * corner.ui_s
     lines.append(f"meas tran pilot when v(din)={half} rise=1 td={frame:.4e}")
-    for node in range(1, 9):
+    for node in range(1, UNIT_NODES + 1):
         lines.append(f"meas tran node{node} when v(xdes.node{node})={half} cross=1 td={frame + 0.5 * corner.ui_s:.4e}")
     lines += [f"meas tran stop when v(xdes.stop)={half} rise=1 td={frame + 0.5 * corner.ui_s:.4e}",
               f"meas tran capture when v(xdes.cap)={half} rise=1 td={frame + 0.5 * corner.ui_s:.4e}",
@@ -191,14 +191,20 @@ def deserialiser_deck(corner, codes, state):
     return "\n".join(lines), first
 
 
+UNIT_NODES = 6
+
+
 def stop_figures(found):
-    """STOP position in units of the receive chain, and STOP to capture, from the pilot's crossings."""
-    nodes = [found["pilot"]] + [found[f"node{node}"] for node in range(1, 9)]
+    """STOP position in units of the receive chain, and STOP to capture, from the pilot's crossings.
+
+    The unit is timed over nodes 0 to 6 alone, because a STOP that fires early freezes and clears
+    the chain before the pilot reaches node 8."""
+    nodes = [found["pilot"]] + [found[f"node{node}"] for node in range(1, UNIT_NODES + 1)]
     if any(later <= earlier for earlier, later in zip(nodes, nodes[1:])):
         raise BenchError("the pilot's crossings along the receive chain are out of order")
     if not found["pilot"] < found["stop"] < found["capture"]:
         raise BenchError("STOP or capture came before the pilot reached node 0")
-    unit = (found["node8"] - found["pilot"]) / 8
+    unit = (found[f"node{UNIT_NODES}"] - found["pilot"]) / UNIT_NODES
     return {"stop_units": (found["stop"] - found["pilot"]) / unit, "stop_to_sample_s": found["capture"] - found["stop"],
             "des_unit_s": unit}
 
@@ -207,7 +213,7 @@ def deserialiser_figures(corner, codes, state):
     deck, _ = deserialiser_deck(corner, codes, state)
     text = run_spice(corner, "deserialiser_stop", deck)
     return stop_figures(meas_values(text, ["pilot", "stop", "capture", "strobe_at",
-                                           *[f"node{node}" for node in range(1, 9)]]))
+                                           *[f"node{node}" for node in range(1, UNIT_NODES + 1)]]))
 
 
 # ------------------------------------------------------------------------------
@@ -229,6 +235,8 @@ def characterise(corner):
     codes = [nearest_code(fitted, die, corner.ui_s) for die in ("tx", "rx")]
     state = bias_state(corner, codes)
 
+    # neighbours switch with the victim at the transmit pad, as in the lane bench, so they lead
+    # by the typical driver delay; a corner whose driver is slower sees them a little early
     lead = sum(typical.driver_delay_s.values()) / 2
     deck, edges = front_deck(corner, codes, state, lead)
     run_spice(corner, "fronts", deck)

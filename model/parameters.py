@@ -122,9 +122,11 @@ class Parameters:
             # same run: receive pad 10 to 90 % in 33.2 ps, crossing 19 ps after the transmit pad,
             # 1.008 at its peak and settled within 150 ps
             channel_step=smooth_step(edge_s=33.2e-12, delay_s=19e-12, tail=0.02, tail_s=60e-12),
-            # same run: shift a neighbour edge at the same boundary, same and opposite way
-            crosstalk_same_s=-2.26e-12,
-            crosstalk_opposite_s=3.04e-12,
+            # same run, neighbours aligned at the transmit pad as in the lane bench: shift a
+            # neighbour edge at the same boundary gives, same and opposite way (-2.26 and +3.05 ps
+            # with the neighbours 30 ps early)
+            crosstalk_same_s=-0.36e-12,
+            crosstalk_opposite_s=0.46e-12,
             # same run: receive pad to node 0 of the deserialiser
             receiver_delay_s={"rise": 10.3e-12, "fall": 11.4e-12},
             # same run, deserialiser at code 35: pilot at node 0 to STOP, and STOP to capture

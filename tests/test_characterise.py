@@ -81,7 +81,7 @@ def test_a_missing_edge_fails(tmp_path):
 
 def pilot_crossings(unit, stop_units, to_sample):
     found = {"pilot": 1000 * PS, "strobe_at": 2000 * PS}
-    found |= {f"node{node}": 1000 * PS + node * unit for node in range(1, 9)}
+    found |= {f"node{node}": 1000 * PS + node * unit for node in range(1, characterise.UNIT_NODES + 1)}
     found["stop"] = 1000 * PS + stop_units * unit
     found["capture"] = found["stop"] + to_sample
     return found
