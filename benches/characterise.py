@@ -21,8 +21,10 @@ from model.parameters import typical_slope  # noqa: E402
 from model.stages import crossings  # noqa: E402
 
 NEIGHBOUR_OHM = 50
-FRONT_SPACING_S, FRONT_START_S = 350e-12, 200e-12
-STEP_SPAN_S, STEP_GRID_S = 250e-12, 1e-12
+# mean driver delay of the characterisation runs at ss 105 C, tt 25 C and ff 0 C
+DRIVER_DELAY_S = {-1: 82.1e-12, 0: 44.4e-12, 1: 32.5e-12}
+FRONT_SPACING_S, FRONT_START_S, FRONT_SETTLE_S = 350e-12, 200e-12, 500e-12
+STEP_LEAD_S, STEP_SPAN_S, STEP_GRID_S = 100e-12, 250e-12, 1e-12
 RESET_S, FRAMES = 0.4e-9, 1
 DES_WORDS = ([0, 1, 1, 0, 1, 0, 0, 1],)
 
@@ -84,18 +86,22 @@ NEIGHBOUR = [(2, 1), (3, 0), (3.5, 1), (4, 0), (5, 1)]
 FRONT_VECTORS = ["din", "pad_tx", "pad_rx", "rout"]
 
 
-def front_deck(corner, codes, state, lead_s):
-    vdd_tx, vdd_rx = corner.vdd, corner.param("vdd_rx")
-    edges = [FRONT_START_S + index * FRONT_SPACING_S for index in range(len(VICTIM))]
+def front_deck(corner, codes, state, lead_s, from_zero=False):
+    """from_zero starts from the bias state with every other node at 0 and lets the blocks settle
+    first; it serves where the operating point fails."""
+    vdd_tx = corner.vdd
+    start = FRONT_START_S + (FRONT_SETTLE_S if from_zero else 0.0)
+    edges = [start + index * FRONT_SPACING_S for index in range(len(VICTIM))]
     stop = edges[-1] + FRONT_SPACING_S
     victim = [(0.0, 0.0)]
     for at, level in zip(edges, VICTIM):
         victim += [(at, (1 - level) * vdd_tx), (at + EDGE_S, level * vdd_tx)]
     neighbour = [(0.0, 0.0)]
     for index, level in NEIGHBOUR:
-        at = FRONT_START_S + index * FRONT_SPACING_S + lead_s
+        at = start + index * FRONT_SPACING_S + lead_s
         neighbour += [(at, (1 - level) * vdd_tx), (at + EDGE_S, level * vdd_tx)]
-    lines = [deck_head(corner, "driver, channel and receiver fronts"), *bias_lines(codes), *guess_lines(state),
+    begin = initial_lines(corner, state) if from_zero else guess_lines(state)
+    lines = [deck_head(corner, "driver, channel and receiver fronts"), *bias_lines(codes), *begin,
              f"Vin src 0 {pwl(victim)}", f"Rin src din {SOURCE_OHM}",
              "Xdrv din pad_tx vdd_tx 0 driver", "Cpad_tx pad_tx 0 {150f*cap_tx}",
              "Xch a_tx pad_tx b_tx a_rx pad_rx b_rx interposer",
@@ -107,7 +113,8 @@ def front_deck(corner, codes, state, lead_s):
     for side in "ab":
         lines += [f"V{side}n {side}src 0 {pwl(neighbour)}", f"R{side}n {side}src {side}_tx {NEIGHBOUR_OHM}",
                   f"C{side}_tx {side}_tx 0 {{150f*cap_tx}}", f"C{side}_rx {side}_rx 0 {{150f*cap_rx}}"]
-    lines += [f".tran 1p {stop:.4e} 0 1p", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+    lines += [f".tran 1p {stop:.4e} 0 1p" + " uic" * from_zero, ".control", "run", "set wr_singlescale",
+              "set wr_vecnames",
               "wrdata fronts.txt v(din) v(pad_tx) v(pad_rx) v(rout)", "echo run_done", ".endc", ".end", ""]
     return "\n".join(lines), edges
 
@@ -145,18 +152,18 @@ def front_figures(corner, time, vectors, edges):
                           edges[0] + 0.6 * FRONT_SPACING_S, "pad_tx 90 %")
     figures["driver_edge_s"] = ninety - ten
 
-    # receive pad step of the first, isolated rising edge, from the transmit pad's crossing
+    # receive pad step of the first, isolated rising edge, from the transmit pad's crossing. The
+    # open far end can cross before the loaded near end, so the step starts ahead of that crossing.
     start = at["pad_tx"][0]
-    offsets = np.arange(0.0, STEP_SPAN_S + STEP_GRID_S / 2, STEP_GRID_S)
+    offsets = np.arange(-STEP_LEAD_S, STEP_SPAN_S + STEP_GRID_S / 2, STEP_GRID_S)
     base = float(np.interp(edges[0] - 0.1 * FRONT_SPACING_S, time, vectors["pad_rx"]))
     values = (np.interp(start + offsets, time, vectors["pad_rx"]) - base) / vdd_tx
     if abs(values[-1] - 1) > 0.05:
         raise BenchError(f"the receive pad settles at {values[-1]:.3f} of the swing, not within 5 % of it")
     figures["channel_step"] = {"time_s": [float(value) for value in offsets], "value": [float(v) for v in values]}
-    figures["pad_edge_s"] = (one_crossing(time, vectors["pad_rx"], 0.9 * vdd_tx, 1, start, start + STEP_SPAN_S,
-                                          "pad_rx 90 %")
-                             - one_crossing(time, vectors["pad_rx"], 0.1 * vdd_tx, 1, start - 50e-12,
-                                            start + STEP_SPAN_S, "pad_rx 10 %"))
+    window = (start - STEP_LEAD_S, start + STEP_SPAN_S)
+    figures["pad_edge_s"] = (one_crossing(time, vectors["pad_rx"], 0.9 * vdd_tx, 1, *window, "pad_rx 90 %")
+                             - one_crossing(time, vectors["pad_rx"], 0.1 * vdd_tx, 1, *window, "pad_rx 10 %"))
     return figures
 
 
@@ -235,11 +242,16 @@ def characterise(corner):
     codes = [nearest_code(fitted, die, corner.ui_s) for die in ("tx", "rx")]
     state = bias_state(corner, codes)
 
-    # neighbours switch with the victim at the transmit pad, as in the lane bench, so they lead
-    # by the typical driver delay; a corner whose driver is slower sees them a little early
-    lead = sum(typical.driver_delay_s.values()) / 2
+    # Neighbours switch with the victim at the transmit pad, as in the lane bench, so they lag its
+    # driver input by the driver delay. The deck is set before that delay is known, so it takes
+    # the one of the transmit process, and the error is printed: crosstalk moves with it.
+    lead = DRIVER_DELAY_S[transmit_process(corner)]
     deck, edges = front_deck(corner, codes, state, lead)
-    run_spice(corner, "fronts", deck)
+    try:
+        run_spice(corner, "fronts", deck)
+    except BenchError:
+        deck, edges = front_deck(corner, codes, state, lead, from_zero=True)
+        run_spice(corner, "fronts", deck)
     time, vectors = measure.read_wrdata(corner.folder / "fronts.txt", FRONT_VECTORS)
     fronts = front_figures(corner, time, vectors, edges)
     spent.append(corner.cpu_s)
@@ -265,6 +277,7 @@ def characterise(corner):
         "receiver_fall_ps": 1e12 * fronts["receiver_delay_s"]["fall"],
         "crosstalk_same_ps": 1e12 * fronts["crosstalk_same_s"],
         "crosstalk_opposite_ps": 1e12 * fronts["crosstalk_opposite_s"],
+        "neighbour_lead_error_ps": 1e12 * (lead - sum(fronts["driver_delay_s"].values()) / 2),
         "stop_units": stop["stop_units"], "stop_to_sample_ps": 1e12 * stop["stop_to_sample_s"],
         "des_unit_ps": 1e12 * stop["des_unit_s"], "chain_unit_rx_ps": 1e12 * link.unit_delay_s("rx", codes[1]),
         "cpu_units_s": spent[1] - spent[0], "cpu_fronts_s": spent[2] - spent[1], "cpu_stop_s": spent[3] - spent[2],

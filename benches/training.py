@@ -31,7 +31,7 @@ def logic_cases(parameter_file):
     """The logic's cocotb cases on the model; returns word_clocks (worst case) and failures."""
     modules = sorted(COCOTB.glob("test_*.py")) if COCOTB.is_dir() else []
     if not modules:
-        raise BenchError(f"the logic's cocotb cases are not built ({COCOTB.relative_to(ROOT)} holds no test module), "
+        raise BenchError(f"the logic's cocotb cases are not built ({COCOTB} holds no test module), "
                          "so training was not run")
     raise BenchError("the logic's cocotb cases exist but this bench does not run them yet")
 

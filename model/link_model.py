@@ -88,7 +88,7 @@ class Link:
             directions += [direction for _, direction in edges]
             expected.append(edges)
         step = parameters.channel_step
-        grid = np.arange(min(times) - 50e-12, max(times) + step["time_s"][-1], GRID_S)
+        grid = np.arange(min(times) + min(step["time_s"][0], 0.0) - 50e-12, max(times) + step["time_s"][-1], GRID_S)
         level = pad_waveform(grid, times, directions, step["time_s"], step["value"])
         pad_times, pad_directions = crossings(grid, level)
         return receiver_edges(pad_times, pad_directions, parameters.receiver_delay_s), pad_directions, expected

@@ -122,9 +122,9 @@ class Parameters:
             # same run: receive pad 10 to 90 % in 33.2 ps, crossing 19 ps after the transmit pad,
             # 1.008 at its peak and settled within 150 ps
             channel_step=smooth_step(edge_s=33.2e-12, delay_s=19e-12, tail=0.02, tail_s=60e-12),
-            # same run, neighbours aligned at the transmit pad as in the lane bench: shift a
-            # neighbour edge at the same boundary gives, same and opposite way (-2.26 and +3.05 ps
-            # with the neighbours 30 ps early)
+            # same run, neighbours aligned at the transmit pad as in the lane bench: the shift that
+            # one neighbour edge at the same boundary gives, same way and opposite way (-2.26 and
+            # +3.05 ps with the neighbours 30 ps early)
             crosstalk_same_s=-0.36e-12,
             crosstalk_opposite_s=0.46e-12,
             # same run: receive pad to node 0 of the deserialiser
@@ -218,7 +218,7 @@ class Parameters:
         if not isinstance(times, list) or not isinstance(values, list) or len(times) != len(values) or len(times) < 20:
             raise ParameterError("channel_step needs at least 20 samples of time and value")
         for time, value in zip(times, values):
-            number("channel_step time", time, 0.0, 10e-9)
+            number("channel_step time", time, -1e-9, 10e-9)
             number("channel_step value", value, -0.5, 1.5)
         if any(later <= earlier for earlier, later in zip(times, times[1:])):
             raise ParameterError("channel_step times must rise")
