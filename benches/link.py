@@ -14,6 +14,7 @@ sys.path.append(str(Path(__file__).resolve().parent.parent))
 
 import blocks  # noqa: E402
 import lane  # noqa: E402
+import logic  # noqa: E402
 import measure  # noqa: E402
 import netlists  # noqa: E402
 import training  # noqa: E402
@@ -25,7 +26,10 @@ from simulation import BenchError, corner_from_environment, corner_from_folder  
 # ------------------------------------------------------------------------------
 
 
-BENCHES = {"lane": lane.lane, "pulse": blocks.pulse, "dac": blocks.dac, "training": training.training}
+BENCHES = {"lane": lane.lane, "pulse": blocks.pulse, "dac": blocks.dac, "training": training.training,
+           "logic": logic.main}
+# The logic runs on the model alone and takes no corner from signoff
+NO_CORNER = {"logic"}
 
 
 
@@ -36,6 +40,8 @@ def main():
     parser.add_argument("--behavioural", default="", help="by hand only: transmit, receive or both, comma separated")
     arguments = parser.parse_args()
     behavioural = {part for part in arguments.behavioural.split(",") if part}
+    if arguments.bench in NO_CORNER:
+        return BENCHES[arguments.bench]()
     started = clock.process_time()
     corner = None
     try:

@@ -2,20 +2,16 @@
 # training.py    Logic against the link model fitted at this corner
 # ==============================================================================
 
-import os
-import re
-import subprocess
 import sys
-from pathlib import Path
-from xml.etree import ElementTree
 
 from characterise import characterise
+from logic import TRAINED, cases
+from signals import SignalError
 from simulation import ROOT, BenchError
 
 sys.path.insert(0, str(ROOT))
 from model import LANES, Link  # noqa: E402
 
-COCOTB = ROOT / "tests/cocotb"
 PARAMETER_VARIABLE = "ORPWAFT_MODEL_PARAMETERS"
 
 
@@ -31,51 +27,29 @@ def model_figures(parameters, codes):
     return figures | assumptions
 
 
-def case_figures(output, junit):
-    """word_clocks of each case from its printed line, and the failed cases from pytest's report."""
-    clocks = [int(value) for value in re.findall(r"(?m)\bword_clocks\s*=\s*(\d+)", output)]
-    if not junit.is_file():
-        raise BenchError("the logic's cases wrote no report")
-    try:
-        suites = list(ElementTree.parse(junit).getroot().iter("testsuite"))
-    except ElementTree.ParseError as error:
-        raise BenchError(f"the logic's report is garbled: {error}") from None
-    cases = failures = 0
-    for suite in suites:
-        cases += int(suite.get("tests", 0))
-        failures += int(suite.get("failures", 0)) + int(suite.get("errors", 0))
-    if not cases:
-        raise BenchError("the logic's report holds no case")
+def case_figures(found):
+    """word_clocks of the worst trained case, the failed cases, and the clean case's codes."""
+    failures = sum(1 for entry in found.values() if not entry["passed"])
+    clocks = [found[case]["word_clocks"] for case in TRAINED if isinstance(found.get(case, {}).get("word_clocks"), int)]
     if not clocks:
-        raise BenchError("no case printed word_clocks")
-    return {"word_clocks": max(clocks), "failures": failures, "cases": cases}
-
-
-def logic_cases(parameter_file):
-    """The logic's cocotb cases on the model; returns word_clocks (worst case) and failures."""
-    modules = sorted(COCOTB.glob("test_*.py")) if COCOTB.is_dir() else []
-    if not modules:
-        raise BenchError(f"the logic's cocotb cases are not built ({COCOTB} holds no test module), "
-                         "so training was not run")
-    junit = Path(parameter_file).parent / "cases.xml"
-    environment = dict(os.environ) | {PARAMETER_VARIABLE: str(parameter_file)}
-    done = subprocess.run([sys.executable, "-m", "pytest", "-q", "-s", "-p", "no:cacheprovider",
-                           f"--junitxml={junit}", str(COCOTB)], cwd=ROOT, env=environment,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (Path(parameter_file).parent / "cases.log").write_text(done.stdout)
-    if done.returncode not in (0, 1):
-        raise BenchError(f"the logic's cases did not run (pytest exit {done.returncode}); see cases.log")
-    return case_figures(done.stdout, junit)
+        raise BenchError("no trained case gave its word clocks")
+    figures = {"word_clocks": max(clocks), "failures": failures, "cases": len(found)}
+    clean = found.get("clean", {})
+    if clean.get("passed") and isinstance(clean.get("tx_code"), int) and isinstance(clean.get("rx_code"), int):
+        figures |= {"trained_tx_code": clean["tx_code"], "trained_rx_code": clean["rx_code"]}
+    return figures
 
 
 def training(corner):
+    """Characterise, fit, run every logic case on the model of this corner, then the error rate at
+    the codes that the clean case trained to (the fitted codes where it did not train)."""
     parameters, figures = characterise(corner)
-    codes = (int(figures["fit_code_tx"]), int(figures["fit_code_rx"]))
-    figures |= model_figures(parameters, codes)
     try:
-        figures |= logic_cases(corner.folder / "parameters.json")
-    except BenchError:
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
-        raise
+        found = cases(corner.folder, {PARAMETER_VARIABLE: str(corner.folder / "parameters.json")})
+    except SignalError as error:
+        raise BenchError(f"the logic's cases gave no readable results: {error}") from None
+    figures |= case_figures(found)
+    codes = (int(figures.get("trained_tx_code", figures["fit_code_tx"])),
+             int(figures.get("trained_rx_code", figures["fit_code_rx"])))
+    figures |= model_figures(parameters, codes)
     return figures

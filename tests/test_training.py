@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_training.py    The training bench refuses to pass without the logic
+# test_training.py    Figures of the training bench from the logic's cases
 # ==============================================================================
 
 import pytest
@@ -8,40 +8,29 @@ import training
 from simulation import BenchError
 
 
-def test_no_cocotb_cases_is_a_failure(tmp_path, monkeypatch):
-    monkeypatch.setattr(training, "COCOTB", tmp_path / "cocotb")
-    with pytest.raises(BenchError):
-        training.logic_cases(tmp_path / "parameters.json")
-    (tmp_path / "cocotb").mkdir()
-    with pytest.raises(BenchError):
-        training.logic_cases(tmp_path / "parameters.json")
+def outcome(clocks, passed=True, **codes):
+    return {"word_clocks": clocks, "passed": passed, **codes}
 
 
-REPORT = """<?xml version="1.0" encoding="utf-8"?><testsuites>
-<testsuite name="pytest" errors="{errors}" failures="{failures}" skipped="0" tests="{tests}"></testsuite>
-</testsuites>"""
+def test_the_worst_trained_case_and_the_failures():
+    found = {"clean": outcome(3500, tx_code=35, rx_code=36), "dead_lane": outcome(3620),
+             "two_dead_lanes": outcome(5000, passed=False), "weak_lane": outcome(3400)}
+    figures = training.case_figures(found)
+    assert figures["word_clocks"] == 3620
+    assert figures["failures"] == 1
+    assert (figures["trained_tx_code"], figures["trained_rx_code"]) == (35, 36)
+    swapped = {"clean": outcome(3620, tx_code=35, rx_code=36), "dead_lane": outcome(3500)}
+    assert training.case_figures(swapped)["word_clocks"] == 3620
 
 
-def test_case_figures_take_the_worst_case_and_count_failures(tmp_path):
-    junit = tmp_path / "cases.xml"
-    junit.write_text(REPORT.format(errors=1, failures=2, tests=6))
-    output = "clean: word_clocks = 3512\nrepair: word_clocks = 3620\ncalibration: word_clocks = 900\n"
-    figures = training.case_figures(output, junit)
-    assert figures == {"word_clocks": 3620, "failures": 3, "cases": 6}
-    reordered = "repair: word_clocks = 3620\nclean: word_clocks = 3512\n"
-    assert training.case_figures(reordered, junit)["word_clocks"] == 3620
+def test_a_failed_clean_case_gives_no_trained_codes():
+    figures = training.case_figures({"clean": outcome(4100, passed=False, tx_code=35, rx_code=36)})
+    assert figures["failures"] == 1
+    assert "trained_tx_code" not in figures
 
 
-def test_case_figures_refuse_a_missing_or_empty_report(tmp_path):
-    junit = tmp_path / "cases.xml"
+def test_no_word_clocks_is_a_failure():
     with pytest.raises(BenchError):
-        training.case_figures("word_clocks = 10", junit)
-    junit.write_text(REPORT.format(errors=0, failures=0, tests=0))
+        training.case_figures({"clean": outcome(None), "two_dead_lanes": outcome(900)})
     with pytest.raises(BenchError):
-        training.case_figures("word_clocks = 10", junit)
-    junit.write_text(REPORT.format(errors=0, failures=0, tests=3))
-    with pytest.raises(BenchError):
-        training.case_figures("no clocks printed", junit)
-    junit.write_text("<testsuites><testsuite")
-    with pytest.raises(BenchError):
-        training.case_figures("word_clocks = 10", junit)
+        training.case_figures({})
