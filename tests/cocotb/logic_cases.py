@@ -10,7 +10,8 @@ from harness import CODE_MAX, DATA_LANES, LANES, Harness, ring_counts
 DEAD_LANE = 5
 DEAD_PAIR = (3, 11)
 WEAK_LANE = 9
-WEAK_SKEW_S = 50e-12
+WEAK_SKEW_STEP_S = 5e-12
+MIN_WINDOW = 4
 SLOW_RING = 1.6
 DRIFT = {"tx": 0.97, "rx": 1.03}
 RETRIM_GAP = 16
@@ -44,6 +45,31 @@ def common_centre(link, lanes, tx_code, ring_code):
         if len(run) > len(best):
             best = run
     return best[(len(best) - 1) // 2] if best else None
+
+
+def longest_run(passes):
+    longest = run = 0
+    for passed in passes:
+        run = run + 1 if passed else 0
+        longest = max(longest, run)
+    return longest
+
+
+def weak_skew(bench):
+    """The least skew, in steps of 5 ps, with which the weak lane narrows the common window below
+    its minimum width in the model; a fixed skew would do so at one corner and not at another."""
+    tx_code, ring_code = (nearest_code(ring_counts(bench.link, die), bench.targets[die]) for die in ("tx", "rx"))
+    sweep = [max(0, min(CODE_MAX, ring_code + step)) for step in range(-8, 9)]
+    healthy = [lane for lane in range(LANES) if lane != WEAK_LANE]
+    others = [len(lanes_passing(bench.link, healthy, tx_code, code)) == len(healthy) for code in sweep]
+    if longest_run(others) < MIN_WINDOW:
+        return None
+    for step in range(1, 40):
+        bench.link.lane_skew_s[WEAK_LANE] = step * WEAK_SKEW_STEP_S
+        weak = [bool(lanes_passing(bench.link, [WEAK_LANE], tx_code, code)) for code in sweep]
+        if longest_run([a and b for a, b in zip(others, weak)]) < MIN_WINDOW:
+            return bench.link.lane_skew_s[WEAK_LANE]
+    return None
 
 
 def used_lanes(outcome):
@@ -183,9 +209,12 @@ async def no_lane_passes(dut):
 async def weak_lane(dut):
     """A skewed lane that narrows the common window below its minimum width (S4)."""
     bench = Harness(dut, "weak_lane")
-    bench.link.lane_skew_s[WEAK_LANE] = WEAK_SKEW_S
     await bench.start()
     await begin(bench)
+    skew = weak_skew(bench)
+    if skew is None:
+        bench.word_clocks = 0
+        verdict(bench, ["no skew of the weak lane narrows the model's common window below its minimum"])
     outcome = await bench.train()
     problems = trained_problems(bench, outcome, repaired=WEAK_LANE)
     healthy = [lane for lane in range(LANES) if lane != WEAK_LANE]
@@ -193,7 +222,7 @@ async def weak_lane(dut):
     if centre is None or abs(outcome["rx_code"] - centre) > 1:
         problems.append(f"rx code {outcome['rx_code']}, the other lanes' window centre is {centre}")
     problems += await payload_problems(bench)
-    verdict(bench, problems, window_width=outcome["window_width"])
+    verdict(bench, problems, window_width=outcome["window_width"], weak_skew_ps=1e12 * skew)
 
 
 @cocotb.test()
