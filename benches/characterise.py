@@ -36,6 +36,7 @@ DES_WORDS = ([0, 1, 1, 0, 1, 0, 0, 1],)
 # Codes found for one UI by the lane bench at ss, tt and ff, the start of each die's search
 START_CODES = {-1: 52, 0: 35, 1: 19}
 CLOSE_CODES = 2
+SLOPE_TOLERANCE = 0.3
 
 
 def nearest_code(parameters, die, target_s):
@@ -51,26 +52,49 @@ def transmit_process(corner):
     return {"SS": -1, "TT": 0, "FF": 1}[match[1]]
 
 
+def unit_points(corner, codes, slowest_s=250e-12):
+    """Unit delays of both dies at their codes, each marked where the chain's operating point failed
+    and the run from power-up served, which reads about 4 ps slow."""
+    delays = unit_delays(corner, codes, slowest_s)
+    fallback = bool(corner.runs) and corner.runs[-1].endswith("_up")
+    return [(code, delay, fallback) for code, delay in zip(codes, delays)]
+
+
+def fitted_points(points, slope, target_s):
+    """The runs the fit takes: every good run where two or more codes give a slope near the typical
+    one, else the good run nearest one UI alone (with the typical slope). A run from power-up
+    serves only where no other exists."""
+    good = [point for point in points if not point[2]] or points
+    codes = {code for code, _, _ in good}
+    if len(codes) >= 2:
+        low, high = min(good), max(good)
+        measured = (math.log(high[1]) - math.log(low[1])) / (high[0] - low[0])
+        if abs(measured / slope - 1) <= SLOPE_TOLERANCE:
+            return [code for code, _, _ in good], [delay for _, delay, _ in good]
+    nearest = min(good, key=lambda point: abs(math.log(point[1] / target_s)))
+    return [nearest[0]], [nearest[1]]
+
+
 def unit_runs(corner, typical):
     """One unit-chain run a die pair at each die's start code; a second run only where the typical
-    slope puts the code for one UI more than CLOSE_CODES away. Returns the codes and delays of each
-    die and the slope of log TU to use where a die has one code."""
+    slope puts the code for one UI more than CLOSE_CODES away, or the first run fell back to a
+    start from power-up. Returns the codes and delays that each die's fit takes, and the slope of
+    log TU to use where a die has one code."""
     target = corner.ui_s
     first = [START_CODES[transmit_process(corner)], START_CODES[round(corner.param("process_rx"))]]
-    found = unit_delays(corner, first)
+    found = unit_points(corner, first)
     slopes = [typical_slope(typical.unit_codes[die], typical.unit_delays_s[die], code)
               for die, code in zip(("tx", "rx"), first)]
     guesses = [min(63, max(0, code + round(math.log(target / delay) / slope)))
-               for code, delay, slope in zip(first, found, slopes)]
-    runs = {"tx": ([first[0]], [found[0]]), "rx": ([first[1]], [found[1]])}
-    if all(abs(guess - code) <= CLOSE_CODES for guess, code in zip(guesses, first)):
-        return runs, slopes
-    second = [guess if guess != code else code + CLOSE_CODES for guess, code in zip(guesses, first)]
-    again = unit_delays(corner, second, 1.2 * max(found))
-    for index, die in enumerate(("tx", "rx")):
-        runs[die][0].append(second[index])
-        runs[die][1].append(again[index])
-    return runs, slopes
+               for (code, delay, _), slope in zip(found, slopes)]
+    points = [[point] for point in found]
+    close = all(abs(guess - code) <= CLOSE_CODES for guess, code in zip(guesses, first))
+    if not close or found[0][2]:
+        second = [guess if guess != code else code + CLOSE_CODES for guess, code in zip(guesses, first)]
+        for die, point in enumerate(unit_points(corner, second, 1.2 * max(delay for _, delay, _ in found))):
+            points[die].append(point)
+    runs = {die: fitted_points(points[index], slopes[index], target) for index, die in enumerate(("tx", "rx"))}
+    return runs, slopes, points
 
 
 # ------------------------------------------------------------------------------
@@ -233,7 +257,7 @@ def characterise(corner):
     prepare(corner)
     typical = Parameters.typical()
     spent = [corner.cpu_s]
-    runs, slopes = unit_runs(corner, typical)
+    runs, slopes, points = unit_runs(corner, typical)
     spent.append(corner.cpu_s)
     fitted = dataclasses.replace(typical, unit_codes={die: runs[die][0] for die in runs},
                                  unit_delays_s={die: runs[die][1] for die in runs},
@@ -282,7 +306,9 @@ def characterise(corner):
         "des_unit_ps": 1e12 * stop["des_unit_s"], "chain_unit_rx_ps": 1e12 * link.unit_delay_s("rx", codes[1]),
         "cpu_units_s": spent[1] - spent[0], "cpu_fronts_s": spent[2] - spent[1], "cpu_stop_s": spent[3] - spent[2],
     }
-    for die in ("tx", "rx"):
-        for code, delay in zip(*runs[die]):
+    for die, runs_of_die in zip(("tx", "rx"), points):
+        for code, delay, fallback in runs_of_die:
             figures[f"unit_{die}_code{code}_ps"] = 1e12 * delay
+            figures[f"unit_{die}_code{code}_from_power_up"] = int(fallback)
+        figures[f"unit_{die}_codes_fitted"] = len(runs[die][0])
     return parameters, figures

@@ -70,10 +70,10 @@ class Link:
     # One frame through the lane
     # --------------------------------------------------------------------------
 
-    def node_edges(self, lane, words, tx_code, rx_code, neighbours, data_delay_s=0.0):
+    def node_edges(self, lane, words, tx_code, neighbours, data_delay_s=0.0):
         """Edge times at node 0 for consecutive frames, one word clock apart, the last frame at 0.
 
-        Returns the edge times and directions, and the number of edges each frame should give."""
+        Returns the edge times and directions, and the transitions that each frame sent."""
         parameters = self.parameters
         fronts = transmit_fronts(self.lane_units(lane, "tx", tx_code), parameters.launch_offset_s,
                                  self.lane_skew_s[lane] + data_delay_s)
@@ -110,7 +110,7 @@ class Link:
         parameters = self.parameters
         neighbours = [[list(self.random.integers(0, 2, 8)) for _ in range(2)] for _ in range(2)]
         words = [self.previous[lane], list(word)]
-        edge_times, _, expected = self.node_edges(lane, words, tx_code, rx_code, neighbours)
+        edge_times, _, expected = self.node_edges(lane, words, tx_code, neighbours)
         self.previous[lane] = list(word)
         edge_times = edge_times + parameters.random_sigma_s * self.random.standard_normal(len(edge_times))
         frame = self.current_frame(edge_times, expected)
@@ -141,7 +141,7 @@ class Link:
         for index, word in enumerate(victim):
             before = victim[index - 1] if index else [0] * 8
             sides = [[words[index - 1] if index else [0] * 8, words[index]] for words in neighbours]
-            edge_times, _, expected = self.node_edges(lane, [before, word], tx_code, rx_code, sides, data_delay_s)
+            edge_times, _, expected = self.node_edges(lane, [before, word], tx_code, sides, data_delay_s)
             frame = self.current_frame(edge_times, expected)
             if frame is None:
                 broken += 1

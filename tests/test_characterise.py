@@ -2,6 +2,8 @@
 # test_characterise.py    Known answers for the model's block-run figures
 # ==============================================================================
 
+import math
+
 import numpy as np
 import pytest
 
@@ -123,7 +125,7 @@ def test_one_run_where_both_dies_start_close(tmp_path, monkeypatch):
         return [125.5 * PS, 124.6 * PS]
 
     monkeypatch.setattr(characterise, "unit_delays", delays)
-    runs, slopes = characterise.unit_runs(corner(tmp_path), characterise.Parameters.typical())
+    runs, slopes, _ = characterise.unit_runs(corner(tmp_path), characterise.Parameters.typical())
     assert calls == [[35, 35]]
     assert runs == {"tx": ([35], [125.5 * PS]), "rx": ([35], [124.6 * PS])}
     assert all(slope < 0 for slope in slopes)
@@ -137,7 +139,25 @@ def test_a_second_run_moves_each_die_towards_one_ui(tmp_path, monkeypatch):
         return [140 * PS, 112 * PS] if len(calls) == 1 else [126 * PS, 124 * PS]
 
     monkeypatch.setattr(characterise, "unit_delays", delays)
-    runs, _ = characterise.unit_runs(corner(tmp_path, "7nm_SS.pm", process_rx=1), characterise.Parameters.typical())
+    runs, _, _ = characterise.unit_runs(corner(tmp_path, "7nm_SS.pm", process_rx=1),
+                                        characterise.Parameters.typical())
     assert calls[0] == [52, 19]
     assert calls[1][0] > 52 and calls[1][1] < 19
     assert runs["tx"][0] == [52, calls[1][0]]
+
+
+def test_a_run_from_power_up_is_left_out_of_the_fit():
+    slope = math.log(0.99)
+    good, slow = (22, 121.8 * PS, False), (19, 129.5 * PS, True)
+    for points in ([slow, good], [good, slow]):
+        assert characterise.fitted_points(points, slope, 125 * PS) == ([22], [121.8 * PS])
+
+
+def test_two_good_runs_fit_their_own_slope_unless_it_is_far_from_the_typical_one():
+    slope = math.log(0.99)
+    near = [(30, 130 * PS, False), (34, 130 * PS * 0.988 ** 4, False)]
+    assert characterise.fitted_points(near, slope, 125 * PS)[0] == [30, 34]
+    far = [(30, 130 * PS, False), (34, 130 * PS * 0.98 ** 4, False)]
+    assert characterise.fitted_points(far, slope, 120 * PS)[0] == [34]
+    assert characterise.fitted_points(far[::-1], slope, 120 * PS)[0] == [34]
+    assert characterise.fitted_points(far, slope, 130 * PS)[0] == [30]

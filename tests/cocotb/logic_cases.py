@@ -56,8 +56,12 @@ def longest_run(passes):
 
 
 def weak_skew(bench):
-    """The least skew, in steps of 5 ps, with which the weak lane narrows the common window below
-    its minimum width in the model; a fixed skew would do so at one corner and not at another."""
+    """The least skew, in steps of 5 ps, with which the weak lane leaves at most one code of common
+    window in the model; a fixed skew would narrow it at one corner and not at another.
+
+    The sweep's pass masks come from received words with random jitter and neighbours, while the
+    model's window takes the worst pattern, so they can differ by a code at each end of a window.
+    One code left is therefore the aim, not one below the minimum width."""
     tx_code, ring_code = (nearest_code(ring_counts(bench.link, die), bench.targets[die]) for die in ("tx", "rx"))
     sweep = [max(0, min(CODE_MAX, ring_code + step)) for step in range(-8, 9)]
     healthy = [lane for lane in range(LANES) if lane != WEAK_LANE]
@@ -67,7 +71,7 @@ def weak_skew(bench):
     for step in range(1, 40):
         bench.link.lane_skew_s[WEAK_LANE] = step * WEAK_SKEW_STEP_S
         weak = [bool(lanes_passing(bench.link, [WEAK_LANE], tx_code, code)) for code in sweep]
-        if longest_run([a and b for a, b in zip(others, weak)]) < MIN_WINDOW:
+        if longest_run([a and b for a, b in zip(others, weak)]) <= MIN_WINDOW - 3:
             return bench.link.lane_skew_s[WEAK_LANE]
     return None
 
