@@ -10,6 +10,7 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.append(str(Path(__file__).resolve().parent.parent))
 
 import blocks  # noqa: E402
 import clock  # noqa: E402
@@ -18,7 +19,9 @@ import logic  # noqa: E402
 import measure  # noqa: E402
 import netlists  # noqa: E402
 import supply  # noqa: E402
+import training  # noqa: E402
 import trim  # noqa: E402
+from model import ParameterError  # noqa: E402
 from simulation import BenchError, corner_from_environment, corner_from_folder  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -27,7 +30,7 @@ from simulation import BenchError, corner_from_environment, corner_from_folder  
 
 
 BENCHES = {"lane": lane.lane, "pulse": blocks.pulse, "dac": blocks.dac, "logic": logic.main,
-           "clock": clock.clock, "trim": trim.trim, "supply": supply.supply}
+           "clock": clock.clock, "trim": trim.trim, "supply": supply.supply, "training": training.training}
 # The logic runs on the model alone and takes no corner from signoff
 NO_CORNER = {"logic"}
 
@@ -43,6 +46,7 @@ def main():
     if arguments.bench in NO_CORNER:
         return BENCHES[arguments.bench]()
     started = time.process_time()
+    corner = None
     try:
         if behavioural - {"transmit", "receive"}:
             raise BenchError(f"no behavioural view of {behavioural - {'transmit', 'receive'}}")
@@ -53,8 +57,10 @@ def main():
         else:
             corner = corner_from_environment()
         figures = BENCHES[arguments.bench](corner, behavioural) if behavioural else BENCHES[arguments.bench](corner)
-    except (BenchError, netlists.NetlistError, measure.MeasureError, OSError) as error:
+    except (BenchError, netlists.NetlistError, measure.MeasureError, ParameterError, OSError) as error:
         print(f"Error: {error}", file=sys.stderr)
+        spent = corner.cpu_s if corner else 0.0
+        print(f"cpu_s = {spent + time.process_time() - started:.6g}")
         return 1
     figures["cpu_s"] = corner.cpu_s + time.process_time() - started
     for name, value in figures.items():

@@ -27,7 +27,8 @@ class Link:
         parameters.check()
         self.parameters = parameters
         self.seed = seed
-        self.fits = {die: fit_log_delay(parameters.unit_codes[die], parameters.unit_delays_s[die]) for die in DIES}
+        self.fits = {die: fit_log_delay(parameters.unit_codes[die], parameters.unit_delays_s[die],
+                                        parameters.unit_log_slope[die]) for die in DIES}
         self.drift_factor = {die: 1.0 for die in DIES}
         self.lane_skew_s = [0.0] * LANES
         self.previous = [[0] * 8 for _ in range(LANES)]
@@ -69,10 +70,10 @@ class Link:
     # One frame through the lane
     # --------------------------------------------------------------------------
 
-    def node_edges(self, lane, words, tx_code, rx_code, neighbours, data_delay_s=0.0):
+    def node_edges(self, lane, words, tx_code, neighbours, data_delay_s=0.0):
         """Edge times at node 0 for consecutive frames, one word clock apart, the last frame at 0.
 
-        Returns the edge times and directions, and the number of edges each frame should give."""
+        Returns the edge times and directions, and the transitions that each frame sent."""
         parameters = self.parameters
         fronts = transmit_fronts(self.lane_units(lane, "tx", tx_code), parameters.launch_offset_s,
                                  self.lane_skew_s[lane] + data_delay_s)
@@ -87,7 +88,7 @@ class Link:
             directions += [direction for _, direction in edges]
             expected.append(edges)
         step = parameters.channel_step
-        grid = np.arange(min(times) - 50e-12, max(times) + step["time_s"][-1], GRID_S)
+        grid = np.arange(min(times) + min(step["time_s"][0], 0.0) - 50e-12, max(times) + step["time_s"][-1], GRID_S)
         level = pad_waveform(grid, times, directions, step["time_s"], step["value"])
         pad_times, pad_directions = crossings(grid, level)
         return receiver_edges(pad_times, pad_directions, parameters.receiver_delay_s), pad_directions, expected
@@ -109,7 +110,7 @@ class Link:
         parameters = self.parameters
         neighbours = [[list(self.random.integers(0, 2, 8)) for _ in range(2)] for _ in range(2)]
         words = [self.previous[lane], list(word)]
-        edge_times, _, expected = self.node_edges(lane, words, tx_code, rx_code, neighbours)
+        edge_times, _, expected = self.node_edges(lane, words, tx_code, neighbours)
         self.previous[lane] = list(word)
         edge_times = edge_times + parameters.random_sigma_s * self.random.standard_normal(len(edge_times))
         frame = self.current_frame(edge_times, expected)
@@ -140,7 +141,7 @@ class Link:
         for index, word in enumerate(victim):
             before = victim[index - 1] if index else [0] * 8
             sides = [[words[index - 1] if index else [0] * 8, words[index]] for words in neighbours]
-            edge_times, _, expected = self.node_edges(lane, [before, word], tx_code, rx_code, sides, data_delay_s)
+            edge_times, _, expected = self.node_edges(lane, [before, word], tx_code, sides, data_delay_s)
             frame = self.current_frame(edge_times, expected)
             if frame is None:
                 broken += 1

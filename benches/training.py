@@ -1,0 +1,62 @@
+# ==============================================================================
+# training.py    Logic against the link model fitted at this corner
+# ==============================================================================
+
+import os
+import sys
+
+from characterise import characterise
+from logic import TRAINED, cases
+from signals import SignalError
+from simulation import ROOT, BenchError
+
+sys.path.insert(0, str(ROOT))
+from model import LANES, Link  # noqa: E402
+
+PARAMETER_VARIABLE = "ORPWAFT_MODEL_PARAMETERS"
+
+
+def model_figures(parameters, codes):
+    """Window, margin and error-rate estimate of the model at the fitted codes, worst lane."""
+    link = Link(parameters, seed=1)
+    windows = [link.window_s(lane, *codes) for lane in range(LANES)]
+    ber, assumptions = link.ber_log10(*codes)
+    figures = {"model_early_ps": 1e12 * min(early for early, _ in windows),
+               "model_late_ps": 1e12 * min(late for _, late in windows),
+               "model_margin_ui": min(link.margin_ui(lane, *codes) for lane in range(LANES)),
+               "ber_log10": ber}
+    return figures | assumptions
+
+
+def case_figures(found):
+    """word_clocks of the worst trained case, the failed cases, and the clean case's codes."""
+    failures = sum(1 for entry in found.values() if not entry["passed"])
+    clocks = [found[case]["word_clocks"] for case in TRAINED if isinstance(found.get(case, {}).get("word_clocks"), int)]
+    if not clocks:
+        raise BenchError("no trained case gave its word clocks")
+    figures = {"word_clocks": max(clocks), "failures": failures, "cases": len(found)}
+    clean = found.get("clean", {})
+    if clean.get("passed") and isinstance(clean.get("tx_code"), int) and isinstance(clean.get("rx_code"), int):
+        figures |= {"trained_tx_code": clean["tx_code"], "trained_rx_code": clean["rx_code"]}
+    return figures
+
+
+def training(corner):
+    """Characterise, fit, run every logic case on the model of this corner, then the error rate at
+    the codes that the clean case trained to (the fitted codes where it did not train)."""
+    parameters, figures = characterise(corner)
+    started = os.times()
+    try:
+        found = cases(corner.folder, {PARAMETER_VARIABLE: str(corner.folder / "parameters.json")})
+    except SignalError as error:
+        raise BenchError(f"the logic's cases gave no readable results: {error}") from None
+    finally:
+        ended = os.times()
+        spent = (ended.children_user + ended.children_system) - (started.children_user + started.children_system)
+        corner.cpu_s += spent
+        figures["cpu_cases_s"] = spent
+    figures |= case_figures(found)
+    codes = (int(figures.get("trained_tx_code", figures["fit_code_tx"])),
+             int(figures.get("trained_rx_code", figures["fit_code_rx"])))
+    figures |= model_figures(parameters, codes)
+    return figures

@@ -1,0 +1,36 @@
+# ==============================================================================
+# test_training.py    Figures of the training bench from the logic's cases
+# ==============================================================================
+
+import pytest
+
+import training
+from simulation import BenchError
+
+
+def outcome(clocks, passed=True, **codes):
+    return {"word_clocks": clocks, "passed": passed, **codes}
+
+
+def test_the_worst_trained_case_and_the_failures():
+    found = {"clean": outcome(3500, tx_code=35, rx_code=36), "dead_lane": outcome(3620),
+             "two_dead_lanes": outcome(5000, passed=False), "weak_lane": outcome(3400)}
+    figures = training.case_figures(found)
+    assert figures["word_clocks"] == 3620
+    assert figures["failures"] == 1
+    assert (figures["trained_tx_code"], figures["trained_rx_code"]) == (35, 36)
+    swapped = {"clean": outcome(3620, tx_code=35, rx_code=36), "dead_lane": outcome(3500)}
+    assert training.case_figures(swapped)["word_clocks"] == 3620
+
+
+def test_a_failed_clean_case_gives_no_trained_codes():
+    figures = training.case_figures({"clean": outcome(4100, passed=False, tx_code=35, rx_code=36)})
+    assert figures["failures"] == 1
+    assert "trained_tx_code" not in figures
+
+
+def test_no_word_clocks_is_a_failure():
+    with pytest.raises(BenchError):
+        training.case_figures({"clean": outcome(None), "two_dead_lanes": outcome(900)})
+    with pytest.raises(BenchError):
+        training.case_figures({})
