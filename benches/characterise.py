@@ -33,8 +33,8 @@ DES_WORDS = ([0, 1, 1, 0, 1, 0, 0, 1],)
 # Unit delay against code
 # ------------------------------------------------------------------------------
 
-# Codes found for one UI by the lane bench at ss, tt and ff, the start of each die's search
-START_CODES = {-1: 52, 0: 35, 1: 19}
+# Codes found for one UI by the trim bench at ss, tt and ff, the start of each die's search
+START_CODES = {-1: 46, 0: 29, 1: 13}
 CLOSE_CODES = 2
 SLOPE_TOLERANCE = 0.3
 
