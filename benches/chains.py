@@ -15,14 +15,16 @@ SEARCH_STEPS = 8
 
 
 def chain_lines(die, supply, suffix, first, units):
-    """Live units loaded as in the serialiser and deserialiser: the next mux, a tap on fb, wire on each net."""
+    """Live units loaded as in the serialiser and deserialiser: the next mux, a tap on fb and on the output,
+    wire on each net."""
     lines, previous = [], first
     for unit in range(units):
-        node, feedback, tap = f"u{unit}_{die}", f"fb{unit}_{die}", f"tap{unit}_{die}"
+        node, feedback, tap, out = f"u{unit}_{die}", f"fb{unit}_{die}", f"tap{unit}_{die}", f"out{unit}_{die}"
         lines += [f"Xu{unit}_{die} {previous} 0 0 {supply} {node} {feedback} vrefn_{die} vrefp_{die} "
                   f"0 {supply} {supply} 0 waft_unit{suffix}",
                   f"Xtap{unit}_{die} {feedback} {tap} {supply} 0 {CHAIN_TAP}{suffix}",
-                  *(f"Cw_{net} {net} 0 {{{WIRE_FF}*wire_scale}}" for net in (node, feedback, tap))]
+                  f"Xout{unit}_{die} {node} {out} {supply} 0 {CHAIN_TAP}{suffix}",
+                  *(f"Cw_{net} {net} 0 {{{WIRE_FF}*wire_scale}}" for net in (node, feedback, tap, out))]
         previous = node
     return lines
 

@@ -5,6 +5,7 @@
 from dataclasses import dataclass
 
 import measure
+import timing
 from chains import choose_codes
 from simulation import (EDGE_S, SOURCE_OHM, bias_lines, bias_state, deck_head, half_supply, initial_lines,
                         meas_values, nrz, prepare, pwl, run_spice)
@@ -113,6 +114,7 @@ def lane_deck(corner, codes, stimulus, latency_s, state, behavioural=()):
              "let pad = v(v_rx)", "let i_tx = -i(Vsup_tx)", "let i_rx = -i(Vsup_rx)",
              "let i_btx = -i(Vbias_tx)", "let i_brx = -i(Vbias_rx)",
              "wrdata lane.txt pad v(strobe) " + " ".join(f"v(q{bit})" for bit in range(8)) + " i_tx i_rx i_btx i_brx",
+             *timing.probe_lines(),
              "echo run_done", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -151,6 +153,8 @@ def lane(corner, behavioural=()):
                                                             corner.vdd / 2, start=LEAD_S)
         return figures
     figures |= lane_figures(corner, stimulus, time, vectors)
+    figures |= timing.lane_timing(corner.folder, stimulus.victim, corner.param("vdd_rx"), corner.ui_s,
+                                  RESET_S + EDGE_S)
     return figures
 
 

@@ -1,0 +1,198 @@
+# ==============================================================================
+# timing.py    Deserialiser and serialiser timing from node waveforms
+# ==============================================================================
+
+import numpy as np
+
+from measure import MeasureError, crossings, read_wrdata
+
+SEARCH_UI = 0.4
+
+
+# ------------------------------------------------------------------------------
+# Edges
+# ------------------------------------------------------------------------------
+
+def both_ways(time, signal, level):
+    return np.sort(np.concatenate((crossings(time, signal, level, True), crossings(time, signal, level, False))))
+
+
+def first_after(edges, at, what):
+    later = edges[edges > at]
+    if len(later) == 0:
+        raise MeasureError(f"no {what} after {1e12 * at:.1f} ps")
+    return float(later[0])
+
+
+def last_before(edges, at, what):
+    earlier = edges[edges < at]
+    if len(earlier) == 0:
+        raise MeasureError(f"no {what} before {1e12 * at:.1f} ps")
+    return float(earlier[-1])
+
+
+def nearest(edges, expected, window, what):
+    if len(edges):
+        found = float(edges[np.argmin(np.abs(edges - expected))])
+        if abs(found - expected) <= window:
+            return found
+    raise MeasureError(f"no {what} within {1e12 * window:.0f} ps of {1e12 * expected:.1f} ps")
+
+
+def stop_edges(time, stop, level, start, frames):
+    """The rising STOP of each captured frame, from start on."""
+    edges = crossings(time, stop, level, True)
+    edges = edges[edges >= start]
+    if len(edges) < frames:
+        raise MeasureError(f"{len(edges)} STOP edges for {frames} frames")
+    return edges[:frames]
+
+
+# ------------------------------------------------------------------------------
+# Freeze and release
+# ------------------------------------------------------------------------------
+
+def stop_rel_slack(time, stop, rel, level, stops):
+    """Each frame's time from stop falling to rel falling; the freeze latch is re-armed when rel falls,
+    so a negative value means it re-arms with stop still high."""
+    stop_falls = crossings(time, stop, level, False)
+    rel_rises, rel_falls = crossings(time, rel, level, True), crossings(time, rel, level, False)
+    slacks = []
+    for at in stops:
+        risen = first_after(rel_rises, at, "rising rel")
+        slacks.append(first_after(rel_falls, risen, "falling rel") - first_after(stop_falls, at, "falling stop"))
+    return np.array(slacks)
+
+
+def release_after_d7(time, select, chain_input, level, stops, words):
+    """Release (select falling) less the end of D7 at the chain's input, in every frame whose D7 is 1."""
+    if len(words) != len(stops):
+        raise MeasureError(f"{len(words)} words for {len(stops)} STOP edges")
+    releases, ends = crossings(time, select, level, False), crossings(time, chain_input, level, False)
+    gaps = [first_after(releases, at, "release") - first_after(ends, at, "end of D7")
+            for at, word in zip(stops, words) if word[7]]
+    if not gaps:
+        raise MeasureError("no frame with D7 = 1")
+    return np.array(gaps)
+
+
+# ------------------------------------------------------------------------------
+# Sampling point
+# ------------------------------------------------------------------------------
+
+def pilot_fronts(edges, stop, ui):
+    """The pilot's crossing of nodes 0 to 8, walked back from the last crossing of node 8 before STOP."""
+    fronts = [last_before(edges[8], stop, "pilot at node 8")]
+    for node in range(7, -1, -1):
+        fronts.append(nearest(edges[node], fronts[-1] - ui, SEARCH_UI * ui, f"pilot at node {node}"))
+    return fronts[::-1]
+
+
+def sample_windows(time, nodes, capture, level, stops, words, ui):
+    """Early and late side of each bit's window at its latch node, one row a frame.
+
+    Dk sits on node 7-k at capture. Its window opens when its leading front crosses that node, and
+    closes when the front behind it would, taken as that front's crossing of the node before plus the
+    frame's unit delay, because the freeze stops it there. D7's closing front is read on node 0, which
+    is never frozen. A side with no front in a frame is nan."""
+    if len(nodes) != 9:
+        raise MeasureError("the sampling window needs nodes 0 to 8")
+    if len(words) != len(stops):
+        raise MeasureError(f"{len(words)} words for {len(stops)} STOP edges")
+    edges = [both_ways(time, node, level) for node in nodes]
+    captures = crossings(time, capture, level, True)
+    early, late = np.full((len(stops), 8), np.nan), np.full((len(stops), 8), np.nan)
+    for frame, (stop, word) in enumerate(zip(stops, words)):
+        sampled = first_after(captures, stop, "capture")
+        pilot = pilot_fronts(edges, stop, ui)
+        unit = (pilot[8] - pilot[0]) / 8
+        slots = [1, *word, 0]
+        for bit in range(8):
+            node = 7 - bit
+            if slots[bit] != slots[bit + 1]:
+                lead = nearest(edges[node], pilot[node] + (bit + 1) * unit, SEARCH_UI * unit,
+                               f"front of D{bit} at node {node}")
+                early[frame, bit] = sampled - lead
+            if slots[bit + 1] != slots[bit + 2]:
+                if node == 0:
+                    trail = nearest(edges[0], pilot[0] + (bit + 2) * unit, SEARCH_UI * unit, "end of D7 at node 0")
+                else:
+                    trail = unit + nearest(edges[node - 1], pilot[node - 1] + (bit + 2) * unit, SEARCH_UI * unit,
+                                           f"front behind D{bit} at node {node - 1}")
+                late[frame, bit] = trail - sampled
+    return early, late
+
+
+def sample_offsets(early, late):
+    """Each bit's capture less the centre of its worst-case window; positive is late."""
+    early, late = np.asarray(early, float), np.asarray(late, float)
+    if early.ndim != 2 or early.shape != late.shape or early.shape[1] != 8:
+        raise MeasureError("windows need one row a frame and eight bits")
+    if np.any(np.all(np.isnan(early), axis=0)) or np.any(np.all(np.isnan(late), axis=0)):
+        raise MeasureError("a bit has no front on one side of its window in any frame")
+    return (np.nanmin(early, axis=0) - np.nanmin(late, axis=0)) / 2
+
+
+def worst_signed(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite values to pick a worst from")
+    return float(values[np.argmax(np.abs(values))])
+
+
+# ------------------------------------------------------------------------------
+# Still nodes
+# ------------------------------------------------------------------------------
+
+def still_bump(time, signal, level, windows):
+    """Largest move from its starting value of a node that does not cross level inside a window; windows
+    where it crosses are skipped, so a node that switches everywhere gives 0."""
+    worst = 0.0
+    for start, stop in windows:
+        inside = (time >= start) & (time <= stop)
+        if not np.any(inside) or start < time[0] or stop > time[-1]:
+            raise MeasureError(f"window {1e12 * start:.0f} to {1e12 * stop:.0f} ps lies outside the waveform")
+        values = signal[inside]
+        first = float(np.interp(start, time, signal))
+        if np.any((values > level) != (first > level)):
+            continue
+        worst = max(worst, float(np.max(np.abs(values - first))))
+    return worst
+
+
+def rail_excursion(time, signal, supply, start=None):
+    """Furthest that a node goes outside the rails."""
+    values = signal if start is None else signal[time >= start]
+    if len(values) == 0:
+        raise MeasureError("no samples to look for a rail excursion in")
+    return max(0.0, float(-np.min(values)), float(np.max(values) - supply))
+
+
+# ------------------------------------------------------------------------------
+# Lane
+# ------------------------------------------------------------------------------
+
+LANE_PROBES = {"din": "xrx.rout", **{f"node{node}": f"xrx.xdes.node{node}" for node in range(1, 9)},
+               "stop": "xrx.xdes.stop", "rel": "xrx.xdes.rel", "sel": "xrx.xdes.sel", "cap": "xrx.xdes.cap",
+               "frz": "xrx.xdes.xfreeze.frz"}
+LANE_FILE = "lane_timing.txt"
+
+
+def probe_lines():
+    return [f"wrdata {LANE_FILE} " + " ".join(f"v({net})" for net in LANE_PROBES.values())]
+
+
+def lane_timing(folder, words, vdd_rx, ui, start):
+    """Freeze, release and sampling figures of the receive chain in a lane run, from the first STOP after start."""
+    time, vectors = read_wrdata(folder / LANE_FILE, list(LANE_PROBES))
+    level = vdd_rx / 2
+    stops = stop_edges(time, vectors["stop"], level, start, len(words))
+    nodes = [vectors["din"], *(vectors[f"node{node}"] for node in range(1, 9))]
+    early, late = sample_windows(time, nodes, vectors["cap"], level, stops, words, ui)
+    return {"stop_rel_slack_ps": 1e12 * float(np.min(stop_rel_slack(time, vectors["stop"], vectors["rel"], level, stops))),
+            "sample_offset_ps": 1e12 * worst_signed(sample_offsets(early, late)),
+            "sample_early_ps": 1e12 * float(np.nanmin(early)), "sample_late_ps": 1e12 * float(np.nanmin(late)),
+            "release_after_d7_ps": 1e12 * float(np.min(release_after_d7(time, vectors["sel"], vectors["din"], level,
+                                                                          stops, words))),
+            "frz_dip_pct": 100 * rail_excursion(time, vectors["frz"], vdd_rx, start) / vdd_rx}
