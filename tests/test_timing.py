@@ -1,0 +1,185 @@
+# ==============================================================================
+# test_timing.py    Known answers for the chain timing figures
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+import timing
+from measure import MeasureError
+
+UNIT = 125e-12
+STEP = 0.5e-12
+HIGH = 0.7
+HALF = HIGH / 2
+
+
+def ramp(time, edges, start_high=False, edge=10e-12):
+    """A rail-to-rail signal toggling at each edge time, each edge a linear ramp centred there."""
+    signal = np.full_like(time, HIGH if start_high else 0.0)
+    level = start_high
+    for at in sorted(edges):
+        level = not level
+        share = np.clip((time - at) / edge + 0.5, 0, 1)
+        signal = np.where(time >= at - edge / 2, (HIGH * share if level else HIGH * (1 - share)), signal)
+    return signal
+
+
+def chain(words, late_ps=0.0, first=200e-12):
+    """Nodes 0 to 8 of a free-running chain carrying the frames, and a capture 8.5 units after each
+    pilot left node 0, plus late_ps. Node polarity does not matter to the figures."""
+    frame = 12 * UNIT
+    time = np.arange(0, first + len(words) * frame + 12 * UNIT, STEP)
+    nodes, stops, captures = [], [], []
+    for node in range(9):
+        edges = []
+        for index, word in enumerate(words):
+            slots = [0, 1, *word]
+            start = first + index * frame + node * UNIT
+            edges += [start + (slot - 1) * UNIT for slot in range(1, 10) if slots[slot] != slots[slot - 1]]
+            edges += [start + 9 * UNIT] if word[7] else []
+        nodes.append(ramp(time, edges))
+    for index in range(len(words)):
+        pilot = first + index * frame
+        stops.append(pilot + 8 * UNIT + 20e-12)
+        captures.append(pilot + 8.5 * UNIT + late_ps * 1e-12)
+    capture = ramp(time, [at for capture in captures for at in (capture, capture + 40e-12)])
+    return time, nodes, capture, np.array(stops)
+
+
+WORDS = [[0, 1, 1, 0, 1, 0, 0, 1], [1, 0, 0, 1, 0, 1, 1, 0], [1, 1, 0, 0, 1, 1, 0, 1]]
+
+
+# ------------------------------------------------------------------------------
+# Sampling point
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("late_ps", [12.0, -12.0, 0.0])
+def test_sample_offset_known(late_ps):
+    time, nodes, capture, stops = chain(WORDS, late_ps)
+    early, late = timing.sample_windows(time, nodes, capture, HALF, stops, WORDS, UNIT)
+    offsets = timing.sample_offsets(early, late)
+    assert np.allclose(offsets, late_ps * 1e-12, atol=0.3e-12)
+    assert np.nanmin(early) == pytest.approx((0.5 * UNIT + late_ps * 1e-12), abs=0.3e-12)
+
+
+def test_sample_windows_skip_missing_fronts():
+    time, nodes, capture, stops = chain(WORDS)
+    early, late = timing.sample_windows(time, nodes, capture, HALF, stops, WORDS, UNIT)
+    assert np.isnan(early[1, 0]) and not np.isnan(early[0, 0])
+    assert np.isnan(late[0, 1]) and np.isnan(late[1, 1]) and not np.isnan(late[2, 1])
+
+
+def test_sample_offsets_take_each_side_worst_in_both_orders():
+    early = np.full((2, 8), 60e-12)
+    late = np.full((2, 8), 60e-12)
+    late[0, 3], late[1, 5] = 40e-12, 40e-12
+    early[1, 3] = 50e-12
+    offsets = timing.sample_offsets(early, late)
+    assert offsets[3] == pytest.approx(5e-12)
+    assert offsets[5] == pytest.approx(10e-12)
+    assert timing.sample_offsets(early[::-1], late[::-1])[3] == pytest.approx(5e-12)
+
+
+def test_sample_offsets_refuse_a_bit_with_no_front():
+    early, late = np.full((2, 8), 60e-12), np.full((2, 8), 60e-12)
+    late[:, 2] = np.nan
+    with pytest.raises(MeasureError):
+        timing.sample_offsets(early, late)
+    with pytest.raises(MeasureError):
+        timing.sample_offsets(early[:, :7], late[:, :7])
+
+
+def test_sample_windows_refuse_missing_front():
+    time, nodes, capture, stops = chain(WORDS)
+    nodes[4] = np.zeros_like(time)
+    with pytest.raises(MeasureError):
+        timing.sample_windows(time, nodes, capture, HALF, stops, WORDS, UNIT)
+    with pytest.raises(MeasureError):
+        timing.sample_windows(time, nodes[:8], capture, HALF, stops, WORDS, UNIT)
+
+
+@pytest.mark.parametrize("values, worst", [([3, -5], -5), ([-5, 3], -5), ([5, -3], 5), ([-3, 5], 5)])
+def test_worst_signed_both_orders(values, worst):
+    assert timing.worst_signed(values) == worst
+
+
+def test_worst_signed_refuses_nothing_and_nan():
+    with pytest.raises(MeasureError):
+        timing.worst_signed([])
+    with pytest.raises(MeasureError):
+        timing.worst_signed([1.0, float("nan")])
+
+
+# ------------------------------------------------------------------------------
+# Freeze and release
+# ------------------------------------------------------------------------------
+
+def test_stop_rel_slack_sign_and_size():
+    time = np.arange(0, 2000e-12, STEP)
+    stop = ramp(time, [100e-12, 300e-12, 1100e-12, 1250e-12])
+    rel = ramp(time, [180e-12, 280e-12, 1180e-12, 1290e-12])
+    stops = timing.stop_edges(time, stop, HALF, 0, 2)
+    slacks = timing.stop_rel_slack(time, stop, rel, HALF, stops)
+    assert slacks == pytest.approx([-20e-12, 40e-12], abs=0.2e-12)
+
+
+def test_stop_rel_slack_refuses_a_missing_fall():
+    time = np.arange(0, 1000e-12, STEP)
+    stop = ramp(time, [100e-12, 300e-12])
+    rel = ramp(time, [180e-12])
+    with pytest.raises(MeasureError):
+        timing.stop_rel_slack(time, stop, rel, HALF, [100e-12])
+    with pytest.raises(MeasureError):
+        timing.stop_edges(time, stop, HALF, 0, 2)
+
+
+def test_release_after_d7_only_frames_with_d7():
+    time = np.arange(0, 3000e-12, STEP)
+    stop = ramp(time, [100e-12, 200e-12, 1100e-12, 1200e-12, 2100e-12, 2200e-12])
+    din = ramp(time, [50e-12, 160e-12, 1050e-12, 1190e-12, 2050e-12, 2300e-12])
+    select = ramp(time, [120e-12, 250e-12, 1120e-12, 1240e-12, 2120e-12, 2260e-12])
+    stops = timing.stop_edges(time, stop, HALF, 0, 3)
+    words = [[0] * 7 + [1], [0] * 7 + [1], [0] * 8]
+    gaps = timing.release_after_d7(time, select, din, HALF, stops, words)
+    assert gaps == pytest.approx([90e-12, 50e-12], abs=0.2e-12)
+    with pytest.raises(MeasureError):
+        timing.release_after_d7(time, select, din, HALF, stops, words[:2])
+    with pytest.raises(MeasureError):
+        timing.release_after_d7(time, select, din, HALF, stops, [[0] * 8] * 3)
+
+
+# ------------------------------------------------------------------------------
+# Still nodes
+# ------------------------------------------------------------------------------
+
+def test_still_bump_takes_still_windows_only():
+    time = np.arange(0, 1000e-12, STEP)
+    node = np.where((time > 200e-12) & (time < 230e-12), 0.05, 0.0)
+    node = np.where((time > 600e-12), HIGH, node)
+    assert timing.still_bump(time, node, HALF, [(100e-12, 400e-12)]) == pytest.approx(0.05)
+    assert timing.still_bump(time, node, HALF, [(500e-12, 700e-12)]) == 0.0
+    low = np.where((time > 200e-12) & (time < 230e-12), HIGH - 0.1, HIGH)
+    assert timing.still_bump(time, low, HALF, [(100e-12, 400e-12), (500e-12, 700e-12)]) == pytest.approx(0.1)
+    with pytest.raises(MeasureError):
+        timing.still_bump(time, node, HALF, [(900e-12, 1200e-12)])
+
+
+def test_rail_excursion_both_rails():
+    time = np.arange(0, 100e-12, STEP)
+    assert timing.rail_excursion(time, np.where(time > 50e-12, -0.19, 0.0), HIGH) == pytest.approx(0.19)
+    assert timing.rail_excursion(time, np.where(time > 50e-12, HIGH + 0.05, HIGH), HIGH) == pytest.approx(0.05)
+    with pytest.raises(MeasureError):
+        timing.rail_excursion(time, time, HIGH, start=1.0)
+
+
+# ------------------------------------------------------------------------------
+# Lane file
+# ------------------------------------------------------------------------------
+
+def test_lane_timing_refuses_missing_and_garbled_file(tmp_path):
+    with pytest.raises(MeasureError):
+        timing.lane_timing(tmp_path, WORDS, HIGH, UNIT, 0)
+    (tmp_path / timing.LANE_FILE).write_text("time a b\n0 1 2\n1e-12 1 2\n2e-12 1 2\n")
+    with pytest.raises(MeasureError):
+        timing.lane_timing(tmp_path, WORDS, HIGH, UNIT, 0)
