@@ -2,9 +2,13 @@
 # blocks.py    Block benches of the design review
 # ==============================================================================
 
+import numpy as np
+
 from chains import CODE_BITS, chain_lines, choose_codes, step_at, sweep_figures, unit_delays
+from measure import MeasureError, bit_errors, captured_words, crossings, eye_height, frame_slots, read_wrdata
 from simulation import (DIES, EDGE_S, SOURCE_OHM, bias_lines, bias_state, deck_head, guess_lines, half_supply,
-                        meas_values, prepare, pwl, run_spice)
+                        initial_lines, meas_values, nrz, prepare, pwl, run_spice)
+from timing import chain_bumps, lane_timing, probe_lines, still_bump
 
 PULSE_UNITS = 9
 
@@ -74,3 +78,103 @@ def dac(corner):
         "code,tx_ps,rx_ps\n" + "".join(f"{code},{1e12 * a:.3f},{1e12 * b:.3f}\n"
                                          for code, (a, b) in enumerate(zip(*sweeps))))
     return figures
+
+
+# ------------------------------------------------------------------------------
+# Deserialiser
+# ------------------------------------------------------------------------------
+
+BLOCK_LEAD_S, BLOCK_RESET_S, LINE_OHM = 1.5e-9, 1.0e-9, 50
+WALKING = [[int(bit == one) for bit in range(8)] for one in range(8)] + \
+          [[int(bit != zero) for bit in range(8)] for zero in range(8)]
+DESERIALISER_VECTORS = ["strobe", *[f"q{bit}" for bit in range(8)], "i_rx"]
+
+
+def deserialiser_deck(corner, codes, state, words):
+    """The receive die from its pad, fed by a 50 ohm line source with the transmit supply's swing."""
+    slots = [slot for word in words for slot in frame_slots(word)]
+    stop = BLOCK_LEAD_S + (len(words) + 1) * corner.frame_s
+    reset = [f"Vrst rst_src 0 PWL(0 {{vdd_rx}} {BLOCK_RESET_S * 1e12:.0f}p {{vdd_rx}} "
+             f"{(BLOCK_RESET_S + EDGE_S) * 1e12:.0f}p 0)", f"Rrst rst_src rst {SOURCE_OHM}"]
+    lines = [deck_head(corner, f"deserialiser at {corner.name}"), *bias_lines(codes), *reset,
+             f"Vline line_src 0 {nrz(slots, BLOCK_LEAD_S - EDGE_S / 2, corner.ui_s, EDGE_S, corner.vdd)}",
+             f"Rline line_src v_rx {LINE_OHM}",
+             "Xrx v_rx rst vrefn_rx vrefp_rx q0 q1 q2 q3 q4 q5 q6 q7 strobe vdd_rx 0 rx_die_rx",
+             *initial_lines(corner, state),
+             f".tran 1p {stop:.4e} 0 1p uic", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+             "let i_rx = -i(Vsup_rx)",
+             "wrdata deserialiser.txt v(strobe) " + " ".join(f"v(q{bit})" for bit in range(8)) + " i_rx",
+             *probe_lines(), "echo run_done", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def deserialiser(corner):
+    """Walking one and walking zero, frames back to back, at the receive die's chosen code."""
+    prepare(corner)
+    codes, delays = choose_codes(corner, corner.ui_s)
+    state = bias_state(corner, codes)
+    run_spice(corner, "deserialiser", deserialiser_deck(corner, codes, state, WALKING))
+    time, vectors = read_wrdata(corner.folder / "deserialiser.txt", DESERIALISER_VECTORS)
+    vdd_rx = corner.param("vdd_rx")
+    received = captured_words(time, vectors["strobe"], [vectors[f"q{bit}"] for bit in range(8)], vdd_rx / 2,
+                              0.2 * corner.ui_s, start=BLOCK_RESET_S + EDGE_S)
+    errors, checked = bit_errors(received, WALKING)
+    figures = {"code_rx": codes[1], "unit_rx_ps": 1e12 * delays[1], "bit_errors": errors, "bits_checked": checked}
+    figures |= lane_timing(corner.folder, WALKING, vdd_rx, corner.ui_s, BLOCK_RESET_S + EDGE_S)
+    figures |= chain_bumps(corner.folder, vdd_rx, BLOCK_RESET_S + EDGE_S, len(WALKING))
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Serialiser
+# ------------------------------------------------------------------------------
+
+SERIALISER_NODES = ["tail", *[f"chain{bit}" for bit in range(7, -1, -1)], "pilot", "sout"]
+SERIALISER_VECTORS = ["sel", "sout", *SERIALISER_NODES[:-1]]
+
+
+def serialiser_deck(corner, codes, state, words):
+    """The transmit die driving the line into the receive pad; words launched on the falling word clock."""
+    frame = corner.frame_s
+    clock = [(0.0, 0.0)]
+    for index in range(len(words) + 1):
+        rise = BLOCK_LEAD_S + index * frame
+        clock += [(rise, 0.0), (rise + EDGE_S, corner.vdd), (rise + frame / 2, corner.vdd),
+                  (rise + frame / 2 + EDGE_S, 0.0)]
+    lines = [deck_head(corner, f"serialiser at {corner.name}"), *bias_lines(codes),
+             f"Vwclk wclk_src 0 {pwl(clock)}", f"Rwclk wclk_src wclk {SOURCE_OHM}"]
+    for bit in range(8):
+        bits = [word[bit] for word in words]
+        lines += [f"Vd{bit} dsrc{bit} 0 {nrz(bits, BLOCK_LEAD_S - frame / 2, frame, EDGE_S, corner.vdd)}",
+                  f"Rd{bit} dsrc{bit} d{bit} {SOURCE_OHM}"]
+    lines += ["Xtx d0 d1 d2 d3 d4 d5 d6 d7 wclk vrefn_tx vrefp_tx v_tx vdd_tx 0 tx_die",
+              "Xch a_tx v_tx b_tx a_rx v_rx b_rx interposer", "Cv_rx v_rx 0 {150f*cap_rx}",
+              "Ra_tx a_tx 0 50", "Rb_tx b_tx 0 50", "Ca_rx a_rx 0 {150f*cap_rx}", "Cb_rx b_rx 0 {150f*cap_rx}",
+              *initial_lines(corner, state),
+              f".tran 1p {BLOCK_LEAD_S + (len(words) + 1.5) * frame:.4e} 0 1p uic", ".control", "run",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata serialiser.txt v(xtx.xser.sel) v(xtx.sout) "
+              + " ".join(f"v(xtx.xser.{node})" for node in SERIALISER_NODES[:-1]),
+              "echo run_done", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def serialiser(corner, after_s=50e-12, settle_frames=2):
+    """Walking one and walking zero; bumps on the chain nodes that stay still around each release."""
+    prepare(corner)
+    codes, delays = choose_codes(corner, corner.ui_s)
+    state = bias_state(corner, codes)
+    words = WALKING
+    run_spice(corner, "serialiser", serialiser_deck(corner, codes, state, words))
+    time, vectors = read_wrdata(corner.folder / "serialiser.txt", SERIALISER_VECTORS)
+    level = corner.vdd / 2
+    releases = crossings(time, vectors["sel"], level, False)
+    releases = releases[releases > BLOCK_LEAD_S + settle_frames * corner.frame_s]
+    if len(releases) < len(words) - settle_frames:
+        raise MeasureError(f"{len(releases)} releases for {len(words) - settle_frames} frames")
+    windows = [(at - 10e-12, at + after_s) for at in releases[:len(words) - settle_frames]]
+    bumps = [still_bump(time, vectors[node], level, windows) for node in SERIALISER_NODES]
+    eye = eye_height(time, vectors["sout"], words[settle_frames:], corner.frame_s, level,
+                     start=releases[0] - 10e-12)
+    return {"code_tx": codes[0], "unit_tx_ps": 1e12 * delays[0], "sout_eye_mv": 1e3 * eye,
+            "bump_pct": 100 * max(bumps) / corner.vdd, "bump_node": int(np.argmax(bumps))}

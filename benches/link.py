@@ -22,7 +22,8 @@ from simulation import BenchError, corner_from_environment, corner_from_folder  
 # ------------------------------------------------------------------------------
 
 
-BENCHES = {"lane": lane.lane, "pulse": blocks.pulse, "dac": blocks.dac}
+BENCHES = {"lane": lane.lane, "pulse": blocks.pulse, "dac": blocks.dac, "deserialiser": blocks.deserialiser,
+           "serialiser": blocks.serialiser}
 
 
 

@@ -76,6 +76,12 @@ def release_after_d7(time, select, chain_input, level, stops, words):
     return np.array(gaps)
 
 
+def event_delays(time, signal, level, rising, stops):
+    """Time from each STOP to the signal's next crossing in one direction."""
+    edges = crossings(time, signal, level, rising)
+    return np.array([first_after(edges, at, "edge after STOP") - at for at in stops])
+
+
 # ------------------------------------------------------------------------------
 # Sampling point
 # ------------------------------------------------------------------------------
@@ -121,6 +127,14 @@ def sample_windows(time, nodes, capture, level, stops, words, ui):
                                            f"front behind D{bit} at node {node - 1}")
                 late[frame, bit] = trail - sampled
     return early, late
+
+
+def pilot_after_release(time, nodes, select, level, stops, ui):
+    """From each release to the next frame's pilot at node 0, the loop that must close between frames."""
+    edges = [both_ways(time, node, level) for node in nodes]
+    releases = crossings(time, select, level, False)
+    return np.array([pilot_fronts(edges, stops[index + 1], ui)[0] - first_after(releases, stops[index], "release")
+                     for index in range(len(stops) - 1)])
 
 
 def sample_offsets(early, late):
@@ -195,4 +209,20 @@ def lane_timing(folder, words, vdd_rx, ui, start):
             "sample_early_ps": 1e12 * float(np.nanmin(early)), "sample_late_ps": 1e12 * float(np.nanmin(late)),
             "release_after_d7_ps": 1e12 * float(np.min(release_after_d7(time, vectors["sel"], vectors["din"], level,
                                                                           stops, words))),
+            "frz_dip_pct": 100 * rail_excursion(time, vectors["frz"], vdd_rx, start) / vdd_rx,
+            "stop_to_capture_ps": 1e12 * float(np.max(event_delays(time, vectors["cap"], level, True, stops))),
+            "stop_to_release_ps": 1e12 * float(np.max(event_delays(time, vectors["sel"], level, False, stops))),
+            "pilot_after_release_ps": 1e12 * float(np.min(pilot_after_release(time, nodes, vectors["sel"], level,
+                                                                                stops, ui)))}
+
+
+def chain_bumps(folder, vdd_rx, start, frames, after_s=60e-12):
+    """Worst bump on a latch node that stays still from STOP until after_s past release, and the dip of frz."""
+    time, vectors = read_wrdata(folder / LANE_FILE, list(LANE_PROBES))
+    level = vdd_rx / 2
+    stops = stop_edges(time, vectors["stop"], level, start, frames)
+    releases = crossings(time, vectors["sel"], level, False)
+    windows = [(at, first_after(releases, at, "release") + after_s) for at in stops]
+    bumps = [still_bump(time, vectors[f"node{node}"], level, windows) for node in range(1, 9)]
+    return {"bump_pct": 100 * max(bumps) / vdd_rx, "bump_node": 1 + int(np.argmax(bumps)),
             "frz_dip_pct": 100 * rail_excursion(time, vectors["frz"], vdd_rx, start) / vdd_rx}

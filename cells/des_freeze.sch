@@ -114,6 +114,7 @@ C {lab_pin.sym} 920 930 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 900 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {1 fin: as the pmos} 970 890 0 0 0.2 0.2 {}
 T {selb = NOT((stop AND NOT rel) OR frz OR rst)} 1800 -260 0 0 0.25 0.25 {}
+T {The frz devices sit away from selb, whose falling edge pulled frz below ground through them.} 1800 -230 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 1800 -200 0 0 {name=Ps1 model=pmos_rvt l=20n nfin=8}
 C {lab_pin.sym} 1820 -170 0 1 {name=l65 sig_type=std_logic lab=ys1}
 C {lab_pin.sym} 1780 -200 0 0 {name=l66 sig_type=std_logic lab=rst}
@@ -122,13 +123,13 @@ C {lab_pin.sym} 1820 -200 0 1 {name=l68 sig_type=std_logic lab=vdd}
 T {8 fins: series stack drives 9 mux gates} 1870 -210 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 1800 -100 0 0 {name=Ps2 model=pmos_rvt l=20n nfin=8}
 C {lab_pin.sym} 1820 -70 0 1 {name=l69 sig_type=std_logic lab=ys2}
-C {lab_pin.sym} 1780 -100 0 0 {name=l70 sig_type=std_logic lab=stop}
+C {lab_pin.sym} 1780 -100 0 0 {name=l70 sig_type=std_logic lab=frz}
 C {lab_pin.sym} 1820 -130 0 1 {name=l71 sig_type=std_logic lab=ys1}
 C {lab_pin.sym} 1820 -100 0 1 {name=l72 sig_type=std_logic lab=vdd}
 T {8 fins: as Ps1} 1870 -110 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 1800 0 0 0 {name=Ps3 model=pmos_rvt l=20n nfin=8}
 C {lab_pin.sym} 1820 30 0 1 {name=l73 sig_type=std_logic lab=selb}
-C {lab_pin.sym} 1780 0 0 0 {name=l74 sig_type=std_logic lab=frz}
+C {lab_pin.sym} 1780 0 0 0 {name=l74 sig_type=std_logic lab=stop}
 C {lab_pin.sym} 1820 -30 0 1 {name=l75 sig_type=std_logic lab=ys2}
 C {lab_pin.sym} 1820 0 0 1 {name=l76 sig_type=std_logic lab=vdd}
 T {8 fins: as Ps1} 1870 -10 0 0 0.2 0.2 {}
@@ -139,21 +140,21 @@ C {lab_pin.sym} 1820 70 0 1 {name=l79 sig_type=std_logic lab=ys1}
 C {lab_pin.sym} 1820 100 0 1 {name=l80 sig_type=std_logic lab=vdd}
 T {8 fins: release path, bypasses stop and frz} 1870 90 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 1800 200 0 0 {name=Ns1 model=nmos_rvt l=20n nfin=8}
-C {lab_pin.sym} 1820 170 0 1 {name=l81 sig_type=std_logic lab=selb}
+C {lab_pin.sym} 1820 170 0 1 {name=l81 sig_type=std_logic lab=ys3}
 C {lab_pin.sym} 1780 200 0 0 {name=l82 sig_type=std_logic lab=stop}
-C {lab_pin.sym} 1820 230 0 1 {name=l83 sig_type=std_logic lab=ys3}
+C {lab_pin.sym} 1820 230 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 200 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {8 fins: freeze edge, the timed one} 1870 190 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 1800 300 0 0 {name=Ns2 model=nmos_rvt l=20n nfin=4}
-C {lab_pin.sym} 1820 270 0 1 {name=l85 sig_type=std_logic lab=selb}
+C {lab_pin.sym} 1820 270 0 1 {name=l85 sig_type=std_logic lab=ys3}
 C {lab_pin.sym} 1780 300 0 0 {name=l86 sig_type=std_logic lab=frz}
-C {lab_pin.sym} 1820 330 0 1 {name=l87 sig_type=std_logic lab=ys3}
+C {lab_pin.sym} 1820 330 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 300 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {4 fins: holds the freeze} 1870 290 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 1800 400 0 0 {name=Ns3 model=nmos_rvt l=20n nfin=8}
-C {lab_pin.sym} 1820 370 0 1 {name=l89 sig_type=std_logic lab=ys3}
+C {lab_pin.sym} 1820 370 0 1 {name=l89 sig_type=std_logic lab=selb}
 C {lab_pin.sym} 1780 400 0 0 {name=l90 sig_type=std_logic lab=relb}
-C {lab_pin.sym} 1820 430 0 1 {name=l91 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 430 0 1 {name=l91 sig_type=std_logic lab=ys3}
 C {lab_pin.sym} 1820 400 0 1 {name=l92 sig_type=std_logic lab=vss}
 T {8 fins: in series with the freeze edge} 1870 390 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 1800 500 0 0 {name=Ns4 model=nmos_rvt l=20n nfin=2}

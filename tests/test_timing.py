@@ -183,3 +183,14 @@ def test_lane_timing_refuses_missing_and_garbled_file(tmp_path):
     (tmp_path / timing.LANE_FILE).write_text("time a b\n0 1 2\n1e-12 1 2\n2e-12 1 2\n")
     with pytest.raises(MeasureError):
         timing.lane_timing(tmp_path, WORDS, HIGH, UNIT, 0)
+
+
+def test_event_delays_and_pilot_after_release():
+    time, nodes, capture, stops = chain(WORDS)
+    delays = timing.event_delays(time, capture, HALF, True, stops)
+    assert delays == pytest.approx([0.5 * UNIT - 20e-12] * 3, abs=0.3e-12)
+    select = ramp(time, [at for stop in stops for at in (stop + 10e-12, stop + 100e-12)])
+    gaps = timing.pilot_after_release(time, nodes, select, HALF, stops, UNIT)
+    assert gaps == pytest.approx([12 * UNIT - 8 * UNIT - 120e-12] * 2, abs=0.3e-12)
+    with pytest.raises(MeasureError):
+        timing.event_delays(time, capture, HALF, True, [time[-1] - 1e-12])

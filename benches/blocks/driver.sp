@@ -1,16 +1,11 @@
-orpwaft driver block at typical
+orpwaft driver block at the corner
 * ==============================================================================
-* driver_tt.sp    Driver output resistance and far-end pad eye
+* driver.sp    Driver output resistance and far-end pad eye
 * ==============================================================================
 
-.param wire_scale=1 res_tx=1 cap_tx=1
-.param supply=0.7
+.param supply={vdd}
 .csparam supply={supply}
-.temp 25
 
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.include ../../build/cells/tx_drv.spice
-.include ../../build/cells/rx_amp.spice
 .include ../../build/spice/driver.sp
 .include ../../build/spice/receiver.sp
 .include ../../channel/interposer.sp
@@ -19,7 +14,7 @@ orpwaft driver block at typical
 * Supplies
 * ------------------------------------------------------------------------------
 Vdrive     vdd_drive  0           {supply}
-Vrx        vdd_rx     0           {supply}
+Vrx        vdd_rx     0           {vdd_rx}
 
 * ------------------------------------------------------------------------------
 * Stimulus

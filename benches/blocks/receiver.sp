@@ -1,16 +1,12 @@
-orpwaft receiver block at typical
+orpwaft receiver block at the corner
 * ==============================================================================
-* receiver_tt.sp    Receiver pulse widths, edges and supply current
+* receiver.sp    Receiver pulse widths, edges and supply current
 * ==============================================================================
 
-.param wire_scale=1 res_tx=1 cap_tx=1
-.param supply=0.7 swing=0.7
+.param supply={vdd_rx} swing={vdd}
 .csparam supply={supply}
 .csparam swing={swing}
-.temp 25
 
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.include ../../build/cells/rx_amp.spice
 .include ../../build/spice/receiver.sp
 .include ../../channel/interposer.sp
 
