@@ -216,13 +216,14 @@ def lane_timing(folder, words, vdd_rx, ui, start):
                                                                                 stops, ui)))}
 
 
-def chain_bumps(folder, vdd_rx, start, frames, after_s=60e-12):
-    """Worst bump on a latch node that stays still from STOP until after_s past release, and the dip of frz."""
+def chain_bumps(folder, vdd_rx, start, frames, before_s=10e-12, after_s=60e-12):
+    """Worst bump on a latch node that stays still around each release, and the dip of frz."""
     time, vectors = read_wrdata(folder / LANE_FILE, list(LANE_PROBES))
     level = vdd_rx / 2
     stops = stop_edges(time, vectors["stop"], level, start, frames)
     releases = crossings(time, vectors["sel"], level, False)
-    windows = [(at, first_after(releases, at, "release") + after_s) for at in stops]
+    windows = [(release - before_s, release + after_s)
+               for release in (first_after(releases, at, "release") for at in stops)]
     bumps = [still_bump(time, vectors[f"node{node}"], level, windows) for node in range(1, 9)]
     return {"bump_pct": 100 * max(bumps) / vdd_rx, "bump_node": 1 + int(np.argmax(bumps)),
             "frz_dip_pct": 100 * rail_excursion(time, vectors["frz"], vdd_rx, start) / vdd_rx}

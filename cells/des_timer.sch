@@ -7,7 +7,7 @@ E {}
 T {================================================================
 des_timer.sch    Capture clock, clear and boost drivers
 ================================================================} -400 -300 0 0 0.3 0.3 {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=stop}
+C {ipin.sym} -400 0 0 0 {name=p1 lab=stopb}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=sel}
 C {opin.sym} -400 80 0 0 {name=p3 lab=cap}
 C {opin.sym} -400 120 0 0 {name=p4 lab=clr}
@@ -17,27 +17,16 @@ C {opin.sym} -400 240 0 0 {name=p7 lab=boostb}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=vss}
 T {capture clock} 0 -260 0 0 0.25 0.25 {}
-C {asap7_pfet.sym} 0 -200 0 0 {name=Pk1 model=pmos_rvt l=20n nfin=4}
-C {lab_pin.sym} 20 -170 0 1 {name=l1 sig_type=std_logic lab=capb}
-C {lab_pin.sym} -20 -200 0 0 {name=l2 sig_type=std_logic lab=stop}
-C {lab_pin.sym} 20 -230 0 1 {name=l3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 -200 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {4 fins: first stage of the clock buffer} 70 -210 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 0 -100 0 0 {name=Nk1 model=nmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 20 -130 0 1 {name=l5 sig_type=std_logic lab=capb}
-C {lab_pin.sym} -20 -100 0 0 {name=l6 sig_type=std_logic lab=stop}
-C {lab_pin.sym} 20 -70 0 1 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 -100 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {2 fins: as the pmos} 70 -110 0 0 0.2 0.2 {}
+T {One inversion from stopb: two plain stages fewer after the starved STOP stage keep capture at the window centre at ss.} 0 -230 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 0 0 0 0 {name=Pk2 model=pmos_rvt l=20n nfin=8}
 C {lab_pin.sym} 20 30 0 1 {name=l9 sig_type=std_logic lab=cap}
-C {lab_pin.sym} -20 0 0 0 {name=l10 sig_type=std_logic lab=capb}
+C {lab_pin.sym} -20 0 0 0 {name=l10 sig_type=std_logic lab=stopb}
 C {lab_pin.sym} 20 -30 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {8 fins: eight flops and the strobe} 70 -10 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 0 100 0 0 {name=Nk2 model=nmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 20 70 0 1 {name=l13 sig_type=std_logic lab=cap}
-C {lab_pin.sym} -20 100 0 0 {name=l14 sig_type=std_logic lab=capb}
+C {lab_pin.sym} -20 100 0 0 {name=l14 sig_type=std_logic lab=stopb}
 C {lab_pin.sym} 20 130 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 100 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {4 fins: falling edge is not timed} 70 90 0 0 0.2 0.2 {}

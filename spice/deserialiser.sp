@@ -72,7 +72,7 @@ Xflop7  tap7   cap   q0 spare7 vdd vss des_flop
 * ------------------------------------------------------------------------------
 Xstop    tap8  vrefp stop stopb vdd vss                   des_stop
 Xfreeze  stop  stopb rel rst sel selb vdd vss             des_freeze
-Xtimer   stop  sel   cap clr clrb boost boostb vdd vss    des_timer
+Xtimer   stopb sel   cap clr clrb boost boostb vdd vss    des_timer
 Xrelease sel   vrefn vrefp rel vdd vss stop               des_delay
 Xstrobe  cap   strobe vdd vss                             des_strobe
 
