@@ -8,7 +8,7 @@ from chains import CODE_BITS, chain_lines, choose_codes, step_at, sweep_figures,
 from measure import MeasureError, bit_errors, captured_words, crossings, eye_height, frame_slots, read_wrdata
 from simulation import (DIES, EDGE_S, SOURCE_OHM, bias_lines, bias_state, deck_head, guess_lines, half_supply,
                         initial_lines, meas_values, nrz, prepare, pwl, run_spice)
-from timing import chain_bumps, lane_timing, probe_lines, still_bump
+from timing import chain_bumps, lane_timing, last_before, probe_lines, settle_time, still_bump
 
 PULSE_UNITS = 9
 
@@ -166,15 +166,23 @@ def serialiser(corner, after_s=50e-12, settle_frames=2):
     state = bias_state(corner, codes)
     words = WALKING
     run_spice(corner, "serialiser", serialiser_deck(corner, codes, state, words))
-    time, vectors = read_wrdata(corner.folder / "serialiser.txt", SERIALISER_VECTORS)
-    level = corner.vdd / 2
+    return {"code_tx": codes[0], "unit_tx_ps": 1e12 * delays[0],
+            **serialiser_figures(corner.folder, corner.vdd, corner.frame_s, words, after_s, settle_frames)}
+
+
+def serialiser_figures(folder, vdd, frame_s, words, after_s, settle_frames):
+    time, vectors = read_wrdata(folder / "serialiser.txt", SERIALISER_VECTORS)
+    level = vdd / 2
     releases = crossings(time, vectors["sel"], level, False)
-    releases = releases[releases > BLOCK_LEAD_S + settle_frames * corner.frame_s]
+    releases = releases[releases > BLOCK_LEAD_S + settle_frames * frame_s]
     if len(releases) < len(words) - settle_frames:
         raise MeasureError(f"{len(releases)} releases for {len(words) - settle_frames} frames")
     windows = [(at - 10e-12, at + after_s) for at in releases[:len(words) - settle_frames]]
     bumps = [still_bump(time, vectors[node], level, windows) for node in SERIALISER_NODES]
-    eye = eye_height(time, vectors["sout"], words[settle_frames:], corner.frame_s, level,
-                     start=releases[0] - 10e-12)
-    return {"code_tx": codes[0], "unit_tx_ps": 1e12 * delays[0], "sout_eye_mv": 1e3 * eye,
-            "bump_pct": 100 * max(bumps) / corner.vdd, "bump_node": int(np.argmax(bumps))}
+    loads = crossings(time, vectors["sel"], level, True)
+    starts = [last_before(loads, at, "load") for at in releases[:len(words) - settle_frames]]
+    load = np.nanmax([settle_time(time, vectors[node], start, at, vdd) for start, at in zip(starts, releases)
+                      for node in SERIALISER_NODES[1:-2]])
+    eye = eye_height(time, vectors["sout"], words[settle_frames:], frame_s, level, start=releases[0] - 10e-12)
+    return {"sout_eye_mv": 1e3 * eye, "bump_pct": 100 * max(bumps) / vdd, "bump_node": int(np.argmax(bumps)),
+            "load_ps": 1e12 * float(load), "en_low_ps": 1e12 * float(np.min(np.array(releases[:len(starts)]) - starts))}

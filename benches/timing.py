@@ -159,6 +159,22 @@ def worst_signed(values):
 # Still nodes
 # ------------------------------------------------------------------------------
 
+def settle_time(time, signal, start, stop, supply, share=0.1):
+    """Time from start until a node that moves across mid-supply last enters the band within share of
+    the rail it ends at; nan when it ends on the side it started on."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {1e12 * start:.0f} to {1e12 * stop:.0f} ps lies outside the waveform")
+    first, last = np.interp([start, stop], time, signal)
+    if (first > supply / 2) == (last > supply / 2):
+        return float("nan")
+    rising = last > supply / 2
+    edges = crossings(time, signal, supply * (1 - share) if rising else supply * share, rising)
+    edges = edges[(edges > start) & (edges <= stop)]
+    if len(edges) == 0:
+        raise MeasureError(f"a node moving after {1e12 * start:.0f} ps never settles before {1e12 * stop:.0f} ps")
+    return float(edges[-1] - start)
+
+
 def still_bump(time, signal, level, windows):
     """Largest move from its starting value of a node that does not cross level inside a window; windows
     where it crosses are skipped, so a node that switches everywhere gives 0."""
@@ -210,6 +226,7 @@ def lane_timing(folder, words, vdd_rx, ui, start):
             "release_after_d7_ps": 1e12 * float(np.min(release_after_d7(time, vectors["sel"], vectors["din"], level,
                                                                           stops, words))),
             "frz_dip_pct": 100 * rail_excursion(time, vectors["frz"], vdd_rx, start) / vdd_rx,
+            "stop_to_freeze_ps": 1e12 * float(np.max(event_delays(time, vectors["sel"], level, True, stops))),
             "stop_to_capture_ps": 1e12 * float(np.max(event_delays(time, vectors["cap"], level, True, stops))),
             "stop_to_release_ps": 1e12 * float(np.max(event_delays(time, vectors["sel"], level, False, stops))),
             "pilot_after_release_ps": 1e12 * float(np.min(pilot_after_release(time, nodes, vectors["sel"], level,

@@ -194,3 +194,33 @@ def test_event_delays_and_pilot_after_release():
     assert gaps == pytest.approx([12 * UNIT - 8 * UNIT - 120e-12] * 2, abs=0.3e-12)
     with pytest.raises(MeasureError):
         timing.event_delays(time, capture, HALF, True, [time[-1] - 1e-12])
+
+
+def test_settle_time_known_edge_and_still_node():
+    time = np.arange(0, 200e-12, STEP)
+    rising = np.clip((time - 50e-12) / 20e-12, 0, 1) * HIGH
+    assert timing.settle_time(time, rising, 20e-12, 150e-12, HIGH) == pytest.approx(48e-12, abs=0.2e-12)
+    falling = HIGH - rising
+    assert timing.settle_time(time, falling, 20e-12, 150e-12, HIGH) == pytest.approx(48e-12, abs=0.2e-12)
+    assert np.isnan(timing.settle_time(time, np.zeros_like(time), 20e-12, 150e-12, HIGH))
+    with pytest.raises(MeasureError):
+        timing.settle_time(time, rising, 20e-12, 300e-12, HIGH)
+
+
+def test_lane_timing_reads_its_columns_in_order(tmp_path):
+    time, nodes, capture, stops = chain(WORDS, late_ps=6.0)
+    stop = ramp(time, [at for stop in stops for at in (stop, stop + 150e-12)])
+    select = ramp(time, [at for stop in stops for at in (stop + 10e-12, stop + 110e-12)])
+    rel = ramp(time, [at for stop in stops for at in (stop + 100e-12, stop + 170e-12)])
+    freeze = np.where(time > stops[0] + 5e-12, -0.07, 0.0)
+    columns = {"din": nodes[0], **{f"node{node}": nodes[node] for node in range(1, 9)}, "stop": stop, "rel": rel,
+               "sel": select, "cap": capture, "frz": freeze}
+    rows = np.column_stack([time, *(columns[name] for name in timing.LANE_PROBES)])
+    (tmp_path / timing.LANE_FILE).write_text("time " + " ".join(timing.LANE_PROBES.values()) + "\n"
+                                             + "\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows))
+    figures = timing.lane_timing(tmp_path, WORDS, HIGH, UNIT, 0.0)
+    assert figures["sample_offset_ps"] == pytest.approx(6.0, abs=0.3)
+    assert figures["stop_rel_slack_ps"] == pytest.approx(20.0, abs=0.3)
+    assert figures["release_after_d7_ps"] == pytest.approx(20 + 110 - 125, abs=0.3)
+    assert figures["frz_dip_pct"] == pytest.approx(10.0, abs=0.1)
+    assert figures["stop_to_capture_ps"] == pytest.approx(0.5 * 125 - 20 + 6, abs=0.3)
