@@ -76,10 +76,11 @@ def release_after_d7(time, select, chain_input, level, stops, words):
     return np.array(gaps)
 
 
-def event_delays(time, signal, level, rising, stops):
-    """Time from each STOP to the signal's next crossing in one direction."""
+def event_delays(time, signal, level, rising, stops, lead_s=30e-12):
+    """Time from each STOP to the signal's first crossing in one direction from lead_s before it; capture
+    and freeze can come a few picoseconds ahead of stop, because they are driven from stopb."""
     edges = crossings(time, signal, level, rising)
-    return np.array([first_after(edges, at, "edge after STOP") - at for at in stops])
+    return np.array([first_after(edges, at - lead_s, "edge near STOP") - at for at in stops])
 
 
 # ------------------------------------------------------------------------------
@@ -109,8 +110,8 @@ def sample_windows(time, nodes, capture, level, stops, words, ui):
     captures = crossings(time, capture, level, True)
     early, late = np.full((len(stops), 8), np.nan), np.full((len(stops), 8), np.nan)
     for frame, (stop, word) in enumerate(zip(stops, words)):
-        sampled = first_after(captures, stop, "capture")
         pilot = pilot_fronts(edges, stop, ui)
+        sampled = first_after(captures, pilot[8], "capture")
         unit = (pilot[8] - pilot[0]) / 8
         slots = [1, *word, 0]
         for bit in range(8):
