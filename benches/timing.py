@@ -96,7 +96,8 @@ def pilot_fronts(edges, stop, ui):
 
 
 def sample_windows(time, nodes, capture, level, stops, words, ui):
-    """Early and late side of each bit's window at its latch node, one row a frame.
+    """Early and late side of each bit's window at its latch node, one row a frame, against the first
+    capture clock edge after the pilot crosses node 8.
 
     Dk sits on node 7-k at capture. Its window opens when its leading front crosses that node, and
     closes when the front behind it would, taken as that front's crossing of the node before plus the
