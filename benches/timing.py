@@ -177,9 +177,9 @@ def settle_time(time, signal, start, stop, supply, share=0.1):
     return float(edges[-1] - start)
 
 
-def still_bump(time, signal, level, windows):
-    """Largest move from its starting value of a node that does not cross level inside a window; windows
-    where it crosses are skipped, so a node that switches everywhere gives 0."""
+def still_bump(time, signal, level, windows, near=0.05):
+    """Largest move from its starting value of a node that starts within near * 2 * level of a rail and does
+    not cross level inside a window; other windows are skipped, so a node that switches everywhere gives 0."""
     worst = 0.0
     for start, stop in windows:
         inside = (time >= start) & (time <= stop)
@@ -187,7 +187,7 @@ def still_bump(time, signal, level, windows):
             raise MeasureError(f"window {1e12 * start:.0f} to {1e12 * stop:.0f} ps lies outside the waveform")
         values = signal[inside]
         first = float(np.interp(start, time, signal))
-        if np.any((values > level) != (first > level)):
+        if np.any((values > level) != (first > level)) or near * 2 * level < first < (1 - near) * 2 * level:
             continue
         worst = max(worst, float(np.max(np.abs(values - first))))
     return worst

@@ -224,3 +224,9 @@ def test_lane_timing_reads_its_columns_in_order(tmp_path):
     assert figures["release_after_d7_ps"] == pytest.approx(20 + 110 - 125, abs=0.3)
     assert figures["frz_dip_pct"] == pytest.approx(10.0, abs=0.1)
     assert figures["stop_to_capture_ps"] == pytest.approx(0.5 * 125 - 20 + 6, abs=0.3)
+
+
+def test_still_bump_skips_a_node_still_settling():
+    time = np.arange(0, 400e-12, STEP)
+    settling = np.clip(0.6 + (time - 100e-12) * 1.5e9, 0.6, HIGH)
+    assert timing.still_bump(time, settling, HALF, [(100e-12, 300e-12)]) == 0.0
