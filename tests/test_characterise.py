@@ -126,8 +126,9 @@ def test_one_run_where_both_dies_start_close(tmp_path, monkeypatch):
 
     monkeypatch.setattr(characterise, "unit_delays", delays)
     runs, slopes, _ = characterise.unit_runs(corner(tmp_path), characterise.Parameters.typical())
-    assert calls == [[35, 35]]
-    assert runs == {"tx": ([35], [125.5 * PS]), "rx": ([35], [124.6 * PS])}
+    typical = characterise.START_CODES[0]
+    assert calls == [[typical, typical]]
+    assert runs == {"tx": ([typical], [125.5 * PS]), "rx": ([typical], [124.6 * PS])}
     assert all(slope < 0 for slope in slopes)
 
 
@@ -141,9 +142,10 @@ def test_a_second_run_moves_each_die_towards_one_ui(tmp_path, monkeypatch):
     monkeypatch.setattr(characterise, "unit_delays", delays)
     runs, _, _ = characterise.unit_runs(corner(tmp_path, "7nm_SS.pm", process_rx=1),
                                         characterise.Parameters.typical())
-    assert calls[0] == [52, 19]
-    assert calls[1][0] > 52 and calls[1][1] < 19
-    assert runs["tx"][0] == [52, calls[1][0]]
+    slow, fast = characterise.START_CODES[-1], characterise.START_CODES[1]
+    assert calls[0] == [slow, fast]
+    assert calls[1][0] > slow and calls[1][1] < fast
+    assert runs["tx"][0] == [slow, calls[1][0]]
 
 
 def test_a_run_from_power_up_is_left_out_of_the_fit():
