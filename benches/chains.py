@@ -12,6 +12,8 @@ CHAIN_TAP = "des_tap"
 WIRE_FF = "0.15f"
 FIRST_CODES = (32, 40)
 SEARCH_STEPS = 8
+TRAIN_FRONTS = 6
+TRAIN_TIMED  = 4          # even, so rising and falling fronts weigh alike
 
 
 def chain_lines(die, supply, suffix, first, units):
@@ -30,35 +32,64 @@ def chain_lines(die, supply, suffix, first, units):
     return lines
 
 
-def chain_deck(corner, codes, slowest_s, state):
-    """A short chain of real units on each die, fed through a source impedance, at one code a die."""
+def chain_deck(corner, codes, slowest_s, state, train_s=None):
+    """A short chain of real units on each die, fed through a source impedance, at one code a die.
+
+    A lone rising and falling front go first. With train_s a train of TRAIN_FRONTS alternating fronts
+    follows, one every train_s, as the data drives the chains at the trimmed code."""
     hold = 1.3 * (CHAIN_UNITS - 1) * slowest_s
     rise, fall = 50e-12, 50e-12 + hold
+    train = [fall + hold + index * train_s for index in range(TRAIN_FRONTS)] if train_s else []
+    stop = (train[-1] if train else fall) + hold
     lines = [deck_head(corner, f"unit chains at codes {codes[0]} and {codes[1]}"), *bias_lines(codes),
              *guess_lines(state)]
     for die, supply, suffix in DIES:
         level = corner.vdd if die == "tx" else corner.param("vdd_rx")
         points = [(0, 0), (rise, 0), (rise + EDGE_S, level), (fall, level), (fall + EDGE_S, 0)]
+        for index, start in enumerate(train):
+            before, after = (0, level) if index % 2 == 0 else (level, 0)
+            points += [(start, before), (start + EDGE_S, after)]
         lines += [f"Vin_{die} src_{die} 0 {pwl(points)}", f"Rin_{die} src_{die} in_{die} {SOURCE_OHM}"]
         lines += chain_lines(die, supply, suffix, f"in_{die}", CHAIN_UNITS)
-    lines += [f".tran 1p {fall + hold:.4e} 0 1p", ".control", "run"]
+    lines += [f".tran 1p {stop:.4e} 0 1p", ".control", "run"]
     for die, _, _ in DIES:
         half = half_supply(corner, die)
-        for edge in (1, 2):
+        for edge in (1, 2, *train_crossings(train_s)):
             lines.append(f"meas tran t{edge}a_{die} when v(u1_{die})={half} cross={edge}")
             lines.append(f"meas tran t{edge}b_{die} when v(u{CHAIN_UNITS - 2}_{die})={half} cross={edge}")
     lines += ["echo run_done", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
+def train_crossings(train_s):
+    """Crossings of the train's timed fronts: the last TRAIN_TIMED, each one train_s after another front."""
+    if not train_s:
+        return []
+    return list(range(3 + TRAIN_FRONTS - TRAIN_TIMED, 3 + TRAIN_FRONTS))
+
+
+def mean_unit(found, die, crossings):
+    spans = CHAIN_UNITS - 3
+    return sum(found[f"t{edge}b_{die}"] - found[f"t{edge}a_{die}"] for edge in crossings) / spans / len(crossings)
+
+
 def unit_delays(corner, codes, slowest_s=250e-12):
-    """Each die's unit delay, the mean of a rising and a falling wave front over the middle units."""
+    """Each die's unit delay, the mean of a rising and a falling lone wave front over the middle units."""
     state = bias_state(corner, codes)
     text = run_spice(corner, f"chain_{codes[0]}_{codes[1]}", chain_deck(corner, codes, slowest_s, state))
     found = meas_values(text, [f"t{edge}{end}_{die}" for die, _, _ in DIES for edge in (1, 2) for end in "ab"])
-    spans = CHAIN_UNITS - 3
-    return [0.5 * sum(found[f"t{edge}b_{die}"] - found[f"t{edge}a_{die}"] for edge in (1, 2)) / spans
-            for die, _, _ in DIES]
+    return [mean_unit(found, die, (1, 2)) for die, _, _ in DIES]
+
+
+def train_delays(corner, codes, slowest_s, train_s):
+    """Each die's unit delay for lone fronts and for a train of fronts train_s apart, as two lists."""
+    state = bias_state(corner, codes)
+    text = run_spice(corner, f"train_{codes[0]}_{codes[1]}", chain_deck(corner, codes, slowest_s, state, train_s))
+    crossings = train_crossings(train_s)
+    found = meas_values(text, [f"t{edge}{end}_{die}" for die, _, _ in DIES for edge in (1, 2, *crossings)
+                               for end in "ab"])
+    return ([mean_unit(found, die, (1, 2)) for die, _, _ in DIES],
+            [mean_unit(found, die, crossings) for die, _, _ in DIES])
 
 
 def choose_codes(corner, target_s):

@@ -13,7 +13,7 @@ from simulation import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNNER = ROOT / "tests/cocotb/runner.py"
-CASES = ["clean", "dead_lane", "two_dead_lanes", "ring_out_of_reach", "no_lane_passes", "weak_lane",
+CASES = ["ring_trim", "clean", "dead_lane", "two_dead_lanes", "ring_out_of_reach", "no_lane_passes", "weak_lane",
          "drift_retrim", "realign", "transmit_die_silent"]
 TRAINED = ["clean", "dead_lane", "weak_lane", "drift_retrim", "realign"]
 MINUTES = 20
@@ -25,12 +25,15 @@ def folder():
     return place
 
 
-def run_module(place, module, environment):
-    """One cocotb module in Icarus, its output kept in its own log; returns its results file's text."""
+def run_module(place, module, environment, case=None):
+    """One cocotb module in Icarus, or one case of it, its output kept in its own log; returns its results
+    file's text."""
     results = place / f"{module}.xml"
     log = place / f"{module}.log"
     results.unlink(missing_ok=True)
     command = [sys.executable, str(RUNNER), module, "--build", str(place / f"{module}_build"), "--results", str(results)]
+    if case:
+        command += ["--case", case]
     with open(log, "w") as handle:
         try:
             done = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT, timeout=MINUTES * 60,
@@ -71,6 +74,23 @@ def cases(place, environment=None):
         print(f"case {case}: {'pass' if found[case]['passed'] else 'FAIL'}, word clocks {entry.get('word_clocks')}",
               file=sys.stderr)
     return found
+
+
+def ring_codes(place, environment):
+    """The transmit code and receive ring code that the ring trims choose, from the ring_trim case alone."""
+    figures = place / "cases.jsonl"
+    figures.unlink(missing_ok=True)
+    outcomes = case_outcomes(run_module(place, "logic_cases", {**environment, "ORPWAFT_CASE_FIGURES": str(figures)},
+                                        case="ring_trim"))
+    passed = [value for name, value in outcomes.items() if name.split(".")[-1] == "ring_trim"]
+    entries = [entry for entry in read_lines(figures) if entry.get("case") == "ring_trim"]
+    if len(passed) != 1 or len(entries) != 1:
+        raise BenchError(f"the ring_trim case did not run once; see {place / 'logic_cases.log'}")
+    entry = entries[0]
+    codes = {name: entry.get(name) for name in ("tx_code", "rx_ring_code")}
+    if not all(isinstance(code, int) and 0 <= code <= 63 for code in codes.values()):
+        raise BenchError(f"the ring_trim case recorded no codes: {entry}")
+    return {**codes, "passed": passed[0] and entry.get("passed") is True}
 
 
 def logic():

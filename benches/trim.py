@@ -7,12 +7,18 @@ unit is a smooth function of its gate drive, so the map is a polynomial of log d
 the two starving gate drives, which holds any slip of the DAC's own steps."""
 
 import math
+import os
 import re
+from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 
+import clock
+import logic
 import measure
-from chains import step_at, sweep_figures, unit_delays
+from chains import step_at, sweep_figures, train_delays, unit_delays
+from model import Parameters
 from simulation import (CODE_BITS, DIES, EDGE_S, SOURCE_OHM, BenchError, bias_lines, bias_state, deck_head,
                         half_supply, initial_lines, meas_values, nrz, prepare, pwl, run_spice)
 
@@ -26,6 +32,8 @@ LINE_OHM = 50
 START_S = 0.1e-9
 GUESS_S = {"tx": 1.6e-9, "rx": 0.3e-9}
 ALTERNATE = [0, 1, 0, 1, 0, 1, 0, 1]
+REFINE_LIMIT = 3
+PACKAGE = Path(__file__).resolve().parent.parent / "rtl/orpwaft_pkg.sv"
 
 
 def supply_of(corner, die):
@@ -124,9 +132,9 @@ def front_spacing(times):
 # Real chains at the chosen code
 # ------------------------------------------------------------------------------
 
-def serialiser_lines(corner, code, clock):
+def serialiser_lines(corner, codes, clock):
     level = corner.vdd
-    return [*bias_lines([code, code]), f"Vwclk wclk_src 0 {clock}", f"Rwclk wclk_src wclk {SOURCE_OHM}",
+    return [*bias_lines(codes), f"Vwclk wclk_src 0 {clock}", f"Rwclk wclk_src wclk {SOURCE_OHM}",
             *(f"Vd{bit} dsrc{bit} 0 {level * value}\nRd{bit} dsrc{bit} d{bit} {SOURCE_OHM}"
               for bit, value in enumerate(ALTERNATE)),
             "Xtx d0 d1 d2 d3 d4 d5 d6 d7 wclk vrefn_tx vrefp_tx v_tx vdd_tx 0 tx_die",
@@ -135,15 +143,16 @@ def serialiser_lines(corner, code, clock):
             "Cb_rx b_rx 0 {150f*cap_rx}"]
 
 
-def serialiser_deck(corner, code, state):
+def serialiser_deck(corner, codes, state):
     """One frame of alternating bits from the transmit die into the line, from its operating point."""
     level = corner.vdd
     clock = [(0, 0), (START_S, 0), (START_S + EDGE_S, level), (START_S + corner.frame_s / 2, level),
              (START_S + corner.frame_s / 2 + EDGE_S, 0)]
     stop = START_S + 11 * corner.ui_s
-    guess = die_guess(corner, f"transmit_rest_{code}", serialiser_lines(corner, code, "0"), state, "xtx.",
+    guess = die_guess(corner, f"transmit_rest_{codes[0]}", serialiser_lines(corner, codes, "0"), state, "xtx.",
                       GUESS_S["tx"])
-    lines = [deck_head(corner, f"serialiser wave fronts at code {code}"), *serialiser_lines(corner, code, pwl(clock)),
+    lines = [deck_head(corner, f"serialiser wave fronts at code {codes[0]}"),
+             *serialiser_lines(corner, codes, pwl(clock)),
              *initial_lines(corner, state), *guess, f".tran 1p {stop:.4e} 0 1p", ".control", "run",
              f"meas tran front0 when v(xtx.sout)={half_supply(corner, 'tx')} rise=1 td={START_S:.4e}",
              "let after = front0 + 1e-12"]
@@ -178,13 +187,13 @@ def die_guess(corner, name, circuit, state, prefix, length_s):
     return [f".nodeset v({node})={value:.5g}" for node, value in sorted(guess.items())]
 
 
-def deserialiser_lines(corner, code, reset, line):
-    return [*bias_lines([code, code]), f"Vrst rst_src 0 {reset}", f"Rrst rst_src rst {SOURCE_OHM}",
+def deserialiser_lines(corner, codes, reset, line):
+    return [*bias_lines(codes), f"Vrst rst_src 0 {reset}", f"Rrst rst_src rst {SOURCE_OHM}",
             f"Vline line_src 0 {line}", f"Rline line_src v_rx {LINE_OHM}",
             "Xrx v_rx rst vrefn_rx vrefp_rx q0 q1 q2 q3 q4 q5 q6 q7 strobe vdd_rx 0 rx_die_rx"]
 
 
-def deserialiser_deck(corner, code, state):
+def deserialiser_deck(corner, codes, state):
     """A pilot and alternating bits into the receive pad, timed on latch nodes 1 to 7.
 
     The run starts from an operating point with reset held and the bias nodes clamped to their own
@@ -195,10 +204,10 @@ def deserialiser_deck(corner, code, state):
     slots = [1, *ALTERNATE, 0]
     stop = start + 10 * corner.ui_s
     reset = [(0, level), (release, level), (release + EDGE_S, 0)]
-    held = [*deserialiser_lines(corner, code, str(level), "0"), f".ic v(rst)={level} v(rst_src)={level}"]
-    guess = die_guess(corner, f"receive_reset_{code}", held, state, "xrx.", GUESS_S["rx"])
-    lines = [deck_head(corner, f"deserialiser chain at code {code}"),
-             *deserialiser_lines(corner, code, pwl(reset), nrz(slots, start, corner.ui_s, EDGE_S, level)),
+    held = [*deserialiser_lines(corner, codes, str(level), "0"), f".ic v(rst)={level} v(rst_src)={level}"]
+    guess = die_guess(corner, f"receive_reset_{codes[1]}", held, state, "xrx.", GUESS_S["rx"])
+    lines = [deck_head(corner, f"deserialiser chain at code {codes[1]}"),
+             *deserialiser_lines(corner, codes, pwl(reset), nrz(slots, start, corner.ui_s, EDGE_S, level)),
              *initial_lines(corner, state), f".ic v(rst)={level} v(rst_src)={level}", *guess,
              f".tran 1p {stop:.4e} 0 1p", ".control", "run"]
     lines += [f"meas tran node{node} when v(xrx.xdes.node{node})={half_supply(corner, 'rx')} cross=1 td={start:.4e}"
@@ -207,17 +216,18 @@ def deserialiser_deck(corner, code, state):
     return "\n".join(lines)
 
 
-def real_chain_delays(corner, code):
-    """The unit delay of the serialiser (pilot to D7 at its output) and of the deserialiser chain.
+def real_chain_delays(corner, codes):
+    """The unit delay of the serialiser (pilot to D7 at its output) at the transmit code and of the
+    deserialiser chain at the receive code.
 
     Both carry alternating bits, so every unit passes a front each UI. A unit that switched one UI
     earlier runs about 0.3 % faster than one at rest (a one-UI train through the unit chain at
     ss 105 C: 124.4 ps against 124.8 ps for a lone front), so this is the fastest data pattern."""
-    state = bias_state(corner, [code, code])
-    text = run_spice(corner, f"serialiser_{code}", serialiser_deck(corner, code, state))
+    state = bias_state(corner, codes)
+    text = run_spice(corner, f"serialiser_{codes[0]}", serialiser_deck(corner, codes, state))
     found = meas_values(text, [f"front{index}" for index in range(9)])
     transmit = front_spacing([found[f"front{index}"] for index in range(9)])
-    text = run_spice(corner, f"deserialiser_{code}", deserialiser_deck(corner, code, state))
+    text = run_spice(corner, f"deserialiser_{codes[1]}", deserialiser_deck(corner, codes, state))
     found = meas_values(text, [f"node{node}" for node in range(1, 8)])
     receive = front_spacing([found[f"node{node}"] for node in range(1, 8)])
     return transmit, receive
@@ -309,6 +319,37 @@ def delay_maps(drives, anchors):
             for die, _, _ in DIES}
 
 
+def refine(corner, drives, anchors):
+    """Each die's code nearest 125 ps on a map that holds an anchor there, and the train delay at it.
+
+    The anchor there is a chain run with a lone front and a one-UI train, so each die gets a train
+    delay at its own nearest code. A new anchor can move the nearest code, so the run repeats."""
+    trains = {die: {} for die, _, _ in DIES}
+    for _ in range(REFINE_LIMIT + 1):
+        codes = [nearest_code(delay_maps(drives, anchors)[die], TARGET_S) for die, _, _ in DIES]
+        if all(code in trains[die] for (die, _, _), code in zip(DIES, codes)):
+            return codes, trains
+        lone, train = train_delays(corner, codes, 1.3 * TARGET_S, corner.ui_s)
+        for index, (die, _, _) in enumerate(DIES):
+            anchors[die][codes[index]] = lone[index]
+            trains[die][codes[index]] = train[index]
+    raise BenchError("the code nearest 125 ps moved at every new anchor")
+
+
+def train_maps(lone_maps, codes, anchors, trains):
+    """Each die's lone-front map scaled by its train to lone ratio at its nearest code.
+
+    The data drives a front through a unit about every UI, and such a unit runs faster than one at rest,
+    so the model and the chain match take the train's delay. The ratio is measured near 125 ps only."""
+    maps = {}
+    for (die, _, _), code in zip(DIES, codes):
+        ratio = trains[die][code] / anchors[die][code]
+        if not 0.9 < ratio < 1.1:
+            raise BenchError(f"the {die} train runs {ratio:.3f} times the lone front's delay")
+        maps[die] = [ratio * delay for delay in lone_maps[die]]
+    return maps
+
+
 def write_sweep(corner, sweep, anchors, delays):
     header = "code," + ",".join(f"vrefn_{die},vrefp_{die},unit_{die}_ps,anchor_{die}_ps" for die, _, _ in DIES)
     rows = [header]
@@ -322,39 +363,113 @@ def write_sweep(corner, sweep, anchors, delays):
     (corner.folder / "trim_sweep.csv").write_text("\n".join(rows) + "\n")
 
 
+# ------------------------------------------------------------------------------
+# Ring count target and the logic's codes
+# ------------------------------------------------------------------------------
+
+def package_constant(text, name):
+    """An unsigned constant of the logic's package, plain or sized decimal (12'd509)."""
+    found = re.findall(rf"\bparameter\b[^;=]*\b{name}\s*=\s*(?:\d+'d)?(\d+)\s*;", text)
+    if len(found) != 1:
+        raise BenchError(f"the logic's package holds {len(found)} numeric values of {name}")
+    return int(found[0])
+
+
+def target_residual(fine_clocks, target, frame_s, unit_s):
+    """The loop residual that a count target takes out: both ring edges over fine_clocks word clocks."""
+    if fine_clocks <= 0 or target <= 0 or frame_s <= 0 or unit_s <= 0:
+        raise BenchError("a count target needs positive clocks, count, frame and unit")
+    return fine_clocks * frame_s / target - clock.RING_UNITS * unit_s
+
+
+def residual_left(half_periods, units, target_residual_s):
+    """Ring residual left after the count target in seconds of TU, the magnitude on the worse die."""
+    if not half_periods or len(half_periods) != len(units):
+        raise BenchError("a ring residual needs a half period and a unit delay for each die")
+    left = [(half - clock.RING_UNITS * unit - target_residual_s) / clock.RING_UNITS
+            for half, unit in zip(half_periods, units)]
+    if not all(math.isfinite(value) for value in left) or min(units) <= 0:
+        raise BenchError(f"ring residuals are not numbers: {left}")
+    return max(abs(value) for value in left)
+
+
+def model_parameters(corner, delays, residuals):
+    """The typical model with this run's unit delay at every code and loop residual of each die."""
+    typical = Parameters.typical()
+    return replace(typical, corner=corner.name, source="trim bench: sweep map and replica rings",
+                   ui_s=corner.ui_s, vdd_tx=supply_of(corner, "tx"), vdd_rx=supply_of(corner, "rx"),
+                   unit_codes={die: list(CODES) for die, _, _ in DIES},
+                   unit_delays_s={die: list(delays[die]) for die, _, _ in DIES},
+                   ring_residual_s=dict(residuals))
+
+
+def logic_codes(corner, parameters):
+    """The transmit code and the receive ring code that the logic's ring trims choose on the model."""
+    path = corner.folder / "model_parameters.json"
+    parameters.save(path)
+    place = corner.folder / "logic"
+    place.mkdir(exist_ok=True)
+    started = os.times()
+    try:
+        found = logic.ring_codes(place, {"ORPWAFT_MODEL_PARAMETERS": str(path)})
+    finally:
+        ended = os.times()
+        corner.cpu_s += (ended.children_user + ended.children_system) - (started.children_user + started.children_system)
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
 def trim(corner):
-    """Sweep figures of each die, then the real chains at the code nearest 125 ps.
-
-    The logic and its ring counts are not built, so the code is the sweep's nearest to 125 ps on each die."""
+    """Sweep figures of each die, then the real chains at the codes the logic's ring trims choose on the
+    model that this run builds."""
     prepare(corner)
+    spent = {}
     sweep, drives, anchors = die_sweeps(corner)
-    first = delay_maps(drives, anchors)
-    codes = [nearest_code(first[die], TARGET_S) for die, _, _ in DIES]
-    if codes[0] != codes[1]:
-        raise BenchError(f"the dies' nearest codes differ ({codes}) at one corner")
-    code, added = codes[0], 0
-    while code not in anchors["tx"]:
-        if added == 3:
-            raise BenchError("the code nearest 125 ps moved at every new anchor")
-        add_anchor(corner, anchors, code, 1.3 * TARGET_S)
-        code, added = nearest_code(delay_maps(drives, anchors)["tx"], TARGET_S), added + 1
-    delays = delay_maps(drives, anchors)
-    write_sweep(corner, sweep, anchors, delays)
+    nearest, trains = refine(corner, drives, anchors)
+    lone = delay_maps(drives, anchors)
+    delays = train_maps(lone, nearest, anchors, trains)
+    write_sweep(corner, sweep, anchors, lone)
+    spent["sweep_cpu_s"] = corner.cpu_s
 
-    figures, found = {"code": code}, []
-    for die, _, _ in DIES:
-        found.append(sweep_figures(delays[die]))
+    figures, found = {}, []
+    for (die, _, _), code in zip(DIES, nearest):
+        found.append(sweep_figures(lone[die]))
         figures |= {f"{die}_{name}": value for name, value in found[-1].items()}
         for target_ps in (125, 138):
-            figures[f"{die}_step_at_{target_ps}_ps"] = 1e12 * step_at(delays[die], target_ps * 1e-12)
-        figures[f"{die}_nearest_code"] = nearest_code(delays[die], TARGET_S)
+            figures[f"{die}_step_at_{target_ps}_ps"] = 1e12 * step_at(lone[die], target_ps * 1e-12)
+        figures[f"{die}_nearest_code"] = code
+        figures[f"{die}_train_ratio"] = trains[die][code] / anchors[die][code]
 
-    real = real_chain_delays(corner, code)
-    for (die, _, _), actual in zip(DIES, real):
+    ring = clock.rings(corner, nearest, [anchors[die][code] for (die, _, _), code in zip(DIES, nearest)])
+    halves = [1e-12 * ring[f"{die}_half_period_ps"] for die, _, _ in DIES]
+    units = [delays[die][code] for (die, _, _), code in zip(DIES, nearest)]
+    text = PACKAGE.read_text()
+    target = package_constant(text, "DefaultTarget")
+    aimed = target_residual(package_constant(text, "FineClocks"), target, corner.frame_s, corner.ui_s)
+    residuals = {die: half - clock.RING_UNITS * unit for (die, _, _), half, unit in zip(DIES, halves, units)}
+    for die, _, _ in DIES:
+        figures[f"{die}_loop_residual_ps"] = 1e12 * residuals[die]
+    figures["count_target"] = target
+    figures["ring_residual_ps"] = 1e12 * residual_left(halves, units, aimed)
+    spent["ring_cpu_s"] = corner.cpu_s - sum(spent.values())
+
+    chosen = logic_codes(corner, model_parameters(corner, delays, residuals))
+    codes = [chosen["tx_code"], chosen["rx_ring_code"]]
+    figures |= {"code": codes[0], "rx_ring_code": codes[1], "logic_trim_passed": int(chosen["passed"])}
+    spent["logic_cpu_s"] = corner.cpu_s - sum(spent.values())
+
+    real = real_chain_delays(corner, codes)
+    for (die, _, _), actual, code in zip(DIES, real, codes):
         figures[f"{die}_unit_ps"] = 1e12 * actual
-        figures[f"{die}_chain_ps"] = 1e12 * anchors[die][code]
+        figures[f"{die}_chain_ps"] = 1e12 * delays[die][code]
     figures["error_ps"] = max(abs(actual - TARGET_S) * 1e12 for actual in real)
-    figures["chain_match_ps"] = max(abs(actual - anchors[die][code]) * 1e12 for (die, _, _), actual in zip(DIES, real))
+    figures["chain_match_ps"] = max(abs(actual - delays[die][code]) * 1e12
+                                    for (die, _, _), actual, code in zip(DIES, real, codes))
+    spent["chains_cpu_s"] = corner.cpu_s - sum(spent.values())
     figures["settle_clocks"], figures["settle_residual_pct"] = settling(corner, sweep)
+    spent["settle_cpu_s"] = corner.cpu_s - sum(spent.values())
     figures |= worse_die(found)
-    return figures
+    return figures | spent

@@ -159,7 +159,9 @@ package orpwaft_pkg;
   } address_e;
 
   // Reset values
-  parameter logic [CountWidth-1:0] DefaultTarget    = FineClocks;
+  // Ring edges over FineClocks for a typical loop residual of 7.76 ps beyond ten
+  // units of 125 ps (tt 25 C), so that the ring trim takes the residual out
+  parameter logic [CountWidth-1:0] DefaultTarget    = 12'd509;
   parameter logic [CountWidth-1:0] DefaultTolerance = 5;
   // A receive code step moves D7's sampling point by about 10 ps, so four codes
   // of common window hold about 0.3 UI of margin

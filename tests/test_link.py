@@ -61,3 +61,20 @@ def test_step_at_brackets_the_target():
     assert chains.step_at(delays, 138e-12) == pytest.approx(0.01 * 138e-12, rel=0.02)
     with pytest.raises(simulation.BenchError):
         chains.step_at(delays, 400e-12)
+
+
+# ------------------------------------------------------------------------------
+# Unit chain trains
+# ------------------------------------------------------------------------------
+
+def test_train_crossings_time_the_last_fronts():
+    assert chains.train_crossings(None) == []
+    assert chains.train_crossings(125e-12) == [5, 6, 7, 8]
+
+
+def test_mean_unit_over_the_middle_units():
+    spans = chains.CHAIN_UNITS - 3
+    found = {"t5a_tx": 1.0e-9, "t5b_tx": 1.0e-9 + spans * 124e-12, "t6a_tx": 2.0e-9, "t6b_tx": 2.0e-9 + spans * 126e-12}
+    assert chains.mean_unit(found, "tx", [5, 6]) == pytest.approx(125e-12)
+    with pytest.raises(KeyError):
+        chains.mean_unit(found, "rx", [5, 6])

@@ -2,13 +2,16 @@
 # test_logic.py    Known answers for the logic bench's own readings
 # ==============================================================================
 
+import json
 import random
 import sys
 from pathlib import Path
 
 import pytest
 
+import logic
 import signals
+import simulation
 
 TOP = """
 module orpwaft_demo
@@ -144,3 +147,42 @@ def test_common_centre_takes_the_longest_run(first, second, centre):
 
 def test_common_centre_of_lanes_that_never_agree():
     assert logic_cases.common_centre(Windows({0: {30}, 1: {31}}), [0, 1], 35, 35) is None
+
+
+def test_the_count_target_register_takes_out_the_typical_residual():
+    import trim
+    from model import Link, Parameters
+
+    register = trim.package_constant(trim.PACKAGE.read_text(), "DefaultTarget")
+    assert harness.ring_target(Link(Parameters.typical()), "tx") == register
+    assert harness.ring_target(Link(Parameters.typical()), "rx") == register
+
+
+class Outcome:
+    def __init__(self, entries, results):
+        self.entries, self.results = entries, results
+
+    def __call__(self, place, module, environment, case=None):
+        assert case == "ring_trim"
+        path = Path(environment["ORPWAFT_CASE_FIGURES"])
+        path.write_text("".join(json.dumps(entry) + "\n" for entry in self.entries))
+        return self.results
+
+
+PASSED = """<testsuites><testsuite name="all">
+<testcase name="ring_trim" classname="logic_cases"/></testsuite></testsuites>"""
+
+
+def test_ring_codes_reads_the_case(tmp_path, monkeypatch):
+    entry = {"case": "ring_trim", "passed": True, "tx_code": 36, "rx_ring_code": 34}
+    monkeypatch.setattr(logic, "run_module", Outcome([entry], PASSED))
+    assert logic.ring_codes(tmp_path, {}) == {"tx_code": 36, "rx_ring_code": 34, "passed": True}
+
+
+@pytest.mark.parametrize("entries", [[], [{"case": "ring_trim", "passed": True, "tx_code": 36}],
+                                     [{"case": "ring_trim", "passed": True, "tx_code": 36, "rx_ring_code": 64}],
+                                     [{"case": "clean", "passed": True, "tx_code": 36, "rx_ring_code": 34}]])
+def test_ring_codes_refuses_missing_or_garbled_codes(tmp_path, monkeypatch, entries):
+    monkeypatch.setattr(logic, "run_module", Outcome(entries, PASSED))
+    with pytest.raises(simulation.BenchError):
+        logic.ring_codes(tmp_path, {})

@@ -162,3 +162,82 @@ def test_stepped_header_scales_both_supplies(tmp_path):
     header.write_text("* ss\n.param vdd_rx=0.665\n")
     with pytest.raises(simulation.BenchError):
         supply.stepped(corner, (1.05, 0.95))
+
+
+# ------------------------------------------------------------------------------
+# Ring count target and residual
+# ------------------------------------------------------------------------------
+
+PACKAGE = """
+  parameter int unsigned FineClocks      = 512;
+  parameter logic [CountWidth-1:0] DefaultTarget    = 12'd509;
+  parameter logic [CountWidth-1:0] DefaultTolerance = 5;
+"""
+
+
+def test_package_constant_plain_and_sized():
+    assert trim.package_constant(PACKAGE, "FineClocks") == 512
+    assert trim.package_constant(PACKAGE, "DefaultTarget") == 509
+
+
+@pytest.mark.parametrize("text", ["", PACKAGE.replace("12'd509", "FineClocks"), PACKAGE + PACKAGE])
+def test_package_constant_refuses_a_missing_symbolic_or_double_value(text):
+    with pytest.raises(simulation.BenchError):
+        trim.package_constant(text, "DefaultTarget")
+
+
+def test_the_logic_holds_a_numeric_count_target():
+    text = trim.PACKAGE.read_text()
+    assert 480 < trim.package_constant(text, "DefaultTarget") <= trim.package_constant(text, "FineClocks")
+
+
+def test_target_residual_of_known_targets():
+    assert trim.target_residual(512, 512, 1250e-12, 125e-12) == pytest.approx(0.0, abs=1e-18)
+    assert trim.target_residual(512, 509, 1250e-12, 125e-12) == pytest.approx(7.3674e-12, rel=1e-4)
+    with pytest.raises(simulation.BenchError):
+        trim.target_residual(512, 0, 1250e-12, 125e-12)
+
+
+def test_residual_left_is_the_larger_magnitude_in_both_orders():
+    halves, units = [1258.0e-12, 1252.0e-12], [125.0e-12, 125.0e-12]
+    assert trim.residual_left(halves, units, 7.0e-12) == pytest.approx(0.5e-12)
+    assert trim.residual_left(halves[::-1], units, 7.0e-12) == pytest.approx(0.5e-12)
+    assert trim.residual_left([1258.0e-12], [126.0e-12], 7.0e-12) == pytest.approx(0.9e-12)
+
+
+@pytest.mark.parametrize("halves, units", [([], []), ([1.25e-9], [125e-12, 125e-12]), ([float("nan")], [125e-12]),
+                                           ([1.25e-9], [0.0])])
+def test_residual_left_refuses_missing_or_bad_input(halves, units):
+    with pytest.raises(simulation.BenchError):
+        trim.residual_left(halves, units, 7e-12)
+
+
+def test_train_maps_scale_each_die_by_its_own_ratio():
+    lone = {"tx": [130e-12, 125e-12, 120e-12], "rx": [131e-12, 126e-12, 121e-12]}
+    anchors = {"tx": {1: 125e-12}, "rx": {2: 121e-12}}
+    trains = {"tx": {1: 124.5e-12}, "rx": {2: 121.242e-12}}
+    maps = trim.train_maps(lone, [1, 2], anchors, trains)
+    assert maps["tx"] == pytest.approx([129.48e-12, 124.5e-12, 119.52e-12])
+    assert maps["rx"] == pytest.approx([131.262e-12, 126.252e-12, 121.242e-12])
+
+
+def test_train_maps_refuse_a_train_far_off_the_lone_front():
+    lone = {"tx": [125e-12], "rx": [125e-12]}
+    with pytest.raises(simulation.BenchError):
+        trim.train_maps(lone, [0, 0], {"tx": {0: 125e-12}, "rx": {0: 125e-12}}, {"tx": {0: 62e-12}, "rx": {0: 125e-12}})
+
+
+def test_model_parameters_carry_the_run(tmp_path):
+    class Corner:
+        name, ui_s, vdd = "ss", 125e-12, 0.665
+
+        def param(self, name):
+            return {"vdd_rx": 0.735}[name]
+
+    delays = {"tx": [180e-12 * 0.99 ** code for code in range(64)], "rx": [170e-12 * 0.99 ** code for code in range(64)]}
+    parameters = trim.model_parameters(Corner(), delays, {"tx": 9e-12, "rx": 6e-12})
+    parameters.save(tmp_path / "p.json")
+    loaded = type(parameters).load(tmp_path / "p.json")
+    assert loaded.unit_delays_s["rx"][63] == pytest.approx(170e-12 * 0.99 ** 63)
+    assert loaded.unit_codes["tx"] == list(range(64))
+    assert (loaded.vdd_tx, loaded.vdd_rx, loaded.ring_residual_s["tx"]) == (0.665, 0.735, 9e-12)

@@ -268,8 +268,6 @@ class Harness:
     # --------------------------------------------------------------------------
 
     async def configure(self, **values):
-        await self.write("tx_target", ring_target(self.link, "tx"))
-        await self.write("rx_target", ring_target(self.link, "rx"))
         for name, value in values.items():
             await self.write(name, value)
 
@@ -285,6 +283,20 @@ class Harness:
         self.outcome = await self.status()
         self.log.info("%s: word_clocks = %d, %s", self.name, self.word_clocks, self.outcome)
         self.log.info("%s: phases %s", self.name, self.phase_counts())
+        return self.outcome
+
+    async def trim(self):
+        """Start training and wait until both ring trims are done and the sweep begins, or training ends."""
+        await self.write("control", 1)
+        started = self.clocks
+        while self.phase() in ("idle", "bias", "trim") and not int(self.dut.rx_done.value):
+            await FallingEdge(self.dut.rx_clk)
+            if self.clocks - started > TRAINING_LIMIT:
+                break
+        self.word_clocks = self.clocks - started
+        phase = self.phase()
+        self.outcome = {**await self.status(), "phase": phase}
+        self.log.info("%s: word_clocks = %d, %s", self.name, self.word_clocks, self.outcome)
         return self.outcome
 
     def phase_counts(self):

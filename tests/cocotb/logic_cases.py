@@ -111,6 +111,18 @@ async def begin(bench, **registers):
 # ------------------------------------------------------------------------------
 
 @cocotb.test()
+async def ring_trim(dut):
+    bench = Harness(dut, "ring_trim")
+    await bench.start()
+    await begin(bench)
+    outcome = await bench.trim()
+    problems = [] if outcome["phase"] == "sweep" else [f"training left the trim for {outcome['phase']}"]
+    problems += trim_problems(bench, outcome)
+    verdict(bench, problems, tx_code=outcome["tx_code"], rx_ring_code=outcome["rx_ring_code"],
+            tx_ring_count=outcome["tx_ring_count"], rx_ring_count=outcome["rx_ring_count"])
+
+
+@cocotb.test()
 async def clean(dut):
     bench = Harness(dut, "clean")
     await bench.start()
