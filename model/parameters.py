@@ -97,9 +97,9 @@ class Parameters:
             vdd_rx=0.70,
             unit_codes={"tx": list(codes), "rx": list(codes)},
             unit_delays_s={"tx": list(delays), "rx": list(delays)},
-            # replica ring at tt 25 C, half period less ten units; the logic's count target
-            # takes it out
-            ring_residual_s={"tx": 7.76e-12, "rx": 7.76e-12},
+            # trim bench at tt 25 C: ring half period less ten units on a one-UI train of data
+            # (16.78 and 16.51 ps); the logic's count target takes it out
+            ring_residual_s={"tx": 16.6e-12, "rx": 16.6e-12},
             # pilot to data residual of -2.6 to +3.1 ps, serialiser block deck (design notes,
             # serialiser); no slot-by-slot run is recorded, so the grid is taken as exact
             launch_offset_s=[0.0] * SLOTS,

@@ -58,6 +58,10 @@ def fit_log_delay(codes, delays_s):
 
     Outside the codes run the fit goes on as a straight line in log TU with the slope at the
     last code run, so that a quadratic never turns round beyond the runs."""
+    if len(codes) > 3 and sorted(codes) == list(range(len(codes))):
+        # a delay at every code is read as a table
+        table = dict(zip(codes, np.log(np.asarray(delays_s, dtype=float))))
+        return {"table": [float(table[code]) for code in range(len(codes))]}
     x = np.asarray(codes, dtype=float)
     y = np.log(np.asarray(delays_s, dtype=float))
     centre = float(x.mean())
@@ -67,6 +71,8 @@ def fit_log_delay(codes, delays_s):
 
 
 def log_delay(fit, code):
+    if "table" in fit:
+        return fit["table"][code]
     poly, centre = fit["poly"], fit["centre"]
     slope = np.polyder(poly)
     inside = min(max(code, fit["low"]), fit["high"])

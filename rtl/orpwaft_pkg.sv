@@ -159,9 +159,10 @@ package orpwaft_pkg;
   } address_e;
 
   // Reset values
-  // Ring edges over FineClocks for a typical loop residual of 7.76 ps beyond ten
-  // units of 125 ps (tt 25 C), so that the ring trim takes the residual out
-  parameter logic [CountWidth-1:0] DefaultTarget    = 12'd509;
+  // Ring edges over FineClocks for a half period of ten 125 ps units plus the
+  // typical loop residual of 16.6 ps (tt 25 C, against a unit's delay on a one-UI
+  // train of data), so that the ring trim takes the residual out
+  parameter logic [CountWidth-1:0] DefaultTarget    = 12'd505;
   parameter logic [CountWidth-1:0] DefaultTolerance = 5;
   // A receive code step moves D7's sampling point by about 10 ps, so four codes
   // of common window hold about 0.3 UI of margin

@@ -293,3 +293,11 @@ def test_a_bad_entry_fails(tmp_path, change):
     path.write_text(json.dumps(data))
     with pytest.raises(ParameterError):
         Parameters.load(path)
+
+
+def test_a_delay_at_every_code_is_read_as_a_table_in_any_order():
+    delays = [(150 + 3 * (code % 2)) * PS * 0.99 ** code for code in range(64)]
+    order = list(range(63, -1, -1))
+    fit = stages.fit_log_delay(order, [delays[code] for code in order])
+    assert [math.exp(stages.log_delay(fit, code)) for code in (0, 1, 29, 63)] == pytest.approx(
+        [delays[0], delays[1], delays[29], delays[63]], rel=1e-12)
