@@ -452,6 +452,7 @@ def trim(corner):
     residuals = {die: half - clock.RING_UNITS * unit for (die, _, _), half, unit in zip(DIES, halves, units)}
     for die, _, _ in DIES:
         figures[f"{die}_loop_residual_ps"] = 1e12 * residuals[die]
+        figures[f"{die}_ring_unit_ps"] = ring[f"{die}_unit_ring_ps"]
     figures["count_target"] = target
     figures["ring_residual_ps"] = 1e12 * residual_left(halves, units, aimed)
     spent["ring_cpu_s"] = corner.cpu_s - sum(spent.values())
