@@ -414,7 +414,7 @@ def logic_codes(corner, parameters):
         found = logic.ring_codes(place, {"ORPWAFT_MODEL_PARAMETERS": str(path)})
     finally:
         ended = os.times()
-        corner.cpu_s += (ended.children_user + ended.children_system) - (started.children_user + started.children_system)
+        corner.cpu_s += sum(ended[2:4]) - sum(started[2:4])
     return found
 
 

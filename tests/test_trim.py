@@ -234,7 +234,7 @@ def test_model_parameters_carry_the_run(tmp_path):
         def param(self, name):
             return {"vdd_rx": 0.735}[name]
 
-    delays = {"tx": [180e-12 * 0.99 ** code for code in range(64)], "rx": [170e-12 * 0.99 ** code for code in range(64)]}
+    delays = {die: [slowest * 0.99 ** code for code in range(64)] for die, slowest in (("tx", 180e-12), ("rx", 170e-12))}
     parameters = trim.model_parameters(Corner(), delays, {"tx": 9e-12, "rx": 6e-12})
     parameters.save(tmp_path / "p.json")
     loaded = type(parameters).load(tmp_path / "p.json")
