@@ -76,21 +76,31 @@ def cases(place, environment=None):
     return found
 
 
-def ring_codes(place, environment):
-    """The transmit code and receive ring code that the ring trims choose, from the ring_trim case alone."""
+def case_codes(place, environment, case, names):
+    """The codes that one case recorded, from that case alone, with whether it passed."""
     figures = place / "cases.jsonl"
     figures.unlink(missing_ok=True)
     outcomes = case_outcomes(run_module(place, "logic_cases", {**environment, "ORPWAFT_CASE_FIGURES": str(figures)},
-                                        case="ring_trim"))
-    passed = [value for name, value in outcomes.items() if name.split(".")[-1] == "ring_trim"]
-    entries = [entry for entry in read_lines(figures) if entry.get("case") == "ring_trim"]
+                                        case=case))
+    passed = [value for name, value in outcomes.items() if name.split(".")[-1] == case]
+    entries = [entry for entry in read_lines(figures) if entry.get("case") == case]
     if len(passed) != 1 or len(entries) != 1:
-        raise BenchError(f"the ring_trim case did not run once; see {place / 'logic_cases.log'}")
+        raise BenchError(f"the {case} case did not run once; see {place / 'logic_cases.log'}")
     entry = entries[0]
-    codes = {name: entry.get(name) for name in ("tx_code", "rx_ring_code")}
+    codes = {name: entry.get(name) for name in names}
     if not all(isinstance(code, int) and 0 <= code <= 63 for code in codes.values()):
-        raise BenchError(f"the ring_trim case recorded no codes: {entry}")
+        raise BenchError(f"the {case} case recorded no codes: {entry}")
     return {**codes, "passed": passed[0] and entry.get("passed") is True}
+
+
+def ring_codes(place, environment):
+    """The transmit code and receive ring code that the ring trims choose, from the ring_trim case alone."""
+    return case_codes(place, environment, "ring_trim", ("tx_code", "rx_ring_code"))
+
+
+def trained_codes(place, environment):
+    """The transmit code and the receive operating code (the sweep's window centre) of a clean training."""
+    return case_codes(place, environment, "clean", ("tx_code", "rx_code"))
 
 
 def logic():
