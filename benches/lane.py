@@ -5,13 +5,26 @@
 from dataclasses import dataclass
 
 import measure
+import steady
 from chains import choose_codes
-from simulation import (EDGE_S, SOURCE_OHM, bias_lines, bias_state, deck_head, half_supply, initial_lines,
-                        meas_values, nrz, prepare, pwl, run_spice)
+from simulation import (EDGE_S, SOURCE_OHM, BenchError, bias_lines, bias_state, deck_head, half_supply,
+                        initial_lines, nrz_points, prepare, pwl, run_spice)
 
 VICTIM_SEED, NEIGHBOUR_SEEDS = 0x7F, (0x2B, 0x55)
-LEAD_S, RESET_S, NEIGHBOUR_OHM = 4.0e-9, 3.0e-9, 50
-FRAMES = 16
+NEIGHBOUR_OHM = 50
+WARM_FRAMES, COUNTED_FRAMES, TAIL_FRAMES = 2, 16, 1.5
+SETTLED_V = 0.5e-3
+REFERENCES = ("vrefn_tx", "vrefp_tx", "vrefn_rx", "vrefp_rx")
+
+# The run starts from the bias blocks' operating point with every other node at 0. Until RESET_S the
+# references are held through HOLD_OHM, so the charge that every node takes from 0 comes from the
+# sources and not from the decoupling, and reset clears the receive chain. Both end while the
+# transmit chain loads frame 0 on the word-clock edge at FIRST_EDGE_S, half a unit before it is released.
+FIRST_EDGE_S, RESET_S, HOLD_OHM, OPEN_OHM = 200e-12, 250e-12, 10, 1e15
+
+# Time step and solver settings of the lane run
+MAX_STEP_S = 1e-12
+LANE_OPTIONS = ""
 
 
 @dataclass
@@ -27,34 +40,72 @@ class Stimulus:
         return cls(frames, victim, neighbours)
 
 
+# ------------------------------------------------------------------------------
+# Codes and shared energy
+# ------------------------------------------------------------------------------
+
+def lane_codes(corner):
+    """Each die's code and its characterised unit delay. The codes will come from the logic run on the
+    link model; until then each die takes the code whose unit chain is nearest one UI."""
+    return choose_codes(corner, corner.ui_s)
+
+
+def clock_lane_share_j(corner, codes):
+    """A sixteenth of the clock lane's energy a frame, in joules, or None while the clock lane is not
+    built; energy_pj_per_bit is printed only once this gives a number."""
+    return None
+
+
+# ------------------------------------------------------------------------------
+# Sources
+# ------------------------------------------------------------------------------
+
+def edge_time(frame, corner):
+    """The word-clock rising edge that loads frame."""
+    return FIRST_EDGE_S + frame * corner.frame_s
+
+
 def clock_lines(corner, frames):
     period = corner.frame_s
     points = [(0.0, 0.0)]
     for index in range(frames):
-        rise = LEAD_S + index * period
+        rise = edge_time(index, corner)
         points += [(rise, 0.0), (rise + EDGE_S, corner.vdd), (rise + period / 2, corner.vdd),
                    (rise + period / 2 + EDGE_S, 0.0)]
     return [f"Vwclk wclk_src 0 {pwl(points)}", f"Rwclk wclk_src wclk {SOURCE_OHM}"]
 
 
 def data_lines(corner, words):
-    """Each word is launched at the falling word-clock edge half a frame ahead of the frame that sends it."""
+    """The first word stands from the start; each later word is launched at the falling word-clock
+    edge half a frame ahead of the edge that loads it."""
     period, lines = corner.frame_s, []
     for bit in range(8):
-        bits = [word[bit] for word in words]
-        start = LEAD_S - period / 2
-        lines += [f"Vd{bit} dsrc{bit} 0 {nrz(bits, start, period, EDGE_S, corner.vdd)}",
-                  f"Rd{bit} dsrc{bit} d{bit} {SOURCE_OHM}"]
+        level = corner.vdd * words[0][bit]
+        points = [(0.0, level)]
+        for index, word in enumerate(words[1:], start=1):
+            value = corner.vdd * word[bit]
+            if value != level:
+                at = edge_time(index, corner) - period / 2
+                points += [(at, level), (at + EDGE_S, value)]
+                level = value
+        lines += [f"Vd{bit} dsrc{bit} 0 {pwl(points)}", f"Rd{bit} dsrc{bit} d{bit} {SOURCE_OHM}"]
     return lines
 
 
-def neighbour_lines(corner, stimulus, latency_s):
-    """50 ohm sources whose pilots leave with the victim's pilot at the transmit pad."""
-    lines = []
+def neighbour_lines(corner, stimulus):
+    """50 ohm sources whose frames follow the victim's pilot at the transmit pad.
+
+    Their waveforms are written against the word clock and shifted by v(neighbour_shift), in ns. The run
+    stops at the victim's first pilot and sets the shift to the latency it measured there, so the
+    neighbours stay quiet in frame 0 and rise with the victim's pilot from frame 1 on."""
+    lines = ["Vneighbour_shift neighbour_shift 0 0"]
     for side, words in zip("ab", stimulus.neighbours):
-        slots = [slot for word in words for slot in measure.frame_slots(word)]
-        start = LEAD_S + latency_s - EDGE_S / 2
-        lines += [f"V{side}n {side}src 0 {nrz(slots, start, corner.ui_s, EDGE_S, corner.vdd)}",
+        slots = [0] * 10 + [slot for word in words[1:] for slot in measure.frame_slots(word)]
+        points = nrz_points(slots, edge_time(0, corner) - EDGE_S / 2, corner.ui_s, EDGE_S, corner.vdd)
+        pairs = [f"{1e12 * time:.3f}p, {value:.4g}" for time, value in points]
+        rows = [", ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
+        lines += [f"B{side}n {side}src 0 V = pwl(time - 1e-9 * v(neighbour_shift),",
+                  *(f"+ {row}," for row in rows[:-1]), f"+ {rows[-1]})",
                   f"R{side}n {side}src {side}_tx {NEIGHBOUR_OHM}",
                   f"C{side}_tx {side}_tx 0 {{150f*cap_tx}}",
                   f"C{side}_rx {side}_rx 0 {{150f*cap_rx}}"]
@@ -66,30 +117,35 @@ def reset_lines():
             f"Rrst rst_src rst {SOURCE_OHM}"]
 
 
-def transmit_probe(corner, codes, state):
-    """Time from the word clock's edge to the pilot at the transmit pad, for aligning the neighbours."""
-    frames = 2
-    stimulus = Stimulus.prbs(frames)
-    lines = [deck_head(corner, "transmit latency"), *bias_lines(codes), *clock_lines(corner, frames),
-             *data_lines(corner, stimulus.victim),
-             "Xtx d0 d1 d2 d3 d4 d5 d6 d7 wclk vrefn_tx vrefp_tx v_tx vdd_tx 0 tx_die",
-             "Xch a_tx v_tx b_tx a_rx v_rx b_rx interposer",
-             "Cv_rx v_rx 0 {150f*cap_rx}", "Ra_tx a_tx 0 50", "Rb_tx b_tx 0 50",
-             "Ca_rx a_rx 0 {150f*cap_rx}", "Cb_rx b_rx 0 {150f*cap_rx}", *initial_lines(corner, state),
-             f".tran 1p {LEAD_S + 1.5 * corner.frame_s:.4e} 0 1p uic", ".control", "run",
-             f"meas tran pilot when v(v_tx)={half_supply(corner, 'tx')} rise=1 from={LEAD_S:.4e}",
-             "echo run_done", ".endc", ".end", ""]
-    text = run_spice(corner, "transmit_probe", "\n".join(lines))
-    return meas_values(text, ["pilot"])["pilot"] - LEAD_S
+def hold_lines(bias):
+    """Sources that hold the references at their operating point until the hold ends."""
+    return [line for name in REFERENCES for line in (f"Vhold_{name} held_{name} 0 {bias[name]:.9g}",
+                                                     f"Rhold_{name} held_{name} {name} {HOLD_OHM}")]
 
 
-LANE_VECTORS = ["pad", "strobe", *[f"q{bit}" for bit in range(8)], "i_tx", "i_rx", "i_btx", "i_brx"]
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+CHAIN_NODES = ["xrx.rout", *[f"xrx.xdes.node{node}" for node in range(1, 9)]]
+# kept for the deserialiser's timing probes, which read them from the same run
+TIMING_NODES = ["xrx.xdes.stop", "xrx.xdes.rel", "xrx.xdes.sel", "xrx.xdes.cap", "xrx.xdes.xfreeze.frz"]
 
 
-def transmit_lines(stimulus, behavioural):
+def lane_vectors(behavioural=()):
+    """The columns of lane.txt after time."""
+    nodes = [f"node{node}" for node in range(9)] if "receive" not in behavioural else []
+    return ["pad", "pad_tx", "wclk", "strobe", *[f"q{bit}" for bit in range(8)], *REFERENCES, *nodes,
+            "i_tx", "i_rx", "i_btx", "i_brx"]
+
+
+SUPPLIES = ["vsup_tx", "vsup_rx", "vbias_tx", "vbias_rx"]
+
+
+def transmit_lines(corner, stimulus, behavioural):
     if "transmit" not in behavioural:
         return ["Xtx d0 d1 d2 d3 d4 d5 d6 d7 wclk vrefn_tx vrefp_tx v_tx vdd_tx 0 tx_die"]
-    return behavioural_transmit(stimulus)
+    return behavioural_transmit(corner, stimulus)
 
 
 def receive_lines(behavioural):
@@ -98,59 +154,138 @@ def receive_lines(behavioural):
     return behavioural_receive()
 
 
-def lane_deck(corner, codes, stimulus, latency_s, state, behavioural=()):
-    """The whole lane from power-up: the receive die's latches have no single operating point, so the
-    run starts from zero (uic), and both dies settle during a 4 ns lead-in while reset is held."""
-    stop = LEAD_S + (stimulus.frames + 1.5) * corner.frame_s
-    lines = [deck_head(corner, f"lane at {corner.name}"), *bias_lines(codes),
+def lane_deck(corner, codes, stimulus, bias, behavioural=(), step_s=MAX_STEP_S, options=LANE_OPTIONS):
+    """The lane from the bias blocks' operating point. The run pauses twice: to free the references
+    when the hold ends, and at the victim's first pilot to place the neighbours."""
+    stop = edge_time(stimulus.frames + TAIL_FRAMES, corner)
+    half_tx = half_supply(corner, "tx")
+    saved = ["v_rx", "v_tx", "wclk", "strobe", *[f"q{bit}" for bit in range(8)], *REFERENCES]
+    if "receive" not in behavioural:
+        saved += CHAIN_NODES + TIMING_NODES
+    lines = [deck_head(corner, f"lane at {corner.name}", options), *bias_lines(codes), *hold_lines(bias),
              *clock_lines(corner, stimulus.frames), *data_lines(corner, stimulus.victim),
-             *neighbour_lines(corner, stimulus, latency_s), *reset_lines(),
-             *transmit_lines(stimulus, behavioural),
+             *neighbour_lines(corner, stimulus), *reset_lines(),
+             *transmit_lines(corner, stimulus, behavioural),
              "Xch a_tx v_tx b_tx a_rx v_rx b_rx interposer",
-             *receive_lines(behavioural), *initial_lines(corner, state),
-             f".tran 1p {stop:.4e} 0 1p uic", ".control", "run",
+             *receive_lines(behavioural), *initial_lines(corner, bias),
+             f".tran {1e12 * step_s:g}p {stop:.4e} 0 {1e12 * step_s:g}p uic", ".control",
+             "save " + " ".join(f"v({net})" for net in saved) + " " + " ".join(f"{name}#branch" for name in SUPPLIES),
+             f"stop when time > {RESET_S:.4e}", "run",
+             *(f"alter rhold_{name} = {OPEN_OHM:g}" for name in REFERENCES),
+             "delete all", f"stop when v(v_tx) > {half_tx}", "resume",
+             f"meas tran first_pilot when v(v_tx)={half_tx} rise=1",
+             "delete all",
+             f"let shift = 1e9 * (first_pilot - {edge_time(0, corner):.4e})", "alter vneighbour_shift dc = $&shift",
+             "resume", "echo first_pilot_at $&first_pilot",
              "set wr_singlescale", "set wr_vecnames",
-             "let pad = v(v_rx)", "let i_tx = -i(Vsup_tx)", "let i_rx = -i(Vsup_rx)",
-             "let i_btx = -i(Vbias_tx)", "let i_brx = -i(Vbias_rx)",
-             "wrdata lane.txt pad v(strobe) " + " ".join(f"v(q{bit})" for bit in range(8)) + " i_tx i_rx i_btx i_brx",
-             "echo run_done", ".endc", ".end", ""]
+             "let pad = v(v_rx)", "let pad_tx = v(v_tx)",
+             "let i_tx = -i(Vsup_tx)", "let i_rx = -i(Vsup_rx)",
+             "let i_btx = -i(Vbias_tx)", "let i_brx = -i(Vbias_rx)"]
+    nodes = " ".join(f"v({net})" for net in CHAIN_NODES) if "receive" not in behavioural else ""
+    lines += ["wrdata lane.txt pad pad_tx v(wclk) v(strobe) " + " ".join(f"v(q{bit})" for bit in range(8)) + " "
+              + " ".join(f"v({name})" for name in REFERENCES) + f" {nodes} i_tx i_rx i_btx i_brx",
+              "echo run_done", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def lane_figures(corner, stimulus, time, vectors):
-    """Bit errors, eye, and energy a payload bit with a sixteenth of each shared bias block.
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
 
-    The specification's energy also holds a sixteenth of the clock lane, which is not built yet, so the
-    figure here is named for what it holds and energy_pj_per_bit is not printed."""
-    vdd_rx = corner.param("vdd_rx")
+def settled_frames(corner, time, vectors, frames):
+    """Each reference's mean a frame, and the first frame counted: the first whose frame before it moved
+    every reference under SETTLED_V. The counted frames must all fit in the run."""
+    starts = [edge_time(frame, corner) for frame in range(frames)]
+    levels = {name: steady.frame_means(time, vectors[name], starts, corner.frame_s) for name in REFERENCES}
+    first = steady.first_settled(levels, SETTLED_V, earliest=2)
+    if first + COUNTED_FRAMES > frames:
+        raise BenchError(f"the references settle only by frame {first}, leaving fewer than {COUNTED_FRAMES} "
+                         f"frames to count in a run of {frames}")
+    return levels, first
+
+
+def transmit_pilots(corner, time, vectors, frames):
+    """The victim's pilot at the transmit pad in every frame."""
+    return measure.pilot_edges(time, vectors["pad_tx"], corner.vdd / 2, corner.frame_s, frames,
+                               start=edge_time(0, corner))
+
+
+def receive_unit(corner, time, vectors, pilot_tx):
+    """Unit delay of the pilot from node 1 to node 7 of the receive chain, in the frame launched at pilot_tx."""
+    nodes = [vectors[f"node{node}"] for node in range(9)]
+    fronts = steady.pilot_front(time, nodes, corner.param("vdd_rx") / 2, pilot_tx)
+    return steady.unit_delay(fronts, 1, 7)
+
+
+def lane_figures(corner, codes, stimulus, time, vectors, latency_s):
+    """Bits, eye, drift and energy over the counted frames, which follow the settled state."""
+    vdd_rx, frame_s = corner.param("vdd_rx"), corner.frame_s
+    levels, first = settled_frames(corner, time, vectors, stimulus.frames)
+    last = first + COUNTED_FRAMES - 1
+    pilots = transmit_pilots(corner, time, vectors, stimulus.frames)
+    edges = [edge_time(frame, corner) for frame in range(stimulus.frames)]
+    skews = [pilots[frame] - (edges[frame] + latency_s) for frame in range(first, last + 1)]
+
     received = measure.captured_words(time, vectors["strobe"], [vectors[f"q{bit}"] for bit in range(8)],
                                       vdd_rx / 2, 0.2 * corner.ui_s, start=RESET_S + EDGE_S)
-    errors, checked = measure.bit_errors(received, stimulus.victim)
-    eye = measure.eye_height(time, vectors["pad"], stimulus.victim, corner.frame_s, corner.vdd / 2, start=LEAD_S)
-    first, last = 2, stimulus.frames - 1
-    start, stop = LEAD_S + first * corner.frame_s, LEAD_S + last * corner.frame_s
+    errors, checked = measure.bit_errors(received[first:], stimulus.victim[first:last + 1])
+    warm_errors, _ = measure.bit_errors(received[:first], stimulus.victim[:first])
+    eye = measure.eye_height(time, vectors["pad"], stimulus.victim[first:last + 1], frame_s, corner.vdd / 2,
+                             start=pilots[first] - 0.5 * corner.ui_s)
+
+    start, stop = edges[first], edges[first] + COUNTED_FRAMES * frame_s
     lane = measure.energy(time, [(corner.vdd, vectors["i_tx"]), (vdd_rx, vectors["i_rx"])], start, stop)
-    shared = measure.energy(time, [(corner.vdd, vectors["i_btx"]), (vdd_rx, vectors["i_brx"])], start, stop)
-    payload = 8 * (last - first)
-    return {"bit_errors": errors, "bits_checked": checked, "frames_captured": len(received),
-            "eye_height_mv": 1e3 * eye, "energy_lane_pj_per_bit": 1e12 * (lane + shared / 16) / payload}
+    bias = measure.energy(time, [(corner.vdd, vectors["i_btx"]), (vdd_rx, vectors["i_brx"])], start, stop)
+    payload = 8 * COUNTED_FRAMES
+    figures = {"bit_errors": errors, "bits_checked": checked, "frames_captured": len(received),
+               "warm_bit_errors": warm_errors, "first_counted_frame": first,
+               "eye_height_mv": 1e3 * eye,
+               "latency_ps": 1e12 * latency_s, "neighbour_skew_ps": 1e12 * max(skews, key=abs),
+               "settle_move_mv": 1e3 * steady.moved(levels, first),
+               "ref_drift_mv": 1e3 * max(abs(values[last] - values[first]) for values in levels.values()),
+               "unit_rx_first_ps": 1e12 * receive_unit(corner, time, vectors, pilots[first]),
+               "unit_rx_last_ps": 1e12 * receive_unit(corner, time, vectors, pilots[last]),
+               "energy_lane_pj_per_bit": 1e12 * (lane + bias / 16) / payload}
+    for name in REFERENCES:
+        figures[f"{name}_first_mv"] = 1e3 * levels[name][first]
+        figures[f"{name}_last_mv"] = 1e3 * levels[name][last]
+    share = clock_lane_share_j(corner, codes)
+    if share is not None:
+        figures["energy_pj_per_bit"] = figures["energy_lane_pj_per_bit"] + 1e12 * share * COUNTED_FRAMES / payload
+    return figures
 
 
-def lane(corner, behavioural=()):
+def first_pilot(text):
+    for line in text.split("\n"):
+        words = line.split()
+        if len(words) == 2 and words[0] == "first_pilot_at":
+            return float(words[1])
+    raise BenchError("the lane run never saw the victim's first pilot at the transmit pad")
+
+
+def lane_run(corner, codes, stimulus, bias, behavioural, step_s, options):
+    """The lane run; returns the latency of its first pilot."""
+    text = run_spice(corner, "lane", lane_deck(corner, codes, stimulus, bias, behavioural, step_s, options))
+    return first_pilot(text) - edge_time(0, corner)
+
+
+def lane(corner, behavioural=(), step_s=MAX_STEP_S, options=LANE_OPTIONS):
     prepare(corner)
-    codes, delays = choose_codes(corner, corner.ui_s)
-    state = bias_state(corner, codes)
-    latency = BEHAVIOURAL_LATENCY_S if "transmit" in behavioural else transmit_probe(corner, codes, state)
-    stimulus = Stimulus.prbs(FRAMES)
-    run_spice(corner, "lane", lane_deck(corner, codes, stimulus, latency, state, behavioural))
-    time, vectors = measure.read_wrdata(corner.folder / "lane.txt", LANE_VECTORS)
+    codes, delays = lane_codes(corner)
+    bias = bias_state(corner, codes)
+    stimulus = Stimulus.prbs(WARM_FRAMES + COUNTED_FRAMES)
+    latency = lane_run(corner, codes, stimulus, bias, behavioural, step_s, options)
+    time, vectors = measure.read_wrdata(corner.folder / "lane.txt", lane_vectors(behavioural))
     figures = {"code_tx": codes[0], "code_rx": codes[1], "unit_tx_ps": 1e12 * delays[0],
-               "unit_rx_ps": 1e12 * delays[1], "latency_ps": 1e12 * latency}
+               "unit_rx_ps": 1e12 * delays[1]}
     if "receive" in behavioural:
+        pilots = transmit_pilots(corner, time, vectors, stimulus.frames)
         figures["eye_height_mv"] = 1e3 * measure.eye_height(time, vectors["pad"], stimulus.victim, corner.frame_s,
-                                                            corner.vdd / 2, start=LEAD_S)
+                                                            corner.vdd / 2, start=pilots[0] - 0.5 * corner.ui_s)
         return figures
-    figures |= lane_figures(corner, stimulus, time, vectors)
+    figures |= lane_figures(corner, codes, stimulus, time, vectors, latency)
+    spent = corner.run_cpu_s["lane"]
+    figures |= {"lane_cpu_s": spent, "lane_cpu_s_per_ui": spent * corner.ui_s / time[-1]}
     return figures
 
 
@@ -163,11 +298,12 @@ def lane(corner, behavioural=()):
 BEHAVIOURAL_LATENCY_S = 40e-12
 
 
-def behavioural_transmit(stimulus):
+def behavioural_transmit(corner, stimulus):
     """Ideal frames behind 50 ohm in place of the transmit die."""
     slots = [slot for word in stimulus.victim for slot in measure.frame_slots(word)]
-    return [f"Vtx vsrc 0 {nrz(slots, LEAD_S + BEHAVIOURAL_LATENCY_S - EDGE_S / 2, 125e-12, EDGE_S, 0.7)}",
-            "Rtx vsrc v_tx 50", "Ctx v_tx 0 {150f*cap_tx}"]
+    start = edge_time(0, corner) + BEHAVIOURAL_LATENCY_S - EDGE_S / 2
+    points = nrz_points(slots, start, corner.ui_s, EDGE_S, corner.vdd)
+    return [f"Vtx vsrc 0 {pwl(points)}", "Rtx vsrc v_tx 50", "Ctx v_tx 0 {150f*cap_tx}"]
 
 
 def behavioural_receive():

@@ -11,11 +11,10 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import link  # noqa: E402
+import lane  # noqa: E402
 import measure  # noqa: E402
 
 
@@ -28,10 +27,11 @@ def main():
     parser.add_argument("--ui-ps", type=float, default=125.0)
     arguments = parser.parse_args()
 
-    time, vectors = measure.read_wrdata(arguments.folder / "lane.txt", link.LANE_VECTORS)
+    time, vectors = measure.read_wrdata(arguments.folder / "lane.txt", lane.lane_vectors())
     ui = arguments.ui_ps * 1e-12
-    stimulus = link.Stimulus.prbs(link.FRAMES)
-    edges = measure.pilot_edges(time, vectors["pad"], arguments.vdd / 2, 10 * ui, stimulus.frames, link.LEAD_S)
+    frames = lane.WARM_FRAMES + lane.COUNTED_FRAMES
+    edges = measure.pilot_edges(time, vectors["pad"], arguments.vdd / 2, 10 * ui, frames, lane.FIRST_EDGE_S)
+    edges = edges[lane.WARM_FRAMES:]
 
     figure, axes = plt.subplots(figsize=(6.0, 3.6), dpi=80)
     for edge in edges:

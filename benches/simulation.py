@@ -37,6 +37,7 @@ class Corner:
     folder: Path
     cpu_s: float = 0.0
     runs: list = field(default_factory=list)
+    run_cpu_s: dict = field(default_factory=dict)
 
     def param(self, name):
         if name not in self.params:
@@ -106,7 +107,9 @@ def run_spice(corner, name, deck):
     done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, env=spice_environment(corner.folder),
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     ended = os.times()
-    corner.cpu_s += (ended.children_user + ended.children_system) - (started.children_user + started.children_system)
+    spent = (ended.children_user + ended.children_system) - (started.children_user + started.children_system)
+    corner.cpu_s += spent
+    corner.run_cpu_s[name] = corner.run_cpu_s.get(name, 0.0) + spent
     log.write_text(done.stdout)
     corner.runs.append(name)
     bad = [line for line in done.stdout.split("\n")
@@ -147,7 +150,7 @@ def prepare(corner):
     (corner.folder / "models_rx.pm").write_text(netlists.renamed_cards(corner.param("process_rx")))
 
 
-def deck_head(corner, title):
+def deck_head(corner, title, options=""):
     return "\n".join([
         f"* {title}",
         f".include {corner.header}",
@@ -156,7 +159,7 @@ def deck_head(corner, title):
         ".include die_rx.spice",
         f".include {CHANNEL}",
         ".param vdd_tx={vdd}",
-        ".option method=gear reltol=1e-4 rshunt=1e10 klu",
+        f".option method=gear reltol=1e-4 rshunt=1e10 klu {options}".rstrip(),
         "Vsup_tx vdd_tx 0 {vdd_tx}",
         "Vsup_rx vdd_rx 0 {vdd_rx}",
         "",
@@ -171,8 +174,8 @@ def pwl(points):
     return "PWL(" + " ".join(f"{time * 1e12:.3f}p {value:.4g}" for time, value in points) + ")"
 
 
-def nrz(bits, start, period, edge, high):
-    """A PWL of bits from start, one period each, with linear edges."""
+def nrz_points(bits, start, period, edge, high):
+    """Corner points of bits from start, one period each, with linear edges, from 0 V at time 0."""
     points, level = [(0.0, 0.0)], 0
     for index, bit in enumerate(bits):
         value = high if bit else 0.0
@@ -180,7 +183,12 @@ def nrz(bits, start, period, edge, high):
             at = start + index * period
             points += [(at, level), (at + edge, value)]
             level = value
-    return pwl(points)
+    return points
+
+
+def nrz(bits, start, period, edge, high):
+    """A PWL of bits from start, one period each, with linear edges."""
+    return pwl(nrz_points(bits, start, period, edge, high))
 
 
 
@@ -268,3 +276,4 @@ def initial_lines(corner, state):
     supplies = {"vdd_tx": corner.vdd, "bsup_tx": corner.vdd, "vdd_rx": corner.param("vdd_rx"),
                 "bsup_rx": corner.param("vdd_rx")}
     return [f".ic v({name})={value:.6g}" for name, value in sorted((supplies | state).items())]
+
