@@ -12,19 +12,20 @@ from simulation import (EDGE_S, SOURCE_OHM, BenchError, bias_lines, bias_state, 
 
 VICTIM_SEED, NEIGHBOUR_SEEDS = 0x7F, (0x2B, 0x55)
 NEIGHBOUR_OHM = 50
-WARM_FRAMES, COUNTED_FRAMES, TAIL_FRAMES = 2, 16, 1.5
-SETTLED_V = 0.5e-3
+WARM_FRAMES, COUNTED_FRAMES, TAIL_FRAMES = 3, 16, 1.5
+SETTLED_V, SKEW_UI = 0.5e-3, 0.1
 REFERENCES = ("vrefn_tx", "vrefp_tx", "vrefn_rx", "vrefp_rx")
 
 # The run starts from the bias blocks' operating point with every other node at 0. Until RESET_S the
 # references are held through HOLD_OHM, so the charge that every node takes from 0 comes from the
-# sources and not from the decoupling, and reset clears the receive chain. Both end while the
-# transmit chain loads frame 0 on the word-clock edge at FIRST_EDGE_S, half a unit before it is released.
-FIRST_EDGE_S, RESET_S, HOLD_OHM, OPEN_OHM = 200e-12, 250e-12, 10, 1e15
+# sources and not from the decoupling, and reset holds the receive chain cleared. The transmit chain
+# starts released and must flush its first state to the line before the word-clock edge at FIRST_EDGE_S
+# loads frame 0, which takes about nine units; the hold and reset end half a unit into that load.
+FIRST_EDGE_S, RESET_S, HOLD_OHM, OPEN_OHM = 1.5e-9, 1.55e-9, 10, 1e15
 
 # Time step and solver settings of the lane run
-MAX_STEP_S = 1e-12
-LANE_OPTIONS = ""
+MAX_STEP_S = 2e-12
+LANE_OPTIONS = {"reltol": "1e-3"}
 
 
 @dataclass
@@ -156,9 +157,10 @@ def receive_lines(behavioural):
 
 def lane_deck(corner, codes, stimulus, bias, behavioural=(), step_s=MAX_STEP_S, options=LANE_OPTIONS):
     """The lane from the bias blocks' operating point. The run pauses twice: to free the references
-    when the hold ends, and at the victim's first pilot to place the neighbours."""
+    when the hold ends, and at the victim's first pilot to place the neighbours. The second pause waits
+    for 80 % of the swing, because a measure finds no crossing in the last step before a pause."""
     stop = edge_time(stimulus.frames + TAIL_FRAMES, corner)
-    half_tx = half_supply(corner, "tx")
+    half_tx, high_tx = half_supply(corner, "tx"), f"{0.8 * corner.vdd:.4f}"
     saved = ["v_rx", "v_tx", "wclk", "strobe", *[f"q{bit}" for bit in range(8)], *REFERENCES]
     if "receive" not in behavioural:
         saved += CHAIN_NODES + TIMING_NODES
@@ -172,8 +174,8 @@ def lane_deck(corner, codes, stimulus, bias, behavioural=(), step_s=MAX_STEP_S, 
              "save " + " ".join(f"v({net})" for net in saved) + " " + " ".join(f"{name}#branch" for name in SUPPLIES),
              f"stop when time > {RESET_S:.4e}", "run",
              *(f"alter rhold_{name} = {OPEN_OHM:g}" for name in REFERENCES),
-             "delete all", f"stop when v(v_tx) > {half_tx}", "resume",
-             f"meas tran first_pilot when v(v_tx)={half_tx} rise=1",
+             "delete all", f"stop when v(v_tx) > {high_tx}", "resume",
+             f"meas tran first_pilot when v(v_tx)={half_tx} rise=1 from={RESET_S:.4e}",
              "delete all",
              f"let shift = 1e9 * (first_pilot - {edge_time(0, corner):.4e})", "alter vneighbour_shift dc = $&shift",
              "resume", "echo first_pilot_at $&first_pilot",
@@ -225,6 +227,8 @@ def lane_figures(corner, codes, stimulus, time, vectors, latency_s):
     pilots = transmit_pilots(corner, time, vectors, stimulus.frames)
     edges = [edge_time(frame, corner) for frame in range(stimulus.frames)]
     skews = [pilots[frame] - (edges[frame] + latency_s) for frame in range(first, last + 1)]
+    if max(map(abs, skews)) > SKEW_UI * corner.ui_s:
+        raise BenchError(f"the neighbours' pilots miss the victim's by up to {1e12 * max(skews, key=abs):.1f} ps")
 
     received = measure.captured_words(time, vectors["strobe"], [vectors[f"q{bit}"] for bit in range(8)],
                                       vdd_rx / 2, 0.2 * corner.ui_s, start=RESET_S + EDGE_S)

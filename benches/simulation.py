@@ -150,7 +150,12 @@ def prepare(corner):
     (corner.folder / "models_rx.pm").write_text(netlists.renamed_cards(corner.param("process_rx")))
 
 
-def deck_head(corner, title, options=""):
+SPICE_OPTIONS = {"method": "gear", "reltol": "1e-4", "rshunt": "1e10"}
+
+
+def deck_head(corner, title, options=None):
+    """Includes, options and supplies; options replaces or adds to SPICE_OPTIONS."""
+    chosen = SPICE_OPTIONS | (options or {})
     return "\n".join([
         f"* {title}",
         f".include {corner.header}",
@@ -159,7 +164,7 @@ def deck_head(corner, title, options=""):
         ".include die_rx.spice",
         f".include {CHANNEL}",
         ".param vdd_tx={vdd}",
-        f".option method=gear reltol=1e-4 rshunt=1e10 klu {options}".rstrip(),
+        ".option " + " ".join(f"{name}={value}" for name, value in chosen.items()) + " klu",
         "Vsup_tx vdd_tx 0 {vdd_tx}",
         "Vsup_rx vdd_rx 0 {vdd_rx}",
         "",
