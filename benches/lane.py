@@ -232,7 +232,7 @@ def lane_figures(corner, codes, stimulus, time, vectors, latency_s):
 
     received = measure.captured_words(time, vectors["strobe"], [vectors[f"q{bit}"] for bit in range(8)],
                                       vdd_rx / 2, 0.2 * corner.ui_s, start=RESET_S + EDGE_S)
-    errors, checked = measure.bit_errors(received[first:], stimulus.victim[first:last + 1])
+    errors, checked = measure.bit_errors(received[first:last + 1], stimulus.victim[first:last + 1])
     warm_errors, _ = measure.bit_errors(received[:first], stimulus.victim[:first])
     eye = measure.eye_height(time, vectors["pad"], stimulus.victim[first:last + 1], frame_s, corner.vdd / 2,
                              start=pilots[first] - 0.5 * corner.ui_s)
