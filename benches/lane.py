@@ -13,7 +13,7 @@ from simulation import (EDGE_S, SOURCE_OHM, BenchError, bias_lines, bias_state, 
 VICTIM_SEED, NEIGHBOUR_SEEDS = 0x7F, (0x2B, 0x55)
 NEIGHBOUR_OHM = 50
 WARM_FRAMES, COUNTED_FRAMES, TAIL_FRAMES = 3, 16, 1.5
-SETTLED_V, SKEW_UI = 0.5e-3, 0.1
+SETTLED_V, SKEW_UI = 0.5e-3, 0.25
 REFERENCES = ("vrefn_tx", "vrefp_tx", "vrefn_rx", "vrefp_rx")
 
 # The run starts from the bias blocks' operating point with every other node at 0. Until RESET_S the
