@@ -23,7 +23,9 @@ REFERENCES = ("vrefn_tx", "vrefp_tx", "vrefn_rx", "vrefp_rx")
 # loads frame 0, which takes about nine units; the hold and reset end half a unit into that load.
 FIRST_EDGE_S, RESET_S, HOLD_OHM, OPEN_OHM = 1.5e-9, 1.55e-9, 10, 1e15
 
-# Time step and solver settings of the lane run
+# Time step and solver settings of the lane run. Against a 1 ps step and reltol 1e-4 the same tt lane
+# moved its eye by 0.4 mV, latency by 0.7 ps and unit delay by 0.06 ps, for 0.44 of the CPU; absolute
+# front times drift later by about 0.2 ps a unit, 2.5 ps at the strobe.
 MAX_STEP_S = 2e-12
 LANE_OPTIONS = {"reltol": "1e-3"}
 
