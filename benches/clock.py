@@ -8,9 +8,9 @@ import numpy as np
 
 import measure
 from chains import choose_codes
-from lane import LEAD_S, Stimulus, neighbour_lines
+from lane import NEIGHBOUR_OHM, Stimulus
 from simulation import (DIES, EDGE_S, SOURCE_OHM, BenchError, bias_lines, bias_state, deck_head, initial_lines,
-                        prepare, pwl, run_spice)
+                        nrz, prepare, pwl, run_spice)
 
 # replica ring
 RING_UNITS   = 10
@@ -291,14 +291,25 @@ def word_clock_lines(corner, periods):
     return [f"Vwclk wclk_src 0 {pwl(points)}", f"Rwclk wclk_src wclk {SOURCE_OHM}"]
 
 
+def neighbour_lines(corner, stimulus, start_s):
+    """50 ohm sources carrying the neighbours' frames from start_s, one slot a UI."""
+    lines = []
+    for side, words in zip("ab", stimulus.neighbours):
+        slots = [slot for word in words for slot in measure.frame_slots(word)]
+        lines += [f"V{side}n {side}src 0 {nrz(slots, start_s - EDGE_S / 2, corner.ui_s, EDGE_S, corner.vdd)}",
+                  f"R{side}n {side}src {side}_tx {NEIGHBOUR_OHM}",
+                  f"C{side}_tx {side}_tx 0 {{150f*cap_tx}}",
+                  f"C{side}_rx {side}_rx 0 {{150f*cap_rx}}"]
+    return lines
+
+
 def clock_deck(corner, periods):
     """The clock lane between two data lanes whose slot edges reach the pads with the clock's edges.
 
     Coincident edges shift the clock most, so the neighbours' frames start DRIVER_S after the word
-    clock's edge, the clock driver's typical delay. neighbour_lines times its frames from the lane
-    bench's lead-in, so the offset is given against it."""
+    clock's edge, the clock driver's typical delay."""
     stimulus = Stimulus.prbs(periods)
-    offset = CLOCK_START_S + EDGE_S / 2 + DRIVER_S - LEAD_S
+    offset = CLOCK_START_S + EDGE_S / 2 + DRIVER_S
     stop = CLOCK_START_S + (periods + 0.25) * corner.frame_s
     lines = [deck_head(corner, f"forwarded word clock at {corner.name}"), *word_clock_lines(corner, periods),
              *neighbour_lines(corner, stimulus, offset),
