@@ -12,69 +12,75 @@ C {opin.sym} -400 40 0 0 {name=p2 lab=iref}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -400 120 0 0 {name=p4 lab=vss}
 T {threshold reference} 0 -690 0 0 0.3 0.3 {}
-C {asap7_nfet.sym} 0 -600 0 0 {name=MN1 model=nmos_rvt l=20n nfin=8}
+C {asap7_nfet.sym} 0 -600 0 0 {name=MN1 model=nmos_rvt l=20n nfin=32}
 C {lab_pin.sym} 20 -630 0 1 {name=l1 sig_type=std_logic lab=gate_loop}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 sig_type=std_logic lab=vth}
 C {lab_pin.sym} 20 -570 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -600 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {8 fins rvt: same flavour and density as the starving devices, so I = VGS/R tracks them} 70 -610 0 0 0.2 0.2 {}
+T {32 fins rvt: same flavour as the starving devices, so I = VGS/R tracks them; low VGS leaves MN2 90 mV at 0.632 V} 70 -610 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 0 -490 0 0 {name=MN2 model=nmos_slvt l=20n nfin=32}
 C {lab_pin.sym} 20 -520 0 1 {name=l5 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -20 -490 0 0 {name=l6 sig_type=std_logic lab=gate_loop}
 C {lab_pin.sym} 20 -460 0 1 {name=l7 sig_type=std_logic lab=vth}
 C {lab_pin.sym} 20 -490 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {32 fins slvt: follower at low VGS, so MP2 keeps its headroom at 0.665 V} 70 -500 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 0 -380 0 0 {name=MP1A model=pmos_slvt l=20n nfin=32}
+C {asap7_pfet.sym} 0 -380 0 0 {name=MP1A model=pmos_slvt l=20n nfin=96}
 C {lab_pin.sym} 20 -350 0 1 {name=l9 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -20 -380 0 0 {name=l10 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 -410 0 1 {name=l11 sig_type=std_logic lab=mp1_mid}
 C {lab_pin.sym} 20 -380 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {stacked 32 fins slvt: mirror diode; slvt for headroom over MN2, stack against DIBL} 70 -390 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 0 -270 0 0 {name=MP1B model=pmos_slvt l=20n nfin=32}
+T {stacked 96 fins slvt: mirror diode; wide and slvt for headroom over MN2, stack against DIBL} 70 -390 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 0 -270 0 0 {name=MP1B model=pmos_slvt l=20n nfin=96}
 C {lab_pin.sym} 20 -240 0 1 {name=l13 sig_type=std_logic lab=mp1_mid}
 C {lab_pin.sym} -20 -270 0 0 {name=l14 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 -300 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -270 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {lower half of the stack} 70 -280 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 0 -160 0 0 {name=MP2 model=pmos_slvt l=20n nfin=16}
+C {asap7_pfet.sym} 0 -160 0 0 {name=MP2 model=pmos_slvt l=20n nfin=48}
 C {lab_pin.sym} 20 -130 0 1 {name=l17 sig_type=std_logic lab=gate_loop}
 C {lab_pin.sym} -20 -160 0 0 {name=l18 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 -190 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -160 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {16 fins single: loads MN1; inside the loop, so no stack and more headroom} 70 -170 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 0 -50 0 0 {name=MP3A model=pmos_slvt l=20n nfin=32}
+T {48 fins single: loads MN1; inside the loop, so no stack and more headroom} 70 -170 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 0 -50 0 0 {name=MP3A model=pmos_slvt l=20n nfin=96}
 C {lab_pin.sym} 20 -20 0 1 {name=l21 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -20 -50 0 0 {name=l22 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 -80 0 1 {name=l23 sig_type=std_logic lab=mp3_mid}
 C {lab_pin.sym} 20 -50 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {stacked 32 fins slvt: output copy, I_M1 of the subtraction} 70 -60 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 0 60 0 0 {name=MP3B model=pmos_slvt l=20n nfin=32}
+T {stacked 96 fins slvt: output copy, I_M1 of the subtraction} 70 -60 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 0 60 0 0 {name=MP3B model=pmos_slvt l=20n nfin=96}
 C {lab_pin.sym} 20 90 0 1 {name=l25 sig_type=std_logic lab=mp3_mid}
 C {lab_pin.sym} -20 60 0 0 {name=l26 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 30 0 1 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 60 0 1 {name=l28 sig_type=std_logic lab=vdd}
 T {lower half of the stack} 70 50 0 0 0.2 0.2 {}
 T {supply subtraction} 1100 -690 0 0 0.3 0.3 {}
-C {asap7_nfet.sym} 1100 -600 0 0 {name=MN3 model=nmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 1120 -630 0 1 {name=l29 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 1080 -600 0 0 {name=l30 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 1120 -570 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1120 -600 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {2 fins: I_M2, about 12 % of I_M1; rises with VDD and on fast silicon} 1170 -610 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1100 -490 0 0 {name=MN4 model=nmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 1120 -520 0 1 {name=l33 sig_type=std_logic lab=divider}
-C {lab_pin.sym} 1080 -490 0 0 {name=l34 sig_type=std_logic lab=en}
+C {asap7_pfet.sym} 1100 -600 0 0 {name=MP6 model=pmos_rvt l=20n nfin=8}
+C {lab_pin.sym} 1120 -570 0 1 {name=l29 sig_type=std_logic lab=supply_top}
+C {lab_pin.sym} 1080 -600 0 0 {name=l30 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1120 -630 0 1 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 -600 0 1 {name=l32 sig_type=std_logic lab=vdd}
+T {8 fins: cuts the Rsupply current when disabled; 3 mV drop} 1170 -610 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1100 -490 0 0 {name=MN8 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1120 -520 0 1 {name=l33 sig_type=std_logic lab=supply_sense}
+C {lab_pin.sym} 1080 -490 0 0 {name=l34 sig_type=std_logic lab=supply_sense}
 C {lab_pin.sym} 1120 -460 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 -490 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {2 fins: cuts the divider current when disabled} 1170 -500 0 0 0.2 0.2 {}
+T {1 fin: diode run dense, so its VGS barely moves with temperature} 1170 -500 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1100 -380 0 0 {name=MN9 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 1120 -410 0 1 {name=l85 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1080 -380 0 0 {name=l86 sig_type=std_logic lab=supply_sense}
+C {lab_pin.sym} 1120 -350 0 1 {name=l87 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 -380 0 1 {name=l88 sig_type=std_logic lab=vss}
+T {2 fins: I_M2 = 2 (VDD - VGS)/Rsupply, taken from the DAC input} 1170 -390 0 0 0.2 0.2 {}
 T {start-up and enable} 2200 -690 0 0 0.3 0.3 {}
-C {asap7_pfet.sym} 2200 -600 0 0 {name=MP4A model=pmos_slvt l=20n nfin=16}
+C {asap7_pfet.sym} 2200 -600 0 0 {name=MP4A model=pmos_slvt l=20n nfin=48}
 C {lab_pin.sym} 2220 -570 0 1 {name=l37 sig_type=std_logic lab=detect}
 C {lab_pin.sym} 2180 -600 0 0 {name=l38 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 2220 -630 0 1 {name=l39 sig_type=std_logic lab=mp4_mid}
 C {lab_pin.sym} 2220 -600 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {stacked 16 fins slvt: copy of the reference current into Rdetect} 2270 -610 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 2200 -490 0 0 {name=MP4B model=pmos_slvt l=20n nfin=16}
+T {stacked 48 fins slvt: copy of the reference current into Rdetect} 2270 -610 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 2200 -490 0 0 {name=MP4B model=pmos_slvt l=20n nfin=48}
 C {lab_pin.sym} 2220 -460 0 1 {name=l41 sig_type=std_logic lab=mp4_mid}
 C {lab_pin.sym} 2180 -490 0 0 {name=l42 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 2220 -520 0 1 {name=l43 sig_type=std_logic lab=vdd}
@@ -128,23 +134,19 @@ C {lab_pin.sym} 2180 390 0 0 {name=l74 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 2220 420 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2220 390 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {1 fin: discharges the reference node when disabled} 2270 380 0 0 0.2 0.2 {}
-C {res.sym} 3600 -500 0 0 {name=R1 value="\{23.2k*res_tx\}" footprint=1206 device=resistor m=1}
+C {res.sym} 3600 -500 0 0 {name=R1 value="\{9.6k*res_tx\}" footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 3600 -530 0 0 {name=l77 sig_type=std_logic lab=vth}
 C {lab_pin.sym} 3600 -470 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {sets I = VGS(MN1)/R1; centres 112 to 138 ps between ss 0 C code 63 and ff 105 C code 0} 3640 -510 0 0 0.2 0.2 {}
+T {sets I = VGS(MN1)/R1; ss 0 C and ss 105 C code 63 below 112 ps, ff 105 C code 0 above 138 ps} 3640 -510 0 0 0.2 0.2 {}
 C {res.sym} 3600 -300 0 0 {name=Rdetect value="\{200k*res_tx\}" footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 3600 -330 0 0 {name=l79 sig_type=std_logic lab=detect}
 C {lab_pin.sym} 3600 -270 0 0 {name=l80 sig_type=std_logic lab=vss}
 T {start-up detector load} 3640 -310 0 0 0.2 0.2 {}
-C {res.sym} 3600 -100 0 0 {name=Rtop value="\{220k*res_tx\}" footprint=1206 device=resistor m=1}
-C {lab_pin.sym} 3600 -130 0 0 {name=l81 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3600 -70 0 0 {name=l82 sig_type=std_logic lab=sense}
-T {divider: sense = 0.45 VDD} 3640 -110 0 0 0.2 0.2 {}
-C {res.sym} 3600 100 0 0 {name=Rbottom value="\{180k*res_tx\}" footprint=1206 device=resistor m=1}
-C {lab_pin.sym} 3600 70 0 0 {name=l83 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 3600 130 0 0 {name=l84 sig_type=std_logic lab=divider}
-T {divider lower leg} 3640 90 0 0 0.2 0.2 {}
-T {The DAC input current is I_M1 - I_M2: the threshold-referenced current less a
-subthreshold current from a gate at 0.45 VDD. I_M2 grows with VDD and on fast silicon,
-so the difference holds the unit delay flat against supply and narrows the spread
-of the trim code over the corners.} 0 900 0 0 0.25 0.25 {}
+C {res.sym} 3600 -100 0 0 {name=Rsupply value="\{16k*res_tx\}" footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 3600 -130 0 0 {name=l81 sig_type=std_logic lab=supply_top}
+C {lab_pin.sym} 3600 -70 0 0 {name=l82 sig_type=std_logic lab=supply_sense}
+T {sets the supply slope of I_M2} 3640 -110 0 0 0.2 0.2 {}
+T {The DAC input current is I_M1 - I_M2. I_M1 = VGS(MN1)/R1 is the threshold-referenced
+current and I_M2 is twice (VDD - VGS(MN8))/Rsupply, so the difference falls as VDD rises.
+It is sized to overcome the supply slope of the DAC mirrors and of the starved units
+themselves, which both slow the unit delay as VDD falls.} 0 900 0 0 0.25 0.25 {}
