@@ -24,7 +24,9 @@ SETTLE_CLOCKS = 16
 SETTLE_SHARE = 0.1
 LINE_OHM = 50
 START_S = 0.1e-9
-GUESS_S = {"tx": 1.6e-9, "rx": 0.3e-9}
+# The start-up wave must have left the transmit chain before its nodes serve as a guess; at ss 0 C
+# with the references still recovering from the start it leaves at about 1.9 ns.
+GUESS_S = {"tx": 2.4e-9, "rx": 0.3e-9}
 ALTERNATE = [0, 1, 0, 1, 0, 1, 0, 1]
 
 
