@@ -28,6 +28,9 @@ START_S = 0.1e-9
 # with the references still recovering from the start it leaves at about 1.9 ns.
 GUESS_S = {"tx": 2.4e-9, "rx": 0.3e-9}
 ALTERNATE = [0, 1, 0, 1, 0, 1, 0, 1]
+# A whole die's operating point at ss 0 C can need more than the default 100 Newton steps,
+# even from a good guess.
+NEWTON_STEPS = ".option itl1=1000"
 
 
 def supply_of(corner, die):
@@ -145,7 +148,8 @@ def serialiser_deck(corner, code, state):
     stop = START_S + 11 * corner.ui_s
     guess = die_guess(corner, f"transmit_rest_{code}", serialiser_lines(corner, code, "0"), state, "xtx.",
                       GUESS_S["tx"])
-    lines = [deck_head(corner, f"serialiser wave fronts at code {code}"), *serialiser_lines(corner, code, pwl(clock)),
+    lines = [deck_head(corner, f"serialiser wave fronts at code {code}"), NEWTON_STEPS,
+             *serialiser_lines(corner, code, pwl(clock)),
              *initial_lines(corner, state), *guess, f".tran 1p {stop:.4e} 0 1p", ".control", "run",
              f"meas tran front0 when v(xtx.sout)={half_supply(corner, 'tx')} rise=1 td={START_S:.4e}",
              "let after = front0 + 1e-12"]
@@ -199,7 +203,7 @@ def deserialiser_deck(corner, code, state):
     reset = [(0, level), (release, level), (release + EDGE_S, 0)]
     held = [*deserialiser_lines(corner, code, str(level), "0"), f".ic v(rst)={level} v(rst_src)={level}"]
     guess = die_guess(corner, f"receive_reset_{code}", held, state, "xrx.", GUESS_S["rx"])
-    lines = [deck_head(corner, f"deserialiser chain at code {code}"),
+    lines = [deck_head(corner, f"deserialiser chain at code {code}"), NEWTON_STEPS,
              *deserialiser_lines(corner, code, pwl(reset), nrz(slots, start, corner.ui_s, EDGE_S, level)),
              *initial_lines(corner, state), f".ic v(rst)={level} v(rst_src)={level}", *guess,
              f".tran 1p {stop:.4e} 0 1p", ".control", "run"]
