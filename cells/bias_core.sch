@@ -17,7 +17,7 @@ C {lab_pin.sym} 20 -630 0 1 {name=l1 sig_type=std_logic lab=gate_loop}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 sig_type=std_logic lab=vth}
 C {lab_pin.sym} 20 -570 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -600 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {32 fins rvt: same flavour as the starving devices, so I = VGS/R tracks them; low VGS leaves MN2 90 mV at 0.632 V} 70 -610 0 0 0.2 0.2 {}
+T {32 fins rvt: same flavour as the starving devices, so I = VGS/R tracks them; low VGS leaves MN2 87 mV of VDS at 0.632 V} 70 -610 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 0 -490 0 0 {name=MN2 model=nmos_slvt l=20n nfin=32}
 C {lab_pin.sym} 20 -520 0 1 {name=l5 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -20 -490 0 0 {name=l6 sig_type=std_logic lab=gate_loop}
