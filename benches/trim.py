@@ -30,10 +30,15 @@ SETTLE_CLOCKS = 16
 SETTLE_SHARE = 0.1
 LINE_OHM = 50
 START_S = 0.1e-9
-GUESS_S = {"tx": 1.6e-9, "rx": 0.3e-9}
+# The start-up wave must have left the transmit chain before its nodes serve as a guess; at ss 0 C
+# with the references still recovering from the start it leaves at about 1.9 ns.
+GUESS_S = {"tx": 2.4e-9, "rx": 0.3e-9}
 ALTERNATE = [0, 1, 0, 1, 0, 1, 0, 1]
 REFINE_LIMIT = 3
 PACKAGE = Path(__file__).resolve().parent.parent / "rtl/orpwaft_pkg.sv"
+# A whole die's operating point at ss 0 C can need more than the default 100 Newton steps,
+# even from a good guess.
+NEWTON_STEPS = ".option itl1=1000"
 
 
 def supply_of(corner, die):
@@ -151,7 +156,7 @@ def serialiser_deck(corner, codes, state):
     stop = START_S + 11 * corner.ui_s
     guess = die_guess(corner, f"transmit_rest_{codes[0]}", serialiser_lines(corner, codes, "0"), state, "xtx.",
                       GUESS_S["tx"])
-    lines = [deck_head(corner, f"serialiser wave fronts at code {codes[0]}"),
+    lines = [deck_head(corner, f"serialiser wave fronts at code {codes[0]}"), NEWTON_STEPS,
              *serialiser_lines(corner, codes, pwl(clock)),
              *initial_lines(corner, state), *guess, f".tran 1p {stop:.4e} 0 1p", ".control", "run",
              f"meas tran front0 when v(xtx.sout)={half_supply(corner, 'tx')} rise=1 td={START_S:.4e}",
@@ -206,7 +211,7 @@ def deserialiser_deck(corner, codes, state):
     reset = [(0, level), (release, level), (release + EDGE_S, 0)]
     held = [*deserialiser_lines(corner, codes, str(level), "0"), f".ic v(rst)={level} v(rst_src)={level}"]
     guess = die_guess(corner, f"receive_reset_{codes[1]}", held, state, "xrx.", GUESS_S["rx"])
-    lines = [deck_head(corner, f"deserialiser chain at code {codes[1]}"),
+    lines = [deck_head(corner, f"deserialiser chain at code {codes[1]}"), NEWTON_STEPS,
              *deserialiser_lines(corner, codes, pwl(reset), nrz(slots, start, corner.ui_s, EDGE_S, level)),
              *initial_lines(corner, state), f".ic v(rst)={level} v(rst_src)={level}", *guess,
              f".tran 1p {stop:.4e} 0 1p", ".control", "run"]
