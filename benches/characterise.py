@@ -34,7 +34,7 @@ DES_WORDS = ([0, 1, 1, 0, 1, 0, 0, 1],)
 # ------------------------------------------------------------------------------
 
 # Codes found for one UI by the trim bench at ss, tt and ff, the start of each die's search
-START_CODES = {-1: 46, 0: 29, 1: 13}
+START_CODES = {-1: 43, 0: 34, 1: 23}
 CLOSE_CODES = 2
 SLOPE_TOLERANCE = 0.3
 
@@ -226,16 +226,19 @@ UNIT_NODES = 6
 
 
 def stop_figures(found):
-    """STOP position in units of the receive chain, and STOP to capture, from the pilot's crossings.
+    """STOP position in units of the receive chain, and STOP to capture (signed), from the pilot's crossings.
 
     The unit is timed over nodes 0 to 6 alone, because a STOP that fires early freezes and clears
     the chain before the pilot reaches node 8."""
     nodes = [found["pilot"]] + [found[f"node{node}"] for node in range(1, UNIT_NODES + 1)]
     if any(later <= earlier for earlier, later in zip(nodes, nodes[1:])):
         raise BenchError("the pilot's crossings along the receive chain are out of order")
-    if not found["pilot"] < found["stop"] < found["capture"]:
-        raise BenchError("STOP or capture came before the pilot reached node 0")
     unit = (found[f"node{UNIT_NODES}"] - found["pilot"]) / UNIT_NODES
+    if not (found["pilot"] < found["stop"] and found["pilot"] < found["capture"]):
+        raise BenchError("STOP or capture came before the pilot reached node 0")
+    # capture is clocked from stopb and can lead stop by a picosecond
+    if abs(found["capture"] - found["stop"]) > unit:
+        raise BenchError("capture lies more than a unit from STOP")
     return {"stop_units": (found["stop"] - found["pilot"]) / unit, "stop_to_sample_s": found["capture"] - found["stop"],
             "des_unit_s": unit}
 

@@ -2,20 +2,26 @@
 # lane.py    Transistor lane from transmit data to captured words
 # ==============================================================================
 
+import os
 from dataclasses import dataclass
 
+import logic
 import measure
 import steady
 import timing
-from chains import choose_codes
+from characterise import characterise
+from signals import SignalError
+from training import PARAMETER_VARIABLE
 from simulation import (EDGE_S, SOURCE_OHM, BenchError, bias_lines, bias_state, deck_head, half_supply,
                         initial_lines, nrz_points, prepare, pwl, run_spice)
+from model import Link
 
 VICTIM_SEED, NEIGHBOUR_SEEDS = 0x7F, (0x2B, 0x55)
 NEIGHBOUR_OHM = 50
 WARM_FRAMES, COUNTED_FRAMES, TAIL_FRAMES = 3, 16, 1.5
 SETTLED_V, SKEW_UI = 0.5e-3, 0.25
 REFERENCES = ("vrefn_tx", "vrefp_tx", "vrefn_rx", "vrefp_rx")
+FITTED_FIGURES = ("fit_code_tx", "fit_code_rx", "stop_units", "stop_to_sample_ps", "cpu_training_s")
 
 # The run starts from the bias blocks' operating point with every other node at 0. Until RESET_S the
 # references are held through HOLD_OHM, so the charge that every node takes from 0 comes from the
@@ -49,15 +55,32 @@ class Stimulus:
 # ------------------------------------------------------------------------------
 
 def lane_codes(corner):
-    """Each die's code and its characterised unit delay. The codes will come from the logic run on the
-    link model; until then each die takes the code whose unit chain is nearest one UI."""
-    return choose_codes(corner, corner.ui_s)
+    """The codes of a clean training of the logic on the link model fitted at this corner, each die's
+    unit delay there in the model, and the characterisation's figures."""
+    parameters, figures = characterise(corner)
+    started = os.times()
+    try:
+        found = logic.trained_codes(corner.folder, {PARAMETER_VARIABLE: str(corner.folder / "parameters.json")})
+    except SignalError as error:
+        raise BenchError(f"the logic's clean case gave no readable result: {error}") from None
+    finally:
+        ended = os.times()
+        spent = (ended.children_user + ended.children_system) - (started.children_user + started.children_system)
+        corner.cpu_s += spent
+        figures["cpu_training_s"] = spent
+    if not found["passed"]:
+        raise BenchError("the logic's clean training failed on the model of this corner")
+    codes = [found["tx_code"], found["rx_code"]]
+    link = Link(parameters, mismatch=False)
+    return codes, [link.unit_delay_s("tx", codes[0]), link.unit_delay_s("rx", codes[1])], figures
 
 
-def clock_lane_share_j(corner, codes):
-    """A sixteenth of the clock lane's energy a frame, in joules, or None while the clock lane is not
-    built; energy_pj_per_bit is printed only once this gives a number."""
-    return None
+def clock_lane_energy(corner):
+    """The forwarded clock lane's energy a word clock, both ends, from its own short run at this corner."""
+    # clock's bench takes its neighbours' frames from this module, so it is imported here
+    import clock
+
+    return clock.word_clock_energy(corner)
 
 
 # ------------------------------------------------------------------------------
@@ -222,7 +245,7 @@ def receive_unit(corner, time, vectors, pilot_tx):
     return steady.unit_delay(fronts, 1, 7)
 
 
-def lane_figures(corner, codes, stimulus, time, vectors, latency_s):
+def lane_figures(corner, stimulus, time, vectors, latency_s, clock_j):
     """Bits, eye, drift and energy over the counted frames, which follow the settled state."""
     vdd_rx, frame_s = corner.param("vdd_rx"), corner.frame_s
     levels, first = settled_frames(corner, time, vectors, stimulus.frames)
@@ -256,9 +279,9 @@ def lane_figures(corner, codes, stimulus, time, vectors, latency_s):
     for name in REFERENCES:
         figures[f"{name}_first_mv"] = 1e3 * levels[name][first]
         figures[f"{name}_last_mv"] = 1e3 * levels[name][last]
-    share = clock_lane_share_j(corner, codes)
-    if share is not None:
-        figures["energy_pj_per_bit"] = figures["energy_lane_pj_per_bit"] + 1e12 * share * COUNTED_FRAMES / payload
+    from clock import energy_pj_per_bit
+
+    figures["energy_pj_per_bit"] = energy_pj_per_bit((lane + bias / 16) / COUNTED_FRAMES, clock_j)
     return figures
 
 
@@ -278,7 +301,8 @@ def lane_run(corner, codes, stimulus, bias, behavioural, step_s, options):
 
 def lane(corner, behavioural=(), step_s=MAX_STEP_S, options=LANE_OPTIONS):
     prepare(corner)
-    codes, delays = lane_codes(corner)
+    codes, delays, fitted = lane_codes(corner)
+    clock_j, clock_figures = clock_lane_energy(corner)
     bias = bias_state(corner, codes)
     stimulus = Stimulus.prbs(WARM_FRAMES + COUNTED_FRAMES)
     latency = lane_run(corner, codes, stimulus, bias, behavioural, step_s, options)
@@ -290,7 +314,8 @@ def lane(corner, behavioural=(), step_s=MAX_STEP_S, options=LANE_OPTIONS):
         figures["eye_height_mv"] = 1e3 * measure.eye_height(time, vectors["pad"], stimulus.victim, corner.frame_s,
                                                             corner.vdd / 2, start=pilots[0] - 0.5 * corner.ui_s)
         return figures
-    figures |= lane_figures(corner, codes, stimulus, time, vectors, latency)
+    figures |= lane_figures(corner, stimulus, time, vectors, latency, clock_j)
+    figures |= {name: fitted[name] for name in FITTED_FIGURES if name in fitted} | clock_figures
     spent = corner.run_cpu_s["lane"]
     figures |= {"lane_cpu_s": spent, "lane_cpu_s_per_ui": spent * corner.ui_s / time[-1]}
     figures |= timing.lane_timing(corner.folder, stimulus.victim, corner.param("vdd_rx"), corner.ui_s,

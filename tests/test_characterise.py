@@ -98,10 +98,20 @@ def test_stop_position_in_units():
     assert early["stop_units"] == pytest.approx(7.4)
 
 
+def test_capture_just_ahead_of_stop_is_a_negative_offset():
+    figures = characterise.stop_figures(pilot_crossings(130 * PS, 8.4, -1.2 * PS))
+    assert figures["stop_to_sample_s"] == pytest.approx(-1.2 * PS)
+    assert figures["stop_units"] == pytest.approx(8.4)
+
+
 def test_stop_before_the_pilot_or_nodes_out_of_order_fail():
     found = pilot_crossings(130 * PS, 8.4, 12 * PS)
     with pytest.raises(BenchError):
         characterise.stop_figures(found | {"stop": 900 * PS})
+    with pytest.raises(BenchError):
+        characterise.stop_figures(found | {"capture": found["pilot"] - PS})
+    with pytest.raises(BenchError):
+        characterise.stop_figures(found | {"capture": found["stop"] + 200 * PS})
     with pytest.raises(BenchError):
         characterise.stop_figures(found | {"node3": found["node5"]})
 
