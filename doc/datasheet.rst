@@ -7,10 +7,9 @@ orpwaft lane datasheet
 
 orpwaft is a die-to-die data slice on ASAP7 FinFET models at 0.7 V. A slice carries 16 data lanes,
 one spare lane and one forwarded 800 MHz word-clock lane over 2 mm of silicon interposer. Each
-data lane carries 8 GBd wave-front train (WAFT) frames, which is 6.4 Gb/s of payload. This
-datasheet covers the first lane, whose data path is built in transistors. The clock lane, the
-replica rings, the logic and the link model are not built yet, and their rows stand on
-signoff/pending.
+data lane carries 8 GBd wave-front train (WAFT) frames, which is 6.4 Gb/s of payload. It is a
+pre-layout design on predictive models. Nothing analog is drawn, so every transistor figure here
+comes from the schematic with estimated wire loads.
 
 A frame lasts ten unit intervals (UI) of 125 ps, exactly one word clock. The line rests at 0
 between frames, so the pilot is always a rising edge.
@@ -30,20 +29,25 @@ between frames, so the pilot is always a rising edge.
 A unit is a transmission-gate 2:1 mux followed by a delay element of three current-starved
 inversions, biased from VREFN and VREFP. A unit inverts, so polarity is kept by position. The
 transmit chain is loaded in parallel while EN is low and released when EN rises. The pilot leaves
-first and each data bit follows one unit later. The receive chain latches all eight bits when the
-pilot reaches its STOP tap, then captures them, clears itself to its rest pattern and re-arms.
-No bit-rate clock exists on either die.
+first and each data bit follows one unit later. The receive chain samples all eight bits when the
+pilot reaches its STOP tap, then clears itself to its rest pattern and re-arms. No bit-rate clock
+exists on either die.
+
+Each die trims its own unit delay to 125 ps with a 6-bit DAC. A ten-unit replica ring on each die is
+counted by the logic against the word clock (transmit die) and the forwarded clock (receive die).
+The receive code is then the centre of the window in which PRBS7 passes on the most lanes. The logic
+repairs one failed lane onto the spare.
 
 2. Blocks
 =========
 
-Table 2 lists the blocks of a lane. Leaf cells are xschem schematics in cells/, and the blocks
-above them are hand SPICE in spice/. Every local net carries an estimated wire load of 0.15 fF
-times wire_scale, added when the netlists are built, and every resistor and capacitor follows its
-die's spread (res_tx, cap_tx on the transmit die and res_rx, cap_rx on the receive die).
+Table 2 lists the blocks. Leaf cells are xschem schematics in cells/, and the blocks above them are
+hand SPICE in spice/. Every local net carries an estimated wire load of 0.15 fF times wire_scale,
+added when the netlists are built, and every resistor and capacitor follows its die's spread.
 
-.. list-table:: Table 2. Blocks of a lane
+.. list-table:: Table 2. Blocks
    :header-rows: 1
+   :widths: 14 8 36 42
 
    * - Block
      - Die
@@ -70,193 +74,331 @@ die's spread (res_tx, cap_tx on the transmit die and res_rx, cap_rx on the recei
      - both
      - c[5:0], en, vrefn, vrefp, vdd, vss
      - bias_core, bias_dac
+   * - ring
+     - both
+     - ring_en, ring_out, vrefn, vrefp, vdd, vss
+     - waft_mux, waft_de, ring_close, ring_enable, ring_refs, ring_buffer, des_tap
+   * - clock_tx
+     - TX
+     - wclk, pad, vdd, vss
+     - tx_drv
+   * - clock_rx
+     - RX
+     - pad, wclk_rx, vdd, vss
+     - rx_amp, clock_buf
 
-The bias block of a die serves every lane of that die, so the lane bench places it outside the
-die wrappers (tx_die, rx_die) on its own supply and charges a lane one sixteenth of its energy.
+The bias block of a die serves every lane of that die. Every bench hangs the other sixteen lanes'
+starving gates and reference decoupling on each die's references (spice/slice_load.sp), and a lane
+is charged a sixteenth of the bias block's energy and of the clock lane's. The bias core takes a
+supply term (VDD - VGS)/Rsupply from a dense diode out of the DAC's input current, so the trimmed
+unit delay stays flat against supply ("Adaptive Network-on-Chip with Wave-Front Train Serialization
+Scheme", section B).
 
-3. Results
-==========
+The replica ring holds ten units loaded exactly as the chain units. Its odd inversion is an extra
+stage (ring_close) between unit 0's mux and its delay element, and ring_en acts through unit 0's mux.
+With ring_en low its references are cut and clamped and boost is on, so it draws 29 to 45 nA at
+25 C. The ring's half period is ten units plus a residual, which the logic's count target takes out.
 
-Table 3 gives the results of this build. Every figure comes from the schematic (nothing is drawn),
-on ngspice 45 with the ASAP7 models. Transistor runs state their bit count, and no error rate is
-claimed from them.
+3. Logic
+========
 
-.. list-table:: Table 3. Results of this build
+The logic is SystemVerilog in rtl/, one module a file, on the word clock. orpwaft_tx_top sits on the
+transmit die and orpwaft_rx_top on the receive die, where the sequencer runs. Writes to the transmit
+die cross a sideband modelled as a register path of 8 word clocks. Table 3 lists the ports of the
+transmit die's top.
+
+.. list-table:: Table 3. Ports of orpwaft_tx_top
    :header-rows: 1
-   :widths: 30 14 14 42
+   :widths: 20 8 12 60
+
+   * - Port
+     - Dir
+     - Width
+     - Function
+   * - clk_i, rst_ni
+     - in
+     - 1, 1
+     - word clock, asynchronous reset (active low)
+   * - command_i
+     - in
+     - 16
+     - sideband from the receive die: valid, command[2:0], payload[11:0]
+   * - report_o
+     - out
+     - 19
+     - sideband to the receive die: valid, code[5:0], count[11:0]
+   * - data_i
+     - in
+     - 16 x 8
+     - payload of the logical lanes, D0 in bit 0
+   * - d_o
+     - out
+     - 17 x 8
+     - serialiser words, launched from falling-edge registers
+   * - frame_en_o
+     - out
+     - 1
+     - frames sent; low holds the lines idle
+   * - bias_en_o, code_o
+     - out
+     - 1, 6
+     - bias enable, DAC code (a higher code is faster)
+   * - ring_en_o, ring_i
+     - out, in
+     - 1, 1
+     - ring enable and ring output
+
+Table 4 lists the ports of the receive die's top. It runs on the forwarded clock.
+
+.. list-table:: Table 4. Ports of orpwaft_rx_top
+   :header-rows: 1
+   :widths: 20 8 12 60
+
+   * - Port
+     - Dir
+     - Width
+     - Function
+   * - clk_i, rst_ni
+     - in
+     - 1, 1
+     - forwarded word clock, asynchronous reset (active low)
+   * - write_i, address_i, write_data_i, read_data_o
+     - in, out
+     - 1, 6, 16, 16
+     - register bus; read data one clock later
+   * - command_o, report_i
+     - out, in
+     - 16, 19
+     - sideband
+   * - q_i, strobe_i
+     - in
+     - 17 x 8, 17
+     - deserialiser words; a rising strobe writes the lane's retimer
+   * - des_rst_o
+     - out
+     - 1
+     - holds the deserialisers and retimers for the common restart
+   * - bias_en_o, code_o, ring_en_o, ring_i
+     - out, in
+     - 1, 6, 1, 1
+     - bias, DAC code and ring of the receive die
+   * - data_o, data_valid_o
+     - out
+     - 16 x 8, 1
+     - payload of the logical lanes after repair
+   * - done_o, trained_o
+     - out
+     - 1, 1
+     - training ended, and ended in mission mode
+
+Table 5 is the register map. Registers are 16 bits wide and read-write unless marked.
+
+.. list-table:: Table 5. Registers
+   :header-rows: 1
+   :widths: 14 22 64
+
+   * - Address
+     - Register
+     - Fields (reset value)
+   * - 0x00
+     - CONTROL
+     - [0] start (write 1), [1] retrim enable
+   * - 0x01
+     - STATUS (read only)
+     - [3:0] phase, [4] done, [5] trained, [6] repaired, [7] unrepairable, [8] calibration failure,
+       [9] time-out, [13:10] phase that timed out
+   * - 0x02, 0x03, 0x04
+     - TX_CODE, RX_RING_CODE, RX_CODE (read only)
+     - [5:0]
+   * - 0x05, 0x06
+     - WINDOW_FIRST, WINDOW_WIDTH (read only)
+     - first code of the window; [5:0] width, [12:8] lanes passing at the chosen level
+   * - 0x07
+     - LANE_MAP (read only)
+     - [4:0] failed lane, [5] repair
+   * - 0x08, 0x09
+     - FAILED_LOW, FAILED_HIGH (read only)
+     - failed-lane mask, lanes 0 to 15 and lane 16
+   * - 0x0A, 0x0B
+     - TX_RING_COUNT, RX_RING_COUNT (read only)
+     - last count over 512 word clocks
+   * - 0x0C
+     - ALIGN_ATTEMPTS (read only)
+     - [3:0]
+   * - 0x10 to 0x20
+     - ERROR_COUNT of lanes 0 to 16 (read only)
+     - bit errors in 16 frames at the operating code, saturating
+   * - 0x28 to 0x2D
+     - LIMIT of bias, trim, sweep, classify, align, retrim
+     - time-outs in word clocks (128, 3072, 1024, 256, 512, 1024)
+   * - 0x30, 0x31
+     - TX_TARGET, RX_TARGET
+     - ring edges counted over 512 word clocks at 125 ps a unit (505)
+   * - 0x32
+     - TOLERANCE
+     - ring count tolerance (5 counts)
+   * - 0x33
+     - MIN_WINDOW
+     - least common window in codes (4)
+   * - 0x34
+     - RETRIM_GAP
+     - word clocks between mission-mode ring counts (4096)
+
+The count target of 505 holds the ring's typical residual of 16.6 ps against the data's unit delay
+(trim bench at tt 25 C): 512 x 1250 / 1266.6. A count in 512 is 0.24 ps of unit delay.
+
+Training runs the phases of Table 6 from a write of start. The counts are those of the clean case in
+the logic bench (Icarus, typical model).
+
+.. list-table:: Table 6. Training sequence
+   :header-rows: 1
+   :widths: 16 54 30
+
+   * - Phase
+     - Action
+     - Word clocks
+   * - bias
+     - bias enable, settling
+     - 64
+   * - trim
+     - both rings at once: four coarse decisions of 128 clocks, two fine decisions and two neighbour
+       checks of 512, 16 clocks of settling before every count
+     - 2706
+   * - sweep
+     - receive code over the ring code +-8: 16 settling clocks and 16 PRBS7 frames a code, a 17-bit
+       pass mask a code, window and centre, a check at the centre
+     - 615
+   * - classify
+     - failed lanes at the centre: none, one repaired onto the spare, or two or more unrepairable
+     - 1
+   * - align
+     - lines idle, every deserialiser and retimer held, all lanes restarted on one frame, cross-lane
+       marker checked
+     - 40 a try
+   * - mission
+     - payload; both rings counted every 4096 clocks and each code stepped by one
+     - 
+   * - total
+     - start to trained
+     - 3427 (limit 4096)
+
+Calibration fails when no lane passes at any code or a ring trim ends out of tolerance. A weak lane
+that narrows the common window below 4 codes is treated as failed. Each phase has a time-out.
+
+4. Link model
+=============
+
+The link model (model/) is bit-by-bit Python. It places every edge of every frame from the unit
+delay against code on each die, the driver's and receiver's delays and edges, the channel's step
+response, the crosstalk shift a neighbour edge, the STOP position and the STOP-to-sample offset.
+Each of these is measured by block runs at the same corner in the same bench run
+(benches/characterise.py), or by the trim sweep in the trim bench. Lane-to-lane skew comes from a
+mismatch of 1.65 ps a unit (12 mV over the square root of 32 fins) drawn with a fixed seed.
+
+The error-rate estimate is a dual-Dirac extrapolation. It assumes random jitter of 1 ps rms an
+edge, pad noise of 3 mV rms and periodic jitter of 4 ps peak to peak, none of which ngspice's
+silent devices simulate. Data-dependent jitter comes from the 16-frame PRBS7 pattern with both
+neighbours switching. Table 7 gives the fitted figures at each pairing (training bench, block runs
+on the schematic).
+
+.. list-table:: Table 7. Fitted model figures (training bench)
+   :header-rows: 1
 
    * - Figure
-     - Value
-     - Limit
-     - Run and source
-   * - PRBS7 bit errors, typical lane, both neighbours switching
-     - 0 of 128
-     - 0 of at least 127
-     - lane bench at tt (signoff sim), transistor lane, schematic
-   * - Victim eye height at the receive pad
-     - 610 mV
-     - at least 300 mV at ss
-     - lane bench at tt, schematic (348 mV at ss, Table 3a)
-   * - Energy a payload bit, both ends and a sixteenth of each bias block
-     - 0.154 pJ
-     - 0.6 pJ with the clock lane's sixteenth
-     - lane bench at tt, schematic; the clock lane is not built
-   * - PRBS7 bit errors at 10 GBd (stretch)
-     - 0 of 128
-     - 0
-     - lane bench at tt with ui_ps = 100, schematic
-   * - Trim codes found at tt (transmit, receive)
-     - 35, 35
-     - 0 to 63
-     - lane bench at tt, unit chains at 125.3 ps
-   * - Channel insertion loss at 4 GHz, line alone
-     - 2.098 dB
-     - 2.0 to 2.2 dB
-     - channel deck at tt, model
-   * - Coupling of each neighbour
-     - 15.56 %
-     - at least 15 %
-     - channel deck at tt, model
-   * - Driver output resistance at mid-swing (up, down)
-     - 41.5, 41.6 ohm
-     - 40 to 60 ohm
-     - driver block deck at tt, schematic
-   * - One-UI width loss through nine units at the chosen code
-     - 3.5 %
-     - at most 10 %
-     - pulse bench at tt (link.py pulse), schematic
-   * - Trim DAC at tt 25 C, each die: step at 125 ps and at 138 ps
-     - 1.19, 1.44 ps
-     - 2.5 ps (design target 1.25 ps at 125 ps)
-     - DAC bench at tt (signoff sim dac), 64 codes, schematic
-   * - Trim DAC at tt 25 C: fastest and slowest unit delay
-     - 96.8, 180.4 ps
-     - 112 ps or less, 138 ps or more
-     - DAC bench at tt, schematic
-   * - Trim DAC at tt 25 C: reversals and largest step between 112 and 138 ps
-     - 2, 6.2 ps (bench defect)
-     - 0, 2.5 ps
-     - DAC bench at tt. Every reversal lies at a code (43, 45, 52, 55) where the chain's operating
-       point failed and the bench fell back to a run from power-up, which reads about 4 ps slow.
-       The codes around them step by 1.1 to 1.2 ps. The fallback is a bench defect, listed on
-       signoff/pending; the trim rows are not judged yet.
-   * - Deserialiser STOP to freeze, to capture and to release
-     - 8.0, 11.7, 111 ps
-     - 20, 45 and 140 ps at ss (design targets)
-     - deserialiser block deck at tt 25 C by hand, ideal references, walking one and zero, 16
-       frames, 0 word errors; schematic
-   * - Deserialiser common sampling offset at ss 105 C (block deck by hand, ideal references)
-     - +5.4 ps
-     - 8 ps budget line (design target)
-     - deserialiser block deck copy at ss 0.665 V 105 C, schematic; uses most of its budget line
-   * - End of D7 at the chain's input after STOP, and common sampling offset
-     - 68 ps, -0.8 ps
-     - release after D7 ends; offset within 3 ps
-     - deserialiser block deck at tt 25 C, schematic (release 43 ps after D7 ends)
-   * - Serialiser load with boost at ss 105 C
-     - 75.3 ps
-     - 62.5 ps (design target, 0.5 TU)
-     - serialiser block deck at five conditions, schematic; missed, see section 5
+     - tt
+     - ss
+     - ff
+     - tx_ss_rx_ff
+     - tx_ff_rx_ss
+   * - Driver rise, fall (ps)
+     - 43.8, 44.9
+     - 83.5, 80.8
+     - 32.1, 32.8
+     - 79.7, 77.4
+     - 32.1, 32.8
+   * - Receive pad 10 to 90 % (ps)
+     - 33
+     - 79
+     - 19
+     - 72
+     - 24
+   * - Receiver rise, fall (ps)
+     - 10.3, 11.4
+     - 16.5, 16.1
+     - 6.9, 7.9
+     - 14.3, 8.8
+     - 9.6, 13.2
+   * - STOP position (units)
+     - 8.47
+     - 8.52
+     - 8.41
+     - 8.41
+     - 8.52
 
-Table 3a gives the lane at every pairing, from a whole signoff run of a clean clone (.ci/run).
-Each lane run took 630 to 790 CPU seconds on one thread, and the whole CI run about 20 minutes
-on 8 cores.
+These figures were taken before the capture clock moved to stopb and before the bias core was
+rebuilt, so the STOP-to-sample offset now differs. CI's training runs print the current ones.
 
-.. list-table:: Table 3a. Transistor lane at every pairing (schematic, 16 PRBS7 frames each)
-   :header-rows: 1
+5. Results
+==========
 
-   * - Pairing
-     - Codes TX, RX
-     - Bit errors
-     - Eye (mV)
-     - Energy (pJ a bit)
-     - CPU (s)
-   * - tt
-     - 35, 35
-     - 0 of 128
-     - 610
-     - 0.154
-     - 759
-   * - ss
-     - 52, 52
-     - 0 of 128
-     - 348
-     - 0.144
-     - 681
-   * - ff
-     - 19, 19
-     - 0 of 128
-     - 700
-     - 0.162
-     - 841
-   * - tx_ss_rx_ff
-     - 52, 19
-     - 0 of 128
-     - 357
-     - 0.141
-     - 745
-   * - tx_ff_rx_ss
-     - 19, 52
-     - 0 of 128
-     - 687
-     - 0.169
-     - 811
+RESULTS_SECTION
 
-The slow eye of 348 mV meets the specification's 300 mV but misses the plan's design target of
-380 mV. The energy column holds both ends and a sixteenth of each bias block, without the clock
-lane.
-
-Figure doc/channel_loss.png shows the channel's insertion loss and crosstalk, and
-doc/eye_tt.png the victim's eye at the receive pad in the typical lane run.
-
-4. Changes from the published circuit
+6. Changes from the published circuit
 =====================================
 
 The published WAFT serialiser linked blocks on one die in 0.18 um CMOS at 1.8 V ("Adaptive
-Network-on-Chip with Wave-Front Train Serialization Scheme", section A). Table 4 lists each change
+Network-on-Chip with Wave-Front Train Serialization Scheme", section A). Table 12 lists each change
 made here and the simulation or case that forced it.
 
-.. list-table:: Table 4. Changes from the published circuit
+.. list-table:: Table 12. Changes from the published circuit
    :header-rows: 1
    :widths: 35 65
 
    * - Change
      - Forced by
-   * - The two chains sit on different dies, each with its own bias block and a 6-bit trim DAC.
+   * - The two chains sit on different dies, each with its own bias block, 6-bit trim DAC and
+       replica ring.
      - The dies take corners independently. At fixed references the unit delay needs vrefn of
-       0.337 V at tt 25 C, 0.367 V at ss 0 C and 0.287 V at ff 105 C for 125 ps (unit block
-       deck), so each die must trim itself.
-   * - Polarity is kept by position: the clear forces the alternating rest pattern, the tail of
-       the transmit chain is tied to vdd, odd bits are loaded inverted, and the capture register
+       0.337 V at tt 25 C, 0.367 V at ss 0 C and 0.287 V at ff 105 C for 125 ps (unit block deck of
+       the first lane), so each die must trim itself.
+   * - Polarity is kept by position. The clear forces the alternating rest pattern, the tail of the
+       transmit chain is a held unit, odd bits are loaded inverted, and the capture register
        restores true data.
-     - Design review case R1 (three inversions a unit); deserialiser walking-one and walking-zero
-       bench at tt.
-   * - The receive bits are sampled at STOP by flops on the unit inputs (latch nodes 0 to 7);
-       the hold loop (mux and the delay element's first two inversions, fed back from fb) only
-       freezes the chain before its clear.
-     - Feeding a three-inversion unit's output back to its own mux makes a ring oscillator, so
-       the hold takes fb. Sampling on the hold loop itself resolved about 0.4 TU inside the unit
-       and left 105 to 117 ps to the next pilot instead of 168 ps (deserialiser block deck at tt).
-       This departs from the plan and has not yet had the plan's second review.
+     - Design review case R1 (three inversions a unit).
+   * - The receive bits are sampled at STOP by flops on the latch nodes, clocked from stopb. The hold
+       loop only freezes the chain before its clear.
+     - Sampling on the hold loop resolved about 0.4 TU inside the unit and left 105 to 117 ps to the
+       next pilot instead of 168 ps (deserialiser block deck). The capture clock through plain
+       inverters sat 25 ps late at ss (design review L8).
    * - STOP sits 8.5 units beyond latch node 0, less the typical STOP-to-freeze delay, and detects
        the pilot's polarity.
      - Design review cases R2 and R5.
-   * - The receive chain is cleared and re-armed every frame, and its release is timed by starved
-       delay elements on the die's own references.
-     - Design review cases R1 and S5: an early release lets the tail of D7 start a false frame.
+   * - The receive chain is cleared and re-armed every frame. Its release is timed by starved delay
+       elements and held until stop has fallen.
+     - Design review cases S5 and L7.
    * - Starving is spread over all three inversions of the delay element.
-     - Design review case R8; pulse bench: a one-UI bit through nine units.
-   * - Geometric trim DAC of about 1 % a code, and a current-subtraction reference at 0.7 V.
-     - Design review case R9; DAC sweep bench.
+     - Design review case R8; pulse bench.
+   * - Geometric trim DAC of about 1 % a code, and a current-subtraction reference with a supply term
+       at 0.7 V.
+     - Design review case R9; supply bench (5.76 % at ss 0 C without the supply term).
    * - EN low time from a starved delay element, tracking TU.
      - A trim error of a few picoseconds must never cut D7 short.
    * - Unterminated 42 ohm tapered driver and self-biased inverter receiver for the interposer.
-     - Driver and receiver block decks on the interposer model: a 50 ohm driver closes the slow
-       eye to 540 mV with both neighbours switching and worsens the skewed pairings' duty cycle.
+     - Driver and receiver decks on the interposer model: a 50 ohm driver closed the slow eye to
+       540 mV with both neighbours switching.
+   * - A ten-unit replica ring on each die, closed by an extra stage, counted against the word clock
+       and the forwarded clock.
+     - Design review cases R4, R7 and L6.
 
-5. Open items
+7. CI budget
+============
+
+CI_SECTION
+
+8. Open items
 =============
 
 Every row and part not yet met or built stands on signoff/pending with its reason, and CI prints
-that list. The clock lane, the replica rings, the logic, its flow, the link model, the mismatch
-draws and the four planted faults are not built yet.
+that list. The margin bench, the mismatch draws, the wire-doubling study and the logic's flow are
+not built. The ring residual and the sampling offset rows of the design review are not met, the
+serialiser's release bump is not reduced, and the lane costs more CPU a UI than planned.

@@ -187,4 +187,227 @@ otherwise.
    * - A tilt of about 2 ps a node and an offset of +6 to +13 ps at corners.
      - The references were trimmed on the first frame after reset, while they still recovered.
      - Trimming on the fourth frame; 500 fF of local decoupling on each reference in the block.
+   * - In frames with D0 = 1 the freeze latch was set again while stop was still high, and frz
+       climbed to 0.19 V (design review L7).
+     - rel fell on a delay from sel alone, while stop falls late in those frames.
+     - des_delay holds rel high until stop has fallen (an AOI21 last stage). Slack is 41 to 57 ps
+       at every pairing, and frz stays under 8.5 mV after re-arm (lane).
+   * - frz dipped to -0.19 V at every STOP.
+     - selb's falling edge coupled in through the frz devices whose drains sat on selb.
+     - The device order is swapped. The dip is 7.2 to 8.0 % of the supply (lane, every pairing).
+   * - Capture sat 25 ps late at ss (design review L8).
+     - Plain inverters between stop and the capture clock slow down on a slow die, while the
+       window tracks the unit delay.
+     - The capture clock comes from stopb through one inversion. ss moved to +10.1 ps, but tt, ff
+       and tx_ff_rx_ss sit at -15 to -20 ps, so the sampling offset row stays open. The pilot's
+       launch against the data moves with the transmit corner (0.2 ps on a slow transmit die, 6.1 ps
+       on a fast one), and data fronts run about 2 ps a unit faster than the pilot in the receive
+       chain. The next step is a precharge release timed by a starved delay.
+   * - The serialiser's release bump stayed at 18.6 % of the supply at ss and 28.5 % on a fast
+       transmit die (design review L10).
+     - Charge sharing between the next unit's mux output and the starved chain node when the mux
+       reconnects at release.
+     - Open. Aligning sel and selb gave 17.1 % but moved data launch by 1.3 to 4.1 ps; halving the
+       mux's load-side gates gave 27.5 %. Both were dropped.
+   * - The lane's first runs after the capture change exited with "no capture".
+     - Capture now comes about a picosecond before stop, and the measure searched after stop.
+     - Capture and freeze are found from the pilot at node 8.
 
+
+1.7 Bias and trim DAC
+---------------------
+
+.. list-table:: Table 7. Bias and trim DAC
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The unit chain that picks codes ran about 2 ps faster than the real chains (design review L1).
+     - The chain carried a tap on fb but none on the unit output, which every real unit carries.
+     - Every unit output of the characterisation chain carries a des_tap. At tt 25 C code 29 the chain
+       reads 124.49 ps against 124.28 ps on the serialiser and 124.29 ps on the deserialiser (trim
+       bench).
+   * - With the tapped chain the fast end missed at ss 0 C: code 63 gave 114.0 ps against 112 ps.
+     - The trim range was centred too slow.
+     - R1 of bias_core goes from 26.4 to 23.2 kohm. Code 63 then gives 107.1 ps at ss 0 C and code 0
+       gives 144.2 ps at ff 105 C (trim bench).
+   * - The bias operating point failed at 5 of 64 codes at tt 0 C and 2 at tt 25 C.
+     - Nodes reached only through off devices (the middle nodes of off DAC stacks) float.
+     - The simulator's node shunt is 1 Gohm instead of 10 Gohm in every bench (0.7 nA a node). All 64
+       codes converge, and vrefn moves by under 15 uV. The power-up fallback is gone.
+   * - Under the load of the whole slice the receive references were still 23 to 29 % of a code step
+       off after 16 word clocks (tt 25 C, code 31 to 32).
+     - About 1.75 kohm of output resistance into 8.5 pF of reference load and decoupling.
+     - The DAC's output copies are four times wider. The residual after 16 clocks is 0.2 to 9.4 % of
+       a step over the nine trim conditions.
+   * - Runs started from given node voltages knocked vrefn from 0.344 to 0.437 V, and the deserialiser
+       read 135.3 ps.
+     - Under uic the internal nodes of the devices start at 0.
+     - The slice load's devices sit on vss, and the real-chain runs start from an operating point with
+       the bias clamped.
+   * - The operating point of the real chains failed at some conditions (receive die at tt 25 C,
+       transmit die at ss 0 and 25 C).
+     - Latches and long chains have more than one solution.
+     - The guess comes from a short run from zero.
+   * - At ss 0 and 25 C the chosen code moved from 45 to 46 once a fourth anchor was added.
+     - A map from three anchors is off by up to 0.18 ps.
+     - The code is chosen again until it is an anchor itself. Against 64 transients at tt 25 C the
+       map agrees within 0.014 ps a code.
+
+1.8 Replica ring and clock lane
+-------------------------------
+
+.. list-table:: Table 8. Replica ring and clock lane
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The ring drew 40 uA with ring_en low.
+     - Every starved stage conducts through its one-fin bleeders from the references.
+     - The ring's references are switched through 32-fin gates and clamped, and boost is on while the
+       ring is disabled. Off current is 29 to 45 nA at 25 C and 160 to 262 nA at 105 C.
+   * - After ring_en rose, the first wave front ran at 150 ps a unit, and the unit delay took about
+       9 ns to come within 0.3 ps (tt, an earlier 8-fin switch).
+     - The ring's gate charge comes out of the bias block's 1 pF decoupling, a dip of about 5 mV.
+     - The logic settles for 16 word clocks before every count. The clock bench starts its timed run
+       enabled from the disabled ring's own node state.
+   * - The timed run drifted from 133 to 128 ps over 6 ns.
+     - The tail nodes were started at their boost-on values.
+     - The tails are left to the operating point, and the wave fronts are steady from the first.
+   * - The operating point failed with KLU at ss 0 C and with both solvers at ff 0 C.
+     - Numerical.
+     - A retry without KLU, then a start from zero. The off current at ff 0 C (558 nA) is therefore an
+       upper bound.
+   * - A 4 ps time step read the unit 0.25 ps slow.
+     - Step size.
+     - The ring runs at a 2 ps step, within 0.06 ps of 1 ps on the unit and 0.002 ps on the residual.
+
+1.9 Logic
+---------
+
+.. list-table:: Table 9. Logic
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The ring trim timed out and the transmit PRBS enable read X.
+     - Icarus 13 evaluates an enum or struct-field comparison written inside a port connection wrongly.
+     - Each such expression is a named wire with its own assign.
+   * - A training case cost about 75 CPU s.
+     - The model takes about 1.1 ms a lane a frame, and the lines carried frames through bias and both
+       ring trims, where nothing reads them.
+     - The lines stay idle until the sweep.
+   * - The minimum common window of 3 codes kept a weak lane with 30 ps of skew.
+     - With the model that lane leaves a window of 5 codes, so keeping it was right, and the case did not
+       test the rule.
+     - The minimum is 4 codes (a code moves D7's sampling point by about 10 ps, so 4 codes hold about
+       0.3 UI), and the weak lane's skew is sized from the model to leave one code of common window.
+   * - The receive ring cannot be counted at its ring code while data flows.
+     - The ring shares its die's DAC.
+     - The receive ring is counted once at the operating code on entering mission mode, and later
+       counts hold that reference.
+
+1.10 Lane bench
+---------------
+
+.. list-table:: Table 10. Lane bench
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A lane cost 3.7 CPU s a UI on a quiet machine (design review L4).
+     - A 4 ns lead-in, a separate latency run, a 1 ps step at reltol 1e-4.
+     - One run from the bias state with the references held through 10 ohm until reset ends, the
+       neighbours' latency measured at the first pilot in the same run, a 2 ps step and reltol 1e-3.
+       Against 1 ps and 1e-4 the same tt lane moved its eye by 0.4 mV, its latency by 0.7 ps and its
+       unit delay by 0.06 ps, for 0.44 of the CPU. The lane run now costs 1.6 to 2.6 CPU s a UI on a
+       loaded machine, still over the plan's 1.5.
+   * - A whole-lane operating point ran 3.7 minutes and ended in NaN.
+     - Too many OSDI devices under KLU, with the channel ladder.
+     - The run starts from the bias state instead.
+   * - The transmit chain, released from zeros, flushed pulses onto the line for about 1.4 ns.
+     - Start from zero.
+     - The first word-clock edge comes at 1.5 ns, and reset and the reference hold cover the flush.
+   * - The receive unit drifted from 128.2 to 126.2 ps over the run (design review L9).
+     - Frames were counted from the start, before the references settled.
+     - Frames are counted from the first frame whose previous frame moved every reference by under
+       0.5 mV. Every run settled by frame 2, with 0.24 to 0.27 mV of drift over the counted frames.
+   * - At ss the victim's pilot latency varied by up to 14 ps from frame to frame.
+     - Data-dependent transmit timing, not yet explained.
+     - The neighbours' skew is bounded at a quarter UI and printed.
+
+1.11 Link model and its fit
+---------------------------
+
+.. list-table:: Table 11. Link model
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The fronts run's operating point failed at ss.
+     - The bias blocks and the load unit.
+     - It restarts from zero with 500 ps of settling.
+   * - The receive-pad step began above 0.5 at ss.
+     - The open far end crosses before the loaded near end.
+     - The step starts 100 ps before the transmit pad's crossing.
+   * - Crosstalk moved from -2.3 to -0.4 ps a neighbour edge.
+     - The neighbours were 30 ps early.
+     - They are aligned at the transmit pad by process, and the alignment error is printed.
+   * - ring_out_of_reach failed at tx_ff_rx_ss.
+     - A unit run from power-up read about 4 ps slow and doubled the fitted slope.
+     - Such runs are left out of the fit, and a slope more than 30 % from the typical one is refused.
+   * - The first STOP tap fault crashed the bench.
+     - tap7 has the opposite polarity, so STOP fired at rest.
+     - The planted fault takes node 7 itself, and the unit is timed over nodes 0 to 6.
+   * - With the capture clock from stopb, the STOP run refused every lane ("capture came before the
+       pilot").
+     - The measure required capture after STOP.
+     - Capture may lead STOP by up to a unit, and the STOP-to-sample offset is signed.
+
+1.12 Ring trim and supply
+-------------------------
+
+.. list-table:: Table 12. Ring trim and supply
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The real chains ran 0.31 to 0.58 ps off the characterised unit delay at tt 105 C and at ss
+       (design review L1).
+     - The characterisation ran lone fronts, but data sends a front through each unit every UI, and
+       such a train runs 0.2 to 0.3 % faster.
+     - The characterised unit delay is that of a one-UI train at each die's nearest code, and the
+       map is scaled by that ratio. chain_match is 0.07 to 0.29 ps at the nine conditions.
+   * - A count target of 509 left 0.94 ps of ring residual at tt 25 C.
+     - 7.76 ps is the residual against the ring's own units. Against the data's unit delay it is
+       16.6 ps.
+     - The target register resets to 505.
+   * - The ring residual is 0.31 to 0.35 ps at ss 0 C, ff 25 C and ff 105 C against 0.3 ps.
+     - The loop residual spans 13.9 to 20.5 ps. Most of the spread comes from the ring's units
+       running 0.3 to 0.7 % slower than the chains, through ring_refs' 32-fin switches at about 0.3 V
+       of gate drive. Widening them four times halved the error in a run by hand.
+     - Open. The fix is a lower-impedance or unswitched reference path into the ring.
+   * - The trimmed unit moved 5.76 % at ss 0 C and 3.73 % at ss 105 C for a 5 % supply step.
+     - At fixed references the units alone move 3.4 % at -5 %, and each DAC mirror loses current with
+       its drain voltage, 5.2 mV of gate drive. The subthreshold branch was weak when cold, and the
+       follower MN2 had 52 mV of drain-source voltage at 0.632 V.
+     - Attempt 1: a supply term (VDD - VGS)/Rsupply from a dense diode is taken out of the DAC's
+       input, MN1 32 fins and the core's PMOS three times wider (1.34 and 1.25 %). Its single-fin
+       devices carried 60 % of the current, so attempt 2 stacks the diode and its copy four high with
+       Rsupply 19 kohm and R1 10 kohm: 1.53 % at ss 0 C and 1.37 % at ss 105 C (supply bench), every
+       trim row met at nine conditions.
+   * - The trim bench stopped in the serialiser's operating point at ss 0 C.
+     - The transmit guess at 1.6 ns caught the last front of the start-up wave.
+     - The guess is taken at 2.4 ns, and the whole-die operating points get up to 1000 Newton steps.

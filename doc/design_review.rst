@@ -7,9 +7,10 @@ orpwaft design review
 
 The plan was reviewed twice before design work, by reading it against the specification and
 working concrete cases through it. The first round found R1 to R13, and the plan was fixed before
-anything was built. The second round found S1 to S5 by reading alone. This page keeps both as the
-project's own table, with the test or run that covers each finding. A run that belongs to a part
-not yet built is named as such, and the finding then stands on signoff/pending.
+anything was built. The second round found S1 to S5 by reading alone. The first transistor lane was
+then reviewed as built and found L1 to L10. This page keeps all three as the project's own table,
+with the test or run that covers each finding. A finding whose part is not built, or whose row is not
+met, stands on signoff/pending.
 
 2. First round
 ==============
@@ -43,27 +44,29 @@ and moderate where a budget or a run is short.
      - Two dead lanes leave no code passing 16 lanes, so the sweep reports a calibration failure.
      - serious
      - A 17-bit pass mask a code; lanes failing at the window centre are the failed lanes.
-     - Cocotb cases of the logic, not built yet (pending: logic).
+     - Cocotb cases clean, dead_lane, two_dead_lanes and no_lane_passes in the logic bench and the
+       training bench at every pairing.
    * - R4
      - The ring's extra inversion and enable gate are trimmed as unit delay.
      - serious
      - The ring holds exactly ten units; the residual is taken out of the count target.
-     - Trim bench, not built yet (pending: replica-rings, trim rows).
+     - Trim bench at nine conditions (trim_error, ring_residual). The built ring closes with an extra
+       stage instead of an early tap (finding L6).
    * - R5
      - The freeze delay pulls the sampling point off the bit centre.
      - serious
      - The STOP tap is advanced by the typical STOP-to-freeze delay.
-     - Deserialiser bench (common sampling offset); margin bench, not built yet.
+     - Lane at every pairing (sample_offset, on signoff/pending); margin bench, not built yet.
    * - R6
      - Coarse trim decisions on 64-clock counts can go the wrong way.
      - serious
      - Coarse decisions count 128 clocks, the last ones 512.
-     - Model training trace, not built yet (pending: logic, link-model).
+     - Logic bench and training bench at every pairing (ring_trim and clean cases).
    * - R7
      - The receive die's trim follows the transmit die, not 125 ps.
      - serious
      - A replica ring on the receive die, counted against the forwarded clock.
-     - Trim and training benches, not built yet.
+     - Trim bench on the receive die at the logic's ring code; training bench.
    * - R8
      - A one-UI bit dies inside the chain when one inverter carries all the starving.
      - serious
@@ -73,12 +76,12 @@ and moderate where a budget or a run is short.
      - A linear DAC's delay step grows with delay and misses 2.5 ps at 138 ps.
      - serious
      - Geometric DAC steps of about 1 % a code.
-     - DAC sweep bench (link.py dac) on each die; trim rows later.
+     - Trim bench at nine conditions (trim_step, trim_monotonic, trim_reach_fast, trim_reach_slow).
    * - R10
      - Half a 2 ps step spends the whole trim tolerance.
      - serious
      - The step budget is 1.25 ps at 125 ps.
-     - DAC sweep bench; trim rows later.
+     - Trim bench at nine conditions (trim_error, trim_step).
    * - R11
      - 32 fins give 1.65 ps of mismatch a unit and cost energy.
      - moderate
@@ -93,7 +96,7 @@ and moderate where a budget or a run is short.
      - Temperature inversion puts the slowest starved delay at ss and 0 C, which no pairing reaches.
      - serious
      - Trim rows run at 0, 25 and 105 C; supply row at both ends.
-     - DAC sweep bench at 0, 25 and 105 C; trim rows later.
+     - Trim rows at nine conditions; supply row at ss at 0 and 105 C.
 
 3. Second round
 ===============
@@ -119,7 +122,8 @@ key, and its rule is written here so that the part is built to it.
      - Both rings are counted periodically in mission mode and each code is stepped by one at a
        time, keeping the receive offset found in training. The drift left after that is a line of
        the margin budget, and the training bench gets a drift case.
-     - Not built yet (rings and logic). Pending as case-drift-retrim.
+     - Built. The logic counts both rings in mission mode and steps each code by one. The drift_retrim
+       case passes in the logic bench and in the training bench at every pairing (model).
    * - S2
      - The receive sweep can lose strobes at its slow codes, so the retimer write pointers of two
        lanes end a word apart while each lane's own PRBS check still passes.
@@ -127,7 +131,8 @@ key, and its rule is written here so that the part is built to it.
      - After the final receive code is set, the lines are held idle, every deserialiser and
        retimer pointer is reset, all lanes restart on one common frame, and a cross-lane marker is
        checked before mission mode.
-     - Not built yet (logic). Pending as case-retimer-realign.
+     - Built. The realign case passes in the logic bench and the training bench at every pairing
+       (model).
    * - S3
      - The serialiser has no input register, so data that changes inside the load window (EN low
        for about 0.8 TU after the word-clock edge) loads partly old and partly new bits.
@@ -135,22 +140,97 @@ key, and its rule is written here so that the part is built to it.
      - The logic launches d[7:0] from falling-edge registers, and the flow constrains their setup
        and hold against the EN window. The lane bench changes d[7:0] at the word clock's falling
        edge, half a frame before the load.
-     - Lane bench follows the rule (PRBS at tt). The registers and the flow constraint are not
-       built yet. Pending as case-load-window.
+     - The falling-edge registers are built (orpwaft_tx_top) and the lane bench changes d[7:0] at
+       the word clock's falling edge. The flow's constraint is not built. Pending as case-load-window.
    * - S4
      - One weak lane that passes only at the edge of the common window pulls the shared receive
        code to the last passing code of every healthy lane.
      - serious
      - A minimum common window width. A lane that narrows the window below it is treated as
        failed, the centre is taken on the others, and more than one dropped lane is unrepairable.
-     - Not built yet (logic). Pending as case-weak-lane-window.
+     - Built, with a minimum window of 4 codes. The weak_lane case passes in the logic bench and the
+       training bench at every pairing (model).
    * - S5
      - A fast receive die releases its chain before D7 has left the chain's input, so the rest of
        D7 enters the cleared chain with pilot polarity and STOP fires early.
      - serious
      - The release is timed from starved delay elements on the die's own references, so it tracks
        the unit delay, and it must come after the latest end of D7 at every pairing.
-     - Built: the deserialiser's release is timed by starved delay elements (des_timer,
-       des_delay). The lane passes PRBS7 at all five pairings (128 bits each, schematic). The
-       project's own row that measures release against the end of D7 at every pairing is not
-       written yet. Pending as case-release-after-d7.
+     - Built. Own row release_after_d7 in the lane at every pairing.
+
+4. Review of the first lane
+===========================
+
+The first lane was read as built (netlists, benches and the logs of a whole CI run) and then rerun at
+ss and tx_ff_rx_ss with the internal nodes of both dies saved. L1, L2 and L5 were checked by
+simulation on the bench's unit chain. Table 3 lists the findings, the fix made in this build and the
+run that covers each.
+
+.. list-table:: Table 3. Findings on the first lane
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The unit chain that picks codes has no tap on the unit output, which both real chains carry.
+       At tt code 35 the tap moves its unit from 125.3 to 131.7 ps, so the real chains miss the trim.
+     - serious
+     - Every unit output of the characterisation chain carries a des_tap, and the characterised unit delay is that of a one-UI train, because a unit that switched one UI earlier runs 0.2 to 0.3 % faster.
+     - Own row chain_match (trim bench, nine conditions): the real chains at the logic's codes within 0.3 ps of the characterised unit delay.
+   * - L2
+     - Code 63 reaches only 114.5 ps at ss 105 C and 112.5 ps at ss 0 C, about 2 ps more on the real
+       chains, against 112 ps. The operating point failed at some codes and the fallback read 4 ps slow.
+     - serious
+     - The trim range was re-centred (bias_core) and the supply term of the core was rebuilt, so code 63 reaches 104.4 ps at ss 0 C and code 0 gives 158.2 ps at ff 105 C. The node shunt of 1 Gohm lets the operating point converge at every code, and the fallback is gone.
+     - Trim rows at nine conditions; the sweep writes every step to trim_sweep.csv.
+   * - L3
+     - One bias block serves 17 lanes, but every bench gave a lane its own block, so settling after a
+       code change was about six times faster in the bench than in the slice.
+     - moderate
+     - Every bench hangs the other sixteen lanes' starving gates and decoupling on each die's references (spice/slice_load.sp), and the DAC's output copies are four times wider.
+     - Trim bench: settle_clocks and settle_residual_pct after a one-code step with the slice's load.
+   * - L4
+     - A lane cost 3.7 CPU s a UI unloaded and about twice that in CI, which puts CI past its limit on
+       two cores.
+     - serious
+     - The lane starts from the bias state with the references held, flushes the transmit chain under reset, measures the neighbours' latency in the same run, and runs at a 2 ps step with reltol 1e-3. The lane run costs 1.6 to 2.6 CPU s a UI on a loaded machine, against 1.5 in the plan, so the finding stays open.
+     - cpu_s and lane_cpu_s_per_ui printed by the lane; CI budget table of the datasheet. Pending as lane-cpu.
+   * - L5
+     - Uneven code steps at the top-bit carry would upset the sweep. Simulation refuted the 2.8 ps carry
+       (0.87 ps at tt), so the case does not hold.
+     - wrong
+     - None needed. Steps vary by about 1.5 times from code to code, which the sweep's centre and a
+       retrim by one code tolerate.
+     - Trim sweep listing at every condition.
+   * - L6
+     - Ten units of three inversions do not oscillate, and the plan's early ring tap does not exist in
+       the built unit.
+     - serious
+     - The ring takes its odd inversion from an extra stage (ring_close) between unit 0's mux and its delay element. The count target (505 counts in 512 word clocks) takes out the typical residual of 16.6 ps against the data's unit delay.
+     - Own row ring_residual (trim bench, nine conditions). It misses at ss 0 C, ff 25 C and ff 105 C by up to 0.05 ps and stands on signoff/pending.
+   * - L7
+     - In frames with D0 = 1 stop is still high when rel falls, and frz climbs to 26 to 29 % of the
+       supply before stop pulls it back.
+     - serious
+     - des_delay holds rel high until stop has fallen.
+     - Own row stop_before_release (lane, every pairing).
+   * - L8
+     - At ss capture sits 26 to 31 ps past the centre of the sampling window.
+     - serious
+     - The capture clock is driven from stopb, one inversion, which brought ss from +25 to +10 ps. Fast pairings then sit 15 to 20 ps early, because the pilot's launch against the data moves with the transmit corner and data fronts run faster than the pilot in the receive chain. Open.
+     - Own row sample_offset (lane, every pairing), on signoff/pending.
+   * - L9
+     - The lane never settles. The receive unit drifts from 128.2 to 126.2 ps over the run.
+     - moderate
+     - Frames are counted from the first one whose frame before it moved every reference by under 0.5 mV, and the drift is printed.
+     - Lane: first_counted_frame, ref_drift_mv, unit_rx_first_ps and unit_rx_last_ps.
+   * - L10
+     - Release bumps still transmit nodes by 14 to 27 % of the supply, and frz dips to -0.19 V at every
+       STOP.
+     - moderate
+     - frz's devices were reordered away from selb, which brought its dip from 29 % to 7 to 8 %. The transmit chain's release bump (18.6 to 28.5 %) is charge sharing through the next unit's mux and is not reduced yet.
+     - Serialiser and deserialiser modes of link.py print bump_pct; the lane prints frz_dip_pct. The transmit bump stands on signoff/pending as release-bump.

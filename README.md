@@ -14,14 +14,18 @@ exists on either die.
 ## 1. Block diagram
 
 ```
- transmit die                                          receive die
- +----------------------------------+                  +------------------------------------------+
- | d[7:0] --> serialiser --> driver |--pad--+  2 mm  +-|--pad--> receiver --> deserialiser --> q[7:0] |
- | wclk  -->  (EN, pilot,   (taper) |       | coupled | |         (self-     (matched chain,   strobe |
- |             8 units,             |       | line    | |          biased)    STOP, capture)         |
- | bias + 6-bit DAC --> vrefn/vrefp |       |  x3     | | bias + 6-bit DAC --> vrefn/vrefp          |
- +----------------------------------+       +---------+ +------------------------------------------+
-                                        neighbour a, neighbour b (PRBS7, own seeds)
+ transmit die                                            receive die
+ +------------------------------------+                  +-------------------------------------------+
+ | d[7:0] --> serialiser --> driver   |--pad--+  2 mm  +-|--pad--> receiver --> deserialiser --> q[7:0] |
+ |            (EN, pilot,   (taper)   |       | coupled | |         (self-     (matched chain,   strobe  |
+ |             8 units)               |       | line    | |          biased)    STOP, capture)          |
+ | wclk ---> clock driver ------------|--pad--+   x3    +-|--pad--> clock receiver --> wclk_rx         |
+ | bias + 6-bit DAC --> vrefn/vrefp   |                  | bias + 6-bit DAC --> vrefn/vrefp            |
+ | replica ring (10 units) --> count  |                  | replica ring (10 units) --> count           |
+ | logic: PRBS7, falling-edge d[7:0]  |<-- sideband ---->| logic: sequencer, trims, sweep, repair,     |
+ |                                    |    (8 clocks)    |        retimer, registers                   |
+ +------------------------------------+                  +-------------------------------------------+
+                                         neighbour a, neighbour b (PRBS7, own seeds)
 ```
 
 A frame is ten unit intervals of 125 ps, exactly one word clock: pilot (1), D0 to D7, precharge (0).
@@ -45,8 +49,8 @@ rate; the error-rate estimate belongs to the link model, which is not built yet.
 
 ## 3. Tools
 
-The project needs these tools on the machine: ngspice 45, xschem, Python 3 with numpy and pytest, and
-`signoff`, the project's sign-off command. `signoff run signoff/orpwaft.toml` judges every row of the
+The project needs these tools on the machine: ngspice 45, xschem, Icarus Verilog 13, Python 3 with numpy,
+matplotlib, pytest and cocotb 2.1, and `signoff`, the project's sign-off command. `signoff run signoff/orpwaft.toml` judges every row of the
 specification; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed stands in signoff/pending, the one list of unmet rows and unbuilt parts.
 
@@ -68,8 +72,10 @@ Two commands do all the set-up and runs on a fresh machine of the project's kind
 | cells/ | xschem leaf cells and the project's ASAP7 device symbols |
 | spice/ | hand SPICE blocks above the leaf cells |
 | channel/ | interposer line model and its S21 and pulse tools |
-| benches/ | ngspice decks and link.py, the command benches |
+| benches/ | ngspice decks and link.py, the command benches, with a module a bench |
+| rtl/ | SystemVerilog logic of both dies |
+| model/ | bit-by-bit Python link model |
 | flow/ | netlisting with wire loads, and the test script |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| tests/ | pytest tests; cases/ holds inputs the project writes |
+| tests/ | pytest tests, cocotb benches of the logic (cocotb/) and planted faults (faults/) |
 | doc/ | datasheet, design review, design notes and plots |
