@@ -31,6 +31,7 @@ from simulation import BenchError, corner_from_environment, corner_from_folder  
 
 BENCHES = {"lane": lane.lane, "pulse": blocks.pulse, "dac": blocks.dac, "logic": logic.main,
            "clock": clock.clock, "trim": trim.trim, "supply": supply.supply, "training": training.training,
+           "sweep": trim.sweep,
            "deserialiser": blocks.deserialiser, "serialiser": blocks.serialiser}
 # The logic runs on the model alone and takes no corner from signoff
 NO_CORNER = {"logic"}

@@ -427,6 +427,19 @@ def logic_codes(corner, parameters):
 # Bench
 # ------------------------------------------------------------------------------
 
+def sweep(corner):
+    """The DAC alone: each die's unit delay against every code from the bias sweep and its anchors."""
+    prepare(corner)
+    points, drives, anchors = die_sweeps(corner)
+    lone = delay_maps(drives, anchors)
+    write_sweep(corner, points, anchors, lone)
+    figures, found = {}, []
+    for die, _, _ in DIES:
+        found.append(sweep_figures(lone[die]))
+        figures |= {f"{die}_{name}": value for name, value in found[-1].items()}
+    return figures | worse_die(found)
+
+
 def trim(corner):
     """Sweep figures of each die, then the real chains at the codes the logic's ring trims choose on the
     model that this run builds."""
