@@ -6,6 +6,7 @@ import json
 import random
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -107,6 +108,8 @@ def test_payload_errors_fails_every_lane_on_too_little_or_foreign_data(received)
 
 class Ring:
     """A die whose ring is ten units of 125 ps plus a residual at every code, 1 % faster a code."""
+
+    parameters = SimpleNamespace(ui_s=125e-12)
 
     def __init__(self, residual_s):
         self.residual_s = residual_s
@@ -213,3 +216,13 @@ def test_trained_codes_refuse_missing_or_garbled_codes(tmp_path, monkeypatch, en
     monkeypatch.setattr(logic, "run_module", CleanOutcome(entries, CLEAN_PASSED))
     with pytest.raises(simulation.BenchError):
         logic.trained_codes(tmp_path, {})
+
+
+def test_the_word_clock_follows_the_unit_interval_of_the_model():
+    fast = Ring(0.0)
+    fast.parameters = SimpleNamespace(ui_s=100e-12)
+    assert harness.word_s(fast) == pytest.approx(1000e-12)
+    code = next(code for code in range(64) if fast.unit_delay_s("tx", code) <= 100e-12)
+    counts = harness.ring_counts(fast, "tx")
+    assert counts[code] == pytest.approx(512 * 100e-12 / fast.unit_delay_s("tx", code))
+    assert harness.ring_target(fast, "tx") == 512

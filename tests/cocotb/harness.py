@@ -24,8 +24,6 @@ from model import Link, Parameters  # noqa: E402
 DATA_LANES, LANES = 16, 17
 CODE_MAX = 63
 FINE_CLOCKS = 512
-WORD_S = 1250e-12
-UNIT_S = 125e-12
 
 ADDRESS = {"control": 0x00, "status": 0x01, "tx_code": 0x02, "rx_ring_code": 0x03, "rx_code": 0x04,
            "window_first": 0x05, "window_width": 0x06, "lane_map": 0x07, "failed_low": 0x08,
@@ -73,15 +71,20 @@ def pack_words(words):
     return sum(word << (8 * lane) for lane, word in enumerate(words))
 
 
+def word_s(link):
+    """The word clock's period, ten unit intervals of the corner the model was fitted at."""
+    return 10 * link.parameters.ui_s
+
+
 def ring_counts(link, die, clocks=FINE_CLOCKS):
     """Edges of the die's ring over a count window, at every code."""
-    return [clocks * WORD_S / link.ring_half_period_s(die, code) for code in range(CODE_MAX + 1)]
+    return [clocks * word_s(link) / link.ring_half_period_s(die, code) for code in range(CODE_MAX + 1)]
 
 
 def ring_target(link, die, code=32):
-    """Count target that takes the ring's residual out, as ten units of 125 ps plus the residual."""
+    """Count target that takes the ring's residual out, as ten units of one UI plus the residual."""
     residual = link.ring_half_period_s(die, code) - 10 * link.unit_delay_s(die, code)
-    return round(FINE_CLOCKS * WORD_S / (10 * UNIT_S + residual))
+    return round(FINE_CLOCKS * word_s(link) / (word_s(link) + residual))
 
 
 def payload_errors(sent, received, match=16, least=32):
@@ -132,9 +135,10 @@ class Harness:
         for signal in (dut.rst_n, dut.write, dut.address, dut.write_data, dut.rx_strobe, dut.rx_q,
                        dut.tx_ring, dut.rx_ring, dut.tx_data):
             signal.value = 0
-        Clock(dut.tx_clk, 1250, unit="ps").start()
+        period_ps = round(1e12 * word_s(self.link))
+        Clock(dut.tx_clk, period_ps, unit="ps").start()
         await Timer(FORWARD_PS, unit="ps")
-        Clock(dut.rx_clk, 1250, unit="ps").start()
+        Clock(dut.rx_clk, period_ps, unit="ps").start()
         await Timer(3000, unit="ps")
         dut.rst_n.value = 1
         await RisingEdge(dut.rx_clk)
