@@ -2,7 +2,6 @@
 # lane.py    Transistor lane from transmit data to captured words
 # ==============================================================================
 
-import os
 from dataclasses import dataclass
 
 import logic
@@ -12,7 +11,7 @@ import timing
 from characterise import characterise
 from signals import SignalError
 from training import PARAMETER_VARIABLE
-from simulation import (EDGE_S, SOURCE_OHM, BenchError, bias_lines, bias_state, deck_head, half_supply,
+from simulation import (EDGE_S, SOURCE_OHM, BenchError, bias_lines, child_cpu, bias_state, deck_head, half_supply,
                         initial_lines, nrz_points, prepare, pwl, run_spice)
 from model import Link
 
@@ -58,16 +57,11 @@ def lane_codes(corner):
     """The codes of a clean training of the logic on the link model fitted at this corner, each die's
     unit delay there in the model, and the characterisation's figures."""
     parameters, figures = characterise(corner)
-    started = os.times()
     try:
-        found = logic.trained_codes(corner.folder, {PARAMETER_VARIABLE: str(corner.folder / "parameters.json")})
+        with child_cpu(corner, figures, "cpu_training_s"):
+            found = logic.trained_codes(corner.folder, {PARAMETER_VARIABLE: str(corner.folder / "parameters.json")})
     except SignalError as error:
         raise BenchError(f"the logic's clean case gave no readable result: {error}") from None
-    finally:
-        ended = os.times()
-        spent = (ended.children_user + ended.children_system) - (started.children_user + started.children_system)
-        corner.cpu_s += spent
-        figures["cpu_training_s"] = spent
     if not found["passed"]:
         raise BenchError("the logic's clean training failed on the model of this corner")
     codes = [found["tx_code"], found["rx_code"]]

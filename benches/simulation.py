@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -96,6 +97,20 @@ def spice_environment(folder):
         environment["SPICE_USERINIT_DIR"] = str(folder)
     environment["OMP_NUM_THREADS"] = "1"
     return environment
+
+
+@contextmanager
+def child_cpu(corner, figures=None, name=None):
+    """Adds the CPU of the processes started inside the block to the corner's count (and to figures)."""
+    started = os.times()
+    try:
+        yield
+    finally:
+        ended = os.times()
+        spent = (ended.children_user + ended.children_system) - (started.children_user + started.children_system)
+        corner.cpu_s += spent
+        if figures is not None:
+            figures[name] = spent
 
 
 def run_spice(corner, name, deck):

@@ -2,13 +2,12 @@
 # training.py    Logic against the link model fitted at this corner
 # ==============================================================================
 
-import os
 import sys
 
 from characterise import characterise
 from logic import TRAINED, cases
 from signals import SignalError
-from simulation import ROOT, BenchError
+from simulation import ROOT, BenchError, child_cpu
 
 sys.path.insert(0, str(ROOT))
 from model import LANES, Link  # noqa: E402
@@ -45,16 +44,11 @@ def training(corner):
     """Characterise, fit, run every logic case on the model of this corner, then the error rate at
     the codes that the clean case trained to (the fitted codes where it did not train)."""
     parameters, figures = characterise(corner)
-    started = os.times()
     try:
-        found = cases(corner.folder, {PARAMETER_VARIABLE: str(corner.folder / "parameters.json")})
+        with child_cpu(corner, figures, "cpu_cases_s"):
+            found = cases(corner.folder, {PARAMETER_VARIABLE: str(corner.folder / "parameters.json")})
     except SignalError as error:
         raise BenchError(f"the logic's cases gave no readable results: {error}") from None
-    finally:
-        ended = os.times()
-        spent = (ended.children_user + ended.children_system) - (started.children_user + started.children_system)
-        corner.cpu_s += spent
-        figures["cpu_cases_s"] = spent
     figures |= case_figures(found)
     codes = (int(figures.get("trained_tx_code", figures["fit_code_tx"])),
              int(figures.get("trained_rx_code", figures["fit_code_rx"])))

@@ -7,7 +7,6 @@ unit is a smooth function of its gate drive, so the map is a polynomial of log d
 the two starving gate drives, which holds any slip of the DAC's own steps."""
 
 import math
-import os
 import re
 from dataclasses import replace
 from pathlib import Path
@@ -19,7 +18,7 @@ import logic
 import measure
 from chains import step_at, sweep_figures, train_delays, unit_delays
 from model import Parameters
-from simulation import (CODE_BITS, DIES, EDGE_S, SOURCE_OHM, BenchError, bias_lines, bias_state, deck_head,
+from simulation import (CODE_BITS, DIES, EDGE_S, SOURCE_OHM, BenchError, bias_lines, bias_state, child_cpu, deck_head,
                         half_supply, initial_lines, meas_values, nrz, prepare, pwl, run_spice)
 
 CODES = range(2 ** CODE_BITS)
@@ -414,13 +413,8 @@ def logic_codes(corner, parameters):
     parameters.save(path)
     place = corner.folder / "logic"
     place.mkdir(exist_ok=True)
-    started = os.times()
-    try:
-        found = logic.ring_codes(place, {"ORPWAFT_MODEL_PARAMETERS": str(path)})
-    finally:
-        ended = os.times()
-        corner.cpu_s += sum(ended[2:4]) - sum(started[2:4])
-    return found
+    with child_cpu(corner):
+        return logic.ring_codes(place, {"ORPWAFT_MODEL_PARAMETERS": str(path)})
 
 
 # ------------------------------------------------------------------------------

@@ -78,3 +78,31 @@ def test_mean_unit_over_the_middle_units():
     assert chains.mean_unit(found, "tx", [5, 6]) == pytest.approx(125e-12)
     with pytest.raises(KeyError):
         chains.mean_unit(found, "rx", [5, 6])
+
+
+class Counted:
+    cpu_s = 1.0
+
+
+def burn(seconds):
+    import subprocess
+    import sys
+    subprocess.run([sys.executable, "-c", f"import time\nend = time.process_time() + {seconds}\n"
+                    "while time.process_time() < end: pass"], check=True)
+
+
+def test_child_cpu_counts_the_processes_of_the_block():
+    corner, figures = Counted(), {}
+    with simulation.child_cpu(corner, figures, "spent_s"):
+        burn(0.3)
+    assert 0.25 < figures["spent_s"] < 1.0
+    assert corner.cpu_s == pytest.approx(1.0 + figures["spent_s"])
+
+
+def test_child_cpu_counts_a_block_that_fails():
+    corner = Counted()
+    with pytest.raises(RuntimeError):
+        with simulation.child_cpu(corner):
+            burn(0.2)
+            raise RuntimeError("the block failed")
+    assert corner.cpu_s > 1.15
