@@ -312,6 +312,14 @@ otherwise.
      - The ring shares its die's DAC.
      - The receive ring is counted once at the operating code on entering mission mode, and later
        counts hold that reference.
+   * - At 10 GBd the clean training failed on the model (calibration failure, no passing code).
+     - The cocotb bench ran both word clocks at 1250 ps whatever the unit interval, so the rings were
+       trimmed to 125 ps units against 100 ps frames.
+     - The bench's word clock is ten unit intervals of the corner the model was fitted at.
+   * - The DAC weight fault reran the trim bench at nine conditions, about 40 CPU minutes.
+     - A fault reruns its row at every corner of the row.
+     - A row of its own, dac_monotonic, runs the DAC sweep alone at tt (about 60 CPU s), and the fault
+       aims at it. The trim rows still judge every condition.
 
 1.10 Lane bench
 ---------------
