@@ -226,3 +226,32 @@ def test_the_word_clock_follows_the_unit_interval_of_the_model():
     counts = harness.ring_counts(fast, "tx")
     assert counts[code] == pytest.approx(512 * 100e-12 / fast.unit_delay_s("tx", code))
     assert harness.ring_target(fast, "tx") == 512
+
+
+class CodeDut:
+    def __init__(self):
+        self.tx_code, self.rx_code = SimpleNamespace(value=0), SimpleNamespace(value=0)
+
+    def set(self, tx, rx):
+        self.tx_code.value, self.rx_code.value = tx, rx
+
+
+def test_the_trace_keeps_each_change_of_either_code(tmp_path):
+    bench = harness.Harness.__new__(harness.Harness)
+    bench.dut, bench.name, bench.trace, bench.clocks = CodeDut(), "clean", [], 0
+    for clock, codes in enumerate([(32, 32), (32, 32), (48, 32), (48, 40), (48, 40)]):
+        bench.clocks = clock
+        bench.dut.set(*codes)
+        bench.follow_codes("trim")
+    assert bench.trace == [(0, "trim", 32, 32), (2, "trim", 48, 32), (3, "trim", 48, 40)]
+    bench.write_trace(tmp_path)
+    lines = (tmp_path / "clean.csv").read_text().split("\n")
+    assert lines[0] == "word_clock,phase,tx_code,rx_code" and lines[2] == "2,trim,48,32"
+
+
+def test_an_unknown_code_adds_no_row():
+    bench = harness.Harness.__new__(harness.Harness)
+    bench.dut, bench.trace, bench.clocks = CodeDut(), [], 5
+    bench.dut.set("x", 3)
+    bench.follow_codes("idle")
+    assert bench.trace == []

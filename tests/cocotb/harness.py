@@ -121,6 +121,7 @@ class Harness:
         self.clocks = 0
         self.phase_clocks = {}
         self.phase_log = []
+        self.trace = []
         self.sent = []
         self.received = []
         self.rng = random.Random(seed)
@@ -218,6 +219,7 @@ class Harness:
             if now != phase:
                 self.phase_log.append((self.clocks, now))
                 phase = now
+            self.follow_codes(now)
             self.phase_clocks[now] = self.phase_clocks.get(now, 0) + 1
             if int(dut.rx_data_valid.value):
                 self.received.append(lane_words(dut.rx_data.value, DATA_LANES))
@@ -303,6 +305,20 @@ class Harness:
         self.log.info("%s: word_clocks = %d, %s", self.name, self.word_clocks, self.outcome)
         return self.outcome
 
+    def follow_codes(self, phase):
+        """Adds a row to the trace whenever either die's code moves."""
+        try:
+            codes = (int(self.dut.tx_code.value), int(self.dut.rx_code.value))
+        except ValueError:
+            return
+        if not self.trace or self.trace[-1][2:] != codes:
+            self.trace.append((self.clocks, phase, *codes))
+
+    def write_trace(self, folder):
+        with open(Path(folder) / f"{self.name}.csv", "w") as handle:
+            handle.write("word_clock,phase,tx_code,rx_code\n")
+            handle.writelines(f"{clock},{phase},{tx},{rx}\n" for clock, phase, tx, rx in self.trace)
+
     def phase_counts(self):
         counts, marks = {}, self.phase_log + [(self.clocks, "end")]
         for (start, phase), (end, _) in zip(marks, marks[1:]):
@@ -329,3 +345,5 @@ class Harness:
         if path:
             with open(path, "a") as handle:
                 handle.write(json.dumps(entry) + "\n")
+        if os.environ.get("ORPWAFT_CASE_TRACE"):
+            self.write_trace(os.environ["ORPWAFT_CASE_TRACE"])
