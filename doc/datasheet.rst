@@ -298,8 +298,8 @@ mismatch of 1.65 ps a unit (12 mV over the square root of 32 fins) drawn with a 
 The error-rate estimate is a dual-Dirac extrapolation. It assumes random jitter of 1 ps rms an
 edge, pad noise of 3 mV rms and periodic jitter of 4 ps peak to peak, none of which ngspice's
 silent devices simulate. Data-dependent jitter comes from the 16-frame PRBS7 pattern with both
-neighbours switching. Table 7 gives the fitted figures at each pairing (training bench, block runs
-on the schematic).
+neighbours switching. Table 7 gives the fitted figures at each pairing (training bench in the CI run
+of section 5, block runs on the schematic).
 
 .. list-table:: Table 7. Fitted model figures (training bench)
    :header-rows: 1
@@ -329,19 +329,311 @@ on the schematic).
      - 14.3, 8.8
      - 9.6, 13.2
    * - STOP position (units)
-     - 8.47
-     - 8.52
-     - 8.41
-     - 8.41
-     - 8.52
+     - 8.49
+     - 8.54
+     - 8.48
+     - 8.48
+     - 8.54
+   * - STOP to capture (ps)
+     - -1.1
+     - -1.5
+     - -1.1
+     - -1.1
+     - -1.5
+   * - Model sampling margin (UI)
+     - 0.81
+     - 0.78
+     - 0.77
+     - 0.73
+     - 0.78
 
-These figures were taken before the capture clock moved to stopb and before the bias core was
-rebuilt, so the STOP-to-sample offset now differs. CI's training runs print the current ones.
+Capture is clocked from stopb, so it leads STOP by about a picosecond. The STOP position is counted
+in units of the pilot's own travel along nodes 0 to 6, which runs 131.6 to 143.6 ps a unit behind a
+rest against 125.0 to 125.6 ps for a one-UI train. The model's margin is not yet compared with the
+transistors, because the margin bench is not built.
 
 5. Results
 ==========
 
-RESULTS_SECTION
+Every figure in this section comes from one whole signoff run of a clean clone (.ci/run at commit
+d80408c) on the schematic with ngspice 45 and the ASAP7 models, or from the link model where it says
+so. Transistor runs state their bit count, and no error rate is claimed from them. Table 8 gives
+the rows of the specification.
+
+.. list-table:: Table 8. Rows of the specification
+   :header-rows: 1
+   :widths: 34 22 18 26
+
+   * - Row
+     - Worst figure
+     - Limit
+     - Run and source
+   * - PRBS7 bit errors, both neighbours switching, every pairing
+     - 0 of 128 at each
+     - 0 of at least 127
+     - lane, five pairings, schematic
+   * - Victim eye height at the receive pad, ss
+     - 488 mV
+     - at least 300 mV
+     - lane at ss, schematic
+   * - Energy a payload bit, both ends and a sixteenth of the bias blocks and the clock lane, tt
+     - 0.152 pJ
+     - at most 0.6 pJ
+     - lane at tt, schematic
+   * - Trim error, each die
+     - 1.05 ps (ff 105 C)
+     - at most 1.25 ps
+     - trim, nine conditions, schematic
+   * - Largest trim step between 112 and 138 ps
+     - 1.43 ps (tt 0 C, ff 0 C)
+     - at most 2.5 ps
+     - trim, nine conditions
+   * - Unit delay at the fastest code
+     - 107.9 ps (ss 105 C)
+     - at most 112 ps
+     - trim, nine conditions
+   * - Unit delay at the slowest code
+     - 158.0 ps (ff 0 C)
+     - at least 138 ps
+     - trim, nine conditions
+   * - Reversals between 112 and 138 ps
+     - 0
+     - 0
+     - trim, nine conditions
+   * - Trimmed unit delay for a 5 % supply step, ss
+     - 1.53 % (0 C), 1.37 % (105 C)
+     - at most 3 %
+     - supply, schematic
+   * - Training word clocks, every pairing
+     - 3466
+     - at most 4096
+     - training, logic in Icarus on the model fitted at each pairing
+   * - Failed training cases, every pairing
+     - 0 of 10
+     - 0
+     - training, model
+   * - Logic bench failures, unknown outputs after reset
+     - 0, 0
+     - 0, 0
+     - logic, Icarus on the typical model
+   * - Channel loss at 4 GHz, coupling of each neighbour
+     - 2.098 dB, 15.56 %
+     - 2.0 to 2.2 dB, at least 15 %
+     - channel deck (model of the line)
+   * - PRBS7 bit errors at 10 GBd, tt (stretch)
+     - 0 of 128
+     - 0
+     - lane at tt, ui_ps = 100, schematic
+   * - Error-rate estimate, tt (stretch)
+     - 1e-163
+     - 1e-12
+     - model. Assumes 1 ps rms random jitter an edge, 3 mV rms pad noise and 4 ps peak-to-peak
+       periodic jitter, with data-dependent jitter from 16 PRBS7 frames
+   * - Sampling margin at ss, model against transistors
+     - not measured
+     - 0.3 UI, 20 %
+     - the margin bench is not built (signoff/pending)
+
+Table 9 gives the project's own rows, from the design review of the first lane.
+
+.. list-table:: Table 9. Rows of the design review
+   :header-rows: 1
+   :widths: 34 22 18 26
+
+   * - Row
+     - Worst figure
+     - Limit
+     - Run
+   * - Real chains at the logic's codes against the characterised unit delay (L1)
+     - 0.271 ps (ss 25 C)
+     - at most 0.3 ps
+     - trim, nine conditions
+   * - Ring residual after the count target (L6)
+     - 0.333 ps (ff 105 C), also missed at ss 0 C (0.312) and ff 25 C (0.304)
+     - at most 0.3 ps
+     - trim, nine conditions; on signoff/pending
+   * - DAC sweep alone, reversals
+     - 0
+     - 0
+     - sweep at tt
+   * - Stop falls before rel (L7)
+     - 41.5 ps (tt)
+     - at least 0
+     - lane, five pairings
+   * - Capture against the window centre (L8)
+     - -14.0 ps (tt); -9.8 (ff), -8.4 (tx_ff_rx_ss), +10.1 (ss), +7.6 (tx_ss_rx_ff)
+     - -8 to +8 ps
+     - lane, five pairings; on signoff/pending
+   * - Release after the end of D7 (S5)
+     - 34.6 ps (tt)
+     - at least 0
+     - lane, five pairings
+
+Table 10 gives the lane at every pairing. The codes are those that the logic found in a clean
+training on the model fitted in the same bench run. Frames are counted from the first settled
+frame, 16 frames of 8 bits.
+
+.. list-table:: Table 10. Transistor lane at every pairing (schematic, 128 PRBS7 bits each)
+   :header-rows: 1
+
+   * - Pairing
+     - Codes TX, RX
+     - Bit errors
+     - Eye (mV)
+     - pJ a bit
+     - Capture offset (ps)
+     - RX unit first, last (ps)
+     - CPU s a UI
+   * - tt
+     - 34, 34
+     - 0 of 128
+     - 659
+     - 0.152
+     - -14.0
+     - 124.9, 124.8
+     - 2.01
+   * - ss
+     - 44, 44
+     - 0 of 128
+     - 488
+     - 0.144
+     - +10.1
+     - 125.6, 125.6
+     - 1.80
+   * - ff
+     - 23, 22
+     - 0 of 128
+     - 709
+     - 0.159
+     - -9.8
+     - 126.1, 125.9
+     - 2.10
+   * - tx_ss_rx_ff
+     - 44, 22
+     - 0 of 128
+     - 512
+     - 0.141
+     - +7.6
+     - 126.2, 126.0
+     - 1.96
+   * - tx_ff_rx_ss
+     - 23, 44
+     - 0 of 128
+     - 694
+     - 0.166
+     - -8.4
+     - 125.6, 125.5
+     - 2.05
+   * - tt, 10 GBd
+     - 58, 57
+     - 0 of 128
+     - 629
+     - 0.157
+     - +5.5
+     - 101.0, 100.9
+     - 1.68
+
+Every lane settled by frame 2, and its references moved by under 0.08 mV over the counted frames.
+Stop fell 41 to 59 ps before rel, release came 35 to 50 ps after the end of D7, and frz dipped 7.0
+to 7.7 % of the supply. The clock lane took 0.32 to 0.39 pJ a word clock (0.003 pJ a payload bit),
+with a delay of 89 to 154 ps and a duty cycle of 49.9 to 50.0 %.
+
+Table 11 gives the trim at every condition. The codes are those that the logic's ring trims found
+on the model built in the same run. Both dies sit at the same corner in these runs.
+
+.. list-table:: Table 11. Trim (schematic)
+   :header-rows: 1
+
+   * - Condition
+     - Code
+     - Error (ps)
+     - Step (ps)
+     - Fastest, slowest (ps)
+     - Ring residual (ps)
+     - Chain match (ps)
+     - Settle (clocks)
+   * - tt 0 C
+     - 33
+     - 0.48
+     - 1.43
+     - 94.8, 175.1
+     - 0.03
+     - 0.12
+     - 10.3
+   * - tt 25 C
+     - 34
+     - 0.16
+     - 1.42
+     - 95.8, 175.1
+     - 0.07
+     - 0.08
+     - 10.6
+   * - tt 105 C
+     - 35
+     - 0.13
+     - 1.38
+     - 98.3, 174.5
+     - 0.15
+     - 0.07
+     - 11.5
+   * - ss 0 C
+     - 43
+     - 0.88
+     - 1.37
+     - 104.4, 189.7
+     - 0.31
+     - 0.24
+     - 14.4
+   * - ss 25 C
+     - 43
+     - 0.21
+     - 1.35
+     - 105.5, 189.2
+     - 0.27
+     - 0.27
+     - 14.7
+   * - ss 105 C
+     - 44
+     - 0.49
+     - 1.26
+     - 107.9, 187.2
+     - 0.11
+     - 0.19
+     - 15.4
+   * - ff 0 C
+     - 23
+     - 0.15
+     - 1.43
+     - 85.8, 158.0
+     - 0.29
+     - 0.25
+     - 7.0
+   * - ff 25 C
+     - 23
+     - 0.36
+     - 1.42
+     - 86.6, 158.2
+     - 0.30
+     - 0.25
+     - 7.2
+   * - ff 105 C
+     - 23
+     - 1.05
+     - 1.40
+     - 88.6, 158.2
+     - 0.33
+     - 0.25
+     - 8.1
+
+Settle is the word clocks after a one-code step until both references are within a tenth of a code
+step, with the other sixteen lanes' load. At ss it comes close to the logic's 16 clocks.
+
+Figure doc/channel_loss.png shows the channel's loss and crosstalk. doc/eye_tt.png and
+doc/eye_ss.png show the victim's eye at the receive pad in the lane runs at tt and ss of the run
+above (drawn by benches/plot_eye.py). doc/training_tt.png shows the model at tt: both rings'
+half period against code, the window of each lane across the receive sweep, and both codes during
+a clean training (drawn by model/plot_training.py from the tt training bench's parameter file and
+the trace of the clean case).
 
 6. Changes from the published circuit
 =====================================
@@ -393,7 +685,51 @@ made here and the simulation or case that forced it.
 7. CI budget
 ============
 
-CI_SECTION
+Table 13 is the CPU budget of CI, from the whole run of section 5 (.ci/run on a clean clone at commit
+d80408c). The run took 32 minutes on 8 cores with every core busy for most of it (up to 8 benches
+at once), and 138 CPU minutes in all, against the limit of 200. Each ngspice run used one thread.
+The CPU of a bench is the sum of the cpu_s that each of its runs printed.
+
+.. list-table:: Table 13. CI budget (whole run, 8 cores busy)
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU s a run
+     - CPU minutes
+   * - lane (five pairings and 10 GBd at tt)
+     - 6
+     - 475 to 573
+     - 53.6
+   * - trim (tt, ss, ff at 0, 25 and 105 C)
+     - 9
+     - 191 to 274
+     - 34.3
+   * - training (five pairings)
+     - 5
+     - 205 to 226
+     - 18.0
+   * - supply (ss at 0 and 105 C), sweep, logic, channel
+     - 5
+     - 73 to 191
+     - 7.2
+   * - fault stop-tap-early (training at five pairings)
+     - 5
+     - 214 to 265
+     - 20.3
+   * - fault logic-slip (logic) and dac-weight (sweep)
+     - 2
+     - 72 and 207
+     - 4.7
+   * - total
+     - 32
+     - 
+     - 138
+
+A lane run spends about 70 CPU s characterising the blocks for the model and 20 s on the logic's
+clean training before the transistor lane itself, which took 1.68 to 2.10 CPU s a UI. The plan's
+1.5 CPU s a UI and 30 CPU s of characterisation are not reached, and the item stands on
+signoff/pending. On a 2-core machine the run would take about 70 minutes, inside CI's 120.
 
 8. Open items
 =============
