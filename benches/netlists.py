@@ -31,7 +31,9 @@ def model_file(process):
             name = PROCESSES[int(round(float(process)))]
         except (KeyError, ValueError) as error:
             raise NetlistError(f"process {process!r} is none of -1, 0, +1") from error
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7/models/ngspice", f"7nm_{name}.pm")
+    if not os.environ.get("PDK_ROOT"):
+        raise NetlistError("PDK_ROOT is not set, so the kit's model cards can't be found")
+    path = Path(os.environ["PDK_ROOT"], "asap7/models/ngspice", f"7nm_{name}.pm")
     if not path.is_file():
         raise NetlistError(f"no model cards at {path}")
     return path

@@ -92,7 +92,9 @@ def corner_from_environment(environment=None):
 def spice_environment(folder):
     environment = dict(os.environ)
     if not environment.get("SPICE_USERINIT_DIR"):
-        pdk = environment.get("PDK_ROOT", "/opt/pdk")
+        if not environment.get("PDK_ROOT"):
+            raise BenchError("PDK_ROOT is not set, so ngspice can't load the kit's device model")
+        pdk = environment["PDK_ROOT"]
         (folder / ".spiceinit").write_text("\n".join(SPICEINIT).format(pdk=pdk) + "\n")
         environment["SPICE_USERINIT_DIR"] = str(folder)
     environment["OMP_NUM_THREADS"] = "1"

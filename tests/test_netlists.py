@@ -72,3 +72,9 @@ def test_wire_loads_restore_the_top_cell():
     assert text.startswith(".subckt top a b")
     assert "Cwire_0 n 0 {0.15f*wire_scale}" in text
     assert ".end\n" not in text + "\n" or text.rstrip().endswith(".ends")
+
+
+def test_model_cards_need_the_kit_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(netlists.NetlistError):
+        netlists.model_file("tt")
