@@ -3,7 +3,6 @@
 # link.py    Command benches of the orpwaft lane
 # ==============================================================================
 
-
 import argparse
 import sys
 import time
@@ -28,14 +27,12 @@ from simulation import BenchError, corner_from_environment, corner_from_folder  
 # Entry
 # ------------------------------------------------------------------------------
 
+BENCHES = {"lane": lane.lane, "trim": trim.trim, "sweep": trim.sweep, "supply": supply.supply,
+           "training": training.training, "logic": logic.main, "clock": clock.clock, "pulse": blocks.pulse,
+           "dac": blocks.dac, "serialiser": blocks.serialiser, "deserialiser": blocks.deserialiser}
 
-BENCHES = {"lane": lane.lane, "pulse": blocks.pulse, "dac": blocks.dac, "logic": logic.main,
-           "clock": clock.clock, "trim": trim.trim, "supply": supply.supply, "training": training.training,
-           "sweep": trim.sweep,
-           "deserialiser": blocks.deserialiser, "serialiser": blocks.serialiser}
 # The logic runs on the model alone and takes no corner from signoff
 NO_CORNER = {"logic"}
-
 
 
 def main():
