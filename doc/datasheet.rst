@@ -731,6 +731,11 @@ clean training before the transistor lane itself, which took 1.68 to 2.10 CPU s 
 1.5 CPU s a UI and 30 CPU s of characterisation are not reached, and the item stands on
 signoff/pending. On a 2-core machine the run would take about 70 minutes, inside CI's 120.
 
+A second whole run of a later commit (b0c6bcf, which changed no circuit or bench figure) gave the
+same figures but took 187 CPU minutes in 42 minutes, the lane runs 625 to 768 CPU s each, with the same 8 cores
+busy. The CPU a run varies that much between whole runs on this machine, so the budget's margin
+under 200 CPU minutes is thin, and the lane's CPU a UI stays an open item.
+
 8. Open items
 =============
 
