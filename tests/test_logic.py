@@ -162,11 +162,11 @@ def test_the_count_target_register_takes_out_the_typical_residual():
 
 
 class Outcome:
-    def __init__(self, entries, results):
-        self.entries, self.results = entries, results
+    def __init__(self, entries, results, case="ring_trim"):
+        self.entries, self.results, self.case = entries, results, case
 
     def __call__(self, place, module, environment, case=None):
-        assert case == "ring_trim"
+        assert case == self.case
         path = Path(environment["ORPWAFT_CASE_FIGURES"])
         path.write_text("".join(json.dumps(entry) + "\n" for entry in self.entries))
         return self.results
@@ -191,21 +191,13 @@ def test_ring_codes_refuses_missing_or_garbled_codes(tmp_path, monkeypatch, entr
         logic.ring_codes(tmp_path, {})
 
 
-class CleanOutcome(Outcome):
-    def __call__(self, place, module, environment, case=None):
-        assert case == "clean"
-        path = Path(environment["ORPWAFT_CASE_FIGURES"])
-        path.write_text("".join(json.dumps(entry) + "\n" for entry in self.entries))
-        return self.results
-
-
 CLEAN_PASSED = """<testsuites><testsuite name="all">
 <testcase name="clean" classname="logic_cases"/></testsuite></testsuites>"""
 
 
 def test_trained_codes_read_the_clean_case(tmp_path, monkeypatch):
     entry = {"case": "clean", "passed": True, "tx_code": 28, "rx_code": 30, "rx_ring_code": 29}
-    monkeypatch.setattr(logic, "run_module", CleanOutcome([entry], CLEAN_PASSED))
+    monkeypatch.setattr(logic, "run_module", Outcome([entry], CLEAN_PASSED, "clean"))
     assert logic.trained_codes(tmp_path, {}) == {"tx_code": 28, "rx_code": 30, "passed": True}
 
 
@@ -213,7 +205,7 @@ def test_trained_codes_read_the_clean_case(tmp_path, monkeypatch):
                                      [{"case": "clean", "passed": True, "tx_code": -1, "rx_code": 30}],
                                      [{"case": "ring_trim", "passed": True, "tx_code": 28, "rx_code": 30}]])
 def test_trained_codes_refuse_missing_or_garbled_codes(tmp_path, monkeypatch, entries):
-    monkeypatch.setattr(logic, "run_module", CleanOutcome(entries, CLEAN_PASSED))
+    monkeypatch.setattr(logic, "run_module", Outcome(entries, CLEAN_PASSED, "clean"))
     with pytest.raises(simulation.BenchError):
         logic.trained_codes(tmp_path, {})
 
