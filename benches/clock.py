@@ -163,8 +163,8 @@ def ring_deck(corner, codes, state, dies, stop_s, enable_s=0.0, start=None):
     """Both decks hold the bias nodes at their own operating point through the circuit's operating point
     (.ic without uic), which converges where the bias block alone may not. The start deck enables the
     ring at enable_s.
-    The running deck begins enabled from start, a state of the disabled ring with its references at
-    their running values, so that it needs no settling after the references are switched in."""
+    The running deck begins enabled from start, a state of the disabled ring, so that the timed fronts
+    follow no start-up wave."""
     given = {f"rsup_{die}": die_supply(corner, die) for die, _, _ in dies} | (start or {})
     lines = [deck_head(corner, f"replica rings at codes {codes[0]} and {codes[1]}"), *bias_lines(codes),
              *initial_lines(corner, state), *(f".ic v({node})={value:.6g}" for node, value in sorted(given.items())),
@@ -202,16 +202,15 @@ def snapshot(path, at_s, prefixes):
             if name.lower().startswith(prefixes) and "#" not in name}
 
 
-def running_start(corner, state, nodes, dies):
-    """The disabled ring's nodes with its enable, select lines and references at their running values.
+def running_start(corner, nodes, dies):
+    """The disabled ring's nodes with its enable and select lines at their running values.
 
     The starved stages' tail nodes are left to the operating point, because their values with boost on
     differ from the running ones and would kick the references at the start."""
     start = {node: value for node, value in nodes.items() if ".tail_" not in node}
     for die, _, _ in dies:
         ring, high = f"xring_{die}", die_supply(corner, die)
-        start |= {f"en_{die}": high, f"{ring}.sel": 0.0, f"{ring}.selb": high,
-                  f"{ring}.vrefn_ring": state[f"vrefn_{die}"], f"{ring}.vrefp_ring": state[f"vrefp_{die}"]}
+        start |= {f"en_{die}": high, f"{ring}.sel": 0.0, f"{ring}.selb": high}
     return start
 
 
@@ -259,7 +258,7 @@ def rings(corner, codes=None, delays=None):
     off = {die: ring_off(corner, die, time, vectors) for die, _, _ in dies}
     nodes = snapshot(corner.folder / "ring_nodes.txt", ENABLE_S - 2 * EDGE_S, tuple(f"xring_{die}." for die, _, _ in dies))
 
-    start = running_start(corner, state, nodes, dies)
+    start = running_start(corner, nodes, dies)
     run_solved(corner, "ring_running", ring_deck(corner, codes, state, dies, 2.2 * round_trip, start=start))
     time, vectors = measure.read_wrdata(corner.folder / "ring_running.txt", ring_vectors(dies))
     figures = {}

@@ -111,8 +111,8 @@ class Parameters:
             unit_delays_s={"tx": list(delays), "rx": list(delays)},
             unit_log_slope={"tx": slope, "rx": slope},
             # trim bench at tt 25 C: ring half period less ten units on a one-UI train of data
-            # (16.78 and 16.51 ps); the logic's count target takes it out
-            ring_residual_s={"tx": 16.6e-12, "rx": 16.6e-12},
+            # (10.05 and 9.77 ps); the logic's count target takes it out
+            ring_residual_s={"tx": 9.9e-12, "rx": 9.9e-12},
             # pilot to data residual of -2.6 to +3.1 ps, serialiser block deck (design notes,
             # serialiser); no slot-by-slot run is recorded, so the grid is taken as exact
             launch_offset_s=[0.0] * SLOTS,

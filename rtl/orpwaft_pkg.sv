@@ -160,9 +160,9 @@ package orpwaft_pkg;
 
   // Reset values
   // Ring edges over FineClocks for a half period of ten 125 ps units plus the
-  // typical loop residual of 16.6 ps (tt 25 C, against a unit's delay on a one-UI
+  // typical loop residual of 9.9 ps (tt 25 C, against a unit's delay on a one-UI
   // train of data), so that the ring trim takes the residual out
-  parameter logic [CountWidth-1:0] DefaultTarget    = 12'd505;
+  parameter logic [CountWidth-1:0] DefaultTarget    = 12'd508;
   parameter logic [CountWidth-1:0] DefaultTolerance = 5;
   // A receive code step moves D7's sampling point by about 10 ps, so four codes
   // of common window hold about 0.3 UI of margin

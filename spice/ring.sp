@@ -6,12 +6,12 @@
 * ------------------------------------------------------------------------------
 * Enable
 * ------------------------------------------------------------------------------
-* Every starved stage carries a static current through its one-fin legs, so
-* with ring_en low the ring's references are cut and clamped, boost turns each
-* stage into a plain inverter, and the first mux selects vss. Every node then
-* rests at its chain level and the ring draws leakage alone.
+* The starving gates sit on the die's references as the chains' do, because
+* 32-fin switches in that path ran the ring's units up to 0.7 % slower than the
+* chains (ss 0 C). With ring_en low the first mux selects vss and boost turns
+* every stage into a plain inverter, so the ring stops, but its one-fin bleeders
+* still draw their static current.
 Xenable  ring_en sel selb vdd vss                                              ring_enable
-Xrefs    selb sel vrefn vrefp vrefn_ring vrefp_ring vdd vss                    ring_refs
 
 * ------------------------------------------------------------------------------
 * Units
@@ -21,16 +21,16 @@ Xrefs    selb sel vrefn vrefp vrefn_ring vrefp_ring vdd vss                    r
 * drives a next mux exactly as in the chains.
 Xmux0    node10 vss sel selb head vdd vss                                      waft_mux
 Xclose   head loop vdd vss                                                     ring_close
-Xde0     loop node1 fb0 vrefn_ring vrefp_ring sel selb vdd vss                 waft_de
-Xunit1   node1 vss vss vdd node2 fb1 vrefn_ring vrefp_ring sel selb vdd vss    waft_unit
-Xunit2   node2 vss vss vdd node3 fb2 vrefn_ring vrefp_ring sel selb vdd vss    waft_unit
-Xunit3   node3 vss vss vdd node4 fb3 vrefn_ring vrefp_ring sel selb vdd vss    waft_unit
-Xunit4   node4 vss vss vdd node5 fb4 vrefn_ring vrefp_ring sel selb vdd vss    waft_unit
-Xunit5   node5 vss vss vdd node6 fb5 vrefn_ring vrefp_ring sel selb vdd vss    waft_unit
-Xunit6   node6 vss vss vdd node7 fb6 vrefn_ring vrefp_ring sel selb vdd vss    waft_unit
-Xunit7   node7 vss vss vdd node8 fb7 vrefn_ring vrefp_ring sel selb vdd vss    waft_unit
-Xunit8   node8 vss vss vdd node9 fb8 vrefn_ring vrefp_ring sel selb vdd vss    waft_unit
-Xunit9   node9 vss vss vdd node10 fb9 vrefn_ring vrefp_ring sel selb vdd vss   waft_unit
+Xde0     loop node1 fb0 vrefn vrefp sel selb vdd vss                           waft_de
+Xunit1   node1 vss vss vdd node2 fb1 vrefn vrefp sel selb vdd vss              waft_unit
+Xunit2   node2 vss vss vdd node3 fb2 vrefn vrefp sel selb vdd vss              waft_unit
+Xunit3   node3 vss vss vdd node4 fb3 vrefn vrefp sel selb vdd vss              waft_unit
+Xunit4   node4 vss vss vdd node5 fb4 vrefn vrefp sel selb vdd vss              waft_unit
+Xunit5   node5 vss vss vdd node6 fb5 vrefn vrefp sel selb vdd vss              waft_unit
+Xunit6   node6 vss vss vdd node7 fb6 vrefn vrefp sel selb vdd vss              waft_unit
+Xunit7   node7 vss vss vdd node8 fb7 vrefn vrefp sel selb vdd vss              waft_unit
+Xunit8   node8 vss vss vdd node9 fb8 vrefn vrefp sel selb vdd vss              waft_unit
+Xunit9   node9 vss vss vdd node10 fb9 vrefn vrefp sel selb vdd vss             waft_unit
 
 * ------------------------------------------------------------------------------
 * Taps
