@@ -234,7 +234,7 @@ def ring_off(corner, die, time, vectors):
     """Supply current of a disabled ring; it must not toggle once settled, and must start when enabled.
 
     From zero (uic) the stages' tail nodes still charge through their boost devices in the quiet
-    window, so the current read there lies above the leakage."""
+    window, so the current read there lies above the static current."""
     level = 0.5 * die_supply(corner, die)
     quiet = (time > QUIET_S) & (time < ENABLE_S)
     out = vectors[f"{die}_out"]
