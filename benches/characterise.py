@@ -28,6 +28,11 @@ STEP_LEAD_S, STEP_SPAN_S, STEP_GRID_S = 100e-12, 250e-12, 1e-12
 RESET_S, FRAMES = 0.4e-9, 1
 DES_WORDS = ([0, 1, 1, 0, 1, 0, 0, 1],)
 
+# The fronts and the STOP run step at 2 ps with reltol 1e-3, close to the lane's own settings. The unit
+# chains keep 1 ps and reltol 1e-4, because their delays pick the codes.
+BLOCK_STEP_S = 2e-12
+BLOCK_OPTIONS = {"reltol": "1e-3"}
+
 
 # ------------------------------------------------------------------------------
 # Unit delay against code
@@ -37,6 +42,9 @@ DES_WORDS = ([0, 1, 1, 0, 1, 0, 0, 1],)
 START_CODES = {-1: 43, 0: 34, 1: 23}
 CLOSE_CODES = 2
 SLOPE_TOLERANCE = 0.3
+# The start codes give 1 UI of 125 ps within about 10 % at every corner, so the first run's fronts are
+# spaced for units of 160 ps. A second run is spaced from the delays the first one found.
+START_SLOWEST_S = 160e-12
 
 
 def nearest_code(parameters, die, target_s):
@@ -82,7 +90,7 @@ def unit_runs(corner, typical):
     log TU to use where a die has one code."""
     target = corner.ui_s
     first = [START_CODES[transmit_process(corner)], START_CODES[round(corner.param("process_rx"))]]
-    found = unit_points(corner, first)
+    found = unit_points(corner, first, START_SLOWEST_S)
     slopes = [typical_slope(typical.unit_codes[die], typical.unit_delays_s[die], code)
               for die, code in zip(("tx", "rx"), first)]
     guesses = [min(63, max(0, code + round(math.log(target / delay) / slope)))
@@ -125,7 +133,7 @@ def front_deck(corner, codes, state, lead_s, from_zero=False):
         at = start + index * FRONT_SPACING_S + lead_s
         neighbour += [(at, (1 - level) * vdd_tx), (at + EDGE_S, level * vdd_tx)]
     begin = initial_lines(corner, state) if from_zero else guess_lines(state)
-    lines = [deck_head(corner, "driver, channel and receiver fronts"), *bias_lines(codes), *begin,
+    lines = [deck_head(corner, "driver, channel and receiver fronts", BLOCK_OPTIONS), *bias_lines(codes), *begin,
              f"Vin src 0 {pwl(victim)}", f"Rin src din {SOURCE_OHM}",
              "Xdrv din pad_tx vdd_tx 0 driver", "Cpad_tx pad_tx 0 {150f*cap_tx}",
              "Xch a_tx pad_tx b_tx a_rx pad_rx b_rx interposer",
@@ -137,7 +145,8 @@ def front_deck(corner, codes, state, lead_s, from_zero=False):
     for side in "ab":
         lines += [f"V{side}n {side}src 0 {pwl(neighbour)}", f"R{side}n {side}src {side}_tx {NEIGHBOUR_OHM}",
                   f"C{side}_tx {side}_tx 0 {{150f*cap_tx}}", f"C{side}_rx {side}_rx 0 {{150f*cap_rx}}"]
-    lines += [f".tran 1p {stop:.4e} 0 1p" + " uic" * from_zero, ".control", "run", "set wr_singlescale",
+    step = f"{1e12 * BLOCK_STEP_S:g}p"
+    lines += [f".tran {step} {stop:.4e} 0 {step}" + " uic" * from_zero, ".control", "run", "set wr_singlescale",
               "set wr_vecnames",
               "wrdata fronts.txt v(din) v(pad_tx) v(pad_rx) v(rout)", "echo run_done", ".endc", ".end", ""]
     return "\n".join(lines), edges
@@ -199,8 +208,9 @@ def deserialiser_deck(corner, codes, state):
     vdd_rx = corner.param("vdd_rx")
     slots = [slot for word in DES_WORDS for slot in measure.frame_slots(word)]
     first = RESET_S + 200e-12
-    stop = first + FRAMES * corner.frame_s + 200e-12
-    lines = [deck_head(corner, "deserialiser STOP position and sampling"), *bias_lines(codes),
+    stop = first + FRAMES * corner.frame_s
+    step = f"{1e12 * BLOCK_STEP_S:g}p"
+    lines = [deck_head(corner, "deserialiser STOP position and sampling", BLOCK_OPTIONS), *bias_lines(codes),
              *initial_lines(corner, state),
              f"Vrst rst_src 0 PWL(0 {vdd_rx:.4f} {RESET_S * 1e12:.0f}p {vdd_rx:.4f} {(RESET_S + EDGE_S) * 1e12:.0f}p 0)",
              f"Rrst rst_src rst {SOURCE_OHM}",
@@ -209,7 +219,7 @@ def deserialiser_deck(corner, codes, state):
              # each output drives a retimer flop input, stood for by a tap
              *(f"Xq{bit} q{bit} ql{bit} vdd_rx 0 des_tap_rx" for bit in range(8)),
              "Xstrobe_load strobe strobe_load vdd_rx 0 des_tap_rx", "Cw_din din 0 {0.15f*wire_scale}",
-             f".tran 1p {stop:.4e} 0 1p uic", ".control", "run"]
+             f".tran {step} {stop:.4e} 0 {step} uic", ".control", "run"]
     half = f"{vdd_rx / 2:.4f}"
     frame = first + (FRAMES - 1) * corner.frame_s - 0.5 * corner.ui_s
     lines.append(f"meas tran pilot when v(din)={half} rise=1 td={frame:.4e}")
@@ -308,6 +318,7 @@ def characterise(corner):
         "stop_units": stop["stop_units"], "stop_to_sample_ps": 1e12 * stop["stop_to_sample_s"],
         "des_unit_ps": 1e12 * stop["des_unit_s"], "chain_unit_rx_ps": 1e12 * link.unit_delay_s("rx", codes[1]),
         "cpu_units_s": spent[1] - spent[0], "cpu_fronts_s": spent[2] - spent[1], "cpu_stop_s": spent[3] - spent[2],
+        "cpu_characterise_s": spent[3] - spent[0],
     }
     for die, runs_of_die in zip(("tx", "rx"), points):
         for code, delay, fallback in runs_of_die:

@@ -17,10 +17,14 @@ from model import Link
 
 VICTIM_SEED, NEIGHBOUR_SEEDS = 0x7F, (0x2B, 0x55)
 NEIGHBOUR_OHM = 50
-WARM_FRAMES, COUNTED_FRAMES, TAIL_FRAMES = 3, 16, 1.5
+# The last frame releases its chain 0.31 ns (tt) to 0.40 ns (ss) after the word-clock edge that would load
+# the next one, so the run ends 0.75 frame past that edge. Every run has settled by frame 2, but the spare
+# frame after the counted ones stays, because its windows set the worst sampling offset at tt.
+WARM_FRAMES, COUNTED_FRAMES, TAIL_FRAMES = 3, 16, 0.75
 SETTLED_V, SKEW_UI = 0.5e-3, 0.25
 REFERENCES = ("vrefn_tx", "vrefp_tx", "vrefn_rx", "vrefp_rx")
-FITTED_FIGURES = ("fit_code_tx", "fit_code_rx", "stop_units", "stop_to_sample_ps", "cpu_training_s")
+FITTED_FIGURES = ("fit_code_tx", "fit_code_rx", "stop_units", "stop_to_sample_ps", "cpu_training_s",
+                  "cpu_units_s", "cpu_fronts_s", "cpu_stop_s", "cpu_characterise_s")
 
 # The run starts from the bias blocks' operating point with every other node at 0. Until RESET_S the
 # references are held through HOLD_OHM, so the charge that every node takes from 0 comes from the
@@ -31,9 +35,12 @@ FIRST_EDGE_S, RESET_S, HOLD_OHM, OPEN_OHM = 1.5e-9, 1.55e-9, 10, 1e15
 
 # Time step and solver settings of the lane run. Against a 1 ps step and reltol 1e-4 the same tt lane
 # moved its eye by 0.4 mV, latency by 0.7 ps and unit delay by 0.06 ps, for 0.44 of the CPU; absolute
-# front times drift later by about 0.2 ps a unit, 2.5 ps at the strobe.
-MAX_STEP_S = 2e-12
-LANE_OPTIONS = {"reltol": "1e-3"}
+# front times drift later by about 0.2 ps a unit, 2.5 ps at the strobe. Against 2 ps, a 2.5 ps step
+# with vntol 0.1 mV and abstol 0.1 nA took 19 % fewer Newton iterations over the first 4 ns at tt and
+# moved frame 0's sampling windows and release slack by 0.1 ps, while every front came 0.5 to 1 ps
+# later. A 3 ps step moved the fronts by up to 2.4 ps.
+MAX_STEP_S = 2.5e-12
+LANE_OPTIONS = {"reltol": "1e-3", "vntol": "1e-4", "abstol": "1e-10"}
 
 
 @dataclass

@@ -39,6 +39,7 @@ class Corner:
     cpu_s: float = 0.0
     runs: list = field(default_factory=list)
     run_cpu_s: dict = field(default_factory=dict)
+    bias_states: dict = field(default_factory=dict)
 
     def param(self, name):
         if name not in self.params:
@@ -257,7 +258,13 @@ def bias_state(corner, codes):
     """Node voltages of both bias blocks at their codes, from an operating point of the blocks alone.
 
     A bias block serves every lane of its die and is up long before a lane runs, but its decoupling
-    takes over 10 ns to charge from zero. The lane, which starts from zero, begins with these."""
+    takes over 10 ns to charge from zero. The lane, which starts from zero, begins with these.
+
+    A bench asks for the same codes several times, so each point is solved once a corner. The key holds
+    the header, supply and parameters because a shifted copy of the corner shares this table."""
+    key = (str(corner.header), corner.vdd, tuple(sorted(corner.params.items())), tuple(codes))
+    if key in corner.bias_states:
+        return dict(corner.bias_states[key])
     lines = [deck_head(corner, f"bias operating points at codes {codes[0]} and {codes[1]}"), *bias_lines(codes),
              ".control", "op", "print all", "echo run_done", ".endc", ".end", ""]
     text = run_spice(corner, f"bias_{codes[0]}_{codes[1]}", "\n".join(lines))
@@ -267,6 +274,7 @@ def bias_state(corner, codes):
             state[name.lower()] = float(value)
     if not any(name.startswith("vrefn_") for name in state) or len(state) < 6:
         raise BenchError(f"the bias operating point printed {len(state)} nodes")
+    corner.bias_states[key] = dict(state)
     return state
 
 

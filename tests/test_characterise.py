@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -173,3 +174,29 @@ def test_two_good_runs_fit_their_own_slope_unless_it_is_far_from_the_typical_one
     assert characterise.fitted_points(far, slope, 120 * PS)[0] == [34]
     assert characterise.fitted_points(far[::-1], slope, 120 * PS)[0] == [34]
     assert characterise.fitted_points(far, slope, 130 * PS)[0] == [30]
+
+
+# ------------------------------------------------------------------------------
+# Run setup
+# ------------------------------------------------------------------------------
+
+def test_the_first_unit_run_is_spaced_for_units_of_160_ps(tmp_path, monkeypatch):
+    spacing = []
+
+    def delays(corner, codes, slowest_s=250e-12):
+        spacing.append(slowest_s)
+        return [140 * PS, 112 * PS] if len(spacing) == 1 else [126 * PS, 124 * PS]
+
+    monkeypatch.setattr(characterise, "unit_delays", delays)
+    characterise.unit_runs(corner(tmp_path), characterise.Parameters.typical())
+    assert spacing == [pytest.approx(160 * PS), pytest.approx(1.2 * 140 * PS)]
+
+
+def test_the_stop_run_ends_one_frame_after_its_pilot_at_the_block_step(tmp_path):
+    here = corner(tmp_path, vdd_rx=0.7)
+    state = {"vrefn_rx": 0.34, "vrefp_rx": 0.35, "vrefn_tx": 0.34, "vrefp_tx": 0.35}
+    deck, first = characterise.deserialiser_deck(here, [34, 34], state)
+    step, stop = re.search(r"(?m)^\.tran (\S+) (\S+) 0 (\S+) uic$", deck).group(1, 2)
+    assert float(stop) == pytest.approx(first + 1250 * PS)
+    assert step == "2p"
+    assert "reltol=1e-3" in deck

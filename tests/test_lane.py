@@ -88,3 +88,49 @@ def test_a_run_too_short_to_count_after_settling_fails():
     time = np.arange(0, lane.edge_time(20, here), 1e-12)
     with pytest.raises(simulation.BenchError):
         lane.settled_frames(here, time, references(time, here, [2.0, 1.0, 0.4]), lane.WARM_FRAMES + 16)
+
+
+# ------------------------------------------------------------------------------
+# Run length and bias points
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("ui_ps", [125, 100])
+def test_the_run_ends_after_the_last_frame_is_released(ui_ps):
+    here = corner(ui_ps)
+    frames = lane.WARM_FRAMES + lane.COUNTED_FRAMES
+    deck = lane.lane_deck(here, [35, 35], lane.Stimulus.prbs(frames), {name: 0.35 for name in lane.REFERENCES})
+    stop = float(re.search(r"(?m)^\.tran \S+ (\S+) ", deck)[1])
+    # the last release came 0.40 ns past the next edge at ss, 125 ps
+    assert stop - lane.edge_time(frames, here) == pytest.approx(lane.TAIL_FRAMES * here.frame_s)
+    assert stop - lane.edge_time(frames, here) >= 0.55e-9
+
+
+BIAS_PRINT = "vrefn_tx = 3.4e-01\nvrefp_tx = 3.5e-01\nvrefn_rx = 3.4e-01\nvrefp_rx = 3.5e-01\n" \
+             "xbias_tx.iref = 3.3e-01\nxbias_rx.iref = 3.3e-01\n"
+
+
+def test_a_bias_point_is_solved_once_for_each_code_pair_and_corner(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(simulation, "run_spice", lambda corner, name, deck: decks.append(name) or BIAS_PRINT)
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    here = simulation.Corner("tt", 0.7, 25, dict(PARAMS), header, tmp_path / "cells.spice", tmp_path)
+    first = simulation.bias_state(here, [35, 35])
+    first["vrefn_tx"] = 0.0
+    assert simulation.bias_state(here, [35, 35])["vrefn_tx"] == pytest.approx(0.34)
+    assert decks == ["bias_35_35"]
+    simulation.bias_state(here, [35, 36])
+    shifted = simulation.Corner("tt", 0.735, 25, dict(PARAMS), header, tmp_path / "cells.spice", tmp_path,
+                                bias_states=here.bias_states)
+    simulation.bias_state(shifted, [35, 35])
+    assert decks == ["bias_35_35", "bias_35_36", "bias_35_35"]
+
+
+def test_a_bias_point_with_too_few_nodes_fails_and_is_not_kept(tmp_path, monkeypatch):
+    monkeypatch.setattr(simulation, "run_spice", lambda corner, name, deck: "vrefn_tx = 0.34\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    here = simulation.Corner("tt", 0.7, 25, dict(PARAMS), header, tmp_path / "cells.spice", tmp_path)
+    with pytest.raises(simulation.BenchError):
+        simulation.bias_state(here, [35, 35])
+    assert not here.bias_states
