@@ -28,10 +28,12 @@ STEP_LEAD_S, STEP_SPAN_S, STEP_GRID_S = 100e-12, 250e-12, 1e-12
 RESET_S, FRAMES = 0.4e-9, 1
 DES_WORDS = ([0, 1, 1, 0, 1, 0, 0, 1],)
 
-# The fronts and the STOP run step at 2 ps with reltol 1e-3, close to the lane's own settings. The unit
+# The STOP run steps at 2 ps with reltol 1e-3, close to the lane's own settings, which moved STOP by
+# 0.3 ps at tt and ss. The fronts keep reltol 1e-4 at a 1.5 ps step, because at ss the driver's fall
+# came 0.7 ps early at 2 ps and 1.9 ps early at 2 ps with reltol 1e-3 (0.3 ps at 1.5 ps). The unit
 # chains keep 1 ps and reltol 1e-4, because their delays pick the codes.
-BLOCK_STEP_S = 2e-12
-BLOCK_OPTIONS = {"reltol": "1e-3"}
+STOP_STEP_S, FRONT_STEP_S = 2e-12, 1.5e-12
+STOP_OPTIONS = {"reltol": "1e-3"}
 
 
 # ------------------------------------------------------------------------------
@@ -133,7 +135,7 @@ def front_deck(corner, codes, state, lead_s, from_zero=False):
         at = start + index * FRONT_SPACING_S + lead_s
         neighbour += [(at, (1 - level) * vdd_tx), (at + EDGE_S, level * vdd_tx)]
     begin = initial_lines(corner, state) if from_zero else guess_lines(state)
-    lines = [deck_head(corner, "driver, channel and receiver fronts", BLOCK_OPTIONS), *bias_lines(codes), *begin,
+    lines = [deck_head(corner, "driver, channel and receiver fronts"), *bias_lines(codes), *begin,
              f"Vin src 0 {pwl(victim)}", f"Rin src din {SOURCE_OHM}",
              "Xdrv din pad_tx vdd_tx 0 driver", "Cpad_tx pad_tx 0 {150f*cap_tx}",
              "Xch a_tx pad_tx b_tx a_rx pad_rx b_rx interposer",
@@ -145,7 +147,7 @@ def front_deck(corner, codes, state, lead_s, from_zero=False):
     for side in "ab":
         lines += [f"V{side}n {side}src 0 {pwl(neighbour)}", f"R{side}n {side}src {side}_tx {NEIGHBOUR_OHM}",
                   f"C{side}_tx {side}_tx 0 {{150f*cap_tx}}", f"C{side}_rx {side}_rx 0 {{150f*cap_rx}}"]
-    step = f"{1e12 * BLOCK_STEP_S:g}p"
+    step = f"{1e12 * FRONT_STEP_S:g}p"
     lines += [f".tran {step} {stop:.4e} 0 {step}" + " uic" * from_zero, ".control", "run", "set wr_singlescale",
               "set wr_vecnames",
               "wrdata fronts.txt v(din) v(pad_tx) v(pad_rx) v(rout)", "echo run_done", ".endc", ".end", ""]
@@ -209,8 +211,8 @@ def deserialiser_deck(corner, codes, state):
     slots = [slot for word in DES_WORDS for slot in measure.frame_slots(word)]
     first = RESET_S + 200e-12
     stop = first + FRAMES * corner.frame_s
-    step = f"{1e12 * BLOCK_STEP_S:g}p"
-    lines = [deck_head(corner, "deserialiser STOP position and sampling", BLOCK_OPTIONS), *bias_lines(codes),
+    step = f"{1e12 * STOP_STEP_S:g}p"
+    lines = [deck_head(corner, "deserialiser STOP position and sampling", STOP_OPTIONS), *bias_lines(codes),
              *initial_lines(corner, state),
              f"Vrst rst_src 0 PWL(0 {vdd_rx:.4f} {RESET_S * 1e12:.0f}p {vdd_rx:.4f} {(RESET_S + EDGE_S) * 1e12:.0f}p 0)",
              f"Rrst rst_src rst {SOURCE_OHM}",

@@ -200,3 +200,11 @@ def test_the_stop_run_ends_one_frame_after_its_pilot_at_the_block_step(tmp_path)
     assert float(stop) == pytest.approx(first + 1250 * PS)
     assert step == "2p"
     assert "reltol=1e-3" in deck
+
+
+def test_the_fronts_run_keeps_reltol_at_a_finer_step(tmp_path):
+    here = corner(tmp_path, vdd_rx=0.7)
+    state = {"vrefn_rx": 0.34, "vrefp_rx": 0.35, "vrefn_tx": 0.34, "vrefp_tx": 0.35}
+    deck, _ = characterise.front_deck(here, [34, 34], state, 44 * PS)
+    assert re.search(r"(?m)^\.tran 1\.5p \S+ 0 1\.5p$", deck)
+    assert "reltol=1e-4" in deck
