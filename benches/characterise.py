@@ -28,8 +28,8 @@ STEP_LEAD_S, STEP_SPAN_S, STEP_GRID_S = 100e-12, 250e-12, 1e-12
 RESET_S, FRAMES = 0.4e-9, 1
 DES_WORDS = ([0, 1, 1, 0, 1, 0, 0, 1],)
 
-# The STOP run steps at 2 ps with reltol 1e-3, close to the lane's own settings, which moved STOP by
-# 0.3 ps at tt and ss. The fronts keep reltol 1e-4 at a 1.5 ps step, because at ss the driver's fall
+# The STOP run steps at 2 ps with reltol 1e-3, close to the lane's own settings, which moved the STOP
+# position by under 0.3 ps at tt and ss. The fronts keep reltol 1e-4 at a 1.5 ps step, because at ss the driver's fall
 # came 0.7 ps early at 2 ps and 1.9 ps early at 2 ps with reltol 1e-3 (0.3 ps at 1.5 ps). The unit
 # chains keep 1 ps and reltol 1e-4, because their delays pick the codes.
 STOP_STEP_S, FRONT_STEP_S = 2e-12, 1.5e-12
@@ -44,8 +44,9 @@ STOP_OPTIONS = {"reltol": "1e-3"}
 START_CODES = {-1: 43, 0: 34, 1: 23}
 CLOSE_CODES = 2
 SLOPE_TOLERANCE = 0.3
-# The start codes give 1 UI of 125 ps within about 10 % at every corner, so the first run's fronts are
-# spaced for units of 160 ps. A second run is spaced from the delays the first one found.
+# The start codes run near 125 ps (125.0 ps at tt, 126.8 ps at ss), so the first run's fronts are spaced
+# for units of 160 ps, which still times units up to about 200 ps. A second run is spaced from the
+# delays the first one found.
 START_SLOWEST_S = 160e-12
 
 
