@@ -268,8 +268,11 @@ otherwise.
      - Fix
    * - The ring drew 40 uA with ring_en low.
      - Every starved stage conducts through its one-fin bleeders from the references.
-     - The ring's references are switched through 32-fin gates and clamped, and boost is on while the
-       ring is disabled. Off current is 29 to 45 nA at 25 C and 160 to 262 nA at 105 C.
+     - The ring's references were switched through 32-fin gates and clamped, and boost is on while the
+       ring is disabled. Off current was 29 to 45 nA at 25 C and 160 to 262 nA at 105 C. The switches
+       were later removed to meet the ring residual (Table 12), and a disabled ring again draws
+       51 uA at tt 25 C (clock bench), about 0.7 fJ a payload bit for both rings. Gating the
+       bleeders inside the unit would cut it, and is not yet built.
    * - After ring_en rose, the first wave front ran at 150 ps a unit, and the unit delay took about
        9 ns to come within 0.3 ps (tt, an earlier 8-fin switch).
      - The ring's gate charge comes out of the bias block's 1 pF decoupling, a dip of about 5 mV.
@@ -338,6 +341,16 @@ otherwise.
        Against 1 ps and 1e-4 the same tt lane moved its eye by 0.4 mV, its latency by 0.7 ps and its
        unit delay by 0.06 ps, for 0.44 of the CPU. The lane run now costs 1.6 to 2.6 CPU s a UI on a
        loaded machine, still over the plan's 1.5.
+   * - The lane still cost 1.68 to 2.10 CPU s a UI in CI, and characterisation about 70 CPU s a bench.
+     - About 90 % of the lane's CPU is device evaluation at 3.3 Newton iterations a time point, so
+       only the number of points moves CPU a UI.
+     - A 2.5 ps step with vntol 1e-4 and abstol 1e-10 (19 % fewer iterations), a tail of 0.75 frame,
+       a shorter STOP run and lighter unit chains, one bias operating point a code pair. At tt and
+       ss every lane figure moved under 1 ps and 5 mV (neighbour skew 0.81 ps at ss), and a training
+       bench's characterisation fell from 137 to 87 CPU s on a loaded machine. Dropping the spare
+       19th frame was refused because frame 18 sets the worst window at tt (sample offset -13.98 to
+       -16.24 ps). A 3 ps step moved fronts by 2.4 ps and the fronts' run at 2 ps and reltol 1e-3
+       moved the driver's fall by 1.9 ps at ss, so neither was taken.
    * - A whole-lane operating point ran 3.7 minutes and ended in NaN.
      - Too many OSDI devices under KLU, with the channel ladder.
      - The run starts from the bias state instead.
@@ -406,7 +419,14 @@ otherwise.
      - The loop residual spans 13.9 to 20.5 ps. Most of the spread comes from the ring's units
        running 0.3 to 0.7 % slower than the chains, through ring_refs' 32-fin switches at about 0.3 V
        of gate drive. Widening them four times halved the error in a run by hand.
-     - Open. The fix is a lower-impedance or unswitched reference path into the ring.
+     - Attempt 1, by hand: the switches four times wider halved the error at ss 0 C. Attempt 2: the
+       ring's starving gates take the die's references directly, as the chains' do, ring_refs is
+       removed and ring_en alone stops the ring through unit 0's mux. The units then run within
+       0.04 % of the chains, but target 505 aims at a 17.3 ps residual against 10.6 to 11.2 ps left,
+       so ring_residual read 0.693 ps at ff 105 C and 0.640 ps at ss 0 C (trim bench). Attempt 3:
+       the same ring with target 508 (9.84 ps aimed). ring_residual is 0.018 to 0.245 ps at the nine
+       conditions (trim bench by hand, every trim row met). Targets 505 to 507 fail at one end of the
+       range (507 gives 0.307 ps at ff 0 C).
    * - The trimmed unit moved 5.76 % at ss 0 C and 3.73 % at ss 105 C for a 5 % supply step.
      - At fixed references the units alone move 3.4 % at -5 %, and each DAC mirror loses current with
        its drain voltage, 5.2 mV of gate drive. The subthreshold branch was weak when cold, and the
