@@ -85,6 +85,8 @@ def dac(corner):
 # ------------------------------------------------------------------------------
 
 BLOCK_LEAD_S, BLOCK_RESET_S, LINE_OHM = 1.5e-9, 1.0e-9, 50
+RECEIVE_REFERENCES = ("vrefn_rx", "vrefp_rx")
+HOLD_OHM, OPEN_OHM = 10, 1e15
 WALKING = [[int(bit == one) for bit in range(8)] for one in range(8)] + \
           [[int(bit != zero) for bit in range(8)] for zero in range(8)]
 DESERIALISER_VECTORS = ["strobe", *[f"q{bit}" for bit in range(8)], "i_rx"]
@@ -96,12 +98,20 @@ def deserialiser_deck(corner, codes, state, words):
     stop = BLOCK_LEAD_S + (len(words) + 1) * corner.frame_s
     reset = [f"Vrst rst_src 0 PWL(0 {{vdd_rx}} {BLOCK_RESET_S * 1e12:.0f}p {{vdd_rx}} "
              f"{(BLOCK_RESET_S + EDGE_S) * 1e12:.0f}p 0)", f"Rrst rst_src rst {SOURCE_OHM}"]
-    lines = [deck_head(corner, f"deserialiser at {corner.name}"), *bias_lines(codes), *reset,
+    # The chain's reset state loads the references, which then take tens of ns to recover, and the
+    # logic waits out its bias settle before training. The references are held through reset, as in
+    # the lane, so the first frames see the settled bias.
+    hold = [line for name in RECEIVE_REFERENCES
+            for line in (f"Vhold_{name} held_{name} 0 {state[name]:.9g}", f"Rhold_{name} held_{name} {name} {HOLD_OHM}")]
+    release = BLOCK_RESET_S + EDGE_S
+    lines = [deck_head(corner, f"deserialiser at {corner.name}"), *bias_lines(codes), *reset, *hold,
              f"Vline line_src 0 {nrz(slots, BLOCK_LEAD_S - EDGE_S / 2, corner.ui_s, EDGE_S, corner.vdd)}",
              f"Rline line_src v_rx {LINE_OHM}",
              "Xrx v_rx rst vrefn_rx vrefp_rx q0 q1 q2 q3 q4 q5 q6 q7 strobe vdd_rx 0 rx_die_rx",
              *initial_lines(corner, state),
-             f".tran 1p {stop:.4e} 0 1p uic", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+             f".tran 1p {stop:.4e} 0 1p uic", ".control", f"stop when time > {release:.4e}", "run",
+             *(f"alter rhold_{name} = {OPEN_OHM:g}" for name in RECEIVE_REFERENCES), "resume",
+             "set wr_singlescale", "set wr_vecnames",
              "let i_rx = -i(Vsup_rx)",
              "wrdata deserialiser.txt v(strobe) " + " ".join(f"v(q{bit})" for bit in range(8)) + " i_rx",
              *probe_lines(), "echo run_done", ".endc", ".end", ""]
