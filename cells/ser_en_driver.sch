@@ -15,8 +15,11 @@ C {opin.sym} -400 160 0 0 {name=p5 lab=boost}
 C {opin.sym} -400 200 0 0 {name=p6 lab=boostb}
 C {opin.sym} -400 240 0 0 {name=p7 lab=sel_precharge}
 C {opin.sym} -400 280 0 0 {name=p8 lab=selb_precharge}
-C {iopin.sym} -400 320 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -400 360 0 0 {name=p10 lab=vss}
+C {ipin.sym} -400 320 0 0 {name=p9 lab=en_keep}
+C {opin.sym} -400 360 0 0 {name=p10 lab=keep}
+C {opin.sym} -400 400 0 0 {name=p11 lab=keepb}
+C {iopin.sym} -400 440 0 0 {name=p12 lab=vdd}
+C {iopin.sym} -400 480 0 0 {name=p13 lab=vss}
 T {select} 0 -320 0 0 0.25 0.25 {}
 C {asap7_pfet.sym} 0 -260 0 0 {name=MP1 model=pmos_rvt l=20n nfin=8}
 C {lab_pin.sym} 20 -230 0 1 {name=l1 sig_type=std_logic lab=select_1}
@@ -133,13 +136,13 @@ C {lab_pin.sym} 2020 170 0 1 {name=l73 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 1980 140 0 0 {name=l74 sig_type=std_logic lab=boost_2}
 C {lab_pin.sym} 2020 110 0 1 {name=l75 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2020 140 0 1 {name=l76 sig_type=std_logic lab=vdd}
-T {96 fins: 240 boost gates, fan-out 2.5} 2070 130 0 0 0.2 0.2 {}
+T {96 fins: 160 boost gates since keep took the output stages; left at its size so boost still closes early} 2070 130 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 2000 240 0 0 {name=MN10 model=nmos_rvt l=20n nfin=96}
 C {lab_pin.sym} 2020 210 0 1 {name=l77 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 1980 240 0 0 {name=l78 sig_type=std_logic lab=boost_2}
 C {lab_pin.sym} 2020 270 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 240 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {96 fins: 240 boost gates, fan-out 2.5} 2070 230 0 0 0.2 0.2 {}
+T {96 fins: 160 boost gates since keep took the output stages; left at its size so boost still closes early} 2070 230 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 2000 340 0 0 {name=MP11 model=pmos_rvt l=20n nfin=40}
 C {lab_pin.sym} 2020 370 0 1 {name=l81 sig_type=std_logic lab=boostb}
 C {lab_pin.sym} 1980 340 0 0 {name=l82 sig_type=std_logic lab=boost_1}
@@ -152,3 +155,52 @@ C {lab_pin.sym} 1980 440 0 0 {name=l86 sig_type=std_logic lab=boost_1}
 C {lab_pin.sym} 2020 470 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 440 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {40 fins: one stage less, sized to switch with boost} 2070 430 0 0 0.2 0.2 {}
+T {keep} 3000 -320 0 0 0.25 0.25 {}
+C {asap7_pfet.sym} 3000 -260 0 0 {name=MP12 model=pmos_rvt l=20n nfin=6}
+C {lab_pin.sym} 3020 -230 0 1 {name=l89 sig_type=std_logic lab=keep_1}
+C {lab_pin.sym} 2980 -260 0 0 {name=l90 sig_type=std_logic lab=en_keep}
+C {lab_pin.sym} 3020 -290 0 1 {name=l91 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3020 -260 0 1 {name=l92 sig_type=std_logic lab=vdd}
+T {6 fins: fan-out 4 into keep and keepb} 3070 -270 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 3000 -160 0 0 {name=MN12 model=nmos_rvt l=20n nfin=6}
+C {lab_pin.sym} 3020 -190 0 1 {name=l93 sig_type=std_logic lab=keep_1}
+C {lab_pin.sym} 2980 -160 0 0 {name=l94 sig_type=std_logic lab=en_keep}
+C {lab_pin.sym} 3020 -130 0 1 {name=l95 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3020 -160 0 1 {name=l96 sig_type=std_logic lab=vss}
+T {6 fins: fan-out 4 into keep and keepb} 3070 -170 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 3000 -60 0 0 {name=MP13 model=pmos_rvt l=20n nfin=12}
+C {lab_pin.sym} 3020 -30 0 1 {name=l97 sig_type=std_logic lab=keep_2}
+C {lab_pin.sym} 2980 -60 0 0 {name=l98 sig_type=std_logic lab=keep_1}
+C {lab_pin.sym} 3020 -90 0 1 {name=l99 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3020 -60 0 1 {name=l100 sig_type=std_logic lab=vdd}
+T {12 fins: fan-out 3} 3070 -70 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 3000 40 0 0 {name=MN13 model=nmos_rvt l=20n nfin=12}
+C {lab_pin.sym} 3020 10 0 1 {name=l101 sig_type=std_logic lab=keep_2}
+C {lab_pin.sym} 2980 40 0 0 {name=l102 sig_type=std_logic lab=keep_1}
+C {lab_pin.sym} 3020 70 0 1 {name=l103 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3020 40 0 1 {name=l104 sig_type=std_logic lab=vss}
+T {12 fins: fan-out 3} 3070 30 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 3000 140 0 0 {name=MP14 model=pmos_rvt l=20n nfin=32}
+C {lab_pin.sym} 3020 170 0 1 {name=l105 sig_type=std_logic lab=keep}
+C {lab_pin.sym} 2980 140 0 0 {name=l106 sig_type=std_logic lab=keep_2}
+C {lab_pin.sym} 3020 110 0 1 {name=l107 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3020 140 0 1 {name=l108 sig_type=std_logic lab=vdd}
+T {32 fins: 80 output-stage boost gates, fan-out 2.5} 3070 130 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 3000 240 0 0 {name=MN14 model=nmos_rvt l=20n nfin=32}
+C {lab_pin.sym} 3020 210 0 1 {name=l109 sig_type=std_logic lab=keep}
+C {lab_pin.sym} 2980 240 0 0 {name=l110 sig_type=std_logic lab=keep_2}
+C {lab_pin.sym} 3020 270 0 1 {name=l111 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3020 240 0 1 {name=l112 sig_type=std_logic lab=vss}
+T {32 fins: 80 output-stage boost gates, fan-out 2.5} 3070 230 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 3000 340 0 0 {name=MP15 model=pmos_rvt l=20n nfin=14}
+C {lab_pin.sym} 3020 370 0 1 {name=l113 sig_type=std_logic lab=keepb}
+C {lab_pin.sym} 2980 340 0 0 {name=l114 sig_type=std_logic lab=keep_1}
+C {lab_pin.sym} 3020 310 0 1 {name=l115 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3020 340 0 1 {name=l116 sig_type=std_logic lab=vdd}
+T {14 fins: one stage less, sized to switch with keep} 3070 330 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 3000 440 0 0 {name=MN15 model=nmos_rvt l=20n nfin=14}
+C {lab_pin.sym} 3020 410 0 1 {name=l117 sig_type=std_logic lab=keepb}
+C {lab_pin.sym} 2980 440 0 0 {name=l118 sig_type=std_logic lab=keep_1}
+C {lab_pin.sym} 3020 470 0 1 {name=l119 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3020 440 0 1 {name=l120 sig_type=std_logic lab=vss}
+T {14 fins: one stage less, sized to switch with keep} 3070 430 0 0 0.2 0.2 {}

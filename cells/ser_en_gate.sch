@@ -12,8 +12,10 @@ C {ipin.sym} -400 40 0 0 {name=p2 lab=tap}
 C {opin.sym} -400 80 0 0 {name=p3 lab=clock}
 C {opin.sym} -400 120 0 0 {name=p4 lab=en_select}
 C {opin.sym} -400 160 0 0 {name=p5 lab=en_boost}
-C {iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
+C {ipin.sym} -400 200 0 0 {name=p6 lab=tap_out}
+C {opin.sym} -400 240 0 0 {name=p7 lab=en_keep}
+C {iopin.sym} -400 280 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -400 320 0 0 {name=p9 lab=vss}
 T {word clock buffer} 0 -320 0 0 0.25 0.25 {}
 C {asap7_pfet.sym} 0 -260 0 0 {name=MP1 model=pmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 20 -230 0 1 {name=l1 sig_type=std_logic lab=clock_b}
@@ -126,3 +128,53 @@ C {lab_pin.sym} -20 1140 0 0 {name=l70 sig_type=std_logic lab=boost_end}
 C {lab_pin.sym} 20 1170 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1140 0 1 {name=l72 sig_type=std_logic lab=vss}
 T {8 fins: fan-out 2 into the boost driver} 70 1130 0 0 0.2 0.2 {}
+T {end of the keep window} 1000 780 0 0 0.25 0.25 {}
+C {asap7_pfet.sym} 1000 840 0 0 {name=MP8 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 1020 870 0 1 {name=l73 sig_type=std_logic lab=keep_delay}
+C {lab_pin.sym} 980 840 0 0 {name=l74 sig_type=std_logic lab=tap_out}
+C {lab_pin.sym} 1020 810 0 1 {name=l75 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 840 0 1 {name=l76 sig_type=std_logic lab=vdd}
+T {2 fins: light load on the delay element} 1070 830 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1000 940 0 0 {name=MN8 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 1020 910 0 1 {name=l77 sig_type=std_logic lab=keep_delay}
+C {lab_pin.sym} 980 940 0 0 {name=l78 sig_type=std_logic lab=tap_out}
+C {lab_pin.sym} 1020 970 0 1 {name=l79 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 940 0 1 {name=l80 sig_type=std_logic lab=vss}
+T {2 fins: light load on the delay element} 1070 930 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 1000 1040 0 0 {name=MP9 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 1020 1070 0 1 {name=l81 sig_type=std_logic lab=keep_end}
+C {lab_pin.sym} 980 1040 0 0 {name=l82 sig_type=std_logic lab=keep_delay}
+C {lab_pin.sym} 1020 1010 0 1 {name=l83 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 1040 0 1 {name=l84 sig_type=std_logic lab=vdd}
+T {2 fins: restores the polarity of the window end} 1070 1030 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1000 1140 0 0 {name=MN9 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 1020 1110 0 1 {name=l85 sig_type=std_logic lab=keep_end}
+C {lab_pin.sym} 980 1140 0 0 {name=l86 sig_type=std_logic lab=keep_delay}
+C {lab_pin.sym} 1020 1170 0 1 {name=l87 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 1140 0 1 {name=l88 sig_type=std_logic lab=vss}
+T {2 fins: restores the polarity of the window end} 1070 1130 0 0 0.2 0.2 {}
+T {keep window} 2000 780 0 0 0.25 0.25 {}
+C {asap7_pfet.sym} 2000 840 0 0 {name=MP10A model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 2020 870 0 1 {name=l89 sig_type=std_logic lab=en_keep}
+C {lab_pin.sym} 1980 840 0 0 {name=l90 sig_type=std_logic lab=clock}
+C {lab_pin.sym} 2020 810 0 1 {name=l91 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2020 840 0 1 {name=l92 sig_type=std_logic lab=vdd}
+T {1 fin: light load on clock, whose edge times the release through the delay element} 2070 830 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 2000 940 0 0 {name=MP10B model=pmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 2020 970 0 1 {name=l93 sig_type=std_logic lab=en_keep}
+C {lab_pin.sym} 1980 940 0 0 {name=l94 sig_type=std_logic lab=keep_end}
+C {lab_pin.sym} 2020 910 0 1 {name=l95 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2020 940 0 1 {name=l96 sig_type=std_logic lab=vdd}
+T {4 fins: fan-out 2 into the keep driver} 2070 930 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 2000 1040 0 0 {name=MN10A model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 2020 1010 0 1 {name=l97 sig_type=std_logic lab=en_keep}
+C {lab_pin.sym} 1980 1040 0 0 {name=l98 sig_type=std_logic lab=clock}
+C {lab_pin.sym} 2020 1070 0 1 {name=l99 sig_type=std_logic lab=keep_stack}
+C {lab_pin.sym} 2020 1040 0 1 {name=l100 sig_type=std_logic lab=vss}
+T {1 fin: light load on clock, whose edge times the release through the delay element} 2070 1030 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 2000 1140 0 0 {name=MN10B model=nmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 2020 1110 0 1 {name=l101 sig_type=std_logic lab=keep_stack}
+C {lab_pin.sym} 1980 1140 0 0 {name=l102 sig_type=std_logic lab=keep_end}
+C {lab_pin.sym} 2020 1170 0 1 {name=l103 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 1140 0 1 {name=l104 sig_type=std_logic lab=vss}
+T {4 fins: fan-out 2 into the keep driver} 2070 1130 0 0 0.2 0.2 {}

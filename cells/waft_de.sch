@@ -14,8 +14,10 @@ C {ipin.sym} -400 120 0 0 {name=p4 lab=vrefn}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=vrefp}
 C {ipin.sym} -400 200 0 0 {name=p6 lab=boost}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=boostb}
-C {iopin.sym} -400 280 0 0 {name=p8 lab=vdd}
-C {iopin.sym} -400 320 0 0 {name=p9 lab=vss}
+C {ipin.sym} -400 280 0 0 {name=p8 lab=keep}
+C {ipin.sym} -400 320 0 0 {name=p9 lab=keepb}
+C {iopin.sym} -400 360 0 0 {name=p10 lab=vdd}
+C {iopin.sym} -400 400 0 0 {name=p11 lab=vss}
 T {inversion 1} 0 -560 0 0 0.25 0.25 {}
 C {asap7_pfet.sym} 0 -480 0 0 {name=MPR1 model=pmos_sram l=20n nfin=8}
 C {lab_pin.sym} 20 -450 0 1 {name=l1 sig_type=std_logic lab=tail_p1}
@@ -135,16 +137,16 @@ C {lab_pin.sym} 1820 -280 0 1 {name=l76 sig_type=std_logic lab=vdd}
 T {32 fins: starving, sets the delay; fin count for matching} 1870 -290 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 1800 -180 0 0 {name=MPB3 model=pmos_rvt l=20n nfin=8}
 C {lab_pin.sym} 1820 -150 0 1 {name=l77 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1780 -180 0 0 {name=l78 sig_type=std_logic lab=boostb}
+C {lab_pin.sym} 1780 -180 0 0 {name=l78 sig_type=std_logic lab=keepb}
 C {lab_pin.sym} 1820 -210 0 1 {name=l79 sig_type=std_logic lab=tail_p3}
 C {lab_pin.sym} 1820 -180 0 1 {name=l80 sig_type=std_logic lab=vdd}
-T {8 fins: boost, settles the node in one gate delay} 1870 -190 0 0 0.2 0.2 {}
+T {8 fins: boost, settles the node in one gate delay and holds it on keep} 1870 -190 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 1800 -60 0 0 {name=MNB3 model=nmos_rvt l=20n nfin=8}
 C {lab_pin.sym} 1820 -90 0 1 {name=l81 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1780 -60 0 0 {name=l82 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 1780 -60 0 0 {name=l82 sig_type=std_logic lab=keep}
 C {lab_pin.sym} 1820 -30 0 1 {name=l83 sig_type=std_logic lab=tail_n3}
 C {lab_pin.sym} 1820 -60 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {8 fins: boost, settles the node in one gate delay} 1870 -70 0 0 0.2 0.2 {}
+T {8 fins: boost, settles the node in one gate delay and holds it on keep} 1870 -70 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 1800 40 0 0 {name=MNS3 model=nmos_rvt l=20n nfin=32}
 C {lab_pin.sym} 1820 10 0 1 {name=l85 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1780 40 0 0 {name=l86 sig_type=std_logic lab=vrefn}
@@ -167,4 +169,6 @@ T {Starving sits on the output side, so every ramp is a clean constant-current r
 The restoring switches use the high-threshold (sram) flavour, so each inversion starts
 late in its input ramp and a unit reaches 125 ps with every ramp under 0.5 UI.
 The 1-fin bleeders pin each tail node while its switch is off. Without them the tail
-node drifts for nanoseconds and an isolated bit loses about 6 ps a unit.} 0 360 0 0 0.25 0.25 {}
+node drifts for nanoseconds and an isolated bit loses about 6 ps a unit.
+The output stage's boost has its own enable (keep), so the serialiser can hold its still
+nodes while the next muxes reconnect at release. Every other chain ties keep to boost.} 0 360 0 0 0.25 0.25 {}

@@ -21,7 +21,7 @@ Xrefs    selb sel vrefn vrefp vrefn_ring vrefp_ring vdd vss                    r
 * drives a next mux exactly as in the chains.
 Xmux0    node10 vss sel selb head vdd vss                                      waft_mux
 Xclose   head loop vdd vss                                                     ring_close
-Xde0     loop node1 fb0 vrefn_ring vrefp_ring sel selb vdd vss                 waft_de
+Xde0     loop node1 fb0 vrefn_ring vrefp_ring sel selb sel selb vdd vss        waft_de
 Xunit1   node1 vss vss vdd node2 fb1 vrefn_ring vrefp_ring sel selb vdd vss    waft_unit
 Xunit2   node2 vss vss vdd node3 fb2 vrefn_ring vrefp_ring sel selb vdd vss    waft_unit
 Xunit3   node3 vss vss vdd node4 fb3 vrefn_ring vrefp_ring sel selb vdd vss    waft_unit

@@ -11,10 +11,14 @@
 * Both windows open on the word clock and close on the second inversion of a
 * starved delay element, so they track TU. Boost closes two gate delays before
 * the muxes release, because a unit launched with boost still on runs late.
-Xwindow     wclk delay_fb clock en_select en_boost vdd vss                  ser_en_gate
-Xdelay      clock delay_out delay_fb vrefn vrefp vss vdd vdd vss             waft_de
+* The output stages stay boosted on keep until the delay element's third
+* inversion, about 20 ps past release. A launching mux then draws its input's
+* charge from a boosted node instead of a starved one, which would sag.
+Xwindow     wclk delay_fb clock en_select en_boost delay_out en_keep
++           vdd vss                                                          ser_en_gate
+Xdelay      clock delay_out delay_fb vrefn vrefp vss vdd vss vdd vdd vss     waft_de
 Xdriver     en_select en_boost sel selb boost boostb
-+           sel_precharge selb_precharge vdd vss                             ser_en_driver
++           sel_precharge selb_precharge en_keep keep keepb vdd vss          ser_en_driver
 
 * ------------------------------------------------------------------------------
 * Load buffers
@@ -35,16 +39,16 @@ Xload7      d7 load7 vdd vss                                                 ser
 * ------------------------------------------------------------------------------
 * The tail is a held unit rather than a tie to the rail, so the front that ends
 * D7 is launched through a starved output like every other front.
-Xtail       vdd    vdd   sel selb tail   fb_tail  vrefn vrefp boost boostb vdd vss waft_unit
-Xbit7       tail   load7 sel selb chain7 fb7      vrefn vrefp boost boostb vdd vss waft_unit
-Xbit6       chain7 load6 sel selb chain6 fb6      vrefn vrefp boost boostb vdd vss waft_unit
-Xbit5       chain6 load5 sel selb chain5 fb5      vrefn vrefp boost boostb vdd vss waft_unit
-Xbit4       chain5 load4 sel selb chain4 fb4      vrefn vrefp boost boostb vdd vss waft_unit
-Xbit3       chain4 load3 sel selb chain3 fb3      vrefn vrefp boost boostb vdd vss waft_unit
-Xbit2       chain3 load2 sel selb chain2 fb2      vrefn vrefp boost boostb vdd vss waft_unit
-Xbit1       chain2 load1 sel selb chain1 fb1      vrefn vrefp boost boostb vdd vss waft_unit
-Xbit0       chain1 load0 sel selb chain0 fb0      vrefn vrefp boost boostb vdd vss waft_unit
-Xpilot      chain0 vdd   sel selb pilot  fb_pilot vrefn vrefp boost boostb vdd vss waft_unit
+Xtail       vdd    vdd   sel selb tail   fb_tail  vrefn vrefp boost boostb keep keepb vdd vss waft_unit_keep
+Xbit7       tail   load7 sel selb chain7 fb7      vrefn vrefp boost boostb keep keepb vdd vss waft_unit_keep
+Xbit6       chain7 load6 sel selb chain6 fb6      vrefn vrefp boost boostb keep keepb vdd vss waft_unit_keep
+Xbit5       chain6 load5 sel selb chain5 fb5      vrefn vrefp boost boostb keep keepb vdd vss waft_unit_keep
+Xbit4       chain5 load4 sel selb chain4 fb4      vrefn vrefp boost boostb keep keepb vdd vss waft_unit_keep
+Xbit3       chain4 load3 sel selb chain3 fb3      vrefn vrefp boost boostb keep keepb vdd vss waft_unit_keep
+Xbit2       chain3 load2 sel selb chain2 fb2      vrefn vrefp boost boostb keep keepb vdd vss waft_unit_keep
+Xbit1       chain2 load1 sel selb chain1 fb1      vrefn vrefp boost boostb keep keepb vdd vss waft_unit_keep
+Xbit0       chain1 load0 sel selb chain0 fb0      vrefn vrefp boost boostb keep keepb vdd vss waft_unit_keep
+Xpilot      chain0 vdd   sel selb pilot  fb_pilot vrefn vrefp boost boostb keep keepb vdd vss waft_unit_keep
 
 * The precharge unit holds the line at 0 while the chain loads, and its release
 * launches the pilot. It is never boosted, because the front that ends D7 is
