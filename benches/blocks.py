@@ -110,7 +110,7 @@ def deserialiser_deck(corner, codes, state, words):
              "Xrx v_rx rst vrefn_rx vrefp_rx q0 q1 q2 q3 q4 q5 q6 q7 strobe vdd_rx 0 rx_die_rx",
              *initial_lines(corner, state),
              f".tran 1p {stop:.4e} 0 1p uic", ".control", f"stop when time > {release:.4e}", "run",
-             *(f"alter rhold_{name} = {OPEN_OHM:g}" for name in RECEIVE_REFERENCES), "resume",
+             *(f"alter rhold_{name} = {OPEN_OHM:g}" for name in RECEIVE_REFERENCES), "delete all", "resume",
              "set wr_singlescale", "set wr_vecnames",
              "let i_rx = -i(Vsup_rx)",
              "wrdata deserialiser.txt v(strobe) " + " ".join(f"v(q{bit})" for bit in range(8)) + " i_rx",
