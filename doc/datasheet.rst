@@ -635,14 +635,72 @@ half period against code, the window of each lane across the receive sweep, and 
 a clean training (drawn by model/plot_training.py from the tt training bench's parameter file and
 the trace of the clean case).
 
+The locked corners pair a slow die with high passives and hot, and a fast die with low passives
+and cold. The specification lets process, supply, temperature and the 20 % passive spread cross
+freely, so each block's shortest bench was also run once at four crossings outside CI, on the
+schematic, at commit 4c1e812 of the circuits with one ngspice thread a run (signoff sim with --at).
+Table 12 gives the outcome. X1 is ss at 0 C, X2 is ff at 105 C and 0.665 V on both dies, X3 is ss at
+105 C with every resistor and capacitor at 0.8, and X4 is ff at 0 C with them at 1.2.
+
+.. list-table:: Table 12. Crossed corners (schematic, outside CI)
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Bench
+     - X1 ss 0 C
+     - X2 ff 105 C 0.665 V
+     - X3 ss, passives 0.8
+     - X4 ff, passives 1.2
+   * - lane, 128 bits
+     - 0 errors, eye 547 mV, offset +4.2 ps, codes 42
+     - 0 errors, eye 637 mV, offset -4.8 ps, codes 16/15
+     - 0 errors, eye 527 mV, offset +8.0 ps (missed)
+     - 0 errors, eye 692 mV, offset -20.0 ps (missed), codes pinned at 63
+   * - sweep (fastest, slowest)
+     - 104.4, 189.7 ps
+     - 84.3, 145.7 ps
+     - 86.3, 137.6 ps (slow reach missed)
+     - 125.5, 243.7 ps (fast reach missed)
+   * - trim
+     - as the ss 0 C rows of CI
+     - every row met, error 0.13 ps
+     - stops: no code brackets 138 ps
+     - stops: no code brackets 125 ps
+   * - supply step
+     - as the ss 0 C row of CI
+     - 2.82 %
+     - 2.18 %
+     - 11.0 % (missed)
+   * - pulse, clock, driver, receiver
+     - working
+     - working
+     - working
+     - working
+   * - deserialiser block
+     - 128 bits, 0 errors
+     - lost its first frame
+     - 128 bits, 0 errors
+     - lost its first frame
+
+The lane carried every bit at every crossing. Three cases fail. The bias current is a device voltage
+over R1, so the unit delay scales with the resistor spread, and at X3 and X4 the 64 codes no longer
+span 112 to 138 ps. At X4 the supply term overcompensates at the top code. The sampling offset,
+already open at the locked corners, reaches +8.0 ps at X3 and -20.0 ps at X4. The deserialiser block
+bench lost frames at X2 and X4 because the receive chain's reset state pulls the references by about
+9 mV and the bench counted frames from the end of reset, while the logic waits 64 word clocks for the
+bias. The bench now holds the references through reset, as the lane does. The receiver deck takes
+cap_tx alone at X3 and X4, because signoff refuses a parameter that the deck's own text never names,
+and its feedback resistor scales with res_tx only inside rx_amp; the lane covers the receive die
+there. The three failing cases stand on signoff/pending.
+
 6. Changes from the published circuit
 =====================================
 
 The published WAFT serialiser linked blocks on one die in 0.18 um CMOS at 1.8 V ("Adaptive
-Network-on-Chip with Wave-Front Train Serialization Scheme", section A). Table 12 lists each change
+Network-on-Chip with Wave-Front Train Serialization Scheme", section A). Table 13 lists each change
 made here and the simulation or case that forced it.
 
-.. list-table:: Table 12. Changes from the published circuit
+.. list-table:: Table 13. Changes from the published circuit
    :header-rows: 1
    :widths: 35 65
 
@@ -685,12 +743,12 @@ made here and the simulation or case that forced it.
 7. CI budget
 ============
 
-Table 13 is the CPU budget of CI, from the whole run of section 5 (.ci/run on a clean clone at commit
+Table 14 is the CPU budget of CI, from the whole run of section 5 (.ci/run on a clean clone at commit
 d80408c). The run took 32 minutes on 8 cores with every core busy for most of it (up to 8 benches
 at once), and 138 CPU minutes in all, against the limit of 200. Each ngspice run used one thread.
 The CPU of a bench is the sum of the cpu_s that each of its runs printed.
 
-.. list-table:: Table 13. CI budget (whole run, 8 cores busy)
+.. list-table:: Table 14. CI budget (whole run, 8 cores busy)
    :header-rows: 1
 
    * - Bench

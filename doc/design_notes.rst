@@ -198,11 +198,23 @@ otherwise.
    * - Capture sat 25 ps late at ss (design review L8).
      - Plain inverters between stop and the capture clock slow down on a slow die, while the
        window tracks the unit delay.
-     - The capture clock comes from stopb through one inversion. ss moved to +10.1 ps, but tt, ff
-       and tx_ff_rx_ss sit at -15 to -20 ps, so the sampling offset row stays open. The pilot's
-       launch against the data moves with the transmit corner (0.2 ps on a slow transmit die, 6.1 ps
-       on a fast one), and data fronts run about 2 ps a unit faster than the pilot in the receive
-       chain. The next step is a precharge release timed by a starved delay.
+     - Attempt 1: the capture clock comes from stopb through one inversion. ss moved to +10.1 ps,
+       but tt, ff and tx_ff_rx_ss sat at -14.0, -9.8 and -8.4 ps (lane in CI).
+       Attempt 2: the precharge unit is released by a NAND of the word clock and the serialiser
+       delay element's third inversion, two gates against the data's seven. tt moved to -7.0 ps but
+       ss stayed at +9.7 ps, because the 1-fin gates after the starved stage slow down on a slow die
+       with the data's gate path (lane at tt and ss).
+       Attempt 3: the same release with 4-fin gates, no trim load and a fixed 4+4-fin load on the
+       delay element. tt -7.5, ss -3.8 and tx_ss_rx_ff -8.2 ps, but tx_ff_rx_ss +16.5 ps, because a
+       release that tracks gate delay moves the pilot by +20 ps on a fast transmit die and -14 ps on a
+       slow one against the first design (lane at four pairings, ff not run). Attempts 2 and 3 were
+       reverted.
+       Node crossings of the first design show what binds. Data against the pilot at the transmit
+       pad moves by 11 ps between a slow and a fast transmit die on the same receive die, fronts that
+       end a one-UI run on a slow transmit die arrive up to 28 ps early, and data fronts gain 0.7 to
+       1.4 ps a unit on the pilot in the receive chain, which tilts the window centres by about 1.3 ps
+       a bit. The row stays open with -14.0 ps at tt as its worst figure. The next step is the cause
+       of the early one-UI fronts on a slow transmit die.
    * - The serialiser's release bump stayed at 18.6 % of the supply at ss and 28.5 % on a fast
        transmit die (design review L10).
      - Charge sharing between the next unit's mux output and the starved chain node when the mux
