@@ -210,8 +210,8 @@ run that covers each.
      - Ten units of three inversions do not oscillate, and the plan's early ring tap does not exist in
        the built unit.
      - serious
-     - The ring takes its odd inversion from an extra stage (ring_close) between unit 0's mux and its delay element. The count target (505 counts in 512 word clocks) takes out the typical residual of 16.6 ps against the data's unit delay.
-     - Own row ring_residual (trim bench, nine conditions). It misses at ss 0 C, ff 25 C and ff 105 C by up to 0.05 ps and stands on signoff/pending.
+     - The ring takes its odd inversion from an extra stage (ring_close) between unit 0's mux and its delay element. Its starving gates sit on the die's references as the chains' do, and ring_en stops it through unit 0's mux. The count target (508 counts in 512 word clocks) takes out the typical residual of 9.9 ps against the data's unit delay.
+     - Own row ring_residual (trim bench, nine conditions), 0.02 to 0.25 ps in the runs of the design notes, Table 12.
    * - L7
      - In frames with D0 = 1 stop is still high when rel falls, and frz climbs to 26 to 29 % of the
        supply before stop pulls it back.
@@ -221,7 +221,7 @@ run that covers each.
    * - L8
      - At ss capture sits 26 to 31 ps past the centre of the sampling window.
      - serious
-     - The capture clock is driven from stopb, one inversion, which brought ss from +25 to +10 ps. Fast pairings then sit 15 to 20 ps early, because the pilot's launch against the data moves with the transmit corner and data fronts run faster than the pilot in the receive chain. Open.
+     - The capture clock is driven from stopb, one inversion, which brought ss from +25 to +10 ps, and tt sits at -14 ps. Two releases of the precharge unit from the serialiser's delay element were tried and reverted (design notes, Table 6). Data against the pilot moves by 11 ps with the transmit corner, one-UI fronts of a slow transmit die arrive up to 28 ps early, and data fronts gain on the pilot by up to 1.4 ps a unit in the receive chain. Open after three attempts.
      - Own row sample_offset (lane, every pairing), on signoff/pending.
    * - L9
      - The lane never settles. The receive unit drifts from 128.2 to 126.2 ps over the run.
