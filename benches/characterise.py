@@ -33,6 +33,10 @@ DES_WORDS = ([0, 1, 1, 0, 1, 0, 0, 1],)
 # came 0.7 ps early at 2 ps and 1.9 ps early at 2 ps with reltol 1e-3 (0.3 ps at 1.5 ps). The unit
 # chains keep 1 ps and reltol 1e-4, because their delays pick the codes.
 STOP_STEP_S, FRONT_STEP_S = 2e-12, 1.5e-12
+
+# The first frame after reset runs slow, because the chain's reset state pulls the references (units of
+# about 145 ps on a fast receive die at 0 C), so the run goes on 200 ps past the frame for the strobe.
+STOP_TAIL_S = 200e-12
 STOP_OPTIONS = {"reltol": "1e-3"}
 
 
@@ -211,7 +215,7 @@ def deserialiser_deck(corner, codes, state):
     vdd_rx = corner.param("vdd_rx")
     slots = [slot for word in DES_WORDS for slot in measure.frame_slots(word)]
     first = RESET_S + 200e-12
-    stop = first + FRAMES * corner.frame_s
+    stop = first + FRAMES * corner.frame_s + STOP_TAIL_S
     step = f"{1e12 * STOP_STEP_S:g}p"
     lines = [deck_head(corner, "deserialiser STOP position and sampling", STOP_OPTIONS), *bias_lines(codes),
              *initial_lines(corner, state),

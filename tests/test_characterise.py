@@ -192,12 +192,12 @@ def test_the_first_unit_run_is_spaced_for_units_of_160_ps(tmp_path, monkeypatch)
     assert spacing == [pytest.approx(160 * PS), pytest.approx(1.2 * 140 * PS)]
 
 
-def test_the_stop_run_ends_one_frame_after_its_pilot_at_the_block_step(tmp_path):
+def test_the_stop_run_ends_past_its_frame_at_the_block_step(tmp_path):
     here = corner(tmp_path, vdd_rx=0.7)
     state = {"vrefn_rx": 0.34, "vrefp_rx": 0.35, "vrefn_tx": 0.34, "vrefp_tx": 0.35}
     deck, first = characterise.deserialiser_deck(here, [34, 34], state)
     step, stop = re.search(r"(?m)^\.tran (\S+) (\S+) 0 (\S+) uic$", deck).group(1, 2)
-    assert float(stop) == pytest.approx(first + 1250 * PS)
+    assert float(stop) == pytest.approx(first + 1250 * PS + 200 * PS)
     assert step == "2p"
     assert "reltol=1e-3" in deck
 
