@@ -28,16 +28,15 @@ STEP_LEAD_S, STEP_SPAN_S, STEP_GRID_S = 100e-12, 250e-12, 1e-12
 RESET_S, FRAMES = 0.4e-9, 1
 DES_WORDS = ([0, 1, 1, 0, 1, 0, 0, 1],)
 
-# The STOP run steps at 2 ps with reltol 1e-3, close to the lane's own settings, which moved the STOP
-# position by under 0.3 ps at tt and ss. The fronts keep reltol 1e-4 at a 1.5 ps step, because at ss the driver's fall
-# came 0.7 ps early at 2 ps and 1.9 ps early at 2 ps with reltol 1e-3 (0.3 ps at 1.5 ps). The unit
-# chains keep 1 ps and reltol 1e-4, because their delays pick the codes.
-STOP_STEP_S, FRONT_STEP_S = 2e-12, 1.5e-12
-
-# The first frame after reset runs slow, because the chain's reset state pulls the references (units of
-# about 145 ps on a fast receive die at 0 C), so the run goes on 200 ps past the frame for the strobe.
+# The STOP run keeps a 1 ps step and reltol 1e-4. At 2 ps and reltol 1e-3 it ran half the CPU, but
+# failed with "timestep too small" in the bias loop at ff 0 C. The first frame after reset runs slow,
+# because the chain's reset state pulls the references (units of about 145 ps on a fast receive die
+# at 0 C), so the run goes on 200 ps past the frame for the strobe. The fronts keep reltol 1e-4 at a
+# 1.5 ps step, because at ss the driver's fall came 0.7 ps early at 2 ps and 1.9 ps early at 2 ps with
+# reltol 1e-3 (0.3 ps at 1.5 ps). The unit chains keep 1 ps, because their delays pick the codes.
+STOP_STEP_S, FRONT_STEP_S = 1e-12, 1.5e-12
 STOP_TAIL_S = 200e-12
-STOP_OPTIONS = {"reltol": "1e-3"}
+STOP_OPTIONS = {}
 
 
 # ------------------------------------------------------------------------------

@@ -219,8 +219,16 @@ otherwise.
        transmit die (design review L10).
      - Charge sharing between the next unit's mux output and the starved chain node when the mux
        reconnects at release.
-     - Open. Aligning sel and selb gave 17.1 % but moved data launch by 1.3 to 4.1 ps; halving the
-       mux's load-side gates gave 27.5 %. Both were dropped.
+     - Attempts 1 and 2 were dropped: aligning sel and selb gave 17.1 % but moved data launch by 1.3
+       to 4.1 ps, and halving the mux's load-side gates gave 27.5 %. Attempt 3: the output stage's
+       boost devices of every serialiser unit take their own enable (keep), which ser_en_gate holds
+       on for about 21 ps past release from the word clock and the window delay element, so the
+       boosted stage supplies the charge the reconnecting mux takes. waft_unit ties keep to boost, so
+       the deserialiser, the rings and the characterisation chains are unchanged. The worst bump
+       fell to 10.1 % at ss and 12.1 % at ff and tx_ff_rx_ss (serialiser bench), and data against the
+       pilot moved by up to 1.4 ps at ff. With 4-fin clock inputs on the keep gate release came
+       2.6 ps later, so they are 1 fin. About 10 % remains because the 2-fin transmission gate moves
+       charge faster than the boost device, in series with the 8-fin sram switch, can replace it.
    * - The lane's first runs after the capture change exited with "no capture".
      - Capture now comes about a picosecond before stop, and the measure searched after stop.
      - Capture and freeze are found from the pilot at node 8.

@@ -232,5 +232,5 @@ run that covers each.
      - Release bumps still transmit nodes by 14 to 27 % of the supply, and frz dips to -0.19 V at every
        STOP.
      - moderate
-     - frz's devices were reordered away from selb, which brought its dip from 29 % to 7 to 8 %. The transmit chain's release bump (18.6 to 28.5 %) is charge sharing through the next unit's mux and is not reduced yet.
-     - Serialiser and deserialiser modes of link.py print bump_pct; the lane prints frz_dip_pct. The transmit bump stands on signoff/pending as release-bump.
+     - frz's devices were reordered away from selb, which brought its dip from 29 % to 7 to 8 %. The transmit chain's release bump was charge sharing through the next unit's mux. The serialiser's output stages stay boosted on a keep window past release, which brought it from 18.6 and 28.5 % to 10.1 and 12.1 % (ss and ff).
+     - Serialiser and deserialiser modes of link.py print bump_pct; the lane prints frz_dip_pct.

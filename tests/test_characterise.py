@@ -198,8 +198,8 @@ def test_the_stop_run_ends_past_its_frame_at_the_block_step(tmp_path):
     deck, first = characterise.deserialiser_deck(here, [34, 34], state)
     step, stop = re.search(r"(?m)^\.tran (\S+) (\S+) 0 (\S+) uic$", deck).group(1, 2)
     assert float(stop) == pytest.approx(first + 1250 * PS + 200 * PS)
-    assert step == "2p"
-    assert "reltol=1e-3" in deck
+    assert step == "1p"
+    assert "reltol=1e-4" in deck
 
 
 def test_the_fronts_run_keeps_reltol_at_a_finer_step(tmp_path):
