@@ -77,7 +77,7 @@ added when the netlists are built, and every resistor and capacitor follows its 
    * - ring
      - both
      - ring_en, ring_out, vrefn, vrefp, vdd, vss
-     - waft_mux, waft_de, ring_close, ring_enable, ring_refs, ring_buffer, des_tap
+     - waft_mux, waft_de, ring_close, ring_enable, ring_buffer, des_tap
    * - clock_tx
      - TX
      - wclk, pad, vdd, vss
@@ -96,8 +96,11 @@ Scheme", section B).
 
 The replica ring holds ten units loaded exactly as the chain units. Its odd inversion is an extra
 stage (ring_close) between unit 0's mux and its delay element, and ring_en acts through unit 0's mux.
-With ring_en low its references are cut and clamped and boost is on, so it draws 29 to 45 nA at
-25 C. The ring's half period is ten units plus a residual, which the logic's count target takes out.
+Its starving gates sit on the die's references, as the chains' do, because switches in that path ran
+its units up to 0.7 % slower than the chains. With ring_en low unit 0's mux selects vss and boost is
+on, so the ring stops, and its one-fin bleeders draw 51 uA at tt 25 C (clock bench), about 0.7 fJ a
+payload bit for both rings. The ring's half period is ten units plus a residual, which the logic's
+count target takes out.
 
 3. Logic
 ========
@@ -233,7 +236,7 @@ Table 5 is the register map. Registers are 16 bits wide and read-write unless ma
      - time-outs in word clocks (128, 3072, 1024, 256, 512, 1024)
    * - 0x30, 0x31
      - TX_TARGET, RX_TARGET
-     - ring edges counted over 512 word clocks at 125 ps a unit (505)
+     - ring edges counted over 512 word clocks at 125 ps a unit (508)
    * - 0x32
      - TOLERANCE
      - ring count tolerance (5 counts)
@@ -244,8 +247,8 @@ Table 5 is the register map. Registers are 16 bits wide and read-write unless ma
      - RETRIM_GAP
      - word clocks between mission-mode ring counts (4096)
 
-The count target of 505 holds the ring's typical residual of 16.6 ps against the data's unit delay
-(trim bench at tt 25 C): 512 x 1250 / 1266.6. A count in 512 is 0.24 ps of unit delay.
+The count target of 508 holds the ring's typical residual of 9.9 ps against the data's unit delay
+(trim bench at tt 25 C): 512 x 1250 / 1259.9. A count in 512 is 0.24 ps of unit delay.
 
 Training runs the phases of Table 6 from a write of start. The counts are those of the clean case in
 the logic bench (Icarus, typical model).
