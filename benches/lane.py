@@ -35,12 +35,11 @@ FIRST_EDGE_S, RESET_S, HOLD_OHM, OPEN_OHM = 1.5e-9, 1.55e-9, 10, 1e15
 
 # Time step and solver settings of the lane run. Against a 1 ps step and reltol 1e-4 the same tt lane
 # moved its eye by 0.4 mV, latency by 0.7 ps and unit delay by 0.06 ps, for 0.44 of the CPU; absolute
-# front times drift later by about 0.2 ps a unit, 2.5 ps at the strobe. Against 2 ps, a 2.5 ps step
-# with vntol 0.1 mV and abstol 0.1 nA moved the eye by 0.5 mV (tt) and 1.5 mV (ss) and the sampling,
-# release and unit figures by under 0.25 ps, for 16 % fewer time points and 19 % fewer Newton
-# iterations. A 3 ps step moved the fronts by up to 2.4 ps.
-MAX_STEP_S = 2.5e-12
-LANE_OPTIONS = {"reltol": "1e-3", "vntol": "1e-4", "abstol": "1e-10"}
+# front times drift later by about 0.2 ps a unit, 2.5 ps at the strobe. A 2.5 ps step with vntol 0.1 mV
+# and abstol 0.1 nA saved a further 19 % of Newton iterations at tt and ss, but stopped with "timestep
+# too small" in the receive DAC at ff, so the lane stays at 2 ps.
+MAX_STEP_S = 2e-12
+LANE_OPTIONS = {"reltol": "1e-3"}
 
 
 @dataclass
