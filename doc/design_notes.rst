@@ -364,13 +364,15 @@ otherwise.
    * - The lane still cost 1.68 to 2.10 CPU s a UI in CI, and characterisation about 70 CPU s a bench.
      - About 90 % of the lane's CPU is device evaluation at 3.3 Newton iterations a time point, so
        only the number of points moves CPU a UI.
-     - A 2.5 ps step with vntol 1e-4 and abstol 1e-10 (19 % fewer iterations), a tail of 0.75 frame,
-       a shorter STOP run and lighter unit chains, one bias operating point a code pair. At tt and
-       ss every lane figure moved under 1 ps and 5 mV (neighbour skew 0.81 ps at ss), and a training
-       bench's characterisation fell from 137 to 87 CPU s on a loaded machine. Dropping the spare
-       19th frame was refused because frame 18 sets the worst window at tt (sample offset -13.98 to
-       -16.24 ps). A 3 ps step moved fronts by 2.4 ps and the fronts' run at 2 ps and reltol 1e-3
-       moved the driver's fall by 1.9 ps at ss, so neither was taken.
+     - A tail of 0.75 frame, lighter unit chains and fronts, one bias operating point a code pair.
+       A 2.5 ps lane step with vntol 1e-4 and abstol 1e-10 saved 19 % of the iterations and moved
+       every figure at tt and ss under 1 ps and 5 mV, but stopped with "timestep too small" in the
+       receive DAC at ff, and a STOP run at 2 ps and reltol 1e-3 stopped the same way at ff 0 C and,
+       ending at its frame, missed the strobe on a fast receive die at 0 C. Both went back to the
+       settings that ran at every pairing. Dropping the spare 19th frame was refused because frame
+       18 sets the worst window at tt (sample offset -13.98 to -16.24 ps). A 3 ps step moved fronts
+       by 2.4 ps and the fronts' run at 2 ps and reltol 1e-3 moved the driver's fall by 1.9 ps at ss,
+       so neither was taken. The lane stays over 1.5 CPU s a UI.
    * - A whole-lane operating point ran 3.7 minutes and ended in NaN.
      - Too many OSDI devices under KLU, with the channel ladder.
      - The run starts from the bias state instead.
