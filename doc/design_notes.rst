@@ -458,6 +458,22 @@ otherwise.
        devices carried 60 % of the current, so attempt 2 stacks the diode and its copy four high with
        Rsupply 19 kohm and R1 10 kohm: 1.53 % at ss 0 C and 1.37 % at ss 105 C (supply bench), every
        trim row met at nine conditions.
+   * - With ss and every resistor at 0.8 the slowest code reached 137.6 ps, and with ff and every
+       resistor at 1.2 the fastest reached 125.5 ps at 0 C and 138.2 ps at 105 C (sweep bench at the
+       crossed corners, outside CI). At the second crossing the supply step was 11.0 %.
+     - The DAC's input is the difference of the core's VGS/R1 term and its supply term, at a
+       resistor ratio of 1.9, so every shift of either term is magnified. ff at 105 C moved its
+       fastest code from 88.6 to 138.2 ps between resistors at 0.8 and 1.2, a ratio of 1.56 where
+       1/R gives 1.25.
+     - Attempt 1: a wider DAC span (R1 10.3 kohm, Rsupply 19.6 kohm) reached only 123.6 ps at ff
+       105 C with resistors at 1.2, and its worst step grew to 1.89 ps. Attempt 2: a weaker supply
+       term (Rsupply 29.4 kohm, R1 10.9 kohm) with that span left the slowest code at 136.6 ps with
+       resistors at 0.8. Attempt 3: the DAC as built, R1 11.4 kohm and Rsupply 30.7 kohm (a ratio of
+       2.7) reached 112 and 138 ps at the nine trim conditions and both crossings, every trim row
+       met, but the supply step at ss 0 C rose from 1.53 to 2.88 % against 3 %, it was 4.49 % at ff
+       105 C with resistors at 1.2, and chain_match read 0.33 ps at ss 0 C with resistors at 0.8
+       (sweep, trim and supply benches). It was found at the end of a session without lane runs and
+       is not built. The case stays on signoff/pending.
    * - The trim bench stopped in the serialiser's operating point at ss 0 C.
      - The transmit guess at 1.6 ns caught the last front of the start-up wave.
      - The guess is taken at 2.4 ns, and the whole-die operating points get up to 1000 Newton steps.
