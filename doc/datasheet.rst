@@ -681,9 +681,9 @@ Table 12 gives the outcome. X1 is ss at 0 C, X2 is ff at 105 C and 0.665 V on bo
      - working
    * - deserialiser block
      - 128 bits, 0 errors
-     - lost its first frame
+     - lost its first frame; 0 errors of 128 with the references held
      - 128 bits, 0 errors
-     - lost its first frame
+     - lost its first frame; not rerun
 
 The lane carried every bit at every crossing. Three cases fail. The bias current is a device voltage
 over R1, so the unit delay scales with the resistor spread, and at X3 and X4 the 64 codes no longer
@@ -691,7 +691,8 @@ span 112 to 138 ps. At X4 the supply term overcompensates at the top code. The s
 already open at the locked corners, reaches +8.0 ps at X3 and -20.0 ps at X4. The deserialiser block
 bench lost frames at X2 and X4 because the receive chain's reset state pulls the references by about
 9 mV and the bench counted frames from the end of reset, while the logic waits 64 word clocks for the
-bias. The bench now holds the references through reset, as the lane does. The receiver deck takes
+bias. The bench now holds the references through reset, as the lane does, and carried 128 bits
+without error at X2 (commit f72fbb9). The receiver deck takes
 cap_tx alone at X3 and X4, because signoff refuses a parameter that the deck's own text never names,
 and its feedback resistor scales with res_tx only inside rx_amp; the lane covers the receive die
 there. The three failing cases stand on signoff/pending.
