@@ -359,7 +359,7 @@ transistors, because the margin bench is not built.
 ==========
 
 Every figure in this section comes from one whole signoff run of a clean clone (.ci/run at commit
-d80408c) on the schematic with ngspice 45 and the ASAP7 models, or from the link model where it says
+f6672c8) on the schematic with ngspice 45 and the ASAP7 models, or from the link model where it says
 so. Transistor runs state their bit count, and no error rate is claimed from them. Table 8 gives
 the rows of the specification.
 
@@ -376,15 +376,15 @@ the rows of the specification.
      - 0 of at least 127
      - lane, five pairings, schematic
    * - Victim eye height at the receive pad, ss
-     - 488 mV
+     - 487 mV
      - at least 300 mV
      - lane at ss, schematic
    * - Energy a payload bit, both ends and a sixteenth of the bias blocks and the clock lane, tt
-     - 0.152 pJ
+     - 0.153 pJ
      - at most 0.6 pJ
      - lane at tt, schematic
    * - Trim error, each die
-     - 1.05 ps (ff 105 C)
+     - 0.70 ps (ss 0 C)
      - at most 1.25 ps
      - trim, nine conditions, schematic
    * - Largest trim step between 112 and 138 ps
@@ -428,7 +428,7 @@ the rows of the specification.
      - 0
      - lane at tt, ui_ps = 100, schematic
    * - Error-rate estimate, tt (stretch)
-     - 1e-163
+     - 1e-164
      - 1e-12
      - model. Assumes 1 ps rms random jitter an edge, 3 mV rms pad noise and 4 ps peak-to-peak
        periodic jitter, with data-dependent jitter from 16 PRBS7 frames
@@ -448,13 +448,13 @@ Table 9 gives the project's own rows, from the design review of the first lane.
      - Limit
      - Run
    * - Real chains at the logic's codes against the characterised unit delay (L1)
-     - 0.271 ps (ss 25 C)
+     - 0.296 ps (ss 0 C)
      - at most 0.3 ps
      - trim, nine conditions
    * - Ring residual after the count target (L6)
-     - 0.333 ps (ff 105 C), also missed at ss 0 C (0.312) and ff 25 C (0.304)
+     - 0.245 ps (ss 105 C)
      - at most 0.3 ps
-     - trim, nine conditions; on signoff/pending
+     - trim, nine conditions
    * - DAC sweep alone, reversals
      - 0
      - 0
@@ -464,11 +464,11 @@ Table 9 gives the project's own rows, from the design review of the first lane.
      - at least 0
      - lane, five pairings
    * - Capture against the window centre (L8)
-     - -14.0 ps (tt); -9.8 (ff), -8.4 (tx_ff_rx_ss), +10.1 (ss), +7.6 (tx_ss_rx_ff)
+     - -14.0 ps (tt); -9.5 (ff), -8.1 (tx_ff_rx_ss), +9.8 (ss), +7.1 (tx_ss_rx_ff)
      - -8 to +8 ps
-     - lane, five pairings; on signoff/pending
+     - lane, five pairings; on signoff/pending after three attempts
    * - Release after the end of D7 (S5)
-     - 34.6 ps (tt)
+     - 34.4 ps (tt)
      - at least 0
      - lane, five pairings
 
