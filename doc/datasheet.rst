@@ -491,54 +491,54 @@ frame, 16 frames of 8 bits.
      - 34, 34
      - 0 of 128
      - 659
-     - 0.152
+     - 0.153
      - -14.0
      - 124.9, 124.8
-     - 2.01
+     - 3.34
    * - ss
      - 44, 44
      - 0 of 128
-     - 488
+     - 487
      - 0.144
-     - +10.1
+     - +9.8
      - 125.6, 125.6
-     - 1.80
+     - 2.99
    * - ff
      - 23, 22
      - 0 of 128
      - 709
-     - 0.159
-     - -9.8
+     - 0.160
+     - -9.5
      - 126.1, 125.9
-     - 2.10
+     - 3.52
    * - tx_ss_rx_ff
      - 44, 22
      - 0 of 128
-     - 512
+     - 511
      - 0.141
-     - +7.6
+     - +7.1
      - 126.2, 126.0
-     - 1.96
+     - 3.26
    * - tx_ff_rx_ss
      - 23, 44
      - 0 of 128
-     - 694
+     - 695
      - 0.166
-     - -8.4
+     - -8.1
      - 125.6, 125.5
-     - 2.05
+     - 3.48
    * - tt, 10 GBd
      - 58, 57
      - 0 of 128
      - 629
      - 0.157
-     - +5.5
+     - +5.4
      - 101.0, 100.9
-     - 1.68
+     - 2.96
 
 Every lane settled by frame 2, and its references moved by under 0.08 mV over the counted frames.
-Stop fell 41 to 59 ps before rel, release came 35 to 50 ps after the end of D7, and frz dipped 7.0
-to 7.7 % of the supply. The clock lane took 0.32 to 0.39 pJ a word clock (0.003 pJ a payload bit),
+Stop fell 40 to 59 ps before rel, release came 34 to 50 ps after the end of D7, and frz dipped 7.0
+to 7.8 % of the supply. The clock lane took 0.32 to 0.39 pJ a word clock (0.003 pJ a payload bit),
 with a delay of 89 to 154 ps and a duty cycle of 49.9 to 50.0 %.
 
 Table 11 gives the trim at every condition. The codes are those that the logic's ring trims found
@@ -560,39 +560,39 @@ on the model built in the same run. Both dies sit at the same corner in these ru
      - 0.48
      - 1.43
      - 94.8, 175.1
-     - 0.03
-     - 0.12
+     - 0.02
+     - 0.13
      - 10.3
    * - tt 25 C
      - 34
-     - 0.16
+     - 0.14
      - 1.42
      - 95.8, 175.1
-     - 0.07
-     - 0.08
+     - 0.02
+     - 0.10
      - 10.6
    * - tt 105 C
      - 35
-     - 0.13
+     - 0.14
      - 1.38
      - 98.3, 174.5
-     - 0.15
-     - 0.07
+     - 0.14
+     - 0.09
      - 11.5
    * - ss 0 C
-     - 43
-     - 0.88
+     - 42
+     - 0.70
      - 1.37
      - 104.4, 189.7
-     - 0.31
-     - 0.24
-     - 14.4
+     - 0.13
+     - 0.30
+     - 14.3
    * - ss 25 C
      - 43
      - 0.21
      - 1.35
      - 105.5, 189.2
-     - 0.27
+     - 0.17
      - 0.27
      - 14.7
    * - ss 105 C
@@ -600,31 +600,31 @@ on the model built in the same run. Both dies sit at the same corner in these ru
      - 0.49
      - 1.26
      - 107.9, 187.2
-     - 0.11
+     - 0.25
      - 0.19
-     - 15.4
+     - 15.3
    * - ff 0 C
      - 23
      - 0.15
      - 1.43
      - 85.8, 158.0
-     - 0.29
+     - 0.10
      - 0.25
      - 7.0
    * - ff 25 C
      - 23
-     - 0.36
+     - 0.37
      - 1.42
      - 86.6, 158.2
-     - 0.30
-     - 0.25
+     - 0.06
+     - 0.26
      - 7.2
    * - ff 105 C
-     - 23
-     - 1.05
+     - 24
+     - 0.15
      - 1.40
      - 88.6, 158.2
-     - 0.33
+     - 0.08
      - 0.25
      - 8.1
 
@@ -748,9 +748,9 @@ made here and the simulation or case that forced it.
 ============
 
 Table 14 is the CPU budget of CI, from the whole run of section 5 (.ci/run on a clean clone at commit
-d80408c). The run took 32 minutes on 8 cores with every core busy for most of it (up to 8 benches
-at once), and 138 CPU minutes in all, against the limit of 200. Each ngspice run used one thread.
-The CPU of a bench is the sum of the cpu_s that each of its runs printed.
+f6672c8). The run took 64 minutes on 8 cores with every core busy for most of it, and 269
+CPU minutes in all, against the limit of 200. Each ngspice run used one thread. The CPU of a bench
+is the sum of the cpu_s that each of its runs printed.
 
 .. list-table:: Table 14. CI budget (whole run, 8 cores busy)
    :header-rows: 1
@@ -761,47 +761,50 @@ The CPU of a bench is the sum of the cpu_s that each of its runs printed.
      - CPU minutes
    * - lane (five pairings and 10 GBd at tt)
      - 6
-     - 475 to 573
-     - 53.6
+     - 800 to 918
+     - 86.4
    * - trim (tt, ss, ff at 0, 25 and 105 C)
      - 9
-     - 191 to 274
-     - 34.3
+     - 356 to 443
+     - 63.6
    * - training (five pairings)
      - 5
-     - 205 to 226
-     - 18.0
-   * - supply (ss at 0 and 105 C), sweep, logic, channel
+     - 532 to 570
+     - 45.7
+   * - supply (ss at 0 and 105 C), sweep, logic, channel (the deck prints no CPU)
      - 5
-     - 73 to 191
-     - 7.2
+     - 149 to 507
+     - 16.6
    * - fault stop-tap-early (training at five pairings)
      - 5
-     - 214 to 265
-     - 20.3
+     - 519 to 599
+     - 46.6
    * - fault logic-slip (logic) and dac-weight (sweep)
      - 2
-     - 72 and 207
-     - 4.7
+     - 489 and 113
+     - 10.0
    * - total
      - 32
      - 
-     - 138
+     - 269
 
-A lane run spends about 70 CPU s characterising the blocks for the model and 20 s on the logic's
-clean training before the transistor lane itself, which took 1.68 to 2.10 CPU s a UI. The plan's
-1.5 CPU s a UI and 30 CPU s of characterisation are not reached, and the item stands on
-signoff/pending. On a 2-core machine the run would take about 70 minutes, inside CI's 120.
-
-A second whole run of a later commit (b0c6bcf, which changed no circuit or bench figure) gave the
-same figures but took 187 CPU minutes in 42 minutes, the lane runs 625 to 768 CPU s each, with the same 8 cores
-busy. The CPU a run varies that much between whole runs on this machine, so the budget's margin
-under 200 CPU minutes is thin, and the lane's CPU a UI stays an open item.
+The run is over the limit of 200 CPU minutes, and on a 2-core machine it would take about
+135 minutes, over CI's 120, so the budget stands on signoff/pending (ci-budget). Two whole runs of
+an earlier build cost 138 and 187 CPU minutes, so the CPU a run varies with the machine and its
+load, but most of the cost is known. The logic's cases in Icarus cost 420 to 460
+CPU s in every training run and 490 to 510 s in the logic bench, about 90 CPU minutes in all, most
+of it the model's bit-by-bit frame for each of 17 lanes at every word clock, called from Python. A
+lane run spends about 120 CPU s characterising the blocks for the model, and the transistor lane
+itself took 2.99 to 3.52 CPU s a UI. A 2.5 ps lane step and a lighter STOP run saved about a sixth
+of the lane but stopped at ff (design notes, Table 10), so they were not kept. The next steps are
+the model's frame for all lanes at once in the logic bench and a lighter trim run.
 
 8. Open items
 =============
 
 Every row and part not yet met or built stands on signoff/pending with its reason, and CI prints
 that list. The margin bench, the mismatch draws, the wire-doubling study and the logic's flow are
-not built. The ring residual and the sampling offset rows of the design review are not met, the
-serialiser's release bump is not reduced, and the lane costs more CPU a UI than planned.
+not built. The sampling offset row of the design review is not met after three attempts, the lane
+costs more CPU a UI than planned, and the whole CI run is over its CPU budget. Three cases found at
+the crossed corners of section 5 stand open: the trim range against the resistor spread, the supply
+step with fast devices and high resistors, and the sampling offset there.

@@ -197,8 +197,8 @@ run that covers each.
      - A lane cost 3.7 CPU s a UI unloaded and about twice that in CI, which puts CI past its limit on
        two cores.
      - serious
-     - The lane starts from the bias state with the references held, flushes the transmit chain under reset, measures the neighbours' latency in the same run, and runs at a 2 ps step with reltol 1e-3. The lane run costs 1.6 to 2.6 CPU s a UI on a loaded machine, against 1.5 in the plan, so the finding stays open.
-     - cpu_s and lane_cpu_s_per_ui printed by the lane; CI budget table of the datasheet. Pending as lane-cpu.
+     - The lane starts from the bias state with the references held, flushes the transmit chain under reset, measures the neighbours' latency in the same run, and runs at a 2 ps step with reltol 1e-3. Later the tail was cut to 0.75 frame and the characterisation lightened, but a 2.5 ps step and a lighter STOP run stopped at ff and were not kept. The lane run costs 2.99 to 3.52 CPU s a UI in the whole CI run at f6672c8, against 1.5 in the plan, and that run took 269 CPU minutes against 200, so the finding stays open.
+     - cpu_s and lane_cpu_s_per_ui printed by the lane; CI budget table of the datasheet. Pending as lane-cpu and ci-budget.
    * - L5
      - Uneven code steps at the top-bit carry would upset the sweep. Simulation refuted the 2.8 ps carry
        (0.87 ps at tt), so the case does not hold.
