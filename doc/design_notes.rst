@@ -76,6 +76,17 @@ otherwise.
        about 4 ps slow, likely because the chains' start-up disturbs the references.
      - Open. The fallback is listed on signoff/pending as a bench defect; its cure is an
        operating point that converges at every code, or a longer settling time in the fallback.
+   * - The deserialiser block bench lost its first frame and misframed the rest at ff 105 C and
+       0.665 V, and at ff with every passive at 1.2 (crossed corners, outside CI).
+     - While reset is high the receive chain pulls vrefn from 298 to 289 mV, and the references take
+       tens of ns to recover, so the first frames ran at about 135 ps a unit. The bench counted frames
+       from the end of reset, while the logic waits 64 word clocks for the bias.
+     - The bench holds the receive references through reset, as the lane does. 128 bits without
+       error at ff 105 C and 0.665 V afterwards (deserialiser bench by hand).
+   * - The lane's STOP characterisation run missed the strobe at tx_ss_rx_ff.
+     - Ending at its frame, it stopped before a fast receive die at 0 C strobed, because the first
+       frame after reset runs slow.
+     - The run keeps 200 ps past its frame.
 
 1.4 Lane integration
 --------------------
