@@ -8,6 +8,7 @@ from chains import CODE_BITS, chain_lines, choose_codes, step_at, sweep_figures,
 from measure import MeasureError, bit_errors, captured_words, crossings, eye_height, frame_slots, read_wrdata
 from simulation import (DIES, EDGE_S, SOURCE_OHM, bias_lines, bias_state, deck_head, guess_lines, half_supply,
                         initial_lines, meas_values, nrz, prepare, pwl, run_spice)
+from lane import OPEN_OHM, hold_lines
 from timing import chain_bumps, lane_timing, last_before, probe_lines, settle_time, still_bump
 
 PULSE_UNITS = 9
@@ -86,7 +87,6 @@ def dac(corner):
 
 BLOCK_LEAD_S, BLOCK_RESET_S, LINE_OHM = 1.5e-9, 1.0e-9, 50
 RECEIVE_REFERENCES = ("vrefn_rx", "vrefp_rx")
-HOLD_OHM, OPEN_OHM = 10, 1e15
 WALKING = [[int(bit == one) for bit in range(8)] for one in range(8)] + \
           [[int(bit != zero) for bit in range(8)] for zero in range(8)]
 DESERIALISER_VECTORS = ["strobe", *[f"q{bit}" for bit in range(8)], "i_rx"]
@@ -101,8 +101,7 @@ def deserialiser_deck(corner, codes, state, words):
     # The chain's reset state loads the references, which then take tens of ns to recover, and the
     # logic waits out its bias settle before training. The references are held through reset, as in
     # the lane, so the first frames see the settled bias.
-    hold = [line for name in RECEIVE_REFERENCES
-            for line in (f"Vhold_{name} held_{name} 0 {state[name]:.9g}", f"Rhold_{name} held_{name} {name} {HOLD_OHM}")]
+    hold = hold_lines(state, RECEIVE_REFERENCES)
     release = BLOCK_RESET_S + EDGE_S
     lines = [deck_head(corner, f"deserialiser at {corner.name}"), *bias_lines(codes), *reset, *hold,
              f"Vline line_src 0 {nrz(slots, BLOCK_LEAD_S - EDGE_S / 2, corner.ui_s, EDGE_S, corner.vdd)}",

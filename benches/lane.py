@@ -144,10 +144,10 @@ def reset_lines():
             f"Rrst rst_src rst {SOURCE_OHM}"]
 
 
-def hold_lines(bias):
+def hold_lines(bias, names=REFERENCES):
     """Sources that hold the references at their operating point until the hold ends."""
-    return [line for name in REFERENCES for line in (f"Vhold_{name} held_{name} 0 {bias[name]:.9g}",
-                                                     f"Rhold_{name} held_{name} {name} {HOLD_OHM}")]
+    return [line for name in names for line in (f"Vhold_{name} held_{name} 0 {bias[name]:.9g}",
+                                                f"Rhold_{name} held_{name} {name} {HOLD_OHM}")]
 
 
 # ------------------------------------------------------------------------------
