@@ -40,6 +40,7 @@ class Link:
         self.unit_spread = {"tx": 1 + spread * draws.standard_normal((LANES, TX_UNITS)),
                             "rx": 1 + spread * draws.standard_normal((LANES, RX_UNITS))}
         self.random = np.random.default_rng(run_seed)
+        self.step = {name: np.asarray(values, dtype=float) for name, values in parameters.channel_step.items()}
 
     # --------------------------------------------------------------------------
     # Unit delay, ring and drift
@@ -87,7 +88,7 @@ class Link:
             times += list(at + (index - len(words) + 1) * frame_s)
             directions += [direction for _, direction in edges]
             expected.append(edges)
-        step = parameters.channel_step
+        step = self.step
         grid = np.arange(min(times) + min(step["time_s"][0], 0.0) - 50e-12, max(times) + step["time_s"][-1], GRID_S)
         level = pad_waveform(grid, times, directions, step["time_s"], step["value"])
         pad_times, pad_directions = crossings(grid, level)

@@ -123,10 +123,20 @@ def crosstalk_shift(edges, neighbour_edges, same_s, opposite_s):
 # ------------------------------------------------------------------------------
 
 def pad_waveform(times, edge_times, directions, step_time_s, step_value):
-    """Receive pad voltage as a share of the transmit swing: every transmit edge adds one channel step."""
+    """Receive pad voltage as a share of the transmit swing: every transmit edge adds one channel step.
+
+    times must rise. An edge's step is 0 before its first sample and its final value after its
+    last, so it is interpolated only over the grid points between (two more each side, so that
+    rounding never moves a point across an end) and added as its final value beyond."""
+    step_time_s = np.asarray(step_time_s, dtype=float)
+    step_value = np.asarray(step_value, dtype=float)
     level = np.zeros_like(times)
     for at, direction in zip(edge_times, directions):
-        level += direction * np.interp(times - at, step_time_s, step_value, left=0.0, right=step_value[-1])
+        first = max(int(np.searchsorted(times, at + step_time_s[0])) - 2, 0)
+        last = min(int(np.searchsorted(times, at + step_time_s[-1], side="right")) + 2, len(times))
+        level[first:last] += direction * np.interp(times[first:last] - at, step_time_s, step_value,
+                                                   left=0.0, right=step_value[-1])
+        level[last:] += direction * step_value[-1]
     return level
 
 
