@@ -18,11 +18,11 @@ PARAMETER_VARIABLE = "ORPWAFT_MODEL_PARAMETERS"
 def model_figures(parameters, codes):
     """Window, margin and error-rate estimate of the model at the fitted codes, worst lane."""
     link = Link(parameters, seed=1)
-    windows = [link.window_s(lane, *codes) for lane in range(LANES)]
+    windows = link.windows_s(range(LANES), *codes)
     ber, assumptions = link.ber_log10(*codes)
     figures = {"model_early_ps": 1e12 * min(early for early, _ in windows),
                "model_late_ps": 1e12 * min(late for _, late in windows),
-               "model_margin_ui": min(link.margin_ui(lane, *codes) for lane in range(LANES)),
+               "model_margin_ui": min(link.margins_ui(range(LANES), *codes)),
                "ber_log10": ber}
     return figures | assumptions
 

@@ -3,13 +3,14 @@
 # ==============================================================================
 
 import math
+from dataclasses import dataclass
 
 import numpy as np
 
 from .parameters import DIES, SLOTS, ParameterError
-from .stages import (GRID_S, crossings, crosstalk_shift, driver_edges, dual_dirac_ber, fit_log_delay,
-                    frame_slots, level_at, log_delay, node_delay, pad_waveform, prbs7_words, receiver_edges,
-                    sample_times, transitions, transmit_fronts)
+from .stages import (GRID_S, ChannelStep, crosstalk_shift, driver_edges, dual_dirac_ber, fit_log_delay,
+                     frame_slots, grid_crossings, level_at, log_delay, pad_waveform, prbs7_words, receiver_edges, sample_times,
+                     transitions, transmit_fronts)
 
 LANES = 17
 CODES = 64
@@ -20,6 +21,43 @@ TX_UNITS, RX_UNITS = SLOTS - 1, 12
 VICTIM_SEED, NEIGHBOUR_SEEDS = 0x7F, (0x2B, 0x55)
 PATTERN_FRAMES = 16
 SEARCH_STEPS = 14
+GRID_LEAD_S = 50e-12
+
+
+@dataclass
+class Edges:
+    """Edges at node 0 of a batch of lanes, one row a lane, padded with inf."""
+    times: np.ndarray
+    count: np.ndarray
+    directions: np.ndarray
+
+    def sent(self):
+        """Transitions sent in every frame of each row."""
+        return (self.directions != 0).sum(axis=-1)
+
+    def whole(self):
+        """Rows where every transition sent came through."""
+        return self.count == self.sent().sum(axis=1)
+
+    def last_frame_start(self):
+        return self.sent()[:, :-1].sum(axis=1)
+
+    def pilots(self):
+        """Node-0 time of the last frame's pilot, or of the last edge where a pulse was lost."""
+        rows = np.arange(len(self.count))
+        at = np.where(self.whole(), self.last_frame_start(), np.maximum(self.count - 1, 0))
+        return self.times[rows, at]
+
+    def last_frame_slots(self):
+        """Node-0 time of each slot boundary of the last frame, nan where the line does not switch
+        or the row lost a pulse."""
+        directions = self.directions[:, -1, :]
+        switching = directions != 0
+        rank = np.cumsum(switching, axis=1) - 1
+        rows = np.arange(len(self.count))[:, None]
+        at = np.minimum(self.last_frame_start()[:, None] + rank, self.times.shape[1] - 1)
+        found = np.where(switching, self.times[rows, np.maximum(at, 0)], np.nan)
+        return np.where(self.whole()[:, None], found, np.nan)
 
 
 class Link:
@@ -31,7 +69,8 @@ class Link:
                                         parameters.unit_log_slope[die]) for die in DIES}
         self.drift_factor = {die: 1.0 for die in DIES}
         self.lane_skew_s = [0.0] * LANES
-        self.previous = [[0] * 8 for _ in range(LANES)]
+        self.previous = np.zeros((LANES, 8), dtype=int)
+        self.step = ChannelStep(parameters.channel_step["time_s"], parameters.channel_step["value"])
 
         # every draw comes from the seed, mismatch first so that it never depends on the calls
         mismatch_seed, run_seed = np.random.SeedSequence(seed).spawn(2)
@@ -40,7 +79,6 @@ class Link:
         self.unit_spread = {"tx": 1 + spread * draws.standard_normal((LANES, TX_UNITS)),
                             "rx": 1 + spread * draws.standard_normal((LANES, RX_UNITS))}
         self.random = np.random.default_rng(run_seed)
-        self.step = {name: np.asarray(values, dtype=float) for name, values in parameters.channel_step.items()}
 
     # --------------------------------------------------------------------------
     # Unit delay, ring and drift
@@ -64,63 +102,63 @@ class Link:
             raise ValueError(f"drift factor {factor} is out of reach")
         self.drift_factor[die] = factor
 
-    def lane_units(self, lane, die, code):
-        return self.unit_delay_s(die, code) * self.unit_spread[die][lane]
+    def lane_units(self, lanes, die, code):
+        """Unit delays of each lane given, one row a lane."""
+        return self.unit_delay_s(die, code) * self.unit_spread[die][np.asarray(lanes)]
 
     # --------------------------------------------------------------------------
-    # One frame through the lane
+    # Frames through the lanes
     # --------------------------------------------------------------------------
 
-    def node_edges(self, lane, words, tx_code, neighbours, data_delay_s=0.0):
-        """Edge times at node 0 for consecutive frames, one word clock apart, the last frame at 0.
-
-        Returns the edge times and directions, and the transitions that each frame sent."""
+    def node_edges(self, lanes, words, tx_code, neighbours, data_delay_s=0.0):
+        """Edges at node 0 of each lane given, for consecutive frames one word clock apart, the last
+        frame at 0. words has a row of frames for each lane, neighbours a row of two neighbours' frames,
+        and data_delay_s is one delay for all or one a lane."""
         parameters = self.parameters
-        fronts = transmit_fronts(self.lane_units(lane, "tx", tx_code), parameters.launch_offset_s,
-                                 self.lane_skew_s[lane] + data_delay_s)
-        frame_s = SLOTS * parameters.ui_s
-        times, directions, expected = [], [], []
-        for index, word in enumerate(words):
-            edges = transitions(frame_slots(word))
-            others = [transitions(frame_slots(neighbour[index])) for neighbour in neighbours]
-            at = driver_edges(fronts, edges, parameters.driver_delay_s)
-            at += crosstalk_shift(edges, others, parameters.crosstalk_same_s, parameters.crosstalk_opposite_s)
-            times += list(at + (index - len(words) + 1) * frame_s)
-            directions += [direction for _, direction in edges]
-            expected.append(edges)
-        step = self.step
-        grid = np.arange(min(times) + min(step["time_s"][0], 0.0) - 50e-12, max(times) + step["time_s"][-1], GRID_S)
-        level = pad_waveform(grid, times, directions, step["time_s"], step["value"])
-        pad_times, pad_directions = crossings(grid, level)
-        return receiver_edges(pad_times, pad_directions, parameters.receiver_delay_s), pad_directions, expected
+        lanes = np.asarray(lanes)
+        skew = np.asarray(self.lane_skew_s)[lanes] + data_delay_s
+        fronts = transmit_fronts(self.lane_units(lanes, "tx", tx_code), parameters.launch_offset_s, skew)
+        directions = transitions(frame_slots(words))
+        others = transitions(frame_slots(neighbours))
+        at = driver_edges(fronts, directions, parameters.driver_delay_s)
+        at = at + crosstalk_shift(directions, others, parameters.crosstalk_same_s, parameters.crosstalk_opposite_s)
+        frames = directions.shape[1]
+        at = at + (np.arange(frames) - frames + 1)[:, None] * SLOTS * parameters.ui_s
 
-    def sampling(self, lane, rx_code, pilot_s):
+        # pad waveform and its crossings
+        at, sent = at.reshape(len(lanes), -1), directions.reshape(len(lanes), -1)
+        switching = sent != 0
+        starts = np.where(switching, at, np.inf).min(axis=1) + min(self.step.start_s, 0.0) - GRID_LEAD_S
+        stops = np.where(switching, at, -np.inf).max(axis=1) + self.step.end_s
+        points = int(np.ceil(np.max(stops - starts) / GRID_S)) + 1
+        level = pad_waveform(starts, points, at, sent, self.step)
+        row, pad_times, pad_directions = grid_crossings(starts, level)
+        node = receiver_edges(pad_times, pad_directions, parameters.receiver_delay_s)
+
+        # one row a lane, padded with inf
+        count = np.bincount(row, minlength=len(lanes))
+        times = np.full((len(lanes), max(int(count.max()), 1)), np.inf)
+        times[row, np.arange(len(row)) - np.concatenate([[0], np.cumsum(count)[:-1]])[row]] = node
+        return Edges(times, count, directions)
+
+    def sampling(self, lanes, rx_code, pilots_s):
         parameters = self.parameters
-        return sample_times(pilot_s, self.lane_units(lane, "rx", rx_code), parameters.stop_units,
+        return sample_times(pilots_s, self.lane_units(lanes, "rx", rx_code), parameters.stop_units,
                             parameters.stop_to_sample_s)
 
-    def current_frame(self, edge_times, expected):
-        """The edges of the last frame, or None where a pulse was lost on the way."""
-        earlier = sum(len(edges) for edges in expected[:-1])
-        if len(edge_times) != earlier + len(expected[-1]):
-            return None
-        return edge_times[earlier:]
-
-    def received(self, lane, word, tx_code, rx_code):
-        """The eight bits sampled, D0 first, with random jitter, random neighbours and the aperture."""
+    def received(self, lanes, words, tx_code, rx_code):
+        """The eight bits sampled on each lane given, D0 first, one row a lane, with random jitter,
+        random neighbours and the aperture. Each lane's previous frame is the one it last carried."""
         parameters = self.parameters
-        neighbours = [[list(self.random.integers(0, 2, 8)) for _ in range(2)] for _ in range(2)]
-        words = [self.previous[lane], list(word)]
-        edge_times, _, expected = self.node_edges(lane, words, tx_code, neighbours)
-        self.previous[lane] = list(word)
-        edge_times = edge_times + parameters.random_sigma_s * self.random.standard_normal(len(edge_times))
-        frame = self.current_frame(edge_times, expected)
-        pilot = frame[0] if frame is not None else edge_times[-1]
-        samples = self.sampling(lane, rx_code, pilot)
-        bits = [int(bit) for bit in level_at(edge_times, samples)]
-        for index, at in enumerate(samples):
-            if np.min(np.abs(edge_times - at)) < parameters.freeze_aperture_s / 2:
-                bits[index] = int(self.random.integers(0, 2))
+        lanes, words = np.asarray(lanes), np.asarray(words, dtype=int)
+        neighbours = self.random.integers(0, 2, (len(lanes), 2, 2, 8))
+        edges = self.node_edges(lanes, np.stack([self.previous[lanes], words], axis=1), tx_code, neighbours)
+        self.previous[lanes] = words
+        edges.times = edges.times + parameters.random_sigma_s * self.random.standard_normal(edges.times.shape)
+        samples = self.sampling(lanes, rx_code, edges.pilots())
+        bits = level_at(edges.times, samples)
+        near = np.min(np.abs(edges.times[:, :, None] - samples[:, None, :]), axis=1) < parameters.freeze_aperture_s / 2
+        bits[near] = self.random.integers(0, 2, int(near.sum()))
         return bits
 
     # --------------------------------------------------------------------------
@@ -132,60 +170,80 @@ class Link:
         neighbours = [prbs7_words(seed, PATTERN_FRAMES) for seed in NEIGHBOUR_SEEDS]
         return victim, neighbours
 
-    def frame_distances(self, lane, tx_code, rx_code, data_delay_s=0.0):
-        """For every bit of the pattern, the room from its sampling point to the edges that bound
-        its run of equal bits: late (data may move later) and early, each with a flag set where
-        the edge is the bit's own boundary. A bound set by the pilot, or by the next frame's pilot,
-        never moves with the data and is left out."""
+    def frame_distances(self, lanes, tx_code, rx_code, data_delay_s=0.0):
+        """For every bit of the pattern on each lane given, the room from its sampling point to the edges
+        that bound its run of equal bits: late (data may move later) and early, each with a flag set
+        where the edge is the bit's own boundary, and nan where no edge bounds it. A bound set by the
+        pilot, or by the next frame's pilot, never moves with the data and is left out.
+
+        Returns late, early and flags as (lane, frame, bit) arrays, and the frames broken on each lane."""
         victim, neighbours = self.pattern()
-        late, early, broken = [], [], 0
-        for index, word in enumerate(victim):
-            before = victim[index - 1] if index else [0] * 8
-            sides = [[words[index - 1] if index else [0] * 8, words[index]] for words in neighbours]
-            edge_times, _, expected = self.node_edges(lane, [before, word], tx_code, sides, data_delay_s)
-            frame = self.current_frame(edge_times, expected)
-            if frame is None:
-                broken += 1
-                continue
-            at_slot = {slot: time for (slot, _), time in zip(expected[-1], frame)}
-            samples = self.sampling(lane, rx_code, frame[0])
-            for bit in range(8):
-                slot = bit + 1
-                start = max(edge for edge in at_slot if edge <= slot)
-                ends = [edge for edge in at_slot if edge > slot]
-                if start > 0:
-                    late.append((samples[bit] - at_slot[start], start == slot))
-                if ends:
-                    early.append((at_slot[min(ends)] - samples[bit], min(ends) == slot + 1))
-        return np.array(late).reshape(-1, 2), np.array(early).reshape(-1, 2), broken
+        victim = np.asarray(victim)
+        before = np.concatenate([np.zeros((1, 8), dtype=int), victim[:-1]])
+        frames = np.stack([before, victim], axis=1)
+        sides = np.stack([np.stack([np.concatenate([np.zeros((1, 8), dtype=int), np.asarray(words)[:-1]]),
+                                    np.asarray(words)], axis=1) for words in neighbours], axis=1)
+        lanes = np.asarray(lanes)
+        count = len(lanes) * PATTERN_FRAMES
+        rows = np.repeat(lanes, PATTERN_FRAMES)
+        delays = np.repeat(np.broadcast_to(np.asarray(data_delay_s, dtype=float), lanes.shape), PATTERN_FRAMES)
+        edges = self.node_edges(rows, np.tile(frames, (len(lanes), 1, 1)), tx_code,
+                                np.tile(sides, (len(lanes), 1, 1, 1)), delays)
+        at_slot = edges.last_frame_slots()
+        samples = self.sampling(rows, rx_code, at_slot[:, 0])
+
+        # bounding edges of the run of equal bits around each sampled slot
+        switching = ~np.isnan(at_slot)
+        slots = np.arange(SLOTS)
+        starts = np.maximum.accumulate(np.where(switching, slots, -1), axis=1)[:, 1:SLOTS - 1]
+        ends = np.minimum.accumulate(np.where(switching, slots, SLOTS)[:, ::-1], axis=1)[:, ::-1][:, 2:]
+        index = np.arange(count)[:, None]
+        late = np.where(starts > 0, samples - at_slot[index, np.maximum(starts, 0)], np.nan)
+        early = np.where(ends < SLOTS, at_slot[index, np.minimum(ends, SLOTS - 1)] - samples, np.nan)
+        own_late, own_early = starts == slots[1:SLOTS - 1], ends == slots[2:]
+        shape = (len(lanes), PATTERN_FRAMES, 8)
+        broken = (~edges.whole()).reshape(len(lanes), PATTERN_FRAMES).sum(axis=1)
+        return (late.reshape(shape), early.reshape(shape), own_late.reshape(shape), own_early.reshape(shape),
+                broken)
+
+    def windows_s(self, lanes, tx_code, rx_code):
+        """(early_s, late_s) of each lane given: room on each side of its worst bit of the bench pattern;
+        < 0 fails."""
+        late, early, _, _, broken = self.frame_distances(lanes, tx_code, rx_code)
+        half = self.parameters.freeze_aperture_s / 2
+        ui = self.parameters.ui_s
+        return [(-ui, -ui) if lost else (float(np.nanmin(ahead)) - half, float(np.nanmin(behind)) - half)
+                for ahead, behind, lost in zip(early, late, broken)]
 
     def window_s(self, lane, tx_code, rx_code):
-        """(early_s, late_s): room on each side of the worst bit of the bench pattern; < 0 fails."""
-        late, early, broken = self.frame_distances(lane, tx_code, rx_code)
-        if broken:
-            return -self.parameters.ui_s, -self.parameters.ui_s
-        half = self.parameters.freeze_aperture_s / 2
-        return float(early[:, 0].min()) - half, float(late[:, 0].min()) - half
+        return self.windows_s([lane], tx_code, rx_code)[0]
 
-    def passes(self, lane, tx_code, rx_code, data_delay_s):
-        late, early, broken = self.frame_distances(lane, tx_code, rx_code, data_delay_s)
+    def passes(self, lanes, tx_code, rx_code, data_delay_s):
+        """Whether each lane carries the pattern with every data front delayed by its own delay."""
+        late, early, _, _, broken = self.frame_distances(lanes, tx_code, rx_code, data_delay_s)
         half = self.parameters.freeze_aperture_s / 2
-        return not broken and late[:, 0].min() > half and early[:, 0].min() > half
+        late, early = late.reshape(len(broken), -1), early.reshape(len(broken), -1)
+        return (broken == 0) & (np.nanmin(late, axis=1) > half) & (np.nanmin(early, axis=1) > half)
 
-    def margin_ui(self, lane, tx_code, rx_code):
-        """Early plus late data-to-pilot delay that keeps the pattern error-free, found by the same
-        sweep as the transistor margin bench (a delay on every data front, halved to 0.1 ps)."""
+    def margins_ui(self, lanes, tx_code, rx_code):
+        """Early plus late data-to-pilot delay that keeps the pattern error-free on each lane given,
+        found by the same sweep as the transistor margin bench (a delay on every data front, halved
+        to 0.1 ps)."""
         ui = self.parameters.ui_s
-        if not self.passes(lane, tx_code, rx_code, 0.0):
-            return 0.0
-        room = []
+        lanes = np.asarray(lanes)
+        room = np.zeros(len(lanes))
         for sign in (-1, 1):
-            good, bad = 0.0, ui
+            good, bad = np.zeros(len(lanes)), np.full(len(lanes), ui)
             for _ in range(SEARCH_STEPS):
                 middle = (good + bad) / 2
-                good, bad = (middle, bad) if self.passes(lane, tx_code, rx_code, sign * middle) else (good, middle)
-            room.append(good)
-        return sum(room) / ui
+                passed = self.passes(lanes, tx_code, rx_code, sign * middle)
+                good, bad = np.where(passed, middle, good), np.where(passed, bad, middle)
+            room += good
+        centred = self.passes(lanes, tx_code, rx_code, np.zeros(len(lanes)))
+        return [float(value) for value in np.where(centred, room / ui, 0.0)]
+
+    def margin_ui(self, lane, tx_code, rx_code):
+        return self.margins_ui([lane], tx_code, rx_code)[0]
 
     # --------------------------------------------------------------------------
     # Bit-error rate estimate
@@ -194,19 +252,19 @@ class Link:
     def ber(self, lane, tx_code, rx_code):
         """log10 of the error rate at the codes, dual-Dirac, with everything it assumes."""
         parameters = self.parameters
-        late, early, broken = self.frame_distances(lane, tx_code, rx_code)
-        if broken:
+        late, early, own_late, own_early, broken = self.frame_distances([lane], tx_code, rx_code)
+        if broken[0]:
             raise ParameterError("a pulse is lost in the pattern, so no error rate is estimated")
         # the eye's own edges only: a run's far end is no jitter
         half = parameters.freeze_aperture_s / 2
-        late, early = late[late[:, 1] > 0, 0] - half, early[early[:, 1] > 0, 0] - half
+        late, early = late[own_late & ~np.isnan(late)] - half, early[own_early & ~np.isnan(early)] - half
         step = parameters.channel_step
         slope = parameters.vdd_tx * np.max(np.diff(step["value"]) / np.diff(step["time_s"]))
         noise_s = parameters.noise_v / slope
         sigma = math.sqrt(2 * (parameters.random_sigma_s ** 2 + noise_s ** 2))
         victim, _ = self.pattern()
-        bits = [bit for word in victim for bit in frame_slots(word)]
-        density = sum(a != b for a, b in zip(bits, bits[1:])) / len(bits)
+        bits = frame_slots(victim).ravel()
+        density = np.count_nonzero(np.diff(bits)) / len(bits)
         rate = 0.0
         for side in (early, late):
             rate += dual_dirac_ber(float(side.min()), float(side.max() - side.min()), parameters.periodic_pp_s,

@@ -32,21 +32,21 @@ def prbs7_words(seed, frames):
     return [bits[8 * index:8 * index + 8] for index in range(frames)]
 
 
-def frame_slots(word):
-    """Pilot, D0..D7, precharge."""
-    if len(word) != 8 or any(bit not in (0, 1) for bit in word):
-        raise ValueError(f"a word is eight bits of 0 or 1, not {word!r}")
-    return [1, *word, 0]
+def frame_slots(words):
+    """Pilot, D0..D7, precharge, for words along the last axis."""
+    words = np.asarray(words)
+    if words.shape[-1:] != (8,) or not np.isin(words, (0, 1)).all():
+        raise ValueError(f"a word is eight bits of 0 or 1, not {words.tolist()!r}")
+    shape = words.shape[:-1]
+    return np.concatenate([np.ones(shape + (1,), dtype=int), words.astype(int), np.zeros(shape + (1,), dtype=int)],
+                          axis=-1)
 
 
-def transitions(slots, before=0):
-    """Slot boundaries where the line changes, with +1 rising and -1 falling."""
-    found, level = [], before
-    for slot, value in enumerate(slots):
-        if value != level:
-            found.append((slot, 1 if value else -1))
-            level = value
-    return found
+def transitions(slots):
+    """Direction at every slot boundary of a frame that starts from a low line: +1 rising, -1 falling, 0 none."""
+    slots = np.asarray(slots)
+    before = np.concatenate([np.zeros(slots.shape[:-1] + (1,), dtype=slots.dtype), slots[..., :-1]], axis=-1)
+    return slots - before
 
 
 # ------------------------------------------------------------------------------
@@ -90,31 +90,35 @@ def log_delay(fit, code):
 # ------------------------------------------------------------------------------
 
 def transmit_fronts(units_s, launch_offset_s, data_delay_s=0.0):
-    """Front of each slot at the serialiser output, from the pilot's front.
+    """Front of each slot at the serialiser output, from the pilot's front, one row a lane.
 
-    Slot j has crossed j more units than the pilot (pilot unit, then bit units 0 to j-2), so
-    units_s lists the delays of those nine units. data_delay_s delays every data front against
-    the pilot, as the margin bench injects it."""
-    fronts = np.concatenate([[0.0], np.cumsum(units_s[:SLOTS - 1])])
-    fronts = fronts + np.asarray(launch_offset_s)
-    fronts[1:] += data_delay_s
+    Slot j has crossed j more units than the pilot (pilot unit, then bit units 0 to j-2), so each
+    row of units_s lists the delays of those nine units. data_delay_s (one a row, or one for all)
+    delays every data front against the pilot, as the margin bench injects it."""
+    units_s = np.atleast_2d(np.asarray(units_s, dtype=float))[:, :SLOTS - 1]
+    fronts = np.concatenate([np.zeros((len(units_s), 1)), np.cumsum(units_s, axis=1)], axis=1)
+    fronts = fronts + np.asarray(launch_offset_s, dtype=float)
+    fronts[:, 1:] += np.reshape(data_delay_s, (-1, 1))
     return fronts
 
 
-def driver_edges(fronts, edges, driver_delay_s):
-    """Transmit pad crossings of the line's transitions."""
-    return np.array([fronts[slot] + driver_delay_s["rise" if direction > 0 else "fall"]
-                     for slot, direction in edges])
+def driver_edges(fronts, directions, driver_delay_s):
+    """Transmit pad time of every slot boundary: its front plus the rise or fall delay.
+
+    fronts has one row a lane, directions one row a lane and then a frame axis."""
+    delays = np.where(directions > 0, driver_delay_s["rise"], driver_delay_s["fall"])
+    return np.asarray(fronts)[:, None, :] + delays
 
 
-def crosstalk_shift(edges, neighbour_edges, same_s, opposite_s):
-    """Timing shift of each victim edge from neighbours switching at the same slot boundary."""
-    shifts = np.zeros(len(edges))
-    for index, (slot, direction) in enumerate(edges):
-        for neighbour in neighbour_edges:
-            for other_slot, other_direction in neighbour:
-                if other_slot == slot:
-                    shifts[index] += same_s if other_direction == direction else opposite_s
+def crosstalk_shift(directions, neighbour_directions, same_s, opposite_s):
+    """Timing shift of each victim edge from neighbours switching at the same slot boundary.
+
+    neighbour_directions holds the neighbours on the axis after the lane's."""
+    directions = np.asarray(directions)
+    shifts = np.zeros(directions.shape)
+    for other in np.moveaxis(np.asarray(neighbour_directions), 1, 0):
+        both = (directions != 0) & (other != 0)
+        shifts += np.where(both, np.where(other == directions, same_s, opposite_s), 0.0)
     return shifts
 
 
@@ -122,22 +126,60 @@ def crosstalk_shift(edges, neighbour_edges, same_s, opposite_s):
 # Channel and receiver
 # ------------------------------------------------------------------------------
 
-def pad_waveform(times, edge_times, directions, step_time_s, step_value):
-    """Receive pad voltage as a share of the transmit swing: every transmit edge adds one channel step.
+def fast_length(count):
+    """The least 2^a 3^b 5^c at or above count, a length the FFT takes quickly."""
+    best = 1 << int(np.ceil(np.log2(count)))
+    three = 1
+    while three < best:
+        five = three
+        while five < best:
+            length = five
+            while length < count:
+                length *= 2
+            best = min(best, length)
+            five *= 5
+        three *= 3
+    return best
 
-    times must rise. An edge's step is 0 before its first sample and its final value after its
-    last, so it is interpolated only over the grid points between (two more each side, so that
-    rounding never moves a point across an end) and added as its final value beyond."""
-    step_time_s = np.asarray(step_time_s, dtype=float)
-    step_value = np.asarray(step_value, dtype=float)
-    level = np.zeros_like(times)
-    for at, direction in zip(edge_times, directions):
-        first = max(int(np.searchsorted(times, at + step_time_s[0])) - 2, 0)
-        last = min(int(np.searchsorted(times, at + step_time_s[-1], side="right")) + 2, len(times))
-        level[first:last] += direction * np.interp(times[first:last] - at, step_time_s, step_value,
-                                                   left=0.0, right=step_value[-1])
-        level[last:] += direction * step_value[-1]
-    return level
+
+class ChannelStep:
+    """The channel's step response as its rise over each GRID_S, from its first sample until it holds
+    its final value, with that rise's spectrum at each transform length used."""
+
+    def __init__(self, time_s, value):
+        time_s, value = np.asarray(time_s, dtype=float), np.asarray(value, dtype=float)
+        self.start_s, self.end_s = float(time_s[0]), float(time_s[-1])
+        count = int(np.ceil((self.end_s - self.start_s) / GRID_S)) + 1
+        level = np.interp(self.start_s + GRID_S * np.arange(count), time_s, value, left=0.0, right=value[-1])
+        self.rise = np.diff(level, prepend=0.0)
+        self.spectra = {}
+
+    def spectrum(self, size):
+        if size not in self.spectra:
+            self.spectra[size] = np.fft.rfft(self.rise, size)
+        return self.spectra[size]
+
+
+def pad_waveform(starts_s, points, edge_times, directions, step):
+    """Receive pad voltage of each row as a share of the transmit swing, on a grid of GRID_S steps from
+    the row's start: every transmit edge adds one channel step. A direction of 0 is no edge.
+
+    An edge between two grid points is split between them by its distance, which reproduces the step
+    interpolated linearly between samples GRID_S apart. The impulses are convolved with the step's
+    rise a grid step and summed. Every impulse lies more than the step's length before the grid's
+    end, so a circular convolution two points longer than the grid wraps nothing onto it."""
+    rows = len(starts_s)
+    lane, edge = np.nonzero(directions)
+    sign = directions[lane, edge]
+    position = (edge_times[lane, edge] + step.start_s - starts_s[lane]) / GRID_S
+    index = np.floor(position).astype(int)
+    fraction = position - index
+    impulses = np.zeros((rows, points))
+    np.add.at(impulses, (lane, index), sign * (1 - fraction))
+    np.add.at(impulses, (lane, index + 1), sign * fraction)
+    size = fast_length(points + 2)
+    rise = np.fft.irfft(np.fft.rfft(impulses, size) * step.spectrum(size), size)
+    return np.cumsum(rise[:, :points], axis=1)
 
 
 def crossings(times, level, threshold=0.5):
@@ -147,6 +189,16 @@ def crossings(times, level, threshold=0.5):
     fraction = (threshold - level[index]) / (level[index + 1] - level[index])
     at = times[index] + fraction * (times[index + 1] - times[index])
     return at, np.where(above[index + 1], 1, -1)
+
+
+def grid_crossings(starts_s, level, threshold=0.5):
+    """Every crossing of the threshold in each row of a grid of GRID_S steps from the row's start,
+    linearly interpolated: the row, time and direction, in order of row and then time."""
+    above = level >= threshold
+    row, index = np.nonzero(above[:, 1:] != above[:, :-1])
+    low, high = level[row, index], level[row, index + 1]
+    at = np.asarray(starts_s)[row] + GRID_S * (index + (threshold - low) / (high - low))
+    return row, at, np.where(above[row, index + 1], 1, -1)
 
 
 def receiver_edges(pad_times, directions, receiver_delay_s):
@@ -160,20 +212,24 @@ def receiver_edges(pad_times, directions, receiver_delay_s):
 # ------------------------------------------------------------------------------
 
 def node_delay(units_s, position):
-    """Delay from node 0 to a place in the chain, counted in units (fractions inside a unit)."""
+    """Delay from node 0 to a place in each lane's chain, counted in units (fractions inside a unit)."""
+    units_s = np.atleast_2d(units_s)
     whole = int(math.floor(position))
-    return float(np.sum(units_s[:whole]) + (position - whole) * units_s[whole])
+    return units_s[:, :whole].sum(axis=1) + (position - whole) * units_s[:, whole]
 
 
 def sample_times(pilot_s, units_s, stop_units, stop_to_sample_s):
-    """Bit Dk is taken from latch node 7-k when the pilot reaches STOP, seen as a time at node 0."""
-    sample = pilot_s + node_delay(units_s, stop_units) + stop_to_sample_s
-    return np.array([sample - node_delay(units_s, 7 - bit) for bit in range(8)])
+    """Bit Dk is taken from latch node 7-k when the pilot reaches STOP, seen as a time at node 0.
+
+    One row a lane, from its pilot at node 0 and its receive units."""
+    sample = np.asarray(pilot_s, dtype=float) + node_delay(units_s, stop_units) + stop_to_sample_s
+    return sample[:, None] - np.stack([node_delay(units_s, 7 - bit) for bit in range(8)], axis=1)
 
 
 def level_at(edge_times, at):
-    """Line level at node 0 after the edges before each time; the line rests at 0."""
-    return np.searchsorted(np.sort(edge_times), at) % 2
+    """Line level at node 0 after the edges before each time, one row a lane; the line rests at 0 and
+    rows of edges are padded with inf."""
+    return (np.asarray(edge_times)[:, :, None] < np.asarray(at)[:, None, :]).sum(axis=1) % 2
 
 
 # ------------------------------------------------------------------------------

@@ -140,6 +140,9 @@ class Windows:
     def window_s(self, lane, tx_code, rx_code):
         return (1e-12, 1e-12) if rx_code in self.passing[lane] else (-1e-12, 1e-12)
 
+    def windows_s(self, lanes, tx_code, rx_code):
+        return [self.window_s(lane, tx_code, rx_code) for lane in lanes]
+
 
 @pytest.mark.parametrize("first, second, centre", [(range(28, 31), range(33, 41), 36), (range(28, 36), range(38, 41), 31)])
 def test_common_centre_takes_the_longest_run(first, second, centre):

@@ -105,31 +105,42 @@ def test_codes_outside_the_dac_are_refused():
 # ------------------------------------------------------------------------------
 
 def test_transmit_fronts_and_the_data_delay():
-    fronts = stages.transmit_fronts([100 * PS] * 9, [0.0] * 10, data_delay_s=10 * PS)
-    assert fronts[0] == 0.0
-    assert fronts[1:] == pytest.approx([(100 * slot + 10) * PS for slot in range(1, 10)])
+    fronts = stages.transmit_fronts([[100 * PS] * 9, [90 * PS] * 9], [0.0] * 10, data_delay_s=[10 * PS, 0.0])
+    assert fronts[:, 0] == pytest.approx([0.0, 0.0])
+    assert fronts[0, 1:] == pytest.approx([(100 * slot + 10) * PS for slot in range(1, 10)])
+    assert fronts[1, 1:] == pytest.approx([90 * slot * PS for slot in range(1, 10)])
 
 
 def test_transitions_of_a_frame():
-    assert stages.transitions(stages.frame_slots([0, 1, 1, 0, 0, 0, 0, 1])) == [
-        (0, 1), (1, -1), (2, 1), (4, -1), (8, 1), (9, -1)]
+    directions = stages.transitions(stages.frame_slots([0, 1, 1, 0, 0, 0, 0, 1]))
+    assert list(directions) == [1, -1, 1, 0, -1, 0, 0, 0, 1, -1]
     with pytest.raises(ValueError):
         stages.frame_slots([1, 0, 2, 0, 0, 0, 0, 0])
+    with pytest.raises(ValueError):
+        stages.frame_slots([1, 0, 1])
 
 
 def test_driver_takes_the_delay_of_each_edge():
-    at = stages.driver_edges([0.0, 100 * PS], [(0, 1), (1, -1)], {"rise": 10 * PS, "fall": 30 * PS})
-    assert at == pytest.approx([10 * PS, 130 * PS])
+    at = stages.driver_edges([[0.0, 100 * PS]], np.array([[[1, -1]]]), {"rise": 10 * PS, "fall": 30 * PS})
+    assert at[0, 0] == pytest.approx([10 * PS, 130 * PS])
+
+
+def slot_directions(*edges):
+    directions = np.zeros(10, dtype=int)
+    for slot, direction in edges:
+        directions[slot] = direction
+    return directions
 
 
 def test_crosstalk_sign_follows_the_neighbour_edge():
-    edges = [(0, 1), (3, -1)]
-    same = [[(0, 1)], [(3, -1)]]
-    opposite = [[(3, 1)], []]
-    shifts = stages.crosstalk_shift(edges, same, -4 * PS, 5 * PS)
-    assert shifts == pytest.approx([-4 * PS, -4 * PS])
-    shifts = stages.crosstalk_shift(edges, opposite, -4 * PS, 5 * PS)
-    assert shifts == pytest.approx([0.0, 5 * PS])
+    victim = slot_directions((0, 1), (3, -1))[None, None, :]
+    same = np.stack([slot_directions((0, 1)), slot_directions((3, -1))])[None, :, None, :]
+    opposite = np.stack([slot_directions((3, 1)), slot_directions()])[None, :, None, :]
+    shifts = stages.crosstalk_shift(victim, same, -4 * PS, 5 * PS)[0, 0]
+    assert shifts[[0, 3]] == pytest.approx([-4 * PS, -4 * PS])
+    shifts = stages.crosstalk_shift(victim, opposite, -4 * PS, 5 * PS)[0, 0]
+    assert shifts[[0, 3]] == pytest.approx([0.0, 5 * PS])
+    assert not shifts[[1, 2, 4, 5, 6, 7, 8, 9]].any()
 
 
 def test_crossings_of_a_ramp_up_and_down():
@@ -140,20 +151,55 @@ def test_crossings_of_a_ramp_up_and_down():
     assert list(directions) == [1, -1]
 
 
+def test_grid_crossings_row_by_row():
+    times = np.arange(800) * stages.GRID_S
+    level = np.interp(times, [100 * PS, 200 * PS, 250 * PS, 300 * PS], [0, 1, 1, 0])
+    row, at, directions = stages.grid_crossings(np.array([0.0, 20 * PS]), np.stack([level, level[::-1]]))
+    assert list(row) == [0, 0, 1, 1]
+    assert at == pytest.approx([150 * PS, 275 * PS, 144.5 * PS, 269.5 * PS])
+    assert list(directions) == [1, -1, 1, -1]
+
+
+def test_pad_waveform_adds_one_step_an_edge_between_grid_points():
+    step_times = np.arange(0, 200.5, 1.0) * PS
+    step_values = np.interp(step_times, [20 * PS, 60 * PS], [0.0, 1.0])
+    step = stages.ChannelStep(step_times, step_values)
+    edges = np.array([[100.3 * PS, 230.8 * PS], [130.3 * PS, 0.0]])
+    directions = np.array([[1, -1], [1, 0]])
+    starts = np.array([50 * PS, 50.25 * PS])
+    level = stages.pad_waveform(starts, 1000, edges, directions, step)
+    grid = starts[:, None] + stages.GRID_S * np.arange(1000)
+    expected = (np.interp(grid[0] - edges[0, 0], step_times, step_values, left=0.0, right=1.0)
+                - np.interp(grid[0] - edges[0, 1], step_times, step_values, left=0.0, right=1.0))
+    assert level[0] == pytest.approx(expected, abs=1e-9)
+    assert level[1] == pytest.approx(np.interp(grid[1] - edges[1, 0], step_times, step_values, left=0.0, right=1.0),
+                                     abs=1e-9)
+    row, at, _ = stages.grid_crossings(starts, level)
+    assert at == pytest.approx([140.3 * PS, 270.8 * PS, 170.3 * PS], abs=1e-6 * PS)
+
+
+def test_fast_length_is_the_least_smooth_number_above():
+    assert stages.fast_length(6302) == 6400
+    assert stages.fast_length(1024) == 1024
+    assert stages.fast_length(1025) == 1080
+
+
 def test_receiver_adds_rise_and_fall_delays():
     at = stages.receiver_edges(np.array([0.0, 100 * PS]), np.array([1, -1]), {"rise": 20 * PS, "fall": 35 * PS})
     assert at == pytest.approx([20 * PS, 135 * PS])
 
 
 def test_sampling_at_latch_nodes_seven_to_zero():
-    samples = stages.sample_times(0.0, np.full(12, 100 * PS), 8.5, 5 * PS)
+    samples = stages.sample_times(np.array([0.0]), np.full((1, 12), 100 * PS), 8.5, 5 * PS)[0]
     assert samples[0] == pytest.approx(155 * PS)
     assert samples[7] == pytest.approx(855 * PS)
     assert np.all(np.diff(samples) == pytest.approx(100 * PS))
 
 
 def test_level_at_node_zero():
-    assert list(stages.level_at(np.array([10.0, 20.0, 40.0]), np.array([5.0, 15.0, 30.0, 50.0]))) == [0, 1, 0, 1]
+    edges = np.array([[10.0, 20.0, 40.0], [10.0, np.inf, np.inf]])
+    at = np.array([[5.0, 15.0, 30.0, 50.0], [5.0, 15.0, 30.0, 50.0]])
+    assert stages.level_at(edges, at).tolist() == [[0, 1, 0, 1], [0, 1, 1, 1]]
 
 
 def test_dual_dirac_known_answers():
@@ -210,7 +256,24 @@ def test_received_gives_every_word_back_in_order():
     link = Link(Parameters.typical(), seed=1)
     for value in range(256):
         word = [(value >> bit) & 1 for bit in range(8)]
-        assert link.received(2, word, 35, 35) == word
+        assert link.received([2], [word], 35, 35)[0].tolist() == word
+
+
+def test_lanes_taken_together_match_each_lane_alone_in_either_order():
+    link = Link(Parameters.typical(), seed=1)
+    link.lane_skew_s[3] = 25 * PS
+    alone = [link.window_s(lane, 35, 35) for lane in (3, 0)]
+    assert np.array(link.windows_s([3, 0], 35, 35)) == pytest.approx(np.array(alone), abs=1e-6 * PS)
+    assert np.array(link.windows_s([0, 3], 35, 35)) == pytest.approx(np.array(alone[::-1]), abs=1e-6 * PS)
+    assert alone[0][1] < alone[1][1] - 20 * PS
+    assert link.margins_ui([3, 0], 35, 35) == pytest.approx([link.margin_ui(3, 35, 35), link.margin_ui(0, 35, 35)])
+
+
+def test_every_lane_gives_its_own_word_back():
+    link = Link(Parameters.typical(), seed=1)
+    words = np.random.default_rng(3).integers(0, 2, (40, 17, 8))
+    for row in words:
+        assert link.received(range(17), row, 35, 35).tolist() == row.tolist()
 
 
 def test_received_words_slip_when_stop_fires_a_unit_early():
@@ -218,7 +281,7 @@ def test_received_words_slip_when_stop_fires_a_unit_early():
     link = Link(dataclasses.replace(typical, stop_units=typical.stop_units - 1), seed=1)
     early, late = link.window_s(0, 35, 35)
     assert late < 0
-    assert link.received(0, [1, 0, 0, 0, 0, 0, 0, 0], 35, 35) != [1, 0, 0, 0, 0, 0, 0, 0]
+    assert link.received([0], [[1, 0, 0, 0, 0, 0, 0, 0]], 35, 35)[0].tolist() != [1, 0, 0, 0, 0, 0, 0, 0]
 
 
 def test_rx_code_away_from_the_transmit_unit_closes_one_side():

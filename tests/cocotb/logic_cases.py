@@ -33,7 +33,8 @@ def nearest_code(counts, target):
 
 
 def lanes_passing(link, lanes, tx_code, rx_code):
-    return [lane for lane in lanes if min(link.window_s(lane, tx_code, rx_code)) > 0]
+    lanes = list(lanes)
+    return [lane for lane, window in zip(lanes, link.windows_s(lanes, tx_code, rx_code)) if min(window) > 0]
 
 
 def common_centre(link, lanes, tx_code, ring_code):
