@@ -347,8 +347,8 @@ otherwise.
        every lane of a word clock, or of every frame of the bench pattern on every lane. A word clock
        costs 6.3 ms. Against the interpolation edge by edge, windows moved by under 1e-24 s, margins not
        at all and the error-rate estimate by 2e-12 decades (typical model, 17 lanes at three codes). The
-       logic bench fell from 436 to 133 CPU s and the training bench at tt from 537 to 245 (quiet
-       machine, by hand). The random draws now come a word clock at a time for every lane, so the weak
+       logic bench fell from 436 to 133 CPU s (by hand, machine half loaded), and the training bench at
+       tt took 245 CPU s by hand against 537 in the last whole CI run. The random draws now come a word clock at a time for every lane, so the weak
        lane case trains in 3444 word clocks instead of 3427.
    * - The minimum common window of 3 codes kept a weak lane with 30 ps of skew.
      - With the model that lane leaves a window of 5 codes, so keeping it was right, and the case did not
