@@ -67,6 +67,8 @@ class Link:
         self.seed = seed
         self.fits = {die: fit_log_delay(parameters.unit_codes[die], parameters.unit_delays_s[die],
                                         parameters.unit_log_slope[die]) for die in DIES}
+        self.characterised_s = {die: [math.exp(log_delay(self.fits[die], code)) for code in range(CODES)]
+                                for die in DIES}
         self.drift_factor = {die: 1.0 for die in DIES}
         self.lane_skew_s = [0.0] * LANES
         self.previous = np.zeros((LANES, 8), dtype=int)
@@ -89,7 +91,7 @@ class Link:
             raise ValueError(f"no die {die!r}")
         if not 0 <= code < CODES:
             raise ValueError(f"code {code} lies outside 0 to {CODES - 1}")
-        return math.exp(log_delay(self.fits[die], code)) * self.drift_factor[die]
+        return self.characterised_s[die][code] * self.drift_factor[die]
 
     def ring_half_period_s(self, die, code):
         return RING_UNITS * self.unit_delay_s(die, code) + self.parameters.ring_residual_s[die]

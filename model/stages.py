@@ -35,7 +35,7 @@ def prbs7_words(seed, frames):
 def frame_slots(words):
     """Pilot, D0..D7, precharge, for words along the last axis."""
     words = np.asarray(words)
-    if words.shape[-1:] != (8,) or not np.isin(words, (0, 1)).all():
+    if words.shape[-1:] != (8,) or not ((words == 0) | (words == 1)).all():
         raise ValueError(f"a word is eight bits of 0 or 1, not {words.tolist()!r}")
     shape = words.shape[:-1]
     return np.concatenate([np.ones(shape + (1,), dtype=int), words.astype(int), np.zeros(shape + (1,), dtype=int)],
@@ -174,9 +174,9 @@ def pad_waveform(starts_s, points, edge_times, directions, step):
     position = (edge_times[lane, edge] + step.start_s - starts_s[lane]) / GRID_S
     index = np.floor(position).astype(int)
     fraction = position - index
-    impulses = np.zeros((rows, points))
-    np.add.at(impulses, (lane, index), sign * (1 - fraction))
-    np.add.at(impulses, (lane, index + 1), sign * fraction)
+    flat = np.concatenate([lane * points + index, lane * points + index + 1])
+    weights = np.concatenate([sign * (1 - fraction), sign * fraction])
+    impulses = np.bincount(flat, weights, minlength=rows * points).reshape(rows, points)
     size = fast_length(points + 2)
     rise = np.fft.irfft(np.fft.rfft(impulses, size) * step.spectrum(size), size)
     return np.cumsum(rise[:, :points], axis=1)
