@@ -32,11 +32,15 @@ def chain_lines(die, supply, suffix, first, units):
     return lines
 
 
-def chain_deck(corner, codes, slowest_s, state, train_s=None):
+def chain_deck(corner, codes, slowest_s, state, train_s=None, stop_early=False, expected_s=None):
     """A short chain of real units on each die, fed through a source impedance, at one code a die.
 
     A lone rising and falling front go first. With train_s a train of TRAIN_FRONTS alternating fronts
-    follows, one every train_s, as the data drives the chains at the trimmed code."""
+    follows, one every train_s, as the data drives the chains at the trimmed code.
+
+    stop_early ends a run without a train once the falling front has left the last timed unit of both
+    dies. A train run ends early only with each die's expected unit delay (expected_s), because its
+    last unit also rests low between earlier fronts of the train."""
     hold = 1.3 * (CHAIN_UNITS - 1) * slowest_s
     rise, fall = 50e-12, 50e-12 + hold
     train = [fall + hold + index * train_s for index in range(TRAIN_FRONTS)] if train_s else []
@@ -51,7 +55,12 @@ def chain_deck(corner, codes, slowest_s, state, train_s=None):
             points += [(start, before), (start + EDGE_S, after)]
         lines += [f"Vin_{die} src_{die} 0 {pwl(points)}", f"Rin_{die} src_{die} in_{die} {SOURCE_OHM}"]
         lines += chain_lines(die, supply, suffix, f"in_{die}", CHAIN_UNITS)
-    lines += [f".tran 1p {stop:.4e} 0 1p", ".control", "run"]
+    lines += [f".tran 1p {stop:.4e} 0 1p", ".control"]
+    if stop_early and not train:
+        lines.append(last_front_stop(corner, fall))
+    elif train and expected_s and (after := train_stop_after(train[-1], train_s, expected_s)):
+        lines.append(last_front_stop(corner, after))
+    lines.append("run")
     for die, _, _ in DIES:
         half = half_supply(corner, die)
         for edge in (1, 2, *train_crossings(train_s)):
@@ -59,6 +68,30 @@ def chain_deck(corner, codes, slowest_s, state, train_s=None):
             lines.append(f"meas tran t{edge}b_{die} when v(u{CHAIN_UNITS - 2}_{die})={half} cross={edge}")
     lines += ["echo run_done", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def last_front_stop(corner, after_s):
+    """A breakpoint at the first time after after_s at which the last timed unit of each die is low.
+
+    The units invert and the input ends low, so u1 and u3 end low. The run up to the breakpoint is the
+    full run's own, so every crossing before it is the same."""
+    timed = CHAIN_UNITS - 2
+    conditions = [f"time gt {after_s:.4e}"]
+    for die, _, _ in DIES:
+        relation = "lt" if timed % 2 else "gt"
+        conditions.append(f"v(u{timed}_{die}) {relation} {half_supply(corner, die)}")
+    return "stop " + " ".join(f"when {condition}" for condition in conditions)
+
+
+def train_stop_after(last_s, train_s, expected_s):
+    """The time from which the last timed unit stays high until the train's last front reaches it.
+
+    The train's last two fronts reach that unit train_s apart, about CHAIN_UNITS - 1 units after they
+    leave the source, so the middle of that window is taken. Dies whose expected delays differ by over
+    an eighth of train_s share no such window, and get None (the full run)."""
+    if not expected_s or min(expected_s) <= 0 or max(expected_s) - min(expected_s) > train_s / 8:
+        return None
+    return last_s + (CHAIN_UNITS - 1) * sum(expected_s) / len(expected_s) - train_s / 2
 
 
 def train_crossings(train_s):
@@ -73,18 +106,22 @@ def mean_unit(found, die, crossings):
     return sum(found[f"t{edge}b_{die}"] - found[f"t{edge}a_{die}"] for edge in crossings) / spans / len(crossings)
 
 
-def unit_delays(corner, codes, slowest_s=250e-12):
+def unit_delays(corner, codes, slowest_s=250e-12, stop_early=False):
     """Each die's unit delay, the mean of a rising and a falling lone wave front over the middle units."""
     state = bias_state(corner, codes)
-    text = run_spice(corner, f"chain_{codes[0]}_{codes[1]}", chain_deck(corner, codes, slowest_s, state))
+    deck = chain_deck(corner, codes, slowest_s, state, stop_early=stop_early)
+    text = run_spice(corner, f"chain_{codes[0]}_{codes[1]}", deck)
     found = meas_values(text, [f"t{edge}{end}_{die}" for die, _, _ in DIES for edge in (1, 2) for end in "ab"])
     return [mean_unit(found, die, (1, 2)) for die, _, _ in DIES]
 
 
-def train_delays(corner, codes, slowest_s, train_s):
-    """Each die's unit delay for lone fronts and for a train of fronts train_s apart, as two lists."""
+def train_delays(corner, codes, slowest_s, train_s, expected_s=None):
+    """Each die's unit delay for lone fronts and for a train of fronts train_s apart, as two lists.
+
+    expected_s, each die's unit delay at its code as far as it is known, lets the run end early."""
     state = bias_state(corner, codes)
-    text = run_spice(corner, f"train_{codes[0]}_{codes[1]}", chain_deck(corner, codes, slowest_s, state, train_s))
+    deck = chain_deck(corner, codes, slowest_s, state, train_s, expected_s=expected_s)
+    text = run_spice(corner, f"train_{codes[0]}_{codes[1]}", deck)
     crossings = train_crossings(train_s)
     found = meas_values(text, [f"t{edge}{end}_{die}" for die, _, _ in DIES for edge in (1, 2, *crossings)
                                for end in "ab"])

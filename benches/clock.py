@@ -159,17 +159,17 @@ def ring_vectors(dies):
     return names
 
 
-def ring_deck(corner, codes, state, dies, stop_s, enable_s=0.0, start=None):
+def ring_deck(corner, codes, state, dies, stop_s, enable_s=0.0, start=None, halt=None):
     """Both decks hold the bias nodes at their own operating point through the circuit's operating point
     (.ic without uic), which converges where the bias block alone may not. The start deck enables the
     ring at enable_s.
     The running deck begins enabled from start, a state of the disabled ring, so that the timed fronts
-    follow no start-up wave."""
+    follow no start-up wave. halt, a stop line, can end the run early."""
     given = {f"rsup_{die}": die_supply(corner, die) for die, _, _ in dies} | (start or {})
     lines = [deck_head(corner, f"replica rings at codes {codes[0]} and {codes[1]}"), *bias_lines(codes),
              *initial_lines(corner, state), *(f".ic v({node})={value:.6g}" for node, value in sorted(given.items())),
-             *ring_lines(corner, dies, enable_s), f".tran 1p {stop_s:.4e} 0 {RING_STEP}", ".control", "run",
-             "set wr_singlescale", "set wr_vecnames"]
+             *ring_lines(corner, dies, enable_s), f".tran 1p {stop_s:.4e} 0 {RING_STEP}", ".control",
+             *([halt] if halt else []), "run", "set wr_singlescale", "set wr_vecnames"]
     for die, _, _ in dies:
         for index in range(1, RING_UNITS + 1):
             lines.append(f"let {die}_node{index} = v(xring_{die}.node{index})")
@@ -214,6 +214,21 @@ def running_start(corner, nodes, dies):
     return start
 
 
+def third_launch_stop(corner, start, dies, delay_s):
+    """A breakpoint once each ring's first node has made its third launch, which ring_timing needs.
+
+    The first node crosses about one unit after the start and then once every half period of about
+    RING_UNITS units. After an odd number of crossings it lies on the far side of its starting level,
+    so the breakpoint waits until midway between the second and third crossings and then for that."""
+    conditions = [f"time gt {(1 + 1.5 * RING_UNITS) * delay_s:.4e}"]
+    for die, _, _ in dies:
+        node, level = f"xring_{die}.node1", 0.5 * die_supply(corner, die)
+        if node not in start:
+            raise BenchError(f"the ring's start state holds no {node}")
+        conditions.append(f"v({node}) {'lt' if start[node] > level else 'gt'} {level:.4f}")
+    return "stop " + " ".join(f"when {condition}" for condition in conditions)
+
+
 def run_solved(corner, name, deck, from_zero=False):
     """KLU fails some operating points of these decks that the default sparse solver finds, so a run
     whose operating point fails is made again without KLU. Where from_zero allows, a last run skips the
@@ -230,8 +245,9 @@ def run_solved(corner, name, deck, from_zero=False):
                 raise
 
 
-def ring_off(corner, die, time, vectors):
-    """Supply current of a disabled ring; it must not toggle once settled, and must start when enabled.
+def ring_off(corner, die, time, vectors, enabled=True):
+    """Supply current of a disabled ring; it must not toggle once settled, and must start when enabled
+    where the run goes on past the enable.
 
     From zero (uic) the stages' tail nodes still charge through their boost devices in the quiet
     window, so the current read there lies above the static current."""
@@ -240,26 +256,32 @@ def ring_off(corner, die, time, vectors):
     out = vectors[f"{die}_out"]
     if len(edges(time[quiet], out[quiet], level)):
         raise BenchError(f"the {die} ring toggles with ring_en low")
-    if len(edges(time[time > ENABLE_S], out[time > ENABLE_S], level)) < 1:
+    if enabled and len(edges(time[time > ENABLE_S], out[time > ENABLE_S], level)) < 1:
         raise BenchError(f"the {die} ring did not start when ring_en rose")
     return float(np.mean(vectors[f"{die}_supply"][quiet]))
 
 
-def rings(corner, codes=None, delays=None):
-    """Each die's ring at its code nearest the unit interval, or at the codes given."""
+def rings(corner, codes=None, delays=None, timing_only=False):
+    """Each die's ring at its code nearest the unit interval, or at the codes given.
+
+    timing_only is for a caller that needs the running ring's timing alone. Its start run ends at the
+    enable, so the ring is not seen to start, and its running run ends at the third launch, so the
+    running supply current is taken over less time. Every timing figure stays the same."""
     if codes is None:
         codes, delays = choose_codes(corner, corner.ui_s)
     dies = DIES[:1] if dies_alike(corner) else DIES
     state = bias_state(corner, codes)
     round_trip = 1.15 * RING_UNITS * max(delays)
-    started = run_solved(corner, "ring_start",
-                         ring_deck(corner, codes, state, dies, ENABLE_S + 1.5 * round_trip, ENABLE_S), from_zero=True)
+    length = ENABLE_S if timing_only else ENABLE_S + 1.5 * round_trip
+    started = run_solved(corner, "ring_start", ring_deck(corner, codes, state, dies, length, ENABLE_S), from_zero=True)
     time, vectors = measure.read_wrdata(corner.folder / "ring_start.txt", ring_vectors(dies))
-    off = {die: ring_off(corner, die, time, vectors) for die, _, _ in dies}
+    off = {die: ring_off(corner, die, time, vectors, not timing_only) for die, _, _ in dies}
     nodes = snapshot(corner.folder / "ring_nodes.txt", ENABLE_S - 2 * EDGE_S, tuple(f"xring_{die}." for die, _, _ in dies))
 
     start = running_start(corner, nodes, dies)
-    run_solved(corner, "ring_running", ring_deck(corner, codes, state, dies, 2.2 * round_trip, start=start))
+    halt = third_launch_stop(corner, start, dies, max(delays)) if timing_only else None
+    deck = ring_deck(corner, codes, state, dies, 2.2 * round_trip, start=start, halt=halt)
+    run_solved(corner, "ring_running", deck)
     time, vectors = measure.read_wrdata(corner.folder / "ring_running.txt", ring_vectors(dies))
     figures = {}
     for (die, _, _), code, chain in zip(DIES, codes, delays):

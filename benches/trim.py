@@ -27,11 +27,16 @@ TARGET_S = 125e-12
 SETTLE_CODES = ((31, 32), (40, 41))
 SETTLE_CLOCKS = 16
 SETTLE_SHARE = 0.1
+# Steps of up to 50 ps resolve a settling time of 20 word clocks to 0.04 of a clock.
+SETTLE_STEP = "50p"
 LINE_OHM = 50
 START_S = 0.1e-9
 # The start-up wave must have left the transmit chain before its nodes serve as a guess; at ss 0 C
-# with the references still recovering from the start it leaves at about 1.9 ns.
+# with the references still recovering from the start it leaves at about 1.9 ns. Only the resting
+# levels at the end are kept, so the transmit run may take steps of up to 20 ps.
 GUESS_S = {"tx": 2.4e-9, "rx": 0.3e-9}
+GUESS_STEP = {"tx": "20p", "rx": "2p"}
+GUESS_ROWS = 20
 ALTERNATE = [0, 1, 0, 1, 0, 1, 0, 1]
 REFINE_LIMIT = 3
 PACKAGE = Path(__file__).resolve().parent.parent / "rtl/orpwaft_pkg.sv"
@@ -154,7 +159,7 @@ def serialiser_deck(corner, codes, state):
              (START_S + corner.frame_s / 2 + EDGE_S, 0)]
     stop = START_S + 11 * corner.ui_s
     guess = die_guess(corner, f"transmit_rest_{codes[0]}", serialiser_lines(corner, codes, "0"), state, "xtx.",
-                      GUESS_S["tx"])
+                      GUESS_S["tx"], GUESS_STEP["tx"])
     lines = [deck_head(corner, f"serialiser wave fronts at code {codes[0]}"), NEWTON_STEPS,
              *serialiser_lines(corner, codes, pwl(clock)),
              *initial_lines(corner, state), *guess, f".tran 1p {stop:.4e} 0 1p", ".control", "run",
@@ -166,14 +171,17 @@ def serialiser_deck(corner, codes, state):
     return "\n".join(lines)
 
 
-def die_guess(corner, name, circuit, state, prefix, length_s):
+def die_guess(corner, name, circuit, state, prefix, length_s, step):
     """Node voltages of one die at rest, from a short start from the bias state (uic), as .nodeset lines.
 
     The references move in such a start, but the die's logic and chain settle to their resting
     levels, which serve as the guess for the real run's operating point. Without it that point
-    can fail (the receive die's latches, the transmit die at ss 0 C)."""
+    can fail (the receive die's latches, the transmit die at ss 0 C). Only the last GUESS_ROWS
+    steps of the run are kept."""
+    kept = length_s - GUESS_ROWS * spice_seconds(step)
     lines = [deck_head(corner, name.replace("_", " ")), *circuit, *initial_lines(corner, state),
-             f".tran 2p {length_s:.4e} 0 2p uic", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+             f".tran 2p {length_s:.4e} {kept:.4e} {step} uic", ".control", "run", "set wr_singlescale",
+             "set wr_vecnames",
              f"wrdata {name}.txt all", "echo run_done", ".endc", ".end", ""]
     run_spice(corner, name, "\n".join(lines))
     rows = (corner.folder / f"{name}.txt").read_text().strip().split("\n")
@@ -189,6 +197,14 @@ def die_guess(corner, name, circuit, state, prefix, length_s):
     if len(guess) < 50:
         raise BenchError(f"{name}.txt holds {len(guess)} nodes under {prefix}")
     return [f".nodeset v({node})={value:.5g}" for node, value in sorted(guess.items())]
+
+
+def spice_seconds(value):
+    """A time in ngspice's notation (20p, 1.5n) in seconds."""
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?\d+)?)([fpnu]?)", value.strip().lower())
+    if not match:
+        raise BenchError(f"unreadable time {value!r}")
+    return float(match[1]) * {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "": 1.0}[match[2]]
 
 
 def deserialiser_lines(corner, codes, reset, line):
@@ -209,15 +225,33 @@ def deserialiser_deck(corner, codes, state):
     stop = start + 10 * corner.ui_s
     reset = [(0, level), (release, level), (release + EDGE_S, 0)]
     held = [*deserialiser_lines(corner, codes, str(level), "0"), f".ic v(rst)={level} v(rst_src)={level}"]
-    guess = die_guess(corner, f"receive_reset_{codes[1]}", held, state, "xrx.", GUESS_S["rx"])
+    guess = die_guess(corner, f"receive_reset_{codes[1]}", held, state, "xrx.", GUESS_S["rx"], GUESS_STEP["rx"])
     lines = [deck_head(corner, f"deserialiser chain at code {codes[1]}"), NEWTON_STEPS,
              *deserialiser_lines(corner, codes, pwl(reset), nrz(slots, start, corner.ui_s, EDGE_S, level)),
              *initial_lines(corner, state), f".ic v(rst)={level} v(rst_src)={level}", *guess,
-             f".tran 1p {stop:.4e} 0 1p", ".control", "run"]
+             f".tran 1p {stop:.4e} 0 1p", ".control",
+             last_node_stop(corner, guess, "xrx.xdes.node7", start), "run"]
     lines += [f"meas tran node{node} when v(xrx.xdes.node{node})={half_supply(corner, 'rx')} cross=1 td={start:.4e}"
               for node in range(1, 8)]
     lines += ["echo run_done", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def guess_value(guess, node):
+    """A node's voltage in .nodeset lines."""
+    for line in guess:
+        if match := re.fullmatch(rf"\.nodeset v\({re.escape(node)}\)=(\S+)", line.strip()):
+            return float(match[1])
+    raise BenchError(f"the die guess holds no {node}")
+
+
+def last_node_stop(corner, guess, node, start_s):
+    """A breakpoint once the last timed latch node has left its resting level after start_s.
+
+    The run up to the breakpoint is the full run's own, so the crossing it stops on is the same."""
+    half = half_supply(corner, "rx")
+    relation = "lt" if guess_value(guess, node) > float(half) else "gt"
+    return f"stop when time gt {start_s:.4e} when v({node}) {relation} {half}"
 
 
 def real_chain_delays(corner, codes):
@@ -256,7 +290,7 @@ def settle_deck(corner, before, after, table):
     supply_names = {die: supply for die, supply, _ in DIES}
     lines = [deck_head(corner, f"bias settling from code {before} to {after}"),
              *bias_lines([before, before], sources=step),
-             f".tran 10p {stop:.4e} 0 10p", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+             f".tran 10p {stop:.4e} 0 {SETTLE_STEP}", ".control", "run", "set wr_singlescale", "set wr_vecnames",
              f"wrdata {table} v(vrefn_tx) v(vrefp_tx) v(vrefn_rx) v(vrefp_rx)", "echo run_done", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -314,7 +348,7 @@ def die_sweeps(corner):
 
 
 def add_anchor(corner, anchors, code, slowest_s):
-    for (die, _, _), delay in zip(DIES, unit_delays(corner, [code, code], slowest_s)):
+    for (die, _, _), delay in zip(DIES, unit_delays(corner, [code, code], slowest_s, stop_early=True)):
         anchors[die][code] = delay
 
 
@@ -330,10 +364,12 @@ def refine(corner, drives, anchors):
     delay at its own nearest code. A new anchor can move the nearest code, so the run repeats."""
     trains = {die: {} for die, _, _ in DIES}
     for _ in range(REFINE_LIMIT + 1):
-        codes = [nearest_code(delay_maps(drives, anchors)[die], TARGET_S) for die, _, _ in DIES]
+        maps = delay_maps(drives, anchors)
+        codes = [nearest_code(maps[die], TARGET_S) for die, _, _ in DIES]
         if all(code in trains[die] for (die, _, _), code in zip(DIES, codes)):
             return codes, trains
-        lone, train = train_delays(corner, codes, 1.3 * TARGET_S, corner.ui_s)
+        expected = [maps[die][code] for (die, _, _), code in zip(DIES, codes)]
+        lone, train = train_delays(corner, codes, 1.3 * TARGET_S, corner.ui_s, expected)
         for index, (die, _, _) in enumerate(DIES):
             anchors[die][codes[index]] = lone[index]
             trains[die][codes[index]] = train[index]
@@ -365,6 +401,11 @@ def write_sweep(corner, sweep, anchors, delays):
                       f"{1e12 * anchor:.3f}" if anchor else ""]
         rows.append(",".join(cells))
     (corner.folder / "trim_sweep.csv").write_text("\n".join(rows) + "\n")
+
+
+def write_run_cpu(corner):
+    rows = ["run,cpu_s", *(f"{name},{spent:.2f}" for name, spent in corner.run_cpu_s.items())]
+    (corner.folder / "run_cpu.csv").write_text("\n".join(rows) + "\n")
 
 
 # ------------------------------------------------------------------------------
@@ -455,7 +496,8 @@ def trim(corner):
         figures[f"{die}_nearest_code"] = code
         figures[f"{die}_train_ratio"] = trains[die][code] / anchors[die][code]
 
-    ring = clock.rings(corner, nearest, [anchors[die][code] for (die, _, _), code in zip(DIES, nearest)])
+    ring = clock.rings(corner, nearest, [anchors[die][code] for (die, _, _), code in zip(DIES, nearest)],
+                       timing_only=True)
     halves = [1e-12 * ring[f"{die}_half_period_ps"] for die, _, _ in DIES]
     units = [delays[die][code] for (die, _, _), code in zip(DIES, nearest)]
     text = PACKAGE.read_text()
@@ -485,4 +527,5 @@ def trim(corner):
     figures["settle_clocks"], figures["settle_residual_pct"] = settling(corner, sweep)
     spent["settle_cpu_s"] = corner.cpu_s - sum(spent.values())
     figures |= worse_die(found)
+    write_run_cpu(corner)
     return figures | spent
