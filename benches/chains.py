@@ -15,6 +15,10 @@ SEARCH_STEPS = 8
 TRAIN_FRONTS = 6
 TRAIN_TIMED  = 4          # even, so rising and falling fronts weigh alike
 
+# ngspice's "stop when time" sets a breakpoint at that time, which moves every later step. Stop
+# lines compare this 1 V/s ramp instead, so a run keeps the full run's steps up to its stop.
+STOP_RAMP = "Vstop_ramp stop_ramp 0 PWL(0 0 1 1)"
+
 
 def chain_lines(die, supply, suffix, first, units):
     """Live units loaded as in the serialiser and deserialiser: the next mux, a tap on the output and
@@ -55,12 +59,13 @@ def chain_deck(corner, codes, slowest_s, state, train_s=None, stop_early=False, 
             points += [(start, before), (start + EDGE_S, after)]
         lines += [f"Vin_{die} src_{die} 0 {pwl(points)}", f"Rin_{die} src_{die} in_{die} {SOURCE_OHM}"]
         lines += chain_lines(die, supply, suffix, f"in_{die}", CHAIN_UNITS)
-    lines += [f".tran 1p {stop:.4e} 0 1p", ".control"]
+    halt = None
     if stop_early and not train:
-        lines.append(last_front_stop(corner, fall))
+        halt = last_front_stop(corner, fall)
     elif train and expected_s and (after := train_stop_after(train[-1], train_s, expected_s)):
-        lines.append(last_front_stop(corner, after))
-    lines.append("run")
+        halt = last_front_stop(corner, after)
+    lines += [*([STOP_RAMP] if halt else []), f".tran 1p {stop:.4e} 0 1p", ".control", *([halt] if halt else []),
+              "run"]
     for die, _, _ in DIES:
         half = half_supply(corner, die)
         for edge in (1, 2, *train_crossings(train_s)):
@@ -76,11 +81,14 @@ def last_front_stop(corner, after_s):
     The units invert and the input ends low, so u1 and u3 end low. The run up to the breakpoint is the
     full run's own, so every crossing before it is the same."""
     timed = CHAIN_UNITS - 2
-    conditions = [f"time gt {after_s:.4e}"]
-    for die, _, _ in DIES:
-        relation = "lt" if timed % 2 else "gt"
-        conditions.append(f"v(u{timed}_{die}) {relation} {half_supply(corner, die)}")
-    return "stop " + " ".join(f"when {condition}" for condition in conditions)
+    relation = "lt" if timed % 2 else "gt"
+    return stop_line(after_s, [f"v(u{timed}_{die}) {relation} {half_supply(corner, die)}" for die, _, _ in DIES])
+
+
+def stop_line(after_s, conditions):
+    """An ngspice breakpoint at the first step after after_s at which every condition holds; the deck
+    must hold STOP_RAMP."""
+    return "stop " + " ".join(f"when {condition}" for condition in [f"v(stop_ramp) gt {after_s:.4e}", *conditions])
 
 
 def train_stop_after(last_s, train_s, expected_s):

@@ -7,7 +7,7 @@ import re
 import numpy as np
 
 import measure
-from chains import choose_codes
+from chains import STOP_RAMP, choose_codes, stop_line
 from lane import NEIGHBOUR_OHM, Stimulus
 from simulation import (DIES, EDGE_S, SOURCE_OHM, BenchError, bias_lines, bias_state, deck_head, initial_lines,
                         nrz, prepare, pwl, run_spice)
@@ -168,8 +168,9 @@ def ring_deck(corner, codes, state, dies, stop_s, enable_s=0.0, start=None, halt
     given = {f"rsup_{die}": die_supply(corner, die) for die, _, _ in dies} | (start or {})
     lines = [deck_head(corner, f"replica rings at codes {codes[0]} and {codes[1]}"), *bias_lines(codes),
              *initial_lines(corner, state), *(f".ic v({node})={value:.6g}" for node, value in sorted(given.items())),
-             *ring_lines(corner, dies, enable_s), f".tran 1p {stop_s:.4e} 0 {RING_STEP}", ".control",
-             *([halt] if halt else []), "run", "set wr_singlescale", "set wr_vecnames"]
+             *ring_lines(corner, dies, enable_s), *([STOP_RAMP] if halt else []),
+             f".tran 1p {stop_s:.4e} 0 {RING_STEP}", ".control", *([halt] if halt else []), "run",
+             "set wr_singlescale", "set wr_vecnames"]
     for die, _, _ in dies:
         for index in range(1, RING_UNITS + 1):
             lines.append(f"let {die}_node{index} = v(xring_{die}.node{index})")
@@ -220,13 +221,13 @@ def third_launch_stop(corner, start, dies, delay_s):
     The first node crosses about one unit after the start and then once every half period of about
     RING_UNITS units. After an odd number of crossings it lies on the far side of its starting level,
     so the breakpoint waits until midway between the second and third crossings and then for that."""
-    conditions = [f"time gt {(1 + 1.5 * RING_UNITS) * delay_s:.4e}"]
+    conditions = []
     for die, _, _ in dies:
         node, level = f"xring_{die}.node1", 0.5 * die_supply(corner, die)
         if node not in start:
             raise BenchError(f"the ring's start state holds no {node}")
         conditions.append(f"v({node}) {'lt' if start[node] > level else 'gt'} {level:.4f}")
-    return "stop " + " ".join(f"when {condition}" for condition in conditions)
+    return stop_line((1 + 1.5 * RING_UNITS) * delay_s, conditions)
 
 
 def run_solved(corner, name, deck, from_zero=False):

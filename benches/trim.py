@@ -16,7 +16,7 @@ import numpy as np
 import clock
 import logic
 import measure
-from chains import step_at, sweep_figures, train_delays, unit_delays
+from chains import STOP_RAMP, step_at, stop_line, sweep_figures, train_delays, unit_delays
 from model import Parameters
 from simulation import (CODE_BITS, DIES, EDGE_S, SOURCE_OHM, BenchError, bias_lines, bias_state, child_cpu, deck_head,
                         half_supply, initial_lines, meas_values, nrz, prepare, pwl, run_spice)
@@ -32,8 +32,8 @@ SETTLE_STEP = "50p"
 LINE_OHM = 50
 START_S = 0.1e-9
 # The start-up wave must have left the transmit chain before its nodes serve as a guess; at ss 0 C
-# with the references still recovering from the start it leaves at about 1.9 ns. Only the resting
-# levels at the end are kept, so the transmit run may take steps of up to 20 ps.
+# with the references still recovering from the start it left at about 1.9 ns. Only the resting
+# levels at the end are kept, so the transmit start may take steps of up to 20 ps.
 GUESS_S = {"tx": 2.4e-9, "rx": 0.3e-9}
 GUESS_STEP = {"tx": "20p", "rx": "2p"}
 GUESS_ROWS = 20
@@ -141,9 +141,9 @@ def front_spacing(times):
 # Real chains at the chosen code
 # ------------------------------------------------------------------------------
 
-def serialiser_lines(corner, codes, clock):
+def serialiser_lines(corner, clock):
     level = corner.vdd
-    return [*bias_lines(codes), f"Vwclk wclk_src 0 {clock}", f"Rwclk wclk_src wclk {SOURCE_OHM}",
+    return [f"Vwclk wclk_src 0 {clock}", f"Rwclk wclk_src wclk {SOURCE_OHM}",
             *(f"Vd{bit} dsrc{bit} 0 {level * value}\nRd{bit} dsrc{bit} d{bit} {SOURCE_OHM}"
               for bit, value in enumerate(ALTERNATE)),
             "Xtx d0 d1 d2 d3 d4 d5 d6 d7 wclk vrefn_tx vrefp_tx v_tx vdd_tx 0 tx_die",
@@ -158,10 +158,10 @@ def serialiser_deck(corner, codes, state):
     clock = [(0, 0), (START_S, 0), (START_S + EDGE_S, level), (START_S + corner.frame_s / 2, level),
              (START_S + corner.frame_s / 2 + EDGE_S, 0)]
     stop = START_S + 11 * corner.ui_s
-    guess = die_guess(corner, f"transmit_rest_{codes[0]}", serialiser_lines(corner, codes, "0"), state, "xtx.",
+    guess = die_guess(corner, f"transmit_rest_{codes[0]}", serialiser_lines(corner, "0"), state, "xtx.",
                       GUESS_S["tx"], GUESS_STEP["tx"])
-    lines = [deck_head(corner, f"serialiser wave fronts at code {codes[0]}"), NEWTON_STEPS,
-             *serialiser_lines(corner, codes, pwl(clock)),
+    lines = [deck_head(corner, f"serialiser wave fronts at code {codes[0]}"), NEWTON_STEPS, *bias_lines(codes),
+             *serialiser_lines(corner, pwl(clock)),
              *initial_lines(corner, state), *guess, f".tran 1p {stop:.4e} 0 1p", ".control", "run",
              f"meas tran front0 when v(xtx.sout)={half_supply(corner, 'tx')} rise=1 td={START_S:.4e}",
              "let after = front0 + 1e-12"]
@@ -172,17 +172,24 @@ def serialiser_deck(corner, codes, state):
 
 
 def die_guess(corner, name, circuit, state, prefix, length_s, step):
-    """Node voltages of one die at rest, from a short start from the bias state (uic), as .nodeset lines.
+    """Node voltages of one die at rest, from a short start (uic) of the circuit without its bias
+    blocks, as .nodeset lines.
 
-    The references move in such a start, but the die's logic and chain settle to their resting
-    levels, which serve as the guess for the real run's operating point. Without it that point
-    can fail (the receive die's latches, the transmit die at ss 0 C). Only the last GUESS_ROWS
-    steps of the run are kept."""
+    The die's logic and chain settle to their resting levels, which serve as the guess for the real
+    run's operating point. Without it that point can fail (the receive die's latches, the transmit
+    die at ss 0 C). Ideal sources hold the references at the bias state, because the bias loop
+    limits the step of such a start and at 20 ps steps stops it (timestep too small). Only the
+    last GUESS_ROWS steps of the run are kept."""
+    held = {node: value for node, value in state.items() if node.startswith(("vrefn_", "vrefp_"))}
+    if len(held) != 2 * len(DIES):
+        raise BenchError(f"the bias state holds {len(held)} references")
+    supplies = {"vdd_tx": corner.vdd, "vdd_rx": corner.param("vdd_rx")}
     kept = length_s - GUESS_ROWS * spice_seconds(step)
-    lines = [deck_head(corner, name.replace("_", " ")), *circuit, *initial_lines(corner, state),
+    lines = [deck_head(corner, name.replace("_", " ")), *circuit,
+             *(f"Vheld_{node} {node} 0 {value:.6g}" for node, value in sorted(held.items())),
+             *(f".ic v({node})={value:.6g}" for node, value in sorted((supplies | held).items())),
              f".tran 2p {length_s:.4e} {kept:.4e} {step} uic", ".control", "run", "set wr_singlescale",
-             "set wr_vecnames",
-             f"wrdata {name}.txt all", "echo run_done", ".endc", ".end", ""]
+             "set wr_vecnames", f"wrdata {name}.txt all", "echo run_done", ".endc", ".end", ""]
     run_spice(corner, name, "\n".join(lines))
     rows = (corner.folder / f"{name}.txt").read_text().strip().split("\n")
     header, last = rows[0].split(), rows[-1].split()
@@ -207,8 +214,8 @@ def spice_seconds(value):
     return float(match[1]) * {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "": 1.0}[match[2]]
 
 
-def deserialiser_lines(corner, codes, reset, line):
-    return [*bias_lines(codes), f"Vrst rst_src 0 {reset}", f"Rrst rst_src rst {SOURCE_OHM}",
+def deserialiser_lines(reset, line):
+    return [f"Vrst rst_src 0 {reset}", f"Rrst rst_src rst {SOURCE_OHM}",
             f"Vline line_src 0 {line}", f"Rline line_src v_rx {LINE_OHM}",
             "Xrx v_rx rst vrefn_rx vrefp_rx q0 q1 q2 q3 q4 q5 q6 q7 strobe vdd_rx 0 rx_die_rx"]
 
@@ -224,13 +231,12 @@ def deserialiser_deck(corner, codes, state):
     slots = [1, *ALTERNATE, 0]
     stop = start + 10 * corner.ui_s
     reset = [(0, level), (release, level), (release + EDGE_S, 0)]
-    held = [*deserialiser_lines(corner, codes, str(level), "0"), f".ic v(rst)={level} v(rst_src)={level}"]
+    held = [*deserialiser_lines(str(level), "0"), f".ic v(rst)={level} v(rst_src)={level}"]
     guess = die_guess(corner, f"receive_reset_{codes[1]}", held, state, "xrx.", GUESS_S["rx"], GUESS_STEP["rx"])
-    lines = [deck_head(corner, f"deserialiser chain at code {codes[1]}"), NEWTON_STEPS,
-             *deserialiser_lines(corner, codes, pwl(reset), nrz(slots, start, corner.ui_s, EDGE_S, level)),
-             *initial_lines(corner, state), f".ic v(rst)={level} v(rst_src)={level}", *guess,
-             f".tran 1p {stop:.4e} 0 1p", ".control",
-             last_node_stop(corner, guess, "xrx.xdes.node7", start), "run"]
+    lines = [deck_head(corner, f"deserialiser chain at code {codes[1]}"), NEWTON_STEPS, *bias_lines(codes),
+             *deserialiser_lines(pwl(reset), nrz(slots, start, corner.ui_s, EDGE_S, level)),
+             *initial_lines(corner, state), f".ic v(rst)={level} v(rst_src)={level}", *guess, STOP_RAMP,
+             f".tran 1p {stop:.4e} 0 1p", ".control", last_node_stop(corner, guess, "xrx.xdes.node7", start), "run"]
     lines += [f"meas tran node{node} when v(xrx.xdes.node{node})={half_supply(corner, 'rx')} cross=1 td={start:.4e}"
               for node in range(1, 8)]
     lines += ["echo run_done", ".endc", ".end", ""]
@@ -240,7 +246,7 @@ def deserialiser_deck(corner, codes, state):
 def guess_value(guess, node):
     """A node's voltage in .nodeset lines."""
     for line in guess:
-        if match := re.fullmatch(rf"\.nodeset v\({re.escape(node)}\)=(\S+)", line.strip()):
+        if match := re.fullmatch(rf"\.nodeset v\({re.escape(node)}\)=([-+0-9.eE]+)", line.strip()):
             return float(match[1])
     raise BenchError(f"the die guess holds no {node}")
 
@@ -251,7 +257,7 @@ def last_node_stop(corner, guess, node, start_s):
     The run up to the breakpoint is the full run's own, so the crossing it stops on is the same."""
     half = half_supply(corner, "rx")
     relation = "lt" if guess_value(guess, node) > float(half) else "gt"
-    return f"stop when time gt {start_s:.4e} when v({node}) {relation} {half}"
+    return stop_line(start_s, [f"v({node}) {relation} {half}"])
 
 
 def real_chain_delays(corner, codes):

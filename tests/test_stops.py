@@ -1,0 +1,173 @@
+# ==============================================================================
+# test_stops.py    Early ends of the trim bench's transient runs
+# ==============================================================================
+
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import chains
+import clock
+import simulation
+import trim
+
+STEP = 0.5e-12
+HIGH = {"tx": 0.7, "rx": 0.665}
+
+
+def corner():
+    return simulation.Corner("x", HIGH["tx"], 25, {"vdd_rx": HIGH["rx"]}, Path("header.spice"),
+                             Path("cells.spice"), Path("."))
+
+
+def toggling(time, toggles, high, start_high=False):
+    """A square wave that toggles at the given times."""
+    flips = np.searchsorted(np.sort(toggles), time, side="right")
+    return np.where((flips % 2 == 1) != start_high, high, 0.0)
+
+
+def first_stop(line, time, waves):
+    """The first sample at which every condition of an ngspice stop line holds, or None."""
+    relations = {"gt": np.greater, "lt": np.less}
+    words = line.split()
+    if words[0] != "stop" or len(words) % 4 != 1:
+        raise ValueError(f"not a stop line: {line}")
+    met = np.ones_like(time, dtype=bool)
+    for index in range(1, len(words), 4):
+        when, name, relation, value = words[index:index + 4]
+        assert when == "when"
+        vector = time if name == "v(stop_ramp)" else waves[re.fullmatch(r"v\((.+)\)", name)[1]]
+        met &= relations[relation](vector, float(value))
+    found = np.nonzero(met)[0]
+    return float(time[found[0]]) if len(found) else None
+
+
+# ------------------------------------------------------------------------------
+# Unit chains
+# ------------------------------------------------------------------------------
+
+def chain_u3(time, launches, unit, high):
+    """The third timed unit's output (u3) for fronts launched at the chain input; it rests low."""
+    return toggling(time, [launch + (chains.CHAIN_UNITS - 1) * unit for launch in launches], high)
+
+
+@pytest.mark.parametrize("units", [(125e-12, 131e-12), (131e-12, 125e-12)])
+def test_lone_front_stop_waits_for_the_slower_die(units):
+    rise, fall = 50e-12, 700e-12
+    time = np.arange(0, 2e-9, STEP)
+    waves = {f"u3_{die}": chain_u3(time, [rise, fall], unit, HIGH[die]) for die, unit in zip(("tx", "rx"), units)}
+    line = chains.last_front_stop(corner(), fall)
+    assert "v(u3_rx) lt 0.3325" in line
+    assert first_stop(line, time, waves) == pytest.approx(fall + 4 * max(units), abs=2 * STEP)
+
+
+@pytest.mark.parametrize("unit", [112e-12, 125e-12, 138e-12])
+def test_train_stop_comes_just_after_the_last_front(unit):
+    train_s = 125e-12
+    launches = [50e-12, 700e-12, *(1.4e-9 + index * train_s for index in range(chains.TRAIN_FRONTS))]
+    time = np.arange(0, 4e-9, STEP)
+    waves = {f"u3_{die}": chain_u3(time, launches, unit, HIGH[die]) for die in ("tx", "rx")}
+    after = chains.train_stop_after(launches[-1], train_s, [unit + 1e-12, unit - 1e-12])
+    stop = first_stop(chains.last_front_stop(corner(), after), time, waves)
+    assert stop == pytest.approx(launches[-1] + 4 * unit, abs=2 * STEP)
+
+
+def test_train_stop_after_the_train_alone_would_come_a_front_early():
+    train_s, unit = 125e-12, 125e-12
+    launches = [50e-12, 700e-12, *(1.4e-9 + index * train_s for index in range(chains.TRAIN_FRONTS))]
+    time = np.arange(0, 4e-9, STEP)
+    waves = {f"u3_{die}": chain_u3(time, launches, unit, HIGH[die]) for die in ("tx", "rx")}
+    stop = first_stop(chains.last_front_stop(corner(), launches[-1]), time, waves)
+    assert stop < launches[-1] + 4 * unit - train_s / 2
+
+
+def test_train_stop_after_in_both_orders_and_refused():
+    after = chains.train_stop_after(2e-9, 125e-12, [124e-12, 126e-12])
+    assert after == pytest.approx(2e-9 + 4 * 125e-12 - 62.5e-12)
+    assert chains.train_stop_after(2e-9, 125e-12, [126e-12, 124e-12]) == pytest.approx(after)
+    assert chains.train_stop_after(2e-9, 125e-12, [110e-12, 140e-12]) is None
+    assert chains.train_stop_after(2e-9, 125e-12, []) is None
+    assert chains.train_stop_after(2e-9, 125e-12, None) is None
+    assert chains.train_stop_after(2e-9, 125e-12, [0.0, 0.0]) is None
+
+
+# ------------------------------------------------------------------------------
+# Deserialiser
+# ------------------------------------------------------------------------------
+
+GUESS = [".nodeset v(xrx.xdes.node6)=0.0020", ".nodeset v(xrx.xdes.node7)=0.6650"]
+
+
+def test_guess_value_reads_its_node_only():
+    assert trim.guess_value(GUESS, "xrx.xdes.node7") == pytest.approx(0.665)
+    assert trim.guess_value(GUESS, "xrx.xdes.node6") == pytest.approx(0.002)
+    with pytest.raises(simulation.BenchError):
+        trim.guess_value(GUESS, "xrx.xdes.node8")
+    with pytest.raises(simulation.BenchError):
+        trim.guess_value([".nodeset v(xrx.xdes.node7)=high"], "xrx.xdes.node7")
+
+
+@pytest.mark.parametrize("rests_high", [True, False])
+def test_last_node_stop_follows_the_resting_level(rests_high):
+    start, crossing = 250e-12, 1.14e-9
+    time = np.arange(0, 1.5e-9, STEP)
+    level = HIGH["rx"] if rests_high else 0.002
+    guess = [f".nodeset v(xrx.xdes.node7)={level}"]
+    wave = toggling(time, [100e-12, 120e-12, crossing], HIGH["rx"], start_high=rests_high)
+    line = trim.last_node_stop(corner(), guess, "xrx.xdes.node7", start)
+    assert first_stop(line, time, {"xrx.xdes.node7": wave}) == pytest.approx(crossing, abs=2 * STEP)
+
+
+# ------------------------------------------------------------------------------
+# Replica ring
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("start_high", [True, False])
+def test_third_launch_stop_follows_the_third_crossing(start_high):
+    unit, half = 125e-12, 1.26e-9
+    crossings = [unit + index * half for index in range(4)]
+    time = np.arange(0, 5e-9, STEP)
+    wave = toggling(time, crossings, HIGH["tx"], start_high=start_high)
+    line = clock.third_launch_stop(corner(), {"xring_tx.node1": HIGH["tx"] if start_high else 0.0},
+                                   clock.DIES[:1], unit)
+    assert first_stop(line, time, {"xring_tx.node1": wave}) == pytest.approx(crossings[2], abs=2 * STEP)
+
+
+def test_third_launch_stop_needs_each_ring():
+    with pytest.raises(simulation.BenchError):
+        clock.third_launch_stop(corner(), {"xring_tx.node1": 0.0}, clock.DIES, 125e-12)
+
+
+# ------------------------------------------------------------------------------
+# Die guess
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, seconds", [("20p", 20e-12), ("2P", 2e-12), ("1.5n", 1.5e-9), ("3e-12", 3e-12)])
+def test_spice_seconds(text, seconds):
+    assert trim.spice_seconds(text) == pytest.approx(seconds)
+
+
+@pytest.mark.parametrize("text", ["", "p", "20 ps", "twenty"])
+def test_spice_seconds_refuses_garbled_times(text):
+    with pytest.raises(simulation.BenchError):
+        trim.spice_seconds(text)
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+STATE = {"vrefn_tx": 0.34, "vrefp_tx": 0.35, "vrefn_rx": 0.34, "vrefp_rx": 0.35}
+
+
+@pytest.mark.parametrize("stop_early, train_s, expected, stops", [
+    (False, None, None, False), (True, None, None, True), (False, 125e-12, None, False),
+    (False, 125e-12, [125e-12, 126e-12], True), (False, 125e-12, [110e-12, 140e-12], False)])
+def test_chain_deck_carries_the_ramp_with_its_stop_line(stop_early, train_s, expected, stops):
+    deck = chains.chain_deck(corner(), [34, 34], 160e-12, STATE, train_s, stop_early, expected)
+    lines = deck.split("\n")
+    assert (chains.STOP_RAMP in lines) == stops
+    assert sum(line.startswith("stop when v(stop_ramp) gt ") for line in lines) == int(stops)
+    assert not any(line.startswith("stop when time") for line in lines)
