@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 
 from simulation import (CODE_BITS, DIES, EDGE_S, SOURCE_OHM, BenchError, bias_lines, bias_state, deck_head,
                         guess_lines, half_supply, meas_values, pwl, run_spice)
@@ -36,7 +37,30 @@ def chain_lines(die, supply, suffix, first, units):
     return lines
 
 
-def chain_deck(corner, codes, slowest_s, state, train_s=None, stop_early=False, expected_s=None):
+def die_lines(lines, dies):
+    """The deck lines of the given dies: those whose first word, or whose .nodeset nodes before their
+    first dot, end in the name of another die are left out."""
+    others = tuple(f"_{die}" for die, _, _ in DIES if die not in [name for name, _, _ in dies])
+    kept = []
+    for line in lines:
+        words = line.lower().split()
+        if not words:
+            continue
+        owners = [words[0]]
+        if words[0] == ".nodeset":
+            owners = [re.fullmatch(r"v\(([^.)]+)[^)]*\)=\S+", word) for word in words[1:]]
+            if not owners or not all(owners):
+                raise BenchError(f"unreadable .nodeset line: {line}")
+            owners = [match[1] for match in owners]
+        left_out = [owner.endswith(others) for owner in owners] if others else [False]
+        if any(left_out) != all(left_out):
+            raise BenchError(f"a .nodeset line sets nodes of more than one die: {line}")
+        if not left_out[0]:
+            kept.append(line)
+    return kept
+
+
+def chain_deck(corner, codes, slowest_s, state, train_s=None, stop_early=False, expected_s=None, dies=DIES):
     """A short chain of real units on each die, fed through a source impedance, at one code a die.
 
     A lone rising and falling front go first. With train_s a train of TRAIN_FRONTS alternating fronts
@@ -44,14 +68,14 @@ def chain_deck(corner, codes, slowest_s, state, train_s=None, stop_early=False, 
 
     stop_early ends a run without a train once the falling front has left the last timed unit of both
     dies. A train run ends early only with each die's expected unit delay (expected_s), because its
-    last unit also rests low between earlier fronts of the train."""
+    last unit also rests low between earlier fronts of the train. dies can leave a die out."""
     hold = 1.3 * (CHAIN_UNITS - 1) * slowest_s
     rise, fall = 50e-12, 50e-12 + hold
     train = [fall + hold + index * train_s for index in range(TRAIN_FRONTS)] if train_s else []
     stop = (train[-1] if train else fall) + hold
-    lines = [deck_head(corner, f"unit chains at codes {codes[0]} and {codes[1]}"), *bias_lines(codes),
-             *guess_lines(state)]
-    for die, supply, suffix in DIES:
+    lines = [deck_head(corner, f"unit chains at codes {codes[0]} and {codes[1]}"),
+             *die_lines([*bias_lines(codes), *guess_lines(state)], dies)]
+    for die, supply, suffix in dies:
         level = corner.vdd if die == "tx" else corner.param("vdd_rx")
         points = [(0, 0), (rise, 0), (rise + EDGE_S, level), (fall, level), (fall + EDGE_S, 0)]
         for index, start in enumerate(train):
@@ -61,12 +85,12 @@ def chain_deck(corner, codes, slowest_s, state, train_s=None, stop_early=False, 
         lines += chain_lines(die, supply, suffix, f"in_{die}", CHAIN_UNITS)
     halt = None
     if stop_early and not train:
-        halt = last_front_stop(corner, fall)
+        halt = last_front_stop(corner, fall, dies)
     elif train and expected_s and (after := train_stop_after(train[-1], train_s, expected_s)):
-        halt = last_front_stop(corner, after)
+        halt = last_front_stop(corner, after, dies)
     lines += [*([STOP_RAMP] if halt else []), f".tran 1p {stop:.4e} 0 1p", ".control", *([halt] if halt else []),
               "run"]
-    for die, _, _ in DIES:
+    for die, _, _ in dies:
         half = half_supply(corner, die)
         for edge in (1, 2, *train_crossings(train_s)):
             lines.append(f"meas tran t{edge}a_{die} when v(u1_{die})={half} cross={edge}")
@@ -75,14 +99,14 @@ def chain_deck(corner, codes, slowest_s, state, train_s=None, stop_early=False, 
     return "\n".join(lines)
 
 
-def last_front_stop(corner, after_s):
+def last_front_stop(corner, after_s, dies=DIES):
     """A breakpoint at the first time after after_s at which the last timed unit of each die is low.
 
     The units invert and the input ends low, so u1 and u3 end low. The run up to the breakpoint is the
     full run's own, so every crossing before it is the same."""
     timed = CHAIN_UNITS - 2
     relation = "lt" if timed % 2 else "gt"
-    return stop_line(after_s, [f"v(u{timed}_{die}) {relation} {half_supply(corner, die)}" for die, _, _ in DIES])
+    return stop_line(after_s, [f"v(u{timed}_{die}) {relation} {half_supply(corner, die)}" for die, _, _ in dies])
 
 
 def stop_line(after_s, conditions):
@@ -114,13 +138,19 @@ def mean_unit(found, die, crossings):
     return sum(found[f"t{edge}b_{die}"] - found[f"t{edge}a_{die}"] for edge in crossings) / spans / len(crossings)
 
 
-def unit_delays(corner, codes, slowest_s=250e-12, stop_early=False):
-    """Each die's unit delay, the mean of a rising and a falling lone wave front over the middle units."""
+def unit_delays(corner, codes, slowest_s=250e-12, stop_early=False, shared=False):
+    """Each die's unit delay, the mean of a rising and a falling lone wave front over the middle units.
+
+    shared, for dies alike at one code, runs the transmit die's chain alone and gives its delay to both."""
+    if shared and codes[0] != codes[1]:
+        raise BenchError(f"dies at codes {codes[0]} and {codes[1]} can't share a chain")
+    dies = DIES[:1] if shared else DIES
     state = bias_state(corner, codes)
-    deck = chain_deck(corner, codes, slowest_s, state, stop_early=stop_early)
+    deck = chain_deck(corner, codes, slowest_s, state, stop_early=stop_early, dies=dies)
     text = run_spice(corner, f"chain_{codes[0]}_{codes[1]}", deck)
-    found = meas_values(text, [f"t{edge}{end}_{die}" for die, _, _ in DIES for edge in (1, 2) for end in "ab"])
-    return [mean_unit(found, die, (1, 2)) for die, _, _ in DIES]
+    found = meas_values(text, [f"t{edge}{end}_{die}" for die, _, _ in dies for edge in (1, 2) for end in "ab"])
+    delays = [mean_unit(found, die, (1, 2)) for die, _, _ in dies]
+    return delays * len(DIES) if shared else delays
 
 
 def train_delays(corner, codes, slowest_s, train_s, expected_s=None):

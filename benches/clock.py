@@ -18,6 +18,7 @@ COUNTER_FF   = 5          # the counter's first flop and its wire
 ENABLE_S     = 1.2e-9
 QUIET_S      = 0.9e-9
 RING_STEP    = "2p"
+QUIET_STEP   = "20p"      # the disabled ring moves by nanovolts
 
 # clock lane
 CLOCK_START_S = 0.2e-9
@@ -159,7 +160,7 @@ def ring_vectors(dies):
     return names
 
 
-def ring_deck(corner, codes, state, dies, stop_s, enable_s=0.0, start=None, halt=None):
+def ring_deck(corner, codes, state, dies, stop_s, enable_s=0.0, start=None, halt=None, step=RING_STEP):
     """Both decks hold the bias nodes at their own operating point through the circuit's operating point
     (.ic without uic), which converges where the bias block alone may not. The start deck enables the
     ring at enable_s.
@@ -169,7 +170,7 @@ def ring_deck(corner, codes, state, dies, stop_s, enable_s=0.0, start=None, halt
     lines = [deck_head(corner, f"replica rings at codes {codes[0]} and {codes[1]}"), *bias_lines(codes),
              *initial_lines(corner, state), *(f".ic v({node})={value:.6g}" for node, value in sorted(given.items())),
              *ring_lines(corner, dies, enable_s), *([STOP_RAMP] if halt else []),
-             f".tran 1p {stop_s:.4e} 0 {RING_STEP}", ".control", *([halt] if halt else []), "run",
+             f".tran 1p {stop_s:.4e} 0 {step}", ".control", *([halt] if halt else []), "run",
              "set wr_singlescale", "set wr_vecnames"]
     for die, _, _ in dies:
         for index in range(1, RING_UNITS + 1):
@@ -266,15 +267,16 @@ def rings(corner, codes=None, delays=None, timing_only=False):
     """Each die's ring at its code nearest the unit interval, or at the codes given.
 
     timing_only is for a caller that needs the running ring's timing alone. Its start run ends at the
-    enable, so the ring is not seen to start, and its running run ends at the third launch, so the
-    running supply current is taken over less time. Every timing figure stays the same."""
+    enable, so the ring is not seen to start, and takes steps of up to QUIET_STEP. Its running run
+    ends at the third launch, so the running supply current is taken over less time."""
     if codes is None:
         codes, delays = choose_codes(corner, corner.ui_s)
     dies = DIES[:1] if dies_alike(corner) else DIES
     state = bias_state(corner, codes)
     round_trip = 1.15 * RING_UNITS * max(delays)
-    length = ENABLE_S if timing_only else ENABLE_S + 1.5 * round_trip
-    started = run_solved(corner, "ring_start", ring_deck(corner, codes, state, dies, length, ENABLE_S), from_zero=True)
+    length, step = (ENABLE_S, QUIET_STEP) if timing_only else (ENABLE_S + 1.5 * round_trip, RING_STEP)
+    deck = ring_deck(corner, codes, state, dies, length, ENABLE_S, step=step)
+    started = run_solved(corner, "ring_start", deck, from_zero=True)
     time, vectors = measure.read_wrdata(corner.folder / "ring_start.txt", ring_vectors(dies))
     off = {die: ring_off(corner, die, time, vectors, not timing_only) for die, _, _ in dies}
     nodes = snapshot(corner.folder / "ring_nodes.txt", ENABLE_S - 2 * EDGE_S, tuple(f"xring_{die}." for die, _, _ in dies))

@@ -354,7 +354,11 @@ def die_sweeps(corner):
 
 
 def add_anchor(corner, anchors, code, slowest_s):
-    for (die, _, _), delay in zip(DIES, unit_delays(corner, [code, code], slowest_s, stop_early=True)):
+    """A sweep anchor of each die. Dies alike share one chain run here, which moves the receive die's map
+    away from its nearest code by about 0.01 ps (its own cards run that much slower); the nearest code
+    keeps an anchor of each die's own from refine."""
+    delays = unit_delays(corner, [code, code], slowest_s, stop_early=True, shared=clock.dies_alike(corner))
+    for (die, _, _), delay in zip(DIES, delays):
         anchors[die][code] = delay
 
 

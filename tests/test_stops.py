@@ -171,3 +171,25 @@ def test_chain_deck_carries_the_ramp_with_its_stop_line(stop_early, train_s, exp
     assert (chains.STOP_RAMP in lines) == stops
     assert sum(line.startswith("stop when v(stop_ramp) gt ") for line in lines) == int(stops)
     assert not any(line.startswith("stop when time") for line in lines)
+
+
+LINES = ["Xbias_tx 0 bsup_tx vrefn_tx vrefp_tx 0 bias", "Vbias_rx bsup_rx 0 {vdd_rx}", "",
+         ".nodeset v(xbias_tx.xcore.pbias)=0.38 v(xbias_tx.xcore.vth)=0.33", ".nodeset v(vrefp_rx)=0.35",
+         ".nodeset v(xbias_rx.xcore.pbias)=0.38"]
+
+
+def test_die_lines_keep_each_die_its_own():
+    assert chains.die_lines(LINES, chains.DIES[:1]) == [LINES[0], LINES[3]]
+    assert chains.die_lines(LINES, chains.DIES[1:]) == [LINES[1], LINES[4], LINES[5]]
+    assert chains.die_lines(LINES, chains.DIES) == [line for line in LINES if line]
+
+
+@pytest.mark.parametrize("line", [".nodeset v(vrefn_tx)=0.34 v(vrefn_rx)=0.34", ".nodeset vrefn_tx=0.34", ".nodeset"])
+def test_die_lines_refuse_mixed_or_garbled_nodesets(line):
+    with pytest.raises(simulation.BenchError):
+        chains.die_lines([line], chains.DIES[:1])
+
+
+def test_a_shared_chain_needs_one_code():
+    with pytest.raises(simulation.BenchError):
+        chains.unit_delays(corner(), [34, 35], shared=True)
