@@ -54,7 +54,8 @@ def supply_of(corner, die):
 # ------------------------------------------------------------------------------
 
 def sweep_deck(corner, table):
-    lines = [deck_head(corner, "bias operating points at every code"),
+    # Every code's first Newton pass fails and gmin stepping then converges, so the pass is skipped.
+    lines = [deck_head(corner, "bias operating points at every code"), ".option noopiter",
              *bias_lines([0, 0], sources=lambda die, bit, level: level), ".control"]
     for code in CODES:
         for die, _, _ in DIES:

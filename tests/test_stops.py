@@ -193,3 +193,12 @@ def test_die_lines_refuse_mixed_or_garbled_nodesets(line):
 def test_a_shared_chain_needs_one_code():
     with pytest.raises(simulation.BenchError):
         chains.unit_delays(corner(), [34, 35], shared=True)
+
+
+def test_a_chain_deck_of_one_die_holds_nothing_of_the_other():
+    lines = chains.chain_deck(corner(), [34, 34], 250e-12, STATE, stop_early=True, dies=chains.DIES[:1]).split("\n")
+    assert any(line.startswith("Xu0_tx ") for line in lines)
+    assert any(line.startswith("Xbias_tx ") for line in lines)
+    rx = [line for line in lines if "_rx" in line and not line.startswith(("Vsup_rx", ".param", ".include"))]
+    assert rx == []
+    assert lines[lines.index("run") - 1].endswith("v(u3_tx) lt 0.3500")
