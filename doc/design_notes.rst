@@ -87,6 +87,23 @@ otherwise.
      - Ending at its frame, it stopped before a fast receive die at 0 C strobed, because the first
        frame after reset runs slow.
      - The run keeps 200 ps past its frame.
+   * - The trim bench cost 356 to 443 CPU s at each of its nine conditions in CI, 64 CPU minutes.
+     - Every chain, ring and deserialiser run went on well past its last timed crossing, the die
+       guesses and the settling runs stepped at 2 and 10 ps, and the bias sweep spent a failed Newton
+       pass at every code before gmin stepping.
+     - The anchor, train, deserialiser and ring runs stop once their last timed crossing is past, on a
+       1 V/s ramp source (a stop on time adds a breakpoint and moved the train's last crossing by
+       5 fs). The die guesses hold the references on ideal sources and step at 20 ps, the disabled
+       ring's start at 20 ps, the settling runs at 50 ps, and the bias sweep skips the first Newton
+       pass. Where the dies share process, supply, temperature and spread, the sweep's anchor chains
+       run on the transmit die alone and serve both, as the rings already did. The receive die's own
+       cards run about 0.01 ps slower, so its sweep figures moved by up to 0.016 ps, while each die
+       keeps its own anchor at its nearest code. Paired runs before and after, two at a time: tt 25 C
+       429 to 241 CPU s, ss 0 C 434 to 235, ff 0 C 461 to 261; codes unchanged, error, chain match
+       and ring residual within 1e-5 ps, settling by 0.1 to 0.17 clocks. Two tries failed and were
+       dropped: 20 ps steps with the bias blocks in the guess, and reltol 1e-3 in the guess (both
+       "timestep too small"). Sharing one die in the train run was refused, because it would move the
+       chain match at ss 0 C from 0.296 to about 0.307 ps, over its 0.3 ps row.
 
 1.4 Lane integration
 --------------------
