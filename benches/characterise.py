@@ -12,8 +12,8 @@ import numpy as np
 
 import measure
 from chains import unit_delays
-from simulation import (EDGE_S, SOURCE_OHM, BenchError, bias_lines, bias_state, deck_head, guess_lines,
-                        initial_lines, meas_values, nrz, prepare, pwl, run_spice)
+from simulation import (EDGE_S, SOURCE_OHM, BenchError, bias_lines, bias_state, deck_head, initial_lines,
+                        meas_values, nrz, prepare, pwl, run_spice)
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import Link, Parameters  # noqa: E402
@@ -23,20 +23,33 @@ from model.stages import crossings  # noqa: E402
 NEIGHBOUR_OHM = 50
 # mean driver delay of the characterisation runs at ss 105 C, tt 25 C and ff 0 C
 DRIVER_DELAY_S = {-1: 82.1e-12, 0: 44.4e-12, 1: 32.5e-12}
-FRONT_SPACING_S, FRONT_START_S, FRONT_SETTLE_S = 350e-12, 200e-12, 500e-12
+FRONT_SPACING_S, FRONT_START_S, FRONT_SETTLE_S = 350e-12, 100e-12, 500e-12
+# each edge is timed from 0.1 to 0.6 of a spacing after it
+FRONT_EARLY, FRONT_LATE = 0.1, 0.6
 STEP_LEAD_S, STEP_SPAN_S, STEP_GRID_S = 100e-12, 250e-12, 1e-12
 RESET_S, FRAMES = 0.4e-9, 1
 DES_WORDS = ([0, 1, 1, 0, 1, 0, 0, 1],)
 
-# The STOP run keeps a 1 ps step and reltol 1e-4. At 2 ps and reltol 1e-3 it ran half the CPU, but
-# failed with "timestep too small" in the bias loop at ff 0 C. The first frame after reset runs slow,
-# because the chain's reset state pulls the references (units of about 145 ps on a fast receive die
-# at 0 C), so the run goes on 200 ps past the frame for the strobe. The fronts keep reltol 1e-4 at a
-# 1.5 ps step, because at ss the driver's fall came 0.7 ps early at 2 ps and 1.9 ps early at 2 ps with
-# reltol 1e-3 (0.3 ps at 1.5 ps). The unit chains keep 1 ps, because their delays pick the codes.
-STOP_STEP_S, FRONT_STEP_S = 1e-12, 1.5e-12
+# The STOP run caps its step at 3 ps with trtol 0.35, so that the truncation error sets the step on
+# every edge. Steps held at 1.5 ps, or at 2 ps with reltol 1e-3, failed with "timestep too small" in
+# the receive bias loop at ff 0 C. A 6 ps cap cost more, because over a quarter of its steps were
+# rejected. The figures rest on how the references recover from the start under uic (they still move
+# by about 8 mV during the frame), so the reset keeps its length. The first frame after reset runs
+# slow (units of about 145 ps on a fast receive die at 0 C), so the run may go on 200 ps past the
+# frame for the strobe. The fronts keep reltol 1e-4 at a 1.5 ps step, because at ss the driver's fall
+# came 0.7 ps early at 2 ps and 1.9 ps early at 2 ps with reltol 1e-3 (0.3 ps at 1.5 ps). The unit
+# chains keep 1 ps, because their delays pick the codes.
+STOP_STEP_S, FRONT_STEP_S = 3e-12, 1.5e-12
 STOP_TAIL_S = 200e-12
-STOP_OPTIONS = {}
+STOP_OPTIONS = {"trtol": "0.35"}
+
+# The STOP run reads no transmit reference, so the transmit bias block is left out of it
+TRANSMIT_BIAS = re.compile(r"(?i)\b(xbias_tx|xslice_tx|vbias_tx|bsup_tx|vrefn_tx|vrefp_tx)\b")
+
+
+def receive_bias(lines):
+    """Deck lines with every line of the transmit die's bias block and reference load taken out."""
+    return [line for line in lines if not TRANSMIT_BIAS.search(line)]
 
 
 # ------------------------------------------------------------------------------
@@ -48,9 +61,10 @@ START_CODES = {-1: 43, 0: 34, 1: 23}
 CLOSE_CODES = 2
 SLOPE_TOLERANCE = 0.3
 # The start codes run near 125 ps (125.0 ps at tt, 126.8 ps at ss), so the first run's fronts are spaced
-# for units of 160 ps, which still times units up to about 200 ps. A second run is spaced from the
-# delays the first one found.
-START_SLOWEST_S = 160e-12
+# for units of 120 ps, which still times units up to about 150 ps. A second run is spaced from the
+# delays the first one found. Spaced for 160 ps, the run was 30 % longer and the delays agreed within
+# 0.004 ps.
+START_SLOWEST_S = 120e-12
 
 
 def nearest_code(parameters, die, target_s):
@@ -124,13 +138,13 @@ NEIGHBOUR = [(2, 1), (3, 0), (3.5, 1), (4, 0), (5, 1)]
 FRONT_VECTORS = ["din", "pad_tx", "pad_rx", "rout"]
 
 
-def front_deck(corner, codes, state, lead_s, from_zero=False):
-    """from_zero starts from the bias state with every other node at 0 and lets the blocks settle
-    first; it serves where the operating point fails."""
+def front_deck(corner, state, lead_s, from_zero=False):
+    """from_zero starts with every node but the sources at 0 and lets the blocks settle first; it
+    serves where the operating point fails."""
     vdd_tx = corner.vdd
     start = FRONT_START_S + (FRONT_SETTLE_S if from_zero else 0.0)
     edges = [start + index * FRONT_SPACING_S for index in range(len(VICTIM))]
-    stop = edges[-1] + FRONT_SPACING_S
+    stop = edges[-1] + FRONT_LATE * FRONT_SPACING_S
     victim = [(0.0, 0.0)]
     for at, level in zip(edges, VICTIM):
         victim += [(at, (1 - level) * vdd_tx), (at + EDGE_S, level * vdd_tx)]
@@ -138,8 +152,10 @@ def front_deck(corner, codes, state, lead_s, from_zero=False):
     for index, level in NEIGHBOUR:
         at = start + index * FRONT_SPACING_S + lead_s
         neighbour += [(at, (1 - level) * vdd_tx), (at + EDGE_S, level * vdd_tx)]
-    begin = initial_lines(corner, state) if from_zero else guess_lines(state)
-    lines = [deck_head(corner, "driver, channel and receiver fronts"), *bias_lines(codes), *begin,
+    lines = [deck_head(corner, "driver, channel and receiver fronts"),
+             # The load unit's references are held at the bias state by sources. With both bias blocks
+             # in the run, every figure agreed within 0.001 ps at tt and ff, for three times the CPU.
+             *(f"Vref_{name} {name} 0 {state[name]:.6g}" for name in ("vrefn_rx", "vrefp_rx")),
              f"Vin src 0 {pwl(victim)}", f"Rin src din {SOURCE_OHM}",
              "Xdrv din pad_tx vdd_tx 0 driver", "Cpad_tx pad_tx 0 {150f*cap_tx}",
              "Xch a_tx pad_tx b_tx a_rx pad_rx b_rx interposer",
@@ -175,8 +191,9 @@ def front_figures(corner, time, vectors, edges):
     for index, (edge, level) in enumerate(zip(edges, VICTIM)):
         direction = 1 if level else -1
         for name in FRONT_VECTORS:
-            at[name].append(one_crossing(time, vectors[name], levels[name], direction, edge - 0.1 * FRONT_SPACING_S,
-                                         edge + 0.6 * FRONT_SPACING_S, f"{name} edge {index}"))
+            at[name].append(one_crossing(time, vectors[name], levels[name], direction,
+                                         edge - FRONT_EARLY * FRONT_SPACING_S, edge + FRONT_LATE * FRONT_SPACING_S,
+                                         f"{name} edge {index}"))
     through = [at["rout"][index] - at["din"][index] for index in range(len(edges))]
     figures = {
         "driver_delay_s": {"rise": at["pad_tx"][0] - at["din"][0], "fall": at["pad_tx"][1] - at["din"][1]},
@@ -185,17 +202,16 @@ def front_figures(corner, time, vectors, edges):
         "crosstalk_same_s": ((through[2] - through[0]) + (through[3] - through[1])) / 4,
         "crosstalk_opposite_s": ((through[4] - through[0]) + (through[5] - through[1])) / 4,
     }
-    ten = one_crossing(time, vectors["pad_tx"], 0.1 * vdd_tx, 1, edges[0] - 0.1 * FRONT_SPACING_S,
-                       edges[0] + 0.6 * FRONT_SPACING_S, "pad_tx 10 %")
-    ninety = one_crossing(time, vectors["pad_tx"], 0.9 * vdd_tx, 1, edges[0] - 0.1 * FRONT_SPACING_S,
-                          edges[0] + 0.6 * FRONT_SPACING_S, "pad_tx 90 %")
+    first = (edges[0] - FRONT_EARLY * FRONT_SPACING_S, edges[0] + FRONT_LATE * FRONT_SPACING_S)
+    ten = one_crossing(time, vectors["pad_tx"], 0.1 * vdd_tx, 1, *first, "pad_tx 10 %")
+    ninety = one_crossing(time, vectors["pad_tx"], 0.9 * vdd_tx, 1, *first, "pad_tx 90 %")
     figures["driver_edge_s"] = ninety - ten
 
     # receive pad step of the first, isolated rising edge, from the transmit pad's crossing. The
     # open far end can cross before the loaded near end, so the step starts ahead of that crossing.
     start = at["pad_tx"][0]
     offsets = np.arange(-STEP_LEAD_S, STEP_SPAN_S + STEP_GRID_S / 2, STEP_GRID_S)
-    base = float(np.interp(edges[0] - 0.1 * FRONT_SPACING_S, time, vectors["pad_rx"]))
+    base = float(np.interp(first[0], time, vectors["pad_rx"]))
     values = (np.interp(start + offsets, time, vectors["pad_rx"]) - base) / vdd_tx
     if abs(values[-1] - 1) > 0.05:
         raise BenchError(f"the receive pad settles at {values[-1]:.3f} of the swing, not within 5 % of it")
@@ -216,8 +232,8 @@ def deserialiser_deck(corner, codes, state):
     first = RESET_S + 200e-12
     stop = first + FRAMES * corner.frame_s + STOP_TAIL_S
     step = f"{1e12 * STOP_STEP_S:g}p"
-    lines = [deck_head(corner, "deserialiser STOP position and sampling", STOP_OPTIONS), *bias_lines(codes),
-             *initial_lines(corner, state),
+    lines = [deck_head(corner, "deserialiser STOP position and sampling", STOP_OPTIONS),
+             *receive_bias([*bias_lines(codes), *initial_lines(corner, state)]),
              f"Vrst rst_src 0 PWL(0 {vdd_rx:.4f} {RESET_S * 1e12:.0f}p {vdd_rx:.4f} {(RESET_S + EDGE_S) * 1e12:.0f}p 0)",
              f"Rrst rst_src rst {SOURCE_OHM}",
              f"Vin src 0 {nrz(slots, first, corner.ui_s, EDGE_S, vdd_rx)}", f"Rin src din {SOURCE_OHM}",
@@ -225,7 +241,10 @@ def deserialiser_deck(corner, codes, state):
              # each output drives a retimer flop input, stood for by a tap
              *(f"Xq{bit} q{bit} ql{bit} vdd_rx 0 des_tap_rx" for bit in range(8)),
              "Xstrobe_load strobe strobe_load vdd_rx 0 des_tap_rx", "Cw_din din 0 {0.15f*wire_scale}",
-             f".tran {step} {stop:.4e} 0 {step} uic", ".control", "run"]
+             f".tran {step} {stop:.4e} 0 {step} uic", ".control",
+             # The strobe also pulses as the supplies come up under uic, so the run stops at the first
+             # full strobe after reset. The tail stays as the limit, where a strobe never comes.
+             f"stop when v(rst) < {0.1 * vdd_rx:.4f} when v(strobe) > {0.9 * vdd_rx:.4f}", "run"]
     half = f"{vdd_rx / 2:.4f}"
     frame = first + (FRAMES - 1) * corner.frame_s - 0.5 * corner.ui_s
     lines.append(f"meas tran pilot when v(din)={half} rise=1 td={frame:.4e}")
@@ -289,11 +308,11 @@ def characterise(corner):
     # driver input by the driver delay. The deck is set before that delay is known, so it takes
     # the one of the transmit process, and the error is printed: crosstalk moves with it.
     lead = DRIVER_DELAY_S[transmit_process(corner)]
-    deck, edges = front_deck(corner, codes, state, lead)
+    deck, edges = front_deck(corner, state, lead)
     try:
         run_spice(corner, "fronts", deck)
     except BenchError:
-        deck, edges = front_deck(corner, codes, state, lead, from_zero=True)
+        deck, edges = front_deck(corner, state, lead, from_zero=True)
         run_spice(corner, "fronts", deck)
     time, vectors = measure.read_wrdata(corner.folder / "fronts.txt", FRONT_VECTORS)
     fronts = front_figures(corner, time, vectors, edges)

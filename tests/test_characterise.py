@@ -71,6 +71,19 @@ def test_fronts_with_the_crosstalk_signs_swapped(tmp_path):
     assert figures["crosstalk_opposite_s"] == pytest.approx(-2 * PS, abs=0.05 * PS)
 
 
+def test_fronts_read_to_the_end_of_a_run_that_stops_at_the_last_window(tmp_path):
+    time, vectors, edges = synthetic_fronts({1: 40 * PS, 0: 46 * PS}, {1: 9 * PS, 0: 13 * PS}, -2 * PS, 3 * PS)
+    end = edges[-1] + characterise.FRONT_LATE * characterise.FRONT_SPACING_S
+    kept = time <= end
+    figures = characterise.front_figures(corner(tmp_path), time[kept], {name: value[kept] for name, value in
+                                                                           vectors.items()}, edges)
+    assert figures["crosstalk_opposite_s"] == pytest.approx(3 * PS, abs=0.05 * PS)
+    early = time <= edges[-1] + 60 * PS
+    with pytest.raises(BenchError):
+        characterise.front_figures(corner(tmp_path), time[early], {name: value[early] for name, value in
+                                                                     vectors.items()}, edges)
+
+
 def test_a_missing_edge_fails(tmp_path):
     time, vectors, edges = synthetic_fronts({1: 40 * PS, 0: 40 * PS}, {1: 10 * PS, 0: 10 * PS}, 0.0, 0.0)
     vectors["rout"] = np.zeros_like(time)
@@ -180,7 +193,7 @@ def test_two_good_runs_fit_their_own_slope_unless_it_is_far_from_the_typical_one
 # Run setup
 # ------------------------------------------------------------------------------
 
-def test_the_first_unit_run_is_spaced_for_units_of_160_ps(tmp_path, monkeypatch):
+def test_the_first_unit_run_is_spaced_for_units_of_120_ps(tmp_path, monkeypatch):
     spacing = []
 
     def delays(corner, codes, slowest_s=250e-12):
@@ -189,22 +202,51 @@ def test_the_first_unit_run_is_spaced_for_units_of_160_ps(tmp_path, monkeypatch)
 
     monkeypatch.setattr(characterise, "unit_delays", delays)
     characterise.unit_runs(corner(tmp_path), characterise.Parameters.typical())
-    assert spacing == [pytest.approx(160 * PS), pytest.approx(1.2 * 140 * PS)]
+    assert spacing == [pytest.approx(120 * PS), pytest.approx(1.2 * 140 * PS)]
 
 
-def test_the_stop_run_ends_past_its_frame_at_the_block_step(tmp_path):
+STATE = {"vrefn_rx": 0.34, "vrefp_rx": 0.35, "vrefn_tx": 0.33, "vrefp_tx": 0.36, "xbias_rx.iref": 0.334,
+         "xbias_tx.iref": 0.335}
+
+
+def test_the_stop_run_stops_at_the_strobe_after_reset_with_its_tail_as_the_limit(tmp_path):
     here = corner(tmp_path, vdd_rx=0.7)
-    state = {"vrefn_rx": 0.34, "vrefp_rx": 0.35, "vrefn_tx": 0.34, "vrefp_tx": 0.35}
-    deck, first = characterise.deserialiser_deck(here, [34, 34], state)
-    step, stop = re.search(r"(?m)^\.tran (\S+) (\S+) 0 (\S+) uic$", deck).group(1, 2)
+    deck, first = characterise.deserialiser_deck(here, [34, 34], STATE)
+    step, stop, limit = re.search(r"(?m)^\.tran (\S+) (\S+) 0 (\S+) uic$", deck).group(1, 2, 3)
     assert float(stop) == pytest.approx(first + 1250 * PS + 200 * PS)
-    assert step == "1p"
-    assert "reltol=1e-4" in deck
+    assert step == limit == "3p"
+    assert "reltol=1e-4" in deck and "trtol=0.35" in deck
+    lines = deck.split("\n")
+    breakpoint = lines.index("stop when v(rst) < 0.0700 when v(strobe) > 0.6300")
+    assert lines[breakpoint + 1] == "run"
+    assert any(line.startswith("meas tran strobe_at when v(strobe)=0.3500 rise=1") for line in lines)
 
 
-def test_the_fronts_run_keeps_reltol_at_a_finer_step(tmp_path):
+def test_the_stop_run_holds_the_receive_bias_block_alone(tmp_path):
+    deck, _ = characterise.deserialiser_deck(corner(tmp_path, vdd_rx=0.7), [34, 40], STATE)
+    assert re.search(r"(?m)^Xbias_rx .* bias_rx$", deck) and re.search(r"(?m)^Xslice_rx ", deck)
+    assert ".ic v(vrefn_rx)=0.34" in deck and ".ic v(xbias_rx.iref)=0.334" in deck
+    assert not re.search(r"(?i)xbias_tx|xslice_tx|bsup_tx|vrefn_tx|vrefp_tx", deck)
+
+
+def test_receive_bias_keeps_every_line_that_is_not_the_transmit_blocks():
+    lines = ["Xbias_tx 0 bsup_tx vrefn_tx vrefp_tx bsup_tx 0 bias", ".nodeset v(xbias_tx.xcore.vth)=0.33",
+             "Vbias_tx bsup_tx 0 {vdd_tx}", ".ic v(vdd_tx)=0.7",
+             "Xbias_rx 0 bsup_rx vrefn_rx vrefp_rx bsup_rx 0 bias_rx", ".ic v(vrefp_rx)=0.35",
+             "Xdrv din pad_tx vdd_tx 0 driver"]
+    assert characterise.receive_bias(lines) == lines[3:]
+
+
+def test_the_fronts_run_holds_the_load_references_at_the_bias_state(tmp_path):
     here = corner(tmp_path, vdd_rx=0.7)
-    state = {"vrefn_rx": 0.34, "vrefp_rx": 0.35, "vrefn_tx": 0.34, "vrefp_tx": 0.35}
-    deck, _ = characterise.front_deck(here, [34, 34], state, 44 * PS)
-    assert re.search(r"(?m)^\.tran 1\.5p \S+ 0 1\.5p$", deck)
+    deck, edges = characterise.front_deck(here, STATE, 44 * PS)
+    step, stop = re.search(r"(?m)^\.tran (1\.5p) (\S+) 0 1\.5p$", deck).group(1, 2)
+    assert float(stop) == pytest.approx(edges[-1] + 0.6 * characterise.FRONT_SPACING_S)
+    assert edges[0] >= characterise.STEP_LEAD_S
     assert "reltol=1e-4" in deck
+    assert re.search(r"(?m)^Vref_vrefn_rx vrefn_rx 0 0\.34$", deck)
+    assert re.search(r"(?m)^Vref_vrefp_rx vrefp_rx 0 0\.35$", deck)
+    assert not re.search(r"(?im)^xbias|^xslice|^\.nodeset", deck)
+    settled, later = characterise.front_deck(here, STATE, 44 * PS, from_zero=True)
+    assert re.search(r"(?m)^\.tran .* uic$", settled)
+    assert later[0] == pytest.approx(edges[0] + characterise.FRONT_SETTLE_S)
