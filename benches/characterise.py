@@ -30,18 +30,18 @@ STEP_LEAD_S, STEP_SPAN_S, STEP_GRID_S = 100e-12, 250e-12, 1e-12
 RESET_S, FRAMES = 0.4e-9, 1
 DES_WORDS = ([0, 1, 1, 0, 1, 0, 0, 1],)
 
-# The STOP run caps its step at 3 ps with trtol 0.35, so that the truncation error sets the step on
-# every edge. Steps held at 1.5 ps, or at 2 ps with reltol 1e-3, failed with "timestep too small" in
-# the receive bias loop at ff 0 C. A 6 ps cap cost more, because over a quarter of its steps were
-# rejected. The figures rest on how the references recover from the start under uic (they still move
-# by about 8 mV during the frame), so the reset keeps its length. The first frame after reset runs
-# slow (units of about 145 ps on a fast receive die at 0 C), so the run may go on 200 ps past the
-# frame for the strobe. The fronts keep reltol 1e-4 at a 1.5 ps step, because at ss the driver's fall
-# came 0.7 ps early at 2 ps and 1.9 ps early at 2 ps with reltol 1e-3 (0.3 ps at 1.5 ps). The unit
-# chains keep 1 ps, because their delays pick the codes.
-STOP_STEP_S, FRONT_STEP_S = 3e-12, 1.5e-12
+# The STOP run keeps a 1 ps step and reltol 1e-4. At 1.5 ps, and at 2 ps with reltol 1e-3, it failed
+# with "timestep too small" in the receive bias loop at ff 0 C. A 3 ps cap with trtol 0.25 to 1 ran
+# at tt and ff, but with trtol 0.35 it failed in the start-up under uic at tt. The figures rest on
+# how the references recover from that start (they still move by about 8 mV during the frame), so
+# the reset keeps its length. The first frame after reset runs slow (units of about 145 ps on a fast
+# receive die at 0 C), so the run may go on 200 ps past the frame for the strobe. The fronts keep
+# reltol 1e-4 at a 1.5 ps step, because at ss the driver's fall came 0.7 ps early at 2 ps and 1.9 ps
+# early at 2 ps with reltol 1e-3 (0.3 ps at 1.5 ps). The unit chains keep 1 ps, because their
+# delays pick the codes.
+STOP_STEP_S, FRONT_STEP_S = 1e-12, 1.5e-12
 STOP_TAIL_S = 200e-12
-STOP_OPTIONS = {"trtol": "0.35"}
+STOP_OPTIONS = {}
 
 # The STOP run reads no transmit reference, so the transmit bias block is left out of it
 TRANSMIT_BIAS = re.compile(r"(?i)\b(xbias_tx|xslice_tx|vbias_tx|bsup_tx|vrefn_tx|vrefp_tx)\b")

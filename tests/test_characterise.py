@@ -214,8 +214,8 @@ def test_the_stop_run_stops_at_the_strobe_after_reset_with_its_tail_as_the_limit
     deck, first = characterise.deserialiser_deck(here, [34, 34], STATE)
     step, stop, limit = re.search(r"(?m)^\.tran (\S+) (\S+) 0 (\S+) uic$", deck).group(1, 2, 3)
     assert float(stop) == pytest.approx(first + 1250 * PS + 200 * PS)
-    assert step == limit == "3p"
-    assert "reltol=1e-4" in deck and "trtol=0.35" in deck
+    assert step == limit == "1p"
+    assert "reltol=1e-4" in deck
     lines = deck.split("\n")
     breakpoint = lines.index("stop when v(rst) < 0.0700 when v(strobe) > 0.6300")
     assert lines[breakpoint + 1] == "run"
