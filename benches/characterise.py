@@ -63,8 +63,9 @@ SLOPE_TOLERANCE = 0.3
 # The start codes run near 125 ps (125.0 ps at tt, 126.8 ps at ss), so the first run's fronts are spaced
 # for units of 120 ps, which still times units up to about 150 ps. A second run is spaced from the
 # delays the first one found. Spaced for 160 ps, the run was 30 % longer and the delays agreed within
-# 0.004 ps.
-START_SLOWEST_S = 120e-12
+# 0.004 ps. Where the first run fails, it is run again spaced for 160 ps (units up to about 200 ps),
+# so that a slower die (wires doubled, say) still gets its delays.
+START_SLOWEST_S, WIDE_SLOWEST_S = 120e-12, 160e-12
 
 
 def nearest_code(parameters, die, target_s):
@@ -110,7 +111,10 @@ def unit_runs(corner, typical):
     log TU to use where a die has one code."""
     target = corner.ui_s
     first = [START_CODES[transmit_process(corner)], START_CODES[round(corner.param("process_rx"))]]
-    found = unit_points(corner, first, START_SLOWEST_S)
+    try:
+        found = unit_points(corner, first, START_SLOWEST_S)
+    except BenchError:
+        found = unit_points(corner, first, WIDE_SLOWEST_S)
     slopes = [typical_slope(typical.unit_codes[die], typical.unit_delays_s[die], code)
               for die, code in zip(("tx", "rx"), first)]
     guesses = [min(63, max(0, code + round(math.log(target / delay) / slope)))

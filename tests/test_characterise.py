@@ -205,6 +205,30 @@ def test_the_first_unit_run_is_spaced_for_units_of_120_ps(tmp_path, monkeypatch)
     assert spacing == [pytest.approx(120 * PS), pytest.approx(1.2 * 140 * PS)]
 
 
+def test_a_first_unit_run_that_fails_is_run_again_spaced_wider(tmp_path, monkeypatch):
+    spacing = []
+
+    def delays(corner, codes, slowest_s=250e-12):
+        spacing.append(slowest_s)
+        if len(spacing) == 1:
+            raise BenchError("measure t2b_tx failed")
+        return [125.5 * PS, 124.6 * PS]
+
+    monkeypatch.setattr(characterise, "unit_delays", delays)
+    runs, _, _ = characterise.unit_runs(corner(tmp_path), characterise.Parameters.typical())
+    assert spacing == [pytest.approx(120 * PS), pytest.approx(160 * PS)]
+    assert runs["tx"][1] == [125.5 * PS]
+
+
+def test_a_unit_run_that_fails_again_fails_the_characterisation(tmp_path, monkeypatch):
+    def delays(corner, codes, slowest_s=250e-12):
+        raise BenchError("measure t2b_tx failed")
+
+    monkeypatch.setattr(characterise, "unit_delays", delays)
+    with pytest.raises(BenchError):
+        characterise.unit_runs(corner(tmp_path), characterise.Parameters.typical())
+
+
 STATE = {"vrefn_rx": 0.34, "vrefp_rx": 0.35, "vrefn_tx": 0.33, "vrefp_tx": 0.36, "xbias_rx.iref": 0.334,
          "xbias_tx.iref": 0.335}
 
