@@ -157,8 +157,9 @@ def front_deck(corner, state, lead_s, from_zero=False):
         at = start + index * FRONT_SPACING_S + lead_s
         neighbour += [(at, (1 - level) * vdd_tx), (at + EDGE_S, level * vdd_tx)]
     lines = [deck_head(corner, "driver, channel and receiver fronts"),
-             # The load unit's references are held at the bias state by sources. With both bias blocks
-             # in the run, every figure agreed within 0.001 ps at tt and ff, for three times the CPU.
+             # The load unit's references are held at the bias state by sources. With both bias
+             # blocks in the run, every figure agreed within 0.001 ps at tt and ff, for three to four
+             # times the CPU.
              *(f"Vref_{name} {name} 0 {state[name]:.6g}" for name in ("vrefn_rx", "vrefp_rx")),
              f"Vin src 0 {pwl(victim)}", f"Rin src din {SOURCE_OHM}",
              "Xdrv din pad_tx vdd_tx 0 driver", "Cpad_tx pad_tx 0 {150f*cap_tx}",
