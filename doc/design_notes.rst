@@ -457,6 +457,21 @@ otherwise.
        pilot").
      - The measure required capture after STOP.
      - Capture may lead STOP by up to a unit, and the STOP-to-sample offset is signed.
+   * - Characterisation cost 95 to 140 CPU s in every lane and training run, about 30 CPU minutes of CI
+       over 16 runs.
+     - The STOP run went on to 2.05 ns with the transmit bias block in it, the fronts run carried both
+       bias blocks and 200 ps of lead, and the first unit run was spaced for 160 ps units.
+     - The STOP run stops at the first full strobe after reset (the 200 ps tail stays as its limit)
+       without the transmit bias block, the fronts run holds its load unit's references on sources
+       and starts at 100 ps, and the first unit run is spaced for 120 ps units, run again at 160 ps
+       if it fails. Paired training runs at the five pairings: 78 to 123 CPU s before, 65 to 84
+       after; fitted figures moved by at most 0.0031 ps, stop_units by 1e-5, codes and cases
+       unchanged. Tried and dropped: a fixed 1.5 ps STOP step ("timestep too small" in the receive
+       bias loop at ff), a 0.15 ns reset with tighter vntol and abstol (stop_units moved 0.044 at tt
+       and 0.096 at ff, because the STOP figures depend on how the references recover from the
+       start), and a 3 ps step cap under truncation-error control (trtol 1 moved stop_to_sample by
+       0.12 ps, trtol 0.25 to 0.5 held it within 0.06 ps but trtol 0.35 stopped in the start-up at
+       tt, so the setting is not robust).
 
 1.12 Ring trim and supply
 -------------------------
