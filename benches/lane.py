@@ -34,11 +34,13 @@ FITTED_FIGURES = ("fit_code_tx", "fit_code_rx", "stop_units", "stop_to_sample_ps
 FIRST_EDGE_S, RESET_S, HOLD_OHM, OPEN_OHM = 1.5e-9, 1.55e-9, 10, 1e15
 
 # Time step and solver settings of the lane run. Against a 1 ps step and reltol 1e-4 the same tt lane
-# moved its eye by 0.4 mV, latency by 0.7 ps and unit delay by 0.06 ps, for 0.44 of the CPU; absolute
-# front times drift later by about 0.2 ps a unit, 2.5 ps at the strobe. A 2.5 ps step with vntol 0.1 mV
-# and abstol 0.1 nA saved a further 19 % of Newton iterations at tt and ss, but stopped with "timestep
-# too small" in the receive DAC at ff, so the lane stays at 2 ps.
-MAX_STEP_S = 2e-12
+# moved its eye by 0.4 mV, latency by 0.7 ps and unit delay by 0.06 ps, for 0.44 of the CPU. Absolute
+# front times drift later by about 0.2 ps a unit, 2.5 ps at the strobe.
+# On a fast receive die at 0 C the strobe falls within one step, and the point after the fall can
+# diverge and end the run with "timestep too small". A 2.5 ps step ended this way at ff and
+# tx_ss_rx_ff, also with itl4 40, and chgtol 1e-16 carried it through for 30 to 46 % more CPU.
+# The 2.25 ps step ran at every CI point with about 9 % fewer time points than 2 ps.
+MAX_STEP_S = 2.25e-12
 LANE_OPTIONS = {"reltol": "1e-3"}
 
 
