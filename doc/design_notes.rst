@@ -414,6 +414,18 @@ otherwise.
        18 sets the worst window at tt (sample offset -13.98 to -16.24 ps). A 3 ps step moved fronts
        by 2.4 ps and the fronts' run at 2 ps and reltol 1e-3 moved the driver's fall by 1.9 ps at ss,
        so neither was taken. The lane stays over 1.5 CPU s a UI.
+   * - A 2.5 ps lane step stopped at ff (19.2 ns) and at tx_ss_rx_ff (4.3 ns), with the default
+       tolerances.
+     - On a fast receive die at 0 C the strobe falls by 0.5 V in about 2 ps, inside one step. At the
+       next point the strobe jumped to tens of volts, a device's internal node went singular, and the
+       run ended with "timestep too small" in the receive bias block, the same stop that was taken for
+       the receive DAC's before. itl4 40 stopped at the same point, and trtol 1 stopped at the next
+       strobe. chgtol 1e-16 ran at both points within every bound but cost 31 to 46 % more CPU.
+     - The lane steps by 2.25 ps, which ran at all six points of CI with 0 errors in 128 bits and
+       moved every timing figure by at most 0.47 ps (skew at ss) and the eye by at most 0.93 mV, for
+       9.4 % fewer time points. The strobe's fall is taken in one step at 2 ps as at 2.25 ps, so the
+       step length holds by where its points fall; extra time points at the strobe's fall would cure
+       it and need a change of the deck.
    * - A whole-lane operating point ran 3.7 minutes and ended in NaN.
      - Too many OSDI devices under KLU, with the channel ladder.
      - The run starts from the bias state instead.
