@@ -345,7 +345,7 @@ of section 5, block runs on the schematic).
      - -1.5
    * - Model sampling margin (UI)
      - 0.81
-     - 0.78
+     - 0.77
      - 0.77
      - 0.73
      - 0.78
@@ -359,7 +359,7 @@ transistors, because the margin bench is not built.
 ==========
 
 Every figure in this section comes from one whole signoff run of a clean clone (.ci/run at commit
-f6672c8) on the schematic with ngspice 45 and the ASAP7 models, or from the link model where it says
+88b4b98) on the schematic with ngspice 45 and the ASAP7 models, or from the link model where it says
 so. Transistor runs state their bit count, and no error rate is claimed from them. Table 8 gives
 the rows of the specification.
 
@@ -376,7 +376,7 @@ the rows of the specification.
      - 0 of at least 127
      - lane, five pairings, schematic
    * - Victim eye height at the receive pad, ss
-     - 487 mV
+     - 486 mV
      - at least 300 mV
      - lane at ss, schematic
    * - Energy a payload bit, both ends and a sixteenth of the bias blocks and the clock lane, tt
@@ -460,15 +460,15 @@ Table 9 gives the project's own rows, from the design review of the first lane.
      - 0
      - sweep at tt
    * - Stop falls before rel (L7)
-     - 41.5 ps (tt)
+     - 41.4 ps (tt)
      - at least 0
      - lane, five pairings
    * - Capture against the window centre (L8)
-     - -14.0 ps (tt); -9.5 (ff), -8.1 (tx_ff_rx_ss), +9.8 (ss), +7.1 (tx_ss_rx_ff)
+     - -14.2 ps (tt); -9.4 (ff), -7.9 (tx_ff_rx_ss), +9.7 (ss), +7.0 (tx_ss_rx_ff)
      - -8 to +8 ps
      - lane, five pairings; on signoff/pending after three attempts
    * - Release after the end of D7 (S5)
-     - 34.4 ps (tt)
+     - 34.3 ps (tt)
      - at least 0
      - lane, five pairings
 
@@ -492,41 +492,41 @@ frame, 16 frames of 8 bits.
      - 0 of 128
      - 659
      - 0.153
-     - -14.0
-     - 124.9, 124.8
-     - 3.34
+     - -14.2
+     - 125.0, 124.8
+     - 3.37
    * - ss
      - 44, 44
      - 0 of 128
-     - 487
+     - 486
      - 0.144
-     - +9.8
+     - +9.7
      - 125.6, 125.6
-     - 2.99
+     - 3.04
    * - ff
      - 23, 22
      - 0 of 128
-     - 709
+     - 710
      - 0.160
-     - -9.5
+     - -9.4
      - 126.1, 125.9
-     - 3.52
+     - 3.56
    * - tx_ss_rx_ff
      - 44, 22
      - 0 of 128
-     - 511
+     - 510
      - 0.141
-     - +7.1
+     - +7.0
      - 126.2, 126.0
-     - 3.26
+     - 3.20
    * - tx_ff_rx_ss
      - 23, 44
      - 0 of 128
-     - 695
+     - 694
      - 0.166
-     - -8.1
+     - -7.9
      - 125.6, 125.5
-     - 3.48
+     - 3.49
    * - tt, 10 GBd
      - 58, 57
      - 0 of 128
@@ -534,11 +534,11 @@ frame, 16 frames of 8 bits.
      - 0.157
      - +5.4
      - 101.0, 100.9
-     - 2.96
+     - 2.78
 
 Every lane settled by frame 2, and its references moved by under 0.08 mV over the counted frames.
 Stop fell 40 to 59 ps before rel, release came 34 to 50 ps after the end of D7, and frz dipped 7.0
-to 7.8 % of the supply. The clock lane took 0.32 to 0.39 pJ a word clock (0.003 pJ a payload bit),
+to 7.6 % of the supply. The clock lane took 0.32 to 0.39 pJ a word clock (0.003 pJ a payload bit),
 with a delay of 89 to 154 ps and a duty cycle of 49.9 to 50.0 %.
 
 Table 11 gives the trim at every condition. The codes are those that the logic's ring trims found
@@ -562,7 +562,7 @@ on the model built in the same run. Both dies sit at the same corner in these ru
      - 94.8, 175.1
      - 0.02
      - 0.13
-     - 10.3
+     - 10.2
    * - tt 25 C
      - 34
      - 0.14
@@ -570,7 +570,7 @@ on the model built in the same run. Both dies sit at the same corner in these ru
      - 95.8, 175.1
      - 0.02
      - 0.10
-     - 10.6
+     - 10.5
    * - tt 105 C
      - 35
      - 0.14
@@ -586,7 +586,7 @@ on the model built in the same run. Both dies sit at the same corner in these ru
      - 104.4, 189.7
      - 0.13
      - 0.30
-     - 14.3
+     - 14.2
    * - ss 25 C
      - 43
      - 0.21
@@ -594,7 +594,7 @@ on the model built in the same run. Both dies sit at the same corner in these ru
      - 105.5, 189.2
      - 0.17
      - 0.27
-     - 14.7
+     - 14.5
    * - ss 105 C
      - 44
      - 0.49
@@ -610,7 +610,7 @@ on the model built in the same run. Both dies sit at the same corner in these ru
      - 85.8, 158.0
      - 0.10
      - 0.25
-     - 7.0
+     - 6.9
    * - ff 25 C
      - 23
      - 0.37
@@ -748,9 +748,9 @@ made here and the simulation or case that forced it.
 ============
 
 Table 14 is the CPU budget of CI, from the whole run of section 5 (.ci/run on a clean clone at commit
-f6672c8). The run took 64 minutes on 8 cores with every core busy for most of it, and 269
-CPU minutes in all, against the limit of 200. Each ngspice run used one thread. The CPU of a bench
-is the sum of the cpu_s that each of its runs printed.
+88b4b98). The run took 39 minutes on 8 cores, with every core busy for the first 28 minutes (the
+benches) and fewer during the planted faults, and 165 CPU minutes in all by the sum of each run's
+printed cpu_s (164 minutes of user time for the whole of .ci/run). Each ngspice run used one thread.
 
 .. list-table:: Table 14. CI budget (whole run, 8 cores busy)
    :header-rows: 1
@@ -761,50 +761,49 @@ is the sum of the cpu_s that each of its runs printed.
      - CPU minutes
    * - lane (five pairings and 10 GBd at tt)
      - 6
-     - 800 to 918
-     - 86.4
+     - 722 to 863
+     - 79.8
    * - trim (tt, ss, ff at 0, 25 and 105 C)
      - 9
-     - 356 to 443
-     - 63.6
+     - 230 to 303
+     - 40.8
    * - training (five pairings)
      - 5
-     - 532 to 570
-     - 45.7
+     - 165 to 196
+     - 15.1
    * - supply (ss at 0 and 105 C), sweep, logic, channel (the deck prints no CPU)
      - 5
-     - 149 to 507
-     - 16.6
+     - 56 to 174
+     - 8.8
    * - fault stop-tap-early (training at five pairings)
      - 5
-     - 519 to 599
-     - 46.6
+     - 192 to 213
+     - 17.2
    * - fault logic-slip (logic) and dac-weight (sweep)
      - 2
-     - 489 and 113
-     - 10.0
+     - 119 and 53
+     - 2.9
    * - total
      - 32
      - 
-     - 269
+     - 165
 
-The run is over the limit of 200 CPU minutes, and on a 2-core machine it would take about
-135 minutes, over CI's 120, so the budget stands on signoff/pending (ci-budget). Two whole runs of
-an earlier build cost 138 and 187 CPU minutes, so the CPU a run varies with the machine and its
-load, but most of the cost is known. The logic's cases in Icarus cost 420 to 460
-CPU s in every training run and 490 to 510 s in the logic bench, about 90 CPU minutes in all, most
-of it the model's bit-by-bit frame for each of 17 lanes at every word clock, called from Python. A
-lane run spends about 120 CPU s characterising the blocks for the model, and the transistor lane
-itself took 2.99 to 3.52 CPU s a UI. A 2.5 ps lane step and a lighter STOP run saved about a sixth
-of the lane but stopped at ff (design notes, Table 10), so they were not kept. The next steps are
-the model's frame for all lanes at once in the logic bench and a lighter trim run.
+The run is within the limit of 200 CPU minutes, and on a 2-core machine it would take about
+85 minutes against CI's 120. The last whole run before it (commit f6672c8) took 269 CPU minutes.
+The logic's cases fell from about 420 CPU s to 100 to 130 in every training run, because the model
+now takes every lane of a word clock in one batch (6 to 8 ms a word clock against 67). The trim
+bench fell by a third, its runs ending once their last timed crossing is past, and the
+characterisation from about 95 to 140 CPU s a run to 54 to 69 in the training runs and 81 to 109 in
+the lane runs. The transistor lane itself still costs
+2.78 to 3.56 CPU s a UI at a 2.25 ps step, against the plan's 1.5, and is now half of the budget.
+The margin bench, when built, must fit in the 35 CPU minutes left.
 
 8. Open items
 =============
 
 Every row and part not yet met or built stands on signoff/pending with its reason, and CI prints
 that list. The margin bench, the mismatch draws, the wire-doubling study and the logic's flow are
-not built. The sampling offset row of the design review is not met after three attempts, the lane
-costs more CPU a UI than planned, and the whole CI run is over its CPU budget. Three cases found at
+not built. The sampling offset row of the design review is not met after three attempts, and the
+lane costs more CPU a UI than planned. Three cases found at
 the crossed corners of section 5 stand open: the trim range against the resistor spread, the supply
 step with fast devices and high resistors, and the sampling offset there.

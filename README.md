@@ -33,14 +33,14 @@ A frame is ten unit intervals of 125 ps, exactly one word clock: pilot (1), D0 t
 ## 2. Results
 
 The table below gives the main results, from one whole signoff run of a clean clone (.ci/run at commit
-f6672c8). Every transistor figure comes from the schematic (no block is drawn) and states its bit count;
+88b4b98). Every transistor figure comes from the schematic (no block is drawn) and states its bit count;
 the rest comes from the link model or the logic in Icarus, as marked. See doc/datasheet.rst for every
-pairing and condition.
+pairing and condition. That run took 165 CPU minutes (39 minutes on 8 cores), within CI's budget of 200.
 
 | Figure | Value | Limit | Run and source |
 |---|---|---|---|
 | PRBS7 bit errors, both neighbours switching | 0 of 128 at each of five pairings | 0 of at least 127 | lane bench, transistor lane on the logic's codes (schematic) |
-| Victim eye height at the receive pad, ss | 487 mV | at least 300 mV | lane bench at ss (schematic) |
+| Victim eye height at the receive pad, ss | 486 mV | at least 300 mV | lane bench at ss (schematic) |
 | Energy a payload bit, both ends, a sixteenth of the bias blocks and the clock lane | 0.153 pJ | at most 0.6 pJ | lane bench at tt (schematic) |
 | Trim error, each die, worst of nine conditions | 0.70 ps | at most 1.25 ps | trim bench at the logic's ring codes (schematic) |
 | Trim step, reach, reversals, worst of nine conditions | 1.43 ps; 107.9 and 158.0 ps; 0 | 2.5 ps; 112 and 138 ps; 0 | trim bench (schematic) |
@@ -54,7 +54,7 @@ pairing and condition.
 
 A transistor run of 128 bits proves no low error rate. Every row not met, and every part not built,
 stands on signoff/pending: the margin bench, the logic's flow, the sampling offset row of the design
-review (after three attempts), the lane's CPU a UI and CI's CPU budget, and three cases found when the
+review (after three attempts), the lane's CPU a UI, and three cases found when the
 corners were crossed outside CI (trim range against the resistor spread, supply step, sampling
 offset).
 
