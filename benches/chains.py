@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import math
-import re
 
 from simulation import (CODE_BITS, DIES, EDGE_S, SOURCE_OHM, BenchError, bias_lines, bias_state, deck_head,
                         guess_lines, half_supply, meas_values, pwl, run_spice)
@@ -37,29 +36,6 @@ def chain_lines(die, supply, suffix, first, units):
     return lines
 
 
-def die_lines(lines, dies):
-    """The deck lines of the given dies: those whose first word, or whose .nodeset nodes before their
-    first dot, end in the name of another die are left out."""
-    others = tuple(f"_{die}" for die, _, _ in DIES if die not in [name for name, _, _ in dies])
-    kept = []
-    for line in lines:
-        words = line.lower().split()
-        if not words:
-            continue
-        owners = [words[0]]
-        if words[0] == ".nodeset":
-            owners = [re.fullmatch(r"v\(([^.)]+)[^)]*\)=\S+", word) for word in words[1:]]
-            if not owners or not all(owners):
-                raise BenchError(f"unreadable .nodeset line: {line}")
-            owners = [match[1] for match in owners]
-        left_out = [owner.endswith(others) for owner in owners] if others else [False]
-        if any(left_out) != all(left_out):
-            raise BenchError(f"a .nodeset line sets nodes of more than one die: {line}")
-        if not left_out[0]:
-            kept.append(line)
-    return kept
-
-
 def chain_deck(corner, codes, slowest_s, state, train_s=None, stop_early=False, expected_s=None, dies=DIES):
     """A short chain of real units on each die, fed through a source impedance, at one code a die.
 
@@ -74,7 +50,7 @@ def chain_deck(corner, codes, slowest_s, state, train_s=None, stop_early=False, 
     train = [fall + hold + index * train_s for index in range(TRAIN_FRONTS)] if train_s else []
     stop = (train[-1] if train else fall) + hold
     lines = [deck_head(corner, f"unit chains at codes {codes[0]} and {codes[1]}"),
-             *die_lines([*bias_lines(codes), *guess_lines(state)], dies)]
+             *bias_lines(codes, dies=dies), *guess_lines(state, dies)]
     for die, supply, suffix in dies:
         level = corner.vdd if die == "tx" else corner.param("vdd_rx")
         points = [(0, 0), (rise, 0), (rise + EDGE_S, level), (fall, level), (fall + EDGE_S, 0)]

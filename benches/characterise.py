@@ -12,7 +12,7 @@ import numpy as np
 
 import measure
 from chains import unit_delays
-from simulation import (EDGE_S, SOURCE_OHM, BenchError, bias_lines, bias_state, deck_head, initial_lines,
+from simulation import (DIES, EDGE_S, SOURCE_OHM, BenchError, bias_lines, bias_state, deck_head, initial_lines,
                         meas_values, nrz, prepare, pwl, run_spice)
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -42,15 +42,6 @@ DES_WORDS = ([0, 1, 1, 0, 1, 0, 0, 1],)
 STOP_STEP_S, FRONT_STEP_S = 1e-12, 1.5e-12
 STOP_TAIL_S = 200e-12
 STOP_OPTIONS = {}
-
-# The STOP run reads no transmit reference, so the transmit bias block is left out of it
-TRANSMIT_BIAS = re.compile(r"(?i)\b(xbias_tx|xslice_tx|vbias_tx|bsup_tx|vrefn_tx|vrefp_tx)\b")
-
-
-def receive_bias(lines):
-    """Deck lines with every line of the transmit die's bias block and reference load taken out."""
-    return [line for line in lines if not TRANSMIT_BIAS.search(line)]
-
 
 # ------------------------------------------------------------------------------
 # Unit delay against code
@@ -238,7 +229,8 @@ def deserialiser_deck(corner, codes, state):
     stop = first + FRAMES * corner.frame_s + STOP_TAIL_S
     step = f"{1e12 * STOP_STEP_S:g}p"
     lines = [deck_head(corner, "deserialiser STOP position and sampling", STOP_OPTIONS),
-             *receive_bias([*bias_lines(codes), *initial_lines(corner, state)]),
+             # the STOP run reads no transmit reference, so the transmit bias block is left out
+             *bias_lines(codes, dies=DIES[1:]), *initial_lines(corner, state, DIES[1:]),
              f"Vrst rst_src 0 PWL(0 {vdd_rx:.4f} {RESET_S * 1e12:.0f}p {vdd_rx:.4f} {(RESET_S + EDGE_S) * 1e12:.0f}p 0)",
              f"Rrst rst_src rst {SOURCE_OHM}",
              f"Vin src 0 {nrz(slots, first, corner.ui_s, EDGE_S, vdd_rx)}", f"Rin src din {SOURCE_OHM}",

@@ -224,14 +224,17 @@ SLICE_UNITS = {"tx": 12, "rx": 9}
 SLICE_DECAP = {"tx": "0", "rx": "500f"}
 
 
-def bias_lines(codes, sources=None):
+def bias_lines(codes, sources=None, dies=DIES):
     """One bias block a die, on its own supply so that a lane can be charged a share of it, loaded with
-    the starving gates and decoupling of the other lanes of the slice.
+    the starving gates and decoupling of the other lanes of the slice. codes holds a code for each die
+    of DIES; dies leaves out the blocks of a die that a run does not need.
 
     sources, where given, makes each code bit a source of its own (Vc0_tx, ...) whose value is
     sources(die, bit, level), so that a run can alter or step the code."""
     lines = []
     for (die, supply, suffix), code in zip(DIES, codes):
+        if (die, supply, suffix) not in dies:
+            continue
         nets = code_nets(code, f"bsup_{die}")
         if sources:
             nets = " ".join(f"c{bit}_{die}" for bit in range(CODE_BITS))
@@ -278,15 +281,22 @@ def bias_state(corner, codes):
     return state
 
 
-def guess_lines(state):
+def of_dies(name, dies):
+    """Whether a bias node (vrefn_tx, bsup_rx, xbias_tx.iref) belongs to one of the dies."""
+    return name.split(".")[0].endswith(tuple(f"_{die}" for die, _, _ in dies))
+
+
+def guess_lines(state, dies=DIES):
     """The bias blocks' own operating point as a start for a larger circuit's."""
-    return [f".nodeset v({name})={value:.6g}" for name, value in sorted(state.items())]
+    return [f".nodeset v({name})={value:.6g}" for name, value in sorted(state.items()) if of_dies(name, dies)]
 
 
-def initial_lines(corner, state):
-    """Supplies and bias nodes at their running values. Under uic a capacitor not named here starts
-    empty, so the supply nodes are given too, or the decoupling from vrefp to vdd drags vrefp up."""
-    supplies = {"vdd_tx": corner.vdd, "bsup_tx": corner.vdd, "vdd_rx": corner.param("vdd_rx"),
-                "bsup_rx": corner.param("vdd_rx")}
-    return [f".ic v({name})={value:.6g}" for name, value in sorted((supplies | state).items())]
+def initial_lines(corner, state, dies=DIES):
+    """Supplies and the bias nodes of the given dies at their running values. Under uic a capacitor not
+    named here starts empty, so the supply nodes are given too, or the decoupling from vrefp to vdd
+    drags vrefp up."""
+    supplies = {"vdd_tx": corner.vdd, "vdd_rx": corner.param("vdd_rx")}
+    bias = {"bsup_tx": corner.vdd, "bsup_rx": corner.param("vdd_rx")} | state
+    bias = {name: value for name, value in bias.items() if of_dies(name, dies)}
+    return [f".ic v({name})={value:.6g}" for name, value in sorted((supplies | bias).items())]
 

@@ -35,7 +35,7 @@ START_S = 0.1e-9
 # with the references still recovering from the start it left at about 1.9 ns. Only the resting
 # levels at the end are kept, so the transmit start may take steps of up to 20 ps.
 GUESS_S = {"tx": 2.4e-9, "rx": 0.3e-9}
-GUESS_STEP = {"tx": "20p", "rx": "2p"}
+GUESS_STEP_S = {"tx": 20e-12, "rx": 2e-12}
 GUESS_ROWS = 20
 ALTERNATE = [0, 1, 0, 1, 0, 1, 0, 1]
 REFINE_LIMIT = 3
@@ -160,7 +160,7 @@ def serialiser_deck(corner, codes, state):
              (START_S + corner.frame_s / 2 + EDGE_S, 0)]
     stop = START_S + 11 * corner.ui_s
     guess = die_guess(corner, f"transmit_rest_{codes[0]}", serialiser_lines(corner, "0"), state, "xtx.",
-                      GUESS_S["tx"], GUESS_STEP["tx"])
+                      GUESS_S["tx"], GUESS_STEP_S["tx"])
     lines = [deck_head(corner, f"serialiser wave fronts at code {codes[0]}"), NEWTON_STEPS, *bias_lines(codes),
              *serialiser_lines(corner, pwl(clock)),
              *initial_lines(corner, state), *guess, f".tran 1p {stop:.4e} 0 1p", ".control", "run",
@@ -172,7 +172,7 @@ def serialiser_deck(corner, codes, state):
     return "\n".join(lines)
 
 
-def die_guess(corner, name, circuit, state, prefix, length_s, step):
+def die_guess(corner, name, circuit, state, prefix, length_s, step_s):
     """Node voltages of one die at rest, from a short start (uic) of the circuit without its bias
     blocks, as .nodeset lines.
 
@@ -185,11 +185,11 @@ def die_guess(corner, name, circuit, state, prefix, length_s, step):
     if len(held) != 2 * len(DIES):
         raise BenchError(f"the bias state holds {len(held)} references")
     supplies = {"vdd_tx": corner.vdd, "vdd_rx": corner.param("vdd_rx")}
-    kept = length_s - GUESS_ROWS * spice_seconds(step)
+    kept = length_s - GUESS_ROWS * step_s
     lines = [deck_head(corner, name.replace("_", " ")), *circuit,
              *(f"Vheld_{node} {node} 0 {value:.6g}" for node, value in sorted(held.items())),
              *(f".ic v({node})={value:.6g}" for node, value in sorted((supplies | held).items())),
-             f".tran 2p {length_s:.4e} {kept:.4e} {step} uic", ".control", "run", "set wr_singlescale",
+             f".tran 2p {length_s:.4e} {kept:.4e} {1e12 * step_s:g}p uic", ".control", "run", "set wr_singlescale",
              "set wr_vecnames", f"wrdata {name}.txt all", "echo run_done", ".endc", ".end", ""]
     run_spice(corner, name, "\n".join(lines))
     rows = (corner.folder / f"{name}.txt").read_text().strip().split("\n")
@@ -205,14 +205,6 @@ def die_guess(corner, name, circuit, state, prefix, length_s, step):
     if len(guess) < 50:
         raise BenchError(f"{name}.txt holds {len(guess)} nodes under {prefix}")
     return [f".nodeset v({node})={value:.5g}" for node, value in sorted(guess.items())]
-
-
-def spice_seconds(value):
-    """A time in ngspice's notation (20p, 1.5n) in seconds."""
-    match = re.fullmatch(r"([0-9.]+(?:e[-+]?\d+)?)([fpnu]?)", value.strip().lower())
-    if not match:
-        raise BenchError(f"unreadable time {value!r}")
-    return float(match[1]) * {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "": 1.0}[match[2]]
 
 
 def deserialiser_lines(reset, line):
@@ -233,7 +225,7 @@ def deserialiser_deck(corner, codes, state):
     stop = start + 10 * corner.ui_s
     reset = [(0, level), (release, level), (release + EDGE_S, 0)]
     held = [*deserialiser_lines(str(level), "0"), f".ic v(rst)={level} v(rst_src)={level}"]
-    guess = die_guess(corner, f"receive_reset_{codes[1]}", held, state, "xrx.", GUESS_S["rx"], GUESS_STEP["rx"])
+    guess = die_guess(corner, f"receive_reset_{codes[1]}", held, state, "xrx.", GUESS_S["rx"], GUESS_STEP_S["rx"])
     lines = [deck_head(corner, f"deserialiser chain at code {codes[1]}"), NEWTON_STEPS, *bias_lines(codes),
              *deserialiser_lines(pwl(reset), nrz(slots, start, corner.ui_s, EDGE_S, level)),
              *initial_lines(corner, state), f".ic v(rst)={level} v(rst_src)={level}", *guess, STOP_RAMP,

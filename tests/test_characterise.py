@@ -253,14 +253,6 @@ def test_the_stop_run_holds_the_receive_bias_block_alone(tmp_path):
     assert not re.search(r"(?i)xbias_tx|xslice_tx|bsup_tx|vrefn_tx|vrefp_tx", deck)
 
 
-def test_receive_bias_keeps_every_line_that_is_not_the_transmit_blocks():
-    lines = ["Xbias_tx 0 bsup_tx vrefn_tx vrefp_tx bsup_tx 0 bias", ".nodeset v(xbias_tx.xcore.vth)=0.33",
-             "Vbias_tx bsup_tx 0 {vdd_tx}", ".ic v(vdd_tx)=0.7",
-             "Xbias_rx 0 bsup_rx vrefn_rx vrefp_rx bsup_rx 0 bias_rx", ".ic v(vrefp_rx)=0.35",
-             "Xdrv din pad_tx vdd_tx 0 driver"]
-    assert characterise.receive_bias(lines) == lines[3:]
-
-
 def test_the_fronts_run_holds_the_load_references_at_the_bias_state(tmp_path):
     here = corner(tmp_path, vdd_rx=0.7)
     deck, edges = characterise.front_deck(here, STATE, 44 * PS)

@@ -141,21 +141,6 @@ def test_third_launch_stop_needs_each_ring():
 
 
 # ------------------------------------------------------------------------------
-# Die guess
-# ------------------------------------------------------------------------------
-
-@pytest.mark.parametrize("text, seconds", [("20p", 20e-12), ("2P", 2e-12), ("1.5n", 1.5e-9), ("3e-12", 3e-12)])
-def test_spice_seconds(text, seconds):
-    assert trim.spice_seconds(text) == pytest.approx(seconds)
-
-
-@pytest.mark.parametrize("text", ["", "p", "20 ps", "twenty"])
-def test_spice_seconds_refuses_garbled_times(text):
-    with pytest.raises(simulation.BenchError):
-        trim.spice_seconds(text)
-
-
-# ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
 
@@ -173,21 +158,11 @@ def test_chain_deck_carries_the_ramp_with_its_stop_line(stop_early, train_s, exp
     assert not any(line.startswith("stop when time") for line in lines)
 
 
-LINES = ["Xbias_tx 0 bsup_tx vrefn_tx vrefp_tx 0 bias", "Vbias_rx bsup_rx 0 {vdd_rx}", "",
-         ".nodeset v(xbias_tx.xcore.pbias)=0.38 v(xbias_tx.xcore.vth)=0.33", ".nodeset v(vrefp_rx)=0.35",
-         ".nodeset v(xbias_rx.xcore.pbias)=0.38"]
-
-
-def test_die_lines_keep_each_die_its_own():
-    assert chains.die_lines(LINES, chains.DIES[:1]) == [LINES[0], LINES[3]]
-    assert chains.die_lines(LINES, chains.DIES[1:]) == [LINES[1], LINES[4], LINES[5]]
-    assert chains.die_lines(LINES, chains.DIES) == [line for line in LINES if line]
-
-
-@pytest.mark.parametrize("line", [".nodeset v(vrefn_tx)=0.34 v(vrefn_rx)=0.34", ".nodeset vrefn_tx=0.34", ".nodeset"])
-def test_die_lines_refuse_mixed_or_garbled_nodesets(line):
-    with pytest.raises(simulation.BenchError):
-        chains.die_lines([line], chains.DIES[:1])
+def test_a_one_die_chain_deck_holds_that_die_alone():
+    state = {"vrefn_tx": 0.34, "vrefn_rx": 0.341, "xbias_tx.xcore.pbias": 0.38, "xbias_rx.xcore.pbias": 0.39}
+    deck = chains.chain_deck(corner(), [34, 34], 150e-12, state, stop_early=True, dies=chains.DIES[:1])
+    assert "Xbias_tx " in deck and "Xslice_tx " in deck and ".nodeset v(xbias_tx.xcore.pbias)=0.38" in deck
+    assert not re.search(r"(?i)xbias_rx|xslice_rx|bsup_rx|vrefn_rx|u\d_rx", deck)
 
 
 def test_a_shared_chain_needs_one_code():
@@ -202,3 +177,11 @@ def test_a_chain_deck_of_one_die_holds_nothing_of_the_other():
     rx = [line for line in lines if "_rx" in line and not line.startswith(("Vsup_rx", ".param", ".include"))]
     assert rx == []
     assert lines[lines.index("run") - 1].endswith("v(u3_tx) lt 0.3500")
+
+
+def test_initial_lines_of_one_die_keep_both_supplies():
+    state = {"vrefn_tx": 0.34, "vrefn_rx": 0.341, "xbias_rx.iref": 0.334}
+    lines = simulation.initial_lines(corner(), state, simulation.DIES[1:])
+    assert lines == [".ic v(bsup_rx)=0.665", ".ic v(vdd_rx)=0.665", ".ic v(vdd_tx)=0.7", ".ic v(vrefn_rx)=0.341",
+                     ".ic v(xbias_rx.iref)=0.334"]
+    assert len(simulation.initial_lines(corner(), state)) == len(state) + 4
