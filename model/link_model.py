@@ -9,8 +9,8 @@ import numpy as np
 
 from .parameters import DIES, SLOTS, ParameterError
 from .stages import (GRID_S, ChannelStep, crosstalk_shift, driver_edges, dual_dirac_ber, fit_log_delay,
-                     frame_slots, grid_crossings, level_at, log_delay, pad_waveform, prbs7_words, receiver_edges, sample_times,
-                     transitions, transmit_fronts)
+                     frame_slots, grid_crossings, level_at, log_delay, pad_waveform, prbs7_words, receiver_edges,
+                     sample_times, transitions, transmit_fronts)
 
 LANES = 17
 CODES = 64
@@ -58,6 +58,12 @@ class Edges:
         at = np.minimum(self.last_frame_start()[:, None] + rank, self.times.shape[1] - 1)
         found = np.where(switching, self.times[rows, np.maximum(at, 0)], np.nan)
         return np.where(self.whole()[:, None], found, np.nan)
+
+
+def with_previous(words):
+    """Each frame of a pattern after the one before it (zeros before the first), as pairs."""
+    words = np.asarray(words)
+    return np.stack([np.concatenate([np.zeros((1, 8), dtype=int), words[:-1]]), words], axis=1)
 
 
 class Link:
@@ -180,11 +186,8 @@ class Link:
 
         Returns late, early and flags as (lane, frame, bit) arrays, and the frames broken on each lane."""
         victim, neighbours = self.pattern()
-        victim = np.asarray(victim)
-        before = np.concatenate([np.zeros((1, 8), dtype=int), victim[:-1]])
-        frames = np.stack([before, victim], axis=1)
-        sides = np.stack([np.stack([np.concatenate([np.zeros((1, 8), dtype=int), np.asarray(words)[:-1]]),
-                                    np.asarray(words)], axis=1) for words in neighbours], axis=1)
+        frames = with_previous(victim)
+        sides = np.stack([with_previous(words) for words in neighbours], axis=1)
         lanes = np.asarray(lanes)
         count = len(lanes) * PATTERN_FRAMES
         rows = np.repeat(lanes, PATTERN_FRAMES)

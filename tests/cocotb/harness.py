@@ -176,16 +176,16 @@ class Harness:
             self.restart, enabled = not enabled, True
             tx_code, rx_code = int(dut.tx_code.value), int(dut.rx_code.value)
             sent = lane_words(dut.tx_d.value, LANES)
+            words = [self.dead.get(lane) for lane in range(LANES)]
             live = [lane for lane in range(LANES) if lane not in self.dead]
-            words = dict(self.dead)
             if live:
                 bits = self.link.received(live, [word_bits(sent[lane]) for lane in live], tx_code, rx_code)
-                words |= {lane: bits_word(row) for lane, row in zip(live, bits)}
+                for lane, row in zip(live, bits):
+                    words[lane] = bits_word(row)
             strobes = 0
             for lane in range(LANES):
                 if self.drop is None or not self.drop(self, lane, rx_code):
                     strobes |= 1 << lane
-            words = [words[lane] for lane in range(LANES)]
             cocotb.start_soon(self.deliver(pack_words(words), strobes))
 
     async def deliver(self, q, strobes):
