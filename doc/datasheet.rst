@@ -791,7 +791,8 @@ printed cpu_s (164 minutes of user time for the whole of .ci/run). Each ngspice 
 The run is within the limit of 200 CPU minutes, and on a 2-core machine it would take about
 85 minutes against CI's 120. The last whole run before it (commit f6672c8) took 269 CPU minutes.
 The logic's cases fell from about 420 CPU s to 100 to 130 in every training run, because the model
-now takes every lane of a word clock in one batch (6 to 8 ms a word clock against 67). The trim
+now takes every lane of a word clock in one batch (6 to 8 ms a word clock against 67, typical model
+timed by hand). The trim
 bench fell by a third, its runs ending once their last timed crossing is past, and the
 characterisation from about 95 to 140 CPU s a run to 54 to 69 in the training runs and 81 to 109 in
 the lane runs. The transistor lane itself still costs

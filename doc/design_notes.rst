@@ -358,15 +358,16 @@ otherwise.
        about 90 CPU minutes of the whole run.
      - The model turned the channel step's 601 samples from a list into an array at every edge,
        interpolated each edge's step over the whole two-frame grid, and took one lane at a time:
-       67 ms a word clock for 17 lanes.
+       67 ms a word clock for 17 lanes (typical model, timed by hand).
      - The step is held as its rise over each 0.5 ps of the grid. Every edge becomes two impulses on the
        grid, split by its place between them, and one FFT convolution a batch gives the pad waveform of
        every lane of a word clock, or of every frame of the bench pattern on every lane. A word clock
-       costs 6.3 ms. Against the interpolation edge by edge, windows moved by under 1e-24 s, margins not
-       at all and the error-rate estimate by 2e-12 decades (typical model, 17 lanes at three codes). The
-       logic bench fell from 436 to 133 CPU s (by hand, machine half loaded), and the training bench at
-       tt took 245 CPU s by hand against 537 in the last whole CI run. The random draws now come a word clock at a time for every lane, so the weak
-       lane case trains in 3444 word clocks instead of 3427.
+       costs 6.3 ms on a quiet machine and 7 to 8.5 ms with the cores busy. Against the interpolation
+       edge by edge, windows moved by under 1e-24 s, margins not at all and the error-rate estimate by
+       2e-12 decades (typical model, 17 lanes at three codes). The logic bench fell from 436 to 133
+       CPU s (by hand, machine half loaded), and the training bench at tt took 245 CPU s by hand
+       against 537 in the last whole CI run. The random draws now come a word clock at a time for every
+       lane, so the weak lane case trains in 3444 word clocks instead of 3427.
    * - The minimum common window of 3 codes kept a weak lane with 30 ps of skew.
      - With the model that lane leaves a window of 5 codes, so keeping it was right, and the case did not
        test the rule.
