@@ -359,7 +359,7 @@ transistors, because the margin bench is not built.
 ==========
 
 Every figure in this section comes from one whole signoff run of a clean clone (.ci/run at commit
-88b4b98) on the schematic with ngspice 45 and the ASAP7 models, or from the link model where it says
+92cfbeb) on the schematic with ngspice 45 and the ASAP7 models, or from the link model where it says
 so. Transistor runs state their bit count, and no error rate is claimed from them. Table 8 gives
 the rows of the specification.
 
@@ -494,7 +494,7 @@ frame, 16 frames of 8 bits.
      - 0.153
      - -14.2
      - 125.0, 124.8
-     - 3.37
+     - 3.35
    * - ss
      - 44, 44
      - 0 of 128
@@ -502,7 +502,7 @@ frame, 16 frames of 8 bits.
      - 0.144
      - +9.7
      - 125.6, 125.6
-     - 3.04
+     - 2.97
    * - ff
      - 23, 22
      - 0 of 128
@@ -510,7 +510,7 @@ frame, 16 frames of 8 bits.
      - 0.160
      - -9.4
      - 126.1, 125.9
-     - 3.56
+     - 3.43
    * - tx_ss_rx_ff
      - 44, 22
      - 0 of 128
@@ -518,7 +518,7 @@ frame, 16 frames of 8 bits.
      - 0.141
      - +7.0
      - 126.2, 126.0
-     - 3.20
+     - 3.10
    * - tx_ff_rx_ss
      - 23, 44
      - 0 of 128
@@ -526,7 +526,7 @@ frame, 16 frames of 8 bits.
      - 0.166
      - -7.9
      - 125.6, 125.5
-     - 3.49
+     - 3.32
    * - tt, 10 GBd
      - 58, 57
      - 0 of 128
@@ -534,7 +534,7 @@ frame, 16 frames of 8 bits.
      - 0.157
      - +5.4
      - 101.0, 100.9
-     - 2.78
+     - 2.55
 
 Every lane settled by frame 2, and its references moved by under 0.08 mV over the counted frames.
 Stop fell 40 to 59 ps before rel, release came 34 to 50 ps after the end of D7, and frz dipped 7.0
@@ -748,9 +748,11 @@ made here and the simulation or case that forced it.
 ============
 
 Table 14 is the CPU budget of CI, from the whole run of section 5 (.ci/run on a clean clone at commit
-88b4b98). The run took 39 minutes on 8 cores, with every core busy for the first 28 minutes (the
-benches) and fewer during the planted faults, and 165 CPU minutes in all by the sum of each run's
-printed cpu_s (164 minutes of user time for the whole of .ci/run). Each ngspice run used one thread.
+92cfbeb). The run took 37 minutes on 8 cores, with every core busy for the first 27 minutes (the
+benches) and fewer during the planted faults, and 158 CPU minutes in all by the sum of each run's
+printed cpu_s. Each ngspice run used one thread. A run of the same circuits and benches at commit
+88b4b98, before the benches' decks were built die by die in place of two filters, gave the same
+figures to the last digit and took 165 CPU minutes.
 
 .. list-table:: Table 14. CI budget (whole run, 8 cores busy)
    :header-rows: 1
@@ -761,43 +763,42 @@ printed cpu_s (164 minutes of user time for the whole of .ci/run). Each ngspice 
      - CPU minutes
    * - lane (five pairings and 10 GBd at tt)
      - 6
-     - 722 to 863
-     - 79.8
+     - 652 to 829
+     - 76.2
    * - trim (tt, ss, ff at 0, 25 and 105 C)
      - 9
-     - 230 to 303
-     - 40.8
+     - 238 to 290
+     - 39.0
    * - training (five pairings)
      - 5
-     - 165 to 196
+     - 177 to 185
      - 15.1
    * - supply (ss at 0 and 105 C), sweep, logic, channel (the deck prints no CPU)
      - 5
-     - 56 to 174
-     - 8.8
+     - 45 to 188
+     - 8.5
    * - fault stop-tap-early (training at five pairings)
      - 5
-     - 192 to 213
-     - 17.2
+     - 161 to 233
+     - 16.7
    * - fault logic-slip (logic) and dac-weight (sweep)
      - 2
-     - 119 and 53
-     - 2.9
+     - 95 and 43
+     - 2.3
    * - total
      - 32
      - 
-     - 165
+     - 158
 
 The run is within the limit of 200 CPU minutes, and on a 2-core machine it would take about
-85 minutes against CI's 120. The last whole run before it (commit f6672c8) took 269 CPU minutes.
-The logic's cases fell from about 420 CPU s to 100 to 130 in every training run, because the model
-now takes every lane of a word clock in one batch (6 to 8 ms a word clock against 67, typical model
-timed by hand). The trim
-bench fell by a third, its runs ending once their last timed crossing is past, and the
-characterisation from about 95 to 140 CPU s a run to 54 to 69 in the training runs and 81 to 109 in
-the lane runs. The transistor lane itself still costs
-2.78 to 3.56 CPU s a UI at a 2.25 ps step, against the plan's 1.5, and is now half of the budget.
-The margin bench, when built, must fit in the 35 CPU minutes left.
+80 minutes against CI's 120. The last whole run before this work (commit f6672c8) took 269 CPU
+minutes. The logic's cases fell from about 420 CPU s to 94 to 101 in every training run, because
+the model now takes every lane of a word clock in one batch (6 to 8 ms a word clock against 67,
+typical model timed by hand). The trim bench fell by a third, its runs ending once their last timed
+crossing is past, and the characterisation from about 95 to 140 CPU s a run to 75 to 85. The
+transistor lane itself still costs 2.55 to 3.43 CPU s a UI at a 2.25 ps step, against the plan's
+1.5, and is now half of the budget. The margin bench, when built, must fit in the 42 CPU minutes
+left.
 
 8. Open items
 =============

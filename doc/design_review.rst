@@ -197,7 +197,7 @@ run that covers each.
      - A lane cost 3.7 CPU s a UI unloaded and about twice that in CI, which puts CI past its limit on
        two cores.
      - serious
-     - The lane starts from the bias state with the references held, flushes the transmit chain under reset, measures the neighbours' latency in the same run, and runs at a 2.25 ps step with reltol 1e-3 (a 2.5 ps step stopped at the strobe's fall at ff). The tail was cut to 0.75 frame, the characterisation and trim runs end once their last timed crossing is past, and the model takes every lane of a word clock in one batch. The whole CI run at 88b4b98 took 165 CPU minutes against 200, which meets the budget. The transistor lane itself still costs 2.78 to 3.56 CPU s a UI in that run against 1.5 in the plan, so that part stays open.
+     - The lane starts from the bias state with the references held, flushes the transmit chain under reset, measures the neighbours' latency in the same run, and runs at a 2.25 ps step with reltol 1e-3 (a 2.5 ps step stopped at the strobe's fall at ff). The tail was cut to 0.75 frame, the characterisation and trim runs end once their last timed crossing is past, and the model takes every lane of a word clock in one batch. The whole CI run at 92cfbeb took 158 CPU minutes against 200, which meets the budget. The transistor lane itself still costs 2.55 to 3.43 CPU s a UI in that run against 1.5 in the plan, so that part stays open.
      - cpu_s and lane_cpu_s_per_ui printed by the lane; CI budget table of the datasheet. Pending as lane-cpu.
    * - L5
      - Uneven code steps at the top-bit carry would upset the sweep. Simulation refuted the 2.8 ps carry

@@ -33,9 +33,9 @@ A frame is ten unit intervals of 125 ps, exactly one word clock: pilot (1), D0 t
 ## 2. Results
 
 The table below gives the main results, from one whole signoff run of a clean clone (.ci/run at commit
-88b4b98). Every transistor figure comes from the schematic (no block is drawn) and states its bit count;
+92cfbeb). Every transistor figure comes from the schematic (no block is drawn) and states its bit count;
 the rest comes from the link model or the logic in Icarus, as marked. See doc/datasheet.rst for every
-pairing and condition. That run took 165 CPU minutes (39 minutes on 8 cores), within CI's budget of 200.
+pairing and condition. That run took 158 CPU minutes (37 minutes on 8 cores), within CI's budget of 200.
 
 | Figure | Value | Limit | Run and source |
 |---|---|---|---|
