@@ -3,6 +3,6 @@
 # ==============================================================================
 
 from .link_model import LANES, Link
-from .parameters import ParameterError, Parameters
+from .parameters import PHASE_MID, PHASES, ParameterError, Parameters
 
-__all__ = ["LANES", "Link", "ParameterError", "Parameters"]
+__all__ = ["LANES", "Link", "PHASE_MID", "PHASES", "ParameterError", "Parameters"]

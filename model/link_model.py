@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .parameters import DIES, SLOTS, ParameterError
+from .parameters import DIES, PHASE_MID, PHASES, SLOTS, ParameterError
 from .stages import (GRID_S, ChannelStep, crosstalk_shift, driver_edges, dual_dirac_ber, fit_log_delay,
                      frame_slots, grid_crossings, level_at, log_delay, pad_waveform, prbs7_words, receiver_edges,
                      sample_times, transitions, transmit_fronts)
@@ -76,6 +76,7 @@ class Link:
         self.characterised_s = {die: [math.exp(log_delay(self.fits[die], code)) for code in range(CODES)]
                                 for die in DIES}
         self.drift_factor = {die: 1.0 for die in DIES}
+        self.phase = PHASE_MID
         self.lane_skew_s = [0.0] * LANES
         self.previous = np.zeros((LANES, 8), dtype=int)
         self.step = ChannelStep(parameters.channel_step["time_s"], parameters.channel_step["value"])
@@ -110,6 +111,12 @@ class Link:
             raise ValueError(f"drift factor {factor} is out of reach")
         self.drift_factor[die] = factor
 
+    def set_phase(self, code):
+        """Sets the fine sampling phase, the pilot's launch delay code of the transmit die."""
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < PHASES:
+            raise ValueError(f"phase code {code!r} lies outside 0 to {PHASES - 1}")
+        self.phase = int(code)
+
     def lane_units(self, lanes, die, code):
         """Unit delays of each lane given, one row a lane."""
         return self.unit_delay_s(die, code) * self.unit_spread[die][np.asarray(lanes)]
@@ -125,7 +132,9 @@ class Link:
         parameters = self.parameters
         lanes = np.asarray(lanes)
         skew = np.asarray(self.lane_skew_s)[lanes] + data_delay_s
-        fronts = transmit_fronts(self.lane_units(lanes, "tx", tx_code), parameters.launch_offset_s, skew)
+        launch = np.asarray(parameters.launch_offset_s, dtype=float).copy()
+        launch[0] += parameters.phase_offsets_s[self.phase]
+        fronts = transmit_fronts(self.lane_units(lanes, "tx", tx_code), launch, skew)
         directions = transitions(frame_slots(words))
         others = transitions(frame_slots(neighbours))
         at = driver_edges(fronts, directions, parameters.driver_delay_s)

@@ -15,6 +15,8 @@ DIES = ("tx", "rx")
 EDGES = ("rise", "fall")
 SLOTS = 10
 CODES = 64
+PHASES = 16
+PHASE_MID = 8
 
 
 class ParameterError(ValueError):
@@ -65,6 +67,7 @@ class Parameters:
 
     # transmit
     launch_offset_s: list
+    phase_offsets_s: list
     driver_delay_s: dict
     driver_edge_s: float
 
@@ -116,6 +119,8 @@ class Parameters:
             # pilot to data residual of -2.6 to +3.1 ps, serialiser block deck (design notes,
             # serialiser); no slot-by-slot run is recorded, so the grid is taken as exact
             launch_offset_s=[0.0] * SLOTS,
+            # pilot launch of each fine phase code against the middle code, nominal 2.5 ps steps
+            phase_offsets_s=[2.5e-12 * (code - PHASE_MID) for code in range(PHASES)],
             # characterisation run at tt 25 C: driver input to transmit pad, and its 10 to 90 % edge
             driver_delay_s={"rise": 43.8e-12, "fall": 44.9e-12},
             driver_edge_s=63.3e-12,
@@ -208,6 +213,12 @@ class Parameters:
             raise ParameterError(f"launch_offset_s must list {SLOTS} slots")
         for slot, offset in enumerate(self.launch_offset_s):
             number(f"launch offset of slot {slot}", offset, -50e-12, 50e-12)
+        if not isinstance(self.phase_offsets_s, list) or len(self.phase_offsets_s) != PHASES:
+            raise ParameterError(f"phase_offsets_s must list {PHASES} codes")
+        for code, offset in enumerate(self.phase_offsets_s):
+            number(f"phase offset of code {code}", offset, -100e-12, 100e-12)
+        if self.phase_offsets_s[PHASE_MID] != 0.0:
+            raise ParameterError("phase_offsets_s is taken against the middle code, which must read 0")
         for name in ("driver_delay_s", "receiver_delay_s"):
             table(name, getattr(self, name), EDGES)
             for edge in EDGES:

@@ -245,6 +245,24 @@ def test_lane_skew_delays_data_against_the_pilot():
     assert link.window_s(3, 30, 30)[1] == pytest.approx(62.5 * PS, abs=0.3 * PS)
 
 
+def test_a_later_phase_code_delays_the_pilot_and_samples_later():
+    link = Link(ideal(), mismatch=False)
+    link.set_phase(12)
+    early, late = link.window_s(0, 30, 30)
+    assert early == pytest.approx(52.5 * PS, abs=0.3 * PS)
+    assert late == pytest.approx(72.5 * PS, abs=0.3 * PS)
+    link.set_phase(4)
+    early, late = link.window_s(0, 30, 30)
+    assert early == pytest.approx(72.5 * PS, abs=0.3 * PS)
+    assert late == pytest.approx(52.5 * PS, abs=0.3 * PS)
+
+
+@pytest.mark.parametrize("code", [-1, 16, 8.0, True])
+def test_a_phase_code_outside_four_bits_is_refused(code):
+    with pytest.raises(ValueError):
+        Link(ideal(), mismatch=False).set_phase(code)
+
+
 def test_aperture_takes_half_from_each_side():
     link = Link(ideal(freeze_aperture_s=10 * PS), mismatch=False)
     early, late = link.window_s(0, 30, 30)
@@ -355,6 +373,8 @@ def test_a_garbled_parameter_file_fails(tmp_path):
     lambda data: data["unit_delays_s"].update(tx=[125e-12]),
     lambda data: data["receiver_delay_s"].pop("fall"),
     lambda data: data["channel_step"].update(value=[0.0] * 30, time_s=[1e-12 * t for t in range(30)]),
+    lambda data: data.update(phase_offsets_s=[0.0] * 15),
+    lambda data: data.update(phase_offsets_s=[1e-12] * 16),
 ])
 def test_a_bad_entry_fails(tmp_path, change):
     path = tmp_path / "parameters.json"
