@@ -59,11 +59,11 @@ Rquiet_b   quiet_b    0           50
 Cnear_a    quiet_a    0           {150f*cap_tx}
 Cnear_b    quiet_b    0           {150f*cap_tx}
 Xline      quiet_a    line_tx     quiet_b    far_a  pad_rx  far_b  interposer
-Cpad_rx    pad_rx     0           {150f*cap_tx}
-Cfar_a     far_a      0           {150f*cap_tx}
-Cfar_b     far_b      0           {150f*cap_tx}
+Cpad_rx    pad_rx     0           {150f*cap_rx}
+Cfar_a     far_a      0           {150f*cap_rx}
+Cfar_b     far_b      0           {150f*cap_rx}
 Xreceiver  pad_rx     rx_out      vdd_rx     0  receiver
-Cload      rx_out     0           {1f*cap_tx}
+Cload      rx_out     0           {1f*cap_rx}
 
 * ------------------------------------------------------------------------------
 * Output resistance
@@ -111,6 +111,26 @@ let driver_current_ma = -1e3*drive_current
 let driver_pj_per_frame = -1e12*drive_current*supply*20n/16
 echo driver_current_ma = $&driver_current_ma
 echo driver_pj_per_frame = $&driver_pj_per_frame
+
+* isolated one
+* The first pilot (source crossings 100 and 225 ps) follows the idle line and
+* six zeros follow it. rise=1 is its leading front at the receive pad and
+* fall=1 its trailing front.
+let half = supply/2
+let pulse_rise = -1
+let pulse_fall = -1
+let pulse_top = -1
+meas tran pulse_rise when v(pad_rx)=half rise=1 to=600p
+meas tran pulse_fall when v(pad_rx)=half fall=1 to=600p
+meas tran pulse_top max v(pad_rx) from=100p to=600p
+if (pulse_rise < 0) | (pulse_fall < pulse_rise) | (pulse_top < 0)
+  echo measure failed: one-UI pulse
+  quit 1
+end
+let pulse_width_ps = 1e12*(pulse_fall - pulse_rise)
+let pulse_peak_pct = 100*pulse_top/supply
+echo pulse_width_ps = $&pulse_width_ps
+echo pulse_peak_pct = $&pulse_peak_pct
 
 * eye over every bit and every phase up to two UI after the bit starts
 linearize v(pad_rx) v(source)
