@@ -102,15 +102,113 @@ on, so the ring stops, and its one-fin bleeders draw 51 uA at tt 25 C (clock ben
 payload bit for both rings. The ring's half period is ten units plus a residual, which the logic's
 count target takes out.
 
+The line driver (tx_drv) is an unterminated chain of four inverters from sout to the pad. Table 3
+gives its stages. The first stage keeps a light load on sout, the starved output of the precharge
+unit. The output stage is 40 ohm at mid-swing at tt on both sides, the low end of its 40 to 60 ohm
+range, because a slow die raises it by about 1.45 times against a line of 44 ohm. The pull-up is
+slvt, because an rvt pull-up loses more of its drive than the rvt pull-down at ss and 105 C. The
+third stage is skewed toward the falling pad front, so that the rise and fall delays match at tt
+and ss.
+
+.. list-table:: Table 3. Stages of tx_drv
+   :header-rows: 1
+
+   * - Stage
+     - Output
+     - pfet fins
+     - nfet fins
+     - Devices
+   * - 1
+     - a
+     - 5
+     - 4
+     - rvt
+   * - 2
+     - b
+     - 20
+     - 16
+     - rvt
+   * - 3
+     - c
+     - 92
+     - 52
+     - rvt
+   * - 4
+     - pad
+     - 255
+     - 273
+     - slvt pfet, rvt nfet
+
+The driver deck (benches/blocks/driver.sp) feeds the driver from a 200 ohm source with 20 ps edges
+and loads it with the transmit pad, the interposer line, the receive pad and a receiver. Both
+neighbours are held at 0 by 50 ohm. The one-UI pulse is the first pilot of the stimulus, which
+follows the idle line and is followed by six zeros, and its width is taken between the half-supply
+crossings at the receive pad. The row driver_pulse_width holds that width at 120 to 130 ps at every
+corner. Table 4 gives the deck at every corner (schematic, commit 4714461). The eye is taken at the
+receive pad over 16 PRBS7 frames with the neighbours quiet.
+
+.. list-table:: Table 4. Driver deck (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - tx_ss_rx_ff
+     - tx_ff_rx_ss
+   * - Output resistance at mid-swing, up and down (ohm)
+     - 40.1, 40.2
+     - 58.3, 57.4
+     - 29.6, 29.5
+     - 58.3, 57.4
+     - 29.6, 29.5
+   * - Output resistance 20 mV from the rail, up and down (ohm)
+     - 25.8, 21.6
+     - 38.1, 30.9
+     - 19.8, 16.8
+     - 38.1, 30.9
+     - 19.8, 16.8
+   * - One-UI width at the receive pad (ps)
+     - 124.3
+     - 122.2
+     - 123.8
+     - 123.4
+     - 123.8
+   * - One-UI peak at the receive pad (% of supply)
+     - 100.8
+     - 98.4
+     - 111.2
+     - 99.3
+     - 108.5
+   * - Pad eye, neighbours quiet (mV)
+     - 699
+     - 651
+     - 733
+     - 657
+     - 734
+   * - Driver energy a frame (pJ)
+     - 0.909
+     - 0.853
+     - 0.927
+     - 0.797
+     - 1.013
+
+The rvt output stage that this replaces (334 and 264 fins, 42 ohm at tt) gave 63.3 and 59.3 ohm at
+ss and one-UI widths of 125.9, 121.6, 125.5, 123.4 and 125.6 ps in the order of Table 4 (driver deck,
+commit e57a70f). In the lane characterisation's isolated fronts, the driver's rise and fall to the
+transmit pad are 42.8 and 42.3 ps at tt and 69.6 and 70.0 ps at tx_ss_rx_ff, against 79.5 and 77.0 ps
+there before (lane bench, schematic, circuits of commit 4714461 and 5ce4dc1). The clock lane's
+driver is the same cell.
+
 3. Logic
 ========
 
 The logic is SystemVerilog in rtl/, one module a file, on the word clock. orpwaft_tx_top sits on the
 transmit die and orpwaft_rx_top on the receive die, where the sequencer runs. Writes to the transmit
-die cross a sideband modelled as a register path of 8 word clocks. Table 3 lists the ports of the
+die cross a sideband modelled as a register path of 8 word clocks. Table 5 lists the ports of the
 transmit die's top.
 
-.. list-table:: Table 3. Ports of orpwaft_tx_top
+.. list-table:: Table 5. Ports of orpwaft_tx_top
    :header-rows: 1
    :widths: 20 8 12 60
 
@@ -151,9 +249,9 @@ transmit die's top.
      - 1, 1
      - ring enable and ring output
 
-Table 4 lists the ports of the receive die's top. It runs on the forwarded clock.
+Table 6 lists the ports of the receive die's top. It runs on the forwarded clock.
 
-.. list-table:: Table 4. Ports of orpwaft_rx_top
+.. list-table:: Table 6. Ports of orpwaft_rx_top
    :header-rows: 1
    :widths: 20 8 12 60
 
@@ -194,9 +292,9 @@ Table 4 lists the ports of the receive die's top. It runs on the forwarded clock
      - 1, 1
      - training ended, and ended in mission mode
 
-Table 5 is the register map. Registers are 16 bits wide and read-write unless marked.
+Table 7 is the register map. Registers are 16 bits wide and read-write unless marked.
 
-.. list-table:: Table 5. Registers
+.. list-table:: Table 7. Registers
    :header-rows: 1
    :widths: 14 22 64
 
@@ -250,10 +348,10 @@ Table 5 is the register map. Registers are 16 bits wide and read-write unless ma
 The count target of 508 holds the ring's typical residual of 9.9 ps against the data's unit delay
 (trim bench at tt 25 C): 512 x 1250 / 1259.9. A count in 512 is 0.24 ps of unit delay.
 
-Training runs the phases of Table 6 from a write of start. The counts are those of the clean case in
+Training runs the phases of Table 8 from a write of start. The counts are those of the clean case in
 the logic bench (Icarus, typical model).
 
-.. list-table:: Table 6. Training sequence
+.. list-table:: Table 8. Training sequence
    :header-rows: 1
    :widths: 16 54 30
 
@@ -301,10 +399,10 @@ mismatch of 1.65 ps a unit (12 mV over the square root of 32 fins) drawn with a 
 The error-rate estimate is a dual-Dirac extrapolation. It assumes random jitter of 1 ps rms an
 edge, pad noise of 3 mV rms and periodic jitter of 4 ps peak to peak, none of which ngspice's
 silent devices simulate. Data-dependent jitter comes from the 16-frame PRBS7 pattern with both
-neighbours switching. Table 7 gives the fitted figures at each pairing (training bench in the CI run
+neighbours switching. Table 9 gives the fitted figures at each pairing (training bench in the CI run
 of section 5, block runs on the schematic).
 
-.. list-table:: Table 7. Fitted model figures (training bench)
+.. list-table:: Table 9. Fitted model figures (training bench)
    :header-rows: 1
 
    * - Figure
@@ -360,10 +458,10 @@ transistors, because the margin bench is not built.
 
 Every figure in this section comes from one whole signoff run of a clean clone (.ci/run at commit
 92cfbeb) on the schematic with ngspice 45 and the ASAP7 models, or from the link model where it says
-so. Transistor runs state their bit count, and no error rate is claimed from them. Table 8 gives
+so. Transistor runs state their bit count, and no error rate is claimed from them. Table 10 gives
 the rows of the specification.
 
-.. list-table:: Table 8. Rows of the specification
+.. list-table:: Table 10. Rows of the specification
    :header-rows: 1
    :widths: 34 22 18 26
 
@@ -437,9 +535,9 @@ the rows of the specification.
      - 0.3 UI, 20 %
      - the margin bench is not built (signoff/pending)
 
-Table 9 gives the project's own rows, from the design review of the first lane.
+Table 11 gives the project's own rows, from the design review of the first lane.
 
-.. list-table:: Table 9. Rows of the design review
+.. list-table:: Table 11. Rows of the design review
    :header-rows: 1
    :widths: 34 22 18 26
 
@@ -472,11 +570,11 @@ Table 9 gives the project's own rows, from the design review of the first lane.
      - at least 0
      - lane, five pairings
 
-Table 10 gives the lane at every pairing. The codes are those that the logic found in a clean
+Table 12 gives the lane at every pairing. The codes are those that the logic found in a clean
 training on the model fitted in the same bench run. Frames are counted from the first settled
 frame, 16 frames of 8 bits.
 
-.. list-table:: Table 10. Transistor lane at every pairing (schematic, 128 PRBS7 bits each)
+.. list-table:: Table 12. Transistor lane at every pairing (schematic, 128 PRBS7 bits each)
    :header-rows: 1
 
    * - Pairing
@@ -541,10 +639,10 @@ Stop fell 40 to 59 ps before rel, release came 34 to 50 ps after the end of D7, 
 to 7.6 % of the supply. The clock lane took 0.32 to 0.39 pJ a word clock (0.003 pJ a payload bit),
 with a delay of 89 to 154 ps and a duty cycle of 49.9 to 50.0 %.
 
-Table 11 gives the trim at every condition. The codes are those that the logic's ring trims found
+Table 13 gives the trim at every condition. The codes are those that the logic's ring trims found
 on the model built in the same run. Both dies sit at the same corner in these runs.
 
-.. list-table:: Table 11. Trim (schematic)
+.. list-table:: Table 13. Trim (schematic)
    :header-rows: 1
 
    * - Condition
@@ -642,10 +740,10 @@ The locked corners pair a slow die with high passives and hot, and a fast die wi
 and cold. The specification lets process, supply, temperature and the 20 % passive spread cross
 freely, so each block's shortest bench was also run once at four crossings outside CI, on the
 schematic, at commit 4c1e812 of the circuits with one ngspice thread a run (signoff sim with --at).
-Table 12 gives the outcome. X1 is ss at 0 C, X2 is ff at 105 C and 0.665 V on both dies, X3 is ss at
+Table 14 gives the outcome. X1 is ss at 0 C, X2 is ff at 105 C and 0.665 V on both dies, X3 is ss at
 105 C with every resistor and capacitor at 0.8, and X4 is ff at 0 C with them at 1.2.
 
-.. list-table:: Table 12. Crossed corners (schematic, outside CI)
+.. list-table:: Table 14. Crossed corners (schematic, outside CI)
    :header-rows: 1
    :widths: 16 21 21 21 21
 
@@ -679,6 +777,11 @@ Table 12 gives the outcome. X1 is ss at 0 C, X2 is ff at 105 C and 0.665 V on bo
      - working
      - working
      - working
+   * - driver deck, one-UI width (commit 4714461)
+     - 124.9 ps
+     - 124.2 ps
+     - 123.8 ps
+     - 124.0 ps
    * - deserialiser block
      - 128 bits, 0 errors
      - lost its first frame; 0 errors of 128 with the references held
@@ -695,16 +798,17 @@ bias. The bench now holds the references through reset, as the lane does, and ca
 without error at X2 (commit f72fbb9). The receiver deck takes
 cap_tx alone at X3 and X4, because signoff refuses a parameter that the deck's own text never names,
 and its feedback resistor scales with res_tx only inside rx_amp; the lane covers the receive die
-there. The three failing cases stand on signoff/pending.
+there. The driver deck takes cap_tx and cap_rx alone at X3 and X4 for the same reason, because it
+holds no resistor of either die. The three failing cases stand on signoff/pending.
 
 6. Changes from the published circuit
 =====================================
 
 The published WAFT serialiser linked blocks on one die in 0.18 um CMOS at 1.8 V ("Adaptive
-Network-on-Chip with Wave-Front Train Serialization Scheme", section A). Table 13 lists each change
+Network-on-Chip with Wave-Front Train Serialization Scheme", section A). Table 15 lists each change
 made here and the simulation or case that forced it.
 
-.. list-table:: Table 13. Changes from the published circuit
+.. list-table:: Table 15. Changes from the published circuit
    :header-rows: 1
    :widths: 35 65
 
@@ -737,9 +841,11 @@ made here and the simulation or case that forced it.
      - Design review case R9; supply bench (5.76 % at ss 0 C without the supply term).
    * - EN low time from a starved delay element, tracking TU.
      - A trim error of a few picoseconds must never cut D7 short.
-   * - Unterminated 42 ohm tapered driver and self-biased inverter receiver for the interposer.
+   * - Unterminated 40 ohm tapered driver with an slvt pull-up, and self-biased inverter receiver
+       for the interposer.
      - Driver and receiver decks on the interposer model: a 50 ohm driver closed the slow eye to
-       540 mV with both neighbours switching.
+       540 mV with both neighbours switching. An rvt output stage rose to 63 ohm on a slow transmit
+       die and cut one-UI highs short (design review T3).
    * - A ten-unit replica ring on each die, closed by an extra stage, counted against the word clock
        and the forwarded clock.
      - Design review cases R4, R7 and L6.
@@ -747,14 +853,14 @@ made here and the simulation or case that forced it.
 7. CI budget
 ============
 
-Table 14 is the CPU budget of CI, from the whole run of section 5 (.ci/run on a clean clone at commit
+Table 16 is the CPU budget of CI, from the whole run of section 5 (.ci/run on a clean clone at commit
 92cfbeb). The run took 37 minutes on 8 cores, with every core busy for the first 27 minutes (the
 benches) and fewer during the planted faults, and 158 CPU minutes in all by the sum of each run's
 printed cpu_s. Each ngspice run used one thread. A run of the same circuits and benches at commit
 88b4b98, before the benches' decks were built die by die in place of two filters, gave the same
 figures to the last digit and took 165 CPU minutes.
 
-.. list-table:: Table 14. CI budget (whole run, 8 cores busy)
+.. list-table:: Table 16. CI budget (whole run, 8 cores busy)
    :header-rows: 1
 
    * - Bench

@@ -234,3 +234,31 @@ run that covers each.
      - moderate
      - frz's devices were reordered away from selb, which brought its dip from 29 % to 7 to 8 %. The transmit chain's release bump was charge sharing through the next unit's mux. The serialiser's output stages stay boosted on a keep window past release, which brought it from 18.6 and 28.5 % to 10.1 and 12.1 % (ss and ff).
      - Serialiser and deserialiser modes of link.py print bump_pct; the lane prints frz_dip_pct.
+
+5. Review of the trained lane
+=============================
+
+The trained lane was reviewed as built at 1558d3e and found T1 to T11. Table 4 lists each finding
+with the fix made in this build and the row or run that covers it.
+
+.. list-table:: Table 4. Findings on the trained lane
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T3
+     - On a slow transmit die (tx_ss_rx_ff) a one-UI high peaks at 0.593 to 0.640 V at the pad and
+       its falling front arrives up to 22.8 ps early. Driver rise and fall are 83.7 and 78.2 ps at ss
+       against 49.5 and 50.5 ps at tt.
+     - serious
+     - The output stage is 40 ohm at tt on both sides with an slvt pull-up, 58.3 and 57.4 ohm at ss,
+       and the third stage is skewed so that rise and fall match (69.6 and 70.0 ps at tx_ss_rx_ff).
+       An isolated one-UI pulse at the receive pad is 122.2 to 124.3 ps wide at the five corners and
+       peaks at 98.4 % of the supply at ss. In the lane the narrowest one-UI high, with both
+       neighbours switching against it, is still 113.8 ps wide at 87 % of the supply, because the
+       output resistance at ss cannot drop much further while tt stays at 40 ohm or more.
+     - Own row driver_pulse_width (driver deck, every corner, 120 to 130 ps); lane at tx_ss_rx_ff.

@@ -1,6 +1,6 @@
 orpwaft driver block at the corner
 * ==============================================================================
-* driver.sp    Driver output resistance and far-end pad eye
+* driver.sp    Driver output resistance, one-UI pulse and far-end eye
 * ==============================================================================
 
 .param supply={vdd}
@@ -112,9 +112,9 @@ let driver_pj_per_frame = -1e12*drive_current*supply*20n/16
 echo driver_current_ma = $&driver_current_ma
 echo driver_pj_per_frame = $&driver_pj_per_frame
 
-* isolated one
-* The first pilot (source crossings 100 and 225 ps) follows the idle line and
-* six zeros follow it. rise=1 is its leading front at the receive pad and
+* isolated one-UI pulse
+* The first pilot (source crossings at 100 and 225 ps) follows the idle line
+* and six zeros follow it. At the receive pad rise=1 is its leading front and
 * fall=1 its trailing front.
 let half = supply/2
 let pulse_rise = -1
