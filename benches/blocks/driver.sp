@@ -20,7 +20,7 @@ Vrx        vdd_rx     0           {vdd_rx}
 * Stimulus
 * ------------------------------------------------------------------------------
 * PRBS7 frames (x^7 + x^6 + 1, seed 7F), pilot 1 and precharge 0 in every
-* frame, 16 frames to cover the sequence once
+* frame, 16 frames to cover the sequence once, then a lone one at 21 ns
 Vsource    source_pwl 0           pwl(
 + 0p 0 90p 0 110p {supply} 215p {supply} 235p 0 965p 0 985p {supply} 1090p {supply} 1110p 0
 + 1340p 0 1360p {supply} 1465p {supply} 1485p 0 1965p 0 1985p {supply} 2215p {supply} 2235p 0
@@ -43,19 +43,25 @@ Vsource    source_pwl 0           pwl(
 + 16590p 0 16610p {supply} 16965p {supply} 16985p 0 17215p 0 17235p {supply} 17465p {supply}
 + 17485p 0 17590p 0 17610p {supply} 17715p {supply} 17735p 0 17965p 0 17985p {supply}
 + 18090p {supply} 18110p 0 18215p 0 18235p {supply} 18340p {supply} 18360p 0 18465p 0
-+ 18485p {supply} 18590p {supply} 18610p 0 18840p 0 18860p {supply} 19840p {supply} 19860p 0 )
++ 18485p {supply} 18590p {supply} 18610p 0 18840p 0 18860p {supply} 19840p {supply} 19860p 0
++ 20990p 0 21010p {supply} 21115p {supply} 21135p 0 )
 Vhold      source     source_pwl  0
 Rsource    source     in          200
 
 * ------------------------------------------------------------------------------
 * Driver, line and far end
 * ------------------------------------------------------------------------------
-* Both neighbours are quiet, held at 0 by their 50 ohm sources.
+* Both neighbours are held at 0 by their 50 ohm sources over the frames. After
+* them they rise, then fall and rise again against the lone one, their edges
+* shifted by v(shift) (ns) to meet its fronts at the transmit pad.
 Xdriver    in         pad_tx      vdd_drive  0  driver
 Cpad_tx    pad_tx     0           {150f*cap_tx}
 Vsense     pad_tx     line_tx     0
-Rquiet_a   quiet_a    0           50
-Rquiet_b   quiet_b    0           50
+Vshift     shift      0           0
+Bagainst   against    0           V = pwl(time - 1e-9*v(shift), 0p, 0, 20490p, 0, 20510p, {supply},
++ 20990p, {supply}, 21010p, 0, 21115p, 0, 21135p, {supply}, 1u, {supply})
+Rquiet_a   quiet_a    against     50
+Rquiet_b   quiet_b    against     50
 Cnear_a    quiet_a    0           {150f*cap_tx}
 Cnear_b    quiet_b    0           {150f*cap_tx}
 Xline      quiet_a    line_tx     quiet_b    far_a  pad_rx  far_b  interposer
@@ -74,7 +80,7 @@ Vforce     force      0           0
 Rforce     force      pad_tx      1e12
 
 .option method=gear
-.tran 1p 20.4n 0 0.5p
+.tran 1p 21.5n 0 0.5p
 
 .control
 * pull-down and pull-up at mid-swing, then 20 mV from each rail
@@ -99,8 +105,20 @@ echo rout_down_rail_ohm = $&rout_down_rail_ohm
 alter Rforce = 1e12
 alter Vforce = 0
 
-* frames
+* frames, paused after the first pilot to place the neighbours
+stop when time > 1n
 run
+let launch = -1
+meas tran launch when v(pad_tx)=supply/2 rise=1 to=600p
+if launch < 100p
+  echo measure failed: launch
+  quit 1
+end
+let shift_ns = 1e9*(launch - 100p)
+alter Vshift dc = $&shift_ns
+delete all
+resume
+
 let drive_current = 1
 meas tran drive_current avg i(Vdrive) from=100p to=20.1n
 if drive_current > 0
@@ -131,6 +149,22 @@ let pulse_width_ps = 1e12*(pulse_fall - pulse_rise)
 let pulse_peak_pct = 100*pulse_top/supply
 echo pulse_width_ps = $&pulse_width_ps
 echo pulse_peak_pct = $&pulse_peak_pct
+
+* the lone one, both neighbours switching against it
+let against_rise = -1
+let against_fall = -1
+let against_top = -1
+meas tran against_rise when v(pad_rx)=half rise=1 from=20.9n to=21.5n
+meas tran against_fall when v(pad_rx)=half fall=1 from=20.9n to=21.5n
+meas tran against_top max v(pad_rx) from=20.9n to=21.5n
+if (against_rise < 0) | (against_fall < against_rise) | (against_top < 0)
+  echo measure failed: one-UI pulse against the neighbours
+  quit 1
+end
+let pulse_width_against_ps = 1e12*(against_fall - against_rise)
+let pulse_peak_against_pct = 100*against_top/supply
+echo pulse_width_against_ps = $&pulse_width_against_ps
+echo pulse_peak_against_pct = $&pulse_peak_against_pct
 
 * eye over every bit and every phase up to two UI after the bit starts
 linearize v(pad_rx) v(source)
