@@ -141,11 +141,13 @@ and ss.
 
 The driver deck (benches/blocks/driver.sp) feeds the driver from a 200 ohm source with 20 ps edges
 and loads it with the transmit pad, the interposer line, the receive pad and a receiver. Both
-neighbours are held at 0 by 50 ohm. The one-UI pulse is the first pilot of the stimulus, which
-follows the idle line and is followed by six zeros, and its width is taken between the half-supply
-crossings at the receive pad. The row driver_pulse_width holds that width at 120 to 130 ps at every
-corner. Table 4 gives the deck at every corner (schematic, commit 4714461). The eye is taken at the
-receive pad over 16 PRBS7 frames with the neighbours quiet.
+neighbours are held at 0 by 50 ohm over 16 PRBS7 frames, over which the eye is taken at the receive
+pad. The one-UI pulse is the first pilot of the stimulus, which follows the idle line and is
+followed by six zeros, and its width is taken between the half-supply crossings at the receive pad.
+The row driver_pulse_width holds that width at 120 to 130 ps at every corner. A lone one after the
+frames is measured the same way with both neighbours switching against it, their 20 ps edges placed
+at its fronts at the transmit pad. Table 4 gives the deck at every corner (schematic, commit
+ce738ac).
 
 .. list-table:: Table 4. Driver deck (schematic)
    :header-rows: 1
@@ -180,6 +182,18 @@ receive pad over 16 PRBS7 frames with the neighbours quiet.
      - 111.2
      - 99.3
      - 108.5
+   * - One-UI width, both neighbours against it (ps)
+     - 123.7
+     - 118.6
+     - 123.6
+     - 120.5
+     - 123.5
+   * - One-UI peak, both neighbours against it (% of supply)
+     - 100.2
+     - 95.0
+     - 101.3
+     - 96.5
+     - 101.1
    * - Pad eye, neighbours quiet (mV)
      - 699
      - 651
@@ -194,21 +208,58 @@ receive pad over 16 PRBS7 frames with the neighbours quiet.
      - 1.013
 
 The rvt output stage that this replaces (334 and 264 fins, 42 ohm at tt) gave 63.3 and 59.3 ohm at
-ss and one-UI widths of 125.9, 121.6, 125.5, 123.4 and 125.6 ps in the order of Table 4 (driver deck,
-commit e57a70f). In the lane characterisation's isolated fronts, the driver's rise and fall to the
-transmit pad are 42.8 and 42.3 ps at tt and 69.6 and 70.0 ps at tx_ss_rx_ff, against 79.5 and 77.0 ps
-there before (lane bench, schematic, circuits of commit 4714461 and 5ce4dc1). The clock lane's
-driver is the same cell.
+ss. With it the same deck gave one-UI widths of 125.9, 121.6, 125.5, 123.4 and 125.6 ps in the
+order of Table 4, and 125.3, 117.1, 125.5, 119.3 and 125.5 ps with both neighbours against the
+pulse (circuits of commit e57a70f). Table 5 gives the transistor lane with this driver at three
+pairings (circuits of commit 4714461), beside the figures of the whole CI run at 92cfbeb in Table 13.
+Rise and fall are the driver's delays to the transmit pad in the characterisation's isolated fronts
+of the same run, and CPU s is the whole bench run as it prints it. The clock lane's driver is the
+same cell.
+
+.. list-table:: Table 5. Transistor lane with this driver (schematic, 128 PRBS7 bits each)
+   :header-rows: 1
+
+   * - Pairing
+     - Bit errors
+     - Eye (mV)
+     - pJ a bit
+     - Capture offset (ps)
+     - Rise, fall (ps)
+     - CPU s
+   * - tt
+     - 0 of 128
+     - 659
+     - 0.153
+     - -12.8
+     - 42.8, 42.3
+     - 756
+   * - ss
+     - 0 of 128
+     - 513
+     - 0.145
+     - +7.6
+     - 70.2, 70.6
+     - 503
+   * - tx_ss_rx_ff
+     - 0 of 128
+     - 537
+     - 0.142
+     - +5.4
+     - 69.6, 70.0
+     - 784
+
+With the rvt output stage the lane at tx_ss_rx_ff gave an eye of 510 mV, a capture offset of +7.0 ps
+and rise and fall of 79.5 and 77.0 ps (circuits of commit 5ce4dc1, 128 bits, 0 errors).
 
 3. Logic
 ========
 
 The logic is SystemVerilog in rtl/, one module a file, on the word clock. orpwaft_tx_top sits on the
 transmit die and orpwaft_rx_top on the receive die, where the sequencer runs. Writes to the transmit
-die cross a sideband modelled as a register path of 8 word clocks. Table 5 lists the ports of the
+die cross a sideband modelled as a register path of 8 word clocks. Table 6 lists the ports of the
 transmit die's top.
 
-.. list-table:: Table 5. Ports of orpwaft_tx_top
+.. list-table:: Table 6. Ports of orpwaft_tx_top
    :header-rows: 1
    :widths: 20 8 12 60
 
@@ -249,9 +300,9 @@ transmit die's top.
      - 1, 1
      - ring enable and ring output
 
-Table 6 lists the ports of the receive die's top. It runs on the forwarded clock.
+Table 7 lists the ports of the receive die's top. It runs on the forwarded clock.
 
-.. list-table:: Table 6. Ports of orpwaft_rx_top
+.. list-table:: Table 7. Ports of orpwaft_rx_top
    :header-rows: 1
    :widths: 20 8 12 60
 
@@ -292,9 +343,9 @@ Table 6 lists the ports of the receive die's top. It runs on the forwarded clock
      - 1, 1
      - training ended, and ended in mission mode
 
-Table 7 is the register map. Registers are 16 bits wide and read-write unless marked.
+Table 8 is the register map. Registers are 16 bits wide and read-write unless marked.
 
-.. list-table:: Table 7. Registers
+.. list-table:: Table 8. Registers
    :header-rows: 1
    :widths: 14 22 64
 
@@ -348,10 +399,10 @@ Table 7 is the register map. Registers are 16 bits wide and read-write unless ma
 The count target of 508 holds the ring's typical residual of 9.9 ps against the data's unit delay
 (trim bench at tt 25 C): 512 x 1250 / 1259.9. A count in 512 is 0.24 ps of unit delay.
 
-Training runs the phases of Table 8 from a write of start. The counts are those of the clean case in
+Training runs the phases of Table 9 from a write of start. The counts are those of the clean case in
 the logic bench (Icarus, typical model).
 
-.. list-table:: Table 8. Training sequence
+.. list-table:: Table 9. Training sequence
    :header-rows: 1
    :widths: 16 54 30
 
@@ -399,10 +450,10 @@ mismatch of 1.65 ps a unit (12 mV over the square root of 32 fins) drawn with a 
 The error-rate estimate is a dual-Dirac extrapolation. It assumes random jitter of 1 ps rms an
 edge, pad noise of 3 mV rms and periodic jitter of 4 ps peak to peak, none of which ngspice's
 silent devices simulate. Data-dependent jitter comes from the 16-frame PRBS7 pattern with both
-neighbours switching. Table 9 gives the fitted figures at each pairing (training bench in the CI run
+neighbours switching. Table 10 gives the fitted figures at each pairing (training bench in the CI run
 of section 5, block runs on the schematic).
 
-.. list-table:: Table 9. Fitted model figures (training bench)
+.. list-table:: Table 10. Fitted model figures (training bench)
    :header-rows: 1
 
    * - Figure
@@ -458,10 +509,10 @@ transistors, because the margin bench is not built.
 
 Every figure in this section comes from one whole signoff run of a clean clone (.ci/run at commit
 92cfbeb) on the schematic with ngspice 45 and the ASAP7 models, or from the link model where it says
-so. Transistor runs state their bit count, and no error rate is claimed from them. Table 10 gives
+so. Transistor runs state their bit count, and no error rate is claimed from them. Table 11 gives
 the rows of the specification.
 
-.. list-table:: Table 10. Rows of the specification
+.. list-table:: Table 11. Rows of the specification
    :header-rows: 1
    :widths: 34 22 18 26
 
@@ -535,9 +586,9 @@ the rows of the specification.
      - 0.3 UI, 20 %
      - the margin bench is not built (signoff/pending)
 
-Table 11 gives the project's own rows, from the design review of the first lane.
+Table 12 gives the project's own rows, from the design review of the first lane.
 
-.. list-table:: Table 11. Rows of the design review
+.. list-table:: Table 12. Rows of the design review
    :header-rows: 1
    :widths: 34 22 18 26
 
@@ -570,11 +621,11 @@ Table 11 gives the project's own rows, from the design review of the first lane.
      - at least 0
      - lane, five pairings
 
-Table 12 gives the lane at every pairing. The codes are those that the logic found in a clean
+Table 13 gives the lane at every pairing. The codes are those that the logic found in a clean
 training on the model fitted in the same bench run. Frames are counted from the first settled
 frame, 16 frames of 8 bits.
 
-.. list-table:: Table 12. Transistor lane at every pairing (schematic, 128 PRBS7 bits each)
+.. list-table:: Table 13. Transistor lane at every pairing (schematic, 128 PRBS7 bits each)
    :header-rows: 1
 
    * - Pairing
@@ -639,10 +690,10 @@ Stop fell 40 to 59 ps before rel, release came 34 to 50 ps after the end of D7, 
 to 7.6 % of the supply. The clock lane took 0.32 to 0.39 pJ a word clock (0.003 pJ a payload bit),
 with a delay of 89 to 154 ps and a duty cycle of 49.9 to 50.0 %.
 
-Table 13 gives the trim at every condition. The codes are those that the logic's ring trims found
+Table 14 gives the trim at every condition. The codes are those that the logic's ring trims found
 on the model built in the same run. Both dies sit at the same corner in these runs.
 
-.. list-table:: Table 13. Trim (schematic)
+.. list-table:: Table 14. Trim (schematic)
    :header-rows: 1
 
    * - Condition
@@ -740,10 +791,10 @@ The locked corners pair a slow die with high passives and hot, and a fast die wi
 and cold. The specification lets process, supply, temperature and the 20 % passive spread cross
 freely, so each block's shortest bench was also run once at four crossings outside CI, on the
 schematic, at commit 4c1e812 of the circuits with one ngspice thread a run (signoff sim with --at).
-Table 14 gives the outcome. X1 is ss at 0 C, X2 is ff at 105 C and 0.665 V on both dies, X3 is ss at
+Table 15 gives the outcome. X1 is ss at 0 C, X2 is ff at 105 C and 0.665 V on both dies, X3 is ss at
 105 C with every resistor and capacitor at 0.8, and X4 is ff at 0 C with them at 1.2.
 
-.. list-table:: Table 14. Crossed corners (schematic, outside CI)
+.. list-table:: Table 15. Crossed corners (schematic, outside CI)
    :header-rows: 1
    :widths: 16 21 21 21 21
 
@@ -777,11 +828,11 @@ Table 14 gives the outcome. X1 is ss at 0 C, X2 is ff at 105 C and 0.665 V on bo
      - working
      - working
      - working
-   * - driver deck, one-UI width (commit 4714461)
-     - 124.9 ps
-     - 124.2 ps
-     - 123.8 ps
-     - 124.0 ps
+   * - driver deck, one-UI width alone and against both neighbours (commit ce738ac)
+     - 124.9, 122.4 ps
+     - 124.2, 123.9 ps
+     - 123.8, 121.8 ps
+     - 124.0, 123.7 ps
    * - deserialiser block
      - 128 bits, 0 errors
      - lost its first frame; 0 errors of 128 with the references held
@@ -805,10 +856,10 @@ holds no resistor of either die. The three failing cases stand on signoff/pendin
 =====================================
 
 The published WAFT serialiser linked blocks on one die in 0.18 um CMOS at 1.8 V ("Adaptive
-Network-on-Chip with Wave-Front Train Serialization Scheme", section A). Table 15 lists each change
+Network-on-Chip with Wave-Front Train Serialization Scheme", section A). Table 16 lists each change
 made here and the simulation or case that forced it.
 
-.. list-table:: Table 15. Changes from the published circuit
+.. list-table:: Table 16. Changes from the published circuit
    :header-rows: 1
    :widths: 35 65
 
@@ -853,14 +904,14 @@ made here and the simulation or case that forced it.
 7. CI budget
 ============
 
-Table 16 is the CPU budget of CI, from the whole run of section 5 (.ci/run on a clean clone at commit
+Table 17 is the CPU budget of CI, from the whole run of section 5 (.ci/run on a clean clone at commit
 92cfbeb). The run took 37 minutes on 8 cores, with every core busy for the first 27 minutes (the
 benches) and fewer during the planted faults, and 158 CPU minutes in all by the sum of each run's
 printed cpu_s. Each ngspice run used one thread. A run of the same circuits and benches at commit
 88b4b98, before the benches' decks were built die by die in place of two filters, gave the same
 figures to the last digit and took 165 CPU minutes.
 
-.. list-table:: Table 16. CI budget (whole run, 8 cores busy)
+.. list-table:: Table 17. CI budget (whole run, 8 cores busy)
    :header-rows: 1
 
    * - Bench

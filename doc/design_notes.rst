@@ -53,31 +53,37 @@ otherwise.
      - The restoring inverter with equal fins fell late.
      - The restoring stage is 6 p-fins over 5 n-fins.
    * - On a slow transmit die one-UI highs were cut short. In the lane at tx_ss_rx_ff (review of the
-       lane at 1558d3e) they peaked at 0.593 to 0.640 V at the transmit pad and their falling fronts came up
-       to 22.8 ps early, and the driver's rise and fall were 83.7 and 78.2 ps against 49.5 and 50.5 ps
-       at tt (design review T3).
+       lane at 1558d3e) they peaked at 0.593 to 0.640 V at the transmit pad and their falling fronts
+       came up to 22.8 ps early, and the driver's rise and fall were 83.7 and 78.2 ps against 49.5
+       and 50.5 ps at tt (design review T3).
      - The rvt output stage was 42 ohm at tt but 63.3 ohm (pull-up) and 59.3 ohm (pull-down) at ss
        (driver deck, commit e57a70f). Above the line's 44 ohm the far end reaches the full swing
        only after a second round trip, and the pull-up lost more drive than the pull-down, so rise
        and fall parted at the slow corner.
      - The output stage is 40 ohm at tt on both sides, the low end of its range, with an slvt pull-up
-       (255 fins) that tracks the rvt pull-down (273 fins) to 58.3 and 57.4 ohm at ss. Attempt 1 kept
-       the third stage at 80/64 fins, and the rise then led the fall by 5.4 ps at the transmit pad at
-       tx_ss_rx_ff. It widened one-UI highs at the receive pad to a mean of 129.1 ps and narrowed
-       one-UI lows to 118.1 ps, read at half supply from the lane's pad waveform (lane at tx_ss_rx_ff, 128 bits, 0 errors, eye 527 mV, sampling offset
-       -2.9 ps, circuits of commit e57a70f with that driver). Attempt 2, as built, skews the third
-       stage to 92/52 fins. Rise and fall are 69.6 and 70.0 ps at tx_ss_rx_ff and 42.8 and 42.3 ps at
-       tt, and one-UI highs and lows at the receive pad average 124.8 and 122.4 ps against 125.4
-       and 121.4 before (lane, 128 bits each, circuits of commit 4714461).
-   * - The narrowest one-UI high at the receive pad in the lane at tx_ss_rx_ff is 113.8 ps wide and
-       peaks at 0.576 V (87 % of the supply) with the driver as built, against 114.2 ps and 0.580 V
-       before (read from the pad waveform as above). An isolated one-UI pulse with the neighbours
-       quiet is 123.4 ps wide and peaks at 99.3 % (driver deck at tx_ss_rx_ff, commit 4714461).
-     - Both neighbours switch against the victim on that pulse. The neighbours' sources keep 50 ohm
-       and 20 ps edges at every corner, while the victim's driver is 58 ohm at ss. The pull-up at ss
-       cannot fall much below 1.45 times its value at tt while tt stays at 40 ohm or more.
-     - Not fixed by the driver. The lane carries every bit (0 errors of 128) with an eye of 537 mV
-       at tx_ss_rx_ff against 510 before.
+       (255 fins) that tracks the rvt pull-down (273 fins) to 58.3 and 57.4 ohm at ss. Attempt 1
+       kept the third stage at 80/64 fins, and the rise then led the fall by 5.4 ps at the transmit
+       pad at tx_ss_rx_ff. Over the counted frames it widened one-UI highs at the receive pad to a
+       mean of 129.5 ps and narrowed one-UI lows to 118.1 ps (lane at tx_ss_rx_ff, 128 bits, 0
+       errors, eye 527 mV, sampling offset -2.9 ps, circuits of commit e57a70f with that driver).
+       Attempt 2, as built, skews the third stage to 92/52 fins. Rise and fall are 69.6 and 70.0 ps
+       at tx_ss_rx_ff, 70.2 and 70.6 ps at ss and 42.8 and 42.3 ps at tt. One-UI highs and lows at
+       the receive pad average 125.2 and 122.4 ps at tx_ss_rx_ff against 125.9 and 121.4 before, and
+       every one-UI high there peaks at 0.647 V (97 % of the supply) or more (lane, 128 bits each,
+       circuits of commit 4714461). The eye at ss is 513 mV against 486 mV in the CI run at 92cfbeb.
+       Widths and peaks in the lane are read at half supply from its pad waveform over the counted
+       frames.
+   * - With the neighbours switching, one-UI highs at the receive pad still narrow to 118.4 ps at ss
+       and 120.5 ps at tx_ss_rx_ff (lane, as above). The driver deck gives 118.6 ps at ss and 120.5 ps
+       at tx_ss_rx_ff for a lone one with both neighbours switching against it, against 122.2 and
+       123.4 ps alone (commit ce738ac).
+     - Crosstalk on a victim whose driver is 58 ohm at ss. The output resistance at ss cannot fall
+       much below 1.45 times its value at tt while tt stays at 40 ohm or more. The neighbours' sources
+       keep 50 ohm and 20 ps edges at every corner.
+     - Not fixed by the driver. The lane carries every bit (0 errors of 128) with an eye of 513 mV
+       at ss and 537 mV at tx_ss_rx_ff. D7 of the last frame, after the counted frames where the
+       stimulus ends, is the narrowest one-UI high of each run (113.8 ps at 0.576 V at tx_ss_rx_ff,
+       114.2 ps at 0.580 V before) and is not counted.
 
 1.3 Benches
 -----------

@@ -258,7 +258,9 @@ with the fix made in this build and the row or run that covers it.
      - The output stage is 40 ohm at tt on both sides with an slvt pull-up, 58.3 and 57.4 ohm at ss,
        and the third stage is skewed so that rise and fall match (69.6 and 70.0 ps at tx_ss_rx_ff).
        An isolated one-UI pulse at the receive pad is 122.2 to 124.3 ps wide at the five corners and
-       peaks at 98.4 % of the supply at ss. In the lane the narrowest one-UI high, with both
-       neighbours switching against it, is still 113.8 ps wide at 87 % of the supply, because the
-       output resistance at ss cannot drop much further while tt stays at 40 ohm or more.
-     - Own row driver_pulse_width (driver deck, every corner, 120 to 130 ps); lane at tx_ss_rx_ff.
+       peaks at 98.4 % of the supply at ss. In the lane every one-UI high peaks at 95.9 % of the supply
+       or more at the receive pad at ss and tx_ss_rx_ff, and with the neighbours switching the
+       narrowest is 118.4 ps at ss, because the output resistance at ss cannot drop much further
+       while tt stays at 40 ohm or more.
+     - Own row driver_pulse_width (driver deck, every corner, 120 to 130 ps). The deck also prints the
+       lone one against both neighbours (pulse_width_against_ps). Lane at tt, ss and tx_ss_rx_ff.
