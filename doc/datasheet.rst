@@ -210,11 +210,12 @@ ce738ac).
 The rvt output stage that this replaces (334 and 264 fins, 42 ohm at tt) gave 63.3 and 59.3 ohm at
 ss. With it the same deck gave one-UI widths of 125.9, 121.6, 125.5, 123.4 and 125.6 ps in the
 order of Table 4, and 125.3, 117.1, 125.5, 119.3 and 125.5 ps with both neighbours against the
-pulse (circuits of commit e57a70f). Table 5 gives the transistor lane with this driver at three
+pulse (circuits of commit e57a70f). Table 5 gives the transistor lane with this driver at four
 pairings (circuits of commit 4714461), beside the figures of the whole CI run at 92cfbeb in Table 13.
 Rise and fall are the driver's delays to the transmit pad in the characterisation's isolated fronts
 of the same run, and CPU s is the whole bench run as it prints it. The clock lane's driver is the
-same cell.
+same cell. In the clock bench at tt the word clock's delay to the receive die is 112.9 ps rising and
+110.6 ps falling, with a duty cycle of 49.8 % (circuits of commit 4714461).
 
 .. list-table:: Table 5. Transistor lane with this driver (schematic, 128 PRBS7 bits each)
    :header-rows: 1
@@ -240,6 +241,13 @@ same cell.
      - +7.6
      - 70.2, 70.6
      - 503
+   * - ff
+     - 0 of 128
+     - 708
+     - 0.159
+     - -7.7
+     - 32.3, 31.1
+     - 584
    * - tx_ss_rx_ff
      - 0 of 128
      - 537

@@ -151,6 +151,7 @@ echo pulse_width_ps = $&pulse_width_ps
 echo pulse_peak_pct = $&pulse_peak_pct
 
 * the lone one, both neighbours switching against it
+* Source crossings at 21000 and 21125 ps, fronts taken after 20.9 ns as above.
 let against_rise = -1
 let against_fall = -1
 let against_top = -1
