@@ -210,12 +210,13 @@ ce738ac).
 The rvt output stage that this replaces (334 and 264 fins, 42 ohm at tt) gave 63.3 and 59.3 ohm at
 ss. With it the same deck gave one-UI widths of 125.9, 121.6, 125.5, 123.4 and 125.6 ps in the
 order of Table 4, and 125.3, 117.1, 125.5, 119.3 and 125.5 ps with both neighbours against the
-pulse (circuits of commit e57a70f). Table 5 gives the transistor lane with this driver at four
-pairings (circuits of commit 4714461), beside the figures of the whole CI run at 92cfbeb in Table 13.
-Rise and fall are the driver's delays to the transmit pad in the characterisation's isolated fronts
-of the same run, and CPU s is the whole bench run as it prints it. The clock lane's driver is the
-same cell. In the clock bench at tt the word clock's delay to the receive die is 112.9 ps rising and
-110.6 ps falling, with a duty cycle of 49.8 % (circuits of commit 4714461).
+pulse (circuits of commit e57a70f). Table 5 gives the transistor lane with this driver at every
+pairing and at 10 GBd (circuits of commit 4714461), beside the figures of the whole CI run at
+92cfbeb in Table 13. Rise and fall are the driver's delays to the transmit pad in the
+characterisation's isolated fronts of the same run, and CPU s is the whole bench run as it prints
+it. The clock lane's driver is the same cell. In the clock bench at tt the word clock's delay to the
+receive die is 112.9 ps rising and 110.6 ps falling, with a duty cycle of 49.8 % (circuits of
+commit 4714461).
 
 .. list-table:: Table 5. Transistor lane with this driver (schematic, 128 PRBS7 bits each)
    :header-rows: 1
@@ -255,6 +256,20 @@ same cell. In the clock bench at tt the word clock's delay to the receive die is
      - +5.4
      - 69.6, 70.0
      - 784
+   * - tx_ff_rx_ss
+     - 0 of 128
+     - 693
+     - 0.166
+     - -6.1
+     - 32.3, 31.1
+     - 596
+   * - tt, 10 GBd
+     - 0 of 128
+     - 629
+     - 0.157
+     - -4.5
+     - 42.8, 42.3
+     - 513
 
 With the rvt output stage the lane at tx_ss_rx_ff gave an eye of 510 mV, a capture offset of +7.0 ps
 and rise and fall of 79.5 and 77.0 ps (circuits of commit 5ce4dc1, 128 bits, 0 errors).
