@@ -24,6 +24,11 @@ package orpwaft_pkg;
   parameter logic [CodeWidth-1:0] CodeMax  = '1;
   parameter logic [CodeWidth-1:0] CodeHalf = 1 << (CodeWidth - 1);
 
+  // Fine sampling phase, the pilot's launch delay on the transmit die
+  parameter int unsigned SampleWidth = 4;
+  parameter int unsigned SampleCodes = 1 << SampleWidth;
+  parameter logic [SampleWidth-1:0] SampleMid = SampleWidth'(SampleCodes / 2);
+
   ////////////////
   // Ring trim  //
   ////////////////
@@ -46,6 +51,8 @@ package orpwaft_pkg;
   parameter int unsigned SweepReach   = 8;
   parameter int unsigned SweepCodes   = 2 * SweepReach + 1;
   parameter int unsigned SweepWidth   = $clog2(SweepCodes);
+  // The sweep slides to keep its 17 codes distinct inside 0 to 63
+  parameter logic [CodeWidth-1:0] SweepLast = CodeMax - CodeWidth'(SweepCodes - 1);
   parameter int unsigned TestFrames   = 16;
   parameter int unsigned HoldClocks   = 4;
   parameter int unsigned PassWidth    = $clog2(Lanes + 1);
@@ -69,6 +76,26 @@ package orpwaft_pkg;
   parameter int unsigned TimerWidth       = 16;
   parameter int unsigned AttemptWidth     = 4;
 
+  //////////////////////////
+  // Sampling phase search //
+  //////////////////////////
+
+  // A phase code is sent every SampleClocks, and its frames are counted from
+  // SampleLag clocks after its command. Its first frame reaches the checkers
+  // 14 clocks after the command (a sideband trip, the launch and the retimer),
+  // so the count leaves three words of guard before and four after.
+  parameter int unsigned SampleClocks = 24;
+  parameter int unsigned SampleLag    = 18;
+  parameter int unsigned SampleRun    = $clog2(SampleCodes + 1);
+
+  ///////////////////
+  // Slip detector //
+  ///////////////////
+
+  // A distance must differ for this many clocks in a row before it counts as
+  // a slip, so a strobe that lands near a clock edge does not trip it
+  parameter int unsigned SlipClocks = 4;
+
   typedef enum logic [3:0] {
     PhaseIdle     = 4'd0,
     PhaseBias     = 4'd1,
@@ -77,7 +104,8 @@ package orpwaft_pkg;
     PhaseClassify = 4'd4,
     PhaseAlign    = 4'd5,
     PhaseMission  = 4'd6,
-    PhaseFailed   = 4'd7
+    PhaseFailed   = 4'd7,
+    PhaseSample   = 4'd8
   } phase_e;
 
   // Time-out limits, one a phase with a limit
@@ -87,24 +115,27 @@ package orpwaft_pkg;
     LimitSweep    = 3'd2,
     LimitClassify = 3'd3,
     LimitAlign    = 3'd4,
-    LimitRetrim   = 3'd5
+    LimitRetrim   = 3'd5,
+    LimitSample   = 3'd6
   } limit_e;
 
-  parameter int unsigned Limits = 6;
+  parameter int unsigned Limits = 7;
 
   //////////////
   // Sideband //
   //////////////
 
-  typedef enum logic [2:0] {
-    CmdNone      = 3'd0,
-    CmdBias      = 3'd1,
-    CmdTarget    = 3'd2,
-    CmdTolerance = 3'd3,
-    CmdTrim      = 3'd4,
-    CmdCheck     = 3'd5,
-    CmdMode      = 3'd6,
-    CmdMap       = 3'd7
+  typedef enum logic [3:0] {
+    CmdNone      = 4'd0,
+    CmdBias      = 4'd1,
+    CmdTarget    = 4'd2,
+    CmdTolerance = 4'd3,
+    CmdTrim      = 4'd4,
+    CmdCheck     = 4'd5,
+    CmdMode      = 4'd6,
+    CmdMap       = 4'd7,
+    CmdAbort     = 4'd8,
+    CmdSample    = 4'd9
   } command_e;
 
   typedef enum logic [1:0] {
@@ -149,6 +180,8 @@ package orpwaft_pkg;
     AddrTxRingCount   = 6'h0A,
     AddrRxRingCount   = 6'h0B,
     AddrAlignAttempts = 6'h0C,
+    AddrAlerts        = 6'h0D,
+    AddrSample        = 6'h0E,
     AddrErrorCount    = 6'h10,
     AddrLimit         = 6'h28,
     AddrTxTarget      = 6'h30,
@@ -180,6 +213,7 @@ package orpwaft_pkg;
       LimitSweep:    default_limit = 16'd1024;
       LimitClassify: default_limit = 16'd256;
       LimitAlign:    default_limit = 16'd512;
+      LimitSample:   default_limit = 16'd512;
       default:       default_limit = 16'd1024;
     endcase
   endfunction

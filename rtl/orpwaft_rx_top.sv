@@ -51,6 +51,10 @@ module orpwaft_rx_top
   logic [CodeWidth-1:0]    tx_code, ring_code;
   logic [CountWidth-1:0]   tx_count, rx_count;
   logic [AttemptWidth-1:0] attempts;
+  logic                    slip, tx_limit, rx_limit, spare_failed;
+  logic [LaneWidth-1:0]    slip_lane;
+  logic [SampleWidth-1:0]  sample_code, sample_first;
+  logic [SampleRun-1:0]    sample_width;
   logic [CodeWidth-1:0]    window_first;
   logic [SweepWidth:0]     window_width;
   logic [PassWidth-1:0]    window_level;
@@ -91,6 +95,14 @@ module orpwaft_rx_top
     .tx_count_i      (tx_count),
     .rx_count_i      (rx_count),
     .attempts_i      (attempts),
+    .slip_i          (slip),
+    .slip_lane_i     (slip_lane),
+    .tx_limit_i      (tx_limit),
+    .rx_limit_i      (rx_limit),
+    .spare_failed_i  (spare_failed),
+    .sample_code_i   (sample_code),
+    .sample_first_i  (sample_first),
+    .sample_width_i  (sample_width),
     .errors_i        (errors)
   );
 
@@ -98,7 +110,7 @@ module orpwaft_rx_top
   // Ring trim  //
   ////////////////
 
-  logic                  ring_search, ring_check, ring_measure, ring_load, ring_done;
+  logic                  ring_abort, ring_search, ring_check, ring_measure, ring_load, ring_done;
   logic [CountWidth-1:0] ring_target, ring_count;
   logic [CodeWidth-1:0]  ring_code_now, sweep_code;
 
@@ -106,6 +118,7 @@ module orpwaft_rx_top
     .clk_i,
     .rst_ni,
     .ring_i,
+    .abort_i     (ring_abort),
     .search_i    (ring_search),
     .check_i     (ring_check),
     .measure_i   (ring_measure),
@@ -147,13 +160,40 @@ module orpwaft_rx_top
     .level_o       (window_level)
   );
 
+  ///////////////////////////
+  // Sampling phase search //
+  ///////////////////////////
+
+  logic                   sample_start, sample_send, sample_clear, sample_count, sample_done;
+  logic [SampleWidth-1:0] sample_send_code;
+  logic [Lanes-1:0]       used;
+
+  sample_search u_sample_search (
+    .clk_i,
+    .rst_ni,
+    .start_i       (sample_start),
+    .used_i        (used),
+    .lane_failed_i (lane_failed),
+    .send_o        (sample_send),
+    .send_code_o   (sample_send_code),
+    .clear_o       (sample_clear),
+    .count_o       (sample_count),
+    .busy_o        (),
+    .done_o        (sample_done),
+    .code_o        (sample_code),
+    .first_o       (sample_first),
+    .width_o       (sample_width)
+  );
+
   ////////////////
   // Sequencer  //
   ////////////////
 
-  command_t command;
-  report_t  report;
-  logic     align_hold, first_word, marker_ok;
+  command_t             command;
+  report_t              report;
+  logic                 align_hold, first_word, marker_ok;
+  logic                 slip_found;
+  logic [LaneWidth-1:0] slip_found_lane;
 
   assign report = report_t'(report_i);
 
@@ -167,6 +207,7 @@ module orpwaft_rx_top
     .tx_target_i     (tx_target),
     .rx_target_i     (rx_target),
     .tolerance_i     (tolerance),
+    .ring_abort_o    (ring_abort),
     .ring_search_o   (ring_search),
     .ring_check_o    (ring_check),
     .ring_measure_o  (ring_measure),
@@ -180,6 +221,12 @@ module orpwaft_rx_top
     .none_pass_i     (none_pass),
     .sweep_failed_i  (sweep_failed),
     .sweep_code_i    (sweep_code),
+    .sample_start_o  (sample_start),
+    .sample_send_i   (sample_send),
+    .sample_code_i   (sample_send_code),
+    .sample_done_i   (sample_done),
+    .slip_i          (slip_found),
+    .slip_lane_i     (slip_found_lane),
     .command_o       (command),
     .report_i        (report),
     .hold_o          (align_hold),
@@ -201,7 +248,12 @@ module orpwaft_rx_top
     .tx_count_o      (tx_count),
     .ring_code_o     (ring_code),
     .rx_count_o      (rx_count),
-    .attempts_o      (attempts)
+    .attempts_o      (attempts),
+    .slip_o          (slip),
+    .slip_lane_o     (slip_lane),
+    .tx_limit_o      (tx_limit),
+    .rx_limit_o      (rx_limit),
+    .spare_failed_o  (spare_failed)
   );
 
   sideband #(
@@ -217,8 +269,9 @@ module orpwaft_rx_top
   // Hold and read start  //
   //////////////////////////
 
-  // One read pointer serves every lane, started by the first lane written, so
-  // every lane reads the frame that its first strobe brought at the same clock.
+  // One read pointer serves every lane, started by the first lane in use that
+  // is written, so every lane reads the frame that its first strobe brought at
+  // the same clock. A failed lane may strobe without frames and never starts it.
   logic                    hold_d, hold_q;
   logic                    reading_d, reading_q;
   logic [PointerWidth-1:0] read_pointer_d, read_pointer_q;
@@ -228,7 +281,7 @@ module orpwaft_rx_top
   logic                    reading;
 
   assign hold_d         = sweep_hold | align_hold;
-  assign reading        = reading_q | (|written);
+  assign reading        = reading_q | (|(written & used));
   assign reading_d      = reading & ~hold_q;
   assign read_pointer_d = (hold_q || !reading) ? '0 : read_pointer_q + 1'b1;
   assign valid_d        = reading & ~hold_q;
@@ -257,19 +310,25 @@ module orpwaft_rx_top
   // Retimers and checkers   //
   /////////////////////////////
 
-  logic [Lanes-1:0][WordWidth-1:0] words;
-  logic [Lanes-1:0]                used, marked;
+  logic [Lanes-1:0][WordWidth-1:0]    words;
+  logic [Lanes-1:0][PointerWidth-1:0] write_pointers;
+  logic [Lanes-1:0]                   marked;
+  logic                               check_clear, check_count;
+
+  assign check_clear = sweep_clear | sample_clear;
+  assign check_count = sweep_count | sample_count;
 
   for (genvar lane = 0; lane < Lanes; lane++) begin : gen_lane
     retimer u_retimer (
       .clk_i,
       .rst_ni,
-      .hold_i         (hold_q),
-      .strobe_i       (strobe_i[lane]),
-      .q_i            (q_i[lane]),
-      .read_pointer_i (read_pointer_q),
-      .written_o      (written[lane]),
-      .word_o         (words[lane])
+      .hold_i          (hold_q),
+      .strobe_i        (strobe_i[lane]),
+      .q_i             (q_i[lane]),
+      .read_pointer_i  (read_pointer_q),
+      .written_o       (written[lane]),
+      .write_pointer_o (write_pointers[lane]),
+      .word_o          (words[lane])
     );
 
     prbs7_check u_prbs7_check (
@@ -277,8 +336,8 @@ module orpwaft_rx_top
       .rst_ni,
       .valid_i  (valid_q),
       .word_i   (words[lane]),
-      .clear_i  (sweep_clear),
-      .count_i  (sweep_count),
+      .clear_i  (check_clear),
+      .count_i  (check_count),
       .failed_o (lane_failed[lane]),
       .errors_o (errors[lane])
     );
@@ -289,6 +348,21 @@ module orpwaft_rx_top
   end
 
   assign marker_ok = &marked;
+
+  ///////////////////
+  // Slip detector //
+  ///////////////////
+
+  slip_detect u_slip_detect (
+    .clk_i,
+    .rst_ni,
+    .enable_i         (trained_o),
+    .used_i           (used),
+    .write_pointers_i (write_pointers),
+    .read_pointer_i   (read_pointer_q),
+    .slip_o           (slip_found),
+    .lane_o           (slip_found_lane)
+  );
 
   //////////////
   // Payload  //

@@ -18,6 +18,7 @@ module orpwaft_tx_top
   // Serialisers, bias and ring
   output logic [Lanes-1:0][WordWidth-1:0]     d_o,
   output logic                                frame_en_o,
+  output logic [SampleWidth-1:0]              phase_o,
   output logic                                bias_en_o,
   output logic [CodeWidth-1:0]                code_o,
   output logic                                ring_en_o,
@@ -33,13 +34,14 @@ module orpwaft_tx_top
   // Sideband commands  //
   ////////////////////////
 
-  logic                  bias_en_d, bias_en_q;
-  logic [CountWidth-1:0] target_d, target_q;
-  logic [CountWidth-1:0] tolerance_d, tolerance_q;
-  mode_e                 mode_d, mode_q;
-  logic                  marker_d, marker_q;
-  logic                  repair_d, repair_q;
-  logic [LaneWidth-1:0]  failed_d, failed_q;
+  logic                   bias_en_d, bias_en_q;
+  logic [CountWidth-1:0]  target_d, target_q;
+  logic [CountWidth-1:0]  tolerance_d, tolerance_q;
+  mode_e                  mode_d, mode_q;
+  logic                   marker_d, marker_q;
+  logic                   repair_d, repair_q;
+  logic [LaneWidth-1:0]   failed_d, failed_q;
+  logic [SampleWidth-1:0] phase_d, phase_q;
 
   always_comb begin
     bias_en_d   = bias_en_q;
@@ -49,6 +51,7 @@ module orpwaft_tx_top
     marker_d    = 1'b0;
     repair_d    = repair_q;
     failed_d    = failed_q;
+    phase_d     = phase_q;
     if (command.valid) begin
       case (command.command)
         CmdBias:      bias_en_d   = command.payload[0];
@@ -62,6 +65,7 @@ module orpwaft_tx_top
           repair_d = command.payload[LaneWidth];
           failed_d = command.payload[LaneWidth-1:0];
         end
+        CmdSample:    phase_d     = command.payload[SampleWidth-1:0];
         default: ;
       endcase
     end
@@ -76,6 +80,7 @@ module orpwaft_tx_top
       marker_q    <= 1'b0;
       repair_q    <= 1'b0;
       failed_q    <= '0;
+      phase_q     <= SampleMid;
     end else begin
       bias_en_q   <= bias_en_d;
       target_q    <= target_d;
@@ -84,16 +89,20 @@ module orpwaft_tx_top
       marker_q    <= marker_d;
       repair_q    <= repair_d;
       failed_q    <= failed_d;
+      phase_q     <= phase_d;
     end
   end
+
+  assign phase_o = phase_q;
 
   ////////////////
   // Ring trim  //
   ////////////////
 
-  logic                  ring_search, ring_check, ring_done;
+  logic                  ring_abort, ring_search, ring_check, ring_done;
   logic [CountWidth-1:0] ring_count;
 
+  assign ring_abort  = command.valid && (command.command == CmdAbort);
   assign ring_search = command.valid && (command.command == CmdTrim);
   assign ring_check  = command.valid && (command.command == CmdCheck);
 
@@ -101,6 +110,7 @@ module orpwaft_tx_top
     .clk_i,
     .rst_ni,
     .ring_i,
+    .abort_i     (ring_abort),
     .search_i    (ring_search),
     .check_i     (ring_check),
     .measure_i   (1'b0),

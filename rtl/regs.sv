@@ -44,6 +44,14 @@ module regs
   input  logic [CountWidth-1:0]               tx_count_i,
   input  logic [CountWidth-1:0]               rx_count_i,
   input  logic [AttemptWidth-1:0]             attempts_i,
+  input  logic                                slip_i,
+  input  logic [LaneWidth-1:0]                slip_lane_i,
+  input  logic                                tx_limit_i,
+  input  logic                                rx_limit_i,
+  input  logic                                spare_failed_i,
+  input  logic [SampleWidth-1:0]              sample_code_i,
+  input  logic [SampleWidth-1:0]              sample_first_i,
+  input  logic [SampleRun-1:0]                sample_width_i,
   input  logic [Lanes-1:0][ErrorWidth-1:0]    errors_i
 );
 
@@ -113,6 +121,8 @@ module regs
       AddrTxRingCount:   read_data_d = DataWidth'(tx_count_i);
       AddrRxRingCount:   read_data_d = DataWidth'(rx_count_i);
       AddrAlignAttempts: read_data_d = DataWidth'(attempts_i);
+      AddrAlerts:        read_data_d = DataWidth'({slip_lane_i, spare_failed_i, rx_limit_i, tx_limit_i, slip_i});
+      AddrSample:        read_data_d = DataWidth'({sample_width_i, sample_first_i, sample_code_i});
       AddrRetrimGap:     read_data_d = retrim_gap_q;
       AddrTxTarget:      read_data_d = DataWidth'(tx_target_q);
       AddrRxTarget:      read_data_d = DataWidth'(rx_target_q);

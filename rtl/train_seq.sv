@@ -18,6 +18,7 @@ module train_seq
   input  logic [CountWidth-1:0]              tolerance_i,
 
   // Receive ring
+  output logic                               ring_abort_o,
   output logic                               ring_search_o,
   output logic                               ring_check_o,
   output logic                               ring_measure_o,
@@ -33,6 +34,16 @@ module train_seq
   input  logic                               none_pass_i,
   input  logic [Lanes-1:0]                   sweep_failed_i,
   input  logic [CodeWidth-1:0]               sweep_code_i,
+
+  // Sampling phase search
+  output logic                               sample_start_o,
+  input  logic                               sample_send_i,
+  input  logic [SampleWidth-1:0]             sample_code_i,
+  input  logic                               sample_done_i,
+
+  // Slip detector
+  input  logic                               slip_i,
+  input  logic [LaneWidth-1:0]               slip_lane_i,
 
   // Sideband and retimers
   output command_t                           command_o,
@@ -58,7 +69,12 @@ module train_seq
   output logic [CountWidth-1:0]              tx_count_o,
   output logic [CodeWidth-1:0]               ring_code_o,
   output logic [CountWidth-1:0]              rx_count_o,
-  output logic [AttemptWidth-1:0]            attempts_o
+  output logic [AttemptWidth-1:0]            attempts_o,
+  output logic                               slip_o,
+  output logic [LaneWidth-1:0]               slip_lane_o,
+  output logic                               tx_limit_o,
+  output logic                               rx_limit_o,
+  output logic                               spare_failed_o
 );
 
   phase_e                  phase_d, phase_q;
@@ -81,6 +97,11 @@ module train_seq
   logic [CountWidth-1:0]   reference_d, reference_q;
   logic                    referenced_d, referenced_q;
   logic [AttemptWidth-1:0] attempts_d, attempts_q;
+  logic                    slip_d, slip_q;
+  logic [LaneWidth-1:0]    slip_lane_d, slip_lane_q;
+  logic                    tx_limit_d, tx_limit_q;
+  logic                    rx_limit_d, rx_limit_q;
+  logic                    spare_failed_d, spare_failed_q;
 
   //////////////////////
   // Helpers          //
@@ -101,8 +122,13 @@ module train_seq
     command.payload = payload;
   endfunction
 
+  function automatic logic at_end(logic [CodeWidth-1:0] code);
+    at_end = (code == '0) || (code == CodeMax);
+  endfunction
+
   logic [TimerWidth-1:0] limit;
   logic                  checking;
+  logic                  restart;
   logic [PassWidth-1:0]  failures;
 
   always_comb begin
@@ -112,12 +138,14 @@ module train_seq
       PhaseSweep:    limit = limits_i[LimitSweep];
       PhaseClassify: limit = limits_i[LimitClassify];
       PhaseAlign:    limit = limits_i[LimitAlign];
+      PhaseSample:   limit = limits_i[LimitSample];
       default:       limit = limits_i[LimitRetrim];
     endcase
   end
 
   // A retrim in mission mode is timed from its start, and nothing else there is
   assign checking = (phase_q == PhaseMission) && (step_q != 4'd0);
+  assign restart  = start_i && (phase_q == PhaseIdle || phase_q == PhaseFailed || phase_q == PhaseMission);
   assign failures = count_ones(sweep_failed_i);
 
   //////////////////////
@@ -145,13 +173,20 @@ module train_seq
     reference_d     = reference_q;
     referenced_d    = referenced_q;
     attempts_d      = attempts_q;
+    slip_d          = slip_q;
+    slip_lane_d     = slip_lane_q;
+    tx_limit_d      = tx_limit_q;
+    rx_limit_d      = rx_limit_q;
+    spare_failed_d  = spare_failed_q;
 
     command_o       = '0;
+    ring_abort_o    = 1'b0;
     ring_search_o   = 1'b0;
     ring_check_o    = 1'b0;
     ring_measure_o  = 1'b0;
     ring_load_o     = 1'b0;
     sweep_start_o   = 1'b0;
+    sample_start_o  = 1'b0;
     hold_o          = 1'b0;
 
     if (report_i.valid) begin
@@ -160,31 +195,23 @@ module train_seq
     end
 
     case (phase_q)
-      PhaseIdle: begin
-        timer_d = '0;
-        if (start_i) begin
-          phase_d        = PhaseBias;
-          step_d         = '0;
-          repaired_d     = 1'b0;
-          unrepairable_d = 1'b0;
-          cal_fail_d     = 1'b0;
-          timeout_d      = 1'b0;
-          failed_mask_d  = '0;
-          attempts_d     = '0;
-          referenced_d   = 1'b0;
-        end
-      end
+      PhaseIdle: timer_d = '0;
 
       ////////////////////
       // Bias settling  //
       ////////////////////
 
+      // The transmit die may still run a trim job of an earlier training, and
+      // its late report would be taken for this one, so it is aborted first.
       PhaseBias: begin
-        step_d = (step_q == 4'd3) ? step_q : step_q + 1'b1;
+        step_d = (step_q == 4'd6) ? step_q : step_q + 1'b1;
         case (step_q)
-          4'd0:    command_o = command(CmdBias, CountWidth'(1));
-          4'd1:    command_o = command(CmdTarget, tx_target_i);
-          4'd2:    command_o = command(CmdTolerance, tolerance_i);
+          4'd0:    command_o = command(CmdAbort, '0);
+          4'd1:    command_o = command(CmdMode, CountWidth'(ModeIdle));
+          4'd2:    command_o = command(CmdSample, CountWidth'(SampleMid));
+          4'd3:    command_o = command(CmdBias, CountWidth'(1));
+          4'd4:    command_o = command(CmdTarget, tx_target_i);
+          4'd5:    command_o = command(CmdTolerance, tolerance_i);
           default: ;
         endcase
         if (timer_q == TimerWidth'(BiasSettleClocks - 1)) begin
@@ -210,6 +237,8 @@ module train_seq
           rx_count_d  = ring_count_i;
           timer_d     = '0;
           step_d      = '0;
+          tx_limit_d  = tx_limit_q | at_end(tx_code_q) | (distance(tx_count_q, tx_target_i) > tolerance_i);
+          rx_limit_d  = rx_limit_q | at_end(ring_code_i) | (distance(ring_count_i, rx_target_i) > tolerance_i);
           if (distance(ring_count_i, rx_target_i) > tolerance_i ||
               distance(tx_count_q, tx_target_i) > tolerance_i) begin
             phase_d    = PhaseFailed;
@@ -252,18 +281,40 @@ module train_seq
       // Classification and repair    //
       //////////////////////////////////
 
+      // A failed spare leaves the data lanes as they are, with nothing in reserve
       PhaseClassify: begin
-        failed_mask_d = sweep_failed_i;
-        failed_lane_d = lowest_lane(sweep_failed_i);
-        ring_load_o   = 1'b1;
-        timer_d       = '0;
-        step_d        = '0;
+        failed_mask_d  = sweep_failed_i;
+        failed_lane_d  = lowest_lane(sweep_failed_i);
+        spare_failed_d = sweep_failed_i[SpareLane];
+        ring_load_o    = 1'b1;
+        timer_d        = '0;
+        step_d         = '0;
         if (failures > PassWidth'(1)) begin
           phase_d        = PhaseFailed;
           unrepairable_d = 1'b1;
         end else begin
-          phase_d    = PhaseAlign;
-          repaired_d = (failures == PassWidth'(1));
+          phase_d    = PhaseSample;
+          repaired_d = (failures == PassWidth'(1)) && !sweep_failed_i[SpareLane];
+        end
+      end
+
+      ///////////////////////////
+      // Fine sampling phase   //
+      ///////////////////////////
+
+      PhaseSample: begin
+        if (step_q == 4'd0) begin
+          sample_start_o = 1'b1;
+          step_d         = 4'd1;
+        end else begin
+          if (sample_send_i) begin
+            command_o = command(CmdSample, CountWidth'(sample_code_i));
+          end
+          if (sample_done_i) begin
+            phase_d = PhaseAlign;
+            step_d  = '0;
+            timer_d = '0;
+          end
         end
       end
 
@@ -344,10 +395,25 @@ module train_seq
               if (!referenced_q) begin
                 reference_d  = ring_count_i;
                 referenced_d = 1'b1;
+              end else begin
+                tx_limit_d = tx_limit_q | at_end(tx_code_d);
+                rx_limit_d = rx_limit_q | at_end(ring_code_i);
               end
             end
           end
         endcase
+
+        // A slip realigns every lane. A retrim in flight is dropped, so that
+        // neither die reports a count after the lanes restart.
+        if (slip_i) begin
+          slip_d       = 1'b1;
+          slip_lane_d  = slip_lane_i;
+          ring_abort_o = 1'b1;
+          command_o    = command(CmdAbort, '0);
+          phase_d      = PhaseAlign;
+          step_d       = 4'd1;
+          timer_d      = '0;
+        end
       end
 
       default: timer_d = '0;
@@ -362,6 +428,30 @@ module train_seq
       phase_d         = PhaseFailed;
       timeout_d       = 1'b1;
       timeout_phase_d = phase_q;
+    end
+
+    //////////////////
+    // Start        //
+    //////////////////
+
+    // A start in mission mode or after a failure trains again from the bias
+    if (restart) begin
+      phase_d        = PhaseBias;
+      step_d         = '0;
+      timer_d        = '0;
+      ring_abort_o   = 1'b1;
+      command_o      = '0;
+      repaired_d     = 1'b0;
+      unrepairable_d = 1'b0;
+      cal_fail_d     = 1'b0;
+      timeout_d      = 1'b0;
+      failed_mask_d  = '0;
+      attempts_d     = '0;
+      referenced_d   = 1'b0;
+      slip_d         = 1'b0;
+      tx_limit_d     = 1'b0;
+      rx_limit_d     = 1'b0;
+      spare_failed_d = 1'b0;
     end
   end
 
@@ -387,6 +477,11 @@ module train_seq
       reference_q     <= '0;
       referenced_q    <= 1'b0;
       attempts_q      <= '0;
+      slip_q          <= 1'b0;
+      slip_lane_q     <= '0;
+      tx_limit_q      <= 1'b0;
+      rx_limit_q      <= 1'b0;
+      spare_failed_q  <= 1'b0;
     end else begin
       phase_q         <= phase_d;
       step_q          <= step_d;
@@ -408,6 +503,11 @@ module train_seq
       reference_q     <= reference_d;
       referenced_q    <= referenced_d;
       attempts_q      <= attempts_d;
+      slip_q          <= slip_d;
+      slip_lane_q     <= slip_lane_d;
+      tx_limit_q      <= tx_limit_d;
+      rx_limit_q      <= rx_limit_d;
+      spare_failed_q  <= spare_failed_d;
     end
   end
 
@@ -433,5 +533,10 @@ module train_seq
   assign ring_code_o     = ring_code_q;
   assign rx_count_o      = rx_count_q;
   assign attempts_o      = attempts_q;
+  assign slip_o          = slip_q;
+  assign slip_lane_o     = slip_lane_q;
+  assign tx_limit_o      = tx_limit_q;
+  assign rx_limit_o      = rx_limit_q;
+  assign spare_failed_o  = spare_failed_q;
 
 endmodule

@@ -8,6 +8,7 @@ module trim_ring
   input  logic                  clk_i,
   input  logic                  rst_ni,
   input  logic                  ring_i,
+  input  logic                  abort_i,
   input  logic                  search_i,
   input  logic                  check_i,
   input  logic                  measure_i,
@@ -143,12 +144,7 @@ module trim_ring
     case (state_q)
       RingIdle: begin
         clocks_d = '0;
-        if (search_i) begin
-          state_d = RingSettle;
-          job_d   = JobSearch;
-          step_d  = '0;
-          code_d  = CodeHalf;
-        end else if (check_i || measure_i) begin
+        if (check_i || measure_i) begin
           state_d = RingSettle;
           job_d   = job_e'(check_i ? JobCheck : JobMeasure);
         end else if (load_i) begin
@@ -209,6 +205,20 @@ module trim_ring
 
       default: state_d = RingIdle;
     endcase
+
+    // A search or an abort ends any job, so a late count never reports
+    if (search_i) begin
+      state_d  = RingSettle;
+      job_d    = JobSearch;
+      step_d   = '0;
+      clocks_d = '0;
+      code_d   = CodeHalf;
+      done_d   = 1'b0;
+    end else if (abort_i) begin
+      state_d  = RingIdle;
+      clocks_d = '0;
+      done_d   = 1'b0;
+    end
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin : p_search

@@ -53,21 +53,27 @@ module trim_rx
   logic [Lanes-1:0]                       failed_d, failed_q;
   logic                                   done_d, done_q;
 
-  /////////////////////
+  //////////////////////
   // Code of an index //
-  /////////////////////
+  //////////////////////
 
-  function automatic logic [CodeWidth-1:0] code_at(logic [CodeWidth-1:0] ring_code,
-                                                   logic [SweepWidth-1:0] index);
-    int signed code;
-    code = int'(ring_code) + int'(index) - int'(SweepReach);
-    if (code < 0) begin
-      code_at = '0;
-    end else if (code > int'(CodeMax)) begin
-      code_at = CodeMax;
+  // The sweep centres on the ring code where it can and slides inward near an
+  // end, because a clamped code counted twice would widen the window.
+  logic [CodeWidth-1:0] sweep_first;
+
+  always_comb begin
+    if (ring_code_i < CodeWidth'(SweepReach)) begin
+      sweep_first = '0;
+    end else if (ring_code_i - CodeWidth'(SweepReach) > SweepLast) begin
+      sweep_first = SweepLast;
     end else begin
-      code_at = CodeWidth'(code);
+      sweep_first = ring_code_i - CodeWidth'(SweepReach);
     end
+  end
+
+  function automatic logic [CodeWidth-1:0] code_at(logic [CodeWidth-1:0] first,
+                                                   logic [SweepWidth-1:0] index);
+    code_at = first + CodeWidth'(index);
   endfunction
 
   logic [PassWidth-1:0] floor_level;
@@ -268,7 +274,7 @@ module trim_rx
   // Outputs //
   ////////////
 
-  assign code_o      = verify_q ? code_at(ring_code_i, centre_q) : code_at(ring_code_i, index_q);
+  assign code_o      = verify_q ? code_at(sweep_first, centre_q) : code_at(sweep_first, index_q);
   assign hold_o      = (state_q == SweepSettle) && (clocks_q < 5'(HoldClocks));
   assign clear_o     = (state_q == SweepSettle);
   assign count_o     = (state_q == SweepTest);
@@ -276,7 +282,7 @@ module trim_rx
   assign done_o      = done_q;
   assign none_pass_o = (most_q == '0);
   assign failed_o    = failed_q;
-  assign first_o     = code_at(ring_code_i, kept_first_q);
+  assign first_o     = code_at(sweep_first, kept_first_q);
   assign width_o     = kept_width_q;
   assign level_o     = kept_level_q;
 
