@@ -22,15 +22,18 @@ from model import Link, Parameters  # noqa: E402
 # ------------------------------------------------------------------------------
 
 DATA_LANES, LANES = 16, 17
+SPARE_LANE = 16
 CODE_MAX = 63
 FINE_CLOCKS = 512
+SWEEP_REACH, SWEEP_CODES = 8, 17
+REPORT_VALID = 18
 
 ADDRESS = {"control": 0x00, "status": 0x01, "tx_code": 0x02, "rx_ring_code": 0x03, "rx_code": 0x04,
            "window_first": 0x05, "window_width": 0x06, "lane_map": 0x07, "failed_low": 0x08,
            "failed_high": 0x09, "tx_ring_count": 0x0A, "rx_ring_count": 0x0B, "align_attempts": 0x0C,
-           "error_count": 0x10, "limit": 0x28, "tx_target": 0x30, "rx_target": 0x31, "tolerance": 0x32,
+           "alerts": 0x0D, "sample": 0x0E, "error_count": 0x10, "limit": 0x28, "tx_target": 0x30, "rx_target": 0x31, "tolerance": 0x32,
            "min_window": 0x33, "retrim_gap": 0x34}
-PHASES = ["idle", "bias", "trim", "sweep", "classify", "align", "mission", "failed"]
+PHASES = ["idle", "bias", "trim", "sweep", "classify", "align", "mission", "failed", "sample"]
 
 # ------------------------------------------------------------------------------
 # Bench timing
@@ -42,6 +45,8 @@ FORWARD_PS = 300
 LATENCY_PS = 1300
 STROBE_SETUP_PS = 40
 STROBE_HIGH_PS = 500
+EXTRA_STROBE_PS = 700
+EXTRA_HIGH_PS = 300
 TRAINING_LIMIT = 6000
 
 
@@ -49,6 +54,12 @@ def parameters():
     """The model's parameters: from ORPWAFT_MODEL_PARAMETERS, else the typical figures."""
     path = os.environ.get("ORPWAFT_MODEL_PARAMETERS")
     return Parameters.load(path) if path else Parameters.typical()
+
+
+def sweep_codes(ring_code):
+    """The 17 distinct codes of the receive sweep, slid inside 0 to 63 near an end."""
+    first = min(max(ring_code - SWEEP_REACH, 0), CODE_MAX + 1 - SWEEP_CODES)
+    return list(range(first, first + SWEEP_CODES))
 
 
 def word_bits(word):
@@ -116,7 +127,12 @@ class Harness:
         self.name = name
         self.link = Link(parameters(), seed=seed)
         self.dead = {}
+        self.stuck = {}
         self.drop = None
+        self.extra = None
+        self.strobes = 0
+        self.phase_trace = []
+        self.reports = []
         self.restart = False
         self.clocks = 0
         self.phase_clocks = {}
@@ -133,21 +149,30 @@ class Harness:
 
     async def start(self):
         dut = self.dut
-        for signal in (dut.rst_n, dut.write, dut.address, dut.write_data, dut.rx_strobe, dut.rx_q,
-                       dut.tx_ring, dut.rx_ring, dut.tx_data):
+        for signal in (dut.tx_rst_n, dut.rx_rst_n, dut.write, dut.address, dut.write_data, dut.rx_strobe,
+                       dut.rx_q, dut.tx_ring, dut.rx_ring, dut.tx_data):
             signal.value = 0
         period_ps = round(1e12 * word_s(self.link))
         Clock(dut.tx_clk, period_ps, unit="ps").start()
         await Timer(FORWARD_PS, unit="ps")
         Clock(dut.rx_clk, period_ps, unit="ps").start()
         await Timer(3000, unit="ps")
-        dut.rst_n.value = 1
+        dut.tx_rst_n.value = 1
+        dut.rx_rst_n.value = 1
         await RisingEdge(dut.rx_clk)
         cocotb.start_soon(self.ring("tx", dut.tx_ring_en, dut.tx_ring, dut.tx_code))
         cocotb.start_soon(self.ring("rx", dut.rx_ring_en, dut.rx_ring, dut.rx_code))
         cocotb.start_soon(self.frames_out())
         cocotb.start_soon(self.monitor())
         cocotb.start_soon(self.payload())
+        for lane, (_, period_ps) in self.stuck.items():
+            cocotb.start_soon(self.free_strobes(lane, period_ps))
+
+    async def reset_receive_die(self, clocks):
+        """Holds the receive die alone in reset for some word clocks, as its own reset pin would."""
+        self.dut.rx_rst_n.value = 0
+        await self.clocks_pass(clocks)
+        self.dut.rx_rst_n.value = 1
 
     async def ring(self, die, enable, ring, code):
         ring.value = 0
@@ -174,30 +199,59 @@ class Harness:
                 enabled = False
                 continue
             self.restart, enabled = not enabled, True
+            self.follow_phase()
             tx_code, rx_code = int(dut.tx_code.value), int(dut.rx_code.value)
             sent = lane_words(dut.tx_d.value, LANES)
-            words = [self.dead.get(lane) for lane in range(LANES)]
-            live = [lane for lane in range(LANES) if lane not in self.dead]
+            fixed = {**self.dead, **{lane: word for lane, (word, _) in self.stuck.items()}}
+            words = [fixed.get(lane) for lane in range(LANES)]
+            live = [lane for lane in range(LANES) if lane not in fixed]
             if live:
                 bits = self.link.received(live, [word_bits(sent[lane]) for lane in live], tx_code, rx_code)
                 for lane, row in zip(live, bits):
                     words[lane] = bits_word(row)
-            strobes = 0
+            strobes, extra = 0, 0
             for lane in range(LANES):
+                if lane in self.stuck:
+                    continue
                 if self.drop is None or not self.drop(self, lane, rx_code):
                     strobes |= 1 << lane
-            cocotb.start_soon(self.deliver(pack_words(words), strobes))
+                if self.extra is not None and self.extra(self, lane):
+                    extra |= 1 << lane
+            cocotb.start_soon(self.deliver(pack_words(words), strobes, extra))
 
-    async def deliver(self, q, strobes):
+    def follow_phase(self):
+        """Gives the model the transmit die's sampling phase code whenever it changes."""
+        code = int(self.dut.tx_phase.value)
+        if code != self.link.phase:
+            self.link.set_phase(code)
+            self.phase_trace.append((self.clocks, code))
+
+    async def pulse(self, lanes, high_ps):
+        dut = self.dut
+        self.strobes |= lanes
+        dut.rx_strobe.value = self.strobes
+        await Timer(high_ps, unit="ps")
+        self.strobes &= ~lanes
+        dut.rx_strobe.value = self.strobes
+
+    async def deliver(self, q, strobes, extra=0):
         dut = self.dut
         await Timer(LATENCY_PS - STROBE_SETUP_PS, unit="ps")
         if int(dut.rx_des_rst.value):
             return
         dut.rx_q.value = q
         await Timer(STROBE_SETUP_PS, unit="ps")
-        dut.rx_strobe.value = strobes
-        await Timer(STROBE_HIGH_PS, unit="ps")
-        dut.rx_strobe.value = 0
+        await self.pulse(strobes, STROBE_HIGH_PS)
+        if extra:
+            await Timer(EXTRA_STROBE_PS - STROBE_HIGH_PS, unit="ps")
+            await self.pulse(extra, EXTRA_HIGH_PS)
+
+    async def free_strobes(self, lane, period_ps):
+        """A stuck lane's deserialiser strobing at its own rate, with or without frames."""
+        while True:
+            await Timer(period_ps, unit="ps")
+            if not int(self.dut.rx_des_rst.value):
+                cocotb.start_soon(self.pulse(1 << lane, STROBE_HIGH_PS))
 
     # --------------------------------------------------------------------------
     # Payload in mission mode
@@ -225,6 +279,8 @@ class Harness:
             self.phase_clocks[now] = self.phase_clocks.get(now, 0) + 1
             if int(dut.rx_data_valid.value):
                 self.received.append(lane_words(dut.rx_data.value, DATA_LANES))
+            if int(dut.u_rx.report_i.value) >> REPORT_VALID & 1:
+                self.reports.append(self.clocks)
 
     def phase(self):
         return PHASES[int(self.dut.u_rx.u_train_seq.phase_q.value)]
@@ -269,7 +325,14 @@ class Harness:
                 "window_width": (await self.read("window_width")) & 0x3F,
                 "tx_ring_count": await self.read("tx_ring_count"),
                 "rx_ring_count": await self.read("rx_ring_count"),
-                "align_attempts": await self.read("align_attempts")}
+                "align_attempts": await self.read("align_attempts"), **await self.alerts()}
+
+    async def alerts(self):
+        word = await self.read("alerts")
+        sample = await self.read("sample")
+        return {"slip": bool(word & 1), "tx_limit": bool(word >> 1 & 1), "rx_limit": bool(word >> 2 & 1),
+                "spare_failed": bool(word >> 3 & 1), "slip_lane": word >> 4 & 0x1F, "phase_code": sample & 0xF,
+                "phase_first": sample >> 4 & 0xF, "phase_width": sample >> 8 & 0x1F}
 
     # --------------------------------------------------------------------------
     # Training
@@ -282,7 +345,8 @@ class Harness:
     async def train(self, retrim=False):
         """Start training and wait for done; the word clocks run from the start write to done."""
         await self.write("control", 1 | (2 if retrim else 0))
-        started = self.clocks
+        started = self.started = self.clocks
+        await self.clocks_pass(2)
         while not int(self.dut.rx_done.value):
             await FallingEdge(self.dut.rx_clk)
             if self.clocks - started > TRAINING_LIMIT:
@@ -290,7 +354,7 @@ class Harness:
         self.word_clocks = self.clocks - started
         self.outcome = await self.status()
         self.log.info("%s: word_clocks = %d, %s", self.name, self.word_clocks, self.outcome)
-        self.log.info("%s: phases %s", self.name, self.phase_counts())
+        self.log.info("%s: phases %s", self.name, self.phase_counts(started))
         return self.outcome
 
     async def trim(self):
@@ -308,9 +372,9 @@ class Harness:
         return self.outcome
 
     def follow_codes(self, phase):
-        """Adds a row to the trace whenever either die's code moves."""
+        """Adds a row to the trace whenever either die's code or the sampling phase code moves."""
         try:
-            codes = (int(self.dut.tx_code.value), int(self.dut.rx_code.value))
+            codes = (int(self.dut.tx_code.value), int(self.dut.rx_code.value), int(self.dut.tx_phase.value))
         except ValueError:
             return
         if not self.trace or self.trace[-1][2:] != codes:
@@ -318,18 +382,37 @@ class Harness:
 
     def write_trace(self, folder):
         with open(Path(folder) / f"{self.name}.csv", "w") as handle:
-            handle.write("word_clock,phase,tx_code,rx_code\n")
-            handle.writelines(f"{clock},{phase},{tx},{rx}\n" for clock, phase, tx, rx in self.trace)
+            handle.write("word_clock,phase,tx_code,rx_code,phase_code\n")
+            handle.writelines(f"{clock},{phase},{tx},{rx},{sample}\n" for clock, phase, tx, rx, sample in self.trace)
 
-    def phase_counts(self):
+    def phase_span(self, name, since=0):
+        """First and last word clock of the first stay in a phase from the clock given on."""
+        marks = self.phase_log + [(self.clocks, "end")]
+        for (start, phase), (end, _) in zip(marks, marks[1:]):
+            if phase == name and start >= since:
+                return start, end
+        return None
+
+    def phase_counts(self, since=0):
+        """Word clocks spent in each phase, from the clock given on."""
         counts, marks = {}, self.phase_log + [(self.clocks, "end")]
         for (start, phase), (end, _) in zip(marks, marks[1:]):
-            counts[phase] = counts.get(phase, 0) + end - start
+            start = max(start, since)
+            if end > start:
+                counts[phase] = counts.get(phase, 0) + end - start
         return counts
 
     async def clocks_pass(self, count):
         for _ in range(count):
             await FallingEdge(self.dut.rx_clk)
+
+    async def until(self, condition, limit):
+        """Waits until condition() holds, for at most limit word clocks; returns whether it held."""
+        for _ in range(limit):
+            if condition():
+                return True
+            await FallingEdge(self.dut.rx_clk)
+        return condition()
 
     # --------------------------------------------------------------------------
     # Checks
@@ -342,7 +425,7 @@ class Harness:
         """Writes the case's figures where the bench asks for them."""
         path = os.environ.get("ORPWAFT_CASE_FIGURES")
         entry = {"case": self.name, "passed": bool(passed), "word_clocks": getattr(self, "word_clocks", None),
-                 "phases": self.phase_counts(), **figures}
+                 "phases": self.phase_counts(getattr(self, "started", 0)), **figures}
         print(f"{self.name}: word_clocks = {entry['word_clocks']}")
         if path:
             with open(path, "a") as handle:

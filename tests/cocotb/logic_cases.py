@@ -5,7 +5,8 @@
 import cocotb
 from cocotb.handle import Force, Release
 
-from harness import CODE_MAX, DATA_LANES, LANES, Harness, ring_counts
+from harness import CODE_MAX, DATA_LANES, LANES, SPARE_LANE, Harness, ring_counts, sweep_codes
+from model import PHASE_MID, PHASES
 
 DEAD_LANE = 5
 DEAD_PAIR = (3, 11)
@@ -22,6 +23,20 @@ SLOW_CODES = 4
 MARKER_MISSED = 7
 SETTLED_CLOCKS = 200
 TRAINING_BAR = 4096
+SLIP_LANE = 7
+SLIP_AFTER = 64
+REALIGN_LIMIT = 400
+STUCK_LANE = 5
+STUCK_WORD = 0xFF
+STUCK_PERIOD_PS = 1200
+TRIM_SEARCH_CLOCKS = 4 * (16 + 128) + 4 * (16 + 512)
+HIGH_TX_CODE = 61
+END_DRIFT = 1.05
+END_RETRIMS = 4
+HIGH_RING_CODE = 58
+RESET_CLOCKS = 8
+RETRIM_REACHED = 100
+PHASE_STEP_S = 2.5e-12
 
 
 # ------------------------------------------------------------------------------
@@ -39,7 +54,7 @@ def lanes_passing(link, lanes, tx_code, rx_code):
 
 def common_centre(link, lanes, tx_code, ring_code):
     """Centre of the longest run of sweep codes where every lane given passes in the model."""
-    codes = [max(0, min(CODE_MAX, ring_code + step)) for step in range(-8, 9)]
+    codes = sweep_codes(ring_code)
     best, run = [], []
     for code in codes:
         run = run + [code] if len(lanes_passing(link, lanes, tx_code, code)) == len(lanes) else []
@@ -56,24 +71,67 @@ def longest_run(passes):
     return longest
 
 
-def weak_skew(bench):
+def phase_centre(link, lanes, tx_code, rx_code):
+    """Centre of the longest run of sampling phase codes where every lane given passes in the model,
+    as the logic takes it (the middle code when none passes). The model's own phase is kept."""
+    kept, passes = link.phase, []
+    try:
+        for code in range(PHASES):
+            link.set_phase(code)
+            passes.append(len(lanes_passing(link, lanes, tx_code, rx_code)) == len(lanes))
+    finally:
+        link.set_phase(kept)
+    best_first = best_width = run = 0
+    for code, passed in enumerate(passes):
+        run = run + 1 if passed else 0
+        if run > best_width:
+            best_first, best_width = code - run + 1, run
+    return best_first + best_width // 2 if best_width else PHASE_MID
+
+
+def drift_to_code(link, die, target, code):
+    """The drift factor that brings the die's ring count at code to the target, from the model."""
+    word_s = 10 * link.parameters.ui_s
+    half_s = 512 * word_s / target - link.parameters.ring_residual_s[die]
+    return half_s / (10 * link.unit_delay_s(die, code) / link.drift_factor[die])
+
+
+def weak_skew(bench, top=False):
     """The least skew, in steps of 5 ps, with which the weak lane leaves at most one code of common
     window in the model; a fixed skew would narrow it at one corner and not at another.
 
     The sweep's pass masks come from received words with random jitter and neighbours, while the
     model's window takes the worst pattern, so they can differ by a code at each end of a window.
-    One code left is therefore the aim, not one below the minimum width."""
+    One code left is therefore the aim, not one below the minimum width.
+
+    With top, the weak lane must still pass at the sweep's last code, where a clamped sweep would
+    count that code more than once. That end cannot grow, so two codes may be left, and the skew is
+    refined to 1 ps where the window closes within one step."""
     tx_code, ring_code = (nearest_code(ring_counts(bench.link, die), bench.targets[die]) for die in ("tx", "rx"))
-    sweep = [max(0, min(CODE_MAX, ring_code + step)) for step in range(-8, 9)]
+    sweep = sweep_codes(ring_code)
     healthy = [lane for lane in range(LANES) if lane != WEAK_LANE]
     others = [len(lanes_passing(bench.link, healthy, tx_code, code)) == len(healthy) for code in sweep]
     if longest_run(others) < MIN_WINDOW:
         return None
-    for step in range(1, 40):
-        bench.link.lane_skew_s[WEAK_LANE] = step * WEAK_SKEW_STEP_S
+    most = MIN_WINDOW - 2 if top else MIN_WINDOW - 3
+
+    def narrow(skew):
+        bench.link.lane_skew_s[WEAK_LANE] = skew
         weak = [bool(lanes_passing(bench.link, [WEAK_LANE], tx_code, code)) for code in sweep]
-        if longest_run([a and b for a, b in zip(others, weak)]) <= MIN_WINDOW - 3:
-            return bench.link.lane_skew_s[WEAK_LANE]
+        common = [a and b for a, b in zip(others, weak)]
+        return longest_run(common) <= most and (not top or common[-1]), top and not common[-1]
+
+    for sign in ((-1, 1) if top else (1,)):
+        for step in range(1, 40):
+            found, closed = narrow(sign * step * WEAK_SKEW_STEP_S)
+            if found:
+                return bench.link.lane_skew_s[WEAK_LANE]
+            if closed:
+                for fine in range(1, round(WEAK_SKEW_STEP_S / 1e-12)):
+                    if narrow(sign * ((step - 1) * WEAK_SKEW_STEP_S + fine * 1e-12))[0]:
+                        return bench.link.lane_skew_s[WEAK_LANE]
+                break
+    bench.link.lane_skew_s[WEAK_LANE] = 0.0
     return None
 
 
@@ -109,10 +167,15 @@ def trained_problems(bench, outcome, repaired=None):
     if repaired is not None and (not outcome["repaired"] or outcome["failed_lane"] != repaired):
         problems.append(f"lane {repaired} should be repaired, got {outcome}")
     problems += trim_problems(bench, outcome)
-    lanes = [lane for lane in used_lanes(outcome) if lane not in bench.dead]
+    lanes = [lane for lane in used_lanes(outcome) if lane not in bench.dead and lane not in bench.stuck]
     passing = lanes_passing(bench.link, lanes, outcome["tx_code"], outcome["rx_code"])
     if len(passing) != len(lanes):
         problems.append(f"lanes {sorted(set(lanes) - set(passing))} fail at rx code {outcome['rx_code']} in the model")
+    centre = phase_centre(bench.link, lanes, outcome["tx_code"], outcome["rx_code"])
+    if abs(outcome["phase_code"] - centre) > 1:
+        problems.append(f"phase code {outcome['phase_code']}, the model's window centre is {centre}")
+    if bench.link.phase != outcome["phase_code"]:
+        problems.append(f"the model runs at phase code {bench.link.phase}, the logic chose {outcome['phase_code']}")
     return problems
 
 
@@ -122,6 +185,13 @@ async def payload_problems(bench, first=0):
     if payload["lanes"]:
         return [f"payload wrong on logical lanes {payload['lanes']} over {payload['words']} words"]
     return []
+
+
+async def realigned(bench):
+    """Waits for the lanes to leave mission mode and come back; returns the first word received after."""
+    left = await bench.until(lambda: bench.phase() != "mission", REALIGN_LIMIT)
+    back = left and await bench.until(lambda: bench.phase() == "mission", REALIGN_LIMIT)
+    return len(bench.received) if back else None
 
 
 def verdict(bench, problems, **figures):
@@ -161,7 +231,8 @@ async def clean(dut):
     outcome = await bench.train()
     problems = trained_problems(bench, outcome)
     problems += await payload_problems(bench)
-    verdict(bench, problems, rx_code=outcome["rx_code"], tx_code=outcome["tx_code"])
+    verdict(bench, problems, rx_code=outcome["rx_code"], tx_code=outcome["tx_code"], phase_code=outcome["phase_code"],
+            phase_first=outcome["phase_first"], phase_width=outcome["phase_width"])
 
 
 @cocotb.test()
@@ -324,4 +395,222 @@ async def transmit_die_silent(dut):
     if not limit <= bench.word_clocks - bench.phase_counts().get("bias", 0) <= limit + 8:
         problems.append(f"timed out after {bench.word_clocks} word clocks against a trim limit of {limit}")
     dut.u_rx.report_i.value = Release()
+    verdict(bench, problems)
+
+
+@cocotb.test()
+async def phase_edge(dut):
+    """Every lane's data moved early once the receive code is chosen, so that the sampling phase window
+    ends between codes 6 and 7 in the model; the search must centre on what is left (T2)."""
+    bench = Harness(dut, "phase_edge")
+    await bench.start()
+    await begin(bench)
+    moved = []
+
+    async def move():
+        await bench.until(lambda: bench.phase() == "sample", 2 * TRAINING_BAR)
+        tx_code, rx_code = int(dut.tx_code.value), int(dut.rx_code.value)
+        early = min(early for early, _ in bench.link.windows_s(range(DATA_LANES), tx_code, rx_code))
+        skew = -(early + 1.5 * PHASE_STEP_S)
+        bench.link.lane_skew_s = [skew] * LANES
+        moved.append(skew)
+
+    cocotb.start_soon(move())
+    outcome = await bench.train()
+    problems = [] if moved else ["the lanes were never moved"]
+    problems += trained_problems(bench, outcome)
+    if outcome["phase_code"] >= PHASE_MID:
+        problems.append(f"phase code {outcome['phase_code']} did not move below the middle")
+    problems += await payload_problems(bench)
+    verdict(bench, problems, phase_code=outcome["phase_code"], phase_first=outcome["phase_first"],
+            phase_width=outcome["phase_width"], skew_ps=1e12 * moved[0] if moved else None)
+
+
+# ------------------------------------------------------------------------------
+# Mission mode, repair and restart
+# ------------------------------------------------------------------------------
+
+async def slip_case(dut, name, extra):
+    """One strobe of a lane lost or added in mission mode: the slip bit is set and every lane realigned."""
+    bench = Harness(dut, name)
+    bench.slip_at, slipped = None, []
+
+    def once(harness, lane):
+        if (harness.slip_at is not None and lane == SLIP_LANE and not slipped and harness.phase() == "mission"
+                and harness.clocks >= harness.slip_at):
+            slipped.append(harness.clocks)
+            return True
+        return False
+
+    if extra:
+        bench.extra = once
+    else:
+        bench.drop = lambda harness, lane, rx_code: once(harness, lane)
+    await bench.start()
+    await begin(bench)
+    before = await bench.train()
+    problems = trained_problems(bench, before)
+    await bench.clocks_pass(SLIP_AFTER)
+    bench.slip_at = bench.clocks
+    first = await realigned(bench)
+    after = await bench.status()
+    if not slipped:
+        problems.append("no strobe was changed in mission mode")
+    if first is None:
+        problems.append(f"the lanes were not realigned within {REALIGN_LIMIT} word clocks of the slip")
+    if not after["slip"] or after["slip_lane"] != SLIP_LANE:
+        problems.append(f"slip bit {after['slip']} on lane {after['slip_lane']}, expected lane {SLIP_LANE}")
+    for key in ("repaired", "failed_lane", "failed_mask", "tx_code", "rx_code", "phase_code"):
+        if after[key] != before[key]:
+            problems.append(f"{key} moved from {before[key]} to {after[key]} in the realignment")
+    if first is not None:
+        problems += await payload_problems(bench, first)
+    verdict(bench, problems, align_attempts=after["align_attempts"])
+
+
+@cocotb.test()
+async def dropped_strobe(dut):
+    await slip_case(dut, "dropped_strobe", extra=False)
+
+
+@cocotb.test()
+async def extra_strobe(dut):
+    await slip_case(dut, "extra_strobe", extra=True)
+
+
+@cocotb.test()
+async def stuck_lane(dut):
+    """A lane stuck at the pilot's polarity, its deserialiser strobing at its own rate without frames."""
+    bench = Harness(dut, "stuck_lane")
+    bench.stuck = {STUCK_LANE: (STUCK_WORD, STUCK_PERIOD_PS)}
+    await bench.start()
+    await begin(bench)
+    outcome = await bench.train()
+    problems = trained_problems(bench, outcome, repaired=STUCK_LANE)
+    problems += await payload_problems(bench)
+    verdict(bench, problems)
+
+
+@cocotb.test()
+async def stuck_spare(dut):
+    """The spare stuck as above: the data lanes train unrepaired and the spare is reported failed."""
+    bench = Harness(dut, "stuck_spare")
+    bench.stuck = {SPARE_LANE: (STUCK_WORD, STUCK_PERIOD_PS)}
+    await bench.start()
+    await begin(bench)
+    outcome = await bench.train()
+    problems = trained_problems(bench, outcome)
+    if not outcome["spare_failed"] or outcome["failed_mask"] != 1 << SPARE_LANE:
+        problems.append(f"the spare should be reported failed alone: {outcome}")
+    problems += await payload_problems(bench)
+    verdict(bench, problems)
+
+
+@cocotb.test()
+async def retrim_at_end(dut):
+    """A transmit die trained near its fastest code drifts slower, so its retrims stop at code 63."""
+    bench = Harness(dut, "retrim_at_end")
+    await bench.start()
+    await begin(bench, retrim_gap=RETRIM_GAP)
+    factor = drift_to_code(bench.link, "tx", bench.targets["tx"], HIGH_TX_CODE)
+    problems = []
+    try:
+        bench.link.drift("tx", factor)
+    except ValueError as error:
+        bench.word_clocks = 0
+        verdict(bench, [f"no drift brings the transmit ring to code {HIGH_TX_CODE}: {error}"])
+    before = await bench.train(retrim=True)
+    problems += trained_problems(bench, before)
+    if before["tx_limit"] or before["tx_code"] == CODE_MAX:
+        problems.append(f"trained at transmit code {before['tx_code']} with the limit bit {before['tx_limit']}")
+    bench.link.drift("tx", factor * END_DRIFT)
+    after = before
+    for _ in range(END_RETRIMS):
+        await bench.clocks_pass(RETRIM_GAP + RETRIM_CLOCKS)
+        after = await bench.status()
+        if after["tx_code"] == CODE_MAX and after["tx_limit"]:
+            break
+    bench.log.info("retrim_at_end: after drift %s", after)
+    if after["tx_code"] != CODE_MAX or not after["tx_limit"]:
+        problems.append(f"transmit code {after['tx_code']}, limit bit {after['tx_limit']} after {END_RETRIMS} retrims")
+    if not after["trained"] or after["rx_limit"]:
+        problems.append(f"the link should stay trained with only the transmit limit set: {after}")
+    verdict(bench, problems, tx_code=after["tx_code"], drift=factor * END_DRIFT)
+
+
+@cocotb.test()
+async def weak_lane_high_code(dut):
+    """The weak lane with the receive ring trimmed near the top code, where the sweep slides (T7)."""
+    bench = Harness(dut, "weak_lane_high_code")
+    await bench.start()
+    await begin(bench)
+    problems = []
+    try:
+        bench.link.drift("rx", drift_to_code(bench.link, "rx", bench.targets["rx"], HIGH_RING_CODE))
+    except ValueError as error:
+        problems.append(f"no drift brings the receive ring to code {HIGH_RING_CODE}: {error}")
+    skew = weak_skew(bench, top=True) if not problems else None
+    if skew is None:
+        bench.word_clocks = 0
+        verdict(bench, problems or ["no skew leaves the weak lane passing at the top code alone"])
+    outcome = await bench.train()
+    problems = trained_problems(bench, outcome, repaired=WEAK_LANE)
+    if outcome["rx_ring_code"] < HIGH_RING_CODE - 1:
+        problems.append(f"receive ring code {outcome['rx_ring_code']}, expected {HIGH_RING_CODE} or more")
+    codes = sweep_codes(outcome["rx_ring_code"])
+    if not codes[0] <= outcome["window_first"] <= outcome["window_first"] + outcome["window_width"] - 1 <= CODE_MAX:
+        problems.append(f"window from {outcome['window_first']}, {outcome['window_width']} codes wide, "
+                        f"outside the sweep's codes {codes[0]} to {codes[-1]}")
+    healthy = [lane for lane in range(LANES) if lane != WEAK_LANE]
+    centre = common_centre(bench.link, healthy, outcome["tx_code"], outcome["rx_ring_code"])
+    if centre is None or abs(outcome["rx_code"] - centre) > 1:
+        problems.append(f"rx code {outcome['rx_code']}, the other lanes' window centre is {centre}")
+    problems += await payload_problems(bench)
+    verdict(bench, problems, rx_ring_code=outcome["rx_ring_code"], window_width=outcome["window_width"],
+            weak_skew_ps=1e12 * skew)
+
+
+@cocotb.test()
+async def receive_reset_in_retrim(dut):
+    """The receive die alone reset while both dies run a retrim, then trained again (T8)."""
+    bench = Harness(dut, "receive_reset_in_retrim")
+    await bench.start()
+    await begin(bench, retrim_gap=RETRIM_GAP)
+    before = await bench.train(retrim=True)
+    problems = trained_problems(bench, before)
+    busy = await bench.until(lambda: int(dut.u_tx.u_trim_ring.state_q.value) != 0, 2 * (RETRIM_GAP + RETRIM_CLOCKS))
+    await bench.clocks_pass(RETRIM_REACHED)
+    if not busy or not int(dut.u_tx.u_trim_ring.state_q.value):
+        problems.append("no retrim was running on the transmit die at the reset")
+    await bench.reset_receive_die(RESET_CLOCKS)
+    await begin(bench)
+    outcome = await bench.train()
+    problems += trained_problems(bench, outcome)
+    # the transmit report of the new trim must come from a whole search, not from the aborted retrim
+    span = bench.phase_span("trim", bench.started)
+    reports = [clock - span[0] for clock in bench.reports if span and span[0] <= clock <= span[1]]
+    if len(reports) != 1 or reports[0] < TRIM_SEARCH_CLOCKS:
+        problems.append(f"transmit reports {reports} word clocks into the trim, against one after a search "
+                        f"({TRIM_SEARCH_CLOCKS})")
+    problems += await payload_problems(bench, len(bench.received))
+    verdict(bench, problems, report_clocks=reports[0] if len(reports) == 1 else None)
+
+
+@cocotb.test()
+async def restart_after_unrepairable(dut):
+    """Two dead lanes leave training unrepairable; they heal and a start trains the link (T8)."""
+    bench = Harness(dut, "restart_after_unrepairable")
+    bench.dead = {lane: 0 for lane in DEAD_PAIR}
+    await bench.start()
+    await begin(bench)
+    failed = await bench.train()
+    problems = []
+    if not failed["unrepairable"] or failed["phase"] != "failed":
+        problems.append(f"two dead lanes should leave training unrepairable: {failed}")
+    bench.dead = {}
+    outcome = await bench.train()
+    problems += trained_problems(bench, outcome)
+    if outcome["unrepairable"] or outcome["failed_mask"]:
+        problems.append(f"the restart kept the earlier failure: {outcome}")
+    problems += await payload_problems(bench, len(bench.received))
     verdict(bench, problems)

@@ -7,12 +7,14 @@ module orpwaft_pair
 (
   input  logic                                tx_clk,
   input  logic                                rx_clk,
-  input  logic                                rst_n,
+  input  logic                                tx_rst_n,
+  input  logic                                rx_rst_n,
 
   // Transmit die
   input  logic [DataLanes-1:0][WordWidth-1:0] tx_data,
   output logic [Lanes-1:0][WordWidth-1:0]     tx_d,
   output logic                                tx_frame_en,
+  output logic [SampleWidth-1:0]              tx_phase,
   output logic                                tx_bias_en,
   output logic [CodeWidth-1:0]                tx_code,
   output logic                                tx_ring_en,
@@ -41,12 +43,13 @@ module orpwaft_pair
 
   orpwaft_tx_top u_tx (
     .clk_i      (tx_clk),
-    .rst_ni     (rst_n),
+    .rst_ni     (tx_rst_n),
     .command_i  (command),
     .report_o   (report),
     .data_i     (tx_data),
     .d_o        (tx_d),
     .frame_en_o (tx_frame_en),
+    .phase_o    (tx_phase),
     .bias_en_o  (tx_bias_en),
     .code_o     (tx_code),
     .ring_en_o  (tx_ring_en),
@@ -55,7 +58,7 @@ module orpwaft_pair
 
   orpwaft_rx_top u_rx (
     .clk_i        (rx_clk),
-    .rst_ni       (rst_n),
+    .rst_ni       (rx_rst_n),
     .write_i      (write),
     .address_i    (address),
     .write_data_i (write_data),
