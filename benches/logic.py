@@ -14,9 +14,15 @@ from simulation import BenchError
 ROOT = Path(__file__).resolve().parent.parent
 RUNNER = ROOT / "tests/cocotb/runner.py"
 CASES = ["ring_trim", "clean", "dead_lane", "two_dead_lanes", "ring_out_of_reach", "no_lane_passes", "weak_lane",
-         "drift_retrim", "realign", "transmit_die_silent"]
-TRAINED = ["clean", "dead_lane", "weak_lane", "drift_retrim", "realign"]
+         "drift_retrim", "realign", "transmit_die_silent", "phase_edge", "dropped_strobe", "extra_strobe",
+         "stuck_lane", "stuck_spare", "retrim_at_end", "weak_lane_high_code", "receive_reset_in_retrim",
+         "restart_after_unrepairable"]
+TRAINED = ["clean", "dead_lane", "weak_lane", "drift_retrim", "realign", "phase_edge", "dropped_strobe", "extra_strobe",
+           "stuck_lane", "stuck_spare", "retrim_at_end", "weak_lane_high_code", "receive_reset_in_retrim",
+           "restart_after_unrepairable"]
 MINUTES = 20
+# highest value of each code a case records
+CODE_TOPS = {"tx_code": 63, "rx_code": 63, "rx_ring_code": 63, "phase_code": 15}
 
 
 def folder():
@@ -88,7 +94,8 @@ def case_codes(place, environment, case, names):
         raise BenchError(f"the {case} case did not run once; see {place / 'logic_cases.log'}")
     entry = entries[0]
     codes = {name: entry.get(name) for name in names}
-    if not all(isinstance(code, int) and 0 <= code <= 63 for code in codes.values()):
+    if not all(isinstance(code, int) and not isinstance(code, bool) and 0 <= code <= CODE_TOPS[name]
+               for name, code in codes.items()):
         raise BenchError(f"the {case} case recorded no codes: {entry}")
     return {**codes, "passed": passed[0] and entry.get("passed") is True}
 
@@ -99,8 +106,9 @@ def ring_codes(place, environment):
 
 
 def trained_codes(place, environment):
-    """The transmit code and the receive operating code (the sweep's window centre) of a clean training."""
-    return case_codes(place, environment, "clean", ("tx_code", "rx_code"))
+    """The transmit code, the receive operating code (the sweep's window centre) and the sampling phase
+    code of a clean training."""
+    return case_codes(place, environment, "clean", ("tx_code", "rx_code", "phase_code"))
 
 
 def logic():
@@ -121,9 +129,11 @@ def logic():
     failures = sum(1 for entry in found.values() if not entry["passed"])
     trained = [figures[f"word_clocks_{case}"] for case in TRAINED if f"word_clocks_{case}" in figures]
     clean = found["clean"].get("phases", {})
-    for phase in ("bias", "trim", "sweep", "classify", "align"):
+    for phase in ("bias", "trim", "sweep", "classify", "sample", "align"):
         if phase in clean:
             figures[f"clean_{phase}_clocks"] = clean[phase]
+    if found["clean"]["passed"] and isinstance(found["clean"].get("phase_code"), int):
+        figures["phase_code"] = found["clean"]["phase_code"]
 
     ended = os.times()
     cpu = sum(ended[:4]) - sum(started[:4])

@@ -10,14 +10,15 @@ from signals import SignalError
 from simulation import ROOT, BenchError, child_cpu
 
 sys.path.insert(0, str(ROOT))
-from model import LANES, Link  # noqa: E402
+from model import LANES, PHASE_MID, Link  # noqa: E402
 
 PARAMETER_VARIABLE = "ORPWAFT_MODEL_PARAMETERS"
 
 
-def model_figures(parameters, codes):
-    """Window, margin and error-rate estimate of the model at the fitted codes, worst lane."""
+def model_figures(parameters, codes, phase=PHASE_MID):
+    """Window, margin and error-rate estimate of the model at the codes and sampling phase, worst lane."""
     link = Link(parameters, seed=1)
+    link.set_phase(phase)
     windows = link.windows_s(range(LANES), *codes)
     ber, assumptions = link.ber_log10(*codes)
     figures = {"model_early_ps": 1e12 * min(early for early, _ in windows),
@@ -35,14 +36,16 @@ def case_figures(found):
         raise BenchError("no trained case gave its word clocks")
     figures = {"word_clocks": max(clocks), "failures": failures, "cases": len(found)}
     clean = found.get("clean", {})
-    if clean.get("passed") and isinstance(clean.get("tx_code"), int) and isinstance(clean.get("rx_code"), int):
-        figures |= {"trained_tx_code": clean["tx_code"], "trained_rx_code": clean["rx_code"]}
+    names = ("tx_code", "rx_code", "phase_code")
+    if clean.get("passed") and all(isinstance(clean.get(name), int) for name in names):
+        figures |= {f"trained_{name}": clean[name] for name in names}
     return figures
 
 
 def training(corner):
     """Characterise, fit, run every logic case on the model of this corner, then the error rate at
-    the codes that the clean case trained to (the fitted codes where it did not train)."""
+    the codes and phase that the clean case trained to (the fitted codes and middle phase where it did
+    not train)."""
     parameters, figures = characterise(corner)
     try:
         with child_cpu(corner, figures, "cpu_cases_s"):
@@ -52,5 +55,5 @@ def training(corner):
     figures |= case_figures(found)
     codes = (int(figures.get("trained_tx_code", figures["fit_code_tx"])),
              int(figures.get("trained_rx_code", figures["fit_code_rx"])))
-    figures |= model_figures(parameters, codes)
+    figures |= model_figures(parameters, codes, int(figures.get("trained_phase_code", PHASE_MID)))
     return figures

@@ -199,14 +199,18 @@ CLEAN_PASSED = """<testsuites><testsuite name="all">
 
 
 def test_trained_codes_read_the_clean_case(tmp_path, monkeypatch):
-    entry = {"case": "clean", "passed": True, "tx_code": 28, "rx_code": 30, "rx_ring_code": 29}
+    entry = {"case": "clean", "passed": True, "tx_code": 28, "rx_code": 30, "rx_ring_code": 29, "phase_code": 5}
     monkeypatch.setattr(logic, "run_module", Outcome([entry], CLEAN_PASSED, "clean"))
-    assert logic.trained_codes(tmp_path, {}) == {"tx_code": 28, "rx_code": 30, "passed": True}
+    assert logic.trained_codes(tmp_path, {}) == {"tx_code": 28, "rx_code": 30, "phase_code": 5, "passed": True}
 
 
 @pytest.mark.parametrize("entries", [[], [{"case": "clean", "passed": True, "tx_code": 28}],
-                                     [{"case": "clean", "passed": True, "tx_code": -1, "rx_code": 30}],
-                                     [{"case": "ring_trim", "passed": True, "tx_code": 28, "rx_code": 30}]])
+                                     [{"case": "clean", "passed": True, "tx_code": -1, "rx_code": 30, "phase_code": 8}],
+                                     [{"case": "clean", "passed": True, "tx_code": 28, "rx_code": 30}],
+                                     [{"case": "clean", "passed": True, "tx_code": 28, "rx_code": 30, "phase_code": 16}],
+                                     [{"case": "clean", "passed": True, "tx_code": 28, "rx_code": 30, "phase_code": True}],
+                                     [{"case": "ring_trim", "passed": True, "tx_code": 28, "rx_code": 30,
+                                       "phase_code": 8}]])
 def test_trained_codes_refuse_missing_or_garbled_codes(tmp_path, monkeypatch, entries):
     monkeypatch.setattr(logic, "run_module", Outcome(entries, CLEAN_PASSED, "clean"))
     with pytest.raises(simulation.BenchError):
@@ -225,23 +229,24 @@ def test_the_word_clock_follows_the_unit_interval_of_the_model():
 
 class CodeDut:
     def __init__(self):
-        self.tx_code, self.rx_code = SimpleNamespace(value=0), SimpleNamespace(value=0)
+        self.tx_code, self.rx_code, self.tx_phase = (SimpleNamespace(value=0) for _ in range(3))
 
-    def set(self, tx, rx):
-        self.tx_code.value, self.rx_code.value = tx, rx
+    def set(self, tx, rx, phase=8):
+        self.tx_code.value, self.rx_code.value, self.tx_phase.value = tx, rx, phase
 
 
-def test_the_trace_keeps_each_change_of_either_code(tmp_path):
+def test_the_trace_keeps_each_change_of_any_code(tmp_path):
     bench = harness.Harness.__new__(harness.Harness)
     bench.dut, bench.name, bench.trace, bench.clocks = CodeDut(), "clean", [], 0
-    for clock, codes in enumerate([(32, 32), (32, 32), (48, 32), (48, 40), (48, 40)]):
+    for clock, codes in enumerate([(32, 32), (32, 32), (48, 32), (48, 40), (48, 40), (48, 40, 3)]):
         bench.clocks = clock
         bench.dut.set(*codes)
         bench.follow_codes("trim")
-    assert bench.trace == [(0, "trim", 32, 32), (2, "trim", 48, 32), (3, "trim", 48, 40)]
+    assert bench.trace == [(0, "trim", 32, 32, 8), (2, "trim", 48, 32, 8), (3, "trim", 48, 40, 8),
+                           (5, "trim", 48, 40, 3)]
     bench.write_trace(tmp_path)
     lines = (tmp_path / "clean.csv").read_text().split("\n")
-    assert lines[0] == "word_clock,phase,tx_code,rx_code" and lines[2] == "2,trim,48,32"
+    assert lines[0] == "word_clock,phase,tx_code,rx_code,phase_code" and lines[2] == "2,trim,48,32,8"
 
 
 def test_an_unknown_code_adds_no_row():
@@ -250,3 +255,71 @@ def test_an_unknown_code_adds_no_row():
     bench.dut.set("x", 3)
     bench.follow_codes("idle")
     assert bench.trace == []
+
+
+# ------------------------------------------------------------------------------
+# Sweep codes, phase centre and drift of the newer cases
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("ring_code, first", [(35, 27), (8, 0), (3, 0), (0, 0), (55, 47), (58, 47), (63, 47)])
+def test_the_sweep_slides_to_keep_17_distinct_codes(ring_code, first):
+    codes = harness.sweep_codes(ring_code)
+    assert codes == list(range(first, first + 17))
+    assert codes[0] >= 0 and codes[-1] <= 63
+
+
+class Phased(Windows):
+    """Lanes whose passing receive codes depend on the sampling phase code."""
+
+    def __init__(self, passing):
+        super().__init__({})
+        self.phase, self.by_phase = 8, passing
+
+    def set_phase(self, code):
+        self.phase = code
+
+    def window_s(self, lane, tx_code, rx_code):
+        return (1e-12, 1e-12) if self.phase in self.by_phase[lane] else (-1e-12, 1e-12)
+
+
+EVERY_PHASE = set(range(16))
+
+
+@pytest.mark.parametrize("first, second, centre", [(set(range(7)), EVERY_PHASE, 3),
+                                                   (EVERY_PHASE, set(range(5, 16)), 10),
+                                                   ({2, 3, 4} | set(range(9, 16)), EVERY_PHASE, 12),
+                                                   (set(range(2, 9)) | {12, 13, 14}, EVERY_PHASE, 5),
+                                                   (EVERY_PHASE, EVERY_PHASE, 8)])
+def test_phase_centre_takes_the_longest_common_run(first, second, centre):
+    link = Phased({0: first, 1: second})
+    assert logic_cases.phase_centre(link, [0, 1], 35, 35) == centre
+    assert logic_cases.phase_centre(Phased({0: second, 1: first}), [0, 1], 35, 35) == centre
+    assert link.phase == 8
+
+
+def test_phase_centre_of_lanes_that_never_agree_is_the_middle():
+    link = Phased({0: {1}, 1: {2}})
+    link.phase = 4
+    assert logic_cases.phase_centre(link, [0, 1], 35, 35) == 8
+    assert link.phase == 4
+
+
+class Drifted(Ring):
+    def __init__(self, residual_s):
+        super().__init__(residual_s)
+        self.parameters = SimpleNamespace(ui_s=125e-12, ring_residual_s={"tx": residual_s, "rx": residual_s})
+        self.drift_factor = {"tx": 1.0, "rx": 1.0}
+
+    def unit_delay_s(self, die, code):
+        return super().unit_delay_s(die, code) * self.drift_factor[die]
+
+
+@pytest.mark.parametrize("code", [58, 61])
+def test_drift_to_code_brings_the_count_to_the_target(code):
+    link = Drifted(9.9e-12)
+    factor = logic_cases.drift_to_code(link, "rx", 508, code)
+    link.drift_factor["rx"] = factor
+    assert harness.ring_counts(link, "rx")[code] == pytest.approx(508)
+    assert logic_cases.nearest_code(harness.ring_counts(link, "rx"), 508) == code
+    link.drift_factor["rx"] = 1.1
+    assert logic_cases.drift_to_code(link, "rx", 508, code) == pytest.approx(factor)
