@@ -37,14 +37,16 @@ def unknown_outputs(dut, log):
 @cocotb.test()
 async def reset_outputs(dut):
     """Every output bit of both tops, in reset and after release with the inputs at rest."""
-    for name in ("rst_n", "write", "address", "write_data", "rx_strobe", "rx_q", "tx_ring", "rx_ring", "tx_data"):
+    for name in ("tx_rst_n", "rx_rst_n", "write", "address", "write_data", "rx_strobe", "rx_q", "tx_ring", "rx_ring",
+                 "tx_data"):
         getattr(dut, name).value = 0
     Clock(dut.tx_clk, 1250, unit="ps").start()
     await Timer(300, unit="ps")
     Clock(dut.rx_clk, 1250, unit="ps").start()
     await Timer(5000, unit="ps")
     in_reset, bits = unknown_outputs(dut, dut._log)
-    dut.rst_n.value = 1
+    dut.tx_rst_n.value = 1
+    dut.rx_rst_n.value = 1
     for _ in range(RELEASED_CLOCKS):
         await FallingEdge(dut.rx_clk)
     released, _ = unknown_outputs(dut, dut._log)
