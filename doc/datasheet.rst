@@ -124,8 +124,8 @@ transmit die's top.
      - word clock, asynchronous reset (active low)
    * - command_i
      - in
-     - 16
-     - sideband from the receive die: valid, command[2:0], payload[11:0]
+     - 17
+     - sideband from the receive die: valid, command[3:0], payload[11:0]
    * - report_o
      - out
      - 19
@@ -142,6 +142,11 @@ transmit die's top.
      - out
      - 1
      - frames sent; low holds the lines idle
+   * - phase_o
+     - out
+     - 4
+     - sampling phase code to the serialisers' phase0 to phase3 pins (reset value 8); a higher code
+       launches the pilot later against D0 to D7
    * - bias_en_o, code_o
      - out
      - 1, 6
@@ -171,7 +176,7 @@ Table 4 lists the ports of the receive die's top. It runs on the forwarded clock
      - register bus; read data one clock later
    * - command_o, report_i
      - out, in
-     - 16, 19
+     - 17, 19
      - sideband
    * - q_i, strobe_i
      - in
@@ -208,7 +213,8 @@ Table 5 is the register map. Registers are 16 bits wide and read-write unless ma
      - [0] start (write 1), [1] retrim enable
    * - 0x01
      - STATUS (read only)
-     - [3:0] phase, [4] done, [5] trained, [6] repaired, [7] unrepairable, [8] calibration failure,
+     - [3:0] phase (0 idle, 1 bias, 2 trim, 3 sweep, 4 classify, 5 align, 6 mission, 7 failed,
+       8 sample), [4] done, [5] trained, [6] repaired, [7] unrepairable, [8] calibration failure,
        [9] time-out, [13:10] phase that timed out
    * - 0x02, 0x03, 0x04
      - TX_CODE, RX_RING_CODE, RX_CODE (read only)
@@ -227,13 +233,20 @@ Table 5 is the register map. Registers are 16 bits wide and read-write unless ma
      - last count over 512 word clocks
    * - 0x0C
      - ALIGN_ATTEMPTS (read only)
-     - [3:0]
+     - [3:0], alignments since start, realignments after a slip included
+   * - 0x0D
+     - ALERTS (read only, sticky, cleared by start)
+     - [0] slip, [1] transmit trim at code 0 or 63 or out of tolerance, [2] receive trim likewise,
+       [3] spare failed, [8:4] lane of the last slip
+   * - 0x0E
+     - SAMPLE_PHASE (read only)
+     - [3:0] sampling phase code (8), [7:4] first code of the passing run, [12:8] its width
    * - 0x10 to 0x20
      - ERROR_COUNT of lanes 0 to 16 (read only)
-     - bit errors in 16 frames at the operating code, saturating
-   * - 0x28 to 0x2D
-     - LIMIT of bias, trim, sweep, classify, align, retrim
-     - time-outs in word clocks (128, 3072, 1024, 256, 512, 1024)
+     - bit errors in 16 frames at the operating code and phase, saturating
+   * - 0x28 to 0x2E
+     - LIMIT of bias, trim, sweep, classify, align, retrim, sample
+     - time-outs in word clocks (128, 3072, 1024, 256, 512, 1024, 512)
    * - 0x30, 0x31
      - TX_TARGET, RX_TARGET
      - ring edges counted over 512 word clocks at 125 ps a unit (508)
@@ -250,8 +263,9 @@ Table 5 is the register map. Registers are 16 bits wide and read-write unless ma
 The count target of 508 holds the ring's typical residual of 9.9 ps against the data's unit delay
 (trim bench at tt 25 C): 512 x 1250 / 1259.9. A count in 512 is 0.24 ps of unit delay.
 
-Training runs the phases of Table 6 from a write of start. The counts are those of the clean case in
-the logic bench (Icarus, typical model).
+Training runs the phases of Table 6 from a write of start, which is taken in idle, failed and
+mission. The counts are those of the clean case in the logic bench (Icarus, typical model, commit
+44fb0f5).
 
 .. list-table:: Table 6. Training sequence
    :header-rows: 1
@@ -261,32 +275,54 @@ the logic bench (Icarus, typical model).
      - Action
      - Word clocks
    * - bias
-     - bias enable, settling
+     - abort of any trim job on the transmit die, lines idle, sampling phase code 8, bias enable,
+       settling
      - 64
    * - trim
      - both rings at once: four coarse decisions of 128 clocks, two fine decisions and two neighbour
        checks of 512, 16 clocks of settling before every count
      - 2706
    * - sweep
-     - receive code over the ring code +-8: 16 settling clocks and 16 PRBS7 frames a code, a 17-bit
-       pass mask a code, window and centre, a check at the centre
+     - receive code over 17 distinct codes, the ring code +-8 slid inside 0 to 63: 16 settling clocks
+       and 16 PRBS7 frames a code, a 17-bit pass mask a code, window and centre, a check at the centre
      - 615
    * - classify
      - failed lanes at the centre: none, one repaired onto the spare, or two or more unrepairable
      - 1
+   * - sample
+     - sampling phase codes 0 to 15, one sent every 24 clocks and 16 PRBS7 frames of the lanes in
+       use counted from 18 clocks after it, then the centre of the longest run in which every lane in
+       use passes, sent and checked once more
+     - 433
    * - align
      - lines idle, every deserialiser and retimer held, all lanes restarted on one frame, cross-lane
        marker checked
      - 40 a try
    * - mission
-     - payload; both rings counted every 4096 clocks and each code stepped by one
-     - 
+     - payload, both rings counted every 4096 clocks with each code stepped by one, and slips
+       watched
+     -
    * - total
      - start to trained
-     - 3427 (limit 4096)
+     - 3860 (limit 4096)
+
+The common read pointer is started by the first lane in use that is written, so a failed lane that
+strobes without frames cannot start it. The phase search takes the middle code of the passing run
+(code first + width / 2, rounded down) and code 8 when no code passes. Its first frames reach the
+checkers 14 clocks after each command in the logic bench.
 
 Calibration fails when no lane passes at any code or a ring trim ends out of tolerance. A weak lane
-that narrows the common window below 4 codes is treated as failed. Each phase has a time-out.
+that narrows the common window below 4 codes is treated as failed. A failed spare leaves the data
+lanes as they are and sets the spare bit of ALERTS, and a failed spare with a failed data lane is
+unrepairable. Each phase has a time-out.
+
+In mission mode each lane's write pointer is brought into the word clock Gray-coded, and its
+distance to the read pointer is taken 4 clocks after the lanes enter mission mode. A distance that
+differs on a lane in use for 4 clocks in a row is a slip (a strobe dropped or added). It sets the
+slip bit and the lane in ALERTS, aborts a retrim in flight on both dies and realigns every lane.
+The 4-clock filter keeps a strobe that lands at a clock edge from raising a slip. A ring trim or
+retrim that leaves a die at code 0 or 63, or a ring trim that ends out of tolerance, sets that
+die's trim bit in ALERTS. Training and every retrim go on as before.
 
 4. Link model
 =============

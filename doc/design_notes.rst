@@ -385,6 +385,44 @@ otherwise.
      - A fault reruns its row at every corner of the row.
      - A row of its own, dac_monotonic, runs the DAC sweep alone at tt (about 60 CPU s), and the fault
        aims at it. The trim rows still judge every condition.
+   * - In the first sampling phase search (a code every 20 clocks, counted 20 clocks after its
+       command), the last two words counted for a code were already sent at the next code.
+     - A code's first frame reaches the checkers 14 clocks after its command (eight sideband stages,
+       the transmit register, the launch, the strobe and the retimer), seen in a probe of the typical
+       model with every lane moved 40 ps early.
+     - A code every 24 clocks, counted from 18 clocks after its command, which leaves three words of
+       guard before the count and four after. The search takes 433 clocks and training 3860 in the
+       clean case (logic bench at 44fb0f5).
+   * - The weak lane case at a high ring code found no skew that leaves the weak lane passing at the
+       top code alone.
+     - Near code 63 the weak lane's window closes from three codes (61 to 63) to none within 4 ps of
+       skew, finer than the 5 ps steps (typical model, ring code 58).
+     - The skew is refined in 1 ps steps where the window closes, and two codes may be left at that
+       end because it cannot grow. The case trains with lane 9 repaired (logic bench at 44fb0f5). With
+       the sweep's clamped codes put back, by hand, the window is taken at code 63 alone, counted four
+       times, and lane 9 is kept.
+   * - The receive-die reset case passed with the retrim abort and the search abort both taken out.
+     - The trim phase ends when the receive ring's own search ends, so its length showed nothing of the
+       transmit report.
+     - The case checks that exactly one transmit report arrives in the new trim and that it comes at
+       least 2688 clocks (a whole search) into it. It came 2705 clocks in (logic bench at 44fb0f5).
+       With both aborts taken out, by hand, the report of the old retrim came 355 clocks in and the
+       case fails.
+   * - With a stuck lane or a stuck spare strobing every 1.2 ns, and the read started by any lane,
+       training timed out in align (both cases run by hand in Icarus on the typical model).
+     - The failed lane's strobes during the idle lines start the read pointer before the marker.
+     - Only lanes in use start the read. Both cases train, the stuck lane repaired and the stuck spare
+       reported in ALERTS.
+   * - The 16 sampling phase codes span 37.5 ps and the typical model's window is about 100 ps wide, so
+       in the clean case every code passes and the search keeps code 8.
+     - The search can find only an edge that lies within the codes' reach. With a common offset of
+       -20 ps (tt, codes 36 and 34) the window's early side is 20.3 ps at code 8 and 2.8 ps at code 15
+       (typical model, by hand).
+     - Open. The search centres the window when an edge lies within reach. In the phase_edge case
+       every lane is moved 40.4 ps early once the receive code is chosen, so that codes 0 to 6 pass in
+       the model. The logic found codes 0 to 5 passing and chose code 3 (logic bench at 44fb0f5). A
+       centre beyond reach needs the edge found at a receive code off the centre, or a wider phase
+       range.
 
 1.10 Lane bench
 ---------------

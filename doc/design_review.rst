@@ -8,9 +8,9 @@ orpwaft design review
 The plan was reviewed twice before design work, by reading it against the specification and
 working concrete cases through it. The first round found R1 to R13, and the plan was fixed before
 anything was built. The second round found S1 to S5 by reading alone. The first transistor lane was
-then reviewed as built and found L1 to L10. This page keeps all three as the project's own table,
-with the test or run that covers each finding. A finding whose part is not built, or whose row is not
-met, stands on signoff/pending.
+then reviewed as built and found L1 to L10, and the lane that trains itself found T1 to T11. This
+page keeps them as the project's own tables, with the test or run that covers each finding. A
+finding whose part is not built, or whose row is not met, stands on signoff/pending.
 
 2. First round
 ==============
@@ -234,3 +234,62 @@ run that covers each.
      - moderate
      - frz's devices were reordered away from selb, which brought its dip from 29 % to 7 to 8 %. The transmit chain's release bump was charge sharing through the next unit's mux. The serialiser's output stages stay boosted on a keep window past release, which brought it from 18.6 and 28.5 % to 10.1 and 12.1 % (ss and ff).
      - Serialiser and deserialiser modes of link.py print bump_pct; the lane prints frz_dip_pct.
+
+5. Review of the trained lane
+=============================
+
+The lane that trains itself was reviewed as built at 1558d3e, in waveforms of the lane, by reading
+the logic and the model and with cases run in Icarus around the model. Table 4 lists the findings
+on the logic and its fix in this build. Every case named runs in the logic bench on the typical
+model and in the training bench on the model fitted at each pairing.
+
+.. list-table:: Table 4. Findings on the trained lane, logic
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T2
+     - Only a coarse sampling knob exists. One receive code moves D7 by about 10 ps and D0 by
+       1.25 ps, while the common offset swings from -3.7 ps at tt to +9.7 ps at ss.
+     - serious
+     - After the sweep the sequencer steps the transmit die's 4-bit sampling phase (phase_o, the
+       pilot's launch delay) over codes 0 to 15, 24 clocks a code, and sends the centre of the longest
+       run that passes on every lane in use. The search adds 433 clocks, and training takes 3860 in
+       the clean case and 3899 at worst (logic bench at 44fb0f5). Every code passes in the typical
+       model, so the search keeps code 8 there (design notes, Table 9).
+     - Every trained case checks the phase code against the centre of the model's passing codes;
+       phase_edge; the lane bench takes the code found.
+   * - T5
+     - A lost or extra strobe in mission mode shifts a lane by a word for good, and nothing detects it.
+     - serious
+     - Each retimer's write pointer crosses into the word clock Gray-coded. Its distance to the read
+       pointer, taken as mission mode begins, is watched on every lane in use. A change that holds for
+       4 clocks sets the sticky slip bit and the lane, and every lane is realigned.
+     - dropped_strobe and extra_strobe: slip bit and lane, lane map and codes unchanged, payload
+       right after the realignment.
+   * - T6
+     - A failed lane that strobes without frames starts the common read early, so repair never
+       completes.
+     - serious
+     - The common read is started by lanes in use only.
+     - stuck_lane (repaired) and stuck_spare (trained unrepaired, spare bit set), payload checked.
+   * - T7
+     - At code 0 and 63 the retrim gives up silently, and the sweep counts a clamped code more than
+       once.
+     - serious
+     - The sweep takes 17 distinct codes, slid inside 0 to 63. A trim or retrim that leaves a die at
+       code 0 or 63, or a trim out of tolerance, sets that die's sticky bit in ALERTS.
+     - retrim_at_end (transmit code 63, bit set, still trained); weak_lane_high_code (ring code 58,
+       lane 9 repaired).
+   * - T8
+     - Training restarts only from idle, and a reset of the receive die does not reach the transmit
+       die.
+     - serious
+     - Start is taken in idle, failed and mission. Every training first aborts the transmit die's trim
+       job over the sideband, and a search aborts a job in flight on either die. The bench pair takes
+       a reset for each die.
+     - receive_reset_in_retrim (one transmit report, after a whole search); restart_after_unrepairable.
