@@ -77,8 +77,8 @@ def cases(place, environment=None):
     for case in CASES:
         entry = recorded.get(case, {})
         found[case] = {**entry, "passed": names[case] and entry.get("passed") is True}
-        print(f"case {case}: {'pass' if found[case]['passed'] else 'FAIL'}, word clocks {entry.get('word_clocks')}",
-              file=sys.stderr)
+        print(f"case {case}: {'pass' if found[case]['passed'] else 'FAIL'}, word clocks {entry.get('word_clocks')}, "
+              f"CPU {entry.get('cpu_s', float('nan')):.1f} s", file=sys.stderr)
     return found
 
 
@@ -126,6 +126,8 @@ def logic():
     found = cases(place)
     figures = {f"word_clocks_{case}": entry["word_clocks"] for case, entry in found.items()
                if isinstance(entry.get("word_clocks"), int)}
+    figures |= {f"cpu_s_{case}": entry["cpu_s"] for case, entry in found.items()
+                if isinstance(entry.get("cpu_s"), float)}
     failures = sum(1 for entry in found.values() if not entry["passed"])
     trained = [figures[f"word_clocks_{case}"] for case in TRAINED if f"word_clocks_{case}" in figures]
     clean = found["clean"].get("phases", {})

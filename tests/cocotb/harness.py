@@ -6,6 +6,7 @@ import json
 import os
 import random
 import sys
+import time
 from pathlib import Path
 
 import cocotb
@@ -125,6 +126,7 @@ class Harness:
     def __init__(self, dut, name, seed=1):
         self.dut = dut
         self.name = name
+        self.cpu_start_s = time.process_time()
         self.link = Link(parameters(), seed=seed)
         self.dead = {}
         self.stuck = {}
@@ -425,8 +427,9 @@ class Harness:
         """Writes the case's figures where the bench asks for them."""
         path = os.environ.get("ORPWAFT_CASE_FIGURES")
         entry = {"case": self.name, "passed": bool(passed), "word_clocks": getattr(self, "word_clocks", None),
-                 "phases": self.phase_counts(getattr(self, "started", 0)), **figures}
-        print(f"{self.name}: word_clocks = {entry['word_clocks']}")
+                 "phases": self.phase_counts(getattr(self, "started", 0)),
+                 "cpu_s": time.process_time() - self.cpu_start_s, **figures}
+        print(f"{self.name}: word_clocks = {entry['word_clocks']}, cpu_s = {entry['cpu_s']:.1f}")
         if path:
             with open(path, "a") as handle:
                 handle.write(json.dumps(entry) + "\n")

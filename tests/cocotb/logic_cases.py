@@ -30,7 +30,7 @@ STUCK_LANE = 5
 STUCK_WORD = 0xFF
 STUCK_PERIOD_PS = 1200
 TRIM_SEARCH_CLOCKS = 4 * (16 + 128) + 4 * (16 + 512)
-HIGH_TX_CODE = 61
+HIGH_TX_CODE = 62
 END_DRIFT = 1.05
 END_RETRIMS = 4
 HIGH_RING_CODE = 58
@@ -105,21 +105,22 @@ def weak_skew(bench, top=False):
     One code left is therefore the aim, not one below the minimum width.
 
     With top, the weak lane must still pass at the sweep's last code, where a clamped sweep would
-    count that code more than once. That end cannot grow, so two codes may be left, and the skew is
-    refined to 1 ps where the window closes within one step."""
+    count that code more than once. Where the other lanes pass there too, that end of the common
+    window cannot grow, so two codes may be left. The skew is refined to 1 ps where the weak lane
+    stops passing at the last code within one step."""
     tx_code, ring_code = (nearest_code(ring_counts(bench.link, die), bench.targets[die]) for die in ("tx", "rx"))
     sweep = sweep_codes(ring_code)
     healthy = [lane for lane in range(LANES) if lane != WEAK_LANE]
     others = [len(lanes_passing(bench.link, healthy, tx_code, code)) == len(healthy) for code in sweep]
     if longest_run(others) < MIN_WINDOW:
         return None
-    most = MIN_WINDOW - 2 if top else MIN_WINDOW - 3
 
     def narrow(skew):
         bench.link.lane_skew_s[WEAK_LANE] = skew
         weak = [bool(lanes_passing(bench.link, [WEAK_LANE], tx_code, code)) for code in sweep]
         common = [a and b for a, b in zip(others, weak)]
-        return longest_run(common) <= most and (not top or common[-1]), top and not common[-1]
+        most = MIN_WINDOW - 2 if top and common[-1] else MIN_WINDOW - 3
+        return longest_run(common) <= most and (not top or weak[-1]), top and not weak[-1]
 
     for sign in ((-1, 1) if top else (1,)):
         for step in range(1, 40):
@@ -524,12 +525,8 @@ async def retrim_at_end(dut):
     if before["tx_limit"] or before["tx_code"] == CODE_MAX:
         problems.append(f"trained at transmit code {before['tx_code']} with the limit bit {before['tx_limit']}")
     bench.link.drift("tx", factor * END_DRIFT)
-    after = before
-    for _ in range(END_RETRIMS):
-        await bench.clocks_pass(RETRIM_GAP + RETRIM_CLOCKS)
-        after = await bench.status()
-        if after["tx_code"] == CODE_MAX and after["tx_limit"]:
-            break
+    await bench.until(lambda: int(dut.u_rx.u_train_seq.tx_limit_q.value) == 1, END_RETRIMS * (RETRIM_GAP + RETRIM_CLOCKS))
+    after = await bench.status()
     bench.log.info("retrim_at_end: after drift %s", after)
     if after["tx_code"] != CODE_MAX or not after["tx_limit"]:
         problems.append(f"transmit code {after['tx_code']}, limit bit {after['tx_limit']} after {END_RETRIMS} retrims")
