@@ -401,6 +401,12 @@ otherwise.
        end because it cannot grow. The case trains with lane 9 repaired (logic bench at 44fb0f5). With
        the sweep's clamped codes put back, by hand, the window is taken at code 63 alone, counted four
        times, and lane 9 is kept.
+   * - At tt the same case found no skew again (training bench at tt, commit 44fb0f5).
+     - There the other lanes pass codes 53 to 62 and fail at 63, so no common window reaches the top
+       code.
+     - The weak lane must pass at code 63 itself, and one common code below it is the aim where the
+       others fail at the top. The skew is then 72 ps, and the case trains with lane 9 repaired (run
+       by hand in Icarus on the parameters of that run).
    * - The receive-die reset case passed with the retrim abort and the search abort both taken out.
      - The trim phase ends when the receive ring's own search ends, so its length showed nothing of the
        transmit report.

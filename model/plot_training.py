@@ -18,16 +18,28 @@ from model import LANES, Link, Parameters  # noqa: E402
 
 CODES = range(64)
 SWEEP = 8
+SWEEP_CODES = 2 * SWEEP + 1
 
 
 def read_trace(path):
-    """word_clock, tx_code, rx_code columns, one row each time a code changes."""
+    """word_clock, tx_code, rx_code and phase_code columns, one row each time a code changes. A trace
+    written before the sampling phase existed has no phase_code, and reads as the middle code."""
     with open(path, newline="") as handle:
         rows = list(csv.DictReader(handle))
     needed = {"word_clock", "tx_code", "rx_code"}
     if not rows or not needed <= set(rows[0]):
         raise SystemExit(f"{path} needs the columns {', '.join(sorted(needed))}")
-    return [(int(row["word_clock"]), int(row["tx_code"]), int(row["rx_code"])) for row in rows]
+    try:
+        return [(int(row["word_clock"]), int(row["tx_code"]), int(row["rx_code"]), int(row.get("phase_code") or 8))
+                for row in rows]
+    except (TypeError, ValueError) as error:
+        raise SystemExit(f"{path} has a row that is not a whole number: {error}") from None
+
+
+def sweep_codes(ring_code):
+    """The receive sweep's 17 distinct codes, slid inside 0 to 63 near an end."""
+    first = min(max(ring_code - SWEEP, 0), len(CODES) - SWEEP_CODES)
+    return list(range(first, first + SWEEP_CODES))
 
 
 def main():
@@ -53,7 +65,7 @@ def main():
     # sampling window of every lane against the receive code
     tx_code = min(CODES, key=lambda code: abs(link.unit_delay_s("tx", code) - parameters.ui_s))
     rx_centre = min(CODES, key=lambda code: abs(link.unit_delay_s("rx", code) - parameters.ui_s))
-    sweep = [code for code in range(rx_centre - SWEEP, rx_centre + SWEEP + 1) if code in CODES]
+    sweep = sweep_codes(rx_centre)
     for lane in range(LANES):
         windows = [link.window_s(lane, tx_code, code) for code in sweep]
         axes[1].plot(sweep, [1e12 * min(early, late) for early, late in windows], color="tab:green", alpha=0.4)
@@ -67,6 +79,7 @@ def main():
         clocks = [row[0] for row in trace]
         axes[2].step(clocks, [row[1] for row in trace], where="post", label="tx")
         axes[2].step(clocks, [row[2] for row in trace], where="post", label="rx")
+        axes[2].step(clocks, [4 * row[3] for row in trace], where="post", label="phase x 4")
         axes[2].set(xlabel="word clock", ylabel="code", title="Codes during training")
         axes[2].legend()
 

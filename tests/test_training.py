@@ -47,3 +47,30 @@ def test_the_model_figures_take_the_trained_phase():
     early, late = (training.model_figures(Parameters.typical(), (35, 35), phase) for phase in (4, 12))
     assert early["model_early_ps"] - late["model_early_ps"] == pytest.approx(20.0, abs=0.5)
     assert late["model_late_ps"] - early["model_late_ps"] == pytest.approx(20.0, abs=0.5)
+
+
+def test_the_training_trace_reads_its_phase_column(tmp_path):
+    import plot_training
+
+    path = tmp_path / "clean.csv"
+    path.write_text("word_clock,phase,tx_code,rx_code,phase_code\n0,trim,32,32,8\n3500,sample,35,34,3\n")
+    assert plot_training.read_trace(path) == [(0, 32, 32, 8), (3500, 35, 34, 3)]
+    path.write_text("word_clock,phase,tx_code,rx_code\n0,trim,32,32\n")
+    assert plot_training.read_trace(path) == [(0, 32, 32, 8)]
+
+
+@pytest.mark.parametrize("text", ["", "word_clock,tx_code\n0,32\n", "word_clock,phase,tx_code,rx_code,phase_code\n0,trim,32,x,8\n"])
+def test_a_garbled_training_trace_is_refused(tmp_path, text):
+    import plot_training
+
+    path = tmp_path / "clean.csv"
+    path.write_text(text)
+    with pytest.raises(SystemExit):
+        plot_training.read_trace(path)
+
+
+@pytest.mark.parametrize("ring_code, first", [(34, 26), (4, 0), (58, 47)])
+def test_the_training_picture_sweeps_the_logic_codes(ring_code, first):
+    import plot_training
+
+    assert plot_training.sweep_codes(ring_code) == list(range(first, first + 17))
