@@ -224,7 +224,7 @@ Table 5 is the register map. Registers are 16 bits wide and read-write unless ma
      - first code of the window; [5:0] width, [12:8] lanes passing at the chosen level
    * - 0x07
      - LANE_MAP (read only)
-     - [4:0] failed lane, [5] repair
+     - [4:0] failed lane, [5] repair. A failed spare reads lane 16 with repair clear.
    * - 0x08, 0x09
      - FAILED_LOW, FAILED_HIGH (read only)
      - failed-lane mask, lanes 0 to 15 and lane 16
