@@ -420,13 +420,14 @@ otherwise.
      - Only lanes in use start the read. Both cases train, the stuck lane repaired and the stuck spare
        reported in ALERTS.
    * - The 16 sampling phase codes span 37.5 ps and the model's window is about 90 ps wide, so in the
-       clean case every code passes and the search keeps code 8. It did so at tt, ff, ss and
-       tx_ff_rx_ss (training bench, tt and ff at 0596002, ss and tx_ff_rx_ss at bda40a3, same logic).
+       clean case every code passes and the search keeps code 8. It did so at all five pairings
+       (training bench, tt and ff at 0596002, ss and tx_ff_rx_ss at bda40a3, tx_ss_rx_ff at 865ccd2,
+       the same logic and cases).
      - The search can find only an edge that lies within the codes' reach. At the trained codes of
        those runs the worst lane's early and late room at code 8 is 46.7 and 40.8 ps (tt), 40.1 and
-       48.0 (ff), 37.5 and 49.5 (ss) and 37.8 and 47.2 (tx_ff_rx_ss), so the balanced code would be
-       9.2, 6.4, 5.6 and 6.1 while the nearest edge lies 17 ps or more beyond code 0 or 15 (models of
-       those runs, by hand).
+       48.0 (ff), 37.5 and 49.5 (ss), 37.8 and 47.2 (tx_ff_rx_ss) and 35.2 and 47.3 (tx_ss_rx_ff),
+       so the balanced code would be 9.2, 6.4, 5.6, 6.1 and 5.6, while the nearest edge lies 15 ps or
+       more beyond code 0 or 15 (training bench figures and the models of those runs).
      - Open. The search centres the window when an edge lies within reach. In the phase_edge case
        every lane is moved 40.4 ps early once the receive code is chosen, so that codes 0 to 6 pass in
        the model. The logic found codes 0 to 5 passing and chose code 3 (logic bench at 44fb0f5). A

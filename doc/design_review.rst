@@ -259,9 +259,9 @@ model and in the training bench on the model fitted at each pairing.
      - After the sweep the sequencer steps the transmit die's 4-bit sampling phase (phase_o, the
        pilot's launch delay) over codes 0 to 15, 24 clocks a code, and sends the centre of the longest
        run that passes on every lane in use. The search adds 433 clocks, and training takes 3860 in
-       the clean case and 3899 at worst (logic bench at 44fb0f5). Every code passes on the model
-       fitted at tt, ff, ss and tx_ff_rx_ss, so the search keeps code 8 there and the common offset is
-       not taken out (design notes, Table 9).
+       the clean case and 3899 at worst (logic bench at 44fb0f5, and the training bench at all five
+       pairings). Every code passes on the model fitted at each pairing, so the search keeps code 8
+       and the common offset is not taken out (design notes, Table 9).
      - Every trained case checks the phase code against the centre of the model's passing codes;
        phase_edge; the lane bench takes the code found.
    * - T5
