@@ -509,7 +509,8 @@ async def stuck_spare(dut):
 
 @cocotb.test()
 async def retrim_at_end(dut):
-    """A transmit die trained near its fastest code drifts slower, so its retrims stop at code 63."""
+    """A transmit die trained near its fastest code drifts slower, so its retrims stop at code 63. The
+    drift then goes back, and a start in mission mode, with retrims running, trains the link again."""
     bench = Harness(dut, "retrim_at_end")
     await bench.start()
     await begin(bench, retrim_gap=RETRIM_GAP)
@@ -532,6 +533,13 @@ async def retrim_at_end(dut):
         problems.append(f"transmit code {after['tx_code']}, limit bit {after['tx_limit']} after {END_RETRIMS} retrims")
     if not after["trained"] or after["rx_limit"]:
         problems.append(f"the link should stay trained with only the transmit limit set: {after}")
+
+    bench.link.drift("tx", factor)
+    again = await bench.train(retrim=True)
+    problems += trained_problems(bench, again)
+    if again["tx_limit"] or again["tx_code"] == CODE_MAX:
+        problems.append(f"the restart kept transmit code {again['tx_code']} with the limit bit {again['tx_limit']}")
+    problems += await payload_problems(bench, len(bench.received))
     verdict(bench, problems, tx_code=after["tx_code"], drift=factor * END_DRIFT)
 
 
