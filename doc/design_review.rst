@@ -293,4 +293,5 @@ model and in the training bench on the model fitted at each pairing.
      - Start is taken in idle, failed and mission. Every training first aborts the transmit die's trim
        job over the sideband, and a search aborts a job in flight on either die. The bench pair takes
        a reset for each die.
-     - receive_reset_in_retrim (one transmit report, after a whole search); restart_after_unrepairable.
+     - receive_reset_in_retrim (one transmit report, after a whole search);
+       restart_after_unrepairable; retrim_at_end ends with a start in mission mode.
