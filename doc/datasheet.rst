@@ -322,7 +322,7 @@ differs on a lane in use for 4 clocks in a row is a slip (a strobe dropped or ad
 slip bit and the lane in ALERTS, aborts a retrim in flight on both dies and realigns every lane.
 The 4-clock filter keeps a strobe that lands at a clock edge from raising a slip. A ring trim or
 retrim that leaves a die at code 0 or 63, or a ring trim that ends out of tolerance, sets that
-die's trim bit in ALERTS. Training and every retrim go on as before.
+die's trim bit in ALERTS. The bit is a warning only, and the link stays trained.
 
 4. Link model
 =============
