@@ -417,6 +417,54 @@ otherwise.
      - A fault reruns its row at every corner of the row.
      - A row of its own, dac_monotonic, runs the DAC sweep alone at tt (about 60 CPU s), and the fault
        aims at it. The trim rows still judge every condition.
+   * - In the first sampling phase search (a code every 20 clocks, counted 20 clocks after its
+       command), the last two words counted for a code were already sent at the next code.
+     - A code's first frame reaches the checkers 14 clocks after its command (eight sideband stages,
+       the transmit register, the launch, the strobe and the retimer), seen in a probe of the typical
+       model with every lane moved 40 ps early.
+     - A code every 24 clocks, counted from 18 clocks after its command, which leaves three words of
+       guard before the count and four after. The search takes 433 clocks and training 3860 in the
+       clean case (logic bench at 44fb0f5).
+   * - The weak lane case at a high ring code found no skew that leaves the weak lane passing at the
+       top code alone.
+     - Near code 63 the weak lane's window closes from three codes (61 to 63) to none within 4 ps of
+       skew, finer than the 5 ps steps (typical model, ring code 58).
+     - The skew is refined in 1 ps steps where the window closes, and two codes may be left at that
+       end because it cannot grow. The case trains with lane 9 repaired (logic bench at 44fb0f5). With
+       the sweep's clamped codes put back, by hand, the window is taken at code 63 alone, counted four
+       times, and lane 9 is kept.
+   * - At tt the same case found no skew again (training bench at tt, commit 44fb0f5).
+     - There the other lanes pass codes 53 to 62 and fail at 63, so no common window reaches the top
+       code.
+     - The weak lane must pass at code 63 itself, and one common code below it is the aim where the
+       others fail at the top. The skew is then 72 ps, and the case trains with lane 9 repaired (run
+       by hand in Icarus on the parameters of that run).
+   * - The receive-die reset case passed with the retrim abort and the search abort both taken out.
+     - The trim phase ends when the receive ring's own search ends, so its length showed nothing of the
+       transmit report.
+     - The case checks that exactly one transmit report arrives in the new trim and that it comes at
+       least 2688 clocks (a whole search) into it. It came 2705 clocks in (logic bench at 44fb0f5).
+       With both aborts taken out, by hand, the report of the old retrim came 355 clocks in and the
+       case fails.
+   * - With a stuck lane or a stuck spare strobing every 1.2 ns, and the read started by any lane,
+       training timed out in align (both cases run by hand in Icarus on the typical model).
+     - The failed lane's strobes during the idle lines start the read pointer before the marker.
+     - Only lanes in use start the read. Both cases train, the stuck lane repaired and the stuck spare
+       reported in ALERTS.
+   * - The 16 sampling phase codes span 37.5 ps and the model's window is about 90 ps wide, so in the
+       clean case every code passes and the search keeps code 8. It did so at all five pairings
+       (training bench, tt and ff at 0596002, ss and tx_ff_rx_ss at bda40a3, tx_ss_rx_ff at 865ccd2,
+       the same logic and cases).
+     - The search can find only an edge that lies within the codes' reach. At the trained codes of
+       those runs the worst lane's early and late room at code 8 is 46.7 and 40.8 ps (tt), 40.1 and
+       48.0 (ff), 37.5 and 49.5 (ss), 37.8 and 47.2 (tx_ff_rx_ss) and 35.2 and 47.3 (tx_ss_rx_ff),
+       so the balanced code would be 9.2, 6.4, 5.6, 6.1 and 5.6, while the nearest edge lies 15 ps or
+       more beyond code 0 or 15 (training bench figures and the models of those runs).
+     - Open. The search centres the window when an edge lies within reach. In the phase_edge case
+       every lane is moved 40.4 ps early once the receive code is chosen, so that codes 0 to 6 pass in
+       the model. The logic found codes 0 to 5 passing and chose code 3 (logic bench at 44fb0f5). A
+       centre beyond reach needs the edge found at a receive code off the centre, or a wider phase
+       range.
 
 1.10 Lane bench
 ---------------
