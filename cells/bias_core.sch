@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {================================================================
-bias_core.sch    Threshold-referenced current with supply subtraction
+bias_core.sch    Threshold-referenced current with supply steering
 ================================================================} -400 -300 0 0 0.3 0.3 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=en}
 C {opin.sym} -400 40 0 0 {name=p2 lab=iref}
@@ -54,61 +54,69 @@ C {lab_pin.sym} -20 60 0 0 {name=l26 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 30 0 1 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 60 0 1 {name=l28 sig_type=std_logic lab=vdd}
 T {lower half of the stack} 70 50 0 0 0.2 0.2 {}
-T {supply subtraction} 1100 -690 0 0 0.3 0.3 {}
+T {supply steering} 1100 -690 0 0 0.3 0.3 {}
 C {asap7_pfet.sym} 1100 -600 0 0 {name=MP6 model=pmos_rvt l=20n nfin=8}
 C {lab_pin.sym} 1120 -570 0 1 {name=l29 sig_type=std_logic lab=supply_top}
 C {lab_pin.sym} 1080 -600 0 0 {name=l30 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1120 -630 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 -600 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {8 fins: cuts the Rsupply current when disabled; about 12 mV drop} 1170 -610 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1100 -490 0 0 {name=MN8A model=nmos_rvt l=20n nfin=4}
-C {lab_pin.sym} 1120 -520 0 1 {name=l89 sig_type=std_logic lab=supply_sense}
-C {lab_pin.sym} 1080 -490 0 0 {name=l90 sig_type=std_logic lab=supply_sense}
-C {lab_pin.sym} 1120 -460 0 1 {name=l91 sig_type=std_logic lab=mn8_mid1}
-C {lab_pin.sym} 1120 -490 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {stacked 4 x 4 fins: diode as dense as 1 fin, so its VGS barely moves with temperature; stacked against mismatch} 1170 -500 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1100 -380 0 0 {name=MN8B model=nmos_rvt l=20n nfin=4}
-C {lab_pin.sym} 1120 -410 0 1 {name=l93 sig_type=std_logic lab=mn8_mid1}
-C {lab_pin.sym} 1080 -380 0 0 {name=l94 sig_type=std_logic lab=supply_sense}
-C {lab_pin.sym} 1120 -350 0 1 {name=l95 sig_type=std_logic lab=mn8_mid2}
-C {lab_pin.sym} 1120 -380 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {next in the stack} 1170 -390 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1100 -270 0 0 {name=MN8C model=nmos_rvt l=20n nfin=4}
-C {lab_pin.sym} 1120 -300 0 1 {name=l97 sig_type=std_logic lab=mn8_mid2}
-C {lab_pin.sym} 1080 -270 0 0 {name=l98 sig_type=std_logic lab=supply_sense}
-C {lab_pin.sym} 1120 -240 0 1 {name=l99 sig_type=std_logic lab=mn8_mid3}
-C {lab_pin.sym} 1120 -270 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {next in the stack} 1170 -280 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1100 -160 0 0 {name=MN8D model=nmos_rvt l=20n nfin=4}
-C {lab_pin.sym} 1120 -190 0 1 {name=l101 sig_type=std_logic lab=mn8_mid3}
-C {lab_pin.sym} 1080 -160 0 0 {name=l102 sig_type=std_logic lab=supply_sense}
-C {lab_pin.sym} 1120 -130 0 1 {name=l103 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1120 -160 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {next in the stack} 1170 -170 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1100 -50 0 0 {name=MN9A model=nmos_rvt l=20n nfin=8}
-C {lab_pin.sym} 1120 -80 0 1 {name=l105 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 1080 -50 0 0 {name=l106 sig_type=std_logic lab=supply_sense}
-C {lab_pin.sym} 1120 -20 0 1 {name=l107 sig_type=std_logic lab=mn9_mid1}
-C {lab_pin.sym} 1120 -50 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {stacked 4 x 8 fins: I_M2 = 2 (VDD - VGS)/Rsupply, taken from the DAC input} 1170 -60 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1100 60 0 0 {name=MN9B model=nmos_rvt l=20n nfin=8}
-C {lab_pin.sym} 1120 30 0 1 {name=l109 sig_type=std_logic lab=mn9_mid1}
-C {lab_pin.sym} 1080 60 0 0 {name=l110 sig_type=std_logic lab=supply_sense}
-C {lab_pin.sym} 1120 90 0 1 {name=l111 sig_type=std_logic lab=mn9_mid2}
-C {lab_pin.sym} 1120 60 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {next in the stack} 1170 50 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1100 170 0 0 {name=MN9C model=nmos_rvt l=20n nfin=8}
-C {lab_pin.sym} 1120 140 0 1 {name=l113 sig_type=std_logic lab=mn9_mid2}
-C {lab_pin.sym} 1080 170 0 0 {name=l114 sig_type=std_logic lab=supply_sense}
-C {lab_pin.sym} 1120 200 0 1 {name=l115 sig_type=std_logic lab=mn9_mid3}
-C {lab_pin.sym} 1120 170 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {next in the stack} 1170 160 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1100 280 0 0 {name=MN9D model=nmos_rvt l=20n nfin=8}
-C {lab_pin.sym} 1120 250 0 1 {name=l117 sig_type=std_logic lab=mn9_mid3}
-C {lab_pin.sym} 1080 280 0 0 {name=l118 sig_type=std_logic lab=supply_sense}
-C {lab_pin.sym} 1120 310 0 1 {name=l119 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1120 280 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {next in the stack} 1170 270 0 0 0.2 0.2 {}
+T {8 fins: cuts the divider current when disabled} 1170 -610 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 1100 -490 0 0 {name=MP7A model=pmos_slvt l=20n nfin=61}
+C {lab_pin.sym} 1120 -520 0 1 {name=l201 sig_type=std_logic lab=mp7_mid}
+C {lab_pin.sym} 1080 -490 0 0 {name=l202 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1120 -460 0 1 {name=l203 sig_type=std_logic lab=tail_ref}
+C {lab_pin.sym} 1120 -490 0 1 {name=l204 sig_type=std_logic lab=vdd}
+T {stacked 61 fins slvt: tail copy of I1, 0.64 of it, sized from the sweep} 1170 -500 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 1100 -380 0 0 {name=MP7B model=pmos_slvt l=20n nfin=61}
+C {lab_pin.sym} 1120 -410 0 1 {name=l205 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1080 -380 0 0 {name=l206 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1120 -350 0 1 {name=l207 sig_type=std_logic lab=mp7_mid}
+C {lab_pin.sym} 1120 -380 0 1 {name=l208 sig_type=std_logic lab=vdd}
+T {lower half of the stack} 1170 -390 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1100 -270 0 0 {name=MN10A model=nmos_rvt l=20n nfin=8}
+C {lab_pin.sym} 1120 -300 0 1 {name=l209 sig_type=std_logic lab=tail_ref}
+C {lab_pin.sym} 1080 -270 0 0 {name=l210 sig_type=std_logic lab=tail_ref}
+C {lab_pin.sym} 1120 -240 0 1 {name=l211 sig_type=std_logic lab=mn10_mid}
+C {lab_pin.sym} 1120 -270 0 1 {name=l212 sig_type=std_logic lab=vss}
+T {stacked 8 fins: tail diode} 1170 -280 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1100 -160 0 0 {name=MN10B model=nmos_rvt l=20n nfin=8}
+C {lab_pin.sym} 1120 -190 0 1 {name=l213 sig_type=std_logic lab=mn10_mid}
+C {lab_pin.sym} 1080 -160 0 0 {name=l214 sig_type=std_logic lab=tail_ref}
+C {lab_pin.sym} 1120 -130 0 1 {name=l215 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 -160 0 1 {name=l216 sig_type=std_logic lab=vss}
+T {lower half of the stack} 1170 -170 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1100 -50 0 0 {name=MN11A model=nmos_rvt l=20n nfin=8}
+C {lab_pin.sym} 1120 -80 0 1 {name=l217 sig_type=std_logic lab=steer}
+C {lab_pin.sym} 1080 -50 0 0 {name=l218 sig_type=std_logic lab=tail_ref}
+C {lab_pin.sym} 1120 -20 0 1 {name=l219 sig_type=std_logic lab=mn11_mid}
+C {lab_pin.sym} 1120 -50 0 1 {name=l220 sig_type=std_logic lab=vss}
+T {stacked 8 fins: tail of the pair, 1:1 with the diode} 1170 -60 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1100 60 0 0 {name=MN11B model=nmos_rvt l=20n nfin=8}
+C {lab_pin.sym} 1120 30 0 1 {name=l221 sig_type=std_logic lab=mn11_mid}
+C {lab_pin.sym} 1080 60 0 0 {name=l222 sig_type=std_logic lab=tail_ref}
+C {lab_pin.sym} 1120 90 0 1 {name=l223 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 60 0 1 {name=l224 sig_type=std_logic lab=vss}
+T {lower half of the stack} 1170 50 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1100 170 0 0 {name=MN12 model=nmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 1120 140 0 1 {name=l225 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1080 170 0 0 {name=l226 sig_type=std_logic lab=supply_tap}
+C {lab_pin.sym} 1120 200 0 1 {name=l227 sig_type=std_logic lab=steer}
+C {lab_pin.sym} 1120 170 0 1 {name=l228 sig_type=std_logic lab=vss}
+T {16 fins slvt: takes its share of the tail from the DAC input; slvt keeps the tail above 0.1 V} 1170 160 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1100 280 0 0 {name=MN13 model=nmos_slvt l=20n nfin=64}
+C {lab_pin.sym} 1120 250 0 1 {name=l229 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1080 280 0 0 {name=l230 sig_type=std_logic lab=vth}
+C {lab_pin.sym} 1120 310 0 1 {name=l231 sig_type=std_logic lab=steer}
+C {lab_pin.sym} 1120 280 0 1 {name=l232 sig_type=std_logic lab=vss}
+T {64 fins slvt: four times MN12, which puts the balance about 48 mV above VGS(MN1) and cuts its drift with temperature} 1170 270 0 0 0.2 0.2 {}
+C {res.sym} 3600 -100 0 0 {name=Rtop value="\{86k*res_tx\}" footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 3600 -130 0 0 {name=l233 sig_type=std_logic lab=supply_top}
+C {lab_pin.sym} 3600 -70 0 0 {name=l234 sig_type=std_logic lab=supply_tap}
+T {divider: supply_tap is 0.57 of VDD} 3640 -110 0 0 0.2 0.2 {}
+C {res.sym} 3600 100 0 0 {name=Rbot value="\{114k*res_tx\}" footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 3600 70 0 0 {name=l235 sig_type=std_logic lab=supply_tap}
+C {lab_pin.sym} 3600 130 0 0 {name=l236 sig_type=std_logic lab=vss}
+T {lower leg of the divider} 3640 90 0 0 0.2 0.2 {}
 T {start-up and enable} 2200 -690 0 0 0.3 0.3 {}
 C {asap7_pfet.sym} 2200 -600 0 0 {name=MP4A model=pmos_slvt l=20n nfin=48}
 C {lab_pin.sym} 2220 -570 0 1 {name=l37 sig_type=std_logic lab=detect}
@@ -170,19 +178,15 @@ C {lab_pin.sym} 2180 390 0 0 {name=l74 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 2220 420 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2220 390 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {1 fin: discharges the reference node when disabled} 2270 380 0 0 0.2 0.2 {}
-C {res.sym} 3600 -500 0 0 {name=R1 value="\{10k*res_tx\}" footprint=1206 device=resistor m=1}
+C {res.sym} 3600 -500 0 0 {name=R1 value="\{14k*res_tx\}" footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 3600 -530 0 0 {name=l77 sig_type=std_logic lab=vth}
 C {lab_pin.sym} 3600 -470 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {sets I = VGS(MN1)/R1; ss 0 C and ss 105 C code 63 below 112 ps, ff 105 C code 0 above 138 ps} 3640 -510 0 0 0.2 0.2 {}
+T {sets I1 = VGS(MN1)/R1, centred so that code 63 reaches 112 ps at ss 105 C with resistors at 1.2} 3640 -510 0 0 0.2 0.2 {}
 C {res.sym} 3600 -300 0 0 {name=Rdetect value="\{200k*res_tx\}" footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 3600 -330 0 0 {name=l79 sig_type=std_logic lab=detect}
 C {lab_pin.sym} 3600 -270 0 0 {name=l80 sig_type=std_logic lab=vss}
 T {start-up detector load} 3640 -310 0 0 0.2 0.2 {}
-C {res.sym} 3600 -100 0 0 {name=Rsupply value="\{19k*res_tx\}" footprint=1206 device=resistor m=1}
-C {lab_pin.sym} 3600 -130 0 0 {name=l81 sig_type=std_logic lab=supply_top}
-C {lab_pin.sym} 3600 -70 0 0 {name=l82 sig_type=std_logic lab=supply_sense}
-T {sets the supply slope of I_M2} 3640 -110 0 0 0.2 0.2 {}
-T {The DAC input current is I_M1 - I_M2. I_M1 = VGS(MN1)/R1 is the threshold-referenced
-current and I_M2 is twice (VDD - VGS(MN8))/Rsupply, so the difference falls as VDD rises.
-It is sized to overcome the supply slope of the DAC mirrors and of the starved units
-themselves, which both slow the unit delay as VDD falls.} 0 900 0 0 0.25 0.25 {}
+T {The DAC input current is I1 less the part of the tail (0.64 I1) that MN12 steers away.
+MN12 compares 0.57 VDD with VGS(MN1), so the steered share rises with the supply and the output falls,
+in proportion to I1, by about 2 % for each 1 % of supply. A subtraction through a resistor scaled with
+resistor spread and process instead, and was 11 % off at ff with resistors at 1.2.} 0 900 0 0 0.25 0.25 {}
