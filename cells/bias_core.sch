@@ -17,7 +17,7 @@ C {lab_pin.sym} 20 -630 0 1 {name=l1 sig_type=std_logic lab=gate_loop}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 sig_type=std_logic lab=vth}
 C {lab_pin.sym} 20 -570 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -600 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {32 fins rvt: same flavour as the starving devices, so I = VGS/R tracks them; low VGS leaves MN2 87 mV of VDS at 0.632 V} 70 -610 0 0 0.2 0.2 {}
+T {32 fins rvt: same flavour as the starving devices, so I1 = VGS/R1 tracks them; low VGS leaves MN2 110 mV of VDS at ss 0 C and 0.632 V} 70 -610 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 0 -490 0 0 {name=MN2 model=nmos_slvt l=20n nfin=32}
 C {lab_pin.sym} 20 -520 0 1 {name=l5 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -20 -490 0 0 {name=l6 sig_type=std_logic lab=gate_loop}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 20 -20 0 1 {name=l21 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -20 -50 0 0 {name=l22 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 -80 0 1 {name=l23 sig_type=std_logic lab=mp3_mid}
 C {lab_pin.sym} 20 -50 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {stacked 96 fins slvt: output copy, I_M1 of the subtraction} 70 -60 0 0 0.2 0.2 {}
+T {stacked 96 fins slvt: output copy of I1 into the DAC input} 70 -60 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 0 60 0 0 {name=MP3B model=pmos_slvt l=20n nfin=96}
 C {lab_pin.sym} 20 90 0 1 {name=l25 sig_type=std_logic lab=mp3_mid}
 C {lab_pin.sym} -20 60 0 0 {name=l26 sig_type=std_logic lab=pbias}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 1120 250 0 1 {name=l229 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1080 280 0 0 {name=l230 sig_type=std_logic lab=vth}
 C {lab_pin.sym} 1120 310 0 1 {name=l231 sig_type=std_logic lab=steer}
 C {lab_pin.sym} 1120 280 0 1 {name=l232 sig_type=std_logic lab=vss}
-T {64 fins slvt: four times MN12, which puts the balance about 48 mV above VGS(MN1) and cuts its drift with temperature} 1170 270 0 0 0.2 0.2 {}
+T {64 fins slvt: four times MN12, which puts the balance about 45 mV above VGS(MN1) and cuts its drift with temperature} 1170 270 0 0 0.2 0.2 {}
 C {res.sym} 3600 -100 0 0 {name=Rtop value="\{86k*res_tx\}" footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 3600 -130 0 0 {name=l233 sig_type=std_logic lab=supply_top}
 C {lab_pin.sym} 3600 -70 0 0 {name=l234 sig_type=std_logic lab=supply_tap}
@@ -186,7 +186,8 @@ C {res.sym} 3600 -300 0 0 {name=Rdetect value="\{200k*res_tx\}" footprint=1206 d
 C {lab_pin.sym} 3600 -330 0 0 {name=l79 sig_type=std_logic lab=detect}
 C {lab_pin.sym} 3600 -270 0 0 {name=l80 sig_type=std_logic lab=vss}
 T {start-up detector load} 3640 -310 0 0 0.2 0.2 {}
-T {The DAC input current is I1 less the part of the tail (0.64 I1) that MN12 steers away.
-MN12 compares 0.57 VDD with VGS(MN1), so the steered share rises with the supply and the output falls,
-in proportion to I1, by about 2 % for each 1 % of supply. A subtraction through a resistor scaled with
-resistor spread and process instead, and was 11 % off at ff with resistors at 1.2.} 0 900 0 0 0.25 0.25 {}
+T {The DAC input current is I1 less the share of the tail (0.64 I1) that MN12 steers away.
+MN12 compares 0.57 VDD with VGS(MN1), so its share rises with the supply and the input falls by
+about 2 % for each 1 % of supply, in proportion to I1 at every corner. A subtraction through a
+resistor set that slope by the resistor alone, and the supply step reached 11 % at ff 0 C with
+resistors at 1.2.} 0 900 0 0 0.25 0.25 {}
