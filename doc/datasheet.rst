@@ -89,10 +89,15 @@ added when the netlists are built, and every resistor and capacitor follows its 
 
 The bias block of a die serves every lane of that die. Every bench hangs the other sixteen lanes'
 starving gates and reference decoupling on each die's references (spice/slice_load.sp), and a lane
-is charged a sixteenth of the bias block's energy and of the clock lane's. The bias core takes a
-supply term (VDD - VGS)/Rsupply from a dense diode out of the DAC's input current, so the trimmed
-unit delay stays flat against supply ("Adaptive Network-on-Chip with Wave-Front Train Serialization
-Scheme", section B).
+is charged a sixteenth of the bias block's energy and of the clock lane's. The bias core sets a
+current I1 = VGS(MN1)/R1 from a 32-fin rvt device, the flavour of the starving devices. A pair of
+slvt devices on a tail of 0.64 I1 compares 0.57 VDD, from a resistor divider, with VGS(MN1) and
+steers its share away from the DAC's input, so the input falls by about 2 % for each 1 % rise of the
+supply and the trimmed unit delay stays flat against supply ("Adaptive Network-on-Chip with
+Wave-Front Train Serialization Scheme", section B). The steered share is a fraction of I1, so the
+slope holds across the resistor spread, and it is largest at ss, where the units are most sensitive
+to supply. The 64 codes then span 112 to 138 ps at every crossing of process, temperature and
+passive spread that was run (Table 12).
 
 The replica ring holds ten units loaded exactly as the chain units. Its odd inversion is an extra
 stage (ring_close) between unit 0's mux and its delay element, and ring_en acts through unit 0's mux.
@@ -732,9 +737,10 @@ made here and the simulation or case that forced it.
      - Design review cases S5 and L7.
    * - Starving is spread over all three inversions of the delay element.
      - Design review case R8; pulse bench.
-   * - Geometric trim DAC of about 1 % a code, and a current-subtraction reference with a supply term
-       at 0.7 V.
-     - Design review case R9; supply bench (5.76 % at ss 0 C without the supply term).
+   * - Geometric trim DAC of about 1 % a code, and a threshold-referenced current whose supply
+       slope comes from steering a fraction of it away at 0.7 V.
+     - Design review cases R9 and T9; supply bench (5.76 % at ss 0 C without supply compensation,
+       11.0 % at ff 0 C with resistors at 1.2 with a subtraction through a resistor).
    * - EN low time from a starved delay element, tracking TU.
      - A trim error of a few picoseconds must never cut D7 short.
    * - Unterminated 42 ohm tapered driver and self-biased inverter receiver for the interposer.

@@ -542,7 +542,62 @@ otherwise.
        met, but the supply step at ss 0 C rose from 1.53 to 2.88 % against 3 %, it was 4.49 % at ff
        105 C with resistors at 1.2, and chain_match read 0.33 ps at ss 0 C with resistors at 0.8
        (sweep, trim and supply benches). It was found at the end of a session without lane runs and
-       is not built. The case stays on signoff/pending.
+       is not built. Attempt 4, built: the resistor subtraction is replaced by supply steering on a
+       tail copy of the core's current (section 1.13). The sweep gives 89.7 and 145.8 ps with ss and
+       passives at 0.8, 106.0 and 201.1 ps at ff 0 C and 98.3 and 178.8 ps at ff 105 C with passives
+       at 1.2, and the supply step at ff 0 C with passives at 1.2 is 1.83 % (sweep and supply benches,
+       commit fe8a291).
    * - The trim bench stopped in the serialiser's operating point at ss 0 C.
      - The transmit guess at 1.6 ns caught the last front of the start-up wave.
      - The guess is taken at 2.4 ns, and the whole-die operating points get up to 1000 Newton steps.
+
+1.13 Bias against process and passive spread
+--------------------------------------------
+
+The bias was sized with hand decks outside the benches on the cells of commit 5ce4dc1: operating
+points of the bias block at each corner and resistor scale, and five-unit chains whose DAC input
+was held by a current source (at the corner supply and at 0.95 and 1.05 of it). Delay against the
+summed gate drive then gives each code's unit delay, as the sweep bench does. These decks gave the
+sweep bench's X3 and X4 figures within 0.1 ps and its supply step at ss 0 C within 0.02 %, and they
+agree as closely with the runs of Table 14. Two figures set the design.
+
+* At each condition the 64 codes span 112 to 138 ps only while the DAC's input lies in a window 2.1
+  to 2.3 times wide (6.75 to 15.25 uA at ff 105 C, 11.73 to 25.73 uA at ss 0 C). The resistor spread
+  alone moves a current set by one resistor 1.5 times, so the process and temperature must be
+  followed within about 15 %.
+* For each 1 % of supply, with the chain's supply moved too, the DAC's input must fall by 1.86 % at ss
+  0 C, 1.90 % at ss 105 C, 1.49 % at tt 25 C, 1.32 % at ff 0 C and 1.17 % at ff 105 C.
+
+.. list-table:: Table 13. Bias against process and passive spread
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With passives at 1.2 a fast die's fastest code gave 125.5 ps (0 C) and 138.2 ps (105 C), and
+       the supply step was 11.0 % at 0 C.
+     - The supply term's slope is 2/Rsupply, a conductance, so its share of the DAC's input grows
+       as the current falls. At ff 105 C with resistors at 1.2 it left 4.30 uA of DAC input against a
+       window of 6.75 to 15.25 uA, and the input moved 6.5 % for each 1 % of supply. The units need the
+       reverse, the steepest slope at ss, where the current is largest.
+     - The output is the core's current I1 less a share of a tail of 0.64 I1, steered by a pair of
+       slvt devices (MN12, MN13) that compares 0.57 VDD, from a resistor divider, with VGS(MN1). The
+       slope then scales with I1, and it is steepest at ss, where the pair is balanced, and flatter at
+       ff and hot, where VGS(MN1) is low and MN12 takes most of the tail. R1 is 14 kohm.
+   * - Sizing the subtraction alone could not hold ss and ff together. Its best balance (R1 12 kohm,
+       Rsupply 36 kohm) left 3 % of current to spare at the range's ends and moved the input only
+       0.96 % for each 1 % of supply at ss 0 C, which gives a supply step of about 3.2 % there.
+     - A stronger slope (smaller Rsupply) pulls the ff current out of its window, as in the circuit
+       of attempts 1 to 3 of Table 12.
+     - Supply steering, as above.
+   * - With MN13 equal to MN12 the DAC's input fell 1.31 times from ss 0 C to ss 105 C against the
+       1.12 times that the windows ask for, so the range's ends met with 3 to 5 % to spare.
+     - VGS(MN1) falls about 40 mV over the temperature range, and the pair amplifies it on top of the
+       fall of VGS(MN1)/R1.
+     - MN13 is four times MN12. The balance then sits about 45 mV (at 25 C) above VGS(MN1), an offset
+       that grows with temperature and takes back part of the fall. The range's ends have 7 % of
+       current to spare.
+
+Table 14 gives the runs of the circuit as built (commit fe8a291), on the schematic with one ngspice
+thread a run.

@@ -234,3 +234,31 @@ run that covers each.
      - moderate
      - frz's devices were reordered away from selb, which brought its dip from 29 % to 7 to 8 %. The transmit chain's release bump was charge sharing through the next unit's mux. The serialiser's output stages stay boosted on a keep window past release, which brought it from 18.6 and 28.5 % to 10.1 and 12.1 % (ss and ff).
      - Serialiser and deserialiser modes of link.py print bump_pct; the lane prints frz_dip_pct.
+
+5. Review of the trained lane
+=============================
+
+The trained lane was read as built, which gave findings T1 to T11. Table 4 lists the findings with
+the fix made and the run that covers each.
+
+.. list-table:: Table 4. Findings on the trained lane
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T9
+     - The bias can't trim at legal crossings of process and resistor spread. With ff and resistors
+       at 1.2 the fastest code gave 138.2 ps at 105 C and 125.5 ps at 0 C, where the supply step was
+       11.0 %. With ss and passives at 0.8 the slowest code gave 137.6 ps.
+     - serious
+     - The core's resistor subtraction is replaced by supply steering. A slvt pair on a tail of
+       0.64 of the core's current compares 0.57 VDD with VGS(MN1) and takes its share from the DAC's
+       input, so the supply slope scales with the current and is steepest at ss. The sweep now spans
+       89.7 to 145.8 ps with ss and passives at 0.8 and 98.3 to 178.8 ps at ff 105 C with passives at
+       1.2, and the supply step is 1.83 % at ff 0 C with passives at 1.2 (design notes, section 1.13).
+     - Own rows crossed_reach_fast_low to crossed_monotonic_high (sweep at X3, X4 and X5),
+       supply_step_corners (supply at tt and ff) and crossed_supply_step (supply at X4).
