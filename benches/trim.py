@@ -37,6 +37,9 @@ START_S = 0.1e-9
 GUESS_S = {"tx": 2.4e-9, "rx": 0.3e-9}
 GUESS_STEP_S = {"tx": 20e-12, "rx": 2e-12}
 GUESS_ROWS = 20
+# The transmit start at ff 105 C with every passive at 1.2 stopped at 20 ps steps (timestep too small
+# at wclk), so a guess run that stops that way is run once more at this step.
+GUESS_RETRY_STEP_S = 2e-12
 ALTERNATE = [0, 1, 0, 1, 0, 1, 0, 1]
 REFINE_LIMIT = 3
 PACKAGE = Path(__file__).resolve().parent.parent / "rtl/orpwaft_pkg.sv"
@@ -173,6 +176,17 @@ def serialiser_deck(corner, codes, state):
 
 
 def die_guess(corner, name, circuit, state, prefix, length_s, step_s):
+    """Node voltages of one die at rest as .nodeset lines (guess_run), run again at GUESS_RETRY_STEP_S if the
+    start stops with timestep too small."""
+    try:
+        return guess_run(corner, name, circuit, state, prefix, length_s, step_s)
+    except BenchError as error:
+        if "timestep too small" not in str(error).lower() or step_s <= GUESS_RETRY_STEP_S:
+            raise
+    return guess_run(corner, f"{name}_fine", circuit, state, prefix, length_s, GUESS_RETRY_STEP_S)
+
+
+def guess_run(corner, name, circuit, state, prefix, length_s, step_s):
     """Node voltages of one die at rest, from a short start (uic) of the circuit without its bias
     blocks, as .nodeset lines.
 

@@ -165,6 +165,63 @@ def test_stepped_header_scales_both_supplies(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Die guess
+# ------------------------------------------------------------------------------
+
+STATE = {"vrefn_tx": 0.34, "vrefp_tx": 0.33, "vrefn_rx": 0.35, "vrefp_rx": 0.32}
+STOPPED = "ngspice failed in transmit_rest_36 (exit 1): ['doAnalyses: TRAN:  Timestep too small; time = 4.4e-10']"
+
+
+def guess_corner(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ff\n.param vdd=0.735\n")
+    return simulation.Corner("ff", 0.735, 105.0, {"vdd_rx": 0.735}, header, tmp_path / "cells.spice", tmp_path)
+
+
+def fake_spice(tmp_path, failures, decks):
+    """A stand-in for run_spice that raises the given errors first, then writes a resting table."""
+    def run(corner, name, deck):
+        decks.append((name, deck))
+        if failures:
+            raise simulation.BenchError(failures.pop(0))
+        nodes = [f"v(xtx.n{index})" for index in range(60)]
+        rows = ["time " + " ".join(nodes)] + [f"{row}e-12 " + " ".join(["0.5"] * 60) for row in range(12)]
+        (tmp_path / f"{name}.txt").write_text("\n".join(rows) + "\n")
+        return "run_done"
+    return run
+
+
+def test_die_guess_runs_a_stopped_start_again_at_the_fine_step(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(trim, "run_spice", fake_spice(tmp_path, [STOPPED], decks))
+    guess = trim.die_guess(guess_corner(tmp_path), "transmit_rest_36", [], STATE, "xtx.", 2.4e-9, 20e-12)
+    assert [name for name, _ in decks] == ["transmit_rest_36", "transmit_rest_36_fine"]
+    assert " 20p uic" in decks[0][1] and " 2p uic" in decks[1][1]
+    assert len(guess) == 60 and guess[0].startswith(".nodeset v(xtx.n")
+
+
+def test_die_guess_passes_other_failures_on(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(trim, "run_spice", fake_spice(tmp_path, ["ngspice failed in x: measure front0 failed"], decks))
+    with pytest.raises(simulation.BenchError, match="front0"):
+        trim.die_guess(guess_corner(tmp_path), "transmit_rest_36", [], STATE, "xtx.", 2.4e-9, 20e-12)
+    assert len(decks) == 1
+
+
+def test_die_guess_stopped_twice_or_already_fine_fails(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(trim, "run_spice", fake_spice(tmp_path, [STOPPED, STOPPED], decks))
+    with pytest.raises(simulation.BenchError, match="Timestep too small"):
+        trim.die_guess(guess_corner(tmp_path), "transmit_rest_36", [], STATE, "xtx.", 2.4e-9, 20e-12)
+    assert len(decks) == 2
+    decks.clear()
+    monkeypatch.setattr(trim, "run_spice", fake_spice(tmp_path, [STOPPED], decks))
+    with pytest.raises(simulation.BenchError):
+        trim.die_guess(guess_corner(tmp_path), "receive_reset_36", [], STATE, "xtx.", 0.3e-9, 2e-12)
+    assert len(decks) == 1
+
+
+# ------------------------------------------------------------------------------
 # Ring count target and residual
 # ------------------------------------------------------------------------------
 
