@@ -648,7 +648,10 @@ and cold. The specification lets process, supply, temperature and the 20 % passi
 freely, so each block's shortest bench was also run once at four crossings outside CI, on the
 schematic, at commit 4c1e812 of the circuits with one ngspice thread a run (signoff sim with --at).
 Table 12 gives the outcome. X1 is ss at 0 C, X2 is ff at 105 C and 0.665 V on both dies, X3 is ss at
-105 C with every resistor and capacitor at 0.8, and X4 is ff at 0 C with them at 1.2.
+105 C with every resistor and capacitor at 0.8, and X4 is ff at 0 C with them at 1.2. The sweep,
+trim and supply rows were run again on the steering bias at commit fe8a291 (trim bench fix 4ec4cc8),
+and X5, ff at 105 C with every resistor and capacitor at 1.2, shares X4's column there. The X2 cells
+of those rows and every other row are from the earlier bias.
 
 .. list-table:: Table 12. Crossed corners (schematic, outside CI)
    :header-rows: 1
@@ -665,20 +668,20 @@ Table 12 gives the outcome. X1 is ss at 0 C, X2 is ff at 105 C and 0.665 V on bo
      - 0 errors, eye 527 mV, offset +8.0 ps (missed)
      - 0 errors, eye 692 mV, offset -20.0 ps (missed), codes pinned at 63
    * - sweep (fastest, slowest)
-     - 104.4, 189.7 ps
+     - 104.2, 189.2 ps (trim bench)
      - 84.3, 145.7 ps
-     - 86.3, 137.6 ps (slow reach missed)
-     - 125.5, 243.7 ps (fast reach missed)
+     - 89.7, 145.8 ps
+     - 106.0, 201.1 ps; X5 98.3, 178.8 ps
    * - trim
-     - as the ss 0 C rows of CI
+     - code 42, error 0.40 ps, chain match 0.302 ps (missed by 0.002 ps)
      - every row met, error 0.13 ps
-     - stops: no code brackets 138 ps
-     - stops: no code brackets 125 ps
+     - code 17, error 0.49 ps, every row met
+     - code 46, error 0.22 ps, every row met; X5 code 36, error 0.61 ps, every row met
    * - supply step
-     - as the ss 0 C row of CI
+     - 1.41 %
      - 2.82 %
-     - 2.18 %
-     - 11.0 % (missed)
+     - 1.70 %
+     - 1.83 %; X5 2.16 %
    * - pulse, clock, driver, receiver
      - working
      - working
@@ -690,10 +693,12 @@ Table 12 gives the outcome. X1 is ss at 0 C, X2 is ff at 105 C and 0.665 V on bo
      - 128 bits, 0 errors
      - lost its first frame; not rerun
 
-The lane carried every bit at every crossing. Three cases fail. The bias current is a device voltage
-over R1, so the unit delay scales with the resistor spread, and at X3 and X4 the 64 codes no longer
-span 112 to 138 ps. At X4 the supply term overcompensates at the top code. The sampling offset,
-already open at the locked corners, reaches +8.0 ps at X3 and -20.0 ps at X4. The deserialiser block
+The lane carried every bit at every crossing. With the earlier bias the 64 codes did not span 112 to
+138 ps at X3 and X4, and the supply step at X4 was 11.0 %, because its supply term was a subtraction
+through a resistor whose slope did not follow the current (design notes, section 1.13). The
+steering bias spans the range and holds the supply step under 2.2 % at every crossing run. The lane
+was not rerun on it. The sampling offset, already open at the locked corners, reaches +8.0 ps at X3
+and -20.0 ps at X4. The deserialiser block
 bench lost frames at X2 and X4 because the receive chain's reset state pulls the references by about
 9 mV and the bench counted frames from the end of reset, while the logic waits 64 word clocks for the
 bias. The bench now holds the references through reset, as the lane does, and carried 128 bits
@@ -812,6 +817,5 @@ left.
 Every row and part not yet met or built stands on signoff/pending with its reason, and CI prints
 that list. The margin bench, the mismatch draws, the wire-doubling study and the logic's flow are
 not built. The sampling offset row of the design review is not met after three attempts, and the
-lane costs more CPU a UI than planned. Three cases found at
-the crossed corners of section 5 stand open: the trim range against the resistor spread, the supply
-step with fast devices and high resistors, and the sampling offset there.
+lane costs more CPU a UI than planned. The sampling offset at the crossed corners of section 5
+stands open, and chain_match misses by 0.002 ps at ss 0 C on the steering bias.

@@ -559,7 +559,7 @@ points of the bias block at each corner and resistor scale, and five-unit chains
 was held by a current source (at the corner supply and at 0.95 and 1.05 of it). Delay against the
 summed gate drive then gives each code's unit delay, as the sweep bench does. These decks gave the
 sweep bench's X3 and X4 figures within 0.1 ps and its supply step at ss 0 C within 0.02 %, and they
-agree as closely with the runs of Table 14. Two figures set the design.
+agree with the runs of Table 14 within 0.1 ps and 0.03 %. Two figures set the design.
 
 * At each condition the 64 codes span 112 to 138 ps only while the DAC's input lies in a window 2.1
   to 2.3 times wide (6.75 to 15.25 uA at ff 105 C, 11.73 to 25.73 uA at ss 0 C). The resistor spread
@@ -599,5 +599,132 @@ agree as closely with the runs of Table 14. Two figures set the design.
        that grows with temperature and takes back part of the fall. The range's ends have 7 % of
        current to spare.
 
-Table 14 gives the runs of the circuit as built (commit fe8a291), on the schematic with one ngspice
-thread a run.
+   * - The trim bench stopped at ff 105 C with passives at 1.2, in the start (uic) that gives the
+       transmit die's guess: timestep too small at wclk.
+     - The start takes steps of up to 20 ps, and at that operating point (code 36) a step failed.
+       The bias block is not in that run.
+     - A guess run that stops that way is run once more at 2 ps steps (commit 4ec4cc8). The run
+       then completed, every trim row met.
+
+Table 14 gives the runs of the circuit as built (commit fe8a291, the trim bench's retry from
+4ec4cc8), on the schematic with one ngspice thread a run. X3 is ss at 105 C with every passive at
+0.8, X4 and X5 are ff at 0 C and 105 C with every passive at 1.2, and the other conditions take the
+locked corner's passives (1.2 at ss, 0.8 at ff). Trim figures are the worse die's. CPU is the
+bench's own, with other work on every core.
+
+.. list-table:: Table 14. Steering bias (schematic, commit fe8a291)
+   :header-rows: 1
+   :widths: 16 12 12 16 11 11 10 12
+
+   * - Condition
+     - Code
+     - Error (ps)
+     - Fastest, slowest (ps)
+     - Step (ps)
+     - Ring residual, chain match (ps)
+     - Supply step
+     - CPU (s), trim and supply
+   * - tt 0 C
+     - 33
+     - 0.70
+     - 95.0, 175.4
+     - 1.43
+     - 0.04, 0.12
+     - not run
+     - 180
+   * - tt 25 C
+     - 34
+     - 0.39
+     - 95.6, 174.7
+     - 1.41
+     - 0.01, 0.09
+     - 1.12 %
+     - 159, 132
+   * - tt 105 C
+     - 31
+     - 0.28
+     - 95.2, 168.0
+     - 1.34
+     - 0.12, 0.08
+     - not run
+     - 152
+   * - ss 0 C
+     - 42
+     - 0.40
+     - 104.2, 189.2
+     - 1.37
+     - 0.15, 0.302 (missed)
+     - 1.41 %
+     - 158, 172
+   * - ss 25 C
+     - 44
+     - 0.63
+     - 106.0, 190.4
+     - 1.32
+     - 0.16, 0.25
+     - not run
+     - 160
+   * - ss 105 C
+     - 46
+     - 0.60
+     - 108.9, 189.5
+     - 1.24
+     - 0.25, 0.18
+     - 1.19 %
+     - 179, 198
+   * - ff 0 C
+     - 20
+     - 0.87
+     - 84.1, 154.5
+     - 1.44
+     - 0.11, 0.25
+     - 0.79 %
+     - 176, 122
+   * - ff 25 C
+     - 19
+     - 0.79
+     - 83.9, 152.4
+     - 1.45
+     - 0.08, 0.24
+     - not run
+     - 205
+   * - ff 105 C
+     - 13
+     - 0.58
+     - 81.2, 142.8
+     - 1.36
+     - 0.06, 0.24
+     - not run
+     - 167
+   * - X3
+     - 17
+     - 0.49
+     - 89.7, 145.8
+     - 1.25
+     - 0.25, 0.22
+     - 1.70 %
+     - 146, 105
+   * - X4
+     - 46
+     - 0.22
+     - 106.0, 201.1
+     - 1.41
+     - 0.10, 0.22
+     - 1.83 %
+     - 183, 202
+   * - X5
+     - 36
+     - 0.61
+     - 98.3, 178.8
+     - 1.41
+     - 0.06, 0.22
+     - 2.16 %
+     - 183, 167
+
+No code reversed between 112 and 138 ps at any condition. The DAC sweep alone gave the same reach,
+and steps within 0.02 ps, at tt 25 C (33 CPU s), X3 (52 s), X4 (58 s) and X5 (51 s). After a one-code step the
+references settle within 15.5 word clocks (ss 105 C), inside the logic's 16. At ss 0 C the receive
+chain runs 0.302 ps slower than the characterised unit delay against a limit of 0.3 ps. The gap read
+0.296 ps there with the earlier bias. It is about 0.24 % of the unit delay, the receive chain's own,
+so chain_match stands on signoff/pending. The lane, training, characterisation, clock, pulse and
+block benches were not rerun on this bias.
