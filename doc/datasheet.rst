@@ -650,8 +650,8 @@ schematic, at commit 4c1e812 of the circuits with one ngspice thread a run (sign
 Table 12 gives the outcome. X1 is ss at 0 C, X2 is ff at 105 C and 0.665 V on both dies, X3 is ss at
 105 C with every resistor and capacitor at 0.8, and X4 is ff at 0 C with them at 1.2. The sweep,
 trim and supply rows were run again on the steering bias at commit fe8a291 (trim bench fix 4ec4cc8),
-and X5, ff at 105 C with every resistor and capacitor at 1.2, shares X4's column there. The X2 cells
-of those rows and every other row are from the earlier bias.
+and X5, ff at 105 C with every resistor and capacitor at 1.2, shares X4's column there. The X2 trim
+cell and every other row are from the earlier bias.
 
 .. list-table:: Table 12. Crossed corners (schematic, outside CI)
    :header-rows: 1
@@ -669,7 +669,7 @@ of those rows and every other row are from the earlier bias.
      - 0 errors, eye 692 mV, offset -20.0 ps (missed), codes pinned at 63
    * - sweep (fastest, slowest)
      - 104.2, 189.2 ps (trim bench)
-     - 84.3, 145.7 ps
+     - 83.6, 144.2 ps
      - 89.7, 145.8 ps
      - 106.0, 201.1 ps; X5 98.3, 178.8 ps
    * - trim
@@ -679,7 +679,7 @@ of those rows and every other row are from the earlier bias.
      - code 46, error 0.22 ps, every row met; X5 code 36, error 0.61 ps, every row met
    * - supply step
      - 1.41 %
-     - 2.82 %
+     - 0.50 %
      - 1.70 %
      - 1.83 %; X5 2.16 %
    * - pulse, clock, driver, receiver

@@ -607,9 +607,9 @@ agree with the runs of Table 14 within 0.1 ps and 0.03 %. Two figures set the de
        then completed, every trim row met.
 
 Table 14 gives the runs of the circuit as built (commit fe8a291, the trim bench's retry from
-4ec4cc8), on the schematic with one ngspice thread a run. X3 is ss at 105 C with every passive at
-0.8, X4 and X5 are ff at 0 C and 105 C with every passive at 1.2, and the other conditions take the
-locked corner's passives (1.2 at ss, 0.8 at ff). Trim figures are the worse die's. CPU is the
+4ec4cc8), on the schematic with one ngspice thread a run. X2 is ff at 105 C and 0.665 V on both
+dies, X3 is ss at 105 C with every passive at 0.8, X4 and X5 are ff at 0 C and 105 C with every
+passive at 1.2, and the other conditions take the locked corner's passives (1.2 at ss, 0.8 at ff). Trim figures are the worse die's. CPU is the
 bench's own, with other work on every core.
 
 .. list-table:: Table 14. Steering bias (schematic, commit fe8a291)
@@ -696,6 +696,14 @@ bench's own, with other work on every core.
      - 0.06, 0.24
      - not run
      - 167
+   * - X2
+     - not run
+     - not run
+     - 83.6, 144.2 (sweep)
+     - 1.33 (sweep)
+     - not run
+     - 0.50 %
+     - 38 (sweep), 124
    * - X3
      - 17
      - 0.49
