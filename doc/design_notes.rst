@@ -598,7 +598,6 @@ agree with the runs of Table 14 within 0.1 ps and 0.03 %. Two figures set the de
      - MN13 is four times MN12. The balance then sits about 45 mV (at 25 C) above VGS(MN1), an offset
        that grows with temperature and takes back part of the fall. The range's ends have 7 % of
        current to spare.
-
    * - The trim bench stopped at ff 105 C with passives at 1.2, in the start (uic) that gives the
        transmit die's guess: timestep too small at wclk.
      - The start takes steps of up to 20 ps, and at that operating point (code 36) a step failed.
@@ -609,8 +608,8 @@ agree with the runs of Table 14 within 0.1 ps and 0.03 %. Two figures set the de
 Table 14 gives the runs of the circuit as built (commit fe8a291, the trim bench's retry from
 4ec4cc8), on the schematic with one ngspice thread a run. X2 is ff at 105 C and 0.665 V on both
 dies, X3 is ss at 105 C with every passive at 0.8, X4 and X5 are ff at 0 C and 105 C with every
-passive at 1.2, and the other conditions take the locked corner's passives (1.2 at ss, 0.8 at ff). Trim figures are the worse die's. CPU is the
-bench's own, with other work on every core.
+passive at 1.2, and the other conditions take the locked corner's passives (1.2 at ss, 0.8 at ff).
+Trim figures are the worse die's. CPU is the bench's own, with other work on every core.
 
 .. list-table:: Table 14. Steering bias (schematic, commit fe8a291)
    :header-rows: 1
