@@ -648,10 +648,10 @@ and cold. The specification lets process, supply, temperature and the 20 % passi
 freely, so each block's shortest bench was also run once at four crossings outside CI, on the
 schematic, at commit 4c1e812 of the circuits with one ngspice thread a run (signoff sim with --at).
 Table 12 gives the outcome. X1 is ss at 0 C, X2 is ff at 105 C and 0.665 V on both dies, X3 is ss at
-105 C with every resistor and capacitor at 0.8, and X4 is ff at 0 C with them at 1.2. The sweep,
-trim and supply rows were run again on the steering bias at commit fe8a291 (trim bench fix 4ec4cc8),
-and X5, ff at 105 C with every resistor and capacitor at 1.2, shares X4's column there. The X2 trim
-cell and every other row are from the earlier bias.
+105 C with every resistor and capacitor at 0.8, and X4 is ff at 0 C with them at 1.2. The lane,
+sweep, trim and supply rows were run again on the steering bias at commit fe8a291 (trim bench fix 4ec4cc8),
+and X5, ff at 105 C with every resistor and capacitor at 1.2, shares X4's column there. The X1 and
+X2 lane cells, the X2 trim cell and every other row are from the earlier bias.
 
 .. list-table:: Table 12. Crossed corners (schematic, outside CI)
    :header-rows: 1
@@ -665,8 +665,8 @@ cell and every other row are from the earlier bias.
    * - lane, 128 bits
      - 0 errors, eye 547 mV, offset +4.2 ps, codes 42
      - 0 errors, eye 637 mV, offset -4.8 ps, codes 16/15
-     - 0 errors, eye 527 mV, offset +8.0 ps (missed)
-     - 0 errors, eye 692 mV, offset -20.0 ps (missed), codes pinned at 63
+     - 0 errors, eye 540 mV, offset -9.2 ps (missed), codes 17/18
+     - 0 errors, eye 692 mV, offset -9.1 ps (missed), codes 46/45
    * - sweep (fastest, slowest)
      - 104.2, 189.2 ps (trim bench)
      - 83.6, 144.2 ps
@@ -696,9 +696,9 @@ cell and every other row are from the earlier bias.
 The lane carried every bit at every crossing. With the earlier bias the 64 codes did not span 112 to
 138 ps at X3 and X4, and the supply step at X4 was 11.0 %, because its supply term was a subtraction
 through a resistor whose slope did not follow the current (design notes, section 1.13). The
-steering bias spans the range and holds the supply step under 2.2 % at every crossing run. The lane
-was not rerun on it. The sampling offset, already open at the locked corners, reaches +8.0 ps at X3
-and -20.0 ps at X4. The deserialiser block
+steering bias spans the range and holds the supply step under 2.2 % at every crossing run. The
+sampling offset, already open at the locked corners, is -9.2 ps at X3 and -9.1 ps at X4 on it,
+against +8.0 and -20.0 ps (codes pinned at 63) with the earlier bias. The deserialiser block
 bench lost frames at X2 and X4 because the receive chain's reset state pulls the references by about
 9 mV and the bench counted frames from the end of reset, while the logic waits 64 word clocks for the
 bias. The bench now holds the references through reset, as the lane does, and carried 128 bits

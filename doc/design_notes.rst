@@ -733,5 +733,67 @@ and steps within 0.02 ps, at tt 25 C (33 CPU s), X3 (52 s), X4 (58 s) and X5 (51
 references settle within 15.5 word clocks (ss 105 C), inside the logic's 16. At ss 0 C the receive
 chain runs 0.302 ps slower than the characterised unit delay against a limit of 0.3 ps. The gap read
 0.296 ps there with the earlier bias. It is about 0.24 % of the unit delay, the receive chain's own,
-so chain_match stands on signoff/pending. The lane, training, characterisation, clock, pulse and
-block benches were not rerun on this bias.
+so chain_match stands on signoff/pending.
+
+Table 15 gives the lane on the same circuit (128 PRBS7 bits a run, both neighbours switching). The
+training bench at tt took 3466 word clocks with none of its 10 cases failed (144 CPU s). The
+characterisation's own bench, the clock, pulse, dac, serialiser, deserialiser, driver and receiver
+benches, the lane at the skewed pairings and the training bench at other corners were not rerun
+on this bias.
+
+.. list-table:: Table 15. Lane on the steering bias (schematic, commit fe8a291)
+   :header-rows: 1
+   :widths: 20 12 12 12 16 14 14
+
+   * - Condition
+     - Errors
+     - Eye (mV)
+     - Codes
+     - Sample offset (ps)
+     - Energy (pJ a bit)
+     - CPU (s)
+   * - tt
+     - 0
+     - 659
+     - 34, 34
+     - -14.3
+     - 0.153
+     - 532
+   * - tt, 10 GBd
+     - 0
+     - 629
+     - 58, 57
+     - +5.2
+     - 0.157
+     - 481
+   * - ss
+     - 0
+     - 509
+     - 46, 46
+     - +9.5
+     - 0.144
+     - 524
+   * - ff
+     - 0
+     - 709
+     - 21, 20
+     - -9.3
+     - 0.159
+     - 692
+   * - X3
+     - 0
+     - 540
+     - 17, 18
+     - -9.2
+     - 0.130
+     - 672
+   * - X4
+     - 0
+     - 692
+     - 46, 45
+     - -9.1
+     - 0.181
+     - 654
+
+At X4 the codes no longer sit at 63, and the offset there moved from -20.0 to -9.1 ps. Every offset
+still lies outside the design review's 8 ps (signoff/pending).
