@@ -89,10 +89,15 @@ added when the netlists are built, and every resistor and capacitor follows its 
 
 The bias block of a die serves every lane of that die. Every bench hangs the other sixteen lanes'
 starving gates and reference decoupling on each die's references (spice/slice_load.sp), and a lane
-is charged a sixteenth of the bias block's energy and of the clock lane's. The bias core takes a
-supply term (VDD - VGS)/Rsupply from a dense diode out of the DAC's input current, so the trimmed
-unit delay stays flat against supply ("Adaptive Network-on-Chip with Wave-Front Train Serialization
-Scheme", section B).
+is charged a sixteenth of the bias block's energy and of the clock lane's. The bias core sets a
+current I1 = VGS(MN1)/R1 from a 32-fin rvt device, the flavour of the starving devices. A pair of
+slvt devices on a tail of 0.64 I1 compares 0.57 VDD, from a resistor divider, with VGS(MN1) and
+steers its share away from the DAC's input, so the input falls by about 2 % for each 1 % rise of the
+supply and the trimmed unit delay stays flat against supply ("Adaptive Network-on-Chip with
+Wave-Front Train Serialization Scheme", section B). The steered share is a fraction of I1, so the
+slope holds across the resistor spread, and it is largest at ss, where the units are most sensitive
+to supply. The 64 codes then span 112 to 138 ps at every crossing of process, temperature and
+passive spread that was run (Table 12).
 
 The replica ring holds ten units loaded exactly as the chain units. Its odd inversion is an extra
 stage (ring_close) between unit 0's mux and its delay element, and ring_en acts through unit 0's mux.
@@ -851,7 +856,10 @@ and cold. The specification lets process, supply, temperature and the 20 % passi
 freely, so each block's shortest bench was also run once at four crossings outside CI, on the
 schematic, at commit 4c1e812 of the circuits with one ngspice thread a run (signoff sim with --at).
 Table 15 gives the outcome. X1 is ss at 0 C, X2 is ff at 105 C and 0.665 V on both dies, X3 is ss at
-105 C with every resistor and capacitor at 0.8, and X4 is ff at 0 C with them at 1.2.
+105 C with every resistor and capacitor at 0.8, and X4 is ff at 0 C with them at 1.2. The lane,
+sweep, trim and supply rows were run again on the steering bias at commit fe8a291 (trim bench fix 4ec4cc8),
+and X5, ff at 105 C with every resistor and capacitor at 1.2, shares X4's column there. The X1 and
+X2 lane cells, the X2 trim cell and every other row are from the earlier bias.
 
 .. list-table:: Table 15. Crossed corners (schematic, outside CI)
    :header-rows: 1
@@ -865,23 +873,23 @@ Table 15 gives the outcome. X1 is ss at 0 C, X2 is ff at 105 C and 0.665 V on bo
    * - lane, 128 bits
      - 0 errors, eye 547 mV, offset +4.2 ps, codes 42
      - 0 errors, eye 637 mV, offset -4.8 ps, codes 16/15
-     - 0 errors, eye 527 mV, offset +8.0 ps (missed)
-     - 0 errors, eye 692 mV, offset -20.0 ps (missed), codes pinned at 63
+     - 0 errors, eye 540 mV, offset -9.2 ps (missed), codes 17/18
+     - 0 errors, eye 692 mV, offset -9.1 ps (missed), codes 46/45
    * - sweep (fastest, slowest)
-     - 104.4, 189.7 ps
-     - 84.3, 145.7 ps
-     - 86.3, 137.6 ps (slow reach missed)
-     - 125.5, 243.7 ps (fast reach missed)
+     - 104.2, 189.2 ps (trim bench)
+     - 83.6, 144.2 ps
+     - 89.7, 145.8 ps
+     - 106.0, 201.1 ps; X5 98.3, 178.8 ps
    * - trim
-     - as the ss 0 C rows of CI
+     - code 42, error 0.40 ps, chain match 0.302 ps (missed by 0.002 ps)
      - every row met, error 0.13 ps
-     - stops: no code brackets 138 ps
-     - stops: no code brackets 125 ps
+     - code 17, error 0.49 ps, every row met
+     - code 46, error 0.22 ps, every row met; X5 code 36, error 0.61 ps, every row met
    * - supply step
-     - as the ss 0 C row of CI
-     - 2.82 %
-     - 2.18 %
-     - 11.0 % (missed)
+     - 1.41 %
+     - 0.50 %
+     - 1.70 %
+     - 1.83 %; X5 2.16 %
    * - pulse, clock, driver, receiver
      - working
      - working
@@ -898,10 +906,12 @@ Table 15 gives the outcome. X1 is ss at 0 C, X2 is ff at 105 C and 0.665 V on bo
      - 128 bits, 0 errors
      - lost its first frame; not rerun
 
-The lane carried every bit at every crossing. Three cases fail. The bias current is a device voltage
-over R1, so the unit delay scales with the resistor spread, and at X3 and X4 the 64 codes no longer
-span 112 to 138 ps. At X4 the supply term overcompensates at the top code. The sampling offset,
-already open at the locked corners, reaches +8.0 ps at X3 and -20.0 ps at X4. The deserialiser block
+The lane carried every bit at every crossing. With the earlier bias the 64 codes did not span 112 to
+138 ps at X3 and X4, and the supply step at X4 was 11.0 %, because its supply term was a subtraction
+through a resistor whose slope did not follow the current (design notes, section 1.13). The
+steering bias spans the range and holds the supply step under 2.2 % at every crossing run. The
+sampling offset, already open at the locked corners, is -9.2 ps at X3 and -9.1 ps at X4 on it,
+against +8.0 and -20.0 ps (codes pinned at 63) with the earlier bias. The deserialiser block
 bench lost frames at X2 and X4 because the receive chain's reset state pulls the references by about
 9 mV and the bench counted frames from the end of reset, while the logic waits 64 word clocks for the
 bias. The bench now holds the references through reset, as the lane does, and carried 128 bits
@@ -946,9 +956,10 @@ made here and the simulation or case that forced it.
      - Design review cases S5 and L7.
    * - Starving is spread over all three inversions of the delay element.
      - Design review case R8; pulse bench.
-   * - Geometric trim DAC of about 1 % a code, and a current-subtraction reference with a supply term
-       at 0.7 V.
-     - Design review case R9; supply bench (5.76 % at ss 0 C without the supply term).
+   * - Geometric trim DAC of about 1 % a code, and a threshold-referenced current whose supply
+       slope comes from steering a fraction of it away at 0.7 V.
+     - Design review cases R9 and T9; supply bench (5.76 % at ss 0 C without supply compensation,
+       11.0 % at ff 0 C with resistors at 1.2 with a subtraction through a resistor).
    * - EN low time from a starved delay element, tracking TU.
      - A trim error of a few picoseconds must never cut D7 short.
    * - Unterminated 40 ohm tapered driver with an slvt pull-up, and self-biased inverter receiver
@@ -1022,6 +1033,5 @@ left.
 Every row and part not yet met or built stands on signoff/pending with its reason, and CI prints
 that list. The margin bench, the mismatch draws, the wire-doubling study and the logic's flow are
 not built. The sampling offset row of the design review is not met after three attempts, and the
-lane costs more CPU a UI than planned. Three cases found at
-the crossed corners of section 5 stand open: the trim range against the resistor spread, the supply
-step with fast devices and high resistors, and the sampling offset there.
+lane costs more CPU a UI than planned. The sampling offset at the crossed corners of section 5
+stands open, and chain_match misses by 0.002 ps at ss 0 C on the steering bias.

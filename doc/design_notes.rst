@@ -622,7 +622,258 @@ otherwise.
        met, but the supply step at ss 0 C rose from 1.53 to 2.88 % against 3 %, it was 4.49 % at ff
        105 C with resistors at 1.2, and chain_match read 0.33 ps at ss 0 C with resistors at 0.8
        (sweep, trim and supply benches). It was found at the end of a session without lane runs and
-       is not built. The case stays on signoff/pending.
+       is not built. Attempt 4, built: the resistor subtraction is replaced by supply steering on a
+       tail copy of the core's current (section 1.13). The sweep gives 89.7 and 145.8 ps with ss and
+       passives at 0.8, 106.0 and 201.1 ps at ff 0 C and 98.3 and 178.8 ps at ff 105 C with passives
+       at 1.2, and the supply step at ff 0 C with passives at 1.2 is 1.83 % (sweep and supply benches,
+       commit fe8a291).
    * - The trim bench stopped in the serialiser's operating point at ss 0 C.
      - The transmit guess at 1.6 ns caught the last front of the start-up wave.
      - The guess is taken at 2.4 ns, and the whole-die operating points get up to 1000 Newton steps.
+
+1.13 Bias against process and passive spread
+--------------------------------------------
+
+The bias was sized with hand decks outside the benches on the cells of commit 5ce4dc1: operating
+points of the bias block at each corner and resistor scale, and five-unit chains whose DAC input
+was held by a current source (at the corner supply and at 0.95 and 1.05 of it). Delay against the
+summed gate drive then gives each code's unit delay, as the sweep bench does. These decks gave the
+sweep bench's X3 and X4 figures within 0.1 ps and its supply step at ss 0 C within 0.02 %, and they
+agree with the runs of Table 14 within 0.1 ps and 0.03 %. Two figures set the design.
+
+* At each condition the 64 codes span 112 to 138 ps only while the DAC's input lies in a window 2.1
+  to 2.3 times wide (6.75 to 15.25 uA at ff 105 C, 11.73 to 25.73 uA at ss 0 C). The resistor spread
+  alone moves a current set by one resistor 1.5 times, so the process and temperature must be
+  followed within about 15 %.
+* For each 1 % of supply, with the chain's supply moved too, the DAC's input must fall by 1.86 % at ss
+  0 C, 1.90 % at ss 105 C, 1.49 % at tt 25 C, 1.32 % at ff 0 C and 1.17 % at ff 105 C.
+
+.. list-table:: Table 13. Bias against process and passive spread
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With passives at 1.2 a fast die's fastest code gave 125.5 ps (0 C) and 138.2 ps (105 C), and
+       the supply step was 11.0 % at 0 C.
+     - The supply term's slope is 2/Rsupply, a conductance, so its share of the DAC's input grows
+       as the current falls. At ff 105 C with resistors at 1.2 it left 4.30 uA of DAC input against a
+       window of 6.75 to 15.25 uA, and the input moved 6.5 % for each 1 % of supply. The units need the
+       reverse, the steepest slope at ss, where the current is largest.
+     - The output is the core's current I1 less a share of a tail of 0.64 I1, steered by a pair of
+       slvt devices (MN12, MN13) that compares 0.57 VDD, from a resistor divider, with VGS(MN1). The
+       slope then scales with I1, and it is steepest at ss, where the pair is balanced, and flatter at
+       ff and hot, where VGS(MN1) is low and MN12 takes most of the tail. R1 is 14 kohm.
+   * - Sizing the subtraction alone could not hold ss and ff together. Its best balance (R1 12 kohm,
+       Rsupply 36 kohm) left 3 % of current to spare at the range's ends and moved the input only
+       0.96 % for each 1 % of supply at ss 0 C, which gives a supply step of about 3.2 % there.
+     - A stronger slope (smaller Rsupply) pulls the ff current out of its window, as in the circuit
+       of attempts 1 to 3 of Table 12.
+     - Supply steering, as above.
+   * - With MN13 equal to MN12 the DAC's input fell 1.31 times from ss 0 C to ss 105 C against the
+       1.12 times that the windows ask for, so the range's ends met with 3 to 5 % to spare.
+     - VGS(MN1) falls about 40 mV over the temperature range, and the pair amplifies it on top of the
+       fall of VGS(MN1)/R1.
+     - MN13 is four times MN12. The balance then sits about 45 mV (at 25 C) above VGS(MN1), an offset
+       that grows with temperature and takes back part of the fall. The range's ends have 7 % of
+       current to spare.
+   * - The trim bench stopped at ff 105 C with passives at 1.2, in the start (uic) that gives the
+       transmit die's guess: timestep too small at wclk.
+     - The start takes steps of up to 20 ps, and at that operating point (code 36) a step failed.
+       The bias block is not in that run.
+     - A guess run that stops that way is run once more at 2 ps steps (commit 4ec4cc8). The run
+       then completed, every trim row met.
+
+Table 14 gives the runs of the circuit as built (commit fe8a291, the trim bench's retry from
+4ec4cc8), on the schematic with one ngspice thread a run. X2 is ff at 105 C and 0.665 V on both
+dies, X3 is ss at 105 C with every passive at 0.8, X4 and X5 are ff at 0 C and 105 C with every
+passive at 1.2, and the other conditions take the locked corner's passives (1.2 at ss, 0.8 at ff).
+Trim figures are the worse die's. CPU is the bench's own, with other work on every core.
+
+.. list-table:: Table 14. Steering bias (schematic, commit fe8a291)
+   :header-rows: 1
+   :widths: 16 12 12 16 11 11 10 12
+
+   * - Condition
+     - Code
+     - Error (ps)
+     - Fastest, slowest (ps)
+     - Step (ps)
+     - Ring residual, chain match (ps)
+     - Supply step
+     - CPU (s), trim and supply
+   * - tt 0 C
+     - 33
+     - 0.70
+     - 95.0, 175.4
+     - 1.43
+     - 0.04, 0.12
+     - not run
+     - 180
+   * - tt 25 C
+     - 34
+     - 0.39
+     - 95.6, 174.7
+     - 1.41
+     - 0.01, 0.09
+     - 1.12 %
+     - 159, 132
+   * - tt 105 C
+     - 31
+     - 0.28
+     - 95.2, 168.0
+     - 1.34
+     - 0.12, 0.08
+     - not run
+     - 152
+   * - ss 0 C
+     - 42
+     - 0.40
+     - 104.2, 189.2
+     - 1.37
+     - 0.15, 0.302 (missed)
+     - 1.41 %
+     - 158, 172
+   * - ss 25 C
+     - 44
+     - 0.63
+     - 106.0, 190.4
+     - 1.32
+     - 0.16, 0.25
+     - not run
+     - 160
+   * - ss 105 C
+     - 46
+     - 0.60
+     - 108.9, 189.5
+     - 1.24
+     - 0.25, 0.18
+     - 1.19 %
+     - 179, 198
+   * - ff 0 C
+     - 20
+     - 0.87
+     - 84.1, 154.5
+     - 1.44
+     - 0.11, 0.25
+     - 0.79 %
+     - 176, 122
+   * - ff 25 C
+     - 19
+     - 0.79
+     - 83.9, 152.4
+     - 1.45
+     - 0.08, 0.24
+     - not run
+     - 205
+   * - ff 105 C
+     - 13
+     - 0.58
+     - 81.2, 142.8
+     - 1.36
+     - 0.06, 0.24
+     - not run
+     - 167
+   * - X2
+     - not run
+     - not run
+     - 83.6, 144.2 (sweep)
+     - 1.33 (sweep)
+     - not run
+     - 0.50 %
+     - 38 (sweep), 124
+   * - X3
+     - 17
+     - 0.49
+     - 89.7, 145.8
+     - 1.25
+     - 0.25, 0.22
+     - 1.70 %
+     - 146, 105
+   * - X4
+     - 46
+     - 0.22
+     - 106.0, 201.1
+     - 1.41
+     - 0.10, 0.22
+     - 1.83 %
+     - 183, 202
+   * - X5
+     - 36
+     - 0.61
+     - 98.3, 178.8
+     - 1.41
+     - 0.06, 0.22
+     - 2.16 %
+     - 183, 167
+
+No code reversed between 112 and 138 ps at any condition. The DAC sweep alone gave the same reach,
+and steps within 0.02 ps, at tt 25 C (33 CPU s), X3 (52 s), X4 (58 s) and X5 (51 s). After a one-code step the
+references settle within 15.5 word clocks (ss 105 C), inside the logic's 16. At ss 0 C the receive
+chain runs 0.302 ps slower than the characterised unit delay against a limit of 0.3 ps. The gap read
+0.296 ps there with the earlier bias. It is about 0.24 % of the unit delay, the receive chain's own,
+so chain_match stands on signoff/pending.
+
+Table 15 gives the lane on the same circuit (128 PRBS7 bits a run, both neighbours switching). The
+training bench at tt took 3466 word clocks with none of its 10 cases failed (144 CPU s). The
+characterisation's own bench, the clock, pulse, dac, serialiser, deserialiser, driver and receiver
+benches, the lane at the skewed pairings and the training bench at other corners were not rerun
+on this bias.
+
+.. list-table:: Table 15. Lane on the steering bias (schematic, commit fe8a291)
+   :header-rows: 1
+   :widths: 20 12 12 12 16 14 14
+
+   * - Condition
+     - Errors
+     - Eye (mV)
+     - Codes
+     - Sample offset (ps)
+     - Energy (pJ a bit)
+     - CPU (s)
+   * - tt
+     - 0
+     - 659
+     - 34, 34
+     - -14.3
+     - 0.153
+     - 532
+   * - tt, 10 GBd
+     - 0
+     - 629
+     - 58, 57
+     - +5.2
+     - 0.157
+     - 481
+   * - ss
+     - 0
+     - 509
+     - 46, 46
+     - +9.5
+     - 0.144
+     - 524
+   * - ff
+     - 0
+     - 709
+     - 21, 20
+     - -9.3
+     - 0.159
+     - 692
+   * - X3
+     - 0
+     - 540
+     - 17, 18
+     - -9.2
+     - 0.130
+     - 672
+   * - X4
+     - 0
+     - 692
+     - 46, 45
+     - -9.1
+     - 0.181
+     - 654
+
+At X4 the codes no longer sit at 63, and the offset there moved from -20.0 to -9.1 ps. Every offset
+still lies outside the design review's 8 ps (signoff/pending).

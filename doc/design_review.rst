@@ -307,3 +307,15 @@ with the fix made in this build and the row or run that covers it.
        a reset for each die.
      - receive_reset_in_retrim (one transmit report, after a whole search);
        restart_after_unrepairable; retrim_at_end ends with a start in mission mode.
+   * - T9
+     - The bias can't trim at legal crossings of process and resistor spread. With ff and resistors
+       at 1.2 the fastest code gave 138.2 ps at 105 C and 125.5 ps at 0 C, where the supply step was
+       11.0 %. With ss and passives at 0.8 the slowest code gave 137.6 ps.
+     - serious
+     - The core's resistor subtraction is replaced by supply steering. A slvt pair on a tail of
+       0.64 of the core's current compares 0.57 VDD with VGS(MN1) and takes its share from the DAC's
+       input, so the supply slope scales with the current and is steepest at ss. The sweep now spans
+       89.7 to 145.8 ps with ss and passives at 0.8 and 98.3 to 178.8 ps at ff 105 C with passives at
+       1.2, and the supply step is 1.83 % at ff 0 C with passives at 1.2 (design notes, section 1.13).
+     - Own rows crossed_reach_fast_low to crossed_monotonic_high (sweep at X3, X4 and X5),
+       supply_step_corners (supply at tt and ff) and crossed_supply_step (supply at X4).
