@@ -12,7 +12,7 @@ XS_HOME  := $(abspath $(BUILD))/xschem_home
 CELL_NETLISTS  := $(CELLS:%=$(BUILD)/cells/%.spice)
 BLOCK_NETLISTS := $(BLOCKS:%=$(BUILD)/spice/%.sp)
 
-.PHONY: all netlists test lane channel benches clean
+.PHONY: all setup netlists test lane channel clean
 all: netlists
 
 netlists: $(CELL_NETLISTS) $(BLOCK_NETLISTS)
@@ -32,16 +32,30 @@ $(BUILD)/spice/%.sp: spice/%.sp flow/wireload.py
 	$(PYTHON) flow/wireload.py $< $@
 
 # ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+setup:
+	@bash flow/setup.sh
+
+# ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-lane: netlists
-	signoff sim signoff/orpwaft.toml lane --corner tt
+# The lane row at 10 GBd adds a second point at tt, so the typical lane is
+# asked for at 125 ps alone.
+lane: setup
+	@echo "== netlists: leaf cells and hand SPICE, with wire loads"
+	@$(MAKE) --no-print-directory netlists
+	@echo "== lane at tt, 8 GBd: characterisation, logic on the model, then the transistor lane"
+	@echo "   (about 15 to 20 CPU minutes on one core; figures print at the end)"
+	signoff sim signoff/orpwaft.toml lane --corner tt --at ui_ps=125
 
 channel: netlists
 	signoff sim signoff/orpwaft.toml channel --corner tt
 
-test: netlists
-	bash flow/test.sh
+test: setup
+	@echo "== netlists: leaf cells and hand SPICE, with wire loads"
+	@$(MAKE) --no-print-directory netlists
+	@bash flow/test.sh
 
 clean:
 	rm -rf $(BUILD)

@@ -4,16 +4,20 @@
 # ==============================================================================
 set -euo pipefail
 cd "$(dirname "$0")/.."
+mkdir -p build
 
 # unit tests
+echo "== unit tests (pytest)"
 python3 -m pytest -q tests
 
 # sign-off
 status=0
 for config in signoff/*.toml; do
     case "$config" in *.limits.toml) continue ;; esac
-    signoff run "$config" | tee "build/$(basename "$config" .toml).signoff.log" || status=$?
-    last=$(tail -n 1 "build/$(basename "$config" .toml).signoff.log")
+    log="build/$(basename "$config" .toml).signoff.log"
+    echo "== signoff run $config (every bench, corner and fault; about 40 minutes on 8 cores)"
+    signoff run "$config" | tee "$log" || status=$?
+    last=$(tail -n 1 "$log")
     case "$last" in
         "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;
         *) echo "sign-off of $config ended: $last"; status=1 ;;

@@ -60,21 +60,28 @@ offset).
 
 ## 3. Tools
 
-The project needs these tools on the machine: ngspice 45, xschem, Icarus Verilog 13, Python 3 with numpy,
-matplotlib, pytest and cocotb 2.1, and `signoff`, the project's sign-off command. `signoff run signoff/orpwaft.toml` judges every row of the
-specification; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed stands in signoff/pending, the one list of unmet rows and unbuilt parts.
+The machine image of the project's kind carries ngspice 45, xschem, `signoff` (the project's sign-off
+command) and the ASAP7 kit, found through $PDK_ROOT. The rest is installed by both commands of
+section 4 when it is missing: Icarus Verilog 13 with apt-get, which needs root, and the Python
+packages of requirements.txt (numpy, matplotlib, pytest and cocotb 2.1) with pip, into the `python3`
+found first on the PATH. An active virtual environment therefore receives them.
+
+`signoff run signoff/orpwaft.toml` judges every row of the specification. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands
+in signoff/pending, the one list of unmet rows and unbuilt parts.
 
 ## 4. Use
 
-Two commands do all the set-up and runs on a fresh machine of the project's kind:
+Each of the two commands below does its own set-up on a fresh machine and prints a line before each
+step.
 
-| Command | Does |
-|---|---|
-| `make lane` | netlists every cell and block, then runs the typical transistor lane and prints its results |
-| `make test` | runs the unit tests, then `signoff run` whole on every configuration in signoff/, then prints signoff/pending |
+| Command | Does | Time |
+|---|---|---|
+| `make lane` | set-up, netlists of every cell and block, then the typical transistor lane alone (tt, 8 GBd) with its figures | 15 to 20 CPU minutes on one core |
+| `make test` | set-up, netlists, the unit tests, then `signoff run` whole on every configuration in signoff/, then signoff/pending | about 40 minutes on 8 cores |
 
-`bash .ci/run` installs what the project needs and then runs `make test`, as CI does.
+The lane's figures print when the run ends. Its decks and logs stay in build/signoff/orpwaft.sim.lane/.
+`bash .ci/run` runs `make test` as CI does, with a scratch HOME where HOME is empty.
 
 ## 5. Layout of the repository
 
