@@ -31,7 +31,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l9 sig_type=std_logic lab=clki}
 C {lab_pin.sym} -20 0 0 0 {name=l10 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 20 -30 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {1 fin: drives four transmission gates} 70 -10 0 0 0.2 0.2 {}
+T {1 fin: drives three transmission gates} 70 -10 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 0 100 0 0 {name=Nc2 model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 20 70 0 1 {name=l13 sig_type=std_logic lab=clki}
 C {lab_pin.sym} -20 100 0 0 {name=l14 sig_type=std_logic lab=clkb}
@@ -39,16 +39,17 @@ C {lab_pin.sym} 20 130 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 100 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {1 fin: as the pmos} 70 90 0 0 0.2 0.2 {}
 T {master} 900 -260 0 0 0.25 0.25 {}
+T {The master node holds by its own capacitance while clki is high. That phase lasts only from STOP to the clear, about 100 ps, so it has no keeper.} 900 -230 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 900 -200 0 0 {name=Pm model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 920 -170 0 1 {name=l17 sig_type=std_logic lab=d}
+C {lab_pin.sym} 920 -170 0 1 {name=l17 sig_type=std_logic lab=m}
 C {lab_pin.sym} 880 -200 0 0 {name=l18 sig_type=std_logic lab=clki}
-C {lab_pin.sym} 920 -230 0 1 {name=l19 sig_type=std_logic lab=m}
+C {lab_pin.sym} 920 -230 0 1 {name=l19 sig_type=std_logic lab=d}
 C {lab_pin.sym} 920 -200 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {1 fin: light load on the tap} 970 -210 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 900 -100 0 0 {name=Nm model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 920 -130 0 1 {name=l21 sig_type=std_logic lab=d}
+C {lab_pin.sym} 920 -130 0 1 {name=l21 sig_type=std_logic lab=m}
 C {lab_pin.sym} 880 -100 0 0 {name=l22 sig_type=std_logic lab=clkb}
-C {lab_pin.sym} 920 -70 0 1 {name=l23 sig_type=std_logic lab=m}
+C {lab_pin.sym} 920 -70 0 1 {name=l23 sig_type=std_logic lab=d}
 C {lab_pin.sym} 920 -100 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {1 fin: light load on the tap} 970 -110 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 900 0 0 0 {name=Pmi model=pmos_rvt l=20n nfin=1}
@@ -56,108 +57,60 @@ C {lab_pin.sym} 920 30 0 1 {name=l25 sig_type=std_logic lab=mb}
 C {lab_pin.sym} 880 0 0 0 {name=l26 sig_type=std_logic lab=m}
 C {lab_pin.sym} 920 -30 0 1 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 0 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {1 fin: storage inverter} 970 -10 0 0 0.2 0.2 {}
+T {1 fin: drives the slave gate} 970 -10 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 900 100 0 0 {name=Nmi model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 920 70 0 1 {name=l29 sig_type=std_logic lab=mb}
 C {lab_pin.sym} 880 100 0 0 {name=l30 sig_type=std_logic lab=m}
 C {lab_pin.sym} 920 130 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 100 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {1 fin: storage inverter} 970 90 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 900 200 0 0 {name=Pmf1 model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 920 230 0 1 {name=l33 sig_type=std_logic lab=mfp}
-C {lab_pin.sym} 880 200 0 0 {name=l34 sig_type=std_logic lab=mb}
-C {lab_pin.sym} 920 170 0 1 {name=l35 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 920 200 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {1 fin: weak keeper, the input gate wins} 970 190 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 900 300 0 0 {name=Pmf2 model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 920 330 0 1 {name=l37 sig_type=std_logic lab=m}
-C {lab_pin.sym} 880 300 0 0 {name=l38 sig_type=std_logic lab=clkb}
-C {lab_pin.sym} 920 270 0 1 {name=l39 sig_type=std_logic lab=mfp}
-C {lab_pin.sym} 920 300 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {1 fin: keeper enable} 970 290 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 900 400 0 0 {name=Nmf2 model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 920 370 0 1 {name=l41 sig_type=std_logic lab=m}
-C {lab_pin.sym} 880 400 0 0 {name=l42 sig_type=std_logic lab=clki}
-C {lab_pin.sym} 920 430 0 1 {name=l43 sig_type=std_logic lab=mfn}
-C {lab_pin.sym} 920 400 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {1 fin: keeper enable} 970 390 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 900 500 0 0 {name=Nmf1 model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 920 470 0 1 {name=l45 sig_type=std_logic lab=mfn}
-C {lab_pin.sym} 880 500 0 0 {name=l46 sig_type=std_logic lab=mb}
-C {lab_pin.sym} 920 530 0 1 {name=l47 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 500 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {1 fin: weak keeper, the input gate wins} 970 490 0 0 0.2 0.2 {}
-T {slave} 1800 -260 0 0 0.25 0.25 {}
+T {1 fin: drives the slave gate} 970 90 0 0 0.2 0.2 {}
+T {slave and outputs} 1800 -260 0 0 0.25 0.25 {}
+T {The slave holds for the rest of the frame. qb closes its loop through a transmission gate that is on while clki is low, so nothing fights the slave gate.} 1800 -230 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 1800 -200 0 0 {name=Ps model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 1820 -170 0 1 {name=l49 sig_type=std_logic lab=mb}
-C {lab_pin.sym} 1780 -200 0 0 {name=l50 sig_type=std_logic lab=clkb}
-C {lab_pin.sym} 1820 -230 0 1 {name=l51 sig_type=std_logic lab=s}
-C {lab_pin.sym} 1820 -200 0 1 {name=l52 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1820 -170 0 1 {name=l33 sig_type=std_logic lab=s}
+C {lab_pin.sym} 1780 -200 0 0 {name=l34 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 1820 -230 0 1 {name=l35 sig_type=std_logic lab=mb}
+C {lab_pin.sym} 1820 -200 0 1 {name=l36 sig_type=std_logic lab=vdd}
 T {1 fin: slave gate} 1870 -210 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 1800 -100 0 0 {name=Ns model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 1820 -130 0 1 {name=l53 sig_type=std_logic lab=mb}
-C {lab_pin.sym} 1780 -100 0 0 {name=l54 sig_type=std_logic lab=clki}
-C {lab_pin.sym} 1820 -70 0 1 {name=l55 sig_type=std_logic lab=s}
-C {lab_pin.sym} 1820 -100 0 1 {name=l56 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 -130 0 1 {name=l37 sig_type=std_logic lab=s}
+C {lab_pin.sym} 1780 -100 0 0 {name=l38 sig_type=std_logic lab=clki}
+C {lab_pin.sym} 1820 -70 0 1 {name=l39 sig_type=std_logic lab=mb}
+C {lab_pin.sym} 1820 -100 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {1 fin: slave gate} 1870 -110 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 1800 0 0 0 {name=Psi model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 1820 30 0 1 {name=l57 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 1780 0 0 0 {name=l58 sig_type=std_logic lab=s}
-C {lab_pin.sym} 1820 -30 0 1 {name=l59 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1820 0 0 1 {name=l60 sig_type=std_logic lab=vdd}
-T {1 fin: storage inverter} 1870 -10 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1800 100 0 0 {name=Nsi model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 1820 70 0 1 {name=l61 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 1780 100 0 0 {name=l62 sig_type=std_logic lab=s}
-C {lab_pin.sym} 1820 130 0 1 {name=l63 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1820 100 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {1 fin: storage inverter} 1870 90 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 1800 200 0 0 {name=Psf1 model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 1820 230 0 1 {name=l65 sig_type=std_logic lab=sfp}
-C {lab_pin.sym} 1780 200 0 0 {name=l66 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 1820 170 0 1 {name=l67 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1820 200 0 1 {name=l68 sig_type=std_logic lab=vdd}
-T {1 fin: weak keeper, the slave gate wins} 1870 190 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 1800 300 0 0 {name=Psf2 model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 1820 330 0 1 {name=l69 sig_type=std_logic lab=s}
-C {lab_pin.sym} 1780 300 0 0 {name=l70 sig_type=std_logic lab=clki}
-C {lab_pin.sym} 1820 270 0 1 {name=l71 sig_type=std_logic lab=sfp}
-C {lab_pin.sym} 1820 300 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {1 fin: keeper enable} 1870 290 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1800 400 0 0 {name=Nsf2 model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 1820 370 0 1 {name=l73 sig_type=std_logic lab=s}
-C {lab_pin.sym} 1780 400 0 0 {name=l74 sig_type=std_logic lab=clkb}
-C {lab_pin.sym} 1820 430 0 1 {name=l75 sig_type=std_logic lab=sfn}
-C {lab_pin.sym} 1820 400 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {1 fin: keeper enable} 1870 390 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1800 500 0 0 {name=Nsf1 model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 1820 470 0 1 {name=l77 sig_type=std_logic lab=sfn}
-C {lab_pin.sym} 1780 500 0 0 {name=l78 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 1820 530 0 1 {name=l79 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1820 500 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {1 fin: weak keeper, the slave gate wins} 1870 490 0 0 0.2 0.2 {}
-T {outputs} 2700 -260 0 0 0.25 0.25 {}
-C {asap7_pfet.sym} 2700 -200 0 0 {name=Pq model=pmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 2720 -170 0 1 {name=l81 sig_type=std_logic lab=q}
-C {lab_pin.sym} 2680 -200 0 0 {name=l82 sig_type=std_logic lab=s}
-C {lab_pin.sym} 2720 -230 0 1 {name=l83 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2720 -200 0 1 {name=l84 sig_type=std_logic lab=vdd}
-T {2 fins: drives the word output} 2770 -210 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 2700 -100 0 0 {name=Nq model=nmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 2720 -130 0 1 {name=l85 sig_type=std_logic lab=q}
-C {lab_pin.sym} 2680 -100 0 0 {name=l86 sig_type=std_logic lab=s}
-C {lab_pin.sym} 2720 -70 0 1 {name=l87 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2720 -100 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {2 fins: as the pmos} 2770 -110 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 2700 0 0 0 {name=Pqb model=pmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 2720 30 0 1 {name=l89 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 2680 0 0 0 {name=l90 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 2720 -30 0 1 {name=l91 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2720 0 0 1 {name=l92 sig_type=std_logic lab=vdd}
-T {2 fins: drives the word output} 2770 -10 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 2700 100 0 0 {name=Nqb model=nmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 2720 70 0 1 {name=l93 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 2680 100 0 0 {name=l94 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 2720 130 0 1 {name=l95 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2720 100 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {2 fins: as the pmos} 2770 90 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 1800 0 0 0 {name=Pq model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 1820 30 0 1 {name=l41 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1780 0 0 0 {name=l42 sig_type=std_logic lab=s}
+C {lab_pin.sym} 1820 -30 0 1 {name=l43 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1820 0 0 1 {name=l44 sig_type=std_logic lab=vdd}
+T {2 fins: drives the word output and qb} 1870 -10 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1800 100 0 0 {name=Nq model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 1820 70 0 1 {name=l45 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1780 100 0 0 {name=l46 sig_type=std_logic lab=s}
+C {lab_pin.sym} 1820 130 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 100 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {2 fins: as the pmos} 1870 90 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 1800 200 0 0 {name=Pqb model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 1820 230 0 1 {name=l49 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1780 200 0 0 {name=l50 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1820 170 0 1 {name=l51 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1820 200 0 1 {name=l52 sig_type=std_logic lab=vdd}
+T {2 fins: drives the word output and the loop} 1870 190 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1800 300 0 0 {name=Nqb model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 1820 270 0 1 {name=l53 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1780 300 0 0 {name=l54 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1820 330 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 300 0 1 {name=l56 sig_type=std_logic lab=vss}
+T {2 fins: as the pmos} 1870 290 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 1800 400 0 0 {name=Pk model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1820 430 0 1 {name=l57 sig_type=std_logic lab=s}
+C {lab_pin.sym} 1780 400 0 0 {name=l58 sig_type=std_logic lab=clki}
+C {lab_pin.sym} 1820 370 0 1 {name=l59 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1820 400 0 1 {name=l60 sig_type=std_logic lab=vdd}
+T {1 fin: loop gate, on while the slave holds} 1870 390 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1800 500 0 0 {name=Nk model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1820 470 0 1 {name=l61 sig_type=std_logic lab=s}
+C {lab_pin.sym} 1780 500 0 0 {name=l62 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 1820 530 0 1 {name=l63 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1820 500 0 1 {name=l64 sig_type=std_logic lab=vss}
+T {1 fin: loop gate, on while the slave holds} 1870 490 0 0 0.2 0.2 {}
