@@ -23,13 +23,13 @@ netlists: $(CELL_NETLISTS) $(BLOCK_NETLISTS)
 # xschem needs a HOME with a .xschem folder, or some parallel runs exit 1 with no netlist.
 $(BUILD)/cells/%.spice: cells/%.sch cells/*.sym cells/xschemrc flow/wireload.py
 	@mkdir -p $(BUILD)/cells/raw $(XS_HOME)/.xschem
-	HOME=$(XS_HOME) $(XSCHEM) -o $(BUILD)/cells/raw $< >$(BUILD)/cells/raw/$*.log 2>&1
-	@test -s $(BUILD)/cells/raw/$*.spice || { cat $(BUILD)/cells/raw/$*.log; exit 1; }
-	$(PYTHON) flow/wireload.py $(BUILD)/cells/raw/$*.spice $@
+	@HOME=$(XS_HOME) $(XSCHEM) -o $(BUILD)/cells/raw $< >$(BUILD)/cells/raw/$*.log 2>&1 \
+	    && test -s $(BUILD)/cells/raw/$*.spice || { cat $(BUILD)/cells/raw/$*.log; exit 1; }
+	@$(PYTHON) flow/wireload.py $(BUILD)/cells/raw/$*.spice $@
 
 $(BUILD)/spice/%.sp: spice/%.sp flow/wireload.py
 	@mkdir -p $(BUILD)/spice
-	$(PYTHON) flow/wireload.py $< $@
+	@$(PYTHON) flow/wireload.py $< $@
 
 # ------------------------------------------------------------------------------
 # Set-up

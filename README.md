@@ -80,7 +80,9 @@ step.
 | `make lane` | set-up, netlists of every cell and block, then the typical transistor lane alone (tt, 8 GBd) with its figures | 15 to 20 CPU minutes on one core |
 | `make test` | set-up, netlists, the unit tests, then `signoff run` whole on every configuration in signoff/, then signoff/pending | about 40 minutes on 8 cores |
 
-The lane's figures print when the run ends. Its decks and logs stay in build/signoff/orpwaft.sim.lane/.
+The lane's figures print when the run ends, and its decks and logs stay in build/signoff/orpwaft.sim.lane/.
+That printout judges every row of the lane bench on this one point, so the line of the 10 GBd row there
+reads the 8 GBd run (ui_ps=125.0). Only `make test` runs the 10 GBd point.
 `bash .ci/run` runs `make test` as CI does, with a scratch HOME where HOME is empty.
 
 ## 5. Layout of the repository
