@@ -41,13 +41,17 @@ setup:
 # Runs
 # ------------------------------------------------------------------------------
 # The lane row at 10 GBd adds a second point at tt, so the typical lane is
-# asked for at 125 ps alone.
+# asked for at 125 ps alone. A missed row fails the run, and the open rows
+# are listed beside it.
 lane: setup
 	@echo "== netlists: leaf cells and hand SPICE, with wire loads"
 	@$(MAKE) --no-print-directory netlists
 	@echo "== lane at tt, 8 GBd: characterisation, logic on the model, then the transistor lane"
+	@echo "   signoff sim signoff/orpwaft.toml lane --corner tt --at ui_ps=125"
 	@echo "   (about 15 to 20 CPU minutes on one core; figures print at the end)"
-	signoff sim signoff/orpwaft.toml lane --corner tt --at ui_ps=125
+	@signoff sim signoff/orpwaft.toml lane --corner tt --at ui_ps=125 || { \
+	    echo "== signoff sim exits 1 where a row above is missed or not measured; open rows of the project:"; \
+	    grep '^orpwaft:spec:' signoff/pending; exit 1; }
 
 channel: netlists
 	signoff sim signoff/orpwaft.toml channel --corner tt

@@ -83,7 +83,10 @@ step.
 The lane's figures print when the run ends, and its decks and logs stay in build/signoff/orpwaft.sim.lane/.
 That printout judges every row of the lane bench on this one point, so the line of the 10 GBd row there
 reads the 8 GBd run (ui_ps=125.0). Only `make test` runs the 10 GBd point.
-`bash .ci/run` runs `make test` as CI does, with a scratch HOME where HOME is empty.
+
+`make lane` exits 1 while a row of the lane stands missed, as the sampling offset does today, and then
+lists the open rows of signoff/pending. `bash .ci/run` runs `make test` as CI does, with a scratch HOME
+where HOME is empty.
 
 ## 5. Layout of the repository
 
