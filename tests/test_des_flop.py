@@ -44,7 +44,8 @@ def test_ports_are_kept():
 
 def test_clki_closes_the_input_gate():
     _, devices = parse_cell(CELL.read_text())
-    gates = {(device["kind"], device["gate"]) for device in devices.values() if "d" in (device["drain"], device["source"])}
+    inputs = [device for device in devices.values() if "d" in (device["drain"], device["source"])]
+    gates = {(device["kind"], device["gate"]) for device in inputs}
     assert gates == {("p", "clki"), ("n", "clkb")}
     assert any(device["gate"] == "clk" for device in devices.values())
     assert any(device["drain"] == "clki" for device in devices.values())
