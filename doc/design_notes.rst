@@ -83,6 +83,16 @@ otherwise.
        from the end of reset, while the logic waits 64 word clocks for the bias.
      - The bench holds the receive references through reset, as the lane does. 128 bits without
        error at ff 105 C and 0.665 V afterwards (deserialiser bench by hand).
+   * - On a clean clone whose python3 lacked the project's packages, ``make lane`` stopped with
+       "No module named 'numpy'" at both lane points of tt, 8 and 10 GBd. With the packages in
+       place it ran both points and printed nothing until both had ended.
+     - Only .ci/run installed the packages, and ``signoff sim`` at tt runs every point of the lane's
+       rows there, the 10 GBd row's included.
+     - ``make lane`` and ``make test`` first run flow/setup.sh, which installs Icarus Verilog with
+       apt-get where it is missing and the packages of requirements.txt with pip. ``make lane`` asks
+       for ui_ps = 125 alone and prints a line before each step. In a fresh clone at commit 5d05f5b,
+       with a virtual environment holding no packages and an empty HOME, the set-up installed them
+       and the lane ran (0 errors in 128 bits). The same clone at commit 5ce4dc1 gave the failure.
    * - The lane's STOP characterisation run missed the strobe at tx_ss_rx_ff.
      - Ending at its frame, it stopped before a fast receive die at 0 C strobed, because the first
        frame after reset runs slow.
@@ -466,6 +476,13 @@ otherwise.
    * - The first STOP tap fault crashed the bench.
      - tap7 has the opposite polarity, so STOP fired at rest.
      - The planted fault takes node 7 itself, and the unit is timed over nodes 0 to 6.
+   * - The STOP tap fault reran the training bench at the five pairings, 16.7 CPU minutes of the CI
+       run at 92cfbeb, and held its last ten minutes at two jobs or fewer.
+     - A fault reruns its row at every corner of the row, and training_cases has five.
+     - A row of its own, stop_position, holds the model's STOP position (training.stop_units) at tt
+       within 8.25 to 8.75 units, and the fault aims at it. training_cases still judges every
+       pairing. With the patch applied to a copy of commit 8ceebdc, the training bench at tt read
+       7.43 units (and 6 of 10 cases failed) in 188 CPU s. Unpatched it read 8.49 in 192 CPU s.
    * - With the capture clock from stopb, the STOP run refused every lane ("capture came before the
        pilot").
      - The measure required capture after STOP.
