@@ -747,14 +747,14 @@ made here and the simulation or case that forced it.
 7. CI budget
 ============
 
-Table 14 is the CPU budget of CI, from the whole run of section 5 (.ci/run on a clean clone at commit
-92cfbeb). The run took 37 minutes on 8 cores, with every core busy for the first 27 minutes (the
-benches) and fewer during the planted faults, and 158 CPU minutes in all by the sum of each run's
-printed cpu_s. Each ngspice run used one thread. A run of the same circuits and benches at commit
-88b4b98, before the benches' decks were built die by die in place of two filters, gave the same
-figures to the last digit and took 165 CPU minutes.
+CI is budgeted by the wall time of one whole .ci/run on the 8-core machine. The limit is 40 minutes,
+and 60 minutes once the margin bench (about 120 CPU minutes) is in. The last whole run, .ci/run on a
+clean clone at commit 92cfbeb (section 5), took 37 minutes with the machine to itself and 158 CPU
+minutes by the sum of each run's printed cpu_s, one ngspice thread a run. Every core was busy for the
+first 27 minutes (the benches), and the planted faults held the last ten minutes at two jobs or
+fewer. Table 14 gives that run's CPU by bench.
 
-.. list-table:: Table 14. CI budget (whole run, 8 cores busy)
+.. list-table:: Table 14. CPU of the whole run at 92cfbeb (8 cores busy)
    :header-rows: 1
 
    * - Bench
@@ -790,15 +790,81 @@ figures to the last digit and took 165 CPU minutes.
      - 
      - 158
 
-The run is within the limit of 200 CPU minutes, and on a 2-core machine it would take about
-80 minutes against CI's 120. The last whole run before this work (commit f6672c8) took 269 CPU
-minutes. The logic's cases fell from about 420 CPU s to 94 to 101 in every training run, because
-the model now takes every lane of a word clock in one batch (6 to 8 ms a word clock against 67,
-typical model timed by hand). The trim bench fell by a third, its runs ending once their last timed
-crossing is past, and the characterisation from about 95 to 140 CPU s a run to 75 to 85. The
-transistor lane itself still costs 2.55 to 3.43 CPU s a UI at a 2.25 ps step, against the plan's
-1.5, and is now half of the budget. The margin bench, when built, must fit in the 42 CPU minutes
-left.
+Two changes made since then take CPU out, and neither has been timed by a whole run yet. Table 15
+gives each from runs by hand (signoff sim, one ngspice thread, other runs sharing the machine).
+
+.. list-table:: Table 15. Changes since the run at 92cfbeb
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Change
+     - Before
+     - After
+   * - The STOP tap fault aims at stop_position, the model's STOP position at tt (commit 8ceebdc).
+     - Training at five pairings, 16.7 CPU minutes, and the run's tail at two jobs.
+     - One training run at tt, 188 CPU s. The fault is caught (7.43 units against 8.25 to 8.75).
+   * - The capture flop has 16 devices in place of 24 (commit 5d05f5b).
+     - 603 devices on the receive die, 1293 in the lane.
+     - 539 and 1229. The deserialiser deck (receive die and both bias blocks, first 7 ns) took 112.1
+       and 113.0 CPU s against 122.6 and 124.8 in two runs side by side, with the same time points
+       and 0.2 % more Newton iterations.
+
+Without the fault's tail the run is estimated at about 30 minutes of wall time on 8 cores, and about
+70 minutes on 2 cores against CI's 120. CPU a run moves with what else the machine runs. The whole
+deserialiser deck took 712 CPU s with the 16-device flop at one time and 478 with the 24-device flop
+at another, though the first is about 9 % cheaper side by side. Budgets are therefore taken from whole
+runs, and comparisons from runs side by side.
+
+Table 16 shows where a bench run's CPU goes, in runs by hand at the commits named. Characterisation is
+the block runs that fit the model, logic is Icarus on the model through cocotb, and the bench's own
+run is its transistor deck. The rest is the bias operating points, the clock lane's run and the
+measurements.
+
+.. list-table:: Table 16. CPU of one bench run (CPU s, by hand, machine shared)
+   :header-rows: 1
+
+   * - Run
+     - Characterisation
+     - Logic
+     - Own run
+     - Rest
+     - Total
+   * - lane tt, 24-device flop (5ce4dc1)
+     - 88.3
+     - 19.4
+     - 738.4
+     - 11.0
+     - 857.0
+   * - lane tt (5d05f5b)
+     - 63.8
+     - 16.1
+     - 667.1
+     - 6.9
+     - 753.9
+   * - lane ss, 24-device flop (5ce4dc1)
+     - 46.2
+     - 13.4
+     - 412.1
+     - 5.5
+     - 477.2
+   * - lane ss (5d05f5b)
+     - 62.7
+     - 14.9
+     - 452.0
+     - 7.4
+     - 537.0
+   * - training tt (8ceebdc)
+     - 78.4
+     - 110.6
+     - 
+     - 2.8
+     - 191.8
+
+A lane run spends 84 to 89 % of its CPU in its own transistor run, 8 to 12 % in characterisation and
+2 to 3 % in the logic, which trains one clean case. The training bench runs ten cases, so there the
+logic takes 58 %. The deserialiser block bench took 480 to 750 CPU s a run at tt, ss and ff, and
+prints no split. The transistor lane costs 2.0 to 3.5 CPU s a UI at a 2.25 ps step, against
+the plan's 1.5, and is half of the budget.
 
 8. Open items
 =============
