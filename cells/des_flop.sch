@@ -39,7 +39,7 @@ C {lab_pin.sym} 20 130 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 100 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {1 fin: as the pmos} 70 90 0 0 0.2 0.2 {}
 T {master} 900 -260 0 0 0.25 0.25 {}
-T {The master node holds by its own capacitance while clki is high. That phase lasts only from STOP to the clear, about 100 ps, so it has no keeper.} 900 -230 0 0 0.2 0.2 {}
+T {The master node holds on its own capacitance while clki is high. That phase lasts from STOP to the clear, 90 to 170 ps a frame in the lane, so it has no keeper.} 900 -230 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 900 -200 0 0 {name=Pm model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 920 -170 0 1 {name=l17 sig_type=std_logic lab=m}
 C {lab_pin.sym} 880 -200 0 0 {name=l18 sig_type=std_logic lab=clki}

@@ -273,8 +273,8 @@ otherwise.
    * - The eight capture flops held 192 of the receive die's 603 devices (27 % with its bias
        block), and a lane's CPU goes almost all to device evaluation.
      - Both latches of the 24-device flop had a clocked keeper, and the slave drove q and qb through
-       inverters of its own. The master holds only from STOP to the clear, about 100 ps a frame, and
-       qb already has the polarity that the slave node needs.
+       inverters of its own. The master holds only from STOP to the clear, 90 to 170 ps a frame (lane
+       at tt and ss), and qb already has the polarity that the slave node needs.
      - des_flop has 16 devices. The master has no keeper, the slave's inverter drives q, and qb
        closes the slave's loop through a transmission gate that is on while clki is low, so nothing
        fights the slave gate. Ports, local clock and clki are as before, and the receive die falls
@@ -285,7 +285,8 @@ otherwise.
        later: the latest input edge still captured lies 9 to 13 ps before clki's mid-swing at tt, 13
        to 17 ps at ss and 7 to 10 ps at ff, against 20, 28 and 15 ps, because the old master's keeper
        came on with clkb one gate ahead of clki (one flop by hand, 1 ps step). Clock to q is 9 to
-       16 ps, as before.
+       16 ps, as before. The master floats only while cap is high, and cap is low through reset and
+       between frames, so a stored word is held statically.
 
 
 1.7 Bias and trim DAC
