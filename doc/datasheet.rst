@@ -807,7 +807,8 @@ gives each from runs by hand (signoff sim, one ngspice thread, other runs sharin
      - 603 devices on the receive die, 1293 in the lane.
      - 539 and 1229. The deserialiser deck (receive die and both bias blocks, first 7 ns) took 112.1
        and 113.0 CPU s against 122.6 and 124.8 in two runs side by side, with the same time points
-       and 0.2 % more Newton iterations.
+       and 0.2 % more Newton iterations. The lane at tt, run beside the old one with the same
+       figures, took 541.9 CPU s in its transistor run against 574.9 (611.0 and 643.9 in all).
 
 Without the fault's tail the run is estimated at about 30 minutes of wall time on 8 cores, and about
 70 minutes on 2 cores against CI's 120. CPU a run moves with what else the machine runs. The whole
