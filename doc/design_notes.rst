@@ -287,7 +287,7 @@ otherwise.
        came on with clkb one gate ahead of clki (one flop by hand, 1 ps step). Clock to q is 9 to
        16 ps, as before. The master floats only while cap is high, and cap is low through reset and
        between frames, so a stored word is held statically. Run side by side with the old flop, the lane at tt took 5.7 %
-       less CPU in its transistor run and the deserialiser deck 8 to 9 % less.
+       less CPU in its transistor run and the deserialiser deck 8.5 and 9.5 % less in two runs.
 
 
 1.7 Bias and trim DAC
