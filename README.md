@@ -60,11 +60,12 @@ offset).
 
 ## 3. Tools
 
-The machine image of the project's kind carries ngspice 45, xschem, `signoff` (the project's sign-off
-command) and the ASAP7 kit, found through $PDK_ROOT. The rest is installed by both commands of
-section 4 when it is missing: Icarus Verilog 13 with apt-get, which needs root, and the Python
-packages of requirements.txt (numpy, matplotlib, pytest and cocotb 2.1) with pip, into the `python3`
-found first on the PATH. An active virtual environment therefore receives them.
+The machine image of the project's kind carries ngspice 45, xschem, Icarus Verilog 13, `signoff` (the
+project's sign-off command) and the ASAP7 kit, found through $PDK_ROOT. Both commands of section 4
+install what is missing. Icarus Verilog comes from Debian's package with apt-get, which needs root
+and gives version 12.0 on this release. The Python packages of requirements.txt (numpy, matplotlib,
+pytest and cocotb 2.1) go with pip into the `python3` found first on the PATH, so an active virtual
+environment receives them.
 
 `signoff run signoff/orpwaft.toml` judges every row of the specification. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands
