@@ -282,15 +282,15 @@ otherwise.
        5ce4dc1), the lane at tt and ss (128 bits each) and the deserialiser bench at tt, ss and ff (128
        bits each) gave 0 errors, and stop_rel_slack, release_after_d7 and sample_offset moved by at
        most 0.04 ps. Those figures are timed at the latch nodes against cap. Against clki the flop
-       itself samples later: the latest input edge still captured lies 9 to 13 ps before clki's mid-
-       swing at tt, 13 to 17 ps at ss and 7 to 10 ps at ff, against 20, 28 and 15 ps, because the old
-       master's keeper came on with clkb one gate ahead of clki (one flop by hand, 1 ps step). Clock to
-       q is 9 to 16 ps, as before. The master floats only while cap is high, and cap is low through
-       reset and between frames, so a stored word is held statically. The lane at ff and tx_ss_rx_ff
-       (128 bits each) gave 0 errors, with eye and sampling offset as in the whole run at 92cfbeb to
-       the digits printed there (709.5 and 510.2 mV, -9.38 and +7.05 ps). Run side by side with the old
-       flop, the lane at tt took 5.7 % less CPU in its transistor run and the deserialiser deck 8.5 and
-       9.5 % less in two runs.
+       itself samples later: the latest input edge still captured lies 9 to 13 ps before clki's
+       mid-swing at tt, 13 to 17 ps at ss and 7 to 10 ps at ff, against 20, 28 and 15 ps, because the
+       old master's keeper came on with clkb one gate ahead of clki (one flop by hand, 1 ps step).
+       Clock to q is 9 to 16 ps, as before. The master floats only while cap is high, and cap is low
+       through reset and between frames, so a stored word is held statically. The lane at ff and
+       tx_ss_rx_ff (128 bits each) gave 0 errors, with eye and sampling offset as in the whole run at
+       92cfbeb to the digits printed there (709.5 and 510.2 mV, -9.38 and +7.05 ps). Run side by side
+       with the old flop, the lane at tt took 5.7 % less CPU in its transistor run and the deserialiser
+       deck 8.5 and 9.5 % less in two runs.
 
 
 1.7 Bias and trim DAC
