@@ -115,6 +115,16 @@ otherwise.
        from the end of reset, while the logic waits 64 word clocks for the bias.
      - The bench holds the receive references through reset, as the lane does. 128 bits without
        error at ff 105 C and 0.665 V afterwards (deserialiser bench by hand).
+   * - On a clean clone whose python3 lacked the project's packages, ``make lane`` stopped with
+       "No module named 'numpy'" at both lane points of tt, 8 and 10 GBd. With the packages in
+       place it ran both points and printed nothing until both had ended.
+     - Only .ci/run installed the packages, and ``signoff sim`` at tt runs every point of the lane's
+       rows there, the 10 GBd row's included.
+     - ``make lane`` and ``make test`` first run flow/setup.sh, which installs Icarus Verilog with
+       apt-get where it is missing and the packages of requirements.txt with pip. ``make lane`` asks
+       for ui_ps = 125 alone and prints a line before each step. In a fresh clone at commit 5d05f5b,
+       with a virtual environment holding no packages and an empty HOME, the set-up installed them
+       and the lane ran (0 errors in 128 bits). The same clone at commit 5ce4dc1 gave the failure.
    * - The lane's STOP characterisation run missed the strobe at tx_ss_rx_ff.
      - Ending at its frame, it stopped before a fast receive die at 0 C strobed, because the first
        frame after reset runs slow.
@@ -292,6 +302,27 @@ otherwise.
    * - The lane's first runs after the capture change exited with "no capture".
      - Capture now comes about a picosecond before stop, and the measure searched after stop.
      - Capture and freeze are found from the pilot at node 8.
+   * - The eight capture flops held 192 of the receive die's 603 devices (27 % with its bias
+       block), and a lane's CPU goes almost all to device evaluation.
+     - Both latches of the 24-device flop had a clocked keeper, and the slave drove q and qb through
+       inverters of its own. The master holds only from STOP to the clear, 90 to 170 ps a frame (lane
+       at tt and ss), and qb already has the polarity that the slave node needs.
+     - des_flop has 16 devices (commit 5d05f5b, the same netlist in every run below). The master has no
+       keeper, the slave's inverter drives q, and qb closes the slave's loop through a transmission
+       gate that is on while clki is low, so nothing fights the slave gate. Ports, local clock and clki
+       are as before, and the receive die falls to 539 devices. Against the 24-device flop (commit
+       5ce4dc1), the lane at tt and ss (128 bits each) and the deserialiser bench at tt, ss and ff (128
+       bits each) gave 0 errors, and stop_rel_slack, release_after_d7 and sample_offset moved by at
+       most 0.04 ps. Those figures are timed at the latch nodes against cap. Against clki the flop
+       itself samples later: the latest input edge still captured lies 9 to 13 ps before clki's
+       mid-swing at tt, 13 to 17 ps at ss and 7 to 10 ps at ff, against 20, 28 and 15 ps, because the
+       old master's keeper came on with clkb one gate ahead of clki (one flop by hand, 1 ps step).
+       Clock to q is 9 to 16 ps, as before. The master floats only while cap is high, and cap is low
+       through reset and between frames, so a stored word is held statically. The lane at ff and
+       tx_ss_rx_ff (128 bits each) gave 0 errors, with eye and sampling offset as in the whole run at
+       92cfbeb to the digits printed there (709.5 and 510.2 mV, -9.38 and +7.05 ps). Run side by side
+       with the old flop, the lane at tt took 5.7 % less CPU in its transistor run and the deserialiser
+       deck 8.5 and 9.5 % less in two runs.
 
 
 1.7 Bias and trim DAC
@@ -546,6 +577,13 @@ otherwise.
    * - The first STOP tap fault crashed the bench.
      - tap7 has the opposite polarity, so STOP fired at rest.
      - The planted fault takes node 7 itself, and the unit is timed over nodes 0 to 6.
+   * - The STOP tap fault reran the training bench at the five pairings, 16.7 CPU minutes of the CI
+       run at 92cfbeb, and held its last ten minutes at two jobs or fewer.
+     - A fault reruns its row at every corner of the row, and training_cases has five.
+     - A row of its own, stop_position, holds the model's STOP position (training.stop_units) at tt
+       within 8.25 to 8.75 units, and the fault aims at it. training_cases still judges every
+       pairing. With the patch applied to a copy of commit 8ceebdc, the training bench at tt read
+       7.43 units (and 6 of 10 cases failed) in 188 CPU s. Unpatched it read 8.49 in 192 CPU s.
    * - With the capture clock from stopb, the STOP run refused every lane ("capture came before the
        pilot").
      - The measure required capture after STOP.
