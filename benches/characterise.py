@@ -11,12 +11,13 @@ from pathlib import Path
 import numpy as np
 
 import measure
-from chains import unit_delays
+import timing
+from chains import STOP_RAMP, stop_line, unit_delays
 from simulation import (DIES, EDGE_S, SOURCE_OHM, BenchError, bias_lines, bias_state, deck_head, initial_lines,
-                        meas_values, nrz, prepare, pwl, run_spice)
+                        nrz, prepare, pwl, run_spice)
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import Link, Parameters  # noqa: E402
+from model import PHASE_MID, Link, Parameters  # noqa: E402
 from model.parameters import typical_slope  # noqa: E402
 from model.stages import crossings  # noqa: E402
 
@@ -27,21 +28,13 @@ FRONT_SPACING_S, FRONT_START_S, FRONT_SETTLE_S = 350e-12, 100e-12, 500e-12
 # each edge is timed from 0.1 to 0.6 of a spacing after it
 FRONT_EARLY, FRONT_LATE = 0.1, 0.6
 STEP_LEAD_S, STEP_SPAN_S, STEP_GRID_S = 100e-12, 250e-12, 1e-12
-RESET_S, FRAMES = 0.4e-9, 1
-DES_WORDS = ([0, 1, 1, 0, 1, 0, 0, 1],)
 
-# The STOP run keeps a 1 ps step and reltol 1e-4. At 1.5 ps, and at 2 ps with reltol 1e-3, it failed
-# with "timestep too small" in the receive bias loop at ff 0 C. A 3 ps cap with trtol 0.25 to 1 ran
-# at tt and ff, but with trtol 0.35 it failed in the start-up under uic at tt. The figures rest on
-# how the references recover from that start (they still move by about 8 mV during the frame), so
-# the reset keeps its length. The first frame after reset runs slow (units of about 145 ps on a fast
-# receive die at 0 C), so the run may go on 200 ps past the frame for the strobe. The fronts keep
-# reltol 1e-4 at a 1.5 ps step, because at ss the driver's fall came 0.7 ps early at 2 ps and 1.9 ps
-# early at 2 ps with reltol 1e-3 (0.3 ps at 1.5 ps). The unit chains keep 1 ps, because their
-# delays pick the codes.
-STOP_STEP_S, FRONT_STEP_S = 1e-12, 1.5e-12
+# The fronts keep reltol 1e-4 at a 1.5 ps step, because at ss the driver's fall came 0.7 ps early
+# at 2 ps and 1.9 ps early at 2 ps with reltol 1e-3 (0.3 ps at 1.5 ps). The unit chains keep 1 ps,
+# because their delays pick the codes. A slow frame may run on 200 ps past its slots for the
+# capture.
+FRONT_STEP_S = 1.5e-12
 STOP_TAIL_S = 200e-12
-STOP_OPTIONS = {}
 
 # ------------------------------------------------------------------------------
 # Unit delay against code
@@ -219,67 +212,261 @@ def front_figures(corner, time, vectors, edges):
 
 
 # ------------------------------------------------------------------------------
-# Deserialiser: STOP position and STOP to sample
+# Receive chain: STOP position, units and sampling
 # ------------------------------------------------------------------------------
+# The receive die from its pad, as in the lane: the receiver drives unit 0 and
+# every tap drives its flop. The timed frame is a train of one-UI bits.
 
-def deserialiser_deck(corner, codes, state):
+RECEIVE_WORD = [0, 1, 0, 1, 0, 1, 0, 1]
+RECEIVE_VECTORS = ["node0", *[f"node{node}" for node in range(1, 9)], "stop", "sel",
+                   *[f"tap{node}" for node in range(8)], *[f"clki{node}" for node in range(8)]]
+RECEIVE_NETS = ["xrx.rout", *[f"xrx.xdes.node{node}" for node in range(1, 9)], "xrx.xdes.stop", "xrx.xdes.sel",
+                *[f"xrx.xdes.tap{node}" for node in range(8)], *[f"xrx.xdes.xflop{node}.clki" for node in range(8)]]
+LINE_OHM, HOLD_OHM, OPEN_OHM = 50, 10, 1e15
+# Every front timed here crosses its last node before STOP even where STOP fires a unit early, and
+# each set holds as many rising as falling fronts a unit.
+TRAIN_FRONTS, TRAIN_NODES, FIRST_FRONTS = (1, 2, 3), (1, 3), range(1, 5)
+PILOT_NODES = (1, 7)
+NEAR_UNIT = 0.4
+
+# The run starts from the die's operating point in reset, so the references start at the bias
+# state and the chain at rest. Released 0.4 ns after a start from zeros, as the STOP run was, the
+# references were still 5.8 mV off and every unit ran 8 ps slow. Where the operating point
+# fails, the run starts from zeros and holds the references and reset for 1.2 ns, as the lane
+# does. The pilot leaves the source 100 ps after reset falls, which at tt releases the chain 84 ps
+# before the pilot reaches node 0, as the lane does between frames. Released 184 ps before it,
+# unit 0 ran 1.5 ps faster for the pilot. The run takes the lane's step and tolerance, so its units
+# carry the lane's own numerical drift (0.06 ps a unit later than at a 1 ps step and reltol 1e-4).
+RECEIVE_RESET_S, RECEIVE_LEAD_S, HELD_RESET_S = 100e-12, 100e-12, 1.2e-9
+RECEIVE_STEP_S, RECEIVE_OPTIONS = 2.25e-12, {"reltol": "1e-3"}
+
+
+def receive_deck(corner, codes, state, pad_edge_s, held=False):
+    """The pad is driven through 50 ohm by linear edges as long as the lane's receive pad edge. held
+    starts from zeros with the references held through reset. Returns the deck and the time at which
+    the pilot leaves the source."""
     vdd_rx = corner.param("vdd_rx")
-    slots = [slot for word in DES_WORDS for slot in measure.frame_slots(word)]
-    first = RESET_S + 200e-12
-    stop = first + FRAMES * corner.frame_s + STOP_TAIL_S
-    step = f"{1e12 * STOP_STEP_S:g}p"
-    lines = [deck_head(corner, "deserialiser STOP position and sampling", STOP_OPTIONS),
-             # the STOP run reads no transmit reference, so the transmit bias block is left out
+    reset = HELD_RESET_S if held else RECEIVE_RESET_S
+    first = reset + RECEIVE_LEAD_S
+    stop = first + corner.frame_s + STOP_TAIL_S
+    ramp = pad_edge_s / 0.8
+    slots = measure.frame_slots(RECEIVE_WORD)
+    step = f"{1e12 * RECEIVE_STEP_S:g}p"
+    references = ("vrefn_rx", "vrefp_rx")
+    lines = [deck_head(corner, "receive chain STOP position, units and sampling", RECEIVE_OPTIONS),
+             # the run reads no transmit reference, so the transmit bias block is left out
              *bias_lines(codes, dies=DIES[1:]), *initial_lines(corner, state, DIES[1:]),
-             f"Vrst rst_src 0 PWL(0 {vdd_rx:.4f} {RESET_S * 1e12:.0f}p {vdd_rx:.4f} {(RESET_S + EDGE_S) * 1e12:.0f}p 0)",
+             *(line for name in references for line in (f"Vhold_{name} held_{name} 0 {state[name]:.9g}",
+                                                        f"Rhold_{name} held_{name} {name} {HOLD_OHM}")),
+             f"Vrst rst_src 0 PWL(0 {vdd_rx:.4f} {reset * 1e12:.0f}p {vdd_rx:.4f} {(reset + EDGE_S) * 1e12:.0f}p 0)",
              f"Rrst rst_src rst {SOURCE_OHM}",
-             f"Vin src 0 {nrz(slots, first, corner.ui_s, EDGE_S, vdd_rx)}", f"Rin src din {SOURCE_OHM}",
-             "Xdes din rst vrefn_rx vrefp_rx q0 q1 q2 q3 q4 q5 q6 q7 strobe vdd_rx 0 deserialiser_rx",
+             f"Vline src 0 {nrz(slots, first - ramp / 2, corner.ui_s, ramp, corner.vdd)}",
+             f"Rline src pad {LINE_OHM}",
+             # STOP's input stage leaves tp floating while its tap is high. The operating point puts
+             # it near 0 V, where the lane leaves it charged from the last STOP, and from 0 V the
+             # pilot reached STOP 0.017 units late at tt.
+             f".ic v(xrx.xdes.xstop.tp)={vdd_rx:.4f}",
+             "Xrx pad rst vrefn_rx vrefp_rx q0 q1 q2 q3 q4 q5 q6 q7 strobe vdd_rx 0 rx_die_rx",
              # each output drives a retimer flop input, stood for by a tap
              *(f"Xq{bit} q{bit} ql{bit} vdd_rx 0 des_tap_rx" for bit in range(8)),
-             "Xstrobe_load strobe strobe_load vdd_rx 0 des_tap_rx", "Cw_din din 0 {0.15f*wire_scale}",
-             f".tran {step} {stop:.4e} 0 {step} uic", ".control",
-             # The strobe also pulses as the supplies come up under uic, so the run stops at the first
-             # full strobe after reset. The tail stays as the limit, where a strobe never comes.
-             f"stop when v(rst) < {0.1 * vdd_rx:.4f} when v(strobe) > {0.9 * vdd_rx:.4f}", "run"]
-    half = f"{vdd_rx / 2:.4f}"
-    frame = first + (FRAMES - 1) * corner.frame_s - 0.5 * corner.ui_s
-    lines.append(f"meas tran pilot when v(din)={half} rise=1 td={frame:.4e}")
-    for node in range(1, UNIT_NODES + 1):
-        lines.append(f"meas tran node{node} when v(xdes.node{node})={half} cross=1 td={frame + 0.5 * corner.ui_s:.4e}")
-    lines += [f"meas tran stop when v(xdes.stop)={half} rise=1 td={frame + 0.5 * corner.ui_s:.4e}",
-              f"meas tran capture when v(xdes.cap)={half} rise=1 td={frame + 0.5 * corner.ui_s:.4e}",
-              f"meas tran strobe_at when v(strobe)={half} rise=1 td={frame + 0.5 * corner.ui_s:.4e}",
-              "echo run_done", ".endc", ".end", ""]
+             "Xstrobe_load strobe strobe_load vdd_rx 0 des_tap_rx", STOP_RAMP,
+             f".tran {step} {stop:.4e} 0 {step}" + (" uic" if held else ""), ".control",
+             f"stop when time > {reset + EDGE_S:.4e}", "run",
+             *(f"alter rhold_{name} = {OPEN_OHM:g}" for name in references), "delete all",
+             # The run ends once every flop has clocked the frame. The tail stays as the limit,
+             # where a capture never comes.
+             stop_line(first, [f"v(xrx.xdes.xflop{node}.clki) gt {0.9 * vdd_rx:.4f}" for node in range(8)]), "resume",
+             "set wr_singlescale", "set wr_vecnames",
+             "wrdata receive.txt " + " ".join(f"v({net})" for net in RECEIVE_NETS),
+             "echo run_done", ".endc", ".end", ""]
     return "\n".join(lines), first
 
 
-UNIT_NODES = 6
+def front_at(edges, expected, window, what):
+    times, _ = edges
+    if len(times):
+        found = float(times[np.argmin(np.abs(times - expected))])
+        if abs(found - expected) <= window:
+            return found
+    raise BenchError(f"no {what} within {1e12 * window:.0f} ps of {1e12 * expected:.1f} ps")
 
 
-def stop_figures(found):
-    """STOP position in units of the receive chain, and STOP to capture (signed), from the pilot's crossings.
+def receive_figures(time, vectors, first, ui, level):
+    """Pilot and train units, unit 0 against each, STOP position, STOP to the flops' clock and each
+    tap's delay, from the frame whose pilot leaves the pad at first.
 
-    The unit is timed over nodes 0 to 6 alone, because a STOP that fires early freezes and clears
-    the chain before the pilot reaches node 8."""
-    nodes = [found["pilot"]] + [found[f"node{node}"] for node in range(1, UNIT_NODES + 1)]
-    if any(later <= earlier for earlier, later in zip(nodes, nodes[1:])):
+    The STOP position is counted in pilot units from node 1, on top of the pilot's own unit 0. A
+    tap's delay is the mean of its delays for a rising and a falling node front, which is where it
+    moves the centre of a bit's window."""
+    edges = {name: timing.signed_edges(time, vectors[name], level) for name in RECEIVE_VECTORS}
+    rises = edges["node0"][0][edges["node0"][1] > 0]
+    rises = rises[rises > first - 0.5 * ui]
+    if not len(rises):
+        raise BenchError("the pilot never reached node 0")
+    pilot = [float(rises[0])]
+    for node in range(1, 8):
+        pilot.append(front_at(edges[f"node{node}"], pilot[-1] + ui, NEAR_UNIT * ui, f"pilot at node {node}"))
+    if any(later <= earlier for earlier, later in zip(pilot, pilot[1:])):
         raise BenchError("the pilot's crossings along the receive chain are out of order")
-    unit = (found[f"node{UNIT_NODES}"] - found["pilot"]) / UNIT_NODES
-    if not (found["pilot"] < found["stop"] and found["pilot"] < found["capture"]):
-        raise BenchError("STOP or capture came before the pilot reached node 0")
-    # capture is clocked from stopb and can lead stop by a picosecond
-    if abs(found["capture"] - found["stop"]) > unit:
-        raise BenchError("capture lies more than a unit from STOP")
-    return {"stop_units": (found["stop"] - found["pilot"]) / unit, "stop_to_sample_s": found["capture"] - found["stop"],
-            "des_unit_s": unit}
+    low, high = PILOT_NODES
+    pilot_unit = (pilot[high] - pilot[low]) / (high - low)
+    stops = edges["stop"][0][(edges["stop"][1] > 0) & (edges["stop"][0] > pilot[0])]
+    if not len(stops):
+        raise BenchError("STOP never rose after the pilot")
+    stop = float(stops[0])
+
+    fronts = {}
+    for slot in FIRST_FRONTS:
+        at = [front_at(edges["node0"], pilot[0] + slot * ui, NEAR_UNIT * ui, f"front {slot} at node 0")]
+        for node in range(1, TRAIN_NODES[1] + 1 if slot in TRAIN_FRONTS else 2):
+            at.append(front_at(edges[f"node{node}"], at[-1] + pilot_unit, NEAR_UNIT * pilot_unit,
+                               f"front {slot} at node {node}"))
+        fronts[slot] = at
+    low, high = TRAIN_NODES
+    train_unit = float(np.mean([(fronts[slot][high] - fronts[slot][low]) / (high - low) for slot in TRAIN_FRONTS]))
+    first_unit = float(np.mean([fronts[slot][1] - fronts[slot][0] for slot in FIRST_FRONTS]))
+
+    clocks = [timing.first_after(edges[f"clki{node}"][0][edges[f"clki{node}"][1] > 0], stop - 0.5 * pilot_unit,
+                                 f"flop {node} clock") for node in range(8)]
+    clock = float(np.mean(clocks))
+    if abs(clock - stop) > pilot_unit:
+        raise BenchError("the flops clock more than a unit from STOP")
+    taps = []
+    for node in range(8):
+        times, directions = edges[f"node{node}"]
+        inside = (times > pilot[node] - 0.5 * ui) & (times < min(clock, stop))
+        delays = {1: [], -1: []}
+        for at, direction in zip(times[inside], directions[inside]):
+            delays[int(direction)].append(
+                timing.follower(edges[f"tap{node}"], at, NEAR_UNIT * pilot_unit, f"tap {node} crossing")[0] - at)
+        if not delays[1] or not delays[-1]:
+            raise BenchError(f"node {node} carried fronts of one direction only before STOP")
+        taps.append((float(np.mean(delays[1])) + float(np.mean(delays[-1]))) / 2)
+    releases = edges["sel"][0][(edges["sel"][1] < 0) & (edges["sel"][0] < pilot[0])]
+    if not len(releases):
+        raise BenchError("the chain was never released before the pilot")
+    return {"pilot_unit_s": pilot_unit, "train_unit_s": train_unit, "release_gap_s": pilot[0] - float(releases[-1]),
+            "first_unit_offset_s": {"pilot": pilot[1] - pilot[0] - pilot_unit, "train": first_unit - train_unit},
+            "stop_units": 1 + (stop - pilot[1]) / pilot_unit, "stop_to_sample_s": clock - stop, "tap_delay_s": taps}
 
 
-def deserialiser_figures(corner, codes, state):
-    deck, _ = deserialiser_deck(corner, codes, state)
-    text = run_spice(corner, "deserialiser_stop", deck)
-    return stop_figures(meas_values(text, ["pilot", "stop", "capture", "strobe_at",
-                                           *[f"node{node}" for node in range(1, UNIT_NODES + 1)]]))
+def receive_run(corner, codes, state, pad_edge_s):
+    try:
+        deck, first = receive_deck(corner, codes, state, pad_edge_s)
+        run_spice(corner, "receive", deck)
+    except BenchError:
+        deck, first = receive_deck(corner, codes, state, pad_edge_s, held=True)
+        run_spice(corner, "receive", deck)
+    time, vectors = measure.read_wrdata(corner.folder / "receive.txt", RECEIVE_VECTORS)
+    return receive_figures(time, vectors, first, corner.ui_s, corner.param("vdd_rx") / 2)
+
+
+# ------------------------------------------------------------------------------
+# Transmit launch
+# ------------------------------------------------------------------------------
+# The transmit die sends one frame of one-UI bits, its references held at the
+# bias state by sources. The run starts from the die's operating point, so the
+# chain needs no flush before the word-clock edge; where that point fails, the
+# run starts from zeros and the edge waits for the flush.
+
+LAUNCH_WORD = RECEIVE_WORD
+LAUNCH_EDGE_S, FLUSHED_EDGE_S = 50e-12, 1.2e-9
+# The lane's step and tolerance, as in the receive run. Against 1.5 ps and reltol 1e-4 the fronts
+# came later by 0.05 ps a slot, for 0.6 of the CPU.
+LAUNCH_STEP_S, LAUNCH_OPTIONS = 2.25e-12, {"reltol": "1e-3"}
+# The line and the far pad stand as one capacitor. Against the whole line at tt the fronts moved
+# against the pilot by at most 0.3 ps, for two thirds of the CPU.
+LAUNCH_LOAD = "{510f*cap_tx}"
+PHASE_PINS = 4
+
+
+def transmit_ports(corner):
+    """The ports of the transmit die's subcircuit as netlisted for this run."""
+    text = (corner.folder / "die_tx.spice").read_text()
+    match = re.search(r"(?im)^\.subckt\s+tx_die\s+(.*(?:\n\+.*)*)", text)
+    if not match:
+        raise BenchError("the transmit netlist holds no tx_die")
+    return match[1].replace("\n+", " ").split()
+
+
+def transmit_instance(corner):
+    """The transmit die, with fine phase pins (where it has them) at the middle code."""
+    ports = transmit_ports(corner)
+    nets = {**{f"d{bit}": f"d{bit}" for bit in range(8)}, "wclk": "wclk", "vrefn": "vrefn_tx", "vrefp": "vrefp_tx",
+            "pad": "v_tx", "vdd": "vdd_tx", "vss": "0"}
+    nets |= {f"phase{bit}": "vdd_tx" if (PHASE_MID >> bit) & 1 else "0" for bit in range(PHASE_PINS)}
+    if unknown := [port for port in ports if port not in nets]:
+        raise BenchError(f"tx_die has ports the launch run does not know: {', '.join(unknown)}")
+    return "Xtx " + " ".join(nets[port] for port in ports) + " tx_die"
+
+
+def launch_deck(corner, state, edge_s=LAUNCH_EDGE_S):
+    """The run pauses when the pilot reaches the pad and then ends 9.4 UI after it, past the
+    precharge front."""
+    vdd = corner.vdd
+    frame = corner.frame_s
+    clock = [(0.0, 0.0), (edge_s, 0.0), (edge_s + EDGE_S, vdd), (edge_s + frame / 2, vdd),
+             (edge_s + frame / 2 + EDGE_S, 0.0)]
+    step = f"{1e12 * LAUNCH_STEP_S:g}p"
+    half = f"{vdd / 2:.4f}"
+    lines = [deck_head(corner, "transmit launch of a frame of one-UI bits", LAUNCH_OPTIONS),
+             *(f"Vref_{name} {name} 0 {state[name]:.6g}" for name in ("vrefn_tx", "vrefp_tx")),
+             f"Vwclk wclk_src 0 {pwl(clock)}", f"Rwclk wclk_src wclk {SOURCE_OHM}",
+             *(f"Vd{bit} d{bit} 0 {vdd * LAUNCH_WORD[bit]:.4f}" for bit in range(8)),
+             transmit_instance(corner), f"Cline v_tx 0 {LAUNCH_LOAD}", STOP_RAMP,
+             f".tran {step} {edge_s + 2 * frame:.4e} 0 {step}" + (" uic" if edge_s > LAUNCH_EDGE_S else ""),
+             ".control", stop_line(edge_s, [f"v(v_tx) gt {0.8 * vdd:.4f}"]), "run",
+             f"meas tran pilot_at when v(v_tx)={half} rise=1 from={edge_s:.4e}",
+             f"let finish = pilot_at + {9.4 * corner.ui_s:.4e}", "delete all",
+             "stop when v(stop_ramp) gt $&finish", "resume",
+             "set wr_singlescale", "set wr_vecnames", "wrdata launch.txt v(v_tx)",
+             "echo run_done", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def launch_figures(time, pad, level, unit_s, driver_delay_s, ui, edge_s=LAUNCH_EDGE_S):
+    """Each slot's launch at the transmit pad against the pilot's, less its units and the driver's
+    delay for its direction: the model's launch_offset_s.
+
+    The serialiser's own output adds to the driver's difference between fall and rise, and with one
+    direction a slot the two can't be told apart slot by slot. So the data slots' offsets are taken
+    as a line in the slot number plus that difference, whose least-squares value moves the driver's
+    rise and fall apart about their mean. Returns the offsets, those driver delays, and the frame's
+    mean data unit."""
+    slots = measure.frame_slots(LAUNCH_WORD)
+    expected = [1 if slot > before else -1 for before, slot in zip([0, *slots[:-1]], slots)]
+    times, directions = timing.signed_edges(time, pad, level)
+    rising = times[(directions > 0) & (times > edge_s)]
+    if not len(rising):
+        raise BenchError("the pilot never reached the transmit pad")
+    start = int(np.searchsorted(times, rising[0]))
+    if start + len(slots) > len(times) or list(directions[start:start + len(slots)]) != expected:
+        raise BenchError("the transmit pad did not carry the frame's ten fronts in order")
+    at = times[start:start + len(slots)]
+    if np.any(np.abs(np.diff(at) - ui) > NEAR_UNIT * ui):
+        raise BenchError("a front at the transmit pad lies far from its slot")
+    index = np.arange(len(slots))
+    residual = (at - at[0]) - unit_s * index
+    falling = (np.array(expected) < 0).astype(float)
+    data = index > 0
+    terms = np.column_stack([np.ones(data.sum()), index[data], falling[data]])
+    apart = float(np.linalg.lstsq(terms, residual[data], rcond=None)[0][2])
+    mean = (driver_delay_s["rise"] + driver_delay_s["fall"]) / 2
+    delays = {"rise": mean - apart / 2, "fall": mean + apart / 2}
+    launch = residual - apart * falling
+    return {"launch_offset_s": [float(value) for value in launch], "driver_delay_s": delays,
+            "launch_unit_s": float((at[9] - at[1]) / 8)}
+
+
+def launch_run(corner, state, unit_s, driver_delay_s):
+    edge = LAUNCH_EDGE_S
+    try:
+        run_spice(corner, "launch", launch_deck(corner, state, edge))
+    except BenchError:
+        edge = FLUSHED_EDGE_S
+        run_spice(corner, "launch", launch_deck(corner, state, edge))
+    time, vectors = measure.read_wrdata(corner.folder / "launch.txt", ["pad"])
+    return launch_figures(time, vectors["pad"], corner.vdd / 2, unit_s, driver_delay_s, corner.ui_s, edge)
 
 
 # ------------------------------------------------------------------------------
@@ -314,33 +501,51 @@ def characterise(corner):
     time, vectors = measure.read_wrdata(corner.folder / "fronts.txt", FRONT_VECTORS)
     fronts = front_figures(corner, time, vectors, edges)
     spent.append(corner.cpu_s)
-    stop = deserialiser_figures(corner, codes, state)
+    receive = receive_run(corner, codes, state, fronts["pad_edge_s"])
+    spent.append(corner.cpu_s)
+    launch = launch_run(corner, state, link.unit_delay_s("tx", codes[0]), fronts["driver_delay_s"])
     spent.append(corner.cpu_s)
 
+    chain_unit = link.unit_delay_s("rx", codes[1])
     parameters = dataclasses.replace(
         fitted,
         corner=corner.name,
         source=f"characterise.py at {corner.name}: unit chains at codes {runs['tx'][0]} (tx) and {runs['rx'][0]} (rx), "
-               f"driver, channel and receiver fronts, deserialiser STOP run at rx code {codes[1]}",
+               f"driver, channel and receiver fronts, receive chain run at rx code {codes[1]}, "
+               f"launch run at tx code {codes[0]}",
         ui_s=corner.ui_s, vdd_tx=corner.vdd, vdd_rx=corner.param("vdd_rx"),
-        driver_delay_s=fronts["driver_delay_s"], driver_edge_s=fronts["driver_edge_s"],
+        launch_offset_s=launch["launch_offset_s"],
+        driver_delay_s=launch["driver_delay_s"], driver_edge_s=fronts["driver_edge_s"],
         channel_step=fronts["channel_step"], crosstalk_same_s=fronts["crosstalk_same_s"],
         crosstalk_opposite_s=fronts["crosstalk_opposite_s"], receiver_delay_s=fronts["receiver_delay_s"],
-        stop_units=stop["stop_units"], stop_to_sample_s=stop["stop_to_sample_s"])
+        first_unit_offset_s=receive["first_unit_offset_s"],
+        pilot_unit_ratio=receive["pilot_unit_s"] / chain_unit, train_unit_ratio=receive["train_unit_s"] / chain_unit,
+        stop_units=receive["stop_units"], stop_to_sample_s=receive["stop_to_sample_s"],
+        tap_delay_s=receive["tap_delay_s"])
     parameters.save(corner.folder / "parameters.json")
     figures = {
         "fit_code_tx": codes[0], "fit_code_rx": codes[1],
-        "driver_rise_ps": 1e12 * fronts["driver_delay_s"]["rise"], "driver_fall_ps": 1e12 * fronts["driver_delay_s"]["fall"],
+        "driver_rise_ps": 1e12 * parameters.driver_delay_s["rise"],
+        "driver_fall_ps": 1e12 * parameters.driver_delay_s["fall"],
+        "driver_front_rise_ps": 1e12 * fronts["driver_delay_s"]["rise"],
+        "driver_front_fall_ps": 1e12 * fronts["driver_delay_s"]["fall"],
         "driver_edge_ps": 1e12 * fronts["driver_edge_s"], "pad_edge_ps": 1e12 * fronts["pad_edge_s"],
         "receiver_rise_ps": 1e12 * fronts["receiver_delay_s"]["rise"],
         "receiver_fall_ps": 1e12 * fronts["receiver_delay_s"]["fall"],
         "crosstalk_same_ps": 1e12 * fronts["crosstalk_same_s"],
         "crosstalk_opposite_ps": 1e12 * fronts["crosstalk_opposite_s"],
         "neighbour_lead_error_ps": 1e12 * (lead - sum(fronts["driver_delay_s"].values()) / 2),
-        "stop_units": stop["stop_units"], "stop_to_sample_ps": 1e12 * stop["stop_to_sample_s"],
-        "des_unit_ps": 1e12 * stop["des_unit_s"], "chain_unit_rx_ps": 1e12 * link.unit_delay_s("rx", codes[1]),
+        "stop_units": receive["stop_units"], "stop_to_sample_ps": 1e12 * receive["stop_to_sample_s"],
+        "chain_unit_rx_ps": 1e12 * chain_unit, "pilot_unit_rx_ps": 1e12 * receive["pilot_unit_s"],
+        "train_unit_rx_ps": 1e12 * receive["train_unit_s"],
+        "first_unit_pilot_ps": 1e12 * receive["first_unit_offset_s"]["pilot"],
+        "first_unit_train_ps": 1e12 * receive["first_unit_offset_s"]["train"],
+        "tap0_delay_ps": 1e12 * receive["tap_delay_s"][0], "tap_delay_ps": 1e12 * float(np.mean(receive["tap_delay_s"][1:])),
+        "release_gap_ps": 1e12 * receive["release_gap_s"],
+        "chain_unit_tx_ps": 1e12 * link.unit_delay_s("tx", codes[0]), "launch_unit_tx_ps": 1e12 * launch["launch_unit_s"],
+        "launch_d0_ps": 1e12 * launch["launch_offset_s"][1], "launch_d7_ps": 1e12 * launch["launch_offset_s"][8],
         "cpu_units_s": spent[1] - spent[0], "cpu_fronts_s": spent[2] - spent[1], "cpu_stop_s": spent[3] - spent[2],
-        "cpu_characterise_s": spent[3] - spent[0],
+        "cpu_launch_s": spent[4] - spent[3], "cpu_characterise_s": spent[4] - spent[0],
     }
     for die, runs_of_die in zip(("tx", "rx"), points):
         for code, delay, fallback in runs_of_die:

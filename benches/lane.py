@@ -13,7 +13,7 @@ from signals import SignalError
 from training import PARAMETER_VARIABLE
 from simulation import (EDGE_S, SOURCE_OHM, BenchError, bias_lines, child_cpu, bias_state, deck_head, half_supply,
                         initial_lines, nrz_points, prepare, pwl, run_spice)
-from model import Link
+from model import Link, Parameters
 
 VICTIM_SEED, NEIGHBOUR_SEEDS = 0x7F, (0x2B, 0x55)
 NEIGHBOUR_OHM = 50
@@ -23,8 +23,11 @@ NEIGHBOUR_OHM = 50
 WARM_FRAMES, COUNTED_FRAMES, TAIL_FRAMES = 3, 16, 0.75
 SETTLED_V, SKEW_UI = 0.5e-3, 0.25
 REFERENCES = ("vrefn_tx", "vrefp_tx", "vrefn_rx", "vrefp_rx")
-FITTED_FIGURES = ("fit_code_tx", "fit_code_rx", "stop_units", "stop_to_sample_ps", "cpu_training_s",
-                  "cpu_units_s", "cpu_fronts_s", "cpu_stop_s", "cpu_characterise_s")
+FITTED_FIGURES = ("fit_code_tx", "fit_code_rx", "stop_units", "stop_to_sample_ps", "pilot_unit_rx_ps",
+                  "train_unit_rx_ps", "first_unit_pilot_ps", "first_unit_train_ps", "tap0_delay_ps", "tap_delay_ps",
+                  "release_gap_ps", "launch_unit_tx_ps", "launch_d0_ps", "launch_d7_ps", "driver_rise_ps",
+                  "driver_fall_ps", "cpu_training_s", "cpu_units_s", "cpu_fronts_s", "cpu_stop_s", "cpu_launch_s",
+                  "cpu_characterise_s")
 
 # The run starts from the bias blocks' operating point with every other node at 0. Until RESET_S the
 # references are held through HOLD_OHM, so the charge that every node takes from 0 comes from the
@@ -158,7 +161,7 @@ def hold_lines(bias, names=REFERENCES):
 
 CHAIN_NODES = ["xrx.rout", *[f"xrx.xdes.node{node}" for node in range(1, 9)]]
 # kept for the deserialiser's timing probes, which read them from the same run
-TIMING_NODES = ["xrx.xdes.stop", "xrx.xdes.rel", "xrx.xdes.sel", "xrx.xdes.cap", "xrx.xdes.xfreeze.frz"]
+TIMING_NODES = [net for net in timing.LANE_PROBES.values() if net not in CHAIN_NODES]
 
 
 def lane_vectors(behavioural=()):
@@ -322,7 +325,14 @@ def lane(corner, behavioural=(), step_s=MAX_STEP_S, options=LANE_OPTIONS):
     figures |= {"lane_cpu_s": spent, "lane_cpu_s_per_ui": spent * corner.ui_s / time[-1]}
     figures |= timing.lane_timing(corner.folder, stimulus.victim, corner.param("vdd_rx"), corner.ui_s,
                                   RESET_S + EDGE_S)
-    return figures
+    return figures | model_sampling(corner, codes)
+
+
+def model_sampling(corner, codes):
+    """The fitted model's sampling offsets at the lane's codes, to set beside the lane's own."""
+    offsets = Link(Parameters.load(corner.folder / "parameters.json"), mismatch=False).sample_offsets_s(0, *codes)
+    return {"model_offset_ps": 1e12 * timing.worst_signed(offsets), "model_tilt_ps_per_bit": 1e12 * timing.tilt(offsets),
+            "model_common_ps": 1e12 * float(offsets.mean())}
 
 
 

@@ -95,25 +95,68 @@ def pilot_fronts(edges, stop, ui):
     return fronts[::-1]
 
 
+def unit_delays(node_edges, frames, unit):
+    """Median delay of each unit of the chain for data fronts, by the direction in which they cross
+    its input node, over the frames (each its pilot's crossings of nodes 0 to 8 and its STOP). Only
+    fronts that leave the unit before STOP count, and a direction never seen takes the other's."""
+    found = [{1: [], -1: []} for _ in range(8)]
+    for pilot, stop in frames:
+        for node in range(8):
+            times, directions = node_edges[node]
+            after = node_edges[node + 1][0]
+            for at, direction in zip(times, directions):
+                if not pilot[node] + 0.5 * unit < at < stop:
+                    continue
+                index = np.argmin(np.abs(after - (at + unit))) if len(after) else None
+                if index is not None and abs(after[index] - at - unit) <= SEARCH_UI * unit and after[index] < stop:
+                    found[node][int(direction)].append(after[index] - at)
+    medians = []
+    for node, delays in enumerate(found):
+        both = delays[1] + delays[-1]
+        if not both:
+            medians.append(None)
+            continue
+        medians.append({direction: float(np.median(delays[direction] or both)) for direction in (1, -1)})
+    return medians
+
+
+def trailing_front(node_edges, delays, node, expected, window, what):
+    """Where the front behind a bit would cross its latch node: its crossing of the node before plus
+    that unit's delay for a front of its direction."""
+    times, directions = node_edges[node - 1]
+    if not len(times):
+        raise MeasureError(f"no {what}")
+    index = int(np.argmin(np.abs(times - expected)))
+    if abs(times[index] - expected) > window:
+        raise MeasureError(f"no {what} within {1e12 * window:.0f} ps of {1e12 * expected:.1f} ps")
+    if delays[node - 1] is None:
+        raise MeasureError(f"no data front crossed unit {node - 1} before STOP")
+    return float(times[index]) + delays[node - 1][int(directions[index])]
+
+
 def sample_windows(time, nodes, capture, level, stops, words, ui):
     """Early and late side of each bit's window at its latch node, one row a frame, against the first
     capture clock edge after the pilot crosses node 8.
 
     Dk sits on node 7-k at capture. Its window opens when its leading front crosses that node, and
     closes when the front behind it would, taken as that front's crossing of the node before plus the
-    frame's unit delay, because the freeze stops it there. D7's closing front is read on node 0, which
-    is never frozen. A side with no front in a frame is nan."""
+    unit's delay for data fronts in the run, because the freeze stops it there. Unit 0 is driven by
+    the receiver and runs several picoseconds faster than the rest, so each unit takes its own delay.
+    D7's closing front is read on node 0, which is never frozen. A side with no front in a frame is
+    nan."""
     if len(nodes) != 9:
         raise MeasureError("the sampling window needs nodes 0 to 8")
     if len(words) != len(stops):
         raise MeasureError(f"{len(words)} words for {len(stops)} STOP edges")
-    edges = [both_ways(time, node, level) for node in nodes]
+    node_edges = [signed_edges(time, node, level) for node in nodes]
+    edges = [times for times, _ in node_edges]
     captures = crossings(time, capture, level, True)
+    pilots = [pilot_fronts(edges, stop, ui) for stop in stops]
+    units = [(pilot[8] - pilot[0]) / 8 for pilot in pilots]
+    delays = unit_delays(node_edges, list(zip(pilots, stops)), float(np.median(units)))
     early, late = np.full((len(stops), 8), np.nan), np.full((len(stops), 8), np.nan)
-    for frame, (stop, word) in enumerate(zip(stops, words)):
-        pilot = pilot_fronts(edges, stop, ui)
+    for frame, (pilot, unit, word) in enumerate(zip(pilots, units, words)):
         sampled = first_after(captures, pilot[8], "capture")
-        unit = (pilot[8] - pilot[0]) / 8
         slots = [1, *word, 0]
         for bit in range(8):
             node = 7 - bit
@@ -125,8 +168,8 @@ def sample_windows(time, nodes, capture, level, stops, words, ui):
                 if node == 0:
                     trail = nearest(edges[0], pilot[0] + (bit + 2) * unit, SEARCH_UI * unit, "end of D7 at node 0")
                 else:
-                    trail = unit + nearest(edges[node - 1], pilot[node - 1] + (bit + 2) * unit, SEARCH_UI * unit,
-                                           f"front behind D{bit} at node {node - 1}")
+                    trail = trailing_front(node_edges, delays, node, pilot[node - 1] + (bit + 2) * unit,
+                                           SEARCH_UI * unit, f"front behind D{bit} at node {node - 1}")
                 late[frame, bit] = trail - sampled
     return early, late
 
@@ -139,6 +182,96 @@ def pilot_after_release(time, nodes, select, level, stops, ui):
                      for index in range(len(stops) - 1)])
 
 
+def signed_edges(time, signal, level):
+    """Every crossing of the level in time order, and its direction (+1 rising, -1 falling)."""
+    rising, falling = crossings(time, signal, level, True), crossings(time, signal, level, False)
+    times = np.concatenate((rising, falling))
+    directions = np.concatenate((np.ones(len(rising), int), -np.ones(len(falling), int)))
+    order = np.argsort(times, kind="stable")
+    return times[order], directions[order]
+
+
+def follower(edges, at, window, what):
+    """The first crossing of a tap within window after its node crossed at at, and its direction."""
+    times, directions = edges
+    index = np.searchsorted(times, at, side="right")
+    if index == len(times) or times[index] - at > window:
+        raise MeasureError(f"no {what} within {1e12 * window:.0f} ps after {1e12 * at:.1f} ps")
+    return float(times[index]), int(directions[index])
+
+
+def tap_delays(node_edges, tap_edges, spans, unit):
+    """Median delay from each latch node to its tap, for a rising and a falling node front, over the
+    fronts that cross the node inside the spans (one (start, end) a frame and node)."""
+    found = [{1: [], -1: []} for _ in tap_edges]
+    for spans_of_frame in spans:
+        for node, (start, end) in enumerate(spans_of_frame):
+            times, directions = node_edges[node]
+            for at, direction in zip(times, directions):
+                if start <= at <= end:
+                    found[node][int(direction)].append(
+                        follower(tap_edges[node], at, SEARCH_UI * unit, f"tap {node} crossing")[0] - at)
+    medians = []
+    for node, delays in enumerate(found):
+        if not delays[1] or not delays[-1]:
+            raise MeasureError(f"tap {node} saw no {'rising' if not delays[1] else 'falling'} front of its node")
+        medians.append({direction: float(np.median(values)) for direction, values in delays.items()})
+    return medians
+
+
+def flop_windows(time, nodes, taps, clocks, level, stops, words, ui):
+    """Early and late side of each bit's window at its flop's d pin, the tap of its latch node, against
+    the first rising edge of that flop's own clock after the pilot crosses node 8; one row a frame.
+
+    Leading fronts are read on the tap. A trailing front is stopped by the freeze before it reaches
+    its latch node, so it is placed where it would have crossed the tap: at the node as in
+    sample_windows, plus the tap's median delay for a node front of that direction in the run. Tap
+    0 hangs on the receiver's output and runs about 10 ps faster than the rest. D7's trailing front
+    reaches node 0, which is never frozen, and is read on tap 0."""
+    if len(nodes) != 9 or len(taps) != 8 or len(clocks) != 8:
+        raise MeasureError("the flop windows need nodes 0 to 8, eight taps and eight flop clocks")
+    if len(words) != len(stops):
+        raise MeasureError(f"{len(words)} words for {len(stops)} STOP edges")
+    node_edges = [signed_edges(time, node, level) for node in nodes]
+    tap_edges = [signed_edges(time, tap, level) for tap in taps]
+    rises = [crossings(time, clock, level, True) for clock in clocks]
+    frames = []
+    for stop in stops:
+        pilot = pilot_fronts([edges[0] for edges in node_edges], stop, ui)
+        sampled = [first_after(rises[node], pilot[8], f"flop {node} clock") for node in range(8)]
+        frames.append((pilot, sampled))
+    units = [(pilot[8] - pilot[0]) / 8 for pilot, _ in frames]
+    spans = [[(pilot[node] - SEARCH_UI * unit, sampled[node]) for node in range(8)]
+             for (pilot, sampled), unit in zip(frames, units)]
+    delays = tap_delays(node_edges, tap_edges, spans, float(np.median(units)))
+    units_of_chain = unit_delays(node_edges, [(pilot, stop) for (pilot, _), stop in zip(frames, stops)],
+                                 float(np.median(units)))
+
+    early, late = np.full((len(stops), 8), np.nan), np.full((len(stops), 8), np.nan)
+    for frame, ((pilot, sampled), unit, word) in enumerate(zip(frames, units, words)):
+        slots = [1, *word, 0]
+        for bit in range(8):
+            node = 7 - bit
+            times = node_edges[node][0]
+            if slots[bit] != slots[bit + 1]:
+                lead = nearest(times, pilot[node] + (bit + 1) * unit, SEARCH_UI * unit,
+                               f"front of D{bit} at node {node}")
+                early[frame, bit] = sampled[node] - follower(tap_edges[node], lead, SEARCH_UI * unit,
+                                                             f"front of D{bit} at tap {node}")[0]
+            if slots[bit + 1] != slots[bit + 2]:
+                if node == 0:
+                    trail = nearest(times, pilot[0] + (bit + 2) * unit, SEARCH_UI * unit, "end of D7 at node 0")
+                    trail = follower(tap_edges[0], trail, SEARCH_UI * unit, "end of D7 at tap 0")[0]
+                else:
+                    at = trailing_front(node_edges, units_of_chain, node, pilot[node - 1] + (bit + 2) * unit,
+                                        SEARCH_UI * unit, f"front behind D{bit} at node {node - 1}")
+                    # the trailing front would take the node away from the level it holds
+                    direction = -1 if np.interp(sampled[node], time, nodes[node]) > level else 1
+                    trail = at + delays[node][direction]
+                late[frame, bit] = trail - sampled[node]
+    return early, late
+
+
 def sample_offsets(early, late):
     """Each bit's capture less the centre of its worst-case window; positive is late."""
     early, late = np.asarray(early, float), np.asarray(late, float)
@@ -147,6 +280,15 @@ def sample_offsets(early, late):
     if np.any(np.all(np.isnan(early), axis=0)) or np.any(np.all(np.isnan(late), axis=0)):
         raise MeasureError("a bit has no front on one side of its window in any frame")
     return (np.nanmin(early, axis=0) - np.nanmin(late, axis=0)) / 2
+
+
+def tilt(offsets):
+    """Least-squares slope of the offsets of D0 to D7 against bit number; positive when later bits
+    sample later."""
+    values = np.asarray(offsets, float)
+    if values.shape != (8,) or not np.all(np.isfinite(values)):
+        raise MeasureError("a tilt needs a finite offset for each of the eight bits")
+    return float(np.polyfit(np.arange(8), values, 1)[0])
 
 
 def worst_signed(values):
@@ -207,7 +349,8 @@ def rail_excursion(time, signal, supply, start=None):
 
 LANE_PROBES = {"din": "xrx.rout", **{f"node{node}": f"xrx.xdes.node{node}" for node in range(1, 9)},
                "stop": "xrx.xdes.stop", "rel": "xrx.xdes.rel", "sel": "xrx.xdes.sel", "cap": "xrx.xdes.cap",
-               "frz": "xrx.xdes.xfreeze.frz"}
+               "frz": "xrx.xdes.xfreeze.frz", **{f"tap{node}": f"xrx.xdes.tap{node}" for node in range(8)},
+               **{f"clki{node}": f"xrx.xdes.xflop{node}.clki" for node in range(8)}}
 LANE_FILE = "lane_timing.txt"
 
 
@@ -222,9 +365,19 @@ def lane_timing(folder, words, vdd_rx, ui, start):
     stops = stop_edges(time, vectors["stop"], level, start, len(words))
     nodes = [vectors["din"], *(vectors[f"node{node}"] for node in range(1, 9))]
     early, late = sample_windows(time, nodes, vectors["cap"], level, stops, words, ui)
-    return {"stop_rel_slack_ps": 1e12 * float(np.min(stop_rel_slack(time, vectors["stop"], vectors["rel"], level, stops))),
-            "sample_offset_ps": 1e12 * worst_signed(sample_offsets(early, late)),
-            "sample_early_ps": 1e12 * float(np.nanmin(early)), "sample_late_ps": 1e12 * float(np.nanmin(late)),
+    latch = sample_offsets(early, late)
+    flop_early, flop_late = flop_windows(time, nodes, [vectors[f"tap{node}"] for node in range(8)],
+                                         [vectors[f"clki{node}"] for node in range(8)], level, stops, words, ui)
+    flop = sample_offsets(flop_early, flop_late)
+    figures = {f"sample_offset_d{bit}_ps": 1e12 * float(flop[bit]) for bit in range(8)}
+    return figures | {
+            "stop_rel_slack_ps": 1e12 * float(np.min(stop_rel_slack(time, vectors["stop"], vectors["rel"], level, stops))),
+            "sample_offset_ps": 1e12 * worst_signed(flop),
+            "sample_tilt_ps_per_bit": 1e12 * tilt(flop), "sample_common_ps": 1e12 * float(np.mean(flop)),
+            "sample_early_ps": 1e12 * float(np.nanmin(flop_early)), "sample_late_ps": 1e12 * float(np.nanmin(flop_late)),
+            "sample_offset_latch_ps": 1e12 * worst_signed(latch), "sample_tilt_latch_ps_per_bit": 1e12 * tilt(latch),
+            "sample_early_latch_ps": 1e12 * float(np.nanmin(early)),
+            "sample_late_latch_ps": 1e12 * float(np.nanmin(late)),
             "release_after_d7_ps": 1e12 * float(np.min(release_after_d7(time, vectors["sel"], vectors["din"], level,
                                                                           stops, words))),
             "frz_dip_pct": 100 * rail_excursion(time, vectors["frz"], vdd_rx, start) / vdd_rx,

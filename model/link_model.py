@@ -9,8 +9,8 @@ import numpy as np
 
 from .parameters import DIES, PHASE_MID, PHASES, SLOTS, ParameterError
 from .stages import (GRID_S, ChannelStep, crosstalk_shift, driver_edges, dual_dirac_ber, fit_log_delay,
-                     frame_slots, grid_crossings, level_at, log_delay, pad_waveform, prbs7_words, receiver_edges,
-                     sample_times, transitions, transmit_fronts)
+                     frame_slots, grid_crossings, level_at, log_delay, pad_waveform, prbs7_words, receive_units,
+                     receiver_edges, sample_times, transitions, transmit_fronts)
 
 LANES = 17
 CODES = 64
@@ -160,8 +160,11 @@ class Link:
 
     def sampling(self, lanes, rx_code, pilots_s):
         parameters = self.parameters
-        return sample_times(pilots_s, self.lane_units(lanes, "rx", rx_code), parameters.stop_units,
-                            parameters.stop_to_sample_s)
+        units = self.lane_units(lanes, "rx", rx_code)
+        offsets = parameters.first_unit_offset_s
+        return sample_times(pilots_s, receive_units(units, parameters.pilot_unit_ratio, offsets["pilot"]),
+                            receive_units(units, parameters.train_unit_ratio, offsets["train"]),
+                            parameters.stop_units, parameters.stop_to_sample_s, parameters.tap_delay_s)
 
     def received(self, lanes, words, tx_code, rx_code):
         """The eight bits sampled on each lane given, D0 first, one row a lane, with random jitter,
@@ -238,6 +241,14 @@ class Link:
         half = self.parameters.freeze_aperture_s / 2
         late, early = late.reshape(len(broken), -1), early.reshape(len(broken), -1)
         return (broken == 0) & (np.nanmin(late, axis=1) > half) & (np.nanmin(early, axis=1) > half)
+
+    def sample_offsets_s(self, lane, tx_code, rx_code):
+        """Each bit's sample less the centre of its worst window over the bench pattern, D0 first and
+        positive late, as the lane bench reads it at the flops."""
+        late, early, _, _, broken = self.frame_distances([lane], tx_code, rx_code)
+        if broken[0]:
+            raise ParameterError("a pulse is lost in the pattern, so no sampling offset is found")
+        return (np.nanmin(late[0], axis=0) - np.nanmin(early[0], axis=0)) / 2
 
     def margins_ui(self, lanes, tx_code, rx_code):
         """Early plus late data-to-pilot delay that keeps the pattern error-free on each lane given,

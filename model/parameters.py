@@ -13,7 +13,9 @@ from .stages import fit_log_delay
 
 DIES = ("tx", "rx")
 EDGES = ("rise", "fall")
+FRONTS = ("pilot", "train")
 SLOTS = 10
+LATCH_NODES = 8
 CODES = 64
 PHASES = 16
 PHASE_MID = 8
@@ -78,8 +80,12 @@ class Parameters:
 
     # receive
     receiver_delay_s: dict
+    first_unit_offset_s: dict
+    pilot_unit_ratio: float
+    train_unit_ratio: float
     stop_units: float
     stop_to_sample_s: float
+    tap_delay_s: list
     freeze_aperture_s: float
 
     # mismatch and assumed jitter and noise
@@ -116,13 +122,15 @@ class Parameters:
             # trim bench at tt 25 C: ring half period less ten units on a one-UI train of data
             # (10.05 and 9.77 ps); the logic's count target takes it out
             ring_residual_s={"tx": 9.9e-12, "rx": 9.9e-12},
-            # pilot to data residual of -2.6 to +3.1 ps, serialiser block deck (design notes,
-            # serialiser); no slot-by-slot run is recorded, so the grid is taken as exact
-            launch_offset_s=[0.0] * SLOTS,
+            # launch run at tt, code 34: each slot at the transmit pad against the pilot, less its
+            # units and its driver delay
+            launch_offset_s=[0.0, 0.82e-12, 0.58e-12, 0.39e-12, 0.14e-12, -0.06e-12, -0.25e-12, -0.47e-12,
+                             -0.62e-12, -0.87e-12],
             # pilot launch of each fine phase code against the middle code, nominal 2.5 ps steps
             phase_offsets_s=[2.5e-12 * (code - PHASE_MID) for code in range(PHASES)],
-            # characterisation run at tt 25 C: driver input to transmit pad, and its 10 to 90 % edge
-            driver_delay_s={"rise": 43.8e-12, "fall": 44.9e-12},
+            # characterisation run at tt 25 C: driver input to transmit pad (43.9 and 44.9 ps), split
+            # apart by the serialiser output's own fall less rise in the launch run; and its 10 to 90 % edge
+            driver_delay_s={"rise": 42.7e-12, "fall": 46.1e-12},
             driver_edge_s=63.3e-12,
             # same run: receive pad 10 to 90 % in 33.2 ps, crossing 19 ps after the transmit pad,
             # 1.008 at its peak and settled within 150 ps
@@ -134,9 +142,16 @@ class Parameters:
             crosstalk_opposite_s=0.46e-12,
             # same run: receive pad to node 0 of the deserialiser
             receiver_delay_s={"rise": 10.3e-12, "fall": 11.4e-12},
-            # same run, deserialiser at code 35: pilot at node 0 to STOP, and STOP to capture
-            stop_units=8.47,
-            stop_to_sample_s=11.7e-12,
+            # receive chain run at tt, code 34, against a chain unit of 125.05 ps: pilot units of
+            # 124.95 ps, one-UI trains 124.59 ps, and unit 0 behind the receiver 5.4 ps (pilot) and
+            # 7.7 ps (trains) faster than the rest
+            first_unit_offset_s={"pilot": -5.40e-12, "train": -7.72e-12},
+            pilot_unit_ratio=0.99915,
+            train_unit_ratio=0.99630,
+            # same run: STOP in pilot units from node 0, STOP to the flops' clock, each latch node's tap
+            stop_units=8.470,
+            stop_to_sample_s=13.08e-12,
+            tap_delay_s=[7.45e-12, 17.33e-12, 17.30e-12, 17.29e-12, 17.27e-12, 17.27e-12, 17.26e-12, 17.23e-12],
             # budget line of the architecture (freeze aperture and skew over the latch nodes)
             freeze_aperture_s=8e-12,
             # 12 mV / sqrt(32) on the starving devices and the restoring inverter: 1.65 ps of 125 ps
@@ -219,6 +234,11 @@ class Parameters:
             number(f"phase offset of code {code}", offset, -100e-12, 100e-12)
         if self.phase_offsets_s[PHASE_MID] != 0.0:
             raise ParameterError("phase_offsets_s is taken against the middle code, which must read 0")
+        table("first_unit_offset_s", self.first_unit_offset_s, FRONTS)
+        for front in FRONTS:
+            number(f"first_unit_offset_s {front}", self.first_unit_offset_s[front], -50e-12, 50e-12)
+        number("pilot_unit_ratio", self.pilot_unit_ratio, 0.8, 1.2)
+        number("train_unit_ratio", self.train_unit_ratio, 0.8, 1.2)
         for name in ("driver_delay_s", "receiver_delay_s"):
             table(name, getattr(self, name), EDGES)
             for edge in EDGES:
@@ -239,6 +259,10 @@ class Parameters:
         number("crosstalk_opposite_s", self.crosstalk_opposite_s, -50e-12, 50e-12)
         number("stop_units", self.stop_units, 1.0, 12.0)
         number("stop_to_sample_s", self.stop_to_sample_s, -200e-12, 200e-12)
+        if not isinstance(self.tap_delay_s, list) or len(self.tap_delay_s) != LATCH_NODES:
+            raise ParameterError(f"tap_delay_s must list {LATCH_NODES} latch nodes")
+        for node, delay in enumerate(self.tap_delay_s):
+            number(f"tap delay of node {node}", delay, 0.0, 100e-12)
         number("freeze_aperture_s", self.freeze_aperture_s, 0.0, 100e-12)
         number("mismatch_unit_fraction", self.mismatch_unit_fraction, 0.0, 0.2)
         number("random_sigma_s", self.random_sigma_s, 0.0, 50e-12)

@@ -218,12 +218,24 @@ def node_delay(units_s, position):
     return units_s[:, :whole].sum(axis=1) + (position - whole) * units_s[:, whole]
 
 
-def sample_times(pilot_s, units_s, stop_units, stop_to_sample_s):
-    """Bit Dk is taken from latch node 7-k when the pilot reaches STOP, seen as a time at node 0.
+def receive_units(units_s, ratio, first_offset_s):
+    """The units that one kind of front crosses in each lane's receive chain: every unit scaled by
+    ratio, and unit 0, which the receiver drives, moved by first_offset_s."""
+    scaled = np.atleast_2d(np.asarray(units_s, dtype=float)) * ratio
+    scaled[:, 0] += first_offset_s
+    return scaled
 
-    One row a lane, from its pilot at node 0 and its receive units."""
-    sample = np.asarray(pilot_s, dtype=float) + node_delay(units_s, stop_units) + stop_to_sample_s
-    return sample[:, None] - np.stack([node_delay(units_s, 7 - bit) for bit in range(8)], axis=1)
+
+def sample_times(pilot_s, pilot_units_s, data_units_s, stop_units, stop_to_sample_s, tap_delays_s=(0.0,) * 8):
+    """Bit Dk is taken by the flop on latch node 7-k, through that node's tap, when the pilot reaches
+    STOP, seen as a time at node 0.
+
+    One row a lane, from its pilot at node 0. The pilot reaches STOP across pilot_units_s, and a data
+    front reaches its latch node across data_units_s. stop_to_sample_s runs from STOP to the flops'
+    clock, and tap_delays_s lists each latch node's tap delay, nodes 0 to 7."""
+    sample = np.asarray(pilot_s, dtype=float) + node_delay(pilot_units_s, stop_units) + stop_to_sample_s
+    taps = np.asarray(tap_delays_s, dtype=float)[::-1]
+    return sample[:, None] - taps - np.stack([node_delay(data_units_s, 7 - bit) for bit in range(8)], axis=1)
 
 
 def level_at(edge_times, at):

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 import characterise
+from measure import MeasureError
 from simulation import BenchError, Corner
 
 PS = 1e-12
@@ -92,42 +93,127 @@ def test_a_missing_edge_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# STOP position
+# Receive chain
 # ------------------------------------------------------------------------------
 
-def pilot_crossings(unit, stop_units, to_sample):
-    found = {"pilot": 1000 * PS, "strobe_at": 2000 * PS}
-    found |= {f"node{node}": 1000 * PS + node * unit for node in range(1, characterise.UNIT_NODES + 1)}
-    found["stop"] = 1000 * PS + stop_units * unit
-    found["capture"] = found["stop"] + to_sample
-    return found
+def toggles(time, edges, start_high=False, width=10 * PS, high=0.7):
+    """A rail-to-rail signal that toggles at each edge time through a linear ramp centred there."""
+    signal = np.full_like(time, high if start_high else 0.0)
+    level = start_high
+    for at in sorted(edges):
+        level = not level
+        share = np.clip((time - at) / width + 0.5, 0, 1)
+        signal = np.where(time >= at - width / 2, high * share if level else high * (1 - share), signal)
+    return signal
 
 
-def test_stop_position_in_units():
-    figures = characterise.stop_figures(pilot_crossings(130 * PS, 8.4, 12 * PS))
-    assert figures["stop_units"] == pytest.approx(8.4)
-    assert figures["stop_to_sample_s"] == pytest.approx(12 * PS)
-    assert figures["des_unit_s"] == pytest.approx(130 * PS)
-    early = characterise.stop_figures(pilot_crossings(130 * PS, 7.4, 12 * PS))
-    assert early["stop_units"] == pytest.approx(7.4)
+def receive_chain(pilot_unit=124 * PS, train_unit=123 * PS, first_pilot=119 * PS, first_train=116 * PS,
+                  stop_units=8.47, clock=13 * PS, tap=(16 * PS, 20 * PS), first_tap=(6 * PS, 8 * PS)):
+    """Node, tap, STOP, clock and select waveforms of one frame of RECEIVE_WORD whose pilot leaves
+    node 0 at 1 ns. Data fronts leave node 0 one UI apart and cross unit 0 in first_train, then
+    train_unit a unit; the pilot crosses unit 0 in first_pilot, then pilot_unit a unit. Each node
+    starts low and toggles at every front, and a tap adds tap[0] to a rising node front and tap[1]
+    to a falling one."""
+    ui, start = 125 * PS, 1000 * PS
+    time = np.arange(0, 2600 * PS, 0.5 * PS)
+    crossings = [[] for _ in range(9)]
+    for slot in range(9):
+        at = start + slot * ui
+        for node in range(9):
+            if node:
+                at += (first_pilot if slot == 0 else first_train) if node == 1 else (
+                    pilot_unit if slot == 0 else train_unit)
+            crossings[node].append(at)
+    stop = start + first_pilot + (stop_units - 1) * pilot_unit
+    vectors = {f"node{node}": toggles(time, [at for at in crossings[node] if at < stop + 20 * PS])
+               for node in range(9)}
+    for node in range(8):
+        delays = first_tap if node == 0 else tap
+        fronts = sorted(at for at in crossings[node] if at < stop + 20 * PS)
+        vectors[f"tap{node}"] = toggles(time, [at + delays[index % 2] for index, at in enumerate(fronts)], True)
+        vectors[f"clki{node}"] = toggles(time, [stop + clock, stop + clock + 60 * PS])
+    vectors["stop"] = toggles(time, [stop, stop + 150 * PS])
+    vectors["sel"] = toggles(time, [start - 300 * PS, start - 84 * PS])
+    return time, vectors, start - 10 * PS
 
 
-def test_capture_just_ahead_of_stop_is_a_negative_offset():
-    figures = characterise.stop_figures(pilot_crossings(130 * PS, 8.4, -1.2 * PS))
-    assert figures["stop_to_sample_s"] == pytest.approx(-1.2 * PS)
-    assert figures["stop_units"] == pytest.approx(8.4)
+def test_receive_figures_known_answers():
+    time, vectors, first = receive_chain()
+    found = characterise.receive_figures(time, vectors, first, 125 * PS, 0.35)
+    assert found["pilot_unit_s"] == pytest.approx(124 * PS, abs=0.05 * PS)
+    assert found["train_unit_s"] == pytest.approx(123 * PS, abs=0.05 * PS)
+    assert found["first_unit_offset_s"]["pilot"] == pytest.approx(-5 * PS, abs=0.05 * PS)
+    assert found["first_unit_offset_s"]["train"] == pytest.approx(-7 * PS, abs=0.05 * PS)
+    assert found["stop_units"] == pytest.approx(8.47, abs=0.001)
+    assert found["stop_to_sample_s"] == pytest.approx(13 * PS, abs=0.05 * PS)
+    assert found["tap_delay_s"][0] == pytest.approx(7 * PS, abs=0.05 * PS)
+    assert found["tap_delay_s"][1:] == pytest.approx([18 * PS] * 7, abs=0.05 * PS)
+    assert found["release_gap_s"] == pytest.approx(84 * PS, abs=0.05 * PS)
 
 
-def test_stop_before_the_pilot_or_nodes_out_of_order_fail():
-    found = pilot_crossings(130 * PS, 8.4, 12 * PS)
+def test_receive_figures_with_pilot_and_train_swapped():
+    time, vectors, first = receive_chain(pilot_unit=123 * PS, train_unit=124 * PS, first_pilot=116 * PS,
+                                         first_train=119 * PS, stop_units=8.3, clock=-2 * PS)
+    found = characterise.receive_figures(time, vectors, first, 125 * PS, 0.35)
+    assert found["pilot_unit_s"] == pytest.approx(123 * PS, abs=0.05 * PS)
+    assert found["train_unit_s"] == pytest.approx(124 * PS, abs=0.05 * PS)
+    assert found["first_unit_offset_s"]["pilot"] == pytest.approx(-7 * PS, abs=0.05 * PS)
+    assert found["first_unit_offset_s"]["train"] == pytest.approx(-5 * PS, abs=0.05 * PS)
+    assert found["stop_units"] == pytest.approx(8.3, abs=0.001)
+    assert found["stop_to_sample_s"] == pytest.approx(-2 * PS, abs=0.05 * PS)
+
+
+@pytest.mark.parametrize("missing", ["node4", "tap3", "clki5", "stop", "sel"])
+def test_receive_figures_fail_on_a_still_node(missing):
+    time, vectors, first = receive_chain()
+    vectors[missing] = np.zeros_like(time)
+    with pytest.raises((BenchError, MeasureError)):
+        characterise.receive_figures(time, vectors, first, 125 * PS, 0.35)
+
+
+def test_receive_figures_fail_where_the_flops_clock_far_from_stop():
+    time, vectors, first = receive_chain(clock=140 * PS)
     with pytest.raises(BenchError):
-        characterise.stop_figures(found | {"stop": 900 * PS})
+        characterise.receive_figures(time, vectors, first, 125 * PS, 0.35)
+
+
+# ------------------------------------------------------------------------------
+# Transmit launch
+# ------------------------------------------------------------------------------
+
+def launch_pad(offsets_ps, rise_ps=40.0, fall_ps=46.0, unit_ps=125.0, start_ps=500.0):
+    slots = [1, *characterise.LAUNCH_WORD, 0]
+    time = np.arange(0, 2400 * PS, 0.5 * PS)
+    edges = [PS * (start_ps + slot * unit_ps + offsets_ps[slot] + (rise_ps if level else fall_ps))
+             for slot, level in enumerate(slots)]
+    return time, toggles(time, edges)
+
+
+def test_launch_offsets_and_driver_split_known_answer():
+    offsets = [0.0] + [3.0 - 0.3 * slot for slot in range(1, 10)]
+    time, pad = launch_pad(offsets)
+    found = characterise.launch_figures(time, pad, 0.35, 125 * PS, {"rise": 43 * PS, "fall": 44 * PS}, 125 * PS)
+    assert found["launch_offset_s"] == pytest.approx([PS * value for value in offsets], abs=0.05 * PS)
+    assert found["driver_delay_s"]["rise"] == pytest.approx(40.5 * PS, abs=0.05 * PS)
+    assert found["driver_delay_s"]["fall"] == pytest.approx(46.5 * PS, abs=0.05 * PS)
+
+
+def test_launch_with_the_driver_split_the_other_way():
+    offsets = [0.0] + [1.0] * 9
+    time, pad = launch_pad(offsets, rise_ps=46.0, fall_ps=40.0)
+    found = characterise.launch_figures(time, pad, 0.35, 125 * PS, {"rise": 43 * PS, "fall": 43 * PS}, 125 * PS)
+    assert found["launch_offset_s"] == pytest.approx([PS * value for value in offsets], abs=0.05 * PS)
+    assert found["driver_delay_s"]["rise"] - found["driver_delay_s"]["fall"] == pytest.approx(6 * PS, abs=0.05 * PS)
+
+
+def test_launch_fails_on_a_missing_front():
+    time, pad = launch_pad([0.0] * 10)
+    pad[(time > 900 * PS) & (time < 1100 * PS)] = pad[np.searchsorted(time, 900 * PS)]
     with pytest.raises(BenchError):
-        characterise.stop_figures(found | {"capture": found["pilot"] - PS})
+        characterise.launch_figures(time, pad, 0.35, 125 * PS, {"rise": 43 * PS, "fall": 44 * PS}, 125 * PS)
     with pytest.raises(BenchError):
-        characterise.stop_figures(found | {"capture": found["stop"] + 200 * PS})
-    with pytest.raises(BenchError):
-        characterise.stop_figures(found | {"node3": found["node5"]})
+        characterise.launch_figures(time, np.zeros_like(time), 0.35, 125 * PS, {"rise": 43 * PS, "fall": 44 * PS},
+                                    125 * PS)
 
 
 # ------------------------------------------------------------------------------
@@ -233,24 +319,43 @@ STATE = {"vrefn_rx": 0.34, "vrefp_rx": 0.35, "vrefn_tx": 0.33, "vrefp_tx": 0.36,
          "xbias_tx.iref": 0.335}
 
 
-def test_the_stop_run_stops_at_the_strobe_after_reset_with_its_tail_as_the_limit(tmp_path):
+def test_the_receive_run_stops_at_the_flops_clock_with_its_tail_as_the_limit(tmp_path):
     here = corner(tmp_path, vdd_rx=0.7)
-    deck, first = characterise.deserialiser_deck(here, [34, 34], STATE)
-    step, stop, limit = re.search(r"(?m)^\.tran (\S+) (\S+) 0 (\S+) uic$", deck).group(1, 2, 3)
+    deck, first = characterise.receive_deck(here, [34, 34], STATE, 33 * PS)
+    step, stop, limit = re.search(r"(?m)^\.tran (\S+) (\S+) 0 (\S+)$", deck).group(1, 2, 3)
     assert float(stop) == pytest.approx(first + 1250 * PS + 200 * PS)
-    assert step == limit == "1p"
-    assert "reltol=1e-4" in deck
+    assert step == limit == "2.25p"
+    assert "reltol=1e-3" in deck
     lines = deck.split("\n")
-    breakpoint = lines.index("stop when v(rst) < 0.0700 when v(strobe) > 0.6300")
-    assert lines[breakpoint + 1] == "run"
-    assert any(line.startswith("meas tran strobe_at when v(strobe)=0.3500 rise=1") for line in lines)
+    release = lines.index("alter rhold_vrefp_rx = 1e+15")
+    assert lines[release + 2].startswith("stop when v(stop_ramp) gt ")
+    assert lines[release + 2].count("clki) gt 0.6300") == 8 and lines[release + 3] == "resume"
+    assert ".ic v(xrx.xdes.xstop.tp)=0.7000" in lines
+    held, later = characterise.receive_deck(here, [34, 34], STATE, 33 * PS, held=True)
+    assert re.search(r"(?m)^\.tran .* uic$", held)
+    assert later == pytest.approx(first + characterise.HELD_RESET_S - characterise.RECEIVE_RESET_S)
 
 
-def test_the_stop_run_holds_the_receive_bias_block_alone(tmp_path):
-    deck, _ = characterise.deserialiser_deck(corner(tmp_path, vdd_rx=0.7), [34, 40], STATE)
+def test_the_receive_run_holds_the_receive_bias_block_alone(tmp_path):
+    deck, _ = characterise.receive_deck(corner(tmp_path, vdd_rx=0.7), [34, 40], STATE, 33 * PS)
     assert re.search(r"(?m)^Xbias_rx .* bias_rx$", deck) and re.search(r"(?m)^Xslice_rx ", deck)
     assert ".ic v(vrefn_rx)=0.34" in deck and ".ic v(xbias_rx.iref)=0.334" in deck
     assert not re.search(r"(?i)xbias_tx|xslice_tx|bsup_tx|vrefn_tx|vrefp_tx", deck)
+
+
+@pytest.mark.parametrize("ports, phase", [("", ""), (" phase0 phase1 phase2 phase3", " 0 0 0 vdd_tx")])
+def test_the_launch_run_takes_the_transmit_die_as_netlisted(tmp_path, ports, phase):
+    here = corner(tmp_path)
+    (tmp_path / "die_tx.spice").write_text(f".subckt tx_die d0 d1 d2 d3 d4 d5 d6 d7 wclk{ports} vrefn vrefp pad\n"
+                                           "+ vdd vss\n.ends\n")
+    deck = characterise.launch_deck(here, STATE)
+    assert f"Xtx d0 d1 d2 d3 d4 d5 d6 d7 wclk{phase} vrefn_tx vrefp_tx v_tx vdd_tx 0 tx_die" in deck
+    assert "uic" not in re.search(r"(?m)^\.tran .*$", deck)[0]
+    assert "uic" in re.search(r"(?m)^\.tran .*$", characterise.launch_deck(here, STATE, 1.2e-9))[0]
+    (tmp_path / "die_tx.spice").write_text(".subckt tx_die d0 d1 d2 d3 d4 d5 d6 d7 wclk spare vrefn vrefp pad vdd "
+                                           "vss\n.ends\n")
+    with pytest.raises(BenchError):
+        characterise.launch_deck(here, STATE)
 
 
 def test_the_fronts_run_holds_the_load_references_at_the_bias_state(tmp_path):

@@ -29,8 +29,12 @@ def ideal(**changes):
         crosstalk_same_s=0.0,
         crosstalk_opposite_s=0.0,
         receiver_delay_s={"rise": 15 * PS, "fall": 15 * PS},
+        first_unit_offset_s={"pilot": 0.0, "train": 0.0},
+        pilot_unit_ratio=1.0,
+        train_unit_ratio=1.0,
         stop_units=8.5,
         stop_to_sample_s=0.0,
+        tap_delay_s=[0.0] * 8,
         freeze_aperture_s=0.0,
         random_sigma_s=0.0,
     )
@@ -190,10 +194,34 @@ def test_receiver_adds_rise_and_fall_delays():
 
 
 def test_sampling_at_latch_nodes_seven_to_zero():
-    samples = stages.sample_times(np.array([0.0]), np.full((1, 12), 100 * PS), 8.5, 5 * PS)[0]
+    units = np.full((1, 12), 100 * PS)
+    samples = stages.sample_times(np.array([0.0]), units, units, 8.5, 5 * PS)[0]
     assert samples[0] == pytest.approx(155 * PS)
     assert samples[7] == pytest.approx(855 * PS)
     assert np.all(np.diff(samples) == pytest.approx(100 * PS))
+
+
+def test_pilot_and_data_cross_the_chain_at_their_own_units():
+    samples = stages.sample_times(np.array([0.0]), np.full((1, 12), 100 * PS), np.full((1, 12), 98 * PS), 8.5,
+                                  5 * PS)[0]
+    assert samples[7] == pytest.approx(855 * PS)
+    assert samples[0] == pytest.approx(855 * PS - 7 * 98 * PS)
+    assert np.all(np.diff(samples) == pytest.approx(98 * PS))
+
+
+def test_each_bit_is_sampled_through_its_own_nodes_tap():
+    units = np.full((1, 12), 100 * PS)
+    taps = [7 * PS] + [17 * PS] * 7
+    samples = stages.sample_times(np.array([0.0]), units, units, 8.5, 13 * PS, taps)[0]
+    plain = stages.sample_times(np.array([0.0]), units, units, 8.5, 13 * PS)[0]
+    assert samples[7] - plain[7] == pytest.approx(-7 * PS)
+    assert samples[:7] - plain[:7] == pytest.approx([-17 * PS] * 7)
+
+
+def test_receive_units_scale_then_move_unit_zero():
+    units = stages.receive_units(np.full((2, 12), 100 * PS), 0.99, -4.5 * PS)
+    assert units[:, 0] == pytest.approx([94.5 * PS, 94.5 * PS])
+    assert units[:, 1:] == pytest.approx(np.full((2, 11), 99 * PS))
 
 
 def test_level_at_node_zero():
@@ -234,6 +262,31 @@ def test_a_late_sample_moves_room_from_early_to_late():
     early, late = link.window_s(0, 30, 30)
     assert early == pytest.approx(52.5 * PS, abs=0.3 * PS)
     assert late == pytest.approx(72.5 * PS, abs=0.3 * PS)
+
+
+def test_faster_data_in_the_receive_chain_tilt_the_bits_late_towards_d0():
+    link = Link(ideal(train_unit_ratio=0.99), mismatch=False)
+    late, early, _, _, _ = link.frame_distances([0], 30, 30)
+    # D0 crosses seven units to node 7, each 1.25 ps faster, so it is sampled 8.75 ps later
+    assert np.nanmin(late[0, :, 0]) - np.nanmin(late[0, :, 7]) == pytest.approx(8.75 * PS, abs=0.3 * PS)
+    early_room, late_room = link.window_s(0, 30, 30)
+    assert early_room == pytest.approx(53.75 * PS, abs=0.3 * PS)
+    assert late_room == pytest.approx(62.5 * PS, abs=0.3 * PS)
+
+
+@pytest.mark.parametrize("ratio, first_ps, shift_ps", [(0.99, 0.0, -10.625), (1.0, -4.5, -4.5), (1.01, 2.0, 12.625)])
+def test_the_pilots_own_units_move_every_bit_alike(ratio, first_ps, shift_ps):
+    link = Link(ideal(pilot_unit_ratio=ratio, first_unit_offset_s={"pilot": first_ps * PS, "train": 0.0}),
+                mismatch=False)
+    early, late = link.window_s(0, 30, 30)
+    assert early == pytest.approx((62.5 - shift_ps) * PS, abs=0.3 * PS)
+    assert late == pytest.approx((62.5 + shift_ps) * PS, abs=0.3 * PS)
+
+
+@pytest.mark.parametrize("late_ps", [10.0, -6.0])
+def test_sample_offsets_read_as_the_lane_reads_them(late_ps):
+    offsets = Link(ideal(stop_to_sample_s=late_ps * PS), mismatch=False).sample_offsets_s(0, 30, 30)
+    assert offsets == pytest.approx([late_ps * PS] * 8, abs=0.3 * PS)
 
 
 def test_lane_skew_delays_data_against_the_pilot():
@@ -375,6 +428,12 @@ def test_a_garbled_parameter_file_fails(tmp_path):
     lambda data: data["channel_step"].update(value=[0.0] * 30, time_s=[1e-12 * t for t in range(30)]),
     lambda data: data.update(phase_offsets_s=[0.0] * 15),
     lambda data: data.update(phase_offsets_s=[1e-12] * 16),
+    lambda data: data.pop("tap_delay_s"),
+    lambda data: data.update(tap_delay_s=[17e-12] * 7),
+    lambda data: data.update(tap_delay_s=[17e-12] * 7 + [-1e-12]),
+    lambda data: data["first_unit_offset_s"].pop("train"),
+    lambda data: data.update(train_unit_ratio=0.0),
+    lambda data: data.update(pilot_unit_ratio=None),
 ])
 def test_a_bad_entry_fails(tmp_path, change):
     path = tmp_path / "parameters.json"

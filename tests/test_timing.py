@@ -99,6 +99,73 @@ def test_sample_windows_refuse_missing_front():
         timing.sample_windows(time, nodes[:8], capture, HALF, stops, WORDS, UNIT)
 
 
+def taps_of(time, nodes, rise_s=16e-12, fall_s=20e-12):
+    """Inverting taps of latch nodes 0 to 7, rise_s behind a rising node front and fall_s behind a falling one."""
+    taps = []
+    for node in nodes[:8]:
+        rising = timing.crossings(time, node, HALF, True)
+        falling = timing.crossings(time, node, HALF, False)
+        taps.append(ramp(time, [*(rising + rise_s), *(falling + fall_s)], start_high=True))
+    return taps
+
+
+@pytest.mark.parametrize("late_ps", [12.0, -12.0, 0.0])
+def test_flop_offset_known(late_ps):
+    time, nodes, capture, stops = chain(WORDS, late_ps)
+    clock = np.interp(time - 14.6e-12, time, capture)
+    taps = taps_of(time, nodes, 18e-12, 18e-12)
+    early, late = timing.flop_windows(time, nodes, taps, [clock] * 8, HALF, stops, WORDS, UNIT)
+    offsets = timing.sample_offsets(early, late)
+    assert np.allclose(offsets, (late_ps + 14.6 - 18) * 1e-12, atol=0.3e-12)
+    assert np.nanmin(early) == pytest.approx(0.5 * UNIT + (late_ps + 14.6 - 18) * 1e-12, abs=0.3e-12)
+
+
+def test_flop_trailing_front_takes_the_tap_delay_of_its_own_direction():
+    time, nodes, capture, stops = chain(WORDS)
+    early, late = timing.flop_windows(time, nodes, taps_of(time, nodes), [capture] * 8, HALF, stops, WORDS, UNIT)
+    # D0 of the first word falls at its latch node and ends rising, D4 rises and ends falling
+    assert early[0, 0] + late[0, 0] == pytest.approx(UNIT + 16e-12 - 20e-12, abs=0.3e-12)
+    assert early[0, 4] + late[0, 4] == pytest.approx(UNIT + 20e-12 - 16e-12, abs=0.3e-12)
+    assert early[0, 0] == pytest.approx(0.5 * UNIT - 20e-12, abs=0.3e-12)
+
+
+def test_flop_windows_take_each_flops_own_clock():
+    time, nodes, capture, stops = chain(WORDS)
+    clocks = [np.interp(time - 2e-12 * node, time, capture) for node in range(8)]
+    early, late = timing.flop_windows(time, nodes, taps_of(time, nodes, 18e-12, 18e-12), clocks, HALF, stops,
+                                      WORDS, UNIT)
+    offsets = timing.sample_offsets(early, late)
+    assert offsets == pytest.approx([1e-12 * (2 * (7 - bit) - 18) for bit in range(8)], abs=0.3e-12)
+    assert timing.tilt(offsets) == pytest.approx(-2e-12, abs=0.05e-12)
+
+
+def test_flop_windows_refuse_missing_tap_and_clock():
+    time, nodes, capture, stops = chain(WORDS)
+    taps = taps_of(time, nodes)
+    with pytest.raises(MeasureError):
+        timing.flop_windows(time, nodes, taps[:7], [capture] * 8, HALF, stops, WORDS, UNIT)
+    still = list(taps)
+    still[3] = np.zeros_like(time)
+    with pytest.raises(MeasureError):
+        timing.flop_windows(time, nodes, still, [capture] * 8, HALF, stops, WORDS, UNIT)
+    with pytest.raises(MeasureError):
+        timing.flop_windows(time, nodes, taps, [capture] * 7 + [np.zeros_like(time)], HALF, stops, WORDS, UNIT)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_tilt_known_slope_both_ways(sign):
+    offsets = [sign * (0.5e-12 * bit) - 3e-12 for bit in range(8)]
+    assert timing.tilt(offsets) == pytest.approx(sign * 0.5e-12)
+    assert timing.tilt(offsets[::-1]) == pytest.approx(-sign * 0.5e-12)
+
+
+def test_tilt_refuses_short_or_nan():
+    with pytest.raises(MeasureError):
+        timing.tilt([0.0] * 7)
+    with pytest.raises(MeasureError):
+        timing.tilt([0.0] * 7 + [float("nan")])
+
+
 @pytest.mark.parametrize("values, worst", [([3, -5], -5), ([-5, 3], -5), ([5, -3], 5), ([-3, 5], 5)])
 def test_worst_signed_both_orders(values, worst):
     assert timing.worst_signed(values) == worst
@@ -213,13 +280,18 @@ def test_lane_timing_reads_its_columns_in_order(tmp_path):
     select = ramp(time, [at for stop in stops for at in (stop + 10e-12, stop + 110e-12)])
     rel = ramp(time, [at for stop in stops for at in (stop + 100e-12, stop + 170e-12)])
     freeze = np.where(time > stops[0] + 5e-12, -0.07, 0.0)
+    clock = np.interp(time - 14e-12, time, capture)
     columns = {"din": nodes[0], **{f"node{node}": nodes[node] for node in range(1, 9)}, "stop": stop, "rel": rel,
-               "sel": select, "cap": capture, "frz": freeze}
+               "sel": select, "cap": capture, "frz": freeze,
+               **{f"tap{node}": tap for node, tap in enumerate(taps_of(time, nodes, 18e-12, 18e-12))},
+               **{f"clki{node}": clock for node in range(8)}}
     rows = np.column_stack([time, *(columns[name] for name in timing.LANE_PROBES)])
     (tmp_path / timing.LANE_FILE).write_text("time " + " ".join(timing.LANE_PROBES.values()) + "\n"
                                              + "\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows))
     figures = timing.lane_timing(tmp_path, WORDS, HIGH, UNIT, 0.0)
-    assert figures["sample_offset_ps"] == pytest.approx(6.0, abs=0.3)
+    assert figures["sample_offset_latch_ps"] == pytest.approx(6.0, abs=0.3)
+    assert figures["sample_offset_ps"] == pytest.approx(6.0 + 14 - 18, abs=0.3)
+    assert figures["sample_tilt_ps_per_bit"] == pytest.approx(0.0, abs=0.05)
     assert figures["stop_rel_slack_ps"] == pytest.approx(20.0, abs=0.3)
     assert figures["release_after_d7_ps"] == pytest.approx(20 + 110 - 125, abs=0.3)
     assert figures["frz_dip_pct"] == pytest.approx(10.0, abs=0.1)
