@@ -364,12 +364,14 @@ def receive_run(corner, codes, state, pad_edge_s):
 # ------------------------------------------------------------------------------
 # Transmit launch
 # ------------------------------------------------------------------------------
-# The transmit die sends one frame of one-UI bits, its references held at the
-# bias state by sources. The run starts from the die's operating point, so the
+# The transmit die sends one frame, its references held at the bias state by
+# sources. The run starts from the die's operating point, so the
 # chain needs no flush before the word-clock edge; where that point fails, the
 # run starts from zeros and the edge waits for the flush.
 
-LAUNCH_WORD = RECEIVE_WORD
+# The word's fronts end runs of one and of two UI in both directions, as PRBS data do. One-UI bits
+# alone put every data front 1.7 ps (tt) to 4.4 ps (a slow transmit die) early against the lane.
+LAUNCH_WORD = [0, 1, 1, 0, 1, 0, 0, 1]
 LAUNCH_EDGE_S, FLUSHED_EDGE_S = 50e-12, 1.2e-9
 # The lane's step and tolerance, as in the receive run. Against 1.5 ps and reltol 1e-4 the fronts
 # came later by 0.05 ps a slot, for 0.6 of the CPU.
@@ -409,7 +411,7 @@ def launch_deck(corner, state, edge_s=LAUNCH_EDGE_S):
              (edge_s + frame / 2 + EDGE_S, 0.0)]
     step = f"{1e12 * LAUNCH_STEP_S:g}p"
     half = f"{vdd / 2:.4f}"
-    lines = [deck_head(corner, "transmit launch of a frame of one-UI bits", LAUNCH_OPTIONS),
+    lines = [deck_head(corner, "transmit launch of a frame", LAUNCH_OPTIONS),
              *(f"Vref_{name} {name} 0 {state[name]:.6g}" for name in ("vrefn_tx", "vrefp_tx")),
              f"Vwclk wclk_src 0 {pwl(clock)}", f"Rwclk wclk_src wclk {SOURCE_OHM}",
              *(f"Vd{bit} d{bit} 0 {vdd * LAUNCH_WORD[bit]:.4f}" for bit in range(8)),
@@ -426,36 +428,40 @@ def launch_deck(corner, state, edge_s=LAUNCH_EDGE_S):
 
 def launch_figures(time, pad, level, unit_s, driver_delay_s, ui, edge_s=LAUNCH_EDGE_S):
     """Each slot's launch at the transmit pad against the pilot's, less its units and the driver's
-    delay for its direction: the model's launch_offset_s.
+    delay for its direction: the model's launch_offset_s. Also the driver's rise and fall, the shift
+    of an edge that ends a run of one UI, and the frame's mean data unit.
 
-    The serialiser's own output adds to the driver's difference between fall and rise, and with one
-    direction a slot the two can't be told apart slot by slot. So the data slots' offsets are taken
-    as a line in the slot number plus that difference, whose least-squares value moves the driver's
-    rise and fall apart about their mean. Returns the offsets, those driver delays, and the frame's
-    mean data unit."""
+    The data fronts' times less their units are fitted by least squares as a line in the slot number,
+    plus the difference of fall and rise, plus the shift after a one-UI run, plus a term of the
+    precharge front's own. The difference moves the driver's rise and fall apart about their mean,
+    because the serialiser's output adds to the driver's own, and the line gives each slot's offset."""
     slots = measure.frame_slots(LAUNCH_WORD)
-    expected = [1 if slot > before else -1 for before, slot in zip([0, *slots[:-1]], slots)]
+    before = [0, *slots[:-1]]
+    switching = [index for index, (level_now, level_before) in enumerate(zip(slots, before)) if level_now != level_before]
+    expected = [1 if slots[index] else -1 for index in switching]
     times, directions = timing.signed_edges(time, pad, level)
     rising = times[(directions > 0) & (times > edge_s)]
     if not len(rising):
         raise BenchError("the pilot never reached the transmit pad")
     start = int(np.searchsorted(times, rising[0]))
-    if start + len(slots) > len(times) or list(directions[start:start + len(slots)]) != expected:
-        raise BenchError("the transmit pad did not carry the frame's ten fronts in order")
-    at = times[start:start + len(slots)]
-    if np.any(np.abs(np.diff(at) - ui) > NEAR_UNIT * ui):
-        raise BenchError("a front at the transmit pad lies far from its slot")
-    index = np.arange(len(slots))
+    if start + len(switching) > len(times) or list(directions[start:start + len(switching)]) != expected:
+        raise BenchError("the transmit pad did not carry the frame's fronts in order")
+    at = times[start:start + len(switching)]
+    index = np.array(switching)
     residual = (at - at[0]) - unit_s * index
+    if np.any(np.abs(residual) > NEAR_UNIT * ui):
+        raise BenchError("a front at the transmit pad lies far from its slot")
     falling = (np.array(expected) < 0).astype(float)
+    short = np.array([float(slot > 0 and slot - 1 in switching) for slot in switching])
+    tail = (index == len(slots) - 1).astype(float)
     data = index > 0
-    terms = np.column_stack([np.ones(data.sum()), index[data], falling[data]])
-    apart = float(np.linalg.lstsq(terms, residual[data], rcond=None)[0][2])
+    terms = np.column_stack([np.ones(data.sum()), index[data], falling[data], short[data], tail[data]])
+    line, slope, apart, after_short, precharge = np.linalg.lstsq(terms, residual[data], rcond=None)[0]
     mean = (driver_delay_s["rise"] + driver_delay_s["fall"]) / 2
-    delays = {"rise": mean - apart / 2, "fall": mean + apart / 2}
-    launch = residual - apart * falling
-    return {"launch_offset_s": [float(value) for value in launch], "driver_delay_s": delays,
-            "launch_unit_s": float((at[9] - at[1]) / 8)}
+    launch = [0.0] + [float(line + slope * slot + (precharge if slot == len(slots) - 1 else 0.0))
+                      for slot in range(1, len(slots))]
+    return {"launch_offset_s": launch, "driver_delay_s": {"rise": mean - apart / 2, "fall": mean + apart / 2},
+            "driver_short_run_s": float(after_short), "launch_unit_s": unit_s + float(slope)}
 
 
 def launch_run(corner, state, unit_s, driver_delay_s):
@@ -515,7 +521,8 @@ def characterise(corner):
                f"launch run at tx code {codes[0]}",
         ui_s=corner.ui_s, vdd_tx=corner.vdd, vdd_rx=corner.param("vdd_rx"),
         launch_offset_s=launch["launch_offset_s"],
-        driver_delay_s=launch["driver_delay_s"], driver_edge_s=fronts["driver_edge_s"],
+        driver_delay_s=launch["driver_delay_s"], driver_short_run_s=launch["driver_short_run_s"],
+        driver_edge_s=fronts["driver_edge_s"],
         channel_step=fronts["channel_step"], crosstalk_same_s=fronts["crosstalk_same_s"],
         crosstalk_opposite_s=fronts["crosstalk_opposite_s"], receiver_delay_s=fronts["receiver_delay_s"],
         first_unit_offset_s=receive["first_unit_offset_s"],
@@ -544,6 +551,8 @@ def characterise(corner):
         "release_gap_ps": 1e12 * receive["release_gap_s"],
         "chain_unit_tx_ps": 1e12 * link.unit_delay_s("tx", codes[0]), "launch_unit_tx_ps": 1e12 * launch["launch_unit_s"],
         "launch_d0_ps": 1e12 * launch["launch_offset_s"][1], "launch_d7_ps": 1e12 * launch["launch_offset_s"][8],
+        "launch_precharge_ps": 1e12 * launch["launch_offset_s"][9],
+        "driver_short_run_ps": 1e12 * launch["driver_short_run_s"],
         "cpu_units_s": spent[1] - spent[0], "cpu_fronts_s": spent[2] - spent[1], "cpu_stop_s": spent[3] - spent[2],
         "cpu_launch_s": spent[4] - spent[3], "cpu_characterise_s": spent[4] - spent[0],
     }

@@ -137,7 +137,7 @@ class Link:
         fronts = transmit_fronts(self.lane_units(lanes, "tx", tx_code), launch, skew)
         directions = transitions(frame_slots(words))
         others = transitions(frame_slots(neighbours))
-        at = driver_edges(fronts, directions, parameters.driver_delay_s)
+        at = driver_edges(fronts, directions, parameters.driver_delay_s, parameters.driver_short_run_s)
         at = at + crosstalk_shift(directions, others, parameters.crosstalk_same_s, parameters.crosstalk_opposite_s)
         frames = directions.shape[1]
         at = at + (np.arange(frames) - frames + 1)[:, None] * SLOTS * parameters.ui_s

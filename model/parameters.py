@@ -71,6 +71,7 @@ class Parameters:
     launch_offset_s: list
     phase_offsets_s: list
     driver_delay_s: dict
+    driver_short_run_s: float
     driver_edge_s: float
 
     # channel, from the transmit pad's 50 % crossing to the receive pad
@@ -131,6 +132,7 @@ class Parameters:
             # characterisation run at tt 25 C: driver input to transmit pad (43.9 and 44.9 ps), split
             # apart by the serialiser output's own fall less rise in the launch run; and its 10 to 90 % edge
             driver_delay_s={"rise": 42.7e-12, "fall": 46.1e-12},
+            driver_short_run_s=0.0,
             driver_edge_s=63.3e-12,
             # same run: receive pad 10 to 90 % in 33.2 ps, crossing 19 ps after the transmit pad,
             # 1.008 at its peak and settled within 150 ps
@@ -244,6 +246,7 @@ class Parameters:
             for edge in EDGES:
                 number(f"{name} {edge}", getattr(self, name)[edge], 0.0, 300e-12)
         number("driver_edge_s", self.driver_edge_s, 1e-12, 300e-12)
+        number("driver_short_run_s", self.driver_short_run_s, -50e-12, 50e-12)
         table("channel_step", self.channel_step, ("time_s", "value"))
         times, values = self.channel_step["time_s"], self.channel_step["value"]
         if not isinstance(times, list) or not isinstance(values, list) or len(times) != len(values) or len(times) < 20:

@@ -102,12 +102,22 @@ def transmit_fronts(units_s, launch_offset_s, data_delay_s=0.0):
     return fronts
 
 
-def driver_edges(fronts, directions, driver_delay_s):
-    """Transmit pad time of every slot boundary: its front plus the rise or fall delay.
+def after_one_ui(directions):
+    """Whether each slot boundary's edge ends a run of one UI: the boundary before it switched too,
+    the last boundary of the frame before for the first. The first frame follows a still line."""
+    directions = np.asarray(directions)
+    flat = directions.reshape(directions.shape[0], -1)
+    before = np.concatenate([np.zeros((flat.shape[0], 1), dtype=flat.dtype), flat[:, :-1]], axis=1)
+    return ((flat != 0) & (before != 0)).reshape(directions.shape)
+
+
+def driver_edges(fronts, directions, driver_delay_s, short_run_s=0.0):
+    """Transmit pad time of every slot boundary: its front plus the rise or fall delay, moved by
+    short_run_s where the edge ends a run of one UI.
 
     fronts has one row a lane, directions one row a lane and then a frame axis."""
     delays = np.where(directions > 0, driver_delay_s["rise"], driver_delay_s["fall"])
-    return np.asarray(fronts)[:, None, :] + delays
+    return np.asarray(fronts)[:, None, :] + delays + short_run_s * after_one_ui(directions)
 
 
 def crosstalk_shift(directions, neighbour_directions, same_s, opposite_s):

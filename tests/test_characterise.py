@@ -181,34 +181,50 @@ def test_receive_figures_fail_where_the_flops_clock_far_from_stop():
 # Transmit launch
 # ------------------------------------------------------------------------------
 
-def launch_pad(offsets_ps, rise_ps=40.0, fall_ps=46.0, unit_ps=125.0, start_ps=500.0):
+def launch_pad(line_ps=1.0, slope_ps=-0.3, rise_ps=40.0, fall_ps=46.0, short_ps=-2.0, tail_ps=-3.0,
+               unit_ps=125.0, start_ps=500.0):
+    """The transmit pad for one frame of LAUNCH_WORD: each front at its units, plus its driver delay,
+    plus a line in the slot number, plus short_ps where it ends a one-UI run and tail_ps on the
+    precharge front. The pilot leaves a long rest."""
     slots = [1, *characterise.LAUNCH_WORD, 0]
     time = np.arange(0, 2400 * PS, 0.5 * PS)
-    edges = [PS * (start_ps + slot * unit_ps + offsets_ps[slot] + (rise_ps if level else fall_ps))
-             for slot, level in enumerate(slots)]
+    edges = []
+    for slot, level in enumerate(slots):
+        if slot and level == slots[slot - 1]:
+            continue
+        offset = 0.0
+        if slot:
+            offset = line_ps + slope_ps * slot + (tail_ps if slot == 9 else 0.0)
+            offset += short_ps if slots[slot - 1] != (slots[slot - 2] if slot > 1 else 0) else 0.0
+        edges.append(PS * (start_ps + slot * unit_ps + offset + (rise_ps if level else fall_ps)))
     return time, toggles(time, edges)
 
 
-def test_launch_offsets_and_driver_split_known_answer():
-    offsets = [0.0] + [3.0 - 0.3 * slot for slot in range(1, 10)]
-    time, pad = launch_pad(offsets)
+def expected_launch(line_ps, slope_ps, tail_ps):
+    return [0.0] + [PS * (line_ps + slope_ps * slot + (tail_ps if slot == 9 else 0.0)) for slot in range(1, 10)]
+
+
+def test_launch_offsets_driver_split_and_short_runs_known_answer():
+    time, pad = launch_pad()
     found = characterise.launch_figures(time, pad, 0.35, 125 * PS, {"rise": 43 * PS, "fall": 44 * PS}, 125 * PS)
-    assert found["launch_offset_s"] == pytest.approx([PS * value for value in offsets], abs=0.05 * PS)
+    assert found["launch_offset_s"] == pytest.approx(expected_launch(1.0, -0.3, -3.0), abs=0.05 * PS)
     assert found["driver_delay_s"]["rise"] == pytest.approx(40.5 * PS, abs=0.05 * PS)
     assert found["driver_delay_s"]["fall"] == pytest.approx(46.5 * PS, abs=0.05 * PS)
+    assert found["driver_short_run_s"] == pytest.approx(-2 * PS, abs=0.05 * PS)
+    assert found["launch_unit_s"] == pytest.approx(124.7 * PS, abs=0.05 * PS)
 
 
-def test_launch_with_the_driver_split_the_other_way():
-    offsets = [0.0] + [1.0] * 9
-    time, pad = launch_pad(offsets, rise_ps=46.0, fall_ps=40.0)
+def test_launch_with_every_term_the_other_way():
+    time, pad = launch_pad(line_ps=-2.0, slope_ps=0.4, rise_ps=46.0, fall_ps=40.0, short_ps=3.0, tail_ps=2.0)
     found = characterise.launch_figures(time, pad, 0.35, 125 * PS, {"rise": 43 * PS, "fall": 43 * PS}, 125 * PS)
-    assert found["launch_offset_s"] == pytest.approx([PS * value for value in offsets], abs=0.05 * PS)
+    assert found["launch_offset_s"] == pytest.approx(expected_launch(-2.0, 0.4, 2.0), abs=0.05 * PS)
     assert found["driver_delay_s"]["rise"] - found["driver_delay_s"]["fall"] == pytest.approx(6 * PS, abs=0.05 * PS)
+    assert found["driver_short_run_s"] == pytest.approx(3 * PS, abs=0.05 * PS)
 
 
 def test_launch_fails_on_a_missing_front():
-    time, pad = launch_pad([0.0] * 10)
-    pad[(time > 900 * PS) & (time < 1100 * PS)] = pad[np.searchsorted(time, 900 * PS)]
+    time, pad = launch_pad()
+    pad[(time > 1050 * PS) & (time < 1250 * PS)] = pad[np.searchsorted(time, 1050 * PS)]
     with pytest.raises(BenchError):
         characterise.launch_figures(time, pad, 0.35, 125 * PS, {"rise": 43 * PS, "fall": 44 * PS}, 125 * PS)
     with pytest.raises(BenchError):

@@ -29,6 +29,7 @@ def ideal(**changes):
         crosstalk_same_s=0.0,
         crosstalk_opposite_s=0.0,
         receiver_delay_s={"rise": 15 * PS, "fall": 15 * PS},
+        driver_short_run_s=0.0,
         first_unit_offset_s={"pilot": 0.0, "train": 0.0},
         pilot_unit_ratio=1.0,
         train_unit_ratio=1.0,
@@ -186,6 +187,18 @@ def test_fast_length_is_the_least_smooth_number_above():
     assert stages.fast_length(6302) == 6400
     assert stages.fast_length(1024) == 1024
     assert stages.fast_length(1025) == 1080
+
+
+def test_an_edge_after_a_one_ui_run_moves_by_the_short_run_shift():
+    directions = np.array([[[1, -1, 0, 1, 0, 0, -1, 1, 0, -1], [1, 0, -1, 0, 0, 0, 0, 1, -1, 0]]])
+    short = stages.after_one_ui(directions)
+    assert short[0, 0].tolist() == [False, True, False, False, False, False, False, True, False, False]
+    # the second frame's pilot follows the first frame's precharge edge one UI before it
+    assert short[0, 1].tolist() == [True, False, False, False, False, False, False, False, True, False]
+    fronts = np.zeros((1, 10))
+    at = stages.driver_edges(fronts, directions, {"rise": 40 * PS, "fall": 45 * PS}, -3 * PS)
+    assert at[0, 0, :2] == pytest.approx([40 * PS, 42 * PS])
+    assert at[0, 1, 0] == pytest.approx(37 * PS)
 
 
 def test_receiver_adds_rise_and_fall_delays():
@@ -429,6 +442,7 @@ def test_a_garbled_parameter_file_fails(tmp_path):
     lambda data: data.update(phase_offsets_s=[0.0] * 15),
     lambda data: data.update(phase_offsets_s=[1e-12] * 16),
     lambda data: data.pop("tap_delay_s"),
+    lambda data: data.update(driver_short_run_s="-2e-12"),
     lambda data: data.update(tap_delay_s=[17e-12] * 7),
     lambda data: data.update(tap_delay_s=[17e-12] * 7 + [-1e-12]),
     lambda data: data["first_unit_offset_s"].pop("train"),
