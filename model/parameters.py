@@ -124,15 +124,16 @@ class Parameters:
             # (10.05 and 9.77 ps); the logic's count target takes it out
             ring_residual_s={"tx": 9.9e-12, "rx": 9.9e-12},
             # launch run at tt, code 34: each slot at the transmit pad against the pilot, less its
-            # units and its driver delay
-            launch_offset_s=[0.0, 0.82e-12, 0.58e-12, 0.39e-12, 0.14e-12, -0.06e-12, -0.25e-12, -0.47e-12,
-                             -0.62e-12, -0.87e-12],
+            # units and its driver delay, fitted as a line and the precharge front's own term
+            launch_offset_s=[0.0, 1.52e-12, 1.56e-12, 1.60e-12, 1.64e-12, 1.68e-12, 1.72e-12, 1.76e-12, 1.80e-12,
+                             -0.32e-12],
             # pilot launch of each fine phase code against the middle code, nominal 2.5 ps steps
             phase_offsets_s=[2.5e-12 * (code - PHASE_MID) for code in range(PHASES)],
             # characterisation run at tt 25 C: driver input to transmit pad (43.9 and 44.9 ps), split
             # apart by the serialiser output's own fall less rise in the launch run; and its 10 to 90 % edge
-            driver_delay_s={"rise": 42.7e-12, "fall": 46.1e-12},
-            driver_short_run_s=0.0,
+            driver_delay_s={"rise": 42.6e-12, "fall": 46.2e-12},
+            # launch run at tt: an edge that ends a one-UI run reaches the pad this much earlier
+            driver_short_run_s=-1.33e-12,
             driver_edge_s=63.3e-12,
             # same run: receive pad 10 to 90 % in 33.2 ps, crossing 19 ps after the transmit pad,
             # 1.008 at its peak and settled within 150 ps
@@ -145,14 +146,14 @@ class Parameters:
             # same run: receive pad to node 0 of the deserialiser
             receiver_delay_s={"rise": 10.3e-12, "fall": 11.4e-12},
             # receive chain run at tt, code 34, against a chain unit of 125.05 ps: pilot units of
-            # 124.95 ps, one-UI trains 124.59 ps, and unit 0 behind the receiver 5.4 ps (pilot) and
-            # 7.7 ps (trains) faster than the rest
-            first_unit_offset_s={"pilot": -5.40e-12, "train": -7.72e-12},
-            pilot_unit_ratio=0.99915,
-            train_unit_ratio=0.99630,
+            # 124.95 ps, one-UI trains 124.64 ps, and unit 0 behind the receiver 5.4 ps (pilot) and
+            # 7.8 ps (trains) faster than the rest
+            first_unit_offset_s={"pilot": -5.40e-12, "train": -7.76e-12},
+            pilot_unit_ratio=0.99914,
+            train_unit_ratio=0.99668,
             # same run: STOP in pilot units from node 0, STOP to the flops' clock, each latch node's tap
             stop_units=8.470,
-            stop_to_sample_s=13.08e-12,
+            stop_to_sample_s=13.05e-12,
             tap_delay_s=[7.45e-12, 17.33e-12, 17.30e-12, 17.29e-12, 17.27e-12, 17.27e-12, 17.26e-12, 17.23e-12],
             # budget line of the architecture (freeze aperture and skew over the latch nodes)
             freeze_aperture_s=8e-12,
