@@ -365,9 +365,10 @@ def receive_run(corner, codes, state, pad_edge_s):
 # Transmit launch
 # ------------------------------------------------------------------------------
 # The transmit die sends one frame, its references held at the bias state by
-# sources. The run starts from the die's operating point, so the
-# chain needs no flush before the word-clock edge; where that point fails, the
-# run starts from zeros and the edge waits for the flush.
+# sources. The run starts from the die's operating point, so the chain needs no
+# flush before the word-clock edge; where that point fails, the run starts from
+# zeros and the edge waits for the flush. The next word-clock edge loads the
+# chain while the frame's last fronts are still in it, as in the lane.
 
 # The word's fronts end runs of one and of two UI in both directions, as PRBS data do. One-UI bits
 # alone put every data front 1.7 ps (tt) to 4.4 ps (a slow transmit die) early against the lane.
@@ -407,8 +408,9 @@ def launch_deck(corner, state, edge_s=LAUNCH_EDGE_S):
     precharge front."""
     vdd = corner.vdd
     frame = corner.frame_s
-    clock = [(0.0, 0.0), (edge_s, 0.0), (edge_s + EDGE_S, vdd), (edge_s + frame / 2, vdd),
-             (edge_s + frame / 2 + EDGE_S, 0.0)]
+    clock = [(0.0, 0.0)]
+    for rise in (edge_s, edge_s + frame):
+        clock += [(rise, 0.0), (rise + EDGE_S, vdd), (rise + frame / 2, vdd), (rise + frame / 2 + EDGE_S, 0.0)]
     step = f"{1e12 * LAUNCH_STEP_S:g}p"
     half = f"{vdd / 2:.4f}"
     lines = [deck_head(corner, "transmit launch of a frame", LAUNCH_OPTIONS),
