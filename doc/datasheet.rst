@@ -292,9 +292,11 @@ that narrows the common window below 4 codes is treated as failed. Each phase ha
 =============
 
 The link model (model/) is bit-by-bit Python. It places every edge of every frame from the unit
-delay against code on each die, the driver's and receiver's delays and edges, the channel's step
-response, the crosstalk shift a neighbour edge, the STOP position and the STOP-to-sample offset.
-Each of these is measured by block runs at the same corner in the same bench run
+delay against code on each die, each slot's launch against the pilot, the driver's and receiver's
+delays and edges, the channel's step response and the crosstalk shift a neighbour edge. In the
+receive chain the pilot and the data cross their own units, unit 0 (driven by the receiver) apart
+from the rest, and each bit is taken by its flop through its node's tap on a clock that follows
+STOP. Each of these is measured by block runs at the same corner in the same bench run
 (benches/characterise.py), or by the trim sweep in the trim bench. Lane-to-lane skew comes from a
 mismatch of 1.65 ps a unit (12 mV over the square root of 32 fins) drawn with a fixed seed.
 
@@ -349,8 +351,41 @@ of section 5, block runs on the schematic).
      - 0.77
      - 0.73
      - 0.78
+   * - Receive pilot unit, one-UI train unit (ps) *
+     - 124.95, 124.64
+     - not run
+     - not run
+     - 124.96, 124.57
+     - not run
+   * - Unit 0 against the rest, pilot and train (ps) *
+     - -5.4, -7.8
+     - not run
+     - not run
+     - -4.4, -7.2
+     - not run
+   * - STOP to the flops' clock (ps), tap delay node 0 and 1 to 7 (ps) *
+     - 13.0; 7.5, 17.3
+     - not run
+     - not run
+     - 10.0; 6.1, 15.3
+     - not run
+   * - Launch of D0 and of the precharge front against the pilot (ps) *
+     - +1.5, -0.5
+     - not run
+     - not run
+     - -0.8, -4.4
+     - not run
+   * - Edge after a one-UI run at the transmit pad (ps) *
+     - -1.3
+     - not run
+     - not run
+     - -7.0
+     - not run
 
-Capture is clocked from stopb, so it leads STOP by about a picosecond. The STOP position is counted
+Rows marked * come from the characterisation of the lane bench at commit 428b2a4, at the fitted
+codes (34 and 34 at tt, 44 and 23 at tx_ss_rx_ff), and the STOP position there is 8.47 and 8.44
+units. The train and pilot units are taken as ratios to the characterised unit delay of the receive
+die, so that they follow the code. Capture is clocked from stopb, so it leads STOP by about a picosecond. The STOP position is counted
 in units of the pilot's own travel along nodes 0 to 6, which runs 131.6 to 143.6 ps a unit behind a
 rest against 125.0 to 125.6 ps for a one-UI train. The model's margin is not yet compared with the
 transistors, because the margin bench is not built.
@@ -437,7 +472,11 @@ the rows of the specification.
      - 0.3 UI, 20 %
      - the margin bench is not built (signoff/pending)
 
-Table 9 gives the project's own rows, from the design review of the first lane.
+Table 9 gives the project's own rows, from the design reviews of the first lane and of the
+trained lane. The two sampling rows come from lanes on the logic's codes (34 and 33 at tt, 44 and 22
+at tx_ss_rx_ff), the others from the whole run of this section. At tt the bits sample at -3.7,
+-5.9, -4.4, -2.1, -2.2, -1.2, -1.3 and +5.4 ps (D0 to D7), where the model at the same codes gives a
+mean of -3.2 ps and a tilt of 0.85 ps a bit against the lane's -1.9 ps and 1.15 ps a bit.
 
 .. list-table:: Table 9. Rows of the design review
    :header-rows: 1
@@ -463,10 +502,14 @@ Table 9 gives the project's own rows, from the design review of the first lane.
      - 41.4 ps (tt)
      - at least 0
      - lane, five pairings
-   * - Capture against the window centre (L8)
-     - -14.2 ps (tt); -9.4 (ff), -7.9 (tx_ff_rx_ss), +9.7 (ss), +7.0 (tx_ss_rx_ff)
+   * - Each flop's clock against the centre of its bit's window at its d pin (L8, T4)
+     - -5.9 ps (tt, D1), +9.4 ps (tx_ss_rx_ff, D7)
      - -8 to +8 ps
-     - lane, five pairings; on signoff/pending after three attempts
+     - lane at tt and tx_ss_rx_ff, commit 428b2a4, 128 bits each; on signoff/pending
+   * - Least-squares tilt of the flops' offsets across D0 to D7 (T1)
+     - +1.15 ps a bit (tt), +0.69 (tx_ss_rx_ff)
+     - -0.5 to +0.5 ps a bit
+     - lane at tt and tx_ss_rx_ff, commit 428b2a4, 128 bits each; on signoff/pending
    * - Release after the end of D7 (S5)
      - 34.3 ps (tt)
      - at least 0
@@ -474,7 +517,8 @@ Table 9 gives the project's own rows, from the design review of the first lane.
 
 Table 10 gives the lane at every pairing. The codes are those that the logic found in a clean
 training on the model fitted in the same bench run. Frames are counted from the first settled
-frame, 16 frames of 8 bits.
+frame, 16 frames of 8 bits. The capture offset in this table was read at the latch nodes, as the
+run of this section did.
 
 .. list-table:: Table 10. Transistor lane at every pairing (schematic, 128 PRBS7 bits each)
    :header-rows: 1
@@ -805,7 +849,7 @@ left.
 
 Every row and part not yet met or built stands on signoff/pending with its reason, and CI prints
 that list. The margin bench, the mismatch draws, the wire-doubling study and the logic's flow are
-not built. The sampling offset row of the design review is not met after three attempts, and the
-lane costs more CPU a UI than planned. Three cases found at
+not built. The sampling offset and tilt rows of the design reviews are not met, and the lane costs more CPU a
+UI than planned. Three cases found at
 the crossed corners of section 5 stand open: the trim range against the resistor spread, the supply
 step with fast devices and high resistors, and the sampling offset there.

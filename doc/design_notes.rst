@@ -440,6 +440,20 @@ otherwise.
    * - At ss the victim's pilot latency varied by up to 14 ps from frame to frame.
      - Data-dependent transmit timing, not yet explained.
      - The neighbours' skew is bounded at a quarter UI and printed.
+   * - sample_offset read the latch nodes, where no bit is sampled (design review T4).
+     - The flops sample the taps' outputs on their own clock (clki), which lags cap by 14.6 ps. A tap
+       lags its node by 15.8 ps for a rising node and 19.1 ps for a falling one, but tap 0 hangs on
+       the receiver's output and lags by only 6.9 ps.
+     - sample_offset reads each flop's d pin against its clki, and the lane prints each bit's offset
+       and their least-squares tilt. The lane at tt on codes 34 and 34 (commit 5ce4dc1, 128 bits) read
+       -6.2 to -14.9 ps at the flops against -14.2 ps at the latch nodes. The review's -20.7 to
+       -29.4 ps was not reproduced by this measure.
+   * - The window of D6, on node 1, sat 7.4 ps late in the measure, which put D6 3.7 ps early.
+     - A frozen bit's trailing front was placed at its crossing of the node before plus the frame's
+       mean unit (124.2 ps), but unit 0 carries data in 116.8 ps at tt.
+     - Each unit takes its own median delay for data fronts of each direction in the run. The same
+       tt run then read -6.2 to -11.4 ps at the flops, with a tilt of -0.13 ps a bit and a mean of
+       -9.0 ps.
 
 1.11 Link model and its fit
 ---------------------------
@@ -485,6 +499,57 @@ otherwise.
        start), and a 3 ps step cap under truncation-error control (trtol 1 moved stop_to_sample by
        0.12 ps, trtol 0.25 to 0.5 held it within 0.06 ps but trtol 0.35 stopped in the start-up at
        tt, so the setting is not robust).
+   * - The receive code was trained on a model whose receive timing was not the lane's (design
+       review T1).
+     - Every receive unit was the five-unit chain's lone-front delay, and unit 0 behind the
+       receiver, the pilot's and data's own speeds in the real chain, the taps and the launch of data
+       against the pilot were missing. At tt, code 34, the lane's pilot runs 124.85 ps a unit from
+       node 1 to 7 and 119.5 ps through unit 0, and one-UI data 124.69 and 116.8 ps, against the
+       chain's 125.05 ps.
+     - The STOP run became a receive run: the receive die from its pad, one frame of one-UI bits,
+       timing the pilot and train units, unit 0 for each, STOP, the flops' clock and every tap. A
+       launch run times a frame of the transmit die at its pad. The model takes the pilot's and the
+       train's units as ratios to the characterised unit, unit 0 as an offset for each, and samples
+       each bit at its flop. At tt (lane at 34 and 33, commit 428b2a4, 128 bits) the model put the
+       mean offset at -3.2 ps against the lane's -1.9 ps and the tilt at 0.85 against 1.15 ps a bit.
+       At tx_ss_rx_ff (44 and 22) it gave -0.6 against +1.8 ps and 0.46 against 0.69 ps a bit.
+   * - The first receive runs ran every unit 8 ps slow (133 ps at tt).
+     - Started from zeros and released 0.4 ns later, as the STOP run was, the references were still
+       5.8 mV off the bias state through the frame.
+     - The run starts from the die's operating point in reset. Where that point fails, it starts
+       from zeros with the references and reset held for 1.2 ns.
+   * - From the operating point the pilot reached STOP 0.017 units (2.2 ps) later than in the lane,
+       and ran 1.5 ps faster through unit 0.
+     - STOP's input stage leaves its node tp floating while the tap is high, and the operating point
+       put it near 0 V where every frame of the lane leaves it charged. The lane releases its chain
+       84 ps before each pilot reaches node 0, and unit 0 runs faster after a longer rest.
+     - tp starts at the supply, and the pilot leaves 100 ps after reset falls, which releases the
+       chain 84 ps ahead of it at tt. A second frame matched as well but cost 2.7 times the CPU.
+   * - A launch run of one-UI bits put every data front 1.7 ps (tt) to 4.4 ps (tx_ss_rx_ff) early
+       against the lane's PRBS7 fronts at node 0.
+     - An edge that ends a one-UI run reaches the transmit pad early, by 1.3 ps at tt and 7.0 ps on
+       a slow transmit die, and with one-UI bits alone every data front carries that shift.
+     - The launch word holds runs of one and two UI, and the fit takes the shift as its own term,
+       which the model applies to every edge that ends a one-UI run. The line through the data
+       fronts gives each slot's offset, and the difference of fall and rise moves the driver's
+       delays apart about their mean.
+   * - D7's window at tap 0 is narrower in the lane than in the model (49.7 against 59.6 ps on the
+       late side at tt), which puts D7 5.4 ps late at tt and 9.4 ps late at tx_ss_rx_ff.
+     - The precharge front reaches node 0 3.1 ps earlier on average than the model places it at tt,
+       with 8.2 ps of spread over the pattern against 2.6 ps in the model. A next load during the
+       frame's tail in the launch run moved it by only 0.2 ps.
+     - Open. The least-squares tilt takes D7 with the other bits, so this front alone moves the
+       lane's tilt about 0.4 ps a bit above the model's at tt.
+   * - sample_tilt missed at tt (+1.15 ps a bit, codes 34 and 33) and at tx_ss_rx_ff (+0.69 ps a bit,
+       codes 44 and 22), lane at commit 428b2a4, 128 bits each, 0 errors.
+     - The receive sweep takes the centre of the codes that pass, which follows the common offset
+       rather than the tilt, and one receive code moves the tilt by 1.2 to 1.3 ps a bit, more than
+       the row's width. At tt the model gives -0.38 ps a bit at code 34 and 0.85 at code 33.
+     - Attempt 1: the model fitted to the lane's receive timing (this build), so that the tilt the
+       model shows at each code is the lane's within about 0.3 ps a bit. The code that levels the
+       bits must then be chosen for the tilt and the common offset taken out by the fine phase. At
+       tt on codes 34 and 34 the lane's tilt is -0.13 ps a bit with a mean offset of -9.0 ps, which
+       the phase must take out.
 
 1.12 Ring trim and supply
 -------------------------

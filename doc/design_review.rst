@@ -234,3 +234,42 @@ run that covers each.
      - moderate
      - frz's devices were reordered away from selb, which brought its dip from 29 % to 7 to 8 %. The transmit chain's release bump was charge sharing through the next unit's mux. The serialiser's output stages stay boosted on a keep window past release, which brought it from 18.6 and 28.5 % to 10.1 and 12.1 % (ss and ff).
      - Serialiser and deserialiser modes of link.py print bump_pct; the lane prints frz_dip_pct.
+
+5. Review of the trained lane
+=============================
+
+The lane that trains itself was reviewed as built, with the internal nodes of both dies saved at tt
+and tx_ss_rx_ff. Table 4 lists the findings on the receive timing and how each is covered in this
+build.
+
+.. list-table:: Table 4. Findings on the trained lane
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The receive code is trained on a model whose receive timing is not the lane's. At tt, codes
+       34 and 34, the model's receive unit is 125.05 ps, but in the lane the pilot runs 124.0 ps a
+       unit, unit 0 (driven by the receiver) 119.5 ps, and the pilot leads its data by 8.1 ps at
+       launch where the model's launch offset is zero. The bits tilt by -1.16 ps each and D7
+       samples 14.2 ps early.
+     - serious
+     - The characterisation times the receive die from its pad as the lane drives it (pilot and
+       train units, unit 0 for each, STOP, the flops' clock and every tap) and the transmit die's
+       launch of a frame (each slot against the pilot, the driver's fall against its rise, and the
+       shift of an edge after a one-UI run). The model takes each of them.
+     - Own row sample_tilt (lane, every pairing), and the model's offsets printed beside the lane's.
+   * - T4
+     - The sampling-offset row reads the latch nodes, not the flops. At tt, against the flop's own
+       clock, every bit samples 20.7 to 29.4 ps early at the flop inputs, against -14.2 ps at the
+       latch nodes. The 1-fin taps lag their nodes by 15.8 ps (even) and 19.1 ps (odd), and the
+       flop clock lags cap by 14.6 ps.
+     - serious
+     - sample_offset reads each flop's d pin against its own clock (clki). The trailing front of a
+       frozen bit takes its unit's own delay, so node 1's window no longer takes unit 0 at the
+       chain's mean.
+     - Own row sample_offset (lane, every pairing).
