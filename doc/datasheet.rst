@@ -476,7 +476,9 @@ Table 9 gives the project's own rows, from the design reviews of the first lane 
 trained lane. The two sampling rows come from lanes on the logic's codes (34 and 33 at tt, 44 and 22
 at tx_ss_rx_ff), the others from the whole run of this section. At tt the bits sample at -3.7,
 -5.9, -4.4, -2.1, -2.2, -1.2, -1.3 and +5.4 ps (D0 to D7), where the model at the same codes gives a
-mean of -3.2 ps and a tilt of 0.85 ps a bit against the lane's -1.9 ps and 1.15 ps a bit.
+mean of -3.2 ps and a tilt of 0.85 ps a bit against the lane's -1.9 ps and 1.15 ps a bit. On the
+next receive code (34 at tt, 23 at tx_ss_rx_ff, lane bench run by hand at the same commit) the tilt is
+-0.13 and -0.47 ps a bit and the mean offset -9.0 and -4.7 ps, for the fine phase to take out.
 
 .. list-table:: Table 9. Rows of the design review
    :header-rows: 1

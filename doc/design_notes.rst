@@ -499,6 +499,17 @@ otherwise.
        start), and a 3 ps step cap under truncation-error control (trtol 1 moved stop_to_sample by
        0.12 ps, trtol 0.25 to 0.5 held it within 0.06 ps but trtol 0.35 stopped in the start-up at
        tt, so the setting is not robust).
+   * - The receive and launch runs added to the characterisation must not add CPU to every lane and
+       training run.
+     - The receive run replaced the STOP run (55.5 CPU s at tt at commit 5ce4dc1), and the launch
+       run is new.
+     - The receive run starts from the operating point and ends at the flops' clock, at the lane's
+       step (29 to 41 CPU s), and the launch run drives a lumped load in place of the line (18 to 26
+       CPU s; the line cost half as much again and moved no front by more than 0.3 ps). The whole
+       characterisation took 83 to 92 CPU s against 90 before (lane bench at tt and tx_ss_rx_ff,
+       commit 428b2a4, every core busy). Tried and dropped: a launch run at a 3 ps step (11 to 15
+       CPU s) moved the slope of the slots' line by 0.065 ps a slot at tt and 0.08 at tx_ss_rx_ff and
+       the precharge front by 0.5 to 0.8 ps, and a receive run of two frames cost 2.7 times as much.
    * - The receive code was trained on a model whose receive timing was not the lane's (design
        review T1).
      - Every receive unit was the five-unit chain's lone-front delay, and unit 0 behind the
@@ -545,11 +556,14 @@ otherwise.
      - The receive sweep takes the centre of the codes that pass, which follows the common offset
        rather than the tilt, and one receive code moves the tilt by 1.2 to 1.3 ps a bit, more than
        the row's width. At tt the model gives -0.38 ps a bit at code 34 and 0.85 at code 33.
-     - Attempt 1: the model fitted to the lane's receive timing (this build), so that the tilt the
-       model shows at each code is the lane's within about 0.3 ps a bit. The code that levels the
-       bits must then be chosen for the tilt and the common offset taken out by the fine phase. At
-       tt on codes 34 and 34 the lane's tilt is -0.13 ps a bit with a mean offset of -9.0 ps, which
-       the phase must take out.
+     - Attempt 1: the model fitted to the lane's receive timing (this build). The lane bench was
+       then run by hand at commit 428b2a4 on the neighbouring receive code (128 bits each, 0 errors):
+       tt on 34 and 34 gave a tilt of -0.13 ps a bit and a mean offset of -9.0 ps (worst -11.4 ps,
+       D6), and tx_ss_rx_ff on 44 and 23 gave -0.47 ps a bit and -4.7 ps (worst -10.7 ps, D6). The
+       model gave -0.37 and -0.82 ps a bit there, so it reads the lane's tilt 0.23 to 0.35 ps a bit
+       low at all four points, most of it from D7. The row is met where the code is chosen for the
+       tilt, and the fine phase must then take out the mean offset (about +9 ps at tt and +5 ps at
+       tx_ss_rx_ff, later sampling), which also brings sample_offset inside 8 ps at both.
 
 1.12 Ring trim and supply
 -------------------------
