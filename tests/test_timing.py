@@ -25,9 +25,10 @@ def ramp(time, edges, start_high=False, edge=10e-12):
     return signal
 
 
-def chain(words, late_ps=0.0, first=200e-12):
+def chain(words, late_ps=0.0, first=200e-12, faster_ps=0.0):
     """Nodes 0 to 8 of a free-running chain carrying the frames, and a capture 8.5 units after each
-    pilot left node 0, plus late_ps. Node polarity does not matter to the figures."""
+    pilot left node 0, plus late_ps. Unit 0 runs faster_ps faster than the rest. Node polarity does
+    not matter to the figures."""
     frame = 12 * UNIT
     time = np.arange(0, first + len(words) * frame + 12 * UNIT, STEP)
     nodes, stops, captures = [], [], []
@@ -35,7 +36,7 @@ def chain(words, late_ps=0.0, first=200e-12):
         edges = []
         for index, word in enumerate(words):
             slots = [0, 1, *word]
-            start = first + index * frame + node * UNIT
+            start = first + index * frame + node * UNIT - (faster_ps * 1e-12 if node else 0.0)
             edges += [start + (slot - 1) * UNIT for slot in range(1, 10) if slots[slot] != slots[slot - 1]]
             edges += [start + 9 * UNIT] if word[7] else []
         nodes.append(ramp(time, edges))
@@ -61,6 +62,13 @@ def test_sample_offset_known(late_ps):
     offsets = timing.sample_offsets(early, late)
     assert np.allclose(offsets, late_ps * 1e-12, atol=0.3e-12)
     assert np.nanmin(early) == pytest.approx((0.5 * UNIT + late_ps * 1e-12), abs=0.3e-12)
+
+
+def test_a_faster_unit_zero_moves_the_bits_on_nodes_1_to_7_alike():
+    time, nodes, capture, stops = chain(WORDS, faster_ps=8.0)
+    early, late = timing.sample_windows(time, nodes, capture, HALF, stops, WORDS, UNIT)
+    # fronts reach nodes 1 to 7 8 ps sooner against a capture that keeps its place
+    assert timing.sample_offsets(early, late) == pytest.approx([8e-12] * 7 + [0.0], abs=0.3e-12)
 
 
 def test_sample_windows_skip_missing_fronts():
