@@ -331,7 +331,7 @@ def receive_figures(time, vectors, first, ui, level):
     clock = float(np.mean(clocks))
     if abs(clock - stop) > pilot_unit:
         raise BenchError("the flops clock more than a unit from STOP")
-    taps = []
+    found = []
     for node in range(8):
         times, directions = edges[f"node{node}"]
         inside = (times > pilot[node] - 0.5 * ui) & (times < min(clock, stop))
@@ -339,9 +339,14 @@ def receive_figures(time, vectors, first, ui, level):
         for at, direction in zip(times[inside], directions[inside]):
             delays[int(direction)].append(
                 timing.follower(edges[f"tap{node}"], at, NEAR_UNIT * pilot_unit, f"tap {node} crossing")[0] - at)
-        if not delays[1] or not delays[-1]:
-            raise BenchError(f"node {node} carried fronts of one direction only before STOP")
-        taps.append((float(np.mean(delays[1])) + float(np.mean(delays[-1]))) / 2)
+        found.append(delays)
+    # Taps 1 to 7 are alike. One whose node saw a single direction before STOP (node 7 where STOP
+    # fires a unit early) takes the other direction from the rest of them.
+    pooled = {direction: [delay for delays in found[1:] for delay in delays[direction]] for direction in (1, -1)}
+    if not found[0][1] or not found[0][-1] or not pooled[1] or not pooled[-1]:
+        raise BenchError("the latch nodes carried fronts of one direction only before STOP")
+    taps = [(float(np.mean(delays[1] or pooled[1])) + float(np.mean(delays[-1] or pooled[-1]))) / 2
+            for delays in found]
     releases = edges["sel"][0][(edges["sel"][1] < 0) & (edges["sel"][0] < pilot[0])]
     if not len(releases):
         raise BenchError("the chain was never released before the pilot")

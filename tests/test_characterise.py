@@ -163,6 +163,14 @@ def test_receive_figures_with_pilot_and_train_swapped():
     assert found["stop_to_sample_s"] == pytest.approx(-2 * PS, abs=0.05 * PS)
 
 
+def test_receive_figures_where_stop_fires_a_unit_early():
+    time, vectors, first = receive_chain(stop_units=7.3)
+    found = characterise.receive_figures(time, vectors, first, 125 * PS, 0.35)
+    assert found["stop_units"] == pytest.approx(7.3, abs=0.001)
+    assert found["tap_delay_s"][7] == pytest.approx(18 * PS, abs=0.05 * PS)
+    assert found["train_unit_s"] == pytest.approx(123 * PS, abs=0.05 * PS)
+
+
 @pytest.mark.parametrize("missing", ["node4", "tap3", "clki5", "stop", "sel"])
 def test_receive_figures_fail_on_a_still_node(missing):
     time, vectors, first = receive_chain()
