@@ -560,7 +560,7 @@ def characterise(corner):
         "launch_d0_ps": 1e12 * launch["launch_offset_s"][1], "launch_d7_ps": 1e12 * launch["launch_offset_s"][8],
         "launch_precharge_ps": 1e12 * launch["launch_offset_s"][9],
         "driver_short_run_ps": 1e12 * launch["driver_short_run_s"],
-        "cpu_units_s": spent[1] - spent[0], "cpu_fronts_s": spent[2] - spent[1], "cpu_stop_s": spent[3] - spent[2],
+        "cpu_units_s": spent[1] - spent[0], "cpu_fronts_s": spent[2] - spent[1], "cpu_receive_s": spent[3] - spent[2],
         "cpu_launch_s": spent[4] - spent[3], "cpu_characterise_s": spent[4] - spent[0],
     }
     for die, runs_of_die in zip(("tx", "rx"), points):
