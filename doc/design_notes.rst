@@ -510,6 +510,16 @@ otherwise.
        commit 428b2a4, every core busy). Tried and dropped: a launch run at a 3 ps step (11 to 15
        CPU s) moved the slope of the slots' line by 0.065 ps a slot at tt and 0.08 at tx_ss_rx_ff and
        the precharge front by 0.5 to 0.8 ps, and a receive run of two frames cost 2.7 times as much.
+   * - The training bench stopped in the launch run ("unknown subckt" of ser_en_gate).
+     - The bench's cells were those the characterisation needed before, without the serialiser's.
+     - The training bench netlists the serialiser's leaf cells as the lane bench does.
+   * - With STOP planted one unit early (fault stop-tap-early), the receive run stopped, because
+       node 7 saw only the pilot before STOP.
+     - Each tap's delay was the mean of both directions at its own node.
+     - A tap of nodes 1 to 7 whose node saw one direction takes the other from the rest of them,
+       which are alike, and every front timed crosses its node before an early STOP. The planted
+       fault now reaches the model as a STOP 7.38 units from node 0, and the training bench fails
+       6 of its 10 cases at tt (commit 6fddbc6).
    * - The receive code was trained on a model whose receive timing was not the lane's (design
        review T1).
      - Every receive unit was the five-unit chain's lone-front delay, and unit 0 behind the
