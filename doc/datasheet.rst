@@ -353,41 +353,49 @@ of section 5, block runs on the schematic).
      - 0.78
    * - Receive pilot unit, one-UI train unit (ps) *
      - 124.95, 124.64
-     - not run
-     - not run
+     - 125.58, 125.09
+     - 124.96, 124.67
      - 124.96, 124.57
-     - not run
+     - 125.55, 125.15
    * - Unit 0 against the rest, pilot and train (ps) *
      - -5.4, -7.8
-     - not run
-     - not run
+     - -5.1, -6.5
+     - -4.1, -7.4
      - -4.4, -7.2
-     - not run
-   * - STOP to the flops' clock (ps), tap delay node 0 and 1 to 7 (ps) *
-     - 13.0; 7.5, 17.3
-     - not run
-     - not run
-     - 10.0; 6.1, 15.3
-     - not run
+     - -4.3, -6.4
+   * - STOP to the flops' clock (ps) *
+     - 13.0
+     - 18.1
+     - 10.1
+     - 10.0
+     - 18.2
+   * - Tap delay, node 0 and nodes 1 to 7 (ps) *
+     - 7.5, 17.3
+     - 10.8, 19.4
+     - 6.0, 15.3
+     - 6.1, 15.3
+     - 10.6, 19.4
    * - Launch of D0 and of the precharge front against the pilot (ps) *
      - +1.5, -0.5
-     - not run
-     - not run
      - -0.8, -4.4
-     - not run
+     - +3.8, +1.9
+     - -0.8, -4.4
+     - +3.8, +1.9
    * - Edge after a one-UI run at the transmit pad (ps) *
      - -1.3
-     - not run
-     - not run
      - -7.0
-     - not run
+     - -1.5
+     - -7.0
+     - -1.5
 
-Rows marked * come from the characterisation of the lane bench at commit 428b2a4, at the fitted
-codes (34 and 34 at tt, 44 and 23 at tx_ss_rx_ff), and the STOP position there is 8.47 and 8.44
-units. The train and pilot units are taken as ratios to the characterised unit delay of the receive
-die, so that they follow the code. Capture is clocked from stopb, so it leads STOP by about a picosecond. The STOP position is counted
-in units of the pilot's own travel along nodes 0 to 6, which runs 131.6 to 143.6 ps a unit behind a
-rest against 125.0 to 125.6 ps for a one-UI train. The model's margin is not yet compared with the
+Rows marked * come from the characterisation of the training bench at commit 6fddbc6, and of the
+lane bench at commit 428b2a4 for tx_ss_rx_ff, at each pairing's fitted codes. The train and pilot
+units are taken as ratios to the characterised unit delay of the receive die, so that they follow the
+code. Capture is clocked from stopb, so it leads STOP by about a picosecond, and the flops' own clock
+follows 10 to 18 ps after STOP. The STOP position rows from the CI run count the pilot's travel along
+nodes 0 to 6 in a run from a cold start, whose units ran 131.6 to 143.6 ps. It is now counted in the
+pilot's own units from node 1, on top of its unit 0, in a run from the die's operating point, and
+reads 8.44 to 8.50 units. The model's margin is not yet compared with the
 transistors, because the margin bench is not built.
 
 5. Results
