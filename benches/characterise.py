@@ -382,9 +382,12 @@ LAUNCH_EDGE_S, FLUSHED_EDGE_S = 50e-12, 1.2e-9
 # The lane's step and tolerance, as in the receive run. Against 1.5 ps and reltol 1e-4 the fronts
 # came later by 0.05 ps a slot, for 0.6 of the CPU.
 LAUNCH_STEP_S, LAUNCH_OPTIONS = 2.25e-12, {"reltol": "1e-3"}
-# The line and the far pad stand as one capacitor. Against the whole line at tt the fronts moved
-# against the pilot by at most 0.3 ps, for two thirds of the CPU.
-LAUNCH_LOAD = "{510f*cap_tx}"
+# The pad drives the line into the far pad with both neighbours at rest. The line and the far pad as
+# one capacitor moved no front by more than 0.3 ps at tt for two thirds of the CPU, but on a slow
+# transmit die it turned the driver's fall less rise from -6.7 to +2.1 ps and the shift after a
+# one-UI run from -11.4 to -7.0 ps (ss).
+LAUNCH_LOAD = ["Xch a_tx v_tx b_tx a_rx v_rx b_rx interposer", "Cv_rx v_rx 0 {150f*cap_rx}", "Ra_tx a_tx 0 50",
+               "Rb_tx b_tx 0 50", "Ca_rx a_rx 0 {150f*cap_rx}", "Cb_rx b_rx 0 {150f*cap_rx}"]
 PHASE_PINS = 4
 
 
@@ -422,7 +425,7 @@ def launch_deck(corner, state, edge_s=LAUNCH_EDGE_S):
              *(f"Vref_{name} {name} 0 {state[name]:.6g}" for name in ("vrefn_tx", "vrefp_tx")),
              f"Vwclk wclk_src 0 {pwl(clock)}", f"Rwclk wclk_src wclk {SOURCE_OHM}",
              *(f"Vd{bit} d{bit} 0 {vdd * LAUNCH_WORD[bit]:.4f}" for bit in range(8)),
-             transmit_instance(corner), f"Cline v_tx 0 {LAUNCH_LOAD}", STOP_RAMP,
+             transmit_instance(corner), *LAUNCH_LOAD, STOP_RAMP,
              f".tran {step} {edge_s + 2 * frame:.4e} 0 {step}" + (" uic" if edge_s > LAUNCH_EDGE_S else ""),
              ".control", stop_line(edge_s, [f"v(v_tx) gt {0.8 * vdd:.4f}"]), "run",
              f"meas tran pilot_at when v(v_tx)={half} rise=1 from={edge_s:.4e}",
