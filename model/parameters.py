@@ -125,15 +125,15 @@ class Parameters:
             ring_residual_s={"tx": 9.9e-12, "rx": 9.9e-12},
             # launch run at tt, code 34: each slot at the transmit pad against the pilot, less its
             # units and its driver delay, fitted as a line and the precharge front's own term
-            launch_offset_s=[0.0, 1.52e-12, 1.56e-12, 1.60e-12, 1.64e-12, 1.68e-12, 1.72e-12, 1.76e-12, 1.80e-12,
-                             -0.32e-12],
+            launch_offset_s=[0.0, 1.56e-12, 1.59e-12, 1.62e-12, 1.64e-12, 1.67e-12, 1.69e-12, 1.72e-12, 1.74e-12,
+                             -0.41e-12],
             # pilot launch of each fine phase code against the middle code, nominal 2.5 ps steps
             phase_offsets_s=[2.5e-12 * (code - PHASE_MID) for code in range(PHASES)],
             # characterisation run at tt 25 C: driver input to transmit pad (43.9 and 44.9 ps), split
             # apart by the serialiser output's own fall less rise in the launch run; and its 10 to 90 % edge
-            driver_delay_s={"rise": 42.6e-12, "fall": 46.2e-12},
+            driver_delay_s={"rise": 43.0e-12, "fall": 45.8e-12},
             # launch run at tt: an edge that ends a one-UI run reaches the pad this much earlier
-            driver_short_run_s=-1.33e-12,
+            driver_short_run_s=-1.08e-12,
             driver_edge_s=63.3e-12,
             # same run: receive pad 10 to 90 % in 33.2 ps, crossing 19 ps after the transmit pad,
             # 1.008 at its peak and settled within 150 ps
