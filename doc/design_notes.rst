@@ -504,12 +504,21 @@ otherwise.
      - The receive run replaced the STOP run (55.5 CPU s at tt at commit 5ce4dc1), and the launch
        run is new.
      - The receive run starts from the operating point and ends at the flops' clock, at the lane's
-       step (29 to 41 CPU s), and the launch run drives a lumped load in place of the line (18 to 26
-       CPU s; the line cost half as much again and moved no front by more than 0.3 ps). The whole
-       characterisation took 83 to 92 CPU s against 90 before (lane bench at tt and tx_ss_rx_ff,
-       commit 428b2a4, every core busy). Tried and dropped: a launch run at a 3 ps step (11 to 15
-       CPU s) moved the slope of the slots' line by 0.065 ps a slot at tt and 0.08 at tx_ss_rx_ff and
-       the precharge front by 0.5 to 0.8 ps, and a receive run of two frames cost 2.7 times as much.
+       step (29 to 42 CPU s), and the launch run drives the line (19 to 25 CPU s). The whole
+       characterisation took 86 to 102 CPU s against 90 before (lane and training benches, commit
+       556809f, every core busy). Tried and dropped: a launch run at a 3 ps step (11 to 15 CPU s)
+       moved the slope of the slots' line by 0.065 ps a slot at tt and 0.08 at tx_ss_rx_ff and the
+       precharge front by 0.5 to 0.8 ps, a receive run of two frames cost 2.7 times as much, and a
+       launch run into a lumped load (see the next row).
+   * - With the line and the far pad as one capacitor, the model missed the lane's tilt at ss by 0.59
+       ps a bit and its mean offset by 4.2 ps (codes 44 and 44, lane at commit 508c8ff, 128 bits).
+     - A lumped load moved no front by more than 0.3 ps against the line at tt, but the weak driver of
+       a slow transmit die sees the line's impedance first. At ss it turned the driver's fall less
+       rise from -6.7 to +2.1 ps and the shift after a one-UI run from -11.4 to -7.0 ps.
+     - The launch run drives the line with its neighbours at rest, for about 50 % more CPU in that
+       run. At ss on codes 44 and 44 the model then gave a tilt of 0.03 ps a bit and a mean of
+       +7.3 ps against the lane's 0.08 and +8.1, and at tx_ss_rx_ff on 44 and 22 gave 0.70 and +1.4
+       against 0.69 and +1.8.
    * - The training bench stopped in the launch run ("unknown subckt" of ser_en_gate).
      - The bench's cells were those the characterisation needed before, without the serialiser's.
      - The training bench netlists the serialiser's leaf cells as the lane bench does.
