@@ -540,9 +540,10 @@ otherwise.
        timing the pilot and train units, unit 0 for each, STOP, the flops' clock and every tap. A
        launch run times a frame of the transmit die at its pad. The model takes the pilot's and the
        train's units as ratios to the characterised unit, unit 0 as an offset for each, and samples
-       each bit at its flop. At tt (lane at 34 and 33, commit 428b2a4, 128 bits) the model put the
-       mean offset at -3.2 ps against the lane's -1.9 ps and the tilt at 0.85 against 1.15 ps a bit.
-       At tx_ss_rx_ff (44 and 22) it gave -0.6 against +1.8 ps and 0.46 against 0.69 ps a bit.
+       each bit at its flop. At tt (lane at 34 and 33, commit 428b2a4, 128 bits) the model of commit
+       556809f puts the mean offset at -2.8 ps against the lane's -1.9 ps and the tilt at 0.90
+       against 1.15 ps a bit. At tx_ss_rx_ff (44 and 22) it gives +1.4 against +1.8 ps and 0.70
+       against 0.69 ps a bit.
    * - The first receive runs ran every unit 8 ps slow (133 ps at tt).
      - Started from zeros and released 0.4 ns later, as the STOP run was, the references were still
        5.8 mV off the bias state through the frame.
@@ -579,10 +580,11 @@ otherwise.
        then run by hand at commit 428b2a4 on the neighbouring receive code (128 bits each, 0 errors):
        tt on 34 and 34 gave a tilt of -0.13 ps a bit and a mean offset of -9.0 ps (worst -11.4 ps,
        D6), and tx_ss_rx_ff on 44 and 23 gave -0.47 ps a bit and -4.7 ps (worst -10.7 ps, D6). The
-       model gave -0.37 and -0.82 ps a bit there, so it reads the lane's tilt 0.23 to 0.35 ps a bit
-       low at all four points, most of it from D7. The row is met where the code is chosen for the
-       tilt, and the fine phase must then take out the mean offset (about +9 ps at tt and +5 ps at
-       tx_ss_rx_ff, later sampling), which also brings sample_offset inside 8 ps at both.
+       model of commit 556809f gives -0.33 and -0.58 ps a bit there, so over these four points it
+       reads the lane's tilt 0.25 ps a bit low at most, mostly through D7. The row is met where the
+       code is chosen for the tilt, and the fine phase must then take out the mean offset (about
+       +9 ps at tt and +5 ps at tx_ss_rx_ff, later sampling), which also brings sample_offset inside
+       8 ps at both.
 
 1.12 Ring trim and supply
 -------------------------
