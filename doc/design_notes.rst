@@ -511,7 +511,7 @@ otherwise.
        precharge front by 0.5 to 0.8 ps, a receive run of two frames cost 2.7 times as much, and a
        launch run into a lumped load (see the next row).
    * - With the line and the far pad as one capacitor, the model missed the lane's tilt at ss by 0.59
-       ps a bit and its mean offset by 4.2 ps (codes 44 and 44, lane at commit 508c8ff, 128 bits).
+       ps a bit and its mean offset by 4.2 ps (codes 44 and 44, lane at commit 3c6016e, 128 bits).
      - A lumped load moved no front by more than 0.3 ps against the line at tt, but the weak driver of
        a slow transmit die sees the line's impedance first. At ss it turned the driver's fall less
        rise from -6.7 to +2.1 ps and the shift after a one-UI run from -11.4 to -7.0 ps.
