@@ -376,20 +376,20 @@ of section 5, block runs on the schematic).
      - 6.1, 15.3
      - 10.6, 19.4
    * - Launch of D0 and of the precharge front against the pilot (ps) *
-     - +1.5, -0.5
-     - -0.8, -4.4
-     - +3.8, +1.9
-     - -0.8, -4.4
+     - +1.6, -0.4
+     - +2.7, -2.8
+     - +3.8, +1.8
+     - +0.4, -3.4
      - +3.8, +1.9
    * - Edge after a one-UI run at the transmit pad (ps) *
-     - -1.3
-     - -7.0
-     - -1.5
-     - -7.0
-     - -1.5
+     - -1.1
+     - -11.4
+     - -1.7
+     - -6.5
+     - -1.4
 
-Rows marked * come from the characterisation of the training bench at commit 6fddbc6, and of the
-lane bench at commit 428b2a4 for tx_ss_rx_ff, at each pairing's fitted codes. The train and pilot
+Rows marked * come from the characterisation of the training bench at commit 556809f, at each
+pairing's fitted codes. The train and pilot
 units are taken as ratios to the characterised unit delay of the receive die, so that they follow the
 code. Capture is clocked from stopb, so it leads STOP by about a picosecond, and the flops' own clock
 follows 10 to 18 ps after STOP. The STOP position rows from the CI run count the pilot's travel along
@@ -481,12 +481,11 @@ the rows of the specification.
      - the margin bench is not built (signoff/pending)
 
 Table 9 gives the project's own rows, from the design reviews of the first lane and of the
-trained lane. The two sampling rows come from lanes on the logic's codes (34 and 33 at tt, 44 and 22
-at tx_ss_rx_ff), the others from the whole run of this section. At tt the bits sample at -3.7,
--5.9, -4.4, -2.1, -2.2, -1.2, -1.3 and +5.4 ps (D0 to D7), where the model at the same codes gives a
-mean of -3.2 ps and a tilt of 0.85 ps a bit against the lane's -1.9 ps and 1.15 ps a bit. On the
-next receive code (34 at tt, 23 at tx_ss_rx_ff, lane bench run by hand at the same commit) the tilt is
--0.13 and -0.47 ps a bit and the mean offset -9.0 and -4.7 ps, for the fine phase to take out.
+trained lane. The two sampling rows come from lanes on the logic's codes, the others from the whole
+run of this section. Table 9a gives those lanes (schematic, 128 PRBS7 bits each, no errors) beside
+the model of commit 556809f at the same codes. The lanes at tt and tx_ss_rx_ff ran at commit 428b2a4
+and the one at tx_ff_rx_ss at 3c6016e, and the characterisation of 556809f trains the same codes
+there. The lanes at ss and ff ran at 556809f. The lane bench itself did not change between them.
 
 .. list-table:: Table 9. Rows of the design review
    :header-rows: 1
@@ -513,17 +512,75 @@ next receive code (34 at tt, 23 at tx_ss_rx_ff, lane bench run by hand at the sa
      - at least 0
      - lane, five pairings
    * - Each flop's clock against the centre of its bit's window at its d pin (L8, T4)
-     - -5.9 ps (tt, D1), +9.4 ps (tx_ss_rx_ff, D7)
+     - -12.5 ps (ff, D1), +9.4 (tx_ss_rx_ff, D7); met at tt, ss and tx_ff_rx_ss
      - -8 to +8 ps
-     - lane at tt and tx_ss_rx_ff, commit 428b2a4, 128 bits each; on signoff/pending
+     - lane, five pairings, 128 bits each; on signoff/pending
    * - Least-squares tilt of the flops' offsets across D0 to D7 (T1)
-     - +1.15 ps a bit (tt), +0.69 (tx_ss_rx_ff)
+     - +1.15 ps a bit (tt), -0.95 (ss), +0.85 (ff), +0.69 (tx_ss_rx_ff); met at tx_ff_rx_ss
      - -0.5 to +0.5 ps a bit
-     - lane at tt and tx_ss_rx_ff, commit 428b2a4, 128 bits each; on signoff/pending
+     - lane, five pairings, 128 bits each; on signoff/pending
    * - Release after the end of D7 (S5)
      - 34.3 ps (tt)
      - at least 0
      - lane, five pairings
+
+.. list-table:: Table 9a. Sampling at the flops, lane against model
+   :header-rows: 1
+
+   * - Pairing
+     - Codes TX, RX
+     - Offsets D0 to D7 (ps)
+     - Tilt (ps a bit)
+     - Mean (ps)
+     - Model tilt, mean
+   * - tt
+     - 34, 33
+     - -3.7, -5.9, -4.4, -2.1, -2.2, -1.2, -1.3, +5.4
+     - +1.15
+     - -1.9
+     - +0.90, -2.8
+   * - ss
+     - 44, 45
+     - +5.9, +3.8, +5.5, +2.6, +0.3, +0.4, -5.1, +3.4
+     - -0.95
+     - +2.1
+     - -1.15, +1.4
+   * - ff
+     - 23, 22
+     - -9.3, -12.5, -10.1, -8.6, -8.8, -8.3, -7.9, -3.0
+     - +0.85
+     - -8.6
+     - +1.00, -7.7
+   * - tx_ss_rx_ff
+     - 44, 22
+     - +1.8, -1.8, +1.9, +0.9, +1.3, +2.3, -1.2, +9.4
+     - +0.69
+     - +1.8
+     - +0.70, +1.4
+   * - tx_ff_rx_ss
+     - 23, 44
+     - +0.2, -4.4, -2.6, -1.3, -1.6, -1.6, -1.6, +2.5
+     - +0.39
+     - -1.3
+     - +0.12, -2.0
+   * - tt, by hand
+     - 34, 34
+     - -6.2, -9.8, -9.6, -8.7, -10.0, -10.3, -11.4, -6.2
+     - -0.13
+     - -9.0
+     - -0.33, -9.0
+   * - tx_ss_rx_ff, by hand
+     - 44, 23
+     - -0.9, -5.5, -2.7, -4.8, -5.8, -6.0, -10.7, -1.4
+     - -0.47
+     - -4.7
+     - -0.58, -5.0
+
+The last two rows ran the lane bench by hand at commit 428b2a4 with the receive code one step from
+the logic's. The receive sweep centres the codes that pass, which follows the mean offset, and one
+code moves the tilt by about 1.2 ps a bit, so the logic's code misses the tilt row at four pairings
+while the next code meets it at tt and tx_ss_rx_ff. The mean at the code that levels the bits is what
+the fine phase must take out.
 
 Table 10 gives the lane at every pairing. The codes are those that the logic found in a clean
 training on the model fitted in the same bench run. Frames are counted from the first settled

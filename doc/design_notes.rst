@@ -572,7 +572,9 @@ otherwise.
      - Open. The least-squares tilt takes D7 with the other bits, so this front alone moves the
        lane's tilt about 0.4 ps a bit above the model's at tt.
    * - sample_tilt missed at tt (+1.15 ps a bit, codes 34 and 33) and at tx_ss_rx_ff (+0.69 ps a bit,
-       codes 44 and 22), lane at commit 428b2a4, 128 bits each, 0 errors.
+       codes 44 and 22), lane at commit 428b2a4, and at ss (-0.95, codes 44 and 45) and ff (+0.85,
+       codes 23 and 22), lane at commit 556809f, 128 bits each, 0 errors. tx_ff_rx_ss met it (+0.39,
+       codes 23 and 44, commit 3c6016e).
      - The receive sweep takes the centre of the codes that pass, which follows the common offset
        rather than the tilt, and one receive code moves the tilt by 1.2 to 1.3 ps a bit, more than
        the row's width. At tt the model gives -0.38 ps a bit at code 34 and 0.85 at code 33.
