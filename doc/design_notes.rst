@@ -504,9 +504,9 @@ otherwise.
      - The receive run replaced the STOP run (55.5 CPU s at tt at commit 5ce4dc1), and the launch
        run is new.
      - The receive run starts from the operating point and ends at the flops' clock, at the lane's
-       step (29 to 42 CPU s), and the launch run drives the line (19 to 25 CPU s). The whole
-       characterisation took 86 to 102 CPU s against 90 before (lane and training benches, commit
-       556809f, every core busy). Tried and dropped: a launch run at a 3 ps step (11 to 15 CPU s)
+       step (33 to 52 CPU s), and the launch run drives the line (14 to 37 CPU s). The whole
+       characterisation took 65 to 122 CPU s against 75 to 90 before (lane and training benches at
+       commit 556809f, every core busy, where the same run's CPU moved by a third with the load). Tried and dropped: a launch run at a 3 ps step (11 to 15 CPU s)
        moved the slope of the slots' line by 0.065 ps a slot at tt and 0.08 at tx_ss_rx_ff and the
        precharge front by 0.5 to 0.8 ps, a receive run of two frames cost 2.7 times as much, and a
        launch run into a lumped load (see the next row).
@@ -558,8 +558,9 @@ otherwise.
        chain 84 ps ahead of it at tt. A second frame matched as well but cost 2.7 times the CPU.
    * - A launch run of one-UI bits put every data front 1.7 ps (tt) to 4.4 ps (tx_ss_rx_ff) early
        against the lane's PRBS7 fronts at node 0.
-     - An edge that ends a one-UI run reaches the transmit pad early, by 1.3 ps at tt and 7.0 ps on
-       a slow transmit die, and with one-UI bits alone every data front carries that shift.
+     - An edge that ends a one-UI run reaches the transmit pad early, by 1.1 ps at tt and 6.5 to
+       11.4 ps on a slow transmit die, and with one-UI bits alone every data front carries that
+       shift.
      - The launch word holds runs of one and two UI, and the fit takes the shift as its own term,
        which the model applies to every edge that ends a one-UI run. The line through the data
        fronts gives each slot's offset, and the difference of fall and rise moves the driver's
@@ -577,7 +578,7 @@ otherwise.
        codes 23 and 44, commit 3c6016e).
      - The receive sweep takes the centre of the codes that pass, which follows the common offset
        rather than the tilt, and one receive code moves the tilt by 1.2 to 1.3 ps a bit, more than
-       the row's width. At tt the model gives -0.38 ps a bit at code 34 and 0.85 at code 33.
+       the row's width. At tt the model gives -0.33 ps a bit at code 34 and 0.90 at code 33.
      - Attempt 1: the model fitted to the lane's receive timing (this build). The lane bench was
        then run by hand at commit 428b2a4 on the neighbouring receive code (128 bits each, 0 errors):
        tt on 34 and 34 gave a tilt of -0.13 ps a bit and a mean offset of -9.0 ps (worst -11.4 ps,
