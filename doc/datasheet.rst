@@ -563,6 +563,12 @@ there. The lanes at ss and ff ran at 556809f. The lane bench itself did not chan
      - +0.39
      - -1.3
      - +0.12, -2.0
+   * - tt, 10 GBd
+     - 58, 58
+     - +0.5, -0.8, -0.4, -0.1, -1.3, -1.1, -2.3, +2.0
+     - -0.01
+     - -0.4
+     - -0.16, -1.6
    * - tt, by hand
      - 34, 34
      - -6.2, -9.8, -9.6, -8.7, -10.0, -10.3, -11.4, -6.2
@@ -576,7 +582,7 @@ there. The lanes at ss and ff ran at 556809f. The lane bench itself did not chan
      - -4.7
      - -0.58, -5.0
 
-The last two rows ran the lane bench by hand at commit 428b2a4 with the receive code one step from
+The 10 GBd lane (ui_ps = 100) ran at commit 556809f. The last two rows ran the lane bench by hand at commit 428b2a4 with the receive code one step from
 the logic's. The receive sweep centres the codes that pass, which follows the mean offset, and one
 code moves the tilt by about 1.2 ps a bit, so the logic's code misses the tilt row at four pairings
 while the next code meets it at tt and tx_ss_rx_ff. The mean at the code that levels the bits is what
