@@ -582,11 +582,11 @@ there. The lanes at ss and ff ran at 556809f. The lane bench itself did not chan
      - -4.7
      - -0.58, -5.0
 
-The 10 GBd lane (ui_ps = 100) ran at commit 556809f. The last two rows ran the lane bench by hand at commit 428b2a4 with the receive code one step from
-the logic's. The receive sweep centres the codes that pass, which follows the mean offset, and one
-code moves the tilt by about 1.2 ps a bit, so the logic's code misses the tilt row at four pairings
-while the next code meets it at tt and tx_ss_rx_ff. The mean at the code that levels the bits is what
-the fine phase must take out.
+The 10 GBd lane (ui_ps = 100) ran at commit 556809f. The last two rows ran the lane bench by hand
+at commit 428b2a4 with the receive code one step from the logic's. The receive sweep centres the
+codes that pass, which follows the mean offset, and one code moves the tilt by about 1.2 ps a bit,
+so the logic's code misses the tilt row at four pairings while the next code meets it at tt and
+tx_ss_rx_ff. The mean at the code that levels the bits is what the fine phase must take out.
 
 Table 10 gives the lane at every pairing. The codes are those that the logic found in a clean
 training on the model fitted in the same bench run. Frames are counted from the first settled
