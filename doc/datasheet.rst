@@ -505,9 +505,11 @@ die's trim bit in ALERTS. The bit is a warning only, and the link stays trained.
 =============
 
 The link model (model/) is bit-by-bit Python. It places every edge of every frame from the unit
-delay against code on each die, the driver's and receiver's delays and edges, the channel's step
-response, the crosstalk shift a neighbour edge, the STOP position and the STOP-to-sample offset.
-Each of these is measured by block runs at the same corner in the same bench run
+delay against code on each die, each slot's launch against the pilot, the driver's and receiver's
+delays and edges, the channel's step response and the crosstalk shift a neighbour edge. In the
+receive chain the pilot and the data cross their own units, unit 0 (driven by the receiver) apart
+from the rest, and each bit is taken by its flop through its node's tap on a clock that follows
+STOP. Each of these is measured by block runs at the same corner in the same bench run
 (benches/characterise.py), or by the trim sweep in the trim bench. Lane-to-lane skew comes from a
 mismatch of 1.65 ps a unit (12 mV over the square root of 32 fins) drawn with a fixed seed.
 
@@ -562,10 +564,51 @@ of section 5, block runs on the schematic).
      - 0.77
      - 0.73
      - 0.78
+   * - Receive pilot unit, one-UI train unit (ps) *
+     - 124.95, 124.64
+     - 125.58, 125.09
+     - 124.96, 124.67
+     - 124.96, 124.57
+     - 125.55, 125.15
+   * - Unit 0 against the rest, pilot and train (ps) *
+     - -5.4, -7.8
+     - -5.1, -6.5
+     - -4.1, -7.4
+     - -4.4, -7.2
+     - -4.3, -6.4
+   * - STOP to the flops' clock (ps) *
+     - 13.0
+     - 18.1
+     - 10.1
+     - 10.0
+     - 18.2
+   * - Tap delay, node 0 and nodes 1 to 7 (ps) *
+     - 7.5, 17.3
+     - 10.8, 19.4
+     - 6.0, 15.3
+     - 6.1, 15.3
+     - 10.6, 19.4
+   * - Launch of D0 and of the precharge front against the pilot (ps) *
+     - +1.6, -0.4
+     - +2.7, -2.8
+     - +3.8, +1.8
+     - +0.4, -3.4
+     - +3.8, +1.9
+   * - Edge after a one-UI run at the transmit pad (ps) *
+     - -1.1
+     - -11.4
+     - -1.7
+     - -6.5
+     - -1.4
 
-Capture is clocked from stopb, so it leads STOP by about a picosecond. The STOP position is counted
-in units of the pilot's own travel along nodes 0 to 6, which runs 131.6 to 143.6 ps a unit behind a
-rest against 125.0 to 125.6 ps for a one-UI train. The model's margin is not yet compared with the
+Rows marked * come from the characterisation of the training bench at commit 556809f, at each
+pairing's fitted codes. The train and pilot
+units are taken as ratios to the characterised unit delay of the receive die, so that they follow the
+code. Capture is clocked from stopb, so it leads STOP by about a picosecond, and the flops' own clock
+follows 10 to 18 ps after STOP. The STOP position rows from the CI run count the pilot's travel along
+nodes 0 to 6 in a run from a cold start, whose units ran 131.6 to 143.6 ps. It is now counted in the
+pilot's own units from node 1, on top of its unit 0, in a run from the die's operating point, and
+reads 8.44 to 8.50 units. The model's margin is not yet compared with the
 transistors, because the margin bench is not built.
 
 5. Results
@@ -650,7 +693,12 @@ the rows of the specification.
      - 0.3 UI, 20 %
      - the margin bench is not built (signoff/pending)
 
-Table 12 gives the project's own rows, from the design review of the first lane.
+Table 12 gives the project's own rows, from the design reviews of the first lane and of the
+trained lane. The two sampling rows come from lanes on the logic's codes, the others from the whole
+run of this section. Table 9a gives those lanes (schematic, 128 PRBS7 bits each, no errors) beside
+the model of commit 556809f at the same codes. The lanes at tt and tx_ss_rx_ff ran at commit 428b2a4
+and the one at tx_ff_rx_ss at 3c6016e, and the characterisation of 556809f trains the same codes
+there. The lanes at ss and ff ran at 556809f. The lane bench itself did not change between them.
 
 .. list-table:: Table 12. Rows of the design review
    :header-rows: 1
@@ -676,18 +724,87 @@ Table 12 gives the project's own rows, from the design review of the first lane.
      - 41.4 ps (tt)
      - at least 0
      - lane, five pairings
-   * - Capture against the window centre (L8)
-     - -14.2 ps (tt); -9.4 (ff), -7.9 (tx_ff_rx_ss), +9.7 (ss), +7.0 (tx_ss_rx_ff)
+   * - Each flop's clock against the centre of its bit's window at its d pin (L8, T4)
+     - -12.5 ps (ff, D1), +9.4 (tx_ss_rx_ff, D7); met at tt, ss and tx_ff_rx_ss
      - -8 to +8 ps
-     - lane, five pairings; on signoff/pending after three attempts
+     - lane, five pairings, 128 bits each; on signoff/pending
+   * - Least-squares tilt of the flops' offsets across D0 to D7 (T1)
+     - +1.15 ps a bit (tt), -0.95 (ss), +0.85 (ff), +0.69 (tx_ss_rx_ff); met at tx_ff_rx_ss
+     - -0.5 to +0.5 ps a bit
+     - lane, five pairings, 128 bits each; on signoff/pending
    * - Release after the end of D7 (S5)
      - 34.3 ps (tt)
      - at least 0
      - lane, five pairings
 
+.. list-table:: Table 9a. Sampling at the flops, lane against model
+   :header-rows: 1
+
+   * - Pairing
+     - Codes TX, RX
+     - Offsets D0 to D7 (ps)
+     - Tilt (ps a bit)
+     - Mean (ps)
+     - Model tilt, mean
+   * - tt
+     - 34, 33
+     - -3.7, -5.9, -4.4, -2.1, -2.2, -1.2, -1.3, +5.4
+     - +1.15
+     - -1.9
+     - +0.90, -2.8
+   * - ss
+     - 44, 45
+     - +5.9, +3.8, +5.5, +2.6, +0.3, +0.4, -5.1, +3.4
+     - -0.95
+     - +2.1
+     - -1.15, +1.4
+   * - ff
+     - 23, 22
+     - -9.3, -12.5, -10.1, -8.6, -8.8, -8.3, -7.9, -3.0
+     - +0.85
+     - -8.6
+     - +1.00, -7.7
+   * - tx_ss_rx_ff
+     - 44, 22
+     - +1.8, -1.8, +1.9, +0.9, +1.3, +2.3, -1.2, +9.4
+     - +0.69
+     - +1.8
+     - +0.70, +1.4
+   * - tx_ff_rx_ss
+     - 23, 44
+     - +0.2, -4.4, -2.6, -1.3, -1.6, -1.6, -1.6, +2.5
+     - +0.39
+     - -1.3
+     - +0.12, -2.0
+   * - tt, 10 GBd
+     - 58, 58
+     - +0.5, -0.8, -0.4, -0.1, -1.3, -1.1, -2.3, +2.0
+     - -0.01
+     - -0.4
+     - -0.16, -1.6
+   * - tt, by hand
+     - 34, 34
+     - -6.2, -9.8, -9.6, -8.7, -10.0, -10.3, -11.4, -6.2
+     - -0.13
+     - -9.0
+     - -0.33, -9.0
+   * - tx_ss_rx_ff, by hand
+     - 44, 23
+     - -0.9, -5.5, -2.7, -4.8, -5.8, -6.0, -10.7, -1.4
+     - -0.47
+     - -4.7
+     - -0.58, -5.0
+
+The 10 GBd lane (ui_ps = 100) ran at commit 556809f. The last two rows ran the lane bench by hand
+at commit 428b2a4 with the receive code one step from the logic's. The receive sweep centres the
+codes that pass, which follows the mean offset, and one code moves the tilt by about 1.2 ps a bit,
+so the logic's code misses the tilt row at four pairings while the next code meets it at tt and
+tx_ss_rx_ff. The mean at the code that levels the bits is what the fine phase must take out.
+
 Table 13 gives the lane at every pairing. The codes are those that the logic found in a clean
 training on the model fitted in the same bench run. Frames are counted from the first settled
-frame, 16 frames of 8 bits.
+frame, 16 frames of 8 bits. The capture offset in this table was read at the latch nodes, as the
+run of this section did.
 
 .. list-table:: Table 13. Transistor lane at every pairing (schematic, 128 PRBS7 bits each)
    :header-rows: 1
@@ -1099,6 +1216,6 @@ the plan's 1.5, and is half of the budget.
 
 Every row and part not yet met or built stands on signoff/pending with its reason, and CI prints
 that list. The margin bench, the mismatch draws, the wire-doubling study and the logic's flow are
-not built. The sampling offset row of the design review is not met after three attempts, and the
-lane costs more CPU a UI than planned. The sampling offset at the crossed corners of section 5
+not built. The sampling offset and tilt rows of the design reviews are not met, and the lane
+costs more CPU a UI than planned. The sampling offset at the crossed corners of section 5
 stands open, and chain_match misses by 0.002 ps at ss 0 C on the steering bias.

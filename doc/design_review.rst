@@ -250,6 +250,18 @@ with the fix made in this build and the row or run that covers it.
      - Severity
      - Fix
      - Covered by
+   * - T1
+     - The receive code is trained on a model whose receive timing is not the lane's. At tt, codes
+       34 and 34, the model's receive unit is 125.05 ps, but in the lane the pilot runs 124.0 ps a
+       unit, unit 0 (driven by the receiver) 119.5 ps, and the pilot leads its data by 8.1 ps at
+       launch where the model's launch offset is zero. The bits tilt by -1.16 ps each and D7
+       samples 14.2 ps early.
+     - serious
+     - The characterisation times the receive die from its pad as the lane drives it (pilot and
+       train units, unit 0 for each, STOP, the flops' clock and every tap) and the transmit die's
+       launch of a frame (each slot against the pilot, the driver's fall against its rise, and the
+       shift of an edge after a one-UI run). The model takes each of them.
+     - Own row sample_tilt (lane, every pairing), and the model's offsets printed beside the lane's.
    * - T2
      - Only a coarse sampling knob exists. One receive code moves D7 by about 10 ps and D0 by
        1.25 ps, while the common offset swings from -3.7 ps at tt to +9.7 ps at ss.
@@ -276,6 +288,16 @@ with the fix made in this build and the row or run that covers it.
        while tt stays at 40 ohm or more.
      - Own row driver_pulse_width (driver deck, every corner, 120 to 130 ps). The deck also prints the
        lone one against both neighbours (pulse_width_against_ps). Lane at tt, ss and tx_ss_rx_ff.
+   * - T4
+     - The sampling-offset row reads the latch nodes, not the flops. At tt, against the flop's own
+       clock, every bit samples 20.7 to 29.4 ps early at the flop inputs, against -14.2 ps at the
+       latch nodes. The 1-fin taps lag their nodes by 15.8 ps (even) and 19.1 ps (odd), and the
+       flop clock lags cap by 14.6 ps.
+     - serious
+     - sample_offset reads each flop's d pin against its own clock (clki). The trailing front of a
+       frozen bit takes its unit's own delay, so node 1's window no longer takes unit 0 at the
+       chain's mean.
+     - Own row sample_offset (lane, every pairing).
    * - T5
      - A lost or extra strobe in mission mode shifts a lane by a word for good, and nothing detects it.
      - serious

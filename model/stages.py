@@ -102,12 +102,22 @@ def transmit_fronts(units_s, launch_offset_s, data_delay_s=0.0):
     return fronts
 
 
-def driver_edges(fronts, directions, driver_delay_s):
-    """Transmit pad time of every slot boundary: its front plus the rise or fall delay.
+def after_one_ui(directions):
+    """Whether each slot boundary's edge ends a run of one UI: the boundary before it switched too,
+    the last boundary of the frame before for the first. The first frame follows a still line."""
+    directions = np.asarray(directions)
+    flat = directions.reshape(directions.shape[0], -1)
+    before = np.concatenate([np.zeros((flat.shape[0], 1), dtype=flat.dtype), flat[:, :-1]], axis=1)
+    return ((flat != 0) & (before != 0)).reshape(directions.shape)
+
+
+def driver_edges(fronts, directions, driver_delay_s, short_run_s=0.0):
+    """Transmit pad time of every slot boundary: its front plus the rise or fall delay, moved by
+    short_run_s where the edge ends a run of one UI.
 
     fronts has one row a lane, directions one row a lane and then a frame axis."""
     delays = np.where(directions > 0, driver_delay_s["rise"], driver_delay_s["fall"])
-    return np.asarray(fronts)[:, None, :] + delays
+    return np.asarray(fronts)[:, None, :] + delays + short_run_s * after_one_ui(directions)
 
 
 def crosstalk_shift(directions, neighbour_directions, same_s, opposite_s):
@@ -218,12 +228,24 @@ def node_delay(units_s, position):
     return units_s[:, :whole].sum(axis=1) + (position - whole) * units_s[:, whole]
 
 
-def sample_times(pilot_s, units_s, stop_units, stop_to_sample_s):
-    """Bit Dk is taken from latch node 7-k when the pilot reaches STOP, seen as a time at node 0.
+def receive_units(units_s, ratio, first_offset_s):
+    """The units that one kind of front crosses in each lane's receive chain: every unit scaled by
+    ratio, and unit 0, which the receiver drives, moved by first_offset_s."""
+    scaled = np.atleast_2d(np.asarray(units_s, dtype=float)) * ratio
+    scaled[:, 0] += first_offset_s
+    return scaled
 
-    One row a lane, from its pilot at node 0 and its receive units."""
-    sample = np.asarray(pilot_s, dtype=float) + node_delay(units_s, stop_units) + stop_to_sample_s
-    return sample[:, None] - np.stack([node_delay(units_s, 7 - bit) for bit in range(8)], axis=1)
+
+def sample_times(pilot_s, pilot_units_s, data_units_s, stop_units, stop_to_sample_s, tap_delays_s=(0.0,) * 8):
+    """Bit Dk is taken by the flop on latch node 7-k, through that node's tap, when the pilot reaches
+    STOP, seen as a time at node 0.
+
+    One row a lane, from its pilot at node 0. The pilot reaches STOP across pilot_units_s, and a data
+    front reaches its latch node across data_units_s. stop_to_sample_s runs from STOP to the flops'
+    clock, and tap_delays_s lists each latch node's tap delay, nodes 0 to 7."""
+    sample = np.asarray(pilot_s, dtype=float) + node_delay(pilot_units_s, stop_units) + stop_to_sample_s
+    taps = np.asarray(tap_delays_s, dtype=float)[::-1]
+    return sample[:, None] - taps - np.stack([node_delay(data_units_s, 7 - bit) for bit in range(8)], axis=1)
 
 
 def level_at(edge_times, at):
