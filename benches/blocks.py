@@ -9,6 +9,8 @@ from measure import MeasureError, bit_errors, captured_words, crossings, eye_hei
 from simulation import (DIES, EDGE_S, SOURCE_OHM, bias_lines, bias_state, deck_head, guess_lines, half_supply,
                         initial_lines, meas_values, nrz, prepare, pwl, run_spice)
 from lane import OPEN_OHM, hold_lines
+from model import PHASE_MID
+from phase import phase_nets
 from timing import chain_bumps, lane_timing, last_before, probe_lines, settle_time, still_bump
 
 PULSE_UNITS = 9
@@ -142,7 +144,7 @@ SERIALISER_NODES = ["tail", *[f"chain{bit}" for bit in range(7, -1, -1)], "pilot
 SERIALISER_VECTORS = ["sel", "sout", *SERIALISER_NODES[:-1]]
 
 
-def serialiser_deck(corner, codes, state, words):
+def serialiser_deck(corner, codes, state, words, phase=PHASE_MID):
     """The transmit die driving the line into the receive pad; words launched on the falling word clock."""
     frame = corner.frame_s
     clock = [(0.0, 0.0)]
@@ -156,7 +158,7 @@ def serialiser_deck(corner, codes, state, words):
         bits = [word[bit] for word in words]
         lines += [f"Vd{bit} dsrc{bit} 0 {nrz(bits, BLOCK_LEAD_S - frame / 2, frame, EDGE_S, corner.vdd)}",
                   f"Rd{bit} dsrc{bit} d{bit} {SOURCE_OHM}"]
-    lines += ["Xtx d0 d1 d2 d3 d4 d5 d6 d7 wclk vrefn_tx vrefp_tx v_tx vdd_tx 0 tx_die",
+    lines += [f"Xtx d0 d1 d2 d3 d4 d5 d6 d7 wclk {phase_nets(phase, 'vdd_tx')} vrefn_tx vrefp_tx v_tx vdd_tx 0 tx_die",
               "Xch a_tx v_tx b_tx a_rx v_rx b_rx interposer", "Cv_rx v_rx 0 {150f*cap_rx}",
               "Ra_tx a_tx 0 50", "Rb_tx b_tx 0 50", "Ca_rx a_rx 0 {150f*cap_rx}", "Cb_rx b_rx 0 {150f*cap_rx}",
               *initial_lines(corner, state),
@@ -169,13 +171,15 @@ def serialiser_deck(corner, codes, state, words):
 
 
 def serialiser(corner, after_s=50e-12, settle_frames=2):
-    """Walking one and walking zero; bumps on the chain nodes that stay still around each release."""
+    """Walking one and walking zero; bumps on the chain nodes that stay still around each release. A run by
+    hand can set the fine phase code with the parameter phase_code."""
     prepare(corner)
     codes, delays = choose_codes(corner, corner.ui_s)
     state = bias_state(corner, codes)
     words = WALKING
-    run_spice(corner, "serialiser", serialiser_deck(corner, codes, state, words))
-    return {"code_tx": codes[0], "unit_tx_ps": 1e12 * delays[0],
+    phase = round(corner.params.get("phase_code", PHASE_MID))
+    run_spice(corner, "serialiser", serialiser_deck(corner, codes, state, words, phase))
+    return {"code_tx": codes[0], "unit_tx_ps": 1e12 * delays[0], "phase_code": phase,
             **serialiser_figures(corner.folder, corner.vdd, corner.frame_s, words, after_s, settle_frames)}
 
 

@@ -13,7 +13,8 @@ from signals import SignalError
 from training import PARAMETER_VARIABLE
 from simulation import (EDGE_S, SOURCE_OHM, BenchError, bias_lines, child_cpu, bias_state, deck_head, half_supply,
                         initial_lines, nrz_points, prepare, pwl, run_spice)
-from model import Link
+from model import PHASE_MID, Link
+from phase import phase_nets
 
 VICTIM_SEED, NEIGHBOUR_SEEDS = 0x7F, (0x2B, 0x55)
 NEIGHBOUR_OHM = 50
@@ -171,9 +172,9 @@ def lane_vectors(behavioural=()):
 SUPPLIES = ["vsup_tx", "vsup_rx", "vbias_tx", "vbias_rx"]
 
 
-def transmit_lines(corner, stimulus, behavioural):
+def transmit_lines(corner, stimulus, behavioural, phase):
     if "transmit" not in behavioural:
-        return ["Xtx d0 d1 d2 d3 d4 d5 d6 d7 wclk vrefn_tx vrefp_tx v_tx vdd_tx 0 tx_die"]
+        return [f"Xtx d0 d1 d2 d3 d4 d5 d6 d7 wclk {phase_nets(phase, 'vdd_tx')} vrefn_tx vrefp_tx v_tx vdd_tx 0 tx_die"]
     return behavioural_transmit(corner, stimulus)
 
 
@@ -183,7 +184,8 @@ def receive_lines(behavioural):
     return behavioural_receive()
 
 
-def lane_deck(corner, codes, stimulus, bias, behavioural=(), step_s=MAX_STEP_S, options=LANE_OPTIONS):
+def lane_deck(corner, codes, stimulus, bias, behavioural=(), step_s=MAX_STEP_S, options=LANE_OPTIONS,
+              phase=PHASE_MID):
     """The lane from the bias blocks' operating point. The run pauses twice: to free the references
     when the hold ends, and at the victim's first pilot to place the neighbours. The second pause waits
     for 80 % of the swing, because a measure finds no crossing in the last step before a pause."""
@@ -195,7 +197,7 @@ def lane_deck(corner, codes, stimulus, bias, behavioural=(), step_s=MAX_STEP_S, 
     lines = [deck_head(corner, f"lane at {corner.name}", options), *bias_lines(codes), *hold_lines(bias),
              *clock_lines(corner, stimulus.frames), *data_lines(corner, stimulus.victim),
              *neighbour_lines(corner, stimulus), *reset_lines(),
-             *transmit_lines(corner, stimulus, behavioural),
+             *transmit_lines(corner, stimulus, behavioural, phase),
              "Xch a_tx v_tx b_tx a_rx v_rx b_rx interposer",
              *receive_lines(behavioural), *initial_lines(corner, bias),
              f".tran {1e12 * step_s:g}p {stop:.4e} 0 {1e12 * step_s:g}p uic", ".control",

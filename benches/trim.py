@@ -17,7 +17,8 @@ import clock
 import logic
 import measure
 from chains import STOP_RAMP, step_at, stop_line, sweep_figures, train_delays, unit_delays
-from model import Parameters
+from model import PHASE_MID, Parameters
+from phase import phase_nets
 from simulation import (CODE_BITS, DIES, EDGE_S, SOURCE_OHM, BenchError, bias_lines, bias_state, child_cpu, deck_head,
                         half_supply, initial_lines, meas_values, nrz, prepare, pwl, run_spice)
 
@@ -147,7 +148,7 @@ def serialiser_lines(corner, clock):
     return [f"Vwclk wclk_src 0 {clock}", f"Rwclk wclk_src wclk {SOURCE_OHM}",
             *(f"Vd{bit} dsrc{bit} 0 {level * value}\nRd{bit} dsrc{bit} d{bit} {SOURCE_OHM}"
               for bit, value in enumerate(ALTERNATE)),
-            "Xtx d0 d1 d2 d3 d4 d5 d6 d7 wclk vrefn_tx vrefp_tx v_tx vdd_tx 0 tx_die",
+            f"Xtx d0 d1 d2 d3 d4 d5 d6 d7 wclk {phase_nets(PHASE_MID, 'vdd_tx')} vrefn_tx vrefp_tx v_tx vdd_tx 0 tx_die",
             "Xch a_tx v_tx b_tx a_rx v_rx b_rx interposer", "Cv_rx v_rx 0 {150f*cap_rx}",
             f"Ra_tx a_tx 0 {LINE_OHM}", f"Rb_tx b_tx 0 {LINE_OHM}", "Ca_rx a_rx 0 {150f*cap_rx}",
             "Cb_rx b_rx 0 {150f*cap_rx}"]

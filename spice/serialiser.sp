@@ -3,7 +3,7 @@
 * serialiser.sp    8:1 WAFT serialiser of the transmit die
 * ==============================================================================
 
-.subckt serialiser d0 d1 d2 d3 d4 d5 d6 d7 wclk vrefn vrefp sout vdd vss
+.subckt serialiser d0 d1 d2 d3 d4 d5 d6 d7 wclk phase0 phase1 phase2 phase3 vrefn vrefp sout vdd vss
 
 * ------------------------------------------------------------------------------
 * EN pulse
@@ -18,7 +18,19 @@ Xwindow     wclk delay_fb clock en_select en_boost delay_out en_keep
 +           vdd vss                                                          ser_en_gate
 Xdelay      clock delay_out delay_fb vrefn vrefp vss vdd vss vdd vdd vss     waft_de
 Xdriver     en_select en_boost sel selb boost boostb
-+           sel_precharge selb_precharge en_keep keep keepb vdd vss          ser_en_driver
++           driver_sel_precharge driver_selb_precharge en_keep keep keepb
++           vdd vss                                                          ser_en_driver
+
+* ------------------------------------------------------------------------------
+* Fine phase
+* ------------------------------------------------------------------------------
+* The precharge unit takes its select from the phase delay instead of the
+* driver. The delay starts from en_boost, which rises two gate delays before
+* en_select, because a start from en_select put the pilot 29 ps later than the
+* driver's select did at code 8 (tt). Load starts on both at the same clock
+* edge. The driver's own precharge selects are left unloaded.
+Xphase      en_boost phase0 phase1 phase2 phase3 vrefn sel_precharge
++           selb_precharge vdd vss                                           ser_phase
 
 * ------------------------------------------------------------------------------
 * Load buffers

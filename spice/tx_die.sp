@@ -4,8 +4,9 @@
 * ==============================================================================
 
 * The die's bias block is shared by every lane, so it stands outside this level.
-.subckt tx_die d0 d1 d2 d3 d4 d5 d6 d7 wclk vrefn vrefp pad vdd vss
-Xser    d0 d1 d2 d3 d4 d5 d6 d7 wclk vrefn vrefp sout vdd vss         serialiser
+.subckt tx_die d0 d1 d2 d3 d4 d5 d6 d7 wclk phase0 phase1 phase2 phase3 vrefn vrefp pad vdd vss
+Xser    d0 d1 d2 d3 d4 d5 d6 d7 wclk phase0 phase1 phase2 phase3 vrefn vrefp sout vdd vss
++       serialiser
 Xdrv    sout pad vdd vss                                             driver
 
 * pad and ESD
