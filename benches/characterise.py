@@ -12,6 +12,7 @@ import numpy as np
 
 import measure
 from chains import unit_delays
+from phase import phase_offsets
 from simulation import (DIES, EDGE_S, SOURCE_OHM, BenchError, bias_lines, bias_state, deck_head, initial_lines,
                         meas_values, nrz, prepare, pwl, run_spice)
 
@@ -316,6 +317,7 @@ def characterise(corner):
     spent.append(corner.cpu_s)
     stop = deserialiser_figures(corner, codes, state)
     spent.append(corner.cpu_s)
+    offsets, phase_figures = phase_offsets(corner, state)
 
     parameters = dataclasses.replace(
         fitted,
@@ -326,7 +328,7 @@ def characterise(corner):
         driver_delay_s=fronts["driver_delay_s"], driver_edge_s=fronts["driver_edge_s"],
         channel_step=fronts["channel_step"], crosstalk_same_s=fronts["crosstalk_same_s"],
         crosstalk_opposite_s=fronts["crosstalk_opposite_s"], receiver_delay_s=fronts["receiver_delay_s"],
-        stop_units=stop["stop_units"], stop_to_sample_s=stop["stop_to_sample_s"])
+        stop_units=stop["stop_units"], stop_to_sample_s=stop["stop_to_sample_s"], phase_offsets_s=offsets)
     parameters.save(corner.folder / "parameters.json")
     figures = {
         "fit_code_tx": codes[0], "fit_code_rx": codes[1],
@@ -340,7 +342,7 @@ def characterise(corner):
         "stop_units": stop["stop_units"], "stop_to_sample_ps": 1e12 * stop["stop_to_sample_s"],
         "des_unit_ps": 1e12 * stop["des_unit_s"], "chain_unit_rx_ps": 1e12 * link.unit_delay_s("rx", codes[1]),
         "cpu_units_s": spent[1] - spent[0], "cpu_fronts_s": spent[2] - spent[1], "cpu_stop_s": spent[3] - spent[2],
-        "cpu_characterise_s": spent[3] - spent[0],
+        "cpu_characterise_s": spent[3] - spent[0], **phase_figures,
     }
     for die, runs_of_die in zip(("tx", "rx"), points):
         for code, delay, fallback in runs_of_die:
