@@ -546,3 +546,45 @@ otherwise.
    * - The trim bench stopped in the serialiser's operating point at ss 0 C.
      - The transmit guess at 1.6 ns caught the last front of the start-up wave.
      - The guess is taken at 2.4 ns, and the whole-die operating points get up to 1000 Newton steps.
+
+1.13 Fine phase delay
+---------------------
+
+The delay at code 8 was chosen so that the typical lane can centre its sampling near the middle of
+the code range while the pilot keeps most of its slot. Against the flops' own clock the lane at tt
+sampled every bit 20.7 to 29.4 ps early before this change (design review T4, lane at tt on the
+schematic, 128 bits). At code 8 the pilot now leaves 17.6 ps later than it did from the driver's
+own select, which leaves that lane at about code 11 of 15. A later code 8 would narrow the pilot
+further at the top codes (last row of Table 13). The figures below come from the schematic. Runs by
+hand used the serialiser bench's deck cut to five frames of walking bits at tt.
+
+.. list-table:: Table 13. Fine phase delay
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Steps grew from 1.3 to 2.1 ps across the codes (sixteen copies of the delay driven by one
+       edge, by hand at tt).
+     - The ramp falls from the supply, and an nfet switch passes it only below the supply less a
+       threshold, so a segment loaded only the last part of the swing.
+     - Each segment is switched by a 1-fin pfet, driven from an inverted code bit.
+   * - The step from code 7 to 8 was 3.05 ps against 2.67 ps for its neighbours (same deck).
+     - The eight switches of phase3 coupled the ramp onto phaseb3, which a 1-fin inverter drove as
+       stiffly as the single switch of phase0.
+     - Each code inverter has as many fins as its bit has segments. Steps then ran 2.41 to 2.76 ps
+       in order.
+   * - Started from en_select, the pilot left 29.4 ps later than from the driver's select at code
+       8, and at code 15 its pulse was 69 ps wide at sout and 64 ps at the pad (by hand at tt).
+     - The starved ramp and the selb stage add about 22 ps at code 0.
+     - The delay starts from en_boost, two gate delays earlier. Code 8 is 17.6 ps later than the
+       driver's select and the pilot is 110 ps wide at sout (87 ps at code 15). D0's front at sout
+       moved by 0.1 ps at code 8 and came 1.5 ps earlier at code 15, where it follows the pilot's
+       front more closely through the precharge unit (by hand at tt, the circuit of commit ff51ce4).
+   * - Steps run 1.96 to 2.44 ps at ss, 2.47 to 2.83 at tt and 3.00 to 3.28 at ff (training bench
+       at each corner, commit 7ef4896).
+     - Only the nfet is starved. The unit is trimmed on both references, and at ss 105 C the
+       starved nfet carries more current for the same unit delay than at ff 0 C.
+     - Segments are sized so that ss, with the smallest steps, still reaches 16.9 ps on the late
+       side of code 8 against 15 ps.

@@ -8,9 +8,9 @@ orpwaft design review
 The plan was reviewed twice before design work, by reading it against the specification and
 working concrete cases through it. The first round found R1 to R13, and the plan was fixed before
 anything was built. The second round found S1 to S5 by reading alone. The first transistor lane was
-then reviewed as built and found L1 to L10. This page keeps all three as the project's own table,
-with the test or run that covers each finding. A finding whose part is not built, or whose row is not
-met, stands on signoff/pending.
+then reviewed as built and found L1 to L10, and the trained lane T1 to T11. This page keeps them as
+the project's own tables, with the test or run that covers each finding. A finding whose part is not
+built, or whose row is not met, stands on signoff/pending.
 
 2. First round
 ==============
@@ -234,3 +234,31 @@ run that covers each.
      - moderate
      - frz's devices were reordered away from selb, which brought its dip from 29 % to 7 to 8 %. The transmit chain's release bump was charge sharing through the next unit's mux. The serialiser's output stages stay boosted on a keep window past release, which brought it from 18.6 and 28.5 % to 10.1 and 12.1 % (ss and ff).
      - Serialiser and deserialiser modes of link.py print bump_pct; the lane prints frz_dip_pct.
+
+5. Review of the trained lane
+=============================
+
+The trained lane was reviewed as built, with its waveforms read at tt and tx_ss_rx_ff. Table 4 lists
+the findings this build answers, with the fix and the run that covers each.
+
+.. list-table:: Table 4. Findings on the trained lane
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T2
+     - Only the coarse receive code moves the sampling point. One receive code moves D7 by about
+       10 ps and D0 by 1.25 ps, while the common offset swings from -3.7 ps at tt to +9.7 ps at ss
+       and -20 ps at ff with passives at 1.2 (X4).
+     - serious
+     - A 4-bit fine phase delay (ser_phase) on the precharge unit's select delays the pilot's launch
+       against the data by 2.5 to 2.8 ps a code at tt, 2.0 to 2.4 at ss and 3.0 to 3.3 at ff. Every
+       characterisation measures the sixteen codes and gives them to the model as
+       phase_offsets_s. The logic's search for the code is a part of its own, and until it is
+       built the lane runs at code 8.
+     - Own rows phase_monotonic and phase_reach (training bench, every pairing); sample_offset
+       in the lane.
