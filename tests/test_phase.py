@@ -6,12 +6,14 @@ import math
 
 import pytest
 
+import lane
 import phase
 from model import PHASE_MID, PHASES
 from simulation import BenchError, Corner
 
 PS = 1e-12
-PARAMS = {"process_rx": 0, "vdd_rx": 0.7, "ui_ps": 125, "wire_scale": 1}
+PARAMS = {"process_rx": 0, "vdd_rx": 0.7, "dtemp_rx": 0, "res_tx": 1, "cap_tx": 1, "res_rx": 1, "cap_rx": 1,
+          "wire_scale": 1, "mismatch_seed": 0, "ui_ps": 125}
 
 
 def crossings(launches, edge=100 * PS):
@@ -161,3 +163,13 @@ def test_the_deck_holds_one_delay_a_code_on_its_own_pins(tmp_path):
         assert words[-1] == "ser_phase"
     assert sum(line.startswith("meas tran launch") for line in deck.split("\n")) == PHASES
     assert "Vref_vrefn_tx vrefn_tx 0 0.34" in deck
+
+
+@pytest.mark.parametrize("code, pins", [(None, "0 0 0 vdd_tx"), (3, "vdd_tx vdd_tx 0 0")])
+def test_the_lane_ties_the_transmit_die_to_its_phase_code(tmp_path, code, pins):
+    here = corner(tmp_path)
+    chosen = {} if code is None else {"phase": code}
+    deck = lane.lane_deck(here, [35, 35], lane.Stimulus.prbs(3), {name: 0.35 for name in lane.REFERENCES},
+                          **chosen)
+    transmit = [line for line in deck.split("\n") if line.startswith("Xtx ")]
+    assert transmit == [f"Xtx d0 d1 d2 d3 d4 d5 d6 d7 wclk {pins} vrefn_tx vrefp_tx v_tx vdd_tx 0 tx_die"]
