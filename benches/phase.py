@@ -25,27 +25,27 @@ def phase_nets(code, supply):
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
-# Every code has its own copy of the phase delay, driving the precharge unit of
-# the serialiser with its pilot input at the loaded level. One en_select edge
-# releases all sixteen. The references are held at the bias state by sources.
+# Every code has its own copy of the phase delay, driving a precharge unit whose
+# pilot input sits at its loaded level, 0. One edge releases all sixteen, and
+# the references are held at the bias state by sources.
 
 def phase_deck(corner, state):
     half = half_supply(corner, "tx")
     release = [(0.0, 0.0), (RELEASE_S, 0.0), (RELEASE_S + EDGE_S, corner.vdd)]
     lines = [deck_head(corner, "pilot launch of every fine phase code"),
              *(f"Vref_{name} {name} 0 {state[name]:.6g}" for name in ("vrefn_tx", "vrefp_tx")),
-             f"Ven en_src 0 {pwl(release)}"]
+             f"Vrelease release_src 0 {pwl(release)}"]
     for code in range(PHASES):
-        lines += [f"Ren{code} en_src en{code} {SOURCE_OHM}",
-                  f"Xphase{code} en{code} {phase_nets(code, 'vdd_tx')} vrefn_tx sel{code} selb{code} vdd_tx 0 "
+        lines += [f"Rrelease{code} release_src release{code} {SOURCE_OHM}",
+                  f"Xphase{code} release{code} {phase_nets(code, 'vdd_tx')} vrefn_tx sel{code} selb{code} vdd_tx 0 "
                   "ser_phase",
                   f"Xunit{code} 0 vdd_tx sel{code} selb{code} pilot{code} fb{code} vrefn_tx vrefp_tx 0 vdd_tx "
                   "vdd_tx 0 waft_unit",
                   f"Xtap{code} fb{code} tap{code} vdd_tx 0 des_tap",
-                  *(f"Cw_{net}{code} {net}{code} 0 {{0.15f*wire_scale}}" for net in ("en", "sel", "selb", "fb"))]
+                  *(f"Cw_{net}{code} {net}{code} 0 {{0.15f*wire_scale}}" for net in ("release", "sel", "selb", "fb"))]
     step = f"{1e12 * STEP_S:g}p"
     lines += [f".tran {step} {RELEASE_S + SPAN_S:.4e} 0 {step}", ".control", "run",
-              f"meas tran edge when v(en{PHASE_MID})={half} rise=1"]
+              f"meas tran edge when v(release{PHASE_MID})={half} rise=1"]
     lines += [f"meas tran launch{code} when v(pilot{code})={half} rise=1" for code in range(PHASES)]
     lines += ["echo run_done", ".endc", ".end", ""]
     return "\n".join(lines)

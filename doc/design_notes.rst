@@ -555,8 +555,15 @@ the code range while the pilot keeps most of its slot. Against the flops' own cl
 sampled every bit 20.7 to 29.4 ps early before this change (design review T4, lane at tt on the
 schematic, 128 bits). At code 8 the pilot now leaves 17.6 ps later than it did from the driver's
 own select, which leaves that lane at about code 11 of 15. A later code 8 would narrow the pilot
-further at the top codes (last row of Table 13). The figures below come from the schematic. Runs by
+further at the top codes (third row of Table 13). The figures below come from the schematic. Runs by
 hand used the serialiser bench's deck cut to five frames of walking bits at tt.
+
+The serialiser bench at tt (commit 7ef4896, sixteen words of walking bits) put the pilot 4.6 ps
+earlier than before at code 0, 17.4 ps later at code 8 and 38.4 ps later at code 15, with the
+pilot 132, 110 and 87 ps wide at sout in frames with D0 at 0 (127 ps before). The lane bench at tt
+with code 8 (commit 7ef4896, 128 PRBS7 bits) had no bit errors and a 659 mV eye. At the latch nodes
+capture sat 2.9 ps (D7) to 15.4 ps (D0) after the window centres, against 14.2 ps early before, so
+the sample_offset row reads +15.4 ps there. Its flop-input figure was not measured in this run.
 
 .. list-table:: Table 13. Fine phase delay
    :header-rows: 1
@@ -588,3 +595,19 @@ hand used the serialiser bench's deck cut to five frames of walking bits at tt.
        starved nfet carries more current for the same unit delay than at ff 0 C.
      - Segments are sized so that ss, with the smallest steps, still reaches 16.9 ps on the late
        side of code 8 against 15 ps.
+   * - The bench put code 0 at -22.0 ps and code 15 at +21.0 ps from code 8, where the
+       characterisation gave -21.3 and +19.7 ps (serialiser and training benches at tt).
+     - In the characterisation each precharge unit's input is held at 0 by the rail. In the
+       serialiser it is the pilot unit's output, which is starved once keep has ended, so a late
+       release meets a softer node.
+     - None yet. The model's offsets differ by 0.7 ps at code 0 and 1.3 ps at code 15, and no other
+       code was run on the bench. The pilot unit's keep, below, would close most of it.
+   * - The release bump on the pilot node grows with the code: 11.2 % of the supply at code 0 (worst
+       node bit 5), 14.0 % at code 8 and 17.7 % at code 15 on the pilot node, against 11.1 % before
+       (serialiser bench at tt).
+     - The precharge mux reconnects the pilot node to its own output, still at the supply, after the
+       pilot unit's output stage has left keep, so a starved stage supplies that charge (design
+       review L10).
+     - None yet. The node holds the pilot's 0, and the bump stays under 0.13 V. The next step is a
+       keep window for the pilot unit that ends about 20 ps after the precharge release, as the
+       other units' keep ends after the chain's.

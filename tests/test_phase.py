@@ -158,7 +158,7 @@ def test_the_deck_holds_one_delay_a_code_on_its_own_pins(tmp_path):
     delays = [line.split() for line in deck.split("\n") if line.startswith("Xphase")]
     assert len(delays) == PHASES
     for code, words in enumerate(delays):
-        assert words[1] == f"en{code}"
+        assert words[1] == f"release{code}"
         assert " ".join(words[2:6]) == phase.phase_nets(code, "vdd_tx")
         assert words[-1] == "ser_phase"
     assert sum(line.startswith("meas tran launch") for line in deck.split("\n")) == PHASES
