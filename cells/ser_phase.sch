@@ -24,16 +24,16 @@ C {lab_pin.sym} -20 -260 0 0 {name=l2 sig_type=std_logic lab=release}
 C {lab_pin.sym} 20 -230 0 1 {name=l3 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 20 -260 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {6 fins: recharges the ramp with every segment on inside the load window} 70 -270 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 0 -160 0 0 {name=MNS model=nmos_rvt l=20n nfin=40}
-C {lab_pin.sym} 20 -190 0 1 {name=l5 sig_type=std_logic lab=ramp}
+C {asap7_nfet.sym} 0 -160 0 0 {name=MNS model=nmos_rvt l=20n nfin=32}
+C {lab_pin.sym} 20 -190 0 1 {name=l5 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 -160 0 0 {name=l6 sig_type=std_logic lab=vrefn}
-C {lab_pin.sym} 20 -130 0 1 {name=l7 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 20 -130 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -160 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {40 fins: starved on vrefn, so a segment tracks the trimmed unit (about 2.7 ps at tt)} 70 -170 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 0 -60 0 0 {name=MNI model=nmos_rvt l=20n nfin=12}
-C {lab_pin.sym} 20 -90 0 1 {name=l9 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 20 -90 0 1 {name=l9 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} -20 -60 0 0 {name=l10 sig_type=std_logic lab=release}
-C {lab_pin.sym} 20 -30 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 -30 0 1 {name=l11 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 -60 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {12 fins: full gate drive, enough to keep out of the starved current's way; light load on en_boost} 70 -70 0 0 0.2 0.2 {}
 T {code inverters} 1000 -320 0 0 0.25 0.25 {}
@@ -92,7 +92,7 @@ C {lab_pin.sym} 1980 -260 0 0 {name=l46 sig_type=std_logic lab=phaseb0}
 C {lab_pin.sym} 2020 -230 0 1 {name=l47 sig_type=std_logic lab=load0_0}
 C {lab_pin.sym} 2020 -260 0 1 {name=l48 sig_type=std_logic lab=vdd}
 T {1 fin: one segment a switch, so every net of a bit is alike and the weights stay binary} 2070 -270 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 2000 -160 0 0 {name=MNC0_0 model=nmos_rvt l=20n nfin=2}
+C {asap7_nfet.sym} 2000 -160 0 0 {name=MNC0_0 model=nmos_rvt l=20n nfin=3}
 C {lab_pin.sym} 2020 -190 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1980 -160 0 0 {name=l50 sig_type=std_logic lab=load0_0}
 C {lab_pin.sym} 2020 -130 0 1 {name=l51 sig_type=std_logic lab=vss}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 2980 -260 0 0 {name=l54 sig_type=std_logic lab=phaseb1}
 C {lab_pin.sym} 3020 -230 0 1 {name=l55 sig_type=std_logic lab=load1_0}
 C {lab_pin.sym} 3020 -260 0 1 {name=l56 sig_type=std_logic lab=vdd}
 T {1 fin: one segment a switch, so every net of a bit is alike and the weights stay binary} 3070 -270 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 3000 -160 0 0 {name=MNC1_0 model=nmos_rvt l=20n nfin=2}
+C {asap7_nfet.sym} 3000 -160 0 0 {name=MNC1_0 model=nmos_rvt l=20n nfin=3}
 C {lab_pin.sym} 3020 -190 0 1 {name=l57 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2980 -160 0 0 {name=l58 sig_type=std_logic lab=load1_0}
 C {lab_pin.sym} 3020 -130 0 1 {name=l59 sig_type=std_logic lab=vss}
@@ -117,7 +117,7 @@ C {lab_pin.sym} 2980 -60 0 0 {name=l62 sig_type=std_logic lab=phaseb1}
 C {lab_pin.sym} 3020 -30 0 1 {name=l63 sig_type=std_logic lab=load1_1}
 C {lab_pin.sym} 3020 -60 0 1 {name=l64 sig_type=std_logic lab=vdd}
 T {1 fin: one segment a switch, so every net of a bit is alike and the weights stay binary} 3070 -70 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 3000 40 0 0 {name=MNC1_1 model=nmos_rvt l=20n nfin=2}
+C {asap7_nfet.sym} 3000 40 0 0 {name=MNC1_1 model=nmos_rvt l=20n nfin=3}
 C {lab_pin.sym} 3020 10 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2980 40 0 0 {name=l66 sig_type=std_logic lab=load1_1}
 C {lab_pin.sym} 3020 70 0 1 {name=l67 sig_type=std_logic lab=vss}
@@ -130,7 +130,7 @@ C {lab_pin.sym} -20 840 0 0 {name=l70 sig_type=std_logic lab=phaseb2}
 C {lab_pin.sym} 20 870 0 1 {name=l71 sig_type=std_logic lab=load2_0}
 C {lab_pin.sym} 20 840 0 1 {name=l72 sig_type=std_logic lab=vdd}
 T {1 fin: one segment a switch, so every net of a bit is alike and the weights stay binary} 70 830 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 0 940 0 0 {name=MNC2_0 model=nmos_rvt l=20n nfin=2}
+C {asap7_nfet.sym} 0 940 0 0 {name=MNC2_0 model=nmos_rvt l=20n nfin=3}
 C {lab_pin.sym} 20 910 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 940 0 0 {name=l74 sig_type=std_logic lab=load2_0}
 C {lab_pin.sym} 20 970 0 1 {name=l75 sig_type=std_logic lab=vss}
@@ -142,7 +142,7 @@ C {lab_pin.sym} -20 1040 0 0 {name=l78 sig_type=std_logic lab=phaseb2}
 C {lab_pin.sym} 20 1070 0 1 {name=l79 sig_type=std_logic lab=load2_1}
 C {lab_pin.sym} 20 1040 0 1 {name=l80 sig_type=std_logic lab=vdd}
 T {1 fin: one segment a switch, so every net of a bit is alike and the weights stay binary} 70 1030 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 0 1140 0 0 {name=MNC2_1 model=nmos_rvt l=20n nfin=2}
+C {asap7_nfet.sym} 0 1140 0 0 {name=MNC2_1 model=nmos_rvt l=20n nfin=3}
 C {lab_pin.sym} 20 1110 0 1 {name=l81 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 1140 0 0 {name=l82 sig_type=std_logic lab=load2_1}
 C {lab_pin.sym} 20 1170 0 1 {name=l83 sig_type=std_logic lab=vss}
@@ -154,7 +154,7 @@ C {lab_pin.sym} -20 1240 0 0 {name=l86 sig_type=std_logic lab=phaseb2}
 C {lab_pin.sym} 20 1270 0 1 {name=l87 sig_type=std_logic lab=load2_2}
 C {lab_pin.sym} 20 1240 0 1 {name=l88 sig_type=std_logic lab=vdd}
 T {1 fin: one segment a switch, so every net of a bit is alike and the weights stay binary} 70 1230 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 0 1340 0 0 {name=MNC2_2 model=nmos_rvt l=20n nfin=2}
+C {asap7_nfet.sym} 0 1340 0 0 {name=MNC2_2 model=nmos_rvt l=20n nfin=3}
 C {lab_pin.sym} 20 1310 0 1 {name=l89 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 1340 0 0 {name=l90 sig_type=std_logic lab=load2_2}
 C {lab_pin.sym} 20 1370 0 1 {name=l91 sig_type=std_logic lab=vss}
@@ -166,7 +166,7 @@ C {lab_pin.sym} -20 1440 0 0 {name=l94 sig_type=std_logic lab=phaseb2}
 C {lab_pin.sym} 20 1470 0 1 {name=l95 sig_type=std_logic lab=load2_3}
 C {lab_pin.sym} 20 1440 0 1 {name=l96 sig_type=std_logic lab=vdd}
 T {1 fin: one segment a switch, so every net of a bit is alike and the weights stay binary} 70 1430 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 0 1540 0 0 {name=MNC2_3 model=nmos_rvt l=20n nfin=2}
+C {asap7_nfet.sym} 0 1540 0 0 {name=MNC2_3 model=nmos_rvt l=20n nfin=3}
 C {lab_pin.sym} 20 1510 0 1 {name=l97 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 1540 0 0 {name=l98 sig_type=std_logic lab=load2_3}
 C {lab_pin.sym} 20 1570 0 1 {name=l99 sig_type=std_logic lab=vss}
@@ -179,7 +179,7 @@ C {lab_pin.sym} 980 840 0 0 {name=l102 sig_type=std_logic lab=phaseb3}
 C {lab_pin.sym} 1020 870 0 1 {name=l103 sig_type=std_logic lab=load3_0}
 C {lab_pin.sym} 1020 840 0 1 {name=l104 sig_type=std_logic lab=vdd}
 T {1 fin: one segment a switch, so every net of a bit is alike and the weights stay binary} 1070 830 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1000 940 0 0 {name=MNC3_0 model=nmos_rvt l=20n nfin=2}
+C {asap7_nfet.sym} 1000 940 0 0 {name=MNC3_0 model=nmos_rvt l=20n nfin=3}
 C {lab_pin.sym} 1020 910 0 1 {name=l105 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 940 0 0 {name=l106 sig_type=std_logic lab=load3_0}
 C {lab_pin.sym} 1020 970 0 1 {name=l107 sig_type=std_logic lab=vss}
@@ -191,7 +191,7 @@ C {lab_pin.sym} 980 1040 0 0 {name=l110 sig_type=std_logic lab=phaseb3}
 C {lab_pin.sym} 1020 1070 0 1 {name=l111 sig_type=std_logic lab=load3_1}
 C {lab_pin.sym} 1020 1040 0 1 {name=l112 sig_type=std_logic lab=vdd}
 T {1 fin: one segment a switch, so every net of a bit is alike and the weights stay binary} 1070 1030 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1000 1140 0 0 {name=MNC3_1 model=nmos_rvt l=20n nfin=2}
+C {asap7_nfet.sym} 1000 1140 0 0 {name=MNC3_1 model=nmos_rvt l=20n nfin=3}
 C {lab_pin.sym} 1020 1110 0 1 {name=l113 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 1140 0 0 {name=l114 sig_type=std_logic lab=load3_1}
 C {lab_pin.sym} 1020 1170 0 1 {name=l115 sig_type=std_logic lab=vss}
@@ -203,7 +203,7 @@ C {lab_pin.sym} 980 1240 0 0 {name=l118 sig_type=std_logic lab=phaseb3}
 C {lab_pin.sym} 1020 1270 0 1 {name=l119 sig_type=std_logic lab=load3_2}
 C {lab_pin.sym} 1020 1240 0 1 {name=l120 sig_type=std_logic lab=vdd}
 T {1 fin: one segment a switch, so every net of a bit is alike and the weights stay binary} 1070 1230 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1000 1340 0 0 {name=MNC3_2 model=nmos_rvt l=20n nfin=2}
+C {asap7_nfet.sym} 1000 1340 0 0 {name=MNC3_2 model=nmos_rvt l=20n nfin=3}
 C {lab_pin.sym} 1020 1310 0 1 {name=l121 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 1340 0 0 {name=l122 sig_type=std_logic lab=load3_2}
 C {lab_pin.sym} 1020 1370 0 1 {name=l123 sig_type=std_logic lab=vss}
@@ -215,7 +215,7 @@ C {lab_pin.sym} 980 1440 0 0 {name=l126 sig_type=std_logic lab=phaseb3}
 C {lab_pin.sym} 1020 1470 0 1 {name=l127 sig_type=std_logic lab=load3_3}
 C {lab_pin.sym} 1020 1440 0 1 {name=l128 sig_type=std_logic lab=vdd}
 T {1 fin: one segment a switch, so every net of a bit is alike and the weights stay binary} 1070 1430 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1000 1540 0 0 {name=MNC3_3 model=nmos_rvt l=20n nfin=2}
+C {asap7_nfet.sym} 1000 1540 0 0 {name=MNC3_3 model=nmos_rvt l=20n nfin=3}
 C {lab_pin.sym} 1020 1510 0 1 {name=l129 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 1540 0 0 {name=l130 sig_type=std_logic lab=load3_3}
 C {lab_pin.sym} 1020 1570 0 1 {name=l131 sig_type=std_logic lab=vss}
@@ -227,7 +227,7 @@ C {lab_pin.sym} 980 1640 0 0 {name=l134 sig_type=std_logic lab=phaseb3}
 C {lab_pin.sym} 1020 1670 0 1 {name=l135 sig_type=std_logic lab=load3_4}
 C {lab_pin.sym} 1020 1640 0 1 {name=l136 sig_type=std_logic lab=vdd}
 T {1 fin: one segment a switch, so every net of a bit is alike and the weights stay binary} 1070 1630 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1000 1740 0 0 {name=MNC3_4 model=nmos_rvt l=20n nfin=2}
+C {asap7_nfet.sym} 1000 1740 0 0 {name=MNC3_4 model=nmos_rvt l=20n nfin=3}
 C {lab_pin.sym} 1020 1710 0 1 {name=l137 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 1740 0 0 {name=l138 sig_type=std_logic lab=load3_4}
 C {lab_pin.sym} 1020 1770 0 1 {name=l139 sig_type=std_logic lab=vss}
@@ -239,7 +239,7 @@ C {lab_pin.sym} 980 1840 0 0 {name=l142 sig_type=std_logic lab=phaseb3}
 C {lab_pin.sym} 1020 1870 0 1 {name=l143 sig_type=std_logic lab=load3_5}
 C {lab_pin.sym} 1020 1840 0 1 {name=l144 sig_type=std_logic lab=vdd}
 T {1 fin: one segment a switch, so every net of a bit is alike and the weights stay binary} 1070 1830 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1000 1940 0 0 {name=MNC3_5 model=nmos_rvt l=20n nfin=2}
+C {asap7_nfet.sym} 1000 1940 0 0 {name=MNC3_5 model=nmos_rvt l=20n nfin=3}
 C {lab_pin.sym} 1020 1910 0 1 {name=l145 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 1940 0 0 {name=l146 sig_type=std_logic lab=load3_5}
 C {lab_pin.sym} 1020 1970 0 1 {name=l147 sig_type=std_logic lab=vss}
@@ -251,7 +251,7 @@ C {lab_pin.sym} 980 2040 0 0 {name=l150 sig_type=std_logic lab=phaseb3}
 C {lab_pin.sym} 1020 2070 0 1 {name=l151 sig_type=std_logic lab=load3_6}
 C {lab_pin.sym} 1020 2040 0 1 {name=l152 sig_type=std_logic lab=vdd}
 T {1 fin: one segment a switch, so every net of a bit is alike and the weights stay binary} 1070 2030 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1000 2140 0 0 {name=MNC3_6 model=nmos_rvt l=20n nfin=2}
+C {asap7_nfet.sym} 1000 2140 0 0 {name=MNC3_6 model=nmos_rvt l=20n nfin=3}
 C {lab_pin.sym} 1020 2110 0 1 {name=l153 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 2140 0 0 {name=l154 sig_type=std_logic lab=load3_6}
 C {lab_pin.sym} 1020 2170 0 1 {name=l155 sig_type=std_logic lab=vss}
@@ -263,7 +263,7 @@ C {lab_pin.sym} 980 2240 0 0 {name=l158 sig_type=std_logic lab=phaseb3}
 C {lab_pin.sym} 1020 2270 0 1 {name=l159 sig_type=std_logic lab=load3_7}
 C {lab_pin.sym} 1020 2240 0 1 {name=l160 sig_type=std_logic lab=vdd}
 T {1 fin: one segment a switch, so every net of a bit is alike and the weights stay binary} 1070 2230 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1000 2340 0 0 {name=MNC3_7 model=nmos_rvt l=20n nfin=2}
+C {asap7_nfet.sym} 1000 2340 0 0 {name=MNC3_7 model=nmos_rvt l=20n nfin=3}
 C {lab_pin.sym} 1020 2310 0 1 {name=l161 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 2340 0 0 {name=l162 sig_type=std_logic lab=load3_7}
 C {lab_pin.sym} 1020 2370 0 1 {name=l163 sig_type=std_logic lab=vss}
