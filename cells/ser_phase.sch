@@ -29,13 +29,13 @@ C {lab_pin.sym} 20 -190 0 1 {name=l5 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 -160 0 0 {name=l6 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 20 -130 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -160 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {40 fins: starved on vrefn, so a segment tracks the trimmed unit (about 2.7 ps at tt)} 70 -170 0 0 0.2 0.2 {}
+T {32 fins: starved on vrefn from the rail, so a segment tracks the trimmed unit (about 2.6 ps at tt)} 70 -170 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 0 -60 0 0 {name=MNI model=nmos_rvt l=20n nfin=12}
 C {lab_pin.sym} 20 -90 0 1 {name=l9 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} -20 -60 0 0 {name=l10 sig_type=std_logic lab=release}
 C {lab_pin.sym} 20 -30 0 1 {name=l11 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 -60 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {12 fins: full gate drive, enough to keep out of the starved current's way; light load on en_boost} 70 -70 0 0 0.2 0.2 {}
+T {12 fins: on the ramp side, so the ramp starts by sharing charge with the empty tail; light load on en_boost} 70 -70 0 0 0.2 0.2 {}
 T {code inverters} 1000 -320 0 0 0.25 0.25 {}
 C {asap7_pfet.sym} 1000 -260 0 0 {name=MPB0 model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1020 -290 0 1 {name=l13 sig_type=std_logic lab=vdd}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 2020 -190 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1980 -160 0 0 {name=l50 sig_type=std_logic lab=load0_0}
 C {lab_pin.sym} 2020 -130 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 -160 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {2 fins of gate: the segment's load} 2070 -170 0 0 0.2 0.2 {}
+T {3 fins of gate: the segment's load} 2070 -170 0 0 0.2 0.2 {}
 T {load of phase1, 2 segments} 3000 -320 0 0 0.25 0.25 {}
 C {asap7_pfet.sym} 3000 -260 0 0 {name=MPW1_0 model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 3020 -290 0 1 {name=l53 sig_type=std_logic lab=ramp}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 3020 -190 0 1 {name=l57 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2980 -160 0 0 {name=l58 sig_type=std_logic lab=load1_0}
 C {lab_pin.sym} 3020 -130 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3020 -160 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {2 fins of gate: the segment's load} 3070 -170 0 0 0.2 0.2 {}
+T {3 fins of gate: the segment's load} 3070 -170 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 3000 -60 0 0 {name=MPW1_1 model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 3020 -90 0 1 {name=l61 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 2980 -60 0 0 {name=l62 sig_type=std_logic lab=phaseb1}
@@ -122,7 +122,7 @@ C {lab_pin.sym} 3020 10 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2980 40 0 0 {name=l66 sig_type=std_logic lab=load1_1}
 C {lab_pin.sym} 3020 70 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3020 40 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {2 fins of gate: the segment's load} 3070 30 0 0 0.2 0.2 {}
+T {3 fins of gate: the segment's load} 3070 30 0 0 0.2 0.2 {}
 T {load of phase2, 4 segments} 0 780 0 0 0.25 0.25 {}
 C {asap7_pfet.sym} 0 840 0 0 {name=MPW2_0 model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 20 810 0 1 {name=l69 sig_type=std_logic lab=ramp}
@@ -135,7 +135,7 @@ C {lab_pin.sym} 20 910 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 940 0 0 {name=l74 sig_type=std_logic lab=load2_0}
 C {lab_pin.sym} 20 970 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 940 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {2 fins of gate: the segment's load} 70 930 0 0 0.2 0.2 {}
+T {3 fins of gate: the segment's load} 70 930 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 0 1040 0 0 {name=MPW2_1 model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 20 1010 0 1 {name=l77 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} -20 1040 0 0 {name=l78 sig_type=std_logic lab=phaseb2}
@@ -147,7 +147,7 @@ C {lab_pin.sym} 20 1110 0 1 {name=l81 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 1140 0 0 {name=l82 sig_type=std_logic lab=load2_1}
 C {lab_pin.sym} 20 1170 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1140 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {2 fins of gate: the segment's load} 70 1130 0 0 0.2 0.2 {}
+T {3 fins of gate: the segment's load} 70 1130 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 0 1240 0 0 {name=MPW2_2 model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 20 1210 0 1 {name=l85 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} -20 1240 0 0 {name=l86 sig_type=std_logic lab=phaseb2}
@@ -159,7 +159,7 @@ C {lab_pin.sym} 20 1310 0 1 {name=l89 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 1340 0 0 {name=l90 sig_type=std_logic lab=load2_2}
 C {lab_pin.sym} 20 1370 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1340 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {2 fins of gate: the segment's load} 70 1330 0 0 0.2 0.2 {}
+T {3 fins of gate: the segment's load} 70 1330 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 0 1440 0 0 {name=MPW2_3 model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 20 1410 0 1 {name=l93 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} -20 1440 0 0 {name=l94 sig_type=std_logic lab=phaseb2}
@@ -171,7 +171,7 @@ C {lab_pin.sym} 20 1510 0 1 {name=l97 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 1540 0 0 {name=l98 sig_type=std_logic lab=load2_3}
 C {lab_pin.sym} 20 1570 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1540 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {2 fins of gate: the segment's load} 70 1530 0 0 0.2 0.2 {}
+T {3 fins of gate: the segment's load} 70 1530 0 0 0.2 0.2 {}
 T {load of phase3, 8 segments} 1000 780 0 0 0.25 0.25 {}
 C {asap7_pfet.sym} 1000 840 0 0 {name=MPW3_0 model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1020 810 0 1 {name=l101 sig_type=std_logic lab=ramp}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 1020 910 0 1 {name=l105 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 940 0 0 {name=l106 sig_type=std_logic lab=load3_0}
 C {lab_pin.sym} 1020 970 0 1 {name=l107 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 940 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {2 fins of gate: the segment's load} 1070 930 0 0 0.2 0.2 {}
+T {3 fins of gate: the segment's load} 1070 930 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 1000 1040 0 0 {name=MPW3_1 model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1020 1010 0 1 {name=l109 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 980 1040 0 0 {name=l110 sig_type=std_logic lab=phaseb3}
@@ -196,7 +196,7 @@ C {lab_pin.sym} 1020 1110 0 1 {name=l113 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 1140 0 0 {name=l114 sig_type=std_logic lab=load3_1}
 C {lab_pin.sym} 1020 1170 0 1 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 1140 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {2 fins of gate: the segment's load} 1070 1130 0 0 0.2 0.2 {}
+T {3 fins of gate: the segment's load} 1070 1130 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 1000 1240 0 0 {name=MPW3_2 model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1020 1210 0 1 {name=l117 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 980 1240 0 0 {name=l118 sig_type=std_logic lab=phaseb3}
@@ -208,7 +208,7 @@ C {lab_pin.sym} 1020 1310 0 1 {name=l121 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 1340 0 0 {name=l122 sig_type=std_logic lab=load3_2}
 C {lab_pin.sym} 1020 1370 0 1 {name=l123 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 1340 0 1 {name=l124 sig_type=std_logic lab=vss}
-T {2 fins of gate: the segment's load} 1070 1330 0 0 0.2 0.2 {}
+T {3 fins of gate: the segment's load} 1070 1330 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 1000 1440 0 0 {name=MPW3_3 model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1020 1410 0 1 {name=l125 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 980 1440 0 0 {name=l126 sig_type=std_logic lab=phaseb3}
@@ -220,7 +220,7 @@ C {lab_pin.sym} 1020 1510 0 1 {name=l129 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 1540 0 0 {name=l130 sig_type=std_logic lab=load3_3}
 C {lab_pin.sym} 1020 1570 0 1 {name=l131 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 1540 0 1 {name=l132 sig_type=std_logic lab=vss}
-T {2 fins of gate: the segment's load} 1070 1530 0 0 0.2 0.2 {}
+T {3 fins of gate: the segment's load} 1070 1530 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 1000 1640 0 0 {name=MPW3_4 model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1020 1610 0 1 {name=l133 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 980 1640 0 0 {name=l134 sig_type=std_logic lab=phaseb3}
@@ -232,7 +232,7 @@ C {lab_pin.sym} 1020 1710 0 1 {name=l137 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 1740 0 0 {name=l138 sig_type=std_logic lab=load3_4}
 C {lab_pin.sym} 1020 1770 0 1 {name=l139 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 1740 0 1 {name=l140 sig_type=std_logic lab=vss}
-T {2 fins of gate: the segment's load} 1070 1730 0 0 0.2 0.2 {}
+T {3 fins of gate: the segment's load} 1070 1730 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 1000 1840 0 0 {name=MPW3_5 model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1020 1810 0 1 {name=l141 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 980 1840 0 0 {name=l142 sig_type=std_logic lab=phaseb3}
@@ -244,7 +244,7 @@ C {lab_pin.sym} 1020 1910 0 1 {name=l145 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 1940 0 0 {name=l146 sig_type=std_logic lab=load3_5}
 C {lab_pin.sym} 1020 1970 0 1 {name=l147 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 1940 0 1 {name=l148 sig_type=std_logic lab=vss}
-T {2 fins of gate: the segment's load} 1070 1930 0 0 0.2 0.2 {}
+T {3 fins of gate: the segment's load} 1070 1930 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 1000 2040 0 0 {name=MPW3_6 model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1020 2010 0 1 {name=l149 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 980 2040 0 0 {name=l150 sig_type=std_logic lab=phaseb3}
@@ -256,7 +256,7 @@ C {lab_pin.sym} 1020 2110 0 1 {name=l153 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 2140 0 0 {name=l154 sig_type=std_logic lab=load3_6}
 C {lab_pin.sym} 1020 2170 0 1 {name=l155 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 2140 0 1 {name=l156 sig_type=std_logic lab=vss}
-T {2 fins of gate: the segment's load} 1070 2130 0 0 0.2 0.2 {}
+T {3 fins of gate: the segment's load} 1070 2130 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 1000 2240 0 0 {name=MPW3_7 model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1020 2210 0 1 {name=l157 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 980 2240 0 0 {name=l158 sig_type=std_logic lab=phaseb3}
@@ -268,7 +268,7 @@ C {lab_pin.sym} 1020 2310 0 1 {name=l161 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 2340 0 0 {name=l162 sig_type=std_logic lab=load3_7}
 C {lab_pin.sym} 1020 2370 0 1 {name=l163 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 2340 0 1 {name=l164 sig_type=std_logic lab=vss}
-T {2 fins of gate: the segment's load} 1070 2330 0 0 0.2 0.2 {}
+T {3 fins of gate: the segment's load} 1070 2330 0 0 0.2 0.2 {}
 T {select outputs} 2000 780 0 0 0.25 0.25 {}
 C {asap7_pfet.sym} 2000 840 0 0 {name=MPO1 model=pmos_rvt l=20n nfin=6}
 C {lab_pin.sym} 2020 810 0 1 {name=l165 sig_type=std_logic lab=vdd}

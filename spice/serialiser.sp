@@ -26,9 +26,9 @@ Xdriver     en_select en_boost sel selb boost boostb
 * ------------------------------------------------------------------------------
 * The precharge unit takes its select from the phase delay instead of the
 * driver. The delay starts from en_boost, which rises two gate delays before
-* en_select, because a start from en_select put the pilot 29 ps later than the
-* driver's select did at code 8 (tt). Load starts on both at the same clock
-* edge. The driver's own precharge selects are left unloaded.
+* en_select, to keep its fixed part short, because every picosecond the pilot
+* leaves late is taken from its own slot. Load starts on both at the same
+* clock edge. The driver's own precharge selects are left unloaded.
 Xphase      en_boost phase0 phase1 phase2 phase3 vrefn sel_precharge
 +           selb_precharge vdd vss                                           ser_phase
 
