@@ -24,12 +24,12 @@ C {lab_pin.sym} -20 -260 0 0 {name=l2 sig_type=std_logic lab=release}
 C {lab_pin.sym} 20 -230 0 1 {name=l3 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 20 -260 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {6 fins: recharges the ramp with every segment on inside the load window} 70 -270 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 0 -160 0 0 {name=MNS model=nmos_rvt l=20n nfin=32}
+C {asap7_nfet.sym} 0 -160 0 0 {name=MNS model=nmos_rvt l=20n nfin=31}
 C {lab_pin.sym} 20 -190 0 1 {name=l5 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 -160 0 0 {name=l6 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 20 -130 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -160 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {32 fins: starved on vrefn from the rail, so a segment tracks the trimmed unit (about 2.6 ps at tt)} 70 -170 0 0 0.2 0.2 {}
+T {31 fins: starved on vrefn from the rail, so a segment tracks the trimmed unit; sized for 15 ps either side of code 8 at ss} 70 -170 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 0 -60 0 0 {name=MNI model=nmos_rvt l=20n nfin=12}
 C {lab_pin.sym} 20 -90 0 1 {name=l9 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} -20 -60 0 0 {name=l10 sig_type=std_logic lab=release}
