@@ -98,12 +98,12 @@ The precharge unit, whose release launches the pilot, takes its select from a fi
 (ser_phase) set by phase[3:0], with phase3 the most significant bit. A higher code releases the
 precharge unit later, so the pilot leaves later against D0 to D7 and every bit is sampled later. The
 delay is a ramp starved on VREFN, on which bit k of the code switches 2^k equal load segments, so a
-step follows the trimmed unit. The ramp starts when the boost window closes (en_boost), and at code
-8 the pilot leaves 17.6 ps later than it did from the driver's own select at tt. Load starts on the
-word-clock edge, well before the pilot node falls. Every bench ties the pins to code 8, and the
-lane bench takes the code as an argument of its deck. Every characterisation runs sixteen copies of
-the delay from one edge, each driving a precharge unit, and gives the model each code's pilot
-launch against code 8.
+step follows the trimmed unit. The ramp starts when the boost window closes (en_boost). Load starts
+on the word-clock edge, well before the pilot node falls. A later pilot takes its time from the
+pilot's own slot, so the late end of the range is bounded by the narrowest pilot that the receive
+chain still carries. Every bench ties the pins to code 8, and the lane bench takes the code as an
+argument of its deck. Every characterisation runs sixteen copies of the delay from one edge, each
+driving a precharge unit, and gives the model each code's pilot launch against code 8.
 
 The replica ring holds ten units loaded exactly as the chain units. Its odd inversion is an extra
 stage (ring_close) between unit 0's mux and its delay element, and ring_en acts through unit 0's mux.
@@ -449,7 +449,7 @@ the rows of the specification.
      - the margin bench is not built (signoff/pending)
 
 Table 9 gives the project's own rows, from the design review of the first lane. The fine phase was
-built after the whole run, so its two rows come from training runs at tt, ss and ff (commit 7ef4896),
+built after the whole run, so its two rows come from training runs at tt, ss and ff (commit 5067aea),
 and the crossed pairings, whose transmit die is that of ss or ff, were not run.
 
 .. list-table:: Table 9. Rows of the design review
@@ -487,11 +487,11 @@ and the crossed pairings, whose transmit die is that of ss or ff, were not run.
    * - Fine phase codes whose pilot launch does not come later than the code below (T2)
      - 0 (tt, ss, ff)
      - 0
-     - training at tt, ss and ff, commit 7ef4896
+     - training at tt, ss and ff, commit 5067aea
    * - Fine phase reach around code 8, the nearer of codes 0 and 15 (T2)
-     - 16.9 ps (ss); 19.7 (tt), 22.9 (ff)
+     - 15.5 ps (ss); 19.6 (tt), 24.4 (ff)
      - at least 15 ps
-     - training at tt, ss and ff, commit 7ef4896
+     - training at tt, ss and ff, commit 5067aea
 
 Table 10 gives the lane at every pairing. The codes are those that the logic found in a clean
 training on the model fitted in the same bench run. Frames are counted from the first settled

@@ -550,20 +550,19 @@ otherwise.
 1.13 Fine phase delay
 ---------------------
 
-The delay at code 8 was chosen so that the typical lane can centre its sampling near the middle of
-the code range while the pilot keeps most of its slot. Against the flops' own clock the lane at tt
-sampled every bit 20.7 to 29.4 ps early before this change (design review T4, lane at tt on the
-schematic, 128 bits). At code 8 the pilot now leaves 17.6 ps later than it did from the driver's
-own select, which leaves that lane at about code 11 of 15. A later code 8 would narrow the pilot
-further at the top codes (third row of Table 13). The figures below come from the schematic. Runs by
-hand used the serialiser bench's deck cut to five frames of walking bits at tt.
-
-The serialiser bench at tt (commit 7ef4896, sixteen words of walking bits) put the pilot 4.6 ps
-earlier than before at code 0, 17.4 ps later at code 8 and 38.4 ps later at code 15, with the
-pilot 132, 110 and 87 ps wide at sout in frames with D0 at 0 (127 ps before). The lane bench at tt
-with code 8 (commit 7ef4896, 128 PRBS7 bits) had no bit errors and a 659 mV eye. At the latch nodes
-capture sat 2.9 ps (D7) to 15.4 ps (D0) after the window centres, against 14.2 ps early before, so
-the sample_offset row reads +15.4 ps there. Its flop-input figure was not measured in this run.
+The pilot can be delayed only by taking time from its own slot, because D0 still leaves on time. A
+pilot much narrower than 100 ps at the receive pad shrinks further in every starved unit, until
+STOP misses it or D0's front leaves the reach of the lane's timing measure. That bounds the late end
+of the range, so code 8 was moved earlier until the lane at ff ran clean there, rather than placed
+at the centre of the typical lane. Against the flops' own clock the lane at tt sampled every bit 20.7 to 29.4 ps early
+before this change (design review, finding T4, from the review's rerun of the lane at tt on the
+schematic, 17 frames). The first design put code 8 17.4 ps later than the driver's own select did
+at tt, which would have left that lane near code 11, but it lost the pilot at code 15 and at ff
+broke the lane's timing measure at code 8 (Table 13). The built design puts every code about 9 ps
+earlier at tt, and its code 8 moved capture at the latch nodes about 8 ps later than before, which
+leaves that lane near the late end of the range at the flops. The figures come from the
+schematic. Runs by hand used the serialiser bench's deck cut to five frames of walking bits at tt,
+or the lane bench's own code with the phase code set, 19 frames.
 
 .. list-table:: Table 13. Fine phase delay
    :header-rows: 1
@@ -589,25 +588,48 @@ the sample_offset row reads +15.4 ps there. Its flop-input figure was not measur
        driver's select and the pilot is 110 ps wide at sout (87 ps at code 15). D0's front at sout
        moved by 0.1 ps at code 8 and came 1.5 ps earlier at code 15, where it follows the pilot's
        front more closely through the precharge unit (by hand at tt, the circuit of commit ff51ce4).
-   * - Steps run 1.96 to 2.44 ps at ss, 2.47 to 2.83 at tt and 3.00 to 3.28 at ff (training bench
-       at each corner, commit 7ef4896).
+   * - Steps run 1.57 to 2.25 ps at ss, 2.25 to 2.83 at tt and 3.03 to 3.51 at ff (training bench
+       at each corner, commit 5067aea).
      - Only the nfet is starved. The unit is trimmed on both references, and at ss 105 C the
        starved nfet carries more current for the same unit delay than at ff 0 C.
-     - Segments are sized so that ss, with the smallest steps, still reaches 16.9 ps on the late
-       side of code 8 against 15 ps.
-   * - The bench put code 0 at -22.0 ps and code 15 at +21.0 ps from code 8, where the
-       characterisation gave -21.3 and +19.7 ps (serialiser and training benches at tt).
+     - The starving device is sized so that ss, with the smallest steps, still reaches 15 ps on
+       both sides of code 8 (15.5 ps with 31 fins). With 32 fins ss reached 14.98 ps (training at
+       ss, commit d03d472).
+   * - The first design (commit 7ef4896) put the pilot 4.6 ps earlier than the driver's select at
+       code 0, 17.4 ps later at code 8 and 38.4 ps later at code 15, 132, 110 and 87 ps wide at sout
+       (serialiser bench at tt, 127 ps before). The lane at tt ran clean at code 8 (bench, 128
+       bits, capture at the latch nodes 2.9 to 15.4 ps late) and at code 12 (by hand), with pilots
+       111 to 113 and 98 to 100 ps wide at the receive pad, but at code 15 captured 17 of 19 frames
+       at tt and at ff (pilots 88 to 91 and 53 to 58 ps). At ff and code 8 it had no bit errors in
+       128, but the lane's timing measure found no front of D0 at node 7 within 50 ps of its place
+       (pilot 101 ps), so the lane bench would stop there.
+     - A pilot under about 0.8 UI shrinks in every starved unit (the precharge unit took a 77 ps
+       pulse to 52 ps at ff and code 15), and the receive chain then loses it. The chain's select
+       runs on gate delays and is fast at ff, while the ramp follows the unit, so each code lands
+       about 11 ps later against the data at ff than at tt.
+     - The input device sits on the ramp and the starving device on the rail, so the ramp starts
+       from charge shared with the empty tail node, and 3-fin segments keep the step. Every code
+       comes about 9 ps earlier at tt (sixteen-copy deck by hand). At ff and code 8 the lane then
+       ran clean with 32 starving fins (commit d03d472) and with 31 as built (commit 5067aea): no
+       bit errors in 128, pilots 109 to 111 and 107 to 109 ps, capture at the latch nodes up to
+       17.9 and 19.8 ps late (lanes by hand, 801 and 750 CPU s). At tt and code 8 the built design
+       ran clean with pilots of 120 to 121 ps, and capture at the latch nodes sat 5.7 ps late (D0)
+       to 5.8 ps early (D7), against 14.2 ps early before (lane by hand, commit 5067aea, 606 CPU
+       s). The late codes at ff were not run again and remain the likeliest to lose the pilot.
+   * - In the first design (commit 7ef4896) the bench put code 0 at -22.0 ps and code 15 at
+       +21.0 ps from code 8, where the characterisation gave -21.3 and +19.7 ps (serialiser and
+       training benches at tt).
      - In the characterisation each precharge unit's input is held at 0 by the rail. In the
        serialiser it is the pilot unit's output, which is starved once keep has ended, so a late
        release meets a softer node.
-     - None yet. The model's offsets differ by 0.7 ps at code 0 and 1.3 ps at code 15, and no other
-       code was run on the bench. The pilot unit's keep, below, would close most of it.
-   * - The release bump on the pilot node grows with the code: 11.2 % of the supply at code 0 (worst
-       node bit 5), 14.0 % at code 8 and 17.7 % at code 15 on the pilot node, against 11.1 % before
-       (serialiser bench at tt).
+     - None yet, and not run again on the built design. The pilot unit's keep, below, would close
+       most of it.
+   * - In the first design the release bump on the pilot node grew with the code: 11.2 % of the
+       supply at code 0 (worst node bit 5), 14.0 % at code 8 and 17.7 % at code 15 on the pilot
+       node, against 11.1 % before (serialiser bench at tt, commit 7ef4896).
      - The precharge mux reconnects the pilot node to its own output, still at the supply, after the
        pilot unit's output stage has left keep, so a starved stage supplies that charge (design
        review L10).
-     - None yet. The node holds the pilot's 0, and the bump stays under 0.13 V. The next step is a
-       keep window for the pilot unit that ends about 20 ps after the precharge release, as the
-       other units' keep ends after the chain's.
+     - None yet, and not run again on the built design. The node holds the pilot's 0, and the bump
+       stayed under 0.13 V. The next step is a keep window for the pilot unit that ends about 20 ps
+       after the precharge release, as the other units' keep ends after the chain's.
