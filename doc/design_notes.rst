@@ -615,7 +615,10 @@ or the lane bench's own code with the phase code set, 19 frames.
        17.9 and 19.8 ps late (lanes by hand, 801 and 750 CPU s). At tt and code 8 the built design
        ran clean with pilots of 120 to 121 ps, and capture at the latch nodes sat 5.7 ps late (D0)
        to 5.8 ps early (D7), against 14.2 ps early before (lane by hand, commit 5067aea, 606 CPU
-       s). The late codes at ff were not run again and remain the likeliest to lose the pilot.
+       s). At tt and code 15 it also ran clean, with pilots of 98 to 100 ps and capture up to 30.0 ps
+       late (lane by hand, 685 CPU s), and the lane bench at tx_ff_rx_ss and code 8 ran clean with
+       pilots of 108 to 110 ps and capture up to 25.7 ps late (671 CPU s). The late codes at ff
+       were not run again and remain the likeliest to lose the pilot.
    * - In the first design (commit 7ef4896) the bench put code 0 at -22.0 ps and code 15 at
        +21.0 ps from code 8, where the characterisation gave -21.3 and +19.7 ps (serialiser and
        training benches at tt).

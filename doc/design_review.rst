@@ -258,9 +258,9 @@ the findings this build answers, with the fix and the run that covers each.
      - A 4-bit fine phase delay (ser_phase) on the precharge unit's select delays the pilot's launch
        against the data by 2.3 to 2.8 ps a code at tt, 1.6 to 2.2 at ss and 3.0 to 3.5 at ff. Every
        characterisation measures the sixteen codes and gives them to the model as
-       phase_offsets_s. A later pilot takes its time from its own slot, and the first design lost
-       2 of 19 frames at code 15 at tt and ff, so the late end is open (design notes, section
-       1.13). The logic's search for the code is a part of its own, and until it is built the
+       phase_offsets_s. A later pilot takes its time from its own slot. The first design lost 2 of
+       19 frames at code 15 at tt and ff; the built one runs clean at code 15 at tt, and its late
+       codes at ff are not yet run (design notes, section 1.13). The logic's search for the code is a part of its own, and until it is built the
        lane runs at code 8.
      - Own rows phase_monotonic and phase_reach (training bench, every pairing); sample_offset
        in the lane.
