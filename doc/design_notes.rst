@@ -551,16 +551,16 @@ otherwise.
 ---------------------
 
 The pilot can be delayed only by taking time from its own slot, because D0 still leaves on time. A
-pilot much narrower than 100 ps at the receive pad shrinks further in every starved unit, until
-STOP misses it or D0's front leaves the reach of the lane's timing measure. That bounds the late end
-of the range, so code 8 was moved earlier until the lane at ff ran clean there, rather than placed
-at the centre of the typical lane. Against the flops' own clock the lane at tt sampled every bit 20.7 to 29.4 ps early
-before this change (design review, finding T4, from the review's rerun of the lane at tt on the
-schematic, 17 frames). The first design put code 8 17.4 ps later than the driver's own select did
-at tt, which would have left that lane near code 11, but it lost the pilot at code 15 and at ff
-broke the lane's timing measure at code 8 (Table 13). The built design puts every code about 9 ps
-earlier at tt, and its code 8 moved capture at the latch nodes about 8 ps later than before, which
-leaves that lane near the late end of the range at the flops. The figures come from the
+pilot much narrower than 100 ps at the receive pad shrinks further in every starved unit, until STOP
+misses it or D0's front leaves the reach of the lane's timing measure. That bounds the late end of
+the range, so code 8 was moved earlier until the lane at ff ran clean there, rather than placed at
+the centre of the typical lane. Against the flops' own clock the lane at tt sampled every bit 20.7
+to 29.4 ps early before this change (design review, finding T4, from the review's rerun of the lane
+at tt on the schematic, 17 frames). The first design put code 8 17.4 ps later than the driver's own
+select did at tt, which would have left that lane near code 11, but it lost the pilot at code 15 and
+at ff broke the lane's timing measure at code 8 (Table 13). The built design puts every code about 9
+ps earlier at tt, and its code 8 moved capture at the latch nodes about 8 ps later than before,
+which leaves that lane near the late end of the range at the flops. The figures come from the
 schematic. Runs by hand used the serialiser bench's deck cut to five frames of walking bits at tt,
 or the lane bench's own code with the phase code set, 19 frames.
 
