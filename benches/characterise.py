@@ -13,6 +13,7 @@ import numpy as np
 import measure
 import timing
 from chains import STOP_RAMP, stop_line, unit_delays
+from phase import phase_offsets
 from simulation import (DIES, EDGE_S, SOURCE_OHM, BenchError, bias_lines, bias_state, deck_head, initial_lines,
                         nrz, prepare, pwl, run_spice)
 
@@ -22,8 +23,8 @@ from model.parameters import typical_slope  # noqa: E402
 from model.stages import crossings  # noqa: E402
 
 NEIGHBOUR_OHM = 50
-# mean driver delay of the characterisation runs at ss 105 C, tt 25 C and ff 0 C
-DRIVER_DELAY_S = {-1: 82.1e-12, 0: 44.4e-12, 1: 32.5e-12}
+# mean driver delay of the lanes at ss 105 C, tt 25 C and ff 0 C with the 40 ohm driver
+DRIVER_DELAY_S = {-1: 70.4e-12, 0: 42.6e-12, 1: 31.7e-12}
 FRONT_SPACING_S, FRONT_START_S, FRONT_SETTLE_S = 350e-12, 100e-12, 500e-12
 # each edge is timed from 0.1 to 0.6 of a spacing after it
 FRONT_EARLY, FRONT_LATE = 0.1, 0.6
@@ -521,6 +522,8 @@ def characterise(corner):
     spent.append(corner.cpu_s)
     launch = launch_run(corner, state, link.unit_delay_s("tx", codes[0]), fronts["driver_delay_s"])
     spent.append(corner.cpu_s)
+    offsets, phase_figures = phase_offsets(corner, state)
+    spent.append(corner.cpu_s)
 
     chain_unit = link.unit_delay_s("rx", codes[1])
     parameters = dataclasses.replace(
@@ -538,7 +541,7 @@ def characterise(corner):
         first_unit_offset_s=receive["first_unit_offset_s"],
         pilot_unit_ratio=receive["pilot_unit_s"] / chain_unit, train_unit_ratio=receive["train_unit_s"] / chain_unit,
         stop_units=receive["stop_units"], stop_to_sample_s=receive["stop_to_sample_s"],
-        tap_delay_s=receive["tap_delay_s"])
+        tap_delay_s=receive["tap_delay_s"], phase_offsets_s=offsets)
     parameters.save(corner.folder / "parameters.json")
     figures = {
         "fit_code_tx": codes[0], "fit_code_rx": codes[1],
@@ -564,7 +567,8 @@ def characterise(corner):
         "launch_precharge_ps": 1e12 * launch["launch_offset_s"][9],
         "driver_short_run_ps": 1e12 * launch["driver_short_run_s"],
         "cpu_units_s": spent[1] - spent[0], "cpu_fronts_s": spent[2] - spent[1], "cpu_receive_s": spent[3] - spent[2],
-        "cpu_launch_s": spent[4] - spent[3], "cpu_characterise_s": spent[4] - spent[0],
+        "cpu_launch_s": spent[4] - spent[3], "cpu_characterise_s": spent[5] - spent[0],
+        **phase_figures,
     }
     for die, runs_of_die in zip(("tx", "rx"), points):
         for code, delay, fallback in runs_of_die:

@@ -13,7 +13,8 @@ from signals import SignalError
 from training import PARAMETER_VARIABLE
 from simulation import (EDGE_S, SOURCE_OHM, BenchError, bias_lines, child_cpu, bias_state, deck_head, half_supply,
                         initial_lines, nrz_points, prepare, pwl, run_spice)
-from model import Link, Parameters
+from model import PHASE_MID, Link, Parameters
+from phase import phase_nets
 
 VICTIM_SEED, NEIGHBOUR_SEEDS = 0x7F, (0x2B, 0x55)
 NEIGHBOUR_OHM = 50
@@ -65,8 +66,9 @@ class Stimulus:
 # ------------------------------------------------------------------------------
 
 def lane_codes(corner):
-    """The codes of a clean training of the logic on the link model fitted at this corner, each die's
-    unit delay there in the model, and the characterisation's figures."""
+    """The codes of a clean training of the logic on the link model fitted at this corner (transmit,
+    receive and the sampling phase), each die's unit delay there in the model, and the
+    characterisation's figures."""
     parameters, figures = characterise(corner)
     try:
         with child_cpu(corner, figures, "cpu_training_s"):
@@ -77,7 +79,7 @@ def lane_codes(corner):
         raise BenchError("the logic's clean training failed on the model of this corner")
     codes = [found["tx_code"], found["rx_code"]]
     link = Link(parameters, mismatch=False)
-    return codes, [link.unit_delay_s("tx", codes[0]), link.unit_delay_s("rx", codes[1])], figures
+    return codes, found["phase_code"], [link.unit_delay_s("tx", codes[0]), link.unit_delay_s("rx", codes[1])], figures
 
 
 def clock_lane_energy(corner):
@@ -174,9 +176,9 @@ def lane_vectors(behavioural=()):
 SUPPLIES = ["vsup_tx", "vsup_rx", "vbias_tx", "vbias_rx"]
 
 
-def transmit_lines(corner, stimulus, behavioural):
+def transmit_lines(corner, stimulus, behavioural, phase):
     if "transmit" not in behavioural:
-        return ["Xtx d0 d1 d2 d3 d4 d5 d6 d7 wclk vrefn_tx vrefp_tx v_tx vdd_tx 0 tx_die"]
+        return [f"Xtx d0 d1 d2 d3 d4 d5 d6 d7 wclk {phase_nets(phase, 'vdd_tx')} vrefn_tx vrefp_tx v_tx vdd_tx 0 tx_die"]
     return behavioural_transmit(corner, stimulus)
 
 
@@ -186,7 +188,8 @@ def receive_lines(behavioural):
     return behavioural_receive()
 
 
-def lane_deck(corner, codes, stimulus, bias, behavioural=(), step_s=MAX_STEP_S, options=LANE_OPTIONS):
+def lane_deck(corner, codes, stimulus, bias, behavioural=(), step_s=MAX_STEP_S, options=LANE_OPTIONS,
+              phase=PHASE_MID):
     """The lane from the bias blocks' operating point. The run pauses twice: to free the references
     when the hold ends, and at the victim's first pilot to place the neighbours. The second pause waits
     for 80 % of the swing, because a measure finds no crossing in the last step before a pause."""
@@ -198,7 +201,7 @@ def lane_deck(corner, codes, stimulus, bias, behavioural=(), step_s=MAX_STEP_S, 
     lines = [deck_head(corner, f"lane at {corner.name}", options), *bias_lines(codes), *hold_lines(bias),
              *clock_lines(corner, stimulus.frames), *data_lines(corner, stimulus.victim),
              *neighbour_lines(corner, stimulus), *reset_lines(),
-             *transmit_lines(corner, stimulus, behavioural),
+             *transmit_lines(corner, stimulus, behavioural, phase),
              "Xch a_tx v_tx b_tx a_rx v_rx b_rx interposer",
              *receive_lines(behavioural), *initial_lines(corner, bias),
              f".tran {1e12 * step_s:g}p {stop:.4e} 0 {1e12 * step_s:g}p uic", ".control",
@@ -298,21 +301,21 @@ def first_pilot(text):
     raise BenchError("the lane run never saw the victim's first pilot at the transmit pad")
 
 
-def lane_run(corner, codes, stimulus, bias, behavioural, step_s, options):
+def lane_run(corner, codes, phase, stimulus, bias, behavioural, step_s, options):
     """The lane run; returns the latency of its first pilot."""
-    text = run_spice(corner, "lane", lane_deck(corner, codes, stimulus, bias, behavioural, step_s, options))
+    text = run_spice(corner, "lane", lane_deck(corner, codes, stimulus, bias, behavioural, step_s, options, phase))
     return first_pilot(text) - edge_time(0, corner)
 
 
 def lane(corner, behavioural=(), step_s=MAX_STEP_S, options=LANE_OPTIONS):
     prepare(corner)
-    codes, delays, fitted = lane_codes(corner)
+    codes, phase, delays, fitted = lane_codes(corner)
     clock_j, clock_figures = clock_lane_energy(corner)
     bias = bias_state(corner, codes)
     stimulus = Stimulus.prbs(WARM_FRAMES + COUNTED_FRAMES)
-    latency = lane_run(corner, codes, stimulus, bias, behavioural, step_s, options)
+    latency = lane_run(corner, codes, phase, stimulus, bias, behavioural, step_s, options)
     time, vectors = measure.read_wrdata(corner.folder / "lane.txt", lane_vectors(behavioural))
-    figures = {"code_tx": codes[0], "code_rx": codes[1], "unit_tx_ps": 1e12 * delays[0],
+    figures = {"code_tx": codes[0], "code_rx": codes[1], "code_phase": phase, "unit_tx_ps": 1e12 * delays[0],
                "unit_rx_ps": 1e12 * delays[1]}
     if "receive" in behavioural:
         pilots = transmit_pilots(corner, time, vectors, stimulus.frames)
@@ -325,12 +328,14 @@ def lane(corner, behavioural=(), step_s=MAX_STEP_S, options=LANE_OPTIONS):
     figures |= {"lane_cpu_s": spent, "lane_cpu_s_per_ui": spent * corner.ui_s / time[-1]}
     figures |= timing.lane_timing(corner.folder, stimulus.victim, corner.param("vdd_rx"), corner.ui_s,
                                   RESET_S + EDGE_S)
-    return figures | model_sampling(corner, codes)
+    return figures | model_sampling(corner, codes, phase)
 
 
-def model_sampling(corner, codes):
+def model_sampling(corner, codes, phase):
     """The fitted model's sampling offsets at the lane's codes, to set beside the lane's own."""
-    offsets = Link(Parameters.load(corner.folder / "parameters.json"), mismatch=False).sample_offsets_s(0, *codes)
+    link = Link(Parameters.load(corner.folder / "parameters.json"), mismatch=False)
+    link.set_phase(phase)
+    offsets = link.sample_offsets_s(0, *codes)
     return {"model_offset_ps": 1e12 * timing.worst_signed(offsets), "model_tilt_ps_per_bit": 1e12 * timing.tilt(offsets),
             "model_common_ps": 1e12 * float(offsets.mean())}
 

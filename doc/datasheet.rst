@@ -55,8 +55,8 @@ added when the netlists are built, and every resistor and capacitor follows its 
      - Leaf cells
    * - serialiser
      - TX
-     - d[7:0], wclk, vrefn, vrefp, sout, vdd, vss
-     - waft_mux, waft_de, ser_en_gate, ser_en_driver, ser_load_true, ser_load_invert, des_tap
+     - d[7:0], wclk, phase[3:0], vrefn, vrefp, sout, vdd, vss
+     - waft_mux, waft_de, ser_en_gate, ser_en_driver, ser_phase, ser_load_true, ser_load_invert, des_tap
    * - driver
      - TX
      - in, pad, vdd, vss
@@ -98,6 +98,17 @@ Wave-Front Train Serialization Scheme", section B). The steered share is a fract
 slope holds across the resistor spread, and it is largest at ss, where the units are most sensitive
 to supply. The 64 codes then span 112 to 138 ps at every crossing of process, temperature and
 passive spread that was run (Table 12).
+
+The precharge unit, whose release launches the pilot, takes its select from a fine phase delay
+(ser_phase) set by phase[3:0], with phase3 the most significant bit. A higher code releases the
+precharge unit later, so the pilot leaves later against D0 to D7 and every bit is sampled later. The
+delay is a ramp starved on VREFN, on which bit k of the code switches 2^k equal load segments, so a
+step follows the trimmed unit. The ramp starts when the boost window closes (en_boost). Load starts
+on the word-clock edge, well before the pilot node falls. A later pilot takes its time from the
+pilot's own slot, so the late end of the range is bounded by the narrowest pilot that the receive
+chain still carries. Every bench ties the pins to code 8, and the lane bench takes the code as an
+argument of its deck. Every characterisation runs sixteen copies of the delay from one edge, each
+driving a precharge unit, and gives the model each code's pilot launch against code 8.
 
 The replica ring holds ten units loaded exactly as the chain units. Its odd inversion is an extra
 stage (ring_close) between unit 0's mux and its delay element, and ring_en acts through unit 0's mux.
@@ -698,7 +709,9 @@ trained lane. The two sampling rows come from lanes on the logic's codes, the ot
 run of this section. Table 9a gives those lanes (schematic, 128 PRBS7 bits each, no errors) beside
 the model of commit 556809f at the same codes. The lanes at tt and tx_ss_rx_ff ran at commit 428b2a4
 and the one at tx_ff_rx_ss at 3c6016e, and the characterisation of 556809f trains the same codes
-there. The lanes at ss and ff ran at 556809f. The lane bench itself did not change between them.
+there. The lanes at ss and ff ran at 556809f. The lane bench itself did not change between them. The fine phase was
+built after the whole run, so its two rows come from training runs at tt, ss and ff (commit
+5067aea), and the crossed pairings, whose transmit die is that of ss or ff, were not run.
 
 .. list-table:: Table 12. Rows of the design review
    :header-rows: 1
@@ -736,6 +749,14 @@ there. The lanes at ss and ff ran at 556809f. The lane bench itself did not chan
      - 34.3 ps (tt)
      - at least 0
      - lane, five pairings
+   * - Fine phase codes whose pilot launch does not come later than the code below (T2)
+     - 0 (tt, ss, ff)
+     - 0
+     - training at tt, ss and ff, commit 5067aea
+   * - Fine phase reach around code 8, the nearer of codes 0 and 15 (T2)
+     - 15.5 ps (ss); 19.6 (tt), 24.4 (ff)
+     - at least 15 ps
+     - training at tt, ss and ff, commit 5067aea
 
 .. list-table:: Table 9a. Sampling at the flops, lane against model
    :header-rows: 1

@@ -264,16 +264,23 @@ with the fix made in this build and the row or run that covers it.
      - Own row sample_tilt (lane, every pairing), and the model's offsets printed beside the lane's.
    * - T2
      - Only a coarse sampling knob exists. One receive code moves D7 by about 10 ps and D0 by
-       1.25 ps, while the common offset swings from -3.7 ps at tt to +9.7 ps at ss.
+       1.25 ps, while the common offset swings from -3.7 ps at tt to +9.7 ps at ss and -20 ps at ff
+       with passives at 1.2 (X4).
      - serious
-     - After the sweep the sequencer steps the transmit die's 4-bit sampling phase (phase_o, the
-       pilot's launch delay) over codes 0 to 15, 24 clocks a code, and sends the centre of the longest
-       run that passes on every lane in use. The search adds 433 clocks, and training takes 3860 in
-       the clean case and 3899 at worst (logic bench at 44fb0f5, and the training bench at all five
-       pairings). Every code passes on the model fitted at each pairing, so the search keeps code 8
-       and the common offset is not taken out (design notes, Table 9).
-     - Every trained case checks the phase code against the centre of the model's passing codes;
-       phase_edge; the lane bench takes the code found.
+     - A 4-bit fine phase delay (ser_phase) on the precharge unit's select delays the pilot's launch
+       against the data by 2.3 to 2.8 ps a code at tt, 1.6 to 2.2 at ss and 3.0 to 3.5 at ff. Every
+       characterisation measures the sixteen codes and gives them to the model as phase_offsets_s. A
+       later pilot takes its time from its own slot, which bounds the late end of the range (design
+       notes, section 1.14). After the sweep the sequencer steps the transmit die's phase code over
+       codes 0 to 15, 24 clocks a code, and sends the centre of the longest run that passes on every
+       lane in use. The search adds 433 clocks, and training takes 3860 in the clean case and 3899 at
+       worst (logic bench at 44fb0f5, and the training bench at all five pairings). Every code passes
+       on the model fitted at each pairing, because the window is about 90 ps wide against a range of
+       about 40 ps, so the search keeps code 8 and the common offset is not taken out (design notes,
+       Table 9). The lane runs at the code that the logic found.
+     - Own rows phase_monotonic and phase_reach (training bench, every pairing); every trained case
+       checks the phase code against the centre of the model's passing codes; phase_edge;
+       sample_offset and sample_tilt in the lane.
    * - T3
      - On a slow transmit die (tx_ss_rx_ff) a one-UI high peaks at 0.593 to 0.640 V at the pad and
        its falling front arrives up to 22.8 ps early. Driver rise and fall are 83.7 and 78.2 ps at ss
