@@ -240,6 +240,10 @@ NEAR_UNIT = 0.4
 # carry the lane's own numerical drift (0.06 ps a unit later than at a 1 ps step and reltol 1e-4).
 RECEIVE_RESET_S, RECEIVE_LEAD_S, HELD_RESET_S = 100e-12, 100e-12, 1.2e-9
 RECEIVE_STEP_S, RECEIVE_OPTIONS = 2.25e-12, {"reltol": "1e-3"}
+# The start from zeros takes a tighter tolerance. With STOP one unit early the operating point
+# failed and the start then stopped in the bias core's loop at 21 ps (timestep too small) at
+# reltol 1e-3; at 1e-4 it ran through (tt, steering bias).
+HELD_OPTIONS = {"reltol": "1e-4"}
 
 
 def receive_deck(corner, codes, state, pad_edge_s, held=False):
@@ -254,7 +258,8 @@ def receive_deck(corner, codes, state, pad_edge_s, held=False):
     slots = measure.frame_slots(RECEIVE_WORD)
     step = f"{1e12 * RECEIVE_STEP_S:g}p"
     references = ("vrefn_rx", "vrefp_rx")
-    lines = [deck_head(corner, "receive chain STOP position, units and sampling", RECEIVE_OPTIONS),
+    options = HELD_OPTIONS if held else RECEIVE_OPTIONS
+    lines = [deck_head(corner, "receive chain STOP position, units and sampling", options),
              # the run reads no transmit reference, so the transmit bias block is left out
              *bias_lines(codes, dies=DIES[1:]), *initial_lines(corner, state, DIES[1:]),
              *(line for name in references for line in (f"Vhold_{name} held_{name} 0 {state[name]:.9g}",

@@ -269,8 +269,9 @@ def last_node_stop(corner, guess, node, start_s):
 
 
 def real_chain_delays(corner, codes):
-    """The unit delay of the serialiser (pilot to D7 at its output) at the transmit code and of the
-    deserialiser chain at the receive code.
+    """The unit delay of the serialiser (D0 to D7 at its output) at the transmit code and of the
+    deserialiser chain at the receive code. The pilot is left out, because it leaves on the fine
+    phase delay's own time and not one unit ahead of D0.
 
     Both carry alternating bits, so every unit passes a front each UI. A unit that switched one UI
     earlier runs about 0.3 % faster than one at rest (a one-UI train through the unit chain at
@@ -278,7 +279,7 @@ def real_chain_delays(corner, codes):
     state = bias_state(corner, codes)
     text = run_spice(corner, f"serialiser_{codes[0]}", serialiser_deck(corner, codes, state))
     found = meas_values(text, [f"front{index}" for index in range(9)])
-    transmit = front_spacing([found[f"front{index}"] for index in range(9)])
+    transmit = front_spacing([found[f"front{index}"] for index in range(1, 9)])
     text = run_spice(corner, f"deserialiser_{codes[1]}", deserialiser_deck(corner, codes, state))
     found = meas_values(text, [f"node{node}" for node in range(1, 8)])
     receive = front_spacing([found[f"node{node}"] for node in range(1, 8)])

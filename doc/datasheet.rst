@@ -228,7 +228,7 @@ ss. With it the same deck gave one-UI widths of 125.9, 121.6, 125.5, 123.4 and 1
 order of Table 4, and 125.3, 117.1, 125.5, 119.3 and 125.5 ps with both neighbours against the
 pulse (circuits of commit e57a70f). Table 5 gives the transistor lane with this driver at every
 pairing and at 10 GBd (circuits of commit 4714461), beside the figures of the whole CI run at
-92cfbeb in Table 13. Rise and fall are the driver's delays to the transmit pad in the
+92cfbeb in Table 14. Rise and fall are the driver's delays to the transmit pad in the
 characterisation's isolated fronts of the same run, and CPU s is the whole bench run as it prints
 it. The clock lane's driver is the same cell. In the clock bench at tt the word clock's delay to the
 receive die is 112.9 ps rising and 110.6 ps falling, with a duty cycle of 49.8 % (circuits of
@@ -706,7 +706,7 @@ the rows of the specification.
 
 Table 12 gives the project's own rows, from the design reviews of the first lane and of the
 trained lane. The two sampling rows come from lanes on the logic's codes, the others from the whole
-run of this section. Table 9a gives those lanes (schematic, 128 PRBS7 bits each, no errors) beside
+run of this section. Table 13 gives those lanes (schematic, 128 PRBS7 bits each, no errors) beside
 the model of commit 556809f at the same codes. The lanes at tt and tx_ss_rx_ff ran at commit 428b2a4
 and the one at tx_ff_rx_ss at 3c6016e, and the characterisation of 556809f trains the same codes
 there. The lanes at ss and ff ran at 556809f. The lane bench itself did not change between them. The fine phase was
@@ -758,7 +758,7 @@ built after the whole run, so its two rows come from training runs at tt, ss and
      - at least 15 ps
      - training at tt, ss and ff, commit 5067aea
 
-.. list-table:: Table 9a. Sampling at the flops, lane against model
+.. list-table:: Table 13. Sampling at the flops, lane against model
    :header-rows: 1
 
    * - Pairing
@@ -822,12 +822,12 @@ codes that pass, which follows the mean offset, and one code moves the tilt by a
 so the logic's code misses the tilt row at four pairings while the next code meets it at tt and
 tx_ss_rx_ff. The mean at the code that levels the bits is what the fine phase must take out.
 
-Table 13 gives the lane at every pairing. The codes are those that the logic found in a clean
+Table 14 gives the lane at every pairing. The codes are those that the logic found in a clean
 training on the model fitted in the same bench run. Frames are counted from the first settled
 frame, 16 frames of 8 bits. The capture offset in this table was read at the latch nodes, as the
 run of this section did.
 
-.. list-table:: Table 13. Transistor lane at every pairing (schematic, 128 PRBS7 bits each)
+.. list-table:: Table 14. Transistor lane at every pairing (schematic, 128 PRBS7 bits each)
    :header-rows: 1
 
    * - Pairing
@@ -892,10 +892,10 @@ Stop fell 40 to 59 ps before rel, release came 34 to 50 ps after the end of D7, 
 to 7.6 % of the supply. The clock lane took 0.32 to 0.39 pJ a word clock (0.003 pJ a payload bit),
 with a delay of 89 to 154 ps and a duty cycle of 49.9 to 50.0 %.
 
-Table 14 gives the trim at every condition. The codes are those that the logic's ring trims found
+Table 15 gives the trim at every condition. The codes are those that the logic's ring trims found
 on the model built in the same run. Both dies sit at the same corner in these runs.
 
-.. list-table:: Table 14. Trim (schematic)
+.. list-table:: Table 15. Trim (schematic)
    :header-rows: 1
 
    * - Condition
@@ -993,13 +993,13 @@ The locked corners pair a slow die with high passives and hot, and a fast die wi
 and cold. The specification lets process, supply, temperature and the 20 % passive spread cross
 freely, so each block's shortest bench was also run once at four crossings outside CI, on the
 schematic, at commit 4c1e812 of the circuits with one ngspice thread a run (signoff sim with --at).
-Table 15 gives the outcome. X1 is ss at 0 C, X2 is ff at 105 C and 0.665 V on both dies, X3 is ss at
+Table 16 gives the outcome. X1 is ss at 0 C, X2 is ff at 105 C and 0.665 V on both dies, X3 is ss at
 105 C with every resistor and capacitor at 0.8, and X4 is ff at 0 C with them at 1.2. The lane,
 sweep, trim and supply rows were run again on the steering bias at commit fe8a291 (trim bench fix 4ec4cc8),
 and X5, ff at 105 C with every resistor and capacitor at 1.2, shares X4's column there. The X1 and
 X2 lane cells, the X2 trim cell and every other row are from the earlier bias.
 
-.. list-table:: Table 15. Crossed corners (schematic, outside CI)
+.. list-table:: Table 16. Crossed corners (schematic, outside CI)
    :header-rows: 1
    :widths: 16 21 21 21 21
 
@@ -1063,10 +1063,10 @@ holds no resistor of either die. The three failing cases stand on signoff/pendin
 =====================================
 
 The published WAFT serialiser linked blocks on one die in 0.18 um CMOS at 1.8 V ("Adaptive
-Network-on-Chip with Wave-Front Train Serialization Scheme", section A). Table 16 lists each change
+Network-on-Chip with Wave-Front Train Serialization Scheme", section A). Table 17 lists each change
 made here and the simulation or case that forced it.
 
-.. list-table:: Table 16. Changes from the published circuit
+.. list-table:: Table 17. Changes from the published circuit
    :header-rows: 1
    :widths: 35 65
 
@@ -1117,9 +1117,9 @@ and 60 minutes once the margin bench (about 120 CPU minutes) is in. The last who
 clean clone at commit 92cfbeb (section 5), took 37 minutes with the machine to itself and 158 CPU
 minutes by the sum of each run's printed cpu_s, one ngspice thread a run. Every core was busy for the
 first 27 minutes (the benches), and the planted faults held the last ten minutes at two jobs or
-fewer. Table 17 gives that run's CPU by bench.
+fewer. Table 18 gives that run's CPU by bench.
 
-.. list-table:: Table 17. CPU of the whole run at 92cfbeb (8 cores busy)
+.. list-table:: Table 18. CPU of the whole run at 92cfbeb (8 cores busy)
    :header-rows: 1
 
    * - Bench
@@ -1155,10 +1155,10 @@ fewer. Table 17 gives that run's CPU by bench.
      - 
      - 158
 
-Two changes made since then take CPU out, and neither has been timed by a whole run yet. Table 18
+Two changes made since then take CPU out, and neither has been timed by a whole run yet. Table 19
 gives each from runs by hand (signoff sim, one ngspice thread, other runs sharing the machine).
 
-.. list-table:: Table 18. Changes since the run at 92cfbeb
+.. list-table:: Table 19. Changes since the run at 92cfbeb
    :header-rows: 1
    :widths: 30 35 35
 
@@ -1181,12 +1181,12 @@ deserialiser deck took 712 CPU s with the 16-device flop at one time and 478 wit
 at another, though the first is about 9 % cheaper side by side. Budgets are therefore taken from whole
 runs, and comparisons from runs side by side.
 
-Table 19 shows where a bench run's CPU goes, in runs by hand at the commits named. Characterisation is
+Table 20 shows where a bench run's CPU goes, in runs by hand at the commits named. Characterisation is
 the block runs that fit the model, logic is Icarus on the model through cocotb, and the bench's own
 run is its transistor deck. The rest is the bias operating points, the clock lane's run and the
 measurements.
 
-.. list-table:: Table 19. CPU of one bench run (CPU s, by hand, machine shared)
+.. list-table:: Table 20. CPU of one bench run (CPU s, by hand, machine shared)
    :header-rows: 1
 
    * - Run

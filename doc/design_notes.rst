@@ -1108,3 +1108,32 @@ or the lane bench's own code with the phase code set, 19 frames.
      - None yet, and not run again on the built design. The node holds the pilot's 0, and the bump
        stayed under 0.13 V. The next step is a keep window for the pilot unit that ends about 20 ps
        after the precharge release, as the other units' keep ends after the chain's.
+
+1.15 Merged build
+-----------------
+
+The driver, bias, fine phase delay, receive timing, capture flop and logic were built apart and
+first ran together in the whole CI run at commit ca6caa5 (clean clone, 8 cores). Table 17 gives
+the two failures that run showed and their fixes.
+
+.. list-table:: Table 17. Merged build
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - chain_match missed at eight of nine trim conditions, worst 1.35 ps at ff 0 C, where the
+       transmit unit read 124.26 ps against a chain unit of 125.61 ps.
+     - The trim bench timed the serialiser's unit as the slope of nine fronts from the pilot to
+       D7. The pilot now leaves on the fine phase delay's own time at code 8, not one unit ahead of
+       D0, so it pulled the slope down.
+     - The serialiser's unit is timed on D0 to D7 alone. The trim bench at tt, ss and ff at 0 C then
+       gave 0.10 to 0.31 ps (the 0.31 ps is the receive die at ss 0 C, already on signoff/pending).
+   * - The planted STOP tap fault was not caught: the training bench at tt stopped with "timestep
+       too small" in the receive run, so stop_position gave no value.
+     - With STOP one unit early the receive die's operating point failed. The start from zeros
+       that stands in for it then stopped at 21 ps in the bias core's loop at reltol 1e-3. That
+       start had not run since the steering bias came in, because the operating point converges on
+       the product.
+     - The start from zeros takes reltol 1e-4. The same deck then ran through.

@@ -348,3 +348,19 @@ with the fix made in this build and the row or run that covers it.
        1.2, and the supply step is 1.83 % at ff 0 C with passives at 1.2 (design notes, section 1.13).
      - Own rows crossed_reach_fast_low to crossed_monotonic_high (sweep at X3, X4 and X5),
        supply_step_corners (supply at tt and ff) and crossed_supply_step (supply at X4).
+   * - T10
+     - The kit's stock SDC declares one clock, so a flow run with it times none of the logic's
+       crossings (the 17 strobe clocks, the ring clocks and the falling-edge launch of d[7:0]).
+     - serious
+     - The project's own SDC comes with the logic's flow script, which is not built yet.
+     - Flow rows and the flow fault, on signoff/pending until the flow is built.
+   * - T11
+     - The margin bench cannot fit CI's budget as planned. The lane costs about 3.1 CPU s a UI,
+       and the leanest margin bench about 120 CPU minutes.
+     - serious
+     - CI is budgeted by the wall time of a whole run on 8 cores. The STOP tap fault is aimed at a
+       model row at tt (stop_position), one training run in place of five. The capture flop has 16
+       devices in place of 24. Both commands of the README set up a fresh machine, and make lane runs
+       the typical lane alone.
+     - CI budget table of the datasheet from the whole run on 8 cores. The run on two cores is not
+       recorded yet.
