@@ -240,13 +240,14 @@ NEAR_UNIT = 0.4
 # carry the lane's own numerical drift (0.06 ps a unit later than at a 1 ps step and reltol 1e-4).
 RECEIVE_RESET_S, RECEIVE_LEAD_S, HELD_RESET_S = 100e-12, 100e-12, 1.2e-9
 RECEIVE_STEP_S, RECEIVE_OPTIONS = 2.25e-12, {"reltol": "1e-3"}
-# The start from zeros takes a tighter tolerance. With STOP one unit early the operating point
-# failed and the start then stopped in the bias core's loop at 21 ps (timestep too small) at
-# reltol 1e-3; at 1e-4 it ran through (tt, steering bias).
-HELD_OPTIONS = {"reltol": "1e-4"}
+# A start from zeros that stops is run once more at a tighter tolerance. With STOP one unit early
+# the operating point failed and the start stopped in the bias core's loop at 21 ps (timestep too
+# small) at reltol 1e-3, and ran through at 1e-4 (tt). At ff the start ran at 1e-3 and stopped at
+# 14 ps at 1e-4, so neither tolerance serves alone.
+HELD_OPTIONS = ({"reltol": "1e-3"}, {"reltol": "1e-4"})
 
 
-def receive_deck(corner, codes, state, pad_edge_s, held=False):
+def receive_deck(corner, codes, state, pad_edge_s, held=False, options=RECEIVE_OPTIONS):
     """The pad is driven through 50 ohm by linear edges as long as the lane's receive pad edge. held
     starts from zeros with the references held through reset. Returns the deck and the time at which
     the pilot leaves the source."""
@@ -258,7 +259,6 @@ def receive_deck(corner, codes, state, pad_edge_s, held=False):
     slots = measure.frame_slots(RECEIVE_WORD)
     step = f"{1e12 * RECEIVE_STEP_S:g}p"
     references = ("vrefn_rx", "vrefp_rx")
-    options = HELD_OPTIONS if held else RECEIVE_OPTIONS
     lines = [deck_head(corner, "receive chain STOP position, units and sampling", options),
              # the run reads no transmit reference, so the transmit bias block is left out
              *bias_lines(codes, dies=DIES[1:]), *initial_lines(corner, state, DIES[1:]),
@@ -366,8 +366,12 @@ def receive_run(corner, codes, state, pad_edge_s):
         deck, first = receive_deck(corner, codes, state, pad_edge_s)
         run_spice(corner, "receive", deck)
     except BenchError:
-        deck, first = receive_deck(corner, codes, state, pad_edge_s, held=True)
-        run_spice(corner, "receive", deck)
+        try:
+            deck, first = receive_deck(corner, codes, state, pad_edge_s, held=True, options=HELD_OPTIONS[0])
+            run_spice(corner, "receive", deck)
+        except BenchError:
+            deck, first = receive_deck(corner, codes, state, pad_edge_s, held=True, options=HELD_OPTIONS[1])
+            run_spice(corner, "receive", deck)
     time, vectors = measure.read_wrdata(corner.folder / "receive.txt", RECEIVE_VECTORS)
     return receive_figures(time, vectors, first, corner.ui_s, corner.param("vdd_rx") / 2)
 

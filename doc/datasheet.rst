@@ -822,75 +822,82 @@ codes that pass, which follows the mean offset, and one code moves the tilt by a
 so the logic's code misses the tilt row at four pairings while the next code meets it at tt and
 tx_ss_rx_ff. The mean at the code that levels the bits is what the fine phase must take out.
 
-Table 14 gives the lane at every pairing. The codes are those that the logic found in a clean
-training on the model fitted in the same bench run. Frames are counted from the first settled
-frame, 16 frames of 8 bits. The capture offset in this table was read at the latch nodes, as the
-run of this section did.
+Table 14 gives the lane at every pairing, from the whole run at commit ca6caa5. The codes are
+those that the logic found in a clean training on the model fitted in the same bench run, the fine
+phase included. Frames are counted from the first settled frame, 16 frames of 8 bits. The offset is
+read at each flop's input against its own clock, and the model's figures at the same codes stand
+beside the lane's.
 
 .. list-table:: Table 14. Transistor lane at every pairing (schematic, 128 PRBS7 bits each)
    :header-rows: 1
 
    * - Pairing
-     - Codes TX, RX
+     - Codes TX, RX, phase
      - Bit errors
      - Eye (mV)
      - pJ a bit
-     - Capture offset (ps)
-     - RX unit first, last (ps)
+     - Offset at the flops (ps)
+     - Tilt (ps a bit)
+     - Model offset, tilt
      - CPU s a UI
    * - tt
-     - 34, 34
+     - 34, 34, 8
      - 0 of 128
-     - 659
+     - 660
      - 0.153
-     - -14.2
-     - 125.0, 124.8
-     - 3.35
+     - +3.3
+     - -0.19
+     - -1.5, -0.25
+     - 2.43
    * - ss
-     - 44, 44
+     - 46, 46, 8
      - 0 of 128
-     - 486
-     - 0.144
-     - +9.7
-     - 125.6, 125.6
-     - 2.97
+     - 494
+     - 0.145
+     - -6.7
+     - +0.22
+     - -5.8, +0.28
+     - 2.10
    * - ff
-     - 23, 22
+     - 21, 22, 8
      - 0 of 128
-     - 710
+     - 695
      - 0.160
-     - -9.4
-     - 126.1, 125.9
-     - 3.43
+     - +12.0
+     - -1.74
+     - +9.8, -0.63
+     - 2.46
    * - tx_ss_rx_ff
-     - 44, 22
+     - 46, 20, 8
      - 0 of 128
-     - 510
+     - 519
      - 0.141
-     - +7.0
-     - 126.2, 126.0
-     - 3.10
+     - -9.9
+     - +1.13
+     - -9.3, +1.84
+     - 2.24
    * - tx_ff_rx_ss
-     - 23, 44
+     - 21, 48, 8
      - 0 of 128
-     - 694
-     - 0.166
-     - -7.9
-     - 125.6, 125.5
-     - 3.32
+     - 693
+     - 0.167
+     - +22.3
+     - -2.28
+     - +16.8, -1.74
+     - 2.37
    * - tt, 10 GBd
-     - 58, 57
+     - 58, 58, 8
      - 0 of 128
      - 629
      - 0.157
-     - +5.4
-     - 101.0, 100.9
-     - 2.55
+     - -5.8
+     - +0.09
+     - -4.7, +0.04
+     - 1.98
 
-Every lane settled by frame 2, and its references moved by under 0.08 mV over the counted frames.
-Stop fell 40 to 59 ps before rel, release came 34 to 50 ps after the end of D7, and frz dipped 7.0
-to 7.6 % of the supply. The clock lane took 0.32 to 0.39 pJ a word clock (0.003 pJ a payload bit),
-with a delay of 89 to 154 ps and a duty cycle of 49.9 to 50.0 %.
+In the same runs stop fell 40 to 59 ps before rel, release came 32 to 47 ps after the end of D7, and
+frz dipped 7.0 to 7.7 % of the supply. The clock lane had a delay of 89 to 151 ps and a duty cycle of
+49.7 to 49.9 %.
 
 Table 15 gives the trim at every condition. The codes are those that the logic's ring trims found
 on the model built in the same run. Both dies sit at the same corner in these runs.
@@ -1113,13 +1120,17 @@ made here and the simulation or case that forced it.
 ============
 
 CI is budgeted by the wall time of one whole .ci/run on the 8-core machine. The limit is 40 minutes,
-and 60 minutes once the margin bench (about 120 CPU minutes) is in. The last whole run, .ci/run on a
-clean clone at commit 92cfbeb (section 5), took 37 minutes with the machine to itself and 158 CPU
-minutes by the sum of each run's printed cpu_s, one ngspice thread a run. Every core was busy for the
-first 27 minutes (the benches), and the planted faults held the last ten minutes at two jobs or
-fewer. Table 18 gives that run's CPU by bench.
+and 60 minutes once the margin bench (about 120 CPU minutes) is in. The whole run on a clean clone at
+commit ca6caa5 took 28.7 minutes of wall time with the machine to itself, set-up and unit tests
+included (timed around .ci/run), and 163 CPU minutes by the sum of each run's printed cpu_s, one
+ngspice thread a run. Table 18 gives that run's CPU by bench. The STOP tap fault stopped in that run
+before its training (section 1.15 of the design notes), and a caught fault runs the whole training
+bench at tt, about 450 CPU s, so a passing run takes about 170 CPU minutes. The whole run at
+baf03c6, whose faults all were caught but whose receive runs at ff stopped (design notes, section
+1.15), took 31.1 minutes and 154 CPU minutes besides its faults. A whole run restricted to
+two cores (taskset -c 0,1) has not been recorded yet, and it stands on signoff/pending.
 
-.. list-table:: Table 18. CPU of the whole run at 92cfbeb (8 cores busy)
+.. list-table:: Table 18. CPU of the whole run at ca6caa5 (8 cores)
    :header-rows: 1
 
    * - Bench
@@ -1128,65 +1139,47 @@ fewer. Table 18 gives that run's CPU by bench.
      - CPU minutes
    * - lane (five pairings and 10 GBd at tt)
      - 6
-     - 652 to 829
-     - 76.2
+     - 589 to 693
+     - 64.3
+   * - training (five pairings, 19 cases each)
+     - 5
+     - 447 to 507
+     - 40.6
    * - trim (tt, ss, ff at 0, 25 and 105 C)
      - 9
-     - 238 to 290
-     - 39.0
-   * - training (five pairings)
+     - 165 to 239
+     - 29.4
+   * - supply (ss at 0 and 105 C, tt, ff, X4)
      - 5
-     - 177 to 185
-     - 15.1
-   * - supply (ss at 0 and 105 C), sweep, logic, channel (the deck prints no CPU)
-     - 5
-     - 45 to 188
-     - 8.5
-   * - fault stop-tap-early (training at five pairings)
-     - 5
-     - 161 to 233
-     - 16.7
-   * - fault logic-slip (logic) and dac-weight (sweep)
-     - 2
-     - 95 and 43
-     - 2.3
-   * - total
-     - 32
+     - 125 to 135
+     - 11.0
+   * - logic (19 cases and the reset test)
+     - 1
+     - 389
+     - 6.5
+   * - sweep (tt, X3, X4, X5)
+     - 4
+     - 36 to 52
+     - 2.8
+   * - driver and channel decks (they print no CPU)
+     - 6
      - 
-     - 158
+     - 
+   * - fault logic-slip (logic), stop-tap-early (training at tt, stopped early) and dac-weight (sweep)
+     - 3
+     - 375, 83 and 36
+     - 8.2
+   * - total
+     - 39
+     - 
+     - 163
 
-Two changes made since then take CPU out, and neither has been timed by a whole run yet. Table 19
-gives each from runs by hand (signoff sim, one ngspice thread, other runs sharing the machine).
-
-.. list-table:: Table 19. Changes since the run at 92cfbeb
-   :header-rows: 1
-   :widths: 30 35 35
-
-   * - Change
-     - Before
-     - After
-   * - The STOP tap fault aims at stop_position, the model's STOP position at tt (commit 8ceebdc).
-     - Training at five pairings, 16.7 CPU minutes, and the run's tail at two jobs.
-     - One training run at tt, 188 CPU s. The fault is caught (7.43 units against 8.25 to 8.75).
-   * - The capture flop has 16 devices in place of 24 (commit 5d05f5b).
-     - 603 devices on the receive die, 1293 in the lane.
-     - 539 and 1229. The deserialiser deck (receive die and both bias blocks, first 7 ns) took 112.1
-       and 113.0 CPU s against 122.6 and 124.8 in two runs side by side, with the same time points
-       and 0.2 % more Newton iterations. The lane at tt, run beside the old one with the same
-       figures, took 541.9 CPU s in its transistor run against 574.9 (611.0 and 643.9 in all).
-
-Without the fault's tail the run is estimated at about 30 minutes of wall time on 8 cores, and about
-70 minutes on 2 cores against CI's 120. CPU a run moves with what else the machine runs. The whole
-deserialiser deck took 712 CPU s with the 16-device flop at one time and 478 with the 24-device flop
-at another, though the first is about 9 % cheaper side by side. Budgets are therefore taken from whole
-runs, and comparisons from runs side by side.
-
-Table 20 shows where a bench run's CPU goes, in runs by hand at the commits named. Characterisation is
+Table 19 shows where a bench run's CPU goes, in runs by hand at the commits named. Characterisation is
 the block runs that fit the model, logic is Icarus on the model through cocotb, and the bench's own
 run is its transistor deck. The rest is the bias operating points, the clock lane's run and the
 measurements.
 
-.. list-table:: Table 20. CPU of one bench run (CPU s, by hand, machine shared)
+.. list-table:: Table 19. CPU of one bench run (CPU s, by hand, machine shared)
    :header-rows: 1
 
    * - Run
@@ -1227,16 +1220,18 @@ measurements.
      - 191.8
 
 A lane run spends 84 to 89 % of its CPU in its own transistor run, 8 to 12 % in characterisation and
-2 to 3 % in the logic, which trains one clean case. The training bench runs ten cases, so there the
-logic takes 58 %. The deserialiser block bench took 480 to 750 CPU s a run at tt, ss and ff, and
-prints no split. The transistor lane costs 2.0 to 3.5 CPU s a UI at a 2.25 ps step, against
-the plan's 1.5, and is half of the budget.
+2 to 3 % in the logic, which trains one clean case. The training bench ran ten cases in these runs,
+so there the logic took 58 %; it now runs nineteen. The deserialiser block bench took 480 to 750 CPU s
+a run at tt, ss and ff, and prints no split. The transistor lane costs 2.0 to 2.5 CPU s a UI at a
+2.25 ps step in the whole run at ca6caa5 (Table 14), and is 40 % of the budget.
 
 8. Open items
 =============
 
 Every row and part not yet met or built stands on signoff/pending with its reason, and CI prints
 that list. The margin bench, the mismatch draws, the wire-doubling study and the logic's flow are
-not built. The sampling offset and tilt rows of the design reviews are not met, and the lane
-costs more CPU a UI than planned. The sampling offset at the crossed corners of section 5
-stands open, and chain_match misses by 0.002 ps at ss 0 C on the steering bias.
+not built. The sampling offset and tilt rows of the design reviews are not met at ff, tx_ss_rx_ff and
+tx_ff_rx_ss, because the fine phase search keeps its middle code and the receive sweep takes the mean
+offset out with a tilted code. The sampling offset at the crossed corners of section 5 stands open,
+chain_match misses by 0.006 ps at ss 0 C on the steering bias, and the CI run on two cores is not
+recorded.

@@ -1114,7 +1114,7 @@ or the lane bench's own code with the phase code set, 19 frames.
 
 The driver, bias, fine phase delay, receive timing, capture flop and logic were built apart and
 first ran together in the whole CI run at commit ca6caa5 (clean clone, 8 cores). Table 17 gives
-the two failures that run showed and their fixes.
+the two failures that run showed, and the one that the first fix brought in, with their fixes.
 
 .. list-table:: Table 17. Merged build
    :header-rows: 1
@@ -1136,4 +1136,7 @@ the two failures that run showed and their fixes.
        that stands in for it then stopped at 21 ps in the bias core's loop at reltol 1e-3. That
        start had not run since the steering bias came in, because the operating point converges on
        the product.
-     - The start from zeros takes reltol 1e-4. The same deck then ran through.
+     - A start from zeros that stops is run once more at reltol 1e-4, where the same deck ran
+       through. Taking 1e-4 for every start from zeros was tried first (whole run at baf03c6): at
+       ff, where the operating point fails on the product too, that start stopped at 14 ps, while
+       at 1e-3 it had run (whole run at ca6caa5), so the start keeps 1e-3 and falls back to 1e-4.

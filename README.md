@@ -32,31 +32,36 @@ A frame is ten unit intervals of 125 ps, exactly one word clock: pilot (1), D0 t
 
 ## 2. Results
 
-The table below gives the main results, from one whole signoff run of a clean clone (.ci/run at commit
-92cfbeb). Every transistor figure comes from the schematic (no block is drawn) and states its bit count;
-the rest comes from the link model or the logic in Icarus, as marked. See doc/datasheet.rst for every
-pairing and condition. That run took 158 CPU minutes (37 minutes on 8 cores), within CI's budget of 200.
+The table below gives the main results, from the whole signoff run of a clean clone (.ci/run) at
+commit ca6caa5, and for the trim rows from the whole run at baf03c6, after the trim bench's fix of
+doc/design_notes.rst section 1.15. Every transistor figure comes from the schematic (no block is
+drawn) and states its bit count; the rest comes from the link model or the logic in Icarus, as
+marked. See doc/datasheet.rst for every pairing and condition. The run at ca6caa5 took 28.7 minutes
+of wall time on 8 cores, against CI's budget of 40.
 
 | Figure | Value | Limit | Run and source |
 |---|---|---|---|
 | PRBS7 bit errors, both neighbours switching | 0 of 128 at each of five pairings | 0 of at least 127 | lane bench, transistor lane on the logic's codes (schematic) |
-| Victim eye height at the receive pad, ss | 486 mV | at least 300 mV | lane bench at ss (schematic) |
+| Victim eye height at the receive pad, ss | 494 mV | at least 300 mV | lane bench at ss (schematic) |
 | Energy a payload bit, both ends, a sixteenth of the bias blocks and the clock lane | 0.153 pJ | at most 0.6 pJ | lane bench at tt (schematic) |
-| Trim error, each die, worst of nine conditions | 0.70 ps | at most 1.25 ps | trim bench at the logic's ring codes (schematic) |
-| Trim step, reach, reversals, worst of nine conditions | 1.43 ps; 107.9 and 158.0 ps; 0 | 2.5 ps; 112 and 138 ps; 0 | trim bench (schematic) |
-| Trimmed unit delay for a 5 % supply step, ss | 1.53 % (0 C), 1.37 % (105 C) | at most 3 % | supply bench (schematic) |
-| Training, worst of five pairings | 3466 word clocks, 0 of 10 cases failed | 4096, 0 | training bench, logic in Icarus on the model fitted at each pairing |
+| Trim error, each die, worst of nine conditions | 0.74 ps | at most 1.25 ps | trim bench at the logic's ring codes (schematic) |
+| Trim step, reach, reversals, worst of nine conditions | 1.45 ps; 108.9 and 142.8 ps; 0 | 2.5 ps; 112 and 138 ps; 0 | trim bench (schematic) |
+| Trim reach with the passives crossed against the process (X3, X4, X5) | 105.95 and 145.8 ps; step 1.42 ps; 0 reversals | 112 and 138 ps; 2.5 ps; 0 | sweep bench (schematic) |
+| Trimmed unit delay for a 5 % supply step | 1.41 % (ss 0 C), 1.19 % (ss 105 C), 1.12 % (tt), 1.83 % (X4) | at most 3 % | supply bench (schematic) |
+| One-UI pulse at the receive pad, every corner | 122.2 to 124.3 ps | 120 to 130 ps | driver deck (schematic) |
+| Training, worst of five pairings | 3899 word clocks, 0 of 19 cases failed | 4096, 0 | training bench, logic in Icarus on the model fitted at each pairing |
 | Logic bench and reset test | 0 failures, 0 unknown outputs | 0, 0 | logic bench, Icarus on the typical model |
+| Sampling offset at the flops, worst bit | +3.3 ps (tt), -6.7 (ss), +12.0 (ff), -9.9 (tx_ss_rx_ff), +22.3 (tx_ff_rx_ss) | within 8 ps | lane bench (schematic, 128 bits each), not met |
 | PRBS7 bit errors at 10 GBd (stretch) | 0 of 128 | 0 | lane bench at tt, ui_ps = 100 (schematic) |
-| Error-rate estimate at tt (stretch) | 1e-164 | 1e-12 | model; 1 ps rms random jitter, 3 mV rms noise, 4 ps pp periodic jitter assumed |
+| Error-rate estimate at tt (stretch) | 1e-183 | 1e-12 | model; 1 ps rms random jitter, 3 mV rms noise, 4 ps pp periodic jitter assumed |
 | Channel insertion loss at 4 GHz, coupling of each neighbour | 2.098 dB, 15.56 % | 2.0 to 2.2 dB, at least 15 % | channel deck at tt (model of the line) |
 | Sampling margin at ss, model against transistors | not measured | 0.3 UI, 20 % | margin bench not built |
 
 A transistor run of 128 bits proves no low error rate. Every row not met, and every part not built,
-stands on signoff/pending: the margin bench, the logic's flow, the sampling offset row of the design
-review (after three attempts), the lane's CPU a UI, and three cases found when the
-corners were crossed outside CI (trim range against the resistor spread, supply step, sampling
-offset).
+stands on signoff/pending: the margin bench and its mismatch draws, the wire-doubling study, the
+logic's flow, the sampling offset and tilt rows at three pairings (the fine phase search keeps its
+middle code), chain_match at ss 0 C (0.31 ps against 0.3), the sampling offset at the crossed corners,
+and the CI run on two cores.
 
 ## 3. Tools
 
