@@ -289,12 +289,10 @@ def receive_deck(corner, codes, state, pad_edge_s, held=False, options=RECEIVE_O
 
 
 def front_at(edges, expected, window, what):
-    times, _ = edges
-    if len(times):
-        found = float(times[np.argmin(np.abs(times - expected))])
-        if abs(found - expected) <= window:
-            return found
-    raise BenchError(f"no {what} within {1e12 * window:.0f} ps of {1e12 * expected:.1f} ps")
+    try:
+        return timing.nearest(edges[0], expected, window, what)
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
 
 
 def receive_figures(time, vectors, first, ui, level):
