@@ -428,7 +428,8 @@ Table 8 is the register map. Registers are 16 bits wide and read-write unless ma
        [3] spare failed, [8:4] lane of the last slip
    * - 0x0E
      - SAMPLE_PHASE (read only)
-     - [3:0] sampling phase code (8), [7:4] first code of the passing run, [12:8] its width
+     - [3:0] sampling phase code (8), [8:4] codes that pass at the slow receive code (the last
+       passing code plus one), [13:9] first code that passes at the fast receive code (16 for none)
    * - 0x10 to 0x20
      - ERROR_COUNT of lanes 0 to 16 (read only)
      - bit errors in 16 frames at the operating code and phase, saturating
@@ -475,13 +476,15 @@ mission. The counts are those of the clean case in the logic bench (Icarus, typi
        and 16 PRBS7 frames a code, a 17-bit pass mask a code, window and centre, a check at the centre
      - 615
    * - classify
-     - failed lanes at the centre: none, one repaired onto the spare, or two or more unrepairable
+     - failed lanes at the centre: none, one repaired onto the spare, or two or more unrepairable;
+       the ring code stays the operating code where the window holds it, else the centre is loaded
      - 1
    * - sample
-     - sampling phase codes 0 to 15, one sent every 24 clocks and 16 PRBS7 frames of the lanes in
-       use counted from 18 clocks after it, then the centre of the longest run in which every lane in
-       use passes, sent and checked once more
-     - 433
+     - at the operating code less 4, the last phase code that passes, and at the operating code
+       plus 4, the first, each found by halving (a phase command and 16 PRBS7 frames of the lanes
+       in use counted from 18 clocks after it, 35 clocks a step), 16 settling clocks at each receive
+       code; their mean, rounded up, sent and checked once more at the operating code
+     - SAMPLE_CLOCKS
    * - align
      - lines idle, every deserialiser and retimer held, all lanes restarted on one frame, cross-lane
        marker checked
@@ -495,9 +498,18 @@ mission. The counts are those of the clean case in the logic bench (Icarus, typi
      - 3860 (limit 4096)
 
 The common read pointer is started by the first lane in use that is written, so a failed lane that
-strobes without frames cannot start it. The phase search takes the middle code of the passing run
-(code first + width / 2, rounded down) and code 8 when no code passes. Its first frames reach the
-checkers 14 clocks after each command in the logic bench.
+strobes without frames cannot start it.
+
+The receive unit matches the transmit unit at the ring code, so the bits carry no tilt there, and
+the ring code is kept as the operating code. The sampling window at that code is about 90 ps wide
+on the model, far wider than the phase range, so its edges are found four receive codes either
+side, where they come within reach. A receive code lower by four samples every bit later (about
+24 ps in the mean and 40 ps at D7), and the last phase code that passes there marks the window's
+late edge. Four codes higher, the first phase code that passes marks its early edge. Both codes
+stand the same distance from the operating code, so the mean of the two marks centres the window
+there. A code that never passes counts as -1 at the slow side and 16 at the fast side, so a side
+without an edge in reach leaves the search near the middle code. The first frames of a phase
+command reach the checkers 14 clocks after it in the logic bench.
 
 Calibration fails when no lane passes at any code or a ring trim ends out of tolerance. A weak lane
 that narrows the common window below 4 codes is treated as failed. A failed spare leaves the data

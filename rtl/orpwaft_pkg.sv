@@ -80,12 +80,15 @@ package orpwaft_pkg;
   // Sampling phase search //
   //////////////////////////
 
-  // A phase code is sent every SampleClocks, and its frames are counted from
-  // SampleLag clocks after its command. Its first frame reaches the checkers
-  // 14 clocks after the command (a sideband trip, the launch and the retimer),
-  // so the count leaves three words of guard before and four after.
-  parameter int unsigned SampleClocks = 24;
+  // A phase code's frames are counted from SampleLag clocks after its command.
+  // Its first frame reaches the checkers 14 clocks after the command (a
+  // sideband trip, the launch and the retimer), so the count leaves three
+  // words of guard before it.
   parameter int unsigned SampleLag    = 18;
+  // The search finds the window's edges this many receive codes either side of
+  // the ring code: a code moves the mean sampling point about 6 ps, so four
+  // codes bring each edge of a window about 100 ps wide into the phase range
+  parameter int unsigned SampleReach  = 4;
   parameter int unsigned SampleRun    = $clog2(SampleCodes + 1);
 
   ///////////////////

@@ -53,8 +53,8 @@ module orpwaft_rx_top
   logic [AttemptWidth-1:0] attempts;
   logic                    slip, tx_limit, rx_limit, spare_failed;
   logic [LaneWidth-1:0]    slip_lane;
-  logic [SampleWidth-1:0]  sample_code, sample_first;
-  logic [SampleRun-1:0]    sample_width;
+  logic [SampleWidth-1:0]  sample_code;
+  logic [SampleRun-1:0]    sample_slow, sample_fast;
   logic [CodeWidth-1:0]    window_first;
   logic [SweepWidth:0]     window_width;
   logic [PassWidth-1:0]    window_level;
@@ -101,8 +101,8 @@ module orpwaft_rx_top
     .rx_limit_i      (rx_limit),
     .spare_failed_i  (spare_failed),
     .sample_code_i   (sample_code),
-    .sample_first_i  (sample_first),
-    .sample_width_i  (sample_width),
+    .sample_slow_i   (sample_slow),
+    .sample_fast_i   (sample_fast),
     .errors_i        (errors)
   );
 
@@ -164,25 +164,29 @@ module orpwaft_rx_top
   // Sampling phase search //
   ///////////////////////////
 
-  logic                   sample_start, sample_send, sample_clear, sample_count, sample_done;
+  logic                   sample_start, sample_send, sample_hold, sample_clear, sample_count, sample_done;
   logic [SampleWidth-1:0] sample_send_code;
+  logic [CodeWidth-1:0]   sample_rx_code;
   logic [Lanes-1:0]       used;
 
   sample_search u_sample_search (
     .clk_i,
     .rst_ni,
     .start_i       (sample_start),
+    .ring_code_i   (ring_code_now),
     .used_i        (used),
     .lane_failed_i (lane_failed),
     .send_o        (sample_send),
     .send_code_o   (sample_send_code),
+    .rx_code_o     (sample_rx_code),
+    .hold_o        (sample_hold),
     .clear_o       (sample_clear),
     .count_o       (sample_count),
     .busy_o        (),
     .done_o        (sample_done),
     .code_o        (sample_code),
-    .first_o       (sample_first),
-    .width_o       (sample_width)
+    .slow_edge_o   (sample_slow),
+    .fast_edge_o   (sample_fast)
   );
 
   ////////////////
@@ -221,10 +225,13 @@ module orpwaft_rx_top
     .none_pass_i     (none_pass),
     .sweep_failed_i  (sweep_failed),
     .sweep_code_i    (sweep_code),
+    .window_first_i  (window_first),
+    .window_width_i  (window_width),
     .sample_start_o  (sample_start),
     .sample_send_i   (sample_send),
     .sample_code_i   (sample_send_code),
     .sample_done_i   (sample_done),
+    .sample_rx_code_i (sample_rx_code),
     .slip_i          (slip_found),
     .slip_lane_i     (slip_found_lane),
     .command_o       (command),
@@ -280,7 +287,7 @@ module orpwaft_rx_top
   logic [Lanes-1:0]        written;
   logic                    reading;
 
-  assign hold_d         = sweep_hold | align_hold;
+  assign hold_d         = sweep_hold | sample_hold | align_hold;
   assign reading        = reading_q | (|(written & used));
   assign reading_d      = reading & ~hold_q;
   assign read_pointer_d = (hold_q || !reading) ? '0 : read_pointer_q + 1'b1;

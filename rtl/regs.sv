@@ -50,8 +50,8 @@ module regs
   input  logic                                rx_limit_i,
   input  logic                                spare_failed_i,
   input  logic [SampleWidth-1:0]              sample_code_i,
-  input  logic [SampleWidth-1:0]              sample_first_i,
-  input  logic [SampleRun-1:0]                sample_width_i,
+  input  logic [SampleRun-1:0]                sample_slow_i,
+  input  logic [SampleRun-1:0]                sample_fast_i,
   input  logic [Lanes-1:0][ErrorWidth-1:0]    errors_i
 );
 
@@ -122,7 +122,7 @@ module regs
       AddrRxRingCount:   read_data_d = DataWidth'(rx_count_i);
       AddrAlignAttempts: read_data_d = DataWidth'(attempts_i);
       AddrAlerts:        read_data_d = DataWidth'({slip_lane_i, spare_failed_i, rx_limit_i, tx_limit_i, slip_i});
-      AddrSample:        read_data_d = DataWidth'({sample_width_i, sample_first_i, sample_code_i});
+      AddrSample:        read_data_d = DataWidth'({sample_fast_i, sample_slow_i, sample_code_i});
       AddrRetrimGap:     read_data_d = retrim_gap_q;
       AddrTxTarget:      read_data_d = DataWidth'(tx_target_q);
       AddrRxTarget:      read_data_d = DataWidth'(rx_target_q);

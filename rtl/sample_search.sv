@@ -1,6 +1,16 @@
 // ==============================================================================
 // sample_search.sv    Fine sampling phase search over the lanes in use
 // ==============================================================================
+//
+// The operating receive code is the ring code, where the receive unit matches
+// the transmit unit and the bits carry no tilt. The sampling window there is
+// far wider than the phase range, so its edges are found where they come
+// within reach: the receive code is moved SampleReach codes slower, which
+// samples every bit later, and the highest phase code that still passes is
+// found; then SampleReach codes faster, and the lowest phase code that passes
+// is found. Both codes stand the same distance from the ring code, so the
+// phase midway between the two edges centres the window at the ring code.
+// Each edge is found by halving, one test of 16 frames a step.
 
 module sample_search
   import orpwaft_pkg::*;
@@ -8,91 +18,92 @@ module sample_search
   input  logic                   clk_i,
   input  logic                   rst_ni,
   input  logic                   start_i,
+  input  logic [CodeWidth-1:0]   ring_code_i,
   input  logic [Lanes-1:0]       used_i,
   input  logic [Lanes-1:0]       lane_failed_i,
   output logic                   send_o,
   output logic [SampleWidth-1:0] send_code_o,
+  output logic [CodeWidth-1:0]   rx_code_o,
+  output logic                   hold_o,
   output logic                   clear_o,
   output logic                   count_o,
   output logic                   busy_o,
   output logic                   done_o,
   output logic [SampleWidth-1:0] code_o,
-  output logic [SampleWidth-1:0] first_o,
-  output logic [SampleRun-1:0]   width_o
+  output logic [SampleRun-1:0]   slow_edge_o,
+  output logic [SampleRun-1:0]   fast_edge_o
 );
 
-  localparam int unsigned ClockWidth = $clog2(SampleClocks + SampleLag + TestFrames + 1);
-  localparam int unsigned IndexWidth = SampleWidth + 1;
-  localparam int unsigned Offset     = SampleLag - 1;
+  localparam int unsigned ClockWidth = $clog2(SampleLag + TestFrames + SettleClocks + 1);
+  // Bounds of a halving, one above the phase code they stand for, so that the
+  // virtual codes -1 and 16 fit
+  localparam int unsigned BoundWidth = SampleRun + 1;
+  localparam logic [BoundWidth-1:0] BoundTop = BoundWidth'(SampleCodes + 1);
 
   typedef enum logic [1:0] {
     SearchIdle   = 2'd0,
-    SearchRun    = 2'd1,
-    SearchChoose = 2'd2,
-    SearchVerify = 2'd3
+    SearchSettle = 2'd1,
+    SearchTest   = 2'd2
   } state_e;
 
-  state_e                   state_d, state_q;
-  logic [ClockWidth-1:0]    clocks_d, clocks_q;
-  logic [IndexWidth-1:0]    index_d, index_q;
-  logic [SampleCodes-1:0]   passed_d, passed_q;
-  logic [SampleWidth-1:0]   code_d, code_q;
-  logic [SampleWidth-1:0]   first_d, first_q;
-  logic [SampleRun-1:0]     width_d, width_q;
-  logic                     done_d, done_q;
+  // Which receive code a test runs at
+  typedef enum logic [1:0] {
+    SideSlow  = 2'd0,
+    SideFast  = 2'd1,
+    SideFinal = 2'd2
+  } side_e;
 
-  ////////////////////////////////
-  // Test of the code in flight //
-  ////////////////////////////////
+  state_e                 state_d, state_q;
+  side_e                  side_d, side_q;
+  logic [ClockWidth-1:0]  clocks_d, clocks_q;
+  logic [BoundWidth-1:0]  low_d, low_q, high_d, high_q;
+  logic [SampleRun-1:0]   slow_d, slow_q, fast_d, fast_q;
+  logic [SampleWidth-1:0] code_d, code_q;
+  logic                   done_d, done_q;
 
-  // Frames of a code are counted SampleLag clocks after its command, which is
-  // less than a period, so the test of one code overlaps the next command.
-  logic [IndexWidth-1:0] test_index;
-  logic [ClockWidth-1:0] test_clock;
-  logic                  testing, all_pass;
+  //////////////////////////////
+  // Receive codes of a side  //
+  //////////////////////////////
+
+  logic [CodeWidth-1:0] slow_code, fast_code;
+
+  assign slow_code = (ring_code_i < CodeWidth'(SampleReach)) ? '0 : ring_code_i - CodeWidth'(SampleReach);
+  assign fast_code = (ring_code_i > CodeMax - CodeWidth'(SampleReach)) ? CodeMax
+                                                                        : ring_code_i + CodeWidth'(SampleReach);
 
   always_comb begin
-    if (clocks_q >= ClockWidth'(Offset)) begin
-      test_index = index_q;
-      test_clock = clocks_q - ClockWidth'(Offset);
-      testing    = (index_q < IndexWidth'(SampleCodes));
-    end else begin
-      test_index = index_q - 1'b1;
-      test_clock = clocks_q + ClockWidth'(SampleClocks - Offset);
-      testing    = (index_q != '0) && (index_q <= IndexWidth'(SampleCodes));
+    case (side_q)
+      SideSlow: rx_code_o = slow_code;
+      SideFast: rx_code_o = fast_code;
+      default:  rx_code_o = ring_code_i;
+    endcase
+    if (state_q == SearchIdle) begin
+      rx_code_o = ring_code_i;
     end
   end
 
-  assign all_pass = &(~lane_failed_i | ~used_i);
+  ///////////////////////
+  // Code under test   //
+  ///////////////////////
 
-  /////////////////////////
-  // Longest passing run //
-  /////////////////////////
+  logic [BoundWidth-1:0]  middle;
+  logic [SampleWidth-1:0] test_code;
+  logic                   all_pass;
 
-  logic [SampleRun-1:0]   run, best_width;
-  logic [SampleWidth-1:0] run_first, best_first, centre;
+  assign middle    = (low_q + high_q) >> 1;
+  assign test_code = (side_q == SideFinal) ? code_q : SampleWidth'(middle - 1'b1);
+  assign all_pass  = &(~lane_failed_i | ~used_i);
 
-  always_comb begin
-    run        = '0;
-    run_first  = '0;
-    best_width = '0;
-    best_first = '0;
-    for (int unsigned code = 0; code < SampleCodes; code++) begin
-      if (passed_q[code]) begin
-        if (run == '0) begin
-          run_first = SampleWidth'(code);
-        end
-        run = run + 1'b1;
-        if (run > best_width) begin
-          best_width = run;
-          best_first = run_first;
-        end
-      end else begin
-        run = '0;
-      end
-    end
-    centre = (best_width == '0) ? SampleMid : best_first + SampleWidth'(best_width >> 1);
-  end
+  // slow counts the codes that pass at the slow side (its last passing code
+  // plus one) and fast is the first code that passes at the fast side; each
+  // passing code stands half a code inside its edge, so their mean, rounded
+  // up, is the centre
+  function automatic logic [SampleWidth-1:0] centre_of(logic [SampleRun-1:0] slow, logic [SampleRun-1:0] fast);
+    logic [SampleRun:0] sum;
+    sum = (SampleRun + 1)'(slow) + (SampleRun + 1)'(fast);
+    centre_of = (sum >= (SampleRun + 1)'(2 * SampleCodes - 1)) ? SampleWidth'(SampleCodes - 1)
+                                                              : SampleWidth'(sum >> 1);
+  endfunction
 
   //////////////
   // Sequence //
@@ -100,16 +111,18 @@ module sample_search
 
   always_comb begin
     state_d  = state_q;
+    side_d   = side_q;
     clocks_d = clocks_q + 1'b1;
-    index_d  = index_q;
-    passed_d = passed_q;
+    low_d    = low_q;
+    high_d   = high_q;
+    slow_d   = slow_q;
+    fast_d   = fast_q;
     code_d   = code_q;
-    first_d  = first_q;
-    width_d  = width_q;
     done_d   = 1'b0;
 
     send_o      = 1'b0;
-    send_code_o = index_q[SampleWidth-1:0];
+    send_code_o = test_code;
+    hold_o      = 1'b0;
     clear_o     = 1'b0;
     count_o     = 1'b0;
 
@@ -117,50 +130,64 @@ module sample_search
       SearchIdle: begin
         clocks_d = '0;
         if (start_i) begin
-          state_d  = SearchRun;
-          index_d  = '0;
-          passed_d = '0;
-          code_d   = SampleMid;
-          first_d  = '0;
-          width_d  = '0;
+          state_d = SearchSettle;
+          side_d  = SideSlow;
+          low_d   = '0;
+          high_d  = BoundTop;
+          slow_d  = '0;
+          fast_d  = SampleRun'(SampleCodes);
+          code_d  = SampleMid;
         end
       end
 
-      SearchRun: begin
-        send_o = (clocks_q == '0) && (index_q < IndexWidth'(SampleCodes));
-        if (clocks_q == ClockWidth'(SampleClocks - 1)) begin
+      // A new receive code: the deserialiser is held as in the sweep, and the
+      // bias settles before the first test
+      SearchSettle: begin
+        hold_o = (clocks_q < ClockWidth'(HoldClocks));
+        if (clocks_q == ClockWidth'(SettleClocks - 1)) begin
+          state_d  = SearchTest;
           clocks_d = '0;
-          index_d  = index_q + 1'b1;
-        end
-        if (testing) begin
-          clear_o = (test_clock == '0);
-          count_o = (test_clock != '0) && (test_clock <= ClockWidth'(TestFrames));
-          if (test_clock == ClockWidth'(TestFrames + 1)) begin
-            passed_d[test_index[SampleWidth-1:0]] = all_pass;
-            if (test_index == IndexWidth'(SampleCodes - 1)) begin
-              state_d = SearchChoose;
-            end
-          end
         end
       end
 
-      // The chosen code is tested once more, so the error counters end on it
-      SearchChoose: begin
-        send_o      = 1'b1;
-        send_code_o = centre;
-        code_d      = centre;
-        first_d     = best_first;
-        width_d     = best_width;
-        clocks_d    = '0;
-        state_d     = SearchVerify;
-      end
-
-      SearchVerify: begin
+      // A phase command, then 16 frames counted SampleLag clocks after it
+      SearchTest: begin
+        send_o  = (clocks_q == '0);
         clear_o = (clocks_q == ClockWidth'(SampleLag - 1));
         count_o = (clocks_q >= ClockWidth'(SampleLag)) && (clocks_q < ClockWidth'(SampleLag + TestFrames));
         if (clocks_q == ClockWidth'(SampleLag + TestFrames)) begin
-          state_d = SearchIdle;
-          done_d  = 1'b1;
+          clocks_d = '0;
+          case (side_q)
+            SideSlow: begin
+              // later codes sample later still: a pass moves the edge up
+              if (all_pass) low_d = middle; else high_d = middle;
+              if (high_d - low_d == BoundWidth'(1)) begin
+                slow_d  = SampleRun'(low_d);
+                side_d  = SideFast;
+                low_d   = '0;
+                high_d  = BoundTop;
+                state_d = SearchSettle;
+              end
+            end
+            SideFast: begin
+              // earlier codes sample earlier still: a pass moves the edge down
+              if (all_pass) high_d = middle; else low_d = middle;
+              if (high_d - low_d == BoundWidth'(1)) begin
+                fast_d  = SampleRun'(high_d - 1'b1);
+                side_d  = SideFinal;
+                state_d = SearchSettle;
+              end
+            end
+            default: begin
+              // the chosen code was tested once more at the ring code, so the
+              // error counters end on it
+              state_d = SearchIdle;
+              done_d  = 1'b1;
+            end
+          endcase
+          if (side_q != SideFinal && side_d == SideFinal) begin
+            code_d = centre_of(slow_q, fast_d);
+          end
         end
       end
 
@@ -171,29 +198,31 @@ module sample_search
   always_ff @(posedge clk_i or negedge rst_ni) begin : p_search
     if (!rst_ni) begin
       state_q  <= SearchIdle;
+      side_q   <= SideFinal;
       clocks_q <= '0;
-      index_q  <= '0;
-      passed_q <= '0;
+      low_q    <= '0;
+      high_q   <= BoundTop;
+      slow_q   <= '0;
+      fast_q   <= '0;
       code_q   <= SampleMid;
-      first_q  <= '0;
-      width_q  <= '0;
       done_q   <= 1'b0;
     end else begin
       state_q  <= state_d;
+      side_q   <= side_d;
       clocks_q <= clocks_d;
-      index_q  <= index_d;
-      passed_q <= passed_d;
+      low_q    <= low_d;
+      high_q   <= high_d;
+      slow_q   <= slow_d;
+      fast_q   <= fast_d;
       code_q   <= code_d;
-      first_q  <= first_d;
-      width_q  <= width_d;
       done_q   <= done_d;
     end
   end
 
-  assign busy_o  = (state_q != SearchIdle);
-  assign done_o  = done_q;
-  assign code_o  = code_q;
-  assign first_o = first_q;
-  assign width_o = width_q;
+  assign busy_o      = (state_q != SearchIdle);
+  assign done_o      = done_q;
+  assign code_o      = code_q;
+  assign slow_edge_o = slow_q;
+  assign fast_edge_o = fast_q;
 
 endmodule

@@ -34,12 +34,15 @@ module train_seq
   input  logic                               none_pass_i,
   input  logic [Lanes-1:0]                   sweep_failed_i,
   input  logic [CodeWidth-1:0]               sweep_code_i,
+  input  logic [CodeWidth-1:0]               window_first_i,
+  input  logic [SweepWidth:0]                window_width_i,
 
   // Sampling phase search
   output logic                               sample_start_o,
   input  logic                               sample_send_i,
   input  logic [SampleWidth-1:0]             sample_code_i,
   input  logic                               sample_done_i,
+  input  logic [CodeWidth-1:0]               sample_rx_code_i,
 
   // Slip detector
   input  logic                               slip_i,
@@ -147,6 +150,10 @@ module train_seq
   assign checking = (phase_q == PhaseMission) && (step_q != 4'd0);
   assign restart  = start_i && (phase_q == PhaseIdle || phase_q == PhaseFailed || phase_q == PhaseMission);
   assign failures = count_ones(sweep_failed_i);
+
+  logic ring_in_window;
+  assign ring_in_window = (ring_code_i >= window_first_i) &&
+                          ((SweepWidth + 1)'(ring_code_i - window_first_i) < window_width_i);
 
   //////////////////////
   // Sequence         //
@@ -281,12 +288,15 @@ module train_seq
       // Classification and repair    //
       //////////////////////////////////
 
-      // A failed spare leaves the data lanes as they are, with nothing in reserve
+      // A failed spare leaves the data lanes as they are, with nothing in reserve.
+      // The ring code, where the receive unit matches the transmit unit, stays
+      // the operating code when the window holds it; the phase search centres
+      // the sampling point there. Otherwise the window's centre is loaded.
       PhaseClassify: begin
         failed_mask_d  = sweep_failed_i;
         failed_lane_d  = lowest_lane(sweep_failed_i);
         spare_failed_d = sweep_failed_i[SpareLane];
-        ring_load_o    = 1'b1;
+        ring_load_o    = !ring_in_window;
         timer_d        = '0;
         step_d         = '0;
         if (failures > PassWidth'(1)) begin
@@ -517,7 +527,8 @@ module train_seq
 
   assign ring_target_o   = (phase_q == PhaseMission) ? reference_q : rx_target_i;
   assign bias_en_o       = (phase_q != PhaseIdle);
-  assign rx_code_o       = (phase_q == PhaseSweep) ? sweep_code_i : ring_code_i;
+  assign rx_code_o       = (phase_q == PhaseSweep)  ? sweep_code_i :
+                           (phase_q == PhaseSample) ? sample_rx_code_i : ring_code_i;
   assign phase_o         = phase_q;
   assign done_o          = (phase_q == PhaseMission) || (phase_q == PhaseFailed);
   assign trained_o       = (phase_q == PhaseMission);

@@ -269,39 +269,54 @@ def test_the_sweep_slides_to_keep_17_distinct_codes(ring_code, first):
 
 
 class Phased(Windows):
-    """Lanes whose passing receive codes depend on the sampling phase code."""
+    """Lanes whose early room falls and late room grows by 3 ps a sampling phase code, each from its
+    own room at code 0 and receive code 35 (ps); a receive code higher by one samples 6 ps earlier."""
 
-    def __init__(self, passing):
+    def __init__(self, at_zero):
         super().__init__({})
-        self.phase, self.by_phase = 8, passing
+        self.phase, self.at_zero = 8, at_zero
 
     def set_phase(self, code):
         self.phase = code
 
     def window_s(self, lane, tx_code, rx_code):
-        return (1e-12, 1e-12) if self.phase in self.by_phase[lane] else (-1e-12, 1e-12)
+        early, late = self.at_zero[lane]
+        moved = 3 * self.phase - 6 * (rx_code - 35)
+        return (1e-12 * (early - moved), 1e-12 * (late + moved))
 
 
-EVERY_PHASE = set(range(16))
+@pytest.mark.parametrize("first, second, centre", [((30, 6), (60, 60), 4),
+                                                   ((50, 50), (60, 10), 7),
+                                                   ((40, 20), (52, 2), 6),
+                                                   ((-20, 100), (80, 80), 0),
+                                                   ((100, -20), (80, 80), 15)])
+def test_window_centre_takes_the_largest_worst_room(first, second, centre):
+    link = Phased({0: first, 1: second})
+    assert logic_cases.window_centre(link, [0, 1], 35, 35) == centre
+    assert logic_cases.window_centre(Phased({0: second, 1: first}), [0, 1], 35, 35) == centre
+    assert link.phase == 8
 
 
-@pytest.mark.parametrize("first, second, centre", [(set(range(7)), EVERY_PHASE, 3),
-                                                   (EVERY_PHASE, set(range(5, 16)), 10),
-                                                   ({2, 3, 4} | set(range(9, 16)), EVERY_PHASE, 12),
-                                                   (set(range(2, 9)) | {12, 13, 14}, EVERY_PHASE, 5),
-                                                   (EVERY_PHASE, EVERY_PHASE, 8)])
-def test_phase_centre_takes_the_longest_common_run(first, second, centre):
+def test_window_centre_takes_the_lower_code_on_a_tie_and_keeps_the_phase():
+    link = Phased({0: (27, 0), 1: (80, 80)})
+    link.phase = 4
+    # rooms at codes 4 and 5 are 12 and 12 (early 15 against late 12, then early 12 against late 15)
+    assert logic_cases.window_centre(link, [0, 1], 35, 35) == 4
+    assert link.phase == 4
+
+
+# At receive code 31 lane (40, 20) passes up to phase code 5 (early room 16 - 3p), and at 39 from
+# code 2 on (late room 3p - 4), so the search aims at (5 + 2 + 1) // 2 = 4.
+@pytest.mark.parametrize("first, second, centre", [((40, 20), (80, 80), 4),
+                                                   ((80, 80), (100, 100), 8),
+                                                   ((-50, -50), (80, 80), 8),
+                                                   ((40, 20), (70, 14), 5),
+                                                   ((34, 80), (80, 80), 2)])
+def test_phase_centre_takes_the_mean_of_the_edges_either_side(first, second, centre):
     link = Phased({0: first, 1: second})
     assert logic_cases.phase_centre(link, [0, 1], 35, 35) == centre
     assert logic_cases.phase_centre(Phased({0: second, 1: first}), [0, 1], 35, 35) == centre
     assert link.phase == 8
-
-
-def test_phase_centre_of_lanes_that_never_agree_is_the_middle():
-    link = Phased({0: {1}, 1: {2}})
-    link.phase = 4
-    assert logic_cases.phase_centre(link, [0, 1], 35, 35) == 8
-    assert link.phase == 4
 
 
 class Drifted(Ring):

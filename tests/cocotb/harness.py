@@ -27,6 +27,7 @@ SPARE_LANE = 16
 CODE_MAX = 63
 FINE_CLOCKS = 512
 SWEEP_REACH, SWEEP_CODES = 8, 17
+SAMPLE_REACH = 4
 REPORT_VALID = 18
 
 ADDRESS = {"control": 0x00, "status": 0x01, "tx_code": 0x02, "rx_ring_code": 0x03, "rx_code": 0x04,
@@ -334,7 +335,7 @@ class Harness:
         sample = await self.read("sample")
         return {"slip": bool(word & 1), "tx_limit": bool(word >> 1 & 1), "rx_limit": bool(word >> 2 & 1),
                 "spare_failed": bool(word >> 3 & 1), "slip_lane": word >> 4 & 0x1F, "phase_code": sample & 0xF,
-                "phase_first": sample >> 4 & 0xF, "phase_width": sample >> 8 & 0x1F}
+                "phase_slow_edge": sample >> 4 & 0x1F, "phase_fast_edge": sample >> 9 & 0x1F}
 
     # --------------------------------------------------------------------------
     # Training

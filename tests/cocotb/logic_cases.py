@@ -5,8 +5,8 @@
 import cocotb
 from cocotb.handle import Force, Release
 
-from harness import CODE_MAX, DATA_LANES, LANES, SPARE_LANE, Harness, ring_counts, sweep_codes
-from model import PHASE_MID, PHASES
+from harness import CODE_MAX, DATA_LANES, LANES, SAMPLE_REACH, SPARE_LANE, Harness, ring_counts, sweep_codes
+from model import PHASES
 
 DEAD_LANE = 5
 DEAD_PAIR = (3, 11)
@@ -36,7 +36,8 @@ END_RETRIMS = 4
 HIGH_RING_CODE = 58
 RESET_CLOCKS = 8
 RETRIM_REACHED = 100
-PHASE_STEP_S = 2.5e-12
+# the window's centre moves about three phase codes at ff and five at ss
+PHASE_EDGE_SKEW_S = -10e-12
 
 
 # ------------------------------------------------------------------------------
@@ -71,22 +72,37 @@ def longest_run(passes):
     return longest
 
 
-def phase_centre(link, lanes, tx_code, rx_code):
-    """Centre of the longest run of sampling phase codes where every lane given passes in the model,
-    as the logic takes it (the middle code when none passes). The model's own phase is kept."""
-    kept, passes = link.phase, []
+def phase_rooms(link, lanes, tx_code, rx_code):
+    """At each sampling phase code, the smaller room, early or late, of the worst lane given on each
+    side of the model's window. The model's own phase is kept."""
+    kept, rooms = link.phase, []
     try:
         for code in range(PHASES):
             link.set_phase(code)
-            passes.append(len(lanes_passing(link, lanes, tx_code, rx_code)) == len(lanes))
+            windows = [link.window_s(lane, tx_code, rx_code) for lane in lanes]
+            rooms.append(min(min(early for early, _ in windows), min(late for _, late in windows)))
     finally:
         link.set_phase(kept)
-    best_first = best_width = run = 0
-    for code, passed in enumerate(passes):
-        run = run + 1 if passed else 0
-        if run > best_width:
-            best_first, best_width = code - run + 1, run
-    return best_first + best_width // 2 if best_width else PHASE_MID
+    return rooms
+
+
+def window_centre(link, lanes, tx_code, rx_code):
+    """The phase code that centres the model's window at these codes: the one with the largest smaller
+    room (the lowest such code on a tie)."""
+    rooms = phase_rooms(link, lanes, tx_code, rx_code)
+    return max(range(PHASES), key=lambda code: (rooms[code], -code))
+
+
+def phase_centre(link, lanes, tx_code, rx_code):
+    """The phase code that the logic's search aims at, from the model's windows: the last code that
+    passes SAMPLE_REACH receive codes below the operating code (-1 where none does), the first that
+    passes as far above it (16 where none does), and their mean rounded up."""
+    slow = [code for code, room in enumerate(phase_rooms(link, lanes, tx_code, max(rx_code - SAMPLE_REACH, 0)))
+            if room > 0]
+    fast = [code for code, room in enumerate(phase_rooms(link, lanes, tx_code, min(rx_code + SAMPLE_REACH, CODE_MAX)))
+            if room > 0]
+    last, first = (max(slow) if slow else -1), (min(fast) if fast else PHASES)
+    return min((last + first + 1) // 2, PHASES - 1)
 
 
 def drift_to_code(link, die, target, code):
@@ -174,7 +190,7 @@ def trained_problems(bench, outcome, repaired=None):
         problems.append(f"lanes {sorted(set(lanes) - set(passing))} fail at rx code {outcome['rx_code']} in the model")
     centre = phase_centre(bench.link, lanes, outcome["tx_code"], outcome["rx_code"])
     if abs(outcome["phase_code"] - centre) > 1:
-        problems.append(f"phase code {outcome['phase_code']}, the model's window centre is {centre}")
+        problems.append(f"phase code {outcome['phase_code']}, the model's edges put the centre at {centre}")
     if bench.link.phase != outcome["phase_code"]:
         problems.append(f"the model runs at phase code {bench.link.phase}, the logic chose {outcome['phase_code']}")
     return problems
@@ -232,8 +248,11 @@ async def clean(dut):
     outcome = await bench.train()
     problems = trained_problems(bench, outcome)
     problems += await payload_problems(bench)
-    verdict(bench, problems, rx_code=outcome["rx_code"], tx_code=outcome["tx_code"], phase_code=outcome["phase_code"],
-            phase_first=outcome["phase_first"], phase_width=outcome["phase_width"])
+    lanes = list(range(DATA_LANES))
+    verdict(bench, problems, rx_code=outcome["rx_code"], tx_code=outcome["tx_code"], rx_ring_code=outcome["rx_ring_code"],
+            phase_code=outcome["phase_code"], phase_slow_edge=outcome["phase_slow_edge"],
+            phase_fast_edge=outcome["phase_fast_edge"],
+            model_window_centre=window_centre(bench.link, lanes, outcome["tx_code"], outcome["rx_code"]))
 
 
 @cocotb.test()
@@ -401,8 +420,9 @@ async def transmit_die_silent(dut):
 
 @cocotb.test()
 async def phase_edge(dut):
-    """Every lane's data moved early once the receive code is chosen, so that the sampling phase window
-    ends between codes 6 and 7 in the model; the search must centre on what is left (T2)."""
+    """Every lane's data moved PHASE_EDGE_SKEW_S early once the receive sweep has ended, so that the
+    window's centre moves several phase codes earlier in the model; the search must follow it, at least
+    two codes below the centre of the unmoved lanes (T2)."""
     bench = Harness(dut, "phase_edge")
     await bench.start()
     await begin(bench)
@@ -410,21 +430,23 @@ async def phase_edge(dut):
 
     async def move():
         await bench.until(lambda: bench.phase() == "sample", 2 * TRAINING_BAR)
-        tx_code, rx_code = int(dut.tx_code.value), int(dut.rx_code.value)
-        early = min(early for early, _ in bench.link.windows_s(range(DATA_LANES), tx_code, rx_code))
-        skew = -(early + 1.5 * PHASE_STEP_S)
-        bench.link.lane_skew_s = [skew] * LANES
-        moved.append(skew)
+        bench.link.lane_skew_s = [PHASE_EDGE_SKEW_S] * LANES
+        moved.append(PHASE_EDGE_SKEW_S)
 
     cocotb.start_soon(move())
     outcome = await bench.train()
     problems = [] if moved else ["the lanes were never moved"]
     problems += trained_problems(bench, outcome)
-    if outcome["phase_code"] >= PHASE_MID:
-        problems.append(f"phase code {outcome['phase_code']} did not move below the middle")
+    lanes = list(range(DATA_LANES))
+    bench.link.lane_skew_s = [0.0] * LANES
+    unmoved = window_centre(bench.link, lanes, outcome["tx_code"], outcome["rx_code"])
+    bench.link.lane_skew_s = [PHASE_EDGE_SKEW_S] * LANES
+    if outcome["phase_code"] > unmoved - 2:
+        problems.append(f"phase code {outcome['phase_code']} did not move two codes below {unmoved}, the centre "
+                        f"of the unmoved lanes")
     problems += await payload_problems(bench)
-    verdict(bench, problems, phase_code=outcome["phase_code"], phase_first=outcome["phase_first"],
-            phase_width=outcome["phase_width"], skew_ps=1e12 * moved[0] if moved else None)
+    verdict(bench, problems, phase_code=outcome["phase_code"], unmoved_centre=unmoved, phase_slow_edge=outcome["phase_slow_edge"],
+            phase_fast_edge=outcome["phase_fast_edge"], skew_ps=1e12 * moved[0] if moved else None)
 
 
 # ------------------------------------------------------------------------------
