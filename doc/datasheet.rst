@@ -453,8 +453,8 @@ The count target of 508 holds the ring's typical residual of 9.9 ps against the 
 (trim bench at tt 25 C): 512 x 1250 / 1259.9. A count in 512 is 0.24 ps of unit delay.
 
 Training runs the phases of Table 9 from a write of start, which is taken in idle, failed and
-mission. The counts are those of the clean case in the logic bench (Icarus, typical model, commit
-44fb0f5).
+mission. The counts are those of the clean case in the logic cases (Icarus, typical model, commit
+e1e9123).
 
 .. list-table:: Table 9. Training sequence
    :header-rows: 1
@@ -484,7 +484,7 @@ mission. The counts are those of the clean case in the logic bench (Icarus, typi
        plus 4, the first, each found by halving (a phase command and 16 PRBS7 frames of the lanes
        in use counted from 18 clocks after it, 35 clocks a step), 16 settling clocks at each receive
        code; their mean, rounded up, sent and checked once more at the operating code
-     - SAMPLE_CLOCKS
+     - 365
    * - align
      - lines idle, every deserialiser and retimer held, all lanes restarted on one frame, cross-lane
        marker checked
@@ -495,7 +495,7 @@ mission. The counts are those of the clean case in the logic bench (Icarus, typi
      -
    * - total
      - start to trained
-     - 3860 (limit 4096)
+     - 3792 (limit 4096)
 
 The common read pointer is started by the first lane in use that is written, so a failed lane that
 strobes without frames cannot start it.

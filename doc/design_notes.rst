@@ -1108,6 +1108,30 @@ or the lane bench's own code with the phase code set, 19 frames.
      - None yet, and not run again on the built design. The node holds the pilot's 0, and the bump
        stayed under 0.13 V. The next step is a keep window for the pilot unit that ends about 20 ps
        after the precharge release, as the other units' keep ends after the chain's.
+   * - sample_offset missed at ff (+12.0 ps), tx_ss_rx_ff (-9.9) and tx_ff_rx_ss (+22.3), and
+       sample_tilt at the same three (-1.74, +1.13 and -2.28 ps a bit), phase code 8 everywhere
+       (whole CI run at ca6caa5, 128 bits each).
+     - The search stepped the phase codes at the sweep's centre, where the window is about 90 ps wide
+       on the model against a phase range of about 40 ps, so every code passed and it kept code 8.
+       The sweep's centre follows the mean offset, and one receive code moves the tilt by about 1.2
+       ps a bit.
+     - The ring code stays the operating code, which takes the tilt out, and the search finds the
+       window's edges four receive codes either side by halving and sends their mean. Lanes at
+       commit e1e9123 (128 bits each, 0 errors) on codes tx, rx, phase: tt 34, 34, 9 gave +6.7 ps
+       and -0.23 ps a bit, ss 46, 46, 10 gave +6.8 and +0.16, ff 21, 21, 4 gave -10.3 and -0.29,
+       tx_ss_rx_ff 46, 21, 11 gave -10.6 and -0.17, and tx_ff_rx_ss 21, 46, 2 gave -6.3 and +0.04.
+       sample_tilt is met at every pairing. The model's mean offset at the chosen codes matched the
+       lane's within 0.3 ps at tt and ss, but sat 7.7, 3.2 and 4.4 ps later than the lane's at ff,
+       tx_ss_rx_ff and tx_ff_rx_ss, which leaves sample_offset open where the receive die is fast.
+       Training took 3792 word clocks in the clean case and 3831 at worst (training bench at the five
+       pairings, 19 cases each).
+   * - The case phase_edge failed at tx_ff_rx_ss (training bench, commit e1e9123): the data moved
+       10 ps early asked for a phase code two below 2, the centre of the unmoved lanes there.
+     - That centre lies near the early end of the range, so the moved centre fell below code 0,
+       and the search stopped at code 1 with no edge in reach at the fast side.
+     - The case moves the data toward the middle of the range from the unmoved centre (early at
+       code 8 or above, late below it). The search then moved from 2 to 5 at tx_ff_rx_ss and from 11
+       to 8 on the typical model (the case alone in Icarus).
 
 1.15 Merged build
 -----------------

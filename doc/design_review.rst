@@ -271,15 +271,14 @@ with the fix made in this build and the row or run that covers it.
        against the data by 2.3 to 2.8 ps a code at tt, 1.6 to 2.2 at ss and 3.0 to 3.5 at ff. Every
        characterisation measures the sixteen codes and gives them to the model as phase_offsets_s. A
        later pilot takes its time from its own slot, which bounds the late end of the range (design
-       notes, section 1.14). After the sweep the sequencer steps the transmit die's phase code over
-       codes 0 to 15, 24 clocks a code, and sends the centre of the longest run that passes on every
-       lane in use. The search adds 433 clocks, and training takes 3860 in the clean case and 3899 at
-       worst (logic bench at 44fb0f5, and the training bench at all five pairings). Every code passes
-       on the model fitted at each pairing, because the window is about 90 ps wide against a range of
-       about 40 ps, so the search keeps code 8 and the common offset is not taken out (design notes,
-       Table 9). The lane runs at the code that the logic found.
+       notes, section 1.14). The ring code stays the operating receive code, where the bits carry no
+       tilt, and the search finds the window's edges four receive codes either side, by halving
+       over the phase codes, then sends their mean (datasheet, section on training). On the model the
+       window is about 90 ps wide against a phase range of about 40 ps, so a search over the phase
+       codes at the operating code alone saw no edge and kept code 8 (design notes, section 1.14).
+       The lane runs at the codes that the logic found.
      - Own rows phase_monotonic and phase_reach (training bench, every pairing); every trained case
-       checks the phase code against the centre of the model's passing codes; phase_edge;
+       checks the phase code against the centre that the model's edges give; phase_edge;
        sample_offset and sample_tilt in the lane.
    * - T3
      - On a slow transmit die (tx_ss_rx_ff) a one-UI high peaks at 0.593 to 0.640 V at the pad and

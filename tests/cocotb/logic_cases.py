@@ -6,7 +6,7 @@ import cocotb
 from cocotb.handle import Force, Release
 
 from harness import CODE_MAX, DATA_LANES, LANES, SAMPLE_REACH, SPARE_LANE, Harness, ring_counts, sweep_codes
-from model import PHASES
+from model import PHASE_MID, PHASES
 
 DEAD_LANE = 5
 DEAD_PAIR = (3, 11)
@@ -37,7 +37,7 @@ HIGH_RING_CODE = 58
 RESET_CLOCKS = 8
 RETRIM_REACHED = 100
 # the window's centre moves about three phase codes at ff and five at ss
-PHASE_EDGE_SKEW_S = -10e-12
+PHASE_EDGE_SKEW_S = 10e-12
 
 
 # ------------------------------------------------------------------------------
@@ -420,30 +420,33 @@ async def transmit_die_silent(dut):
 
 @cocotb.test()
 async def phase_edge(dut):
-    """Every lane's data moved PHASE_EDGE_SKEW_S early once the receive sweep has ended, so that the
-    window's centre moves several phase codes earlier in the model; the search must follow it, at least
-    two codes below the centre of the unmoved lanes (T2)."""
+    """Every lane's data moved by PHASE_EDGE_SKEW_S once the receive sweep has ended, toward the middle
+    of the phase range from the centre of the unmoved lanes on the model (early where that centre is
+    at the middle code or above, late below it), so that the window's centre moves several phase
+    codes; the search must follow it by at least two codes (T2)."""
     bench = Harness(dut, "phase_edge")
     await bench.start()
     await begin(bench)
+    lanes = list(range(DATA_LANES))
+    tx_code, ring_code = (nearest_code(ring_counts(bench.link, die), bench.targets[die]) for die in ("tx", "rx"))
+    sign = -1 if window_centre(bench.link, lanes, tx_code, ring_code) >= PHASE_MID else 1
     moved = []
 
     async def move():
         await bench.until(lambda: bench.phase() == "sample", 2 * TRAINING_BAR)
-        bench.link.lane_skew_s = [PHASE_EDGE_SKEW_S] * LANES
-        moved.append(PHASE_EDGE_SKEW_S)
+        bench.link.lane_skew_s = [sign * PHASE_EDGE_SKEW_S] * LANES
+        moved.append(sign * PHASE_EDGE_SKEW_S)
 
     cocotb.start_soon(move())
     outcome = await bench.train()
     problems = [] if moved else ["the lanes were never moved"]
     problems += trained_problems(bench, outcome)
-    lanes = list(range(DATA_LANES))
     bench.link.lane_skew_s = [0.0] * LANES
     unmoved = window_centre(bench.link, lanes, outcome["tx_code"], outcome["rx_code"])
-    bench.link.lane_skew_s = [PHASE_EDGE_SKEW_S] * LANES
-    if outcome["phase_code"] > unmoved - 2:
-        problems.append(f"phase code {outcome['phase_code']} did not move two codes below {unmoved}, the centre "
-                        f"of the unmoved lanes")
+    bench.link.lane_skew_s = [sign * PHASE_EDGE_SKEW_S] * LANES
+    if sign * (outcome["phase_code"] - unmoved) < 2:
+        problems.append(f"phase code {outcome['phase_code']} did not move two codes {'below' if sign < 0 else 'above'} "
+                        f"{unmoved}, the centre of the unmoved lanes")
     problems += await payload_problems(bench)
     verdict(bench, problems, phase_code=outcome["phase_code"], unmoved_centre=unmoved, phase_slow_edge=outcome["phase_slow_edge"],
             phase_fast_edge=outcome["phase_fast_edge"], skew_ps=1e12 * moved[0] if moved else None)
