@@ -750,13 +750,14 @@ built after the whole run, so its two rows come from training runs at tt, ss and
      - at least 0
      - lane, five pairings
    * - Each flop's clock against the centre of its bit's window at its d pin (L8, T4)
-     - -12.5 ps (ff, D1), +9.4 (tx_ss_rx_ff, D7); met at tt, ss and tx_ff_rx_ss
+     - -10.3 ps (ff, D6), -10.6 (tx_ss_rx_ff, D6); met at tt (+6.7), ss (+6.8), tx_ff_rx_ss (-6.3)
+       and tt 10 GBd
      - -8 to +8 ps
-     - lane, five pairings, 128 bits each; on signoff/pending
+     - lane, five pairings and 10 GBd, 128 bits each, commit e1e9123; on signoff/pending
    * - Least-squares tilt of the flops' offsets across D0 to D7 (T1)
-     - +1.15 ps a bit (tt), -0.95 (ss), +0.85 (ff), +0.69 (tx_ss_rx_ff); met at tx_ff_rx_ss
+     - -0.29 ps a bit at worst (ff); met at every pairing and at 10 GBd
      - -0.5 to +0.5 ps a bit
-     - lane, five pairings, 128 bits each; on signoff/pending
+     - lane, five pairings and 10 GBd, 128 bits each, commit e1e9123
    * - Release after the end of D7 (S5)
      - 34.3 ps (tt)
      - at least 0
@@ -774,65 +775,54 @@ built after the whole run, so its two rows come from training runs at tt, ss and
    :header-rows: 1
 
    * - Pairing
-     - Codes TX, RX
+     - Codes TX, RX, phase
      - Offsets D0 to D7 (ps)
      - Tilt (ps a bit)
      - Mean (ps)
      - Model tilt, mean
    * - tt
-     - 34, 33
-     - -3.7, -5.9, -4.4, -2.1, -2.2, -1.2, -1.3, +5.4
-     - +1.15
-     - -1.9
-     - +0.90, -2.8
+     - 34, 34, 9
+     - +6.7, +1.4, +1.9, +1.3, +0.9, +0.7, +0.0, +5.5
+     - -0.23
+     - +2.3
+     - -0.25, +2.2
    * - ss
-     - 44, 45
-     - +5.9, +3.8, +5.5, +2.6, +0.3, +0.4, -5.1, +3.4
-     - -0.95
-     - +2.1
-     - -1.15, +1.4
+     - 46, 46, 10
+     - +2.9, -0.3, +2.2, +0.9, +0.7, +0.4, -2.0, +6.8
+     - +0.16
+     - +1.4
+     - +0.28, +1.2
    * - ff
-     - 23, 22
-     - -9.3, -12.5, -10.1, -8.6, -8.8, -8.3, -7.9, -3.0
-     - +0.85
-     - -8.6
-     - +1.00, -7.7
+     - 21, 21, 4
+     - -3.8, -9.4, -8.3, -8.6, -9.3, -9.9, -10.3, -5.8
+     - -0.29
+     - -8.2
+     - +0.64, -0.5
    * - tx_ss_rx_ff
-     - 44, 22
-     - +1.8, -1.8, +1.9, +0.9, +1.3, +2.3, -1.2, +9.4
-     - +0.69
-     - +1.8
-     - +0.70, +1.4
+     - 46, 21, 11
+     - -3.2, -7.1, -5.7, -7.6, -7.6, -7.4, -10.6, -2.0
+     - -0.17
+     - -6.4
+     - +0.64, -3.2
    * - tx_ff_rx_ss
-     - 23, 44
-     - +0.2, -4.4, -2.6, -1.3, -1.6, -1.6, -1.6, +2.5
-     - +0.39
-     - -1.3
-     - +0.12, -2.0
+     - 21, 46, 2
+     - -0.6, -6.3, -5.4, -4.5, -5.4, -5.1, -5.5, -0.7
+     - +0.04
+     - -4.2
+     - +0.33, +0.2
    * - tt, 10 GBd
-     - 58, 58
-     - +0.5, -0.8, -0.4, -0.1, -1.3, -1.1, -2.3, +2.0
-     - -0.01
-     - -0.4
-     - -0.16, -1.6
-   * - tt, by hand
-     - 34, 34
-     - -6.2, -9.8, -9.6, -8.7, -10.0, -10.3, -11.4, -6.2
-     - -0.13
-     - -9.0
-     - -0.33, -9.0
-   * - tx_ss_rx_ff, by hand
-     - 44, 23
-     - -0.9, -5.5, -2.7, -4.8, -5.8, -6.0, -10.7, -1.4
-     - -0.47
-     - -4.7
-     - -0.58, -5.0
+     - 58, 58, 10
+     - +1.0, -0.9, -0.3, -0.3, -1.0, -1.1, -2.1, +2.9
+     - +0.05
+     - -0.2
+     - +0.04, -0.4
 
-The 10 GBd lane (ui_ps = 100) ran at commit 556809f. The last two rows ran the lane bench by hand
-at commit 428b2a4 with the receive code one step from the logic's. The receive sweep centres the
-codes that pass, which follows the mean offset, and one code moves the tilt by about 1.2 ps a bit,
-so the logic's code misses the tilt row at four pairings while the next code meets it at tt and
-tx_ss_rx_ff. The mean at the code that levels the bits is what the fine phase must take out.
+Every row ran the lane bench by signoff sim at commit e1e9123, on the codes that the logic found
+on the model fitted in the same bench run. The ring code is the operating receive code, so the
+bits carry no tilt on the lane, and the fine phase centres the model's window. The model follows
+the lane's mean offset within 0.3 ps at tt and ss, and sits 3 to 8 ps later where the receive die
+is fast, which puts ff and tx_ss_rx_ff outside 8 ps. D0 and D7 sit 2 to 6 ps later than the
+middle bits at tt and ss.
 
 Table 14 gives the lane at every pairing, from the whole run at commit ca6caa5. The codes are
 those that the logic found in a clean training on the model fitted in the same bench run, the fine

@@ -19,7 +19,7 @@ Vload      vdd_load   0           {supply}
 * ------------------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------------------
-* The source stands for the driver, at its 42 ohm and with 20 ps edges. An
+* The source stands for the driver, at its 40 ohm and with 20 ps edges. An
 * isolated one follows nine zeros and an isolated zero follows nine ones, as a
 * pilot after an empty frame and a precharge after a full one do. 16 PRBS7
 * frames follow (x^7 + x^6 + 1, seed 7F) for the supply current.
@@ -46,7 +46,7 @@ Vsource    source     0           pwl(
 + 21860p {swing} 22090p {swing} 22110p 0 22215p 0 22235p {swing} 22340p {swing} 22360p 0 22590p 0
 + 22610p {swing} 22715p {swing} 22735p 0 22840p 0 22860p {swing} 22965p {swing} 22985p 0 23090p 0
 + 23110p {swing} 23215p {swing} 23235p 0 23465p 0 23485p {swing} 24465p {swing} 24485p 0 )
-Rsource    source     pad_tx      42
+Rsource    source     pad_tx      40
 
 * ------------------------------------------------------------------------------
 * Line
