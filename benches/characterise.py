@@ -125,6 +125,7 @@ def unit_runs(corner, typical):
 VICTIM = [1, 0, 1, 0, 1, 0]
 NEIGHBOUR = [(2, 1), (3, 0), (3.5, 1), (4, 0), (5, 1)]
 FRONT_VECTORS = ["din", "pad_tx", "pad_rx", "rout"]
+PAD_VECTORS, ISOLATED_EDGES = ("pad_tx", "pad_rx"), 2
 
 
 def front_deck(corner, state, lead_s, from_zero=False):
@@ -177,10 +178,15 @@ def front_figures(corner, time, vectors, edges):
     """Driver and receiver delays, crosstalk shifts and the channel step, from the front run."""
     vdd_tx, vdd_rx = corner.vdd, corner.param("vdd_rx")
     levels = {"din": vdd_tx / 2, "pad_tx": vdd_tx / 2, "pad_rx": vdd_tx / 2, "rout": vdd_rx / 2}
+    # The pads are timed at the two isolated edges alone. Where the driver's output resistance meets
+    # the line's impedance, the transmit pad rests near half the swing for a round trip, and a
+    # neighbour's opposite edge then crosses it back (ss 105 C with every passive at 0.8).
     at = {name: [] for name in FRONT_VECTORS}
     for index, (edge, level) in enumerate(zip(edges, VICTIM)):
         direction = 1 if level else -1
         for name in FRONT_VECTORS:
+            if name in PAD_VECTORS and index >= ISOLATED_EDGES:
+                continue
             at[name].append(one_crossing(time, vectors[name], levels[name], direction,
                                          edge - FRONT_EARLY * FRONT_SPACING_S, edge + FRONT_LATE * FRONT_SPACING_S,
                                          f"{name} edge {index}"))

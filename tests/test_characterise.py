@@ -85,6 +85,31 @@ def test_fronts_read_to_the_end_of_a_run_that_stops_at_the_last_window(tmp_path)
                                                                      vectors.items()}, edges)
 
 
+def plateau(time, vectors, edge, level=0.35, span=20 * PS):
+    """The transmit pad held at level for span after its crossing at this victim edge, with a dip
+    that crosses level twice more."""
+    at = edge + 10 * PS + 40 * PS
+    held = (time >= at) & (time < at + span)
+    dip = (time >= at + span / 3) & (time < at + 2 * span / 3)
+    pad = vectors["pad_tx"].copy()
+    pad[held] = level + 0.01
+    pad[dip] = level - 0.01
+    return {**vectors, "pad_tx": pad}
+
+
+def test_a_transmit_pad_that_rests_at_half_swing_under_crosstalk_is_not_timed(tmp_path):
+    time, vectors, edges = synthetic_fronts({1: 40 * PS, 0: 46 * PS}, {1: 9 * PS, 0: 13 * PS}, -2 * PS, 3 * PS)
+    figures = characterise.front_figures(corner(tmp_path), time, plateau(time, vectors, edges[4]), edges)
+    assert figures["driver_delay_s"]["rise"] == pytest.approx(40 * PS, abs=0.05 * PS)
+    assert figures["crosstalk_opposite_s"] == pytest.approx(3 * PS, abs=0.05 * PS)
+
+
+def test_a_transmit_pad_that_crosses_three_times_at_an_isolated_edge_fails(tmp_path):
+    time, vectors, edges = synthetic_fronts({1: 40 * PS, 0: 46 * PS}, {1: 9 * PS, 0: 13 * PS}, -2 * PS, 3 * PS)
+    with pytest.raises(BenchError):
+        characterise.front_figures(corner(tmp_path), time, plateau(time, vectors, edges[0]), edges)
+
+
 def test_a_missing_edge_fails(tmp_path):
     time, vectors, edges = synthetic_fronts({1: 40 * PS, 0: 40 * PS}, {1: 10 * PS, 0: 10 * PS}, 0.0, 0.0)
     vectors["rout"] = np.zeros_like(time)
