@@ -1005,8 +1005,10 @@ schematic, at commit 4c1e812 of the circuits with one ngspice thread a run (sign
 Table 16 gives the outcome. X1 is ss at 0 C, X2 is ff at 105 C and 0.665 V on both dies, X3 is ss at
 105 C with every resistor and capacitor at 0.8, and X4 is ff at 0 C with them at 1.2. The lane,
 sweep, trim and supply rows were run again on the steering bias at commit fe8a291 (trim bench fix 4ec4cc8),
-and X5, ff at 105 C with every resistor and capacitor at 1.2, shares X4's column there. The X1 and
-X2 lane cells, the X2 trim cell and every other row are from the earlier bias.
+and X5, ff at 105 C with every resistor and capacitor at 1.2, shares X4's column there. The X3 and
+X4 lane cells come from the lane bench at commit 772ca5c (X3) and 4fb85c4 (X4), with the fine phase
+search and the 40 ohm driver. The X1 and X2 lane cells, the X2 trim cell and every other row are
+from the earlier bias.
 
 .. list-table:: Table 16. Crossed corners (schematic, outside CI)
    :header-rows: 1
@@ -1020,8 +1022,8 @@ X2 lane cells, the X2 trim cell and every other row are from the earlier bias.
    * - lane, 128 bits
      - 0 errors, eye 547 mV, offset +4.2 ps, codes 42
      - 0 errors, eye 637 mV, offset -4.8 ps, codes 16/15
-     - 0 errors, eye 540 mV, offset -9.2 ps (missed), codes 17/18
-     - 0 errors, eye 692 mV, offset -9.1 ps (missed), codes 46/45
+     - 0 errors, eye 555 mV, offset +6.0 ps, tilt +0.09 ps a bit, codes 17, 17, phase 10
+     - 0 errors, eye 692 mV, offset +5.2 ps, tilt -0.38 ps a bit, codes 46, 46, phase 6
    * - sweep (fastest, slowest)
      - 104.2, 189.2 ps (trim bench)
      - 83.6, 144.2 ps
@@ -1057,8 +1059,11 @@ The lane carried every bit at every crossing. With the earlier bias the 64 codes
 138 ps at X3 and X4, and the supply step at X4 was 11.0 %, because its supply term was a subtraction
 through a resistor whose slope did not follow the current (design notes, section 1.13). The
 steering bias spans the range and holds the supply step under 2.2 % at every crossing run. The
-sampling offset, already open at the locked corners, is -9.2 ps at X3 and -9.1 ps at X4 on it,
-against +8.0 and -20.0 ps (codes pinned at 63) with the earlier bias. The deserialiser block
+sampling offset was -9.2 ps at X3 and -9.1 ps at X4 on it before the fine phase search, against
++8.0 and -20.0 ps (codes pinned at 63) with the earlier bias, and is +6.0 and +5.2 ps with the
+search. At X3 the characterisation first stopped on the 40 ohm driver, because the transmit pad
+rests at half the swing for a round trip of the line there and a neighbour's opposite edge crossed
+it back, so the pads are now timed at the isolated edges alone (design notes, section 1.11). The deserialiser block
 bench lost frames at X2 and X4 because the receive chain's reset state pulls the references by about
 9 mV and the bench counted frames from the end of reset, while the logic waits 64 word clocks for the
 bias. The bench now holds the references through reset, as the lane does, and carried 128 bits
@@ -1129,8 +1134,15 @@ ngspice thread a run. Table 18 gives that run's CPU by bench. The STOP tap fault
 before its training (section 1.15 of the design notes), and a caught fault runs the whole training
 bench at tt, about 450 CPU s, so a passing run takes about 170 CPU minutes. The whole run at
 baf03c6, whose faults all were caught but whose receive runs at ff stopped (design notes, section
-1.15), took 31.1 minutes and 154 CPU minutes besides its faults. A whole run restricted to
-two cores (taskset -c 0,1) has not been recorded yet, and it stands on signoff/pending.
+1.15), took 31.1 minutes and 154 CPU minutes besides its faults.
+
+The whole run at commit 10a0944 restricted to two cores (taskset -c 0,1 bash .ci/run on a clean
+clone, empty HOME) took 105.5 minutes of wall time: 95.8 minutes of benches, 8.9 minutes of faults
+(all three caught) and the unit tests. Its benches printed 205 CPU minutes in all. Other runs held
+the six remaining cores throughout, and each run's CPU grew with that load (a lane run took 606 to
+994 CPU s against 589 to 693 on 8 cores), so the two-core figure is an upper bound. The 8-core
+figure stands against the 40-minute limit, and a two-core machine would take about 90 to 105
+minutes.
 
 .. list-table:: Table 18. CPU of the whole run at ca6caa5 (8 cores)
    :header-rows: 1
@@ -1232,8 +1244,5 @@ a run at tt, ss and ff, and prints no split. The transistor lane costs 2.0 to 2.
 
 Every row and part not yet met or built stands on signoff/pending with its reason, and CI prints
 that list. The margin bench, the mismatch draws, the wire-doubling study and the logic's flow are
-not built. The sampling offset and tilt rows of the design reviews are not met at ff, tx_ss_rx_ff and
-tx_ff_rx_ss, because the fine phase search keeps its middle code and the receive sweep takes the mean
-offset out with a tilted code. The sampling offset at the crossed corners of section 5 stands open,
-chain_match misses by 0.006 ps at ss 0 C on the steering bias, and the CI run on two cores is not
-recorded.
+not built. The sampling offset row misses at ff and tx_ss_rx_ff, where the model's mean offset sits
+later than the lane's, and chain_match misses by 0.006 ps at ss 0 C on the steering bias.

@@ -647,6 +647,17 @@ otherwise.
        which are alike, and every front timed crosses its node before an early STOP. The planted
        fault now reaches the model as a STOP 7.38 units from node 0, and the training bench fails
        6 of its 10 cases at tt (commit 6fddbc6).
+   * - At X3 (ss, 105 C, every passive at 0.8) the lane bench stopped in the characterisation's
+       fronts run: "pad_tx edge 4: 3 crossings between 1465 and 1710 ps, expected one rising"
+       (commit e1e9123).
+     - The 40 ohm driver at ss and 105 C matches the line's impedance with the passives at 0.8, so
+       the transmit pad rests within 10 mV of half the swing from 1570 to 1590 ps, until the far
+       end's reflection returns. At edge 4 both neighbours switch the other way, and their coupling
+       crossed that plateau back. The pads' crossings at the crosstalk edges were never used.
+     - The pads are timed at the two isolated edges alone, where the driver and receiver delays and
+       the channel step are taken, and the crosstalk edges keep their source and receiver output
+       timing. The lane at X3 then ran (commit 772ca5c, 128 bits, 0 errors, offset +6.0 ps, tilt
+       +0.09 ps a bit). The other pairings' figures are unchanged, since their pads cross once.
    * - The receive code was trained on a model whose receive timing was not the lane's (design
        review T1).
      - Every receive unit was the five-unit chain's lone-front delay, and unit 0 behind the
