@@ -15,10 +15,10 @@ import timing
 from chains import STOP_RAMP, stop_line, unit_delays
 from phase import phase_offsets
 from simulation import (DIES, EDGE_S, SOURCE_OHM, BenchError, bias_lines, bias_state, deck_head, initial_lines,
-                        nrz, prepare, pwl, run_spice)
+                        meas_values, nrz, prepare, pwl, run_spice)
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import PHASE_MID, Link, Parameters  # noqa: E402
+from model import PHASE_MID, PHASES, Link, Parameters  # noqa: E402
 from model.parameters import typical_slope  # noqa: E402
 from model.stages import crossings  # noqa: E402
 
@@ -233,12 +233,14 @@ NEAR_UNIT = 0.4
 # The run starts from the die's operating point in reset, so the references start at the bias
 # state and the chain at rest. Released 0.4 ns after a start from zeros, as the STOP run was, the
 # references were still 5.8 mV off and every unit ran 8 ps slow. Where the operating point
-# fails, the run starts from zeros and holds the references and reset for 1.2 ns, as the lane
-# does. The pilot leaves the source 100 ps after reset falls, which at tt releases the chain 84 ps
-# before the pilot reaches node 0, as the lane does between frames. Released 184 ps before it,
-# unit 0 ran 1.5 ps faster for the pilot. The run takes the lane's step and tolerance, so its units
-# carry the lane's own numerical drift (0.06 ps a unit later than at a 1 ps step and reltol 1e-4).
-RECEIVE_RESET_S, RECEIVE_LEAD_S, HELD_RESET_S = 100e-12, 100e-12, 1.2e-9
+# fails, the run starts from zeros and holds the references and reset for 2.4 ns. Held for 1.2 ns
+# at ff, every unit ran about 1 ps slow against the lane and STOP came 8 ps late, while a 4.8 ns
+# hold moved no unit by more than 0.01 ps against 2.4 ns. The pilot leaves the source 100 ps after
+# reset falls, which at tt releases the chain 84 ps before the pilot reaches node 0, as the lane
+# does between frames. Released 184 ps before it, unit 0 ran 1.5 ps faster for the pilot. The run
+# takes the lane's step and tolerance, so its units carry the lane's own numerical drift (0.06 ps a
+# unit later than at a 1 ps step and reltol 1e-4).
+RECEIVE_RESET_S, RECEIVE_LEAD_S, HELD_RESET_S = 100e-12, 100e-12, 2.4e-9
 RECEIVE_STEP_S, RECEIVE_OPTIONS = 2.25e-12, {"reltol": "1e-3"}
 # A start from zeros that stops is run once more at a tighter tolerance. With STOP one unit early
 # the operating point failed and the start stopped in the bias core's loop at 21 ps (timestep too
@@ -408,20 +410,20 @@ def transmit_ports(corner):
     return match[1].replace("\n+", " ").split()
 
 
-def transmit_instance(corner):
-    """The transmit die, with fine phase pins (where it has them) at the middle code."""
+def transmit_instance(corner, phase=PHASE_MID):
+    """The transmit die, with fine phase pins (where it has them) at the given code."""
     ports = transmit_ports(corner)
     nets = {**{f"d{bit}": f"d{bit}" for bit in range(8)}, "wclk": "wclk", "vrefn": "vrefn_tx", "vrefp": "vrefp_tx",
             "pad": "v_tx", "vdd": "vdd_tx", "vss": "0"}
-    nets |= {f"phase{bit}": "vdd_tx" if (PHASE_MID >> bit) & 1 else "0" for bit in range(PHASE_PINS)}
+    nets |= {f"phase{bit}": "vdd_tx" if (phase >> bit) & 1 else "0" for bit in range(PHASE_PINS)}
     if unknown := [port for port in ports if port not in nets]:
         raise BenchError(f"tx_die has ports the launch run does not know: {', '.join(unknown)}")
     return "Xtx " + " ".join(nets[port] for port in ports) + " tx_die"
 
 
-def launch_deck(corner, state, edge_s=LAUNCH_EDGE_S):
+def launch_deck(corner, state, edge_s=LAUNCH_EDGE_S, phase=PHASE_MID, pilot_only=False):
     """The run pauses when the pilot reaches the pad and then ends 9.4 UI after it, past the
-    precharge front."""
+    precharge front. pilot_only ends the run at that pause, where the pilot's crossing is printed."""
     vdd = corner.vdd
     frame = corner.frame_s
     clock = [(0.0, 0.0)]
@@ -433,21 +435,23 @@ def launch_deck(corner, state, edge_s=LAUNCH_EDGE_S):
              *(f"Vref_{name} {name} 0 {state[name]:.6g}" for name in ("vrefn_tx", "vrefp_tx")),
              f"Vwclk wclk_src 0 {pwl(clock)}", f"Rwclk wclk_src wclk {SOURCE_OHM}",
              *(f"Vd{bit} d{bit} 0 {vdd * LAUNCH_WORD[bit]:.4f}" for bit in range(8)),
-             transmit_instance(corner), *LAUNCH_LOAD, STOP_RAMP,
+             transmit_instance(corner, phase), *LAUNCH_LOAD, STOP_RAMP,
              f".tran {step} {edge_s + 2 * frame:.4e} 0 {step}" + (" uic" if edge_s > LAUNCH_EDGE_S else ""),
              ".control", stop_line(edge_s, [f"v(v_tx) gt {0.8 * vdd:.4f}"]), "run",
-             f"meas tran pilot_at when v(v_tx)={half} rise=1 from={edge_s:.4e}",
-             f"let finish = pilot_at + {9.4 * corner.ui_s:.4e}", "delete all",
-             "stop when v(stop_ramp) gt $&finish", "resume",
-             "set wr_singlescale", "set wr_vecnames", "wrdata launch.txt v(v_tx)",
-             "echo run_done", ".endc", ".end", ""]
+             f"meas tran pilot_at when v(v_tx)={half} rise=1 from={edge_s:.4e}"]
+    if not pilot_only:
+        lines += [f"let finish = pilot_at + {9.4 * corner.ui_s:.4e}", "delete all",
+                  "stop when v(stop_ramp) gt $&finish", "resume",
+                  "set wr_singlescale", "set wr_vecnames", "wrdata launch.txt v(v_tx)"]
+    lines += ["echo run_done", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def launch_figures(time, pad, level, unit_s, driver_delay_s, ui, edge_s=LAUNCH_EDGE_S):
     """Each slot's launch at the transmit pad against the pilot's, less its units and the driver's
     delay for its direction: the model's launch_offset_s. Also the driver's rise and fall, the shift
-    of an edge that ends a run of one UI, and the frame's mean data unit.
+    of an edge that ends a run of one UI, the frame's mean data unit and the pilot's crossing after
+    the word-clock edge.
 
     The data fronts' times less their units are fitted by least squares as a line in the slot number,
     plus the difference of fall and rise, plus the shift after a one-UI run, plus a term of the
@@ -479,7 +483,8 @@ def launch_figures(time, pad, level, unit_s, driver_delay_s, ui, edge_s=LAUNCH_E
     launch = [0.0] + [float(line + slope * slot + (precharge if slot == len(slots) - 1 else 0.0))
                       for slot in range(1, len(slots))]
     return {"launch_offset_s": launch, "driver_delay_s": {"rise": mean - apart / 2, "fall": mean + apart / 2},
-            "driver_short_run_s": float(after_short), "launch_unit_s": unit_s + float(slope)}
+            "driver_short_run_s": float(after_short), "launch_unit_s": unit_s + float(slope),
+            "pilot_s": float(at[0] - edge_s)}
 
 
 def launch_run(corner, state, unit_s, driver_delay_s):
@@ -491,6 +496,42 @@ def launch_run(corner, state, unit_s, driver_delay_s):
         run_spice(corner, "launch", launch_deck(corner, state, edge))
     time, vectors = measure.read_wrdata(corner.folder / "launch.txt", ["pad"])
     return launch_figures(time, vectors["pad"], corner.vdd / 2, unit_s, driver_delay_s, corner.ui_s, edge)
+
+
+# ------------------------------------------------------------------------------
+# Fine phase in the serialiser
+# ------------------------------------------------------------------------------
+# The phase bench gives every code's step, but its precharge units' pilot inputs
+# sit at the rail, and in the serialiser that input is the pilot unit's starved
+# output. The serialiser launches the pilot at codes 0 and 15 in runs of their
+# own that end at the pilot, and each side of the bench's offsets is scaled to
+# those ends.
+
+def pilot_launch(corner, state, phase):
+    """The pilot's crossing at the transmit pad after its word-clock edge, at one phase code."""
+    name, edge = f"pilot_{phase}", LAUNCH_EDGE_S
+    try:
+        text = run_spice(corner, name, launch_deck(corner, state, edge, phase, pilot_only=True))
+    except BenchError:
+        edge = FLUSHED_EDGE_S
+        text = run_spice(corner, name, launch_deck(corner, state, edge, phase, pilot_only=True))
+    at = meas_values(text, ["pilot_at"])["pilot_at"]
+    if not math.isfinite(at) or at <= edge:
+        raise BenchError(f"the pilot at phase code {phase} crossed the pad before its word-clock edge")
+    return at - edge
+
+
+def serialiser_phase_offsets(bench_s, early_s, late_s):
+    """The phase bench's offsets against the middle code, the codes below it scaled so that code 0
+    lands at early_s and those above it so that the last code lands at late_s."""
+    values = [bench_s[0], bench_s[-1], early_s, late_s]
+    if len(bench_s) != PHASES or not all(isinstance(value, float) and math.isfinite(value) for value in values):
+        raise BenchError("the phase offsets of the bench or the serialiser are incomplete")
+    if not (bench_s[0] < 0 < bench_s[-1] and early_s < 0 < late_s):
+        raise BenchError("the first phase code must launch the pilot ahead of the middle one and the last after it")
+    low, high = early_s / bench_s[0], late_s / bench_s[-1]
+    return [0.0 if code == PHASE_MID else offset * (low if code < PHASE_MID else high)
+            for code, offset in enumerate(bench_s)]
 
 
 # ------------------------------------------------------------------------------
@@ -529,7 +570,11 @@ def characterise(corner):
     spent.append(corner.cpu_s)
     launch = launch_run(corner, state, link.unit_delay_s("tx", codes[0]), fronts["driver_delay_s"])
     spent.append(corner.cpu_s)
-    offsets, phase_figures = phase_offsets(corner, state)
+    bench_offsets, phase_figures = phase_offsets(corner, state)
+    before = corner.cpu_s
+    ends = [pilot_launch(corner, state, code) - launch["pilot_s"] for code in (0, PHASES - 1)]
+    offsets = serialiser_phase_offsets(bench_offsets, *ends)
+    phase_figures["cpu_pilot_s"] = corner.cpu_s - before
     spent.append(corner.cpu_s)
 
     chain_unit = link.unit_delay_s("rx", codes[1])
@@ -538,7 +583,7 @@ def characterise(corner):
         corner=corner.name,
         source=f"characterise.py at {corner.name}: unit chains at codes {runs['tx'][0]} (tx) and {runs['rx'][0]} (rx), "
                f"driver, channel and receiver fronts, receive chain run at rx code {codes[1]}, "
-               f"launch run at tx code {codes[0]}",
+               f"launch run at tx code {codes[0]}, pilot runs at phase codes 0 and {PHASES - 1}",
         ui_s=corner.ui_s, vdd_tx=corner.vdd, vdd_rx=corner.param("vdd_rx"),
         launch_offset_s=launch["launch_offset_s"],
         driver_delay_s=launch["driver_delay_s"], driver_short_run_s=launch["driver_short_run_s"],
@@ -575,6 +620,7 @@ def characterise(corner):
         "driver_short_run_ps": 1e12 * launch["driver_short_run_s"],
         "cpu_units_s": spent[1] - spent[0], "cpu_fronts_s": spent[2] - spent[1], "cpu_receive_s": spent[3] - spent[2],
         "cpu_launch_s": spent[4] - spent[3], "cpu_characterise_s": spent[5] - spent[0],
+        "phase_serialiser_early_ps": 1e12 * ends[0], "phase_serialiser_late_ps": 1e12 * ends[1],
         **phase_figures,
     }
     for die, runs_of_die in zip(("tx", "rx"), points):

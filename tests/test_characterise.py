@@ -220,6 +220,7 @@ def test_launch_offsets_driver_split_and_short_runs_known_answer():
     assert found["driver_delay_s"]["fall"] == pytest.approx(46.5 * PS, abs=0.05 * PS)
     assert found["driver_short_run_s"] == pytest.approx(-2 * PS, abs=0.05 * PS)
     assert found["launch_unit_s"] == pytest.approx(124.7 * PS, abs=0.05 * PS)
+    assert found["pilot_s"] == pytest.approx(490 * PS, abs=0.05 * PS)
 
 
 def test_launch_with_every_term_the_other_way():
@@ -228,6 +229,7 @@ def test_launch_with_every_term_the_other_way():
     assert found["launch_offset_s"] == pytest.approx(expected_launch(-2.0, 0.4, 2.0), abs=0.05 * PS)
     assert found["driver_delay_s"]["rise"] - found["driver_delay_s"]["fall"] == pytest.approx(6 * PS, abs=0.05 * PS)
     assert found["driver_short_run_s"] == pytest.approx(3 * PS, abs=0.05 * PS)
+    assert found["pilot_s"] == pytest.approx(496 * PS, abs=0.05 * PS)
 
 
 def test_launch_fails_on_a_missing_front():
@@ -238,6 +240,78 @@ def test_launch_fails_on_a_missing_front():
     with pytest.raises(BenchError):
         characterise.launch_figures(time, np.zeros_like(time), 0.35, 125 * PS, {"rise": 43 * PS, "fall": 44 * PS},
                                     125 * PS)
+
+
+# ------------------------------------------------------------------------------
+# Fine phase in the serialiser
+# ------------------------------------------------------------------------------
+
+BENCH_PHASE = [2.5 * PS * (code - 8) for code in range(16)]
+
+
+def test_phase_offsets_take_the_serialiser_ends_known_answer():
+    found = characterise.serialiser_phase_offsets(BENCH_PHASE, -24 * PS, 21 * PS)
+    assert found[0] == pytest.approx(-24 * PS) and found[15] == pytest.approx(21 * PS)
+    assert found[4] == pytest.approx(-12 * PS) and found[12] == pytest.approx(12 * PS)
+    assert found[8] == 0.0
+
+
+@pytest.mark.parametrize("early, late, code4, code12", [(-30, 15, -15.0, 60 / 7), (-15, 30, -7.5, 120 / 7)])
+def test_each_side_of_the_phase_takes_its_own_end(early, late, code4, code12):
+    found = characterise.serialiser_phase_offsets(BENCH_PHASE, early * PS, late * PS)
+    assert found[4] == pytest.approx(code4 * PS) and found[12] == pytest.approx(code12 * PS)
+
+
+@pytest.mark.parametrize("bench, early, late", [
+    (BENCH_PHASE, 21 * PS, -24 * PS),
+    (BENCH_PHASE[::-1], -24 * PS, 21 * PS),
+    (BENCH_PHASE[:15], -24 * PS, 21 * PS),
+    (BENCH_PHASE, math.nan, 21 * PS),
+    (BENCH_PHASE, None, 21 * PS),
+])
+def test_phase_ends_out_of_order_or_missing_fail(bench, early, late):
+    with pytest.raises(BenchError):
+        characterise.serialiser_phase_offsets(bench, early, late)
+
+
+def test_the_pilot_run_ends_at_the_pilot_on_its_own_code(tmp_path):
+    here = corner(tmp_path)
+    (tmp_path / "die_tx.spice").write_text(".subckt tx_die d0 d1 d2 d3 d4 d5 d6 d7 wclk phase0 phase1 phase2 phase3 "
+                                           "vrefn vrefp pad vdd vss\n.ends\n")
+    deck = characterise.launch_deck(here, STATE, phase=13, pilot_only=True)
+    assert "Xtx d0 d1 d2 d3 d4 d5 d6 d7 wclk vdd_tx 0 vdd_tx vdd_tx vrefn_tx vrefp_tx v_tx vdd_tx 0 tx_die" in deck
+    assert "meas tran pilot_at when v(v_tx)=0.3500 rise=1" in deck
+    assert "resume" not in deck and "wrdata" not in deck
+    assert "resume" in characterise.launch_deck(here, STATE)
+
+
+def test_the_pilot_run_times_the_pilot_from_its_edge(tmp_path, monkeypatch):
+    decks = []
+
+    def run(corner, name, deck):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise BenchError("operating point failed")
+        return "pilot_at            =  1.5123e-09\npilot_at = 1.5123000000e-09\n"
+
+    here = corner(tmp_path)
+    (tmp_path / "die_tx.spice").write_text(".subckt tx_die d0 d1 d2 d3 d4 d5 d6 d7 wclk phase0 phase1 phase2 phase3 "
+                                           "vrefn vrefp pad vdd vss\n.ends\n")
+    monkeypatch.setattr(characterise, "run_spice", run)
+    assert characterise.pilot_launch(here, STATE, 0) == pytest.approx(1.5123e-9 - characterise.FLUSHED_EDGE_S)
+    assert "uic" in re.search(r"(?m)^\.tran .*$", decks[1])[0]
+    monkeypatch.setattr(characterise, "run_spice", lambda corner, name, deck: "pilot_at = 3.4e-10\n")
+    assert characterise.pilot_launch(here, STATE, 15) == pytest.approx(3.4e-10 - characterise.LAUNCH_EDGE_S)
+
+
+@pytest.mark.parametrize("text", ["", "pilot_at = nan\n", "pilot_at = 4.0e-11\n", "error: pilot_at failed\n"])
+def test_a_pilot_run_without_a_pilot_fails(tmp_path, monkeypatch, text):
+    here = corner(tmp_path)
+    (tmp_path / "die_tx.spice").write_text(".subckt tx_die d0 d1 d2 d3 d4 d5 d6 d7 wclk phase0 phase1 phase2 phase3 "
+                                           "vrefn vrefp pad vdd vss\n.ends\n")
+    monkeypatch.setattr(characterise, "run_spice", lambda corner, name, deck: text)
+    with pytest.raises(BenchError):
+        characterise.pilot_launch(here, STATE, 0)
 
 
 # ------------------------------------------------------------------------------
