@@ -108,7 +108,11 @@ on the word-clock edge, well before the pilot node falls. A later pilot takes it
 pilot's own slot, so the late end of the range is bounded by the narrowest pilot that the receive
 chain still carries. Every bench ties the pins to code 8, and the lane bench takes the code as an
 argument of its deck. Every characterisation runs sixteen copies of the delay from one edge, each
-driving a precharge unit, and gives the model each code's pilot launch against code 8.
+driving a precharge unit, and launches the serialiser's own pilot at codes 0 and 15. The model takes
+each code's pilot launch against code 8 from the copies, with the codes on each side of code 8
+scaled so that the end code lands where the serialiser puts it. In the copies the precharge unit's
+pilot input sits at the rail, and they reached about 6 % less far on each side than the serialiser
+(characterisation of the lane bench at ff, commit cb923cb, schematic).
 
 The replica ring holds ten units loaded exactly as the chain units. Its odd inversion is an extra
 stage (ring_close) between unit 0's mux and its delay element, and ring_en acts through unit 0's mux.
@@ -631,7 +635,8 @@ code. Capture is clocked from stopb, so it leads STOP by about a picosecond, and
 follows 10 to 18 ps after STOP. The STOP position rows from the CI run count the pilot's travel along
 nodes 0 to 6 in a run from a cold start, whose units ran 131.6 to 143.6 ps. It is now counted in the
 pilot's own units from node 1, on top of its unit 0, in a run from the die's operating point, and
-reads 8.44 to 8.50 units. The model's margin is not yet compared with the
+reads 8.44 to 8.50 units. Where that operating point fails, as at ff, the run starts from zeros
+with the references and reset held for 2.4 ns. The model's margin is not yet compared with the
 transistors, because the margin bench is not built.
 
 5. Results

@@ -706,6 +706,43 @@ otherwise.
        code is chosen for the tilt, and the fine phase must then take out the mean offset (about
        +9 ps at tt and +5 ps at tx_ss_rx_ff, later sampling), which also brings sample_offset inside
        8 ps at both.
+   * - After the logic kept the ring code and centred the phase, sample_offset missed at ff (-10.3 ps,
+       D6) with the lane's mean offset at -8.2 ps against the model's -0.5 ps and its tilt at -0.29
+       against +0.64 ps a bit (codes 21, 21 and phase 4). tx_ss_rx_ff (46, 21, 11) read -6.4 against
+       -3.2 ps and tx_ff_rx_ss (21, 46, 2) -4.2 against +0.2 ps (lanes at commit e1e9123, 128 bits
+       each, 0 errors at ff).
+     - Read frame by frame against the model for the same pattern (the ff lane's own waveforms, by
+       hand), STOP followed the pilot at node 0 by 1046.6 ps in the lane against 1055.0 ps in the
+       model, and every data front reached node 0 about 2.6 ps later against the pilot. Where the
+       receive die's operating point fails (at every pairing but tt in these runs), the receive run
+       started from zeros held for 1.2 ns, and at ff its units then ran about 1 ps slow (pilot 125.47
+       against 124.47 ps in the lane). Held for 2.4 ns the pilot unit read 124.62 ps and STOP came
+       1047.9 ps after the pilot, and a 4.8 ns hold moved neither by more than 0.1 ps (receive deck of
+       the ff run by hand, 35 and 39 CPU s). At the transmit pad the lane's data fronts followed the
+       word-clock edge within 1 ps of the launch run, but its pilot at code 4 left 17.1 ps ahead of
+       the launch run's at code 8, where the phase bench gives 13.7 ps. The serialiser itself, started
+       from its operating point, put codes 0, 4 and 15 at -28.4, -15.2 and +25.7 ps against -26.6,
+       -13.7 and +24.3 ps in the phase bench (by hand at ff), because the bench's precharge units see
+       a pilot input held at the rail.
+     - The held receive run waits 2.4 ns, and two short runs of the transmit die launch the pilot at
+       codes 0 and 15 and end at it (21 CPU s of the 140 CPU s of characterisation in the training
+       bench at ff). Each side of the phase bench's offsets is scaled so that its end code lands where
+       the serialiser's does. The training bench at ff then passed its 19 cases and trained codes 21,
+       21 and 6 (539 CPU s, commit cb923cb). Lanes at commit cb923cb (128 bits each, 0 errors) on the
+       codes that the logic then trained gave these means against the model's, tilts against the
+       model's, and sample_offset: ff (21, 21, 6) -0.9 against +1.6 ps, -0.38 against -0.18 ps a bit
+       and +4.5 ps (D0, 541 CPU s in the transistor run), tx_ss_rx_ff (46, 21, 15) +2.1 against +0.1
+       ps, -0.33 against -0.17 ps a bit and +6.6 ps (D0, 498 CPU s), tx_ff_rx_ss (21, 46, 3) -0.6
+       against +0.3 ps, +0.00 against -0.09 ps a bit and +3.4 ps (D0, 585 CPU s), tt (34, 34, 8) -0.7
+       against -0.5 ps, -0.19 against -0.25 ps a bit and +3.3 ps (D0, 526 CPU s), and ss (46, 46, 10)
+       +1.4 against -1.4 ps, +0.16 against -0.13 ps a bit and +6.8 ps (D7, 538 CPU s). At tx_ss_rx_ff
+       the search found neither window edge within the phase range at the receive codes four either
+       side, and took the last code (15). Most of what remains at ff is the pilot, which leaves 2.5 to
+       2.9 ps earlier against code 8 in the lane than in the characterisation (codes 4 and 6). Four-
+       frame runs of the transmit die by hand at ff put 0.5 ps of it in the start from the operating
+       point (code 4 against code 8 read -15.6 ps from the second frame on), and 0.7 ps in the
+       references, which the launch and pilot runs hold on sources. With the bias block in place the
+       pilot came 1.5 ps and the data fronts 0.9 ps earlier at codes 4 and 8.
 
 1.12 Ring trim and supply
 -------------------------
