@@ -734,15 +734,18 @@ otherwise.
        and +4.5 ps (D0, 541 CPU s in the transistor run), tx_ss_rx_ff (46, 21, 15) +2.1 against +0.1
        ps, -0.33 against -0.17 ps a bit and +6.6 ps (D0, 498 CPU s), tx_ff_rx_ss (21, 46, 3) -0.6
        against +0.3 ps, +0.00 against -0.09 ps a bit and +3.4 ps (D0, 585 CPU s), tt (34, 34, 8) -0.7
-       against -0.5 ps, -0.19 against -0.25 ps a bit and +3.3 ps (D0, 526 CPU s), and ss (46, 46, 10)
-       +1.4 against -1.4 ps, +0.16 against -0.13 ps a bit and +6.8 ps (D7, 538 CPU s). At tx_ss_rx_ff
-       the search found neither window edge within the phase range at the receive codes four either
-       side, and took the last code (15). Most of what remains at ff is the pilot, which leaves 2.5 to
-       2.9 ps earlier against code 8 in the lane than in the characterisation (codes 4 and 6). Four-
-       frame runs of the transmit die by hand at ff put 0.5 ps of it in the start from the operating
-       point (code 4 against code 8 read -15.6 ps from the second frame on), and 0.7 ps in the
-       references, which the launch and pilot runs hold on sources. With the bias block in place the
-       pilot came 1.5 ps and the data fronts 0.9 ps earlier at codes 4 and 8.
+       against -0.5 ps, -0.19 against -0.25 ps a bit and +3.3 ps (D0, 526 CPU s), ss (46, 46, 10) +1.4
+       against -1.4 ps, +0.16 against -0.13 ps a bit and +6.8 ps (D7, 538 CPU s), and tt at 10 GBd
+       (58, 58, 11) +1.6 against +1.0 ps, +0.02 against +0.00 ps a bit and +4.7 ps (D7, 477 CPU s).
+       sample_offset and sample_tilt were then met at every lane point, and every other row of these
+       lanes was met too. At tx_ss_rx_ff the search found neither window edge within the phase range
+       at the receive codes four either side, and took the last code (15). Most of what remains at ff
+       is the pilot, which leaves 2.5 to 2.9 ps earlier against code 8 in the lane than in the
+       characterisation (codes 4 and 6). Four-frame runs of the transmit die by hand at ff put 0.5 ps
+       of it in the start from the operating point (code 4 against code 8 read -15.6 ps from the
+       second frame on), and 0.7 ps in the references, which the launch and pilot runs hold on
+       sources. With the bias block in place the pilot came 1.5 ps and the data fronts 0.9 ps earlier
+       at codes 4 and 8.
 
 1.12 Ring trim and supply
 -------------------------

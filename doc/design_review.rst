@@ -56,7 +56,8 @@ and moderate where a budget or a run is short.
      - The freeze delay pulls the sampling point off the bit centre.
      - serious
      - The STOP tap is advanced by the typical STOP-to-freeze delay.
-     - Lane at every pairing (sample_offset, on signoff/pending); margin bench, not built yet.
+     - Lane at every pairing (sample_offset, met at every lane point at commit cb923cb); margin bench,
+       not built yet.
    * - R6
      - Coarse trim decisions on 64-clock counts can go the wrong way.
      - serious
@@ -222,7 +223,7 @@ run that covers each.
      - At ss capture sits 26 to 31 ps past the centre of the sampling window.
      - serious
      - The capture clock is driven from stopb, one inversion, which brought ss from +25 to +10 ps, and tt sits at -14 ps. Two releases of the precharge unit from the serialiser's delay element were tried and reverted (design notes, Table 6). Data against the pilot moves by 11 ps with the transmit corner, one-UI fronts of a slow transmit die arrive up to 28 ps early, and data fronts gain on the pilot by up to 1.4 ps a unit in the receive chain. Open after three attempts.
-     - Own row sample_offset (lane, every pairing), on signoff/pending.
+     - Own row sample_offset (lane, every pairing), met at every lane point at commit cb923cb.
    * - L9
      - The lane never settles. The receive unit drifts from 128.2 to 126.2 ps over the run.
      - moderate

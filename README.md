@@ -51,7 +51,7 @@ of wall time on 8 cores, against CI's budget of 40.
 | One-UI pulse at the receive pad, every corner | 122.2 to 124.3 ps | 120 to 130 ps | driver deck (schematic) |
 | Training, worst of five pairings | 3899 word clocks, 0 of 19 cases failed | 4096, 0 | training bench, logic in Icarus on the model fitted at each pairing |
 | Logic bench and reset test | 0 failures, 0 unknown outputs | 0, 0 | logic bench, Icarus on the typical model |
-| Sampling offset at the flops, worst bit | +3.3 ps (tt), -6.7 (ss), +12.0 (ff), -9.9 (tx_ss_rx_ff), +22.3 (tx_ff_rx_ss) | within 8 ps | lane bench (schematic, 128 bits each), not met |
+| Sampling offset at the flops, worst bit | +3.3 ps (tt), +6.8 (ss), +4.5 (ff), +6.6 (tx_ss_rx_ff), +3.4 (tx_ff_rx_ss), +4.7 (tt at 10 GBd) | within 8 ps | lane bench at commit cb923cb (schematic, 128 bits each) |
 | PRBS7 bit errors at 10 GBd (stretch) | 0 of 128 | 0 | lane bench at tt, ui_ps = 100 (schematic) |
 | Error-rate estimate at tt (stretch) | 1e-183 | 1e-12 | model; 1 ps rms random jitter, 3 mV rms noise, 4 ps pp periodic jitter assumed |
 | Channel insertion loss at 4 GHz, coupling of each neighbour | 2.098 dB, 15.56 % | 2.0 to 2.2 dB, at least 15 % | channel deck at tt (model of the line) |
@@ -59,8 +59,7 @@ of wall time on 8 cores, against CI's budget of 40.
 
 A transistor run of 128 bits proves no low error rate. Every row not met, and every part not built,
 stands on signoff/pending: the margin bench and its mismatch draws, the wire-doubling study, the
-logic's flow, the sampling offset and tilt rows at three pairings (the fine phase search keeps its
-middle code), chain_match at ss 0 C (0.31 ps against 0.3), the sampling offset at the crossed corners,
+logic's flow, chain_match at ss 0 C (0.31 ps against 0.3), the sampling offset at the crossed corners,
 and the CI run on two cores.
 
 ## 3. Tools
@@ -90,7 +89,7 @@ The lane's figures print when the run ends, and its decks and logs stay in build
 That printout judges every row of the lane bench on this one point, so the line of the 10 GBd row there
 reads the 8 GBd run (ui_ps=125.0). Only `make test` runs the 10 GBd point.
 
-`make lane` exits 1 while a row of the lane stands missed, as the sampling offset does today, and then
+`make lane` exits 1 while a row of the lane stands missed, and then
 lists the open rows of signoff/pending. `bash .ci/run` runs `make test` as CI does, with a scratch HOME
 where HOME is empty.
 
