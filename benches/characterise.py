@@ -524,8 +524,8 @@ def pilot_launch(corner, state, phase):
 def serialiser_phase_offsets(bench_s, early_s, late_s):
     """The phase bench's offsets against the middle code, the codes below it scaled so that code 0
     lands at early_s and those above it so that the last code lands at late_s."""
-    values = [bench_s[0], bench_s[-1], early_s, late_s]
-    if len(bench_s) != PHASES or not all(isinstance(value, float) and math.isfinite(value) for value in values):
+    if len(bench_s) != PHASES or not all(isinstance(value, float) and math.isfinite(value)
+                                         for value in (bench_s[0], bench_s[-1], early_s, late_s)):
         raise BenchError("the phase offsets of the bench or the serialiser are incomplete")
     if not (bench_s[0] < 0 < bench_s[-1] and early_s < 0 < late_s):
         raise BenchError("the first phase code must launch the pilot ahead of the middle one and the last after it")

@@ -266,6 +266,7 @@ def test_each_side_of_the_phase_takes_its_own_end(early, late, code4, code12):
     (BENCH_PHASE, 21 * PS, -24 * PS),
     (BENCH_PHASE[::-1], -24 * PS, 21 * PS),
     (BENCH_PHASE[:15], -24 * PS, 21 * PS),
+    ([], -24 * PS, 21 * PS),
     (BENCH_PHASE, math.nan, 21 * PS),
     (BENCH_PHASE, None, 21 * PS),
 ])
