@@ -42,6 +42,12 @@ GUESS_ROWS = 20
 # at wclk), so a guess run that stops that way is run once more at this step.
 GUESS_RETRY_STEP_S = 2e-12
 ALTERNATE = [0, 1, 0, 1, 0, 1, 0, 1]
+# The receive chain is timed on the data fronts behind the pilot. Nodes 1 to 5 give each front two
+# rising and two falling spans, and front 3 leaves node 5 as the pilot reaches node 8, ahead of STOP.
+PILOT_NODES = range(1, 8)
+DATA_FRONTS = (1, 2, 3)
+DATA_NODES = range(1, 6)
+NEAR_UNIT = 0.4
 REFINE_LIMIT = 3
 PACKAGE = Path(__file__).resolve().parent.parent / "rtl/orpwaft_pkg.sv"
 # A whole die's operating point at ss 0 C can need more than the default 100 Newton steps,
@@ -229,7 +235,7 @@ def deserialiser_lines(reset, line):
 
 
 def deserialiser_deck(corner, codes, state):
-    """A pilot and alternating bits into the receive pad, timed on latch nodes 1 to 7.
+    """A pilot and alternating bits into the receive pad, timed on latch nodes 1 to 7 until STOP rises.
 
     The run starts from an operating point with reset held and the bias nodes clamped to their own
     operating point. A start from given node voltages (uic) would not do: every device's internal
@@ -241,49 +247,69 @@ def deserialiser_deck(corner, codes, state):
     reset = [(0, level), (release, level), (release + EDGE_S, 0)]
     held = [*deserialiser_lines(str(level), "0"), f".ic v(rst)={level} v(rst_src)={level}"]
     guess = die_guess(corner, f"receive_reset_{codes[1]}", held, state, "xrx.", GUESS_S["rx"], GUESS_STEP_S["rx"])
+    half = half_supply(corner, "rx")
     lines = [deck_head(corner, f"deserialiser chain at code {codes[1]}"), NEWTON_STEPS, *bias_lines(codes),
              *deserialiser_lines(pwl(reset), nrz(slots, start, corner.ui_s, EDGE_S, level)),
              *initial_lines(corner, state), f".ic v(rst)={level} v(rst_src)={level}", *guess, STOP_RAMP,
-             f".tran 1p {stop:.4e} 0 1p", ".control", last_node_stop(corner, guess, "xrx.xdes.node7", start), "run"]
-    lines += [f"meas tran node{node} when v(xrx.xdes.node{node})={half_supply(corner, 'rx')} cross=1 td={start:.4e}"
-              for node in range(1, 8)]
+             f".tran 1p {stop:.4e} 0 1p", ".control", stop_rise_line(corner, start), "run",
+             f"meas tran stop_at when v(xrx.xdes.stop)={half} rise=1 td={start:.4e}"]
+    lines += [f"meas tran front{front}_node{node} when v(xrx.xdes.node{node})={half} cross={front + 1} td={start:.4e}"
+              for front, node in receive_crossings()]
     lines += ["echo run_done", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def guess_value(guess, node):
-    """A node's voltage in .nodeset lines."""
-    for line in guess:
-        if match := re.fullmatch(rf"\.nodeset v\({re.escape(node)}\)=([-+0-9.eE]+)", line.strip()):
-            return float(match[1])
-    raise BenchError(f"the die guess holds no {node}")
+def receive_crossings():
+    """(front, node) of every crossing timed on the receive chain, front 0 being the pilot."""
+    return [(0, node) for node in PILOT_NODES] + [(front, node) for front in DATA_FRONTS for node in DATA_NODES]
 
 
-def last_node_stop(corner, guess, node, start_s):
-    """A breakpoint once the last timed latch node has left its resting level after start_s.
+def stop_rise_line(corner, start_s):
+    """A breakpoint once STOP has risen to 0.9 of the supply after start_s, so that its crossing of half
+    the supply lies inside the run. The run up to the breakpoint is the full run's own."""
+    return stop_line(start_s, [f"v(xrx.xdes.stop) gt {0.9 * corner.param('vdd_rx'):.4f}"])
 
-    The run up to the breakpoint is the full run's own, so the crossing it stops on is the same."""
-    half = half_supply(corner, "rx")
-    relation = "lt" if guess_value(guess, node) > float(half) else "gt"
-    return stop_line(start_s, [f"v({node}) {relation} {half}"])
+
+def data_unit(found, stop_s, ui_s):
+    """Unit delay of the data fronts behind the pilot: the mean over DATA_FRONTS of each front's
+    spacing at DATA_NODES, from measures named front{F}_node{N} (F 0 is the pilot).
+
+    Each crossing must lie within NEAR_UNIT of a UI of F UI behind the pilot at its node, and before
+    STOP, whose freeze also moves the nodes."""
+    units = []
+    for front in DATA_FRONTS:
+        times = []
+        for node in DATA_NODES:
+            at, pilot = found.get(f"front{front}_node{node}"), found.get(f"front0_node{node}")
+            if at is None or pilot is None or not math.isfinite(at) or not math.isfinite(pilot):
+                raise BenchError(f"front {front} or the pilot has no crossing at node {node}")
+            if abs(at - pilot - front * ui_s) > NEAR_UNIT * ui_s:
+                raise BenchError(f"front {front} crosses node {node} {1e12 * (at - pilot):.1f} ps behind the pilot")
+            if at >= stop_s:
+                raise BenchError(f"front {front} crosses node {node} after STOP")
+            times.append(at)
+        units.append(front_spacing(times))
+    return float(np.mean(units))
 
 
 def real_chain_delays(corner, codes):
     """The unit delay of the serialiser (D0 to D7 at its output) at the transmit code and of the
-    deserialiser chain at the receive code. The pilot is left out, because it leaves on the fine
-    phase delay's own time and not one unit ahead of D0.
+    deserialiser chain at the receive code, and the receive pilot's own unit.
 
-    Both carry alternating bits, so every unit passes a front each UI. A unit that switched one UI
-    earlier runs about 0.3 % faster than one at rest (a one-UI train through the unit chain at
-    ss 105 C: 124.4 ps against 124.8 ps for a lone front), so this is the fastest data pattern."""
+    Both carry alternating bits, so every timed unit passes a front each UI. A unit that switched one
+    UI earlier runs about 0.3 % faster than one at rest (a one-UI train through the unit chain at
+    ss 105 C: 124.4 ps against 124.8 ps for a lone front), so this is the fastest data pattern. The
+    pilot is left out of both. The transmit pilot leaves on the fine phase delay's own time and not one
+    unit ahead of D0, and the receive pilot passes units at rest, at the lone front's speed."""
     state = bias_state(corner, codes)
     text = run_spice(corner, f"serialiser_{codes[0]}", serialiser_deck(corner, codes, state))
     found = meas_values(text, [f"front{index}" for index in range(9)])
     transmit = front_spacing([found[f"front{index}"] for index in range(1, 9)])
     text = run_spice(corner, f"deserialiser_{codes[1]}", deserialiser_deck(corner, codes, state))
-    found = meas_values(text, [f"node{node}" for node in range(1, 8)])
-    receive = front_spacing([found[f"node{node}"] for node in range(1, 8)])
-    return transmit, receive
+    found = meas_values(text, ["stop_at", *(f"front{front}_node{node}" for front, node in receive_crossings())])
+    receive = data_unit(found, found["stop_at"], corner.ui_s)
+    pilot = front_spacing([found[f"front0_node{node}"] for node in PILOT_NODES])
+    return transmit, receive, pilot
 
 
 # ------------------------------------------------------------------------------
@@ -535,7 +561,8 @@ def trim(corner):
     figures |= {"code": codes[0], "rx_ring_code": codes[1], "logic_trim_passed": int(chosen["passed"])}
     spent["logic_cpu_s"] = corner.cpu_s - sum(spent.values())
 
-    real = real_chain_delays(corner, codes)
+    *real, pilot = real_chain_delays(corner, codes)
+    figures["rx_pilot_unit_ps"] = 1e12 * pilot
     for (die, _, _), actual, code in zip(DIES, real, codes):
         figures[f"{die}_unit_ps"] = 1e12 * actual
         figures[f"{die}_chain_ps"] = 1e12 * delays[die][code]

@@ -97,27 +97,23 @@ def test_train_stop_after_in_both_orders_and_refused():
 # Deserialiser
 # ------------------------------------------------------------------------------
 
-GUESS = [".nodeset v(xrx.xdes.node6)=0.0020", ".nodeset v(xrx.xdes.node7)=0.6650"]
+def ramped(time, at, rise, high):
+    """0 V until at, then a linear rise to high over rise."""
+    return np.clip((time - at) / rise, 0.0, 1.0) * high
 
 
-def test_guess_value_reads_its_node_only():
-    assert trim.guess_value(GUESS, "xrx.xdes.node7") == pytest.approx(0.665)
-    assert trim.guess_value(GUESS, "xrx.xdes.node6") == pytest.approx(0.002)
-    with pytest.raises(simulation.BenchError):
-        trim.guess_value(GUESS, "xrx.xdes.node8")
-    with pytest.raises(simulation.BenchError):
-        trim.guess_value([".nodeset v(xrx.xdes.node7)=high"], "xrx.xdes.node7")
-
-
-@pytest.mark.parametrize("rests_high", [True, False])
-def test_last_node_stop_follows_the_resting_level(rests_high):
-    start, crossing = 250e-12, 1.14e-9
+def test_stop_rise_line_waits_for_stop_near_the_supply():
+    start, rising = 250e-12, 1.34e-9
     time = np.arange(0, 1.5e-9, STEP)
-    level = HIGH["rx"] if rests_high else 0.002
-    guess = [f".nodeset v(xrx.xdes.node7)={level}"]
-    wave = toggling(time, [100e-12, 120e-12, crossing], HIGH["rx"], start_high=rests_high)
-    line = trim.last_node_stop(corner(), guess, "xrx.xdes.node7", start)
-    assert first_stop(line, time, {"xrx.xdes.node7": wave}) == pytest.approx(crossing, abs=2 * STEP)
+    wave = ramped(time, rising, 10e-12, HIGH["rx"]) + ramped(time, 100e-12, 5e-12, HIGH["rx"]) * (time < 150e-12)
+    line = trim.stop_rise_line(corner(), start)
+    assert first_stop(line, time, {"xrx.xdes.stop": wave}) == pytest.approx(rising + 9e-12, abs=2 * STEP)
+
+
+def test_stop_rise_line_never_stops_a_run_whose_stop_stays_low():
+    time = np.arange(0, 1.5e-9, STEP)
+    line = trim.stop_rise_line(corner(), 250e-12)
+    assert first_stop(line, time, {"xrx.xdes.stop": np.zeros_like(time)}) is None
 
 
 # ------------------------------------------------------------------------------

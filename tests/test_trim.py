@@ -63,6 +63,64 @@ def test_front_spacing_refuses_short_swapped_or_uneven_trains(times):
         trim.front_spacing(times)
 
 
+UI = 125e-12
+
+
+def receive_found(pilot_unit=125.4e-12, data_unit=125.1e-12, skew=1.15e-12):
+    """Crossings of a receive run: the pilot and the data fronts behind it, rising and falling spans
+    skew apart, as measures front{F}_node{N}."""
+    found = {}
+    for front, node in trim.receive_crossings():
+        unit = pilot_unit if front == 0 else data_unit
+        found[f"front{front}_node{node}"] = (400e-12 + front * UI + (node - 1) * unit
+                                             + (skew if (node + front) % 2 else -skew))
+    return found
+
+
+def test_data_unit_times_the_fronts_behind_the_pilot():
+    assert trim.data_unit(receive_found(), 1.34e-9, UI) == pytest.approx(125.1e-12, abs=0.02e-12)
+    assert trim.data_unit(receive_found(data_unit=124.6e-12), 1.34e-9, UI) == pytest.approx(124.6e-12, abs=0.02e-12)
+
+
+def test_receive_crossings_hold_the_pilot_and_each_data_front():
+    crossings = trim.receive_crossings()
+    assert [node for front, node in crossings if front == 0] == list(range(1, 8))
+    assert sorted({front for front, _ in crossings}) == [0, 1, 2, 3]
+    assert all(1 <= node <= 5 for front, node in crossings if front)
+
+
+def shifted(name, by):
+    found = receive_found()
+    found[name] += by
+    return found
+
+
+def without(name):
+    found = receive_found()
+    del found[name]
+    return found
+
+
+@pytest.mark.parametrize("found", [
+    without("front2_node4"),
+    without("front0_node3"),
+    shifted("front1_node3", UI),
+    shifted("front1_node3", -2 * UI),
+    shifted("front3_node2", float("nan")),
+    {name: -value for name, value in receive_found().items()},
+])
+def test_data_unit_refuses_missing_slipped_or_garbled_crossings(found):
+    with pytest.raises(simulation.BenchError):
+        trim.data_unit(found, 1.34e-9, UI)
+
+
+def test_data_unit_refuses_a_front_timed_after_stop():
+    last = receive_found()["front3_node5"]
+    assert trim.data_unit(receive_found(), last + 1e-12, UI) > 0
+    with pytest.raises(simulation.BenchError):
+        trim.data_unit(receive_found(), last - 1e-12, UI)
+
+
 # ------------------------------------------------------------------------------
 # Sweep
 # ------------------------------------------------------------------------------
