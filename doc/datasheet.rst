@@ -989,6 +989,11 @@ on the model built in the same run. Both dies sit at the same corner in these ru
 Settle is the word clocks after a one-code step until both references are within a tenth of a code
 step, with the other sixteen lanes' load. At ss it comes close to the logic's 16 clocks.
 
+The chain match of Table 15 times the receive chain on its pilot, which passes units at rest. The
+trim bench now times it on the data fronts behind the pilot, as the characterised unit is a
+train's, and reads 0.02 to 0.39 ps at the nine conditions (trim bench alone, commit a54c91f, design
+notes, section 1.16).
+
 Figure doc/channel_loss.png shows the channel's loss and crosstalk. doc/eye_tt.png and
 doc/eye_ss.png show the victim's eye at the receive pad in the lane runs at tt and ss of the run
 above (drawn by benches/plot_eye.py). doc/training_tt.png shows the model at tt: both rings'
@@ -1233,5 +1238,5 @@ that list. The margin bench, the mismatch draws, the wire-doubling study and the
 not built. The sampling offset and tilt rows of the design reviews are not met at ff, tx_ss_rx_ff and
 tx_ff_rx_ss, because the fine phase search keeps its middle code and the receive sweep takes the mean
 offset out with a tilted code. The sampling offset at the crossed corners of section 5 stands open,
-chain_match misses by 0.006 ps at ss 0 C on the steering bias, and the CI run on two cores is not
-recorded.
+chain_match misses at tt 105 C, ff 25 C and ff 105 C (up to 0.39 ps) now that the receive chain is
+timed on its data fronts, and the CI run on two cores is not recorded.

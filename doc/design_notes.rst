@@ -954,7 +954,7 @@ and steps within 0.02 ps, at tt 25 C (33 CPU s), X3 (52 s), X4 (58 s) and X5 (51
 references settle within 15.5 word clocks (ss 105 C), inside the logic's 16. At ss 0 C the receive
 chain runs 0.302 ps slower than the characterised unit delay against a limit of 0.3 ps. The gap read
 0.296 ps there with the earlier bias. It is about 0.24 % of the unit delay, the receive chain's own,
-so chain_match stands on signoff/pending.
+so chain_match stands on signoff/pending. Section 1.16 gives the cause.
 
 Table 15 gives the lane on the same circuit (128 PRBS7 bits a run, both neighbours switching). The
 training bench at tt took 3466 word clocks with none of its 10 cases failed (144 CPU s). The
@@ -1140,3 +1140,142 @@ the two failures that run showed, and the one that the first fix brought in, wit
        through. Taking 1e-4 for every start from zeros was tried first (whole run at baf03c6): at
        ff, where the operating point fails on the product too, that start stopped at 14 ps, while
        at 1e-3 it had run (whole run at ca6caa5), so the start keeps 1e-3 and falls back to 1e-4.
+
+1.16 Receive chain against the characterised unit
+-------------------------------------------------
+
+The characterised unit is the unit chain's one-UI train, because data sends a front through each
+unit every UI. The trim bench timed the receive chain on the pilot's crossings of nodes 1 to 7, and
+the pilot passes units at rest, so it runs at the lone front's speed. At ss 0 C, code 42, the pilot
+ran 125.40 ps against 125.37 ps for the unit chain's lone front, and the three data fronts behind it
+ran 125.12 ps against the chain's train of 125.10 ps (the trim bench's decks at commit 10a0944, run
+outside the bench). The bench now times the receive chain on those three data fronts, each over
+nodes 1 to 5 (two rising and two falling spans), and prints the pilot's unit as rx_pilot_unit_ps.
+Every timed crossing must lie within 0.4 UI of its slot behind the pilot and come before STOP.
+
+Table 18 gives the trim bench on this measure at the nine conditions (schematic, commit a54c91f,
+one ngspice thread a run, two runs at a time). The logic chose the nearest code on both dies at
+every condition. The loaded chain is the receive die's unit chain with the deserialiser's tap loads
+described below, run outside the bench on each condition's own decks at the same code.
+
+.. list-table:: Table 18. Receive chain on its data fronts (trim bench, commit a54c91f)
+   :header-rows: 1
+   :widths: 12 8 16 16 10 10 14 14
+
+   * - Condition
+     - Code
+     - Serialiser, chain (ps)
+     - Receive data fronts, chain (ps)
+     - Pilot (ps)
+     - Chain match (ps)
+     - Loaded chain (ps)
+     - CPU (s)
+   * - tt 0 C
+     - 33
+     - 125.55, 125.56
+     - 125.38, 125.58
+     - 125.70
+     - 0.202
+     - 125.32
+     - 259
+   * - tt 25 C
+     - 34
+     - 124.48, 124.52
+     - 124.31, 124.55
+     - 124.62
+     - 0.236
+     - 124.32
+     - 291
+   * - tt 105 C
+     - 31
+     - 124.54, 124.65
+     - 124.30, 124.68
+     - 124.72
+     - 0.381
+     - 124.47
+     - 255
+   * - ss 0 C
+     - 42
+     - 125.06, 125.07
+     - 125.12, 125.10
+     - 125.40
+     - 0.023
+     - 124.89
+     - 284
+   * - ss 25 C
+     - 44
+     - 124.42, 124.48
+     - 124.46, 124.50
+     - 124.75
+     - 0.052
+     - 124.30
+     - 303
+   * - ss 105 C
+     - 46
+     - 124.41, 124.56
+     - 124.33, 124.58
+     - 124.77
+     - 0.254
+     - 124.40
+     - 226
+   * - ff 0 C
+     - 20
+     - 125.65, 125.61
+     - 125.37, 125.64
+     - 125.74
+     - 0.274
+     - 125.36
+     - 271
+   * - ff 25 C
+     - 19
+     - 125.56, 125.55
+     - 125.26, 125.57
+     - 125.65
+     - 0.312
+     - 125.30
+     - 265
+   * - ff 105 C
+     - 13
+     - 125.29, 125.34
+     - 124.97, 125.36
+     - 125.45
+     - 0.390
+     - 125.11
+     - 263
+
+On its data fronts the receive chain runs 0.02 ps slower to 0.39 ps faster than the characterised
+unit, so chain_match misses at tt 105 C, ff 25 C and ff 105 C. The pilot's figure had met there
+only because the pilot's lone-front speed took back most of that gap. Two differences of circuit
+were measured on the decks of those runs, run outside the bench. The deserialiser's node taps drive the capture flops and its fb taps drive the hold
+gates, whose outputs sit on each mux's second input, while every tap of the unit chain, the ring and
+the serialiser drives only its wire. A loaded tap switches later and pulls less charge back through
+its input, so the unit chain carrying a flop on each node tap (clock low) and a hold gate on each fb
+tap (clear low, its output on the mux's second input) ran 0.19 to 0.28 ps faster. The flop alone
+gave 0.155 ps and the hold gate alone 0.077 ps at tt 25 C. The deserialiser's own switching also
+lowers its summed starving gate drive by 0.14 mV (ss 0 C) to 0.22 mV (tt 25 C) during a frame, where
+the unit chain's moves by 0.01 mV. With both references held by ideal sources its data fronts ran
+0.085 ps (ss 0 C) and 0.145 ps (tt 25 C) faster. A rest of 1.15 ns in place of 0.15 ns between
+reset and the pilot moved them by 0.03 ps or less.
+
+.. list-table:: Table 19. Receive chain against the characterised unit
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - chain_match missed at ss 0 C, where the receive chain read 0.306 ps slower than the
+       characterised unit at code 42 (whole CI run at baf03c6, and 0.3056 ps from the trim bench
+       alone at commit 10a0944).
+     - The pilot was timed against a train's unit. The deserialiser's loaded taps and its
+       reference shift are not in the unit chain.
+     - Attempt 1: the steering bias (section 1.13), 0.296 ps before and 0.302 ps after. Attempt 2,
+       built: the receive chain timed on its data fronts (Table 18), 0.02 to 0.39 ps, missed at tt
+       105 C, ff 25 C and ff 105 C. Attempt 3, outside the bench: the receive die's unit chain with
+       the deserialiser's tap loads gives a chain match of 0.03 to 0.23 ps at the nine conditions
+       (loaded chain of Table 18 against the data fronts, the serialiser's figure included). The
+       receive ring's units carry no such loads, so the receive die's ring residual would then read
+       0.31 to 0.42 ps at tt 105 C and at ss 0, 25 and 105 C (computed from the runs' loop
+       residuals, not run), and attempt 3 is not built. The mend is one tap load on every chain of
+       both dies (the unit chain, the ring and the serialiser's dummy taps loaded as the
+       deserialiser's taps are), which changes blocks of both dies and every bench.

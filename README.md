@@ -60,8 +60,8 @@ of wall time on 8 cores, against CI's budget of 40.
 A transistor run of 128 bits proves no low error rate. Every row not met, and every part not built,
 stands on signoff/pending: the margin bench and its mismatch draws, the wire-doubling study, the
 logic's flow, the sampling offset and tilt rows at three pairings (the fine phase search keeps its
-middle code), chain_match at ss 0 C (0.31 ps against 0.3), the sampling offset at the crossed corners,
-and the CI run on two cores.
+middle code), chain_match at tt 105 C and ff 25 and 105 C (up to 0.39 ps against 0.3), the sampling
+offset at the crossed corners, and the CI run on two cores.
 
 ## 3. Tools
 
