@@ -1154,9 +1154,10 @@ nodes 1 to 5 (two rising and two falling spans), and prints the pilot's unit as 
 Every timed crossing must lie within 0.4 UI of its slot behind the pilot and come before STOP.
 
 Table 18 gives the trim bench on this measure at the nine conditions (schematic, commit a54c91f,
-one ngspice thread a run, two runs at a time). The logic chose the nearest code on both dies at
-every condition. The loaded chain is the receive die's unit chain with the deserialiser's tap loads
-described below, run outside the bench on each condition's own decks at the same code.
+one ngspice thread a run, two runs at a time). Both dies took the same code, the nearest one at
+five conditions and the next slower one at tt 0 C and at ff. The loaded chain is the receive die's
+unit chain with the deserialiser's tap loads described below, run outside the bench at that code
+on each condition's own bias point.
 
 .. list-table:: Table 18. Receive chain on its data fronts (trim bench, commit a54c91f)
    :header-rows: 1
