@@ -1245,9 +1245,10 @@ on each condition's own bias point.
      - 263
 
 On its data fronts the receive chain runs 0.02 ps slower to 0.39 ps faster than the characterised
-unit, so chain_match misses at tt 105 C, ff 25 C and ff 105 C. The pilot's figure had met there
-only because the pilot's lone-front speed took back most of that gap. Two differences of circuit
-were measured on the decks of those runs, run outside the bench. The deserialiser's node taps drive the capture flops and its fb taps drive the hold
+unit, so chain_match misses at tt 105 C, ff 25 C and ff 105 C. The pilot's figure had met there only
+because the pilot's lone-front speed took back most of that gap. Two differences of circuit were
+measured outside the bench on the trim bench's decks of commits 10a0944 and a54c91f, which hold the
+same circuit. The deserialiser's node taps drive the capture flops and its fb taps drive the hold
 gates, whose outputs sit on each mux's second input, while every tap of the unit chain, the ring and
 the serialiser drives only its wire. A loaded tap switches later and pulls less charge back through
 its input, so the unit chain carrying a flop on each node tap (clock low) and a hold gate on each fb
@@ -1255,8 +1256,8 @@ tap (clear low, its output on the mux's second input) ran 0.19 to 0.28 ps faster
 gave 0.155 ps and the hold gate alone 0.077 ps at tt 25 C. The deserialiser's own switching also
 lowers its summed starving gate drive by 0.14 mV (ss 0 C) to 0.22 mV (tt 25 C) during a frame, where
 the unit chain's moves by 0.01 mV. With both references held by ideal sources its data fronts ran
-0.085 ps (ss 0 C) and 0.145 ps (tt 25 C) faster. A rest of 1.15 ns in place of 0.15 ns between
-reset and the pilot moved them by 0.03 ps or less.
+0.085 ps (ss 0 C) and 0.145 ps (tt 25 C) faster. A rest of 1.15 ns in place of 0.15 ns between reset
+and the pilot moved them by 0.03 ps or less.
 
 .. list-table:: Table 19. Receive chain against the characterised unit
    :header-rows: 1
