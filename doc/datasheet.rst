@@ -996,6 +996,11 @@ on the model built in the same run. Both dies sit at the same corner in these ru
 Settle is the word clocks after a one-code step until both references are within a tenth of a code
 step, with the other sixteen lanes' load. At ss it comes close to the logic's 16 clocks.
 
+The chain match of Table 15 times the receive chain on its pilot, which passes units at rest. The
+trim bench now times it on the data fronts behind the pilot, as the characterised unit is a
+train's, and reads 0.02 to 0.39 ps at the nine conditions (trim bench alone, commit a54c91f, design
+notes, section 1.16).
+
 Figure doc/channel_loss.png shows the channel's loss and crosstalk. doc/eye_tt.png and
 doc/eye_ss.png show the victim's eye at the receive pad in the lane runs at tt and ss of the run
 above (drawn by benches/plot_eye.py). doc/training_tt.png shows the model at tt: both rings'
@@ -1249,4 +1254,5 @@ a run at tt, ss and ff, and prints no split. The transistor lane costs 2.0 to 2.
 
 Every row and part not yet met or built stands on signoff/pending with its reason, and CI prints
 that list. The margin bench, the mismatch draws, the wire-doubling study and the logic's flow are
-not built. chain_match misses by 0.006 ps at ss 0 C on the steering bias.
+not built. chain_match misses at tt 105 C, ff 25 C and ff 105 C (up to 0.39 ps) now that the
+receive chain is timed on its data fronts.
