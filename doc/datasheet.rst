@@ -755,14 +755,13 @@ built after the whole run, so its two rows come from training runs at tt, ss and
      - at least 0
      - lane, five pairings
    * - Each flop's clock against the centre of its bit's window at its d pin (L8, T4)
-     - -10.3 ps (ff, D6), -10.6 (tx_ss_rx_ff, D6); met at tt (+6.7), ss (+6.8), tx_ff_rx_ss (-6.3)
-       and tt 10 GBd
+     - +6.8 ps (ss, D7) at worst; met at every pairing and at 10 GBd
      - -8 to +8 ps
-     - lane, five pairings and 10 GBd, 128 bits each, commit e1e9123; on signoff/pending
+     - lane, five pairings and 10 GBd, 128 bits each, commit cb923cb
    * - Least-squares tilt of the flops' offsets across D0 to D7 (T1)
-     - -0.29 ps a bit at worst (ff); met at every pairing and at 10 GBd
+     - -0.38 ps a bit at worst (ff); met at every pairing and at 10 GBd
      - -0.5 to +0.5 ps a bit
-     - lane, five pairings and 10 GBd, 128 bits each, commit e1e9123
+     - lane, five pairings and 10 GBd, 128 bits each, commit cb923cb
    * - Release after the end of D7 (S5)
      - 34.3 ps (tt)
      - at least 0
@@ -786,48 +785,48 @@ built after the whole run, so its two rows come from training runs at tt, ss and
      - Mean (ps)
      - Model tilt, mean
    * - tt
-     - 34, 34, 9
-     - +6.7, +1.4, +1.9, +1.3, +0.9, +0.7, +0.0, +5.5
-     - -0.23
-     - +2.3
-     - -0.25, +2.2
+     - 34, 34, 8
+     - +3.3, -1.6, -1.2, -1.5, -2.1, -2.3, -3.0, +2.5
+     - -0.19
+     - -0.7
+     - -0.25, -0.5
    * - ss
      - 46, 46, 10
      - +2.9, -0.3, +2.2, +0.9, +0.7, +0.4, -2.0, +6.8
      - +0.16
      - +1.4
-     - +0.28, +1.2
+     - -0.13, -1.4
    * - ff
-     - 21, 21, 4
-     - -3.8, -9.4, -8.3, -8.6, -9.3, -9.9, -10.3, -5.8
-     - -0.29
-     - -8.2
-     - +0.64, -0.5
+     - 21, 21, 6
+     - +4.5, -1.9, -1.4, -1.7, -2.3, -3.0, -3.2, +1.6
+     - -0.38
+     - -0.9
+     - -0.18, +1.6
    * - tx_ss_rx_ff
-     - 46, 21, 11
-     - -3.2, -7.1, -5.7, -7.6, -7.6, -7.4, -10.6, -2.0
-     - -0.17
-     - -6.4
-     - +0.64, -3.2
+     - 46, 21, 15
+     - +6.6, +1.6, +2.5, +0.7, +0.4, +1.1, -2.3, +6.1
+     - -0.33
+     - +2.1
+     - -0.17, +0.1
    * - tx_ff_rx_ss
-     - 21, 46, 2
-     - -0.6, -6.3, -5.4, -4.5, -5.4, -5.1, -5.5, -0.7
-     - +0.04
-     - -4.2
-     - +0.33, +0.2
+     - 21, 46, 3
+     - +3.4, -2.7, -2.0, -1.1, -1.9, -1.7, -1.9, +2.9
+     - +0.00
+     - -0.6
+     - -0.09, +0.3
    * - tt, 10 GBd
-     - 58, 58, 10
-     - +1.0, -0.9, -0.3, -0.3, -1.0, -1.1, -2.1, +2.9
-     - +0.05
-     - -0.2
-     - +0.04, -0.4
+     - 58, 58, 11
+     - +3.1, +0.9, +1.6, +1.3, +0.8, +0.5, -0.3, +4.7
+     - +0.02
+     - +1.6
+     - +0.00, +1.0
 
-Every row ran the lane bench by signoff sim at commit e1e9123, on the codes that the logic found
+Every row ran the lane bench by signoff sim at commit cb923cb, on the codes that the logic found
 on the model fitted in the same bench run. The ring code is the operating receive code, so the
 bits carry no tilt on the lane, and the fine phase centres the model's window. The model follows
-the lane's mean offset within 0.3 ps at tt and ss, and sits 3 to 8 ps later where the receive die
-is fast, which puts ff and tx_ss_rx_ff outside 8 ps. D0 and D7 sit 2 to 6 ps later than the
-middle bits at tt and ss.
+the lane's mean offset within 2.9 ps at every point. At tx_ss_rx_ff the search found no window edge
+within the phase range four receive codes either side and took code 15. D0 and D7 sit 2 to 6 ps
+later than the middle bits.
 
 Table 14 gives the lane at every pairing, from the whole run at commit ca6caa5. The codes are
 those that the logic found in a clean training on the model fitted in the same bench run, the fine

@@ -263,7 +263,7 @@ with the fix made in this build and the row or run that covers it.
        launch of a frame (each slot against the pilot, the driver's fall against its rise, and the
        shift of an edge after a one-UI run). The model takes each of them.
      - Own row sample_tilt (lane, every pairing), met at every pairing on the ring code (lanes at
-       commit e1e9123), and the model's offsets printed beside the lane's.
+       commits e1e9123 and cb923cb), and the model's offsets printed beside the lane's.
    * - T2
      - Only a coarse sampling knob exists. One receive code moves D7 by about 10 ps and D0 by
        1.25 ps, while the common offset swings from -3.7 ps at tt to +9.7 ps at ss and -20 ps at ff
@@ -305,8 +305,9 @@ with the fix made in this build and the row or run that covers it.
      - sample_offset reads each flop's d pin against its own clock (clki). The trailing front of a
        frozen bit takes its unit's own delay, so node 1's window no longer takes unit 0 at the
        chain's mean.
-     - Own row sample_offset (lane, every pairing), met at tt, ss and tx_ff_rx_ss and on
-       signoff/pending at ff and tx_ss_rx_ff.
+     - Own row sample_offset (lane, every pairing), met at every lane point at commit cb923cb, after
+       the model's fit of the held receive run and the serialiser's phase ends (design notes,
+       section 1.11).
    * - T5
      - A lost or extra strobe in mission mode shifts a lane by a word for good, and nothing detects it.
      - serious
