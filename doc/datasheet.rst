@@ -1247,5 +1247,7 @@ a run at tt, ss and ff, and prints no split. The transistor lane costs 2.0 to 2.
 
 Every row and part not yet met or built stands on signoff/pending with its reason, and CI prints
 that list. The margin bench, the mismatch draws, the wire-doubling study and the logic's flow are
-not built. The sampling offset at the crossed corners of section 5 stands open, chain_match misses
-by 0.006 ps at ss 0 C on the steering bias, and the CI run on two cores is not recorded.
+not built. The training cases weak_lane_high_code at tx_ss_rx_ff and phase_edge at tx_ff_rx_ss fail
+on the model fitted at commit cfd00b9. The sampling offset at the crossed corners of section 5
+stands open, chain_match misses by 0.006 ps at ss 0 C on the steering bias, and the CI run on two
+cores is not recorded.

@@ -746,6 +746,19 @@ otherwise.
        second frame on), and 0.7 ps in the references, which the launch and pilot runs hold on
        sources. With the bias block in place the pilot came 1.5 ps and the data fronts 0.9 ps earlier
        at codes 4 and 8.
+   * - The training bench at tx_ss_rx_ff failed weak_lane_high_code ("no skew leaves the weak lane
+       passing at the top code alone", commit cfd00b9), which passed at commit e1e9123.
+     - The case sets its weak lane's skew from the model's receive sweep at the top receive codes, and
+       the refit (receive units held 2.4 ns, phase ends from the serialiser) moves the model's window
+       there. The cause inside the case's set-up was not traced.
+     - None yet. training_cases stands on signoff/pending.
+   * - The training bench at tx_ff_rx_ss failed phase_edge at commits e1e9123 (code 1 against an
+       unmoved centre of 2) and cfd00b9 (code 2 against 3), where the case asks for at least two codes
+       below the centre.
+     - At this pairing the unmoved centre sits two or three codes above code 0, so after the 10 ps
+       move the window's early edge at the fast receive code lies below code 0, and the search reads
+       code 0 there (phase_fast_edge 0 in both runs).
+     - None yet. training_cases stands on signoff/pending.
 
 1.12 Ring trim and supply
 -------------------------

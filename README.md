@@ -49,7 +49,7 @@ of wall time on 8 cores, against CI's budget of 40.
 | Trim reach with the passives crossed against the process (X3, X4, X5) | 105.95 and 145.8 ps; step 1.42 ps; 0 reversals | 112 and 138 ps; 2.5 ps; 0 | sweep bench (schematic) |
 | Trimmed unit delay for a 5 % supply step | 1.41 % (ss 0 C), 1.19 % (ss 105 C), 1.12 % (tt), 1.83 % (X4) | at most 3 % | supply bench (schematic) |
 | One-UI pulse at the receive pad, every corner | 122.2 to 124.3 ps | 120 to 130 ps | driver deck (schematic) |
-| Training, worst of five pairings | 3899 word clocks, 0 of 19 cases failed | 4096, 0 | training bench, logic in Icarus on the model fitted at each pairing |
+| Training, worst of three pairings run | 3901 word clocks, 1 of 19 cases failed at tx_ss_rx_ff and at tx_ff_rx_ss, 0 at ff | 4096, 0 | training bench at commit cfd00b9, logic in Icarus on the model fitted at each pairing, not met; tt and ss not run at that commit |
 | Logic bench and reset test | 0 failures, 0 unknown outputs | 0, 0 | logic bench, Icarus on the typical model |
 | Sampling offset at the flops, worst bit | +3.3 ps (tt), +6.8 (ss), +4.5 (ff), +6.6 (tx_ss_rx_ff), +3.4 (tx_ff_rx_ss), +4.7 (tt at 10 GBd) | within 8 ps | lane bench at commit cb923cb (schematic, 128 bits each) |
 | PRBS7 bit errors at 10 GBd (stretch) | 0 of 128 | 0 | lane bench at tt, ui_ps = 100 (schematic) |
@@ -59,8 +59,9 @@ of wall time on 8 cores, against CI's budget of 40.
 
 A transistor run of 128 bits proves no low error rate. Every row not met, and every part not built,
 stands on signoff/pending: the margin bench and its mismatch draws, the wire-doubling study, the
-logic's flow, chain_match at ss 0 C (0.31 ps against 0.3), the sampling offset at the crossed corners,
-and the CI run on two cores.
+logic's flow, two training cases (weak_lane_high_code at tx_ss_rx_ff, phase_edge at tx_ff_rx_ss),
+chain_match at ss 0 C (0.31 ps against 0.3), the sampling offset at the crossed corners, and the CI
+run on two cores.
 
 ## 3. Tools
 
