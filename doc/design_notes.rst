@@ -761,15 +761,18 @@ otherwise.
        passing at the top code alone", commit cfd00b9), which passed at commit e1e9123.
      - The case sets its weak lane's skew from the model's receive sweep at the top receive codes, and
        the refit (receive units held 2.4 ns, phase ends from the serialiser) moves the model's window
-       there. The cause inside the case's set-up was not traced.
-     - None yet. training_cases stands on signoff/pending.
+       there. With the receive ring drifted to code 58 the other lanes pass at codes 53 to 61 and
+       fail at 62 and 63 on that model (the case's set-up run in Python on the training bench's
+       parameter file), so no weak lane can pass at the top code while it narrows the window.
+     - None. The case's scenario cannot be built at this pairing, and it stands as a listed miss on
+       signoff/pending (training_cases).
    * - The training bench at tx_ff_rx_ss failed phase_edge at commits e1e9123 (code 1 against an
        unmoved centre of 2) and cfd00b9 (code 2 against 3), where the case asks for at least two codes
        below the centre.
      - At this pairing the unmoved centre sits two or three codes above code 0, so after the 10 ps
        move the window's early edge at the fast receive code lies below code 0, and the search reads
        code 0 there (phase_fast_edge 0 in both runs).
-     - None yet. training_cases stands on signoff/pending.
+     - The case moves the data toward the middle of the range (section 1.14, Table 16).
 
 1.12 Ring trim and supply
 -------------------------
