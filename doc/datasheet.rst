@@ -1016,7 +1016,8 @@ Table 16 gives the outcome. X1 is ss at 0 C, X2 is ff at 105 C and 0.665 V on bo
 sweep, trim and supply rows were run again on the steering bias at commit fe8a291 (trim bench fix 4ec4cc8),
 and X5, ff at 105 C with every resistor and capacitor at 1.2, shares X4's column there. The X3 and
 X4 lane cells come from the lane bench at commit 772ca5c (X3) and 4fb85c4 (X4), with the fine phase
-search and the 40 ohm driver. The X1 and X2 lane cells, the X2 trim cell and every other row are
+search and the 40 ohm driver, and again with the model's refit at commit 4a87078, which gave the
+same codes and figures. The X1 and X2 lane cells, the X2 trim cell and every other row are
 from the earlier bias.
 
 .. list-table:: Table 16. Crossed corners (schematic, outside CI)
