@@ -1254,6 +1254,5 @@ a run at tt, ss and ff, and prints no split. The transistor lane costs 2.0 to 2.
 
 Every row and part not yet met or built stands on signoff/pending with its reason, and CI prints
 that list. The margin bench, the mismatch draws, the wire-doubling study and the logic's flow are
-not built. The training case weak_lane_high_code cannot build its weak lane at tx_ss_rx_ff on the
-model fitted there, and chain_match misses at tt 105 C, ff 25 C and ff 105 C (up to 0.39 ps) now
-that the receive chain is timed on its data fronts.
+not built. chain_match misses at tt 105 C, ff 25 C and ff 105 C (up to 0.39 ps) now that the
+receive chain is timed on its data fronts.

@@ -764,8 +764,10 @@ otherwise.
        there. With the receive ring drifted to code 58 the other lanes pass at codes 53 to 61 and
        fail at 62 and 63 on that model (the case's set-up run in Python on the training bench's
        parameter file), so no weak lane can pass at the top code while it narrows the window.
-     - None. The case's scenario cannot be built at this pairing, and it stands as a listed miss on
-       signoff/pending (training_cases).
+     - The receive ring is drifted to code 60, where the other lanes' window reaches the sweep's top
+       code on the models of all five pairings and the typical one. The case then passed alone in
+       Icarus on each of the five training benches' parameter files (commit 2e3f801) and on the
+       typical model, in 3792 to 3844 word clocks.
    * - The training bench at tx_ff_rx_ss failed phase_edge at commits e1e9123 (code 1 against an
        unmoved centre of 2) and cfd00b9 (code 2 against 3), where the case asks for at least two codes
        below the centre.

@@ -328,7 +328,7 @@ with the fix made in this build and the row or run that covers it.
      - serious
      - The sweep takes 17 distinct codes, slid inside 0 to 63. A trim or retrim that leaves a die at
        code 0 or 63, or a trim out of tolerance, sets that die's sticky bit in ALERTS.
-     - retrim_at_end (transmit code 63, bit set, still trained); weak_lane_high_code (ring code 58,
+     - retrim_at_end (transmit code 63, bit set, still trained); weak_lane_high_code (ring code 60,
        lane 9 repaired).
    * - T8
      - Training restarts only from idle, and a reset of the receive die does not reach the transmit

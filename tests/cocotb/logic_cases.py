@@ -33,7 +33,9 @@ TRIM_SEARCH_CLOCKS = 4 * (16 + 128) + 4 * (16 + 512)
 HIGH_TX_CODE = 62
 END_DRIFT = 1.05
 END_RETRIMS = 4
-HIGH_RING_CODE = 58
+# On the models fitted at tx_ss_rx_ff the window of the other lanes reaches the sweep's top code only
+# from ring code 59, and no weak lane can pass there alone below it
+HIGH_RING_CODE = 60
 RESET_CLOCKS = 8
 RETRIM_REACHED = 100
 # the window's centre moves about three phase codes at ff and five at ss

@@ -59,8 +59,7 @@ of wall time on 8 cores, against CI's budget of 40.
 
 A transistor run of 128 bits proves no low error rate. Every row not met, and every part not built,
 stands on signoff/pending: the margin bench and its mismatch draws, the wire-doubling study, the
-logic's flow, the training case weak_lane_high_code at tx_ss_rx_ff, and chain_match at tt 105 C and
-ff 25 and 105 C (up to 0.39 ps against 0.3).
+logic's flow, and chain_match at tt 105 C and ff 25 and 105 C (up to 0.39 ps against 0.3).
 
 ## 3. Tools
 
