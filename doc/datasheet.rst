@@ -828,7 +828,7 @@ the lane's mean offset within 2.9 ps at every point. At tx_ss_rx_ff the search f
 within the phase range four receive codes either side and took code 15. D0 and D7 sit 2 to 6 ps
 later than the middle bits.
 
-Table 14 gives the lane at every pairing, from the whole run at commit ca6caa5. The codes are
+Table 14 gives the lane at every pairing, from the whole run at commit 2e3f801. The codes are
 those that the logic found in a clean training on the model fitted in the same bench run, the fine
 phase included. Frames are counted from the first settled frame, 16 frames of 8 bits. The offset is
 read at each flop's input against its own clock, and the model's figures at the same codes stand
@@ -854,54 +854,54 @@ beside the lane's.
      - +3.3
      - -0.19
      - -1.5, -0.25
-     - 2.43
+     - 3.36
    * - ss
-     - 46, 46, 8
+     - 46, 46, 10
      - 0 of 128
-     - 494
+     - 516
      - 0.145
-     - -6.7
-     - +0.22
-     - -5.8, +0.28
-     - 2.10
+     - +6.8
+     - +0.16
+     - -4.0, -0.13
+     - 3.05
    * - ff
-     - 21, 22, 8
+     - 21, 21, 6
+     - 0 of 128
+     - 702
+     - 0.160
+     - +4.5
+     - -0.38
+     - +2.9, -0.18
+     - 3.58
+   * - tx_ss_rx_ff
+     - 46, 21, 15
+     - 0 of 128
+     - 576
+     - 0.142
+     - +6.6
+     - -0.33
+     - -2.9, -0.17
+     - 3.22
+   * - tx_ff_rx_ss
+     - 21, 46, 3
      - 0 of 128
      - 695
-     - 0.160
-     - +12.0
-     - -1.74
-     - +9.8, -0.63
-     - 2.46
-   * - tx_ss_rx_ff
-     - 46, 20, 8
-     - 0 of 128
-     - 519
-     - 0.141
-     - -9.9
-     - +1.13
-     - -9.3, +1.84
-     - 2.24
-   * - tx_ff_rx_ss
-     - 21, 48, 8
-     - 0 of 128
-     - 693
-     - 0.167
-     - +22.3
-     - -2.28
-     - +16.8, -1.74
-     - 2.37
+     - 0.166
+     - +3.4
+     - +0.00
+     - +1.0, -0.09
+     - 3.52
    * - tt, 10 GBd
-     - 58, 58, 8
+     - 58, 58, 11
      - 0 of 128
-     - 629
+     - 630
      - 0.157
-     - -5.8
-     - +0.09
-     - -4.7, +0.04
-     - 1.98
+     - +4.7
+     - +0.02
+     - +2.1, +0.00
+     - 3.01
 
-In the same runs stop fell 40 to 59 ps before rel, release came 32 to 47 ps after the end of D7, and
+In the same runs stop fell 40 to 58 ps before rel, release came 36 to 49 ps after the end of D7, and
 frz dipped 7.0 to 7.7 % of the supply. The clock lane had a delay of 89 to 151 ps and a duty cycle of
 49.7 to 49.9 %.
 
@@ -1154,49 +1154,78 @@ the six remaining cores throughout, and each run's CPU grew with that load (a la
 figure stands against the 40-minute limit, and a two-core machine would take about 90 to 105
 minutes.
 
-.. list-table:: Table 18. CPU of the whole run at ca6caa5 (8 cores)
+The whole run at commit 2e3f801 on 8 cores took 45.6 minutes of wall time: 35.2 minutes of
+benches, 9.7 minutes of faults (all three caught) and the unit tests, and its benches printed 245
+CPU minutes. That misses the 40-minute limit, and it stands on signoff/pending. Other runs held two
+cores for its first 10 minutes and one core for 20, but every bench took 1.3 to 1.8 times the CPU of
+the run at ca6caa5, the sweep bench too, whose circuit and deck did not change (65 to 78 CPU s
+against 36 to 52), so the machine ran slower than it did then. The characterisation's two pilot
+runs add about 21 CPU s to each lane and training run. Table 18 gives that run's
+CPU by bench beside the run at ca6caa5.
+
+.. list-table:: Table 18. CPU of the whole runs at ca6caa5 and 2e3f801 (8 cores)
    :header-rows: 1
 
    * - Bench
      - Runs
-     - CPU s a run
-     - CPU minutes
+     - CPU s a run, ca6caa5
+     - CPU s a run, 2e3f801
+     - CPU minutes, ca6caa5
+     - CPU minutes, 2e3f801
    * - lane (five pairings and 10 GBd at tt)
      - 6
      - 589 to 693
+     - 860 to 987
      - 64.3
+     - 91.9
    * - training (five pairings, 19 cases each)
      - 5
      - 447 to 507
+     - 682 to 781
      - 40.6
+     - 62.1
    * - trim (tt, ss, ff at 0, 25 and 105 C)
      - 9
      - 165 to 239
+     - 251 to 305
      - 29.4
+     - 41.0
    * - supply (ss at 0 and 105 C, tt, ff, X4)
      - 5
      - 125 to 135
+     - 203 to 221
      - 11.0
+     - 17.4
    * - logic (19 cases and the reset test)
      - 1
      - 389
+     - 566
      - 6.5
+     - 9.4
    * - sweep (tt, X3, X4, X5)
      - 4
      - 36 to 52
+     - 65 to 78
      - 2.8
+     - 4.7
    * - driver and channel decks (they print no CPU)
      - 6
-     - 
-     - 
-   * - fault logic-slip (logic), stop-tap-early (training at tt, stopped early) and dac-weight (sweep)
+     -
+     -
+     -
+     -
+   * - faults logic-slip (logic), stop-tap-early (training at tt) and dac-weight (sweep)
      - 3
      - 375, 83 and 36
+     - 481, 579 and 56
      - 8.2
+     - 18.6
    * - total
      - 39
-     - 
+     -
+     -
      - 163
+     - 245
 
 Table 19 shows where a bench run's CPU goes, in runs by hand at the commits named. Characterisation is
 the block runs that fit the model, logic is Icarus on the model through cocotb, and the bench's own
