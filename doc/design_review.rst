@@ -365,5 +365,6 @@ with the fix made in this build and the row or run that covers it.
        model row at tt (stop_position), one training run in place of five. The capture flop has 16
        devices in place of 24. Both commands of the README set up a fresh machine, and make lane runs
        the typical lane alone.
-     - CI budget table of the datasheet from the whole run on 8 cores. The run on two cores is not
-       recorded yet.
+     - CI budget table of the datasheet from the whole runs on 8 cores (28.7 minutes at ca6caa5,
+       45.6 at 2e3f801 on a slower machine, which misses the 40-minute limit and stands on
+       signoff/pending) and on two cores (105.5 minutes at 10a0944).
