@@ -493,13 +493,20 @@ def launch_figures(time, pad, level, unit_s, driver_delay_s, ui, edge_s=LAUNCH_E
             "pilot_s": float(at[0] - edge_s)}
 
 
-def launch_run(corner, state, unit_s, driver_delay_s):
+def run_launch(corner, name, state, phase=PHASE_MID, pilot_only=False):
+    """One launch deck from the first word-clock edge, or from the flushed one where that run fails;
+    returns ngspice's output and the edge taken."""
     edge = LAUNCH_EDGE_S
     try:
-        run_spice(corner, "launch", launch_deck(corner, state, edge))
+        text = run_spice(corner, name, launch_deck(corner, state, edge, phase, pilot_only))
     except BenchError:
         edge = FLUSHED_EDGE_S
-        run_spice(corner, "launch", launch_deck(corner, state, edge))
+        text = run_spice(corner, name, launch_deck(corner, state, edge, phase, pilot_only))
+    return text, edge
+
+
+def launch_run(corner, state, unit_s, driver_delay_s):
+    _, edge = run_launch(corner, "launch", state)
     time, vectors = measure.read_wrdata(corner.folder / "launch.txt", ["pad"])
     return launch_figures(time, vectors["pad"], corner.vdd / 2, unit_s, driver_delay_s, corner.ui_s, edge)
 
@@ -515,12 +522,7 @@ def launch_run(corner, state, unit_s, driver_delay_s):
 
 def pilot_launch(corner, state, phase):
     """The pilot's crossing at the transmit pad after its word-clock edge, at one phase code."""
-    name, edge = f"pilot_{phase}", LAUNCH_EDGE_S
-    try:
-        text = run_spice(corner, name, launch_deck(corner, state, edge, phase, pilot_only=True))
-    except BenchError:
-        edge = FLUSHED_EDGE_S
-        text = run_spice(corner, name, launch_deck(corner, state, edge, phase, pilot_only=True))
+    text, edge = run_launch(corner, f"pilot_{phase}", state, phase, pilot_only=True)
     at = meas_values(text, ["pilot_at"])["pilot_at"]
     if not math.isfinite(at) or at <= edge:
         raise BenchError(f"the pilot at phase code {phase} crossed the pad before its word-clock edge")

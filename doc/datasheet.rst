@@ -821,7 +821,7 @@ built after the whole run, so its two rows come from training runs at tt, ss and
      - +1.6
      - +0.00, +1.0
 
-Every row ran the lane bench by signoff sim at commit cb923cb, on the codes that the logic found
+Every row ran the lane bench (schematic) by signoff sim at commit cb923cb, on the codes that the logic found
 on the model fitted in the same bench run. The ring code is the operating receive code, so the
 bits carry no tilt on the lane, and the fine phase centres the model's window. The model follows
 the lane's mean offset within 2.9 ps at every point. At tx_ss_rx_ff the search found no window edge

@@ -656,7 +656,7 @@ otherwise.
        crossed that plateau back. The pads' crossings at the crosstalk edges were never used.
      - The pads are timed at the two isolated edges alone, where the driver and receiver delays and
        the channel step are taken, and the crosstalk edges keep their source and receiver output
-       timing. The lane at X3 then ran (commit 772ca5c, 128 bits, 0 errors, offset +6.0 ps, tilt
+       timing. The lane at X3 then ran (schematic, commit 772ca5c, 128 bits, 0 errors, offset +6.0 ps, tilt
        +0.09 ps a bit). The other pairings' figures are unchanged, since their pads cross once.
    * - The receive code was trained on a model whose receive timing was not the lane's (design
        review T1).
@@ -766,7 +766,7 @@ otherwise.
        parameter file), so no weak lane can pass at the top code while it narrows the window.
      - The receive ring is drifted to code 60, where the other lanes' window reaches the sweep's top
        code on the models of all five pairings and the typical one. The case then passed alone in
-       Icarus on each of the five training benches' parameter files (commit 2e3f801) and on the
+       Icarus on the model of each of the five training benches' parameter files (commit 2e3f801) and on the
        typical model, in 3792 to 3844 word clocks.
    * - The training bench at tx_ff_rx_ss failed phase_edge at commits e1e9123 (code 1 against an
        unmoved centre of 2) and cfd00b9 (code 2 against 3), where the case asks for at least two codes
@@ -1186,14 +1186,14 @@ or the lane bench's own code with the phase code set, 19 frames.
        ps a bit.
      - The ring code stays the operating code, which takes the tilt out, and the search finds the
        window's edges four receive codes either side by halving and sends their mean. Lanes at
-       commit e1e9123 (128 bits each, 0 errors) on codes tx, rx, phase: tt 34, 34, 9 gave +6.7 ps
+       commit e1e9123 (schematic, 128 bits each, 0 errors) on codes tx, rx, phase: tt 34, 34, 9 gave +6.7 ps
        and -0.23 ps a bit, ss 46, 46, 10 gave +6.8 and +0.16, ff 21, 21, 4 gave -10.3 and -0.29,
        tx_ss_rx_ff 46, 21, 11 gave -10.6 and -0.17, and tx_ff_rx_ss 21, 46, 2 gave -6.3 and +0.04.
        sample_tilt is met at every pairing. The model's mean offset at the chosen codes matched the
        lane's within 0.3 ps at tt and ss, but sat 7.7, 3.2 and 4.4 ps later than the lane's at ff,
        tx_ss_rx_ff and tx_ff_rx_ss, which leaves sample_offset open where the receive die is fast.
        Training took 3792 word clocks in the clean case and 3831 at worst (training bench at the five
-       pairings, 19 cases each).
+       pairings, 19 cases each, logic in Icarus on the model, commit e1e9123).
    * - The case phase_edge failed at tx_ff_rx_ss (training bench, commit e1e9123): the data moved
        10 ps early asked for a phase code two below 2, the centre of the unmoved lanes there.
      - That centre lies near the early end of the range, so the moved centre fell below code 0,
@@ -1379,8 +1379,8 @@ and the pilot moved them by 0.03 ps or less.
        nine conditions (0.028 to 0.228 ps) with every trim row met. Merged with the phase search and
        the model's fit of section 1.11 (commit e0b9199, not kept), the lanes moved the transmit code
        at ss from 46 to 45, and ss (codes 45, 45, 10) read sample_offset +10.1 ps while tx_ss_rx_ff
-       (45, 21, 15) read sample_tilt -1.11 ps a bit (lanes at tt, ss and tx_ss_rx_ff, 128 bits
-       each, 0 errors; tt read +4.5 ps and +0.04 ps a bit).
+       (45, 21, 15) read sample_tilt -1.11 ps a bit (lanes at tt, ss and tx_ss_rx_ff, schematic,
+       128 bits each, 0 errors; tt read +4.5 ps and +0.04 ps a bit).
      - Each die's trim leaves its unit up to half a code step from the target, and the tilt takes the
        difference of both dies' units, so a code that moves on one die moves the tilt by about 1 ps
        a bit.

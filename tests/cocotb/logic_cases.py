@@ -81,7 +81,7 @@ def phase_rooms(link, lanes, tx_code, rx_code):
     try:
         for code in range(PHASES):
             link.set_phase(code)
-            windows = [link.window_s(lane, tx_code, rx_code) for lane in lanes]
+            windows = link.windows_s(list(lanes), tx_code, rx_code)
             rooms.append(min(min(early for early, _ in windows), min(late for _, late in windows)))
     finally:
         link.set_phase(kept)

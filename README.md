@@ -59,7 +59,7 @@ cores, against CI's budget of 40 (datasheet, section 7).
 
 In that run the training case weak_lane_high_code could not build its weak lane at tx_ss_rx_ff. The
 case now drifts the receive ring to code 60, and the training bench at tx_ss_rx_ff then passed all
-19 cases at commit c546d41 (signoff sim, 3901 word clocks).
+19 cases at commit c546d41 (signoff sim, logic in Icarus on the model fitted there, 3901 word clocks).
 
 A transistor run of 128 bits proves no low error rate. Every row not met, and every part not built,
 stands on signoff/pending: the margin bench and its mismatch draws, the wire-doubling study, the
