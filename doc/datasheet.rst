@@ -828,7 +828,7 @@ the lane's mean offset within 2.9 ps at every point. At tx_ss_rx_ff the search f
 within the phase range four receive codes either side and took code 15. D0 and D7 sit 2 to 6 ps
 later than the middle bits.
 
-Table 14 gives the lane at every pairing, from the whole run at commit 2e3f801. The codes are
+Table 14 gives the lane at every pairing, from the whole run at commit 3fd9b9b. The codes are
 those that the logic found in a clean training on the model fitted in the same bench run, the fine
 phase included. Frames are counted from the first settled frame, 16 frames of 8 bits. The offset is
 read at each flop's input against its own clock, and the model's figures at the same codes stand
@@ -854,7 +854,7 @@ beside the lane's.
      - +3.3
      - -0.19
      - -1.5, -0.25
-     - 3.36
+     - 3.12
    * - ss
      - 46, 46, 10
      - 0 of 128
@@ -863,7 +863,7 @@ beside the lane's.
      - +6.8
      - +0.16
      - -4.0, -0.13
-     - 3.05
+     - 2.91
    * - ff
      - 21, 21, 6
      - 0 of 128
@@ -872,7 +872,7 @@ beside the lane's.
      - +4.5
      - -0.38
      - +2.9, -0.18
-     - 3.58
+     - 3.48
    * - tx_ss_rx_ff
      - 46, 21, 15
      - 0 of 128
@@ -881,7 +881,7 @@ beside the lane's.
      - +6.6
      - -0.33
      - -2.9, -0.17
-     - 3.22
+     - 3.11
    * - tx_ff_rx_ss
      - 21, 46, 3
      - 0 of 128
@@ -890,7 +890,7 @@ beside the lane's.
      - +3.4
      - +0.00
      - +1.0, -0.09
-     - 3.52
+     - 3.26
    * - tt, 10 GBd
      - 58, 58, 11
      - 0 of 128
@@ -899,7 +899,7 @@ beside the lane's.
      - +4.7
      - +0.02
      - +2.1, +0.00
-     - 3.01
+     - 2.50
 
 In the same runs stop fell 40 to 58 ps before rel, release came 36 to 49 ps after the end of D7, and
 frz dipped 7.0 to 7.7 % of the supply. The clock lane had a delay of 89 to 151 ps and a duty cycle of
@@ -1154,60 +1154,59 @@ the six remaining cores throughout, and each run's CPU grew with that load (a la
 figure stands against the 40-minute limit, and a two-core machine would take about 90 to 105
 minutes.
 
-The whole run at commit 2e3f801 on 8 cores took 45.6 minutes of wall time: 35.2 minutes of
-benches, 9.7 minutes of faults (all three caught) and the unit tests, and its benches printed 245
-CPU minutes. That misses the 40-minute limit, and it stands on signoff/pending. Other runs held two
-cores for its first 10 minutes and one core for 20, but every bench took 1.3 to 1.8 times the CPU of
-the run at ca6caa5, the sweep bench too, whose circuit and deck did not change (65 to 78 CPU s
-against 36 to 52), so the machine ran slower than it did then. The characterisation's two pilot
-runs add about 21 CPU s to each lane and training run. Table 18 gives that run's
-CPU by bench beside the run at ca6caa5.
+The whole run at commit 2e3f801 on 8 cores took 45.6 minutes of wall time, with other runs on two
+cores for its first 10 minutes and on one core for 20, and every bench, the unchanged sweep bench
+too, took 1.3 to 1.8 times the CPU of the run at ca6caa5. The whole run at commit 3fd9b9b, with the
+machine to itself, took 36.5 minutes: 28.4 minutes of benches, 7.5 minutes of faults (all three
+caught) and the unit tests, with 219 CPU minutes printed by its benches. That run stands against
+the 40-minute limit, and Table 18 gives its CPU by bench beside the run at ca6caa5. The
+characterisation's two pilot runs add about 21 CPU s to each lane and training run.
 
-.. list-table:: Table 18. CPU of the whole runs at ca6caa5 and 2e3f801 (8 cores)
+.. list-table:: Table 18. CPU of the whole runs at ca6caa5 and 3fd9b9b (8 cores)
    :header-rows: 1
 
    * - Bench
      - Runs
      - CPU s a run, ca6caa5
-     - CPU s a run, 2e3f801
+     - CPU s a run, 3fd9b9b
      - CPU minutes, ca6caa5
-     - CPU minutes, 2e3f801
+     - CPU minutes, 3fd9b9b
    * - lane (five pairings and 10 GBd at tt)
      - 6
      - 589 to 693
-     - 860 to 987
+     - 750 to 950
      - 64.3
-     - 91.9
+     - 85.6
    * - training (five pairings, 19 cases each)
      - 5
      - 447 to 507
-     - 682 to 781
+     - 595 to 670
      - 40.6
-     - 62.1
+     - 53.2
    * - trim (tt, ss, ff at 0, 25 and 105 C)
      - 9
      - 165 to 239
-     - 251 to 305
-     - 29.4
-     - 41.0
+     - 217 to 297
+     - 28.2
+     - 38.5
    * - supply (ss at 0 and 105 C, tt, ff, X4)
      - 5
      - 125 to 135
-     - 203 to 221
+     - 175 to 206
      - 11.0
-     - 17.4
+     - 15.4
    * - logic (19 cases and the reset test)
      - 1
      - 389
-     - 566
+     - 492
      - 6.5
      - 9.4
    * - sweep (tt, X3, X4, X5)
      - 4
      - 36 to 52
-     - 65 to 78
+     - 45 to 65
      - 2.8
-     - 4.7
+     - 3.4
    * - driver and channel decks (they print no CPU)
      - 6
      -
@@ -1217,15 +1216,15 @@ CPU by bench beside the run at ca6caa5.
    * - faults logic-slip (logic), stop-tap-early (training at tt) and dac-weight (sweep)
      - 3
      - 375, 83 and 36
-     - 481, 579 and 56
+     - 410, 445 and 39
      - 8.2
-     - 18.6
+     - 14.8
    * - total
      - 39
      -
      -
      - 163
-     - 245
+     - 219
 
 Table 19 shows where a bench run's CPU goes, in runs by hand at the commits named. Characterisation is
 the block runs that fit the model, logic is Icarus on the model through cocotb, and the bench's own

@@ -366,5 +366,5 @@ with the fix made in this build and the row or run that covers it.
        devices in place of 24. Both commands of the README set up a fresh machine, and make lane runs
        the typical lane alone.
      - CI budget table of the datasheet from the whole runs on 8 cores (28.7 minutes at ca6caa5,
-       45.6 at 2e3f801 on a slower machine, which misses the 40-minute limit and stands on
-       signoff/pending) and on two cores (105.5 minutes at 10a0944).
+       45.6 at 2e3f801 with other runs beside it, 36.5 at 3fd9b9b with the machine to itself)
+       and on two cores (105.5 minutes at 10a0944).
