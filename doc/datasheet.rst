@@ -1187,7 +1187,7 @@ characterisation's two pilot runs add about 21 CPU s to each lane and training r
      - 9
      - 165 to 239
      - 217 to 297
-     - 28.2
+     - 29.4
      - 38.5
    * - supply (ss at 0 and 105 C, tt, ff, X4)
      - 5
@@ -1200,7 +1200,7 @@ characterisation's two pilot runs add about 21 CPU s to each lane and training r
      - 389
      - 492
      - 6.5
-     - 9.4
+     - 8.2
    * - sweep (tt, X3, X4, X5)
      - 4
      - 36 to 52
