@@ -15,6 +15,7 @@ import blocks  # noqa: E402
 import clock  # noqa: E402
 import lane  # noqa: E402
 import logic  # noqa: E402
+import margin  # noqa: E402
 import measure  # noqa: E402
 import netlists  # noqa: E402
 import supply  # noqa: E402
@@ -29,7 +30,8 @@ from simulation import BenchError, corner_from_environment, corner_from_folder  
 
 BENCHES = {"lane": lane.lane, "trim": trim.trim, "sweep": trim.sweep, "supply": supply.supply,
            "training": training.training, "logic": logic.main, "clock": clock.clock, "pulse": blocks.pulse,
-           "dac": blocks.dac, "serialiser": blocks.serialiser, "deserialiser": blocks.deserialiser}
+           "dac": blocks.dac, "serialiser": blocks.serialiser, "deserialiser": blocks.deserialiser,
+           "margin": margin.margin}
 
 # The logic runs on the model alone and takes no corner from signoff
 NO_CORNER = {"logic"}

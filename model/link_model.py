@@ -219,7 +219,8 @@ class Link:
         early = np.where(ends < SLOTS, at_slot[index, np.minimum(ends, SLOTS - 1)] - samples, np.nan)
         own_late, own_early = starts == slots[1:SLOTS - 1], ends == slots[2:]
         shape = (len(lanes), PATTERN_FRAMES, 8)
-        broken = (~edges.whole()).reshape(len(lanes), PATTERN_FRAMES).sum(axis=1)
+        self.lost_frames = (~edges.whole()).reshape(len(lanes), PATTERN_FRAMES)
+        broken = self.lost_frames.sum(axis=1)
         return (late.reshape(shape), early.reshape(shape), own_late.reshape(shape), own_early.reshape(shape),
                 broken)
 
@@ -250,22 +251,44 @@ class Link:
             raise ParameterError("a pulse is lost in the pattern, so no sampling offset is found")
         return (np.nanmin(late[0], axis=0) - np.nanmin(early[0], axis=0)) / 2
 
-    def margins_ui(self, lanes, tx_code, rx_code):
-        """Early plus late data-to-pilot delay that keeps the pattern error-free on each lane given,
-        found by the same sweep as the transistor margin bench (a delay on every data front, halved
-        to 0.1 ps)."""
+    def margin_edges_s(self, lanes, tx_code, rx_code):
+        """The largest data-to-pilot delay early and late that keeps the pattern error-free on each lane
+        given, as (early_s, late_s) arrays, both positive, found by halving to 0.1 ps. A lane that fails
+        undelayed gets 0 on both sides."""
         ui = self.parameters.ui_s
         lanes = np.asarray(lanes)
-        room = np.zeros(len(lanes))
+        found = []
         for sign in (-1, 1):
             good, bad = np.zeros(len(lanes)), np.full(len(lanes), ui)
             for _ in range(SEARCH_STEPS):
                 middle = (good + bad) / 2
                 passed = self.passes(lanes, tx_code, rx_code, sign * middle)
                 good, bad = np.where(passed, middle, good), np.where(passed, bad, middle)
-            room += good
+            found.append(good)
         centred = self.passes(lanes, tx_code, rx_code, np.zeros(len(lanes)))
-        return [float(value) for value in np.where(centred, room / ui, 0.0)]
+        return np.where(centred, found[0], 0.0), np.where(centred, found[1], 0.0)
+
+    def margins_ui(self, lanes, tx_code, rx_code):
+        """Early plus late data-to-pilot delay that keeps the pattern error-free on each lane given, as
+        the transistor margin bench injects it (a delay on every data front)."""
+        early, late = self.margin_edges_s(lanes, tx_code, rx_code)
+        return [float(value) for value in (early + late) / self.parameters.ui_s]
+
+    def pattern_errors(self, lane, tx_code, rx_code, data_delay_s):
+        """Bits of the pattern that the noiseless lane gets wrong with every data front delayed, one
+        count a frame; a frame that loses a pulse counts all eight bits."""
+        late, early, _, _, _ = self.frame_distances([lane], tx_code, rx_code, data_delay_s)
+        half = self.parameters.freeze_aperture_s / 2
+        wrong = (np.nan_to_num(late[0], nan=np.inf) <= half) | (np.nan_to_num(early[0], nan=np.inf) <= half)
+        return np.where(self.lost_frames[0], 8, wrong.sum(axis=1))
+
+    def worst_frames(self, lane, tx_code, rx_code, data_delay_s, count):
+        """The frames of the pattern with the least room on the side that the delay closes (the late
+        room for a delay later, the early room for one earlier), tightest first."""
+        late, early, _, _, _ = self.frame_distances([lane], tx_code, rx_code, data_delay_s)
+        room = late[0] if data_delay_s > 0 else early[0]
+        tightest = np.nanmin(np.where(np.isnan(room), np.inf, room), axis=1)
+        return [int(frame) for frame in np.argsort(tightest, kind="stable")[:count]]
 
     def margin_ui(self, lane, tx_code, rx_code):
         return self.margins_ui([lane], tx_code, rx_code)[0]

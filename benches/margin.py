@@ -1,0 +1,533 @@
+# ==============================================================================
+# margin.py    Sampling margin at the receive pad, data against pilot
+# ==============================================================================
+
+import json
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+import measure
+import steady
+import timing
+from characterise import LAUNCH_EDGE_S, LAUNCH_LOAD, LAUNCH_OPTIONS, LAUNCH_STEP_S, transmit_instance
+from lane import (RESET_S, SETTLED_V, Stimulus, edge_time, hold_lines, lane_codes, neighbour_lines, reset_lines)
+from model import Link, Parameters
+from model.link_model import NEIGHBOUR_SEEDS, PATTERN_FRAMES, VICTIM_SEED
+from model.stages import frame_slots, prbs7_words, transitions
+from simulation import (DIES, EDGE_S, BenchError, bias_lines, bias_state, deck_head, half_supply, initial_lines,
+                        prepare, pwl, run_spice)
+
+RECEIVE_DIE = (DIES[1],)
+RX_REFERENCES = ("vrefn_rx", "vrefp_rx")
+
+# The edges are bracketed this far either side of the model's, and a side that is not bracketed
+# gets one more group a run, at most RUNS runs a point.
+BRACKET_UI = 0.025
+RUNS = 2
+WORST_FRAMES = 2
+LEAD_FRAMES = 3
+STROBE_FRAMES = 3
+
+# Lane run settings, as the lane bench's
+MAX_STEP_S = 2.25e-12
+MARGIN_OPTIONS = {"reltol": "1e-3"}
+
+
+# ------------------------------------------------------------------------------
+# Serialiser output of the transmit die
+# ------------------------------------------------------------------------------
+# The bench replays the serialiser's own output fronts into the transistor driver. Two frames of
+# alternate bits give every slot boundary that a frame can switch in both directions (slot 1 and
+# the precharge slot only fall). A front that ends a run of two bits or more leaves about 1.7 ps
+# later (tt), so a third frame of pairs gives that shift for each direction, and a fourth frame is
+# predicted from the three and its residual printed.
+
+REPLAY_WORDS = ([0, 1, 0, 1, 0, 1, 0, 1], [1, 0, 1, 0, 1, 0, 1, 0], [0, 0, 1, 1, 0, 0, 1, 1], [0, 1, 1, 0, 1, 0, 0, 1])
+# The launch run's step and tolerance: at 1 ps and reltol 1e-4 the table moved by at most 0.XX ps
+# for 1.X times the CPU.
+REPLAY_STEP_S, REPLAY_OPTIONS = LAUNCH_STEP_S, LAUNCH_OPTIONS
+
+
+def replay_deck(corner, state, phase):
+    vdd, frame = corner.vdd, corner.frame_s
+    clock, edges = [(0.0, 0.0)], [LAUNCH_EDGE_S + index * frame for index in range(len(REPLAY_WORDS))]
+    for rise in edges:
+        clock += [(rise, 0.0), (rise + EDGE_S, vdd), (rise + frame / 2, vdd), (rise + frame / 2 + EDGE_S, 0.0)]
+    data = []
+    for bit in range(8):
+        level = vdd * REPLAY_WORDS[0][bit]
+        points = [(0.0, level)]
+        for index, word in enumerate(REPLAY_WORDS[1:], start=1):
+            value = vdd * word[bit]
+            if value != level:
+                at = edges[index] - frame / 2
+                points += [(at, level), (at + EDGE_S, value)]
+                level = value
+        data.append(f"Vd{bit} d{bit} 0 {pwl(points)}")
+    stop = edges[-1] + frame + 0.4 * frame
+    step = f"{1e12 * REPLAY_STEP_S:g}p"
+    lines = [deck_head(corner, "serialiser output fronts at the trained code and phase", REPLAY_OPTIONS),
+             *(f"Vref_{name} {name} 0 {state[name]:.6g}" for name in ("vrefn_tx", "vrefp_tx")),
+             f"Vwclk wclk 0 {pwl(clock)}", *data, transmit_instance(corner, phase), *LAUNCH_LOAD,
+             f".tran {step} {stop:.4e} 0 {step}", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+             "wrdata replay.txt v(xtx.sout) v(v_tx)", "echo run_done", ".endc", ".end", ""]
+    return "\n".join(lines), edges
+
+
+@dataclass
+class Fronts:
+    """Serialiser output fronts against the frame's pilot front: offset_s[slot][direction] with +1
+    rising and -1 falling, the shift of a front that ends a longer run for each direction, the
+    pilot's latency after its word-clock edge, and each direction's edge from 0 to the rail."""
+    offset_s: dict
+    after_run_s: dict
+    latency_s: float
+    edge_s: dict
+    residual_s: float
+
+    def at(self, slots, slot):
+        """A front's time after its frame's pilot, for the frame's slot levels."""
+        direction = 1 if slots[slot] > slots[slot - 1] else -1
+        longer = slot >= 2 and slots[slot - 1] == slots[slot - 2]
+        return self.offset_s[slot][direction] + (self.after_run_s[direction] if longer else 0.0)
+
+
+def train_fronts(time, signal, level, words, after):
+    """Crossings of consecutive frames from after on: for each frame, its slot boundaries as
+    (slot, direction, time), pilot first. Every frame starts from a low line, so the crossings must
+    follow the frames' transitions exactly, and a frame may run past the next word-clock edge."""
+    times, directions = timing.signed_edges(time, signal, level)
+    times, directions = times[times > after], directions[times > after]
+    found, at = [], 0
+    for word in words:
+        sent = transitions(frame_slots(np.asarray(word)))
+        slots = [slot for slot in range(len(sent)) if sent[slot]]
+        expected = [int(sent[slot]) for slot in slots]
+        got = list(directions[at:at + len(slots)])
+        if got != expected:
+            raise BenchError(f"the frame {list(word)} crossed {got} where {expected} were sent")
+        found.append([(slot, direction, float(moment))
+                      for slot, direction, moment in zip(slots, expected, times[at:at + len(slots)])])
+        at += len(slots)
+    if at != len(times):
+        raise BenchError(f"{len(times) - at} crossings follow the last frame")
+    return found
+
+
+def edge_duration(time, signal, high, at, direction, reach):
+    """Full-swing time of a linear edge with the same 20 to 80 % time as the front crossing at at."""
+    marks = []
+    for fraction in (0.2, 0.8):
+        found = measure.crossings(time, signal, fraction * high, rising=direction > 0)
+        near = found[np.abs(found - at) < reach]
+        if len(near) != 1:
+            raise BenchError(f"the front at {1e12 * at:.1f} ps has {len(near)} crossings of {fraction:.0%}")
+        marks.append(near[0])
+    return abs(marks[1] - marks[0]) / 0.6
+
+
+def replay_fronts(time, sout, high, edges, ui):
+    """The fronts table from the first two frames, the shift after a longer run from the third, and
+    the fourth frame's worst residual against them."""
+    found = train_fronts(time, sout, high / 2, REPLAY_WORDS, edges[0])
+    offsets, durations, latencies = {}, {1: [], -1: []}, []
+    for start, fronts in zip(edges[:2], found[:2]):
+        pilot = fronts[0][2]
+        latencies.append(pilot - start)
+        for slot, direction, at in fronts:
+            durations[direction].append(edge_duration(time, sout, high, at, direction, 0.4 * ui))
+            if slot:
+                offsets.setdefault(slot, {})[direction] = at - pilot
+    missing = [(slot, direction) for slot in range(1, 10) for direction in ((-1,) if slot in (1, 9) else (1, -1))
+               if direction not in offsets.get(slot, {})]
+    if missing:
+        raise BenchError(f"the replay frames left slot boundaries untimed: {missing}")
+
+    shifts = {1: [], -1: []}
+    pilot = found[2][0][2]
+    for slot, direction, at in found[2][1:]:
+        if slot >= 2:
+            shifts[direction].append(at - pilot - offsets[slot][direction])
+    if not shifts[1] or not shifts[-1]:
+        raise BenchError("the third replay frame ends no longer run in each direction")
+    fronts = Fronts(offsets, {key: float(np.mean(values)) for key, values in shifts.items()},
+                    float(np.mean(latencies)), {key: float(np.mean(values)) for key, values in durations.items()}, 0.0)
+
+    slots = frame_slots(np.asarray(REPLAY_WORDS[3]))
+    pilot = found[3][0][2]
+    fronts.residual_s = float(max(abs(at - pilot - fronts.at(slots, slot)) for slot, _, at in found[3][1:]))
+    return fronts
+
+
+def serialiser_fronts(corner, state, phase):
+    deck, edges = replay_deck(corner, state, phase)
+    run_spice(corner, "replay", deck)
+    time, vectors = measure.read_wrdata(corner.folder / "replay.txt", ["sout", "pad"])
+    return replay_fronts(time, vectors["sout"], corner.vdd, edges, corner.ui_s)
+
+
+# ------------------------------------------------------------------------------
+# Frames of a run
+# ------------------------------------------------------------------------------
+# A run is a lead-in at no delay and then groups, each at one data-to-pilot delay. An inside group is
+# the whole pattern after a frame of zeros, as the model carries it. An outside group is the model's
+# worst frames there, each after the frame that comes before it in the pattern.
+
+ZERO = -1
+
+
+@dataclass(eq=False)
+class Group:
+    name: str
+    delay_s: float
+    frames: list
+
+
+def inside_group(name, delay_s):
+    return Group(name, delay_s, [ZERO, *range(PATTERN_FRAMES)])
+
+
+def outside_group(name, delay_s, worst):
+    frames = []
+    for frame in sorted(worst):
+        for index in (frame - 1 if frame else ZERO, frame):
+            if index not in frames or index == ZERO:
+                frames.append(index)
+    return Group(name, delay_s, frames)
+
+
+def lead_group():
+    return Group("lead", 0.0, [ZERO, *range(LEAD_FRAMES - 1)])
+
+
+def run_frames(groups):
+    """Every frame of a run in order: (group, pattern index)."""
+    return [(group, index) for group in groups for index in group.frames]
+
+
+def pattern_words():
+    victim = prbs7_words(VICTIM_SEED, PATTERN_FRAMES)
+    neighbours = [prbs7_words(seed, PATTERN_FRAMES) for seed in NEIGHBOUR_SEEDS]
+    return victim, neighbours
+
+
+def stimulus(frames):
+    victim, neighbours = pattern_words()
+    zero = [0] * 8
+
+    def word(words, index):
+        return zero if index == ZERO else [int(bit) for bit in words[index]]
+
+    return Stimulus(len(frames), [word(victim, index) for _, index in frames],
+                    [[word(side, index) for _, index in frames] for side in neighbours])
+
+
+def replay_points(corner, frames, words, fronts):
+    """Corner points of the serialiser output: every frame's pilot at its word-clock edge plus the
+    latency, and each boundary it switches at the replayed offset plus its group's delay."""
+    high, points, level, last = corner.vdd, [(0.0, 0.0)], 0, -math.inf
+    for frame, ((group, _), word) in enumerate(zip(frames, words)):
+        pilot = edge_time(frame, corner) + fronts.latency_s
+        slots = frame_slots(np.asarray(word))
+        sent = transitions(slots)
+        for slot, direction in enumerate(sent):
+            if not direction:
+                continue
+            at = pilot + (fronts.at(slots, slot) + group.delay_s if slot else 0.0)
+            edge = fronts.edge_s[int(direction)]
+            if at - edge / 2 <= last:
+                raise BenchError(f"the replayed fronts overlap in frame {frame} at a delay of "
+                                 f"{1e12 * group.delay_s:.1f} ps")
+            value = high if direction > 0 else 0.0
+            points += [(at - edge / 2, high - value), (at + edge / 2, value)]
+            last = at + edge / 2
+            level = value
+    if level:
+        raise BenchError("the replay ends high")
+    return points
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def margin_deck(corner, codes, frames, words, fronts, bias):
+    """The receive die from its bias block's operating point, behind the transistor driver fed with
+    the serialiser's replayed output, both neighbours switching. The run pauses to free the references
+    and at the victim's first pilot at the transmit pad to place the neighbours, as the lane's does."""
+    stop = edge_time(len(frames) + 0.75, corner)
+    high_tx = f"{0.8 * corner.vdd:.4f}"
+    half_tx = half_supply(corner, "tx")
+    step = f"{1e12 * MAX_STEP_S:g}p"
+    saved = ["v_rx", "v_tx", "strobe", *[f"q{bit}" for bit in range(8)], *RX_REFERENCES]
+    lines = [deck_head(corner, f"sampling margin at {corner.name}", MARGIN_OPTIONS),
+             *bias_lines(codes, dies=RECEIVE_DIE), *hold_lines(bias, RX_REFERENCES),
+             f"Vsout sout 0 {pwl(replay_points(corner, frames, words, fronts))}",
+             "Xdrv sout v_tx vdd_tx 0 driver", "Cpad_tx v_tx 0 {150f*cap_tx}",
+             *neighbour_lines(corner, stimulus(frames)), *reset_lines(),
+             "Xch a_tx v_tx b_tx a_rx v_rx b_rx interposer",
+             "Xrx v_rx rst vrefn_rx vrefp_rx q0 q1 q2 q3 q4 q5 q6 q7 strobe vdd_rx 0 rx_die_rx",
+             *initial_lines(corner, bias, RECEIVE_DIE),
+             f".tran {step} {stop:.4e} 0 {step} uic", ".control",
+             "save " + " ".join(f"v({net})" for net in saved),
+             f"stop when time > {RESET_S:.4e}", "run",
+             *(f"alter rhold_{name} = 1e15" for name in RX_REFERENCES),
+             "delete all", f"stop when v(v_tx) > {high_tx}", "resume",
+             f"meas tran first_pilot when v(v_tx)={half_tx} rise=1 from={RESET_S:.4e}",
+             "delete all",
+             f"let shift = 1e9 * (first_pilot - {edge_time(0, corner):.4e})", "alter vneighbour_shift dc = $&shift",
+             "resume", "set wr_singlescale", "set wr_vecnames",
+             "wrdata margin.txt v(v_rx) v(v_tx) v(strobe) " + " ".join(f"v(q{bit})" for bit in range(8)) + " "
+             + " ".join(f"v({name})" for name in RX_REFERENCES),
+             "echo run_done", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+MARGIN_VECTORS = ["pad", "pad_tx", "strobe", *[f"q{bit}" for bit in range(8)], *RX_REFERENCES]
+
+
+# ------------------------------------------------------------------------------
+# Reading a run
+# ------------------------------------------------------------------------------
+
+def settled_lead(corner, time, vectors, count):
+    """The receive references must have settled within the lead-in."""
+    starts = [edge_time(frame, corner) for frame in range(count)]
+    levels = {name: steady.frame_means(time, vectors[name], starts, corner.frame_s) for name in RX_REFERENCES}
+    first = steady.first_settled(levels, SETTLED_V, earliest=2)
+    if first > LEAD_FRAMES:
+        raise BenchError(f"the receive references settle only by frame {first}, after the lead-in")
+    return first
+
+
+def frame_words(time, strobe, outputs, level, settle, edges, frame_s):
+    """The word captured for each frame, or None where its window holds no strobe or more than one. The
+    window is a frame wide, centred where the first frame's strobe came after its word-clock edge, which
+    is more than a frame because the pilot crosses the whole receive chain first."""
+    strobes = measure.crossings(time, strobe, level, rising=True)
+    strobes = strobes[strobes > edges[0]]
+    if not len(strobes):
+        raise BenchError("the receive die never strobed")
+    latency = strobes[0] - edges[0]
+    if not 0 < latency < STROBE_FRAMES * frame_s:
+        raise BenchError(f"the first strobe came {1e12 * latency:.0f} ps after its word-clock edge")
+    found = []
+    for edge in edges:
+        inside = strobes[(strobes >= edge + latency - frame_s / 2) & (strobes < edge + latency + frame_s / 2)]
+        if len(inside) != 1 or inside[0] + settle > time[-1]:
+            found.append(None)
+            continue
+        found.append([int(measure.sample(time, q, inside[0] + settle) > level) for q in outputs])
+    return found
+
+
+def frame_errors(received, sent):
+    """The bits of each frame that came wrong; every bit of a frame with no capture."""
+    return [list(range(8)) if got is None else [bit for bit, (a, b) in enumerate(zip(got, word)) if a != b]
+            for got, word in zip(received, sent)]
+
+
+def pad_shift(pad_fronts, frames, group, lead):
+    """The group's data-to-pilot delay read at the pad: the mean move of its data fronts against its
+    pilot, over the frames that the lead-in also carries undelayed."""
+    def spacing(position):
+        fronts = pad_fronts[position]
+        return np.array([at - fronts[0][2] for _, _, at in fronts[1:]])
+
+    moves = []
+    for position, (owner, index) in enumerate(frames):
+        if owner is not group or index == ZERO:
+            continue
+        reference = [spot for spot, (held, same) in enumerate(frames) if held is lead and same == index]
+        if reference:
+            moves.extend(spacing(position) - spacing(reference[0]))
+    return float(np.mean(moves)) if moves else None
+
+
+@dataclass
+class Result:
+    group: Group
+    errors: int
+    bits: int
+    pad_delay_s: float
+    wrong: list
+
+
+def read_run(corner, frames, words):
+    time, vectors = measure.read_wrdata(corner.folder / "margin.txt", MARGIN_VECTORS)
+    vdd_rx = corner.param("vdd_rx")
+    settled_lead(corner, time, vectors, len(frames))
+    edges = [edge_time(frame, corner) for frame in range(len(frames))]
+    received = frame_words(time, vectors["strobe"], [vectors[f"q{bit}"] for bit in range(8)], vdd_rx / 2,
+                           0.2 * corner.ui_s, edges, corner.frame_s)
+    errors = frame_errors(received, words)
+    pad = train_fronts(time, vectors["pad"], corner.vdd / 2, words, edges[0] - corner.frame_s / 2)
+    groups = list(dict.fromkeys(group for group, _ in frames))
+    lead = groups[0]
+    results = []
+    for group in groups:
+        counted = [position for position, (owner, index) in enumerate(frames) if owner is group and index != ZERO]
+        shift = 0.0 if group is lead else pad_shift(pad, frames, group, lead)
+        wrong = [(frames[position][1], bit) for position in counted for bit in errors[position]]
+        results.append(Result(group, len(wrong), 8 * len(counted), shift, wrong))
+    return results
+
+
+# ------------------------------------------------------------------------------
+# Edge search
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Side:
+    """One side of the window: the delays run, as magnitudes, each with the delay read at the pad and
+    whether the whole pattern (passed) or the model's worst frames (failed only) were carried."""
+    sign: int
+    passed: list
+    failed: list
+
+    def best(self):
+        return max(self.passed, default=None, key=lambda found: found[0])
+
+    def closest_fail(self):
+        return min(self.failed, default=None, key=lambda found: found[0])
+
+    def bracketed(self):
+        best, fail = self.best(), self.closest_fail()
+        return best is not None and fail is not None and fail[0] > best[0]
+
+
+def record(sides, result, whole):
+    side = sides[result.group.name.split("_")[0]]
+    entry = (abs(result.group.delay_s), None if result.pad_delay_s is None else abs(result.pad_delay_s))
+    if result.errors:
+        side.failed.append(entry)
+    elif whole:
+        side.passed.append(entry)
+
+
+def pad_scaled(side, delay_s):
+    """A delay set at the source, read at the pad by the scale of the side's nearest run read there."""
+    runs = [found for found in side.passed + side.failed if found[1] is not None and found[0] > 0]
+    if not runs:
+        return delay_s
+    nearest = min(runs, key=lambda found: abs(found[0] - delay_s))
+    return delay_s * nearest[1] / nearest[0]
+
+
+def next_groups(link, codes, sides, results, bracket_s):
+    """The groups of the next run for every side that is not bracketed."""
+    groups = []
+    for name, side in sides.items():
+        if side.bracketed():
+            continue
+        best, fail = side.best(), side.closest_fail()
+        if best is None:
+            # The model's room of the bits that failed at the inside delay tells how far it is off.
+            failed = [result for result in results if result.group.name == f"{name}_inside" and result.errors]
+            room = 0.0
+            if failed:
+                late, early, _, _, _ = link.frame_distances([0], *codes, failed[-1].group.delay_s)
+                rooms = (late if side.sign > 0 else early)[0] - link.parameters.freeze_aperture_s / 2
+                room = max((float(rooms[frame, bit]) for frame, bit in failed[-1].wrong
+                            if not np.isnan(rooms[frame, bit])), default=0.0)
+            delay = max(fail[0] - max(room, bracket_s) - bracket_s, 0.0)
+            groups.append(inside_group(f"{name}_inside", side.sign * delay))
+        else:
+            delay = best[0] + 2 * bracket_s
+            groups.append(inside_group(f"{name}_inside", side.sign * delay))
+            worst = link.worst_frames(0, *codes, side.sign * (delay + 2 * bracket_s), WORST_FRAMES)
+            groups.append(outside_group(f"{name}_outside", side.sign * (delay + 2 * bracket_s), worst))
+    return groups
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def first_groups(link, codes, early_s, late_s, bracket_s):
+    groups = []
+    for name, sign, edge in (("early", -1, early_s), ("late", 1, late_s)):
+        inside, outside = max(edge - bracket_s, 0.0), edge + bracket_s
+        groups.append(inside_group(f"{name}_inside", sign * inside))
+        groups.append(outside_group(f"{name}_outside", sign * outside,
+                                    link.worst_frames(0, *codes, sign * outside, WORST_FRAMES)))
+    return groups
+
+
+def side_figures(side, ui):
+    """Passing and failing delay read at the pad, and the bracket's middle where the side has both."""
+    best, fail = side.best(), side.closest_fail()
+    passed = 0.0 if best is None else (best[1] if best[1] is not None else pad_scaled(side, best[0]))
+    failed = None if fail is None else (fail[1] if fail[1] is not None else pad_scaled(side, fail[0]))
+    middle = (passed + failed) / 2 if side.bracketed() else passed
+    return passed, failed, middle
+
+
+def scan(link, codes, ui, results):
+    """The model's errors against delay and the runs' points, for the margin scan plot."""
+    delays = np.arange(-0.6 * ui, 0.6 * ui + 0.5e-12, 1e-12)
+    return {"ui_s": ui, "model": [[float(delay), int(link.pattern_errors(0, *codes, float(delay)).sum())]
+                                  for delay in delays],
+            "runs": [{"group": result.group.name, "delay_s": result.group.delay_s, "pad_delay_s": result.pad_delay_s,
+                      "errors": result.errors, "bits": result.bits} for result in results]}
+
+
+def margin(corner):
+    prepare(corner)
+    codes, phase, delays, fitted = lane_codes(corner)
+    ui = corner.ui_s
+    link = Link(Parameters.load(corner.folder / "parameters.json"), mismatch=False)
+    link.set_phase(phase)
+    early, late = (float(edge[0]) for edge in link.margin_edges_s([0], *codes))
+    bracket = BRACKET_UI * ui
+    bias = bias_state(corner, codes)
+    fronts = serialiser_fronts(corner, bias, phase)
+
+    sides = {"early": Side(-1, [], []), "late": Side(1, [], [])}
+    groups, results, runs = first_groups(link, codes, early, late, bracket), [], 0
+    while groups and runs < RUNS:
+        frames = run_frames([lead_group(), *groups])
+        words = stimulus(frames).victim
+        run_spice(corner, f"margin_{runs}", margin_deck(corner, codes, frames, words, fronts, bias))
+        found = read_run(corner, frames, words)
+        for result in found[1:]:
+            record(sides, result, result.group.name.endswith("inside"))
+        results += [(runs, result) for result in found]
+        runs += 1
+        groups = next_groups(link, codes, sides, found, bracket)
+    (corner.folder / "margin_scan.json").write_text(json.dumps(scan(link, codes, ui, [result for _, result in results]),
+                                                               indent=1))
+
+    early_pass, early_fail, early_middle = side_figures(sides["early"], ui)
+    late_pass, late_fail, late_middle = side_figures(sides["late"], ui)
+    measured = (early_middle + late_middle) / ui
+    model_margin = (early + late) / ui
+    lead = [result for _, result in results if result.group.name == "lead"]
+    figures = {"code_tx": codes[0], "code_rx": codes[1], "code_phase": phase,
+               "unit_tx_ps": 1e12 * delays[0], "unit_rx_ps": 1e12 * delays[1],
+               "margin_ui": (early_pass + late_pass) / ui,
+               "margin_early_ps": 1e12 * early_pass, "margin_late_ps": 1e12 * late_pass,
+               "margin_middle_ui": measured,
+               "margin_bracketed_sides": sum(side.bracketed() for side in sides.values()),
+               "margin_runs": runs, "lead_bit_errors": sum(result.errors for result in lead),
+               "model_margin_ui": model_margin, "model_early_ps": 1e12 * early, "model_late_ps": 1e12 * late,
+               "model_error_pct": 100 * abs(model_margin - measured) / measured if measured > 0 else 100.0,
+               "model_error_signed_pct": 100 * (model_margin - measured) / measured if measured > 0 else 100.0,
+               "bracket_ps": 1e12 * bracket,
+               "replay_latency_ps": 1e12 * fronts.latency_s, "replay_rise_ps": 1e12 * fronts.edge_s[1],
+               "replay_fall_ps": 1e12 * fronts.edge_s[-1], "replay_residual_ps": 1e12 * fronts.residual_s,
+               "margin_bits_checked": min((result.bits for _, result in results
+                                           if result.group.name.endswith("inside")), default=0)}
+    if early_fail is not None:
+        figures["margin_early_fail_ps"] = 1e12 * early_fail
+    if late_fail is not None:
+        figures["margin_late_fail_ps"] = 1e12 * late_fail
+    for run, result in results:
+        if result.group.name != "lead":
+            figures[f"run{run}_{result.group.name}_delay_ps"] = 1e12 * result.group.delay_s
+            figures[f"run{run}_{result.group.name}_errors"] = result.errors
+    figures |= {name: fitted[name] for name in ("cpu_training_s", "cpu_characterise_s") if name in fitted}
+    figures |= {f"cpu_{name}_s": spent for name, spent in corner.run_cpu_s.items() if name.startswith("margin")}
+    return figures
