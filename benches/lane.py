@@ -12,7 +12,7 @@ from characterise import characterise
 from signals import SignalError
 from training import PARAMETER_VARIABLE
 from simulation import (EDGE_S, SOURCE_OHM, BenchError, bias_lines, child_cpu, bias_state, deck_head, half_supply,
-                        initial_lines, nrz_points, prepare, pwl, run_spice)
+                        initial_lines, mismatch_figures, nrz_points, prepare, pwl, run_spice)
 from model import PHASE_MID, Link, Parameters
 from phase import phase_nets
 
@@ -316,7 +316,7 @@ def lane(corner, behavioural=(), step_s=MAX_STEP_S, options=LANE_OPTIONS):
     latency = lane_run(corner, codes, phase, stimulus, bias, behavioural, step_s, options)
     time, vectors = measure.read_wrdata(corner.folder / "lane.txt", lane_vectors(behavioural))
     figures = {"code_tx": codes[0], "code_rx": codes[1], "code_phase": phase, "unit_tx_ps": 1e12 * delays[0],
-               "unit_rx_ps": 1e12 * delays[1]}
+               "unit_rx_ps": 1e12 * delays[1]} | mismatch_figures(corner)
     if "receive" in behavioural:
         pilots = transmit_pilots(corner, time, vectors, stimulus.frames)
         figures["eye_height_mv"] = 1e3 * measure.eye_height(time, vectors["pad"], stimulus.victim, corner.frame_s,

@@ -40,6 +40,7 @@ class Corner:
     runs: list = field(default_factory=list)
     run_cpu_s: dict = field(default_factory=dict)
     bias_states: dict = field(default_factory=dict)
+    mismatch_devices: int | None = None
 
     def param(self, name):
         if name not in self.params:
@@ -155,8 +156,8 @@ def meas_values(text, names):
 # ------------------------------------------------------------------------------
 
 def prepare(corner):
-    """Model cards and subcircuits of both dies, written once into the run folder."""
-    netlists.check_mismatch(corner.param("mismatch_seed"))
+    """Model cards and subcircuits of both dies, written once into the run folder, the receive die with
+    the mismatch of the corner's seed."""
     cells = corner.netlist.read_text()
     blocks = "\n".join(path.read_text() for path in netlists.block_files())
     if not CHANNEL.is_file():
@@ -164,8 +165,18 @@ def prepare(corner):
     transmit = cells + "\n" + blocks
     names = netlists.subcircuit_names(transmit)
     (corner.folder / "die_tx.spice").write_text(transmit + "\n")
-    (corner.folder / "die_rx.spice").write_text(netlists.receive_copy(transmit, names) + "\n")
+    receive, corner.mismatch_devices = netlists.mismatch_copy(netlists.receive_copy(transmit, names),
+                                                              corner.param("mismatch_seed"))
+    (corner.folder / "die_rx.spice").write_text(receive + "\n")
     (corner.folder / "models_rx.pm").write_text(netlists.renamed_cards(corner.param("process_rx")))
+
+
+def mismatch_figures(corner):
+    """Seed, one-fin sigma and count of the receive die's draws, as prepare wrote them."""
+    if corner.mismatch_devices is None:
+        raise BenchError("the receive die is not written yet, so its mismatch is unknown")
+    return {"mismatch_seed": netlists.mismatch_seed(corner.param("mismatch_seed")),
+            "mismatch_sigma_mv": 1e3 * netlists.MISMATCH_SIGMA_V, "mismatch_devices": corner.mismatch_devices}
 
 
 SPICE_OPTIONS = {"method": "gear", "reltol": "1e-4", "rshunt": "1e9"}

@@ -52,12 +52,6 @@ def test_renamed_cards_follow_the_process():
         netlists.model_file(2)
 
 
-def test_mismatch_draws_are_refused():
-    netlists.check_mismatch(0)
-    with pytest.raises(netlists.NetlistError):
-        netlists.check_mismatch(3)
-
-
 def test_wire_loads_on_local_nets_only():
     text = wireload.annotate(CELL)
     pair = text[text.index(".subckt pair"):]
