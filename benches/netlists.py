@@ -1,5 +1,5 @@
 # ==============================================================================
-# netlists.py    Die netlists, receive-die copy and model cards
+# netlists.py    Die netlists, receive-die copy, mismatch and model cards
 # ==============================================================================
 """The receive die runs at its own process, supply and temperature. ngspice holds one card per model
 name, so the receive die gets renamed cards (nmos_rvt_rx, ...) and a renamed copy of every subcircuit."""
