@@ -2,6 +2,7 @@
 # margin.py    Sampling margin at the receive pad, data against pilot
 # ==============================================================================
 
+import dataclasses
 import json
 import math
 from dataclasses import dataclass
@@ -11,13 +12,14 @@ import numpy as np
 import measure
 import steady
 import timing
-from characterise import LAUNCH_EDGE_S, LAUNCH_LOAD, LAUNCH_OPTIONS, LAUNCH_STEP_S, transmit_instance
-from lane import (RESET_S, SETTLED_V, Stimulus, edge_time, hold_lines, lane_codes, neighbour_lines, reset_lines)
+from characterise import (HELD_OPTIONS, LAUNCH_EDGE_S, LAUNCH_LOAD, LAUNCH_OPTIONS, LAUNCH_STEP_S, RECEIVE_OPTIONS,
+                          receive_deck, transmit_instance)
+from lane import (FITTED_FIGURES, RESET_S, SETTLED_V, Stimulus, edge_time, hold_lines, lane_codes, neighbour_lines, reset_lines)
 from model import Link, Parameters
 from model.link_model import NEIGHBOUR_SEEDS, PATTERN_FRAMES, VICTIM_SEED
 from model.stages import frame_slots, prbs7_words, transitions
 from simulation import (DIES, EDGE_S, BenchError, bias_lines, bias_state, deck_head, half_supply, initial_lines,
-                        prepare, pwl, run_spice)
+                        mismatch_figures, prepare, pwl, run_spice)
 
 RECEIVE_DIE = (DIES[1],)
 RX_REFERENCES = ("vrefn_rx", "vrefp_rx")
@@ -27,7 +29,7 @@ RX_REFERENCES = ("vrefn_rx", "vrefp_rx")
 BRACKET_UI = 0.025
 RUNS = 2
 WORST_FRAMES = 2
-LEAD_FRAMES = 3
+LEAD_FRAMES = 2
 STROBE_FRAMES = 3
 
 # Lane run settings, as the lane bench's
@@ -45,8 +47,8 @@ MARGIN_OPTIONS = {"reltol": "1e-3"}
 # predicted from the three and its residual printed.
 
 REPLAY_WORDS = ([0, 1, 0, 1, 0, 1, 0, 1], [1, 0, 1, 0, 1, 0, 1, 0], [0, 0, 1, 1, 0, 0, 1, 1], [0, 1, 1, 0, 1, 0, 0, 1])
-# The launch run's step and tolerance: at 1 ps and reltol 1e-4 the table moved by at most 0.XX ps
-# for 1.X times the CPU.
+# The lane's step and tolerance, so the replay carries the fronts that the lane's transmit die makes.
+# At 1 ps and reltol 1e-4 the table moved by at most 1.2 ps (tt) for 1.8 times the CPU.
 REPLAY_STEP_S, REPLAY_OPTIONS = LAUNCH_STEP_S, LAUNCH_OPTIONS
 
 
@@ -169,14 +171,104 @@ def serialiser_fronts(corner, state, phase):
 
 
 # ------------------------------------------------------------------------------
+# Narrowest pilot
+# ------------------------------------------------------------------------------
+# A pilot followed by a 0 in D0 is a pulse, and the receive chain narrows it a unit at a time, faster
+# the narrower it is, until STOP no longer fires. Data early against the pilot narrow it, so this
+# bounds the early side where D0 is 0. The receive die takes frames of zeros at the pad from the
+# characterisation's source, each with D0 earlier than the last. A frame whose pilot dies leaves
+# the chain uncleared, so only the frames up to the first that fails are read.
+
+LADDER_UI = (0.12, 0.16, 0.20, 0.24, 0.28, 0.32)
+
+
+def ladder_deck(corner, codes, state, pad_edge_s, held=False, options=RECEIVE_OPTIONS):
+    """The characterisation's receive deck, its frame replaced by the ladder and run to the last strobe."""
+    deck, first = receive_deck(corner, codes, state, pad_edge_s, held, options)
+    ui, frame = corner.ui_s, corner.frame_s
+    ramp = pad_edge_s / 0.8
+    points = [(0.0, 0.0)]
+    for index, early in enumerate(LADDER_UI):
+        rise = first + index * frame
+        fall = rise + (1 - early) * ui
+        points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, corner.vdd), (fall - ramp / 2, corner.vdd),
+                   (fall + ramp / 2, 0.0)]
+    stop = first + (len(LADDER_UI) + 0.5) * frame
+    lines = []
+    for line in deck.split("\n"):
+        if line.startswith("Vline "):
+            line = f"Vline src 0 {pwl(points)}"
+        elif line.startswith(".tran "):
+            words = line.split()
+            words[2] = f"{stop:.4e}"
+            line = " ".join(words)
+        elif line.startswith("stop when v(stop_ramp)"):
+            continue
+        elif line.startswith("wrdata receive.txt"):
+            line = "wrdata ladder.txt v(xrx.rout) v(strobe)"
+        lines.append(line)
+    return "\n".join(lines), [first + index * frame for index in range(len(LADDER_UI))]
+
+
+def pilot_widths(time, node0, strobe, level, starts, frame_s):
+    """Each ladder frame's pilot width at node 0 and whether the frame strobed, up to and including the
+    first frame that did not."""
+    if time[-1] < starts[-1] + 1.4 * frame_s:
+        raise BenchError("the ladder run ends before its last frame's strobe")
+    found = []
+    for start in starts:
+        rises = measure.crossings(time, node0, level, rising=True)
+        falls = measure.crossings(time, node0, level, rising=False)
+        rise = rises[(rises > start - frame_s / 4) & (rises < start + frame_s / 2)]
+        if len(rise) != 1:
+            raise BenchError(f"the ladder frame from {1e12 * start:.0f} ps has {len(rise)} pilots at node 0")
+        fall = falls[falls > rise[0]]
+        if not len(fall):
+            raise BenchError("a ladder pilot never fell at node 0")
+        strobes = measure.crossings(time, strobe, level, rising=True)
+        # STOP fires about 8.5 units after node 0, so a frame's strobe lands near a frame later
+        fired = bool(np.any((strobes > rise[0] + 0.4 * frame_s) & (strobes < rise[0] + 1.4 * frame_s)))
+        found.append((float(fall[0] - rise[0]), fired))
+        if not fired:
+            break
+    return found
+
+
+def narrowest_pilot(found):
+    """Half-way between the narrowest pilot that strobed and the widest that did not; the narrowest that
+    strobed where none failed, and the widest tried where the first failed."""
+    passed = [width for width, fired in found if fired]
+    failed = [width for width, fired in found if not fired]
+    if not found:
+        raise BenchError("the ladder read no frame")
+    if passed and failed:
+        return (min(passed) + max(failed)) / 2
+    return min(passed) if passed else max(failed)
+
+
+def pilot_limit(corner, codes, state, pad_edge_s):
+    # the receive run's starts: from the operating point, else from zeros held through reset
+    for held, options in ((False, RECEIVE_OPTIONS), (True, HELD_OPTIONS[0]), (True, HELD_OPTIONS[1])):
+        deck, starts = ladder_deck(corner, codes, state, pad_edge_s, held, options)
+        try:
+            run_spice(corner, "ladder", deck)
+            break
+        except BenchError:
+            if options is HELD_OPTIONS[1]:
+                raise
+    time, vectors = measure.read_wrdata(corner.folder / "ladder.txt", ["node0", "strobe"])
+    found = pilot_widths(time, vectors["node0"], vectors["strobe"], corner.param("vdd_rx") / 2, starts,
+                         corner.frame_s)
+    return narrowest_pilot(found), found
+
+
+# ------------------------------------------------------------------------------
 # Frames of a run
 # ------------------------------------------------------------------------------
 # A run is a lead-in at no delay and then groups, each at one data-to-pilot delay. An inside group is
-# the whole pattern after a frame of zeros, as the model carries it. An outside group is the model's
-# worst frames there, each after the frame that comes before it in the pattern.
-
-ZERO = -1
-
+# the whole pattern. An outside group is the model's worst frames there. A frame follows the last
+# frame of the group before it rather than its own in the pattern, which moves nothing that the
+# model times, because the line rests low for the precharge slot before every pilot.
 
 @dataclass(eq=False)
 class Group:
@@ -186,20 +278,15 @@ class Group:
 
 
 def inside_group(name, delay_s):
-    return Group(name, delay_s, [ZERO, *range(PATTERN_FRAMES)])
+    return Group(name, delay_s, list(range(PATTERN_FRAMES)))
 
 
 def outside_group(name, delay_s, worst):
-    frames = []
-    for frame in sorted(worst):
-        for index in (frame - 1 if frame else ZERO, frame):
-            if index not in frames or index == ZERO:
-                frames.append(index)
-    return Group(name, delay_s, frames)
+    return Group(name, delay_s, sorted(worst))
 
 
 def lead_group():
-    return Group("lead", 0.0, [ZERO, *range(LEAD_FRAMES - 1)])
+    return Group("lead", 0.0, list(range(LEAD_FRAMES)))
 
 
 def run_frames(groups):
@@ -215,10 +302,8 @@ def pattern_words():
 
 def stimulus(frames):
     victim, neighbours = pattern_words()
-    zero = [0] * 8
-
     def word(words, index):
-        return zero if index == ZERO else [int(bit) for bit in words[index]]
+        return [int(bit) for bit in words[index]]
 
     return Stimulus(len(frames), [word(victim, index) for _, index in frames],
                     [[word(side, index) for _, index in frames] for side in neighbours])
@@ -338,7 +423,7 @@ def pad_shift(pad_fronts, frames, group, lead):
 
     moves = []
     for position, (owner, index) in enumerate(frames):
-        if owner is not group or index == ZERO:
+        if owner is not group:
             continue
         reference = [spot for spot, (held, same) in enumerate(frames) if held is lead and same == index]
         if reference:
@@ -368,7 +453,7 @@ def read_run(corner, frames, words):
     lead = groups[0]
     results = []
     for group in groups:
-        counted = [position for position, (owner, index) in enumerate(frames) if owner is group and index != ZERO]
+        counted = [position for position, (owner, _) in enumerate(frames) if owner is group]
         shift = 0.0 if group is lead else pad_shift(pad, frames, group, lead)
         wrong = [(frames[position][1], bit) for position in counted for bit in errors[position]]
         results.append(Result(group, len(wrong), 8 * len(counted), shift, wrong))
@@ -478,12 +563,14 @@ def margin(corner):
     prepare(corner)
     codes, phase, delays, fitted = lane_codes(corner)
     ui = corner.ui_s
-    link = Link(Parameters.load(corner.folder / "parameters.json"), mismatch=False)
+    bias = bias_state(corner, codes)
+    pilot_min, ladder = pilot_limit(corner, codes, bias, 1e-12 * fitted["pad_edge_ps"])
+    fronts = serialiser_fronts(corner, bias, phase)
+    parameters = dataclasses.replace(Parameters.load(corner.folder / "parameters.json"), pilot_min_s=pilot_min)
+    link = Link(parameters, mismatch=False)
     link.set_phase(phase)
     early, late = (float(edge[0]) for edge in link.margin_edges_s([0], *codes))
     bracket = BRACKET_UI * ui
-    bias = bias_state(corner, codes)
-    fronts = serialiser_fronts(corner, bias, phase)
 
     sides = {"early": Side(-1, [], []), "late": Side(1, [], [])}
     groups, results, runs = first_groups(link, codes, early, late, bracket), [], 0
@@ -515,7 +602,8 @@ def margin(corner):
                "model_margin_ui": model_margin, "model_early_ps": 1e12 * early, "model_late_ps": 1e12 * late,
                "model_error_pct": 100 * abs(model_margin - measured) / measured if measured > 0 else 100.0,
                "model_error_signed_pct": 100 * (model_margin - measured) / measured if measured > 0 else 100.0,
-               "bracket_ps": 1e12 * bracket,
+               "bracket_ps": 1e12 * bracket, "pilot_min_ps": 1e12 * pilot_min,
+               "ladder_frames": len(ladder), "ladder_narrowest_ps": 1e12 * min(width for width, _ in ladder),
                "replay_latency_ps": 1e12 * fronts.latency_s, "replay_rise_ps": 1e12 * fronts.edge_s[1],
                "replay_fall_ps": 1e12 * fronts.edge_s[-1], "replay_residual_ps": 1e12 * fronts.residual_s,
                "margin_bits_checked": min((result.bits for _, result in results
@@ -528,6 +616,8 @@ def margin(corner):
         if result.group.name != "lead":
             figures[f"run{run}_{result.group.name}_delay_ps"] = 1e12 * result.group.delay_s
             figures[f"run{run}_{result.group.name}_errors"] = result.errors
-    figures |= {name: fitted[name] for name in ("cpu_training_s", "cpu_characterise_s") if name in fitted}
+    shown = (*FITTED_FIGURES, "crosstalk_same_ps", "crosstalk_opposite_ps", "receiver_rise_ps", "receiver_fall_ps",
+             "pad_edge_ps")
+    figures |= {name: fitted[name] for name in shown if name in fitted} | mismatch_figures(corner)
     figures |= {f"cpu_{name}_s": spent for name, spent in corner.run_cpu_s.items() if name.startswith("margin")}
     return figures

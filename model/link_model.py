@@ -219,7 +219,9 @@ class Link:
         early = np.where(ends < SLOTS, at_slot[index, np.minimum(ends, SLOTS - 1)] - samples, np.nan)
         own_late, own_early = starts == slots[1:SLOTS - 1], ends == slots[2:]
         shape = (len(lanes), PATTERN_FRAMES, 8)
-        self.lost_frames = (~edges.whole()).reshape(len(lanes), PATTERN_FRAMES)
+        # A pilot narrower than pilot_min_s at node 0 dies in the chain before STOP fires.
+        narrow = np.nan_to_num(at_slot[:, 1] - at_slot[:, 0], nan=np.inf) < self.parameters.pilot_min_s
+        self.lost_frames = (~edges.whole() | narrow).reshape(len(lanes), PATTERN_FRAMES)
         broken = self.lost_frames.sum(axis=1)
         return (late.reshape(shape), early.reshape(shape), own_late.reshape(shape), own_early.reshape(shape),
                 broken)
@@ -284,10 +286,12 @@ class Link:
 
     def worst_frames(self, lane, tx_code, rx_code, data_delay_s, count):
         """The frames of the pattern with the least room on the side that the delay closes (the late
-        room for a delay later, the early room for one earlier), tightest first."""
+        room for a delay later, the early room for one earlier), tightest first, and frames that lose
+        a pulse before them."""
         late, early, _, _, _ = self.frame_distances([lane], tx_code, rx_code, data_delay_s)
         room = late[0] if data_delay_s > 0 else early[0]
         tightest = np.nanmin(np.where(np.isnan(room), np.inf, room), axis=1)
+        tightest = np.where(self.lost_frames[0], -np.inf, tightest)
         return [int(frame) for frame in np.argsort(tightest, kind="stable")[:count]]
 
     def margin_ui(self, lane, tx_code, rx_code):

@@ -4,7 +4,7 @@
 
 import json
 import math
-from dataclasses import asdict, dataclass, fields
+from dataclasses import MISSING, asdict, dataclass, fields
 from pathlib import Path
 
 import numpy as np
@@ -95,6 +95,9 @@ class Parameters:
     periodic_pp_s: float
     noise_v: float
 
+    # narrowest pilot at node 0 that still fires STOP where D0 is 0; 0 where not characterised
+    pilot_min_s: float = 0.0
+
     @classmethod
     def typical(cls):
         """Typed-in typical figures, tt at 25 C and 0.7 V on both dies."""
@@ -179,7 +182,8 @@ class Parameters:
         if not isinstance(data, dict):
             raise ParameterError(f"{path} holds no parameter table")
         names = {item.name for item in fields(cls)}
-        if missing := sorted(names - set(data)):
+        needed = {item.name for item in fields(cls) if item.default is MISSING}
+        if missing := sorted(needed - set(data)):
             raise ParameterError(f"{path} lacks {', '.join(missing)}")
         if unknown := sorted(set(data) - names):
             raise ParameterError(f"{path} has unknown entries {', '.join(unknown)}")
@@ -272,3 +276,4 @@ class Parameters:
         number("random_sigma_s", self.random_sigma_s, 0.0, 50e-12)
         number("periodic_pp_s", self.periodic_pp_s, 0.0, 100e-12)
         number("noise_v", self.noise_v, 0.0, 0.2)
+        number("pilot_min_s", self.pilot_min_s, 0.0, self.ui_s)

@@ -148,16 +148,17 @@ def test_replay_refuses_fronts_that_overlap():
         margin.replay_points(corner(), [(group, 0)], [[0, 1, 0, 1, 0, 1, 0, 1]], fronts())
 
 
-def test_run_frames_keep_the_pattern_after_a_zero_frame():
+def test_run_frames_follow_the_groups_in_order():
     lead = margin.lead_group()
     inside = margin.inside_group("late_inside", 5e-12)
     outside = margin.outside_group("late_outside", 9e-12, [6, 0])
-    assert outside.frames == [margin.ZERO, 0, 5, 6]
+    assert outside.frames == [0, 6]
     frames = margin.run_frames([lead, inside, outside])
-    assert len(frames) == margin.LEAD_FRAMES + 17 + 4
+    assert len(frames) == margin.LEAD_FRAMES + 16 + 2
     stimulus = margin.stimulus(frames)
-    assert stimulus.victim[margin.LEAD_FRAMES] == [0] * 8
     assert stimulus.victim[margin.LEAD_FRAMES + 1] == stimulus.victim[1]
+    assert stimulus.victim[-1] == stimulus.victim[margin.LEAD_FRAMES + 6]
+    assert stimulus.neighbours[0][-1] == stimulus.neighbours[0][margin.LEAD_FRAMES + 6]
 
 
 # ------------------------------------------------------------------------------
@@ -281,3 +282,62 @@ def test_worst_frames_are_the_ones_that_fail_first():
     worst = link.worst_frames(0, *codes, late + 1e-12, 2)
     assert errors[worst[0]] > 0
     assert len(set(worst)) == 2
+
+
+# ------------------------------------------------------------------------------
+# Narrowest pilot
+# ------------------------------------------------------------------------------
+
+def ladder(widths, strobed, frame=10 * UI):
+    starts = [1e-9 + index * frame for index in range(len(widths))]
+    time = np.arange(0, starts[-1] + 1.6 * frame, STEP)
+    node0, strobe = np.zeros_like(time), np.zeros_like(time)
+    for start, width, fired in zip(starts, widths, strobed):
+        node0[(time >= start) & (time < start + width)] = 0.7
+        if fired:
+            strobe[(time >= start + 1.1e-9) & (time < start + 1.2e-9)] = 0.7
+    return time, node0, strobe, starts
+
+
+def test_ladder_reads_widths_up_to_the_first_lost_pilot():
+    widths = [110e-12, 105e-12, 100e-12, 95e-12, 90e-12]
+    time, node0, strobe, starts = ladder(widths, [True, True, True, False, True])
+    found = margin.pilot_widths(time, node0, strobe, 0.35, starts, 10 * UI)
+    assert [fired for _, fired in found] == [True, True, True, False]
+    assert [width for width, _ in found] == pytest.approx(widths[:4], abs=0.5e-12)
+    assert margin.narrowest_pilot(found) == pytest.approx(97.5e-12, abs=0.5e-12)
+
+
+def test_ladder_refuses_a_missing_pilot_or_a_short_run():
+    widths = [110e-12, 105e-12]
+    time, node0, strobe, starts = ladder(widths, [True, True])
+    with pytest.raises(simulation.BenchError):
+        margin.pilot_widths(time, np.zeros_like(node0), strobe, 0.35, starts, 10 * UI)
+    with pytest.raises(simulation.BenchError):
+        margin.pilot_widths(time[: len(time) // 2], node0[: len(time) // 2], strobe[: len(time) // 2], 0.35, starts,
+                            10 * UI)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_narrowest_pilot_takes_the_narrowest_pass_and_widest_fail(order):
+    found = [(100e-12, True), (96e-12, True), (90e-12, False), (93e-12, False)][::order]
+    assert margin.narrowest_pilot(found) == pytest.approx(94.5e-12)
+    assert margin.narrowest_pilot([(100e-12, True), (96e-12, True)][::order]) == pytest.approx(96e-12)
+    assert margin.narrowest_pilot([(100e-12, False)]) == pytest.approx(100e-12)
+    with pytest.raises(simulation.BenchError):
+        margin.narrowest_pilot([])
+
+
+def test_a_narrowest_pilot_bounds_the_early_edge_in_the_model():
+    import dataclasses
+
+    codes = (34, 34)
+    plain = Link(Parameters.typical(), mismatch=False)
+    early, late = (float(edge[0]) for edge in plain.margin_edges_s([0], *codes))
+    limited = Link(dataclasses.replace(Parameters.typical(), pilot_min_s=100e-12), mismatch=False)
+    bounded, same = (float(edge[0]) for edge in limited.margin_edges_s([0], *codes))
+    assert same == pytest.approx(late)
+    assert 10e-12 < bounded < early - 10e-12
+    errors = limited.pattern_errors(0, *codes, -bounded - 1e-12)
+    assert errors.max() == 8
+    assert errors[limited.worst_frames(0, *codes, -bounded - 1e-12, 1)[0]] == 8
