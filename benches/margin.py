@@ -179,7 +179,7 @@ def serialiser_fronts(corner, state, phase):
 # characterisation's source, each with D0 earlier than the last. A frame whose pilot dies leaves
 # the chain uncleared, so only the frames up to the first that fails are read.
 
-LADDER_UI = (0.12, 0.16, 0.20, 0.24, 0.28, 0.32)
+LADDER_UI = (0.06, 0.10, 0.14, 0.18, 0.22, 0.26)
 
 
 def ladder_deck(corner, codes, state, pad_edge_s, held=False, options=RECEIVE_OPTIONS):
@@ -338,7 +338,7 @@ def replay_points(corner, frames, words, fronts):
 # Deck
 # ------------------------------------------------------------------------------
 
-def margin_deck(corner, codes, frames, words, fronts, bias):
+def margin_deck(corner, codes, frames, words, fronts, bias, name="margin"):
     """The receive die from its bias block's operating point, behind the transistor driver fed with
     the serialiser's replayed output, both neighbours switching. The run pauses to free the references
     and at the victim's first pilot at the transmit pad to place the neighbours, as the lane's does."""
@@ -364,7 +364,7 @@ def margin_deck(corner, codes, frames, words, fronts, bias):
              "delete all",
              f"let shift = 1e9 * (first_pilot - {edge_time(0, corner):.4e})", "alter vneighbour_shift dc = $&shift",
              "resume", "set wr_singlescale", "set wr_vecnames",
-             "wrdata margin.txt v(v_rx) v(v_tx) v(strobe) " + " ".join(f"v(q{bit})" for bit in range(8)) + " "
+             f"wrdata {name}.txt v(v_rx) v(v_tx) v(strobe) " + " ".join(f"v(q{bit})" for bit in range(8)) + " "
              + " ".join(f"v({name})" for name in RX_REFERENCES),
              "echo run_done", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -440,8 +440,8 @@ class Result:
     wrong: list
 
 
-def read_run(corner, frames, words):
-    time, vectors = measure.read_wrdata(corner.folder / "margin.txt", MARGIN_VECTORS)
+def read_run(corner, frames, words, name="margin"):
+    time, vectors = measure.read_wrdata(corner.folder / f"{name}.txt", MARGIN_VECTORS)
     vdd_rx = corner.param("vdd_rx")
     settled_lead(corner, time, vectors, len(frames))
     edges = [edge_time(frame, corner) for frame in range(len(frames))]
@@ -577,8 +577,9 @@ def margin(corner):
     while groups and runs < RUNS:
         frames = run_frames([lead_group(), *groups])
         words = stimulus(frames).victim
-        run_spice(corner, f"margin_{runs}", margin_deck(corner, codes, frames, words, fronts, bias))
-        found = read_run(corner, frames, words)
+        name = f"margin_{runs}"
+        run_spice(corner, name, margin_deck(corner, codes, frames, words, fronts, bias, name))
+        found = read_run(corner, frames, words, name)
         for result in found[1:]:
             record(sides, result, result.group.name.endswith("inside"))
         results += [(runs, result) for result in found]
