@@ -12,8 +12,7 @@ import numpy as np
 import measure
 import steady
 import timing
-from characterise import (HELD_OPTIONS, LAUNCH_EDGE_S, LAUNCH_LOAD, LAUNCH_OPTIONS, LAUNCH_STEP_S, RECEIVE_OPTIONS,
-                          receive_deck, transmit_instance)
+from characterise import LAUNCH_EDGE_S, LAUNCH_LOAD, LAUNCH_OPTIONS, LAUNCH_STEP_S, transmit_instance
 from lane import (FITTED_FIGURES, RESET_S, SETTLED_V, Stimulus, edge_time, hold_lines, lane_codes, neighbour_lines, reset_lines)
 from model import Link, Parameters
 from model.link_model import NEIGHBOUR_SEEDS, PATTERN_FRAMES, VICTIM_SEED
@@ -24,11 +23,12 @@ from simulation import (DIES, EDGE_S, BenchError, bias_lines, bias_state, deck_h
 RECEIVE_DIE = (DIES[1],)
 RX_REFERENCES = ("vrefn_rx", "vrefp_rx")
 
-# The edges are bracketed this far either side of the model's, and a side that is not bracketed
+# The edges are bracketed in steps of BRACKET_UI around the model's, and a side that is not bracketed
 # gets one more group a run, at most RUNS runs a point.
 BRACKET_UI = 0.025
 RUNS = 2
 WORST_FRAMES = 2
+RETREAT_UI = 0.1
 LEAD_FRAMES = 2
 STROBE_FRAMES = 3
 
@@ -175,39 +175,11 @@ def serialiser_fronts(corner, state, phase):
 # ------------------------------------------------------------------------------
 # A pilot followed by a 0 in D0 is a pulse, and the receive chain narrows it a unit at a time, faster
 # the narrower it is, until STOP no longer fires. Data early against the pilot narrow it, so this
-# bounds the early side where D0 is 0. The receive die takes frames of zeros at the pad from the
-# characterisation's source, each with D0 earlier than the last. A frame whose pilot dies leaves
-# the chain uncleared, so only the frames up to the first that fails are read.
+# bounds the early side where D0 is 0. After the lead-in the lane deck takes frames of zeros, D0
+# earlier in each. A frame whose pilot dies leaves the chain uncleared, so only the frames up to the
+# first that fails are read.
 
 LADDER_UI = (0.06, 0.10, 0.14, 0.18, 0.22, 0.26)
-
-
-def ladder_deck(corner, codes, state, pad_edge_s, held=False, options=RECEIVE_OPTIONS):
-    """The characterisation's receive deck, its frame replaced by the ladder and run to the last strobe."""
-    deck, first = receive_deck(corner, codes, state, pad_edge_s, held, options)
-    ui, frame = corner.ui_s, corner.frame_s
-    ramp = pad_edge_s / 0.8
-    points = [(0.0, 0.0)]
-    for index, early in enumerate(LADDER_UI):
-        rise = first + index * frame
-        fall = rise + (1 - early) * ui
-        points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, corner.vdd), (fall - ramp / 2, corner.vdd),
-                   (fall + ramp / 2, 0.0)]
-    stop = first + (len(LADDER_UI) + 0.5) * frame
-    lines = []
-    for line in deck.split("\n"):
-        if line.startswith("Vline "):
-            line = f"Vline src 0 {pwl(points)}"
-        elif line.startswith(".tran "):
-            words = line.split()
-            words[2] = f"{stop:.4e}"
-            line = " ".join(words)
-        elif line.startswith("stop when v(stop_ramp)"):
-            continue
-        elif line.startswith("wrdata receive.txt"):
-            line = "wrdata ladder.txt v(xrx.rout) v(strobe)"
-        lines.append(line)
-    return "\n".join(lines), [first + index * frame for index in range(len(LADDER_UI))]
 
 
 def pilot_widths(time, node0, strobe, level, starts, frame_s):
@@ -215,17 +187,17 @@ def pilot_widths(time, node0, strobe, level, starts, frame_s):
     first frame that did not."""
     if time[-1] < starts[-1] + 1.4 * frame_s:
         raise BenchError("the ladder run ends before its last frame's strobe")
+    rises = measure.crossings(time, node0, level, rising=True)
+    falls = measure.crossings(time, node0, level, rising=False)
+    strobes = measure.crossings(time, strobe, level, rising=True)
     found = []
     for start in starts:
-        rises = measure.crossings(time, node0, level, rising=True)
-        falls = measure.crossings(time, node0, level, rising=False)
         rise = rises[(rises > start - frame_s / 4) & (rises < start + frame_s / 2)]
         if len(rise) != 1:
             raise BenchError(f"the ladder frame from {1e12 * start:.0f} ps has {len(rise)} pilots at node 0")
         fall = falls[falls > rise[0]]
         if not len(fall):
             raise BenchError("a ladder pilot never fell at node 0")
-        strobes = measure.crossings(time, strobe, level, rising=True)
         # STOP fires about 8.5 units after node 0, so a frame's strobe lands near a frame later
         fired = bool(np.any((strobes > rise[0] + 0.4 * frame_s) & (strobes < rise[0] + 1.4 * frame_s)))
         found.append((float(fall[0] - rise[0]), fired))
@@ -246,17 +218,14 @@ def narrowest_pilot(found):
     return min(passed) if passed else max(failed)
 
 
-def pilot_limit(corner, codes, state, pad_edge_s):
-    # the receive run's starts: from the operating point, else from zeros held through reset
-    for held, options in ((False, RECEIVE_OPTIONS), (True, HELD_OPTIONS[0]), (True, HELD_OPTIONS[1])):
-        deck, starts = ladder_deck(corner, codes, state, pad_edge_s, held, options)
-        try:
-            run_spice(corner, "ladder", deck)
-            break
-        except BenchError:
-            if options is HELD_OPTIONS[1]:
-                raise
-    time, vectors = measure.read_wrdata(corner.folder / "ladder.txt", ["node0", "strobe"])
+def pilot_limit(corner, codes, fronts, bias):
+    groups = [lead_group(), *(Group(f"ladder{rung}", -early * corner.ui_s, [ZERO]) for rung, early in enumerate(LADDER_UI))]
+    frames = run_frames(groups)
+    words = stimulus(frames).victim
+    run_spice(corner, "ladder", margin_deck(corner, codes, frames, words, fronts, bias, "ladder", ["xrx.rout"]))
+    time, vectors = measure.read_wrdata(corner.folder / "ladder.txt", [*MARGIN_VECTORS, "node0"])
+    settled_lead(corner, time, vectors, len(frames))
+    starts = [edge_time(frame, corner) + fronts.latency_s for frame in range(LEAD_FRAMES, len(frames))]
     found = pilot_widths(time, vectors["node0"], vectors["strobe"], corner.param("vdd_rx") / 2, starts,
                          corner.frame_s)
     return narrowest_pilot(found), found
@@ -275,6 +244,9 @@ class Group:
     name: str
     delay_s: float
     frames: list
+
+
+ZERO = -1
 
 
 def inside_group(name, delay_s):
@@ -303,7 +275,7 @@ def pattern_words():
 def stimulus(frames):
     victim, neighbours = pattern_words()
     def word(words, index):
-        return [int(bit) for bit in words[index]]
+        return [0] * 8 if index == ZERO else [int(bit) for bit in words[index]]
 
     return Stimulus(len(frames), [word(victim, index) for _, index in frames],
                     [[word(side, index) for _, index in frames] for side in neighbours])
@@ -338,7 +310,7 @@ def replay_points(corner, frames, words, fronts):
 # Deck
 # ------------------------------------------------------------------------------
 
-def margin_deck(corner, codes, frames, words, fronts, bias, name="margin"):
+def margin_deck(corner, codes, frames, words, fronts, bias, name="margin", extra=()):
     """The receive die from its bias block's operating point, behind the transistor driver fed with
     the serialiser's replayed output, both neighbours switching. The run pauses to free the references
     and at the victim's first pilot at the transmit pad to place the neighbours, as the lane's does."""
@@ -346,7 +318,7 @@ def margin_deck(corner, codes, frames, words, fronts, bias, name="margin"):
     high_tx = f"{0.8 * corner.vdd:.4f}"
     half_tx = half_supply(corner, "tx")
     step = f"{1e12 * MAX_STEP_S:g}p"
-    saved = ["v_rx", "v_tx", "strobe", *[f"q{bit}" for bit in range(8)], *RX_REFERENCES]
+    saved = ["v_rx", "v_tx", "strobe", *[f"q{bit}" for bit in range(8)], *RX_REFERENCES, *extra]
     lines = [deck_head(corner, f"sampling margin at {corner.name}", MARGIN_OPTIONS),
              *bias_lines(codes, dies=RECEIVE_DIE), *hold_lines(bias, RX_REFERENCES),
              f"Vsout sout 0 {pwl(replay_points(corner, frames, words, fronts))}",
@@ -365,7 +337,7 @@ def margin_deck(corner, codes, frames, words, fronts, bias, name="margin"):
              f"let shift = 1e9 * (first_pilot - {edge_time(0, corner):.4e})", "alter vneighbour_shift dc = $&shift",
              "resume", "set wr_singlescale", "set wr_vecnames",
              f"wrdata {name}.txt v(v_rx) v(v_tx) v(strobe) " + " ".join(f"v(q{bit})" for bit in range(8)) + " "
-             + " ".join(f"v({name})" for name in RX_REFERENCES),
+             + " ".join(f"v({net})" for net in (*RX_REFERENCES, *extra)),
              "echo run_done", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -471,6 +443,7 @@ class Side:
     sign: int
     passed: list
     failed: list
+    probed: list = dataclasses.field(default_factory=list)
 
     def best(self):
         return max(self.passed, default=None, key=lambda found: found[0])
@@ -490,6 +463,8 @@ def record(sides, result, whole):
         side.failed.append(entry)
     elif whole:
         side.passed.append(entry)
+    else:
+        side.probed.append(entry)
 
 
 def pad_scaled(side, delay_s):
@@ -501,29 +476,26 @@ def pad_scaled(side, delay_s):
     return delay_s * nearest[1] / nearest[0]
 
 
-def next_groups(link, codes, sides, results, bracket_s):
-    """The groups of the next run for every side that is not bracketed."""
+def probes(link, codes, name, sign, delays):
+    return [outside_group(f"{name}_probe{index}", sign * delay, link.worst_frames(0, *codes, sign * delay, WORST_FRAMES))
+            for index, delay in enumerate(delays)]
+
+
+def next_groups(link, codes, sides, bracket_s, ui):
+    """The groups of the next run for every side that is not bracketed: where the whole pattern failed,
+    the pattern again a tenth of a UI further in; where every probe passed, the pattern at the
+    farthest probe and probes beyond it."""
     groups = []
     for name, side in sides.items():
         if side.bracketed():
             continue
         best, fail = side.best(), side.closest_fail()
         if best is None:
-            # The model's room of the bits that failed at the inside delay tells how far it is off.
-            failed = [result for result in results if result.group.name == f"{name}_inside" and result.errors]
-            room = 0.0
-            if failed:
-                late, early, _, _, _ = link.frame_distances([0], *codes, failed[-1].group.delay_s)
-                rooms = (late if side.sign > 0 else early)[0] - link.parameters.freeze_aperture_s / 2
-                room = max((float(rooms[frame, bit]) for frame, bit in failed[-1].wrong
-                            if not np.isnan(rooms[frame, bit])), default=0.0)
-            delay = max(fail[0] - max(room, bracket_s) - bracket_s, 0.0)
-            groups.append(inside_group(f"{name}_inside", side.sign * delay))
+            groups.append(inside_group(f"{name}_inside", side.sign * max(fail[0] - RETREAT_UI * ui, 0.0)))
         else:
-            delay = best[0] + 2 * bracket_s
-            groups.append(inside_group(f"{name}_inside", side.sign * delay))
-            worst = link.worst_frames(0, *codes, side.sign * (delay + 2 * bracket_s), WORST_FRAMES)
-            groups.append(outside_group(f"{name}_outside", side.sign * (delay + 2 * bracket_s), worst))
+            farthest = max(delay for delay, _ in side.probed + side.passed)
+            groups.append(inside_group(f"{name}_inside", side.sign * farthest))
+            groups += probes(link, codes, name, side.sign, [farthest + 2 * bracket_s, farthest + 4 * bracket_s])
     return groups
 
 
@@ -531,13 +503,18 @@ def next_groups(link, codes, sides, results, bracket_s):
 # Bench
 # ------------------------------------------------------------------------------
 
+# Each side's whole pattern and probes, in brackets from the model's edge (positive further out). The
+# model's sampling point runs up to 11 ps early of the lane's (Table 14 of the datasheet), which moves
+# its late edge out and its early edge in, so the late side starts four brackets inside.
+SEARCH = (("early", -1, -1, (1, 3)), ("late", 1, -4, (-2, 0)))
+
+
 def first_groups(link, codes, early_s, late_s, bracket_s):
     groups = []
-    for name, sign, edge in (("early", -1, early_s), ("late", 1, late_s)):
-        inside, outside = max(edge - bracket_s, 0.0), edge + bracket_s
-        groups.append(inside_group(f"{name}_inside", sign * inside))
-        groups.append(outside_group(f"{name}_outside", sign * outside,
-                                    link.worst_frames(0, *codes, sign * outside, WORST_FRAMES)))
+    for name, sign, inside, places in SEARCH:
+        edge = early_s if name == "early" else late_s
+        groups.append(inside_group(f"{name}_inside", sign * max(edge + inside * bracket_s, 0.0)))
+        groups += probes(link, codes, name, sign, [max(edge + place * bracket_s, 0.0) for place in places])
     return groups
 
 
@@ -564,8 +541,8 @@ def margin(corner):
     codes, phase, delays, fitted = lane_codes(corner)
     ui = corner.ui_s
     bias = bias_state(corner, codes)
-    pilot_min, ladder = pilot_limit(corner, codes, bias, 1e-12 * fitted["pad_edge_ps"])
     fronts = serialiser_fronts(corner, bias, phase)
+    pilot_min, ladder = pilot_limit(corner, codes, fronts, bias)
     parameters = dataclasses.replace(Parameters.load(corner.folder / "parameters.json"), pilot_min_s=pilot_min)
     link = Link(parameters, mismatch=False)
     link.set_phase(phase)
@@ -584,7 +561,7 @@ def margin(corner):
             record(sides, result, result.group.name.endswith("inside"))
         results += [(runs, result) for result in found]
         runs += 1
-        groups = next_groups(link, codes, sides, found, bracket)
+        groups = next_groups(link, codes, sides, bracket, ui)
     (corner.folder / "margin_scan.json").write_text(json.dumps(scan(link, codes, ui, [result for _, result in results]),
                                                                indent=1))
 

@@ -1386,3 +1386,39 @@ and the pilot moved them by 0.03 ps or less.
        a bit.
      - Attempt 4, not kept. The loads stay out until the receive code is chosen against the
        transmit die's unit rather than the target, so that a trim step no longer reaches the tilt.
+
+1.17 Sampling margin
+--------------------
+
+The first margin run at tt (commit 043c099, the receive die behind the driver with the serialiser's
+fronts replayed, 16 PRBS7 frames a side) set the data 52.8 ps early and 51.8 ps late against the
+pilot, just inside the model's edges of 55.9 and 54.9 ps, and both failed: 76 and 30 bits of 128.
+Groups of five frames at 15, 25, 35 and 45 ps each way (runs by hand on the same deck) passed late to
+45 ps but failed early at 25 ps, where the frames with D0 at 0 strobed nothing.
+
+A pilot followed by a 0 is a pulse, and the receive chain narrows it a unit at a time. With the
+nodes saved (tt, code 34), a pilot of 120 ps at node 0 left node 8 at 93 ps wide, one of 97 ps (data
+25 ps early) at 36 to 45 ps, and STOP did not fire on the narrower. A trailing front that follows
+the leading one within a unit delay finds the starved node short of its swing and runs faster, so
+the narrowing grows as the pulse narrows. The early side of the window is therefore bounded by the
+narrowest pilot that fires STOP, not by sampling, and the model, which timed every front at its own
+unit delay, put the edge 30 ps too far out. A frame that loses its pilot is not cleared, so the one
+after it is corrupted too.
+
+The margin bench now measures the narrowest pilot in the same bench run: the receive die takes
+frames of zeros from a 50 ohm source with the lane's pad edge, D0 earlier in each (0.06 to 0.26 UI),
+and the pilot widths at node 0 of the last frame that strobed and the first that did not bracket
+it. The model loses a frame whose pilot at node 0 is narrower (pilot_min_s). At ss (commit e5b043f)
+that limit read 97.3 ps nominal and 102.2 to 107.9 ps with mismatch (seeds 1 to 4), and the early
+edge bracketed at 20.8 ps passing and 28.9 ps failing against the model's 23.8 ps. The training
+bench's model keeps pilot_min_s at 0, so the logic's phase search does not see it yet.
+
+The late side is sampling-bound, and the model puts it 3 to 10 ps too far out: at ss the data 40.5 ps
+late failed 12 bits where the model's edge is 43.6 ps, and a second run passed at 22.9 ps. The margin
+at ss is 0.35 UI (both sides passing) against the bar of 0.3 UI, and the brackets' middles give 0.46
+UI against the model's 0.54 (18 %).
+
+The designer's remedy for the early side is a pilot slot longer than a UI, taken from the precharge
+slot, whose low pulse before the next pilot only exists where D7 is 1; or a STOP that sets on the
+pilot's leading front, which still leaves the chain to carry the pulse to node 8. Either widens the
+window on the early side by the width added.

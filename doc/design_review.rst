@@ -87,7 +87,7 @@ and moderate where a budget or a run is short.
      - 32 fins give 1.65 ps of mismatch a unit and cost energy.
      - moderate
      - Mismatch budgeted at 20 ps at D7 and energy recounted.
-     - Margin bench with mismatch seeds, not built yet; lane energy at tt.
+     - Margin bench at ss with mismatch seeds 0 to 4 (margin_slow); lane energy at tt.
    * - R12
      - The CI budget left out whole classes of runs.
      - moderate
@@ -368,3 +368,14 @@ with the fix made in this build and the row or run that covers it.
      - CI budget table of the datasheet from the whole runs on 8 cores (28.7 minutes at ca6caa5,
        45.6 at 2e3f801 with other runs beside it, 36.5 at 3fd9b9b with the machine to itself)
        and on two cores (105.5 minutes at 10a0944).
+   * - T12
+     - The pilot, where D0 is 0, is a one-UI pulse that the receive chain narrows a unit at a time,
+       and STOP does not fire on one narrower than about 97 ps at node 0 (ss, nominal; 102 to 108 ps
+       with mismatch). Data early against the pilot narrow it, so the early side of the window is 21
+       to 29 ps at ss, not the half UI that sampling allows, and the model placed it 30 ps out.
+     - serious
+     - The margin bench measures the narrowest pilot in each run and the model loses a frame whose
+       pilot is narrower. The remedy, a pilot slot longer than one UI, is not built (design notes,
+       section 1.17).
+     - Margin bench at every pairing and at ss with mismatch seeds (margin_slow, model_margin,
+       margin_corners, margin_double_wires).

@@ -247,15 +247,25 @@ def test_next_runs_move_an_unbracketed_side_only():
     link = Link(Parameters.typical(), mismatch=False)
     codes = (34, 34)
     sides = {"early": margin.Side(-1, [(60e-12, 60e-12)], [(66e-12, None)]),
-             "late": margin.Side(1, [(43e-12, 43e-12)], [])}
-    groups = margin.next_groups(link, codes, sides, [], 3e-12)
-    assert [group.name for group in groups] == ["late_inside", "late_outside"]
-    assert groups[0].delay_s == pytest.approx(49e-12) and groups[1].delay_s == pytest.approx(55e-12)
-    sides = {"early": margin.Side(-1, [], [(61e-12, 60e-12)]), "late": margin.Side(1, [(43e-12, 43e-12)],
-                                                                                   [(49e-12, None)])}
-    groups = margin.next_groups(link, codes, sides, [], 3e-12)
+             "late": margin.Side(1, [(43e-12, 43e-12)], [], [(46e-12, None), (49e-12, None)])}
+    groups = margin.next_groups(link, codes, sides, 3e-12, UI)
+    assert [group.name for group in groups] == ["late_inside", "late_probe0", "late_probe1"]
+    assert [group.delay_s for group in groups] == pytest.approx([49e-12, 55e-12, 61e-12])
+    sides = {"early": margin.Side(-1, [], [(30e-12, 29e-12)]),
+             "late": margin.Side(1, [(43e-12, 43e-12)], [(49e-12, None)])}
+    groups = margin.next_groups(link, codes, sides, 3e-12, UI)
     assert [group.name for group in groups] == ["early_inside"]
-    assert -61e-12 < groups[0].delay_s < 0
+    assert groups[0].delay_s == pytest.approx(-(30e-12 - 0.1 * UI))
+
+
+def test_the_first_run_starts_the_late_side_further_in():
+    link = Link(Parameters.typical(), mismatch=False)
+    groups = margin.first_groups(link, (34, 34), 30e-12, 50e-12, 3e-12)
+    places = {group.name: group.delay_s for group in groups}
+    assert places == pytest.approx({"early_inside": -27e-12, "early_probe0": -33e-12, "early_probe1": -39e-12,
+                                    "late_inside": 38e-12, "late_probe0": 44e-12, "late_probe1": 50e-12})
+    assert all(len(group.frames) == 16 for group in groups if group.name.endswith("inside"))
+    assert all(len(group.frames) == margin.WORST_FRAMES for group in groups if "probe" in group.name)
 
 
 # ------------------------------------------------------------------------------
