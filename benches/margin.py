@@ -27,7 +27,7 @@ RX_REFERENCES = ("vrefn_rx", "vrefp_rx")
 # gets one more group a run, at most RUNS runs a point.
 BRACKET_UI = 0.025
 RUNS = 2
-WORST_FRAMES = 2
+WORST_FRAMES = 1
 RETREAT_UI = 0.1
 LEAD_FRAMES = 2
 STROBE_FRAMES = 3
@@ -179,7 +179,7 @@ def serialiser_fronts(corner, state, phase):
 # earlier in each. A frame whose pilot dies leaves the chain uncleared, so only the frames up to the
 # first that fails are read.
 
-LADDER_UI = (0.06, 0.10, 0.14, 0.18, 0.22, 0.26)
+LADDER_UI = (0.08, 0.12, 0.16, 0.20, 0.24)
 
 
 def pilot_widths(time, node0, strobe, level, starts, frame_s):

@@ -1083,6 +1083,63 @@ and its feedback resistor scales with res_tx only inside rx_amp; the lane covers
 there. The driver deck takes cap_tx and cap_rx alone at X3 and X4 for the same reason, because it
 holds no resistor of either die. The three failing cases stand on signoff/pending.
 
+Sampling margin
+---------------
+
+The margin is the data-to-pilot delay, early plus late, that keeps 16 PRBS7 frames free of error
+after trim, at the codes and sampling phase that the logic found on the model in the same bench run.
+The margin bench (benches/margin.py) runs the receive die, its bias block and the transistor driver
+in ngspice, with the channel and both neighbours switching as in the lane. The driver's input is a
+bench source that replays the serialiser's own output: the transmit die runs four frames at the
+trained code and phase, with its references held at their bias point, and each slot boundary's
+front is timed against the pilot for both directions, with the shift of a front that ends a longer
+run (1.6 to 1.9 ps at tt) and each direction's edge. A fourth frame is predicted from the table and
+its worst residual printed (0.5 ps at tt). The delay is added at the source to every front behind
+the pilot, precharge included, and read at the receive pad as the mean move of the data fronts
+against the pilot in the frames that the lead-in also carries undelayed. The replayed stimulus and
+the delay are the bench's, not a control of the product.
+
+A pilot followed by a 0 is a one-UI pulse that the receive chain narrows unit by unit, and below
+about 97 ps at node 0 STOP no longer fires (design notes, section 1.17). The bench first finds that
+width on the same deck, from frames of zeros with D0 0.08 to 0.24 UI early, and the model loses any
+frame whose pilot is narrower. The model then gives each edge, and one run carries a lead-in of two
+frames, the whole pattern one bracket (0.025 UI) inside the early edge and four inside the late
+edge, and two probes of the model's worst frame on each side (one and three brackets beyond the
+early edge, two inside and at the late edge). The late side starts further in because the model's
+sampling point runs early of the lane's (Table 14), which puts its late edge 5 to 11 ps out. A side left without a pass below a failure gets a
+second run. The margin is the sum of the delays read at the pad of the whole patterns that passed.
+The model's error is taken against the middle of each side's bracket.
+
+Mismatch is drawn on the receive die from mismatch_seed with numpy's default generator, sigma
+12 mV over the square root of the fin count, on 641 devices (bias block 102, receiver 4,
+deserialiser 535). The unit chains and rings of the characterisation, the slice load and the
+transmit die stay nominal.
+
+Table 20 gives the bench at every point of the whole run at commit @@ (schematic, 128 PRBS7 bits in
+each whole pattern).
+
+@@TABLE20@@
+
+Table 21 sets the margin at ss against the closure of the plan. The plan budgeted sampling items
+against a window of a UI. The early side is bound instead by the narrowest pilot, which the plan
+did not foresee, and the late side by the sampling point.
+
+@@TABLE21@@
+
+Figure doc/margin_scan_ss.png shows the bit errors against the delay read at the pad at ss, the
+transistor groups over the model's curve (margin bench at ss, whole run at commit @@, drawn by
+benches/plot_margin.py).
+
+Wire loads doubled
+------------------
+
+Every local net carries 0.15 fF, and 0.30 fF at wire_scale = 2. Table 22 gives the lane and the
+margin with the loads doubled, at tt and ss and at both ends of the temperature range where they
+were run (lane bench by hand at commit 0ece309, margin bench as named, schematic, 128 PRBS7 bits a
+lane run, 0 errors in each).
+
+@@TABLE22@@
+
 6. Changes from the published circuit
 =====================================
 

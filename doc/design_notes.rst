@@ -1405,13 +1405,16 @@ narrowest pilot that fires STOP, not by sampling, and the model, which timed eve
 unit delay, put the edge 30 ps too far out. A frame that loses its pilot is not cleared, so the one
 after it is corrupted too.
 
-The margin bench now measures the narrowest pilot in the same bench run: the receive die takes
-frames of zeros from a 50 ohm source with the lane's pad edge, D0 earlier in each (0.06 to 0.26 UI),
-and the pilot widths at node 0 of the last frame that strobed and the first that did not bracket
-it. The model loses a frame whose pilot at node 0 is narrower (pilot_min_s). At ss (commit e5b043f)
-that limit read 97.3 ps nominal and 102.2 to 107.9 ps with mismatch (seeds 1 to 4), and the early
-edge bracketed at 20.8 ps passing and 28.9 ps failing against the model's 23.8 ps. The training
-bench's model keeps pilot_min_s at 0, so the logic's phase search does not see it yet.
+The margin bench now measures the narrowest pilot in the same bench run: after its lead-in the
+margin deck takes frames of zeros, D0 earlier in each, and the pilot widths at node 0 of the last
+frame that strobed and the first that did not bracket it. The model loses a frame whose pilot at
+node 0 is narrower (pilot_min_s). At ss (commit e5b043f, frames driven at the pad from the
+characterisation's 50 ohm source) that limit read 97.3 ps nominal and 102.2 to 107.9 ps with
+mismatch (seeds 1 to 4), and the early edge bracketed at 20.8 ps passing and 28.9 ps failing
+against the model's 23.8 ps. Driven that way the frames stopped the run at ff ("timestep too small"
+at the first capture, at steps of 2.25 and 2 ps and with chgtol 1e-16), so the ladder now runs on
+the margin deck itself, whose numerics the lane has met at every corner. The training bench's model
+keeps pilot_min_s at 0, so the logic's phase search does not see the limit yet.
 
 The late side is sampling-bound, and the model puts it 3 to 10 ps too far out: at ss the data 40.5 ps
 late failed 12 bits where the model's edge is 43.6 ps, and a second run passed at 22.9 ps. The margin

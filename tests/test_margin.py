@@ -351,3 +351,22 @@ def test_a_narrowest_pilot_bounds_the_early_edge_in_the_model():
     errors = limited.pattern_errors(0, *codes, -bounded - 1e-12)
     assert errors.max() == 8
     assert errors[limited.worst_frames(0, *codes, -bounded - 1e-12, 1)[0]] == 8
+
+
+def test_parameters_take_the_narrowest_pilot_as_optional_and_bounded(tmp_path):
+    import dataclasses
+    import json
+
+    from model import ParameterError
+
+    path = tmp_path / "parameters.json"
+    Parameters.typical().save(path)
+    data = json.loads(path.read_text())
+    assert data["pilot_min_s"] == 0.0
+    del data["pilot_min_s"]
+    path.write_text(json.dumps(data))
+    assert Parameters.load(path).pilot_min_s == 0.0
+    with pytest.raises(ParameterError):
+        dataclasses.replace(Parameters.typical(), pilot_min_s=-1e-12).check()
+    with pytest.raises(ParameterError):
+        dataclasses.replace(Parameters.typical(), pilot_min_s=2 * UI).check()
