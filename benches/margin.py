@@ -28,7 +28,8 @@ RX_REFERENCES = ("vrefn_rx", "vrefp_rx")
 BRACKET_UI = 0.025
 RUNS = 2
 WORST_FRAMES = 1
-RETREAT_UI = 0.1
+RETREAT_UI = (0.04, 0.1)
+RECOVERY, RECOVERY_FRAMES = "recovery", 2
 LEAD_FRAMES = 2
 STROBE_FRAMES = 3
 
@@ -266,6 +267,20 @@ def run_frames(groups):
     return [(group, index) for group in groups for index in group.frames]
 
 
+def arranged(groups):
+    """The lead-in, then each side's groups from the pilot outwards, the early side first. A pilot that
+    dies leaves the chain uncleared for the next two frames, so two frames at no delay, which are not
+    graded, part the sides. Within a side a group that follows a failure lies further out and fails
+    anyway."""
+    ordered = [lead_group()]
+    for side in ("early", "late"):
+        own = sorted((group for group in groups if group.name.startswith(side)), key=lambda group: abs(group.delay_s))
+        if own and len(ordered) > 1:
+            ordered.append(Group(RECOVERY, 0.0, list(range(RECOVERY_FRAMES))))
+        ordered += own
+    return ordered
+
+
 def pattern_words():
     victim = prbs7_words(VICTIM_SEED, PATTERN_FRAMES)
     neighbours = [prbs7_words(seed, PATTERN_FRAMES) for seed in NEIGHBOUR_SEEDS]
@@ -483,7 +498,7 @@ def probes(link, codes, name, sign, delays):
 
 def next_groups(link, codes, sides, bracket_s, ui):
     """The groups of the next run for every side that is not bracketed: where the whole pattern failed,
-    the pattern again a tenth of a UI further in; where every probe passed, the pattern at the
+    the pattern again 0.04 and 0.1 UI further in; where every probe passed, the pattern at the
     farthest probe and probes beyond it."""
     groups = []
     for name, side in sides.items():
@@ -491,7 +506,8 @@ def next_groups(link, codes, sides, bracket_s, ui):
             continue
         best, fail = side.best(), side.closest_fail()
         if best is None:
-            groups.append(inside_group(f"{name}_inside", side.sign * max(fail[0] - RETREAT_UI * ui, 0.0)))
+            groups += [inside_group(f"{name}_inside{step}", side.sign * max(fail[0] - retreat * ui, 0.0))
+                       for step, retreat in enumerate(RETREAT_UI)]
         else:
             farthest = max(delay for delay, _ in side.probed + side.passed)
             groups.append(inside_group(f"{name}_inside", side.sign * farthest))
@@ -552,13 +568,14 @@ def margin(corner):
     sides = {"early": Side(-1, [], []), "late": Side(1, [], [])}
     groups, results, runs = first_groups(link, codes, early, late, bracket), [], 0
     while groups and runs < RUNS:
-        frames = run_frames([lead_group(), *groups])
+        frames = run_frames(arranged(groups))
         words = stimulus(frames).victim
         name = f"margin_{runs}"
         run_spice(corner, name, margin_deck(corner, codes, frames, words, fronts, bias, name))
         found = read_run(corner, frames, words, name)
         for result in found[1:]:
-            record(sides, result, result.group.name.endswith("inside"))
+            if result.group.name != RECOVERY:
+                record(sides, result, "inside" in result.group.name)
         results += [(runs, result) for result in found]
         runs += 1
         groups = next_groups(link, codes, sides, bracket, ui)
@@ -585,13 +602,13 @@ def margin(corner):
                "replay_latency_ps": 1e12 * fronts.latency_s, "replay_rise_ps": 1e12 * fronts.edge_s[1],
                "replay_fall_ps": 1e12 * fronts.edge_s[-1], "replay_residual_ps": 1e12 * fronts.residual_s,
                "margin_bits_checked": min((result.bits for _, result in results
-                                           if result.group.name.endswith("inside")), default=0)}
+                                           if "inside" in result.group.name), default=0)}
     if early_fail is not None:
         figures["margin_early_fail_ps"] = 1e12 * early_fail
     if late_fail is not None:
         figures["margin_late_fail_ps"] = 1e12 * late_fail
     for run, result in results:
-        if result.group.name != "lead":
+        if result.group.name not in ("lead", RECOVERY):
             figures[f"run{run}_{result.group.name}_delay_ps"] = 1e12 * result.group.delay_s
             figures[f"run{run}_{result.group.name}_errors"] = result.errors
     shown = (*FITTED_FIGURES, "crosstalk_same_ps", "crosstalk_opposite_ps", "receiver_rise_ps", "receiver_fall_ps",

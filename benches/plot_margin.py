@@ -24,7 +24,7 @@ def main():
     found = json.loads((arguments.folder / "margin_scan.json").read_text())
     ui = found["ui_s"]
     model = [(1e12 * delay, errors) for delay, errors in found["model"]]
-    runs = [entry for entry in found["runs"] if entry["group"] != "lead"]
+    runs = [entry for entry in found["runs"] if entry["group"] not in ("lead", "recovery")]
     if not model or not runs:
         raise SystemExit(f"{arguments.folder}: the scan holds no model curve or no runs")
 
@@ -32,12 +32,13 @@ def main():
     axes.plot([delay for delay, _ in model], [max(errors, 0.5) for _, errors in model], color="tab:blue", lw=1.2,
               label="model, 128 bits of the pattern")
     for entry in runs:
-        whole = entry["group"].endswith("inside")
+        whole = "inside" in entry["group"]
         delay = entry["pad_delay_s"] if entry["pad_delay_s"] is not None else entry["delay_s"]
         axes.plot(1e12 * delay, max(entry["errors"], 0.5), "o" if whole else "s",
                   color="tab:green" if entry["errors"] == 0 else "tab:red", ms=6, mfc="none" if not whole else None)
     axes.plot([], [], "o", color="tab:green", label="transistors, whole pattern, no error")
-    axes.plot([], [], "s", color="tab:red", mfc="none", label="transistors, worst frames, errors")
+    axes.plot([], [], "s", color="tab:red", mfc="none", label="transistors, worst frame, errors")
+    axes.plot([], [], "s", color="tab:green", mfc="none", label="transistors, worst frame, no error")
     axes.set_yscale("log")
     axes.set_ylim(0.4, 200)
     axes.set_xlim(-0.6e12 * ui, 0.6e12 * ui)

@@ -636,8 +636,10 @@ follows 10 to 18 ps after STOP. The STOP position rows from the CI run count the
 nodes 0 to 6 in a run from a cold start, whose units ran 131.6 to 143.6 ps. It is now counted in the
 pilot's own units from node 1, on top of its unit 0, in a run from the die's operating point, and
 reads 8.44 to 8.50 units. Where that operating point fails, as at ff, the run starts from zeros
-with the references and reset held for 2.4 ns. The model's margin is not yet compared with the
-transistors, because the margin bench is not built.
+with the references and reset held for 2.4 ns. The model's margin here is the worst of 17 lanes with
+the model's own mismatch and without the narrowest pilot, which the training bench does not measure.
+The margin bench compares a nominal lane of the model, with the narrowest pilot measured in the same
+run, with the transistors (Table 20).
 
 5. Results
 ==========
@@ -1338,6 +1340,8 @@ a run at tt, ss and ff, and prints no split. The transistor lane costs 2.0 to 2.
 =============
 
 Every row and part not yet met or built stands on signoff/pending with its reason, and CI prints
-that list. The margin bench, the mismatch draws, the wire-doubling study and the logic's flow are
-not built. chain_match misses at tt 105 C, ff 25 C and ff 105 C (up to 0.39 ps) now that the
-receive chain is timed on its data fronts.
+that list. The logic's flow is not built. chain_match misses at tt 105 C, ff 25 C and ff 105 C (up
+to 0.39 ps) now that the receive chain is timed on its data fronts. The pilot slot longer than a UI,
+which would widen the early side of the window, is not built, and the training bench's model does
+not yet lose a narrow pilot, so the logic's phase search can choose a late pilot code that the
+receive chain narrows (design notes, section 1.17).

@@ -254,8 +254,8 @@ def test_next_runs_move_an_unbracketed_side_only():
     sides = {"early": margin.Side(-1, [], [(30e-12, 29e-12)]),
              "late": margin.Side(1, [(43e-12, 43e-12)], [(49e-12, None)])}
     groups = margin.next_groups(link, codes, sides, 3e-12, UI)
-    assert [group.name for group in groups] == ["early_inside"]
-    assert groups[0].delay_s == pytest.approx(-(30e-12 - 0.1 * UI))
+    assert [group.name for group in groups] == ["early_inside0", "early_inside1"]
+    assert [group.delay_s for group in groups] == pytest.approx([-(30e-12 - 0.04 * UI), -(30e-12 - 0.1 * UI)])
 
 
 def test_the_first_run_starts_the_late_side_further_in():
@@ -370,3 +370,16 @@ def test_parameters_take_the_narrowest_pilot_as_optional_and_bounded(tmp_path):
         dataclasses.replace(Parameters.typical(), pilot_min_s=-1e-12).check()
     with pytest.raises(ParameterError):
         dataclasses.replace(Parameters.typical(), pilot_min_s=2 * UI).check()
+
+
+def test_a_run_parts_the_sides_and_goes_outwards():
+    groups = [margin.Group("late_probe0", 44e-12, [3]), margin.Group("early_probe1", -39e-12, [5]),
+              margin.inside_group("late_inside", 38e-12), margin.Group("early_probe0", -33e-12, [5]),
+              margin.inside_group("early_inside", -27e-12)]
+    ordered = margin.arranged(groups)
+    assert [group.name for group in ordered] == ["lead", "early_inside", "early_probe0", "early_probe1",
+                                                 margin.RECOVERY, "late_inside", "late_probe0"]
+    assert ordered[4].delay_s == 0.0 and len(ordered[4].frames) == margin.RECOVERY_FRAMES
+    assert [group.name for group in margin.arranged([margin.inside_group("late_inside0", 30e-12),
+                                                     margin.inside_group("late_inside1", 20e-12)])] == \
+        ["lead", "late_inside1", "late_inside0"]
