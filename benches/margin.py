@@ -520,8 +520,7 @@ def next_groups(link, codes, sides, bracket_s, ui):
 # ------------------------------------------------------------------------------
 
 # Each side's whole pattern and probes, in brackets from the model's edge (positive further out). The
-# model's sampling point runs up to 11 ps early of the lane's (Table 14 of the datasheet), which moves
-# its late edge out and its early edge in, so the late side starts four brackets inside.
+# late side starts four brackets inside, which costs up to 12.5 ps of its reading.
 SEARCH = (("early", -1, -1, (1, 3)), ("late", 1, -4, (-2, 0)))
 
 

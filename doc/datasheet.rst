@@ -718,10 +718,14 @@ the rows of the specification.
      - 1e-12
      - model. Assumes 1 ps rms random jitter an edge, 3 mV rms pad noise and 4 ps peak-to-peak
        periodic jitter, with data-dependent jitter from 16 PRBS7 frames
-   * - Sampling margin at ss, model against transistors
-     - not measured
-     - 0.3 UI, 20 %
-     - the margin bench is not built (signoff/pending)
+   * - Sampling margin at ss after trim, nominal and four mismatch seeds
+     - 0.356 UI (seed 3)
+     - at least 0.3 UI
+     - margin at ss, seeds 0 to 4, commit 96ea503, schematic
+   * - Model margin against the transistors, every pairing
+     - 23.0 % (tx_ff_rx_ss), unmet; 4.1 to 14.0 % at the other pairings
+     - within 20 %
+     - margin, five pairings, commit 96ea503, model and schematic
 
 Table 12 gives the project's own rows, from the design reviews of the first lane and of the
 trained lane. The two sampling rows come from lanes on the logic's codes, the others from the whole
@@ -1102,13 +1106,13 @@ against the pilot in the frames that the lead-in also carries undelayed. The rep
 the delay are the bench's, not a control of the product.
 
 A pilot followed by a 0 is a one-UI pulse that the receive chain narrows unit by unit, and below
-about 97 ps at node 0 STOP no longer fires (design notes, section 1.17). The bench first finds that
+about 100 ps at node 0 at ss STOP no longer fires (design notes, section 1.17). The bench first finds that
 width on the same deck, from frames of zeros with D0 0.08 to 0.24 UI early, and the model loses any
 frame whose pilot is narrower. The model then gives each edge, and one run carries a lead-in of two
 frames, the whole pattern one bracket (0.025 UI) inside the early edge and four inside the late
 edge, and two probes of the model's worst frame on each side (one and three brackets beyond the
-early edge, two inside and at the late edge). The late side starts further in because the model's
-sampling point runs early of the lane's (Table 14), which puts its late edge 5 to 11 ps out. A side left without a pass below a failure gets a
+early edge, two inside and at the late edge). The late side starts further in, which costs up to 12.5
+ps of the late reading (design notes, section 1.17). A side left without a pass below a failure gets a
 second run. The margin is the sum of the delays read at the pad of the whole patterns that passed.
 The model's error is taken against the middle of each side's bracket.
 
@@ -1117,19 +1121,184 @@ Mismatch is drawn on the receive die from mismatch_seed with numpy's default gen
 deserialiser 535). The unit chains and rings of the characterisation, the slice load and the
 transmit die stay nominal.
 
-Table 20 gives the bench at every point of the whole run at commit @@ (schematic, 128 PRBS7 bits in
-each whole pattern).
+Table 20 gives the bench at every point of the whole run at commit 96ea503 (schematic, 128 PRBS7 bits
+in each whole pattern). The lead-in carried its 16 bits without error at every point.
 
-@@TABLE20@@
+.. list-table:: Table 20. Margin bench (schematic, 128 PRBS7 bits a whole pattern)
+   :header-rows: 1
+
+   * - Point
+     - Codes TX, RX, phase
+     - Narrowest pilot (ps)
+     - Early pass, fail (ps)
+     - Late pass, fail (ps)
+     - Margin (UI)
+     - Model (UI)
+     - Model error
+     - Runs
+     - CPU s
+   * - ss, seed 0
+     - 46, 46, 10
+     - 99.9
+     - 18.1, 30.8
+     - 31.5, 44.2
+     - 0.397
+     - 0.519
+     - +4.1 %
+     - 1
+     - 1137
+   * - ss, seed 1
+     - 46, 42, 8
+     - 105.6
+     - 16.8, 25.6
+     - 34.3, 46.9
+     - 0.409
+     - 0.533
+     - +7.8 %
+     - 1
+     - 1158
+   * - ss, seed 2
+     - 46, 43, 8
+     - 102.1
+     - 19.9, 32.6
+     - 30.2, 42.8
+     - 0.401
+     - 0.524
+     - +4.3 %
+     - 1
+     - 1145
+   * - ss, seed 3
+     - 46, 55, 9
+     - 109.0
+     - 11.4, 23.8
+     - 33.1, 45.8
+     - 0.356
+     - 0.480
+     - +5.3 %
+     - 1
+     - 1166
+   * - ss, seed 4
+     - 46, 49, 12
+     - 100.9
+     - 12.9, 25.6
+     - 35.0, 47.7
+     - 0.383
+     - 0.506
+     - +4.3 %
+     - 1
+     - 1153
+   * - ss
+     - 46, 46, 10
+     - 99.9
+     - 18.1, 30.8
+     - 31.5, 44.2
+     - 0.397
+     - 0.519
+     - +4.1 %
+     - 1
+     - 1106
+   * - tt
+     - 34, 34, 8
+     - 94.5
+     - 21.3, 27.6
+     - 42.3, 48.6
+     - 0.509
+     - 0.638
+     - +14.0 %
+     - 1
+     - 1132
+   * - ff
+     - 21, 21, 6
+     - 98.2
+     - 11.6, 17.6
+     - 44.0, 56.6
+     - 0.445
+     - 0.571
+     - +10.0 %
+     - 1
+     - 1261
+   * - tx_ss_rx_ff
+     - 46, 21, 15
+     - 97.3
+     - 8.9, 16.8
+     - 35.1, 47.8
+     - 0.352
+     - 0.477
+     - +9.8 %
+     - 1
+     - 1188
+   * - tx_ff_rx_ss
+     - 21, 46, 3
+     - 99.5
+     - 24.1, 30.2
+     - 37.4, 42.5
+     - 0.492
+     - 0.661
+     - +23.0 %
+     - 2
+     - 1852
+   * - ss, wires doubled
+     - 59, 59, 8
+     - 110.0
+     - 19.2, 31.7
+     - 30.0, 42.6
+     - 0.393
+     - 0.518
+     - +5.0 %
+     - 1
+     - 1072
 
 Table 21 sets the margin at ss against the closure of the plan. The plan budgeted sampling items
 against a window of a UI. The early side is bound instead by the narrowest pilot, which the plan
 did not foresee, and the late side by the sampling point.
 
-@@TABLE21@@
+.. list-table:: Table 21. Sampling margin at ss against the plan's closure (schematic)
+   :header-rows: 1
+   :widths: 30 12 36 22
+
+   * - Item
+     - Plan (ps)
+     - At ss
+     - Run
+   * - Latch node transition, 10 to 90 %
+     - 12
+     - not measured apart, inside the margin
+     -
+   * - Freeze aperture and skew over the latch nodes
+     - 8
+     - STOP to freeze 5.1 ps; the model takes 8 ps of aperture
+     - lane at ss
+   * - Receiver duty-cycle distortion
+     - 10
+     - 0.15 ps (rise 15.75, fall 15.90 ps)
+     - characterisation of the margin bench at ss
+   * - Crosstalk timing shift, both neighbours
+     - 14
+     - -0.10 ps (same way) and -0.07 ps (opposite way) a neighbour edge
+     - same
+   * - Residual ISI after the receiver
+     - 4
+     - not measured apart, inside the margin
+     -
+   * - Common sampling offset after the STOP tap correction and RX code steps
+     - 8
+     - +1.4 ps common, +6.8 ps at the worst bit
+     - lane at ss
+   * - Random mismatch at D7, 3 sigma
+     - 20
+     - margin 0.356 to 0.409 UI over seeds 0 to 4 (6.6 ps of spread), narrowest pilot 99.9 to 109.0 ps
+     - margin at ss, seeds 0 to 4
+   * - Narrowest pilot (not in the plan)
+     -
+     - early side 18.1 ps passing, 30.8 ps failing (nominal)
+     - margin at ss
+   * - Margin left
+     - 49 (0.39 UI)
+     - 0.397 UI passing, 0.50 UI between the brackets' middles (nominal); 0.356 UI at the worst seed
+     - margin at ss
 
 Figure doc/margin_scan_ss.png shows the bit errors against the delay read at the pad at ss, the
-transistor groups over the model's curve (margin bench at ss, whole run at commit @@, drawn by
+transistor groups over the model's curve (margin bench at ss, whole run at commit 96ea503, drawn by
 benches/plot_margin.py).
 
 Wire loads doubled
@@ -1137,10 +1306,128 @@ Wire loads doubled
 
 Every local net carries 0.15 fF, and 0.30 fF at wire_scale = 2. Table 22 gives the lane and the
 margin with the loads doubled, at tt and ss and at both ends of the temperature range where they
-were run (lane bench by hand at commit 0ece309, margin bench as named, schematic, 128 PRBS7 bits a
-lane run, 0 errors in each).
+were run (schematic, 128 PRBS7 bits a lane run, 0 errors in each). The columns with the loads as
+drawn and the margin at ss doubled come from the whole run at commit 96ea503, the doubled lanes
+from the lane bench by hand at commit 0ece309, and the doubled margin at tt from the margin bench by
+hand at commit e5b043f. That bench ran the late side after the early side's failing frames, so its
+late figure is a passing delay and its failure reading is not used (design notes, section 1.17).
 
-@@TABLE22@@
+.. list-table:: Table 22. Lane and margin with every wire load doubled (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt, 25 C
+     - tt, 25 C, doubled
+     - tt, 0 C, doubled
+     - tt, 105 C, doubled
+     - ss, 105 C
+     - ss, 105 C, doubled
+     - ss, 0 C, doubled
+   * - Codes TX, RX, phase
+     - 34, 34, 8
+     - 44, 44, 6
+     - 44, 44, 7
+     - 43, 43, 7
+     - 46, 46, 10
+     - 59, 59, 8
+     - 54, 54, 10
+   * - Unit delay TX, RX at the codes (ps)
+     - 124.8, 124.8
+     - 125.5, 125.5
+     - 125.1, 125.1
+     - 124.6, 124.7
+     - 125.0, 125.0
+     - 125.3, 125.3
+     - 125.5, 125.5
+   * - STOP to freeze (ps)
+     - 4.2
+     - 4.0
+     - 3.9
+     - 4.2
+     - 5.1
+     - 4.8
+     - 4.6
+   * - STOP to capture (ps)
+     - -1.2
+     - -1.3
+     - -1.2
+     - -1.4
+     - -1.5
+     - -1.6
+     - -1.4
+   * - STOP to release (ps)
+     - 113.4
+     - 127.3
+     - 126.3
+     - 130.9
+     - 116.8
+     - 133.4
+     - 132.1
+   * - Release after the end of D7 (ps)
+     - 43.4
+     - 61.2
+     - 61.1
+     - 66.6
+     - 43.9
+     - 67.8
+     - 70.5
+   * - Next pilot after release (ps)
+     - 85.7
+     - 57.3
+     - 62.9
+     - 58.4
+     - 72.4
+     - 37.5
+     - 42.7
+   * - Offset at the flops, worst bit (ps)
+     - +3.3
+     - +4.9
+     - +7.1
+     - +9.1
+     - +6.8
+     - +13.7
+     - +13.7
+   * - Eye (mV)
+     - 660
+     - 660
+     - 661
+     - 655
+     - 516
+     - 443
+     - 544
+   * - Energy (pJ a bit)
+     - 0.153
+     - 0.159
+     - 0.159
+     - 0.161
+     - 0.145
+     - 0.152
+     - 0.151
+   * - Margin early, late (ps)
+     - 21.3, 42.3
+     - 24.3, 37.2
+     - not run
+     - not run
+     - 18.1, 31.5
+     - 19.2, 30.0
+     - not run
+   * - Margin (UI)
+     - 0.51
+     - 0.49
+     - not run
+     - not run
+     - 0.40
+     - 0.39
+     - not run
+
+Both dies still trim to 125 ps with the loads doubled, at ss with codes 59 of 63 (105 C) and 54 (0 C),
+so the hot end binds the trim range there. The hot end also binds the eye (443 mV at ss 105 C
+against 544 mV at 0 C) and the gap from release to the next pilot (37.5 ps at ss 105 C against
+42.7 ps at 0 C and 72.4 ps with the loads as drawn). The sampling offset at the worst bit reads
++13.7 ps at both ends at ss and is largest at 105 C at tt (+9.1 ps), beyond the 8 ps that the
+project holds the lane to with the loads as drawn; section 1.18 of the design notes gives the cause
+and the remedy. The margin at ss stays at 0.39 UI, over the 0.3 UI of the specification, and the
+energy rises by about 5 % (0.152 against 0.145 pJ a bit at ss).
 
 6. Changes from the published circuit
 =====================================
@@ -1196,10 +1483,10 @@ made here and the simulation or case that forced it.
 ============
 
 CI is budgeted by the wall time of one whole .ci/run on the 8-core machine. The limit is 40 minutes,
-and 60 minutes once the margin bench (about 120 CPU minutes) is in. The whole run on a clean clone at
+and 60 minutes once the margin bench is in. The whole run on a clean clone at
 commit ca6caa5 took 28.7 minutes of wall time with the machine to itself, set-up and unit tests
 included (timed around .ci/run), and 163 CPU minutes by the sum of each run's printed cpu_s, one
-ngspice thread a run. Table 18 gives that run's CPU by bench. The STOP tap fault stopped in that run
+ngspice thread a run. The STOP tap fault stopped in that run
 before its training (section 1.15 of the design notes), and a caught fault runs the whole training
 bench at tt, about 450 CPU s, so a passing run takes about 170 CPU minutes. The whole run at
 baf03c6, whose faults all were caught but whose receive runs at ff stopped (design notes, section
@@ -1218,54 +1505,73 @@ cores for its first 10 minutes and on one core for 20, and every bench, the unch
 too, took 1.3 to 1.8 times the CPU of the run at ca6caa5. The whole run at commit 3fd9b9b, with the
 machine to itself, took 36.5 minutes: 28.4 minutes of benches, 7.5 minutes of faults (all three
 caught) and the unit tests, with 219 CPU minutes printed by its benches. That run stands against
-the 40-minute limit, and Table 18 gives its CPU by bench beside the run at ca6caa5. The
-characterisation's two pilot runs add about 21 CPU s to each lane and training run.
+the 40-minute limit. The characterisation's two pilot runs add about 21 CPU s to each lane and
+training run.
 
-.. list-table:: Table 18. CPU of the whole runs at ca6caa5 and 3fd9b9b (8 cores)
+The whole run at commit 96ea503, the first with the margin bench, took 85.7 minutes of wall time on 8
+cores with the machine to itself: 74.7 minutes of benches, 10.0 minutes of faults (all three caught)
+and the unit tests, with 456 CPU minutes printed by its benches and 20 by its faults. The margin
+bench's eleven points printed 223 CPU minutes, 1072 to 1852 CPU s a point against the 480 of the
+plan, because the receive die costs about 1.7 CPU s a UI with every core busy and each point runs 40
+frames after its characterisation (about 210 CPU s), the logic, the transmit die's replay (60 CPU
+s) and the ladder of the narrowest pilot (about 150 CPU s); tx_ff_rx_ss took a second run. Signoff
+starts the rows in the order of the specification, so the margin at the pairings and with the wires
+doubled, and the lane at 10 GBd, start last and set the tail. The run is over the 60 minutes of the
+budget and over the 200 CPU minutes of the plan, and the item stands on signoff/pending. Table 18
+gives its CPU by bench beside the run at 3fd9b9b. Whole runs on two cores were not made with the
+margin bench, and at 476 CPU minutes one would take about four hours.
+
+.. list-table:: Table 18. CPU of the whole runs at 3fd9b9b and 96ea503 (8 cores)
    :header-rows: 1
 
    * - Bench
      - Runs
-     - CPU s a run, ca6caa5
      - CPU s a run, 3fd9b9b
-     - CPU minutes, ca6caa5
+     - CPU s a run, 96ea503
      - CPU minutes, 3fd9b9b
+     - CPU minutes, 96ea503
    * - lane (five pairings and 10 GBd at tt)
      - 6
-     - 589 to 693
      - 750 to 950
-     - 64.3
+     - 851 to 1088
      - 85.6
+     - 98.0
+   * - margin (ss at seeds 0 to 4 and nominal, four pairings, ss with wires doubled)
+     - 11
+     -
+     - 1072 to 1852
+     -
+     - 222.8
    * - training (five pairings, 19 cases each)
      - 5
-     - 447 to 507
      - 595 to 670
-     - 40.6
+     - 657 to 757
      - 53.2
+     - 60.0
    * - trim (tt, ss, ff at 0, 25 and 105 C)
      - 9
-     - 165 to 239
      - 217 to 297
-     - 29.4
+     - 284 to 340
      - 38.5
+     - 45.4
    * - supply (ss at 0 and 105 C, tt, ff, X4)
      - 5
-     - 125 to 135
      - 175 to 206
-     - 11.0
+     - 176 to 212
      - 15.4
+     - 16.5
    * - logic (19 cases and the reset test)
      - 1
-     - 389
      - 492
-     - 6.5
+     - 536
      - 8.2
+     - 8.9
    * - sweep (tt, X3, X4, X5)
      - 4
-     - 36 to 52
      - 45 to 65
-     - 2.8
+     - 49 to 65
      - 3.4
+     - 3.9
    * - driver and channel decks (they print no CPU)
      - 6
      -
@@ -1274,16 +1580,16 @@ characterisation's two pilot runs add about 21 CPU s to each lane and training r
      -
    * - faults logic-slip (logic), stop-tap-early (training at tt) and dac-weight (sweep)
      - 3
-     - 375, 83 and 36
      - 410, 445 and 39
-     - 8.2
+     - 525, 597 and 51
      - 14.8
+     - 19.6
    * - total
-     - 39
+     - 50
      -
      -
-     - 163
      - 219
+     - 475
 
 Table 19 shows where a bench run's CPU goes, in runs by hand at the commits named. Characterisation is
 the block runs that fit the model, logic is Icarus on the model through cocotb, and the bench's own
@@ -1340,7 +1646,8 @@ a run at tt, ss and ff, and prints no split. The transistor lane costs 2.0 to 2.
 =============
 
 Every row and part not yet met or built stands on signoff/pending with its reason, and CI prints
-that list. The logic's flow is not built. chain_match misses at tt 105 C, ff 25 C and ff 105 C (up
+that list. The logic's flow is not built. model_margin misses at tx_ff_rx_ss (23.0 %), where the
+model's late edge stands 12 to 17 ps beyond the transistors'. chain_match misses at tt 105 C, ff 25 C and ff 105 C (up
 to 0.39 ps) now that the receive chain is timed on its data fronts. The pilot slot longer than a UI,
 which would widen the early side of the window, is not built, and the training bench's model does
 not yet lose a narrow pilot, so the logic's phase search can choose a late pilot code that the

@@ -1416,12 +1416,45 @@ at the first capture, at steps of 2.25 and 2 ps and with chgtol 1e-16), so the l
 the margin deck itself, whose numerics the lane has met at every corner. The training bench's model
 keeps pilot_min_s at 0, so the logic's phase search does not see the limit yet.
 
-The late side is sampling-bound, and the model puts it 3 to 10 ps too far out: at ss the data 40.5 ps
-late failed 12 bits where the model's edge is 43.6 ps, and a second run passed at 22.9 ps. The margin
-at ss is 0.35 UI (both sides passing) against the bar of 0.3 UI, and the brackets' middles give 0.46
-UI against the model's 0.54 (18 %).
+The first runs also read the late side 10 to 25 ps inside the model's edge (at ss the whole pattern
+failed 12 bits 40.5 ps late, then 31.1 ps late, and passed 22.9 and 18.6 ps late). The errors were
+all in the first two frames of the late group, which followed the early side's outside frames. A
+pilot that dies there leaves the chain uncleared, and the next two frames are lost with it. Each
+side now runs from the pilot outwards, the early side first, with two ungraded frames at no delay
+between the sides. At ss (commit 96ea503, by hand) the whole pattern then passed 31.1 ps late, the
+model's worst frame passed 37.3 ps late and failed 43.6 ps late, against the model's late edge of
+43.6 ps, and the margin read 0.40 UI against the model's 0.52 (4 % against the brackets' middles).
+The first run still starts the late side four brackets (12.5 ps) inside the model's edge, which
+the false failures had suggested, so the late reading can stand up to 12.5 ps short of the edge.
+
+In the whole run at commit 96ea503 the margin was 0.356 to 0.409 UI at ss over seeds 0 to 4 and 0.352
+to 0.509 UI at the five pairings, each in one run but tx_ff_rx_ss, and the model stood within 4.1 to
+14.0 % of the brackets' middles at four pairings and 23.0 % at tx_ff_rx_ss (0.661 against 0.537 UI),
+where its late edge is 54.9 ps and the transistors' passed at 37.4 and failed at 42.5 ps. The model
+without the narrowest pilot (attempt 1) stood 30 ps out on the early side; with it (attempt 2) the
+late edge still stands 6 to 17 ps out at tt and tx_ff_rx_ss, where the model's sampling point runs
+early of the lane's, so model_margin stays on signoff/pending.
 
 The designer's remedy for the early side is a pilot slot longer than a UI, taken from the precharge
 slot, whose low pulse before the next pilot only exists where D7 is 1; or a STOP that sets on the
 pilot's leading front, which still leaves the chain to carry the pulse to node 8. Either widens the
 window on the early side by the width added.
+
+1.18 Wire loads doubled
+-----------------------
+
+With 0.30 fF on every local net (lane bench by hand at commit 0ece309, schematic, 128 PRBS7 bits a
+run, no errors) every unit ran slower at a given code, and the trims moved from codes 34 to 44 at
+tt and from 46 to 59 at ss 105 C (54 at ss 0 C). Both dies still reach 125 ps, at ss with four codes
+of the 64 to spare. The release came later after STOP (133.4 against 116.8 ps at ss), so the next
+pilot followed it by 37.5 ps at ss 105 C against 72.4 ps with the loads as drawn.
+
+The sampling offset at the flops read +13.7 ps at the worst bit at ss (both ends of the temperature
+range) and +9.1 ps at tt 105 C, against the project's bound of 8 ps, while the model fitted at the
+same corner put it at -3.4 ps (ss). The offsets grew from D0 to D7 (+6.2 to +13.7 ps at ss), so
+most of it is a tilt: the deserialiser's latch nodes carry their taps and flops as well as wire,
+and doubling the wire widens the gap between the receive chain and the unit chain that sets the
+receive code, which chain_match already shows with the loads as drawn (section 1.16). The
+designer's remedy is the one of section 1.16: the receive tap's load on every chain, so that the
+unit chain, the ring and the serialiser see the deserialiser's node load, with the receive code
+chosen against the transmit die's unit so that a code step does not reach the tilt.

@@ -370,9 +370,10 @@ with the fix made in this build and the row or run that covers it.
        and on two cores (105.5 minutes at 10a0944).
    * - T12
      - The pilot, where D0 is 0, is a one-UI pulse that the receive chain narrows a unit at a time,
-       and STOP does not fire on one narrower than about 97 ps at node 0 (ss, nominal; 102 to 108 ps
-       with mismatch). Data early against the pilot narrow it, so the early side of the window is 21
-       to 29 ps at ss, not the half UI that sampling allows, and the model placed it 30 ps out.
+       and STOP does not fire on one narrower than about 100 ps at node 0 (ss, nominal; 101 to 109 ps
+       with mismatch seeds 1 to 4). Data early against the pilot narrow it, so the early side of the
+       window at ss lies between 18 ps (passing) and 31 ps (failing), not near the half UI that
+       sampling allows, and the model without the limit placed it 30 ps out.
      - serious
      - The margin bench measures the narrowest pilot in each run and the model loses a frame whose
        pilot is narrower. The remedy, a pilot slot longer than one UI, is not built (design notes,

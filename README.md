@@ -33,10 +33,10 @@ A frame is ten unit intervals of 125 ps, exactly one word clock: pilot (1), D0 t
 ## 2. Results
 
 The table below gives the main results, from the whole signoff run of a clean clone (.ci/run) at
-commit 3fd9b9b (the run at 2e3f801 gave the same figures). Every transistor figure comes from the schematic (no block is drawn) and states its
+commit 96ea503. Every transistor figure comes from the schematic (no block is drawn) and states its
 bit count; the rest comes from the link model or the logic in Icarus, as marked. See
-doc/datasheet.rst for every pairing and condition. The run took 36.5 minutes of wall time on 8
-cores with the machine to itself, against CI's budget of 40 (datasheet, section 7).
+doc/datasheet.rst for every pairing and condition. The run took 85.7 minutes of wall time on 8
+cores, over the budget of 60 (datasheet, section 7, and signoff/pending).
 
 | Figure | Value | Limit | Run and source |
 |---|---|---|---|
@@ -55,14 +55,18 @@ cores with the machine to itself, against CI's budget of 40 (datasheet, section 
 | PRBS7 bit errors at 10 GBd (stretch) | 0 of 128 | 0 | lane bench at tt, ui_ps = 100 (schematic) |
 | Error-rate estimate at tt (stretch) | 1e-183 | 1e-12 | model; 1 ps rms random jitter, 3 mV rms noise, 4 ps pp periodic jitter assumed |
 | Channel insertion loss at 4 GHz, coupling of each neighbour | 2.098 dB, 15.56 % | 2.0 to 2.2 dB, at least 15 % | channel deck at tt (model of the line) |
-| Sampling margin at ss, model against transistors | not measured | 0.3 UI, 20 % | margin bench not built |
+| Sampling margin at ss after trim, nominal and mismatch seeds 1 to 4 | 0.356 to 0.409 UI | at least 0.3 UI | margin bench at ss (receive die, driver and channel in transistors behind the serialiser's replayed fronts; schematic, 16 PRBS7 frames a side) |
+| Model margin against the transistors, every pairing | 4.1 to 14.0 % at four pairings; 23.0 % at tx_ff_rx_ss, unmet | within 20 % | margin bench (model fitted and given the narrowest pilot in the same run) |
+| Sampling margin at every pairing, and at ss with every wire load doubled (stretch) | 0.509 (tt), 0.397 (ss), 0.445 (ff), 0.352 (tx_ss_rx_ff), 0.492 UI (tx_ff_rx_ss); 0.393 UI | at least 0.3 UI | margin bench (schematic) |
 
 Every training case passed at the five pairings in that run (logic in Icarus on the model fitted at
 each pairing).
 
-A transistor run of 128 bits proves no low error rate. Every row not met, and every part not built,
-stands on signoff/pending: the margin bench and its mismatch draws, the wire-doubling study, the
-logic's flow, and chain_match at tt 105 C and ff 25 and 105 C (up to 0.39 ps against 0.3).
+A transistor run of 128 bits proves no low error rate. The early side of the sampling window is set
+by the narrowest pilot that the receive chain still carries, not by sampling (design notes, section
+1.17). Every row not met, and every part not built, stands on signoff/pending: the logic's flow,
+chain_match at tt 105 C and ff 25 and 105 C (up to 0.39 ps against 0.3), model_margin at
+tx_ff_rx_ss, and the CI wall time with the margin bench.
 
 ## 3. Tools
 
