@@ -30,7 +30,7 @@ RUNS = 2
 WORST_FRAMES = 1
 RETREAT_UI = (0.04, 0.1)
 RECOVERY, RECOVERY_FRAMES = "recovery", 2
-LEAD_FRAMES = 2
+WARM_FRAMES = 2
 STROBE_FRAMES = 3
 
 # Lane run settings, as the lane bench's
@@ -176,7 +176,7 @@ def serialiser_fronts(corner, state, phase):
 # ------------------------------------------------------------------------------
 # A pilot followed by a 0 in D0 is a pulse, and the receive chain narrows it a unit at a time, faster
 # the narrower it is, until STOP no longer fires. Data early against the pilot narrow it, so this
-# bounds the early side where D0 is 0. After the lead-in the lane deck takes frames of zeros, D0
+# bounds the early side where D0 is 0. After the warm-up the lane deck takes frames of zeros, D0
 # earlier in each. A frame whose pilot dies leaves the chain uncleared, so only the frames up to the
 # first that fails are read.
 
@@ -220,13 +220,13 @@ def narrowest_pilot(found):
 
 
 def pilot_limit(corner, codes, fronts, bias):
-    groups = [lead_group(), *(Group(f"ladder{rung}", -early * corner.ui_s, [ZERO]) for rung, early in enumerate(LADDER_UI))]
+    groups = [warm_group(), *(Group(f"ladder{rung}", -early * corner.ui_s, [ZERO]) for rung, early in enumerate(LADDER_UI))]
     frames = run_frames(groups)
     words = stimulus(frames).victim
     run_spice(corner, "ladder", margin_deck(corner, codes, frames, words, fronts, bias, "ladder", ["xrx.rout"]))
     time, vectors = measure.read_wrdata(corner.folder / "ladder.txt", [*MARGIN_VECTORS, "node0"])
     settled_lead(corner, time, vectors, len(frames))
-    starts = [edge_time(frame, corner) + fronts.latency_s for frame in range(LEAD_FRAMES, len(frames))]
+    starts = [edge_time(frame, corner) + fronts.latency_s for frame in range(WARM_FRAMES, len(frames))]
     found = pilot_widths(time, vectors["node0"], vectors["strobe"], corner.param("vdd_rx") / 2, starts,
                          corner.frame_s)
     return narrowest_pilot(found), found
@@ -235,7 +235,7 @@ def pilot_limit(corner, codes, fronts, bias):
 # ------------------------------------------------------------------------------
 # Frames of a run
 # ------------------------------------------------------------------------------
-# A run is a lead-in at no delay and then groups, each at one data-to-pilot delay. An inside group is
+# A run is a warm-up at no delay and then groups, each at one data-to-pilot delay. An inside group is
 # the whole pattern. An outside group is the model's worst frames there. A frame follows the last
 # frame of the group before it rather than its own in the pattern, which moves nothing that the
 # model times, because the line rests low for the precharge slot before every pilot.
@@ -258,8 +258,8 @@ def outside_group(name, delay_s, worst):
     return Group(name, delay_s, sorted(worst))
 
 
-def lead_group():
-    return Group("lead", 0.0, list(range(LEAD_FRAMES)))
+def warm_group():
+    return Group("warm", 0.0, list(range(WARM_FRAMES)))
 
 
 def run_frames(groups):
@@ -268,11 +268,11 @@ def run_frames(groups):
 
 
 def arranged(groups):
-    """The lead-in, then each side's groups from the pilot outwards, the early side first. A pilot that
+    """The warm-up, then each side's groups from the pilot outwards, the early side first. A pilot that
     dies leaves the chain uncleared for the next two frames, so two frames at no delay, which are not
     graded, part the sides. Within a side a group that follows a failure lies further out and fails
     anyway."""
-    ordered = [lead_group()]
+    ordered = [warm_group()]
     for side in ("early", "late"):
         own = sorted((group for group in groups if group.name.startswith(side)), key=lambda group: abs(group.delay_s))
         if own and len(ordered) > 1:
@@ -365,12 +365,12 @@ MARGIN_VECTORS = ["pad", "pad_tx", "strobe", *[f"q{bit}" for bit in range(8)], *
 # ------------------------------------------------------------------------------
 
 def settled_lead(corner, time, vectors, count):
-    """The receive references must have settled within the lead-in."""
+    """The receive references must have settled within the warm-up."""
     starts = [edge_time(frame, corner) for frame in range(count)]
     levels = {name: steady.frame_means(time, vectors[name], starts, corner.frame_s) for name in RX_REFERENCES}
     first = steady.first_settled(levels, SETTLED_V, earliest=2)
-    if first > LEAD_FRAMES:
-        raise BenchError(f"the receive references settle only by frame {first}, after the lead-in")
+    if first > WARM_FRAMES:
+        raise BenchError(f"the receive references settle only by frame {first}, after the warm-up")
     return first
 
 
@@ -401,9 +401,9 @@ def frame_errors(received, sent):
             for got, word in zip(received, sent)]
 
 
-def pad_shift(pad_fronts, frames, group, lead):
+def pad_shift(pad_fronts, frames, group, warm):
     """The group's data-to-pilot delay read at the pad: the mean move of its data fronts against its
-    pilot, over the frames that the lead-in also carries undelayed."""
+    pilot, over the frames that the warm-up also carries undelayed."""
     def spacing(position):
         fronts = pad_fronts[position]
         return np.array([at - fronts[0][2] for _, _, at in fronts[1:]])
@@ -412,7 +412,7 @@ def pad_shift(pad_fronts, frames, group, lead):
     for position, (owner, index) in enumerate(frames):
         if owner is not group:
             continue
-        reference = [spot for spot, (held, same) in enumerate(frames) if held is lead and same == index]
+        reference = [spot for spot, (held, same) in enumerate(frames) if held is warm and same == index]
         if reference:
             moves.extend(spacing(position) - spacing(reference[0]))
     return float(np.mean(moves)) if moves else None
@@ -437,11 +437,11 @@ def read_run(corner, frames, words, name="margin"):
     errors = frame_errors(received, words)
     pad = train_fronts(time, vectors["pad"], corner.vdd / 2, words, edges[0] - corner.frame_s / 2)
     groups = list(dict.fromkeys(group for group, _ in frames))
-    lead = groups[0]
+    warm = groups[0]
     results = []
     for group in groups:
         counted = [position for position, (owner, _) in enumerate(frames) if owner is group]
-        shift = 0.0 if group is lead else pad_shift(pad, frames, group, lead)
+        shift = 0.0 if group is warm else pad_shift(pad, frames, group, warm)
         wrong = [(frames[position][1], bit) for position in counted for bit in errors[position]]
         results.append(Result(group, len(wrong), 8 * len(counted), shift, wrong))
     return results
@@ -585,14 +585,14 @@ def margin(corner):
     late_pass, late_fail, late_middle = side_figures(sides["late"], ui)
     measured = (early_middle + late_middle) / ui
     model_margin = (early + late) / ui
-    lead = [result for _, result in results if result.group.name == "lead"]
+    warm = [result for _, result in results if result.group.name == "warm"]
     figures = {"code_tx": codes[0], "code_rx": codes[1], "code_phase": phase,
                "unit_tx_ps": 1e12 * delays[0], "unit_rx_ps": 1e12 * delays[1],
                "margin_ui": (early_pass + late_pass) / ui,
                "margin_early_ps": 1e12 * early_pass, "margin_late_ps": 1e12 * late_pass,
                "margin_middle_ui": measured,
                "margin_bracketed_sides": sum(side.bracketed() for side in sides.values()),
-               "margin_runs": runs, "lead_bit_errors": sum(result.errors for result in lead),
+               "margin_runs": runs, "warm_bit_errors": sum(result.errors for result in warm),
                "model_margin_ui": model_margin, "model_early_ps": 1e12 * early, "model_late_ps": 1e12 * late,
                "model_error_pct": 100 * abs(model_margin - measured) / measured if measured > 0 else 100.0,
                "model_error_signed_pct": 100 * (model_margin - measured) / measured if measured > 0 else 100.0,
@@ -607,7 +607,7 @@ def margin(corner):
     if late_fail is not None:
         figures["margin_late_fail_ps"] = 1e12 * late_fail
     for run, result in results:
-        if result.group.name not in ("lead", RECOVERY):
+        if result.group.name not in ("warm", RECOVERY):
             figures[f"run{run}_{result.group.name}_delay_ps"] = 1e12 * result.group.delay_s
             figures[f"run{run}_{result.group.name}_errors"] = result.errors
     shown = (*FITTED_FIGURES, "crosstalk_same_ps", "crosstalk_opposite_ps", "receiver_rise_ps", "receiver_fall_ps",

@@ -24,7 +24,7 @@ def main():
     found = json.loads((arguments.folder / "margin_scan.json").read_text())
     ui = found["ui_s"]
     model = [(1e12 * delay, errors) for delay, errors in found["model"]]
-    runs = [entry for entry in found["runs"] if entry["group"] not in ("lead", "recovery")]
+    runs = [entry for entry in found["runs"] if entry["group"] not in ("warm", "recovery")]
     if not model or not runs:
         raise SystemExit(f"{arguments.folder}: the scan holds no model curve or no runs")
 

@@ -1102,13 +1102,13 @@ front is timed against the pilot for both directions, with the shift of a front 
 run (1.6 to 1.9 ps at tt) and each direction's edge. A fourth frame is predicted from the table and
 its worst residual printed (0.5 ps at tt). The delay is added at the source to every front behind
 the pilot, precharge included, and read at the receive pad as the mean move of the data fronts
-against the pilot in the frames that the lead-in also carries undelayed. The replayed stimulus and
+against the pilot in the frames that the warm-up also carries undelayed. The replayed stimulus and
 the delay are the bench's, not a control of the product.
 
 A pilot followed by a 0 is a one-UI pulse that the receive chain narrows unit by unit, and below
 about 100 ps at node 0 at ss STOP no longer fires (design notes, section 1.17). The bench first finds that
 width on the same deck, from frames of zeros with D0 0.08 to 0.24 UI early, and the model loses any
-frame whose pilot is narrower. The model then gives each edge, and one run carries a lead-in of two
+frame whose pilot is narrower. The model then gives each edge, and one run carries a warm-up of two
 frames, the whole pattern one bracket (0.025 UI) inside the early edge and four inside the late
 edge, and two probes of the model's worst frame on each side (one and three brackets beyond the
 early edge, two inside and at the late edge). The late side starts further in, which costs up to 12.5
@@ -1122,7 +1122,7 @@ deserialiser 535). The unit chains and rings of the characterisation, the slice 
 transmit die stay nominal.
 
 Table 20 gives the bench at every point of the whole run at commit 96ea503 (schematic, 128 PRBS7 bits
-in each whole pattern). The lead-in carried its 16 bits without error at every point.
+in each whole pattern). The warm-up carried its 16 bits without error at every point.
 
 .. list-table:: Table 20. Margin bench (schematic, 128 PRBS7 bits a whole pattern)
    :header-rows: 1

@@ -179,7 +179,7 @@ otherwise.
        ideal stand-in for the bias).
      - Starting from zero, the transmit chain sends its settling edges onto the line, and reset
        was released at 1 ns while they still arrived.
-     - Lead-in of 4 ns with reset held to 3 ns; strobes before the end of reset are not counted,
+     - Warm-up of 4 ns with reset held to 3 ns; strobes before the end of reset are not counted,
        and the eye is taken from the first pilot after the first word-clock edge. After the fix
        the same run captured 16 words with no error.
    * - The unit-chain characterisation cost 25 s a run.
@@ -508,7 +508,7 @@ otherwise.
      - Cause
      - Fix
    * - A lane cost 3.7 CPU s a UI on a quiet machine (design review L4).
-     - A 4 ns lead-in, a separate latency run, a 1 ps step at reltol 1e-4.
+     - A 4 ns warm-up, a separate latency run, a 1 ps step at reltol 1e-4.
      - One run from the bias state with the references held through 10 ohm until reset ends, the
        neighbours' latency measured at the first pilot in the same run, a 2 ps step and reltol 1e-3.
        Against 1 ps and 1e-4 the same tt lane moved its eye by 0.4 mV, its latency by 0.7 ps and its
@@ -601,11 +601,11 @@ otherwise.
    * - With the capture clock from stopb, the STOP run refused every lane ("capture came before the
        pilot").
      - The measure required capture after STOP.
-     - Capture may lead STOP by up to a unit, and the STOP-to-sample offset is signed.
+     - Capture may come up to a unit ahead of STOP, and the STOP-to-sample offset is signed.
    * - Characterisation cost 95 to 140 CPU s in every lane and training run, about 30 CPU minutes of CI
        over 16 runs.
      - The STOP run went on to 2.05 ns with the transmit bias block in it, the fronts run carried both
-       bias blocks and 200 ps of lead, and the first unit run was spaced for 160 ps units.
+       bias blocks and 200 ps before the first front, and the first unit run was spaced for 160 ps units.
      - The STOP run stops at the first full strobe after reset (the 200 ps tail stays as its limit)
        without the transmit bias block, the fronts run holds its load unit's references on sources
        and starts at 100 ps, and the first unit run is spaced for 120 ps units, run again at 160 ps
@@ -1405,7 +1405,7 @@ narrowest pilot that fires STOP, not by sampling, and the model, which timed eve
 unit delay, put the edge 30 ps too far out. A frame that loses its pilot is not cleared, so the one
 after it is corrupted too.
 
-The margin bench now measures the narrowest pilot in the same bench run: after its lead-in the
+The margin bench now measures the narrowest pilot in the same bench run: after its warm-up the
 margin deck takes frames of zeros, D0 earlier in each, and the pilot widths at node 0 of the last
 frame that strobed and the first that did not bracket it. The model loses a frame whose pilot at
 node 0 is narrower (pilot_min_s). At ss (commit e5b043f, frames driven at the pad from the

@@ -149,16 +149,16 @@ def test_replay_refuses_fronts_that_overlap():
 
 
 def test_run_frames_follow_the_groups_in_order():
-    lead = margin.lead_group()
+    warm = margin.warm_group()
     inside = margin.inside_group("late_inside", 5e-12)
     outside = margin.outside_group("late_outside", 9e-12, [6, 0])
     assert outside.frames == [0, 6]
-    frames = margin.run_frames([lead, inside, outside])
-    assert len(frames) == margin.LEAD_FRAMES + 16 + 2
+    frames = margin.run_frames([warm, inside, outside])
+    assert len(frames) == margin.WARM_FRAMES + 16 + 2
     stimulus = margin.stimulus(frames)
-    assert stimulus.victim[margin.LEAD_FRAMES + 1] == stimulus.victim[1]
-    assert stimulus.victim[-1] == stimulus.victim[margin.LEAD_FRAMES + 6]
-    assert stimulus.neighbours[0][-1] == stimulus.neighbours[0][margin.LEAD_FRAMES + 6]
+    assert stimulus.victim[margin.WARM_FRAMES + 1] == stimulus.victim[1]
+    assert stimulus.victim[-1] == stimulus.victim[margin.WARM_FRAMES + 6]
+    assert stimulus.neighbours[0][-1] == stimulus.neighbours[0][margin.WARM_FRAMES + 6]
 
 
 # ------------------------------------------------------------------------------
@@ -198,23 +198,23 @@ def test_frame_words_refuses_a_silent_die():
 
 
 def test_pad_shift_reads_the_data_move_against_the_pilot():
-    lead = margin.lead_group()
+    warm = margin.warm_group()
     late = margin.inside_group("late_inside", 20e-12)
-    frames = margin.run_frames([lead, late])
+    frames = margin.run_frames([warm, late])
     base = [(0, 1, 0.0), (1, -1, 125e-12), (3, 1, 375e-12)]
     pad = []
     for group, index in frames:
         move = 7e-12 if group is late else 0.0
         pad.append([(slot, direction, at + (move if slot else 0.0) + 1e-9) for slot, direction, at in base])
-    assert margin.pad_shift(pad, frames, late, lead) == pytest.approx(7e-12)
+    assert margin.pad_shift(pad, frames, late, warm) == pytest.approx(7e-12)
     early = margin.inside_group("early_inside", -20e-12)
-    frames = margin.run_frames([lead, early])
+    frames = margin.run_frames([warm, early])
     pad = [[(slot, direction, at - (5e-12 if group is early and slot else 0.0)) for slot, direction, at in base]
            for group, _ in frames]
-    assert margin.pad_shift(pad, frames, early, lead) == pytest.approx(-5e-12)
+    assert margin.pad_shift(pad, frames, early, warm) == pytest.approx(-5e-12)
     outside = margin.outside_group("late_outside", 30e-12, [9])
-    frames = margin.run_frames([lead, outside])
-    assert margin.pad_shift([base] * len(frames), frames, outside, lead) is None
+    frames = margin.run_frames([warm, outside])
+    assert margin.pad_shift([base] * len(frames), frames, outside, warm) is None
 
 
 # ------------------------------------------------------------------------------
@@ -377,9 +377,9 @@ def test_a_run_parts_the_sides_and_goes_outwards():
               margin.inside_group("late_inside", 38e-12), margin.Group("early_probe0", -33e-12, [5]),
               margin.inside_group("early_inside", -27e-12)]
     ordered = margin.arranged(groups)
-    assert [group.name for group in ordered] == ["lead", "early_inside", "early_probe0", "early_probe1",
+    assert [group.name for group in ordered] == ["warm", "early_inside", "early_probe0", "early_probe1",
                                                  margin.RECOVERY, "late_inside", "late_probe0"]
     assert ordered[4].delay_s == 0.0 and len(ordered[4].frames) == margin.RECOVERY_FRAMES
     assert [group.name for group in margin.arranged([margin.inside_group("late_inside0", 30e-12),
                                                      margin.inside_group("late_inside1", 20e-12)])] == \
-        ["lead", "late_inside1", "late_inside0"]
+        ["warm", "late_inside1", "late_inside0"]
