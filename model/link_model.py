@@ -196,7 +196,8 @@ class Link:
         where the edge is the bit's own boundary, and nan where no edge bounds it. A bound set by the
         pilot, or by the next frame's pilot, never moves with the data and is left out.
 
-        Returns late, early and flags as (lane, frame, bit) arrays, and the frames broken on each lane."""
+        Returns late, early and flags as (lane, frame, bit) arrays, and as a (lane, frame) array the
+        frames that lost a pulse."""
         victim, neighbours = self.pattern()
         frames = with_previous(victim)
         sides = np.stack([with_previous(words) for words in neighbours], axis=1)
@@ -221,35 +222,33 @@ class Link:
         shape = (len(lanes), PATTERN_FRAMES, 8)
         # A pilot narrower than pilot_min_s at node 0 dies in the chain before STOP fires.
         narrow = np.nan_to_num(at_slot[:, 1] - at_slot[:, 0], nan=np.inf) < self.parameters.pilot_min_s
-        self.lost_frames = (~edges.whole() | narrow).reshape(len(lanes), PATTERN_FRAMES)
-        broken = self.lost_frames.sum(axis=1)
-        return (late.reshape(shape), early.reshape(shape), own_late.reshape(shape), own_early.reshape(shape),
-                broken)
+        lost = (~edges.whole() | narrow).reshape(len(lanes), PATTERN_FRAMES)
+        return late.reshape(shape), early.reshape(shape), own_late.reshape(shape), own_early.reshape(shape), lost
 
     def windows_s(self, lanes, tx_code, rx_code):
         """(early_s, late_s) of each lane given: room on each side of its worst bit of the bench pattern;
         < 0 fails."""
-        late, early, _, _, broken = self.frame_distances(lanes, tx_code, rx_code)
+        late, early, _, _, lost = self.frame_distances(lanes, tx_code, rx_code)
         half = self.parameters.freeze_aperture_s / 2
         ui = self.parameters.ui_s
         return [(-ui, -ui) if lost else (float(np.nanmin(ahead)) - half, float(np.nanmin(behind)) - half)
-                for ahead, behind, lost in zip(early, late, broken)]
+                for ahead, behind, lost in zip(early, late, lost.any(axis=1))]
 
     def window_s(self, lane, tx_code, rx_code):
         return self.windows_s([lane], tx_code, rx_code)[0]
 
     def passes(self, lanes, tx_code, rx_code, data_delay_s):
         """Whether each lane carries the pattern with every data front delayed by its own delay."""
-        late, early, _, _, broken = self.frame_distances(lanes, tx_code, rx_code, data_delay_s)
+        late, early, _, _, lost = self.frame_distances(lanes, tx_code, rx_code, data_delay_s)
         half = self.parameters.freeze_aperture_s / 2
-        late, early = late.reshape(len(broken), -1), early.reshape(len(broken), -1)
-        return (broken == 0) & (np.nanmin(late, axis=1) > half) & (np.nanmin(early, axis=1) > half)
+        late, early = late.reshape(len(lost), -1), early.reshape(len(lost), -1)
+        return ~lost.any(axis=1) & (np.nanmin(late, axis=1) > half) & (np.nanmin(early, axis=1) > half)
 
     def sample_offsets_s(self, lane, tx_code, rx_code):
         """Each bit's sample less the centre of its worst window over the bench pattern, D0 first and
         positive late, as the lane bench reads it at the flops."""
-        late, early, _, _, broken = self.frame_distances([lane], tx_code, rx_code)
-        if broken[0]:
+        late, early, _, _, lost = self.frame_distances([lane], tx_code, rx_code)
+        if lost[0].any():
             raise ParameterError("a pulse is lost in the pattern, so no sampling offset is found")
         return (np.nanmin(late[0], axis=0) - np.nanmin(early[0], axis=0)) / 2
 
@@ -279,19 +278,19 @@ class Link:
     def pattern_errors(self, lane, tx_code, rx_code, data_delay_s):
         """Bits of the pattern that the noiseless lane gets wrong with every data front delayed, one
         count a frame; a frame that loses a pulse counts all eight bits."""
-        late, early, _, _, _ = self.frame_distances([lane], tx_code, rx_code, data_delay_s)
+        late, early, _, _, lost = self.frame_distances([lane], tx_code, rx_code, data_delay_s)
         half = self.parameters.freeze_aperture_s / 2
         wrong = (np.nan_to_num(late[0], nan=np.inf) <= half) | (np.nan_to_num(early[0], nan=np.inf) <= half)
-        return np.where(self.lost_frames[0], 8, wrong.sum(axis=1))
+        return np.where(lost[0], 8, wrong.sum(axis=1))
 
     def worst_frames(self, lane, tx_code, rx_code, data_delay_s, count):
         """The frames of the pattern with the least room on the side that the delay closes (the late
         room for a delay later, the early room for one earlier), tightest first, and frames that lose
         a pulse before them."""
-        late, early, _, _, _ = self.frame_distances([lane], tx_code, rx_code, data_delay_s)
+        late, early, _, _, lost = self.frame_distances([lane], tx_code, rx_code, data_delay_s)
         room = late[0] if data_delay_s > 0 else early[0]
         tightest = np.nanmin(np.where(np.isnan(room), np.inf, room), axis=1)
-        tightest = np.where(self.lost_frames[0], -np.inf, tightest)
+        tightest = np.where(lost[0], -np.inf, tightest)
         return [int(frame) for frame in np.argsort(tightest, kind="stable")[:count]]
 
     def margin_ui(self, lane, tx_code, rx_code):
@@ -304,8 +303,8 @@ class Link:
     def ber(self, lane, tx_code, rx_code):
         """log10 of the error rate at the codes, dual-Dirac, with everything it assumes."""
         parameters = self.parameters
-        late, early, own_late, own_early, broken = self.frame_distances([lane], tx_code, rx_code)
-        if broken[0]:
+        late, early, own_late, own_early, lost = self.frame_distances([lane], tx_code, rx_code)
+        if lost[0].any():
             raise ParameterError("a pulse is lost in the pattern, so no error rate is estimated")
         # the eye's own edges only: a run's far end is no jitter
         half = parameters.freeze_aperture_s / 2

@@ -4,7 +4,7 @@
 
 import json
 import math
-from dataclasses import MISSING, asdict, dataclass, fields
+from dataclasses import asdict, dataclass, fields
 from pathlib import Path
 
 import numpy as np
@@ -182,8 +182,7 @@ class Parameters:
         if not isinstance(data, dict):
             raise ParameterError(f"{path} holds no parameter table")
         names = {item.name for item in fields(cls)}
-        needed = {item.name for item in fields(cls) if item.default is MISSING}
-        if missing := sorted(needed - set(data)):
+        if missing := sorted(names - set(data)):
             raise ParameterError(f"{path} lacks {', '.join(missing)}")
         if unknown := sorted(set(data) - names):
             raise ParameterError(f"{path} has unknown entries {', '.join(unknown)}")

@@ -353,7 +353,7 @@ def test_a_narrowest_pilot_bounds_the_early_edge_in_the_model():
     assert errors[limited.worst_frames(0, *codes, -bounded - 1e-12, 1)[0]] == 8
 
 
-def test_parameters_take_the_narrowest_pilot_as_optional_and_bounded(tmp_path):
+def test_parameters_hold_the_narrowest_pilot_and_bound_it(tmp_path):
     import dataclasses
     import json
 
@@ -365,7 +365,8 @@ def test_parameters_take_the_narrowest_pilot_as_optional_and_bounded(tmp_path):
     assert data["pilot_min_s"] == 0.0
     del data["pilot_min_s"]
     path.write_text(json.dumps(data))
-    assert Parameters.load(path).pilot_min_s == 0.0
+    with pytest.raises(ParameterError):
+        Parameters.load(path)
     with pytest.raises(ParameterError):
         dataclasses.replace(Parameters.typical(), pilot_min_s=-1e-12).check()
     with pytest.raises(ParameterError):
