@@ -13,6 +13,7 @@ import numpy as np
 import measure
 import timing
 from chains import STOP_RAMP, stop_line, unit_delays
+from flop import flop_window
 from phase import phase_offsets
 from simulation import (DIES, EDGE_S, SOURCE_OHM, BenchError, bias_lines, bias_state, deck_head, initial_lines,
                         meas_values, nrz, prepare, pwl, run_spice)
@@ -575,6 +576,7 @@ def characterise(corner):
     fronts = front_figures(corner, time, vectors, edges)
     spent.append(corner.cpu_s)
     receive = receive_run(corner, codes, state, fronts["pad_edge_s"])
+    capture = flop_window(corner)
     spent.append(corner.cpu_s)
     launch = launch_run(corner, state, link.unit_delay_s("tx", codes[0]), fronts["driver_delay_s"])
     spent.append(corner.cpu_s)
@@ -590,7 +592,7 @@ def characterise(corner):
         fitted,
         corner=corner.name,
         source=f"characterise.py at {corner.name}: unit chains at codes {runs['tx'][0]} (tx) and {runs['rx'][0]} (rx), "
-               f"driver, channel and receiver fronts, receive chain run at rx code {codes[1]}, "
+               f"driver, channel and receiver fronts, receive chain run at rx code {codes[1]}, capture flop runs, "
                f"launch run at tx code {codes[0]}, pilot runs at phase codes 0 and {PHASES - 1}",
         ui_s=corner.ui_s, vdd_tx=corner.vdd, vdd_rx=corner.param("vdd_rx"),
         launch_offset_s=launch["launch_offset_s"],
@@ -601,7 +603,8 @@ def characterise(corner):
         first_unit_offset_s=receive["first_unit_offset_s"],
         pilot_unit_ratio=receive["pilot_unit_s"] / chain_unit, train_unit_ratio=receive["train_unit_s"] / chain_unit,
         stop_units=receive["stop_units"], stop_to_sample_s=receive["stop_to_sample_s"],
-        tap_delay_s=receive["tap_delay_s"], phase_offsets_s=offsets)
+        tap_delay_s=receive["tap_delay_s"], setup_s=capture["setup_s"], hold_s=capture["hold_s"],
+        phase_offsets_s=offsets)
     parameters.save(corner.folder / "parameters.json")
     figures = {
         "fit_code_tx": codes[0], "fit_code_rx": codes[1],
@@ -622,11 +625,13 @@ def characterise(corner):
         "first_unit_train_ps": 1e12 * receive["first_unit_offset_s"]["train"],
         "tap0_delay_ps": 1e12 * receive["tap_delay_s"][0], "tap_delay_ps": 1e12 * float(np.mean(receive["tap_delay_s"][1:])),
         "release_gap_ps": 1e12 * receive["release_gap_s"],
+        "setup_ps": 1e12 * capture["setup_s"], "hold_ps": 1e12 * capture["hold_s"],
+        "cpu_flop_s": capture["cpu_s"],
         "chain_unit_tx_ps": 1e12 * link.unit_delay_s("tx", codes[0]), "launch_unit_tx_ps": 1e12 * launch["launch_unit_s"],
         "launch_d0_ps": 1e12 * launch["launch_offset_s"][1], "launch_d7_ps": 1e12 * launch["launch_offset_s"][8],
         "launch_precharge_ps": 1e12 * launch["launch_offset_s"][9],
         "driver_short_run_ps": 1e12 * launch["driver_short_run_s"],
-        "cpu_units_s": spent[1] - spent[0], "cpu_fronts_s": spent[2] - spent[1], "cpu_receive_s": spent[3] - spent[2],
+        "cpu_units_s": spent[1] - spent[0], "cpu_fronts_s": spent[2] - spent[1], "cpu_receive_s": spent[3] - spent[2] - capture["cpu_s"],
         "cpu_launch_s": spent[4] - spent[3], "cpu_characterise_s": spent[5] - spent[0],
         "phase_serialiser_early_ps": 1e12 * ends[0], "phase_serialiser_late_ps": 1e12 * ends[1],
         **phase_figures,

@@ -26,8 +26,8 @@ SETTLED_V, SKEW_UI = 0.5e-3, 0.25
 REFERENCES = ("vrefn_tx", "vrefp_tx", "vrefn_rx", "vrefp_rx")
 FITTED_FIGURES = ("fit_code_tx", "fit_code_rx", "stop_units", "stop_to_sample_ps", "pilot_unit_rx_ps",
                   "train_unit_rx_ps", "first_unit_pilot_ps", "first_unit_train_ps", "tap0_delay_ps", "tap_delay_ps",
-                  "release_gap_ps", "launch_unit_tx_ps", "launch_d0_ps", "launch_d7_ps", "driver_rise_ps",
-                  "driver_fall_ps", "cpu_training_s", "cpu_units_s", "cpu_fronts_s", "cpu_receive_s", "cpu_launch_s",
+                  "release_gap_ps", "setup_ps", "hold_ps", "launch_unit_tx_ps", "launch_d0_ps", "launch_d7_ps", "driver_rise_ps",
+                  "driver_fall_ps", "cpu_training_s", "cpu_units_s", "cpu_fronts_s", "cpu_receive_s", "cpu_flop_s", "cpu_launch_s",
                   "cpu_characterise_s")
 
 # The run starts from the bias blocks' operating point with every other node at 0. Until RESET_S the

@@ -2,42 +2,40 @@
 # margin.py    Sampling margin at the receive pad, data against pilot
 # ==============================================================================
 
-import dataclasses
 import json
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
 import measure
 import steady
 import timing
+from chains import STOP_RAMP
 from characterise import LAUNCH_EDGE_S, LAUNCH_LOAD, LAUNCH_OPTIONS, LAUNCH_STEP_S, transmit_instance
-from lane import (FITTED_FIGURES, RESET_S, SETTLED_V, Stimulus, edge_time, hold_lines, lane_codes, neighbour_lines, reset_lines)
+from lane import (FITTED_FIGURES, NEIGHBOUR_OHM, RESET_S, SETTLED_V, edge_time, hold_lines, lane_codes,
+                  reset_lines)
 from model import Link, Parameters
 from model.link_model import NEIGHBOUR_SEEDS, PATTERN_FRAMES, VICTIM_SEED
 from model.stages import frame_slots, prbs7_words, transitions
-from simulation import (DIES, EDGE_S, BenchError, bias_lines, bias_state, deck_head, half_supply, initial_lines,
-                        mismatch_figures, prepare, pwl, run_spice)
+from simulation import (DIES, EDGE_S, BenchError, Session, bias_lines, bias_state, deck_head, half_supply,
+                        initial_lines, meas_values, mismatch_figures, nrz_points, prepare, pwl, run_spice)
 
 RECEIVE_DIE = (DIES[1],)
 RX_REFERENCES = ("vrefn_rx", "vrefp_rx")
 
-# The edges are bracketed in steps of BRACKET_UI around the model's, and a side that is not bracketed
-# gets one more group a run, at most RUNS runs a point.
-BRACKET_UI = 0.025
-RUNS = 2
-WORST_FRAMES = 1
-RETREAT_UI = (0.04, 0.1)
-RECOVERY, RECOVERY_FRAMES = "recovery", 2
+# Each side's edge is bracketed to RESOLUTION_S on the delays set, which keeps the bracket read at
+# the pad within 1.5 ps. No delay beyond REACH_UI is tried.
+RESOLUTION_S = 1.4e-12
+REACH_UI = 0.6
 WARM_FRAMES = 2
 STROBE_FRAMES = 3
+SETTLE_UI = 0.2
+MAX_FRAMES = 120
 
 # Lane run settings, as the lane bench's
 MAX_STEP_S = 2.25e-12
 MARGIN_OPTIONS = {"reltol": "1e-3"}
-
-
 # ------------------------------------------------------------------------------
 # Serialiser output of the transmit die
 # ------------------------------------------------------------------------------
@@ -171,114 +169,23 @@ def serialiser_fronts(corner, state, phase):
     return replay_fronts(time, vectors["sout"], corner.vdd, edges, corner.ui_s)
 
 
-# ------------------------------------------------------------------------------
-# Narrowest pilot
-# ------------------------------------------------------------------------------
-# A pilot followed by a 0 in D0 is a pulse, and the receive chain narrows it a unit at a time, faster
-# the narrower it is, until STOP no longer fires. Data early against the pilot narrow it, so this
-# bounds the early side where D0 is 0. After the warm-up the lane deck takes frames of zeros, D0
-# earlier in each. A frame whose pilot dies leaves the chain uncleared, so only the frames up to the
-# first that fails are read.
-
-LADDER_UI = (0.08, 0.12, 0.16, 0.20, 0.24)
-
-
-def pilot_widths(time, node0, strobe, level, starts, frame_s):
-    """Each ladder frame's pilot width at node 0 and whether the frame strobed, up to and including the
-    first frame that did not."""
-    if time[-1] < starts[-1] + 1.4 * frame_s:
-        raise BenchError("the ladder run ends before its last frame's strobe")
-    rises = measure.crossings(time, node0, level, rising=True)
-    falls = measure.crossings(time, node0, level, rising=False)
-    strobes = measure.crossings(time, strobe, level, rising=True)
-    found = []
-    for start in starts:
-        rise = rises[(rises > start - frame_s / 4) & (rises < start + frame_s / 2)]
-        if len(rise) != 1:
-            raise BenchError(f"the ladder frame from {1e12 * start:.0f} ps has {len(rise)} pilots at node 0")
-        fall = falls[falls > rise[0]]
-        if not len(fall):
-            raise BenchError("a ladder pilot never fell at node 0")
-        # STOP fires about 8.5 units after node 0, so a frame's strobe lands near a frame later
-        fired = bool(np.any((strobes > rise[0] + 0.4 * frame_s) & (strobes < rise[0] + 1.4 * frame_s)))
-        found.append((float(fall[0] - rise[0]), fired))
-        if not fired:
-            break
-    return found
-
-
-def narrowest_pilot(found):
-    """Half-way between the narrowest pilot that strobed and the widest that did not; the narrowest that
-    strobed where none failed, and the widest tried where the first failed."""
-    passed = [width for width, fired in found if fired]
-    failed = [width for width, fired in found if not fired]
-    if not found:
-        raise BenchError("the ladder read no frame")
-    if passed and failed:
-        return (min(passed) + max(failed)) / 2
-    return min(passed) if passed else max(failed)
-
-
-def pilot_limit(corner, codes, fronts, bias):
-    groups = [warm_group(), *(Group(f"ladder{rung}", -early * corner.ui_s, [ZERO]) for rung, early in enumerate(LADDER_UI))]
-    frames = run_frames(groups)
-    words = stimulus(frames).victim
-    run_spice(corner, "ladder", margin_deck(corner, codes, frames, words, fronts, bias, "ladder", ["xrx.rout"]))
-    time, vectors = measure.read_wrdata(corner.folder / "ladder.txt", [*MARGIN_VECTORS, "node0"])
-    settled_lead(corner, time, vectors, len(frames))
-    starts = [edge_time(frame, corner) + fronts.latency_s for frame in range(WARM_FRAMES, len(frames))]
-    found = pilot_widths(time, vectors["node0"], vectors["strobe"], corner.param("vdd_rx") / 2, starts,
-                         corner.frame_s)
-    return narrowest_pilot(found), found
-
 
 # ------------------------------------------------------------------------------
-# Frames of a run
+# Frames and their sources
 # ------------------------------------------------------------------------------
-# A run is a warm-up at no delay and then groups, each at one data-to-pilot delay. An inside group is
-# the whole pattern. An outside group is the model's worst frames there. A frame follows the last
-# frame of the group before it rather than its own in the pattern, which moves nothing that the
-# model times, because the line rests low for the precharge slot before every pilot.
+# The run is steered while it runs. Every frame has its own sources, the replayed serialiser output
+# and both neighbours, each in series with those of the other frames, and a frame's sources are set
+# while the run is paused before the frame starts. Every frame starts and ends on a low line, so the
+# sum is the whole stimulus. A group is the warm-up, a probe (the model's worst frame at one delay),
+# the whole pattern at one delay, or a filler at no delay that parts the groups.
 
 @dataclass(eq=False)
 class Group:
-    name: str
+    kind: str
+    side: str
     delay_s: float
     frames: list
-
-
-ZERO = -1
-
-
-def inside_group(name, delay_s):
-    return Group(name, delay_s, list(range(PATTERN_FRAMES)))
-
-
-def outside_group(name, delay_s, worst):
-    return Group(name, delay_s, sorted(worst))
-
-
-def warm_group():
-    return Group("warm", 0.0, list(range(WARM_FRAMES)))
-
-
-def run_frames(groups):
-    """Every frame of a run in order: (group, pattern index)."""
-    return [(group, index) for group in groups for index in group.frames]
-
-
-def arranged(groups):
-    """The warm-up, then each side's groups from the pilot outwards, the early side first. A pilot that
-    dies leaves the chain uncleared for the next two frames, so two frames at no delay, which are not
-    graded, part the sides. Within a side a group that follows a failure lies further out and fails
-    anyway."""
-    ordered = [warm_group()]
-    for side in ("early", "late"):
-        own = sorted((group for group in groups if group.name.startswith(side)), key=lambda group: abs(group.delay_s))
-        if own and len(ordered) > 1:
-            ordered.append(Group(RECOVERY, 0.0, list(range(RECOVERY_FRAMES))))
-        ordered += own
-    return ordered
+    positions: list = field(default_factory=list)
 
 
 def pattern_words():
@@ -287,81 +194,77 @@ def pattern_words():
     return victim, neighbours
 
 
-def stimulus(frames):
-    victim, neighbours = pattern_words()
-    def word(words, index):
-        return [0] * 8 if index == ZERO else [int(bit) for bit in words[index]]
-
-    return Stimulus(len(frames), [word(victim, index) for _, index in frames],
-                    [[word(side, index) for _, index in frames] for side in neighbours])
-
-
-def replay_points(corner, frames, words, fronts):
-    """Corner points of the serialiser output: every frame's pilot at its word-clock edge plus the
-    latency, and each boundary it switches at the replayed offset plus its group's delay."""
+def frame_points(corner, frame, word, delay_s, fronts):
+    """Corner points of the serialiser output for one frame: its pilot at its word-clock edge plus the
+    latency, and each boundary it switches at the replayed offset plus the delay, 0 V outside."""
     high, points, level, last = corner.vdd, [(0.0, 0.0)], 0, -math.inf
-    for frame, ((group, _), word) in enumerate(zip(frames, words)):
-        pilot = edge_time(frame, corner) + fronts.latency_s
-        slots = frame_slots(np.asarray(word))
-        sent = transitions(slots)
-        for slot, direction in enumerate(sent):
-            if not direction:
-                continue
-            at = pilot + (fronts.at(slots, slot) + group.delay_s if slot else 0.0)
-            edge = fronts.edge_s[int(direction)]
-            if at - edge / 2 <= last:
-                raise BenchError(f"the replayed fronts overlap in frame {frame} at a delay of "
-                                 f"{1e12 * group.delay_s:.1f} ps")
-            value = high if direction > 0 else 0.0
-            points += [(at - edge / 2, high - value), (at + edge / 2, value)]
-            last = at + edge / 2
-            level = value
+    pilot = edge_time(frame, corner) + fronts.latency_s
+    slots = frame_slots(np.asarray(word))
+    for slot, direction in enumerate(transitions(slots)):
+        if not direction:
+            continue
+        at = pilot + (fronts.at(slots, slot) + delay_s if slot else 0.0)
+        edge = fronts.edge_s[int(direction)]
+        if at - edge / 2 <= last:
+            raise BenchError(f"the replayed fronts overlap in frame {frame} at a delay of {1e12 * delay_s:.1f} ps")
+        value = high if direction > 0 else 0.0
+        points += [(at - edge / 2, high - value), (at + edge / 2, value)]
+        last, level = at + edge / 2, value
     if level:
-        raise BenchError("the replay ends high")
+        raise BenchError("a replayed frame ends high")
+    if last >= edge_time(frame + 1, corner) + fronts.latency_s - fronts.edge_s[1] / 2:
+        raise BenchError(f"frame {frame} at a delay of {1e12 * delay_s:.1f} ps runs into the next pilot")
     return points
 
 
-# ------------------------------------------------------------------------------
-# Deck
-# ------------------------------------------------------------------------------
+def neighbour_points(corner, frame, word, shift_s):
+    """A neighbour's frame, its pilot with the victim's at the transmit pad; quiet in frame 0, while
+    the run measures where that is."""
+    if frame == 0:
+        return [(0.0, 0.0), (1e-9, 0.0)]
+    return nrz_points(measure.frame_slots(list(word)), edge_time(frame, corner) + shift_s - EDGE_S / 2, corner.ui_s,
+                      EDGE_S, corner.vdd)
 
-def margin_deck(corner, codes, frames, words, fronts, bias, name="margin", extra=()):
-    """The receive die from its bias block's operating point, behind the transistor driver fed with
-    the serialiser's replayed output, both neighbours switching. The run pauses to free the references
-    and at the victim's first pilot at the transmit pad to place the neighbours, as the lane's does."""
-    stop = edge_time(len(frames) + 0.75, corner)
-    high_tx = f"{0.8 * corner.vdd:.4f}"
-    half_tx = half_supply(corner, "tx")
+
+def vector(points):
+    return "[ " + " ".join(f"{time:.6e} {value:.5g}" for time, value in points) + " ]"
+
+
+def series_lines(prefix, top, count):
+    """count sources in series from top to ground, one a frame, each quiet until it is set."""
+    nets = [top, *(f"{prefix}{frame}" for frame in range(1, count)), "0"]
+    return [f"V{prefix}{frame} {nets[frame]} {nets[frame + 1]} PWL(0 0 1n 0)" for frame in range(count)]
+
+
+SIDES = "ab"
+SEARCH_VECTORS = ["strobe", *[f"q{bit}" for bit in range(8)]]
+MARGIN_VECTORS = ["pad", "pad_tx", "strobe", *[f"q{bit}" for bit in range(8)], *RX_REFERENCES, "node0"]
+MARGIN_NETS = ["v_rx", "v_tx", "strobe", *[f"q{bit}" for bit in range(8)], *RX_REFERENCES, "xrx.rout"]
+
+
+def margin_deck(corner, codes, bias, frames):
+    """The receive die from its bias block's operating point, behind the transistor driver fed by the
+    frames' sources, both neighbours switching into the channel. The run is paused and steered from
+    outside, so the deck holds no control block."""
+    stop = edge_time(frames + 1, corner)
     step = f"{1e12 * MAX_STEP_S:g}p"
-    saved = ["v_rx", "v_tx", "strobe", *[f"q{bit}" for bit in range(8)], *RX_REFERENCES, *extra]
     lines = [deck_head(corner, f"sampling margin at {corner.name}", MARGIN_OPTIONS),
-             *bias_lines(codes, dies=RECEIVE_DIE), *hold_lines(bias, RX_REFERENCES),
-             f"Vsout sout 0 {pwl(replay_points(corner, frames, words, fronts))}",
-             "Xdrv sout v_tx vdd_tx 0 driver", "Cpad_tx v_tx 0 {150f*cap_tx}",
-             *neighbour_lines(corner, stimulus(frames)), *reset_lines(),
-             "Xch a_tx v_tx b_tx a_rx v_rx b_rx interposer",
-             "Xrx v_rx rst vrefn_rx vrefp_rx q0 q1 q2 q3 q4 q5 q6 q7 strobe vdd_rx 0 rx_die_rx",
-             *initial_lines(corner, bias, RECEIVE_DIE),
-             f".tran {step} {stop:.4e} 0 {step} uic", ".control",
-             "save " + " ".join(f"v({net})" for net in saved),
-             f"stop when time > {RESET_S:.4e}", "run",
-             *(f"alter rhold_{name} = 1e15" for name in RX_REFERENCES),
-             "delete all", f"stop when v(v_tx) > {high_tx}", "resume",
-             f"meas tran first_pilot when v(v_tx)={half_tx} rise=1 from={RESET_S:.4e}",
-             "delete all",
-             f"let shift = 1e9 * (first_pilot - {edge_time(0, corner):.4e})", "alter vneighbour_shift dc = $&shift",
-             "resume", "set wr_singlescale", "set wr_vecnames",
-             f"wrdata {name}.txt v(v_rx) v(v_tx) v(strobe) " + " ".join(f"v(q{bit})" for bit in range(8)) + " "
-             + " ".join(f"v({net})" for net in (*RX_REFERENCES, *extra)),
-             "echo run_done", ".endc", ".end", ""]
+             *bias_lines(codes, dies=RECEIVE_DIE), *hold_lines(bias, RX_REFERENCES), STOP_RAMP,
+             *series_lines("v", "sout", frames),
+             "Xdrv sout v_tx vdd_tx 0 driver", "Cpad_tx v_tx 0 {150f*cap_tx}"]
+    for side in SIDES:
+        lines += [*series_lines(side, f"{side}src", frames), f"R{side}n {side}src {side}_tx {NEIGHBOUR_OHM}",
+                  f"C{side}_tx {side}_tx 0 {{150f*cap_tx}}", f"C{side}_rx {side}_rx 0 {{150f*cap_rx}}"]
+    lines += [*reset_lines(),
+              "Xch a_tx v_tx b_tx a_rx v_rx b_rx interposer",
+              "Xrx v_rx rst vrefn_rx vrefp_rx q0 q1 q2 q3 q4 q5 q6 q7 strobe vdd_rx 0 rx_die_rx",
+              *initial_lines(corner, bias, RECEIVE_DIE),
+              f".tran {step} {stop:.4e} 0 {step} uic", ".end", ""]
     return "\n".join(lines)
 
 
-MARGIN_VECTORS = ["pad", "pad_tx", "strobe", *[f"q{bit}" for bit in range(8)], *RX_REFERENCES]
-
-
 # ------------------------------------------------------------------------------
-# Reading a run
+# Reading frames
 # ------------------------------------------------------------------------------
 
 def settled_lead(corner, time, vectors, count):
@@ -374,17 +277,25 @@ def settled_lead(corner, time, vectors, count):
     return first
 
 
-def frame_words(time, strobe, outputs, level, settle, edges, frame_s):
-    """The word captured for each frame, or None where its window holds no strobe or more than one. The
-    window is a frame wide, centred where the first frame's strobe came after its word-clock edge, which
-    is more than a frame because the pilot crosses the whole receive chain first."""
+def strobe_latency(time, strobe, level, first_edge, frame_s):
+    """The first strobe after the first word-clock edge, which comes more than a frame later because the
+    pilot crosses the whole receive chain first; None before it has come."""
     strobes = measure.crossings(time, strobe, level, rising=True)
-    strobes = strobes[strobes > edges[0]]
+    strobes = strobes[strobes > first_edge]
     if not len(strobes):
-        raise BenchError("the receive die never strobed")
-    latency = strobes[0] - edges[0]
+        if time[-1] > first_edge + STROBE_FRAMES * frame_s:
+            raise BenchError("the receive die never strobed")
+        return None
+    latency = strobes[0] - first_edge
     if not 0 < latency < STROBE_FRAMES * frame_s:
         raise BenchError(f"the first strobe came {1e12 * latency:.0f} ps after its word-clock edge")
+    return latency
+
+
+def frame_words(time, strobe, outputs, level, settle, edges, latency, frame_s):
+    """The word captured for each frame, or None where its window, a frame wide and centred at the
+    latency after its word-clock edge, holds no strobe or more than one."""
+    strobes = measure.crossings(time, strobe, level, rising=True)
     found = []
     for edge in edges:
         inside = strobes[(strobes >= edge + latency - frame_s / 2) & (strobes < edge + latency + frame_s / 2)]
@@ -401,155 +312,392 @@ def frame_errors(received, sent):
             for got, word in zip(received, sent)]
 
 
-def pad_shift(pad_fronts, frames, group, warm):
+def readable(edge_s, latency_s, frame_s, settle_s):
+    """The time from which a frame's capture window is wholly in the run."""
+    return edge_s + latency_s + frame_s / 2 + settle_s
+
+
+def pilot_widths(time, node0, level, starts, frame_s):
+    """The width at node 0 of the pilot of each frame whose pilot starts near the given time, nan where
+    D0 is 1 and the pilot is no pulse of its own."""
+    rises = measure.crossings(time, node0, level, rising=True)
+    falls = measure.crossings(time, node0, level, rising=False)
+    found = []
+    for start in starts:
+        rise = rises[(rises > start - frame_s / 4) & (rises < start + frame_s / 4)]
+        if len(rise) != 1:
+            raise BenchError(f"the frame from {1e12 * start:.0f} ps has {len(rise)} pilots at node 0")
+        fall = falls[falls > rise[0]]
+        if not len(fall):
+            raise BenchError("a pilot never fell at node 0")
+        found.append(float(fall[0] - rise[0]))
+    return found
+
+
+def pad_delay(pad_fronts, plan, group):
     """The group's data-to-pilot delay read at the pad: the mean move of its data fronts against its
-    pilot, over the frames that the warm-up also carries undelayed."""
+    pilot, over its frames that the run also carries undelayed; None where none is."""
     def spacing(position):
         fronts = pad_fronts[position]
         return np.array([at - fronts[0][2] for _, _, at in fronts[1:]])
 
     moves = []
-    for position, (owner, index) in enumerate(frames):
-        if owner is not group:
-            continue
-        reference = [spot for spot, (held, same) in enumerate(frames) if held is warm and same == index]
-        if reference:
-            moves.extend(spacing(position) - spacing(reference[0]))
+    for position in group.positions:
+        index = plan[position][1]
+        same = [spot for spot, (owner, held) in enumerate(plan) if held == index and owner.delay_s == 0.0]
+        if same:
+            moves.extend(spacing(position) - spacing(same[0]))
     return float(np.mean(moves)) if moves else None
-
-
-@dataclass
-class Result:
-    group: Group
-    errors: int
-    bits: int
-    pad_delay_s: float
-    wrong: list
-
-
-def read_run(corner, frames, words, name="margin"):
-    time, vectors = measure.read_wrdata(corner.folder / f"{name}.txt", MARGIN_VECTORS)
-    vdd_rx = corner.param("vdd_rx")
-    settled_lead(corner, time, vectors, len(frames))
-    edges = [edge_time(frame, corner) for frame in range(len(frames))]
-    received = frame_words(time, vectors["strobe"], [vectors[f"q{bit}"] for bit in range(8)], vdd_rx / 2,
-                           0.2 * corner.ui_s, edges, corner.frame_s)
-    errors = frame_errors(received, words)
-    pad = train_fronts(time, vectors["pad"], corner.vdd / 2, words, edges[0] - corner.frame_s / 2)
-    groups = list(dict.fromkeys(group for group, _ in frames))
-    warm = groups[0]
-    results = []
-    for group in groups:
-        counted = [position for position, (owner, _) in enumerate(frames) if owner is group]
-        shift = 0.0 if group is warm else pad_shift(pad, frames, group, warm)
-        wrong = [(frames[position][1], bit) for position in counted for bit in errors[position]]
-        results.append(Result(group, len(wrong), 8 * len(counted), shift, wrong))
-    return results
 
 
 # ------------------------------------------------------------------------------
 # Edge search
 # ------------------------------------------------------------------------------
+# A side's search runs on the results of its groups, magnitudes of delay with whether each passed.
+# From the model's edge it steps outwards while probes pass (or inwards while they fail), doubling
+# the step, then halves the bracket to RESOLUTION_S. The whole pattern then runs at the last passing
+# delay, and a pattern that fails retreats by RESOLUTION_S until one passes.
 
 @dataclass
-class Side:
-    """One side of the window: the delays run, as magnitudes, each with the delay read at the pad and
-    whether the whole pattern (passed) or the model's worst frames (failed only) were carried."""
-    sign: int
-    passed: list
-    failed: list
-    probed: list = dataclasses.field(default_factory=list)
-
-    def best(self):
-        return max(self.passed, default=None, key=lambda found: found[0])
-
-    def closest_fail(self):
-        return min(self.failed, default=None, key=lambda found: found[0])
-
-    def bracketed(self):
-        best, fail = self.best(), self.closest_fail()
-        return best is not None and fail is not None and fail[0] > best[0]
+class Outcome:
+    kind: str
+    delay_s: float
+    passed: bool
 
 
-def record(sides, result, whole):
-    side = sides[result.group.name.split("_")[0]]
-    entry = (abs(result.group.delay_s), None if result.pad_delay_s is None else abs(result.pad_delay_s))
-    if result.errors:
-        side.failed.append(entry)
-    elif whole:
-        side.passed.append(entry)
-    else:
-        side.probed.append(entry)
+def next_group(outcomes, model_s, reach_s):
+    """("probe" or "pattern", delay) for the side's next group, or None where the side is done."""
+    fails = [found.delay_s for found in outcomes if not found.passed]
+    patterns = [found.delay_s for found in outcomes if found.kind == "pattern" and found.passed]
+    failed_patterns = [found.delay_s for found in outcomes if found.kind == "pattern" and not found.passed]
+    high = min(fails, default=None)
+    if patterns:
+        best = max(patterns)
+        if high is None or high > best:
+            return None
+    if failed_patterns:
+        lowest = min(failed_patterns)
+        if lowest <= 0:
+            raise BenchError("the whole pattern fails with no delay")
+        return "pattern", max(lowest - RESOLUTION_S, 0.0)
+    passes = [found.delay_s for found in outcomes if found.passed and (high is None or found.delay_s < high)]
+    low = max(passes, default=None)
+    if low is None and high is None:
+        return "probe", min(max(model_s, 0.0), reach_s)
+    if high is None:
+        if low >= reach_s:
+            return "pattern", low
+        return "probe", min(low + RESOLUTION_S * 2 ** (len(passes) - 1), reach_s)
+    if low is None:
+        if high <= 0:
+            raise BenchError("the model's worst frame fails with no delay")
+        return "probe", max(high - RESOLUTION_S * 2 ** (len(fails) - 1), 0.0)
+    if high - low > RESOLUTION_S * 1.0001:
+        return "probe", (low + high) / 2
+    return "pattern", low
 
 
-def pad_scaled(side, delay_s):
-    """A delay set at the source, read at the pad by the scale of the side's nearest run read there."""
-    runs = [found for found in side.passed + side.failed if found[1] is not None and found[0] > 0]
-    if not runs:
-        return delay_s
-    nearest = min(runs, key=lambda found: abs(found[0] - delay_s))
-    return delay_s * nearest[1] / nearest[0]
+class Steering:
+    """The frames of a run, decided one at a time: the warm-up, then each side's groups, each group
+    followed by fillers. A group counts only where the frame before it captured cleanly, and fails
+    where one of its frames or the frame after it did not. A failure is followed by fillers until
+    one captures cleanly."""
+
+    def __init__(self, link, codes, edges_s, reach_s):
+        self.link, self.codes = link, codes
+        self.model = dict(zip(("early", "late"), edges_s))
+        self.reach_s = reach_s
+        self.sides = ["early", "late"]
+        self.plan = []
+        self.errors = {}
+        self.groups = []
+        warm = Group("warm", "", 0.0, list(range(WARM_FRAMES)))
+        for index in warm.frames:
+            self.add(warm, index)
+
+    def add(self, group, index):
+        if group not in self.groups:
+            self.groups.append(group)
+        group.positions.append(len(self.plan))
+        self.plan.append((group, index))
+
+    def clean(self, position):
+        return position in self.errors and not self.errors[position]
+
+    def verdict(self, group):
+        """True, False, or None while it is still open or where it does not count."""
+        first, last = group.positions[0], group.positions[-1]
+        if any(position not in self.errors for position in group.positions):
+            return None
+        if first == 0 or not self.clean(first - 1):
+            return None
+        if len(group.positions) < len(group.frames) or any(self.errors[position] for position in group.positions):
+            return False
+        if last + 1 in self.errors:
+            return not self.errors[last + 1]
+        # the frame after is still running, so the group passes for now
+        return True
+
+    def outcomes(self, side):
+        found = []
+        for group in self.groups:
+            if group.side == side and group.kind in ("probe", "pattern"):
+                passed = self.verdict(group)
+                if passed is not None:
+                    found.append(Outcome(group.kind, abs(group.delay_s), passed))
+        return found
+
+    def open_pattern(self):
+        last = self.plan[-1][0]
+        if last.kind != "pattern" or len(last.positions) == len(last.frames):
+            return None
+        before = last.positions[0] - 1
+        if any(self.errors.get(position) for position in (before, *last.positions)):
+            return None
+        return last
+
+    def ready(self):
+        """Whether a new group may start at the next frame: the frame before it is a filler, every group
+        so far is judged, and no failure waits for a clean filler."""
+        if self.plan[-1][0].kind != "filler":
+            return False
+        for group in self.groups:
+            if group.kind in ("probe", "pattern") and any(position not in self.errors for position in group.positions):
+                return False
+        judged = sorted(self.errors)
+        dirty = [position for position in judged if self.errors[position]]
+        if dirty and not any(self.clean(position) and self.plan[position][0].kind == "filler"
+                             for position in judged if position > dirty[-1]):
+            return False
+        return True
+
+    def filler(self):
+        """A filler at no delay, the same frame as the last probe so that the pad reads its delay."""
+        last = next((group for group in reversed(self.groups) if group.kind == "probe"), None)
+        index = last.frames[0] if last else 0
+        group = Group("filler", "", 0.0, [index])
+        self.add(group, index)
+
+    def decide(self):
+        """Adds the next frame to the plan; False once every side is done and judged."""
+        pattern = self.open_pattern()
+        if pattern:
+            self.add(pattern, pattern.frames[len(pattern.positions)])
+            return True
+        if self.plan[-1][0].kind in ("probe", "pattern", "warm") or not self.ready():
+            self.filler()
+            return True
+        while self.sides:
+            side = self.sides[0]
+            sign = -1 if side == "early" else 1
+            step = next_group(self.outcomes(side), self.model[side], self.reach_s)
+            if step is None:
+                self.sides.pop(0)
+                continue
+            kind, delay = step
+            if kind == "probe":
+                worst = self.link.worst_frames(0, *self.codes, sign * delay, 1)
+                group = Group("probe", side, sign * delay, worst)
+            else:
+                group = Group("pattern", side, sign * delay, list(range(PATTERN_FRAMES)))
+            self.add(group, group.frames[0])
+            return True
+        if all(group.positions[-1] + 1 in self.errors for group in self.groups if group.kind in ("probe", "pattern")):
+            return False
+        self.filler()
+        return True
 
 
-def probes(link, codes, name, sign, delays):
-    return [outside_group(f"{name}_probe{index}", sign * delay, link.worst_frames(0, *codes, sign * delay, WORST_FRAMES))
-            for index, delay in enumerate(delays)]
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+def steered_run(corner, codes, bias, fronts, steering, name="margin"):
+    """Runs the receive die, pausing before each frame to read the captures so far and set the next
+    frame's sources."""
+    victim, neighbours = pattern_words()
+    vdd_rx, frame_s = corner.param("vdd_rx"), corner.frame_s
+    settle = SETTLE_UI * corner.ui_s
+    session = Session(corner, name, margin_deck(corner, codes, bias, MAX_FRAMES))
+    shift = None
+
+    def word(index):
+        return [int(bit) for bit in victim[index]]
+
+    def commit(position):
+        group, index = steering.plan[position]
+        points = frame_points(corner, position, word(index), group.delay_s, fronts)
+        commands = [f"alter @vv{position}[pwl] = {vector(points)}"]
+        if shift is not None:
+            commands += [f"alter @v{side}{position}[pwl] = "
+                         f"{vector(neighbour_points(corner, position, side_words[index], shift))}"
+                         for side, side_words in zip(SIDES, neighbours)]
+        session.send(*commands)
+
+    try:
+        session.send("save " + " ".join(f"v({net})" for net in MARGIN_NETS))
+        for position in range(len(steering.plan)):
+            commit(position)
+        session.send(f"stop when time > {RESET_S:.4e}", "run")
+        session.send(*(f"alter rhold_{name} = 1e15" for name in RX_REFERENCES), "delete all",
+                     f"stop when v(v_tx) > {0.8 * corner.vdd:.4f}", "resume")
+        text = session.send(f"meas tran first_pilot when v(v_tx)={half_supply(corner, 'tx')} rise=1 "
+                            f"from={RESET_S:.4e}", "delete all")
+        shift = meas_values(text, ["first_pilot"])["first_pilot"] - edge_time(0, corner)
+        for position in range(len(steering.plan)):
+            commit(position)
+
+        latency = None
+        while True:
+            position = len(steering.plan)
+            if position >= MAX_FRAMES:
+                raise BenchError(f"the edge search needs more than {MAX_FRAMES} frames")
+            pause = edge_time(position, corner) + fronts.latency_s - 2 * max(fronts.edge_s.values())
+            session.send(f"stop when v(stop_ramp) gt {pause:.6e}", "resume", "delete all",
+                         "wrdata search.txt " + " ".join(f"v({net})" for net in SEARCH_VECTORS))
+            time, vectors = measure.read_wrdata(corner.folder / "search.txt", SEARCH_VECTORS)
+            if latency is None:
+                latency = strobe_latency(time, vectors["strobe"], vdd_rx / 2, edge_time(0, corner), frame_s)
+            if latency is not None:
+                ready = [spot for spot in range(position) if spot not in steering.errors
+                         and readable(edge_time(spot, corner), latency, frame_s, settle) <= time[-1]]
+                if ready:
+                    edges = [edge_time(spot, corner) for spot in ready]
+                    received = frame_words(time, vectors["strobe"], [vectors[f"q{bit}"] for bit in range(8)],
+                                           vdd_rx / 2, settle, edges, latency, frame_s)
+                    sent = [word(steering.plan[spot][1]) for spot in ready]
+                    steering.errors.update(zip(ready, frame_errors(received, sent)))
+            if not steering.decide():
+                break
+            commit(len(steering.plan) - 1)
+
+        session.send("wrdata margin.txt " + " ".join(f"v({net})" for net in MARGIN_NETS))
+    finally:
+        session.close()
+    return latency
 
 
-def next_groups(link, codes, sides, bracket_s, ui):
-    """The groups of the next run for every side that is not bracketed: where the whole pattern failed,
-    the pattern again 0.04 and 0.1 UI further in; where every probe passed, the pattern at the
-    farthest probe and probes beyond it."""
-    groups = []
-    for name, side in sides.items():
-        if side.bracketed():
-            continue
-        best, fail = side.best(), side.closest_fail()
-        if best is None:
-            groups += [inside_group(f"{name}_inside{step}", side.sign * max(fail[0] - retreat * ui, 0.0))
-                       for step, retreat in enumerate(RETREAT_UI)]
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def side_result(steering, side, pads):
+    """A side's passing whole pattern and nearest failing group beyond it, as set and as read at the
+    pad; a delay that the pad could not read takes the mean scale of those it read."""
+    counted = [(group, steering.verdict(group)) for group in steering.groups if group.side == side]
+    counted = [(group, passed) for group, passed in counted if passed is not None]
+    passing = [group for group, passed in counted if passed and group.kind == "pattern"]
+    if not passing:
+        raise BenchError(f"the whole pattern never passed on the {side} side")
+    best = max(passing, key=lambda group: abs(group.delay_s))
+    failing = [group for group, passed in counted if not passed and abs(group.delay_s) > abs(best.delay_s)]
+    nearest = min(failing, key=lambda group: abs(group.delay_s), default=None)
+    read = [(abs(pads[id(group)]), abs(group.delay_s)) for group, _ in counted
+            if pads.get(id(group)) is not None and group.delay_s]
+    scale = float(np.mean([pad / delay for pad, delay in read])) if read else 1.0
+
+    def at_pad(group):
+        found = pads.get(id(group))
+        return abs(found) if found is not None else scale * abs(group.delay_s)
+
+    return best, nearest, at_pad(best), None if nearest is None else at_pad(nearest)
+
+
+def margin_figures(corner, steering, latency, link, codes, edges_s):
+    ui = corner.ui_s
+    time, vectors = measure.read_wrdata(corner.folder / "margin.txt", MARGIN_VECTORS)
+    settled_lead(corner, time, vectors, len(steering.plan))
+    victim, _ = pattern_words()
+    words = [[int(bit) for bit in victim[index]] for _, index in steering.plan]
+    edges = [edge_time(position, corner) for position in range(len(steering.plan))]
+    vdd_rx = corner.param("vdd_rx")
+    received = frame_words(time, vectors["strobe"], [vectors[f"q{bit}"] for bit in range(8)], vdd_rx / 2,
+                           SETTLE_UI * ui, edges, latency, corner.frame_s)
+    found = frame_errors(received, words)
+    if any(found[position] != judged for position, judged in steering.errors.items()):
+        raise BenchError("the whole run's captures differ from those read while it ran")
+    # the last fillers' captures fall after the run's end
+    errors = [steering.errors.get(position, []) for position in range(len(steering.plan))]
+    pad = train_fronts(time, vectors["pad"], corner.vdd / 2, words, edges[0] - corner.frame_s / 2)
+    pads = {id(group): pad_delay(pad, steering.plan, group) for group in steering.groups if group.delay_s}
+    pilots = pilot_widths(time, vectors["node0"], vdd_rx / 2, [fronts[0][2] for fronts in pad], corner.frame_s)
+
+    figures, scan_runs, lines = {}, [], []
+    middles = {}
+    for side, model_s in zip(("early", "late"), edges_s):
+        best, nearest, passed, failed = side_result(steering, side, pads)
+        figures[f"margin_{side}_ps"] = 1e12 * passed
+        if failed is None:
+            middles[side], half = passed, None
         else:
-            farthest = max(delay for delay, _ in side.probed + side.passed)
-            groups.append(inside_group(f"{name}_inside", side.sign * farthest))
-            groups += probes(link, codes, name, side.sign, [farthest + 2 * bracket_s, farthest + 4 * bracket_s])
-    return groups
+            middles[side], half = (passed + failed) / 2, (failed - passed) / 2
+            figures[f"margin_{side}_fail_ps"] = 1e12 * failed
+            figures[f"margin_{side}_bracket_ps"] = 1e12 * (failed - passed)
+            figures[f"model_{side}_error_ps"] = 1e12 * (model_s - middles[side])
+        figures[f"margin_{side}_set_ps"] = 1e12 * abs(best.delay_s)
+        figures[f"margin_{side}_half_width_ps"] = 1e12 * half if half is not None else float("nan")
+
+    # each group in order, with the frames and bits that came wrong
+    count = {}
+    for group in steering.groups:
+        wrong = [(position, steering.plan[position][1], errors[position]) for position in group.positions
+                 if errors[position]]
+        after = group.positions[-1] + 1
+        if group.kind in ("probe", "pattern") and after < len(errors) and errors[after]:
+            wrong.append((after, steering.plan[after][1], errors[after]))
+        bits = sum(len(found) for _, _, found in wrong)
+        if group.kind in ("probe", "pattern"):
+            number = count[group.side, group.kind] = count.get((group.side, group.kind), -1) + 1
+            name = f"{group.side}_{group.kind}{number}"
+            passed = steering.verdict(group)
+            figures[f"{name}_delay_ps"] = 1e12 * group.delay_s
+            if pads.get(id(group)) is not None:
+                figures[f"{name}_pad_ps"] = 1e12 * pads[id(group)]
+            figures[f"{name}_errors"] = bits
+            figures[f"{name}_counted"] = int(passed is not None)
+            scan_runs.append({"group": name, "delay_s": group.delay_s, "pad_delay_s": pads.get(id(group)),
+                              "errors": bits, "bits": 8 * len(group.positions), "counted": passed is not None})
+        for position, index, found in wrong:
+            lines.append(f"errors in frame {position} (pattern frame {index}, {group.kind} {group.side} at "
+                         f"{1e12 * group.delay_s:+.1f} ps): bits {' '.join(str(bit) for bit in found)}")
+
+    # the narrowest pilot at node 0 that fired STOP, and the widest that did not, where D0 is 0
+    fired, died = [], []
+    for group in steering.groups:
+        if group.side == "early" and steering.verdict(group) is not None:
+            for position in group.positions:
+                if words[position][0] == 0:
+                    (died if received[position] is None else fired).append(pilots[position])
+    if fired:
+        figures["pilot_fired_ps"] = 1e12 * min(fired)
+    if died:
+        figures["pilot_died_ps"] = 1e12 * max(died)
+
+    measured = (middles["early"] + middles["late"]) / ui
+    model_margin = sum(edges_s) / ui
+    fillers = [position for position, (group, _) in enumerate(steering.plan) if group.kind == "filler"]
+    figures |= {"margin_ui": (figures["margin_early_ps"] + figures["margin_late_ps"]) * 1e-12 / ui,
+                "margin_middle_ui": measured, "model_margin_ui": model_margin,
+                "model_early_ps": 1e12 * edges_s[0], "model_late_ps": 1e12 * edges_s[1],
+                "model_error_pct": 100 * abs(model_margin - measured) / measured,
+                "model_error_signed_pct": 100 * (model_margin - measured) / measured,
+                "model_error_band_pct": 100 * model_margin / measured * sum(
+                    figures[f"margin_{side}_half_width_ps"] for side in ("early", "late")) * 1e-12 / ui / measured,
+                "margin_frames": len(steering.plan),
+                "margin_probes": sum(group.kind == "probe" for group in steering.groups),
+                "margin_patterns": sum(group.kind == "pattern" for group in steering.groups),
+                "warm_bit_errors": sum(len(errors[position]) for position in range(WARM_FRAMES)),
+                "filler_bit_errors": sum(len(errors[position]) for position in fillers),
+                "margin_bits_checked": 8 * PATTERN_FRAMES}
+    scan = {"ui_s": ui, "runs": scan_runs,
+            "model": [[float(delay), int(link.pattern_errors(0, *codes, float(delay)).sum())]
+                      for delay in np.arange(-0.6 * ui, 0.6 * ui + 0.5e-12, 1e-12)]}
+    return figures, lines, scan
 
 
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
-
-# Each side's whole pattern and probes, in brackets from the model's edge (positive further out). The
-# late side starts four brackets inside, which costs up to 12.5 ps of its reading.
-SEARCH = (("early", -1, -1, (1, 3)), ("late", 1, -4, (-2, 0)))
-
-
-def first_groups(link, codes, early_s, late_s, bracket_s):
-    groups = []
-    for name, sign, inside, places in SEARCH:
-        edge = early_s if name == "early" else late_s
-        groups.append(inside_group(f"{name}_inside", sign * max(edge + inside * bracket_s, 0.0)))
-        groups += probes(link, codes, name, sign, [max(edge + place * bracket_s, 0.0) for place in places])
-    return groups
-
-
-def side_figures(side, ui):
-    """Passing and failing delay read at the pad, and the bracket's middle where the side has both."""
-    best, fail = side.best(), side.closest_fail()
-    passed = 0.0 if best is None else (best[1] if best[1] is not None else pad_scaled(side, best[0]))
-    failed = None if fail is None else (fail[1] if fail[1] is not None else pad_scaled(side, fail[0]))
-    middle = (passed + failed) / 2 if side.bracketed() else passed
-    return passed, failed, middle
-
-
-def scan(link, codes, ui, results):
-    """The model's errors against delay and the runs' points, for the margin scan plot."""
-    delays = np.arange(-0.6 * ui, 0.6 * ui + 0.5e-12, 1e-12)
-    return {"ui_s": ui, "model": [[float(delay), int(link.pattern_errors(0, *codes, float(delay)).sum())]
-                                  for delay in delays],
-            "runs": [{"group": result.group.name, "delay_s": result.group.delay_s, "pad_delay_s": result.pad_delay_s,
-                      "errors": result.errors, "bits": result.bits} for result in results]}
-
 
 def margin(corner):
     prepare(corner)
@@ -557,61 +705,24 @@ def margin(corner):
     ui = corner.ui_s
     bias = bias_state(corner, codes)
     fronts = serialiser_fronts(corner, bias, phase)
-    pilot_min, ladder = pilot_limit(corner, codes, fronts, bias)
-    parameters = dataclasses.replace(Parameters.load(corner.folder / "parameters.json"), pilot_min_s=pilot_min)
-    link = Link(parameters, mismatch=False)
+    link = Link(Parameters.load(corner.folder / "parameters.json"), mismatch=False)
     link.set_phase(phase)
-    early, late = (float(edge[0]) for edge in link.margin_edges_s([0], *codes))
-    bracket = BRACKET_UI * ui
+    edges_s = tuple(float(edge[0]) for edge in link.margin_edges_s([0], *codes))
+    steering = Steering(link, codes, edges_s, REACH_UI * ui)
+    latency = steered_run(corner, codes, bias, fronts, steering)
+    figures, lines, scan = margin_figures(corner, steering, latency, link, codes, edges_s)
+    (corner.folder / "margin_scan.json").write_text(json.dumps(scan, indent=1))
+    for line in lines:
+        print(line)
 
-    sides = {"early": Side(-1, [], []), "late": Side(1, [], [])}
-    groups, results, runs = first_groups(link, codes, early, late, bracket), [], 0
-    while groups and runs < RUNS:
-        frames = run_frames(arranged(groups))
-        words = stimulus(frames).victim
-        name = f"margin_{runs}"
-        run_spice(corner, name, margin_deck(corner, codes, frames, words, fronts, bias, name))
-        found = read_run(corner, frames, words, name)
-        for result in found[1:]:
-            if result.group.name != RECOVERY:
-                record(sides, result, "inside" in result.group.name)
-        results += [(runs, result) for result in found]
-        runs += 1
-        groups = next_groups(link, codes, sides, bracket, ui)
-    (corner.folder / "margin_scan.json").write_text(json.dumps(scan(link, codes, ui, [result for _, result in results]),
-                                                               indent=1))
-
-    early_pass, early_fail, early_middle = side_figures(sides["early"], ui)
-    late_pass, late_fail, late_middle = side_figures(sides["late"], ui)
-    measured = (early_middle + late_middle) / ui
-    model_margin = (early + late) / ui
-    warm = [result for _, result in results if result.group.name == "warm"]
     figures = {"code_tx": codes[0], "code_rx": codes[1], "code_phase": phase,
-               "unit_tx_ps": 1e12 * delays[0], "unit_rx_ps": 1e12 * delays[1],
-               "margin_ui": (early_pass + late_pass) / ui,
-               "margin_early_ps": 1e12 * early_pass, "margin_late_ps": 1e12 * late_pass,
-               "margin_middle_ui": measured,
-               "margin_bracketed_sides": sum(side.bracketed() for side in sides.values()),
-               "margin_runs": runs, "warm_bit_errors": sum(result.errors for result in warm),
-               "model_margin_ui": model_margin, "model_early_ps": 1e12 * early, "model_late_ps": 1e12 * late,
-               "model_error_pct": 100 * abs(model_margin - measured) / measured if measured > 0 else 100.0,
-               "model_error_signed_pct": 100 * (model_margin - measured) / measured if measured > 0 else 100.0,
-               "bracket_ps": 1e12 * bracket, "pilot_min_ps": 1e12 * pilot_min,
-               "ladder_frames": len(ladder), "ladder_narrowest_ps": 1e12 * min(width for width, _ in ladder),
+               "unit_tx_ps": 1e12 * delays[0], "unit_rx_ps": 1e12 * delays[1], **figures,
+               "pulse_min_ps": 1e12 * link.parameters.pulse_min_s,
                "replay_latency_ps": 1e12 * fronts.latency_s, "replay_rise_ps": 1e12 * fronts.edge_s[1],
-               "replay_fall_ps": 1e12 * fronts.edge_s[-1], "replay_residual_ps": 1e12 * fronts.residual_s,
-               "margin_bits_checked": min((result.bits for _, result in results
-                                           if "inside" in result.group.name), default=0)}
-    if early_fail is not None:
-        figures["margin_early_fail_ps"] = 1e12 * early_fail
-    if late_fail is not None:
-        figures["margin_late_fail_ps"] = 1e12 * late_fail
-    for run, result in results:
-        if result.group.name not in ("warm", RECOVERY):
-            figures[f"run{run}_{result.group.name}_delay_ps"] = 1e12 * result.group.delay_s
-            figures[f"run{run}_{result.group.name}_errors"] = result.errors
+               "replay_fall_ps": 1e12 * fronts.edge_s[-1], "replay_residual_ps": 1e12 * fronts.residual_s}
     shown = (*FITTED_FIGURES, "crosstalk_same_ps", "crosstalk_opposite_ps", "receiver_rise_ps", "receiver_fall_ps",
              "pad_edge_ps")
     figures |= {name: fitted[name] for name in shown if name in fitted} | mismatch_figures(corner)
-    figures |= {f"cpu_{name}_s": spent for name, spent in corner.run_cpu_s.items() if name.startswith("margin")}
+    figures |= {f"cpu_{name}_s": spent for name, spent in corner.run_cpu_s.items()
+                if name in ("replay", "margin")}
     return figures

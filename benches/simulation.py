@@ -117,6 +117,10 @@ def child_cpu(corner, figures=None, name=None):
             figures[name] = spent
 
 
+FAILED_LINE = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|op failed|"
+                         r"no such vector|undefined parameter|unable to open|could not find")
+
+
 def run_spice(corner, name, deck):
     """One ngspice run on one thread; any error or abort fails the bench."""
     path = corner.folder / f"{name}.sp"
@@ -131,14 +135,74 @@ def run_spice(corner, name, deck):
     corner.run_cpu_s[name] = corner.run_cpu_s.get(name, 0.0) + spent
     log.write_text(done.stdout)
     corner.runs.append(name)
-    bad = [line for line in done.stdout.split("\n")
-           if re.search(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|op failed|"
-                        r"no such vector|undefined parameter|unable to open|could not find", line)]
+    bad = [line for line in done.stdout.split("\n") if FAILED_LINE.search(line)]
     if done.returncode != 0 or bad:
         raise BenchError(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
     if "run_done" not in done.stdout:
         raise BenchError(f"ngspice stopped before the end of {name}; see {log}")
     return done.stdout
+
+
+class Session:
+    """One ngspice process in pipe mode on one deck, for a run that is paused, read and steered as it
+    goes. Every command's answer is read up to a marker; any error line or an early exit fails the
+    bench, and the whole exchange is kept in the log."""
+
+    def __init__(self, corner, name, deck):
+        self.corner, self.name = corner, name
+        path = corner.folder / f"{name}.sp"
+        self.log = corner.folder / f"{name}.log"
+        path.write_text(deck)
+        self.started = os.times()
+        self.text = []
+        self.count = 0
+        self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=corner.folder,
+                                        env=spice_environment(corner.folder), stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        corner.runs.append(name)
+
+    def send(self, *commands):
+        """Runs the commands and returns what ngspice printed for them."""
+        self.count += 1
+        marker = f"answered_{self.count}"
+        try:
+            self.process.stdin.write("".join(f"{command}\n" for command in (*commands, f"echo {marker}")))
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            self.close()
+            raise BenchError(f"ngspice ended early in {self.name}; see {self.log}") from None
+        answer = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.close()
+                raise BenchError(f"ngspice ended early in {self.name}; see {self.log}")
+            if line.strip() == marker:
+                break
+            answer.append(line)
+        text = "".join(answer)
+        self.text.append(text)
+        if bad := [line for line in answer if FAILED_LINE.search(line)]:
+            self.close()
+            raise BenchError(f"ngspice failed in {self.name}: {bad[:2]}; see {self.log}")
+        return text
+
+    def close(self):
+        """Ends the process, writes the log and counts its CPU."""
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+        rest = self.process.stdout.read()
+        self.process.wait()
+        ended = os.times()
+        spent = (ended.children_user + ended.children_system) - (self.started.children_user
+                                                                  + self.started.children_system)
+        self.corner.cpu_s += spent
+        self.corner.run_cpu_s[self.name] = self.corner.run_cpu_s.get(self.name, 0.0) + spent
+        self.log.write_text("".join(self.text) + rest)
 
 
 def meas_values(text, names):

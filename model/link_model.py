@@ -60,6 +60,20 @@ class Edges:
         return np.where(self.whole()[:, None], found, np.nan)
 
 
+def narrow_pulses(at_slot, pulse_min_s):
+    """Rows whose frame holds a pulse at node 0 narrower than pulse_min_s, the pilot or any run of equal
+    bits up to the precharge front; the chain loses such a pulse, and with it the frame. at_slot holds
+    each slot boundary's time, nan where the line does not switch."""
+    switching = ~np.isnan(at_slot)
+    following = np.full(at_slot.shape, np.inf)
+    upcoming = np.full(len(at_slot), np.inf)
+    for slot in range(at_slot.shape[1] - 1, -1, -1):
+        following[:, slot] = upcoming
+        upcoming = np.where(switching[:, slot], at_slot[:, slot], upcoming)
+    widths = np.where(switching, following - at_slot, np.inf)
+    return (np.nan_to_num(widths, nan=np.inf) < pulse_min_s).any(axis=1)
+
+
 def with_previous(words):
     """Each frame of a pattern after the one before it (zeros before the first), as pairs."""
     words = np.asarray(words)
@@ -177,6 +191,8 @@ class Link:
         edges.times = edges.times + parameters.random_sigma_s * self.random.standard_normal(edges.times.shape)
         samples = self.sampling(lanes, rx_code, edges.pilots())
         bits = level_at(edges.times, samples)
+        # The logic's frames keep the plan's symmetric aperture, on which its phase search centres the
+        # window; the margin's edges take the capture flop's own setup and hold.
         near = np.min(np.abs(edges.times[:, :, None] - samples[:, None, :]), axis=1) < parameters.freeze_aperture_s / 2
         bits[near] = self.random.integers(0, 2, int(near.sum()))
         return bits
@@ -220,18 +236,16 @@ class Link:
         early = np.where(ends < SLOTS, at_slot[index, np.minimum(ends, SLOTS - 1)] - samples, np.nan)
         own_late, own_early = starts == slots[1:SLOTS - 1], ends == slots[2:]
         shape = (len(lanes), PATTERN_FRAMES, 8)
-        # A pilot narrower than pilot_min_s at node 0 dies in the chain before STOP fires.
-        narrow = np.nan_to_num(at_slot[:, 1] - at_slot[:, 0], nan=np.inf) < self.parameters.pilot_min_s
-        lost = (~edges.whole() | narrow).reshape(len(lanes), PATTERN_FRAMES)
+        lost = (~edges.whole() | narrow_pulses(at_slot, self.parameters.pulse_min_s)).reshape(len(lanes), PATTERN_FRAMES)
         return late.reshape(shape), early.reshape(shape), own_late.reshape(shape), own_early.reshape(shape), lost
 
     def windows_s(self, lanes, tx_code, rx_code):
         """(early_s, late_s) of each lane given: room on each side of its worst bit of the bench pattern;
         < 0 fails."""
         late, early, _, _, lost = self.frame_distances(lanes, tx_code, rx_code)
-        half = self.parameters.freeze_aperture_s / 2
+        setup, hold = self.parameters.setup_s, self.parameters.hold_s
         ui = self.parameters.ui_s
-        return [(-ui, -ui) if lost else (float(np.nanmin(ahead)) - half, float(np.nanmin(behind)) - half)
+        return [(-ui, -ui) if lost else (float(np.nanmin(ahead)) - hold, float(np.nanmin(behind)) - setup)
                 for ahead, behind, lost in zip(early, late, lost.any(axis=1))]
 
     def window_s(self, lane, tx_code, rx_code):
@@ -240,9 +254,9 @@ class Link:
     def passes(self, lanes, tx_code, rx_code, data_delay_s):
         """Whether each lane carries the pattern with every data front delayed by its own delay."""
         late, early, _, _, lost = self.frame_distances(lanes, tx_code, rx_code, data_delay_s)
-        half = self.parameters.freeze_aperture_s / 2
+        setup, hold = self.parameters.setup_s, self.parameters.hold_s
         late, early = late.reshape(len(lost), -1), early.reshape(len(lost), -1)
-        return ~lost.any(axis=1) & (np.nanmin(late, axis=1) > half) & (np.nanmin(early, axis=1) > half)
+        return ~lost.any(axis=1) & (np.nanmin(late, axis=1) > setup) & (np.nanmin(early, axis=1) > hold)
 
     def sample_offsets_s(self, lane, tx_code, rx_code):
         """Each bit's sample less the centre of its worst window over the bench pattern, D0 first and
@@ -279,8 +293,8 @@ class Link:
         """Bits of the pattern that the noiseless lane gets wrong with every data front delayed, one
         count a frame; a frame that loses a pulse counts all eight bits."""
         late, early, _, _, lost = self.frame_distances([lane], tx_code, rx_code, data_delay_s)
-        half = self.parameters.freeze_aperture_s / 2
-        wrong = (np.nan_to_num(late[0], nan=np.inf) <= half) | (np.nan_to_num(early[0], nan=np.inf) <= half)
+        setup, hold = self.parameters.setup_s, self.parameters.hold_s
+        wrong = (np.nan_to_num(late[0], nan=np.inf) <= setup) | (np.nan_to_num(early[0], nan=np.inf) <= hold)
         return np.where(lost[0], 8, wrong.sum(axis=1))
 
     def worst_frames(self, lane, tx_code, rx_code, data_delay_s, count):
@@ -307,8 +321,8 @@ class Link:
         if lost[0].any():
             raise ParameterError("a pulse is lost in the pattern, so no error rate is estimated")
         # the eye's own edges only: a run's far end is no jitter
-        half = parameters.freeze_aperture_s / 2
-        late, early = late[own_late & ~np.isnan(late)] - half, early[own_early & ~np.isnan(early)] - half
+        late = late[own_late & ~np.isnan(late)] - parameters.setup_s
+        early = early[own_early & ~np.isnan(early)] - parameters.hold_s
         step = parameters.channel_step
         slope = parameters.vdd_tx * np.max(np.diff(step["value"]) / np.diff(step["time_s"]))
         noise_s = parameters.noise_v / slope

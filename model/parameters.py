@@ -88,6 +88,8 @@ class Parameters:
     stop_to_sample_s: float
     tap_delay_s: list
     freeze_aperture_s: float
+    setup_s: float
+    hold_s: float
 
     # mismatch and assumed jitter and noise
     mismatch_unit_fraction: float
@@ -95,8 +97,8 @@ class Parameters:
     periodic_pp_s: float
     noise_v: float
 
-    # narrowest pilot at node 0 that still fires STOP where D0 is 0; 0 where not characterised
-    pilot_min_s: float = 0.0
+    # narrowest pulse at node 0 that the receive chain carries to STOP; 0 where not characterised
+    pulse_min_s: float = 0.0
 
     @classmethod
     def typical(cls):
@@ -160,6 +162,9 @@ class Parameters:
             tap_delay_s=[7.45e-12, 17.33e-12, 17.30e-12, 17.29e-12, 17.27e-12, 17.27e-12, 17.26e-12, 17.23e-12],
             # budget line of the architecture (freeze aperture and skew over the latch nodes)
             freeze_aperture_s=8e-12,
+            # capture flop at tt 25 C: d at its pin before and after its own clki, the worse value's
+            setup_s=13.1e-12,
+            hold_s=-8.5e-12,
             # 12 mV / sqrt(32) on the starving devices and the restoring inverter: 1.65 ps of 125 ps
             mismatch_unit_fraction=1.65 / 125,
             # assumed, not simulated: ngspice's devices are silent in transient
@@ -271,8 +276,12 @@ class Parameters:
         for node, delay in enumerate(self.tap_delay_s):
             number(f"tap delay of node {node}", delay, 0.0, 100e-12)
         number("freeze_aperture_s", self.freeze_aperture_s, 0.0, 100e-12)
+        number("setup_s", self.setup_s, -50e-12, 100e-12)
+        number("hold_s", self.hold_s, -100e-12, 50e-12)
+        if self.setup_s + self.hold_s < 0:
+            raise ParameterError("setup_s and hold_s leave the capture flop a window of less than nothing")
         number("mismatch_unit_fraction", self.mismatch_unit_fraction, 0.0, 0.2)
         number("random_sigma_s", self.random_sigma_s, 0.0, 50e-12)
         number("periodic_pp_s", self.periodic_pp_s, 0.0, 100e-12)
         number("noise_v", self.noise_v, 0.0, 0.2)
-        number("pilot_min_s", self.pilot_min_s, 0.0, self.ui_s)
+        number("pulse_min_s", self.pulse_min_s, 0.0, self.ui_s)

@@ -107,8 +107,9 @@ def test_replay_fronts_recovers_the_table_and_the_residual():
     assert margin.replay_fronts(time, signal, 0.7, edges, UI).residual_s == pytest.approx(4e-12, abs=0.1e-12)
 
 
+
 # ------------------------------------------------------------------------------
-# Replayed source
+# Frame sources
 # ------------------------------------------------------------------------------
 
 def fronts():
@@ -124,49 +125,55 @@ def crossings_of(points, high=0.7):
     return found
 
 
-def test_replay_delays_the_data_and_not_the_pilot():
+def test_a_frame_delays_its_data_and_not_its_pilot():
     here = corner()
-    group = margin.Group("late_inside", 10e-12, [0])
     word = [0, 1, 0, 1, 0, 1, 0, 1]
-    points = margin.replay_points(here, [(group, 0)], [word], fronts())
+    points = margin.frame_points(here, 3, word, 10e-12, fronts())
     found = crossings_of(points)
-    pilot = margin.edge_time(0, here) + 150e-12
+    pilot = margin.edge_time(3, here) + 150e-12
+    assert points[0] == (0.0, 0.0) and points[-1][1] == 0.0
     assert found[0] == (pytest.approx(pilot), 1)
     assert found[1][0] - pilot == pytest.approx(table()[1][-1] + 10e-12)
     assert found[2][0] - pilot == pytest.approx(table()[2][1] + 10e-12)
-    pairs = margin.replay_points(here, [(group, 0)], [[0, 0, 1, 1, 0, 0, 1, 1]], fronts())
-    assert crossings_of(pairs)[2][0] - pilot == pytest.approx(table()[3][1] + 2e-12 + 10e-12)
-    assert crossings_of(pairs)[3][0] - pilot == pytest.approx(table()[5][-1] + 1e-12 + 10e-12)
-    early = margin.replay_points(here, [(margin.Group("early_inside", -10e-12, [0]), 0)], [word], fronts())
-    assert crossings_of(early)[1][0] - pilot == pytest.approx(table()[1][-1] - 10e-12)
+    pairs = crossings_of(margin.frame_points(here, 3, [0, 0, 1, 1, 0, 0, 1, 1], 10e-12, fronts()))
+    assert pairs[2][0] - pilot == pytest.approx(table()[3][1] + 2e-12 + 10e-12)
+    assert pairs[3][0] - pilot == pytest.approx(table()[5][-1] + 1e-12 + 10e-12)
+    early = crossings_of(margin.frame_points(here, 3, word, -10e-12, fronts()))
+    assert early[1][0] - pilot == pytest.approx(table()[1][-1] - 10e-12)
     assert len(found) == len([slot for slot in transitions(frame_slots(np.asarray(word))) if slot])
 
 
-def test_replay_refuses_fronts_that_overlap():
-    group = margin.Group("early_inside", -120e-12, [0])
+def test_a_frame_refuses_fronts_that_overlap_or_reach_the_next_pilot():
     with pytest.raises(simulation.BenchError):
-        margin.replay_points(corner(), [(group, 0)], [[0, 1, 0, 1, 0, 1, 0, 1]], fronts())
+        margin.frame_points(corner(), 0, [0, 1, 0, 1, 0, 1, 0, 1], -120e-12, fronts())
+    with pytest.raises(simulation.BenchError):
+        margin.frame_points(corner(), 0, [0, 0, 0, 0, 0, 0, 0, 1], 130e-12, fronts())
 
 
-def test_run_frames_follow_the_groups_in_order():
-    warm = margin.warm_group()
-    inside = margin.inside_group("late_inside", 5e-12)
-    outside = margin.outside_group("late_outside", 9e-12, [6, 0])
-    assert outside.frames == [0, 6]
-    frames = margin.run_frames([warm, inside, outside])
-    assert len(frames) == margin.WARM_FRAMES + 16 + 2
-    stimulus = margin.stimulus(frames)
-    assert stimulus.victim[margin.WARM_FRAMES + 1] == stimulus.victim[1]
-    assert stimulus.victim[-1] == stimulus.victim[margin.WARM_FRAMES + 6]
-    assert stimulus.neighbours[0][-1] == stimulus.neighbours[0][margin.WARM_FRAMES + 6]
+def test_neighbours_are_quiet_in_the_first_frame_and_follow_the_shift():
+    here = corner()
+    assert {value for _, value in margin.neighbour_points(here, 0, [1] * 8, 300e-12)} == {0.0}
+    found = crossings_of(margin.neighbour_points(here, 2, [0, 1, 1, 0, 0, 0, 0, 0], 300e-12))
+    pilot = margin.edge_time(2, here) + 300e-12
+    assert [direction for _, direction in found] == [1, -1, 1, -1]
+    assert found[0][0] == pytest.approx(pilot) and found[1][0] == pytest.approx(pilot + UI)
+    assert found[3][0] == pytest.approx(pilot + 4 * UI)
+
+
+def test_frame_sources_chain_in_series_to_ground():
+    lines = margin.series_lines("v", "sout", 3)
+    nets = [line.split()[1:3] for line in lines]
+    assert nets == [["sout", "v1"], ["v1", "v2"], ["v2", "0"]]
+    assert all(line.startswith(f"Vv{index} ") for index, line in enumerate(lines))
+    assert margin.vector([(0.0, 0.0), (1e-9, 0.7)]) == "[ 0.000000e+00 0 1.000000e-09 0.7 ]"
 
 
 # ------------------------------------------------------------------------------
 # Readings of a run
 # ------------------------------------------------------------------------------
 
-def strobes(times, words, high=0.7):
-    time = np.arange(0, times[-1] + 400e-12, STEP)
+def strobes(times, words, high=0.7, end=None):
+    time = np.arange(0, (end or times[-1] + 400e-12), STEP)
     strobe = np.zeros_like(time)
     outputs = [np.zeros_like(time) for _ in range(8)]
     for at, word in zip(times, words):
@@ -180,92 +187,239 @@ def test_frame_words_reads_each_frame_and_marks_a_lost_one():
     frame = 10 * UI
     edges = [1.5e-9 + index * frame for index in range(4)]
     sent = [[1, 0, 0, 0, 0, 0, 0, 1], [0, 1, 1, 0, 0, 0, 0, 0], [1, 1, 1, 1, 0, 0, 0, 0], [0, 0, 0, 0, 1, 1, 1, 1]]
-    time, strobe, outputs = strobes([edge + 600e-12 for edge in edges], sent)
-    got = margin.frame_words(time, strobe, outputs, 0.35, 25e-12, edges, frame)
-    assert got == sent
-    time, strobe, outputs = strobes([edges[0] + 600e-12, edges[1] + 600e-12, edges[3] + 600e-12],
+    time, strobe, outputs = strobes([edge + 1400e-12 for edge in edges], sent)
+    latency = margin.strobe_latency(time, strobe, 0.35, edges[0], frame)
+    assert latency == pytest.approx(1400e-12, abs=STEP)
+    assert margin.frame_words(time, strobe, outputs, 0.35, 25e-12, edges, latency, frame) == sent
+    time, strobe, outputs = strobes([edges[0] + 1400e-12, edges[1] + 1400e-12, edges[3] + 1400e-12],
                                     [sent[0], sent[1], sent[3]])
-    got = margin.frame_words(time, strobe, outputs, 0.35, 25e-12, edges, frame)
+    got = margin.frame_words(time, strobe, outputs, 0.35, 25e-12, edges, latency, frame)
     assert got[2] is None and got[3] == sent[3]
     assert margin.frame_errors(got, sent) == [[], [], list(range(8)), []]
     assert margin.frame_errors([[1, 0, 0, 0, 0, 0, 0, 0]], [[0, 0, 0, 0, 0, 0, 0, 1]]) == [[0, 7]]
 
 
-def test_frame_words_refuses_a_silent_die():
-    time = np.arange(0, 5e-9, STEP)
+def test_strobe_latency_waits_for_the_first_strobe_and_refuses_a_silent_die():
+    frame = 10 * UI
+    time = np.arange(0, 3e-9, STEP)
+    assert margin.strobe_latency(time, np.zeros_like(time), 0.35, 1.5e-9, frame) is None
+    time = np.arange(0, 1.5e-9 + 3.5 * frame, STEP)
     with pytest.raises(simulation.BenchError):
-        margin.frame_words(time, np.zeros_like(time), [np.zeros_like(time)] * 8, 0.35, 25e-12, [1.5e-9], 10 * UI)
+        margin.strobe_latency(time, np.zeros_like(time), 0.35, 1.5e-9, frame)
+    late = np.where(time > 1.5e-9 + 3.2 * frame, 0.7, 0.0)
+    with pytest.raises(simulation.BenchError):
+        margin.strobe_latency(time, late, 0.35, 1.5e-9, frame)
 
 
-def test_pad_shift_reads_the_data_move_against_the_pilot():
-    warm = margin.warm_group()
-    late = margin.inside_group("late_inside", 20e-12)
-    frames = margin.run_frames([warm, late])
+def test_pad_delay_reads_the_data_move_against_the_same_frame_undelayed():
     base = [(0, 1, 0.0), (1, -1, 125e-12), (3, 1, 375e-12)]
-    pad = []
-    for group, index in frames:
-        move = 7e-12 if group is late else 0.0
-        pad.append([(slot, direction, at + (move if slot else 0.0) + 1e-9) for slot, direction, at in base])
-    assert margin.pad_shift(pad, frames, late, warm) == pytest.approx(7e-12)
-    early = margin.inside_group("early_inside", -20e-12)
-    frames = margin.run_frames([warm, early])
-    pad = [[(slot, direction, at - (5e-12 if group is early and slot else 0.0)) for slot, direction, at in base]
-           for group, _ in frames]
-    assert margin.pad_shift(pad, frames, early, warm) == pytest.approx(-5e-12)
-    outside = margin.outside_group("late_outside", 30e-12, [9])
-    frames = margin.run_frames([warm, outside])
-    assert margin.pad_shift([base] * len(frames), frames, outside, warm) is None
+    warm = margin.Group("warm", "", 0.0, [4], [0])
+    late = margin.Group("probe", "late", 20e-12, [4], [1])
+    early = margin.Group("probe", "early", -20e-12, [4], [2])
+    alone = margin.Group("probe", "late", 30e-12, [9], [3])
+    plan = [(warm, 4), (late, 4), (early, 4), (alone, 9)]
+    moves = [0.0, 7e-12, -5e-12, 3e-12]
+    pad = [[(slot, direction, at + (move if slot else 0.0) + 1e-9) for slot, direction, at in base] for move in moves]
+    assert margin.pad_delay(pad, plan, late) == pytest.approx(7e-12)
+    assert margin.pad_delay(pad, plan, early) == pytest.approx(-5e-12)
+    assert margin.pad_delay(pad, plan, alone) is None
+
+
+def test_pilot_widths_reads_each_pilot_at_node_0_and_refuses_a_missing_one():
+    frame = 10 * UI
+    starts = [1e-9 + index * frame for index in range(3)]
+    time = np.arange(0, starts[-1] + frame, STEP)
+    node0 = np.zeros_like(time)
+    for start, width in zip(starts, (110e-12, 96e-12, 250e-12)):
+        node0[(time >= start) & (time < start + width)] = 0.7
+    assert margin.pilot_widths(time, node0, 0.35, starts, frame) == pytest.approx([110e-12, 96e-12, 250e-12],
+                                                                                  abs=STEP)
+    with pytest.raises(simulation.BenchError):
+        margin.pilot_widths(time, np.zeros_like(node0), 0.35, starts, frame)
 
 
 # ------------------------------------------------------------------------------
 # Edge search
 # ------------------------------------------------------------------------------
 
+RES = margin.RESOLUTION_S
+
+
+def outcomes(*found):
+    return [margin.Outcome(kind, delay, passed) for kind, delay, passed in found]
+
+
 @pytest.mark.parametrize("order", [1, -1])
-def test_a_side_takes_its_widest_pass_and_nearest_fail(order):
-    side = margin.Side(1, [], [])
-    for entry in [(30e-12, 31e-12), (40e-12, 41e-12)][::order]:
-        side.passed.append(entry)
-    for entry in [(50e-12, None), (44e-12, 45e-12)][::order]:
-        side.failed.append(entry)
-    assert side.best() == (40e-12, 41e-12)
-    assert side.closest_fail() == (44e-12, 45e-12)
-    assert side.bracketed()
-    passed, failed, middle = margin.side_figures(side, UI)
-    assert (passed, failed, middle) == pytest.approx((41e-12, 45e-12, 43e-12))
+def test_the_search_steps_out_from_the_model_and_halves_the_bracket(order):
+    model, reach = 30e-12, 75e-12
+    assert margin.next_group([], model, reach) == ("probe", model)
+    found = outcomes(("probe", model, True))
+    assert margin.next_group(found[::order], model, reach) == ("probe", pytest.approx(model + RES))
+    found += outcomes(("probe", model + RES, True))
+    assert margin.next_group(found[::order], model, reach) == ("probe", pytest.approx(model + 3 * RES))
+    found += outcomes(("probe", model + 3 * RES, False))
+    assert margin.next_group(found[::order], model, reach) == ("probe", pytest.approx(model + 2 * RES))
+    found += outcomes(("probe", model + 2 * RES, True))
+    assert margin.next_group(found[::order], model, reach) == ("pattern", pytest.approx(model + 2 * RES))
+    found += outcomes(("pattern", model + 2 * RES, True))
+    assert margin.next_group(found[::order], model, reach) is None
 
 
-def test_a_side_with_no_fail_is_not_bracketed_and_scales_to_the_pad():
-    side = margin.Side(-1, [(40e-12, 38e-12)], [])
-    assert not side.bracketed()
-    assert margin.pad_scaled(side, 50e-12) == pytest.approx(47.5e-12)
-    assert margin.side_figures(side, UI)[2] == pytest.approx(38e-12)
-    assert margin.side_figures(margin.Side(1, [], [(5e-12, None)]), UI)[0] == 0.0
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_search_steps_in_where_the_model_fails_and_a_failing_pattern_retreats(order):
+    model, reach = 30e-12, 75e-12
+    found = outcomes(("probe", model, False))
+    assert margin.next_group(found[::order], model, reach) == ("probe", pytest.approx(model - RES))
+    found += outcomes(("probe", model - RES, False))
+    assert margin.next_group(found[::order], model, reach) == ("probe", pytest.approx(model - 3 * RES))
+    found += outcomes(("probe", model - 3 * RES, True))
+    assert margin.next_group(found[::order], model, reach) == ("probe", pytest.approx(model - 2 * RES))
+    found += outcomes(("probe", model - 2 * RES, True), ("pattern", model - 2 * RES, False))
+    assert margin.next_group(found[::order], model, reach) == ("pattern", pytest.approx(model - 3 * RES))
+    found += outcomes(("pattern", model - 3 * RES, True))
+    assert margin.next_group(found[::order], model, reach) is None
 
 
-def test_next_runs_move_an_unbracketed_side_only():
+def test_the_search_stops_at_its_reach_and_refuses_a_failure_with_no_delay():
+    found = outcomes(("probe", 75e-12, True))
+    assert margin.next_group(found, 80e-12, 75e-12) == ("pattern", 75e-12)
+    assert margin.next_group(found + outcomes(("pattern", 75e-12, True)), 80e-12, 75e-12) is None
+    with pytest.raises(simulation.BenchError):
+        margin.next_group(outcomes(("probe", 0.0, False)), 0.0, 75e-12)
+    with pytest.raises(simulation.BenchError):
+        margin.next_group(outcomes(("pattern", 0.0, False)), 0.0, 75e-12)
+
+
+class FakeLane:
+    """Errors of a lane whose worst frame fails beyond probe_s on each side and whose whole pattern
+    fails beyond pattern_s; a failing frame spoils the spoiled frames after it."""
+
+    def __init__(self, probe_s, pattern_s, spoiled=2):
+        self.probe_s, self.pattern_s, self.spoiled = probe_s, pattern_s, spoiled
+
+    def errors(self, plan):
+        found, left = [], 0
+        for group, _ in plan:
+            side = "early" if group.delay_s < 0 else "late"
+            limit = (self.pattern_s if group.kind == "pattern" else self.probe_s)[side]
+            bad = abs(group.delay_s) > limit
+            found.append([0, 3] if bad or left else [])
+            left = self.spoiled if bad else max(left - 1, 0)
+        return found
+
+
+def steer(lane, model=(25e-12, 40e-12), lag=2):
     link = Link(Parameters.typical(), mismatch=False)
-    codes = (34, 34)
-    sides = {"early": margin.Side(-1, [(60e-12, 60e-12)], [(66e-12, None)]),
-             "late": margin.Side(1, [(43e-12, 43e-12)], [], [(46e-12, None), (49e-12, None)])}
-    groups = margin.next_groups(link, codes, sides, 3e-12, UI)
-    assert [group.name for group in groups] == ["late_inside", "late_probe0", "late_probe1"]
-    assert [group.delay_s for group in groups] == pytest.approx([49e-12, 55e-12, 61e-12])
-    sides = {"early": margin.Side(-1, [], [(30e-12, 29e-12)]),
-             "late": margin.Side(1, [(43e-12, 43e-12)], [(49e-12, None)])}
-    groups = margin.next_groups(link, codes, sides, 3e-12, UI)
-    assert [group.name for group in groups] == ["early_inside0", "early_inside1"]
-    assert [group.delay_s for group in groups] == pytest.approx([-(30e-12 - 0.04 * UI), -(30e-12 - 0.1 * UI)])
+    steering = margin.Steering(link, (34, 34), model, 75e-12)
+    while True:
+        judged = lane.errors(steering.plan)
+        steering.errors.update({position: found for position, found in enumerate(judged)
+                                if position <= len(steering.plan) - lag})
+        if not steering.decide():
+            return steering
+        assert len(steering.plan) < margin.MAX_FRAMES
 
 
-def test_the_first_run_starts_the_late_side_further_in():
+def test_steering_brackets_each_side_and_passes_the_whole_pattern_next_to_a_fail():
+    lane = FakeLane({"early": 21.3e-12, "late": 43.8e-12}, {"early": 21.3e-12, "late": 42.5e-12})
+    steering = steer(lane)
+    for side, edge in (("early", 21.3e-12), ("late", 42.5e-12)):
+        best, nearest, passed, failed = margin.side_result(steering, side, {})
+        assert best.kind == "pattern" and len(best.positions) == 16
+        assert passed <= edge < failed and failed - passed <= RES * 1.0001
+    # each group starts after a filler that captured cleanly, so every one of them counts
+    for group in steering.groups:
+        if group.kind in ("probe", "pattern"):
+            before = group.positions[0] - 1
+            assert steering.plan[before][0].kind == "filler" and steering.errors[before] == []
+            assert steering.verdict(group) is not None
+    assert len(steering.plan) < 90
+
+
+def test_steering_drops_a_group_whose_frame_before_was_spoiled():
     link = Link(Parameters.typical(), mismatch=False)
-    groups = margin.first_groups(link, (34, 34), 30e-12, 50e-12, 3e-12)
-    places = {group.name: group.delay_s for group in groups}
-    assert places == pytest.approx({"early_inside": -27e-12, "early_probe0": -33e-12, "early_probe1": -39e-12,
-                                    "late_inside": 38e-12, "late_probe0": 44e-12, "late_probe1": 50e-12})
-    assert all(len(group.frames) == 16 for group in groups if group.name.endswith("inside"))
-    assert all(len(group.frames) == margin.WORST_FRAMES for group in groups if "probe" in group.name)
+    steering = margin.Steering(link, (34, 34), (25e-12, 40e-12), 75e-12)
+    filler = margin.Group("filler", "", 0.0, [0])
+    probe = margin.Group("probe", "late", 40e-12, [3])
+    for group in (filler, probe, margin.Group("filler", "", 0.0, [3])):
+        steering.add(group, group.frames[0])
+    steering.errors.update({0: [], 1: [], 2: [1], 3: [], 4: []})
+    assert steering.verdict(probe) is None
+    steering.errors[2] = []
+    assert steering.verdict(probe) is True
+    steering.errors[4] = [5]
+    assert steering.verdict(probe) is False
+
+
+def test_a_side_takes_its_widest_passing_pattern_and_the_nearest_fail_beyond():
+    link = Link(Parameters.typical(), mismatch=False)
+    steering = margin.Steering(link, (34, 34), (25e-12, 40e-12), 75e-12)
+    groups = [margin.Group("pattern", "late", 40e-12, list(range(16))),
+              margin.Group("pattern", "late", 41.4e-12, list(range(16))),
+              margin.Group("probe", "late", 44e-12, [3]), margin.Group("probe", "late", 42.5e-12, [3])]
+    position = len(steering.plan)
+    for group in groups:
+        steering.add(margin.Group("filler", "", 0.0, [0]), 0)
+        for index in group.frames:
+            steering.add(group, index)
+    steering.add(margin.Group("filler", "", 0.0, [0]), 0)
+    steering.errors = {spot: [] for spot in range(len(steering.plan))}
+    for group in groups[2:]:
+        steering.errors[group.positions[0]] = [2]
+    pads = {id(groups[1]): 41.0e-12, id(groups[3]): 42.0e-12}
+    best, nearest, passed, failed = margin.side_result(steering, "late", pads)
+    assert best is groups[1] and nearest is groups[3]
+    assert (passed, failed) == pytest.approx((41.0e-12, 42.0e-12))
+    assert position == margin.WARM_FRAMES
+    with pytest.raises(simulation.BenchError):
+        margin.side_result(steering, "early", pads)
+
+
+# ------------------------------------------------------------------------------
+# Capture flop
+# ------------------------------------------------------------------------------
+
+def flop_case(kind, value, gap, took, clock=200e-12):
+    time = np.arange(0, 400e-12, STEP)
+    clki = np.where(time >= clock, 0.7, 0.0)
+    at = clock - gap if kind == "setup" else clock + gap
+    start, end = (1 - value, value) if kind == "setup" else (value, 1 - value)
+    d = np.where(time >= at, 0.7 * end, 0.7 * start)
+    q = np.full_like(time, 0.7 * (value if took else 1 - value))
+    return time, d, clki, q
+
+
+def test_flop_margins_read_each_case_against_its_own_clock():
+    import flop
+
+    cases = [("setup", 1, -10e-12), ("setup", 0, -20e-12), ("hold", 1, 5e-12)]
+    waves = [flop_case("setup", 1, 12e-12, True), flop_case("setup", 0, 3e-12, False), flop_case("hold", 1, -4e-12, False)]
+    time = waves[0][0]
+    vectors = {}
+    for number, (_, d, clki, q) in enumerate(waves):
+        vectors |= {f"d{number}": d, f"clki{number}": clki, f"q{number}": q}
+    found = flop.flop_margins(time, vectors, cases, 0.35)
+    assert [kind for kind, _, _ in found] == ["setup", "setup", "hold"]
+    assert [gap for _, gap, _ in found] == pytest.approx([12e-12, 3e-12, -4e-12], abs=STEP)
+    assert [took for _, _, took in found] == [True, False, False]
+    vectors["d1"] = np.zeros_like(time)
+    with pytest.raises(simulation.BenchError):
+        flop.flop_margins(time, vectors, cases, 0.35)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_flop_boundary_takes_the_worse_value_and_refuses_no_boundary(order):
+    import flop
+
+    found = [(("setup", 15e-12, True), 1), (("setup", 11e-12, True), 1), (("setup", 10e-12, False), 1),
+             (("setup", 13e-12, True), 0), (("setup", 12e-12, False), 0)][::order]
+    assert flop.boundary(found, "setup") == pytest.approx((12.5e-12, 1e-12))
+    with pytest.raises(simulation.BenchError):
+        flop.boundary([(("hold", 5e-12, True), 1), (("hold", 6e-12, True), 0), (("hold", 2e-12, False), 0)][::order],
+                      "hold")
+    with pytest.raises(simulation.BenchError):
+        flop.boundary([(("setup", 5e-12, True), 1), (("setup", 8e-12, False), 1), (("setup", 9e-12, True), 0),
+                       (("setup", 1e-12, False), 0)][::order], "setup")
 
 
 # ------------------------------------------------------------------------------
@@ -294,57 +448,13 @@ def test_worst_frames_are_the_ones_that_fail_first():
     assert len(set(worst)) == 2
 
 
-# ------------------------------------------------------------------------------
-# Narrowest pilot
-# ------------------------------------------------------------------------------
-
-def ladder(widths, strobed, frame=10 * UI):
-    starts = [1e-9 + index * frame for index in range(len(widths))]
-    time = np.arange(0, starts[-1] + 1.6 * frame, STEP)
-    node0, strobe = np.zeros_like(time), np.zeros_like(time)
-    for start, width, fired in zip(starts, widths, strobed):
-        node0[(time >= start) & (time < start + width)] = 0.7
-        if fired:
-            strobe[(time >= start + 1.1e-9) & (time < start + 1.2e-9)] = 0.7
-    return time, node0, strobe, starts
-
-
-def test_ladder_reads_widths_up_to_the_first_lost_pilot():
-    widths = [110e-12, 105e-12, 100e-12, 95e-12, 90e-12]
-    time, node0, strobe, starts = ladder(widths, [True, True, True, False, True])
-    found = margin.pilot_widths(time, node0, strobe, 0.35, starts, 10 * UI)
-    assert [fired for _, fired in found] == [True, True, True, False]
-    assert [width for width, _ in found] == pytest.approx(widths[:4], abs=0.5e-12)
-    assert margin.narrowest_pilot(found) == pytest.approx(97.5e-12, abs=0.5e-12)
-
-
-def test_ladder_refuses_a_missing_pilot_or_a_short_run():
-    widths = [110e-12, 105e-12]
-    time, node0, strobe, starts = ladder(widths, [True, True])
-    with pytest.raises(simulation.BenchError):
-        margin.pilot_widths(time, np.zeros_like(node0), strobe, 0.35, starts, 10 * UI)
-    with pytest.raises(simulation.BenchError):
-        margin.pilot_widths(time[: len(time) // 2], node0[: len(time) // 2], strobe[: len(time) // 2], 0.35, starts,
-                            10 * UI)
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_narrowest_pilot_takes_the_narrowest_pass_and_widest_fail(order):
-    found = [(100e-12, True), (96e-12, True), (90e-12, False), (93e-12, False)][::order]
-    assert margin.narrowest_pilot(found) == pytest.approx(94.5e-12)
-    assert margin.narrowest_pilot([(100e-12, True), (96e-12, True)][::order]) == pytest.approx(96e-12)
-    assert margin.narrowest_pilot([(100e-12, False)]) == pytest.approx(100e-12)
-    with pytest.raises(simulation.BenchError):
-        margin.narrowest_pilot([])
-
-
 def test_a_narrowest_pilot_bounds_the_early_edge_in_the_model():
     import dataclasses
 
     codes = (34, 34)
     plain = Link(Parameters.typical(), mismatch=False)
     early, late = (float(edge[0]) for edge in plain.margin_edges_s([0], *codes))
-    limited = Link(dataclasses.replace(Parameters.typical(), pilot_min_s=100e-12), mismatch=False)
+    limited = Link(dataclasses.replace(Parameters.typical(), pulse_min_s=100e-12), mismatch=False)
     bounded, same = (float(edge[0]) for edge in limited.margin_edges_s([0], *codes))
     assert same == pytest.approx(late)
     assert 10e-12 < bounded < early - 10e-12
@@ -362,25 +472,47 @@ def test_parameters_hold_the_narrowest_pilot_and_bound_it(tmp_path):
     path = tmp_path / "parameters.json"
     Parameters.typical().save(path)
     data = json.loads(path.read_text())
-    assert data["pilot_min_s"] == 0.0
-    del data["pilot_min_s"]
+    assert data["pulse_min_s"] == 0.0
+    del data["pulse_min_s"]
     path.write_text(json.dumps(data))
     with pytest.raises(ParameterError):
         Parameters.load(path)
     with pytest.raises(ParameterError):
-        dataclasses.replace(Parameters.typical(), pilot_min_s=-1e-12).check()
+        dataclasses.replace(Parameters.typical(), pulse_min_s=-1e-12).check()
     with pytest.raises(ParameterError):
-        dataclasses.replace(Parameters.typical(), pilot_min_s=2 * UI).check()
+        dataclasses.replace(Parameters.typical(), pulse_min_s=2 * UI).check()
 
 
-def test_a_run_parts_the_sides_and_goes_outwards():
-    groups = [margin.Group("late_probe0", 44e-12, [3]), margin.Group("early_probe1", -39e-12, [5]),
-              margin.inside_group("late_inside", 38e-12), margin.Group("early_probe0", -33e-12, [5]),
-              margin.inside_group("early_inside", -27e-12)]
-    ordered = margin.arranged(groups)
-    assert [group.name for group in ordered] == ["warm", "early_inside", "early_probe0", "early_probe1",
-                                                 margin.RECOVERY, "late_inside", "late_probe0"]
-    assert ordered[4].delay_s == 0.0 and len(ordered[4].frames) == margin.RECOVERY_FRAMES
-    assert [group.name for group in margin.arranged([margin.inside_group("late_inside0", 30e-12),
-                                                     margin.inside_group("late_inside1", 20e-12)])] == \
-        ["warm", "late_inside1", "late_inside0"]
+
+def test_narrow_pulses_finds_any_run_narrower_than_the_limit():
+    from model.link_model import narrow_pulses
+
+    nan = np.nan
+    # a one-UI pilot, two zeros, a lone one of 95 ps and zeros; the same with the lone one 125 ps wide
+    lone = [0.0, 125e-12, nan, 375e-12, 470e-12, nan, nan, nan, nan, nan]
+    wide = [0.0, 125e-12, nan, 375e-12, 500e-12, nan, nan, nan, nan, nan]
+    found = narrow_pulses(np.array([lone, wide]), 100e-12)
+    assert found.tolist() == [True, False]
+    assert narrow_pulses(np.array([wide, lone]), 100e-12).tolist() == [False, True]
+    # a narrow pilot, and the last run ended by the precharge front
+    pilot = [0.0, 90e-12, nan, nan, nan, nan, nan, nan, nan, 600e-12]
+    last = [0.0, 125e-12, nan, nan, nan, nan, nan, nan, 1000e-12, 1090e-12]
+    assert narrow_pulses(np.array([pilot, last]), 100e-12).tolist() == [True, True]
+    assert narrow_pulses(np.array([pilot, last]), 80e-12).tolist() == [False, False]
+    # the line's last fall ends nothing, so a frame of one long pilot loses nothing
+    assert narrow_pulses(np.array([[0.0] + [nan] * 8 + [1125e-12]]), 100e-12).tolist() == [False]
+
+
+def test_the_model_loses_a_frame_whose_lone_bit_is_narrower_than_the_limit():
+    import dataclasses
+
+    codes = (34, 34)
+    plain = Link(Parameters.typical(), mismatch=False)
+    assert plain.pattern_errors(0, *codes, 0.0).sum() == 0
+    # every frame holds a pulse of about one UI, so a limit just above a UI loses frames
+    # whether or not their pilot is followed by a 0
+    strict = Link(dataclasses.replace(Parameters.typical(), pulse_min_s=0.99 * UI), mismatch=False)
+    victim, _ = strict.pattern()
+    errors = strict.pattern_errors(0, *codes, 0.0)
+    lone_only = [frame for frame, word in enumerate(victim) if word[0] == 1 and errors[frame] == 8]
+    assert errors.max() == 8 and lone_only

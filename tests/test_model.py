@@ -17,7 +17,7 @@ PS = 1e-12
 
 
 def ideal(**changes):
-    """125 ps units at every code, a sharp step, no crosstalk, aperture, mismatch or residual."""
+    """125 ps units at every code, a sharp step, no crosstalk, aperture, setup, hold, mismatch or residual."""
     parameters = dataclasses.replace(
         Parameters.typical(),
         unit_codes={"tx": [0, 63], "rx": [0, 63]},
@@ -37,6 +37,8 @@ def ideal(**changes):
         stop_to_sample_s=0.0,
         tap_delay_s=[0.0] * 8,
         freeze_aperture_s=0.0,
+        setup_s=0.0,
+        hold_s=0.0,
         random_sigma_s=0.0,
     )
     return dataclasses.replace(parameters, **changes)
@@ -329,11 +331,26 @@ def test_a_phase_code_outside_four_bits_is_refused(code):
         Link(ideal(), mismatch=False).set_phase(code)
 
 
-def test_aperture_takes_half_from_each_side():
-    link = Link(ideal(freeze_aperture_s=10 * PS), mismatch=False)
+def test_setup_takes_the_late_side_and_hold_the_early_side():
+    link = Link(ideal(setup_s=12 * PS, hold_s=-5 * PS), mismatch=False)
     early, late = link.window_s(0, 30, 30)
-    assert early == pytest.approx(57.5 * PS, abs=0.3 * PS)
-    assert late == pytest.approx(57.5 * PS, abs=0.3 * PS)
+    assert early == pytest.approx(67.5 * PS, abs=0.3 * PS)
+    assert late == pytest.approx(50.5 * PS, abs=0.3 * PS)
+    # the margin search and the error count take the same sides
+    margin_early, margin_late = (float(edge[0]) for edge in link.margin_edges_s([0], 30, 30))
+    assert margin_early == pytest.approx(early, abs=0.3 * PS) and margin_late == pytest.approx(late, abs=0.3 * PS)
+    assert link.pattern_errors(0, 30, 30, late - 0.5 * PS).sum() == 0
+    assert link.pattern_errors(0, 30, 30, late + 0.5 * PS).sum() > 0
+    # the aperture stays with the logic's frames alone
+    assert Link(ideal(freeze_aperture_s=10 * PS), mismatch=False).window_s(0, 30, 30) == pytest.approx(
+        (62.5 * PS, 62.5 * PS), abs=0.3 * PS)
+
+
+def test_setup_and_hold_that_leave_no_window_are_refused():
+    with pytest.raises(ParameterError):
+        ideal(setup_s=10 * PS, hold_s=-11 * PS).check()
+    with pytest.raises(ParameterError):
+        ideal(setup_s=200 * PS).check()
 
 
 def test_received_gives_every_word_back_in_order():
