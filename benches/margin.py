@@ -535,7 +535,8 @@ def steered_run(corner, codes, bias, fronts, steering, name="margin"):
         session.send(*commands)
 
     try:
-        session.send("save " + " ".join(f"v({net})" for net in MARGIN_NETS))
+        session.send("set wr_singlescale", "set wr_vecnames",
+                     "save " + " ".join(f"v({net})" for net in (*MARGIN_NETS, "stop_ramp")))
         for position in range(len(steering.plan)):
             commit(position)
         session.send(f"stop when time > {RESET_S:.4e}", "run")
@@ -574,6 +575,9 @@ def steered_run(corner, codes, bias, fronts, steering, name="margin"):
         session.send("wrdata margin.txt " + " ".join(f"v({net})" for net in MARGIN_NETS))
     finally:
         session.close()
+        plan = [{"kind": group.kind, "side": group.side, "delay_s": group.delay_s, "frame": index,
+                 "errors": steering.errors.get(position)} for position, (group, index) in enumerate(steering.plan)]
+        (corner.folder / "margin_plan.json").write_text(json.dumps(plan, indent=0))
     return latency
 
 

@@ -24,7 +24,7 @@ def main():
     found = json.loads((arguments.folder / "margin_scan.json").read_text())
     ui = found["ui_s"]
     model = [(1e12 * delay, errors) for delay, errors in found["model"]]
-    runs = [entry for entry in found["runs"] if entry["group"] not in ("warm", "recovery")]
+    runs = [entry for entry in found["runs"] if entry["counted"]]
     if not model or not runs:
         raise SystemExit(f"{arguments.folder}: the scan holds no model curve or no runs")
 
@@ -32,7 +32,7 @@ def main():
     axes.plot([delay for delay, _ in model], [max(errors, 0.5) for _, errors in model], color="tab:blue", lw=1.2,
               label="model, 128 bits of the pattern")
     for entry in runs:
-        whole = "inside" in entry["group"]
+        whole = "pattern" in entry["group"]
         delay = entry["pad_delay_s"] if entry["pad_delay_s"] is not None else entry["delay_s"]
         axes.plot(1e12 * delay, max(entry["errors"], 0.5), "o" if whole else "s",
                   color="tab:green" if entry["errors"] == 0 else "tab:red", ms=6, mfc="none" if not whole else None)

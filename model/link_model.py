@@ -240,12 +240,12 @@ class Link:
         return late.reshape(shape), early.reshape(shape), own_late.reshape(shape), own_early.reshape(shape), lost
 
     def windows_s(self, lanes, tx_code, rx_code):
-        """(early_s, late_s) of each lane given: room on each side of its worst bit of the bench pattern;
-        < 0 fails."""
+        """(early_s, late_s) of each lane given: room on each side of its worst bit of the bench pattern
+        as the logic's frames see it, with the plan's aperture; < 0 fails."""
         late, early, _, _, lost = self.frame_distances(lanes, tx_code, rx_code)
-        setup, hold = self.parameters.setup_s, self.parameters.hold_s
+        half = self.parameters.freeze_aperture_s / 2
         ui = self.parameters.ui_s
-        return [(-ui, -ui) if lost else (float(np.nanmin(ahead)) - hold, float(np.nanmin(behind)) - setup)
+        return [(-ui, -ui) if lost else (float(np.nanmin(ahead)) - half, float(np.nanmin(behind)) - half)
                 for ahead, behind, lost in zip(early, late, lost.any(axis=1))]
 
     def window_s(self, lane, tx_code, rx_code):

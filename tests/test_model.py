@@ -331,19 +331,24 @@ def test_a_phase_code_outside_four_bits_is_refused(code):
         Link(ideal(), mismatch=False).set_phase(code)
 
 
-def test_setup_takes_the_late_side_and_hold_the_early_side():
+def test_setup_takes_the_late_edge_and_hold_the_early_edge():
     link = Link(ideal(setup_s=12 * PS, hold_s=-5 * PS), mismatch=False)
-    early, late = link.window_s(0, 30, 30)
+    early, late = (float(edge[0]) for edge in link.margin_edges_s([0], 30, 30))
     assert early == pytest.approx(67.5 * PS, abs=0.3 * PS)
     assert late == pytest.approx(50.5 * PS, abs=0.3 * PS)
-    # the margin search and the error count take the same sides
-    margin_early, margin_late = (float(edge[0]) for edge in link.margin_edges_s([0], 30, 30))
-    assert margin_early == pytest.approx(early, abs=0.3 * PS) and margin_late == pytest.approx(late, abs=0.3 * PS)
     assert link.pattern_errors(0, 30, 30, late - 0.5 * PS).sum() == 0
     assert link.pattern_errors(0, 30, 30, late + 0.5 * PS).sum() > 0
-    # the aperture stays with the logic's frames alone
-    assert Link(ideal(freeze_aperture_s=10 * PS), mismatch=False).window_s(0, 30, 30) == pytest.approx(
-        (62.5 * PS, 62.5 * PS), abs=0.3 * PS)
+    assert link.pattern_errors(0, 30, 30, -early + 0.5 * PS).sum() == 0
+    assert link.pattern_errors(0, 30, 30, -early - 0.5 * PS).sum() > 0
+    # the logic's window keeps the aperture alone
+    assert link.window_s(0, 30, 30) == pytest.approx((62.5 * PS, 62.5 * PS), abs=0.3 * PS)
+
+
+def test_aperture_takes_half_from_each_side_of_the_logics_window():
+    link = Link(ideal(freeze_aperture_s=10 * PS), mismatch=False)
+    early, late = link.window_s(0, 30, 30)
+    assert early == pytest.approx(57.5 * PS, abs=0.3 * PS)
+    assert late == pytest.approx(57.5 * PS, abs=0.3 * PS)
 
 
 def test_setup_and_hold_that_leave_no_window_are_refused():
