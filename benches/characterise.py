@@ -12,7 +12,7 @@ import numpy as np
 
 import measure
 import timing
-from chains import STOP_RAMP, stop_line, unit_delays
+from chains import STOP_RAMP, chain_lines, stop_line, unit_delays
 from phase import phase_offsets
 from simulation import (DIES, EDGE_S, SOURCE_OHM, BenchError, bias_lines, bias_state, deck_head, initial_lines,
                         meas_values, nrz, prepare, pwl, run_spice)
@@ -383,6 +383,146 @@ def receive_run(corner, codes, state, pad_edge_s):
 
 
 # ------------------------------------------------------------------------------
+# Narrowest pulse through the receive chain
+# ------------------------------------------------------------------------------
+# The receive die's receiver and units 0 to 8, each node loaded as in the
+# deserialiser, with STOP on the tap of node 8 and the references held at the
+# bias state by sources. The pad is driven as in the receive run, so node 0
+# carries the receiver's own edges. Single high pulses run down a ladder of
+# widths. A first run brackets the narrowest that still fires STOP, and a second
+# steps through the bracket.
+
+PULSE_UNITS = 9
+PULSE_VECTORS = [f"node{node}" for node in range(9)] + ["stop"]
+PULSE_LEAD_S = 100e-12
+# Widths and spacing are in chain units. A pulse leaves each node about 1.5 units before the next one
+# reaches it. Against pulses 1.5 ns apart the widths at node 8 moved by 0.3 ps at most (tt), and every
+# pulse fired STOP or died as before.
+COARSE_WIDEST, COARSE_NARROWEST, COARSE_PULSES = 0.90, 0.66, 6
+PULSE_SPACING = 2.4
+FINE_STEP_S = 1e-12
+PULSE_RUNS = 4
+# STOP fires about 8.4 units after the pulse leaves node 0
+STOP_OPENS = 7.0
+REST_SHARE, REST_LEAD = 0.05, 0.5
+# Low pulses (a lone 0) died 0.2 ps (ss) to 1.2 ps (tt) narrower than high ones in runs by hand, so the
+# high pulse, which is also the pilot's, sets the limit.
+
+
+def pulse_deck(corner, state, pad_edge_s, unit_s, widths_s, name="pulse"):
+    """Returns the deck and the time at which each pulse leaves the source, half-way up its edge."""
+    ramp = pad_edge_s / 0.8
+    if min(widths_s) <= ramp:
+        raise BenchError(f"a pulse of {1e12 * min(widths_s):.1f} ps is no wider than its edges")
+    spacing = PULSE_SPACING * unit_s
+    starts = [PULSE_LEAD_S + index * spacing for index in range(len(widths_s))]
+    points = [(0.0, 0.0)]
+    for start, width in zip(starts, widths_s):
+        points += [(start - ramp / 2, 0.0), (start + ramp / 2, corner.vdd),
+                   (start + width - ramp / 2, corner.vdd), (start + width + ramp / 2, 0.0)]
+    stop = starts[-1] + (STOP_OPENS + PULSE_SPACING + 0.2) * unit_s
+    step = f"{1e12 * RECEIVE_STEP_S:g}p"
+    loads = ("tap_node0", "stop", "stopb", "stop_load", "stopb_load")
+    lines = [deck_head(corner, "receive chain pulse limit", RECEIVE_OPTIONS),
+             *(f"Vref_{net} {net} 0 {state[net]:.6g}" for net in ("vrefn_rx", "vrefp_rx")),
+             f"Vline src 0 {pwl(points)}", f"Rline src pad {LINE_OHM}", "Cpad pad 0 {150f*cap_rx}",
+             "Xrcv pad node0 vdd_rx 0 receiver_rx", "Xtap_node0 node0 tap_node0 vdd_rx 0 des_tap_rx",
+             "Cw_node0 node0 0 {0.15f*wire_scale}",
+             *chain_lines("rx", "vdd_rx", "_rx", "node0", PULSE_UNITS),
+             # node 8 is unit 7's output, and a tap on each STOP output stands for the freeze and the timer
+             "Xstop nodetap7_rx vrefp_rx stop stopb vdd_rx 0 des_stop_rx",
+             "Xstop_load stop stop_load vdd_rx 0 des_tap_rx", "Xstopb_load stopb stopb_load vdd_rx 0 des_tap_rx",
+             # Without wire on the loads' outputs the run stopped with "timestep too small" as a pulse
+             # left node 8 (tt).
+             *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in loads),
+             f".ic v(xstop.tp)={corner.param('vdd_rx'):.4f}",
+             f".tran {step} {stop:.4e} 0 {step}", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+             f"wrdata {name}.txt v(node0) " + " ".join(f"v(u{unit}_rx)" for unit in range(8)) + " v(stop)",
+             "echo run_done", ".endc", ".end", ""]
+    return "\n".join(lines), starts
+
+
+def pulse_outcomes(time, vectors, starts, unit_s, high):
+    """Each pulse's width at node 0 and whether STOP fired for it. Every pulse must find the chain at
+    rest: each node at its rail (odd nodes high) half a unit before the pulse is due there, and STOP low."""
+    level = high / 2
+    spacing = PULSE_SPACING * unit_s
+    if time[-1] < starts[-1] + (STOP_OPENS + PULSE_SPACING) * unit_s:
+        raise BenchError("the pulse run ends before the last pulse's STOP window")
+    rises = measure.crossings(time, vectors["node0"], level, rising=True)
+    falls = measure.crossings(time, vectors["node0"], level, rising=False)
+    stops = measure.crossings(time, vectors["stop"], level, rising=True)
+    found = []
+    for start in starts:
+        rise = rises[(rises > start - spacing / 4) & (rises < start + spacing / 2)]
+        fall = falls[(falls > start - spacing / 4) & (falls < start + 3 * spacing / 4)]
+        if len(rise) != 1 or len(fall) != 1 or fall[0] <= rise[0]:
+            raise BenchError(f"the pulse from {1e12 * start:.0f} ps crosses node 0 {len(rise)} times rising and "
+                             f"{len(fall)} times falling, not once each in order")
+        for node in range(9):
+            due = rise[0] + (node - REST_LEAD) * unit_s
+            value = float(measure.sample(time, vectors[f"node{node}"], due))
+            if abs(value - (high if node % 2 else 0.0)) > REST_SHARE * high:
+                raise BenchError(f"node {node} sits at {value:.3f} V when the pulse from {1e12 * start:.0f} ps "
+                                 "is due there, away from its rest")
+        opens = rise[0] + STOP_OPENS * unit_s
+        if measure.sample(time, vectors["stop"], opens) > REST_SHARE * high:
+            raise BenchError(f"STOP is still high when the pulse from {1e12 * start:.0f} ps may fire it")
+        found.append((float(fall[0] - rise[0]), bool(np.any((stops > opens) & (stops < opens + spacing)))))
+    return found
+
+
+def narrowest_pulse(found):
+    """Half-way between the widest pulse that died and the narrowest wider one that fired STOP;
+    returns that limit and the two widths."""
+    died = [width for width, fired in found if not fired]
+    if not died:
+        raise BenchError("every pulse fired STOP, so the ladder brackets no limit")
+    fired = [width for width, stopped in found if stopped and width > max(died)]
+    if not fired:
+        raise BenchError("no pulse wider than the widest that died fired STOP")
+    return (min(fired) + max(died)) / 2, min(fired), max(died)
+
+
+def next_ladder(tried, ladder, unit_s):
+    """The pad widths of the next run from every (pad width, fired) so far: the last ladder moved by its
+    own length where nothing brackets the limit, else steps of FINE_STEP_S through the bracket; empty
+    once the bracket is that fine."""
+    died = [width for width, fired in tried if not fired]
+    fired = [width for width, stopped in tried if stopped and (not died or width > max(died))]
+    shift = COARSE_PULSES * (COARSE_WIDEST - COARSE_NARROWEST) / (COARSE_PULSES - 1) * unit_s
+    if not died:
+        return [width - shift for width in ladder]
+    if not fired:
+        return [width + shift for width in ladder]
+    low, high = max(died), min(fired)
+    return [float(width) for width in np.arange(low + FINE_STEP_S, high - FINE_STEP_S / 2, FINE_STEP_S)]
+
+
+def pulse_run(corner, state, pad_edge_s, unit_s):
+    """The narrowest pulse at node 0 that still fires STOP, with its bracket and the pulses sent."""
+    high = corner.param("vdd_rx")
+    ladder = [float(share) * unit_s for share in np.linspace(COARSE_WIDEST, COARSE_NARROWEST, COARSE_PULSES)]
+    tried, found = [], []
+    for run in range(PULSE_RUNS):
+        name = f"pulse_{run}"
+        deck, starts = pulse_deck(corner, state, pad_edge_s, unit_s, ladder, name)
+        run_spice(corner, name, deck)
+        time, vectors = measure.read_wrdata(corner.folder / f"{name}.txt", PULSE_VECTORS)
+        outcomes = pulse_outcomes(time, vectors, starts, unit_s, high)
+        tried += [(width, fired) for width, (_, fired) in zip(ladder, outcomes)]
+        found += outcomes
+        ladder = next_ladder(tried, ladder, unit_s)
+        if not ladder:
+            break
+    limit, fired, died = narrowest_pulse(found)
+    if fired - died > 1.5 * FINE_STEP_S:
+        raise BenchError(f"after {run + 1} runs the pulse ladder still spans {1e12 * (fired - died):.1f} ps")
+    return limit, {"pulse_fired_ps": 1e12 * fired, "pulse_died_ps": 1e12 * died, "pulse_count": len(found),
+                   "pulse_runs": run + 1}
+
+
+# ------------------------------------------------------------------------------
 # Transmit launch
 # ------------------------------------------------------------------------------
 # The transmit die sends one frame, its references held at the bias state by
@@ -576,6 +716,9 @@ def characterise(corner):
     spent.append(corner.cpu_s)
     receive = receive_run(corner, codes, state, fronts["pad_edge_s"])
     spent.append(corner.cpu_s)
+    chain_unit = link.unit_delay_s("rx", codes[1])
+    pulse_min, pulse_figures = pulse_run(corner, state, fronts["pad_edge_s"], chain_unit)
+    spent.append(corner.cpu_s)
     launch = launch_run(corner, state, link.unit_delay_s("tx", codes[0]), fronts["driver_delay_s"])
     spent.append(corner.cpu_s)
     bench_offsets, phase_figures = phase_offsets(corner, state)
@@ -585,12 +728,11 @@ def characterise(corner):
     phase_figures["cpu_pilot_s"] = corner.cpu_s - before
     spent.append(corner.cpu_s)
 
-    chain_unit = link.unit_delay_s("rx", codes[1])
     parameters = dataclasses.replace(
         fitted,
         corner=corner.name,
         source=f"characterise.py at {corner.name}: unit chains at codes {runs['tx'][0]} (tx) and {runs['rx'][0]} (rx), "
-               f"driver, channel and receiver fronts, receive chain run at rx code {codes[1]}, "
+               f"driver, channel and receiver fronts, receive chain and pulse runs at rx code {codes[1]}, "
                f"launch run at tx code {codes[0]}, pilot runs at phase codes 0 and {PHASES - 1}",
         ui_s=corner.ui_s, vdd_tx=corner.vdd, vdd_rx=corner.param("vdd_rx"),
         launch_offset_s=launch["launch_offset_s"],
@@ -601,7 +743,7 @@ def characterise(corner):
         first_unit_offset_s=receive["first_unit_offset_s"],
         pilot_unit_ratio=receive["pilot_unit_s"] / chain_unit, train_unit_ratio=receive["train_unit_s"] / chain_unit,
         stop_units=receive["stop_units"], stop_to_sample_s=receive["stop_to_sample_s"],
-        tap_delay_s=receive["tap_delay_s"], phase_offsets_s=offsets)
+        tap_delay_s=receive["tap_delay_s"], phase_offsets_s=offsets, pulse_min_s=pulse_min)
     parameters.save(corner.folder / "parameters.json")
     figures = {
         "fit_code_tx": codes[0], "fit_code_rx": codes[1],
@@ -626,8 +768,9 @@ def characterise(corner):
         "launch_d0_ps": 1e12 * launch["launch_offset_s"][1], "launch_d7_ps": 1e12 * launch["launch_offset_s"][8],
         "launch_precharge_ps": 1e12 * launch["launch_offset_s"][9],
         "driver_short_run_ps": 1e12 * launch["driver_short_run_s"],
+        "pulse_min_ps": 1e12 * pulse_min, **pulse_figures,
         "cpu_units_s": spent[1] - spent[0], "cpu_fronts_s": spent[2] - spent[1], "cpu_receive_s": spent[3] - spent[2],
-        "cpu_launch_s": spent[4] - spent[3], "cpu_characterise_s": spent[5] - spent[0],
+        "cpu_pulse_s": spent[4] - spent[3], "cpu_launch_s": spent[5] - spent[4], "cpu_characterise_s": spent[6] - spent[0],
         "phase_serialiser_early_ps": 1e12 * ends[0], "phase_serialiser_late_ps": 1e12 * ends[1],
         **phase_figures,
     }

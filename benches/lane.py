@@ -27,8 +27,8 @@ REFERENCES = ("vrefn_tx", "vrefp_tx", "vrefn_rx", "vrefp_rx")
 FITTED_FIGURES = ("fit_code_tx", "fit_code_rx", "stop_units", "stop_to_sample_ps", "pilot_unit_rx_ps",
                   "train_unit_rx_ps", "first_unit_pilot_ps", "first_unit_train_ps", "tap0_delay_ps", "tap_delay_ps",
                   "release_gap_ps", "launch_unit_tx_ps", "launch_d0_ps", "launch_d7_ps", "driver_rise_ps",
-                  "driver_fall_ps", "cpu_training_s", "cpu_units_s", "cpu_fronts_s", "cpu_receive_s", "cpu_launch_s",
-                  "cpu_characterise_s")
+                  "driver_fall_ps", "pulse_min_ps", "pulse_fired_ps", "pulse_died_ps", "cpu_training_s", "cpu_units_s",
+                  "cpu_fronts_s", "cpu_receive_s", "cpu_pulse_s", "cpu_launch_s", "cpu_characterise_s")
 
 # The run starts from the bias blocks' operating point with every other node at 0. Until RESET_S the
 # references are held through HOLD_OHM, so the charge that every node takes from 0 comes from the

@@ -558,7 +558,7 @@ def margin(corner):
     bias = bias_state(corner, codes)
     fronts = serialiser_fronts(corner, bias, phase)
     pilot_min, ladder = pilot_limit(corner, codes, fronts, bias)
-    parameters = dataclasses.replace(Parameters.load(corner.folder / "parameters.json"), pilot_min_s=pilot_min)
+    parameters = dataclasses.replace(Parameters.load(corner.folder / "parameters.json"), pulse_min_s=pilot_min)
     link = Link(parameters, mismatch=False)
     link.set_phase(phase)
     early, late = (float(edge[0]) for edge in link.margin_edges_s([0], *codes))

@@ -220,8 +220,8 @@ class Link:
         early = np.where(ends < SLOTS, at_slot[index, np.minimum(ends, SLOTS - 1)] - samples, np.nan)
         own_late, own_early = starts == slots[1:SLOTS - 1], ends == slots[2:]
         shape = (len(lanes), PATTERN_FRAMES, 8)
-        # A pilot narrower than pilot_min_s at node 0 dies in the chain before STOP fires.
-        narrow = np.nan_to_num(at_slot[:, 1] - at_slot[:, 0], nan=np.inf) < self.parameters.pilot_min_s
+        # A pilot narrower than pulse_min_s at node 0 dies in the chain before STOP fires.
+        narrow = np.nan_to_num(at_slot[:, 1] - at_slot[:, 0], nan=np.inf) < self.parameters.pulse_min_s
         lost = (~edges.whole() | narrow).reshape(len(lanes), PATTERN_FRAMES)
         return late.reshape(shape), early.reshape(shape), own_late.reshape(shape), own_early.reshape(shape), lost
 

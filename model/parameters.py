@@ -95,8 +95,8 @@ class Parameters:
     periodic_pp_s: float
     noise_v: float
 
-    # narrowest pilot at node 0 that still fires STOP where D0 is 0; 0 where not characterised
-    pilot_min_s: float = 0.0
+    # narrowest high pulse at node 0 that still fires STOP; 0 where not characterised
+    pulse_min_s: float = 0.0
 
     @classmethod
     def typical(cls):
@@ -275,4 +275,4 @@ class Parameters:
         number("random_sigma_s", self.random_sigma_s, 0.0, 50e-12)
         number("periodic_pp_s", self.periodic_pp_s, 0.0, 100e-12)
         number("noise_v", self.noise_v, 0.0, 0.2)
-        number("pilot_min_s", self.pilot_min_s, 0.0, self.ui_s)
+        number("pulse_min_s", self.pulse_min_s, 0.0, self.ui_s)

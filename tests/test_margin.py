@@ -344,7 +344,7 @@ def test_a_narrowest_pilot_bounds_the_early_edge_in_the_model():
     codes = (34, 34)
     plain = Link(Parameters.typical(), mismatch=False)
     early, late = (float(edge[0]) for edge in plain.margin_edges_s([0], *codes))
-    limited = Link(dataclasses.replace(Parameters.typical(), pilot_min_s=100e-12), mismatch=False)
+    limited = Link(dataclasses.replace(Parameters.typical(), pulse_min_s=100e-12), mismatch=False)
     bounded, same = (float(edge[0]) for edge in limited.margin_edges_s([0], *codes))
     assert same == pytest.approx(late)
     assert 10e-12 < bounded < early - 10e-12
@@ -362,15 +362,15 @@ def test_parameters_hold_the_narrowest_pilot_and_bound_it(tmp_path):
     path = tmp_path / "parameters.json"
     Parameters.typical().save(path)
     data = json.loads(path.read_text())
-    assert data["pilot_min_s"] == 0.0
-    del data["pilot_min_s"]
+    assert data["pulse_min_s"] == 0.0
+    del data["pulse_min_s"]
     path.write_text(json.dumps(data))
     with pytest.raises(ParameterError):
         Parameters.load(path)
     with pytest.raises(ParameterError):
-        dataclasses.replace(Parameters.typical(), pilot_min_s=-1e-12).check()
+        dataclasses.replace(Parameters.typical(), pulse_min_s=-1e-12).check()
     with pytest.raises(ParameterError):
-        dataclasses.replace(Parameters.typical(), pilot_min_s=2 * UI).check()
+        dataclasses.replace(Parameters.typical(), pulse_min_s=2 * UI).check()
 
 
 def test_a_run_parts_the_sides_and_goes_outwards():
