@@ -412,14 +412,17 @@ REST_SHARE, REST_LEAD = 0.05, 0.5
 def pulse_deck(corner, state, pad_edge_s, unit_s, widths_s, name="pulse"):
     """Returns the deck and the time at which each pulse leaves the source, half-way up its edge."""
     ramp = pad_edge_s / 0.8
-    if min(widths_s) <= ramp:
-        raise BenchError(f"a pulse of {1e12 * min(widths_s):.1f} ps is no wider than its edges")
+    if min(widths_s) <= 0:
+        raise BenchError("a pulse of no width")
     spacing = PULSE_SPACING * unit_s
     starts = [PULSE_LEAD_S + index * spacing for index in range(len(widths_s))]
     points = [(0.0, 0.0)]
     for start, width in zip(starts, widths_s):
-        points += [(start - ramp / 2, 0.0), (start + ramp / 2, corner.vdd),
-                   (start + width - ramp / 2, corner.vdd), (start + width + ramp / 2, 0.0)]
+        # a rising and a falling edge added, so a pulse narrower than its edges stops short of the rail
+        for at in sorted((start - ramp / 2, start + ramp / 2, start + width - ramp / 2, start + width + ramp / 2)):
+            if at - points[-1][0] > 0.01e-12:
+                points.append((at, corner.vdd * float(np.clip((at - start) / ramp + 0.5, 0, 1)
+                                                      - np.clip((at - start - width) / ramp + 0.5, 0, 1))))
     stop = starts[-1] + (STOP_OPENS + PULSE_SPACING + 0.2) * unit_s
     step = f"{1e12 * RECEIVE_STEP_S:g}p"
     loads = ("tap_node0", "stop", "stopb", "stop_load", "stopb_load")

@@ -495,3 +495,133 @@ def test_the_fronts_run_holds_the_load_references_at_the_bias_state(tmp_path):
     settled, later = characterise.front_deck(here, STATE, 44 * PS, from_zero=True)
     assert re.search(r"(?m)^\.tran .* uic$", settled)
     assert later[0] == pytest.approx(edges[0] + characterise.FRONT_SETTLE_S)
+
+
+# ------------------------------------------------------------------------------
+# Narrowest pulse through the receive chain
+# ------------------------------------------------------------------------------
+
+UNIT = 125 * PS
+
+
+def pulse_chain(starts, widths, fired, shrink=3 * PS, stop_late=8.4):
+    """Nodes 0 to 8 at rest (odd nodes high), each pulse reaching node 0 10 ps after its start and
+    losing shrink a unit, and STOP stop_late units after node 0 for the pulses that fire it."""
+    time = np.arange(0, starts[-1] + 10 * UNIT, 0.5 * PS)
+    vectors = {}
+    for node in range(9):
+        edges, levels = [], []
+        for start, width in zip(starts, widths):
+            lead = start + 10 * PS + node * UNIT
+            edges += [lead, lead + width - node * shrink]
+            levels += [1 - node % 2, node % 2]
+        vectors[f"node{node}"] = ramp(time, [0.0, *edges], [node % 2, *levels], [0.0] * (len(edges) + 1))
+    stops = [start + 10 * PS + stop_late * UNIT for start, stopped in zip(starts, fired) if stopped]
+    vectors["stop"] = ramp(time, [0.0, *(at for stop in stops for at in (stop, stop + 100 * PS))],
+                           [0, *([1, 0] * len(stops))], [0.0] * (2 * len(stops) + 1))
+    return time, vectors
+
+
+def pulse_starts(count):
+    return [100 * PS + index * characterise.PULSE_SPACING * UNIT for index in range(count)]
+
+
+@pytest.mark.parametrize("widths_ps, fired", [((112, 101, 93), (True, True, False)),
+                                               ((93, 112, 101), (False, True, True))])
+def test_pulse_outcomes_known_widths_and_stops(widths_ps, fired):
+    starts = pulse_starts(3)
+    time, vectors = pulse_chain(starts, [width * PS for width in widths_ps], fired)
+    found = characterise.pulse_outcomes(time, vectors, starts, UNIT, 0.7)
+    assert [width for width, _ in found] == pytest.approx([width * PS for width in widths_ps], abs=0.2 * PS)
+    assert [stopped for _, stopped in found] == list(fired)
+
+
+def test_a_stop_outside_its_window_is_no_stop():
+    starts = pulse_starts(2)
+    time, vectors = pulse_chain(starts, [110 * PS, 100 * PS], (True, False), stop_late=6.0)
+    assert [stopped for _, stopped in characterise.pulse_outcomes(time, vectors, starts, UNIT, 0.7)] == [False, False]
+
+
+def test_a_pulse_that_finds_the_chain_disturbed_fails():
+    starts = pulse_starts(3)
+    time, vectors = pulse_chain(starts, [110 * PS, 100 * PS, 95 * PS], (True, True, False))
+    stuck = vectors["node3"].copy()
+    stuck[(time > starts[1] + 2 * UNIT) & (time < starts[2] + 3 * UNIT)] = 0.35
+    with pytest.raises(BenchError, match="node 3"):
+        characterise.pulse_outcomes(time, vectors | {"node3": stuck}, starts, UNIT, 0.7)
+    held = vectors["stop"].copy()
+    held[time > starts[0] + 9 * UNIT] = 0.7
+    with pytest.raises(BenchError, match="STOP"):
+        characterise.pulse_outcomes(time, vectors | {"stop": held}, starts, UNIT, 0.7)
+
+
+def test_a_missing_pulse_or_a_short_run_fails():
+    starts = pulse_starts(3)
+    time, vectors = pulse_chain(starts, [110 * PS, 100 * PS, 95 * PS], (True, True, False))
+    with pytest.raises(BenchError):
+        characterise.pulse_outcomes(time, vectors, [*starts, starts[-1] + 2.4 * UNIT], UNIT, 0.7)
+    with pytest.raises(BenchError):
+        characterise.pulse_outcomes(time, vectors | {"node0": np.zeros_like(time)}, starts, UNIT, 0.7)
+    short = time < starts[-1] + 8 * UNIT
+    with pytest.raises(BenchError):
+        characterise.pulse_outcomes(time[short], {name: values[short] for name, values in vectors.items()}, starts,
+                                    UNIT, 0.7)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_narrowest_pulse_lies_between_the_widest_death_and_the_next_stop(order):
+    found = [(100 * PS, True), (96 * PS, True), (95 * PS, False), (90 * PS, False)][::order]
+    assert characterise.narrowest_pulse(found) == pytest.approx((95.5 * PS, 96 * PS, 95 * PS))
+    # a death above a stop moves the limit up to it
+    found = [(100 * PS, True), (97 * PS, False), (98 * PS, True), (95 * PS, True)][::order]
+    assert characterise.narrowest_pulse(found) == pytest.approx((97.5 * PS, 98 * PS, 97 * PS))
+    with pytest.raises(BenchError):
+        characterise.narrowest_pulse([(100 * PS, True), (90 * PS, True)][::order])
+    with pytest.raises(BenchError):
+        characterise.narrowest_pulse([(100 * PS, False), (90 * PS, True)][::order])
+    with pytest.raises(BenchError):
+        characterise.narrowest_pulse([])
+
+
+def test_the_ladder_moves_until_it_brackets_and_then_steps_through():
+    coarse = [share * UNIT for share in np.linspace(0.90, 0.66, 6)]
+    shift = 6 * 0.048 * UNIT
+    assert characterise.next_ladder([(width, True) for width in coarse], coarse, UNIT) == pytest.approx(
+        [width - shift for width in coarse])
+    assert characterise.next_ladder([(width, False) for width in coarse], coarse, UNIT) == pytest.approx(
+        [width + shift for width in coarse])
+    tried = [(width, width > 0.77 * UNIT) for width in coarse]
+    fine = characterise.next_ladder(tried, coarse, UNIT)
+    assert fine == pytest.approx([0.762 * UNIT + step * PS for step in range(1, 6)])
+    tried += [(width, width > 0.762 * UNIT + 2.5 * PS) for width in fine]
+    assert characterise.next_ladder(tried, fine, UNIT) == []
+
+
+def test_the_pulse_run_drives_the_chain_through_the_receiver_and_fires_stop_from_node_8(tmp_path):
+    here = corner(tmp_path, vdd_rx=0.7, cap_rx=1.0)
+    widths = [110 * PS, 100 * PS]
+    deck, starts = characterise.pulse_deck(here, STATE, 33 * PS, UNIT, widths)
+    assert starts == pytest.approx(pulse_starts(2))
+    step, stop, limit = re.search(r"(?m)^\.tran (\S+) (\S+) 0 (\S+)$", deck).group(1, 2, 3)
+    assert step == limit == "2.25p" and "reltol=1e-3" in deck
+    assert float(stop) == pytest.approx(starts[-1] + 9.6 * UNIT)
+    assert re.search(r"(?m)^Vref_vrefp_rx vrefp_rx 0 0\.35$", deck) and not re.search(r"(?im)^xbias", deck)
+    assert "Xrcv pad node0 vdd_rx 0 receiver_rx" in deck
+    assert re.search(r"(?m)^Xu8_rx u7_rx 0 0 vdd_rx u8_rx ", deck) and not re.search(r"(?m)^Xu9_rx ", deck)
+    assert "Xstop nodetap7_rx vrefp_rx stop stopb vdd_rx 0 des_stop_rx" in deck
+    assert ".ic v(xstop.tp)=0.7000" in deck
+    ramp_s = 33 * PS / 0.8
+    source = re.search(r"(?m)^Vline src 0 PWL\((.*)\)$", deck)[1].split()
+    times = [float(word[:-1]) * PS for word in source[0::2]]
+    assert times[1:5] == pytest.approx([starts[0] - ramp_s / 2, starts[0] + ramp_s / 2,
+                                        starts[0] + widths[0] - ramp_s / 2, starts[0] + widths[0] + ramp_s / 2],
+                                       abs=0.01 * PS)
+    # a pulse narrower than its edges never reaches the rail
+    narrow, _ = characterise.pulse_deck(here, STATE, 60 * PS, UNIT, [60 * PS])
+    levels = [float(word) for word in re.search(r"(?m)^Vline src 0 PWL\((.*)\)$", narrow)[1].split()[1::2]]
+    assert max(levels) == pytest.approx(0.7 * 0.8, abs=1e-3)
+    square, _ = characterise.pulse_deck(here, STATE, 60 * PS, UNIT, [75 * PS])
+    times = [float(word[:-1]) for word in re.search(r"(?m)^Vline src 0 PWL\((.*)\)$", square)[1].split()[0::2]]
+    assert len(times) == 4 and all(later > earlier for earlier, later in zip(times, times[1:]))
+    with pytest.raises(BenchError):
+        characterise.pulse_deck(here, STATE, 33 * PS, UNIT, [0.0])
