@@ -328,6 +328,10 @@ def lane(corner, behavioural=(), step_s=MAX_STEP_S, options=LANE_OPTIONS):
     figures |= {"lane_cpu_s": spent, "lane_cpu_s_per_ui": spent * corner.ui_s / time[-1]}
     figures |= timing.lane_timing(corner.folder, stimulus.victim, corner.param("vdd_rx"), corner.ui_s,
                                   RESET_S + EDGE_S)
+    counted = range(figures["first_counted_frame"], figures["first_counted_frame"] + COUNTED_FRAMES)
+    figures |= timing.lone_bit_figures(corner.folder, stimulus.victim, corner.param("vdd_rx"), corner.ui_s,
+                                       RESET_S + EDGE_S, counted)
+    figures["lone_bit_room_ps"] = figures["lone_bit_node0_ps"] - fitted["pulse_min_ps"]
     return figures | model_sampling(corner, codes, phase)
 
 

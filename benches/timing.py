@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from measure import MeasureError, crossings, read_wrdata
+from measure import MeasureError, crossings, frame_slots, read_wrdata
 
 SEARCH_UI = 0.4
 
@@ -172,6 +172,67 @@ def sample_windows(time, nodes, capture, level, stops, words, ui):
                                            SEARCH_UI * unit, f"front behind D{bit} at node {node - 1}")
                 late[frame, bit] = trail - sampled
     return early, late
+
+
+# ------------------------------------------------------------------------------
+# Lone bits
+# ------------------------------------------------------------------------------
+
+def lone_bits(word):
+    """(bit, level) of each data bit whose slots on both sides hold the other level."""
+    slots = frame_slots(word)
+    return [(bit, slots[bit + 1]) for bit in range(8) if slots[bit] != slots[bit + 1] != slots[bit + 2]]
+
+
+def bit_width(node_edges, node, pilot, unit, bit, level, what):
+    """Time between a bit's two fronts at one node, each the crossing nearest its slot. The leading
+    front goes the pilot's way there for a 1 and the other way for a 0, and the trailing front back."""
+    times, directions = node_edges[node]
+    pilot_way = int(directions[np.argmin(np.abs(times - pilot[node]))])
+    fronts = []
+    for slot, way in ((bit + 1, 1 if level else -1), (bit + 2, -1 if level else 1)):
+        at = nearest(times, pilot[node] + slot * unit, SEARCH_UI * unit, f"{what} at node {node}")
+        if directions[np.searchsorted(times, at)] != way * pilot_way:
+            raise MeasureError(f"{what} crosses node {node} the wrong way at {1e12 * at:.1f} ps")
+        fronts.append(at)
+    return fronts[1] - fronts[0]
+
+
+def lone_bit_widths(time, nodes, level, stops, words, ui, frames):
+    """(frame, bit, level, width at node 0, node, width there) of every lone bit of the frames.
+
+    Dk is latched at node 7-k, but the freeze stops the front behind it a unit short, so node 6-k is
+    the last node that both its fronts cross. D6 and D7 are read on node 0, which is never frozen."""
+    if len(nodes) != 9:
+        raise MeasureError("lone bits need nodes 0 to 8")
+    if len(words) != len(stops):
+        raise MeasureError(f"{len(words)} words for {len(stops)} STOP edges")
+    node_edges = [signed_edges(time, node, level) for node in nodes]
+    found = []
+    for frame in frames:
+        pilot = pilot_fronts([times for times, _ in node_edges], stops[frame], ui)
+        unit = (pilot[8] - pilot[0]) / 8
+        for bit, value in lone_bits(words[frame]):
+            what = f"D{bit} of frame {frame}"
+            node = max(6 - bit, 0)
+            found.append((frame, bit, value, bit_width(node_edges, 0, pilot, unit, bit, value, what), node,
+                          bit_width(node_edges, node, pilot, unit, bit, value, what)))
+    if not found:
+        raise MeasureError("the frames hold no lone bit")
+    return found
+
+
+def lone_bit_figures(folder, words, vdd_rx, ui, start, frames):
+    """The narrowest lone bit of the frames at node 0, its frame, bit and level, and its width at the
+    last node that both its fronts cross, from a lane run's probes."""
+    time, vectors = read_wrdata(folder / LANE_FILE, list(LANE_PROBES))
+    level = vdd_rx / 2
+    stops = stop_edges(time, vectors["stop"], level, start, len(words))
+    nodes = [vectors["din"], *(vectors[f"node{node}"] for node in range(1, 9))]
+    found = lone_bit_widths(time, nodes, level, stops, words, ui, frames)
+    frame, bit, value, width, node, latch = min(found, key=lambda entry: entry[3])
+    return {"lone_bit_node0_ps": 1e12 * width, "lone_bit_frame": frame, "lone_bit_bit": bit, "lone_bit_level": value,
+            "lone_bit_latch_ps": 1e12 * latch, "lone_bit_latch_node": node, "lone_bits": len(found)}
 
 
 def pilot_after_release(time, nodes, select, level, stops, ui):

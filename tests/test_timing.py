@@ -310,3 +310,94 @@ def test_still_bump_skips_a_node_still_settling():
     time = np.arange(0, 400e-12, STEP)
     settling = np.clip(0.6 + (time - 100e-12) * 1.5e9, 0.6, HIGH)
     assert timing.still_bump(time, settling, HALF, [(100e-12, 300e-12)]) == 0.0
+
+
+# ------------------------------------------------------------------------------
+# Lone bits
+# ------------------------------------------------------------------------------
+# Frame 0 holds lone bits D0 (0), D1 (1), D6 (0) and D7 (1); frame 1 holds D2 (0)
+# and D7 (1).
+
+LONE_WORDS = [[0, 1, 0, 0, 1, 1, 0, 1], [1, 1, 0, 1, 1, 0, 0, 1]]
+
+
+def lone_chain(words, trims, shrink_ps=0.0, first=200e-12):
+    """Nodes 0 to 8 of a free-running chain whose odd nodes are inverted, and STOP just after each pilot
+    crosses node 8. trims maps (frame, bit) to the picoseconds by which that bit's trailing front comes
+    early at node 0, and each unit takes shrink_ps more off it."""
+    frame = 12 * UNIT
+    time = np.arange(0, first + len(words) * frame + 12 * UNIT, STEP)
+    nodes = []
+    for node in range(9):
+        edges = []
+        for index, word in enumerate(words):
+            slots = [0, 1, *word, 0]
+            start = first + index * frame + node * UNIT
+            for slot in range(1, 11):
+                if slots[slot] != slots[slot - 1]:
+                    trim = trims.get((index, slot - 3), 0.0)
+                    edges.append(start + (slot - 1) * UNIT - 1e-12 * (trim + node * shrink_ps if trim else 0.0))
+        nodes.append(ramp(time, edges, start_high=bool(node % 2)))
+    stops = [first + index * frame + 8 * UNIT + 20e-12 for index in range(len(words))]
+    return time, nodes, np.array(stops)
+
+
+def stop_wave(time, stops):
+    return ramp(time, [at for stop in stops for at in (stop, stop + 150e-12)])
+
+
+@pytest.mark.parametrize("trims, frame, bit, level, node, width_ps, latch_ps", [
+    ({(0, 1): 20.0, (1, 2): 10.0}, 0, 1, 1, 5, 105.0, 95.0),
+    ({(0, 1): 10.0, (1, 2): 20.0}, 1, 2, 0, 4, 105.0, 97.0),
+])
+def test_the_narrowest_lone_bit_and_its_last_whole_node(tmp_path, trims, frame, bit, level, node, width_ps, latch_ps):
+    time, nodes, stops = lone_chain(LONE_WORDS, trims, shrink_ps=2.0)
+    found = timing.lone_bit_widths(time, nodes, HALF, stops, LONE_WORDS, UNIT, range(2))
+    assert [(entry[0], entry[1], entry[2], entry[4]) for entry in found] == [
+        (0, 0, 0, 6), (0, 1, 1, 5), (0, 6, 0, 0), (0, 7, 1, 0), (1, 2, 0, 4), (1, 7, 1, 0)]
+    assert found[0][3] == pytest.approx(UNIT, abs=0.3e-12)
+    assert found[3][3] == pytest.approx(UNIT, abs=0.3e-12)
+    columns = {"din": nodes[0], **{f"node{index}": nodes[index] for index in range(1, 9)},
+               "stop": stop_wave(time, stops)}
+    rows = np.column_stack([time, *(columns.get(name, np.zeros_like(time)) for name in timing.LANE_PROBES)])
+    (tmp_path / timing.LANE_FILE).write_text("time " + " ".join(timing.LANE_PROBES.values()) + "\n"
+                                             + "\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows))
+    figures = timing.lone_bit_figures(tmp_path, LONE_WORDS, HIGH, UNIT, 0.0, range(2))
+    assert (figures["lone_bit_frame"], figures["lone_bit_bit"], figures["lone_bit_level"]) == (frame, bit, level)
+    assert figures["lone_bit_node0_ps"] == pytest.approx(width_ps, abs=0.3)
+    assert figures["lone_bit_latch_node"] == node
+    assert figures["lone_bit_latch_ps"] == pytest.approx(latch_ps, abs=0.3)
+    assert figures["lone_bits"] == 6
+
+
+def test_lone_bits_of_the_counted_frames_alone():
+    time, nodes, stops = lone_chain(LONE_WORDS, {(0, 1): 20.0, (1, 2): 10.0})
+    found = timing.lone_bit_widths(time, nodes, HALF, stops, LONE_WORDS, UNIT, [1])
+    assert min(found, key=lambda entry: entry[3])[:2] == (1, 2)
+    assert timing.lone_bits([0, 0, 1, 1, 0, 0, 1, 1]) == []
+    # the pilot before D0 and the precharge after D7 match them, so only D1 to D6 stand alone
+    assert timing.lone_bits([1, 0, 1, 0, 1, 0, 1, 0]) == [(bit, int(bit % 2 == 0)) for bit in range(1, 7)]
+
+
+def test_lone_bits_refuse_missing_and_mismatched_input(tmp_path):
+    time, nodes, stops = lone_chain(LONE_WORDS, {(0, 1): 20.0})
+    with pytest.raises(MeasureError):
+        timing.lone_bit_widths(time, nodes[:8], HALF, stops, LONE_WORDS, UNIT, range(2))
+    with pytest.raises(MeasureError):
+        timing.lone_bit_widths(time, nodes, HALF, stops[:1], LONE_WORDS, UNIT, range(2))
+    flat = list(nodes)
+    flat[5] = np.zeros_like(time)
+    with pytest.raises(MeasureError):
+        timing.lone_bit_widths(time, flat, HALF, stops, LONE_WORDS, UNIT, range(2))
+    inverted = [[1 - bit for bit in word] for word in LONE_WORDS]
+    with pytest.raises(MeasureError):
+        timing.lone_bit_widths(time, nodes, HALF, stops, inverted, UNIT, range(2))
+    plain = [[0, 0, 1, 1, 0, 0, 1, 1]] * 2
+    time, nodes, stops = lone_chain(plain, {})
+    with pytest.raises(MeasureError):
+        timing.lone_bit_widths(time, nodes, HALF, stops, plain, UNIT, range(2))
+    with pytest.raises(MeasureError):
+        timing.lone_bit_figures(tmp_path, LONE_WORDS, HIGH, UNIT, 0.0, range(2))
+    (tmp_path / timing.LANE_FILE).write_text("time a b\n0 1 2\n1e-12 1 2\n2e-12 1 2\n")
+    with pytest.raises(MeasureError):
+        timing.lone_bit_figures(tmp_path, LONE_WORDS, HIGH, UNIT, 0.0, range(2))
