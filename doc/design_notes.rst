@@ -1408,13 +1408,12 @@ after it is corrupted too.
 The margin bench now measures the narrowest pilot in the same bench run: after its warm-up the
 margin deck takes frames of zeros, D0 earlier in each, and the pilot widths at node 0 of the last
 frame that strobed and the first that did not bracket it. The model loses a frame whose pilot at
-node 0 is narrower (pilot_min_s). At ss (commit e5b043f, frames driven at the pad from the
+node 0 is narrower (pulse_min_s). At ss (commit e5b043f, frames driven at the pad from the
 characterisation's 50 ohm source) that limit read 97.3 ps nominal and 102.2 to 107.9 ps with
 mismatch (seeds 1 to 4), and the early edge bracketed at 20.8 ps passing and 28.9 ps failing
 against the model's 23.8 ps. Driven that way the frames stopped the run at ff ("timestep too small"
 at the first capture, at steps of 2.25 and 2 ps and with chgtol 1e-16), so the ladder now runs on
-the margin deck itself, whose numerics the lane has met at every corner. The training bench's model
-keeps pilot_min_s at 0, so the logic's phase search does not see the limit yet.
+the margin deck itself, whose numerics the lane has met at every corner.
 
 The first runs also read the late side 10 to 25 ps inside the model's edge (at ss the whole pattern
 failed 12 bits 40.5 ps late, then 31.1 ps late, and passed 22.9 and 18.6 ps late). The errors were
@@ -1439,6 +1438,85 @@ The designer's remedy for the early side is a pilot slot longer than a UI, taken
 slot, whose low pulse before the next pilot only exists where D7 is 1; or a STOP that sets on the
 pilot's leading front, which still leaves the chain to carry the pulse to node 8. Either widens the
 window on the early side by the width added.
+
+Every characterisation now measures the limit on a chain of its own, and the fitted parameters carry
+it as pulse_min_s, so the training bench's model and the logic's phase search see it too. The margin
+bench still gives its model the limit read by its own ladder. The chain is the receive die's receiver
+and units 0 to 8, each node loaded as in the deserialiser, with STOP on the tap of node 8 and both
+references held at the bias state by sources. The pad is driven through 50 ohm with the pad edges of
+the receive run, so node 0 carries the receiver's own edges. Single high pulses 2.4 units apart run
+down six widths from 0.90 to 0.66 units, and a second run steps through the bracket in 1 ps steps.
+Each pulse must find every node at its rail half a unit before it is due there, and STOP low. The
+two runs of 11 pulses took 10.8 to 11.3 CPU s. Low pulses (a lone 0) died 0.2 ps (ss) to 1.2 ps
+(tt) narrower than high ones in runs by hand on the same chain, so only high pulses, the pilot's
+own, are sent. The chain's units carry no mismatch, which is drawn below the receive die's blocks,
+so pulse_min_s is the nominal limit at every seed.
+
+Table 20 sets the chain against the receive die at the nominal seed. The die's limit comes from the
+margin bench's ladder, refined by four rungs of 1 ps inside its bracket in a local run cut short
+after the ladder (branch commits 1041635 at tt and 55b2ef6 at ss and ff, schematic). The bench's own
+ladder, in rungs of about 5 ps, read 94.5, 99.9 and 98.2 ps.
+
+.. list-table:: Table 20. Narrowest pulse at node 0 that fires STOP, widest that died and narrowest that fired in brackets
+   :header-rows: 1
+
+   * - Corner (codes)
+     - Chain of the characterisation
+     - Receive die, margin deck
+     - Difference
+   * - tt (34, 34)
+     - 94.87 ps (94.37, 95.36)
+     - 96.46 ps (95.99, 96.93)
+     - 1.6 ps
+   * - ss (46, 46)
+     - 97.85 ps (97.34, 98.35)
+     - 99.97 ps (99.30, 100.65)
+     - 2.1 ps
+   * - ff (21, 21)
+     - 94.99 ps (94.49, 95.48)
+     - 98.24 ps (97.73, 98.75)
+     - 3.3 ps
+
+The chain reads narrower at every corner, and the aim of 2 ps is missed at ss and ff. The receive
+die alone, driven at its pad by the chain's edges with its bias block live and single pulses one
+frame apart, split the difference in runs by hand. At ss it read 99.3 ps with the chain released
+75 ps before the pulse reached node 0, as in a frame, and 98.6 ps released 1.3 ns before it. The
+die's own loads and live references therefore add about 0.75 ps, the release about 0.7 ps, and the
+driver and channel the rest. At ff the die read 97.6 ps one frame apart, and the run with a long
+rest stopped with "timestep too small" in the bias core. Only that die run would come within 2 ps,
+for about 33 CPU s a run of five or six pulses, so it is not the characterisation's run. Lone data
+bits have no release ahead of them, so about 0.7 ps of the difference does not reach them.
+
+The lane bench reads every lone data bit (a single UI between opposite bits) of its counted frames
+at node 0, between its two fronts at half the receive supply, and prints the narrowest with its
+frame, bit and level (lone_bit_node0_ps). Dk is latched at node 7-k, but the freeze stops the front
+behind it a unit short, so its width is also read at node 6-k (node 0 for D6 and D7), the last node
+that both fronts cross (lone_bit_latch_ps). lone_bit_room_ps is the width at node 0 less the same
+run's pulse_min_s. The row lone_bit_room asks for 10 ps, which covers the mismatch shift of the
+limit (up to +9.1 ps over seeds 1 to 4 at ss in the whole run at commit 96ea503). Table 21 gives the
+lane at two corners.
+
+.. list-table:: Table 21. Narrowest lone bit in the lane (schematic, commit c7d23e3, 16 counted frames, 28 lone bits)
+   :header-rows: 1
+
+   * - Corner
+     - At node 0
+     - Frame, bit, level
+     - Last whole node
+     - pulse_min_s
+     - Room
+   * - ss
+     - 116.87 ps
+     - 16, D5, 1
+     - 113.95 ps (node 1)
+     - 97.85 ps
+     - 19.02 ps
+   * - tt
+     - 120.53 ps
+     - 6, D6, 0
+     - 120.53 ps (node 0)
+     - 94.87 ps
+     - 25.66 ps
 
 1.18 Wire loads doubled
 -----------------------
