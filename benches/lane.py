@@ -26,9 +26,10 @@ SETTLED_V, SKEW_UI = 0.5e-3, 0.25
 REFERENCES = ("vrefn_tx", "vrefp_tx", "vrefn_rx", "vrefp_rx")
 FITTED_FIGURES = ("fit_code_tx", "fit_code_rx", "stop_units", "stop_to_sample_ps", "pilot_unit_rx_ps",
                   "train_unit_rx_ps", "first_unit_pilot_ps", "first_unit_train_ps", "tap0_delay_ps", "tap_delay_ps",
-                  "release_gap_ps", "setup_ps", "hold_ps", "launch_unit_tx_ps", "launch_d0_ps", "launch_d7_ps", "driver_rise_ps",
-                  "driver_fall_ps", "cpu_training_s", "cpu_units_s", "cpu_fronts_s", "cpu_receive_s", "cpu_flop_s", "cpu_launch_s",
-                  "cpu_characterise_s")
+                  "release_gap_ps", "setup_ps", "hold_ps", "launch_unit_tx_ps", "launch_d0_ps", "launch_d7_ps",
+                  "driver_rise_ps", "driver_fall_ps", "pulse_min_ps", "pulse_fired_ps", "pulse_died_ps",
+                  "cpu_training_s", "cpu_units_s", "cpu_fronts_s", "cpu_receive_s", "cpu_flop_s", "cpu_pulse_s",
+                  "cpu_launch_s", "cpu_characterise_s")
 
 # The run starts from the bias blocks' operating point with every other node at 0. Until RESET_S the
 # references are held through HOLD_OHM, so the charge that every node takes from 0 comes from the
@@ -328,6 +329,10 @@ def lane(corner, behavioural=(), step_s=MAX_STEP_S, options=LANE_OPTIONS):
     figures |= {"lane_cpu_s": spent, "lane_cpu_s_per_ui": spent * corner.ui_s / time[-1]}
     figures |= timing.lane_timing(corner.folder, stimulus.victim, corner.param("vdd_rx"), corner.ui_s,
                                   RESET_S + EDGE_S)
+    counted = range(figures["first_counted_frame"], figures["first_counted_frame"] + COUNTED_FRAMES)
+    figures |= timing.lone_bit_figures(corner.folder, stimulus.victim, corner.param("vdd_rx"), corner.ui_s,
+                                       RESET_S + EDGE_S, counted)
+    figures["lone_bit_room_ps"] = figures["lone_bit_node0_ps"] - fitted["pulse_min_ps"]
     return figures | model_sampling(corner, codes, phase)
 
 
