@@ -13,8 +13,8 @@ import steady
 import timing
 from chains import STOP_RAMP
 from characterise import LAUNCH_EDGE_S, LAUNCH_LOAD, LAUNCH_OPTIONS, LAUNCH_STEP_S, transmit_instance
-from lane import (FITTED_FIGURES, NEIGHBOUR_OHM, RESET_S, SETTLED_V, edge_time, hold_lines, lane_codes,
-                  reset_lines)
+from lane import (FIRST_EDGE_S, FITTED_FIGURES, NEIGHBOUR_OHM, RESET_S, SETTLED_V, edge_time, hold_lines,
+                  lane_codes, reset_lines)
 from model import Link, Parameters
 from model.link_model import NEIGHBOUR_SEEDS, PATTERN_FRAMES, VICTIM_SEED
 from model.stages import frame_slots, prbs7_words, transitions
@@ -32,6 +32,8 @@ WARM_FRAMES = 2
 STROBE_FRAMES = 3
 SETTLE_UI = 0.2
 MAX_FRAMES = 120
+# A reset ahead of a frame starts after the capture of the frame two before it, at every corner.
+RESET_LEAD_S = 0.6e-9
 
 # Lane run settings, as the lane bench's
 MAX_STEP_S = 2.25e-12
@@ -226,6 +228,17 @@ def neighbour_points(corner, frame, word, shift_s):
                       EDGE_S, corner.vdd)
 
 
+def reset_points(corner, resets):
+    """The receive die's reset: high from the start to RESET_S, then a pulse ahead of each frame in resets,
+    from RESET_LEAD_S before its word-clock edge to RESET_S - FIRST_EDGE_S after it, as at the start."""
+    high = corner.param("vdd_rx")
+    points = [(0.0, high), (RESET_S, high), (RESET_S + EDGE_S, 0.0)]
+    for frame in sorted(resets):
+        start, end = edge_time(frame, corner) - RESET_LEAD_S, edge_time(frame, corner) + RESET_S - FIRST_EDGE_S
+        points += [(start, 0.0), (start + EDGE_S, high), (end, high), (end + EDGE_S, 0.0)]
+    return points
+
+
 def vector(points):
     return "[ " + " ".join(f"{time:.6e} {value:.5g}" for time, value in points) + " ]"
 
@@ -411,6 +424,7 @@ class Steering:
         self.plan = []
         self.errors = {}
         self.groups = []
+        self.resets = set()
         warm = Group("warm", "", 0.0, list(range(WARM_FRAMES)))
         for index in warm.frames:
             self.add(warm, index)
@@ -458,7 +472,7 @@ class Steering:
 
     def ready(self):
         """Whether a new group may start at the next frame: the frame before it is a filler, every group
-        so far is judged, and no failure waits for a clean filler."""
+        so far is judged, and the last failure is followed by a clean filler or a reset."""
         if self.plan[-1][0].kind != "filler":
             return False
         for group in self.groups:
@@ -466,17 +480,25 @@ class Steering:
                 return False
         judged = sorted(self.errors)
         dirty = [position for position in judged if self.errors[position]]
-        if dirty and not any(self.clean(position) and self.plan[position][0].kind == "filler"
-                             for position in judged if position > dirty[-1]):
-            return False
-        return True
+        if not dirty:
+            return True
+        # a frame after a reset starts from a cleared chain, and a group that proves otherwise does not count
+        recovered = any(self.clean(position) and self.plan[position][0].kind == "filler"
+                        for position in judged if position > dirty[-1])
+        return recovered or any(dirty[-1] < reset < len(self.plan) for reset in self.resets)
 
     def filler(self):
-        """A filler at no delay, the same frame as the last probe so that the pad reads its delay."""
+        """A filler at no delay, the same frame as the last probe so that the pad reads its delay. Where a
+        frame has failed since the last reset, the receive die is reset ahead of the frame after this
+        one, as the logic resets it between its tests: a pilot lost in the chain can leave the chain
+        strobing on the wrong front for as long as the frames repeat."""
         last = next((group for group in reversed(self.groups) if group.kind == "probe"), None)
         index = last.frames[0] if last else 0
         group = Group("filler", "", 0.0, [index])
         self.add(group, index)
+        dirty = [position for position, found in self.errors.items() if found]
+        if dirty and max(dirty) >= max(self.resets, default=-1):
+            self.resets.add(len(self.plan))
 
     def decide(self):
         """Adds the next frame to the plan; False once every side is done and judged."""
@@ -568,9 +590,12 @@ def steered_run(corner, codes, bias, fronts, steering, name="margin"):
                                            vdd_rx / 2, settle, edges, latency, frame_s)
                     sent = [word(steering.plan[spot][1]) for spot in ready]
                     steering.errors.update(zip(ready, frame_errors(received, sent)))
+            resets = len(steering.resets)
             if not steering.decide():
                 break
             commit(len(steering.plan) - 1)
+            if len(steering.resets) != resets:
+                session.send(f"alter @vrst[pwl] = {vector(reset_points(corner, steering.resets))}")
 
         session.send("wrdata margin.txt " + " ".join(f"v({net})" for net in MARGIN_NETS))
     finally:

@@ -292,19 +292,22 @@ def test_the_search_stops_at_its_reach_and_refuses_a_failure_with_no_delay():
 
 class FakeLane:
     """Errors of a lane whose worst frame fails beyond probe_s on each side and whose whole pattern
-    fails beyond pattern_s; a failing frame spoils the spoiled frames after it."""
+    fails beyond pattern_s. A failing frame spoils every frame after it up to a reset, and a reset
+    cuts the capture of the frame before it."""
 
-    def __init__(self, probe_s, pattern_s, spoiled=2):
-        self.probe_s, self.pattern_s, self.spoiled = probe_s, pattern_s, spoiled
+    def __init__(self, probe_s, pattern_s):
+        self.probe_s, self.pattern_s = probe_s, pattern_s
 
-    def errors(self, plan):
-        found, left = [], 0
-        for group, _ in plan:
+    def errors(self, plan, resets):
+        found, spoiled = [], False
+        for position, (group, _) in enumerate(plan):
+            if position in resets:
+                spoiled = False
             side = "early" if group.delay_s < 0 else "late"
             limit = (self.pattern_s if group.kind == "pattern" else self.probe_s)[side]
-            bad = abs(group.delay_s) > limit
-            found.append([0, 3] if bad or left else [])
-            left = self.spoiled if bad else max(left - 1, 0)
+            bad = abs(group.delay_s) > limit or spoiled or position + 1 in resets
+            found.append([0, 3] if bad else [])
+            spoiled = spoiled or abs(group.delay_s) > limit
         return found
 
 
@@ -312,7 +315,7 @@ def steer(lane, model=(25e-12, 40e-12), lag=2):
     link = Link(Parameters.typical(), mismatch=False)
     steering = margin.Steering(link, (34, 34), model, 75e-12)
     while True:
-        judged = lane.errors(steering.plan)
+        judged = lane.errors(steering.plan, steering.resets)
         steering.errors.update({position: found for position, found in enumerate(judged)
                                 if position <= len(steering.plan) - lag})
         if not steering.decide():
@@ -334,6 +337,21 @@ def test_steering_brackets_each_side_and_passes_the_whole_pattern_next_to_a_fail
             assert steering.plan[before][0].kind == "filler" and steering.errors[before] == []
             assert steering.verdict(group) is not None
     assert len(steering.plan) < 90
+    # a reset follows every failure, and none comes while the chain is clean
+    failed = [position for position, found in steering.errors.items() if found]
+    assert steering.resets and all(any(reset > position for reset in steering.resets) for position in failed)
+    assert all(steering.errors.get(reset - 2) for reset in steering.resets)
+
+
+def test_the_receive_die_is_reset_ahead_of_each_frame_in_its_list():
+    here = corner()
+    points = margin.reset_points(here, {5})
+    assert points[:3] == [(0.0, 0.7), (margin.RESET_S, 0.7), (margin.RESET_S + margin.EDGE_S, 0.0)]
+    edge = margin.edge_time(5, here)
+    rising = [start for (start, low), (_, high) in zip(points, points[1:]) if high > low]
+    falling = [start for (start, high), (_, low) in zip(points, points[1:]) if low < high]
+    assert rising == pytest.approx([edge - margin.RESET_LEAD_S])
+    assert falling[1] == pytest.approx(edge + margin.RESET_S - margin.FIRST_EDGE_S)
 
 
 def test_steering_drops_a_group_whose_frame_before_was_spoiled():
