@@ -1434,14 +1434,61 @@ without the narrowest pilot (attempt 1) stood 30 ps out on the early side; with 
 late edge still stands 6 to 17 ps out at tt and tx_ff_rx_ss, where the model's sampling point runs
 early of the lane's, so model_margin stays on signoff/pending.
 
-The designer's remedy for the early side is a pilot slot longer than a UI, taken from the precharge
-slot, whose low pulse before the next pilot only exists where D7 is 1; or a STOP that sets on the
-pilot's leading front, which still leaves the chain to carry the pulse to node 8. Either widens the
-window on the early side by the width added.
+Two remedies for the early side were considered, and neither is built. With STOP where it is, a
+pilot slot longer than a UI by x moves every data front x later, so the early side gains x and the
+late side loses x, and the window does not grow. Keeping the sampling point instead moves STOP, the
+freeze and the release x later, and spends x of the gap from release to the next pilot, which is 72
+to 80 ps at ss (76.8 to 77.7 ps in frames of zeros at commit b56ecb1, section 1.19) and 37.5 ps with
+the wire loads doubled (section 1.18). A STOP that sets on the pilot's leading front does not help,
+because the pulse is lost in the units before it reaches STOP (section 1.19).
 
-Every characterisation now measures the limit on a chain of its own, and the fitted parameters carry
-it as pulse_min_s, so the training bench's model and the logic's phase search see it too. The margin
-bench still gives its model the limit read by its own ladder. The chain is the receive die's receiver
+1.18 Wire loads doubled
+-----------------------
+
+With 0.30 fF on every local net (lane bench by hand at commit 0ece309, schematic, 128 PRBS7 bits a
+run, no errors) every unit ran slower at a given code, and the trims moved from codes 34 to 44 at
+tt and from 46 to 59 at ss 105 C (54 at ss 0 C). Both dies still reach 125 ps, at ss with four codes
+of the 64 to spare. The release came later after STOP (133.4 against 116.8 ps at ss), so the next
+pilot followed it by 37.5 ps at ss 105 C against 72.4 ps with the loads as drawn.
+
+The sampling offset at the flops read +13.7 ps at the worst bit at ss (both ends of the temperature
+range) and +9.1 ps at tt 105 C, against the project's bound of 8 ps, while the model fitted at the
+same corner put it at -3.4 ps (ss). The offsets grew from D0 to D7 (+6.2 to +13.7 ps at ss), so
+most of it is a tilt: the deserialiser's latch nodes carry their taps and flops as well as wire,
+and doubling the wire widens the gap between the receive chain and the unit chain that sets the
+receive code, which chain_match already shows with the loads as drawn (section 1.16). The
+designer's remedy is the one of section 1.16: the receive tap's load on every chain, so that the
+unit chain, the ring and the serialiser see the deserialiser's node load, with the receive code
+chosen against the transmit die's unit so that a code step does not reach the tilt.
+1.19 The pilot's cliff and the chain's pulse limit
+--------------------------------------------------
+
+The early side of the window ends where the receive chain can no longer carry the pilot to STOP. In
+runs by hand on the margin deck at commit b56ecb1 (nominal die, every node of the chain saved, a
+ladder of frames of zeros with D0 early), a pilot of 99.9 ps at node 0 fired STOP at ss and one of
+99.5 ps did not, and at tt the pair was 96.9 and 96.6 ps. Each inversion of a unit is a starved ramp
+whose next switch responds about 40 ps after its input front, while the ramp node needs 64 to 81 ps
+to come within 10 mV of its rail. A trailing front that comes sooner finds the ramp node short of
+the rail, crosses the next threshold early, and the pulse narrows further at every unit. The
+narrowing grows from 0.8 ps a unit at 112 ps to 12.7 ps a unit in units 6 and 7 near the limit,
+where node 8 gains about 43 ps of width for each ps at node 0. From 99.5 ps the pulse reached node 8
+only 41 ps wide with a swing of 0.50 V, and STOP's starved node stayed above half the supply for
+21 ps, too short for its restore inverter. Units fed a high pulse narrow it by 4 to 7 ps there, and
+the others widen it by 1 to 2 ps.
+
+A standalone chain of nine units with STOP on node 8, fed from a 200 ohm source, showed the same
+collapse 2.1 ps (ss) and 1.9 ps (tt) narrower. In that chain the limit stayed at 0.78 of a unit
+delay with other codes, with the rail switches at 16 fins, the bleeders at 4 fins or the muxes at
+4 fins, and a faster or unstarved STOP moved it by less than 0.25 ps. The limit is a property of the
+units, so no size change inside the budget moves it, and only a wider pilot would (section 1.17).
+A STOP that sets on the pilot's leading front gains nothing. The same runs gave STOP 1057.4 to
+1058.1 ps after the pilot at node 0, the release (sel falling) 114.8 to 115.1 ps after STOP, and the
+next pilot 76.8 to 77.7 ps after the release.
+
+Every characterisation measures the limit on a chain of its own, and the fitted parameters carry it
+as pulse_min_s, which the model applies to every pulse at node 0 (the pilot and every run of equal
+bits up to the precharge front). The margin bench takes its model from the same characterisation and
+no longer runs a ladder of its own. The chain is the receive die's receiver
 and units 0 to 8, each node loaded as in the deserialiser, with STOP on the tap of node 8 and both
 references held at the bias state by sources. The pad is driven through 50 ohm with the pad edges of
 the receive run, so node 0 carries the receiver's own edges. Single high pulses 2.4 units apart run
@@ -1518,21 +1565,3 @@ lane at two corners.
      - 94.87 ps
      - 25.66 ps
 
-1.18 Wire loads doubled
------------------------
-
-With 0.30 fF on every local net (lane bench by hand at commit 0ece309, schematic, 128 PRBS7 bits a
-run, no errors) every unit ran slower at a given code, and the trims moved from codes 34 to 44 at
-tt and from 46 to 59 at ss 105 C (54 at ss 0 C). Both dies still reach 125 ps, at ss with four codes
-of the 64 to spare. The release came later after STOP (133.4 against 116.8 ps at ss), so the next
-pilot followed it by 37.5 ps at ss 105 C against 72.4 ps with the loads as drawn.
-
-The sampling offset at the flops read +13.7 ps at the worst bit at ss (both ends of the temperature
-range) and +9.1 ps at tt 105 C, against the project's bound of 8 ps, while the model fitted at the
-same corner put it at -3.4 ps (ss). The offsets grew from D0 to D7 (+6.2 to +13.7 ps at ss), so
-most of it is a tilt: the deserialiser's latch nodes carry their taps and flops as well as wire,
-and doubling the wire widens the gap between the receive chain and the unit chain that sets the
-receive code, which chain_match already shows with the loads as drawn (section 1.16). The
-designer's remedy is the one of section 1.16: the receive tap's load on every chain, so that the
-unit chain, the ring and the serialiser see the deserialiser's node load, with the receive code
-chosen against the transmit die's unit so that a code step does not reach the tilt.
