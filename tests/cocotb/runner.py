@@ -14,6 +14,13 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 TOPLEVEL = "orpwaft_pair"
 
+# Freed memory stays in the simulator's heap, because the model frees arrays of
+# about a megabyte every word clock and handing them back to the kernel costs
+# page faults. The model runs on one BLAS thread, because idle ones spin.
+SIMULATOR = {"MALLOC_MMAP_THRESHOLD_": str(32 << 20),
+             "MALLOC_TRIM_THRESHOLD_": str(1 << 30),
+             "OPENBLAS_NUM_THREADS":   "1"}
+
 
 def sources():
     rtl = ROOT / "rtl"
@@ -30,7 +37,7 @@ def run(module, build_dir, results, cases=None, environment=None):
     path = os.pathsep.join([str(HERE), str(ROOT), str(ROOT / "benches"), os.environ.get("PYTHONPATH", "")])
     return runner.test(test_module=module, hdl_toplevel=TOPLEVEL, build_dir=build_dir, test_dir=HERE,
                        results_xml=str(Path(results).resolve()), testcase=cases,
-                       extra_env={"PYTHONPATH": path, **(environment or {})})
+                       extra_env={"PYTHONPATH": path, **SIMULATOR, **(environment or {})})
 
 
 def main():
