@@ -179,16 +179,18 @@ def pad_waveform(starts_s, points, edge_times, directions, step):
     rise a grid step and summed. Every impulse lies more than the step's length before the grid's
     end, so a circular convolution two points longer than the grid wraps nothing onto it."""
     rows = len(starts_s)
+    size = fast_length(points + 2)
     lane, edge = np.nonzero(directions)
     sign = directions[lane, edge]
     position = (edge_times[lane, edge] + step.start_s - starts_s[lane]) / GRID_S
     index = np.floor(position).astype(int)
     fraction = position - index
-    flat = np.concatenate([lane * points + index, lane * points + index + 1])
+
+    # Place the impulses straight into rows of the transform's length, so that rfft pads nothing.
+    flat = np.concatenate([lane * size + index, lane * size + index + 1])
     weights = np.concatenate([sign * (1 - fraction), sign * fraction])
-    impulses = np.bincount(flat, weights, minlength=rows * points).reshape(rows, points)
-    size = fast_length(points + 2)
-    rise = np.fft.irfft(np.fft.rfft(impulses, size) * step.spectrum(size), size)
+    impulses = np.bincount(flat, weights, minlength=rows * size).reshape(rows, size)
+    rise = np.fft.irfft(np.fft.rfft(impulses) * step.spectrum(size), size)
     return np.cumsum(rise[:, :points], axis=1)
 
 
@@ -204,11 +206,18 @@ def crossings(times, level, threshold=0.5):
 def grid_crossings(starts_s, level, threshold=0.5):
     """Every crossing of the threshold in each row of a grid of GRID_S steps from the row's start,
     linearly interpolated: the row, time and direction, in order of row and then time."""
-    above = level >= threshold
-    row, index = np.nonzero(above[:, 1:] != above[:, :-1])
-    low, high = level[row, index], level[row, index + 1]
+    level = np.ascontiguousarray(level)
+    points = level.shape[1]
+    flat = level.ravel()
+    above = flat >= threshold
+
+    # changes along the rows laid end to end, less those from one row's end to the next row's start
+    change = np.flatnonzero(above[1:] != above[:-1])
+    change = change[(change + 1) % points != 0]
+    row, index = np.divmod(change, points)
+    low, high = flat[change], flat[change + 1]
     at = np.asarray(starts_s)[row] + GRID_S * (index + (threshold - low) / (high - low))
-    return row, at, np.where(above[row, index + 1], 1, -1)
+    return row, at, np.where(above[change + 1], 1, -1)
 
 
 def receiver_edges(pad_times, directions, receiver_delay_s):

@@ -165,6 +165,14 @@ def test_grid_crossings_row_by_row():
     assert list(directions) == [1, -1, 1, -1]
 
 
+def test_grid_crossings_take_no_step_from_one_row_to_the_next():
+    level = np.array([[0.0, 0.0, 0.0], [1.0, 1.0, 1.0], [0.2, 0.8, 0.8], [0.8, 0.8, 0.2]])
+    row, at, directions = stages.grid_crossings(np.zeros(4), level)
+    assert list(row) == [2, 3]
+    assert at == pytest.approx([0.5 * stages.GRID_S, 1.5 * stages.GRID_S])
+    assert list(directions) == [1, -1]
+
+
 def test_pad_waveform_adds_one_step_an_edge_between_grid_points():
     step_times = np.arange(0, 200.5, 1.0) * PS
     step_values = np.interp(step_times, [20 * PS, 60 * PS], [0.0, 1.0])
