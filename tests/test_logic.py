@@ -155,6 +155,26 @@ def test_common_centre_of_lanes_that_never_agree():
     assert logic_cases.common_centre(Windows({0: {30}, 1: {31}}), [0, 1], 35, 35) is None
 
 
+def test_kept_windows_follow_every_change_of_the_model():
+    from model import Link, Parameters
+    link = Link(Parameters.typical(), seed=1)
+    first = logic_cases.model_windows(link, [2, 9], 35, 35)
+    assert first == link.windows_s([2, 9], 35, 35)
+    assert logic_cases.model_windows(Link(Parameters.typical(), seed=1), [2, 9], 35, 35) is first
+
+    # phase, skew, drift, codes, lanes and seed each give their own windows
+    changes = [lambda model: model.set_phase(3), lambda model: model.lane_skew_s.__setitem__(9, 20e-12),
+               lambda model: model.drift("tx", 1.05)]
+    for change in changes:
+        changed = Link(Parameters.typical(), seed=1)
+        change(changed)
+        assert logic_cases.model_windows(changed, [2, 9], 35, 35) == changed.windows_s([2, 9], 35, 35) != first
+    assert logic_cases.model_windows(link, [2, 9], 35, 40) == link.windows_s([2, 9], 35, 40) != first
+    assert logic_cases.model_windows(link, [9, 2], 35, 35) == first[::-1]
+    other = Link(Parameters.typical(), seed=2)
+    assert logic_cases.model_windows(other, [2, 9], 35, 35) == other.windows_s([2, 9], 35, 35) != first
+
+
 def test_the_count_target_register_takes_out_the_typical_residual():
     import trim
     from model import Link, Parameters

@@ -2,11 +2,15 @@
 # logic_cases.py    Training cases of the logic around the link model
 # ==============================================================================
 
+import dataclasses
+import json
+import weakref
+
 import cocotb
 from cocotb.handle import Force, Release
 
 from harness import CODE_MAX, DATA_LANES, LANES, SAMPLE_REACH, SPARE_LANE, Harness, ring_counts, sweep_codes
-from model import PHASE_MID, PHASES
+from model import PHASE_MID, PHASES, Link
 
 DEAD_LANE = 5
 DEAD_PAIR = (3, 11)
@@ -43,6 +47,36 @@ PHASE_EDGE_SKEW_S = 10e-12
 
 
 # ------------------------------------------------------------------------------
+# Model windows, kept across cases
+# ------------------------------------------------------------------------------
+# Every case builds its own model from the same parameters and seed, and most
+# cases ask for the windows at the same codes and phase. The windows draw no
+# random numbers, so each is kept under everything of the model that it reads.
+
+KEPT_WINDOWS = {}
+MODEL_KEYS = weakref.WeakKeyDictionary()
+
+
+def model_key(link):
+    if link not in MODEL_KEYS:
+        MODEL_KEYS[link] = (json.dumps(dataclasses.asdict(link.parameters), sort_keys=True),
+                            *(link.unit_spread[die].tobytes() for die in sorted(link.unit_spread)))
+    return MODEL_KEYS[link]
+
+
+def model_windows(link, lanes, tx_code, rx_code):
+    """link.windows_s, kept where link is the model itself."""
+    if not isinstance(link, Link):
+        return link.windows_s(list(lanes), tx_code, rx_code)
+    lanes = [int(lane) for lane in lanes]
+    key = (model_key(link), tuple(lanes), int(tx_code), int(rx_code), link.phase, tuple(link.lane_skew_s),
+           tuple(sorted(link.drift_factor.items())))
+    if key not in KEPT_WINDOWS:
+        KEPT_WINDOWS[key] = link.windows_s(lanes, tx_code, rx_code)
+    return KEPT_WINDOWS[key]
+
+
+# ------------------------------------------------------------------------------
 # Expectations from the model
 # ------------------------------------------------------------------------------
 
@@ -52,7 +86,7 @@ def nearest_code(counts, target):
 
 def lanes_passing(link, lanes, tx_code, rx_code):
     lanes = list(lanes)
-    return [lane for lane, window in zip(lanes, link.windows_s(lanes, tx_code, rx_code)) if min(window) > 0]
+    return [lane for lane, window in zip(lanes, model_windows(link, lanes, tx_code, rx_code)) if min(window) > 0]
 
 
 def common_centre(link, lanes, tx_code, ring_code):
@@ -81,7 +115,7 @@ def phase_rooms(link, lanes, tx_code, rx_code):
     try:
         for code in range(PHASES):
             link.set_phase(code)
-            windows = link.windows_s(list(lanes), tx_code, rx_code)
+            windows = model_windows(link, lanes, tx_code, rx_code)
             rooms.append(min(min(early for early, _ in windows), min(late for _, late in windows)))
     finally:
         link.set_phase(kept)
