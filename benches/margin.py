@@ -32,8 +32,9 @@ WARM_FRAMES = 2
 STROBE_FRAMES = 3
 SETTLE_UI = 0.2
 MAX_FRAMES = 120
-# A reset ahead of a frame starts after the capture of the frame two before it, at every corner.
-RESET_LEAD_S = 0.6e-9
+# A reset ahead of a frame starts after the capture of the frame two before it, at every corner, and
+# ends as the chain is released between frames, before the pilot reaches node 0.
+RESET_LEAD_S, RELEASE_LEAD_S = 0.6e-9, 80e-12
 
 # Lane run settings, as the lane bench's
 MAX_STEP_S = 2.25e-12
@@ -228,13 +229,14 @@ def neighbour_points(corner, frame, word, shift_s):
                       EDGE_S, corner.vdd)
 
 
-def reset_points(corner, resets):
+def reset_points(corner, resets, pilot_s):
     """The receive die's reset: high from the start to RESET_S, then a pulse ahead of each frame in resets,
-    from RESET_LEAD_S before its word-clock edge to RESET_S - FIRST_EDGE_S after it, as at the start."""
+    from RESET_LEAD_S before its word-clock edge until RELEASE_LEAD_S before its pilot reaches node 0,
+    pilot_s after the edge. The frame before is undelayed, so its last front has passed node 0 by then."""
     high = corner.param("vdd_rx")
     points = [(0.0, high), (RESET_S, high), (RESET_S + EDGE_S, 0.0)]
     for frame in sorted(resets):
-        start, end = edge_time(frame, corner) - RESET_LEAD_S, edge_time(frame, corner) + RESET_S - FIRST_EDGE_S
+        start, end = edge_time(frame, corner) - RESET_LEAD_S, edge_time(frame, corner) + pilot_s - RELEASE_LEAD_S
         points += [(start, 0.0), (start + EDGE_S, high), (end, high), (end + EDGE_S, 0.0)]
     return points
 
@@ -250,9 +252,10 @@ def series_lines(prefix, top, count):
 
 
 SIDES = "ab"
-SEARCH_VECTORS = ["strobe", *[f"q{bit}" for bit in range(8)]]
+SEARCH_VECTORS = ["strobe", *[f"q{bit}" for bit in range(8)], "node0"]
 MARGIN_VECTORS = ["pad", "pad_tx", "strobe", *[f"q{bit}" for bit in range(8)], *RX_REFERENCES, "node0"]
 MARGIN_NETS = ["v_rx", "v_tx", "strobe", *[f"q{bit}" for bit in range(8)], *RX_REFERENCES, "xrx.rout"]
+SEARCH_NETS = ["strobe", *[f"q{bit}" for bit in range(8)], "xrx.rout"]
 
 
 def margin_deck(corner, codes, bias, frames):
@@ -325,6 +328,15 @@ def frame_errors(received, sent):
             for got, word in zip(received, sent)]
 
 
+def first_pilot(time, node0, level, first_edge, frame_s):
+    """The first frame's pilot at node 0 after its word-clock edge."""
+    rises = measure.crossings(time, node0, level, rising=True)
+    rises = rises[(rises > first_edge) & (rises < first_edge + frame_s / 2)]
+    if not len(rises):
+        raise BenchError("the first pilot never reached node 0")
+    return float(rises[0] - first_edge)
+
+
 def readable(edge_s, latency_s, frame_s, settle_s):
     """The time from which a frame's capture window is wholly in the run."""
     return edge_s + latency_s + frame_s / 2 + settle_s
@@ -379,22 +391,18 @@ class Outcome:
 
 
 def next_group(outcomes, model_s, reach_s):
-    """("probe" or "pattern", delay) for the side's next group, or None where the side is done."""
+    """("probe" or "pattern", delay) for the side's next group, or None where the side is done. A probe
+    that passed counts only where it carried every frame that has failed a whole pattern on the side,
+    which the caller leaves out of outcomes otherwise."""
     fails = [found.delay_s for found in outcomes if not found.passed]
-    patterns = [found.delay_s for found in outcomes if found.kind == "pattern" and found.passed]
     failed_patterns = [found.delay_s for found in outcomes if found.kind == "pattern" and not found.passed]
     high = min(fails, default=None)
-    if patterns:
-        best = max(patterns)
-        if high is None or high > best:
-            return None
-    if failed_patterns:
-        lowest = min(failed_patterns)
-        if lowest <= 0:
-            raise BenchError("the whole pattern fails with no delay")
-        return "pattern", max(lowest - RESOLUTION_S, 0.0)
     passes = [found.delay_s for found in outcomes if found.passed and (high is None or found.delay_s < high)]
     low = max(passes, default=None)
+    if low is not None and any(found.kind == "pattern" and found.passed and found.delay_s == low
+                               for found in outcomes):
+        if high is None or high - low <= RESOLUTION_S * 1.0001:
+            return None
     if low is None and high is None:
         return "probe", min(max(model_s, 0.0), reach_s)
     if high is None:
@@ -403,8 +411,12 @@ def next_group(outcomes, model_s, reach_s):
         return "probe", min(low + RESOLUTION_S * 2 ** (len(passes) - 1), reach_s)
     if low is None:
         if high <= 0:
-            raise BenchError("the model's worst frame fails with no delay")
-        return "probe", max(high - RESOLUTION_S * 2 ** (len(fails) - 1), 0.0)
+            raise BenchError("the whole pattern fails with no delay" if failed_patterns
+                             else "the model's worst frame fails with no delay")
+        # steps double from the last whole pattern that failed, or from the model's edge
+        top = min(failed_patterns, default=math.inf)
+        steps = len([delay for delay in fails if delay <= top])
+        return "probe", max(high - RESOLUTION_S * 2 ** (steps - 1), 0.0)
     if high - low > RESOLUTION_S * 1.0001:
         return "probe", (low + high) / 2
     return "pattern", low
@@ -425,6 +437,8 @@ class Steering:
         self.errors = {}
         self.groups = []
         self.resets = set()
+        self.tough = {"early": [], "late": []}
+        self.learned = set()
         warm = Group("warm", "", 0.0, list(range(WARM_FRAMES)))
         for index in warm.frames:
             self.add(warm, index)
@@ -453,17 +467,35 @@ class Steering:
         return True
 
     def outcomes(self, side):
+        """The side's counted groups. A probe that passed without a frame that has since failed a whole
+        pattern proves nothing about that frame, so it is left out."""
+        tough = set(self.tough[side])
         found = []
         for group in self.groups:
             if group.side == side and group.kind in ("probe", "pattern"):
                 passed = self.verdict(group)
-                if passed is not None:
-                    found.append(Outcome(group.kind, abs(group.delay_s), passed))
+                if passed is None or (passed and group.kind == "probe" and not tough <= set(group.frames)):
+                    continue
+                found.append(Outcome(group.kind, abs(group.delay_s), passed))
         return found
 
-    def open_pattern(self):
+    def learn(self):
+        """Adds to its side's list the first frame of each failed whole pattern that came wrong (its last
+        frame where only the frame after it did)."""
+        for group in self.groups:
+            if group.kind != "pattern" or self.verdict(group) is not False or group in self.learned:
+                continue
+            self.learned.add(group)
+            wrong = [self.plan[position][1] for position in group.positions if self.errors[position]]
+            frame = wrong[0] if wrong else self.plan[group.positions[-1]][1]
+            if frame not in self.tough[group.side]:
+                self.tough[group.side].append(frame)
+
+    def open_group(self):
+        """The last group, where it has frames left to run and none of its frames so far, nor the frame
+        before it, came wrong."""
         last = self.plan[-1][0]
-        if last.kind != "pattern" or len(last.positions) == len(last.frames):
+        if last.kind not in ("probe", "pattern") or len(last.positions) == len(last.frames):
             return None
         before = last.positions[0] - 1
         if any(self.errors.get(position) for position in (before, *last.positions)):
@@ -502,9 +534,10 @@ class Steering:
 
     def decide(self):
         """Adds the next frame to the plan; False once every side is done and judged."""
-        pattern = self.open_pattern()
-        if pattern:
-            self.add(pattern, pattern.frames[len(pattern.positions)])
+        self.learn()
+        group = self.open_group()
+        if group:
+            self.add(group, group.frames[len(group.positions)])
             return True
         if self.plan[-1][0].kind in ("probe", "pattern", "warm") or not self.ready():
             self.filler()
@@ -519,7 +552,7 @@ class Steering:
             kind, delay = step
             if kind == "probe":
                 worst = self.link.worst_frames(0, *self.codes, sign * delay, 1)
-                group = Group("probe", side, sign * delay, worst)
+                group = Group("probe", side, sign * delay, list(dict.fromkeys(worst + self.tough[side])))
             else:
                 group = Group("pattern", side, sign * delay, list(range(PATTERN_FRAMES)))
             self.add(group, group.frames[0])
@@ -570,17 +603,19 @@ def steered_run(corner, codes, bias, fronts, steering, name="margin"):
         for position in range(len(steering.plan)):
             commit(position)
 
-        latency = None
+        latency, pilot = None, None
         while True:
             position = len(steering.plan)
             if position >= MAX_FRAMES:
                 raise BenchError(f"the edge search needs more than {MAX_FRAMES} frames")
             pause = edge_time(position, corner) + fronts.latency_s - 2 * max(fronts.edge_s.values())
             session.send(f"stop when v(stop_ramp) gt {pause:.6e}", "resume", "delete all",
-                         "wrdata search.txt " + " ".join(f"v({net})" for net in SEARCH_VECTORS))
+                         "wrdata search.txt " + " ".join(f"v({net})" for net in SEARCH_NETS))
             time, vectors = measure.read_wrdata(corner.folder / "search.txt", SEARCH_VECTORS)
             if latency is None:
                 latency = strobe_latency(time, vectors["strobe"], vdd_rx / 2, edge_time(0, corner), frame_s)
+                if latency is not None:
+                    pilot = first_pilot(time, vectors["node0"], vdd_rx / 2, edge_time(0, corner), frame_s)
             if latency is not None:
                 ready = [spot for spot in range(position) if spot not in steering.errors
                          and readable(edge_time(spot, corner), latency, frame_s, settle) <= time[-1]]
@@ -595,13 +630,14 @@ def steered_run(corner, codes, bias, fronts, steering, name="margin"):
                 break
             commit(len(steering.plan) - 1)
             if len(steering.resets) != resets:
-                session.send(f"alter @vrst[pwl] = {vector(reset_points(corner, steering.resets))}")
+                session.send(f"alter @vrst[pwl] = {vector(reset_points(corner, steering.resets, pilot))}")
 
         session.send("wrdata margin.txt " + " ".join(f"v({net})" for net in MARGIN_NETS))
     finally:
         session.close()
         plan = [{"kind": group.kind, "side": group.side, "delay_s": group.delay_s, "frame": index,
-                 "errors": steering.errors.get(position)} for position, (group, index) in enumerate(steering.plan)]
+                 "errors": steering.errors.get(position), "reset": position in steering.resets}
+                for position, (group, index) in enumerate(steering.plan)]
         (corner.folder / "margin_plan.json").write_text(json.dumps(plan, indent=0))
     return latency
 
@@ -712,7 +748,7 @@ def margin_figures(corner, steering, latency, link, codes, edges_s):
                 "model_error_signed_pct": 100 * (model_margin - measured) / measured,
                 "model_error_band_pct": 100 * model_margin / measured * sum(
                     figures[f"margin_{side}_half_width_ps"] for side in ("early", "late")) * 1e-12 / ui / measured,
-                "margin_frames": len(steering.plan),
+                "margin_frames": len(steering.plan), "margin_resets": len(steering.resets),
                 "margin_probes": sum(group.kind == "probe" for group in steering.groups),
                 "margin_patterns": sum(group.kind == "pattern" for group in steering.groups),
                 "warm_bit_errors": sum(len(errors[position]) for position in range(WARM_FRAMES)),

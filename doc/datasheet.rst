@@ -1105,21 +1105,35 @@ the pilot, precharge included, and read at the receive pad as the mean move of t
 against the pilot in the frames that the warm-up also carries undelayed. The replayed stimulus and
 the delay are the bench's, not a control of the product.
 
-A pilot followed by a 0 is a one-UI pulse that the receive chain narrows unit by unit, and below
-about 100 ps at node 0 at ss STOP no longer fires (design notes, section 1.17). The bench first finds that
-width on the same deck, from frames of zeros with D0 0.08 to 0.24 UI early, and the model loses any
-frame whose pilot is narrower. The model then gives each edge, and one run carries a warm-up of two
-frames, the whole pattern one bracket (0.025 UI) inside the early edge and four inside the late
-edge, and two probes of the model's worst frame on each side (one and three brackets beyond the
-early edge, two inside and at the late edge). The late side starts further in, which costs up to 12.5
-ps of the late reading (design notes, section 1.17). A side left without a pass below a failure gets a
-second run. The margin is the sum of the delays read at the pad of the whole patterns that passed.
-The model's error is taken against the middle of each side's bracket.
+The edges are found on the transistors while the run goes. The run pauses before every frame, reads
+the words captured so far and sets the next frame's sources, so one run carries a whole point. After
+a warm-up of two frames, each side is searched in turn, the early side first. A probe is the model's
+worst frame at one delay. From the model's edge the probes step outwards while they pass (inwards
+while they fail), doubling the step from 1.4 ps, and then halve the bracket until it is 1.4 ps or
+less on the delays set. The whole pattern of 16 PRBS7 frames then runs at the last passing delay, and
+a whole pattern that fails retreats by 1.4 ps until one passes. The margin is the sum of the two
+delays read at the pad at which the whole pattern passed, and each side's failing delay is the
+nearest failing group beyond it, so the pad reads every side's pass and fail within 1.5 ps.
+
+Every group is followed by a filler frame at no delay. A group counts only where the frame before it
+was captured without error, and it fails where one of its frames or the frame after it came wrong,
+so a delay that spoils the next frame counts against the delay. A pilot that dies in the chain leaves
+it uncleared, and with the same frame repeated the chain kept strobing on the wrong front for good
+(design notes, section 1.21), so after a failure the receive die is reset for 0.65 ns ahead of a
+frame, as the logic resets it between its own tests, and the next group waits for that frame. Each
+error is printed with its frame and bit.
+
+The model's edges come from the characterisation of the same bench run. Its narrowest pulse at node
+0 (pulse_min_s) comes from a chain of the receiver and nine units with STOP on node 8, and the model
+loses any frame that holds a narrower pulse (design notes, section 1.19). Its late edge takes the
+capture flop's setup time and its early edge the hold time, both measured at the flop's d pin against
+its own clock in the same characterisation (design notes, section 1.20).
 
 Mismatch is drawn on the receive die from mismatch_seed with numpy's default generator, sigma
 12 mV over the square root of the fin count, on 641 devices (bias block 102, receiver 4,
-deserialiser 535). The unit chains and rings of the characterisation, the slice load and the
-transmit die stay nominal.
+deserialiser 535). The unit chains, rings, pulse chain and capture flops of the characterisation,
+the slice load and the transmit die stay nominal, so the model's pulse limit, setup and hold are
+the nominal die's at every seed.
 
 Table 20 gives the bench at every point of the whole run at commit 96ea503 (schematic, 128 PRBS7 bits
 in each whole pattern). The warm-up carried its 16 bits without error at every point.

@@ -1565,3 +1565,48 @@ lane at two corners.
      - 94.87 ps
      - 25.66 ps
 
+1.20 The late edge and the capture flop's setup
+-----------------------------------------------
+
+The model's late edge stood 6 to 17 ps beyond the transistors' at tt and tx_ff_rx_ss (whole run at
+commit 96ea503). In runs by hand on the margin deck at tt (commit b56ecb1, codes 34, 34, phase 8)
+the model's worst late frame, D0 to D7 = 0, 1, 1, 1, 1, 1, 0, 1, passed 44 and 46 ps late and failed
+47.3 and 48.6 ps late, on D6 alone. D6 is latched at node 1, and at 46 ps its front reached the flop's
+d pin 13.0 ps before the flop's own clock (clki), at 47.3 ps only 12.1 ps before it. The unit
+delays, STOP and the tap delays of the model agreed with the run within 1.5 ps. The model had taken
+half of the plan's freeze aperture, 4 ps, on each side of the clock, while the capture flop, whose
+master is a transmission gate holding on its own node, needs about 13 ps of setup.
+
+Every characterisation now runs the capture flop behind a node tap at the corner, with its own clock,
+in a coarse run of 4 ps steps and a fine run of 0.5 ps steps around each boundary, and gives the setup
+and hold at the d pin against clki for the worse of the two values (11 CPU s at tt). At tt the setup
+read 13.1 ps and the hold -8.5 ps: the master closes as clkb falls, before clki reaches half the
+supply. The model's late edge takes the setup and its early edge the hold, in the margin search, the
+error count and the error-rate estimate. The logic's frames keep the plan's symmetric aperture, on
+which the phase search centres the window, and the lane's sampling offset is read at the d pin
+against clki without either, as before, so neither the codes nor the sampling rows move.
+
+1.21 Edges found on the transistors
+-----------------------------------
+
+The margin bench of commit 96ea503 placed the whole pattern one bracket (3.1 ps) inside the model's
+early edge and four inside its late edge, and never ran a side again once it held a pass and a fail,
+so each side was known only to 12.7 ps and every one-run point read the model's margin less
+0.125 UI. The bench now finds each edge on the transistors while its run goes: it pauses before
+every frame, reads the words captured so far and sets the next frame's sources (each frame has its
+own sources in series with the others', altered while the run is paused), so the probes are bisected
+and the whole pattern placed at the last passing delay in one run.
+
+The first steered run (margin bench by hand at tt, commit 6951b81) showed that a pilot lost in the
+chain can hold the deserialiser out of step for good. After an early probe whose pilot died (51 ps
+wide at the source), the fillers, all the same frame, were strobed about 240 ps later than before
+and captured wrong, every frame, for the 116 frames left in the run: with the chain uncleared, STOP
+fired on a data front, and each frame that followed repeated the same timing.
+Earlier runs, whose recovery frames carried different words, came back within two frames. The logic
+resets the deserialiser between its own tests, so the bench now does the same after a failure: the
+receive die's reset is held for 0.65 ns ahead of a frame and released 50 ps after its word-clock
+edge, as at the start of the run, and the next group waits for that frame. In mission mode the logic
+watches the strobes and not the words, and a lane held out of step this way strobes at its usual
+rate, so nothing flags or resets it; that case stands on signoff/pending. A frame that comes wrong after a group also counts against the group, so a delay that
+spoils the next frame fails.
+

@@ -291,23 +291,23 @@ def test_the_search_stops_at_its_reach_and_refuses_a_failure_with_no_delay():
 
 
 class FakeLane:
-    """Errors of a lane whose worst frame fails beyond probe_s on each side and whose whole pattern
-    fails beyond pattern_s. A failing frame spoils every frame after it up to a reset, and a reset
-    cuts the capture of the frame before it."""
+    """Errors of a lane each of whose frames fails beyond its own delay on each side (edge_s, with
+    frames of their own in worse). A failing frame spoils every frame after it up to a reset, and a
+    reset cuts the capture of the frame before it."""
 
-    def __init__(self, probe_s, pattern_s):
-        self.probe_s, self.pattern_s = probe_s, pattern_s
+    def __init__(self, edge_s, worse=None):
+        self.edge_s, self.worse = edge_s, worse or {}
 
     def errors(self, plan, resets):
         found, spoiled = [], False
-        for position, (group, _) in enumerate(plan):
+        for position, (group, index) in enumerate(plan):
             if position in resets:
                 spoiled = False
             side = "early" if group.delay_s < 0 else "late"
-            limit = (self.pattern_s if group.kind == "pattern" else self.probe_s)[side]
-            bad = abs(group.delay_s) > limit or spoiled or position + 1 in resets
-            found.append([0, 3] if bad else [])
-            spoiled = spoiled or abs(group.delay_s) > limit
+            limit = self.worse.get(side, {}).get(index, self.edge_s[side])
+            wrong = abs(group.delay_s) > limit
+            found.append([0, 3] if wrong or spoiled or position + 1 in resets else [])
+            spoiled = spoiled or wrong
         return found
 
 
@@ -324,9 +324,11 @@ def steer(lane, model=(25e-12, 40e-12), lag=2):
 
 
 def test_steering_brackets_each_side_and_passes_the_whole_pattern_next_to_a_fail():
-    lane = FakeLane({"early": 21.3e-12, "late": 43.8e-12}, {"early": 21.3e-12, "late": 42.5e-12})
+    # the model's worst late frame is not the lane's: two other frames fail first
+    lane = FakeLane({"early": 21.3e-12, "late": 43.8e-12}, {"late": {11: 42.5e-12, 4: 39.2e-12}})
     steering = steer(lane)
-    for side, edge in (("early", 21.3e-12), ("late", 42.5e-12)):
+    assert set(steering.tough["late"]) == {11, 4} or set(steering.tough["late"]) == {4}
+    for side, edge in (("early", 21.3e-12), ("late", 39.2e-12)):
         best, nearest, passed, failed = margin.side_result(steering, side, {})
         assert best.kind == "pattern" and len(best.positions) == 16
         assert passed <= edge < failed and failed - passed <= RES * 1.0001
@@ -345,13 +347,22 @@ def test_steering_brackets_each_side_and_passes_the_whole_pattern_next_to_a_fail
 
 def test_the_receive_die_is_reset_ahead_of_each_frame_in_its_list():
     here = corner()
-    points = margin.reset_points(here, {5})
+    points = margin.reset_points(here, {7, 5}, 350e-12)
     assert points[:3] == [(0.0, 0.7), (margin.RESET_S, 0.7), (margin.RESET_S + margin.EDGE_S, 0.0)]
-    edge = margin.edge_time(5, here)
+    edges = [margin.edge_time(frame, here) for frame in (5, 7)]
     rising = [start for (start, low), (_, high) in zip(points, points[1:]) if high > low]
     falling = [start for (start, high), (_, low) in zip(points, points[1:]) if low < high]
-    assert rising == pytest.approx([edge - margin.RESET_LEAD_S])
-    assert falling[1] == pytest.approx(edge + margin.RESET_S - margin.FIRST_EDGE_S)
+    assert rising == pytest.approx([edge - margin.RESET_LEAD_S for edge in edges])
+    assert falling[1:] == pytest.approx([edge + 350e-12 - margin.RELEASE_LEAD_S for edge in edges])
+
+
+def test_first_pilot_reads_the_first_rise_at_node_0_and_refuses_none():
+    frame = 10 * UI
+    time = np.arange(0, 4e-9, STEP)
+    node0 = np.where((time > 1.5e-9 + 352e-12) & (time < 1.5e-9 + 480e-12), 0.7, 0.0)
+    assert margin.first_pilot(time, node0, 0.35, 1.5e-9, frame) == pytest.approx(352e-12, abs=STEP)
+    with pytest.raises(simulation.BenchError):
+        margin.first_pilot(time, np.zeros_like(time), 0.35, 1.5e-9, frame)
 
 
 def test_steering_drops_a_group_whose_frame_before_was_spoiled():
