@@ -426,7 +426,7 @@ class Steering:
     """The frames of a run, decided one at a time: the warm-up, then each side's groups, each group
     followed by fillers. A group counts only where the frame before it captured cleanly, and fails
     where one of its frames or the frame after it did not. A failure is followed by fillers until
-    one captures cleanly."""
+    one captures cleanly, or by a reset of the receive die where the chain lost step."""
 
     def __init__(self, link, codes, edges_s, reach_s):
         self.link, self.codes = link, codes
@@ -437,6 +437,7 @@ class Steering:
         self.errors = {}
         self.groups = []
         self.resets = set()
+        self.lost = set()
         self.tough = {"early": [], "late": []}
         self.learned = set()
         warm = Group("warm", "", 0.0, list(range(WARM_FRAMES)))
@@ -505,7 +506,7 @@ class Steering:
     def ready(self):
         """Whether a new group may start at the next frame: the frame before it is a filler, every group
         so far is judged, and the last failure is followed by a clean filler or a reset."""
-        if self.plan[-1][0].kind != "filler":
+        if self.plan[-1][0].kind != "filler" or len(self.plan) in self.resets:
             return False
         for group in self.groups:
             if group.kind in ("probe", "pattern") and any(position not in self.errors for position in group.positions):
@@ -528,8 +529,11 @@ class Steering:
         index = last.frames[0] if last else 0
         group = Group("filler", "", 0.0, [index])
         self.add(group, index)
-        dirty = [position for position, found in self.errors.items() if found]
-        if dirty and max(dirty) >= max(self.resets, default=-1):
+        # A frame with no capture, or a filler that came wrong, shows the chain itself out of step; a
+        # group's wrong bits alone do not.
+        upset = [position for position, found in self.errors.items()
+                 if position in self.lost or (found and self.plan[position][0].kind == "filler")]
+        if upset and max(upset) >= max(self.resets, default=-1):
             self.resets.add(len(self.plan))
 
     def decide(self):
@@ -625,6 +629,7 @@ def steered_run(corner, codes, bias, fronts, steering, name="margin"):
                                            vdd_rx / 2, settle, edges, latency, frame_s)
                     sent = [word(steering.plan[spot][1]) for spot in ready]
                     steering.errors.update(zip(ready, frame_errors(received, sent)))
+                    steering.lost.update(spot for spot, got in zip(ready, received) if got is None)
             resets = len(steering.resets)
             if not steering.decide():
                 break
@@ -632,7 +637,9 @@ def steered_run(corner, codes, bias, fronts, steering, name="margin"):
             if len(steering.resets) != resets:
                 session.send(f"alter @vrst[pwl] = {vector(reset_points(corner, steering.resets, pilot))}")
 
-        session.send("wrdata margin.txt " + " ".join(f"v({net})" for net in MARGIN_NETS))
+        # the last frame's fronts reach the pad after the pause that ended the search
+        session.send(f"stop when v(stop_ramp) gt {edge_time(len(steering.plan), corner) + frame_s / 2:.6e}",
+                     "resume", "delete all", "wrdata margin.txt " + " ".join(f"v({net})" for net in MARGIN_NETS))
     finally:
         session.close()
         plan = [{"kind": group.kind, "side": group.side, "delay_s": group.delay_s, "frame": index,

@@ -8,8 +8,8 @@ orpwaft design review
 The plan was reviewed twice before design work, by reading it against the specification and
 working concrete cases through it. The first round found R1 to R13, and the plan was fixed before
 anything was built. The second round found S1 to S5 by reading alone. The first transistor lane was
-then reviewed as built and found L1 to L10, and the lane that trains itself found T1 to T11. This
-page keeps them as the project's own tables, with the test or run that covers each finding. A
+then reviewed as built and found L1 to L10, the lane that trains itself found T1 to T11, and the
+lane with its margin bench found M1 to M17. This page keeps them as the project's own tables, with the test or run that covers each finding. A
 finding whose part is not built, or whose row is not met, stands on signoff/pending.
 
 2. First round
@@ -375,8 +375,86 @@ with the fix made in this build and the row or run that covers it.
        window at ss lies between 18 ps (passing) and 31 ps (failing), not near the half UI that
        sampling allows, and the model without the limit placed it 30 ps out.
      - serious
-     - The margin bench measures the narrowest pilot in each run and the model loses a frame whose
-       pilot is narrower. The remedy, a pilot slot longer than one UI, is not built (design notes,
-       section 1.17).
+     - Every characterisation measures the chain's narrowest pulse, and the model loses a frame that
+       holds a narrower pulse. The limit is the units' own, about 0.78 of a unit delay (design
+       notes, section 1.19), and a pilot slot longer than one UI moves the window rather than
+       widening it (section 1.17), so the early side stands as it is.
      - Margin bench at every pairing and at ss with mismatch seeds (margin_slow, model_margin,
        margin_corners, margin_double_wires).
+
+
+6. Review of the margin
+=======================
+
+The lane with its margin bench was reviewed as built at dd2c34f and found M1 to M17. Table 5 lists
+M1 to M5, which concern the margin itself, with the fix made and the run that covers each. M6 to M17
+(the supply in time, mission mode and the documents) come with the logic's next step, and stand on
+signoff/pending until then. One case was found while building the fixes, and it is listed last.
+
+.. list-table:: Table 5. Findings on the margin
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The printed margin was the model's less 0.125 UI at every one-run point, each side known only
+       to 12.7 ps, so model_margin could not be judged (at tx_ff_rx_ss anywhere from +13.7 to
+       +34.3 %).
+     - serious
+     - The bench finds each edge on the transistors while its run goes: the model's worst frames as
+       probes, bisected to 1.4 ps on the delays set, then the whole pattern at the last passing delay,
+       retreating where it fails. Each side's pass and fail are printed as read at the pad, and the
+       model is judged against the middle of each bracket with its half-width printed (design
+       notes, section 1.21).
+     - Margin bench at every point of the whole run (margin_slow, model_margin, margin_corners,
+       margin_double_wires; Table 20 of the datasheet); tests of the search, the side's result and
+       the pad reading in tests/test_margin.py.
+   * - M2
+     - A dead pilot's errors spilled over the recovery frames, and one more lost frame could make a
+       false late failure.
+     - moderate
+     - Every group is followed by fillers, a group counts only after a clean frame, and the frame
+       after a group counts against it. After a failure the receive die is reset, as the logic
+       resets it between its tests, because a lost pilot held the chain out of step for as long as
+       the frames repeated. Each error is printed with its frame and bit.
+     - Margin bench (margin_resets and the error lines of every point); tests of the steering with a
+       lane that spoils frames until a reset.
+   * - M3
+     - The early side ends at a cliff whose cause was unknown.
+     - serious
+     - Found: every inversion of a unit is a starved ramp, and a pulse narrower than about 0.78 of
+       a unit delay finds each ramp node short of its rail, so it narrows faster at every unit until
+       STOP's starved node no longer reaches its threshold. No size inside the budget moved it
+       (design notes, section 1.19).
+     - Runs by hand on the margin deck at ss and tt with every node of the chain saved (commit
+       b56ecb1), and a standalone chain with size trials; the characterisation's pulse run in every
+       bench run (pulse_min_ps).
+   * - M4
+     - The notes' remedies for the early side were overstated.
+     - moderate
+     - Corrected: a longer pilot with STOP in place trades the late side for the early side, and
+       moving the sampling point with it spends the 72 to 80 ps from release to the next pilot at ss
+       (37.5 ps with the wire loads doubled).
+     - Design notes, sections 1.17 and 1.19.
+   * - M5
+     - No bench checked the narrowest lone bit, and the model lost only narrow pilots.
+     - moderate
+     - The lane prints the narrowest lone bit at node 0 and at the last node both its fronts cross,
+       and its room over the characterised pulse limit. The model loses a frame that holds any pulse
+       narrower than the limit.
+     - Own row lone_bit_room (at least 10 ps, every pairing); model tests of narrow lone bits in
+       tests/test_margin.py; lane tests in tests/test_timing.py.
+   * - N1
+     - Found while building M1 and M2: a pilot lost in the chain held the deserialiser out of step,
+       strobing about 240 ps late and capturing wrong words, for all 116 frames that followed when
+       the frames repeated (margin bench by hand at tt, commit 6951b81). In mission mode the logic
+       watches the strobes and not the words, so such a lane is not flagged.
+     - serious
+     - The margin bench resets the receive die after a failure. Flagging and resetting a lane that
+       captures out of step in mission mode is not built.
+     - On signoff/pending (case-lost-pilot-lock).
+

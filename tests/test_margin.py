@@ -292,32 +292,36 @@ def test_the_search_stops_at_its_reach_and_refuses_a_failure_with_no_delay():
 
 class FakeLane:
     """Errors of a lane each of whose frames fails beyond its own delay on each side (edge_s, with
-    frames of their own in worse). A failing frame spoils every frame after it up to a reset, and a
-    reset cuts the capture of the frame before it."""
+    frames of their own in worse). Early the pilot dies: the frame is lost and every frame after it
+    spoiled up to a reset, and a reset cuts the capture of the frame before it. Late a bit comes
+    wrong and nothing else."""
 
     def __init__(self, edge_s, worse=None):
         self.edge_s, self.worse = edge_s, worse or {}
 
     def errors(self, plan, resets):
-        found, spoiled = [], False
+        found, lost, spoiled = [], set(), False
         for position, (group, index) in enumerate(plan):
             if position in resets:
                 spoiled = False
             side = "early" if group.delay_s < 0 else "late"
-            limit = self.worse.get(side, {}).get(index, self.edge_s[side])
-            wrong = abs(group.delay_s) > limit
-            found.append([0, 3] if wrong or spoiled or position + 1 in resets else [])
-            spoiled = spoiled or wrong
-        return found
+            wrong = abs(group.delay_s) > self.worse.get(side, {}).get(index, self.edge_s[side])
+            dead = (wrong and side == "early") or spoiled or position + 1 in resets
+            found.append(list(range(8)) if dead else [3] if wrong else [])
+            if dead:
+                lost.add(position)
+            spoiled = spoiled or (wrong and side == "early")
+        return found, lost
 
 
 def steer(lane, model=(25e-12, 40e-12), lag=2):
     link = Link(Parameters.typical(), mismatch=False)
     steering = margin.Steering(link, (34, 34), model, 75e-12)
     while True:
-        judged = lane.errors(steering.plan, steering.resets)
-        steering.errors.update({position: found for position, found in enumerate(judged)
-                                if position <= len(steering.plan) - lag})
+        judged, lost = lane.errors(steering.plan, steering.resets)
+        known = len(steering.plan) - lag
+        steering.errors.update({position: found for position, found in enumerate(judged) if position <= known})
+        steering.lost.update(position for position in lost if position <= known)
         if not steering.decide():
             return steering
         assert len(steering.plan) < margin.MAX_FRAMES
@@ -339,10 +343,11 @@ def test_steering_brackets_each_side_and_passes_the_whole_pattern_next_to_a_fail
             assert steering.plan[before][0].kind == "filler" and steering.errors[before] == []
             assert steering.verdict(group) is not None
     assert len(steering.plan) < 90
-    # a reset follows every failure, and none comes while the chain is clean
-    failed = [position for position, found in steering.errors.items() if found]
-    assert steering.resets and all(any(reset > position for reset in steering.resets) for position in failed)
-    assert all(steering.errors.get(reset - 2) for reset in steering.resets)
+    # a reset follows every lost frame, and a wrong bit alone brings none
+    assert steering.resets and all(any(reset > position for reset in steering.resets) for position in steering.lost)
+    assert all(steering.plan[position][0].side != "late" for position in steering.lost)
+    late = [group.positions[0] for group in steering.groups if group.side == "late"]
+    assert not [reset for reset in steering.resets if reset > min(late)]
 
 
 def test_the_receive_die_is_reset_ahead_of_each_frame_in_its_list():
