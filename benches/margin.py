@@ -28,6 +28,9 @@ RX_REFERENCES = ("vrefn_rx", "vrefp_rx")
 # the pad within 1.5 ps. No delay beyond REACH_UI is tried.
 RESOLUTION_S = 1.4e-12
 REACH_UI = 0.6
+# The model ranks the frames, but the transistors' worst frame can be another within a ps or two of
+# it, so a probe carries every frame that near the model's worst.
+PROBE_FRAMES, PROBE_SPREAD_S = 3, 1.5e-12
 WARM_FRAMES = 2
 STROBE_FRAMES = 3
 SETTLE_UI = 0.2
@@ -480,17 +483,32 @@ class Steering:
                 found.append(Outcome(group.kind, abs(group.delay_s), passed))
         return found
 
+    def probe_frames(self, side, delay_s):
+        """Each frame that has failed a whole pattern on the side, the latest first because a failing
+        probe stops at its first wrong frame, then the model's worst frame at the delay and every frame
+        within PROBE_SPREAD_S of it, at most PROBE_FRAMES of them."""
+        rooms = self.link.frame_rooms_s(0, *self.codes, delay_s)
+        order = [int(frame) for frame in np.argsort(rooms, kind="stable")]
+        near = [frame for frame in order[:PROBE_FRAMES] if rooms[frame] <= rooms[order[0]] + PROBE_SPREAD_S]
+        return list(dict.fromkeys(self.tough[side][::-1] + near))
+
     def learn(self):
-        """Adds to its side's list the first frame of each failed whole pattern that came wrong (its last
-        frame where only the frame after it did)."""
+        """Adds to its side's list the frames of each failed whole pattern that came wrong, up to the
+        first one that was not captured at all, after which the chain may have been out of step (its
+        last frame where only the frame after it came wrong)."""
         for group in self.groups:
             if group.kind != "pattern" or self.verdict(group) is not False or group in self.learned:
                 continue
             self.learned.add(group)
-            wrong = [self.plan[position][1] for position in group.positions if self.errors[position]]
-            frame = wrong[0] if wrong else self.plan[group.positions[-1]][1]
-            if frame not in self.tough[group.side]:
-                self.tough[group.side].append(frame)
+            wrong = []
+            for position in group.positions:
+                if self.errors[position]:
+                    wrong.append(self.plan[position][1])
+                    if position in self.lost:
+                        break
+            for frame in wrong or [self.plan[group.positions[-1]][1]]:
+                if frame not in self.tough[group.side]:
+                    self.tough[group.side].append(frame)
 
     def open_group(self):
         """The last group, where it has frames left to run and none of its frames so far, nor the frame
@@ -555,8 +573,7 @@ class Steering:
                 continue
             kind, delay = step
             if kind == "probe":
-                worst = self.link.worst_frames(0, *self.codes, sign * delay, 1)
-                group = Group("probe", side, sign * delay, list(dict.fromkeys(worst + self.tough[side])))
+                group = Group("probe", side, sign * delay, self.probe_frames(side, sign * delay))
             else:
                 group = Group("pattern", side, sign * delay, list(range(PATTERN_FRAMES)))
             self.add(group, group.frames[0])

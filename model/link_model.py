@@ -60,10 +60,10 @@ class Edges:
         return np.where(self.whole()[:, None], found, np.nan)
 
 
-def narrow_pulses(at_slot, pulse_min_s):
-    """Rows whose frame holds a pulse at node 0 narrower than pulse_min_s, the pilot or any run of equal
-    bits up to the precharge front; the chain loses such a pulse, and with it the frame. at_slot holds
-    each slot boundary's time, nan where the line does not switch."""
+def pulse_widths(at_slot):
+    """Each row's narrowest pulse at node 0, the pilot or any run of equal bits up to the precharge
+    front, inf where it holds none. at_slot holds each slot boundary's time, nan where the line does
+    not switch."""
     switching = ~np.isnan(at_slot)
     following = np.full(at_slot.shape, np.inf)
     upcoming = np.full(len(at_slot), np.inf)
@@ -71,7 +71,13 @@ def narrow_pulses(at_slot, pulse_min_s):
         following[:, slot] = upcoming
         upcoming = np.where(switching[:, slot], at_slot[:, slot], upcoming)
     widths = np.where(switching, following - at_slot, np.inf)
-    return (np.nan_to_num(widths, nan=np.inf) < pulse_min_s).any(axis=1)
+    return np.nan_to_num(widths, nan=np.inf).min(axis=1)
+
+
+def narrow_pulses(at_slot, pulse_min_s):
+    """Rows whose frame holds a pulse at node 0 narrower than pulse_min_s; the chain loses such a pulse,
+    and with it the frame."""
+    return pulse_widths(at_slot) < pulse_min_s
 
 
 def with_previous(words):
@@ -206,6 +212,20 @@ class Link:
         neighbours = [prbs7_words(seed, PATTERN_FRAMES) for seed in NEIGHBOUR_SEEDS]
         return victim, neighbours
 
+    def pattern_slots(self, lanes, tx_code, data_delay_s=0.0):
+        """The node-0 edges of the pattern's frames on each lane given, each frame after the one before
+        it, and each frame's slot boundaries at node 0 (nan where the line does not switch), one row a
+        lane and frame."""
+        victim, neighbours = self.pattern()
+        frames = with_previous(victim)
+        sides = np.stack([with_previous(words) for words in neighbours], axis=1)
+        lanes = np.asarray(lanes)
+        rows = np.repeat(lanes, PATTERN_FRAMES)
+        delays = np.repeat(np.broadcast_to(np.asarray(data_delay_s, dtype=float), lanes.shape), PATTERN_FRAMES)
+        edges = self.node_edges(rows, np.tile(frames, (len(lanes), 1, 1)), tx_code,
+                                np.tile(sides, (len(lanes), 1, 1, 1)), delays)
+        return edges, edges.last_frame_slots()
+
     def frame_distances(self, lanes, tx_code, rx_code, data_delay_s=0.0):
         """For every bit of the pattern on each lane given, the room from its sampling point to the edges
         that bound its run of equal bits: late (data may move later) and early, each with a flag set
@@ -214,16 +234,10 @@ class Link:
 
         Returns late, early and flags as (lane, frame, bit) arrays, and as a (lane, frame) array the
         frames that lost a pulse."""
-        victim, neighbours = self.pattern()
-        frames = with_previous(victim)
-        sides = np.stack([with_previous(words) for words in neighbours], axis=1)
         lanes = np.asarray(lanes)
         count = len(lanes) * PATTERN_FRAMES
         rows = np.repeat(lanes, PATTERN_FRAMES)
-        delays = np.repeat(np.broadcast_to(np.asarray(data_delay_s, dtype=float), lanes.shape), PATTERN_FRAMES)
-        edges = self.node_edges(rows, np.tile(frames, (len(lanes), 1, 1)), tx_code,
-                                np.tile(sides, (len(lanes), 1, 1, 1)), delays)
-        at_slot = edges.last_frame_slots()
+        edges, at_slot = self.pattern_slots(lanes, tx_code, data_delay_s)
         samples = self.sampling(rows, rx_code, at_slot[:, 0])
 
         # bounding edges of the run of equal bits around each sampled slot
@@ -297,14 +311,22 @@ class Link:
         wrong = (np.nan_to_num(late[0], nan=np.inf) <= setup) | (np.nan_to_num(early[0], nan=np.inf) <= hold)
         return np.where(lost[0], 8, wrong.sum(axis=1))
 
-    def worst_frames(self, lane, tx_code, rx_code, data_delay_s, count):
-        """The frames of the pattern with the least room on the side that the delay closes (the late
-        room for a delay later, the early room for one earlier), tightest first, and frames that lose
-        a pulse before them."""
-        late, early, _, _, lost = self.frame_distances([lane], tx_code, rx_code, data_delay_s)
-        room = late[0] if data_delay_s > 0 else early[0]
+    def frame_rooms_s(self, lane, tx_code, rx_code, data_delay_s):
+        """Each frame's least room with the data delayed: on the side that the delay closes, the late
+        room less the setup or the early room less the hold, and the room of its narrowest pulse
+        over pulse_min_s, whichever is less; -inf for a frame that loses an edge in the channel."""
+        parameters = self.parameters
+        late, early, _, _, _ = self.frame_distances([lane], tx_code, rx_code, data_delay_s)
+        room = late[0] - parameters.setup_s if data_delay_s > 0 else early[0] - parameters.hold_s
         tightest = np.nanmin(np.where(np.isnan(room), np.inf, room), axis=1)
-        tightest = np.where(lost[0], -np.inf, tightest)
+        edges, at_slot = self.pattern_slots([lane], tx_code, data_delay_s)
+        pulses = pulse_widths(at_slot) - parameters.pulse_min_s
+        return np.where(edges.whole(), np.minimum(tightest, pulses), -np.inf)
+
+    def worst_frames(self, lane, tx_code, rx_code, data_delay_s, count):
+        """The frames of the pattern with the least room on the side that the delay closes, tightest
+        first, and frames that lose a pulse before them."""
+        tightest = self.frame_rooms_s(lane, tx_code, rx_code, data_delay_s)
         return [int(frame) for frame in np.argsort(tightest, kind="stable")[:count]]
 
     def margin_ui(self, lane, tx_code, rx_code):

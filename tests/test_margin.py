@@ -329,9 +329,9 @@ def steer(lane, model=(25e-12, 40e-12), lag=2):
 
 def test_steering_brackets_each_side_and_passes_the_whole_pattern_next_to_a_fail():
     # the model's worst late frame is not the lane's: two other frames fail first
-    lane = FakeLane({"early": 21.3e-12, "late": 43.8e-12}, {"late": {11: 42.5e-12, 4: 39.2e-12}})
+    lane = FakeLane({"early": 21.3e-12, "late": 43.8e-12}, {"late": {11: 42.5e-12, 12: 39.2e-12}})
     steering = steer(lane)
-    assert set(steering.tough["late"]) == {11, 4} or set(steering.tough["late"]) == {4}
+    assert 12 in steering.tough["late"] and set(steering.tough["late"]) <= {11, 12}
     for side, edge in (("early", 21.3e-12), ("late", 39.2e-12)):
         best, nearest, passed, failed = margin.side_result(steering, side, {})
         assert best.kind == "pattern" and len(best.positions) == 16
@@ -342,7 +342,7 @@ def test_steering_brackets_each_side_and_passes_the_whole_pattern_next_to_a_fail
             before = group.positions[0] - 1
             assert steering.plan[before][0].kind == "filler" and steering.errors[before] == []
             assert steering.verdict(group) is not None
-    assert len(steering.plan) < 90
+    assert len(steering.plan) < 110
     # a reset follows every lost frame, and a wrong bit alone brings none
     assert steering.resets and all(any(reset > position for reset in steering.resets) for position in steering.lost)
     assert all(steering.plan[position][0].side != "late" for position in steering.lost)
