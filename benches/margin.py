@@ -34,7 +34,7 @@ PROBE_FRAMES, PROBE_SPREAD_S = 3, 1.5e-12
 WARM_FRAMES = 2
 STROBE_FRAMES = 3
 SETTLE_UI = 0.2
-MAX_FRAMES = 120
+MAX_FRAMES = 160
 # A reset ahead of a frame starts after the capture of the frame two before it, at every corner, and
 # ends as the chain is released between frames, before the pilot reaches node 0.
 RESET_LEAD_S, RELEASE_LEAD_S = 0.6e-9, 80e-12
@@ -346,13 +346,13 @@ def readable(edge_s, latency_s, frame_s, settle_s):
 
 
 def pilot_widths(time, node0, level, starts, frame_s):
-    """The width at node 0 of the pilot of each frame whose pilot starts near the given time, nan where
-    D0 is 1 and the pilot is no pulse of its own."""
+    """The width at node 0 of each frame's pilot, which rises within a receiver delay of the given time
+    (its crossing at the pad); where D0 is 1 the width runs on to the next fall."""
     rises = measure.crossings(time, node0, level, rising=True)
     falls = measure.crossings(time, node0, level, rising=False)
     found = []
     for start in starts:
-        rise = rises[(rises > start - frame_s / 4) & (rises < start + frame_s / 4)]
+        rise = rises[(rises > start - 0.02 * frame_s) & (rises < start + 0.06 * frame_s)]
         if len(rise) != 1:
             raise BenchError(f"the frame from {1e12 * start:.0f} ps has {len(rise)} pilots at node 0")
         fall = falls[falls > rise[0]]
@@ -393,10 +393,18 @@ class Outcome:
     passed: bool
 
 
-def next_group(outcomes, model_s, reach_s):
+def next_group(outcomes, model_s, reach_s, patterns_only=False):
     """("probe" or "pattern", delay) for the side's next group, or None where the side is done. A probe
     that passed counts only where it carried every frame that has failed a whole pattern on the side,
-    which the caller leaves out of outcomes otherwise."""
+    which the caller leaves out of outcomes otherwise. With patterns_only every step is a whole
+    pattern."""
+    kind, delay = next_step(outcomes, model_s, reach_s) or (None, None)
+    if kind is None:
+        return None
+    return ("pattern" if patterns_only else kind), delay
+
+
+def next_step(outcomes, model_s, reach_s):
     fails = [found.delay_s for found in outcomes if not found.passed]
     failed_patterns = [found.delay_s for found in outcomes if found.kind == "pattern" and not found.passed]
     high = min(fails, default=None)
@@ -442,6 +450,7 @@ class Steering:
         self.resets = set()
         self.lost = set()
         self.tough = {"early": [], "late": []}
+        self.distrust = {"early": False, "late": False}
         self.learned = set()
         warm = Group("warm", "", 0.0, list(range(WARM_FRAMES)))
         for index in warm.frames:
@@ -478,7 +487,8 @@ class Steering:
         for group in self.groups:
             if group.side == side and group.kind in ("probe", "pattern"):
                 passed = self.verdict(group)
-                if passed is None or (passed and group.kind == "probe" and not tough <= set(group.frames)):
+                if passed is None or (passed and group.kind == "probe"
+                                      and (self.distrust[side] or not tough <= set(group.frames))):
                     continue
                 found.append(Outcome(group.kind, abs(group.delay_s), passed))
         return found
@@ -506,9 +516,16 @@ class Steering:
                     wrong.append(self.plan[position][1])
                     if position in self.lost:
                         break
-            for frame in wrong or [self.plan[group.positions[-1]][1]]:
+            wrong = wrong or [self.plan[group.positions[-1]][1]]
+            for frame in wrong:
                 if frame not in self.tough[group.side]:
                     self.tough[group.side].append(frame)
+            # A probe that carried the failing frames and passed at the same delay shows the probes
+            # reading the frames kinder than the pattern does, so the side goes on with patterns alone.
+            carried = [other for other in self.groups if other.kind == "probe" and other.side == group.side
+                       and other.delay_s == group.delay_s and self.verdict(other) and set(wrong) <= set(other.frames)]
+            if carried:
+                self.distrust[group.side] = True
 
     def open_group(self):
         """The last group, where it has frames left to run and none of its frames so far, nor the frame
@@ -567,7 +584,7 @@ class Steering:
         while self.sides:
             side = self.sides[0]
             sign = -1 if side == "early" else 1
-            step = next_group(self.outcomes(side), self.model[side], self.reach_s)
+            step = next_group(self.outcomes(side), self.model[side], self.reach_s, self.distrust[side])
             if step is None:
                 self.sides.pop(0)
                 continue
@@ -672,7 +689,8 @@ def steered_run(corner, codes, bias, fronts, steering, name="margin"):
 
 def side_result(steering, side, pads):
     """A side's passing whole pattern and nearest failing group beyond it, as set and as read at the
-    pad; a delay that the pad could not read takes the mean scale of those it read."""
+    pad. A frame's move at the pad depends on its words and its neighbours', so both delays take the
+    scale of the passing pattern's own reading (1 where the pad could not read it)."""
     counted = [(group, steering.verdict(group)) for group in steering.groups if group.side == side]
     counted = [(group, passed) for group, passed in counted if passed is not None]
     passing = [group for group, passed in counted if passed and group.kind == "pattern"]
@@ -681,15 +699,10 @@ def side_result(steering, side, pads):
     best = max(passing, key=lambda group: abs(group.delay_s))
     failing = [group for group, passed in counted if not passed and abs(group.delay_s) > abs(best.delay_s)]
     nearest = min(failing, key=lambda group: abs(group.delay_s), default=None)
-    read = [(abs(pads[id(group)]), abs(group.delay_s)) for group, _ in counted
-            if pads.get(id(group)) is not None and group.delay_s]
-    scale = float(np.mean([pad / delay for pad, delay in read])) if read else 1.0
-
-    def at_pad(group):
-        found = pads.get(id(group))
-        return abs(found) if found is not None else scale * abs(group.delay_s)
-
-    return best, nearest, at_pad(best), None if nearest is None else at_pad(nearest)
+    read = pads.get(id(best))
+    scale = abs(read / best.delay_s) if read is not None and best.delay_s else 1.0
+    return (best, nearest, scale * abs(best.delay_s),
+            None if nearest is None else scale * abs(nearest.delay_s))
 
 
 def margin_figures(corner, steering, latency, link, codes, edges_s):

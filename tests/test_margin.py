@@ -132,14 +132,14 @@ def test_a_frame_delays_its_data_and_not_its_pilot():
     found = crossings_of(points)
     pilot = margin.edge_time(3, here) + 150e-12
     assert points[0] == (0.0, 0.0) and points[-1][1] == 0.0
-    assert found[0] == (pytest.approx(pilot), 1)
-    assert found[1][0] - pilot == pytest.approx(table()[1][-1] + 10e-12)
-    assert found[2][0] - pilot == pytest.approx(table()[2][1] + 10e-12)
+    assert found[0] == (pytest.approx(pilot, rel=1e-9, abs=1e-16), 1)
+    assert found[1][0] - pilot == pytest.approx(table()[1][-1] + 10e-12, rel=1e-9, abs=1e-16)
+    assert found[2][0] - pilot == pytest.approx(table()[2][1] + 10e-12, rel=1e-9, abs=1e-16)
     pairs = crossings_of(margin.frame_points(here, 3, [0, 0, 1, 1, 0, 0, 1, 1], 10e-12, fronts()))
-    assert pairs[2][0] - pilot == pytest.approx(table()[3][1] + 2e-12 + 10e-12)
-    assert pairs[3][0] - pilot == pytest.approx(table()[5][-1] + 1e-12 + 10e-12)
+    assert pairs[2][0] - pilot == pytest.approx(table()[3][1] + 2e-12 + 10e-12, rel=1e-9, abs=1e-16)
+    assert pairs[3][0] - pilot == pytest.approx(table()[5][-1] + 1e-12 + 10e-12, rel=1e-9, abs=1e-16)
     early = crossings_of(margin.frame_points(here, 3, word, -10e-12, fronts()))
-    assert early[1][0] - pilot == pytest.approx(table()[1][-1] - 10e-12)
+    assert early[1][0] - pilot == pytest.approx(table()[1][-1] - 10e-12, rel=1e-9, abs=1e-16)
     assert len(found) == len([slot for slot in transitions(frame_slots(np.asarray(word))) if slot])
 
 
@@ -156,8 +156,8 @@ def test_neighbours_are_quiet_in_the_first_frame_and_follow_the_shift():
     found = crossings_of(margin.neighbour_points(here, 2, [0, 1, 1, 0, 0, 0, 0, 0], 300e-12))
     pilot = margin.edge_time(2, here) + 300e-12
     assert [direction for _, direction in found] == [1, -1, 1, -1]
-    assert found[0][0] == pytest.approx(pilot) and found[1][0] == pytest.approx(pilot + UI)
-    assert found[3][0] == pytest.approx(pilot + 4 * UI)
+    assert found[0][0] == pytest.approx(pilot, rel=1e-9, abs=1e-16) and found[1][0] == pytest.approx(pilot + UI, rel=1e-9, abs=1e-16)
+    assert found[3][0] == pytest.approx(pilot + 4 * UI, rel=1e-9, abs=1e-16)
 
 
 def test_frame_sources_chain_in_series_to_ground():
@@ -220,8 +220,8 @@ def test_pad_delay_reads_the_data_move_against_the_same_frame_undelayed():
     plan = [(warm, 4), (late, 4), (early, 4), (alone, 9)]
     moves = [0.0, 7e-12, -5e-12, 3e-12]
     pad = [[(slot, direction, at + (move if slot else 0.0) + 1e-9) for slot, direction, at in base] for move in moves]
-    assert margin.pad_delay(pad, plan, late) == pytest.approx(7e-12)
-    assert margin.pad_delay(pad, plan, early) == pytest.approx(-5e-12)
+    assert margin.pad_delay(pad, plan, late) == pytest.approx(7e-12, rel=1e-9, abs=1e-16)
+    assert margin.pad_delay(pad, plan, early) == pytest.approx(-5e-12, rel=1e-9, abs=1e-16)
     assert margin.pad_delay(pad, plan, alone) is None
 
 
@@ -254,13 +254,13 @@ def test_the_search_steps_out_from_the_model_and_halves_the_bracket(order):
     model, reach = 30e-12, 75e-12
     assert margin.next_group([], model, reach) == ("probe", model)
     found = outcomes(("probe", model, True))
-    assert margin.next_group(found[::order], model, reach) == ("probe", pytest.approx(model + RES))
+    assert margin.next_group(found[::order], model, reach) == ("probe", pytest.approx(model + RES, rel=1e-9, abs=1e-16))
     found += outcomes(("probe", model + RES, True))
-    assert margin.next_group(found[::order], model, reach) == ("probe", pytest.approx(model + 3 * RES))
+    assert margin.next_group(found[::order], model, reach) == ("probe", pytest.approx(model + 3 * RES, rel=1e-9, abs=1e-16))
     found += outcomes(("probe", model + 3 * RES, False))
-    assert margin.next_group(found[::order], model, reach) == ("probe", pytest.approx(model + 2 * RES))
+    assert margin.next_group(found[::order], model, reach) == ("probe", pytest.approx(model + 2 * RES, rel=1e-9, abs=1e-16))
     found += outcomes(("probe", model + 2 * RES, True))
-    assert margin.next_group(found[::order], model, reach) == ("pattern", pytest.approx(model + 2 * RES))
+    assert margin.next_group(found[::order], model, reach) == ("pattern", pytest.approx(model + 2 * RES, rel=1e-9, abs=1e-16))
     found += outcomes(("pattern", model + 2 * RES, True))
     assert margin.next_group(found[::order], model, reach) is None
 
@@ -269,13 +269,13 @@ def test_the_search_steps_out_from_the_model_and_halves_the_bracket(order):
 def test_the_search_steps_in_where_the_model_fails_and_a_failing_pattern_retreats(order):
     model, reach = 30e-12, 75e-12
     found = outcomes(("probe", model, False))
-    assert margin.next_group(found[::order], model, reach) == ("probe", pytest.approx(model - RES))
+    assert margin.next_group(found[::order], model, reach) == ("probe", pytest.approx(model - RES, rel=1e-9, abs=1e-16))
     found += outcomes(("probe", model - RES, False))
-    assert margin.next_group(found[::order], model, reach) == ("probe", pytest.approx(model - 3 * RES))
+    assert margin.next_group(found[::order], model, reach) == ("probe", pytest.approx(model - 3 * RES, rel=1e-9, abs=1e-16))
     found += outcomes(("probe", model - 3 * RES, True))
-    assert margin.next_group(found[::order], model, reach) == ("probe", pytest.approx(model - 2 * RES))
+    assert margin.next_group(found[::order], model, reach) == ("probe", pytest.approx(model - 2 * RES, rel=1e-9, abs=1e-16))
     found += outcomes(("probe", model - 2 * RES, True), ("pattern", model - 2 * RES, False))
-    assert margin.next_group(found[::order], model, reach) == ("pattern", pytest.approx(model - 3 * RES))
+    assert margin.next_group(found[::order], model, reach) == ("pattern", pytest.approx(model - 3 * RES, rel=1e-9, abs=1e-16))
     found += outcomes(("pattern", model - 3 * RES, True))
     assert margin.next_group(found[::order], model, reach) is None
 
@@ -296,8 +296,8 @@ class FakeLane:
     spoiled up to a reset, and a reset cuts the capture of the frame before it. Late a bit comes
     wrong and nothing else."""
 
-    def __init__(self, edge_s, worse=None):
-        self.edge_s, self.worse = edge_s, worse or {}
+    def __init__(self, edge_s, worse=None, pattern_s=None):
+        self.edge_s, self.worse, self.pattern_s = edge_s, worse or {}, pattern_s or {}
 
     def errors(self, plan, resets):
         found, lost, spoiled = [], set(), False
@@ -305,7 +305,10 @@ class FakeLane:
             if position in resets:
                 spoiled = False
             side = "early" if group.delay_s < 0 else "late"
-            wrong = abs(group.delay_s) > self.worse.get(side, {}).get(index, self.edge_s[side])
+            limit = self.worse.get(side, {}).get(index, self.edge_s[side])
+            if group.kind == "pattern":
+                limit = min(limit, self.pattern_s.get(side, limit))
+            wrong = abs(group.delay_s) > limit
             dead = (wrong and side == "early") or spoiled or position + 1 in resets
             found.append(list(range(8)) if dead else [3] if wrong else [])
             if dead:
@@ -357,8 +360,8 @@ def test_the_receive_die_is_reset_ahead_of_each_frame_in_its_list():
     edges = [margin.edge_time(frame, here) for frame in (5, 7)]
     rising = [start for (start, low), (_, high) in zip(points, points[1:]) if high > low]
     falling = [start for (start, high), (_, low) in zip(points, points[1:]) if low < high]
-    assert rising == pytest.approx([edge - margin.RESET_LEAD_S for edge in edges])
-    assert falling[1:] == pytest.approx([edge + 350e-12 - margin.RELEASE_LEAD_S for edge in edges])
+    assert rising == pytest.approx([edge - margin.RESET_LEAD_S for edge in edges], rel=1e-9, abs=1e-16)
+    assert falling[1:] == pytest.approx([edge + 350e-12 - margin.RELEASE_LEAD_S for edge in edges], rel=1e-9, abs=1e-16)
 
 
 def test_first_pilot_reads_the_first_rise_at_node_0_and_refuses_none():
@@ -368,6 +371,16 @@ def test_first_pilot_reads_the_first_rise_at_node_0_and_refuses_none():
     assert margin.first_pilot(time, node0, 0.35, 1.5e-9, frame) == pytest.approx(352e-12, abs=STEP)
     with pytest.raises(simulation.BenchError):
         margin.first_pilot(time, np.zeros_like(time), 0.35, 1.5e-9, frame)
+
+
+def test_steering_goes_on_with_patterns_where_a_probe_read_a_failing_frame_kinder():
+    # every frame fails 4 ps sooner inside the whole pattern than alone
+    lane = FakeLane({"early": 21.3e-12, "late": 43.8e-12}, pattern_s={"late": 39.8e-12})
+    steering = steer(lane)
+    assert steering.distrust["late"] and not steering.distrust["early"]
+    best, nearest, passed, failed = margin.side_result(steering, "late", {})
+    assert passed <= 39.8e-12 < failed and failed - passed <= RES * 1.0001
+    assert best.kind == "pattern" and len(steering.plan) < 110
 
 
 def test_steering_drops_a_group_whose_frame_before_was_spoiled():
@@ -403,7 +416,8 @@ def test_a_side_takes_its_widest_passing_pattern_and_the_nearest_fail_beyond():
     pads = {id(groups[1]): 41.0e-12, id(groups[3]): 42.0e-12}
     best, nearest, passed, failed = margin.side_result(steering, "late", pads)
     assert best is groups[1] and nearest is groups[3]
-    assert (passed, failed) == pytest.approx((41.0e-12, 42.0e-12))
+    # both read at the scale of the passing pattern's own reading at the pad
+    assert (passed, failed) == pytest.approx((41.0e-12, 42.5e-12 * 41.0 / 41.4), rel=1e-9, abs=1e-16)
     assert position == margin.WARM_FRAMES
     with pytest.raises(simulation.BenchError):
         margin.side_result(steering, "early", pads)
@@ -447,7 +461,7 @@ def test_flop_boundary_takes_the_worse_value_and_refuses_no_boundary(order):
 
     found = [(("setup", 15e-12, True), 1), (("setup", 11e-12, True), 1), (("setup", 10e-12, False), 1),
              (("setup", 13e-12, True), 0), (("setup", 12e-12, False), 0)][::order]
-    assert flop.boundary(found, "setup") == pytest.approx((12.5e-12, 1e-12))
+    assert flop.boundary(found, "setup") == pytest.approx((12.5e-12, 1e-12), rel=1e-9, abs=1e-16)
     with pytest.raises(simulation.BenchError):
         flop.boundary([(("hold", 5e-12, True), 1), (("hold", 6e-12, True), 0), (("hold", 2e-12, False), 0)][::order],
                       "hold")
@@ -469,7 +483,7 @@ def test_model_edges_bound_the_error_free_delays():
     assert link.pattern_errors(0, *codes, late + 1e-12).sum() > 0
     assert link.pattern_errors(0, *codes, -early + 0.5e-12).sum() == 0
     assert link.pattern_errors(0, *codes, -early - 1e-12).sum() > 0
-    assert link.margins_ui([0], *codes)[0] == pytest.approx((early + late) / UI)
+    assert link.margins_ui([0], *codes)[0] == pytest.approx((early + late) / UI, rel=1e-9, abs=1e-16)
 
 
 def test_worst_frames_are_the_ones_that_fail_first():
@@ -490,7 +504,7 @@ def test_a_narrowest_pilot_bounds_the_early_edge_in_the_model():
     early, late = (float(edge[0]) for edge in plain.margin_edges_s([0], *codes))
     limited = Link(dataclasses.replace(Parameters.typical(), pulse_min_s=100e-12), mismatch=False)
     bounded, same = (float(edge[0]) for edge in limited.margin_edges_s([0], *codes))
-    assert same == pytest.approx(late)
+    assert same == pytest.approx(late, rel=1e-9, abs=1e-16)
     assert 10e-12 < bounded < early - 10e-12
     errors = limited.pattern_errors(0, *codes, -bounded - 1e-12)
     assert errors.max() == 8
