@@ -405,32 +405,32 @@ def next_group(outcomes, model_s, reach_s, patterns_only=False):
 
 
 def next_step(outcomes, model_s, reach_s):
+    """The whole pattern runs first at the model's edge. Where it fails, it retreats, doubling the step
+    from RESOLUTION_S. Where it passes, probes look beyond it, doubling the step while they pass and
+    halving the bracket once one fails, and the whole pattern then runs at the farthest passing probe.
+    Done once a whole pattern passes with a failure no more than RESOLUTION_S beyond it."""
     fails = [found.delay_s for found in outcomes if not found.passed]
-    failed_patterns = [found.delay_s for found in outcomes if found.kind == "pattern" and not found.passed]
     high = min(fails, default=None)
-    passes = [found.delay_s for found in outcomes if found.passed and (high is None or found.delay_s < high)]
-    low = max(passes, default=None)
-    if low is not None and any(found.kind == "pattern" and found.passed and found.delay_s == low
-                               for found in outcomes):
-        if high is None or high - low <= RESOLUTION_S * 1.0001:
-            return None
-    if low is None and high is None:
-        return "probe", min(max(model_s, 0.0), reach_s)
-    if high is None:
-        if low >= reach_s:
-            return "pattern", low
-        return "probe", min(low + RESOLUTION_S * 2 ** (len(passes) - 1), reach_s)
+    below = [found for found in outcomes if found.passed and (high is None or found.delay_s < high)]
+    patterns = [found.delay_s for found in below if found.kind == "pattern"]
+    low = max(patterns, default=None)
     if low is None:
+        if high is None:
+            return "pattern", min(max(model_s, 0.0), reach_s)
         if high <= 0:
-            raise BenchError("the whole pattern fails with no delay" if failed_patterns
-                             else "the model's worst frame fails with no delay")
-        # steps double from the last whole pattern that failed, or from the model's edge
-        top = min(failed_patterns, default=math.inf)
-        steps = len([delay for delay in fails if delay <= top])
-        return "probe", max(high - RESOLUTION_S * 2 ** (steps - 1), 0.0)
-    if high - low > RESOLUTION_S * 1.0001:
-        return "probe", (low + high) / 2
-    return "pattern", low
+            raise BenchError("the whole pattern fails with no delay")
+        return "pattern", max(high - RESOLUTION_S * 2 ** (len(fails) - 1), 0.0)
+    if high is not None and high - low <= RESOLUTION_S * 1.0001:
+        return None
+    probes = [found.delay_s for found in below if found.kind == "probe" and found.delay_s > low]
+    farthest = max(probes, default=low)
+    if high is None:
+        if farthest >= reach_s:
+            return ("pattern", farthest) if farthest > low else None
+        return "probe", min(farthest + RESOLUTION_S * 2 ** len(probes), reach_s)
+    if high - farthest > RESOLUTION_S * 1.0001:
+        return "probe", (farthest + high) / 2
+    return "pattern", farthest
 
 
 class Steering:

@@ -1107,13 +1107,19 @@ the delay are the bench's, not a control of the product.
 
 The edges are found on the transistors while the run goes. The run pauses before every frame, reads
 the words captured so far and sets the next frame's sources, so one run carries a whole point. After
-a warm-up of two frames, each side is searched in turn, the early side first. A probe is the model's
-worst frame at one delay. From the model's edge the probes step outwards while they pass (inwards
-while they fail), doubling the step from 1.4 ps, and then halve the bracket until it is 1.4 ps or
-less on the delays set. The whole pattern of 16 PRBS7 frames then runs at the last passing delay, and
-a whole pattern that fails retreats by 1.4 ps until one passes. The margin is the sum of the two
-delays read at the pad at which the whole pattern passed, and each side's failing delay is the
-nearest failing group beyond it, so the pad reads every side's pass and fail within 1.5 ps.
+a warm-up of two frames, each side is searched in turn, the early side first. The whole pattern of
+16 PRBS7 frames runs first at the model's edge. Where it fails, it retreats, doubling the step from
+1.4 ps. Where it passes, probes look beyond it: a probe is the model's worst frame at its delay, with
+every frame within 1.5 ps of it in the model (three at most), and every frame that has failed a
+whole pattern on that side, those first. The probes step outwards, doubling the step while they
+pass, halve the bracket once one fails, and the whole pattern then runs at the farthest passing
+probe. A side is done once a whole pattern passes with a failure no more than 1.4 ps beyond it on
+the delays set. A frame can pass alone and fail inside the pattern, so where a probe had passed with
+the frames that then failed a whole pattern at its delay, the side goes on with whole patterns alone.
+The margin is the sum of the two delays at which the whole pattern passed. A frame's fronts move at
+the pad by its words and its neighbours' as well as by the delay (a probe set 37.1 ps late at ss
+moved its fronts 29 to 35 ps), so both delays of a side are read at the pad scale of its passing
+pattern, whose frames 0 and 1 the warm-up also carries undelayed.
 
 Every group is followed by a filler frame at no delay. A group counts only where the frame before it
 was captured without error, and it fails where one of its frames or the frame after it came wrong,

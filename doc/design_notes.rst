@@ -1594,8 +1594,18 @@ early edge and four inside its late edge, and never ran a side again once it hel
 so each side was known only to 12.7 ps and every one-run point read the model's margin less
 0.125 UI. The bench now finds each edge on the transistors while its run goes: it pauses before
 every frame, reads the words captured so far and sets the next frame's sources (each frame has its
-own sources in series with the others', altered while the run is paused), so the probes are bisected
-and the whole pattern placed at the last passing delay in one run.
+own sources in series with the others', altered while the run is paused), so each side is bracketed
+within 1.4 ps and the whole pattern placed at the last passing delay in one run.
+
+The first search started from probes of the model's worst frame, bisected them and ran the whole
+pattern at the last passing probe. In development runs (commits 6951b81 to f496310) the probes
+passed 1.4 to 4 ps beyond the delay at which the whole pattern then failed, on frames the model did
+not rank worst and, late at ss with the wire loads doubled, on the very frames that had passed as
+probes at that delay: a frame read alone after a filler meets the chain and the references in
+another state than inside the pattern. Each failed pattern cost up to 16 frames and a retreat, and
+points took 100 to 133 frames. The model's edge, by contrast, stood within 1.4 ps of the whole
+pattern's at most points. The search now runs the whole pattern first at the model's edge and uses
+probes only beyond a passing pattern, where a failing probe closes the bracket at once.
 
 The first steered run (margin bench by hand at tt, commit 6951b81) showed that a pilot lost in the
 chain can hold the deserialiser out of step for good. After an early probe whose pilot died (51 ps

@@ -250,38 +250,43 @@ def outcomes(*found):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_the_search_steps_out_from_the_model_and_halves_the_bracket(order):
+def test_the_search_starts_with_the_pattern_and_probes_beyond_it(order):
     model, reach = 30e-12, 75e-12
-    assert margin.next_group([], model, reach) == ("probe", model)
-    found = outcomes(("probe", model, True))
-    assert margin.next_group(found[::order], model, reach) == ("probe", pytest.approx(model + RES, rel=1e-9, abs=1e-16))
+    near = lambda value: pytest.approx(value, rel=1e-9, abs=1e-16)
+    assert margin.next_group([], model, reach) == ("pattern", near(model))
+    found = outcomes(("pattern", model, True))
+    assert margin.next_group(found[::order], model, reach) == ("probe", near(model + RES))
     found += outcomes(("probe", model + RES, True))
-    assert margin.next_group(found[::order], model, reach) == ("probe", pytest.approx(model + 3 * RES, rel=1e-9, abs=1e-16))
+    assert margin.next_group(found[::order], model, reach) == ("probe", near(model + 3 * RES))
     found += outcomes(("probe", model + 3 * RES, False))
-    assert margin.next_group(found[::order], model, reach) == ("probe", pytest.approx(model + 2 * RES, rel=1e-9, abs=1e-16))
+    assert margin.next_group(found[::order], model, reach) == ("probe", near(model + 2 * RES))
     found += outcomes(("probe", model + 2 * RES, True))
-    assert margin.next_group(found[::order], model, reach) == ("pattern", pytest.approx(model + 2 * RES, rel=1e-9, abs=1e-16))
+    assert margin.next_group(found[::order], model, reach) == ("pattern", near(model + 2 * RES))
     found += outcomes(("pattern", model + 2 * RES, True))
     assert margin.next_group(found[::order], model, reach) is None
+    assert margin.next_group(found[::order], model, reach, patterns_only=True) is None
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_the_search_steps_in_where_the_model_fails_and_a_failing_pattern_retreats(order):
+def test_a_failing_pattern_retreats_doubling_and_probes_split_the_gap(order):
     model, reach = 30e-12, 75e-12
-    found = outcomes(("probe", model, False))
-    assert margin.next_group(found[::order], model, reach) == ("probe", pytest.approx(model - RES, rel=1e-9, abs=1e-16))
-    found += outcomes(("probe", model - RES, False))
-    assert margin.next_group(found[::order], model, reach) == ("probe", pytest.approx(model - 3 * RES, rel=1e-9, abs=1e-16))
-    found += outcomes(("probe", model - 3 * RES, True))
-    assert margin.next_group(found[::order], model, reach) == ("probe", pytest.approx(model - 2 * RES, rel=1e-9, abs=1e-16))
-    found += outcomes(("probe", model - 2 * RES, True), ("pattern", model - 2 * RES, False))
-    assert margin.next_group(found[::order], model, reach) == ("pattern", pytest.approx(model - 3 * RES, rel=1e-9, abs=1e-16))
+    near = lambda value: pytest.approx(value, rel=1e-9, abs=1e-16)
+    found = outcomes(("pattern", model, False))
+    assert margin.next_group(found[::order], model, reach) == ("pattern", near(model - RES))
+    found += outcomes(("pattern", model - RES, False))
+    assert margin.next_group(found[::order], model, reach) == ("pattern", near(model - 3 * RES))
     found += outcomes(("pattern", model - 3 * RES, True))
+    assert margin.next_group(found[::order], model, reach) == ("probe", near(model - 2 * RES))
+    assert margin.next_group(found[::order], model, reach, patterns_only=True) == ("pattern", near(model - 2 * RES))
+    found += outcomes(("probe", model - 2 * RES, True))
+    assert margin.next_group(found[::order], model, reach) == ("pattern", near(model - 2 * RES))
+    found += outcomes(("pattern", model - 2 * RES, False))
     assert margin.next_group(found[::order], model, reach) is None
 
 
 def test_the_search_stops_at_its_reach_and_refuses_a_failure_with_no_delay():
-    found = outcomes(("probe", 75e-12, True))
+    assert margin.next_group([], 80e-12, 75e-12) == ("pattern", 75e-12)
+    found = outcomes(("pattern", 70e-12, True), ("probe", 75e-12, True))
     assert margin.next_group(found, 80e-12, 75e-12) == ("pattern", 75e-12)
     assert margin.next_group(found + outcomes(("pattern", 75e-12, True)), 80e-12, 75e-12) is None
     with pytest.raises(simulation.BenchError):
@@ -373,11 +378,10 @@ def test_first_pilot_reads_the_first_rise_at_node_0_and_refuses_none():
         margin.first_pilot(time, np.zeros_like(time), 0.35, 1.5e-9, frame)
 
 
-def test_steering_goes_on_with_patterns_where_a_probe_read_a_failing_frame_kinder():
+def test_steering_brackets_the_patterns_edge_where_probes_read_the_frames_kinder():
     # every frame fails 4 ps sooner inside the whole pattern than alone
     lane = FakeLane({"early": 21.3e-12, "late": 43.8e-12}, pattern_s={"late": 39.8e-12})
     steering = steer(lane)
-    assert steering.distrust["late"] and not steering.distrust["early"]
     best, nearest, passed, failed = margin.side_result(steering, "late", {})
     assert passed <= 39.8e-12 < failed and failed - passed <= RES * 1.0001
     assert best.kind == "pattern" and len(steering.plan) < 110
