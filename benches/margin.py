@@ -405,8 +405,8 @@ def next_group(outcomes, model_s, reach_s, patterns_only=False):
 
 
 def next_step(outcomes, model_s, reach_s):
-    """The whole pattern runs first at the model's edge. Where it fails, it retreats, doubling the step
-    from RESOLUTION_S. Where it passes, probes look beyond it, doubling the step while they pass and
+    """The whole pattern runs first at the model's edge. Where it fails, it retreats by RESOLUTION_S,
+    twice, and then doubles the step. Where it passes, probes look beyond it, doubling the step while they pass and
     halving the bracket once one fails, and the whole pattern then runs at the farthest passing probe.
     Done once a whole pattern passes with a failure no more than RESOLUTION_S beyond it."""
     fails = [found.delay_s for found in outcomes if not found.passed]
@@ -419,7 +419,8 @@ def next_step(outcomes, model_s, reach_s):
             return "pattern", min(max(model_s, 0.0), reach_s)
         if high <= 0:
             raise BenchError("the whole pattern fails with no delay")
-        return "pattern", max(high - RESOLUTION_S * 2 ** (len(fails) - 1), 0.0)
+        # the model's edge is most often within two steps, so the retreat doubles only after them
+        return "pattern", max(high - RESOLUTION_S * 2 ** max(len(fails) - 2, 0), 0.0)
     if high is not None and high - low <= RESOLUTION_S * 1.0001:
         return None
     probes = [found.delay_s for found in below if found.kind == "probe" and found.delay_s > low]

@@ -637,9 +637,12 @@ nodes 0 to 6 in a run from a cold start, whose units ran 131.6 to 143.6 ps. It i
 pilot's own units from node 1, on top of its unit 0, in a run from the die's operating point, and
 reads 8.44 to 8.50 units. Where that operating point fails, as at ff, the run starts from zeros
 with the references and reset held for 2.4 ns. The model's margin here is the worst of 17 lanes with
-the model's own mismatch and without the narrowest pilot, which the training bench does not measure.
-The margin bench compares a nominal lane of the model, with the narrowest pilot measured in the same
-run, with the transistors (Table 20).
+the model's own mismatch. Every characterisation also measures the receive chain's narrowest pulse
+at node 0 (pulse_min_s) and the capture flop's setup and hold at its d pin against its own clock
+(setup_s, hold_s). The model loses a frame that holds a narrower pulse, and its margin takes the
+setup on the late side and the hold on the early side. The logic's frames keep the plan's symmetric
+aperture of 8 ps, on which its phase search centres the window. The margin bench compares a nominal
+lane of the model with the transistors (Table 20).
 
 5. Results
 ==========
@@ -1108,8 +1111,8 @@ the delay are the bench's, not a control of the product.
 The edges are found on the transistors while the run goes. The run pauses before every frame, reads
 the words captured so far and sets the next frame's sources, so one run carries a whole point. After
 a warm-up of two frames, each side is searched in turn, the early side first. The whole pattern of
-16 PRBS7 frames runs first at the model's edge. Where it fails, it retreats, doubling the step from
-1.4 ps. Where it passes, probes look beyond it: a probe is the model's worst frame at its delay, with
+16 PRBS7 frames runs first at the model's edge. Where it fails, it retreats by 1.4 ps twice and then
+doubles the step. Where it passes, probes look beyond it: a probe is the model's worst frame at its delay, with
 every frame within 1.5 ps of it in the model (three at most), and every frame that has failed a
 whole pattern on that side, those first. The probes step outwards, doubling the step while they
 pass, halve the bracket once one fails, and the whole pattern then runs at the farthest passing

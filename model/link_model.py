@@ -198,7 +198,8 @@ class Link:
         samples = self.sampling(lanes, rx_code, edges.pilots())
         bits = level_at(edges.times, samples)
         # The logic's frames keep the plan's symmetric aperture, on which its phase search centres the
-        # window; the margin's edges take the capture flop's own setup and hold.
+        # window, and lose no narrow pulse; the margin's edges take the capture flop's own setup and
+        # hold and the chain's pulse limit.
         near = np.min(np.abs(edges.times[:, :, None] - samples[:, None, :]), axis=1) < parameters.freeze_aperture_s / 2
         bits[near] = self.random.integers(0, 2, int(near.sum()))
         return bits
@@ -226,14 +227,14 @@ class Link:
                                 np.tile(sides, (len(lanes), 1, 1, 1)), delays)
         return edges, edges.last_frame_slots()
 
-    def frame_distances(self, lanes, tx_code, rx_code, data_delay_s=0.0):
+    def frame_distances(self, lanes, tx_code, rx_code, data_delay_s=0.0, narrow=True):
         """For every bit of the pattern on each lane given, the room from its sampling point to the edges
         that bound its run of equal bits: late (data may move later) and early, each with a flag set
         where the edge is the bit's own boundary, and nan where no edge bounds it. A bound set by the
         pilot, or by the next frame's pilot, never moves with the data and is left out.
 
         Returns late, early and flags as (lane, frame, bit) arrays, and as a (lane, frame) array the
-        frames that lost a pulse."""
+        frames that lost an edge in the channel or, with narrow, a pulse narrower than pulse_min_s."""
         lanes = np.asarray(lanes)
         count = len(lanes) * PATTERN_FRAMES
         rows = np.repeat(lanes, PATTERN_FRAMES)
@@ -250,13 +251,16 @@ class Link:
         early = np.where(ends < SLOTS, at_slot[index, np.minimum(ends, SLOTS - 1)] - samples, np.nan)
         own_late, own_early = starts == slots[1:SLOTS - 1], ends == slots[2:]
         shape = (len(lanes), PATTERN_FRAMES, 8)
-        lost = (~edges.whole() | narrow_pulses(at_slot, self.parameters.pulse_min_s)).reshape(len(lanes), PATTERN_FRAMES)
+        lost = ~edges.whole()
+        if narrow:
+            lost = lost | narrow_pulses(at_slot, self.parameters.pulse_min_s)
+        lost = lost.reshape(len(lanes), PATTERN_FRAMES)
         return late.reshape(shape), early.reshape(shape), own_late.reshape(shape), own_early.reshape(shape), lost
 
     def windows_s(self, lanes, tx_code, rx_code):
         """(early_s, late_s) of each lane given: room on each side of its worst bit of the bench pattern
-        as the logic's frames see it, with the plan's aperture; < 0 fails."""
-        late, early, _, _, lost = self.frame_distances(lanes, tx_code, rx_code)
+        as the logic's frames see it, with the plan's aperture and no narrow pulse lost; < 0 fails."""
+        late, early, _, _, lost = self.frame_distances(lanes, tx_code, rx_code, narrow=False)
         half = self.parameters.freeze_aperture_s / 2
         ui = self.parameters.ui_s
         return [(-ui, -ui) if lost else (float(np.nanmin(ahead)) - half, float(np.nanmin(behind)) - half)

@@ -268,19 +268,21 @@ def test_the_search_starts_with_the_pattern_and_probes_beyond_it(order):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_a_failing_pattern_retreats_doubling_and_probes_split_the_gap(order):
+def test_a_failing_pattern_retreats_a_step_twice_then_doubling_and_probes_split_the_gap(order):
     model, reach = 30e-12, 75e-12
     near = lambda value: pytest.approx(value, rel=1e-9, abs=1e-16)
     found = outcomes(("pattern", model, False))
     assert margin.next_group(found[::order], model, reach) == ("pattern", near(model - RES))
     found += outcomes(("pattern", model - RES, False))
-    assert margin.next_group(found[::order], model, reach) == ("pattern", near(model - 3 * RES))
-    found += outcomes(("pattern", model - 3 * RES, True))
-    assert margin.next_group(found[::order], model, reach) == ("probe", near(model - 2 * RES))
-    assert margin.next_group(found[::order], model, reach, patterns_only=True) == ("pattern", near(model - 2 * RES))
-    found += outcomes(("probe", model - 2 * RES, True))
     assert margin.next_group(found[::order], model, reach) == ("pattern", near(model - 2 * RES))
     found += outcomes(("pattern", model - 2 * RES, False))
+    assert margin.next_group(found[::order], model, reach) == ("pattern", near(model - 4 * RES))
+    found += outcomes(("pattern", model - 4 * RES, True))
+    assert margin.next_group(found[::order], model, reach) == ("probe", near(model - 3 * RES))
+    assert margin.next_group(found[::order], model, reach, patterns_only=True) == ("pattern", near(model - 3 * RES))
+    found += outcomes(("probe", model - 3 * RES, True))
+    assert margin.next_group(found[::order], model, reach) == ("pattern", near(model - 3 * RES))
+    found += outcomes(("pattern", model - 3 * RES, False))
     assert margin.next_group(found[::order], model, reach) is None
 
 
@@ -568,3 +570,13 @@ def test_the_model_loses_a_frame_whose_lone_bit_is_narrower_than_the_limit():
     errors = strict.pattern_errors(0, *codes, 0.0)
     lone_only = [frame for frame, word in enumerate(victim) if word[0] == 1 and errors[frame] == 8]
     assert errors.max() == 8 and lone_only
+
+
+def test_the_logics_window_loses_no_narrow_pulse_and_the_margin_does():
+    import dataclasses
+
+    strict = Link(dataclasses.replace(Parameters.typical(), pulse_min_s=0.99 * UI), mismatch=False)
+    plain = Link(Parameters.typical(), mismatch=False)
+    assert strict.pattern_errors(0, 34, 34, 0.0).sum() > 0
+    assert strict.window_s(0, 34, 34) == pytest.approx(plain.window_s(0, 34, 34), rel=1e-9, abs=1e-16)
+    assert min(strict.window_s(0, 34, 34)) > 0
