@@ -34,7 +34,7 @@ PROBE_FRAMES, PROBE_SPREAD_S = 3, 1.5e-12
 WARM_FRAMES = 2
 STROBE_FRAMES = 3
 SETTLE_UI = 0.2
-MAX_FRAMES = 160
+MAX_FRAMES = 200
 # A reset ahead of a frame starts after the capture of the frame two before it, at every corner, and
 # ends as the chain is released between frames, before the pilot reaches node 0.
 RESET_LEAD_S, RELEASE_LEAD_S = 0.6e-9, 80e-12
@@ -406,9 +406,11 @@ def next_group(outcomes, model_s, reach_s, patterns_only=False):
 
 def next_step(outcomes, model_s, reach_s):
     """The whole pattern runs first at the model's edge. Where it fails, it retreats by RESOLUTION_S,
-    twice, and then doubles the step. Where it passes, probes look beyond it, doubling the step while they pass and
-    halving the bracket once one fails, and the whole pattern then runs at the farthest passing probe.
-    Done once a whole pattern passes with a failure no more than RESOLUTION_S beyond it."""
+    twice, and then doubles the step. Where it passes, a probe looks beyond it, the step doubling with
+    every pattern that passes further out, and the whole pattern follows to any delay where a probe
+    passed. A frame can pass alone and fail inside the pattern, so once a whole pattern has failed
+    beyond the last that passed, the gap between them is halved with whole patterns alone. Done once a
+    whole pattern passes with a failure no more than RESOLUTION_S beyond it."""
     fails = [found.delay_s for found in outcomes if not found.passed]
     high = min(fails, default=None)
     below = [found for found in outcomes if found.passed and (high is None or found.delay_s < high)]
@@ -424,14 +426,15 @@ def next_step(outcomes, model_s, reach_s):
     if high is not None and high - low <= RESOLUTION_S * 1.0001:
         return None
     probes = [found.delay_s for found in below if found.kind == "probe" and found.delay_s > low]
-    farthest = max(probes, default=low)
+    if probes:
+        return "pattern", max(probes)
     if high is None:
-        if farthest >= reach_s:
-            return ("pattern", farthest) if farthest > low else None
-        return "probe", min(farthest + RESOLUTION_S * 2 ** len(probes), reach_s)
-    if high - farthest > RESOLUTION_S * 1.0001:
-        return "probe", (farthest + high) / 2
-    return "pattern", farthest
+        if low >= reach_s:
+            return None
+        return "probe", min(low + RESOLUTION_S * 2 ** (len(patterns) - 1), reach_s)
+    if any(found.kind == "pattern" and not found.passed and found.delay_s == high for found in outcomes):
+        return "pattern", (low + high) / 2
+    return "probe", (low + high) / 2
 
 
 class Steering:

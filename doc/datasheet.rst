@@ -1112,14 +1112,13 @@ The edges are found on the transistors while the run goes. The run pauses before
 the words captured so far and sets the next frame's sources, so one run carries a whole point. After
 a warm-up of two frames, each side is searched in turn, the early side first. The whole pattern of
 16 PRBS7 frames runs first at the model's edge. Where it fails, it retreats by 1.4 ps twice and then
-doubles the step. Where it passes, probes look beyond it: a probe is the model's worst frame at its delay, with
-every frame within 1.5 ps of it in the model (three at most), and every frame that has failed a
-whole pattern on that side, those first. The probes step outwards, doubling the step while they
-pass, halve the bracket once one fails, and the whole pattern then runs at the farthest passing
-probe. A side is done once a whole pattern passes with a failure no more than 1.4 ps beyond it on
-the delays set. A frame can pass alone and fail inside the pattern, so where a probe had passed with
-the frames that then failed a whole pattern at its delay, the side goes on with whole patterns alone.
-The margin is the sum of the two delays at which the whole pattern passed. A frame's fronts move at
+doubles the step. Where it passes, a probe looks 1.4 ps beyond it, and the whole pattern follows to
+any delay where a probe passed, the step doubling with every pattern that passes further out. A probe
+is the model's worst frame at its delay, with every frame within 1.5 ps of it in the model (three at
+most), and every frame that has failed a whole pattern on that side, those first. A frame can pass
+alone and fail inside the pattern, so once a whole pattern has failed beyond the last that passed,
+the gap between them is halved with whole patterns alone. A side is done once a whole pattern passes
+with a failure no more than 1.4 ps beyond it on the delays set. The margin is the sum of the two delays at which the whole pattern passed. A frame's fronts move at
 the pad by its words and its neighbours' as well as by the delay (a probe set 37.1 ps late at ss
 moved its fronts 29 to 35 ps), so both delays of a side are read at the pad scale of its passing
 pattern, whose frames 0 and 1 the warm-up also carries undelayed.

@@ -1431,8 +1431,10 @@ to 0.509 UI at the five pairings, each in one run but tx_ff_rx_ss, and the model
 14.0 % of the brackets' middles at four pairings and 23.0 % at tx_ff_rx_ss (0.661 against 0.537 UI),
 where its late edge is 54.9 ps and the transistors' passed at 37.4 and failed at 42.5 ps. The model
 without the narrowest pilot (attempt 1) stood 30 ps out on the early side; with it (attempt 2) the
-late edge still stands 6 to 17 ps out at tt and tx_ff_rx_ss, where the model's sampling point runs
-early of the lane's, so model_margin stays on signoff/pending.
+late edge still stood 6 to 17 ps out at tt and tx_ff_rx_ss. Those readings were themselves up to
+12.7 ps short of the edges (section 1.21). The third attempt gives the model the capture flop's
+setup and hold (section 1.20) and the chain's pulse limit on every pulse (section 1.19), and judges
+it against edges found to 1.4 ps on the transistors.
 
 Two remedies for the early side were considered, and neither is built. With STOP where it is, a
 pilot slot longer than a UI by x moves every data front x later, so the early side gains x and the
@@ -1605,7 +1607,11 @@ probes at that delay: a frame read alone after a filler meets the chain and the 
 another state than inside the pattern. Each failed pattern cost up to 16 frames and a retreat, and
 points took 100 to 133 frames. The model's edge, by contrast, stood within 1.4 ps of the whole
 pattern's at most points. The search now runs the whole pattern first at the model's edge and uses
-probes only beyond a passing pattern, where a failing probe closes the bracket at once.
+probes only beyond a passing pattern, where a failing probe closes the bracket at once. In the first
+whole run with it (commit 9fda3c7) the probes of mismatch seed 2 at ss still passed 8 ps beyond the
+pattern's late edge on the model's worst frame, while the pattern failed on frames 1, 6, 7 and 9 in
+turn, and the point ran out of its 160 frames. Once a whole pattern has failed beyond the last that
+passed, the gap between them is now halved with whole patterns alone.
 
 The first steered run (margin bench by hand at tt, commit 6951b81) showed that a pilot lost in the
 chain can hold the deserialiser out of step for good. After an early probe whose pilot died (51 ps

@@ -257,18 +257,20 @@ def test_the_search_starts_with_the_pattern_and_probes_beyond_it(order):
     found = outcomes(("pattern", model, True))
     assert margin.next_group(found[::order], model, reach) == ("probe", near(model + RES))
     found += outcomes(("probe", model + RES, True))
+    assert margin.next_group(found[::order], model, reach) == ("pattern", near(model + RES))
+    found += outcomes(("pattern", model + RES, True))
     assert margin.next_group(found[::order], model, reach) == ("probe", near(model + 3 * RES))
     found += outcomes(("probe", model + 3 * RES, False))
     assert margin.next_group(found[::order], model, reach) == ("probe", near(model + 2 * RES))
+    assert margin.next_group(found[::order], model, reach, patterns_only=True) == ("pattern", near(model + 2 * RES))
     found += outcomes(("probe", model + 2 * RES, True))
     assert margin.next_group(found[::order], model, reach) == ("pattern", near(model + 2 * RES))
     found += outcomes(("pattern", model + 2 * RES, True))
     assert margin.next_group(found[::order], model, reach) is None
-    assert margin.next_group(found[::order], model, reach, patterns_only=True) is None
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_a_failing_pattern_retreats_a_step_twice_then_doubling_and_probes_split_the_gap(order):
+def test_a_failing_pattern_retreats_and_whole_patterns_halve_its_gap(order):
     model, reach = 30e-12, 75e-12
     near = lambda value: pytest.approx(value, rel=1e-9, abs=1e-16)
     found = outcomes(("pattern", model, False))
@@ -278,12 +280,12 @@ def test_a_failing_pattern_retreats_a_step_twice_then_doubling_and_probes_split_
     found += outcomes(("pattern", model - 2 * RES, False))
     assert margin.next_group(found[::order], model, reach) == ("pattern", near(model - 4 * RES))
     found += outcomes(("pattern", model - 4 * RES, True))
-    assert margin.next_group(found[::order], model, reach) == ("probe", near(model - 3 * RES))
-    assert margin.next_group(found[::order], model, reach, patterns_only=True) == ("pattern", near(model - 3 * RES))
-    found += outcomes(("probe", model - 3 * RES, True))
     assert margin.next_group(found[::order], model, reach) == ("pattern", near(model - 3 * RES))
     found += outcomes(("pattern", model - 3 * RES, False))
     assert margin.next_group(found[::order], model, reach) is None
+    # a probe that passed inside the gap of a failed pattern leads to the pattern at its delay
+    found = outcomes(("pattern", model, True), ("probe", model + 2 * RES, True), ("pattern", model + 4 * RES, False))
+    assert margin.next_group(found[::order], model, reach) == ("pattern", near(model + 2 * RES))
 
 
 def test_the_search_stops_at_its_reach_and_refuses_a_failure_with_no_delay():
