@@ -48,7 +48,7 @@ lane: setup
 	@$(MAKE) --no-print-directory netlists
 	@echo "== lane at tt, 8 GBd: characterisation, logic on the model, then the transistor lane"
 	@echo "   signoff sim signoff/orpwaft.toml lane --corner tt --at ui_ps=125"
-	@echo "   (about 15 to 20 CPU minutes on one core; figures print at the end)"
+	@echo "   (about 7 CPU minutes on one core, as the README records; figures print at the end)"
 	@signoff sim signoff/orpwaft.toml lane --corner tt --at ui_ps=125 || { \
 	    echo "== signoff sim exits 1 where a row above is missed or not measured; open rows of the project:"; \
 	    grep '^orpwaft:spec:' signoff/pending; exit 1; }

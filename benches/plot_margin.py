@@ -37,8 +37,9 @@ def main():
         axes.plot(1e12 * delay, max(entry["errors"], 0.5), "o" if whole else "s",
                   color="tab:green" if entry["errors"] == 0 else "tab:red", ms=6, mfc="none" if not whole else None)
     axes.plot([], [], "o", color="tab:green", label="transistors, whole pattern, no error")
-    axes.plot([], [], "s", color="tab:red", mfc="none", label="transistors, worst frame, errors")
-    axes.plot([], [], "s", color="tab:green", mfc="none", label="transistors, worst frame, no error")
+    axes.plot([], [], "o", color="tab:red", label="transistors, whole pattern, errors")
+    axes.plot([], [], "s", color="tab:red", mfc="none", label="transistors, probe, errors")
+    axes.plot([], [], "s", color="tab:green", mfc="none", label="transistors, probe, no error")
     axes.set_yscale("log")
     axes.set_ylim(0.4, 200)
     axes.set_xlim(-0.6e12 * ui, 0.6e12 * ui)

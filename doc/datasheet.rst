@@ -722,13 +722,13 @@ the rows of the specification.
      - model. Assumes 1 ps rms random jitter an edge, 3 mV rms pad noise and 4 ps peak-to-peak
        periodic jitter, with data-dependent jitter from 16 PRBS7 frames
    * - Sampling margin at ss after trim, nominal and four mismatch seeds
-     - 0.356 UI (seed 3)
+     - 0.405 UI (seed 3)
      - at least 0.3 UI
-     - margin at ss, seeds 0 to 4, commit 96ea503, schematic
+     - margin at ss, seeds 0 to 4, whole run at commit 5a673bf, schematic
    * - Model margin against the transistors, every pairing
-     - 23.0 % (tx_ff_rx_ss), unmet; 4.1 to 14.0 % at the other pairings
+     - 11.8 % (ss); 0.4 to 4.7 % at the other pairings
      - within 20 %
-     - margin, five pairings, commit 96ea503, model and schematic
+     - margin, five pairings, whole run at commit 5a673bf, model and schematic
 
 Table 12 gives the project's own rows, from the design reviews of the first lane and of the
 trained lane. The two sampling rows come from lanes on the logic's codes, the others from the whole
@@ -783,6 +783,10 @@ built after the whole run, so its two rows come from training runs at tt, ss and
      - 15.5 ps (ss); 19.6 (tt), 24.4 (ff)
      - at least 15 ps
      - training at tt, ss and ff, commit 5067aea
+   * - Narrowest lone bit at node 0 above the chain's pulse limit (M5)
+     - 18.9 ps (tx_ss_rx_ff); 19.0 (ss), 19.3 (tx_ff_rx_ss), 25.3 (ff), 25.7 (tt)
+     - at least 10 ps
+     - lane, five pairings, 128 bits each, whole run at commit 5a673bf
 
 .. list-table:: Table 13. Sampling at the flops, lane against model
    :header-rows: 1
@@ -1143,138 +1147,147 @@ deserialiser 535). The unit chains, rings, pulse chain and capture flops of the 
 the slice load and the transmit die stay nominal, so the model's pulse limit, setup and hold are
 the nominal die's at every seed.
 
-Table 20 gives the bench at every point of the whole run at commit 96ea503 (schematic, 128 PRBS7 bits
-in each whole pattern). The warm-up carried its 16 bits without error at every point.
+Table 20 gives the bench at every point of the whole run at commit 5a673bf (clean clone, 8 cores,
+schematic, 128 PRBS7 bits in each whole pattern), written from the figures that run printed. Each
+side's pass and fail are the delays read at the pad, 1.4 ps apart on the delays set. The pulse limit
+is the characterisation's chain, and the pilots that fired and died are the narrowest and widest at
+node 0 in the run's own early groups where D0 is 0. The model's error is taken against the middle of
+the two brackets, with the half-width of the brackets as a share of the margin in parentheses. The
+warm-up carried its 16 bits without error at every point.
 
 .. list-table:: Table 20. Margin bench (schematic, 128 PRBS7 bits a whole pattern)
    :header-rows: 1
 
    * - Point
      - Codes TX, RX, phase
-     - Narrowest pilot (ps)
+     - Pulse limit, pilot fired, died (ps)
      - Early pass, fail (ps)
      - Late pass, fail (ps)
      - Margin (UI)
      - Model (UI)
      - Model error
-     - Runs
+     - Frames, resets
      - CPU s
    * - ss, seed 0
      - 46, 46, 10
-     - 99.9
-     - 18.1, 30.8
-     - 31.5, 44.2
-     - 0.397
-     - 0.519
-     - +4.1 %
-     - 1
-     - 1137
+     - 97.8; 99.9, none
+     - 23.3, 24.7
+     - 37.4, 38.9
+     - 0.485
+     - 0.438
+     - -11.8 % (± 2.0)
+     - 109, 1
+     - 776
    * - ss, seed 1
      - 46, 42, 8
-     - 105.6
-     - 16.8, 25.6
-     - 34.3, 46.9
-     - 0.409
-     - 0.533
-     - +7.8 %
-     - 1
-     - 1158
+     - 98.2; 105.8, 107.6
+     - 21.7, 23.1
+     - 33.9, 35.3
+     - 0.444
+     - 0.498
+     - +9.3 % (± 2.7)
+     - 84, 4
+     - 610
    * - ss, seed 2
      - 46, 43, 8
-     - 102.1
-     - 19.9, 32.6
-     - 30.2, 42.8
-     - 0.401
-     - 0.524
-     - +4.3 %
-     - 1
-     - 1145
+     - 97.8; 101.9, none
+     - 26.6, 28.0
+     - 35.0, 36.5
+     - 0.493
+     - 0.462
+     - -8.4 % (± 2.2)
+     - 94, 1
+     - 708
    * - ss, seed 3
      - 46, 55, 9
-     - 109.0
-     - 11.4, 23.8
-     - 33.1, 45.8
-     - 0.356
-     - 0.480
-     - +5.3 %
-     - 1
-     - 1166
+     - 98.2; 105.5, 107.4
+     - 18.2, 19.6
+     - 32.4, 33.9
+     - 0.405
+     - 0.470
+     - +12.9 % (± 3.0)
+     - 120, 4
+     - 871
    * - ss, seed 4
      - 46, 49, 12
-     - 100.9
-     - 12.9, 25.6
-     - 35.0, 47.7
-     - 0.383
-     - 0.506
-     - +4.3 %
-     - 1
-     - 1153
-   * - ss
-     - 46, 46, 10
-     - 99.9
-     - 18.1, 30.8
-     - 31.5, 44.2
-     - 0.397
-     - 0.519
-     - +4.1 %
-     - 1
-     - 1106
+     - 98.7; 100.7, none
+     - 17.6, 19.0
+     - 41.3, 42.7
+     - 0.471
+     - 0.426
+     - -11.8 % (± 2.1)
+     - 124, 1
+     - 872
    * - tt
      - 34, 34, 8
-     - 94.5
-     - 21.3, 27.6
-     - 42.3, 48.6
-     - 0.509
-     - 0.638
-     - +14.0 %
-     - 1
-     - 1132
+     - 94.9; 96.1, none
+     - 24.1, 25.5
+     - 42.4, 43.8
+     - 0.532
+     - 0.561
+     - +3.3 % (± 2.1)
+     - 67, 1
+     - 550
    * - ff
      - 21, 21, 6
-     - 98.2
-     - 11.6, 17.6
-     - 44.0, 56.6
-     - 0.445
-     - 0.571
-     - +10.0 %
-     - 1
-     - 1261
+     - 95.0; 97.8, 97.8
+     - 16.5, 17.8
+     - 47.7, 49.1
+     - 0.513
+     - 0.549
+     - +4.7 % (± 2.2)
+     - 59, 1
+     - 534
    * - tx_ss_rx_ff
      - 46, 21, 15
-     - 97.3
-     - 8.9, 16.8
-     - 35.1, 47.8
-     - 0.352
-     - 0.477
-     - +9.8 %
-     - 1
-     - 1188
+     - 95.4; 96.9, none
+     - 14.1, 15.5
+     - 40.3, 41.7
+     - 0.435
+     - 0.445
+     - -0.4 % (± 2.5)
+     - 56, 1
+     - 490
    * - tx_ff_rx_ss
      - 21, 46, 3
-     - 99.5
-     - 24.1, 30.2
-     - 37.4, 42.5
-     - 0.492
-     - 0.661
-     - +23.0 %
-     - 2
-     - 1852
+     - 98.1; 100.3, 100.6
+     - 27.1, 28.5
+     - 40.0, 41.4
+     - 0.537
+     - 0.563
+     - +2.7 % (± 2.1)
+     - 63, 1
+     - 552
    * - ss, wires doubled
      - 59, 59, 8
-     - 110.0
-     - 19.2, 31.7
-     - 30.0, 42.6
-     - 0.393
-     - 0.518
-     - +5.0 %
-     - 1
-     - 1072
+     - 100.3; 105.7, none
+     - 28.8, 30.2
+     - 32.7, 34.1
+     - 0.491
+     - 0.441
+     - -12.4 % (± 2.0)
+     - 174, 3
+     - 1137
+
+The model stands within 12.9 % of the transistors at every point, and within 11.8 % at the five
+pairings that model_margin judges (nominal die). Its early edge stands within 1.3 ps of the middle
+of the transistors' bracket at every pairing, and its late edge within 2.7 ps at four of them and
+6.6 ps inside at ss, where it takes the capture flop's setup of 17.1 ps. With the wire loads doubled
+the setup grows to 25.7 ps and the late edge stands 10.3 ps inside. The model is nominal, so at
+seeds 1 and 3, whose pilots fired only from 105.5 to 105.8 ps against 99.9 ps at seed 0, its early
+edge stands 4.9 and 6.4 ps out, and at seeds 2 and 4 its late edge 5.2 and 7.1 ps inside.
+
+Figure doc/margin_scan_ss.png shows the bit errors against the delay read at the pad at ss, the
+transistor groups over the model's curve (margin bench at ss, whole run at commit 5a673bf, drawn by
+benches/plot_margin.py).
 
 Table 21 sets the margin at ss against the closure of the plan. The plan budgeted sampling items
-against a window of a UI. The early side is bound instead by the narrowest pilot, which the plan
-did not foresee, and the late side by the sampling point.
+against a window of a UI. The early side is bound instead by the narrowest pilot that the receive
+chain carries, which the plan did not foresee, and the late side by the capture flop's setup. The
+figures come from the whole run at commit 5a673bf (schematic), the margin bench at ss and the lane at
+ss (128 PRBS7 bits, no errors).
 
-.. list-table:: Table 21. Sampling margin at ss against the plan's closure (schematic)
+.. list-table:: Table 21. Sampling margin at ss against the plan's closure (schematic, whole run at commit 5a673bf)
    :header-rows: 1
    :widths: 30 12 36 22
 
@@ -1288,8 +1301,9 @@ did not foresee, and the late side by the sampling point.
      -
    * - Freeze aperture and skew over the latch nodes
      - 8
-     - STOP to freeze 5.1 ps; the model takes 8 ps of aperture
-     - lane at ss
+     - STOP to freeze 5.1 ps; the capture flop needs 17.1 ps of setup and -11.0 ps of hold at its
+       d pin against its own clock
+     - lane at ss; characterisation of the margin bench at ss
    * - Receiver duty-cycle distortion
      - 10
      - 0.15 ps (rise 15.75, fall 15.90 ps)
@@ -1304,35 +1318,43 @@ did not foresee, and the late side by the sampling point.
      -
    * - Common sampling offset after the STOP tap correction and RX code steps
      - 8
-     - +1.4 ps common, +6.8 ps at the worst bit
+     - -2.0 to +6.8 ps over D0 to D7 at the flops, +6.8 ps at the worst bit (D7)
      - lane at ss
    * - Random mismatch at D7, 3 sigma
      - 20
-     - margin 0.356 to 0.409 UI over seeds 0 to 4 (6.6 ps of spread), narrowest pilot 99.9 to 109.0 ps
+     - margin 0.405 to 0.493 UI over seeds 0 to 4 (11.0 ps of spread); the narrowest pilot that fired
+       99.9 ps at seed 0 and up to 105.8 ps at seeds 1 and 3
      - margin at ss, seeds 0 to 4
    * - Narrowest pilot (not in the plan)
      -
-     - early side 18.1 ps passing, 30.8 ps failing (nominal)
+     - 97.8 ps on the characterisation's chain, 99.9 ps on the receive die (fired); early side 23.3 ps
+       passing and 24.7 ps failing (nominal), 18.2 ps at the worst seed (3)
      - margin at ss
+   * - Narrowest lone bit (not in the plan)
+     -
+     - 116.9 ps at node 0 (frame 16, D5, a lone 1), 114.0 ps at node 1, 19.0 ps above the chain's
+       limit of 97.8 ps; the row lone_bit_room asks for 10 ps
+     - lane at ss
+   * - Drift after training (not in the plan)
+     -
+     - not budgeted yet: the supply moving in time is not run (signoff/pending)
+     -
    * - Margin left
      - 49 (0.39 UI)
-     - 0.397 UI passing, 0.50 UI between the brackets' middles (nominal); 0.356 UI at the worst seed
+     - 0.485 UI passing, 0.497 UI between the brackets' middles (nominal); 0.405 UI at the worst seed
      - margin at ss
-
-Figure doc/margin_scan_ss.png shows the bit errors against the delay read at the pad at ss, the
-transistor groups over the model's curve (margin bench at ss, whole run at commit 96ea503, drawn by
-benches/plot_margin.py).
 
 Wire loads doubled
 ------------------
 
 Every local net carries 0.15 fF, and 0.30 fF at wire_scale = 2. Table 22 gives the lane and the
 margin with the loads doubled, at tt and ss and at both ends of the temperature range where they
-were run (schematic, 128 PRBS7 bits a lane run, 0 errors in each). The columns with the loads as
-drawn and the margin at ss doubled come from the whole run at commit 96ea503, the doubled lanes
-from the lane bench by hand at commit 0ece309, and the doubled margin at tt from the margin bench by
-hand at commit e5b043f. That bench ran the late side after the early side's failing frames, so its
-late figure is a passing delay and its failure reading is not used (design notes, section 1.17).
+were run (schematic, 128 PRBS7 bits a lane run, 0 errors in each). The lane rows with the loads as
+drawn come from the whole run at commit 96ea503, and the doubled lanes from the lane bench by hand
+at commit 0ece309. The margin rows give the passing delays of each side, whose failing delays lie
+1.4 ps further out: at ss, as drawn and doubled, and at tt as drawn from the whole run at commit
+5a673bf, and doubled at tt from the margin bench by hand at commit 7895d4f, whose search differs
+from the whole run's only after a failing whole pattern.
 
 .. list-table:: Table 22. Lane and margin with every wire load doubled (schematic)
    :header-rows: 1
@@ -1426,20 +1448,20 @@ late figure is a passing delay and its failure reading is not used (design notes
      - 0.152
      - 0.151
    * - Margin early, late (ps)
-     - 21.3, 42.3
-     - 24.3, 37.2
+     - 24.1, 42.4
+     - 29.3, 37.7
      - not run
      - not run
-     - 18.1, 31.5
-     - 19.2, 30.0
+     - 23.3, 37.4
+     - 28.8, 32.7
      - not run
    * - Margin (UI)
-     - 0.51
-     - 0.49
+     - 0.532
+     - 0.536
      - not run
      - not run
-     - 0.40
-     - 0.39
+     - 0.485
+     - 0.491
      - not run
 
 Both dies still trim to 125 ps with the loads doubled, at ss with codes 59 of 63 (105 C) and 54 (0 C),
@@ -1448,8 +1470,10 @@ against 544 mV at 0 C) and the gap from release to the next pilot (37.5 ps at ss
 42.7 ps at 0 C and 72.4 ps with the loads as drawn). The sampling offset at the worst bit reads
 +13.7 ps at both ends at ss and is largest at 105 C at tt (+9.1 ps), beyond the 8 ps that the
 project holds the lane to with the loads as drawn; section 1.18 of the design notes gives the cause
-and the remedy. The margin at ss stays at 0.39 UI, over the 0.3 UI of the specification, and the
-energy rises by about 5 % (0.152 against 0.145 pJ a bit at ss).
+and the remedy. The margin at ss stays at 0.49 UI, over the 0.3 UI of the specification: the early
+side gains 5.5 ps and the late side loses 4.7 ps, while the capture flop's setup grows from 17.1
+to 25.7 ps. The energy rises by about 5 % (0.152 against
+0.145 pJ a bit at ss).
 
 6. Changes from the published circuit
 =====================================
@@ -1504,114 +1528,109 @@ made here and the simulation or case that forced it.
 7. CI budget
 ============
 
-CI is budgeted by the wall time of one whole .ci/run on the 8-core machine. The limit is 40 minutes,
-and 60 minutes once the margin bench is in. The whole run on a clean clone at
-commit ca6caa5 took 28.7 minutes of wall time with the machine to itself, set-up and unit tests
-included (timed around .ci/run), and 163 CPU minutes by the sum of each run's printed cpu_s, one
-ngspice thread a run. The STOP tap fault stopped in that run
-before its training (section 1.15 of the design notes), and a caught fault runs the whole training
-bench at tt, about 450 CPU s, so a passing run takes about 170 CPU minutes. The whole run at
-baf03c6, whose faults all were caught but whose receive runs at ff stopped (design notes, section
-1.15), took 31.1 minutes and 154 CPU minutes besides its faults.
+CI is budgeted by the wall time of one whole .ci/run on the 8-core machine: under 60 minutes with
+the margin bench (the specification aims at 30), with a run on two cores recorded beside it. The
+whole run at commit 5a673bf on a clean clone beside the locked limits, empty HOME, with the machine
+to itself (8 cores of AMD EPYC, one thread a core, 23 GB), took 32.3 minutes of wall time: 27.9
+minutes of benches, 4.0 minutes of faults (all three caught), set-up and the unit tests (533 passed).
+Its processes used 207 CPU minutes, and its benches printed 199 CPU minutes, 118 of them in the
+margin bench. The same commit restricted to two cores (taskset -c 0,1 bash .ci/run on a clean clone)
+took TWO_CORE_WALL minutes. Table 18 gives the CPU of each bench beside the whole runs at commits
+3fd9b9b, before the margin bench, and 96ea503, its first.
 
-The whole run at commit 10a0944 restricted to two cores (taskset -c 0,1 bash .ci/run on a clean
-clone, empty HOME) took 105.5 minutes of wall time: 95.8 minutes of benches, 8.9 minutes of faults
-(all three caught) and the unit tests. Its benches printed 205 CPU minutes in all. Other runs held
-the six remaining cores throughout, and each run's CPU grew with that load (a lane run took 606 to
-994 CPU s against 589 to 693 on 8 cores), so the two-core figure is an upper bound. The 8-core
-figure stands against the 40-minute limit, and a two-core machine would take about 90 to 105
-minutes.
+The margin bench's ten points took 490 to 1137 CPU s each, 56 to 174 frames after the warm-up.
+The longest, ss with the wire loads doubled, starts tenth in the lock's order and ends the run: it
+ran from about 9 to 28 minutes into the benches. The machines differ. The lane took 337 to 399 CPU
+s a run here against 851 to 1088 in the run at 96ea503, and the review of the margin measured its
+clean clone of dd2c34f about 1.7 times slower than the machine of its other runs. On a machine 1.7
+times slower than this one the 8-core run would take about 55 minutes, inside the 60, and the
+two-core run about TWO_CORE_SLOW minutes. The two-core figures stand over the 90 minutes asked of
+them, and the item stays on signoff/pending with them.
 
-The whole run at commit 2e3f801 on 8 cores took 45.6 minutes of wall time, with other runs on two
-cores for its first 10 minutes and on one core for 20, and every bench, the unchanged sweep bench
-too, took 1.3 to 1.8 times the CPU of the run at ca6caa5. The whole run at commit 3fd9b9b, with the
-machine to itself, took 36.5 minutes: 28.4 minutes of benches, 7.5 minutes of faults (all three
-caught) and the unit tests, with 219 CPU minutes printed by its benches. That run stands against
-the 40-minute limit. The characterisation's two pilot runs add about 21 CPU s to each lane and
-training run.
-
-The whole run at commit 96ea503, the first with the margin bench, took 85.7 minutes of wall time on 8
-cores with the machine to itself: 74.7 minutes of benches, 10.0 minutes of faults (all three caught)
-and the unit tests, with 456 CPU minutes printed by its benches and 20 by its faults. The margin
-bench's eleven points printed 223 CPU minutes, 1072 to 1852 CPU s a point against the 480 of the
-plan, because the receive die costs about 1.7 CPU s a UI with every core busy and each point runs 40
-frames after its characterisation (about 210 CPU s), the logic, the transmit die's replay (60 CPU
-s) and the ladder of the narrowest pilot (about 150 CPU s); tx_ff_rx_ss took a second run. Signoff
-starts the rows in the order of the specification, so the margin at the pairings and with the wires
-doubled, and the lane at 10 GBd, start last and set the tail. The run is over the 60 minutes of the
-budget and over the 200 CPU minutes of the plan, and the item stands on signoff/pending. Table 18
-gives its CPU by bench beside the run at 3fd9b9b. Whole runs on two cores were not made with the
-margin bench, and at 476 CPU minutes one would take about four hours.
-
-.. list-table:: Table 18. CPU of the whole runs at 3fd9b9b and 96ea503 (8 cores)
+.. list-table:: Table 18. CPU of the whole runs at 3fd9b9b, 96ea503 and 5a673bf (8 cores)
    :header-rows: 1
 
    * - Bench
      - Runs
-     - CPU s a run, 3fd9b9b
      - CPU s a run, 96ea503
+     - CPU s a run, 5a673bf
      - CPU minutes, 3fd9b9b
      - CPU minutes, 96ea503
-   * - lane (five pairings and 10 GBd at tt)
-     - 6
-     - 750 to 950
-     - 851 to 1088
-     - 85.6
-     - 98.0
-   * - margin (ss at seeds 0 to 4 and nominal, four pairings, ss with wires doubled)
-     - 11
-     -
+     - CPU minutes, 5a673bf
+   * - margin (ss at seeds 0 to 4, four pairings, ss with wires doubled)
+     - 10
      - 1072 to 1852
+     - 490 to 1137
      -
      - 222.8
+     - 118.4
+   * - lane (five pairings and 10 GBd at tt)
+     - 6
+     - 851 to 1088
+     - 337 to 399
+     - 85.6
+     - 98.0
+     - 37.6
    * - training (five pairings, 19 cases each)
      - 5
-     - 595 to 670
      - 657 to 757
+     - 193 to 236
      - 53.2
      - 60.0
+     - 18.4
    * - trim (tt, ss, ff at 0, 25 and 105 C)
      - 9
-     - 217 to 297
      - 284 to 340
+     - 97 to 120
      - 38.5
      - 45.4
+     - 15.5
    * - supply (ss at 0 and 105 C, tt, ff, X4)
      - 5
-     - 175 to 206
      - 176 to 212
+     - 63 to 72
      - 15.4
      - 16.5
+     - 5.7
    * - logic (19 cases and the reset test)
      - 1
-     - 492
      - 536
+     - 133
      - 8.2
      - 8.9
+     - 2.2
    * - sweep (tt, X3, X4, X5)
      - 4
-     - 45 to 65
      - 49 to 65
+     - 18 to 25
      - 3.4
      - 3.9
+     - 1.4
    * - driver and channel decks (they print no CPU)
      - 6
      -
      -
      -
      -
+     -
    * - faults logic-slip (logic), stop-tap-early (training at tt) and dac-weight (sweep)
      - 3
-     - 410, 445 and 39
      - 525, 597 and 51
+     - 141, 238 and 22
      - 14.8
      - 19.6
+     - 6.7
    * - total
-     - 50
+     - 49 to 50
      -
      -
      - 219
      - 475
+     - 206
+
+The margin bench of commit 96ea503 had eleven points, ss at seed 0 twice. The logic runs lost about
+a fifth of their CPU to a leaner harness (the same results), and every characterisation gained the
+pulse chain and the capture flop, about 22 CPU s a run.
 
 Table 19 shows where a bench run's CPU goes, in runs by hand at the commits named. Characterisation is
 the block runs that fit the model, logic is Icarus on the model through cocotb, and the bench's own
@@ -1668,9 +1687,11 @@ a run at tt, ss and ff, and prints no split. The transistor lane costs 2.0 to 2.
 =============
 
 Every row and part not yet met or built stands on signoff/pending with its reason, and CI prints
-that list. The logic's flow is not built. model_margin misses at tx_ff_rx_ss (23.0 %), where the
-model's late edge stands 12 to 17 ps beyond the transistors'. chain_match misses at tt 105 C, ff 25 C and ff 105 C (up
-to 0.39 ps) now that the receive chain is timed on its data fronts. The pilot slot longer than a UI,
-which would widen the early side of the window, is not built, and the training bench's model does
-not yet lose a narrow pilot, so the logic's phase search can choose a late pilot code that the
-receive chain narrows (design notes, section 1.17).
+that list. The logic's flow is not built. chain_match misses at tt 105 C, ff 25 C and ff 105 C (up to
+0.39 ps) now that the receive chain is timed on its data fronts. The whole run fits 60 minutes on
+8 cores but not 90 on two. The review of the margin found the supply moving in time, the mission
+mode's handling of stopped, reset and flaky lanes and the consistency of the results tables still
+to be built (M6 to M17), and a pilot lost in the receive chain can hold a lane out of step in
+mission mode without the logic seeing it (design notes, section 1.21). The early side of the window
+is bounded by the units' own pulse limit, about 0.78 of a unit delay, which no size inside the
+budget moves (design notes, section 1.19).

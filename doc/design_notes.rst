@@ -1412,19 +1412,21 @@ node 0 is narrower (pulse_min_s). At ss (commit e5b043f, frames driven at the pa
 characterisation's 50 ohm source) that limit read 97.3 ps nominal and 102.2 to 107.9 ps with
 mismatch (seeds 1 to 4), and the early edge bracketed at 20.8 ps passing and 28.9 ps failing
 against the model's 23.8 ps. Driven that way the frames stopped the run at ff ("timestep too small"
-at the first capture, at steps of 2.25 and 2 ps and with chgtol 1e-16), so the ladder now runs on
-the margin deck itself, whose numerics the lane has met at every corner.
+at the first capture, at steps of 2.25 and 2 ps and with chgtol 1e-16), so the ladder then ran on
+the margin deck itself, whose numerics the lane has met at every corner. The characterisation's
+pulse chain has since replaced it (section 1.19).
 
 The first runs also read the late side 10 to 25 ps inside the model's edge (at ss the whole pattern
 failed 12 bits 40.5 ps late, then 31.1 ps late, and passed 22.9 and 18.6 ps late). The errors were
 all in the first two frames of the late group, which followed the early side's outside frames. A
 pilot that dies there leaves the chain uncleared, and the next two frames are lost with it. Each
-side now runs from the pilot outwards, the early side first, with two ungraded frames at no delay
+side then ran from the pilot outwards, the early side first, with two ungraded frames at no delay
 between the sides. At ss (commit 96ea503, by hand) the whole pattern then passed 31.1 ps late, the
 model's worst frame passed 37.3 ps late and failed 43.6 ps late, against the model's late edge of
 43.6 ps, and the margin read 0.40 UI against the model's 0.52 (4 % against the brackets' middles).
-The first run still starts the late side four brackets (12.5 ps) inside the model's edge, which
-the false failures had suggested, so the late reading can stand up to 12.5 ps short of the edge.
+That bench still started the late side four brackets (12.5 ps) inside the model's edge, which the
+false failures had suggested, so the late reading could stand up to 12.5 ps short of the edge
+(section 1.21 gives the search that replaced it).
 
 In the whole run at commit 96ea503 the margin was 0.356 to 0.409 UI at ss over seeds 0 to 4 and 0.352
 to 0.509 UI at the five pairings, each in one run but tx_ff_rx_ss, and the model stood within 4.1 to
@@ -1587,6 +1589,17 @@ supply. The model's late edge takes the setup and its early edge the hold, in th
 error count and the error-rate estimate. The logic's frames keep the plan's symmetric aperture, on
 which the phase search centres the window, and the lane's sampling offset is read at the d pin
 against clki without either, as before, so neither the codes nor the sampling rows move.
+
+With the setup and hold, the pulse limit on every pulse and edges found to 1.4 ps on the
+transistors (the third attempt at model_margin), the whole run at commit 5a673bf put the model within
+0.4 to 11.8 % of the middles of the transistors' brackets at the five pairings, so the row is met.
+The early edge stands within 1.3 ps at every pairing. The late edge stands within 2.7 ps at four of
+them and 6.6 ps inside at ss, where the flop's setup is 17.1 ps, and 10.3 ps inside at ss with the
+wire loads doubled, where it is 25.7 ps. That cause was not run down: either the flop measured
+alone needs more setup than inside the chain, or the model's sampling point runs early of the lane's
+at ss, as the lane's own comparison has shown (-4.0 against +6.8 ps at the worst bit, Table 14 of the
+datasheet). The model is nominal, so with mismatch it stands up to 6.4 ps out
+on the early side (seed 3) and 7.1 ps inside on the late side (seed 4), 12.9 % at worst.
 
 1.21 Edges found on the transistors
 -----------------------------------

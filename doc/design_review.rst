@@ -410,9 +410,10 @@ signoff/pending until then. One case was found while building the fixes, and it 
        retreating where it fails. Each side's pass and fail are printed as read at the pad, and the
        model is judged against the middle of each bracket with its half-width printed (design
        notes, section 1.21).
-     - Margin bench at every point of the whole run (margin_slow, model_margin, margin_corners,
-       margin_double_wires; Table 20 of the datasheet); tests of the search, the side's result and
-       the pad reading in tests/test_margin.py.
+     - Margin bench at every point of the whole run at commit 5a673bf (margin_slow, model_margin,
+       margin_corners, margin_double_wires; Table 20 of the datasheet): every side bracketed within
+       1.4 ps on the delays set, the model within 0.4 to 11.8 % at the five pairings. Tests of the
+       search, the side's result and the pad reading in tests/test_margin.py.
    * - M2
      - A dead pilot's errors spilled over the recovery frames, and one more lost frame could make a
        false late failure.
@@ -421,8 +422,9 @@ signoff/pending until then. One case was found while building the fixes, and it 
        after a group counts against it. After a failure the receive die is reset, as the logic
        resets it between its tests, because a lost pilot held the chain out of step for as long as
        the frames repeated. Each error is printed with its frame and bit.
-     - Margin bench (margin_resets and the error lines of every point); tests of the steering with a
-       lane that spoils frames until a reset.
+     - Margin bench (margin_resets and the error lines of every point; one to four resets a point
+       in the whole run at commit 5a673bf); tests of the steering with a lane that spoils frames
+       until a reset.
    * - M3
      - The early side ends at a cliff whose cause was unknown.
      - serious
@@ -446,8 +448,9 @@ signoff/pending until then. One case was found while building the fixes, and it 
      - The lane prints the narrowest lone bit at node 0 and at the last node both its fronts cross,
        and its room over the characterised pulse limit. The model loses a frame that holds any pulse
        narrower than the limit.
-     - Own row lone_bit_room (at least 10 ps, every pairing); model tests of narrow lone bits in
-       tests/test_margin.py; lane tests in tests/test_timing.py.
+     - Own row lone_bit_room (at least 10 ps, every pairing; 18.9 to 25.7 ps in the whole run at
+       commit 5a673bf); model tests of narrow lone bits in tests/test_margin.py; lane tests in
+       tests/test_timing.py.
    * - N1
      - Found while building M1 and M2: a pilot lost in the chain held the deserialiser out of step,
        strobing about 240 ps late and capturing wrong words, for all 116 frames that followed when

@@ -15,7 +15,7 @@ status=0
 for config in signoff/*.toml; do
     case "$config" in *.limits.toml) continue ;; esac
     log="build/$(basename "$config" .toml).signoff.log"
-    echo "== signoff run $config (every bench, corner and fault; about 40 minutes on 8 cores)"
+    echo "== signoff run $config (every bench, corner and fault; about 32 minutes on 8 cores, as the datasheet's CI budget records)"
     signoff run "$config" | tee "$log" || status=$?
     last=$(tail -n 1 "$log")
     case "$last" in

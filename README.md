@@ -33,10 +33,10 @@ A frame is ten unit intervals of 125 ps, exactly one word clock: pilot (1), D0 t
 ## 2. Results
 
 The table below gives the main results, from the whole signoff run of a clean clone (.ci/run) at
-commit 96ea503. Every transistor figure comes from the schematic (no block is drawn) and states its
+commit 5a673bf. Every transistor figure comes from the schematic (no block is drawn) and states its
 bit count; the rest comes from the link model or the logic in Icarus, as marked. See
-doc/datasheet.rst for every pairing and condition. The run took 85.7 minutes of wall time on 8
-cores, over the budget of 60 (datasheet, section 7, and signoff/pending).
+doc/datasheet.rst for every pairing and condition. The run took 32.3 minutes of wall time on 8
+cores and ended SIGNOFF OPEN, every failing row on signoff/pending (datasheet, section 7).
 
 | Figure | Value | Limit | Run and source |
 |---|---|---|---|
@@ -45,28 +45,30 @@ cores, over the budget of 60 (datasheet, section 7, and signoff/pending).
 | Energy a payload bit, both ends, a sixteenth of the bias blocks and the clock lane | 0.153 pJ | at most 0.6 pJ | lane bench at tt (schematic) |
 | Sampling offset at the flops, worst bit | +3.3 ps (tt), +6.8 (ss), +4.5 (ff), +6.6 (tx_ss_rx_ff), +3.4 (tx_ff_rx_ss), +4.7 (tt at 10 GBd) | within 8 ps | lane bench (schematic, 128 bits each) |
 | Tilt of the sampling offsets across D0 to D7, worst | -0.38 ps a bit (ff) | within 0.5 ps a bit | lane bench at five pairings (schematic, 128 bits each) |
+| Narrowest lone bit at node 0 above the chain's pulse limit | 18.9 ps (tx_ss_rx_ff) to 25.7 ps (tt) | at least 10 ps | lane bench at five pairings (schematic, 128 bits each) |
 | Trim error, each die, worst of nine conditions | 0.70 ps | at most 1.25 ps | trim bench at the logic's ring codes (schematic) |
 | Trim step, reach, reversals, worst of nine conditions | 1.45 ps; 108.9 and 142.8 ps; 0 | 2.5 ps; 112 and 138 ps; 0 | trim bench (schematic) |
 | Trim reach with the passives crossed against the process (X3, X4, X5) | 105.95 and 145.8 ps; step 1.42 ps; 0 reversals | 112 and 138 ps; 2.5 ps; 0 | sweep bench (schematic) |
-| Trimmed unit delay for a 5 % supply step | 1.41 % (ss 0 C), 1.19 % (ss 105 C), 1.12 % (tt), 1.83 % (X4) | at most 3 % | supply bench (schematic) |
+| Trimmed unit delay for a 5 % supply step | 1.41 % (ss 0 C), 1.19 % (ss 105 C), 1.12 % (tt), 0.79 % (ff), 1.83 % (X4) | at most 3 % | supply bench, operating points (schematic) |
 | One-UI pulse at the receive pad, every corner | 122.2 to 124.3 ps | 120 to 130 ps | driver deck (schematic) |
 | Training, worst of five pairings | 3901 word clocks, 0 of 19 cases failed | 4096, 0 | training bench, logic in Icarus on the model fitted at each pairing |
 | Logic bench and reset test | 0 failures, 0 unknown outputs | 0, 0 | logic bench, Icarus on the typical model |
 | PRBS7 bit errors at 10 GBd (stretch) | 0 of 128 | 0 | lane bench at tt, ui_ps = 100 (schematic) |
-| Error-rate estimate at tt (stretch) | 1e-183 | 1e-12 | model; 1 ps rms random jitter, 3 mV rms noise, 4 ps pp periodic jitter assumed |
+| Error-rate estimate at tt (stretch) | 3e-112 | 1e-12 | model; 1 ps rms random jitter, 3 mV rms noise, 4 ps pp periodic jitter assumed |
 | Channel insertion loss at 4 GHz, coupling of each neighbour | 2.098 dB, 15.56 % | 2.0 to 2.2 dB, at least 15 % | channel deck at tt (model of the line) |
-| Sampling margin at ss after trim, nominal and mismatch seeds 1 to 4 | 0.356 to 0.409 UI | at least 0.3 UI | margin bench at ss (receive die, driver and channel in transistors behind the serialiser's replayed fronts; schematic, 16 PRBS7 frames a side) |
-| Model margin against the transistors, every pairing | 4.1 to 14.0 % at four pairings; 23.0 % at tx_ff_rx_ss, unmet | within 20 % | margin bench (model fitted and given the narrowest pilot in the same run) |
-| Sampling margin at every pairing, and at ss with every wire load doubled (stretch) | 0.509 (tt), 0.397 (ss), 0.445 (ff), 0.352 (tx_ss_rx_ff), 0.492 UI (tx_ff_rx_ss); 0.393 UI | at least 0.3 UI | margin bench (schematic) |
+| Sampling margin at ss after trim, nominal and mismatch seeds 1 to 4 | 0.405 (seed 3) to 0.493 UI | at least 0.3 UI | margin bench at ss (receive die, driver and channel in transistors behind the serialiser's replayed fronts; schematic, 16 PRBS7 frames a side, each side bracketed within 1.4 ps) |
+| Model margin against the transistors, every pairing | 0.4 to 11.8 % | within 20 % | margin bench (model fitted in the same run, against the middles of the transistors' brackets) |
+| Sampling margin at every pairing, and at ss with every wire load doubled (stretch) | 0.532 (tt), 0.485 (ss), 0.513 (ff), 0.435 (tx_ss_rx_ff), 0.537 UI (tx_ff_rx_ss); 0.491 UI | at least 0.3 UI | margin bench (schematic) |
 
 Every training case passed at the five pairings in that run (logic in Icarus on the model fitted at
 each pairing).
 
 A transistor run of 128 bits proves no low error rate. The early side of the sampling window is set
-by the narrowest pilot that the receive chain still carries, not by sampling (design notes, section
-1.17). Every row not met, and every part not built, stands on signoff/pending: the logic's flow,
-chain_match at tt 105 C and ff 25 and 105 C (up to 0.39 ps against 0.3), model_margin at
-tx_ff_rx_ss, and the CI wall time with the margin bench.
+by the narrowest pilot that the receive chain still carries, about 0.78 of a unit delay, not by
+sampling, and the late side by the capture flop's setup (design notes, sections 1.19 and 1.20).
+Every row not met, and every part not built, stands on signoff/pending: the logic's flow,
+chain_match at tt 105 C and ff 25 and 105 C (up to 0.39 ps against 0.3), the whole run on two cores,
+and the review's findings on the supply in time, mission mode and the results tables.
 
 ## 3. Tools
 
@@ -88,8 +90,8 @@ step.
 
 | Command | Does | Time |
 |---|---|---|
-| `make lane` | set-up, netlists of every cell and block, then the typical transistor lane alone (tt, 8 GBd) with its figures | 15 to 20 CPU minutes on one core |
-| `make test` | set-up, netlists, the unit tests, then `signoff run` whole on every configuration in signoff/, then signoff/pending | about 40 minutes on 8 cores |
+| `make lane` | set-up, netlists of every cell and block, then the typical transistor lane alone (tt, 8 GBd) with its figures | about 7 CPU minutes on one core (the lane at tt printed 395 CPU s in the whole run at commit 5a673bf) |
+| `make test` | set-up, netlists, the unit tests, then `signoff run` whole on every configuration in signoff/, then signoff/pending | 32 minutes on 8 cores (whole run at commit 5a673bf) |
 
 The lane's figures print when the run ends, and its decks and logs stay in build/signoff/orpwaft.sim.lane/.
 That printout judges every row of the lane bench on this one point, so the line of the 10 GBd row there
