@@ -737,7 +737,8 @@ def characterise(corner):
         fitted,
         corner=corner.name,
         source=f"characterise.py at {corner.name}: unit chains at codes {runs['tx'][0]} (tx) and {runs['rx'][0]} (rx), "
-               f"driver, channel and receiver fronts, receive chain and pulse runs at rx code {codes[1]}, capture flop runs, "
+               f"driver, channel and receiver fronts, receive chain and pulse runs at rx code {codes[1]}, "
+               f"capture flop runs, "
                f"launch run at tx code {codes[0]}, pilot runs at phase codes 0 and {PHASES - 1}",
         ui_s=corner.ui_s, vdd_tx=corner.vdd, vdd_rx=corner.param("vdd_rx"),
         launch_offset_s=launch["launch_offset_s"],

@@ -175,7 +175,6 @@ def serialiser_fronts(corner, state, phase):
     return replay_fronts(time, vectors["sout"], corner.vdd, edges, corner.ui_s)
 
 
-
 # ------------------------------------------------------------------------------
 # Frames and their sources
 # ------------------------------------------------------------------------------
@@ -381,10 +380,8 @@ def pad_delay(pad_fronts, plan, group):
 # ------------------------------------------------------------------------------
 # Edge search
 # ------------------------------------------------------------------------------
-# A side's search runs on the results of its groups, magnitudes of delay with whether each passed.
-# From the model's edge it steps outwards while probes pass (or inwards while they fail), doubling
-# the step, then halves the bracket to RESOLUTION_S. The whole pattern then runs at the last passing
-# delay, and a pattern that fails retreats by RESOLUTION_S until one passes.
+# A side's search runs on the results of its groups, magnitudes of delay with whether each passed,
+# and ends with a whole pattern passing no more than RESOLUTION_S inside a failure.
 
 @dataclass
 class Outcome:

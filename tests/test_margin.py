@@ -156,7 +156,8 @@ def test_neighbours_are_quiet_in_the_first_frame_and_follow_the_shift():
     found = crossings_of(margin.neighbour_points(here, 2, [0, 1, 1, 0, 0, 0, 0, 0], 300e-12))
     pilot = margin.edge_time(2, here) + 300e-12
     assert [direction for _, direction in found] == [1, -1, 1, -1]
-    assert found[0][0] == pytest.approx(pilot, rel=1e-9, abs=1e-16) and found[1][0] == pytest.approx(pilot + UI, rel=1e-9, abs=1e-16)
+    assert found[0][0] == pytest.approx(pilot, rel=1e-9, abs=1e-16)
+    assert found[1][0] == pytest.approx(pilot + UI, rel=1e-9, abs=1e-16)
     assert found[3][0] == pytest.approx(pilot + 4 * UI, rel=1e-9, abs=1e-16)
 
 
@@ -449,7 +450,8 @@ def test_flop_margins_read_each_case_against_its_own_clock():
     import flop
 
     cases = [("setup", 1, -10e-12), ("setup", 0, -20e-12), ("hold", 1, 5e-12)]
-    waves = [flop_case("setup", 1, 12e-12, True), flop_case("setup", 0, 3e-12, False), flop_case("hold", 1, -4e-12, False)]
+    waves = [flop_case("setup", 1, 12e-12, True), flop_case("setup", 0, 3e-12, False),
+             flop_case("hold", 1, -4e-12, False)]
     time = waves[0][0]
     vectors = {}
     for number, (_, d, clki, q) in enumerate(waves):
