@@ -1539,8 +1539,8 @@ took TWO_CORE_WALL minutes. Table 18 gives the CPU of each bench beside the whol
 3fd9b9b, before the margin bench, and 96ea503, its first.
 
 The margin bench's ten points took 490 to 1137 CPU s each, 56 to 174 frames after the warm-up.
-The longest, ss with the wire loads doubled, starts tenth in the lock's order and ends the run: it
-ran from about 9 to 28 minutes into the benches. The machines differ. The lane took 337 to 399 CPU
+The longest, ss with the wire loads doubled, waits for a free core behind the lock's earlier rows
+and ends the run: it ran from about 9 to 28 minutes into the benches. The machines differ. The lane took 337 to 399 CPU
 s a run here against 851 to 1088 in the run at 96ea503, and the review of the margin measured its
 clean clone of dd2c34f about 1.7 times slower than the machine of its other runs. On a machine 1.7
 times slower than this one the 8-core run would take about 55 minutes, inside the 60, and the
