@@ -1122,18 +1122,21 @@ is the model's worst frame at its delay, with every frame within 1.5 ps of it in
 most), and every frame that has failed a whole pattern on that side, those first. A frame can pass
 alone and fail inside the pattern, so once a whole pattern has failed beyond the last that passed,
 the gap between them is halved with whole patterns alone. A side is done once a whole pattern passes
-with a failure no more than 1.4 ps beyond it on the delays set. The margin is the sum of the two delays at which the whole pattern passed. A frame's fronts move at
-the pad by its words and its neighbours' as well as by the delay (a probe set 37.1 ps late at ss
-moved its fronts 29 to 35 ps), so both delays of a side are read at the pad scale of its passing
-pattern, whose frames 0 and 1 the warm-up also carries undelayed.
+with a failure no more than 1.4 ps beyond it on the delays set. The margin is the sum of the two
+delays at which the whole pattern passed. A frame's fronts move at the pad by its words and its
+neighbours' as well as by the delay (a probe set 37.1 ps late at ss moved its fronts 29 to 35 ps),
+so both delays of a side are read at the pad scale of its passing pattern, whose frames 0 and 1 the
+warm-up also carries undelayed.
 
 Every group is followed by a filler frame at no delay. A group counts only where the frame before it
 was captured without error, and it fails where one of its frames or the frame after it came wrong,
 so a delay that spoils the next frame counts against the delay. A pilot that dies in the chain leaves
 it uncleared, and with the same frame repeated the chain kept strobing on the wrong front for good
-(design notes, section 1.21), so after a failure the receive die is reset for 0.65 ns ahead of a
-frame, as the logic resets it between its own tests, and the next group waits for that frame. Each
-error is printed with its frame and bit.
+(design notes, section 1.21). So where a frame was not captured at all, or a filler came wrong, the
+receive die is reset from 0.6 ns before a later frame's word-clock edge until 80 ps before that
+frame's pilot reaches node 0, as the logic resets it between its own tests, and the next group
+waits for that frame. Each error is printed with its frame and bit; the fillers' errors, those of
+the frames cut by a reset included, came to 8 to 54 bits a point in the whole run below.
 
 The model's edges come from the characterisation of the same bench run. Its narrowest pulse at node
 0 (pulse_min_s) comes from a chain of the receiver and nine units with STOP on node 8, and the model
