@@ -60,7 +60,7 @@ C {lab_pin.sym} 1120 -570 0 1 {name=l29 sig_type=std_logic lab=supply_top}
 C {lab_pin.sym} 1080 -600 0 0 {name=l30 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1120 -630 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 -600 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {8 fins: cuts the divider current when disabled} 1170 -610 0 0 0.2 0.2 {}
+T {8 fins: cuts the divider current when disabled, which removes the steered share and sends more current into the DAC} 1170 -610 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 1100 -490 0 0 {name=MP7A model=pmos_slvt l=20n nfin=61}
 C {lab_pin.sym} 1120 -520 0 1 {name=l201 sig_type=std_logic lab=mp7_mid}
 C {lab_pin.sym} 1080 -490 0 0 {name=l202 sig_type=std_logic lab=pbias}
@@ -171,13 +171,13 @@ C {lab_pin.sym} 2220 310 0 1 {name=l69 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 2180 280 0 0 {name=l70 sig_type=std_logic lab=en}
 C {lab_pin.sym} 2220 250 0 1 {name=l71 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2220 280 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {1 fin: holds the mirror off when disabled} 2270 270 0 0 0.2 0.2 {}
+T {1 fin: pulls pbias up when disabled, too weak against the core loop to hold the mirror off} 2270 270 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 2200 390 0 0 {name=MN7 model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 2220 360 0 1 {name=l73 sig_type=std_logic lab=vth}
 C {lab_pin.sym} 2180 390 0 0 {name=l74 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 2220 420 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2220 390 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {1 fin: discharges the reference node when disabled} 2270 380 0 0 0.2 0.2 {}
+T {1 fin: pulls vth down when disabled, too weak against the core loop to stop I1} 2270 380 0 0 0.2 0.2 {}
 C {res.sym} 3600 -500 0 0 {name=R1 value="\{14k*res_tx\}" footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 3600 -530 0 0 {name=l77 sig_type=std_logic lab=vth}
 C {lab_pin.sym} 3600 -470 0 0 {name=l78 sig_type=std_logic lab=vss}

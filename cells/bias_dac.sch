@@ -474,13 +474,13 @@ C {lab_pin.sym} 8820 30 0 1 {name=l297 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 8780 60 0 0 {name=l298 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 8820 90 0 1 {name=l299 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 8820 60 0 1 {name=l300 sig_type=std_logic lab=vss}
-T {1 fin: clamps vrefn low when disabled} 8870 50 0 0 0.2 0.2 {}
+T {1 fin: pulls vrefn down when disabled, too weak against the DAC's mirrors to clamp it} 8870 50 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 8800 170 0 0 {name=MQP model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 8820 200 0 1 {name=l301 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 8780 170 0 0 {name=l302 sig_type=std_logic lab=en}
 C {lab_pin.sym} 8820 140 0 1 {name=l303 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 8820 170 0 1 {name=l304 sig_type=std_logic lab=vdd}
-T {1 fin: clamps vrefp high when disabled} 8870 160 0 0 0.2 0.2 {}
+T {1 fin: pulls vrefp up when disabled, too weak against the DAC's mirrors to clamp it} 8870 160 0 0 0.2 0.2 {}
 T {Coarse bits multiply the current (c5 x1.76, c4 x1.33, c3 x1.15) and the fine bits add
 steps of 1/52 of the segment current, so every code moves the current by about 1.8 %
 and the unit delay by about 1 %. Every mirror is stacked: without stacks DIBL pulled the

@@ -333,7 +333,13 @@ transmit die's top.
    * - frame_en_o
      - out
      - 1
-     - frames sent; low holds the lines idle
+     - frames sent. The serialiser has no enable pin (Table 2) and launches a frame on every rising
+       word-clock edge that reaches it, so frame_en_o must gate the word clock of every serialiser;
+       it changes on the falling edge, while the clock is low, so an AND gate on the word clock does
+       not glitch. Low then holds the lines idle. Left unconnected, with the word clock running into
+       the serialisers, the lines carry all-zero words in idle; the align step then reads a zero
+       word where it requires the marker and repeats until its time-out, so training never reaches
+       mission mode
    * - phase_o
      - out
      - 4
@@ -342,7 +348,11 @@ transmit die's top.
    * - bias_en_o, code_o
      - out
      - 1, 6
-     - bias enable, DAC code (a higher code is faster)
+     - bias enable, DAC code (a higher code is faster). bias_en_o low does not power the bias
+       block down: the block runs, whether the enable fell after start-up or was low from power-up,
+       and draws more supply current than when enabled, with its references off their trimmed
+       values toward faster units. When bias_en_o rises the references settle inside the bias phase
+       of Table 9
    * - ring_en_o, ring_i
      - out, in
      - 1, 1
@@ -381,7 +391,8 @@ Table 7 lists the ports of the receive die's top. It runs on the forwarded clock
    * - bias_en_o, code_o, ring_en_o, ring_i
      - out, in
      - 1, 6, 1, 1
-     - bias, DAC code and ring of the receive die
+     - bias, DAC code and ring of the receive die; bias_en_o low does not power the bias block
+       down (Table 6)
    * - data_o, data_valid_o
      - out
      - 16 x 8, 1
@@ -469,7 +480,8 @@ e1e9123).
      - Word clocks
    * - bias
      - abort of any trim job on the transmit die, lines idle, sampling phase code 8, bias enable,
-       settling
+       settling of the references (bias_en_o low before this phase leaves the bias block running,
+       its references off their trimmed values; Table 6)
      - 64
    * - trim
      - both rings at once: four coarse decisions of 128 clocks, two fine decisions and two neighbour
@@ -1692,9 +1704,13 @@ a run at tt, ss and ff, and prints no split. The transistor lane costs 2.0 to 2.
 Every row and part not yet met or built stands on signoff/pending with its reason, and CI prints
 that list. The logic's flow is not built. chain_match misses at tt 105 C, ff 25 C and ff 105 C (up to
 0.39 ps) now that the receive chain is timed on its data fronts. The whole run fits 60 minutes on
-8 cores but not 90 on two. The review of the margin found the supply moving in time, the mission
-mode's handling of stopped, reset and flaky lanes and the consistency of the results tables still
-to be built (M6 to M17), and a pilot lost in the receive chain can hold a lane out of step in
-mission mode without the logic seeing it (design notes, section 1.21). The early side of the window
-is bounded by the units' own pulse limit, about 0.78 of a unit delay, which no size inside the
-budget moves (design notes, section 1.19).
+8 cores but not 90 on two. The lane fails under a supply moving in time: the review of the margin
+found the units moving 5.2 % (transmit) and 3.2 % (receive) in the frames after a 5 % supply step,
+against the 3 % of the supply row, and D7 lost at tt under a supply moving in time (M6, M8 and M9;
+case-supply-in-time on signoff/pending). The supply row's figures (Table 11) are steady-state
+operating points, and no bench of the project moves the supply in time. The review also found the
+mission mode's handling of stopped, reset and flaky lanes and the consistency of the results tables
+still to be built (M7 and M10 to M17), and a pilot lost in the receive chain can hold a lane out of
+step in mission mode without the logic seeing it (design notes, section 1.21). The early side of the
+window is bounded by the units' own pulse limit, about 0.78 of a unit delay, which no size inside
+the budget moves (design notes, section 1.19).
