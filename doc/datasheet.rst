@@ -1550,17 +1550,22 @@ to itself (8 cores of AMD EPYC, one thread a core, 23 GB), took 32.3 minutes of 
 minutes of benches, 4.0 minutes of faults (all three caught), set-up and the unit tests (533 passed).
 Its processes used 207 CPU minutes, and its benches printed 199 CPU minutes, 118 of them in the
 margin bench. The same commit restricted to two cores (taskset -c 0,1 bash .ci/run on a clean clone)
-took TWO_CORE_WALL minutes. Table 18 gives the CPU of each bench beside the whole runs at commits
-3fd9b9b, before the margin bench, and 96ea503, its first.
+had run 99 minutes, past the margin, lane, training, logic and trim benches, when the machine
+restarted; it did not finish and its log was lost, so its wall time is known only to exceed 99
+minutes. The whole run at commit 1efcd0d, which changed documents and cell comments alone, took 36.9
+minutes of wall time and 238 CPU minutes of user time (clean clone beside the locked limits, 8
+cores, empty HOME; 533 unit tests passed, faults 3 of 3, SIGNOFF OPEN). Table 18 gives the CPU of
+each bench beside the whole runs at commits 3fd9b9b, before the margin bench, and 96ea503, its
+first.
 
 The margin bench's ten points took 490 to 1137 CPU s each, 56 to 174 frames after the warm-up.
 The longest, ss with the wire loads doubled, waits for a free core behind the lock's earlier rows
 and ends the run: it ran from about 9 to 28 minutes into the benches. The machines differ. The lane took 337 to 399 CPU
 s a run here against 851 to 1088 in the run at 96ea503, and the review of the margin measured its
 clean clone of dd2c34f about 1.7 times slower than the machine of its other runs. On a machine 1.7
-times slower than this one the 8-core run would take about 55 minutes, inside the 60, and the
-two-core run about TWO_CORE_SLOW minutes. The two-core figures stand over the 90 minutes asked of
-them, and the item stays on signoff/pending with them.
+times slower than this one the 8-core run would take about 55 minutes, inside the 60. The two-core
+run already stands over the 90 minutes asked of it on this machine, and the item stays on
+signoff/pending.
 
 .. list-table:: Table 18. CPU of the whole runs at 3fd9b9b, 96ea503 and 5a673bf (8 cores)
    :header-rows: 1
@@ -1704,10 +1709,11 @@ a run at tt, ss and ff, and prints no split. The transistor lane costs 2.0 to 2.
 Every row and part not yet met or built stands on signoff/pending with its reason, and CI prints
 that list. The logic's flow is not built. chain_match misses at tt 105 C, ff 25 C and ff 105 C (up to
 0.39 ps) now that the receive chain is timed on its data fronts. The whole run fits 60 minutes on
-8 cores but not 90 on two. The lane fails under a supply moving in time: the review of the margin
-found the units moving 5.2 % (transmit) and 3.2 % (receive) in the frames after a 5 % supply step,
-against the 3 % of the supply row, and D7 lost at tt under a supply moving in time (M6, M8 and M9;
-case-supply-in-time on signoff/pending). The supply row's figures (Table 11) are steady-state
+8 cores but not 90 on two. The lane fails under a supply moving in time. The review of the margin
+ran the lane as built at commit dd2c34f (schematic, 128 PRBS7 bits a run): at ss, seed 3, with both
+supplies stepped 5 %, the units moved 5.2 % (transmit) and 3.2 % (receive) in the frames after the
+step, against the 3 % of the supply row; at tt with both supplies moving 5 % in time, D7 was lost
+in 3 of 16 frames (M6, M8 and M9; case-supply-in-time on signoff/pending). The supply row's figures (Table 11) are steady-state
 operating points, and no bench of the project moves the supply in time. The review also found the
 mission mode's handling of stopped, reset and flaky lanes and the consistency of the results tables
 still to be built (M7 and M10 to M17), and a pilot lost in the receive chain can hold a lane out of
