@@ -480,8 +480,8 @@ e1e9123).
      - Word clocks
    * - bias
      - abort of any trim job on the transmit die, lines idle, sampling phase code 8, bias enable,
-       settling of the references (bias_en_o low before this phase leaves the bias block running,
-       its references off their trimmed values; Table 6)
+       settling of the references (bias_en_o low before this phase does not power the bias block
+       down; Table 6)
      - 64
    * - trim
      - both rings at once: four coarse decisions of 128 clocks, two fine decisions and two neighbour
@@ -1713,10 +1713,10 @@ that list. The logic's flow is not built. chain_match misses at tt 105 C, ff 25 
 ran the lane as built at commit dd2c34f (schematic, 128 PRBS7 bits a run): at ss, seed 3, with both
 supplies stepped 5 %, the units moved 5.2 % (transmit) and 3.2 % (receive) in the frames after the
 step, against the 3 % of the supply row; at tt with both supplies moving 5 % in time, D7 was lost
-in 3 of 16 frames (M6, M8 and M9; case-supply-in-time on signoff/pending). The supply row's figures (Table 11) are steady-state
-operating points, and no bench of the project moves the supply in time. The review also found the
-mission mode's handling of stopped, reset and flaky lanes and the consistency of the results tables
-still to be built (M7 and M10 to M17), and a pilot lost in the receive chain can hold a lane out of
-step in mission mode without the logic seeing it (design notes, section 1.21). The early side of the
-window is bounded by the units' own pulse limit, about 0.78 of a unit delay, which no size inside
-the budget moves (design notes, section 1.19).
+in 3 of 16 frames (M6, M8 and M9; case-supply-in-time on signoff/pending). The supply row's
+figures (Table 11) are steady-state operating points, and no bench of the project moves the supply
+in time. The review also found the mission mode's handling of stopped, reset and flaky lanes and the
+consistency of the results tables still to be built (M7 and M10 to M17), and a pilot lost in the
+receive chain can hold a lane out of step in mission mode without the logic seeing it (design
+notes, section 1.21). The early side of the window is bounded by the units' own pulse limit, about
+0.78 of a unit delay, which no size inside the budget moves (design notes, section 1.19).

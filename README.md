@@ -68,11 +68,11 @@ by the narrowest pilot that the receive chain still carries, about 0.78 of a uni
 sampling, and the late side by the capture flop's setup (design notes, sections 1.19 and 1.20).
 Every row not met, and every part not built, stands on signoff/pending: the logic's flow,
 chain_match at tt 105 C and ff 25 and 105 C (up to 0.39 ps against 0.3), the whole run on two cores,
-and the review's findings on the supply in time, mission mode and the results tables. The lane fails
-under a supply moving in time: in the review of the margin's lane runs (schematic, commit dd2c34f)
-its units moved 5.2 % (transmit) and 3.2 % (receive) in the frames after a 5 % supply step at ss,
-against the 3 % of the supply row, and D7 was lost at tt with the supplies moving 5 % in time
-(case-supply-in-time). The supply row's figures above are steady-state operating points.
+and the review's findings on mission mode and the results tables. The lane fails under a supply
+moving in time (case-supply-in-time): in the review of the margin's lane runs (schematic, commit
+dd2c34f) its units moved 5.2 % (transmit) and 3.2 % (receive) in the frames after a 5 % supply step
+at ss, against the 3 % of the supply row, and D7 was lost at tt with the supplies moving 5 % in
+time. The supply row's figures above are steady-state operating points.
 
 ## 3. Tools
 
